@@ -1,0 +1,116 @@
+// Phase accumulator and PI loop filter, driving the DCO fine bank.
+`timescale 1ps/1fs
+
+module atc_filter #(
+    parameter int PHASE_WIDTH = 24,   // 8 fraction bits, +-32768 cycles
+    parameter int INTEG_LIMIT = 128   // fine LSBs, twice the bank
+) (
+    input  logic               clk_ref,
+    input  logic               rst_n,
+    input  logic               run,          // accumulate from this edge on
+    input  logic signed [2:0]  y,            // live, held across the reference edge
+    input  logic signed [7:0]  alpha,        // 1/256 cycle
+    input  logic signed [3:0]  qnc,          // quarters of a cycle
+    input  logic        [7:0]  kp,           // fine LSB per cycle, 3 fraction bits
+    input  logic        [7:0]  ki,           // fine LSB per cycle per period, 6 fraction bits
+    input  logic        [6:0]  fine_preset,
+    input  logic        [5:0]  band_preset,
+    output logic        [63:0] ft,           // ft[i] = i < code
+    output logic        [5:0]  cb,
+    output logic        [6:0]  code,         // 0..64
+    output logic               clamp         // code asked beyond 0..64
+);
+
+    localparam int PHASE_FRAC = 8;
+    localparam int KP_FRAC    = 3;
+    localparam int KI_FRAC    = 6;
+    localparam int SUM_FRAC   = PHASE_FRAC + KI_FRAC;
+    localparam int PW         = PHASE_WIDTH;
+    localparam int IW         = $clog2(INTEG_LIMIT) + SUM_FRAC + 2;
+    localparam int UW         = PW + 12;
+    localparam int FINE_MAX   = 64;
+
+    // A positive phase means the output is behind and must speed up. Each fine
+    // unit adds capacitance, so speeding up lowers the code.
+    localparam int FINE_POLARITY = -1;
+
+    localparam logic signed [PW-1:0] PHASE_MAX = {1'b0, {(PW-1){1'b1}}};
+    localparam logic signed [PW-1:0] PHASE_MIN = {1'b1, {(PW-1){1'b0}}};
+    localparam logic signed [IW-1:0] INTEG_MAX = IW'(INTEG_LIMIT) <<< SUM_FRAC;
+    localparam logic signed [IW-1:0] INTEG_MIN = -INTEG_MAX;
+
+    logic signed [PW-1:0] phase;
+    logic signed [IW-1:0] integ;
+
+    // PHASE: ACC += y + alpha, THEN ADD THE QNC TERM
+    logic signed [PW+1:0] acc_sum, p_sum;
+    logic signed [PW-1:0] acc_next, p;
+
+    assign acc_sum  = (PW+2)'(phase) + ((PW+2)'(y) <<< PHASE_FRAC) + (PW+2)'(alpha);
+    assign acc_next = acc_sum > (PW+2)'(PHASE_MAX) ? PHASE_MAX :
+                      acc_sum < (PW+2)'(PHASE_MIN) ? PHASE_MIN : acc_sum[PW-1:0];
+
+    assign p_sum = (PW+2)'(acc_next) + ((PW+2)'(qnc) <<< (PHASE_FRAC - 2));
+    assign p     = p_sum > (PW+2)'(PHASE_MAX) ? PHASE_MAX :
+                   p_sum < (PW+2)'(PHASE_MIN) ? PHASE_MIN : p_sum[PW-1:0];
+
+    // PI, IN UNITS OF 2^-SUM_FRAC FINE LSB
+    logic signed [PW+9:0] kp_term, ki_term;
+    logic signed [UW-1:0] integ_sum, u, u_rounded;
+    logic signed [IW-1:0] integ_next;
+
+    assign kp_term = p * $signed({1'b0, kp});
+    assign ki_term = p * $signed({1'b0, ki});
+
+    assign integ_sum  = UW'(integ) + UW'(ki_term);
+    assign integ_next = integ_sum > UW'(INTEG_MAX) ? INTEG_MAX :
+                        integ_sum < UW'(INTEG_MIN) ? INTEG_MIN : integ_sum[IW-1:0];
+
+    assign u         = (UW'(kp_term) <<< (KI_FRAC - KP_FRAC)) + UW'(integ_next);
+    assign u_rounded = (u + (UW'(1) <<< (SUM_FRAC - 1))) >>> SUM_FRAC;
+
+    // FINE CODE
+    logic signed [UW-1:0] code_wide;
+    logic        [6:0]    code_low, code_next;
+    logic                 clamp_next;
+
+    assign code_wide = run ? UW'($signed({1'b0, fine_preset})) + UW'(FINE_POLARITY) * u_rounded
+                           : UW'($signed({1'b0, fine_preset}));
+    assign code_low  = code_wide[6:0];
+
+    always_comb begin
+        if (code_wide < 0) begin
+            code_next  = 7'd0;
+            clamp_next = 1'b1;
+        end else if (code_wide > UW'(FINE_MAX)) begin
+            code_next  = 7'(FINE_MAX);
+            clamp_next = 1'b1;
+        end else begin
+            code_next  = code_low;
+            clamp_next = 1'b0;
+        end
+    end
+
+    // REGISTERS
+    // The codes are registered as thermometer bits so that no decode glitch
+    // reaches the DCO's switches.
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            phase <= '0;
+            integ <= '0;
+            code  <= '0;
+            clamp <= 1'b0;
+            ft    <= '0;
+            cb    <= '0;
+        end else begin
+            phase <= run ? acc_next : '0;
+            integ <= run ? integ_next : '0;
+            code  <= code_next;
+            clamp <= clamp_next;
+            for (int i = 0; i < 64; i++)
+                ft[i] <= 7'(i) < code_next;
+            cb    <= band_preset;
+        end
+    end
+
+endmodule

@@ -1,0 +1,29 @@
+RTL   := $(wildcard ../rtl/atc_*.sv)
+BUILD ?= ../build/tb
+IVERILOG := iverilog -g2012 -Wall
+VVP   := vvp -n
+
+UNITS := decode modctl filter seq reset
+
+.PHONY: test lint synth clean $(UNITS)
+
+test: $(UNITS)
+
+$(BUILD):
+	mkdir -p $@
+
+$(BUILD)/%.vvp: %_tb.sv $(RTL) | $(BUILD)
+	$(IVERILOG) -s $*_tb -o $@ $(RTL) $<
+
+$(UNITS): %: $(BUILD)/%.vvp
+	$(VVP) $<
+
+lint:
+	verilator --lint-only -Wall -Wno-UNUSEDSIGNAL --top-module atc_ctrl $(RTL)
+
+synth: | $(BUILD)
+	yosys -q -l $(BUILD)/synth.log -p "read_slang $(RTL); synth -top atc_ctrl; stat"
+	sed -n '/Printing statistics/,$$p' $(BUILD)/synth.log | grep -m1 -E '^ +[0-9]+ cells'
+
+clean:
+	rm -rf $(BUILD)
