@@ -13,10 +13,13 @@ NPLATP LATP LATN VDD VDD pmos_lvt l=20n nfin=6 $ restores high side to VDD
 NPLATN LATN LATP VDD VDD pmos_lvt l=20n nfin=6 $ matches NPLATP
 
 * PRECHARGE
+* TAIL is precharged too. Left floating, it charges back to VIN - Vth for nanoseconds
+* and returns the input pair's channel charge to VIN only partly by the next edge.
 NPRELATP LATP CK VDD VDD pmos_lvt l=20n nfin=4 $ resets outputs within 100 ps
 NPRELATN LATN CK VDD VDD pmos_lvt l=20n nfin=4 $ matches NPRELATP
 NPREDRAINP DRAINP CK VDD VDD pmos_lvt l=20n nfin=4 $ clears pair drains, no memory
 NPREDRAINN DRAINN CK VDD VDD pmos_lvt l=20n nfin=4 $ matches NPREDRAINP
+NPRETAIL TAIL CK VDD VDD pmos_lvt l=20n nfin=4 $ returns the kick charge within 0.1 ns
 
 * OUTPUT BUFFERS
 * Equal inverters isolate LATP and LATN from the latch, whose input load depends on
