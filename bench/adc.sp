@@ -71,12 +71,23 @@ CWQL16 qload16 0 {0.15f*wfac}
 CWQL17 qload17 0 {0.15f*wfac}
 CWQL18 qload18 0 {0.15f*wfac}
 
-.option method=trap
+* STEP
+* The clock stays at the loop's 250 MHz: at a 2 ns period a tap still holds 2.9 mV of
+* kick at the next edge (tt). The time is saved by the step instead: at most 50 ps between
+* edges, with reltol 1e-4 so the decision takes steps of 0.3 to 1.5 ps. At the default
+* reltol a largest step of 5 ps or more stops the run at the first clock edge (timestep
+* too small on clockin).
+.option method=trap reltol=1e-4 chgtol=1e-16
 .control
 set num_threads=1
-tran 1p 329n
+tran 1p 329n 0 50p
 let half = v(vdd)[length(v(vdd))-1]/2
 let failed = 0
+let finish = time[length(time)-1]
+if finish < 328.9e-9
+  echo adc: transient ended early
+  let failed = 1
+end
 let missing = 0
 let worst = 0
 let previous = 0

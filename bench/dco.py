@@ -205,7 +205,9 @@ def measure(points, header, netlist, workdir):
 # FIGURES
 
 def band_figures(low, high):
-    """Range, least overlap and the band nearest 6 GHz from each band's FT=0 (high) and FT=64 (low) frequency."""
+    """Range and overlaps from each band's FT=0 (high) and FT=64 (low) frequency.
+
+    An overlap is taken as a share of the wider of the two bands' spans."""
     if len(low) != len(high) or len(low) < 2:
         raise ValueError("dco bench: need two or more bands")
     overlaps = []

@@ -26,7 +26,7 @@ from bench.post import loopmeas, waves  # noqa: E402
 F_REF = 250e6
 T_REF = 1 / F_REF
 NINT = 20
-ALPHA = 0.25
+ALPHA = 0.125
 N_TARGET = NINT + ALPHA
 M_CYCLES = 6
 STEP_PS = 100.0
@@ -37,8 +37,10 @@ FIRST_REF_EDGE = 2e-9
 REF_EDGE_TIME = 20e-12
 START_CYCLES = 2
 STEP_EDGE = 5  # first reference edge that carries the planted step
-LOOP_CYCLES = 150  # reference edges after the step in the settling run
+LOOP_CYCLES = 80  # reference edges after the step: about 16 to settle, then the 64-cycle window
 LOCK10_CYCLES = 10
+
+PRESET_MARGIN = 6
 
 # LOOP GAIN
 PROPORTIONAL_GAIN = 0.1  # phase correction per reference period, about 4 MHz bandwidth
@@ -46,6 +48,8 @@ DAMPING = 0.8
 
 RTL = ["atc_decode.sv", "atc_modctl.sv", "atc_qnc.sv", "atc_filter.sv", "atc_seq.sv", "atc_ctrl.sv"]
 KIT_INV = "INVx1_ASAP7_75t_R"
+# Blocks made of listed leaf cells; the sign-off netlist holds the leaves only.
+PARENTS = [f'.include "{ROOT / "ip" / name}"' for name in ("atc_adc.sp", "atc_div.sp")]
 
 
 def env(name):
@@ -95,7 +99,15 @@ def fit_oscillator(header, netlist, workdir, target):
     freqs = dco_bench.measure([(band, code) for code in codes], header, netlist, workdir)
     if any(not math.isfinite(f) or f <= 0 for f in freqs):
         raise SystemExit(f"loop bench: oscillator fit failed at band {band}: {freqs}")
+    # A preset within a few codes of a rail leaves the loop no room: that calibration fails.
+    if not freqs[-1] < target < freqs[0] or not PRESET_MARGIN <= preset_code(codes, freqs, target) <= 64 - PRESET_MARGIN:
+        raise SystemExit(f"loop bench: no band reaches {target / 1e9:.4f} GHz with room for the loop at this corner "
+                         f"(band {band} spans {freqs[-1] / 1e9:.4f} to {freqs[0] / 1e9:.4f} GHz)")
     return band, codes, freqs
+
+
+def preset_code(codes, freqs, target):
+    return int(round(np.interp(-target, [-f for f in freqs], codes)))
 
 
 def loop_gains(step_hz):
@@ -116,8 +128,8 @@ def divider_delay(header, netlist, workdir, vdd, f_clock):
     period = 1 / f_clock
     deck = workdir / "divfit.sp"
     bits = {f"B{i}": (11 >> i) & 1 for i in range(5)} | {f"T{i}": (9 >> i) & 1 for i in range(4)}
-    lines = ["* divider delay fit", f'.include "{header}"', f'.include "{netlist}"', ".option method=trap",
-             f"Vdd vdd 0 {vdd}",
+    lines = ["* divider delay fit", f'.include "{header}"', f'.include "{netlist}"', *PARENTS, ".option method=trap",
+             f"Vdd vdd 0 pwl(0 0 100p {vdd})",
              f"Vck cksrc 0 pulse(0 {vdd} 0.3n 15p 15p {period / 2 - 15e-12:.6e} {period:.6e})",
              "Rck cksrc ckin_a 200", f"Xck 0 vdd ckin_a ckin_b {KIT_INV}", f"Xck2 0 vdd ckin_b CKIN {KIT_INV}",
              f"Vrst rstsrc 0 pwl(0 {vdd} 1.0n {vdd} 1.02n 0)", "Rrst rstsrc rst_a 200", f"Xrst 0 vdd rst_a RSTN {KIT_INV}"]
@@ -128,10 +140,10 @@ def divider_delay(header, netlist, workdir, vdd, f_clock):
               f"Xl1 0 vdd DIV divl {KIT_INV}", f"Xl2 0 vdd LD ldl {KIT_INV}", "Cdiv DIV 0 2f",
               f"Xl3 0 vdd DIV divl2 {KIT_INV}",
               ".tran 1p 14n 0 1p", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
-              "wrdata divfit.txt v(CKIN) v(DIV) v(LD)", ".endc", ".end"]
+              "wrdata divfit.txt v(CKIN) v(DIV) v(LD) v(RSTN)", ".endc", ".end"]
     deck.write_text("\n".join(lines) + "\n")
     run_ngspice(deck, workdir, 10)
-    data = waves.load(workdir / "divfit.txt", ["CKIN", "DIV", "LD"])
+    data = waves.load(workdir / "divfit.txt", ["CKIN", "DIV", "LD", "RSTN"])
     clock = waves.crossings(data["time"], data["CKIN"], vdd / 2, "rise")
     div = waves.crossings(data["time"], data["DIV"], vdd / 2, "rise")
     div_fall = waves.crossings(data["time"], data["DIV"], vdd / 2, "fall")
@@ -143,20 +155,32 @@ def divider_delay(header, netlist, workdir, vdd, f_clock):
     cause = clock[clock < div[1]][-1]
     delay = div[1] - cause
     high = div_fall[div_fall > div[0]][0] - div[0]
-    return delay, max(1, int(round(high / period)))
+    release = waves.crossings(data["time"], data["RSTN"], vdd / 2, "rise")
+    if len(release) != 1:
+        raise SystemExit("loop bench: the divider fit saw no single release of RSTN")
+    first = np.count_nonzero((clock > release[0]) & (clock < div[0] - delay + 0.5 * period))
+    return delay, max(1, int(round(high / period))), first - 20
 
 
 # LOGIC
 
-def compile_logic(workdir, parameters, div_high):
+def compile_logic(workdir, parameters, divider_fit):
+    """The logic for Icarus, and the behavioural divider for Verilator: libvvp hosts one simulation a process."""
     out = workdir / "loop_top.vvp"
     defines = [f"-Ploop_top.{key}={value}" for key, value in parameters.items()]
     sources = [str(ROOT / "rtl" / name) for name in RTL] + [str(ROOT / "bench/cosim/loop_top.sv")]
     subprocess.run(["iverilog", "-g2012", "-s", "loop_top", *defines, "-o", str(out), *sources], check=True)
-    divider = workdir / "div_model.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", "div_model", f"-Pdiv_model.DIV_HIGH={div_high}", "-o", str(divider), str(ROOT / "bench/cosim/div_model.sv")],
-                   check=True)
-    return out.name, divider.name
+    if divider_fit is None:
+        return out.name, None
+    # vlnggen names its library after a .v source
+    source = workdir / "div_model.v"
+    source.write_text((ROOT / "bench/cosim/div_model.sv").read_text())
+    delay, high, extra = divider_fit
+    subprocess.run(["ngspice", "vlnggen", "--", "--default-language", "1800-2017", f"-GDIV_HIGH={high}",
+                    f"-GRELEASE_EXTRA={extra}", source.name], cwd=workdir, check=True, stdout=subprocess.DEVNULL)
+    if not (workdir / "div_model.so").is_file():
+        raise SystemExit("loop bench: Verilator did not build the behavioural divider")
+    return out.name, "div_model.so"
 
 
 # REFERENCE SOURCE
@@ -192,7 +216,7 @@ def write_deck(workdir, mode, vdd, header, netlist, logic_vvp, divider_vvp, fit,
                  + [f"ICP{i}" for i in range(5, -1, -1)] + [f"CB{i}" for i in range(5, -1, -1)]
                  + [f"FT{i}" for i in range(63, -1, -1)])
     lines = [f"* aritileclock {mode} at {os.environ.get('SIGNOFF_CORNER', 'tt')}",
-             f'.include "{header}"', f'.include "{netlist}"', ".option method=trap", f"Vdd vdd 0 {vdd}",
+             f'.include "{header}"', f'.include "{netlist}"', *PARENTS, ".option method=trap klu", f"Vdd vdd 0 pwl(0 0 100p {vdd})",
              "* REFERENCE", f"Vref refsrc 0 pwl({reference_pwl(edges, vdd)})", "Rref refsrc refin 100",
              "Xrefbuf vdd 0 refin REF atc_refbuf",
              "* LOGIC", f"Vrst rstsrc 0 pwl(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 20e-12:.3e} {vdd})",
@@ -238,17 +262,18 @@ def write_deck(workdir, mode, vdd, header, netlist, logic_vvp, divider_vvp, fit,
     if mode == "lock10":
         lines.append("Xdiv vdd 0 CKDCO RSTN B0 B1 B2 B3 B4 T0 T1 T2 T3 DIV LD atc_div")
     else:
-        delay, high = divider_fit
+        delay = divider_fit[0]
         lines += [f"adiv_in [CKDCO RSTN B4 B3 B2 B1 B0 T3 T2 T1 T0] [dv_ck dv_rst dv_b4 dv_b3 dv_b2 dv_b1 dv_b0 "
                   "dv_t3 dv_t2 dv_t1 dv_t0] bridge_in",
                   "adiv [dv_ck dv_rst dv_b4 dv_b3 dv_b2 dv_b1 dv_b0 dv_t3 dv_t2 dv_t1 dv_t0] [dv_div dv_ld] divider",
-                  f'.model divider d_cosim simulation="ivlng" sim_args=["{divider_vvp}"] delay={delay:.4e}',
+                  f'.model divider d_cosim simulation="./{divider_vvp}" delay={delay:.4e} irreversible=2',
                   "adiv_out [dv_div dv_ld] [div_drive ld_drive] bridge_out",
                   "Rdiv div_drive DIV 300", "Rld ld_drive LD 300", "Cdivw DIV 0 1f", "Cldw LD 0 1f"]
     probes = ["REF", "DIV", "CKOUT", "CKDCO", "VC", "CKADC", "UP", "DN", "FDC_ON"]
     if mode == "lock10":
         probes += therm
-    lines += [".tran 1p {:.6e} 0 2p".format(tstop), ".control", "set wr_singlescale", "set wr_vecnames",
+    max_step = "2p" if mode == "lock10" else "10p"
+    lines += [f".tran 1p {tstop:.6e} 0 {max_step}", ".control", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=12", "run",
               f"wrdata waves.txt {' '.join(f'v({p})' for p in probes)}", ".endc", ".end"]
     deck = workdir / f"{mode}.sp"
@@ -356,6 +381,7 @@ def plot(workdir, mode, data, ref, div, dco, phase, t_on, figures):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("mode", choices=["loop", "lock10"])
+    parser.add_argument("--cycles", type=int, help="reference cycles after the step, for a shorter look while designing")
     args = parser.parse_args()
     header, netlist, workdir = Path(env("SIGNOFF_HEADER")), Path(env("SIGNOFF_NETLIST")), Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
@@ -364,7 +390,7 @@ def main():
     band, codes, freqs = fit_oscillator(header, netlist, workdir, target)
     step = (freqs[1] - freqs[3]) / (codes[3] - codes[1])
     kp, ki = loop_gains(step)
-    fine = int(round(np.interp(-target, [-f for f in freqs], codes)))
+    fine = preset_code(codes, freqs, target)
     print(f"fit_band = {band}")
     print(f"fit_fine_preset = {fine}")
     print(f"fit_step_mhz = {step / 1e6:.4f}")
@@ -377,8 +403,8 @@ def main():
     fit_seconds = time.time() - began
     logic_vvp, divider_vvp = compile_logic(workdir, {"NINT": NINT, "ALPHA": round(ALPHA * 256), "KP": kp, "KI": ki,
                                                      "BAND": band, "FINE": fine, "QNC": 1, "START_CYCLES": START_CYCLES},
-                                         divider_fit[1] if divider_fit else 4)
-    cycles = LOOP_CYCLES if args.mode == "loop" else LOCK10_CYCLES + 1
+                                         divider_fit)
+    cycles = args.cycles or (LOOP_CYCLES if args.mode == "loop" else LOCK10_CYCLES + 1)
     tstop = FIRST_REF_EDGE + (STEP_EDGE + cycles) * T_REF + 0.5e-9
     deck, probes, edges = write_deck(workdir, args.mode, vdd, header, netlist, logic_vvp, divider_vvp,
                                      (band, codes, freqs), tstop, divider_fit)

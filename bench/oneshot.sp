@@ -18,10 +18,10 @@ CWCKMID ckmid 0 {0.15f*wfac}
 CWCKDCO ckdco 0 {1f*wfac}
 
 * DIVIDER
-* A kit flip-flop on CKDCO retimes a 10-period pattern, as the divider's last
-* stage does: DIV rises one clock-to-output delay after a CKDCO edge and
-* stays high for two periods.
-VPAT patsource 0 pulse({vdd} 0 {2.5/fdco} 10p 10p {2/fdco} {10/fdco})
+* A kit flip-flop on CKDCO retimes an 8-period pattern (the least modulus),
+* as the divider's last stage does: DIV rises one clock-to-output delay after
+* CKDCO edges 1 and 9 and stays high for two periods.
+VPAT patsource 0 pulse({vdd} 0 {0.5/fdco} 10p 10p {2/fdco} {8/fdco})
 RPAT patsource patdrive {200*rfac}
 XPATDRV 0 vdd patdrive pattern INVx1_ASAP7_75t_R
 XDIVFF 0 vdd ckdco pattern divn DFFHQNx1_ASAP7_75t_R
@@ -31,8 +31,10 @@ CWDIVN divn 0 {0.15f*wfac}
 CWDIV div 0 {1f*wfac}
 
 * REFERENCE AND PHASE DETECTOR
-* REF leads DIV by about 0.4 ns, so UP is a real pulse ending on DIV
-VREF refsource 0 pulse({vdd} 0 {3.5/fdco-0.4n} 20p 20p {5/fdco} {10/fdco})
+* REF edges come twice per divider period. The first, after DIV edge 1,
+* clears whatever state the phase detector started in; the second leads DIV
+* edge 2 by 0.4 ns, so UP is a real pulse ending on DIV.
+VREF refsource 0 pulse({vdd} 0 {5/fdco-0.4n} 20p 20p {2/fdco} {4/fdco})
 RREF refsource refdrive {200*rfac}
 XREFDRV 0 vdd refdrive refin INVx1_ASAP7_75t_R
 CWREFIN refin 0 {1f*wfac}
@@ -56,24 +58,25 @@ CWDNLOAD dnload 0 {0.15f*wfac}
 set num_threads=1
 let failed = 0
 let tocworst = 6
-let d1least = 1
+let d1least = 1e9
 let d1worst = 0
-let widthleast = 1
+let widthleast = 1e9
 let widthworst = 0
-let marginleast = 1
+let marginleast = 1e9
 let d2typical = 0
 
 * FREQUENCIES
-* 5.0625 GHz first, then both ends of the range
-foreach frequency 5.0625e9 6e9 4e9
+* 5.0625 GHz, then 6 GHz, where the token chain has the least slack
+foreach frequency 5.0625e9 6e9
   alterparam fdco = $frequency
   reset
-  tran 1p 5.5n
+  let tstop = 16/$frequency + 0.2e-9
+  tran 1p $&tstop
   let half = v(vdd)[length(v(vdd))-1]/2
   let period = 1/$frequency
 
   * SECOND DIVIDER EDGE
-  let tstart = 12.2*period
+  let tstart = 8.5*period
   let tdiv = -1
   let tckr = -1
   let tckf = -1

@@ -15,10 +15,12 @@ CWREFIN refin 0 {1f*wfac}
 XREFBUF vdd 0 refin ref atc_refbuf
 
 * DIVIDER EDGES
-* DIV trails REF by 0.2, 0.5, 1.0 and 1.5 ns in the four periods, high for 1 ns
-VDIV divsource 0 pwl(0 {vdd} 1.18n {vdd} 1.2n 0 2.18n 0 2.2n {vdd}
-+ 5.48n {vdd} 5.5n 0 6.48n 0 6.5n {vdd}
-+ 9.98n {vdd} 10n 0 10.98n 0 11n {vdd}
+* A first DIV edge at 0.3 ns and the REF edge at 1 ns clear whatever state the
+* flip-flops start in. Then DIV trails REF by 0.2, 0.5 and 1.5 ns in the next
+* three periods, high for 1 ns.
+VDIV divsource 0 pwl(0 {vdd} 0.28n {vdd} 0.3n 0 1.28n 0 1.3n {vdd}
++ 5.18n {vdd} 5.2n 0 6.18n 0 6.2n {vdd}
++ 9.48n {vdd} 9.5n 0 10.48n 0 10.5n {vdd}
 + 14.48n {vdd} 14.5n 0 15.48n 0 15.5n {vdd})
 RDIV divsource divdrive {200*rfac}
 XDIVDRV 0 vdd divdrive div INVx1_ASAP7_75t_R
@@ -43,7 +45,7 @@ let least = 1e9
 let fallmin = 1e9
 
 * EACH PERIOD
-foreach period 1 2 3 4
+foreach period 2 3 4
   let tstart = (($period - 1)*4 + 0.5)*1e-9
   let tref = -1
   let tdiv = -1

@@ -14,17 +14,18 @@ XCLOCK 0 vdd clockin ck INVx1_ASAP7_75t_R
 CWCK ck 0 {1f*wfac}
 
 * INPUTS
-* INP sees VC: its share of the 360 fF on VC, held at VMID through 100 kohm.
-* INN sees a mid ladder tap: 2.5 kohm of ladder and the 20 kohm, 15.8 fF tap filter.
-* INN steps 0.8 ns after each rising CK edge so that INP - INN runs
+* Both inputs see a mid ladder tap: 2.5 kohm of ladder and the 20 kohm, 15.8 fF tap filter.
+* 15.8 fF is also the comparator's share of the 300 fF on VC. VC itself has no resistive
+* path, so its kick settles more slowly than a tap's; bench/adc.sp covers that case.
+* INN steps 2 ns after each rising CK edge, once the precharge kick has settled, so that INP - INN runs
 * -10 +10 -10 +1 -1 +1 -1 mV, and Q toggles every cycle from the second.
-.param vmid=0.42 rin=100k cin=19f rtap=22.5k ctap=15.8f
+.param vmid=0.42 rin=22.5k cin=15.8f rtap=22.5k ctap=15.8f
 VINP inpsource 0 {vmid}
 RINP inpsource inp {rin*rfac}
 CINP inp 0 {cin*cfac}
-VINN innsource 0 pwl(0 {vmid+0.010} 1.8n {vmid+0.010} 1.81n {vmid-0.010} 5.8n {vmid-0.010} 5.81n {vmid+0.010}
-+ 9.8n {vmid+0.010} 9.81n {vmid-0.001} 13.8n {vmid-0.001} 13.81n {vmid+0.001}
-+ 17.8n {vmid+0.001} 17.81n {vmid-0.001} 21.8n {vmid-0.001} 21.81n {vmid+0.001})
+VINN innsource 0 pwl(0 {vmid+0.010} 3.0n {vmid+0.010} 3.01n {vmid-0.010} 7.0n {vmid-0.010} 7.01n {vmid+0.010}
++ 11.0n {vmid+0.010} 11.01n {vmid-0.001} 15.0n {vmid-0.001} 15.01n {vmid+0.001}
++ 19.0n {vmid+0.001} 19.01n {vmid-0.001} 23.0n {vmid-0.001} 23.01n {vmid+0.001})
 RINN innsource inn {rtap*rfac}
 CINN inn 0 {ctap*cfac}
 
@@ -85,14 +86,14 @@ foreach cycle 2 3 4 5 6 7
   end
 end
 
-* INPUT CAPACITANCE FROM THE 11 MV STEP OF INN AT 9.8 NS, CK LOW
+* INPUT CAPACITANCE FROM THE 11 MV STEP OF INN AT 11 NS, CK LOW
 let iin = (v(innsource) - v(inn))/@rinn[resistance]
 let qin = -1
-meas tran qin integ iin from=9.8e-9 to=12.8e-9
+meas tran qin integ iin from=11.0e-9 to=12.95e-9
 let vstart = -1
 let vstop = -1
-meas tran vstart find v(inn) at=9.79e-9
-meas tran vstop find v(inn) at=12.8e-9
+meas tran vstart find v(inn) at=10.99e-9
+meas tran vstop find v(inn) at=12.95e-9
 if qin = -1 | vstart < 0 | vstop < 0
   let failed = 1
 end

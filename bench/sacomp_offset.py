@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Input offset of atc_sacomp over fixed seeds of emulated threshold mismatch."""
-
 import os
 import re
 import subprocess

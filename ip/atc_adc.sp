@@ -1,12 +1,11 @@
-* Flash ADC: 19 StrongARM comparators on a resistor ladder
 .subckt atc_adc VDD VSS CK VIN VRH VRL Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17 Q18
 
 * CLOCK BUFFER
-* Two stages keep the CK pin near 1.5 fF and give the 19 tails a 20 ps edge.
+* Two stages keep the CK pin load small and give the 19 comparators a sharp edge.
 NCKFIRST CKBAR CK VSS VSS nmos_lvt l=20n nfin=8 $ fan-out 6 into last stage
 NPCKFIRST CKBAR CK VDD VDD pmos_lvt l=20n nfin=16 $ fan-out 6 into last stage
-NCKLAST CKLOCAL CKBAR VSS VSS nmos_lvt l=20n nfin=48 $ falls within the 300 ps pulse
-NPCKLAST CKLOCAL CKBAR VDD VDD pmos_lvt l=20n nfin=96 $ 19 tails, 20 ps rise
+NCKLAST CKLOCAL CKBAR VSS VSS nmos_lvt l=20n nfin=48 $ fan-out 6 into 19 comparators
+NPCKLAST CKLOCAL CKBAR VDD VDD pmos_lvt l=20n nfin=96 $ fan-out 6, rise starts the tails
 
 * LADDER
 XLADDER VSS VRH VRL T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 atc_ladder

@@ -1,4 +1,3 @@
-* Resistor ladder for the flash ADC, with a filtered output at each tap
 .subckt atc_ladder VSS VRH VRL T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18
 
 * SEGMENTS

@@ -1,13 +1,12 @@
-* StrongARM comparator with a NOR set-reset latch
 .subckt atc_sacomp VDD VSS CK INP INN Q QB
 
 * INPUT PAIR AND TAIL
 NINP DRAINP INP TAIL VSS nmos_lvt l=20n nfin=48 $ 15mV/sqrt(48): pair sigma 3.1 mV
 NINN DRAINN INN TAIL VSS nmos_lvt l=20n nfin=48 $ matches NINP
-NTAIL TAIL CK VSS VSS nmos_lvt l=20n nfin=24 $ decision at ss
+NTAIL TAIL CK VSS VSS nmos_lvt l=20n nfin=24 $ 45 ps decision at ss
 
 * REGENERATIVE LATCH
-NLATP LATP LATN DRAINP VSS nmos_lvt l=20n nfin=6 $ gain 0.2 to input: 1.2 mV of offset
+NLATP LATP LATN DRAINP VSS nmos_lvt l=20n nfin=6 $ gain 0.2 to input: 1.3 mV of offset
 NLATN LATN LATP DRAINN VSS nmos_lvt l=20n nfin=6 $ matches NLATP
 NPLATP LATP LATN VDD VDD pmos_lvt l=20n nfin=6 $ restores high side to VDD
 NPLATN LATN LATP VDD VDD pmos_lvt l=20n nfin=6 $ matches NPLATP
@@ -15,11 +14,11 @@ NPLATN LATN LATP VDD VDD pmos_lvt l=20n nfin=6 $ matches NPLATP
 * PRECHARGE
 * TAIL is precharged too. Left floating, it charges back to VIN - Vth for nanoseconds
 * and returns the input pair's channel charge to VIN only partly by the next edge.
-NPRELATP LATP CK VDD VDD pmos_lvt l=20n nfin=4 $ resets outputs within 100 ps
+NPRELATP LATP CK VDD VDD pmos_lvt l=20n nfin=4 $ reset well inside the low phase
 NPRELATN LATN CK VDD VDD pmos_lvt l=20n nfin=4 $ matches NPRELATP
 NPREDRAINP DRAINP CK VDD VDD pmos_lvt l=20n nfin=4 $ clears pair drains, no memory
 NPREDRAINN DRAINN CK VDD VDD pmos_lvt l=20n nfin=4 $ matches NPREDRAINP
-NPRETAIL TAIL CK VDD VDD pmos_lvt l=20n nfin=4 $ returns the kick charge within 0.1 ns
+NPRETAIL TAIL CK VDD VDD pmos_lvt l=20n nfin=4 $ same tail state every cycle
 
 * OUTPUT BUFFERS
 * Equal inverters isolate LATP and LATN from the latch, whose input load depends on

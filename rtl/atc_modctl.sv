@@ -16,7 +16,9 @@ module atc_modctl (
 );
 
     localparam int TAIL_CENTRE = 9;
-    localparam int TAIL_FIRST  = 15;  // 9 + M, first period after release
+    // The divider adds six cycles of its own after release (two synchroniser flops at half
+    // rate and the prescaler phase), so a first tail of 9 gives a first period of Nint + M.
+    localparam int TAIL_FIRST  = 9;
 
     logic              started;  // first load strobe seen
     logic signed [2:0] y_prev;

@@ -66,19 +66,19 @@ module modctl_tb;
 
         // HELD IN RESET
         #1000;
-        check(tail == 15, "tail 15 while held");
+        check(tail == 9, "first tail while held");
         check(base == 11 && nint_q == 20, "base from live Nint while held");
         nint = 5'd24;
         #10;
         check(base == 15, "base follows Nint while held");
         therm = therm_for(-2, 0);
         #10;
-        check(tail == 15, "tail 15 whatever the latches");
+        check(tail == 9, "first tail whatever the latches");
 
         // FIRST PERIOD AFTER RELEASE
         div_rst_n = 1;
         #500;
-        check(tail == 15, "tail 15 in the first period");
+        check(tail == 9, "first tail in the first period");
         strobe();
         check(nint_q == 24 && base == 15 && alpha_q == 64, "registers loaded at the first strobe");
         // y[n-1] = 0 after the first strobe, whatever the latches held
@@ -135,11 +135,11 @@ module modctl_tb;
         #10;
         check(tail == 15, "tail 15 at y = -2 after y = 2");
 
-        // RESET AGAIN CLEARS y[n-1] AND FORCES 15
+        // RESET AGAIN CLEARS y[n-1] AND FORCES THE FIRST TAIL
         div_rst_n = 0;
         alpha = 8'sd77;
         #10;
-        check(tail == 15, "tail 15 after a second reset");
+        check(tail == 9, "first tail after a second reset");
         check(alpha_sample == 8'sd77, "alpha from the port while held");
         div_rst_n = 1;
         strobe();

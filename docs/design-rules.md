@@ -45,7 +45,7 @@ ADC output is a thermometer code that fills from `Q0` up as VIN rises.
 | quantity | value |
 |---|---|
 | reference | 250 MHz, rising edges at t_n |
-| loop test point | N = 20.25 (Nint = 20, alpha = 0.25), 5.0625 GHz |
+| loop test point | N = 20.125 (Nint = 20, alpha = 0.125), 5.03125 GHz |
 | ADC step | Delta = 32 mV, fine step 8 mV, 19 thresholds at VMID + Delta(-2.25 + 0.25 j), j = 0..18 |
 | ladder ends | VRL = VMID - 80 mV, VRH = VMID + 80 mV, VMID = 0.42 V at typical |
 | pump | Icp = k C_tot Delta f, k = 0.95, C_tot about 360 fF, so about Nint x 2.7 uA |

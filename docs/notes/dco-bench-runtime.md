@@ -19,6 +19,7 @@ Fix:
   set from the frequency just measured, with 15 % margin, instead of from a fixed
   worst-case guess.
 
-What remains is about 10 s per point on average. The full sweep takes the time recorded
-in the datasheet for the tt run of bench `dco`, well above the few minutes that were
-aimed for. A shorter sweep would need fewer fine switches, which the port list fixes.
+What remains is about 16 s per point on average at tt. The whole bench (132 points) ran
+for 17 minutes at tt with two processes on a shared machine, well above the few minutes
+that were aimed for. A shorter sweep would need fewer fine switches, which the port list
+fixes, or fewer points than every band at both ends of the fine range.
