@@ -41,6 +41,8 @@ LOOP_CYCLES = 80  # reference edges after the step: about 16 to settle, then the
 LOCK10_CYCLES = 10
 
 PRESET_MARGIN = 6
+# The comparators' first decision stops the default tolerances with "timestep too small".
+LOOP_OPTIONS = ".option method=trap reltol=1e-4 chgtol=1e-16"
 
 # LOOP GAIN
 PROPORTIONAL_GAIN = 0.1  # phase correction per reference period, about 4 MHz bandwidth
@@ -216,7 +218,7 @@ def write_deck(workdir, mode, vdd, header, netlist, logic_vvp, divider_vvp, fit,
                  + [f"ICP{i}" for i in range(5, -1, -1)] + [f"CB{i}" for i in range(5, -1, -1)]
                  + [f"FT{i}" for i in range(63, -1, -1)])
     lines = [f"* aritileclock {mode} at {os.environ.get('SIGNOFF_CORNER', 'tt')}",
-             f'.include "{header}"', f'.include "{netlist}"', *PARENTS, ".option method=trap klu", f"Vdd vdd 0 pwl(0 0 100p {vdd})",
+             f'.include "{header}"', f'.include "{netlist}"', *PARENTS, LOOP_OPTIONS, f"Vdd vdd 0 pwl(0 0 100p {vdd})",
              "* REFERENCE", f"Vref refsrc 0 pwl({reference_pwl(edges, vdd)})", "Rref refsrc refin 100",
              "Xrefbuf vdd 0 refin REF atc_refbuf",
              "* LOGIC", f"Vrst rstsrc 0 pwl(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 20e-12:.3e} {vdd})",
@@ -231,8 +233,12 @@ def write_deck(workdir, mode, vdd, header, netlist, logic_vvp, divider_vvp, fit,
              f"[{' '.join('a_' + n for n in logic_out)} FDC_ON CLAMP] bridge_out",
              f".model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=15e-12 t_fall=15e-12",
              "Rfdc FDC_ON 0 100k", "Rclamp CLAMP 0 100k"]
+    # The behavioural oscillator reads its codes straight from the bridges: the kit inverters
+    # stand only before transistor blocks, and 140 of them would slow every step.
+    behavioural_codes = [name for name in logic_out if name[:2] in ("FT", "CB")] if mode == "loop" else []
     for name in logic_out:
-        lines.append(f"Xi_{name} 0 vdd a_{name} {name} {KIT_INV}")
+        if name not in behavioural_codes:
+            lines.append(f"Xi_{name} 0 vdd a_{name} {name} {KIT_INV}")
     lines += ["* FDC",
               "Xbias vdd 0 REF ICP0 ICP1 ICP2 ICP3 ICP4 ICP5 IBP IBN VRH VRL VMID atc_bias",
               "Xpd vdd 0 REF DIV UP atc_pd",
@@ -246,8 +252,9 @@ def write_deck(workdir, mode, vdd, header, netlist, logic_vvp, divider_vvp, fit,
         lines.append(f"Xdco vdd 0 {' '.join(nets('CB', 6))} {' '.join(nets('FT', 64))} RING atc_dco")
     else:
         band, codes, freqs = fit
-        count = " + ".join(f"v(FT{i})" for i in range(64))
-        lines += [f"Bcount count 0 V = ({count}) / {vdd}",
+        # bridges carry the inverted code, so a low bridge output is a unit switched in
+        count = " + ".join(f"v(a_FT{i})" for i in range(64))
+        lines += [f"Bcount count 0 V = 64 - ({count}) / {vdd}",
                   "aosc count d_osc_out oscillator",
                   f".model oscillator d_osc cntl_array=[{' '.join(str(c) for c in codes)}] "
                   f"freq_array=[{' '.join(f'{f:.6e}' for f in freqs)}] duty_cycle=0.5 init_phase=0 "
@@ -256,7 +263,7 @@ def write_deck(workdir, mode, vdd, header, netlist, logic_vvp, divider_vvp, fit,
                   f".model bridge_ring dac_bridge out_low=0 out_high={vdd} t_rise=15e-12 t_fall=15e-12",
                   "Rring ring_drive RING 300"]
         for i in range(6):
-            lines.append(f"Ccb{i} CB{i} 0 0.3f")
+            lines.append(f"Rcb{i} a_CB{i} 0 100k")
     lines += ["Xbuf vdd 0 RING CKOUT CKDCO atc_dcobuf", "Ctile CKOUT 0 20f"]
     lines.append("* DIVIDER")
     if mode == "lock10":
@@ -273,7 +280,10 @@ def write_deck(workdir, mode, vdd, header, netlist, logic_vvp, divider_vvp, fit,
     if mode == "lock10":
         probes += therm
     max_step = "2p" if mode == "lock10" else "10p"
-    lines += [f".tran 1p {tstop:.6e} 0 {max_step}", ".control", "set wr_singlescale", "set wr_vecnames",
+    # Only the probes are kept: the kit cells' parasitics bring some 12,000 nodes.
+    lines += [".save " + " ".join(f"v({probe})" for probe in probes), f".tran 1p {tstop:.6e} 0 {max_step}", ".control",
+              # XSPICE devices would cut trtol to 1 for the whole circuit; the block benches run at 7.
+              "set xtrtol=7", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=12", "run",
               f"wrdata waves.txt {' '.join(f'v({p})' for p in probes)}", ".endc", ".end"]
     deck = workdir / f"{mode}.sp"

@@ -6,7 +6,7 @@ oneshot: DN width in DCO periods, d1, d2 and CKADC width of atc_oneshot
 .include ../ip/atc_refbuf.sp
 
 * SUPPLY
-VDD vdd 0 {vdd}
+VDD vdd 0 pwl(0 0 100p {vdd})
 
 * DCO CLOCK
 * source, kit inverter and an INVx4 standing in for the dcobuf tap

@@ -4,7 +4,7 @@ pd: UP width against the REF-to-DIV delay of atc_pd
 .include ../ip/atc_pd.sp
 
 * SUPPLY
-VDD vdd 0 {vdd}
+VDD vdd 0 pwl(0 0 100p {vdd})
 
 * REFERENCE
 * 250 MHz through a kit inverter and atc_refbuf, rising REF edges near 1, 5, 9, 13 ns

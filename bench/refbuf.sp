@@ -4,7 +4,7 @@ refbuf: REF edge of atc_refbuf into the phase detector and the logic clock
 .include ../ip/atc_pd.sp
 
 * SUPPLY
-VDD vdd 0 {vdd}
+VDD vdd 0 pwl(0 0 100p {vdd})
 
 * REFERENCE
 VREF refsource 0 pulse({vdd} 0 0.48n 20p 20p 1.98n 4n)
