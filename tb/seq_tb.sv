@@ -48,13 +48,14 @@ module seq_tb;
     endtask
 
     // Late-binding divider: base count, tail read, LD, then DIV after the tail.
-    // Held low while div_rst_n is low.
+    // Held low while div_rst_n is low; after release its synchroniser adds six cycles.
     initial begin
         int tail_now;
         div_clk = 0;
         div_ld = 0;
         forever begin
             @(posedge div_rst_n);
+            #(DCO_PERIOD * 6);
             while (div_rst_n) begin
                 #(DCO_PERIOD * base);
                 tail_now = tail;
@@ -89,7 +90,7 @@ module seq_tb;
         repeat (3) @(posedge clk_ref);
         #100;
         check(div_rst_n == 0 && pre == 1 && fdc_on == 0, "held after reset");
-        check(tail == 15 && base == 11 && icp == 20, "modulus and pump code at start");
+        check(tail == 9 && base == 11 && icp == 20, "modulus and pump code at start");
         check(cb == 37 && ft == 64'hffff_ffff && !clamp, "codes at presets");
 
         // a stray divider edge while held must not release PRE
@@ -118,7 +119,7 @@ module seq_tb;
         check(pre == 1, "PRE high up to the divider edge");
         #1;
         check(pre == 0 && fdc_on == 1, "PRE released at the first divider edge");
-        check(tails_read.size() == 1 && tails_read[0] == 15, "first period read tail 15");
+        check(tails_read.size() == 1 && tails_read[0] == 9, "first period read tail 9");
         check(t_first_div - t_release > REF_PERIOD + 5.5 * DCO_PERIOD &&
               t_first_div - t_release < REF_PERIOD + 6.5 * DCO_PERIOD,
               "first divider edge trails its reference edge by about 6 cycles");
