@@ -10,6 +10,7 @@ transistors does not fit the run-time budget (README, "Run times").
 import argparse
 import math
 import os
+import re
 import subprocess
 import sys
 import time
@@ -41,8 +42,11 @@ LOOP_CYCLES = 80  # reference edges after the step: about 16 to settle, then the
 LOCK10_CYCLES = 10
 
 PRESET_MARGIN = 6
-# The comparators' first decision stops the default tolerances with "timestep too small".
-LOOP_OPTIONS = ".option method=trap reltol=1e-4 chgtol=1e-16"
+# The default charge tolerance stops the run with "timestep too small" at power-up.
+LOOP_OPTIONS = ".option method=trap chgtol=1e-16"
+
+# A run that has not finished by then fails; the sign-off entry allows 50 minutes in all.
+RUN_MINUTES = 42
 
 # LOOP GAIN
 PROPORTIONAL_GAIN = 0.1  # phase correction per reference period, about 4 MHz bandwidth
@@ -63,13 +67,18 @@ def env(name):
 
 def run_ngspice(deck, workdir, minutes):
     log = deck.with_suffix(".log")
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=out, stderr=subprocess.STDOUT,
-                              timeout=minutes * 60)
+    try:
+        with open(log, "w") as out:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=out, stderr=subprocess.STDOUT,
+                                  timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SystemExit(f"loop bench: ngspice did not finish {deck.name} within {minutes} minutes") from None
     text = log.read_text(errors="replace")
     if done.returncode != 0 or "simulation(s) aborted" in text or "Timestep too small" in text:
         raise SystemExit(f"loop bench: ngspice failed on {deck.name} (exit {done.returncode}); see {log}")
-    if "Error" in text.replace("Error on line", "Error") and "error:" in text.lower():
+    # d_cosim's Icarus shim reports a time step that ngspice took back after the logic had
+    # seen it; the logic is clocked well away from such steps (docs/notes/loop-cosim-time-reversal.md).
+    if re.search(r"(?m)^\s*Error(?!: time reversal \S+ in Icarus Shim VPI!$)", text):
         raise SystemExit(f"loop bench: ngspice reported an error on {deck.name}; see {log}")
     return text
 
@@ -164,6 +173,35 @@ def divider_delay(header, netlist, workdir, vdd, f_clock):
     return delay, max(1, int(round(high / period))), first - 20
 
 
+def settled_bias(header, netlist, workdir, vdd):
+    """Every node voltage of the bias block and the pump at their DC operating point.
+
+    The bias takes some 60 ns to settle from power-up, longer than the whole start of a
+    loop run, and the loop deck as a whole has no DC operating point. So the bias and the
+    pump (PRE on, at this corner's ICP code for Nint) are solved alone, and the loop
+    starts from their voltages.
+    """
+    deck = workdir / "biasfit.sp"
+    code = [f"V{name} {name} 0 {vdd if (NINT >> i) & 1 else 0}" for i, name in enumerate(nets("ICP", 6))]
+    lines = ["* bias operating point", f'.include "{header}"', f'.include "{netlist}"', LOOP_OPTIONS,
+             f"Vdd vdd 0 {vdd}", "Vref REF 0 0", *code, f"Vpre PRE 0 {vdd}",
+             "Xbias vdd 0 REF ICP0 ICP1 ICP2 ICP3 ICP4 ICP5 IBP IBN VRH VRL VMID atc_bias",
+             "Xcp vdd 0 0 0 IBP IBN PRE VMID VC atc_cp",
+             ".control", "op", "print all > biasfit.txt", ".endc", ".end"]
+    deck.write_text("\n".join(lines) + "\n")
+    run_ngspice(deck, workdir, 5)
+    found = {}
+    for line in (workdir / "biasfit.txt").read_text().splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=":
+            found[words[0]] = float(words[2])
+    wanted = {"ibp", "ibn", "vrh", "vrl", "vmid", "vc"}
+    if not wanted <= set(found):
+        raise SystemExit(f"loop bench: the bias operating point lacks {sorted(wanted - set(found))}")
+    return {name: value for name, value in found.items()
+            if name in wanted or name.startswith(("xbias.", "xcp."))}
+
+
 # LOGIC
 
 def compile_logic(workdir, parameters, divider_fit):
@@ -211,14 +249,19 @@ def nets(prefix, count):
     return [f"{prefix}{i}" for i in range(count)]
 
 
-def write_deck(workdir, mode, vdd, header, netlist, logic_vvp, divider_vvp, fit, tstop, divider_fit):
+def write_deck(workdir, mode, vdd, header, netlist, logic_vvp, divider_vvp, fit, tstop, divider_fit, bias):
     edges = reference_edges(int((tstop - FIRST_REF_EDGE) / T_REF) + 2)
     therm = nets("Q", 19)
+    # The deck has no DC operating point, and the bias would take some 60 ns to settle
+    # from a supply ramp, so the run starts at full supply from the bias block's settled
+    # voltages (uic), every other node at zero.
+    supply = f"Vdd vdd 0 {vdd}"
+    osc_supply = "vdd"
     logic_out = (["B4", "B3", "B2", "B1", "B0", "T3", "T2", "T1", "T0", "RSTN", "PRE"]
                  + [f"ICP{i}" for i in range(5, -1, -1)] + [f"CB{i}" for i in range(5, -1, -1)]
                  + [f"FT{i}" for i in range(63, -1, -1)])
     lines = [f"* aritileclock {mode} at {os.environ.get('SIGNOFF_CORNER', 'tt')}",
-             f'.include "{header}"', f'.include "{netlist}"', *PARENTS, LOOP_OPTIONS, f"Vdd vdd 0 pwl(0 0 100p {vdd})",
+             f'.include "{header}"', f'.include "{netlist}"', *PARENTS, LOOP_OPTIONS, supply,
              "* REFERENCE", f"Vref refsrc 0 pwl({reference_pwl(edges, vdd)})", "Rref refsrc refin 100",
              "Xrefbuf vdd 0 refin REF atc_refbuf",
              "* LOGIC", f"Vrst rstsrc 0 pwl(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 20e-12:.3e} {vdd})",
@@ -249,7 +292,7 @@ def write_deck(workdir, mode, vdd, header, netlist, logic_vvp, divider_vvp, fit,
         lines.append(f"Xl_{q} 0 vdd {q} {q}_load {KIT_INV}")
     lines.append("* OSCILLATOR")
     if mode == "lock10":
-        lines.append(f"Xdco vdd 0 {' '.join(nets('CB', 6))} {' '.join(nets('FT', 64))} RING atc_dco")
+        lines.append(f"Xdco {osc_supply} 0 {' '.join(nets('CB', 6))} {' '.join(nets('FT', 64))} RING atc_dco")
     else:
         band, codes, freqs = fit
         # bridges carry the inverted code, so a low bridge output is a unit switched in
@@ -264,10 +307,10 @@ def write_deck(workdir, mode, vdd, header, netlist, logic_vvp, divider_vvp, fit,
                   "Rring ring_drive RING 300"]
         for i in range(6):
             lines.append(f"Rcb{i} a_CB{i} 0 100k")
-    lines += ["Xbuf vdd 0 RING CKOUT CKDCO atc_dcobuf", "Ctile CKOUT 0 20f"]
+    lines += [f"Xbuf {osc_supply} 0 RING CKOUT CKDCO atc_dcobuf", "Ctile CKOUT 0 20f"]
     lines.append("* DIVIDER")
     if mode == "lock10":
-        lines.append("Xdiv vdd 0 CKDCO RSTN B0 B1 B2 B3 B4 T0 T1 T2 T3 DIV LD atc_div")
+        lines.append(f"Xdiv {osc_supply} 0 CKDCO RSTN B0 B1 B2 B3 B4 T0 T1 T2 T3 DIV LD atc_div")
     else:
         delay = divider_fit[0]
         lines += [f"adiv_in [CKDCO RSTN B4 B3 B2 B1 B0 T3 T2 T1 T0] [dv_ck dv_rst dv_b4 dv_b3 dv_b2 dv_b1 dv_b0 "
@@ -281,7 +324,9 @@ def write_deck(workdir, mode, vdd, header, netlist, logic_vvp, divider_vvp, fit,
         probes += therm
     max_step = "2p" if mode == "lock10" else "10p"
     # Only the probes are kept: the kit cells' parasitics bring some 12,000 nodes.
-    lines += [".save " + " ".join(f"v({probe})" for probe in probes), f".tran 1p {tstop:.6e} 0 {max_step}", ".control",
+    settled = [f"v({name})={value:.5f}" for name, value in bias.items()]
+    lines += [".ic " + " ".join(settled[k:k + 8]) for k in range(0, len(settled), 8)]
+    lines += [".save " + " ".join(f"v({probe})" for probe in probes), f".tran 1p {tstop:.6e} 0 {max_step} uic", ".control",
               # XSPICE devices would cut trtol to 1 for the whole circuit; the block benches run at 7.
               "set xtrtol=7", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=12", "run",
@@ -410,6 +455,8 @@ def main():
     if args.mode == "loop":
         divider_fit = divider_delay(header, netlist, workdir, vdd, target)
         print(f"fit_div_delay_ps = {divider_fit[0] * 1e12:.2f}")
+    bias = settled_bias(header, netlist, workdir, vdd)
+    print(f"fit_vmid_v = {bias['vmid']:.4f}")
     fit_seconds = time.time() - began
     logic_vvp, divider_vvp = compile_logic(workdir, {"NINT": NINT, "ALPHA": round(ALPHA * 256), "KP": kp, "KI": ki,
                                                      "BAND": band, "FINE": fine, "QNC": 1, "START_CYCLES": START_CYCLES},
@@ -417,9 +464,9 @@ def main():
     cycles = args.cycles or (LOOP_CYCLES if args.mode == "loop" else LOCK10_CYCLES + 1)
     tstop = FIRST_REF_EDGE + (STEP_EDGE + cycles) * T_REF + 0.5e-9
     deck, probes, edges = write_deck(workdir, args.mode, vdd, header, netlist, logic_vvp, divider_vvp,
-                                     (band, codes, freqs), tstop, divider_fit)
+                                     (band, codes, freqs), tstop, divider_fit, bias)
     began_run = time.time()
-    run_ngspice(deck, workdir, 110)
+    run_ngspice(deck, workdir, RUN_MINUTES)
     run_seconds = time.time() - began_run
     figures, data, ref, div, dco, phase, t_on = analyse(args.mode, workdir, probes, vdd, edges)
     plot(workdir, args.mode, data, ref, div, dco, phase, t_on, figures)

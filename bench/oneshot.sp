@@ -84,11 +84,17 @@ foreach frequency 5.0625e9 6e9
   let tdnf = -1
   let tupf = -1
   meas tran tdiv when v(div)=$&half rise=1 td=$&tstart
-  meas tran tckr when v(ckadc)=$&half rise=1 td=$&tstart
-  meas tran tckf when v(ckadc)=$&half fall=1 td=$&tstart
-  meas tran tdnr when v(dn)=$&half rise=1 td=$&tstart
-  meas tran tdnf when v(dn)=$&half fall=1 td=$&tstart
-  meas tran tupf when v(up)=$&half fall=1 td=$&tstart
+  * the other edges are taken from that divider edge on: the pulses of the first one
+  * may still be ending at tstart
+  let tfrom = tstart
+  if tdiv > 0
+    let tfrom = tdiv
+  end
+  meas tran tckr when v(ckadc)=$&half rise=1 td=$&tfrom
+  meas tran tckf when v(ckadc)=$&half fall=1 td=$&tfrom
+  meas tran tdnr when v(dn)=$&half rise=1 td=$&tfrom
+  meas tran tdnf when v(dn)=$&half fall=1 td=$&tfrom
+  meas tran tupf when v(up)=$&half fall=1 td=$&tfrom
   if tdiv < 0 | tckr < tdiv | tckf < tckr | tdnr < tdiv | tdnf < tdnr | tupf < tdiv
     echo oneshot: missing edge at $frequency Hz
     let failed = 1

@@ -1,54 +1,187 @@
 * Divider-fired one-shot: ADC clock and a pump-down pulse of six DCO periods
+
+* STATIC MASTER-SLAVE FLIP-FLOP
+* Transmission-gate master and slave with clocked-inverter keepers. Every node has a
+* DC path, so the block holds its state between divider edges at any corner.
+.subckt atc_oneshot_dff VDD VSS D CK Q QB
+NCKBP CKB CK VDD VDD pmos_rvt l=20n nfin=2 $ local clock inverse
+NCKBN CKB CK VSS VSS nmos_rvt l=20n nfin=2 $ local clock inverse
+NM1N D CKB M VSS nmos_rvt l=20n nfin=2 $ master open while CK low
+NM1P D CK M VDD pmos_rvt l=20n nfin=2 $ master open while CK low
+NMIP MB M VDD VDD pmos_rvt l=20n nfin=2 $ master inverter
+NMIN MB M VSS VSS nmos_rvt l=20n nfin=2 $ master inverter
+NMKP1 MKP MB VDD VDD pmos_rvt l=20n nfin=1 $ master keeper, minimum
+NMKP2 M CKB MKP VDD pmos_rvt l=20n nfin=1 $ keeper on while CK high
+NMKN2 M CK MKN VSS nmos_rvt l=20n nfin=1 $ keeper on while CK high
+NMKN1 MKN MB VSS VSS nmos_rvt l=20n nfin=1 $ master keeper, minimum
+NS1N MB CK QB VSS nmos_rvt l=20n nfin=2 $ slave open while CK high
+NS1P MB CKB QB VDD pmos_rvt l=20n nfin=2 $ slave open while CK high
+NSIP Q QB VDD VDD pmos_rvt l=20n nfin=2 $ output inverter
+NSIN Q QB VSS VSS nmos_rvt l=20n nfin=2 $ output inverter
+NSKP1 SKP Q VDD VDD pmos_rvt l=20n nfin=1 $ slave keeper, minimum
+NSKP2 QB CK SKP VDD pmos_rvt l=20n nfin=1 $ keeper on while CK low
+NSKN2 QB CKB SKN VSS nmos_rvt l=20n nfin=1 $ keeper on while CK low
+NSKN1 SKN Q VSS VSS nmos_rvt l=20n nfin=1 $ slave keeper, minimum
+CWCKB CKB VSS {0.15f*wfac}
+CWM M VSS {0.15f*wfac}
+CWMB MB VSS {0.15f*wfac}
+CWQB QB VSS {0.15f*wfac}
+CWQ Q VSS {0.15f*wfac}
+CWMKP MKP VSS {0.15f*wfac}
+CWMKN MKN VSS {0.15f*wfac}
+CWSKP SKP VSS {0.15f*wfac}
+CWSKN SKN VSS {0.15f*wfac}
+.ends atc_oneshot_dff
+
+* FLIP-FLOP WITH ASYNCHRONOUS RESET
+* R forces the master (NAND) and the slave (NOR) together, so Q stays low when R
+* falls while CK is still high, and the next rising clock edge sets it again.
+.subckt atc_oneshot_dffr VDD VSS D CK R Q
+NCKBP CKB CK VDD VDD pmos_rvt l=20n nfin=2 $ local clock inverse
+NCKBN CKB CK VSS VSS nmos_rvt l=20n nfin=2 $ local clock inverse
+NRBP RB R VDD VDD pmos_rvt l=20n nfin=2 $ reset inverse
+NRBN RB R VSS VSS nmos_rvt l=20n nfin=2 $ reset inverse
+NM1N D CKB M VSS nmos_rvt l=20n nfin=2 $ master open while CK low
+NM1P D CK M VDD pmos_rvt l=20n nfin=2 $ master open while CK low
+NMAP1 MB M VDD VDD pmos_rvt l=20n nfin=2 $ master NAND with RB
+NMAP2 MB RB VDD VDD pmos_rvt l=20n nfin=2 $ reset forces MB high
+NMAN1 MB M MAN VSS nmos_rvt l=20n nfin=2 $ master NAND stack
+NMAN2 MAN RB VSS VSS nmos_rvt l=20n nfin=2 $ master NAND stack
+NMKP1 MKP MB VDD VDD pmos_rvt l=20n nfin=1 $ master keeper, minimum
+NMKP2 M CKB MKP VDD pmos_rvt l=20n nfin=1 $ keeper on while CK high
+NMKN2 M CK MKN VSS nmos_rvt l=20n nfin=1 $ keeper on while CK high
+NMKN1 MKN MB VSS VSS nmos_rvt l=20n nfin=1 $ master keeper, minimum
+NS1N MB CK S VSS nmos_rvt l=20n nfin=2 $ slave open while CK high
+NS1P MB CKB S VDD pmos_rvt l=20n nfin=2 $ slave open while CK high
+NSOP1 SOP S VDD VDD pmos_rvt l=20n nfin=2 $ output NOR with R
+NSOP2 Q R SOP VDD pmos_rvt l=20n nfin=2 $ output NOR stack
+NSON1 Q S VSS VSS nmos_rvt l=20n nfin=2 $ output NOR
+NSON2 Q R VSS VSS nmos_rvt l=20n nfin=2 $ reset forces Q low
+NSKP1 SKP Q VDD VDD pmos_rvt l=20n nfin=1 $ slave keeper, minimum
+NSKP2 S CK SKP VDD pmos_rvt l=20n nfin=1 $ keeper on while CK low
+NSKN2 S CKB SKN VSS nmos_rvt l=20n nfin=1 $ keeper on while CK low
+NSKN1 SKN Q VSS VSS nmos_rvt l=20n nfin=1 $ slave keeper, minimum
+CWCKB CKB VSS {0.15f*wfac}
+CWRB RB VSS {0.15f*wfac}
+CWM M VSS {0.15f*wfac}
+CWMB MB VSS {0.15f*wfac}
+CWMAN MAN VSS {0.15f*wfac}
+CWS S VSS {0.15f*wfac}
+CWSOP SOP VSS {0.15f*wfac}
+CWQ Q VSS {0.15f*wfac}
+CWMKP MKP VSS {0.15f*wfac}
+CWMKN MKN VSS {0.15f*wfac}
+CWSKP SKP VSS {0.15f*wfac}
+CWSKN SKN VSS {0.15f*wfac}
+.ends atc_oneshot_dffr
+
 .subckt atc_oneshot VDD VSS DIV CKDCO CKADC DN
 
 * ARMING
-* ARM is set by the divider edge and cleared once the first CKDCO edge has
-* taken it, so the width of DIV never matters.
-XARMFF VSS VDD DIV VDD QN0 VDD ARMN DFFASRHQNx1_ASAP7_75t_R
-XARMINV VSS VDD ARMN ARM INVx1_ASAP7_75t_R
-CWARMN ARMN VSS {0.15f*wfac}
+* ARM is set by the divider edge and cleared by the DN flip-flop, so the width of DIV
+* never matters.
+XARM VDD VSS VDD DIV DNQ ARM atc_oneshot_dffr
 CWARM ARM VSS {0.15f*wfac}
 
-* TOKEN CHAIN
-* Each QN feeds the next D, so the token alternates in sign down the chain:
-* QN0 = !T0, QN1 = T1, ..., QN5 = T5.
-XT0 VSS VDD CKDCO ARM QN0 DFFHQNx1_ASAP7_75t_R
-XT1 VSS VDD CKDCO QN0 QN1 DFFHQNx1_ASAP7_75t_R
-XT2 VSS VDD CKDCO QN1 QN2 DFFHQNx1_ASAP7_75t_R
-XT3 VSS VDD CKDCO QN2 QN3 DFFHQNx1_ASAP7_75t_R
-XT4 VSS VDD CKDCO QN3 QN4 DFFHQNx1_ASAP7_75t_R
-XT5 VSS VDD CKDCO QN4 QN5 DFFHQNx1_ASAP7_75t_R
-CWQN0 QN0 VSS {0.15f*wfac}
-CWQN1 QN1 VSS {0.15f*wfac}
-CWQN2 QN2 VSS {0.15f*wfac}
-CWQN3 QN3 VSS {0.15f*wfac}
-CWQN4 QN4 VSS {0.15f*wfac}
-CWQN5 QN5 VSS {0.15f*wfac}
+* COUNT OF SIX PERIODS
+* DNQ rises on the first CKDCO edge after ARM and falls on the seventh. A three-bit
+* Johnson count runs only while DNQ is high and is cleared otherwise; c and not b marks
+* the sixth state, and also ends the two states outside the sequence.
+XDNQB VDD VSS DNQ DNQB atc_oneshot_inv
+XDN VDD VSS DNNEXT CKDCO DNQ DNQN atc_oneshot_dff
+XA VDD VSS ANEXT CKDCO A AB atc_oneshot_dff
+XB VDD VSS BNEXT CKDCO B BB atc_oneshot_dff
+XC VDD VSS CNEXT CKDCO C CB atc_oneshot_dff
+XANEXT VDD VSS DNQB C ANEXT atc_oneshot_nor2
+XBNEXT VDD VSS DNQB AB BNEXT atc_oneshot_nor2
+XCNEXT VDD VSS DNQB BB CNEXT atc_oneshot_nor2
+XDONEB VDD VSS C BB DONEB atc_oneshot_nand2
+XDNLOGIC VDD VSS DNQ DONEB ARM DNNEXTB atc_oneshot_aoi21
+XDNNEXT VDD VSS DNNEXTB DNNEXT atc_oneshot_inv
+CWDNQB DNQB VSS {0.15f*wfac}
+CWDNQN DNQN VSS {0.15f*wfac}
+CWA A VSS {0.15f*wfac}
+CWAB AB VSS {0.15f*wfac}
+CWB B VSS {0.15f*wfac}
+CWBB BB VSS {0.15f*wfac}
+CWC C VSS {0.15f*wfac}
+CWCB CB VSS {0.15f*wfac}
+CWANEXT ANEXT VSS {0.15f*wfac}
+CWBNEXT BNEXT VSS {0.15f*wfac}
+CWCNEXT CNEXT VSS {0.15f*wfac}
+CWDONEB DONEB VSS {0.15f*wfac}
+CWDNNEXTB DNNEXTB VSS {0.15f*wfac}
+CWDNNEXT DNNEXT VSS {0.15f*wfac}
+CWDNQ DNQ VSS {0.15f*wfac}
 CWCKDCO CKDCO VSS {1f*wfac}
 
 * DOWN PULSE
-* DN(next) = ARM | (DN & !T5): set by the first CKDCO edge after DIV,
-* cleared by the sixth. DN comes straight from a flip-flop, so it has no glitch.
-XDNLOGIC VSS VDD ARMN DNN QN5 DNNEXT OAI21x1_ASAP7_75t_R
-XDNFF VSS VDD CKDCO DNNEXT DNN DFFHQNx1_ASAP7_75t_R
-* Output inverter skewed (slow fall) to make up the flip-flop's faster
-* QN rise, so that the DN pulse is six periods at the port.
-NDNP DN DNN VDD VDD pmos_rvt l=20n nfin=4 $ fast rise
-NDNN DN DNN VSS VSS nmos_rvt l=20n nfin=3 $ slower fall than rise
-CWDNNEXT DNNEXT VSS {0.15f*wfac}
-CWDNN DNN VSS {0.15f*wfac}
+* Both edges of DN come from the one flip-flop through the same four inverters, so the
+* pulse keeps its six periods; the delay puts its start after the comparators decide.
+XDND1 VDD VSS DNQ DND1 atc_oneshot_inv_slow
+XDND2 VDD VSS DND1 DND2 atc_oneshot_inv_slow
+XDND3 VDD VSS DND2 DND3 atc_oneshot_inv_slow
+NDNP DN DND3 VDD VDD pmos_rvt l=20n nfin=4 $ drives the pump's sink switch
+NDNN DN DND3 VSS VSS nmos_rvt l=20n nfin=8 $ strong fall balances the chain
+CWDND1 DND1 VSS {0.15f*wfac}
+CWDND2 DND2 VSS {0.15f*wfac}
+CWDND3 DND3 VSS {0.15f*wfac}
 CWDN DN VSS {1f*wfac}
 
 * ADC CLOCK
-* CKADC follows ARM through a delay line: high from d1 after DIV until the
-* first CKDCO edge has cleared ARM (150-300 ps over 4-6 GHz).
-XDEL1 VSS VDD ARM DEL1 INVx1_ASAP7_75t_R
-XDEL2 VSS VDD DEL1 DEL2 INVx1_ASAP7_75t_R
+* CKADC follows ARM through a delay line: high from d1 after DIV until the first
+* CKDCO edge has cleared ARM.
+XDEL1 VDD VSS ARM DEL1 atc_oneshot_inv_slow
+XDEL2 VDD VSS DEL1 DEL2 atc_oneshot_inv_slow
+XDEL3 VDD VSS DEL2 DEL3 atc_oneshot_inv_slow
+XDEL4 VDD VSS DEL3 DEL4 atc_oneshot_inv_slow
+NCKPREP CKADCN DEL4 VDD VDD pmos_rvt l=20n nfin=4 $ predriver, fan-out of four
+NCKPREN CKADCN DEL4 VSS VSS nmos_rvt l=20n nfin=3 $ predriver, fan-out of four
+NCKDRP CKADC CKADCN VDD VDD pmos_rvt l=20n nfin=16 $ 41 fF of comparator clocks
+NCKDRN CKADC CKADCN VSS VSS nmos_rvt l=20n nfin=12 $ 41 fF of comparator clocks
 CWDEL1 DEL1 VSS {0.15f*wfac}
 CWDEL2 DEL2 VSS {0.15f*wfac}
-XCKPRE VSS VDD DEL2 CKADCN INVx2_ASAP7_75t_R
-XCKDRV VSS VDD CKADCN CKADC INVx6_ASAP7_75t_R
+CWDEL3 DEL3 VSS {0.15f*wfac}
+CWDEL4 DEL4 VSS {0.15f*wfac}
 CWCKADCN CKADCN VSS {0.15f*wfac}
 CWCKADC CKADC VSS {1f*wfac}
-
 .ends atc_oneshot
+
+* GATES
+.subckt atc_oneshot_inv VDD VSS A Y
+NP Y A VDD VDD pmos_rvt l=20n nfin=2 $ local logic
+NN Y A VSS VSS nmos_rvt l=20n nfin=2 $ local logic
+.ends atc_oneshot_inv
+
+.subckt atc_oneshot_inv_slow VDD VSS A Y
+NP Y A VDD VDD pmos_rvt l=60n nfin=1 $ long channel, about 20 ps a stage
+NN Y A VSS VSS nmos_rvt l=60n nfin=1 $ long channel, about 20 ps a stage
+.ends atc_oneshot_inv_slow
+
+.subckt atc_oneshot_nor2 VDD VSS A B Y
+NPA X A VDD VDD pmos_rvt l=20n nfin=2 $ series pull-up
+NPB Y B X VDD pmos_rvt l=20n nfin=2 $ series pull-up
+NNA Y A VSS VSS nmos_rvt l=20n nfin=1 $ parallel pull-down
+NNB Y B VSS VSS nmos_rvt l=20n nfin=1 $ parallel pull-down
+CWX X VSS {0.15f*wfac}
+.ends atc_oneshot_nor2
+
+.subckt atc_oneshot_nand2 VDD VSS A B Y
+NPA Y A VDD VDD pmos_rvt l=20n nfin=1 $ parallel pull-up
+NPB Y B VDD VDD pmos_rvt l=20n nfin=1 $ parallel pull-up
+NNA Y A X VSS nmos_rvt l=20n nfin=2 $ series pull-down
+NNB X B VSS VSS nmos_rvt l=20n nfin=2 $ series pull-down
+CWX X VSS {0.15f*wfac}
+.ends atc_oneshot_nand2
+
+* Y = not (A B + C)
+.subckt atc_oneshot_aoi21 VDD VSS A B C Y
+NPA X A VDD VDD pmos_rvt l=20n nfin=2 $ A or B pull-up, then C
+NPB X B VDD VDD pmos_rvt l=20n nfin=2 $ A or B pull-up, then C
+NPC Y C X VDD pmos_rvt l=20n nfin=2 $ series with the pair
+NNA Y A Z VSS nmos_rvt l=20n nfin=2 $ A B stack
+NNB Z B VSS VSS nmos_rvt l=20n nfin=2 $ A B stack
+NNC Y C VSS VSS nmos_rvt l=20n nfin=1 $ C alone
+CWX X VSS {0.15f*wfac}
+CWZ Z VSS {0.15f*wfac}
+.ends atc_oneshot_aoi21

@@ -33,7 +33,48 @@ uses a behavioural oscillator and divider fitted at the same corner to the trans
 and divider, with every other block on transistors, and `lock10` runs ten reference
 cycles with every block on transistors (see Run times).
 
-RESULTS_TABLE
+All block figures below are from the transistor schematics (ASAP7 BSIM-CMG, ideal
+passives scaled by the corner, estimated wire loads), run with
+`signoff sim signoff/pll.toml BENCH --corner tt` (or `ss,ff`) in this tree.
+
+| figure | tt | ss | ff | limit | bench |
+|---|---|---|---|---|---|
+| DCO lowest frequency | 3.054 GHz | not run whole | not run whole | ≤ 4.0 GHz | dco |
+| DCO highest frequency | 7.702 GHz | not run whole | not run whole | ≥ 6.0 GHz | dco |
+| least band overlap | 14.6 % | not run whole | not run whole | ≥ 10 % | dco |
+| fine step at 6 GHz | 2.03 MHz | not run whole | not run whole | ≤ 2.8 MHz | dco |
+| divider range ends | 8, 31 | 8, 31 | 8, 31 | 8, 31 | div |
+| divider count errors | 0 | 0 | 0 | 0 | div |
+| binding time, B = 5 at 6 GHz | 0.855 ns | 0.863 ns | 0.849 ns | ≥ 0.5 ns | div |
+| binding time, B = 7 at 4.125 GHz | 1.72 ns | 1.73 ns | 1.71 ns | | div |
+| comparator decision, 1 mV | 34.1 ps | 45.2 ps | 26.4 ps | ≤ 100 ps | sacomp |
+| comparator offset sigma, 20 seeds | 3.93 mV | 4.17 mV | 3.82 mV | ≤ 4 mV | sacomp_offset |
+| worst ADC threshold error | 3.05 mV | 1.88 mV | 4.75 mV | ≤ 4 mV | adc |
+| REF edge, 20–80 % | 11.3 ps | 17.4 ps | 7.6 ps | ≤ 20 ps | refbuf |
+| PD reset delay | 8.5 ps | 12.5 ps | 6.2 ps | | pd |
+| T_OC | 6.006 periods | no complete pulse | 5.995 periods | 5.99–6.01 | oneshot |
+| d1, DIV to CKADC | 140 ps | not measured | 96 ps | ≥ 30 ps | oneshot |
+| Icp error over VC 0.14–0.50 V | 4.3 % | 14.1 % | 4.0 % | ≤ 2 % | cp |
+| FDC gain k at ICP = 20 | 0.944 | 0.750 | 1.208 | 0.9–1.05 | bias |
+| logic outputs unknown after reset | 0 | | | 0 | reset (Icarus) |
+
+The DCO's ss and ff figures come from partial sweeps run outside sign-off
+(docs/attempts/range_high-1.md): at ss band 0 reaches only 4.97 GHz and at ff band 63
+bottoms out at 5.17 GHz, so the range rows fail there.
+
+The logic's unit benches (tb/, Icarus) pass: decode 114 checks, modctl 1232, filter
+50066, start-up sequence 18. Yosys synthesises atc_ctrl to 3671 generic cells, 159 of
+them flip-flops.
+
+The closed loop (bench `loop`, behavioural oscillator and divider fitted at the corner,
+every other block on transistors) ran its first 46.5 ns at tt, up to the sixth reference
+period after the FDC started: the divider was released on a reference edge, the FDC
+started at the first divider edge with VC at its preset, and the divider edges trailed
+their reference edges by 1.0 to 2.0 ns. In that run, started from a ramped supply, the
+pump had not reached its current, because the bias takes about 60 ns to settle, so VC
+barely moved and the loop had no valid phase information (docs/notes/loop-runtime.md).
+The bench now starts from the bias block's operating point. No run of `loop` or `lock10`
+has yet reached its figures: lock_tt and the other loop rows stand in `signoff/pending`.
 
 Rows that are not met stand in `signoff/pending` with their reason; `signoff run` prints
 them. Random jitter and phase noise are not reported yet: they will be estimates from
@@ -71,7 +112,23 @@ While designing, one bench at one corner runs with
 
 ## Run times
 
-RUN_TIMES
+Measured at tt on this machine, one ngspice thread a run:
+
+| bench | time |
+|---|---|
+| dco | 17 min (132 points, two ngspice processes) |
+| div | 7 min |
+| adc | 3.5 min |
+| sacomp_offset | 1.8 min (20 seeds) |
+| oneshot | 1 min |
+| cp, bias, pd, refbuf, sacomp | under 1 min each |
+| loop | about 12 s of CPU per simulated ns after the one-shot rewrite; the run needs some 360 ns, so it does not finish within its 42 minutes |
+| lock10 | not measured to its end |
+
+The closed loop with every block on transistors does not fit 30 minutes a corner: the
+settling run alone, with the oscillator and divider behavioural, needs over an hour at
+the present cost per step. So `loop` keeps the behavioural oscillator and divider, and
+`lock10` carries the transistors, as the specification allows; neither has finished yet.
 
 ## Repository
 

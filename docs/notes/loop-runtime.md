@@ -1,0 +1,32 @@
+# Loop bench: run time
+
+The closed loop on transistors does not fit 30 minutes at the typical corner, and neither,
+so far, does the settling run with the behavioural oscillator and divider.
+
+We timed the settling deck (behavioural oscillator and divider, every other block on
+transistors) on the first 12 to 46 ns of its run, one ngspice thread each, at tt:
+
+| deck | options | result |
+|---|---|---|
+| kit one-shot and PD | trap, default tolerances | 15 s a simulated ns; stopped at 19.3 ns, "timestep too small", at the first comparator decision |
+| kit one-shot and PD | trap, reltol 1e-4, chgtol 1e-16 | over 50 minutes for 46.5 ns, every node saved; not finished |
+| kit one-shot and PD | trap, chgtol 1e-16, trtol kept at 7 | 19 s a ns; stopped at 19.6 ns |
+| kit one-shot and PD | gear, default or chgtol 1e-16 | stopped at 0.36 ns and at 19.9 ns |
+| own static one-shot | trap, chgtol 1e-16, trtol kept at 7 | 46.5 ns in 9.5 minutes, 12 s a ns; finished |
+
+Over a 12 ns window before the FDC starts, the deck took 242 s with every block, 240 s
+without the ADC and 98 s without the one-shot and the phase detector
+(fdc-oneshot-static-flops.md). Each BSIM-CMG device costs about 7 us an iteration, and the
+kit cells bring their extracted parasitics.
+
+The settling run needs some 90 reference periods after the FDC starts (about 16 to settle,
+then the 64 that the frequency error is averaged over), so at 12 s a ns it takes over an
+hour, which is more than its sign-off entry allows. Two things stand in the way of a
+shorter run:
+- The bias takes about 60 ns to settle from power-up (IBP, from a run of atc_bias and
+  atc_cp alone), so a run that ramps its supply reaches the FDC's start with the pump at a
+  fraction of its current and VC stuck at its preset for several periods.
+- The whole deck has no DC operating point at full supply (ngspice's source stepping and
+  transient fallback both fail), so the supply is ramped.
+
+The kit phase detector is the next cost to remove, then the start from a settled bias.
