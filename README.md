@@ -67,14 +67,11 @@ The logic's unit benches (tb/, Icarus) pass: decode 114 checks, modctl 1232, fil
 them flip-flops.
 
 The closed loop (bench `loop`, behavioural oscillator and divider fitted at the corner,
-every other block on transistors) ran its first 46.5 ns at tt, up to the sixth reference
-period after the FDC started: the divider was released on a reference edge, the FDC
-started at the first divider edge with VC at its preset, and the divider edges trailed
-their reference edges by 1.0 to 2.0 ns. In that run, started from a ramped supply, the
-pump had not reached its current, because the bias takes about 60 ns to settle, so VC
-barely moved and the loop had no valid phase information (docs/notes/loop-runtime.md).
-The bench now starts from the bias block's operating point. No run of `loop` or `lock10`
-has yet reached its figures: lock_tt and the other loop rows stand in `signoff/pending`.
+every other block on transistors) has run its first 30 ns at tt, started from the bias
+block's operating point: the divider was released on a reference edge, the FDC started
+at the first divider edge with VC at its preset, VC then swung between 0.20 and 0.42 V,
+the ADC read y = 0, -1, 0 and the divider edges trailed their reference edges by 5.8,
+5.1 and 7.0 DCO cycles (docs/notes/loop-runtime.md). No run of `loop` or `lock10` has yet reached its figures: lock_tt and the other loop rows stand in `signoff/pending`.
 
 Rows that are not met stand in `signoff/pending` with their reason; `signoff run` prints
 them. Random jitter and phase noise are not reported yet: they will be estimates from

@@ -29,4 +29,9 @@ shorter run:
 - The whole deck has no DC operating point at full supply (ngspice's source stepping and
   transient fallback both fail), so the supply is ramped.
 
-The kit phase detector is the next cost to remove, then the start from a settled bias.
+Fix so far: the run starts at full supply with `uic` from the DC operating point of the
+bias block and the pump alone (PRE on, the corner's ICP code), which solves in a fraction
+of a second; every other node starts at zero. In a 30 ns run at tt started this way, VC
+swung between 0.20 and 0.42 V from the first period after the FDC started, the samples
+read y = 0, -1, 0 and the divider edges trailed by 5.8, 5.1 and 7.0 DCO cycles, at about
+20 s of CPU a simulated ns. The kit phase detector is the next cost to remove.
