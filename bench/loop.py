@@ -353,8 +353,9 @@ def analyse(mode, workdir, probes, vdd, edges_planned):
     if not (edges_planned[STEP_EDGE - 1] < t_on < step_time):
         raise SystemExit(f"loop bench: FDC on at {t_on * 1e9:.3f} ns, not in the reference period before the step")
     figures = {}
-    active_ref = ref[ref > t_on - 0.5 * T_REF]
-    trail = loopmeas.trails(active_ref, div[div > t_on - 1e-12])
+    first = first_fdc_edge(div, t_on)
+    active_ref = ref[ref > first - T_REF]
+    trail = loopmeas.trails(active_ref, div[div >= first])
     figures["min_trail_ps"] = trail.min_trail_ps
     figures["slips"] = trail.slips
     vc_low, vc_high = loopmeas.vc_min_max(t, data["VC"], t_on, t[-1])
@@ -368,7 +369,7 @@ def analyse(mode, workdir, probes, vdd, edges_planned):
         if len(after) < LOCK10_CYCLES:
             raise SystemExit(f"loop bench: only {len(after)} reference edges after the step")
         figures["correction_pct"] = loopmeas.correction_pct(after[0], after[LOCK10_CYCLES - 1])
-        starts = div[div > t_on - 1e-12][: LOCK10_CYCLES + 1]
+        starts = div[div >= first][: LOCK10_CYCLES + 1]
         if len(starts) < LOCK10_CYCLES + 1:
             raise SystemExit(f"loop bench: only {len(starts)} divider edges after the FDC turned on")
         counts = loopmeas.counts(ckdco, starts, boundary_delay(ckdco, starts))
@@ -378,6 +379,20 @@ def analyse(mode, workdir, probes, vdd, edges_planned):
         figures["count_err"] = loopmeas.count_err(np.concatenate([[0], counts]), np.concatenate([[0], codes]), NINT)
         figures["periods"] = len(counts)
     return figures, data, ref, div, dco, phase, t_on
+
+
+def first_fdc_edge(div_edges, t_on):
+    """The divider edge that turned the FDC on: the last one at or before FDC_ON rose.
+
+    FDC_ON comes from a flip-flop on that edge, so it rises a gate delay or two later,
+    and the edge itself begins the first FDC period.
+    """
+    before = np.asarray(div_edges)[np.asarray(div_edges) <= t_on]
+    if len(before) == 0:
+        raise SystemExit("loop bench: no divider edge before the FDC turned on")
+    if t_on - before[-1] > 0.5e-9:
+        raise SystemExit(f"loop bench: FDC_ON rose {(t_on - before[-1]) * 1e12:.0f} ps after the last divider edge")
+    return float(before[-1])
 
 
 def boundary_delay(ckdco, div_edges):

@@ -39,10 +39,10 @@ passives scaled by the corner, estimated wire loads), run with
 
 | figure | tt | ss | ff | limit | bench |
 |---|---|---|---|---|---|
-| DCO lowest frequency | 3.054 GHz | not run whole | not run whole | ≤ 4.0 GHz | dco |
-| DCO highest frequency | 7.702 GHz | not run whole | not run whole | ≥ 6.0 GHz | dco |
-| least band overlap | 14.6 % | not run whole | not run whole | ≥ 10 % | dco |
-| fine step at 6 GHz | 2.03 MHz | not run whole | not run whole | ≤ 2.8 MHz | dco |
+| DCO lowest frequency | 3.054 GHz | not run whole | 5.167 GHz | ≤ 4.0 GHz | dco |
+| DCO highest frequency | 7.702 GHz | not run whole | 11.954 GHz | ≥ 6.0 GHz | dco |
+| least band overlap | 14.6 % | not run whole | 14.6 % | ≥ 10 % | dco |
+| fine step at 6 GHz | 2.03 MHz | not run whole | 1.14 MHz | ≤ 2.8 MHz | dco |
 | divider range ends | 8, 31 | 8, 31 | 8, 31 | 8, 31 | div |
 | divider count errors | 0 | 0 | 0 | 0 | div |
 | binding time, B = 5 at 6 GHz | 0.855 ns | 0.863 ns | 0.849 ns | ≥ 0.5 ns | div |
@@ -58,9 +58,12 @@ passives scaled by the corner, estimated wire loads), run with
 | FDC gain k at ICP = 20 | 0.944 | 0.750 | 1.208 | 0.9–1.05 | bias |
 | logic outputs unknown after reset | 0 | | | 0 | reset (Icarus) |
 
-The DCO's ss and ff figures come from partial sweeps run outside sign-off
-(docs/attempts/range_high-1.md): at ss band 0 reaches only 4.97 GHz and at ff band 63
-bottoms out at 5.17 GHz, so the range rows fail there.
+The DCO's ff figures come from the whole sign-off run of this tree; its ss figure comes
+from a partial sweep run outside sign-off (docs/attempts/range_high-1.md): at ss band 0
+reaches only 4.97 GHz and at ff band 63 bottoms out at 5.17 GHz, so the range rows fail
+there. In the whole sign-off run, with every bench sharing eight cores, the tt and ss
+sweeps hit the bench's 20-minute limit per ngspice process, so the tt figures above are
+from `signoff sim` of the dco bench alone.
 
 The logic's unit benches (tb/, Icarus) pass: decode 114 checks, modctl 1232, filter
 50066, start-up sequence 18. Yosys synthesises atc_ctrl to 3671 generic cells, 159 of
@@ -71,7 +74,25 @@ every other block on transistors) has run its first 30 ns at tt, started from th
 block's operating point: the divider was released on a reference edge, the FDC started
 at the first divider edge with VC at its preset, VC then swung between 0.20 and 0.42 V,
 the ADC read y = 0, -1, 0 and the divider edges trailed their reference edges by 5.8,
-5.1 and 7.0 DCO cycles (docs/notes/loop-runtime.md). No run of `loop` or `lock10` has yet reached its figures: lock_tt and the other loop rows stand in `signoff/pending`.
+5.1 and 7.0 DCO cycles (docs/notes/loop-runtime.md). In the whole sign-off run the same bench stopped at 33.5 ns with "timestep too small",
+after four such periods. No run of `loop` has yet reached its figures: lock_tt and the
+other loop rows stand in `signoff/pending`.
+
+`lock10`, with every block on transistors (DCO, divider, FDC, bias), ran its ten
+reference cycles at tt in the whole sign-off run, started from preset codes with a planted
+reference phase step of 100 ps (docs/lock10_tt.png):
+
+| figure | tt | limit |
+|---|---|---|
+| least trail of a divider edge after its reference edge | 910 ps | ≥ 150 ps |
+| divider counts against Nint − (2y[n] − y[n−1]) from the sampled ADC codes | 0 errors in 10 periods | 0 |
+| share of the planted phase offset removed in ten cycles | 106 % | ≥ 10 % |
+| VC minimum and maximum | 0.196 V, 0.453 V | |
+
+The bench itself printed a slip and no least trail in that run, because it left out the
+divider edge that starts the FDC; the figures above were recomputed from that run's
+waves with the corrected pairing (docs/notes/loop-fdc-first-edge.md). At ss and ff both
+loop benches stop at their oscillator fit, because no band reaches the test point.
 
 Rows that are not met stand in `signoff/pending` with their reason; `signoff run` prints
 them. Random jitter and phase noise are not reported yet: they will be estimates from
@@ -85,6 +106,10 @@ Two commands do all the set-up:
 make lock    # the main job: the settling loop at typical, plot in docs/lock_tt.png
 make test    # the tests: unit benches, measurement tests and signoff run
 ```
+
+`make lock` does not yet end in a locked loop: the settling run stops at its 42-minute
+limit before it reaches its 64-period measurement window (lock_tt is pending, see
+Results).
 
 `make test` installs the Python packages in `requirements.txt`, builds the logic from
 source, runs the logic's unit benches, the Yosys synthesis check and the measurement
@@ -120,12 +145,12 @@ Measured at tt on this machine, one ngspice thread a run:
 | oneshot | 1 min |
 | cp, bias, pd, refbuf, sacomp | under 1 min each |
 | loop | about 12 s of CPU per simulated ns after the one-shot rewrite; the run needs some 360 ns, so it does not finish within its 42 minutes |
-| lock10 | not measured to its end |
+| lock10 | 33 min of simulation plus 3.6 min of fits at tt, in the whole sign-off run on a loaded machine |
 
 The closed loop with every block on transistors does not fit 30 minutes a corner: the
 settling run alone, with the oscillator and divider behavioural, needs over an hour at
 the present cost per step. So `loop` keeps the behavioural oscillator and divider, and
-`lock10` carries the transistors, as the specification allows; neither has finished yet.
+`lock10` carries the transistors, as the specification allows.
 
 ## Repository
 

@@ -35,3 +35,8 @@ of a second; every other node starts at zero. In a 30 ns run at tt started this 
 swung between 0.20 and 0.42 V from the first period after the FDC started, the samples
 read y = 0, -1, 0 and the divider edges trailed by 5.8, 5.1 and 7.0 DCO cycles, at about
 20 s of CPU a simulated ns. The kit phase detector is the next cost to remove.
+
+In the whole sign-off run of this tree (every bench at three corners on eight cores), the
+settling run at tt stopped at 33.5 ns with "timestep too small", after four FDC periods
+that behaved as above (trails of 5.1, 7.0 and 6.0 DCO cycles). Tighter tolerances
+(reltol 1e-4) carry a run past such points but make it about three times slower.
