@@ -7,5 +7,6 @@ Figure: none yet for the row. In 30 ns the FDC worked from its first period (VC 
 0.20 and 0.42 V, y = 0, -1, 0, trails of 5.8, 5.1 and 7.0 DCO cycles), at about 20 s of CPU
 a simulated ns, so the 360 ns that the row needs do not fit the bench's 42 minutes.
 
-Run: the loop deck at tt, by hand, 30 ns; the whole bench in CI stops at its limit
+Run: the loop deck at tt, by hand, 30 ns; in the whole sign-off run the bench stopped at
+33.5 ns with "timestep too small"
 (docs/notes/loop-runtime.md).
