@@ -256,7 +256,6 @@ def write_deck(workdir, mode, vdd, header, netlist, logic_vvp, divider_vvp, fit,
     # from a supply ramp, so the run starts at full supply from the bias block's settled
     # voltages (uic), every other node at zero.
     supply = f"Vdd vdd 0 {vdd}"
-    osc_supply = "vdd"
     logic_out = (["B4", "B3", "B2", "B1", "B0", "T3", "T2", "T1", "T0", "RSTN", "PRE"]
                  + [f"ICP{i}" for i in range(5, -1, -1)] + [f"CB{i}" for i in range(5, -1, -1)]
                  + [f"FT{i}" for i in range(63, -1, -1)])
@@ -292,7 +291,7 @@ def write_deck(workdir, mode, vdd, header, netlist, logic_vvp, divider_vvp, fit,
         lines.append(f"Xl_{q} 0 vdd {q} {q}_load {KIT_INV}")
     lines.append("* OSCILLATOR")
     if mode == "lock10":
-        lines.append(f"Xdco {osc_supply} 0 {' '.join(nets('CB', 6))} {' '.join(nets('FT', 64))} RING atc_dco")
+        lines.append(f"Xdco vdd 0 {' '.join(nets('CB', 6))} {' '.join(nets('FT', 64))} RING atc_dco")
     else:
         band, codes, freqs = fit
         # bridges carry the inverted code, so a low bridge output is a unit switched in
@@ -307,13 +306,13 @@ def write_deck(workdir, mode, vdd, header, netlist, logic_vvp, divider_vvp, fit,
                   "Rring ring_drive RING 300"]
         for i in range(6):
             lines.append(f"Rcb{i} a_CB{i} 0 100k")
-    lines += [f"Xbuf {osc_supply} 0 RING CKOUT CKDCO atc_dcobuf", "Ctile CKOUT 0 20f"]
+    lines += ["Xbuf vdd 0 RING CKOUT CKDCO atc_dcobuf", "Ctile CKOUT 0 20f"]
     lines.append("* DIVIDER")
     if mode == "lock10":
-        lines.append(f"Xdiv {osc_supply} 0 CKDCO RSTN B0 B1 B2 B3 B4 T0 T1 T2 T3 DIV LD atc_div")
+        lines.append("Xdiv vdd 0 CKDCO RSTN B0 B1 B2 B3 B4 T0 T1 T2 T3 DIV LD atc_div")
     else:
         delay = divider_fit[0]
-        lines += [f"adiv_in [CKDCO RSTN B4 B3 B2 B1 B0 T3 T2 T1 T0] [dv_ck dv_rst dv_b4 dv_b3 dv_b2 dv_b1 dv_b0 "
+        lines += ["adiv_in [CKDCO RSTN B4 B3 B2 B1 B0 T3 T2 T1 T0] [dv_ck dv_rst dv_b4 dv_b3 dv_b2 dv_b1 dv_b0 "
                   "dv_t3 dv_t2 dv_t1 dv_t0] bridge_in",
                   "adiv [dv_ck dv_rst dv_b4 dv_b3 dv_b2 dv_b1 dv_b0 dv_t3 dv_t2 dv_t1 dv_t0] [dv_div dv_ld] divider",
                   f'.model divider d_cosim simulation="./{divider_vvp}" delay={delay:.4e} irreversible=2',
