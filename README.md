@@ -107,9 +107,10 @@ make lock    # the main job: the settling loop at typical, plot in docs/lock_tt.
 make test    # the tests: unit benches, measurement tests and signoff run
 ```
 
-`make lock` does not yet end in a locked loop: the settling run stops at its 42-minute
-limit before it reaches its 64-period measurement window (lock_tt is pending, see
-Results).
+`make lock` does not yet end in a locked loop: the settling run does not reach its
+64-period measurement window (in the sign-off run it stopped at 33.5 ns with "timestep
+too small", and at its present cost it would not finish within its 42-minute limit;
+lock_tt is pending, see Results).
 
 `make test` installs the Python packages in `requirements.txt`, builds the logic from
 source, runs the logic's unit benches, the Yosys synthesis check and the measurement
