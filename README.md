@@ -148,8 +148,10 @@ Measured at tt on this machine, one ngspice thread a run:
 | loop | about 12 s of CPU per simulated ns after the one-shot rewrite; the run needs some 360 ns, so it does not finish within its 42 minutes |
 | lock10 | 33 min of simulation plus 3.6 min of fits at tt, in the whole sign-off run on a loaded machine |
 
-The closed loop with every block on transistors does not fit 30 minutes a corner: the
-settling run alone, with the oscillator and divider behavioural, needs over an hour at
+The closed loop with every block on transistors does not fit 30 minutes a corner:
+lock10 ran 66.5 ns in 33 minutes (about 30 s a simulated ns with every block on
+transistors, in the loaded sign-off run), so a settling run of some 360 ns would take about
+three hours; even with the oscillator and divider behavioural it needs over an hour at
 the present cost per step. So `loop` keeps the behavioural oscillator and divider, and
 `lock10` carries the transistors, as the specification allows.
 
