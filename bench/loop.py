@@ -101,11 +101,11 @@ def find_band(header, netlist, workdir, target):
             low = middle
         else:
             high = middle
-    return min((low, high), key=lambda band: abs(frequency(band) - target)), tried
+    return min((low, high), key=lambda band: abs(frequency(band) - target))
 
 
 def fit_oscillator(header, netlist, workdir, target):
-    band, tried = find_band(header, netlist, workdir, target)
+    band = find_band(header, netlist, workdir, target)
     codes = [0, 16, 32, 48, 64]
     freqs = dco_bench.measure([(band, code) for code in codes], header, netlist, workdir)
     if any(not math.isfinite(f) or f <= 0 for f in freqs):
