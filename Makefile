@@ -38,7 +38,7 @@ test: deps rtl synth unit pytest signoff
 # MAIN JOB: the locked loop at typical, with its plot
 lock: deps rtl
 	signoff sim $(CONFIG) loop --corner tt
-	cp $(BUILD)/signoff/pll.sim.loop/spec/loop/tt/lock_transient.png docs/lock_tt.png
+	cp $(BUILD)/signoff/pll.sim.loop/spec/loop/tt/lock_transient.png doc/lock_tt.png
 
 bench: rtl
 	signoff sim $(CONFIG) $(NAME) --corner $(or $(CORNER),tt)

@@ -77,7 +77,7 @@ def run_ngspice(deck, workdir, minutes):
     if done.returncode != 0 or "simulation(s) aborted" in text or "Timestep too small" in text:
         raise SystemExit(f"loop bench: ngspice failed on {deck.name} (exit {done.returncode}); see {log}")
     # d_cosim's Icarus shim reports a time step that ngspice took back after the logic had
-    # seen it; the logic is clocked well away from such steps (docs/notes/loop-cosim-time-reversal.md).
+    # seen it; the logic is clocked well away from such steps (doc/notes/loop-cosim-time-reversal.md).
     if re.search(r"(?m)^\s*Error(?!: time reversal \S+ in Icarus Shim VPI!$)", text):
         raise SystemExit(f"loop bench: ngspice reported an error on {deck.name}; see {log}")
     return text

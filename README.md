@@ -59,7 +59,7 @@ passives scaled by the corner, estimated wire loads), run with
 | logic outputs unknown after reset | 0 | | | 0 | reset (Icarus) |
 
 The DCO's ff figures come from the whole sign-off run of this tree; its ss figure comes
-from a partial sweep run outside sign-off (docs/attempts/range_high-1.md): at ss band 0
+from a partial sweep run outside sign-off (doc/attempts/range_high-1.md): at ss band 0
 reaches only 4.97 GHz and at ff band 63 bottoms out at 5.17 GHz, so the range rows fail
 there. In the whole sign-off run, with every bench sharing eight cores, the tt and ss
 sweeps hit the bench's 20-minute limit per ngspice process, so the tt figures above are
@@ -74,13 +74,13 @@ every other block on transistors) has run its first 30 ns at tt, started from th
 block's operating point: the divider was released on a reference edge, the FDC started
 at the first divider edge with VC at its preset, VC then swung between 0.20 and 0.42 V,
 the ADC read y = 0, -1, 0 and the divider edges trailed their reference edges by 5.8,
-5.1 and 7.0 DCO cycles (docs/notes/loop-runtime.md). In the whole sign-off run the same bench stopped at 33.5 ns with "timestep too small",
+5.1 and 7.0 DCO cycles (doc/notes/loop-runtime.md). In the whole sign-off run the same bench stopped at 33.5 ns with "timestep too small",
 after four such periods. No run of `loop` has yet reached its figures: lock_tt and the
 other loop rows stand in `signoff/pending`.
 
 `lock10`, with every block on transistors (DCO, divider, FDC, bias), ran its ten
 reference cycles at tt in the whole sign-off run, started from preset codes with a planted
-reference phase step of 100 ps (docs/lock10_tt.png):
+reference phase step of 100 ps (doc/lock10_tt.png):
 
 | figure | tt | limit |
 |---|---|---|
@@ -91,7 +91,7 @@ reference phase step of 100 ps (docs/lock10_tt.png):
 
 The bench itself printed a slip and no least trail in that run, because it left out the
 divider edge that starts the FDC; the figures above were recomputed from that run's
-waves with the corrected pairing (docs/notes/loop-fdc-first-edge.md). At ss and ff both
+waves with the corrected pairing (doc/notes/loop-fdc-first-edge.md). At ss and ff both
 loop benches stop at their oscillator fit, because no band reaches the test point.
 
 Rows that are not met stand in `signoff/pending` with their reason; `signoff run` prints
@@ -103,7 +103,7 @@ simulated sensitivities and device noise in the loop model, which is not built.
 Two commands do all the set-up:
 
 ```
-make lock    # the main job: the settling loop at typical, plot in docs/lock_tt.png
+make lock    # the main job: the settling loop at typical, plot in doc/lock_tt.png
 make test    # the tests: unit benches, measurement tests and signoff run
 ```
 
@@ -165,5 +165,5 @@ the present cost per step. So `loop` keeps the behavioural oscillator and divide
 | tb/ | unit benches and the reset test of the logic (Icarus) |
 | signoff/ | sign-off configuration, the locked limits copy and the pending list |
 | tests/ | tests of the measurement code |
-| docs/ | design rules, review table, notes on design failures, attempts, plots |
+| doc/ | design rules, review table, notes on design failures, attempts, plots |
 | doc/ | the design review record |

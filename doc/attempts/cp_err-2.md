@@ -11,4 +11,4 @@ Run: `signoff sim signoff/pll.toml cp --corner tt`, transistors.
 Analysis: two stacked devices need about 0.2 V to stay within 2 %, while the trajectory
 leaves 0.14 V at the bottom and 0.165 V at the top at ss. A regulated (gain-boosted)
 cascode, or a narrower VC trajectory under DR-1, is the next step
-(docs/notes/fdc-cp-linearity.md).
+(doc/notes/fdc-cp-linearity.md).

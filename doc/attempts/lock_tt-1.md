@@ -11,4 +11,4 @@ comparator decision (default tolerances), or took over 50 minutes for 46.5 ns wi
 reltol 1e-4.
 
 Run: the loop deck of `bench/loop.py loop` at tt, run by hand for 46.5 ns
-(docs/notes/loop-runtime.md, docs/notes/loop-comparator-timestep.md).
+(doc/notes/loop-runtime.md, doc/notes/loop-comparator-timestep.md).

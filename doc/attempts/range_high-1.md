@@ -16,4 +16,4 @@ sign-off (partial: 61 of 132 points at ss); `signoff sim signoff/pll.toml dco --
 Analysis: the ring's own speed spreads by about 2.6 from ff to ss, against about 1.7 that
 64 bands with the required overlap and fine step can cover. A capacitance-tracking starve
 current, a regulated ring supply or a seventh coarse bit is needed
-(docs/notes/dco-corner-spread.md).
+(doc/notes/dco-corner-spread.md).

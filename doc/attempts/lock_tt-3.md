@@ -9,4 +9,4 @@ a simulated ns, so the 360 ns that the row needs do not fit the bench's 42 minut
 
 Run: the loop deck at tt, by hand, 30 ns; in the whole sign-off run the bench stopped at
 33.5 ns with "timestep too small"
-(docs/notes/loop-runtime.md).
+(doc/notes/loop-runtime.md).

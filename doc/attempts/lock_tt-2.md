@@ -7,4 +7,4 @@ Figure: none. The first 46.5 ns ran in 9.5 minutes (12 s a simulated ns), but VC
 its preset for four periods after the FDC started: the bias had not settled from the
 supply ramp, so the pump gave a fraction of its current.
 
-Run: the loop deck at tt, by hand, 46.5 ns (docs/notes/loop-runtime.md).
+Run: the loop deck at tt, by hand, 46.5 ns (doc/notes/loop-runtime.md).

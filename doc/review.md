@@ -16,4 +16,4 @@ stands in `signoff/pending`.
 | DR-6 hop after drift | drift term with each table entry | model and logic bench | not built |
 | DR-7 hop gains | KDCO at each point, Kp and Ki loaded on a hop | logic bench, model | not built |
 | DR-8 jitter terms | fine step ≤ 2.8 MHz at ss, k held 0.9–1.05 | bench `dco` fine step; model jitter by source | fine step 2.03 MHz at 6 GHz at tt; about 3.5 MHz at ss from a partial sweep outside sign-off (unmet); model not built |
-| DR-9 band plan | typical range 3.1–7.6 GHz over 64 bands | bench `dco` at every corner | 3.054–7.702 GHz, least overlap 14.6 % at tt; ss tops out at 4.97 GHz and ff bottoms at 5.17 GHz in partial sweeps outside sign-off (unmet, see docs/notes/dco-corner-spread.md) |
+| DR-9 band plan | typical range 3.1–7.6 GHz over 64 bands | bench `dco` at every corner | 3.054–7.702 GHz, least overlap 14.6 % at tt; ss tops out at 4.97 GHz and ff bottoms at 5.17 GHz in partial sweeps outside sign-off (unmet, see doc/notes/dco-corner-spread.md) |
