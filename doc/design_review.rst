@@ -1,113 +1,276 @@
 Design review
 =============
 
-The plan was reviewed twice by reading, against the specification and the locked rows.
-Each finding below is a concrete failing case worked through the plan's own numbers. The
-first round (DR-1 to DR-9) was fixed in the plan before design work. The second round
-(R2-1 to R2-4) came after the first loop was planned; the cases that held are entered
-here with their fixes, and the parts they concern that are not built yet carry the rule
-in their description and stand in ``signoff/pending``.
+The plan was first reviewed by reading, against the specification and the locked rows
+(DR-1 to DR-9), and again within the project once the first loop was planned (R2-1 to
+R2-4). The first loop's netlists, benches and runs were reviewed next (DR-10 to DR-15),
+and then the revised plan (DR-16 to DR-20). Each case is a concrete failure worked
+through the plan's or the run's own numbers, and the plan carries its fix. Severity is
+*high* when the case breaks lock or a row at some corner, *medium* when it costs a row's
+margin or a mode, and *low* when it costs test coverage only.
 
-Severity: *high* breaks lock or a row at some corner; *medium* costs a row's margin or a
-mode; *low* costs test coverage only.
+Results come from the transistor schematics, each from the bench in its row at the
+corner given, with ``signoff sim signoff/pll.toml BENCH --corner`` in this tree unless
+the cell names the whole sign-off run or a partial sweep outside sign-off. The logic's
+unit benches run in Icarus. No result comes from the loop model or an extracted layout.
+A result marked *pending* is not met or not built, and the part or row it needs stands
+in ``signoff/pending`` where named.
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 34 8 30 20
+   :widths: 6 27 7 24 18 18
 
    * - Case
      - Failing case
      - Severity
      - Fix, or reason for none
      - Test or run
+     - Latest result
    * - DR-1
-     - The sample is followed by DN, so VC drops k·M·Δ below the sampled window; with
+     - The sample is followed by DN, so VC drops k·M·Δ below the sampled window. With
        Δ = 75 mV and T_OC of 1.1–2.3 ns the trough falls below ground at 0.665 V.
      - high
-     - Budget the whole trajectory [V_L − kMΔ, V_L + 5Δ]; T_OC of M = 6 DCO periods;
-       Δ = 32 mV; C_tot with comparator inputs.
+     - Budget the whole trajectory [V_L − kMΔ, V_L + 5Δ]. T_OC of M = 6 DCO periods,
+       Δ = 32 mV, C_tot counted with the comparator inputs.
      - bench ``cp`` (Icp error over 0.14–0.50 V); ``loop`` and ``lock10`` print VC's
        minimum and maximum
+     - *Pending* (``cp_err``). Icp error 4.3 % at tt, 14.1 % at ss and 4.0 % at ff
+       against 2 %. ``lock10`` at tt in the whole sign-off run kept VC between 0.196 and
+       0.453 V.
    * - DR-2
-     - y[n−1] registered on the reference clock races a divider that binds late; the
+     - y[n−1] registered on the reference clock races a divider that binds late. The
        divider then reads Nint − y[n] and the FDC's poles reach the unit circle.
      - high
      - y[n−1], Nint and α load on the divider's own load strobe LD.
-     - ``tb/modctl_tb.sv``; ``lock10`` count check from the sampled ADC codes
+     - ``tb/modctl_tb.sv``; ``lock10`` at ss 6.0 GHz and ff 4.0 GHz checks each divider
+       count against Nint − (2y[n] − y[n−1]) from the sampled ADC codes
+     - modctl_tb passed 1232 checks. ``lock10`` at tt in the whole sign-off run had no
+       count error in 10 periods. *Pending* at ss and ff, where ``lock10`` stops at its
+       oscillator fit.
    * - DR-3
      - y[n] exists only after the divider edge, and a binary 2/3 chain binds its upper
-       bits too early; the modulus also swings ±6, not ±2.
+       bits too early. The modulus also swings ±6, not ±2.
      - high
-     - Divider D = B + T with the tail T read when the base count ends (t_bind = B/f);
+     - Divider D = B + T with the tail T read when the base count ends (t_bind = B/f),
        range 8..31.
-     - bench ``div`` (both range ends, count check, t_bind)
+     - bench ``div`` (both range ends, count check, t_bind) at every corner
+     - Range ends 8 and 31 and no count error at tt, ss and ff. t_bind at B = 5 and
+       6 GHz is 0.855, 0.863 and 0.849 ns (tt, ss, ff).
    * - DR-4
-     - T_OC of 1.1 ns leaves 0.12 ns of trail at 4 GHz; k spread from passives breaks the
-       paper's excursion bound.
+     - T_OC of 1.1 ns leaves 0.12 ns of trail at 4 GHz, and the spread of k from the
+       passives breaks the paper's excursion bound.
      - high
-     - T_OC = 6 DCO periods; trail counts the PD reset delay; k held by a
-       switched-capacitor reference (not built yet).
-     - benches ``oneshot`` (T_OC), ``bias`` (k), ``loop`` (trail)
+     - T_OC = 6 DCO periods. The trail counts the PD reset delay. k is held by a
+       switched-capacitor reference.
+     - benches ``oneshot`` (T_OC), ``pd``, ``bias`` (k at every corner); ``loop`` and
+       ``lock10`` (trail)
+     - T_OC 6.006 periods at tt and 5.995 at ff, no complete pulse at ss (*pending*,
+       ``toc``). PD reset delay 8.5, 12.5 and 6.2 ps. k = 0.944, 0.750 and 1.208 (tt, ss,
+       ff) from the resistor reference (*pending*, ``k_fdc``, ``switched_cap_bias``).
+       ``lock10`` at tt, whole sign-off run, least trail 910 ps.
    * - DR-5
      - Cold start from a pump rail winds the phase past zero for about a quarter of
        start phases at ff.
      - high
-     - PRE holds VC at VMID; the divider is released on a reference edge and the FDC
+     - PRE holds VC at VMID. The divider is released on a reference edge and the FDC
        starts at the first divider edge, with a first period of Nint + M.
-     - ``tb/seq_tb.sv``; every ``loop`` and ``lock10`` run starts this way
+     - ``tb/seq_tb.sv``; every ``loop`` and ``lock10`` run starts this way; model cold
+       start over start phases at ff 4.1 GHz, α = ±0.45
+     - seq_tb passed 18 checks. The first 30 ns of ``loop`` at tt (behavioural oscillator
+       and divider) showed the release on a reference edge and the FDC starting at the
+       first divider edge with VC at its preset. Model cold start not built (*pending*,
+       ``model``).
    * - DR-6
      - A hop after drift presets from a stale table and overloads the FDC.
      - high
-     - Drift term kept and scaled to the destination; see R2-2 for its form.
-     - not built (hop mode)
+     - Drift term kept and scaled to the destination. R2-2 and DR-16 give its form.
+     - model and logic bench: calibrate at −40 °C, drift to 125 °C locked, hop 10 %
+       across a band
+     - Not built (*pending*, ``hop_mode``).
    * - DR-7
      - Hops keep the old loop gains while KDCO grows as f².
      - medium
-     - KDCO measured at each DVFS point; Kp, Ki loaded with the codes.
-     - not built (gain normalisation)
+     - KDCO measured at each DVFS point, and Kp, Ki loaded with the codes.
+     - logic bench with two successive hops each way; model bandwidth and peaking after
+       each
+     - Not built (*pending*, ``atc_gainnorm``, ``model``).
    * - DR-8
      - FDC and fine-step jitter terms were budgeted too small.
      - medium
-     - Fine step ≤ 2.8 MHz at ss; k held 0.9–1.05; budget re-based.
-     - bench ``dco`` (fine step); model jitter by source (not built)
+     - Fine step ≤ 2.8 MHz at ss, k held 0.9–1.05, budget re-based to ≤ 3.3 ps.
+     - bench ``dco`` (fine step at 6 GHz, every corner); model jitter by source
+     - Fine step 2.03 MHz at tt (``dco`` alone), 1.14 MHz at ff (whole sign-off run) and
+       about 3.5 MHz at ss in a partial sweep (*pending*, ``fine_step``). Model not built
+       (*pending*, ``jitter``).
    * - DR-9
      - The band plan misses 4.0 GHz at ff once cfac scales the switched capacitors.
      - high
      - Typical range 3.1–7.6 GHz over 64 bands.
-     - bench ``dco`` at every corner
+     - bench ``dco`` at every corner, and again at wfac = 2
+     - 3.054–7.702 GHz with least overlap 14.6 % at tt (``dco`` alone). At ff
+       5.167–11.954 GHz and 14.6 % (whole sign-off run). At ss band 0 tops out at
+       4.97 GHz in a partial sweep. *Pending* (``range_low``, ``range_high``, see DR-14).
+       wfac = 2 not run (``wire_doubling``).
    * - R2-1
      - A hop changes the DCO codes at a reference edge, but the strobe that loads the new
        Nint has usually passed, so one whole period runs at the new frequency with the
        old Nint and the trail falls by about 2.5 cycles, past zero.
      - high
      - The new Nint and α load at the first divider edge after the codes change, before
-       that period's base count, and the filter's α is delayed to match; the model
+       that period's base count, and the filter's α is delayed to match. The model
        treats these edges separately.
-     - not built (hop mode); the rule stands in the pending row ``hop_mode``
+     - none yet; the rule stands in the pending row ``hop_mode``
+     - Not built (*pending*, ``hop_mode``).
    * - R2-2
      - Writing settled codes back to the table double-counts the single drift term (or
        drops it for points not visited), so a hop presets 134 MHz off against 62 MHz
        allowed.
      - high
-     - Each table entry stores the drift term at the time it was written; a hop adds
+     - Each table entry stores the drift term at the time it was written, and a hop adds
        only the scaled difference between the present and the stored drift.
-     - not built (hop mode); rule in the pending row ``hop_mode``
+     - none yet; the rule stands in the pending row ``hop_mode``
+     - Not built (*pending*, ``hop_mode``).
    * - R2-3
      - Nothing checks the logic's delay from the comparator latches to the divider's P
-       and to the filter registers; ordinary port delays against a 4 ns clock pass a
+       and to the filter registers. Ordinary port delays against a 4 ns clock pass a
        path that binds a stale P.
      - high
      - The flow's SDC bounds latch-to-P delay from t_bind, and latch-to-filter setup and
-       hold from the latest and earliest sample; any such path left unconstrained fails
+       hold from the latest and earliest sample. Any such path left unconstrained fails
        the flow bench.
-     - not built (flow); rule in the pending row ``flow``
+     - flow bench
+     - Not built (*pending*, ``flow``).
    * - R2-4
      - A slow comparator decision can be read differently by the divider (at t_bind) and
        by the filter (at the next reference edge), leaving the accumulator one count
        wrong.
      - medium
-     - t_bind ≥ 1.5 ns leaves regeneration time; the divider built binds at B/f, which
-       is 1.72 ns at its worst point (B = 7, 4.125 GHz); the decision time is to be set
+     - t_bind ≥ 1.5 ns leaves regeneration time. The divider built binds at B/f, which
+       is 1.72 ns at its worst point (B = 7, 4.125 GHz). The decision time is to be set
        from a stated error rate.
-     - bench ``div`` (t_bind at B = 7, 4.125 GHz); error-rate analysis pending
-       (``comparator_error_rate``)
+     - bench ``div`` (t_bind at B = 7, 4.125 GHz); error-rate analysis
+     - t_bind 1.72, 1.73 and 1.71 ns (tt, ss, ff). Error-rate analysis not done
+       (*pending*, ``comparator_error_rate``).
+   * - DR-10
+     - The FDC turns on the period before the planted +100 ps step, with the preset
+       about −500 ppm off. The phase then falls 0.05–0.08 cycles a period at −2500 to
+       −4100 ppm, and the run printed 106 % where Kp = 0.1 predicts 71 %. Preset drift
+       alone over nine periods is 18 %, above the 10 % row, and the run does not start
+       in lock.
+     - low
+     - Two runs of one start, with +100 ps and −100 ps planted at the same edge. The
+       correction is half the difference of their phase errors after ten cycles, and
+       the model comparison uses the same separation.
+     - ``lock10`` at each corner prints the correction from the pair and the unpaired
+       drift
+     - *Pending*, pair not built. Unpaired run (+100 ps) at tt, whole sign-off run:
+       106 % removed, least trail 910 ps.
+   * - DR-11
+     - At 11.7 s of CPU a simulated ns the 340 ns run takes 62 minutes at tt. A
+       continuous 6 GHz analog clock costs about 50 time points a DCO period, the kit
+       cells' RC raises an iteration from about 5 to 7.5 ms, and every deck stops with
+       "timestep too small" 30–60 ps after a digital edge enters transistors.
+     - low
+     - Oscillator and buffer as one stand-in and the divider in the digital domain,
+       CKDCO bridged into the one-shot only around each divider edge, own gates in place
+       of kit cells in the FDC blocks, 50 ps maximum step, Newton failures traced to
+       their cause.
+     - ``loop`` prints its CPU seconds a simulated ns; ``lock_tt`` met within its time
+     - *Pending*, being reworked (digital oscillator and divider stand-in, own gates in
+       the FDC blocks). Not met (``lock_tt``).
+   * - DR-12
+     - ARM, launched by DIV, is caught by the first CKDCO edge that meets setup. At
+       6 GHz and tt the next edge comes 75 ps after DIV and CKADC is high 73 ps, and at
+       7.0 GHz the flop misses it and CKADC is 193 ps. At ss the switch point falls
+       inside 4–6 GHz, where CKADC is a 25–45 ps runt against a 45 ps decision and DN
+       comes out short. The bench hid this with a kit flip-flop on DIV, a lumped 41 fF
+       load and a modulus of 8 at 6 GHz.
+     - high
+     - DN's start taken from the divider's registered state in the CKDCO domain, and
+       CKADC made a fixed-width pulse.
+     - bench ``oneshot`` with atc_div driving DIV and atc_adc on CKADC, swept over
+       4.0–6.0 GHz at every corner, with rows for CKADC width and DN start after the
+       decision
+     - *Pending*, not built. The bench still drives DIV from a kit flip-flop.
+   * - DR-13
+     - Benches count 300 fF plus 60 fF of comparator input, but the ADC presents
+       24.4 fF while UP and DN flow, so C_int ≈ 328 fF at tt. The DN drop of
+       0.182–0.193 V in ``lock10`` gives k ≈ 0.99 at tt against the printed 0.944, and
+       the printed 1.208 at ff is about 1.27–1.34, near the FDC's pole at k = 4/3.
+     - high
+     - Pump and bias benches load VC with the real atc_adc and print k from the DN drop
+       in Δ. The switched-capacitor reference is sized on C_int.
+     - bench ``bias`` (k at every corner); DN drop in ``lock10``
+     - *Pending*, not built (``k_fdc``). The bias bench still prints k from the resistor
+       reference.
+   * - DR-14
+     - Band 0 at ss reaches 4.97 GHz (row ≥ 6.0) and band 63 at ff bottoms at 5.17 GHz
+       (row ≤ 4.0). The ring runs at 0.645 (ss) and 1.55–1.69 (ff) of its tt speed, so
+       covering both would need 2.4–9.3 GHz at tt and a fine step near 4.8 MHz at ss.
+       DR-9 allowed for cfac only.
+     - high
+     - A PVT bank of gate-switched ring legs, chosen once at calibration, with 64 bands
+       and 64 fine units under it.
+     - bench ``dco`` at every corner for the chosen PV (range, overlap, fine step), and
+       at the crossings
+     - *Pending*, not built. Range rows unmet at ss and ff (``range_low``,
+       ``range_high``).
+   * - DR-15
+     - 132 points took 17 minutes at tt alone, and in the whole sign-off run the tt and
+       ss sweeps hit the 20-minute limit, so the range rows were never judged there.
+     - low
+     - Each band's two ends measured in as few ngspice processes as possible, and only
+       for the PV that band search would choose.
+     - the time of bench ``dco`` at each corner in the whole sign-off run
+     - *Pending*, not built. The bench took 17 minutes at tt alone and hit its 20-minute
+       limit at tt and ss in the whole sign-off run.
+   * - DR-16
+     - Calibrate cold, heat 4 % at 6.0 GHz (118 codes at 2.03 MHz a code, written back),
+       hop to 4.0 GHz (177 codes, written back) and back to 6.0 GHz at the same
+       temperature. Scaling stamped code differences by f_old/f_new presets 39 codes
+       (80 MHz) where 0 is right, beyond the 62 MHz allowance, and \|α + e\| reaches 0.82.
+     - high
+     - Drift term and stamps kept in ppm. The preset's code change is
+       (ppm_now − ppm_entry)·f_new/KDCO_new.
+     - logic bench: calibrate cold, drift at 6.0 GHz, hop 6→4→6 and 6→4→5 GHz, preset
+       error printed against the allowance
+     - *Pending*, not built (``hop_mode``).
+   * - DR-17
+     - Bands 4..59 of the tt plan cover a speed window of 1.48 while a PV step is about
+       1.26. The first PV that fits can put 4.0 GHz at band 59 with 3.8 % of speed-up
+       left, less than the ≥ 4 % drift from −40 to 125 °C, so a chip locked at 4.0 GHz
+       while heating ends with its fine code at a rail and no band left.
+     - high
+     - Band search picks the PV that best centres 4.0–6.0 GHz.
+     - bench ``dco`` prints the spare beyond both ends and the drift of a fixed code
+       over temperature at the corner, in its own row of spare ≥ drift
+     - *Pending*, not built.
+   * - DR-18
+     - Six ``lock10`` runs at 33 minutes plus fits, the settling run at 26–48 minutes a
+       corner and the dco bench come to 450–515 CPU-minutes, at least 56–64 minutes on
+       8 cores. A pair run back to back in one bench takes 73 minutes, past that bench's
+       50-minute limit. A clean-clone CI of the first loop took 59 minutes on 8 cores,
+       and ``dco`` and ``lock10`` at tt gave no value there.
+     - low
+     - Both closed-loop runs start from the bias and pump operating point near FDC-on
+       (about 26 of ``lock10``'s 66.5 ns came before the ten cycles). The pair runs as
+       concurrent processes, and CI is planned at 45–60 minutes.
+     - each bench prints its minutes; README records CI's time
+     - *Pending*. Clean-clone CI of the landed tree took about 37–42 minutes, and the
+       sign-off record of the last landing shows 2462 s. Start near FDC-on not built.
+   * - DR-19
+     - The first cut's divider delay moves by tens of ps with the modulus, and D spans
+       10..30 in lock. 30 ps is 0.18 cycles at 6 GHz against 54 ps of trail margin at
+       ss, which one fitted delay cannot show.
+     - low
+     - The stand-in's delay taken from a table over D made by the div bench at the
+       corner.
+     - none named
+     - *Pending*, not built.
+   * - DR-20
+     - Restoring a table saved at another temperature, or a hop that loads PV, steps the
+       frequency by a PV step (20–26 %), so \|α + e\| ≈ 4–5 against 0.75 and lock is lost.
+     - high
+     - One PV register, written only by calibration. PV is not part of a table entry.
+     - none named
+     - *Pending*, not built.
