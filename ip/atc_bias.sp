@@ -45,12 +45,12 @@ NBIT2 D2 REFG VDD VDD pmos_lvt l=200n nfin=16 $ 4 units
 NBIT3 D3 REFG VDD VDD pmos_lvt l=200n nfin=32 $ 8 units
 NBIT4 D4 REFG VDD VDD pmos_lvt l=200n nfin=64 $ 16 units
 NBIT5 D5 REFG VDD VDD pmos_lvt l=200n nfin=128 $ 32 units
-XINV0 VSS VDD ICP0 ICPN0 INVx1_ASAP7_75t_R
-XINV1 VSS VDD ICP1 ICPN1 INVx1_ASAP7_75t_R
-XINV2 VSS VDD ICP2 ICPN2 INVx1_ASAP7_75t_R
-XINV3 VSS VDD ICP3 ICPN3 INVx1_ASAP7_75t_R
-XINV4 VSS VDD ICP4 ICPN4 INVx1_ASAP7_75t_R
-XINV5 VSS VDD ICP5 ICPN5 INVx1_ASAP7_75t_R
+XINV0 VDD VSS ICP0 ICPN0 atc_bias_inv
+XINV1 VDD VSS ICP1 ICPN1 atc_bias_inv
+XINV2 VDD VSS ICP2 ICPN2 atc_bias_inv
+XINV3 VDD VSS ICP3 ICPN3 atc_bias_inv
+XINV4 VDD VSS ICP4 ICPN4 atc_bias_inv
+XINV5 VDD VSS ICP5 ICPN5 atc_bias_inv
 NSWITCH0 IBN ICPN0 D0 VDD pmos_slvt l=20n nfin=1 $ drop under 10 mV
 NSWITCH1 IBN ICPN1 D1 VDD pmos_slvt l=20n nfin=1 $ drop under 10 mV
 NSWITCH2 IBN ICPN2 D2 VDD pmos_slvt l=20n nfin=2 $ scaled with the bit
@@ -107,3 +107,9 @@ CWVRL VRL VSS {1f*wfac}
 CWVMID VMID VSS {1f*wfac}
 
 .ends atc_bias
+
+* GATES
+.subckt atc_bias_inv VDD VSS A Y
+NP Y A VDD VDD pmos_rvt l=20n nfin=2 $ static code bit, drive not critical
+NN Y A VSS VSS nmos_rvt l=20n nfin=2 $ static code bit, drive not critical
+.ends atc_bias_inv

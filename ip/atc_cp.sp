@@ -33,17 +33,22 @@ CWIBN IBN VSS {1f*wfac}
 * SWITCH DRIVERS
 * UPG = NAND(UP, !PRE) between VDD and VCASP; DNG = AND(DN, !PRE) between
 * VSS and VCASN. PRE keeps both paths off while VC is held.
-XPREINV VSS VDD PRE PREB INVx1_ASAP7_75t_R
+NPREINVP PREB PRE VDD VDD pmos_rvt l=20n nfin=3 $ PRE inverse, drives the PREB gates
+NPREINVN PREB PRE VSS VSS nmos_rvt l=20n nfin=3 $ PRE inverse, drives the PREB gates
 NUPPULLA UPG UP VDD VDD pmos_slvt l=20n nfin=2 $ off edge, light
 NUPPULLB UPG PREB VDD VDD pmos_slvt l=20n nfin=2 $ holds off under PRE
 NUPDOWNA UPG UP UPMID VSS nmos_slvt l=20n nfin=6 $ only 0.3 V of drive above VCASP
 NUPDOWNB UPMID PREB VCASP VSS nmos_slvt l=20n nfin=6 $ stack with NUPDOWNA
 CWUPG UPG VSS {0.15f*wfac}
 CWUPMID UPMID VSS {0.15f*wfac}
-XDNGATE VSS VDD DN PREB DNONB NAND2xp5_ASAP7_75t_R
+NDNGATEPA DNONB DN VDD VDD pmos_rvt l=20n nfin=2 $ NAND(DN, PREB), parallel pull-up
+NDNGATEPB DNONB PREB VDD VDD pmos_rvt l=20n nfin=2 $ NAND(DN, PREB), parallel pull-up
+NDNGATENA DNONB DN DNSTACK VSS nmos_rvt l=20n nfin=3 $ series pull-down, DN next to the output
+NDNGATENB DNSTACK PREB VSS VSS nmos_rvt l=20n nfin=3 $ series pull-down, static PREB at the rail
 NDNUP DNG DNONB VCASN VDD pmos_slvt l=20n nfin=6 $ only 0.3 V of drive from VCASN
 NDNDOWN DNG DNONB VSS VSS nmos_slvt l=20n nfin=2 $ off edge, light
 CWDNONB DNONB VSS {0.15f*wfac}
+CWDNSTACK DNSTACK VSS {0.15f*wfac}
 CWDNG DNG VSS {0.15f*wfac}
 CWPREB PREB VSS {0.15f*wfac}
 
