@@ -65,8 +65,10 @@ in ``signoff/pending`` where named.
      - benches ``oneshot`` (T_OC), ``pd``, ``bias`` (k at every corner); ``loop`` and
        ``lock10`` (trail)
      - T_OC 6.006 periods at tt and 5.995 at ff, no complete pulse at ss (*pending*,
-       ``toc``). PD reset delay 8.5, 12.5 and 6.2 ps. k = 0.944, 0.750 and 1.208 (tt, ss,
-       ff) from the resistor reference (*pending*, ``k_fdc``, ``switched_cap_bias``).
+       ``toc``). PD reset delay 4.67, 6.94 and 3.16 ps (``pd`` at tt, ss, ff, own-gate
+       atc_pd), with UP falling 43.5, 61.8 and 31.4 ps after DIV. k = 0.944, 0.750 and
+       1.208 (tt, ss, ff) from the resistor reference (*pending*, ``k_fdc``,
+       ``switched_cap_bias``).
        ``lock10`` at tt, whole sign-off run, least trail 910 ps.
    * - DR-5
      - Cold start from a pump rail winds the phase past zero for about a quarter of

@@ -17,8 +17,12 @@ loop testbench and the logic connect to them by position.
 - Estimated wire loads go on every net as explicit capacitors to VSS: `{0.15f*wfac}` on
   local nets and `{1f*wfac}` on bias, clock and long control nets. Wire loads do not take
   `cfac`.
-- Kit standard cells (`INVx1_ASAP7_75t_R` and the like, port order `VSS VDD ...`) may be
-  used inside a block. Their netlists carry the kit's own parasitics.
+- Logic inside a block is built of our own transistor gates, with estimated wire loads
+  like every other net. Each gate is a subcircuit in the block's file, named after the
+  block (`atc_pd_nand2`), with the ports `VDD VSS` first.
+- Kit standard cells are not used inside a block. Their netlists bring the kit's extracted
+  RC into every loop run, and Newton fails at edges through them
+  (doc/notes/loop-newton-kit-cells.md).
 
 ## Ports
 
@@ -59,9 +63,13 @@ ADC output is a thermometer code that fills from `Q0` up as VIN rises.
   blocks with `.include ../ip/<block>.sp`; the sign-off command replaces both with the
   corner's.
 - Clocks and data enter through a real source impedance with real edges: a PWL or pulse
-  source, a series resistor and a kit inverter (`INVx1_ASAP7_75t_R`, ports `VSS VDD A Y`).
-  No ideal switch, delay or amplifier stands between blocks. Each block is loaded by its
-  next stage, or by a kit inverter where the next stage is logic.
+  source, a series resistor and an inverter. No ideal switch, delay or amplifier stands
+  between blocks. Each block is loaded by its next stage, or by an inverter where the next
+  stage is logic.
+- Where the run is short, kit cells may serve as these drivers and loads
+  (`INVx1_ASAP7_75t_R` and the like). Note that their port order is `VSS VDD ...`, the
+  reverse of the blocks. The loop bench uses an inverter of its own (`loop_gate` in
+  bench/loop.py) for the reason given under Circuits.
 - Figures are printed as `name = number` (`.meas`, or `echo`/`print` in a `.control`
   block) in the unit that the row names.
 - `.option` uses trap integration; a step of 1 ps or less. One thread (`set num_threads=1`).

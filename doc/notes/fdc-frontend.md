@@ -35,6 +35,14 @@ also fires the one-shot, which clocks the ADC and then sinks Icp for six DCO per
 | k at ICP = 20 | 0.944 (ss 0.750, ff 1.208) | bias |
 | VRH / VMID / VRL, Delta | 0.50 / 0.42 / 0.34 V, 32.0 mV | bias |
 
+The atc_pd row and the refbuf, pd and oneshot figures above were taken with kit
+flip-flops in the phase detector and the one-shot. The phase detector is now built of
+our own static gates (fdc-pd-op-reset-loop.md, fdc-pd-reset-pulse.md), and from its
+transistor schematic the pd bench at tt gives a reset delay of 4.67 ps and UP falling
+43.5 ps after DIV (6.94 and 61.8 ps at ss, 3.16 and 31.4 ps at ff). With it the oneshot
+bench at tt places CKADC 96.9 ps after UP falls, and the refbuf bench gives a REF edge
+of 11.47 ps at tt.
+
 ## Loads and assumptions
 - The CKADC load is 41 fF. That is 19 comparator clock inputs of 1.9 fF each (the
   tail and four precharge gates of atc_sacomp, found by charging them in a
@@ -49,4 +57,4 @@ also fires the one-shot, which clocks the ADC and then sinks Icp for six DCO per
 - cp_err misses at tt and ss (fdc-cp-linearity.md).
 - k_fdc misses at ss and ff until the switched-capacitor reference lands
   (fdc-bias-corners.md).
-- The oneshot, pd and refbuf benches have been run at tt only.
+- toc misses at ss, where the oneshot bench finds no complete DN pulse.

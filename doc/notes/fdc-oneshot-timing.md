@@ -20,3 +20,10 @@
   after DIV and 60 ps after UP falls. At 6 GHz it is 19 ps ahead of DN. That margin
   depends on the divider's clock-to-DIV delay, which the bench takes as a kit
   flip-flop and an INVx2.
+
+These figures were taken with kit flip-flops in the one-shot and in the phase detector.
+Both are now built of our own static gates (fdc-oneshot-static-flops.md,
+fdc-pd-op-reset-loop.md). From the transistor schematics at tt, UP now falls 43.5 ps
+after DIV in the pd bench, and the oneshot bench gives d1 of 139.7 ps, CKADC 96.9 ps
+after UP falls (50.0 ps with the kit-cell phase detector) and a DN pulse of
+6.006 periods.

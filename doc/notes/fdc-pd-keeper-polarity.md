@@ -16,10 +16,8 @@ a cell sets at most once per clock-high phase. Only the output node keeps a weak
 feedback inverter, whose state it does follow. The pd bench at tt then gave a reset
 delay (UP width minus the REF-to-DIV delay) of 0.75 ps, with UP falling 36 ps after DIV (42 devices, 12 s in place of 46 s).
 
-## Still open
-The same atc_pd gives the oneshot bench no operating point at tt (gmin and source
-stepping fail, with the kit one-shot too), while the pd bench solves it after dynamic
-gmin stepping. Likely cause: the reset loop (X, UPN, NOR, two inverters, X) and the
-two latches give the solver a ring when REF and DIV start high together. ip/atc_pd.sp
-stays on the kit flip-flops until the cell has a DC solution in both benches, for
-example with RESET taken from the latched V nodes so that the loop is broken at DC.
+## Outcome
+The draft, which had no operating point in the oneshot bench, stayed out of
+ip/atc_pd.sp. The phase detector now uses a different own-gate cell, with RESET taken
+from the slave nodes of its two cells (fdc-pd-op-reset-loop.md, fdc-pd-reset-pulse.md),
+and its operating point at -40 °C needs a shunt conductance (fdc-op-cold.md).
