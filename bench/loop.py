@@ -1,10 +1,9 @@
 """Closed-loop benches: the settling run (loop) and ten cycles on transistors (lock10).
 
-Both start from preset codes with VC held at VMID, release the divider aligned to the
-reference, and plant a reference phase step after the FDC is on. The oscillator and
-divider are transistors in lock10; in loop they are behavioural stand-ins fitted at the
-same corner to the transistor oscillator and divider, because the whole loop on
-transistors does not fit the run-time budget (README, "Run times").
+The settling run keeps every FDC block on transistors and puts the oscillator, its buffer
+and the divider into the logic's simulation as a stand-in fitted at the same corner,
+because the whole loop on transistors does not fit the run-time budget (README, "Run
+times"). lock10 runs every block on transistors, twice, with the step planted either way.
 """
 
 import argparse
@@ -14,6 +13,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -22,6 +22,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from bench import dco as dco_bench  # noqa: E402
+from bench import fits  # noqa: E402
 from bench.post import loopmeas, waves  # noqa: E402
 
 F_REF = 250e6
@@ -33,27 +34,32 @@ M_CYCLES = 6
 STEP_PS = 100.0
 
 # REFERENCE TIMING
-RESET_RELEASE = 3e-9
-FIRST_REF_EDGE = 2e-9
+RESET_RELEASE = 0.5e-9
+FIRST_REF_EDGE = 1e-9
 REF_EDGE_TIME = 20e-12
-START_CYCLES = 2
-STEP_EDGE = 5  # first reference edge that carries the planted step
+START_CYCLES = 0
+STEP_EDGE = 2  # first reference edge that carries the planted step
 LOOP_CYCLES = 80  # reference edges after the step: about 16 to settle, then the 64-cycle window
 LOCK10_CYCLES = 10
 
 PRESET_MARGIN = 6
+# The stand-in's edges come from inside the logic's simulation. An output delay of at
+# least the longest time step lets d_cosim post each one ahead of the analog solver
+# instead of cutting back a step that has passed it.
+COSIM_DELAY = 50e-12
+SETTLE_MAX_STEP = 40e-12
+
 # The default charge tolerance stops the run with "timestep too small" at power-up.
 LOOP_OPTIONS = ".option method=trap chgtol=1e-16"
 
-# A run that has not finished by then fails; the sign-off entry allows 50 minutes in all.
-RUN_MINUTES = 42
+# A run that has not finished by then fails; the sign-off entry allows 85 minutes in all.
+RUN_MINUTES = 70
 
 # LOOP GAIN
 PROPORTIONAL_GAIN = 0.1  # phase correction per reference period, about 4 MHz bandwidth
 DAMPING = 0.8
 
 RTL = ["atc_decode.sv", "atc_modctl.sv", "atc_qnc.sv", "atc_filter.sv", "atc_seq.sv", "atc_ctrl.sv"]
-KIT_INV = "INVx1_ASAP7_75t_R"
 # Blocks made of listed leaf cells; the sign-off netlist holds the leaves only.
 PARENTS = [f'.include "{ROOT / "ip" / name}"' for name in ("atc_adc.sp", "atc_div.sp")]
 
@@ -86,22 +92,29 @@ def run_ngspice(deck, workdir, minutes):
 # OSCILLATOR FIT
 
 def find_band(header, netlist, workdir, target):
-    """Band whose mid fine code is nearest the target, by bisection (frequency falls as the band rises)."""
-    low, high = 0, 63
-    tried = {}
+    """Band whose mid fine code is nearest the target.
 
-    def frequency(band):
-        if band not in tried:
-            tried[band] = dco_bench.measure([(band, 32)], header, netlist, workdir)[0]
-        return tried[band]
-
-    while high - low > 1:
-        middle = (low + high) // 2
-        if frequency(middle) > target:
-            low = middle
+    A ring's period grows about linearly with its switched load, so two bands place
+    the target; that band and its neighbours are then measured, and the search goes
+    on outward only if the target lies beyond them (frequency falls as the band rises).
+    """
+    probes = (16, 40)
+    periods = [1 / f for f in dco_bench.measure([(band, 32) for band in probes], header, netlist, workdir)]
+    slope = (periods[1] - periods[0]) / (probes[1] - probes[0])
+    if not slope > 0:
+        raise SystemExit(f"loop bench: the oscillator does not slow as the band rises ({periods})")
+    guess = int(round(probes[0] + (1 / target - periods[0]) / slope))
+    guess = min(max(guess, 1), 62)
+    tried = dict(zip(range(guess - 1, guess + 2),
+                     dco_bench.measure([(band, 32) for band in range(guess - 1, guess + 2)], header, netlist, workdir)))
+    while True:
+        low, high = min(tried), max(tried)
+        if tried[low] < target and low > 0:
+            tried[low - 1] = dco_bench.measure([(low - 1, 32)], header, netlist, workdir)[0]
+        elif tried[high] > target and high < 63:
+            tried[high + 1] = dco_bench.measure([(high + 1, 32)], header, netlist, workdir)[0]
         else:
-            high = middle
-    return min((low, high), key=lambda band: abs(frequency(band) - target))
+            return min(tried, key=lambda band: abs(tried[band] - target))
 
 
 def fit_oscillator(header, netlist, workdir, target):
@@ -134,43 +147,22 @@ def loop_gains(step_hz):
 
 # DIVIDER FIT
 
-def divider_delay(header, netlist, workdir, vdd, f_clock):
-    """CKIN to DIV delay of the transistor divider at this corner, for the behavioural stand-in."""
-    period = 1 / f_clock
-    deck = workdir / "divfit.sp"
-    bits = {f"B{i}": (11 >> i) & 1 for i in range(5)} | {f"T{i}": (9 >> i) & 1 for i in range(4)}
-    lines = ["* divider delay fit", f'.include "{header}"', f'.include "{netlist}"', *PARENTS, ".option method=trap",
-             f"Vdd vdd 0 pwl(0 0 100p {vdd})",
-             f"Vck cksrc 0 pulse(0 {vdd} 0.3n 15p 15p {period / 2 - 15e-12:.6e} {period:.6e})",
-             "Rck cksrc ckin_a 200", f"Xck 0 vdd ckin_a ckin_b {KIT_INV}", f"Xck2 0 vdd ckin_b CKIN {KIT_INV}",
-             f"Vrst rstsrc 0 pwl(0 {vdd} 1.0n {vdd} 1.02n 0)", "Rrst rstsrc rst_a 200", f"Xrst 0 vdd rst_a RSTN {KIT_INV}"]
-    for name, value in bits.items():
-        lines += [f"V{name} {name}_s 0 {0 if value else vdd}", f"R{name} {name}_s {name}_a 200",
-                  f"X{name} 0 vdd {name}_a {name} {KIT_INV}"]
-    lines += ["Xdiv vdd 0 CKIN RSTN B0 B1 B2 B3 B4 T0 T1 T2 T3 DIV LD atc_div",
-              f"Xl1 0 vdd DIV divl {KIT_INV}", f"Xl2 0 vdd LD ldl {KIT_INV}", "Cdiv DIV 0 2f",
-              f"Xl3 0 vdd DIV divl2 {KIT_INV}",
-              ".tran 1p 14n 0 1p", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
-              "wrdata divfit.txt v(CKIN) v(DIV) v(LD) v(RSTN)", ".endc", ".end"]
-    deck.write_text("\n".join(lines) + "\n")
-    run_ngspice(deck, workdir, 10)
-    data = waves.load(workdir / "divfit.txt", ["CKIN", "DIV", "LD", "RSTN"])
-    clock = waves.crossings(data["time"], data["CKIN"], vdd / 2, "rise")
-    div = waves.crossings(data["time"], data["DIV"], vdd / 2, "rise")
-    div_fall = waves.crossings(data["time"], data["DIV"], vdd / 2, "fall")
-    if len(div) < 2 or len(div_fall) < 1:
-        raise SystemExit("loop bench: the transistor divider gave fewer than two edges in its fit")
-    period_cycles = np.interp(div[1], clock, np.arange(len(clock))) - np.interp(div[0], clock, np.arange(len(clock)))
-    if round(period_cycles) != 20:
-        raise SystemExit(f"loop bench: the transistor divider counted {period_cycles:.2f}, not 20, in its fit")
-    cause = clock[clock < div[1]][-1]
-    delay = div[1] - cause
-    high = div_fall[div_fall > div[0]][0] - div[0]
-    release = waves.crossings(data["time"], data["RSTN"], vdd / 2, "rise")
-    if len(release) != 1:
-        raise SystemExit("loop bench: the divider fit saw no single release of RSTN")
-    first = np.count_nonzero((clock > release[0]) & (clock < div[0] - delay + 0.5 * period))
-    return delay, max(1, int(round(high / period))), first - 20
+# moduli of the divider fit: both ends of the swing at NINT = 20 and its middle
+FIT_MODULI = (14, 20, 26)
+STANDIN_MODULI = range(8, 32)
+
+
+def divider_fit(header, netlist, workdir, vdd, f_clock):
+    """The transistor divider's delay over the modulus, for the stand-in (DR-19).
+
+    Returns ({D: seconds} for every modulus the divider has, interpolated between the
+    fitted ones and held beyond them, DIV high time in cycles, release extra cycles).
+    """
+    fitted, high, extra = fits.divider_delays(header, netlist, workdir, vdd, f_clock, FIT_MODULI, run_ngspice,
+                                              base=NINT - 9)
+    moduli = sorted(fitted)
+    table = np.interp(list(STANDIN_MODULI), moduli, [fitted[d] for d in moduli])
+    return dict(zip(STANDIN_MODULI, (float(d) for d in table))), fitted, high, extra
 
 
 def settled_bias(header, netlist, workdir, vdd):
@@ -204,33 +196,38 @@ def settled_bias(header, netlist, workdir, vdd):
 
 # LOGIC
 
-def compile_logic(workdir, parameters, divider_fit):
-    """The logic for Icarus, and the behavioural divider for Verilator: libvvp hosts one simulation a process."""
+def compile_logic(workdir, parameters):
+    """The logic of the ten-cycle run for d_cosim on Icarus."""
     out = workdir / "loop_top.vvp"
     defines = [f"-Ploop_top.{key}={value}" for key, value in parameters.items()]
     sources = [str(ROOT / "rtl" / name) for name in RTL] + [str(ROOT / "bench/cosim/loop_top.sv")]
     subprocess.run(["iverilog", "-g2012", "-s", "loop_top", *defines, "-o", str(out), *sources], check=True)
-    if divider_fit is None:
-        return out.name, None
-    # vlnggen names its library after a .v source
-    source = workdir / "div_model.v"
-    source.write_text((ROOT / "bench/cosim/div_model.sv").read_text())
-    delay, high, extra = divider_fit
-    subprocess.run(["ngspice", "vlnggen", "--", "--default-language", "1800-2017", f"-GDIV_HIGH={high}",
-                    f"-GRELEASE_EXTRA={extra}", source.name], cwd=workdir, check=True, stdout=subprocess.DEVNULL)
-    if not (workdir / "div_model.so").is_file():
-        raise SystemExit("loop bench: Verilator did not build the behavioural divider")
-    return out.name, "div_model.so"
+    return out.name
+
+
+def compile_settle(workdir, parameters, fit, divider_fit):
+    """The logic with the behavioural oscillator and divider, one Icarus simulation, and their fit tables."""
+    band, codes, freqs = fit
+    delays, _fitted, high, extra = divider_fit
+    (workdir / "standin_dco.txt").write_text("".join(f"{c} {f:.6e}\n" for c, f in zip(codes, freqs)))
+    (workdir / "standin_div.txt").write_text("".join(f"{d} {delay * 1e12:.4f}\n" for d, delay in delays.items()))
+    out = workdir / "settle_top.vvp"
+    parameters = parameters | {"DIV_HIGH": high, "RELEASE_EXTRA": extra, "OUTPUT_DELAY": COSIM_DELAY * 1e12}
+    defines = [f"-Psettle_top.{key}={value}" for key, value in parameters.items()]
+    sources = ([str(ROOT / "rtl" / name) for name in RTL]
+               + [str(ROOT / "bench/cosim" / name) for name in ("dco_div_model.sv", "settle_top.sv")])
+    subprocess.run(["iverilog", "-g2012", "-s", "settle_top", *defines, "-o", str(out), *sources], check=True)
+    return out.name
 
 
 # REFERENCE SOURCE
 
-def reference_edges(count):
+def reference_edges(count, step_ps=STEP_PS):
     edges = []
     for n in range(count):
         t = FIRST_REF_EDGE + n * T_REF
         if n >= STEP_EDGE:
-            t += STEP_PS * 1e-12
+            t += step_ps * 1e-12
         edges.append(t)
     return edges
 
@@ -249,88 +246,125 @@ def nets(prefix, count):
     return [f"{prefix}{i}" for i in range(count)]
 
 
-def write_deck(workdir, mode, vdd, header, netlist, logic_vvp, divider_vvp, fit, tstop, divider_fit, bias):
-    edges = reference_edges(int((tstop - FIRST_REF_EDGE) / T_REF) + 2)
+def supply_and_start(vdd, bias):
+    """Full supply from the first instant, and the bias block's settled voltages as the start (uic).
+
+    The deck has no DC operating point, and the bias would take some 60 ns to settle
+    from a supply ramp, so every other node starts at zero.
+    """
+    settled = [f"v({name})={value:.5f}" for name, value in bias.items()]
+    return [f"Vdd vdd 0 {vdd}"], [".ic " + " ".join(settled[k:k + 8]) for k in range(0, len(settled), 8)]
+
+
+def reference_and_reset(edges, vdd):
+    return ["* REFERENCE", f"Vref refsrc 0 pwl({reference_pwl(edges, vdd)})", "Rref refsrc refin 100",
+            "Xrefbuf vdd 0 refin REF atc_refbuf",
+            # A power-on pulse gives the logic's asynchronous reset an edge at once.
+            "* LOGIC", f"Vrst rstsrc 0 pwl(0 0 50p 0 70p {vdd} 150p {vdd} 170p 0 "
+            f"{RESET_RELEASE:.3e} 0 {RESET_RELEASE + 20e-12:.3e} {vdd})",
+            "Rrst rstsrc rstn_l 100", "Crst rstn_l 0 1f",
+            f".model bridge_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12",
+            f".model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=15e-12 t_fall=15e-12"]
+
+
+# The bridges drive the analog blocks through inverters of our own, three fins a side as
+# the kit's INVx1, and the comparators see the same gate as their load: a kit cell's
+# extracted network stops Newton within tens of picoseconds of an edge. The settling
+# run's CKDCO comes from a gate as strong as the buffer's tap and also drives the
+# divider's clock input, as on the chip.
+GATE = [".subckt loop_gate VDD VSS A Y fins=3",
+        "NP Y A VDD VDD pmos_rvt l=20n nfin={fins}",
+        "NN Y A VSS VSS nmos_rvt l=20n nfin={fins}",
+        "CY Y VSS {0.15f*wfac}",
+        ".ends loop_gate"]
+TAP_FINS = 12  # atc_dcobuf's CKDCO tap
+DIVIDER_INPUT_FINS = 2  # atc_div's clock input
+
+
+def fdc_blocks(therm):
+    lines = ["* FDC",
+             "Xbias vdd 0 REF ICP0 ICP1 ICP2 ICP3 ICP4 ICP5 IBP IBN VRH VRL VMID atc_bias",
+             "Xpd vdd 0 REF DIV UP atc_pd",
+             "Xoneshot vdd 0 DIV CKDCO CKADC DN atc_oneshot",
+             "Xcp vdd 0 UP DN IBP IBN PRE VMID VC atc_cp",
+             f"Xadc vdd 0 CKADC VC VRH VRL {' '.join(therm)} atc_adc"]
+    # the logic's input gates load the comparators
+    lines += [f"Xl_{q} vdd 0 {q} {q}_load loop_gate" for q in therm]
+    return lines
+
+
+def transient(mode, workdir, probes, tstop, max_step, bias, vdd):
+    supply, start = supply_and_start(vdd, bias)
+    # Only the probes are kept: the kit cells' parasitics bring thousands of nodes.
+    return [*start, ".save " + " ".join(f"v({probe})" for probe in probes),
+            f".tran 1p {tstop:.6e} 0 {max_step} uic", ".control",
+            # XSPICE devices would cut trtol to 1 for the whole circuit; the block benches run at 7.
+            "set xtrtol=7", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
+            f"wrdata waves.txt {' '.join(f'v({p})' for p in probes)}", ".endc", ".end"]
+
+
+def write_lock10_deck(workdir, vdd, header, netlist, logic_vvp, tstop, bias, step_ps):
+    """Ten cycles with every block on transistors."""
+    edges = reference_edges(int((tstop - FIRST_REF_EDGE) / T_REF) + 2, step_ps)
     therm = nets("Q", 19)
-    # The deck has no DC operating point, and the bias would take some 60 ns to settle
-    # from a supply ramp, so the run starts at full supply from the bias block's settled
-    # voltages (uic), every other node at zero.
-    supply = f"Vdd vdd 0 {vdd}"
     logic_out = (["B4", "B3", "B2", "B1", "B0", "T3", "T2", "T1", "T0", "RSTN", "PRE"]
                  + [f"ICP{i}" for i in range(5, -1, -1)] + [f"CB{i}" for i in range(5, -1, -1)]
                  + [f"FT{i}" for i in range(63, -1, -1)])
-    lines = [f"* aritileclock {mode} at {os.environ.get('SIGNOFF_CORNER', 'tt')}",
-             f'.include "{header}"', f'.include "{netlist}"', *PARENTS, LOOP_OPTIONS, supply,
-             "* REFERENCE", f"Vref refsrc 0 pwl({reference_pwl(edges, vdd)})", "Rref refsrc refin 100",
-             "Xrefbuf vdd 0 refin REF atc_refbuf",
-             "* LOGIC", f"Vrst rstsrc 0 pwl(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 20e-12:.3e} {vdd})",
-             "Rrst rstsrc rstn_l 100", "Crst rstn_l 0 1f",
+    supply, _ = supply_and_start(vdd, bias)
+    lines = [f"* aritileclock lock10 at {os.environ.get('SIGNOFF_CORNER', 'tt')}",
+             f'.include "{header}"', f'.include "{netlist}"', *PARENTS, *GATE, LOOP_OPTIONS, *supply,
+             *reference_and_reset(edges, vdd),
              f"abridge_in [REF rstn_l DIV LD {' '.join(reversed(therm))}] "
              f"[d_ref d_rst d_div d_ld {' '.join('d_' + q for q in reversed(therm))}] bridge_in",
-             f".model bridge_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12",
              f"alogic [d_ref d_rst d_div d_ld {' '.join('d_' + q for q in reversed(therm))}] "
              f"[{' '.join('o_' + n for n in logic_out)} o_fdc o_clamp] logic",
              f'.model logic d_cosim simulation="ivlng" sim_args=["{logic_vvp}"] delay=1e-12',
              f"abridge_out [{' '.join('o_' + n for n in logic_out)} o_fdc o_clamp] "
              f"[{' '.join('a_' + n for n in logic_out)} FDC_ON CLAMP] bridge_out",
-             f".model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=15e-12 t_fall=15e-12",
              "Rfdc FDC_ON 0 100k", "Rclamp CLAMP 0 100k"]
-    # The behavioural oscillator reads its codes straight from the bridges: the kit inverters
-    # stand only before transistor blocks, and 140 of them would slow every step.
-    behavioural_codes = [name for name in logic_out if name[:2] in ("FT", "CB")] if mode == "loop" else []
-    for name in logic_out:
-        if name not in behavioural_codes:
-            lines.append(f"Xi_{name} 0 vdd a_{name} {name} {KIT_INV}")
-    lines += ["* FDC",
-              "Xbias vdd 0 REF ICP0 ICP1 ICP2 ICP3 ICP4 ICP5 IBP IBN VRH VRL VMID atc_bias",
-              "Xpd vdd 0 REF DIV UP atc_pd",
-              "Xoneshot vdd 0 DIV CKDCO CKADC DN atc_oneshot",
-              "Xcp vdd 0 UP DN IBP IBN PRE VMID VC atc_cp",
-              f"Xadc vdd 0 CKADC VC VRH VRL {' '.join(therm)} atc_adc"]
-    for q in therm:
-        lines.append(f"Xl_{q} 0 vdd {q} {q}_load {KIT_INV}")
-    lines.append("* OSCILLATOR")
-    if mode == "lock10":
-        lines.append(f"Xdco vdd 0 {' '.join(nets('CB', 6))} {' '.join(nets('FT', 64))} RING atc_dco")
-    else:
-        band, codes, freqs = fit
-        # bridges carry the inverted code, so a low bridge output is a unit switched in
-        count = " + ".join(f"v(a_FT{i})" for i in range(64))
-        lines += [f"Bcount count 0 V = 64 - ({count}) / {vdd}",
-                  "aosc count d_osc_out oscillator",
-                  f".model oscillator d_osc cntl_array=[{' '.join(str(c) for c in codes)}] "
-                  f"freq_array=[{' '.join(f'{f:.6e}' for f in freqs)}] duty_cycle=0.5 init_phase=0 "
-                  "rise_delay=1e-12 fall_delay=1e-12",
-                  "aosc_out [d_osc_out] [ring_drive] bridge_ring",
-                  f".model bridge_ring dac_bridge out_low=0 out_high={vdd} t_rise=15e-12 t_fall=15e-12",
-                  "Rring ring_drive RING 300"]
-        for i in range(6):
-            lines.append(f"Rcb{i} a_CB{i} 0 100k")
-    lines += ["Xbuf vdd 0 RING CKOUT CKDCO atc_dcobuf", "Ctile CKOUT 0 20f"]
-    lines.append("* DIVIDER")
-    if mode == "lock10":
-        lines.append("Xdiv vdd 0 CKDCO RSTN B0 B1 B2 B3 B4 T0 T1 T2 T3 DIV LD atc_div")
-    else:
-        delay = divider_fit[0]
-        lines += ["adiv_in [CKDCO RSTN B4 B3 B2 B1 B0 T3 T2 T1 T0] [dv_ck dv_rst dv_b4 dv_b3 dv_b2 dv_b1 dv_b0 "
-                  "dv_t3 dv_t2 dv_t1 dv_t0] bridge_in",
-                  "adiv [dv_ck dv_rst dv_b4 dv_b3 dv_b2 dv_b1 dv_b0 dv_t3 dv_t2 dv_t1 dv_t0] [dv_div dv_ld] divider",
-                  f'.model divider d_cosim simulation="./{divider_vvp}" delay={delay:.4e} irreversible=2',
-                  "adiv_out [dv_div dv_ld] [div_drive ld_drive] bridge_out",
-                  "Rdiv div_drive DIV 300", "Rld ld_drive LD 300", "Cdivw DIV 0 1f", "Cldw LD 0 1f"]
-    probes = ["REF", "DIV", "CKOUT", "CKDCO", "VC", "CKADC", "UP", "DN", "FDC_ON"]
-    if mode == "lock10":
-        probes += therm
-    max_step = "2p" if mode == "lock10" else "10p"
-    # Only the probes are kept: the kit cells' parasitics bring some 12,000 nodes.
-    settled = [f"v({name})={value:.5f}" for name, value in bias.items()]
-    lines += [".ic " + " ".join(settled[k:k + 8]) for k in range(0, len(settled), 8)]
-    lines += [".save " + " ".join(f"v({probe})" for probe in probes), f".tran 1p {tstop:.6e} 0 {max_step} uic", ".control",
-              # XSPICE devices would cut trtol to 1 for the whole circuit; the block benches run at 7.
-              "set xtrtol=7", "set wr_singlescale", "set wr_vecnames",
-              "option numdgt=12", "run",
-              f"wrdata waves.txt {' '.join(f'v({p})' for p in probes)}", ".endc", ".end"]
-    deck = workdir / f"{mode}.sp"
+    lines += [f"Xi_{name} vdd 0 a_{name} {name} loop_gate" for name in logic_out]
+    lines += fdc_blocks(therm)
+    lines += ["* OSCILLATOR", f"Xdco vdd 0 {' '.join(nets('CB', 6))} {' '.join(nets('FT', 64))} RING atc_dco",
+              "Xbuf vdd 0 RING CKOUT CKDCO atc_dcobuf", "Ctile CKOUT 0 20f",
+              "* DIVIDER", "Xdiv vdd 0 CKDCO RSTN B0 B1 B2 B3 B4 T0 T1 T2 T3 DIV LD atc_div"]
+    probes = ["REF", "DIV", "CKOUT", "CKDCO", "VC", "CKADC", "UP", "DN", "FDC_ON", *therm]
+    lines += transient("lock10", workdir, probes, tstop, "2p", bias, vdd)
+    deck = workdir / "lock10.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck, probes, edges
+
+
+def write_settle_deck(workdir, vdd, header, netlist, logic_vvp, tstop, bias):
+    """The settling run: the oscillator, its buffer and the divider are one behavioural stand-in.
+
+    The stand-in runs inside the logic's simulation, so no 6 GHz node is analog. DIV
+    and CKDCO leave it through a bridge and a kit inverter, like every other digital
+    output bound for a transistor block, and CKDCO does so only around each divider
+    edge, long enough for the one-shot's count.
+    """
+    edges = reference_edges(int((tstop - FIRST_REF_EDGE) / T_REF) + 2)
+    therm = nets("Q", 19)
+    inverted = ["PRE", "ICP5", "ICP4", "ICP3", "ICP2", "ICP1", "ICP0", "DIV", "CKDCO"]
+    probes_out = ["FDC_ON", "CLAMP", "RSTN"]
+    supply, _ = supply_and_start(vdd, bias)
+    inputs = " ".join("d_" + q for q in reversed(therm))
+    lines = [f"* aritileclock settling run at {os.environ.get('SIGNOFF_CORNER', 'tt')}",
+             f'.include "{header}"', f'.include "{netlist}"', *PARENTS, *GATE, LOOP_OPTIONS, *supply,
+             *reference_and_reset(edges, vdd),
+             f"abridge_in [REF rstn_l {' '.join(reversed(therm))}] [d_ref d_rst {inputs}] bridge_in",
+             f"alogic [d_ref d_rst {inputs}] [{' '.join('o_' + n for n in inverted + probes_out)}] logic",
+             f'.model logic d_cosim simulation="ivlng" sim_args=["{logic_vvp}"] delay={COSIM_DELAY:.3e}',
+             f"abridge_out [{' '.join('o_' + n for n in inverted + probes_out)}] "
+             f"[{' '.join(['a_' + n for n in inverted] + probes_out)}] bridge_out"]
+    lines += [f"Xi_{name} vdd 0 a_{name} {name} loop_gate" + (f" fins={TAP_FINS}" if name == "CKDCO" else "")
+              for name in inverted]
+    lines += [f"Rp_{name} {name} 0 100k" for name in probes_out]
+    lines += ["Cdivw DIV 0 {1f*wfac}", "Cckdcow CKDCO 0 {1f*wfac}",
+              f"Xl_ckdco vdd 0 CKDCO ckdco_divider loop_gate fins={DIVIDER_INPUT_FINS}"]
+    lines += fdc_blocks(therm)
+    probes = ["REF", "DIV", "CKDCO", "VC", "CKADC", "UP", "DN", "FDC_ON", "RSTN"]
+    lines += transient("loop", workdir, probes, tstop, f"{SETTLE_MAX_STEP:.3e}", bias, vdd)
+    deck = workdir / "loop.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck, probes, edges
 
@@ -342,13 +376,20 @@ def analyse(mode, workdir, probes, vdd, edges_planned):
     t = data["time"]
     ref = waves.crossings(t, data["REF"], vdd / 2, "rise")
     div = waves.crossings(t, data["DIV"], vdd / 2, "rise")
-    dco = waves.crossings(t, data["CKOUT"], vdd / 2, "rise")
     ckdco = waves.crossings(t, data["CKDCO"], vdd / 2, "rise")
+    if mode == "loop":
+        # the bridges hold their outputs low until the logic's first output, so CKDCO
+        # makes one edge at power-up that no oscillator edge caused
+        dco = standin_edges(workdir / "dco_edges.txt", ckdco[ckdco > FIRST_REF_EDGE])
+    else:
+        dco = waves.crossings(t, data["CKOUT"], vdd / 2, "rise")
     fdc = waves.crossings(t, data["FDC_ON"], vdd / 2, "rise")
     if len(fdc) == 0:
         raise SystemExit("loop bench: the FDC never turned on")
     t_on = fdc[0]
     step_time = edges_planned[STEP_EDGE]
+    # reference edges at or after this time carry the step, whichever its sign
+    step_cut = step_time - T_REF / 2
     if not (edges_planned[STEP_EDGE - 1] < t_on < step_time):
         raise SystemExit(f"loop bench: FDC on at {t_on * 1e9:.3f} ns, not in the reference period before the step")
     figures = {}
@@ -359,15 +400,13 @@ def analyse(mode, workdir, probes, vdd, edges_planned):
     figures["slips"] = trail.slips
     vc_low, vc_high = loopmeas.vc_min_max(t, data["VC"], t_on, t[-1])
     figures["vc_min_v"], figures["vc_max_v"] = vc_low, vc_high
-    phase = phase_error(ref, dco, step_time)
+    phase = phase_error(ref, dco, step_cut)
+    toc = loopmeas.pulse_cycles(t, data["DN"], vdd, dco, first)
+    figures["toc_min_cycles"], figures["toc_max_cycles"] = float(np.min(toc)), float(np.max(toc))
     if mode == "loop":
         figures["freq_err_ppm"] = loopmeas.freq_err_ppm(ref, dco, N_TARGET, last=64)
-        figures["cycles"] = len(ref[ref > step_time])
+        figures["cycles"] = len(ref[ref > step_cut])
     else:
-        after = [p for tn, p in phase if tn >= step_time]
-        if len(after) < LOCK10_CYCLES:
-            raise SystemExit(f"loop bench: only {len(after)} reference edges after the step")
-        figures["correction_pct"] = loopmeas.correction_pct(after[0], after[LOCK10_CYCLES - 1])
         starts = div[div >= first][: LOCK10_CYCLES + 1]
         if len(starts) < LOCK10_CYCLES + 1:
             raise SystemExit(f"loop bench: only {len(starts)} divider edges after the FDC turned on")
@@ -380,18 +419,44 @@ def analyse(mode, workdir, probes, vdd, edges_planned):
     return figures, data, ref, div, dco, phase, t_on
 
 
-def first_fdc_edge(div_edges, t_on):
-    """The divider edge that turned the FDC on: the last one at or before FDC_ON rose.
+def standin_edges(path, ckdco):
+    """Rising edges of the behavioural oscillator, as it wrote them, in seconds.
 
-    FDC_ON comes from a flip-flop on that edge, so it rises a gate delay or two later,
-    and the edge itself begins the first FDC period.
+    Every CKDCO edge that reached the one-shot must follow one of them by the same
+    bridge and inverter delay, or the file does not describe the run.
     """
-    before = np.asarray(div_edges)[np.asarray(div_edges) <= t_on]
-    if len(before) == 0:
-        raise SystemExit("loop bench: no divider edge before the FDC turned on")
-    if t_on - before[-1] > 0.5e-9:
-        raise SystemExit(f"loop bench: FDC_ON rose {(t_on - before[-1]) * 1e12:.0f} ps after the last divider edge")
-    return float(before[-1])
+    try:
+        edges = np.loadtxt(path, ndmin=1) * 1e-12
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"loop bench: cannot read the oscillator's edges: {error}") from None
+    if len(edges) < 2 or np.any(np.diff(edges) <= 0):
+        raise SystemExit(f"loop bench: {path.name} holds no increasing edge times")
+    if len(ckdco) == 0:
+        raise SystemExit("loop bench: no CKDCO edge reached the one-shot")
+    index = np.searchsorted(edges, ckdco) - 1
+    if np.any(index < 0):
+        raise SystemExit("loop bench: a CKDCO edge precedes every oscillator edge")
+    lag = ckdco - edges[index]
+    if np.ptp(lag) > 3e-12 or np.max(lag) > 0.5 * np.median(np.diff(edges)):
+        raise SystemExit(f"loop bench: CKDCO follows the oscillator's edges by {np.min(lag) * 1e12:.1f} "
+                         f"to {np.max(lag) * 1e12:.1f} ps, not by one delay")
+    return edges
+
+
+def first_fdc_edge(div_edges, t_on):
+    """The divider edge that turned the FDC on: the one nearest FDC_ON's rise, within 0.5 ns.
+
+    FDC_ON comes from a flip-flop on that edge. In lock10 it rises a gate delay or two
+    after DIV; in the settling run the probe leaves the bridge without DIV's inverter
+    and can lead it by a few picoseconds. Either way that edge begins the first FDC period.
+    """
+    edges = np.asarray(div_edges)
+    if len(edges) == 0:
+        raise SystemExit("loop bench: no divider edge")
+    nearest = edges[np.argmin(np.abs(edges - t_on))]
+    if abs(t_on - nearest) > 0.5e-9:
+        raise SystemExit(f"loop bench: FDC_ON rose {(t_on - nearest) * 1e12:.0f} ps from the nearest divider edge")
+    return float(nearest)
 
 
 def boundary_delay(ckdco, div_edges):
@@ -406,10 +471,10 @@ def boundary_delay(ckdco, div_edges):
     return float(np.median(delays) - 0.5 * np.median(periods))
 
 
-def phase_error(ref, dco, step_time):
+def phase_error(ref, dco, step_cut):
     """(t_n, DCO cycles since the last reference edge before the step, less N per reference period)."""
     index = np.arange(len(dco))
-    before = ref[ref < step_time]
+    before = ref[ref < step_cut]
     if len(before) == 0:
         raise SystemExit("loop bench: no reference edge before the step")
     start = before[-1]
@@ -422,29 +487,74 @@ def phase_error(ref, dco, step_time):
     return out
 
 
-def plot(workdir, mode, data, ref, div, dco, phase, t_on, figures):
+def plot(workdir, mode, runs):
+    """Phase error, frequency error and VC of one run, or of the two stepped runs of lock10."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     fig, axes = plt.subplots(3, 1, figsize=(7, 7), sharex=True)
-    times = np.array([tn for tn, _ in phase])
-    axes[0].plot(times * 1e9, [p for _, p in phase], ".-", ms=3)
+    labels = ["step +100 ps", "step -100 ps"] if len(runs) == 2 else [None]
+    for label, (data, ref, _div, dco, phase, t_on) in zip(labels, runs):
+        times = np.array([tn for tn, _ in phase])
+        axes[0].plot(times * 1e9, [p for _, p in phase], ".-", ms=3, label=label)
+        mid = 0.5 * (ref[1:] + ref[:-1])
+        inside = (ref[1:] < dco[-1])
+        periods = np.diff(np.interp(ref, dco, np.arange(len(dco))))
+        axes[1].plot(mid[inside] * 1e9, (periods[inside] / N_TARGET - 1) * 1e6, ".-", ms=3, label=label)
+        keep = data["time"] > t_on - 2e-9
+        axes[2].plot(data["time"][keep] * 1e9, data["VC"][keep], lw=0.6, label=label)
     axes[0].set_ylabel("phase error (cycles)")
-    mid = 0.5 * (ref[1:] + ref[:-1])
-    periods = np.diff(np.interp(ref, dco, np.arange(len(dco))))
-    axes[1].plot(mid * 1e9, (periods / N_TARGET - 1) * 1e6, ".-", ms=3)
     axes[1].set_ylabel("frequency error (ppm)")
-    axes[1].set_ylim(-5000, 5000)
-    keep = data["time"] > t_on - 2e-9
-    axes[2].plot(data["time"][keep] * 1e9, data["VC"][keep], lw=0.6)
+    axes[1].set_ylim(-8000, 8000)
     axes[2].set_ylabel("VC (V)")
     axes[2].set_xlabel("time (ns)")
+    if len(runs) == 2:
+        axes[0].legend(fontsize=7)
     netlist = "behavioural oscillator and divider, other blocks transistors" if mode == "loop" else "all blocks transistors"
     fig.suptitle(f"{mode} at {corner}: {netlist}", fontsize=9)
     fig.tight_layout()
     fig.savefig(workdir / "lock_transient.png", dpi=90)
+
+
+def run_lock10_pair(workdir, vdd, header, netlist, logic_vvp, tstop, bias):
+    """The same start twice, side by side, with the step planted late in one and early in the other.
+
+    Half the difference of the two phase errors is what the loop does with the step;
+    their mean is whatever else moves the phase (the FDC's start, the preset's
+    frequency error), which the difference cancels.
+    """
+    runs = []
+    for name, step_ps in (("late", STEP_PS), ("early", -STEP_PS)):
+        folder = workdir / name
+        folder.mkdir(exist_ok=True)
+        runs.append((folder, *write_lock10_deck(folder, vdd, header, netlist, workdir / logic_vvp, tstop, bias,
+                                                step_ps)))
+    with ThreadPoolExecutor(len(runs)) as pool:
+        list(pool.map(lambda run: run_ngspice(run[1], run[0], RUN_MINUTES), runs))
+
+    results = [analyse("lock10", folder, probes, vdd, edges) for folder, _, probes, edges in runs]
+    step_cut = runs[0][3][STEP_EDGE] - T_REF / 2
+    after = []
+    for _figures, _data, _ref, _div, _dco, phase, _t_on in results:
+        later = [p for tn, p in phase if tn >= step_cut]
+        if len(later) < LOCK10_CYCLES + 1:
+            raise SystemExit(f"loop bench: only {len(later)} reference edges from the step on")
+        after.append(later)
+    late, early = after
+    figures = {"min_trail_ps": min(r[0]["min_trail_ps"] for r in results),
+               "slips": sum(r[0]["slips"] for r in results),
+               "count_err": sum(r[0]["count_err"] for r in results),
+               "periods": sum(r[0]["periods"] for r in results),
+               "vc_min_v": min(r[0]["vc_min_v"] for r in results),
+               "vc_max_v": max(r[0]["vc_max_v"] for r in results),
+               "toc_min_cycles": min(r[0]["toc_min_cycles"] for r in results),
+               "toc_max_cycles": max(r[0]["toc_max_cycles"] for r in results)}
+    figures["correction_pct"] = loopmeas.paired_correction_pct(late[0], late[LOCK10_CYCLES],
+                                                               early[0], early[LOCK10_CYCLES])
+    figures["drift_cycles"] = loopmeas.paired_drift(late[0], late[LOCK10_CYCLES], early[0], early[LOCK10_CYCLES])
+    return figures, results
 
 
 def main():
@@ -457,6 +567,7 @@ def main():
     began = time.time()
     target = N_TARGET * F_REF
     band, codes, freqs = fit_oscillator(header, netlist, workdir, target)
+    divider = divider_fit(header, netlist, workdir, vdd, target) if args.mode == "loop" else None
     step = (freqs[1] - freqs[3]) / (codes[3] - codes[1])
     kp, ki = loop_gains(step)
     fine = preset_code(codes, freqs, target)
@@ -465,29 +576,37 @@ def main():
     print(f"fit_step_mhz = {step / 1e6:.4f}")
     print(f"kp_code = {kp}")
     print(f"ki_code = {ki}")
-    divider_fit = None
-    if args.mode == "loop":
-        divider_fit = divider_delay(header, netlist, workdir, vdd, target)
-        print(f"fit_div_delay_ps = {divider_fit[0] * 1e12:.2f}")
+    if divider:
+        for modulus, delay in divider[1].items():
+            print(f"fit_div_delay_d{modulus}_ps = {delay * 1e12:.2f}")
+        print(f"fit_div_high_cycles = {divider[2]}")
+        print(f"fit_release_cycles = {divider[3]}")
     bias = settled_bias(header, netlist, workdir, vdd)
     print(f"fit_vmid_v = {bias['vmid']:.4f}")
     fit_seconds = time.time() - began
-    logic_vvp, divider_vvp = compile_logic(workdir, {"NINT": NINT, "ALPHA": round(ALPHA * 256), "KP": kp, "KI": ki,
-                                                     "BAND": band, "FINE": fine, "QNC": 1, "START_CYCLES": START_CYCLES},
-                                         divider_fit)
+    parameters = {"NINT": NINT, "ALPHA": round(ALPHA * 256), "KP": kp, "KI": ki, "BAND": band, "FINE": fine,
+                  "QNC": 1, "START_CYCLES": START_CYCLES}
     cycles = args.cycles or (LOOP_CYCLES if args.mode == "loop" else LOCK10_CYCLES + 1)
     tstop = FIRST_REF_EDGE + (STEP_EDGE + cycles) * T_REF + 0.5e-9
-    deck, probes, edges = write_deck(workdir, args.mode, vdd, header, netlist, logic_vvp, divider_vvp,
-                                     (band, codes, freqs), tstop, divider_fit, bias)
     began_run = time.time()
-    run_ngspice(deck, workdir, RUN_MINUTES)
-    run_seconds = time.time() - began_run
-    figures, data, ref, div, dco, phase, t_on = analyse(args.mode, workdir, probes, vdd, edges)
-    plot(workdir, args.mode, data, ref, div, dco, phase, t_on, figures)
+    if args.mode == "loop":
+        logic_vvp = compile_settle(workdir, parameters, (band, codes, freqs), divider)
+        deck, probes, edges = write_settle_deck(workdir, vdd, header, netlist, logic_vvp, tstop, bias)
+        run_ngspice(deck, workdir, RUN_MINUTES)
+        run_seconds = time.time() - began_run
+        figures, *traces = analyse(args.mode, workdir, probes, vdd, edges)
+        plot(workdir, args.mode, [traces])
+    else:
+        logic_vvp = compile_logic(workdir, parameters)
+        figures, results = run_lock10_pair(workdir, vdd, header, netlist, logic_vvp, tstop, bias)
+        run_seconds = time.time() - began_run
+        plot(workdir, args.mode, [traces for _figures, *traces in results])
+    simulated_ns = (tstop - 0.0) * 1e9
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"fit_seconds = {fit_seconds:.1f}")
     print(f"run_seconds = {run_seconds:.1f}")
+    print(f"run_seconds_per_ns = {run_seconds / simulated_ns:.2f}")
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ BUILD ?= ../build/tb
 IVERILOG := iverilog -g2012 -Wall
 VVP   := vvp -n
 
-UNITS := decode modctl filter seq reset
+UNITS := decode modctl filter seq reset standin
 
 .PHONY: test lint synth clean $(UNITS)
 
@@ -14,6 +14,10 @@ $(BUILD):
 
 $(BUILD)/%.vvp: %_tb.sv $(RTL) | $(BUILD)
 	$(IVERILOG) -s $*_tb -o $@ $(RTL) $<
+
+# the settling run's oscillator and divider stand-in
+$(BUILD)/standin.vvp: standin_tb.sv ../bench/cosim/dco_div_model.sv | $(BUILD)
+	$(IVERILOG) -s standin_tb -o $@ ../bench/cosim/dco_div_model.sv $<
 
 $(UNITS): %: $(BUILD)/%.vvp
 	$(VVP) $<

@@ -591,3 +591,69 @@ def test_command_fails_on_missing_or_garbled(tmp_path, capsys):
     path.write_text(" 0.0 0.0 0.0 0.0 0.0\n 1.0 x 1.0 1.0 1.0\n")
     assert loopmeas.main(["loop", str(path), "--vdd", "0.7", "--n", "20.25"]) != 0
     assert "loopmeas:" in capsys.readouterr().err
+
+
+# PULSE WIDTH IN DCO CYCLES
+
+def _pulse_wave(rises, width, step=1e-12, stop=None):
+    stop = stop or rises[-1] + 4 * width
+    t = np.arange(0.0, stop, step)
+    v = np.zeros_like(t)
+    for rise in rises:
+        v[(t >= rise) & (t < rise + width)] = 0.7
+    return t, v
+
+
+def test_pulse_cycles_six_periods():
+    period = 1 / 6e9
+    dco = np.arange(0, 200) * period
+    t, v = _pulse_wave([1.0e-9, 5.0e-9], 6 * period)
+    widths = loopmeas.pulse_cycles(t, v, 0.7, dco, 0.5e-9)
+    assert widths == pytest.approx([6.0, 6.0], abs=0.01)
+
+
+def test_pulse_cycles_follow_the_clock_not_the_time():
+    slow = 1 / 3e9
+    dco = np.arange(0, 200) * slow
+    t, v = _pulse_wave([1.0e-9], 6 / 6e9)
+    assert loopmeas.pulse_cycles(t, v, 0.7, dco, 0.0) == pytest.approx([3.0], abs=0.01)
+
+
+def test_pulse_cycles_skip_pulses_before_start_and_unfinished():
+    period = 1 / 6e9
+    dco = np.arange(0, 200) * period
+    t, v = _pulse_wave([1.0e-9, 4.0e-9, 7.0e-9], 6 * period, stop=7.5e-9)
+    assert len(loopmeas.pulse_cycles(t, v, 0.7, dco, 2.0e-9)) == 1
+
+
+def test_pulse_cycles_without_pulse_fail():
+    period = 1 / 6e9
+    dco = np.arange(0, 200) * period
+    t = np.arange(0.0, 10e-9, 1e-12)
+    with pytest.raises(ValueError):
+        loopmeas.pulse_cycles(t, np.zeros_like(t), 0.7, dco, 0.0)
+    with pytest.raises(ValueError):
+        loopmeas.pulse_cycles(t, np.where(t > 5e-9, 0.7, 0.0), 0.7, dco, 0.0)
+
+
+# PAIRED CORRECTION
+
+def test_paired_correction_cancels_common_drift():
+    # step of 0.5 cycles either way, a common drift of -0.3 cycles, 40 % of the step removed
+    late = (0.5, 0.5 * 0.6 - 0.3)
+    early = (-0.5, -0.5 * 0.6 - 0.3)
+    assert loopmeas.paired_correction_pct(late[0], late[1], early[0], early[1]) == pytest.approx(40.0)
+    assert loopmeas.paired_drift(late[0], late[1], early[0], early[1]) == pytest.approx(-0.3)
+
+
+def test_paired_correction_sign_follows_the_runs():
+    # the runs swapped read as a step that grew: wrong sign
+    assert loopmeas.paired_correction_pct(0.5, 0.3, -0.5, -0.3) == pytest.approx(40.0)
+    assert loopmeas.paired_correction_pct(0.5, 0.7, -0.5, -0.7) == pytest.approx(-40.0)
+
+
+def test_paired_correction_without_step_fails():
+    with pytest.raises(ValueError):
+        loopmeas.paired_correction_pct(0.2, 0.1, 0.2, 0.1)
+    with pytest.raises(ValueError):
+        loopmeas.paired_drift(0.2, float("nan"), 0.1, 0.1)

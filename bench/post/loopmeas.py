@@ -205,6 +205,24 @@ def correction_pct(phase_before, phase_after):
     return float(100.0 * (phase_before - phase_after) / phase_before)
 
 
+def paired_correction_pct(late_before, late_after, early_before, early_after):
+    """Share of a planted phase step removed, in percent, from two runs stepped either way.
+
+    The step is half the difference of the two phase errors at the stepped edge, and
+    what is left of it is half their difference later. Whatever moves both runs
+    alike, such as a preset's frequency error, cancels.
+    """
+    return correction_pct((late_before - early_before) / 2, (late_after - early_after) / 2)
+
+
+def paired_drift(late_before, late_after, early_before, early_after):
+    """Mean phase movement of the two stepped runs, which the loop's answer to the step leaves out."""
+    values = [late_before, late_after, early_before, early_after]
+    if not all(np.isfinite(values)):
+        raise ValueError("phase errors must be finite")
+    return float((late_after + early_after) / 2 - (late_before + early_before) / 2)
+
+
 @dataclass
 class OffsetStats:
     mean: float
@@ -235,6 +253,27 @@ def vc_min_max(t, vc, t0, t1):
     inside = vc[(t > t0) & (t < t1)]
     values = np.concatenate([inside, np.interp([t0, t1], t, vc)])
     return float(values.min()), float(values.max())
+
+
+def pulse_cycles(t, wave, vdd, dco_edges, start):
+    """Width of each complete pulse of a waveform that rises after `start`, in DCO cycles.
+
+    Edges are taken at vdd/2. A pulse still high at the end of the waveform is left
+    out; no complete pulse at all fails.
+    """
+    rises = crossings(t, wave, vdd / 2, "rise")
+    falls = crossings(t, wave, vdd / 2, "fall")
+    widths = []
+    for rise in rises[rises > start]:
+        after = falls[falls > rise]
+        if len(after) == 0:
+            break
+        widths.append(after[0] - rise)
+    if not widths:
+        raise ValueError("no complete pulse after the start")
+    rises = rises[rises > start][: len(widths)]
+    phase = cycle_phase(dco_edges, np.concatenate([rises, rises + np.asarray(widths)]))
+    return phase[len(widths):] - phase[: len(widths)]
 
 
 def tau_ns(times, values, floor):

@@ -1,0 +1,143 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from bench.fits import _code_source, period_delays  # noqa: E402
+
+PERIOD = 1 / (20.125 * 250e6)
+VDD = 0.7
+
+
+# SYNTHETIC EDGES
+
+def divider_edges(moduli, delays, opening=20, extra=6, high=11, launch=60e-12):
+    """Edges of an ideal divider: DIV rises delays[k] after the clock edge ending each period.
+
+    delays[0] belongs to the release period, delays[k + 1] to period k.
+    """
+    release = 1.0e-9
+    clock = 0.3e-9 + 7e-12 + PERIOD * np.arange(40 + opening + extra + sum(moduli))
+    before = np.count_nonzero(clock <= release)
+    causes = np.cumsum([before - 1 + extra + opening, *moduli])
+    div = clock[causes] + np.asarray(delays)
+    div_fall = div + high * PERIOD + 3e-12
+    # prescaler edges on odd cycles, and one launching each DIV edge
+    prescaler = clock[np.union1d(causes, np.arange(1, len(clock), 2))] + launch
+    return clock, prescaler, div, div_fall, release
+
+
+MODULI = [14, 26, 15, 25, 17, 20]
+DELAYS = [95e-12, 80e-12, 131e-12, 102e-12, 77e-12, 118e-12, 90e-12]
+
+
+# KNOWN ANSWERS
+
+def test_known_delays_high_time_and_release_extra():
+    clock, prescaler, div, div_fall, release = divider_edges(MODULI, DELAYS)
+    delays, high, extra = period_delays(clock, prescaler, div, div_fall, release, 20, MODULI)
+    assert delays == pytest.approx(DELAYS[1:], abs=1e-16)
+    assert high == 11
+    assert extra == 6
+
+
+def test_delay_longer_than_a_clock_period_keeps_its_cause():
+    slow = [d + 120e-12 for d in DELAYS]
+    assert max(slow) > PERIOD
+    clock, prescaler, div, div_fall, release = divider_edges(MODULI, slow, launch=150e-12)
+    delays, _, _ = period_delays(clock, prescaler, div, div_fall, release, 20, MODULI)
+    assert delays == pytest.approx(slow[1:], abs=1e-16)
+
+
+def test_other_opening_and_extra():
+    clock, prescaler, div, div_fall, release = divider_edges(MODULI, DELAYS, opening=14, extra=2, high=4)
+    _, high, extra = period_delays(clock, prescaler, div, div_fall, release, 14, MODULI)
+    assert (high, extra) == (4, 2)
+
+
+# MISCOUNTS AND ORDER
+
+def test_miscount_fails():
+    clock, prescaler, div, div_fall, release = divider_edges(MODULI, DELAYS)
+    wrong = MODULI[:3] + [MODULI[3] + 1] + MODULI[4:]
+    with pytest.raises(SystemExit, match="period 3 counted 25 for 26"):
+        period_delays(clock, prescaler, div, div_fall, release, 20, wrong)
+
+
+def test_missing_clock_edge_is_a_miscount():
+    clock, prescaler, div, div_fall, release = divider_edges(MODULI, DELAYS)
+    inside = np.flatnonzero((clock > div[2]) & (clock < div[3] - PERIOD))[3]
+    with pytest.raises(SystemExit, match="miscount"):
+        period_delays(np.delete(clock, inside), prescaler, div, div_fall, release, 20, MODULI)
+
+
+def test_swapped_div_edges_fail():
+    clock, prescaler, div, div_fall, release = divider_edges(MODULI, DELAYS)
+    div[[2, 3]] = div[[3, 2]]
+    with pytest.raises(SystemExit, match="time order"):
+        period_delays(clock, prescaler, div, div_fall, release, 20, MODULI)
+
+
+def test_clock_and_div_swapped_fail():
+    clock, prescaler, div, div_fall, release = divider_edges(MODULI, DELAYS)
+    with pytest.raises(SystemExit):
+        period_delays(div, prescaler, clock, div_fall, release, 20, MODULI)
+
+
+def test_div_not_launched_by_the_prescaler_fails():
+    clock, prescaler, div, div_fall, release = divider_edges(MODULI, DELAYS)
+    launching = div - np.asarray(DELAYS) + 60e-12
+    period_delays(clock, launching, div, div_fall, release, 20, MODULI)
+    with pytest.raises(SystemExit, match="prescaler"):
+        period_delays(clock, launching, div + 1.5 * PERIOD, div_fall, release, 20, MODULI)
+
+
+def test_release_after_the_first_div_edge_fails():
+    clock, prescaler, div, div_fall, release = divider_edges(MODULI, DELAYS)
+    with pytest.raises(SystemExit):
+        period_delays(clock, prescaler, div, div_fall, div[0] + 1e-12, 20, MODULI)
+
+
+# MISSING INPUT
+
+def test_missing_div_edge_fails():
+    clock, prescaler, div, div_fall, release = divider_edges(MODULI, DELAYS)
+    for gone in (0, 3, len(div) - 1):
+        with pytest.raises(SystemExit, match="DIV edges"):
+            period_delays(clock, prescaler, np.delete(div, gone), div_fall, release, 20, MODULI)
+
+
+def test_missing_div_fall_fails():
+    clock, prescaler, div, div_fall, release = divider_edges(MODULI, DELAYS)
+    with pytest.raises(SystemExit, match="fall"):
+        period_delays(clock, prescaler, div, div_fall[div_fall > div[1]], release, 20, MODULI)
+
+
+@pytest.mark.parametrize("empty", ["clock", "prescaler", "div", "div_fall", "moduli"])
+def test_empty_input_fails(empty):
+    clock, prescaler, div, div_fall, release = divider_edges(MODULI, DELAYS)
+    given = {"clock": clock, "prescaler": prescaler, "div": div, "div_fall": div_fall, "moduli": MODULI}
+    given[empty] = []
+    with pytest.raises(SystemExit):
+        period_delays(given["clock"], given["prescaler"], given["div"], given["div_fall"], release, 20,
+                      given["moduli"])
+
+
+def test_nan_edge_fails():
+    clock, prescaler, div, div_fall, release = divider_edges(MODULI, DELAYS)
+    div[2] = np.nan
+    with pytest.raises(SystemExit):
+        period_delays(clock, prescaler, div, div_fall, release, 20, MODULI)
+
+
+# CODE SOURCES
+
+def test_code_source_drives_the_inverted_bit_and_steps_after_the_edge():
+    line = _code_source("T0", [("0", 3), ("tdiv1+1.0e-09", 12), ("tdiv1+4.0e-09", 9)], 0, VDD)
+    assert line == ("VT0 T0_s 0 pwl(0 0 {tdiv1+1.0e-09} 0 {tdiv1+1.0e-09+1.000e-11} 0.7 "
+                    "{tdiv1+4.0e-09} 0.7 {tdiv1+4.0e-09+1.000e-11} 0)")
+    line = _code_source("T2", [("0", 3), ("tdiv1+1.0e-09", 12)], 2, VDD)
+    assert line == "VT2 T2_s 0 pwl(0 0.7 {tdiv1+1.0e-09} 0.7 {tdiv1+1.0e-09+1.000e-11} 0)"
