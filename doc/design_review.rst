@@ -165,8 +165,9 @@ in ``signoff/pending`` where named.
        the model comparison uses the same separation.
      - ``lock10`` at each corner prints the correction from the pair and the unpaired
        drift
-     - *Pending*, pair not built. Unpaired run (+100 ps) at tt, whole sign-off run:
-       106 % removed, least trail 910 ps.
+     - Met at tt: ``lock10`` pair (every block on transistors, ``signoff sim`` at tt)
+       removed 76.1 % of the step, with a common drift of −1.09 DCO cycles that the
+       pair cancels. ss and ff stop at the oscillator fit (DR-14).
    * - DR-11
      - At 11.7 s of CPU a simulated ns the 340 ns run takes 62 minutes at tt. A
        continuous 6 GHz analog clock costs about 50 time points a DCO period, the kit
@@ -178,8 +179,10 @@ in ``signoff/pending`` where named.
        of kit cells in the FDC blocks, 50 ps maximum step, Newton failures traced to
        their cause.
      - ``loop`` prints its CPU seconds a simulated ns; ``lock_tt`` met within its time
-     - *Pending*, being reworked (digital oscillator and divider stand-in, own gates in
-       the FDC blocks). Not met (``lock_tt``).
+     - Met at tt: ``loop`` (FDC blocks on transistors, stand-in fitted at tt) gave
+       −26.8 ppm in 1658 s for 330 ns, 5.0 s of CPU a simulated ns, with 40 ps
+       maximum step. Newton stops traced to kit cells in the phase detector and the
+       bridge drivers (doc/notes/loop-newton-kit-cells.md).
    * - DR-12
      - ARM, launched by DIV, is caught by the first CKDCO edge that meets setup. At
        6 GHz and tt the next edge comes 75 ps after DIV and CKADC is high 73 ps, and at
@@ -258,8 +261,9 @@ in ``signoff/pending`` where named.
        (about 26 of ``lock10``'s 66.5 ns came before the ten cycles). The pair runs as
        concurrent processes, and CI is planned at 45–60 minutes.
      - each bench prints its minutes; README records CI's time
-     - *Pending*. Clean-clone CI of the landed tree took about 37–42 minutes, and the
-       sign-off record of the last landing shows 2462 s. Start near FDC-on not built.
+     - Both runs now start from the operating point one reference period before FDC-on
+       (FDC on at 6.2 ns, step at 9 ns), and the pair runs as two processes: ``lock10``
+       at tt took 23.5 minutes for both runs. CI's time is in the README.
    * - DR-19
      - The first cut's divider delay moves by tens of ps with the modulus, and D spans
        10..30 in lock. 30 ps is 0.18 cycles at 6 GHz against 54 ps of trail margin at
@@ -267,8 +271,10 @@ in ``signoff/pending`` where named.
      - low
      - The stand-in's delay taken from a table over D made by the div bench at the
        corner.
-     - none named
-     - *Pending*, not built.
+     - ``loop`` prints the fitted delays
+     - Built: the stand-in reads a delay for each modulus, interpolated from the
+       transistor divider at D = 14, 20 and 26. At tt they are 100.15, 100.12 and
+       100.12 ps, so this divider's delay does not move with D at B = 11.
    * - DR-20
      - Restoring a table saved at another temperature, or a hop that loads PV, steps the
        frequency by a PV step (20–26 %), so \|α + e\| ≈ 4–5 against 0.75 and lock is lost.

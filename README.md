@@ -28,10 +28,12 @@ three-inverter ring DCO.
 ## Results
 
 Every figure names the bench and corner that made it and the netlist it ran on. The
-closed loop on transistors does not fit 30 minutes a corner, so the settling run `loop`
-uses a behavioural oscillator and divider fitted at the same corner to the transistor DCO
-and divider, with every other block on transistors, and `lock10` runs ten reference
-cycles with every block on transistors (see Run times).
+closed loop with every block on transistors does not fit 30 minutes a corner, so two runs
+serve in its place. The settling run `loop` keeps every FDC block on transistors (reference
+buffer, phase detector, one-shot, pump, bias, ladder and 19 comparators) and runs the
+oscillator, its buffer and the divider as one behavioural stand-in inside the logic's
+simulation, fitted at the same corner to the transistor DCO and divider. `lock10` runs ten
+reference cycles with every block on transistors (see Run times).
 
 All block figures below are from the transistor schematics (ASAP7 BSIM-CMG, ideal
 passives scaled by the corner, estimated wire loads), run with
@@ -50,49 +52,64 @@ passives scaled by the corner, estimated wire loads), run with
 | comparator decision, 1 mV | 34.1 ps | 45.2 ps | 26.4 ps | ≤ 100 ps | sacomp |
 | comparator offset sigma, 20 seeds | 3.93 mV | 4.17 mV | 3.82 mV | ≤ 4 mV | sacomp_offset |
 | worst ADC threshold error | 3.05 mV | 1.88 mV | 4.75 mV | ≤ 4 mV | adc |
-| REF edge, 20–80 % | 11.3 ps | 17.4 ps | 7.6 ps | ≤ 20 ps | refbuf |
-| PD reset delay | 8.5 ps | 12.5 ps | 6.2 ps | | pd |
+| REF edge, 20–80 % | 11.5 ps | 17.5 ps | 7.8 ps | ≤ 20 ps | refbuf |
+| PD reset delay | 4.7 ps | 6.9 ps | 3.2 ps | | pd |
+| UP fall after DIV | 43.5 ps | 61.8 ps | 31.4 ps | | pd |
 | T_OC | 6.006 periods | no complete pulse | 5.995 periods | 5.99–6.01 | oneshot |
 | d1, DIV to CKADC | 140 ps | not measured | 96 ps | ≥ 30 ps | oneshot |
 | Icp error over VC 0.14–0.50 V | 4.3 % | 14.1 % | 4.0 % | ≤ 2 % | cp |
 | FDC gain k at ICP = 20 | 0.944 | 0.750 | 1.208 | 0.9–1.05 | bias |
 | logic outputs unknown after reset | 0 | | | 0 | reset (Icarus) |
 
-The DCO's ff figures come from the whole sign-off run of this tree; its ss figure comes
-from a partial sweep run outside sign-off (doc/attempts/range_high-1.md): at ss band 0
-reaches only 4.97 GHz and at ff band 63 bottoms out at 5.17 GHz, so the range rows fail
-there. In the whole sign-off run, with every bench sharing eight cores, the tt and ss
-sweeps hit the bench's 20-minute limit per ngspice process, so the tt figures above are
-from `signoff sim` of the dco bench alone.
+The DCO's ff figures come from the whole sign-off run of the previous tree; its ss figure
+comes from a partial sweep run outside sign-off (doc/attempts/range_high-1.md): at ss band
+0 reaches only 4.97 GHz and at ff band 63 bottoms out at 5.17 GHz, so the range rows fail
+there until the DCO has its PVT bank. The one-shot's ss and ff figures and the DCO's were
+taken before the phase detector lost its kit cells; the phase detector, pump, bias and
+reference buffer figures are from this tree.
 
 The logic's unit benches (tb/, Icarus) pass: decode 114 checks, modctl 1232, filter
-50066, start-up sequence 18. Yosys synthesises atc_ctrl to 3671 generic cells, 159 of
-them flip-flops.
+50066, start-up sequence 18, and 56 checks of the settling run's oscillator and divider
+stand-in. Yosys synthesises atc_ctrl to 3671 generic cells, 159 of them flip-flops.
 
-The closed loop (bench `loop`, behavioural oscillator and divider fitted at the corner,
-every other block on transistors) has run its first 30 ns at tt, started from the bias
-block's operating point: the divider was released on a reference edge, the FDC started
-at the first divider edge with VC at its preset, VC then swung between 0.20 and 0.42 V,
-the ADC read y = 0, -1, 0 and the divider edges trailed their reference edges by 5.8,
-5.1 and 7.0 DCO cycles (doc/notes/loop-runtime.md). In the whole sign-off run the same bench stopped at 33.5 ns with "timestep too small",
-after four such periods. No run of `loop` has yet reached its figures: lock_tt and the
-other loop rows stand in `signoff/pending`.
+### Closed loop at typical
 
-`lock10`, with every block on transistors (DCO, divider, FDC, bias), ran its ten
-reference cycles at tt in the whole sign-off run, started from preset codes with a planted
-reference phase step of 100 ps (doc/lock10_tt.png):
+The settling run at tt starts at full supply from the bias block's operating point with
+VC held at VMID, releases the divider on the first reference edge, turns the FDC on at the
+first divider edge and plants a +100 ps reference phase step one period later. It then
+runs 81 reference cycles (doc/lock_tt.png, from `signoff sim signoff/pll.toml loop
+--corner tt`):
 
-| figure | tt | limit |
-|---|---|---|
-| least trail of a divider edge after its reference edge | 910 ps | ≥ 150 ps |
-| divider counts against Nint − (2y[n] − y[n−1]) from the sampled ADC codes | 0 errors in 10 periods | 0 |
-| share of the planted phase offset removed in ten cycles | 106 % | ≥ 10 % |
-| VC minimum and maximum | 0.196 V, 0.453 V | |
+| figure | tt | limit | row |
+|---|---|---|---|
+| mean output frequency error, last 64 reference cycles | −26.8 ppm | ≤ 200 ppm | lock_tt, lock |
+| least trail of a divider edge after its reference edge | 653 ps, no slip | ≥ 150 ps | trail |
+| VC minimum and maximum | 0.161 V, 0.457 V | | |
+| T_OC in every period, with CKDCO windowed | 6.0036–6.0073 periods | | |
 
-The bench itself printed a slip and no least trail in that run, because it left out the
-divider edge that starts the FDC; the figures above were recomputed from that run's
-waves with the corrected pairing (doc/notes/loop-fdc-first-edge.md). At ss and ff both
-loop benches stop at their oscillator fit, because no band reaches the test point.
+Netlist: every FDC block on transistors; the oscillator, buffer and divider behavioural,
+fitted at tt to the transistor DCO (band 22, fine step 1.44 MHz) and divider (CKIN to DIV
+100.1 ps at moduli 14, 20 and 26).
+
+`lock10` runs the same start twice with every block on transistors, with the step planted
+at +100 ps in one run and −100 ps in the other at the same edge. Half the difference of
+their phase errors is the loop's answer to the step, and their mean is what moves both
+alike (the FDC's start, the preset's frequency error). From `signoff sim signoff/pll.toml
+lock10 --corner tt` (doc/lock10_tt.png):
+
+| figure | tt | limit | row |
+|---|---|---|---|
+| share of the planted step removed in ten cycles | 76.1 % | ≥ 10 % | lock10_sign |
+| common drift of the pair over the same ten cycles | −1.09 DCO cycles | | |
+| divider counts against Nint − (2y[n] − y[n−1]) from the sampled ADC codes | 0 errors in 20 periods | 0 | lock10_count |
+| least trail of a divider edge after its reference edge | 755 ps, no slip | ≥ 150 ps | trail_tr |
+| VC minimum and maximum | 0.188 V, 0.454 V | | |
+
+The common drift comes mostly from the preset's frequency error, about −5400 ppm over the
+ten cycles. Its cause is not traced yet. Note that the oscillator fit loads CKDCO with the
+dco bench's 2 fF and a kit inverter, where lock10 has the divider and the one-shot. At ss
+and ff both loop benches stop at their oscillator fit, because no band reaches the test point until the
+DCO has its PVT bank.
 
 Rows that are not met stand in `signoff/pending` with their reason; `signoff run` prints
 them. Random jitter and phase noise are not reported yet: they will be estimates from
@@ -107,19 +124,17 @@ make lock    # the main job: the settling loop at typical, plot in doc/lock_tt.p
 make test    # the tests: unit benches, measurement tests and signoff run
 ```
 
-`make lock` does not yet end in a locked loop: the settling run does not reach its
-64-period measurement window (in the sign-off run it stopped at 33.5 ns with "timestep
-too small", and at its present cost it would not finish within its 42-minute limit;
-lock_tt is pending, see Results).
+`make lock` runs the settling run at tt (about 35 minutes) and copies its plot of phase
+error, frequency error and VC to doc/lock_tt.png.
 
 `make test` installs the Python packages in `requirements.txt`, builds the logic from
 source, runs the logic's unit benches, the Yosys synthesis check and the measurement
 tests, and then `signoff run signoff/pll.toml` whole. CI (`.ci/run`) runs the same.
 
 The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45
-with d_cosim, Icarus Verilog, Verilator, Yosys with read_slang, and Python 3 with the
-packages of `requirements.txt`; the ASAP7 kit lies under `$PDK_ROOT`. The package
-`control` is the nearest served name for the loop model's control-systems library.
+with d_cosim, Icarus Verilog, Yosys with read_slang, and Python 3 with the packages of
+`requirements.txt`; the ASAP7 kit lies under `$PDK_ROOT`. The package `control` is the
+nearest served name for the loop model's control-systems library.
 
 ## Sign-off
 
@@ -143,17 +158,17 @@ Measured at tt on this machine, one ngspice thread a run:
 | div | 7 min |
 | adc | 3.5 min |
 | sacomp_offset | 1.8 min (20 seeds) |
-| oneshot | 1 min |
-| cp, bias, pd, refbuf, sacomp | under 1 min each |
-| loop | about 12 s of CPU per simulated ns after the one-shot rewrite; the run needs some 360 ns, so it does not finish within its 42 minutes |
-| lock10 | 33 min of simulation plus 3.6 min of fits at tt, in the whole sign-off run on a loaded machine |
+| oneshot | 1.5 min |
+| cp, bias, pd, refbuf, sacomp | under 1.5 min each |
+| loop | 4.4 min of fits, then 27.6 min for 330 ns (5.0 s a simulated ns) |
+| lock10 | 2.2 min of fits, then 23.5 min for the two runs of 53.5 ns side by side (26 s a simulated ns each) |
 
-The closed loop with every block on transistors does not fit 30 minutes a corner:
-lock10 ran 66.5 ns in 33 minutes (about 30 s a simulated ns with every block on
-transistors, in the loaded sign-off run), so a settling run of some 360 ns would take about
-three hours; even with the oscillator and divider behavioural it needs over an hour at
-the present cost per step. So `loop` keeps the behavioural oscillator and divider, and
-`lock10` carries the transistors, as the specification allows.
+The loop and lock10 times are from the `signoff sim` runs named above, made while other
+simulations shared the machine. With every block on transistors a settling run of 330 ns
+would take about 2.4 hours at lock10's cost, which is why `loop` keeps the oscillator,
+buffer and divider behavioural and `lock10` carries the transistors, as the
+specification allows. The settling run's cost is set by the windowed CKDCO edges at the
+one-shot, some 60 % of its time points (doc/notes/loop-runtime.md).
 
 ## Repository
 
@@ -161,9 +176,8 @@ the present cost per step. So `loop` keeps the behavioural oscillator and divide
 |---|---|
 | ip/ | one analog block a file, hand-written SPICE on ASAP7 |
 | rtl/ | the logic in SystemVerilog |
-| bench/ | ngspice benches, the loop bench and its measurement code (bench/post) |
+| bench/ | ngspice benches, the loop bench with its fits and stand-in (bench/cosim), and the measurement code (bench/post) |
 | tb/ | unit benches and the reset test of the logic (Icarus) |
 | signoff/ | sign-off configuration, the locked limits copy and the pending list |
-| tests/ | tests of the measurement code |
-| doc/ | design rules, review table, notes on design failures, attempts, plots |
-| doc/ | the design review record |
+| tests/ | tests of the measurement code, with their own inputs in tests/cases |
+| doc/ | design rules, the design review table, notes on design failures, attempts, plots |

@@ -40,3 +40,17 @@ In the whole sign-off run of this tree (every bench at three corners on eight co
 settling run at tt stopped at 33.5 ns with "timestep too small", after four FDC periods
 that behaved as above (trails of 5.1, 7.0 and 6.0 DCO cycles). Tighter tolerances
 (reltol 1e-4) carry a run past such points but make it about three times slower.
+
+## Now
+
+The settling run fits its 85 minutes. We moved the oscillator, its buffer and the
+divider into the logic's simulation (doc/notes/loop-two-cosim-simulators.md), so no
+6 GHz node toggles in the analog solver, and CKDCO is bridged into the one-shot only
+from the edge that ends a divider period until ten edges after it. Every FDC block runs
+on our own gates (doc/notes/loop-newton-kit-cells.md). At tt the run now takes about
+500 time points a reference period, some 60 % of them at the windowed CKDCO edges, and
+1658 s for 330 ns (5.0 s a simulated ns) in `signoff sim` while other simulations ran on the machine.
+A window from three edges before the divider edge cost 8 % more on a 40 ns deck with the
+same figures, so it starts at the edge that ends the period. KLU saved 7 % on the same
+deck and stays off, as it has reported singular matrices at the devices' internal nodes.
+The default charge tolerance still stops the run in its first nanoseconds.
