@@ -27,3 +27,46 @@ def test_first_fdc_edge_fails_when_fdc_on_is_far_from_any_edge():
 def test_first_fdc_edge_may_follow_fdc_on_by_a_few_picoseconds():
     div = np.array([4.9e-12, 6.2227e-9, 10.197e-9])
     assert loop.first_fdc_edge(div, 6.2097e-9) == pytest.approx(6.2227e-9)
+
+
+# STAND-IN EDGES
+
+def _standin_file(tmp_path, edges_s):
+    path = tmp_path / "dco_edges.txt"
+    path.write_text("".join(f"{t * 1e12:.4f}\n" for t in edges_s))
+    return path
+
+
+def test_standin_edges_read_in_seconds_and_checked_against_ckdco(tmp_path):
+    edges = np.arange(1, 60) * 200e-12
+    ckdco = edges[10:20] + 30e-12
+    read = loop.standin_edges(_standin_file(tmp_path, edges), ckdco)
+    assert read == pytest.approx(edges, abs=1e-16)
+
+
+def test_standin_edges_fail_when_one_ckdco_edge_lags_differently(tmp_path):
+    edges = np.arange(1, 60) * 200e-12
+    ckdco = edges[10:20] + 30e-12
+    ckdco[4] += 10e-12
+    with pytest.raises(SystemExit):
+        loop.standin_edges(_standin_file(tmp_path, edges), ckdco)
+
+
+def test_standin_edges_fail_on_a_lag_past_half_a_period(tmp_path):
+    edges = np.arange(1, 60) * 200e-12
+    with pytest.raises(SystemExit):
+        loop.standin_edges(_standin_file(tmp_path, edges), edges[10:20] + 150e-12)
+
+
+def test_standin_edges_fail_on_missing_garbled_or_empty_input(tmp_path):
+    edges = np.arange(1, 60) * 200e-12
+    with pytest.raises(SystemExit):
+        loop.standin_edges(tmp_path / "none.txt", edges[10:20])
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("200.0\nedge\n400.0\n")
+    with pytest.raises(SystemExit):
+        loop.standin_edges(garbled, edges[10:20])
+    with pytest.raises(SystemExit):
+        loop.standin_edges(_standin_file(tmp_path, edges), np.array([]))
+    with pytest.raises(SystemExit):
+        loop.standin_edges(_standin_file(tmp_path, edges[::-1]), edges[10:20])
