@@ -263,7 +263,8 @@ in ``signoff/pending`` where named.
      - each bench prints its minutes; README records CI's time
      - Both runs now start from the operating point one reference period before FDC-on
        (FDC on at 6.2 ns, step at 9 ns), and the pair runs as two processes: ``lock10``
-       at tt took 23.5 minutes for both runs. CI's time is in the README.
+       at tt took 23.5 minutes for both runs. A clean-clone CI run took 44 minutes,
+       the settling run at tt its longest bench (README, Run times).
    * - DR-19
      - The first cut's divider delay moves by tens of ps with the modulus, and D spans
        10..30 in lock. 30 ps is 0.18 cycles at 6 GHz against 54 ps of trail margin at

@@ -170,6 +170,13 @@ buffer and divider behavioural and `lock10` carries the transistors, as the
 specification allows. The settling run's cost is set by the windowed CKDCO edges at the
 one-shot, some 60 % of its time points (doc/notes/loop-runtime.md).
 
+A clean-clone run of `.ci/run` with an empty HOME on this machine's 8 cores took
+44 minutes and ended `SIGNOFF OPEN`, with the same loop and lock10 figures as above. The
+settling run at tt was its longest bench: 11.4 minutes of fits and 32.3 minutes of
+simulation (5.9 s a simulated ns) with every bench of the three corners sharing the
+cores. lock10 at tt took 5.5 and 34.8 minutes. In that run the dco bench hit its
+20-minute limit per ngspice process at tt, so the range rows gave no value there.
+
 ## Repository
 
 | folder | contents |
