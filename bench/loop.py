@@ -246,14 +246,14 @@ def nets(prefix, count):
     return [f"{prefix}{i}" for i in range(count)]
 
 
-def supply_and_start(vdd, bias):
-    """Full supply from the first instant, and the bias block's settled voltages as the start (uic).
+def initial_conditions(bias):
+    """The bias block's settled voltages as the start (uic), with full supply from the first instant.
 
     The deck has no DC operating point, and the bias would take some 60 ns to settle
     from a supply ramp, so every other node starts at zero.
     """
     settled = [f"v({name})={value:.5f}" for name, value in bias.items()]
-    return [f"Vdd vdd 0 {vdd}"], [".ic " + " ".join(settled[k:k + 8]) for k in range(0, len(settled), 8)]
+    return [".ic " + " ".join(settled[k:k + 8]) for k in range(0, len(settled), 8)]
 
 
 def reference_and_reset(edges, vdd):
@@ -293,10 +293,9 @@ def fdc_blocks(therm):
     return lines
 
 
-def transient(mode, workdir, probes, tstop, max_step, bias, vdd):
-    supply, start = supply_and_start(vdd, bias)
-    # Only the probes are kept: the kit cells' parasitics bring thousands of nodes.
-    return [*start, ".save " + " ".join(f"v({probe})" for probe in probes),
+def transient(probes, tstop, max_step, bias):
+    # Only the probes are kept: the devices' internal nodes run to thousands.
+    return [*initial_conditions(bias), ".save " + " ".join(f"v({probe})" for probe in probes),
             f".tran 1p {tstop:.6e} 0 {max_step} uic", ".control",
             # XSPICE devices would cut trtol to 1 for the whole circuit; the block benches run at 7.
             "set xtrtol=7", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
@@ -310,9 +309,8 @@ def write_lock10_deck(workdir, vdd, header, netlist, logic_vvp, tstop, bias, ste
     logic_out = (["B4", "B3", "B2", "B1", "B0", "T3", "T2", "T1", "T0", "RSTN", "PRE"]
                  + [f"ICP{i}" for i in range(5, -1, -1)] + [f"CB{i}" for i in range(5, -1, -1)]
                  + [f"FT{i}" for i in range(63, -1, -1)])
-    supply, _ = supply_and_start(vdd, bias)
     lines = [f"* aritileclock lock10 at {os.environ.get('SIGNOFF_CORNER', 'tt')}",
-             f'.include "{header}"', f'.include "{netlist}"', *PARENTS, *GATE, LOOP_OPTIONS, *supply,
+             f'.include "{header}"', f'.include "{netlist}"', *PARENTS, *GATE, LOOP_OPTIONS, f"Vdd vdd 0 {vdd}",
              *reference_and_reset(edges, vdd),
              f"abridge_in [REF rstn_l DIV LD {' '.join(reversed(therm))}] "
              f"[d_ref d_rst d_div d_ld {' '.join('d_' + q for q in reversed(therm))}] bridge_in",
@@ -328,7 +326,7 @@ def write_lock10_deck(workdir, vdd, header, netlist, logic_vvp, tstop, bias, ste
               "Xbuf vdd 0 RING CKOUT CKDCO atc_dcobuf", "Ctile CKOUT 0 20f",
               "* DIVIDER", "Xdiv vdd 0 CKDCO RSTN B0 B1 B2 B3 B4 T0 T1 T2 T3 DIV LD atc_div"]
     probes = ["REF", "DIV", "CKOUT", "CKDCO", "VC", "CKADC", "UP", "DN", "FDC_ON", *therm]
-    lines += transient("lock10", workdir, probes, tstop, "2p", bias, vdd)
+    lines += transient(probes, tstop, "2p", bias)
     deck = workdir / "lock10.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck, probes, edges
@@ -338,18 +336,17 @@ def write_settle_deck(workdir, vdd, header, netlist, logic_vvp, tstop, bias):
     """The settling run: the oscillator, its buffer and the divider are one behavioural stand-in.
 
     The stand-in runs inside the logic's simulation, so no 6 GHz node is analog. DIV
-    and CKDCO leave it through a bridge and a kit inverter, like every other digital
-    output bound for a transistor block, and CKDCO does so only around each divider
-    edge, long enough for the one-shot's count.
+    and CKDCO leave it through a bridge and a gate, like every other digital output
+    bound for a transistor block, and CKDCO does so only around each divider edge,
+    long enough for the one-shot's count.
     """
     edges = reference_edges(int((tstop - FIRST_REF_EDGE) / T_REF) + 2)
     therm = nets("Q", 19)
     inverted = ["PRE", "ICP5", "ICP4", "ICP3", "ICP2", "ICP1", "ICP0", "DIV", "CKDCO"]
     probes_out = ["FDC_ON", "CLAMP", "RSTN"]
-    supply, _ = supply_and_start(vdd, bias)
     inputs = " ".join("d_" + q for q in reversed(therm))
     lines = [f"* aritileclock settling run at {os.environ.get('SIGNOFF_CORNER', 'tt')}",
-             f'.include "{header}"', f'.include "{netlist}"', *PARENTS, *GATE, LOOP_OPTIONS, *supply,
+             f'.include "{header}"', f'.include "{netlist}"', *PARENTS, *GATE, LOOP_OPTIONS, f"Vdd vdd 0 {vdd}",
              *reference_and_reset(edges, vdd),
              f"abridge_in [REF rstn_l {' '.join(reversed(therm))}] [d_ref d_rst {inputs}] bridge_in",
              f"alogic [d_ref d_rst {inputs}] [{' '.join('o_' + n for n in inverted + probes_out)}] logic",
@@ -363,7 +360,7 @@ def write_settle_deck(workdir, vdd, header, netlist, logic_vvp, tstop, bias):
               f"Xl_ckdco vdd 0 CKDCO ckdco_divider loop_gate fins={DIVIDER_INPUT_FINS}"]
     lines += fdc_blocks(therm)
     probes = ["REF", "DIV", "CKDCO", "VC", "CKADC", "UP", "DN", "FDC_ON", "RSTN"]
-    lines += transient("loop", workdir, probes, tstop, f"{SETTLE_MAX_STEP:.3e}", bias, vdd)
+    lines += transient(probes, tstop, f"{SETTLE_MAX_STEP:.3e}", bias)
     deck = workdir / "loop.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck, probes, edges
