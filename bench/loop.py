@@ -54,6 +54,7 @@ LOOP_OPTIONS = ".option method=trap chgtol=1e-16"
 
 # A run that has not finished by then fails; the sign-off entry allows 85 minutes in all.
 RUN_MINUTES = 70
+PROGRESS_SECONDS = 60  # the main job prints how far it has come this often
 
 # LOOP GAIN
 PROPORTIONAL_GAIN = 0.1  # phase correction per reference period, about 4 MHz bandwidth
@@ -71,14 +72,28 @@ def env(name):
     return value
 
 
-def run_ngspice(deck, workdir, minutes):
+def run_ngspice(deck, workdir, minutes, progress=None):
+    """Run one deck; with progress = (file, stop time), print how far it has come each minute.
+
+    The file is the stand-in's edge list, flushed at every oscillator edge, so its last
+    line is the simulated time in ps.
+    """
     log = deck.with_suffix(".log")
-    try:
-        with open(log, "w") as out:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=out, stderr=subprocess.STDOUT,
-                                  timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SystemExit(f"loop bench: ngspice did not finish {deck.name} within {minutes} minutes") from None
+    began = time.time()
+    with open(log, "w") as out:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=workdir, stdout=out, stderr=subprocess.STDOUT)
+        while True:
+            try:
+                process.wait(timeout=PROGRESS_SECONDS if progress else minutes * 60)
+                break
+            except subprocess.TimeoutExpired:
+                if time.time() - began >= minutes * 60:
+                    process.kill()
+                    process.wait()
+                    raise SystemExit(f"loop bench: ngspice did not finish {deck.name} within {minutes} minutes") from None
+                if progress:
+                    report_progress(*progress, time.time() - began)
+    done = process
     text = log.read_text(errors="replace")
     if done.returncode != 0 or "simulation(s) aborted" in text or "Timestep too small" in text:
         raise SystemExit(f"loop bench: ngspice failed on {deck.name} (exit {done.returncode}); see {log}")
@@ -87,6 +102,27 @@ def run_ngspice(deck, workdir, minutes):
     if re.search(r"(?m)^\s*Error(?!: time reversal \S+ in Icarus Shim VPI!$)", text):
         raise SystemExit(f"loop bench: ngspice reported an error on {deck.name}; see {log}")
     return text
+
+
+def simulated_seconds(path):
+    """Last time in the stand-in's edge list (ps, one a line), in seconds; 0 before the first edge."""
+    try:
+        lines = Path(path).read_text().split()
+    except FileNotFoundError:
+        return 0.0
+    return float(lines[-1]) * 1e-12 if lines else 0.0
+
+
+def minutes_left(elapsed, simulated, stop):
+    if simulated <= 0:
+        return math.inf
+    return elapsed / simulated * (stop - simulated) / 60
+
+
+def report_progress(path, stop, elapsed):
+    simulated = simulated_seconds(path)
+    print(f"progress: {simulated * 1e9:.1f} of {stop * 1e9:.1f} ns simulated after {elapsed / 60:.1f} min, "
+          f"about {minutes_left(elapsed, simulated, stop):.0f} min left", flush=True)
 
 
 # OSCILLATOR FIT
@@ -589,7 +625,7 @@ def main():
     if args.mode == "loop":
         logic_vvp = compile_settle(workdir, parameters, (band, codes, freqs), divider)
         deck, probes, edges = write_settle_deck(workdir, vdd, header, netlist, logic_vvp, tstop, bias)
-        run_ngspice(deck, workdir, RUN_MINUTES)
+        run_ngspice(deck, workdir, RUN_MINUTES, progress=(workdir / "dco_edges.txt", tstop))
         run_seconds = time.time() - began_run
         figures, *traces = analyse(args.mode, workdir, probes, vdd, edges)
         plot(workdir, args.mode, [traces])

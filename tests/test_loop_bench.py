@@ -70,3 +70,30 @@ def test_standin_edges_fail_on_missing_garbled_or_empty_input(tmp_path):
         loop.standin_edges(_standin_file(tmp_path, edges), np.array([]))
     with pytest.raises(SystemExit):
         loop.standin_edges(_standin_file(tmp_path, edges[::-1]), edges[10:20])
+
+
+def test_simulated_seconds_reads_the_last_edge(tmp_path):
+    edges = tmp_path / "dco_edges.txt"
+    edges.write_text("1000.0000\n1200.5000\n125000.2500\n")
+    assert loop.simulated_seconds(edges) == pytest.approx(125.00025e-9)
+
+
+def test_simulated_seconds_is_zero_before_the_first_edge(tmp_path):
+    edges = tmp_path / "dco_edges.txt"
+    assert loop.simulated_seconds(edges) == 0.0
+    edges.write_text("")
+    assert loop.simulated_seconds(edges) == 0.0
+
+
+def test_simulated_seconds_fails_on_a_garbled_line(tmp_path):
+    edges = tmp_path / "dco_edges.txt"
+    edges.write_text("1000.0\nx12\n")
+    with pytest.raises(ValueError):
+        loop.simulated_seconds(edges)
+
+
+def test_minutes_left_scales_with_what_remains():
+    # 10 minutes for 100 ns, 230 ns to go
+    assert loop.minutes_left(600.0, 100e-9, 330e-9) == pytest.approx(23.0)
+    assert loop.minutes_left(600.0, 300e-9, 330e-9) == pytest.approx(1.0)
+    assert loop.minutes_left(600.0, 0.0, 330e-9) == float("inf")
