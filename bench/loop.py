@@ -60,7 +60,7 @@ PROGRESS_SECONDS = 60  # the main job prints how far it has come this often
 PROPORTIONAL_GAIN = 0.1  # phase correction per reference period, about 4 MHz bandwidth
 DAMPING = 0.8
 
-RTL = ["atc_decode.sv", "atc_modctl.sv", "atc_qnc.sv", "atc_filter.sv", "atc_seq.sv", "atc_ctrl.sv"]
+RTL = sorted((ROOT / "rtl").glob("*.sv"))  # every module; iverilog -s names the top
 # Blocks made of listed leaf cells; the sign-off netlist holds the leaves only.
 PARENTS = [f'.include "{ROOT / "ip" / name}"' for name in ("atc_adc.sp", "atc_div.sp")]
 
@@ -236,7 +236,7 @@ def compile_logic(workdir, parameters):
     """The logic of the ten-cycle run for d_cosim on Icarus."""
     out = workdir / "loop_top.vvp"
     defines = [f"-Ploop_top.{key}={value}" for key, value in parameters.items()]
-    sources = [str(ROOT / "rtl" / name) for name in RTL] + [str(ROOT / "bench/cosim/loop_top.sv")]
+    sources = [str(path) for path in RTL] + [str(ROOT / "bench/cosim/loop_top.sv")]
     subprocess.run(["iverilog", "-g2012", "-s", "loop_top", *defines, "-o", str(out), *sources], check=True)
     return out.name
 
@@ -250,7 +250,7 @@ def compile_settle(workdir, parameters, fit, divider_fit):
     out = workdir / "settle_top.vvp"
     parameters = parameters | {"DIV_HIGH": high, "RELEASE_EXTRA": extra, "OUTPUT_DELAY": COSIM_DELAY * 1e12}
     defines = [f"-Psettle_top.{key}={value}" for key, value in parameters.items()]
-    sources = ([str(ROOT / "rtl" / name) for name in RTL]
+    sources = ([str(path) for path in RTL]
                + [str(ROOT / "bench/cosim" / name) for name in ("dco_div_model.sv", "settle_top.sv")])
     subprocess.run(["iverilog", "-g2012", "-s", "settle_top", *defines, "-o", str(out), *sources], check=True)
     return out.name
