@@ -3,7 +3,7 @@ BUILD ?= ../build/tb
 IVERILOG := iverilog -g2012 -Wall
 VVP   := vvp -n
 
-UNITS := decode modctl filter seq reset standin
+UNITS := decode modctl filter seq reset standin bandsearch gainnorm lockdet
 
 .PHONY: test lint synth clean $(UNITS)
 
