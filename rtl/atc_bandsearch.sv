@@ -66,8 +66,8 @@ module atc_bandsearch #(
 
     // COUNTER, DIVIDER CLOCK DOMAIN
     // rst_n is released while the divider is held, so div_clk is quiet then.
-    logic          gate;
-    logic [1:0]    gate_sync;
+    logic          gate, arm;
+    logic [1:0]    gate_sync, arm_sync;
     logic          gate_last;
     logic [CW-1:0] counter, count_held;
     logic          result_toggle;
@@ -75,12 +75,14 @@ module atc_bandsearch #(
     always_ff @(posedge div_clk or negedge rst_n) begin
         if (!rst_n) begin
             gate_sync     <= '0;
+            arm_sync      <= '0;
             gate_last     <= 1'b0;
             counter       <= '0;
             count_held    <= '0;
             result_toggle <= 1'b0;
         end else begin
             gate_sync <= {gate_sync[0], gate};
+            arm_sync  <= {arm_sync[0], arm};
             gate_last <= gate_sync[1];
             if (gate_sync[1])
                 counter <= &counter ? counter : counter + 1'b1;
@@ -94,13 +96,17 @@ module atc_bandsearch #(
     end
 
     // COUNT WINDOW, REFERENCE CLOCK DOMAIN
+    // The window opens only once arm has come back through the divider's
+    // domain. That proves DIV was running and its flops saw the gate low, so a
+    // divider that was held or had stopped cannot shorten or lengthen a count.
     // count_held changes only on a toggle and is read two reference edges
     // after the toggle arrives, and a toggle outside the wait for a result
     // (from a window that timed out) is dropped.
-    typedef enum logic [1:0] {M_IDLE, M_SETTLE, M_GATE, M_WAIT} measure_state_t;
+    typedef enum logic [2:0] {M_IDLE, M_SETTLE, M_ARM, M_GATE, M_WAIT} measure_state_t;
 
     measure_state_t measure_state;
     logic [TW-1:0]  timer;
+    logic [1:0]     echo_sync;
     logic [1:0]     toggle_sync;
     logic           toggle_seen;
     logic           toggle_arrived;
@@ -114,12 +120,15 @@ module atc_bandsearch #(
             measure_state <= M_IDLE;
             timer         <= '0;
             gate          <= 1'b0;
+            arm           <= 1'b0;
+            echo_sync     <= '0;
             toggle_sync   <= '0;
             toggle_seen   <= 1'b0;
             measure_done  <= 1'b0;
             measure_fail  <= 1'b0;
             measure_count <= '0;
         end else begin
+            echo_sync    <= {echo_sync[0], arm_sync[1]};
             toggle_sync  <= {toggle_sync[0], result_toggle};
             toggle_seen  <= toggle_sync[1];
             measure_done <= 1'b0;
@@ -127,14 +136,25 @@ module atc_bandsearch #(
             case (measure_state)
                 M_IDLE:
                     if (measure_start) begin
+                        arm           <= ~arm;
                         timer         <= TW'(SETTLE_CYCLES - 1);
                         measure_state <= M_SETTLE;
                     end
                 M_SETTLE:
                     if (timer == 0) begin
+                        timer         <= TW'(RESULT_TIMEOUT - 1);
+                        measure_state <= M_ARM;
+                    end else
+                        timer <= timer - 1'b1;
+                M_ARM:
+                    if (echo_sync[1] == arm) begin
                         gate          <= 1'b1;
                         timer         <= TW'((1 << K) - 1);
                         measure_state <= M_GATE;
+                    end else if (timer == 0) begin
+                        measure_fail  <= 1'b1;
+                        measure_done  <= 1'b1;
+                        measure_state <= M_IDLE;
                     end else
                         timer <= timer - 1'b1;
                 M_GATE:

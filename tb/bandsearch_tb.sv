@@ -111,9 +111,11 @@ module bandsearch_tb;
     // DIVIDERS AT D_SEARCH
     // forced_period > 0 replaces the oscillator by a fixed DIV period (ps).
     bit  divider_running = 0;
+    bit  divider_steady  = 1;
     bit  product_running = 0;
     real divider_phase   = 0.0;
     real forced_period   = 0.0;
+    real half_small, half_product;
 
     function automatic real half_period(input int pv, input int band, input int fine);
         if (forced_period > 0.0) return forced_period / 2.0;
@@ -121,7 +123,6 @@ module bandsearch_tb;
     endfunction
 
     // The model is evaluated only when a code or a setting changes.
-    real half_small, half_product;
 
     always @(pv_applied_small or cb_applied_small or ft_applied_small or speed or fine_sign or forced_period)
         half_small = half_period(pv_applied_small, cb_applied_small, ft_applied_small);
@@ -157,14 +158,16 @@ module bandsearch_tb;
     // The count must equal the DIV edges after the gate rose up to and including
     // the edge at which it fell, and the held count must not change within a
     // reference period of being read.
-    count_window_check #(.CW(K_SMALL + 3)) check_small (
-        .clk_ref(clk_ref), .div_clk(div_small), .gate(dut_small.gate),
+    count_window_check #(.K(K_SMALL)) check_small (
+        .clk_ref(clk_ref), .div_clk(div_small), .div_period(2.0 * half_small),
+        .steady(divider_steady), .gate(dut_small.gate),
         .measure_done(dut_small.measure_done), .measure_fail(dut_small.measure_fail),
         .measure_count(dut_small.measure_count), .count_held(dut_small.count_held)
     );
 
-    count_window_check #(.CW(K_PRODUCT + 3)) check_product (
-        .clk_ref(clk_ref), .div_clk(div_product), .gate(dut_product.gate),
+    count_window_check #(.K(K_PRODUCT)) check_product (
+        .clk_ref(clk_ref), .div_clk(div_product), .div_period(2.0 * half_product),
+        .steady(1'b1), .gate(dut_product.gate),
         .measure_done(dut_product.measure_done), .measure_fail(dut_product.measure_fail),
         .measure_count(dut_product.measure_count), .count_held(dut_product.count_held)
     );
@@ -202,8 +205,16 @@ module bandsearch_tb;
     endtask
 
     task automatic calibrate_product(input int n_int, input int n_alpha);
+        calibrate_product_run(1, n_int, n_alpha, 0);
+    endtask
+
+    task automatic calibrate_product_kept(input int n_int, input int n_alpha, input int pv_keep);
+        calibrate_product_run(0, n_int, n_alpha, pv_keep);
+    endtask
+
+    task automatic calibrate_product_run(input bit with_pv, input int n_int, input int n_alpha, input int pv_keep);
         int limit;
-        find_pv = 1; nint = 5'(n_int); alpha = 8'(n_alpha); pv_in = 0;
+        find_pv = with_pv; nint = 5'(n_int); alpha = 8'(n_alpha); pv_in = 2'(pv_keep);
         @(negedge clk_ref) start_product = 1;
         @(negedge clk_ref) start_product = 0;
         limit = 20 * ((1 << K_PRODUCT) + 100);
@@ -332,6 +343,7 @@ module bandsearch_tb;
         fine_sign = 1.0;
 
         // ERROR 3: DIVIDER STOPS INSIDE A WINDOW, THEN RECOVERY
+        divider_steady = 0;
         fork
             calibrate_small(1, 20, 0, 0);
             begin
@@ -344,8 +356,37 @@ module bandsearch_tb;
         #(20 * REF_PERIOD);
         divider_phase = 777.7;
         divider_running = 1;
+        #(5 * REF_PERIOD);
+        divider_steady = 1;
         calibrate_small(1, 20, 0, 0);
         check(error_small == 0 && pv_small == best_pv(), "calibration after the divider restarts");
+
+        // DIVIDER RELEASED AFTER THE START
+        // Released within the wait for arm, the first window must still be whole;
+        // released later, the search stops with error 3.
+        divider_running = 0;
+        #(5 * REF_PERIOD);
+        fork
+            calibrate_small(0, 20, 0, pv_keep);
+            begin
+                repeat (12) @(posedge clk_ref);
+                divider_phase = 333.3;
+                divider_running = 1;
+            end
+        join
+        check(error_small == 0 && band_acceptable(pv_keep, band_small, 20.0 * FREF, K_SMALL),
+              "divider released 12 cycles after the start");
+        divider_running = 0;
+        #(5 * REF_PERIOD);
+        fork
+            calibrate_small(0, 20, 0, pv_keep);
+            begin
+                repeat (200) @(posedge clk_ref);
+                divider_running = 1;
+            end
+        join
+        check(error_small == 3, "error 3 with the divider released 200 cycles after the start");
+        #(5 * REF_PERIOD);
 
         // START WHILE BUSY IS IGNORED
         find_pv = 0; nint = 18; alpha = 0; pv_in = 2'(pv_keep);
@@ -377,11 +418,20 @@ module bandsearch_tb;
             forced_period = 0.0;
         end
 
-        // PRODUCT WINDOW AT THREE SPREADS
-        // A target per spread: 6.0 GHz at ss, 5.0625 GHz at tt, 4.0 GHz at ff.
+        // PRODUCT WINDOW, PV KEPT
         window_cycles = 1 << K_PRODUCT;
         divider_running = 0;
         product_running = 1;
+        speed = 1.0;
+        calibrate_product_kept(20, 16, best_pv());
+        $display("product K = %0d, PV kept: band %0d, kdco %0d kHz, %0d cycles (%.3f ms)",
+                 K_PRODUCT, band_product, kdco_product, cycles_taken, cycles_taken * REF_PERIOD * 1.0e-9);
+        check(error_product == 0 && pv_product == best_pv(), "product, PV kept: no error");
+        check(cycles_taken > 10 * window_cycles && cycles_taken < 10 * (window_cycles + 40),
+              "product, PV kept: 10 windows");
+
+        // PRODUCT WINDOW AT THREE SPREADS
+        // A target per spread: 6.0 GHz at ss, 5.0625 GHz at tt, 4.0 GHz at ff.
         begin
             static real spreads [3] = '{0.645, 1.0, 1.6};
             static int  nints   [3] = '{24, 20, 16};
@@ -418,18 +468,21 @@ endmodule
 
 // Checks each count the band search takes against the DIV edges inside its window.
 module count_window_check #(
-    parameter int CW = 13
+    parameter int K = 10
 ) (
-    input logic          clk_ref,
-    input logic          div_clk,
-    input logic          gate,
-    input logic          measure_done,
-    input logic          measure_fail,
-    input logic [CW-1:0] measure_count,
-    input logic [CW-1:0] count_held
+    input logic            clk_ref,
+    input logic            div_clk,
+    input real             div_period,    // ps, while steady
+    input bit              steady,        // DIV ran throughout at div_period
+    input logic            gate,
+    input logic            measure_done,
+    input logic            measure_fail,
+    input logic [K+2:0]    measure_count,
+    input logic [K+2:0]    count_held
 );
 
     localparam real REF_PERIOD = 4000.0;
+    localparam int  CW         = K + 3;
 
     int      windows = 0;
     int      passed  = 0;
@@ -456,6 +509,17 @@ module count_window_check #(
                 failed++;
                 $display("FAIL count window at %0t: count %0d, DIV edges %0d, held count changed %0t before",
                          $time, measure_count, expected, $realtime - held_change);
+            end
+
+            // a window of exactly 2^K reference periods
+            if (steady) begin
+                if ($abs(measure_count - (2.0 ** K) * REF_PERIOD / div_period) < 1.0)
+                    passed++;
+                else begin
+                    failed++;
+                    $display("FAIL count window at %0t: count %0d against %.2f from the DIV period",
+                             $time, measure_count, (2.0 ** K) * REF_PERIOD / div_period);
+                end
             end
         end
     end
