@@ -188,15 +188,18 @@ module atc_bandsearch #(
         S_PV_FAST,      // band 4 of one PV
         S_PV_SLOW,      // band 59
         S_PV_LIMIT,     // which end limits this PV
-        S_PV_CROSS,
-        S_PV_COMPARE,   // against the best PV so far
+        S_PV_MERIT,
+        S_PV_CROSS,     // against the best PV so far
+        S_PV_COMPARE,
+        S_PV_DECIDE,
         S_BAND_TOP,     // band 0
         S_BAND_BOTTOM,  // band 63
         S_BAND_STEP,
         S_BAND_NEXT,
         S_FINE_FAST,    // fine 16
         S_FINE_SLOW,    // fine 48
-        S_KDCO
+        S_KDCO,
+        S_KDCO_ROUND
     } state_t;
 
     state_t state;
@@ -217,8 +220,10 @@ module atc_bandsearch #(
     assign count_error = $signed(EW'(measure_count) * EW'(256 * D_SEARCH)) - target;
 
     // SHARED MULTIPLIER
+    // Operands follow the state, and the product is registered, so a state
+    // that uses it follows the state that chose the operands.
     logic [MW-1:0]   mul_a, mul_b;
-    logic [2*MW-1:0] product;
+    logic [2*MW-1:0] product, product_q;
     logic [CW-1:0]   count_span;
 
     assign count_span = count_fast - count_slow;
@@ -251,13 +256,13 @@ module atc_bandsearch #(
     logic       pv_better;
     logic [1:0] pv_best;
 
-    assign pv_better = pv_try == 2'd0 || cross_term > product;
+    assign pv_better = pv_try == 2'd0 || cross_term > product_q;
     assign pv_best   = pv_better ? pv_try : pv;
 
     // KDCO, ROUNDED AND SATURATED
     logic [2*MW-1:0] kdco_wide;
 
-    assign kdco_wide = (product + (2*MW)'(longint'(1) << (KDCO_SHIFT - 1))) >> KDCO_SHIFT;
+    assign kdco_wide = (product_q + (2*MW)'(longint'(1) << (KDCO_SHIFT - 1))) >> KDCO_SHIFT;
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
@@ -281,7 +286,8 @@ module atc_bandsearch #(
             merit_den     <= '0;
             best_num      <= '0;
             best_den      <= '0;
-            cross_term         <= '0;
+            cross_term    <= '0;
+            product_q     <= '0;
             band_fast     <= '0;
             band_slow     <= '0;
             error_fast    <= '0;
@@ -289,6 +295,7 @@ module atc_bandsearch #(
         end else begin
             done          <= 1'b0;
             measure_start <= 1'b0;
+            product_q     <= product;
 
             // a failed count ends the search in any measuring state
             if (measure_done && measure_fail) begin
@@ -334,8 +341,10 @@ module atc_bandsearch #(
                             count_slow <= measure_count;
                             state      <= S_PV_LIMIT;
                         end
-                    S_PV_LIMIT: begin
-                        if (product <= (2*MW)'(COUNT_LIMIT)) begin
+                    S_PV_LIMIT:
+                        state <= S_PV_MERIT;
+                    S_PV_MERIT: begin
+                        if (product_q <= (2*MW)'(COUNT_LIMIT)) begin
                             merit_num <= count_fast;
                             merit_den <= CW'(COUNT_HIGH);
                         end else begin
@@ -344,11 +353,13 @@ module atc_bandsearch #(
                         end
                         state <= S_PV_CROSS;
                     end
-                    S_PV_CROSS: begin
-                        cross_term <= product;
+                    S_PV_CROSS:
                         state <= S_PV_COMPARE;
-                    end
                     S_PV_COMPARE: begin
+                        cross_term <= product_q;
+                        state      <= S_PV_DECIDE;
+                    end
+                    S_PV_DECIDE: begin
                         if (pv_better) begin
                             best_num <= merit_num;
                             best_den <= merit_den;
@@ -441,7 +452,9 @@ module atc_bandsearch #(
                             count_slow <= measure_count;
                             state      <= S_KDCO;
                         end
-                    S_KDCO: begin
+                    S_KDCO:
+                        state <= S_KDCO_ROUND;
+                    S_KDCO_ROUND: begin
                         state     <= S_IDLE;
                         busy      <= 1'b0;
                         search    <= 1'b0;
