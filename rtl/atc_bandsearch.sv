@@ -204,13 +204,13 @@ module atc_bandsearch #(
 
     state_t state;
 
-    logic        [1:0]    pv_try;
-    logic signed [EW-1:0] target;          // N * 2^K * 256, count units times 256 * D_SEARCH
-    logic        [CW-1:0] count_fast, count_slow;
-    logic        [CW-1:0] merit_num, merit_den, best_num, best_den;
+    logic        [1:0]      pv_try;
+    logic signed [EW-1:0]   target;       // N * 256 * 2^K, against count * 256 * D_SEARCH
+    logic        [CW-1:0]   count_fast, count_slow;
+    logic        [CW-1:0]   merit_num, merit_den, best_num, best_den;
     logic        [2*MW-1:0] cross_term;
-    logic        [5:0]    band_fast, band_slow;
-    logic signed [EW-1:0] error_fast, error_slow;
+    logic        [5:0]      band_fast, band_slow;
+    logic signed [EW-1:0]   error_fast, error_slow;
 
     // frequency error of the count against the target, >= 0 when at or above it
     logic signed [13:0]   n_256;
