@@ -115,11 +115,16 @@ module bandsearch_tb;
     bit  product_running = 0;
     real divider_phase   = 0.0;
     real forced_period   = 0.0;
+    real jitter          = 0.0;    // each half period drawn from +-jitter of its own
     real half_small, half_product;
 
     function automatic real half_period(input int pv, input int band, input int fine);
         if (forced_period > 0.0) return forced_period / 2.0;
         return 0.5e12 * D_SEARCH / dco_hz(pv, band, fine);
+    endfunction
+
+    function automatic real jittered(input real half);
+        return half * (1.0 + jitter * ($urandom_range(2000, 0) / 1000.0 - 1.0));
     endfunction
 
     // The model is evaluated only when a code or a setting changes.
@@ -137,9 +142,9 @@ module bandsearch_tb;
             #(divider_phase);
         end
         div_small = 1;
-        #(half_small);
+        #(jitter > 0.0 ? jittered(half_small) : half_small);
         div_small = 0;
-        #(half_small);
+        #(jitter > 0.0 ? jittered(half_small) : half_small);
     end
 
     always begin : divider_product_model
@@ -251,8 +256,10 @@ module bandsearch_tb;
         bit  upper_limited_seen, lower_limited_seen, not_first_fit_seen, not_last_fit_seen;
         int  first_fit, last_fit, windows_before;
         real target_hz, kdco_error, second;
-        int  expected, window_cycles, pv_keep;
+        int  expected, window_cycles, pv_keep, seed;
 
+        seed = 17;
+        void'($urandom(seed));
         rst_n = 0; start_small = 0; start_product = 0;
         find_pv = 0; nint = 20; alpha = 0; pv_in = 0;
         #10000 rst_n = 1;
@@ -415,6 +422,16 @@ module bandsearch_tb;
                 calibrate_small(1, 20, 0, 0);
                 check(check_small.windows >= windows_before + 8, $sformatf("PV windows counted, DIV period %.1f ps", periods[i]));
             end
+
+            // a DIV whose every half period moves by up to 30 %
+            divider_steady = 0;
+            forced_period = 3190.0;
+            jitter = 0.3;
+            windows_before = check_small.windows;
+            calibrate_small(1, 20, 0, 0);
+            check(check_small.windows >= windows_before + 8, "PV windows counted with a jittered DIV");
+            jitter = 0.0;
+            divider_steady = 1;
             forced_period = 0.0;
         end
 
