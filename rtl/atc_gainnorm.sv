@@ -3,7 +3,7 @@
 
 module atc_gainnorm #(
     parameter int KP_NUM = 201062,   // 8 * 2 pi * 4 MHz, in kHz
-    parameter int KI_NUM = 64341     // 0.04 * 64 / 8 of KP_NUM
+    parameter int KI_NUM = 64341     // ki = 0.04 kp, at 6 fraction bits
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,
