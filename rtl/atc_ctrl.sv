@@ -1,39 +1,44 @@
-// Loop logic of the FDC clock synthesiser.
+// Loop logic of the FDC clock synthesiser, configured through the register bus.
 `timescale 1ps/1fs
 
-module atc_ctrl (
+module atc_ctrl #(
+    parameter int BIAS_CYCLES = 1024,  // 4.1 us
+    parameter int HOLD_CYCLES = 2,
+    parameter int D_SEARCH    = 16     // divider modulus while band search counts
+) (
     input  logic               clk_ref,
     input  logic               rst_n,
-    input  logic               start,
     input  logic               div_clk,
     input  logic               div_ld,
     input  logic        [18:0] therm,
-    input  logic        [4:0]  nint,
-    input  logic signed [7:0]  alpha,
-    input  logic        [7:0]  kp,
-    input  logic        [7:0]  ki,
-    input  logic        [5:0]  band,
-    input  logic        [6:0]  fine,
-    input  logic               qnc_en,
+
+    // REGISTER BUS
+    input  logic               sel,
+    input  logic               we,
+    input  logic        [6:0]  addr,
+    input  logic        [15:0] wdata,
+    output logic        [15:0] rdata,
+
+    // ANALOG BLOCKS
     output logic        [4:0]  base,
     output logic        [3:0]  tail,
     output logic               div_rst_n,
     output logic               pre,
     output logic               fdc_on,
     output logic               clamp,
+    output logic               lock,
     output logic        [5:0]  icp,
+    output logic        [1:0]  pv,
     output logic        [5:0]  cb,
     output logic        [63:0] ft
 );
 
+    localparam int TAIL_SEARCH = 9;
+
+    // DECODE
     logic        [4:0] count;
     logic signed [2:0] y;
     logic signed [2:0] e_hat;
-    logic        [4:0] nint_q;
-    logic signed [7:0] alpha_q;
-    logic signed [7:0] alpha_sample;
-    logic signed [3:0] qnc;
-    logic        [6:0] code;
 
     atc_decode decode (
         .therm (therm),
@@ -42,15 +47,240 @@ module atc_ctrl (
         .e_hat (e_hat)
     );
 
-    atc_seq seq (
+    // REGISTERS
+    logic        [4:0]  n_nint;
+    logic signed [7:0]  n_alpha;
+    logic               mode_hop, qnc_en;
+    logic        [2:0]  active;
+    logic        [7:0]  cal_mask;
+    logic        [6:0]  band_step;
+    logic        [2:0]  cmd, cmd_entry;
+    logic               cmd_valid, cmd_take;
+    logic        [2:0]  tbl_index, wr_index;
+    logic               tbl_valid;
+    logic        [4:0]  tbl_nint, wr_nint;
+    logic signed [7:0]  tbl_alpha, wr_alpha;
+    logic        [5:0]  tbl_band, wr_band;
+    logic        [6:0]  tbl_fine, wr_fine;
+    logic        [15:0] tbl_kdco, wr_kdco;
+    logic        [7:0]  tbl_kp, tbl_ki, wr_kp, wr_ki;
+    logic signed [23:0] tbl_stamp, wr_stamp;
+    logic               tbl_clear, tbl_we_n, tbl_we_codes, tbl_we_cal;
+    logic               pv_we;
+    logic        [1:0]  pv_value, pv_calibrated;
+    logic        [3:0]  state, error_code;
+    logic        [2:0]  error_entry, entry;
+    logic               refused, lost;
+    logic        [1:0]  cause;
+    logic signed [23:0] drift;
+    logic        [6:0]  code;
+
+    atc_regs regs (
+        .clk_ref      (clk_ref),
+        .rst_n        (rst_n),
+        .sel          (sel),
+        .we           (we),
+        .addr         (addr),
+        .wdata        (wdata),
+        .rdata        (rdata),
+        .n_nint       (n_nint),
+        .n_alpha      (n_alpha),
+        .mode_hop     (mode_hop),
+        .qnc_en       (qnc_en),
+        .active       (active),
+        .cal_mask     (cal_mask),
+        .band_step    (band_step),
+        .cmd          (cmd),
+        .cmd_entry    (cmd_entry),
+        .cmd_valid    (cmd_valid),
+        .cmd_take     (cmd_take),
+        .tbl_index    (tbl_index),
+        .tbl_valid    (tbl_valid),
+        .tbl_nint     (tbl_nint),
+        .tbl_alpha    (tbl_alpha),
+        .tbl_band     (tbl_band),
+        .tbl_fine     (tbl_fine),
+        .tbl_kdco     (tbl_kdco),
+        .tbl_kp       (tbl_kp),
+        .tbl_ki       (tbl_ki),
+        .tbl_stamp    (tbl_stamp),
+        .wr_index     (wr_index),
+        .tbl_clear    (tbl_clear),
+        .tbl_we_n     (tbl_we_n),
+        .tbl_we_codes (tbl_we_codes),
+        .tbl_we_cal   (tbl_we_cal),
+        .wr_nint      (wr_nint),
+        .wr_alpha     (wr_alpha),
+        .wr_band      (wr_band),
+        .wr_fine      (wr_fine),
+        .wr_kdco      (wr_kdco),
+        .wr_kp        (wr_kp),
+        .wr_ki        (wr_ki),
+        .wr_stamp     (wr_stamp),
+        .pv_we        (pv_we),
+        .pv_value     (pv_value),
+        .pv           (pv_calibrated),
+        .state        (state),
+        .lock         (lock),
+        .lost         (lost),
+        .cause        (cause),
+        .refused      (refused),
+        .error_code   (error_code),
+        .error_entry  (error_entry),
+        .drift        (drift),
+        .band_now     (cb),
+        .fine_now     (code),
+        .entry_now    (entry)
+    );
+
+    // BAND SEARCH AND GAINS
+    logic               bs_start, bs_find_pv, bs_busy, bs_done, bs_search;
+    logic        [2:0]  bs_error;
+    logic        [1:0]  bs_pv, pv_search;
+    logic        [5:0]  bs_band, cb_search;
+    logic        [6:0]  bs_fine, ft_search;
+    logic        [15:0] bs_kdco;
+    logic               gn_start, gn_busy, gn_done, gn_error;
+    logic        [15:0] gn_kdco;
+    logic        [7:0]  gn_kp, gn_ki;
+
+    atc_bandsearch #(.D_SEARCH(D_SEARCH)) bandsearch (
         .clk_ref   (clk_ref),
         .rst_n     (rst_n),
-        .start     (start),
         .div_clk   (div_clk),
-        .div_rst_n (div_rst_n),
-        .pre       (pre),
-        .fdc_on    (fdc_on)
+        .start     (bs_start),
+        .find_pv   (bs_find_pv),
+        .nint      (tbl_nint),
+        .alpha     (tbl_alpha),
+        .pv_in     (pv_calibrated),
+        .busy      (bs_busy),
+        .done      (bs_done),
+        .error     (bs_error),
+        .pv        (bs_pv),
+        .band      (bs_band),
+        .fine      (bs_fine),
+        .kdco      (bs_kdco),
+        .search    (bs_search),
+        .cb_search (cb_search),
+        .ft_search (ft_search),
+        .pv_search (pv_search)
     );
+
+    atc_gainnorm gainnorm (
+        .clk_ref (clk_ref),
+        .rst_n   (rst_n),
+        .start   (gn_start),
+        .kdco    (gn_kdco),
+        .busy    (gn_busy),
+        .done    (gn_done),
+        .kp      (gn_kp),
+        .ki      (gn_ki),
+        .error   (gn_error)
+    );
+
+    // SEQUENCER
+    logic        [5:0]  seq_band;
+    logic        [6:0]  seq_fine, fine_base;
+    logic        [7:0]  kp, ki;
+    logic               load, recentre_enable, recentre, seq_search;
+    logic signed [8:0]  recentre_code, integ_code;
+    logic        [4:0]  nint, nint_hop;
+    logic signed [7:0]  alpha, alpha_hop;
+    logic               hop_toggle;
+
+    atc_seq #(.BIAS_CYCLES(BIAS_CYCLES), .HOLD_CYCLES(HOLD_CYCLES)) seq (
+        .clk_ref         (clk_ref),
+        .rst_n           (rst_n),
+        .div_clk         (div_clk),
+        .cmd             (cmd),
+        .cmd_entry       (cmd_entry),
+        .cmd_valid       (cmd_valid),
+        .cmd_take        (cmd_take),
+        .mode_hop        (mode_hop),
+        .active          (active),
+        .cal_mask        (cal_mask),
+        .band_step       (band_step),
+        .n_nint          (n_nint),
+        .n_alpha         (n_alpha),
+        .tbl_index       (tbl_index),
+        .tbl_valid       (tbl_valid),
+        .tbl_nint        (tbl_nint),
+        .tbl_alpha       (tbl_alpha),
+        .tbl_band        (tbl_band),
+        .tbl_fine        (tbl_fine),
+        .tbl_kdco        (tbl_kdco),
+        .tbl_kp          (tbl_kp),
+        .tbl_ki          (tbl_ki),
+        .tbl_stamp       (tbl_stamp),
+        .wr_index        (wr_index),
+        .tbl_clear       (tbl_clear),
+        .tbl_we_n        (tbl_we_n),
+        .tbl_we_codes    (tbl_we_codes),
+        .tbl_we_cal      (tbl_we_cal),
+        .wr_nint         (wr_nint),
+        .wr_alpha        (wr_alpha),
+        .wr_band         (wr_band),
+        .wr_fine         (wr_fine),
+        .wr_kdco         (wr_kdco),
+        .wr_kp           (wr_kp),
+        .wr_ki           (wr_ki),
+        .wr_stamp        (wr_stamp),
+        .pv_we           (pv_we),
+        .pv_value        (pv_value),
+        .pv              (pv_calibrated),
+        .bs_start        (bs_start),
+        .bs_find_pv      (bs_find_pv),
+        .bs_done         (bs_done),
+        .bs_error        (bs_error),
+        .bs_pv           (bs_pv),
+        .bs_band         (bs_band),
+        .bs_fine         (bs_fine),
+        .bs_kdco         (bs_kdco),
+        .gn_start        (gn_start),
+        .gn_kdco         (gn_kdco),
+        .gn_done         (gn_done),
+        .gn_error        (gn_error),
+        .gn_kp           (gn_kp),
+        .gn_ki           (gn_ki),
+        .lock            (lock),
+        .band            (seq_band),
+        .fine            (seq_fine),
+        .kp              (kp),
+        .ki              (ki),
+        .load            (load),
+        .recentre_enable (recentre_enable),
+        .recentre        (recentre),
+        .recentre_code   (recentre_code),
+        .integ_code      (integ_code),
+        .band_now        (cb),
+        .fine_base       (fine_base),
+        .nint            (nint),
+        .alpha           (alpha),
+        .hop_toggle      (hop_toggle),
+        .nint_hop        (nint_hop),
+        .alpha_hop       (alpha_hop),
+        .div_rst_n       (div_rst_n),
+        .pre             (pre),
+        .fdc_on          (fdc_on),
+        .search          (seq_search),
+        .state           (state),
+        .error_code      (error_code),
+        .error_entry     (error_entry),
+        .refused         (refused),
+        .drift           (drift),
+        .entry           (entry)
+    );
+
+    // MODULUS
+    // While band search counts, the divider runs at D_SEARCH on the search codes.
+    logic              searching;
+    logic        [4:0] loop_base;
+    logic        [3:0] loop_tail;
+    logic        [4:0] nint_q;
+    logic signed [7:0] alpha_q;
+    logic signed [7:0] alpha_sample;
+
+    assign searching = seq_search && bs_search;
 
     atc_modctl modctl (
         .div_ld       (div_ld),
@@ -59,19 +289,28 @@ module atc_ctrl (
         .y            (y),
         .nint         (nint),
         .alpha        (alpha),
-        .base         (base),
-        .tail         (tail),
+        .hop_toggle   (hop_toggle),
+        .nint_hop     (nint_hop),
+        .alpha_hop    (alpha_hop),
+        .base         (loop_base),
+        .tail         (loop_tail),
         .nint_q       (nint_q),
         .alpha_q      (alpha_q),
         .alpha_sample (alpha_sample)
     );
 
-    assign icp = {1'b0, nint_q};
+    assign base = searching ? 5'(D_SEARCH - TAIL_SEARCH) : loop_base;
+    assign tail = searching ? 4'(TAIL_SEARCH) : loop_tail;
+    assign icp  = {1'b0, nint_q};
 
+    // QNC AND FILTER
     // fdc_on and alpha_sample come from flops on DIV, like the comparator
     // latches. They change one trail after a reference edge, at least 150 ps
     // and well before the next, so the reference-clock flops take them as
     // plain data.
+    logic signed [3:0]  qnc;
+    logic signed [23:0] phase;
+
     atc_qnc qnc_differentiator (
         .clk_ref    (clk_ref),
         .rst_n      (rst_n),
@@ -82,20 +321,56 @@ module atc_ctrl (
     );
 
     atc_filter filter (
-        .clk_ref     (clk_ref),
-        .rst_n       (rst_n),
-        .run         (fdc_on),
-        .y           (y),
-        .alpha       (alpha_sample),
-        .qnc         (qnc),
-        .kp          (kp),
-        .ki          (ki),
-        .fine_preset (fine),
-        .band_preset (band),
-        .ft          (ft),
-        .cb          (cb),
-        .code        (code),
-        .clamp       (clamp)
+        .clk_ref         (clk_ref),
+        .rst_n           (rst_n),
+        .run             (fdc_on),
+        .y               (y),
+        .alpha           (alpha_sample),
+        .qnc             (qnc),
+        .kp              (kp),
+        .ki              (ki),
+        .fine_preset     (searching ? ft_search : seq_fine),
+        .band_preset     (searching ? cb_search : seq_band),
+        .load            (load),
+        .recentre_enable (recentre_enable),
+        .band_step       (band_step),
+        .ft              (ft),
+        .cb              (cb),
+        .code            (code),
+        .clamp           (clamp),
+        .fine_base       (fine_base),
+        .integ_code      (integ_code),
+        .phase_qnc       (phase),
+        .recentre        (recentre),
+        .recentre_code   (recentre_code)
+    );
+
+    // PV, REGISTERED LIKE THE OTHER CODES
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n)
+            pv <= '0;
+        else
+            pv <= searching ? pv_search : pv_calibrated;
+    end
+
+    // LOCK
+    logic end_code, fine_rail, band_left;
+
+    assign end_code  = therm == '0 || therm == '1;
+    assign fine_rail = code == 7'd0 || code == 7'd64;
+    assign band_left = code >= 7'd32 ? cb != 6'd63 : cb != 6'd0;
+
+    atc_lockdet lockdet (
+        .clk_ref   (clk_ref),
+        .rst_n     (rst_n),
+        .run       (fdc_on),
+        .phase     (phase),
+        .end_code  (end_code),
+        .fine_rail (fine_rail),
+        .band_left (band_left),
+        .lock      (lock),
+        .lost      (lost),
+        .cause     (cause)
     );
 
 endmodule

@@ -1,9 +1,10 @@
-// Phase accumulator and PI loop filter, driving the DCO fine bank.
+// Phase accumulator and PI loop filter, driving the DCO fine bank and re-centring the band.
 `timescale 1ps/1fs
 
 module atc_filter #(
     parameter int PHASE_WIDTH = 24,   // 8 fraction bits, +-32768 cycles
-    parameter int INTEG_LIMIT = 128   // fine LSBs, twice the bank
+    parameter int INTEG_LIMIT = 128,  // fine LSBs, twice the bank
+    parameter int RAIL_MARGIN = 4     // fine LSBs from a rail that start a re-centring
 ) (
     input  logic               clk_ref,
     input  logic               rst_n,
@@ -13,12 +14,20 @@ module atc_filter #(
     input  logic signed [3:0]  qnc,          // quarters of a cycle
     input  logic        [7:0]  kp,           // fine LSB per cycle, 3 fraction bits
     input  logic        [7:0]  ki,           // fine LSB per cycle per period, 6 fraction bits
-    input  logic        [6:0]  fine_preset,
+    input  logic        [6:0]  fine_preset,  // followed while stopped
     input  logic        [5:0]  band_preset,
+    input  logic               load,         // take the presets while running, clear the integrator
+    input  logic               recentre_enable,
+    input  logic        [6:0]  band_step,    // fine LSBs a band, 0 for none
     output logic        [63:0] ft,           // ft[i] = i < code
     output logic        [5:0]  cb,
     output logic        [6:0]  code,         // 0..64
-    output logic               clamp         // code asked beyond 0..64
+    output logic               clamp,        // code asked beyond 0..64
+    output logic        [6:0]  fine_base,    // preset in use, moved by re-centring
+    output logic signed [8:0]  integ_code,   // integrator, fine LSBs in code direction
+    output logic signed [PHASE_WIDTH-1:0] phase_qnc,  // accumulated phase after QNC
+    output logic               recentre,     // one cycle after a band step
+    output logic signed [8:0]  recentre_code // integrator moved into the preset, code direction
 );
 
     localparam int PHASE_FRAC = 8;
@@ -66,7 +75,30 @@ module atc_filter #(
     assign integ_next = integ_sum > UW'(INTEG_MAX) ? INTEG_MAX :
                         integ_sum < UW'(INTEG_MIN) ? INTEG_MIN : integ_sum[IW-1:0];
 
-    assign u         = (UW'(kp_term) <<< (KI_FRAC - KP_FRAC)) + UW'(integ_next);
+    // RE-CENTRING
+    // When the preset plus the integrator comes within RAIL_MARGIN of a rail, the band
+    // steps away from it and the integrator's whole LSBs move into the preset less one
+    // band step, so the frequency does not jump. Only the integrator counts, because
+    // the proportional term swings by several codes with the FDC's quantisation.
+    logic signed [IW-1:0] integ_lsb, integ_kept;
+    logic signed [9:0]    level, level_up, level_down;
+    logic                 step_up, step_down;
+    logic signed [9:0]    base_next;
+
+    assign integ_lsb  = (integ_next + (IW'(1) <<< (SUM_FRAC - 1))) >>> SUM_FRAC;
+    assign level      = 10'($signed({1'b0, fine_base})) + 10'(FINE_POLARITY) * 10'(integ_lsb);
+    assign level_up   = level - 10'($signed({1'b0, band_step}));
+    assign level_down = level + 10'($signed({1'b0, band_step}));
+
+    assign step_up   = run && !load && recentre_enable && !recentre && band_step != 0 && cb != 6'd63
+                       && level > 10'(FINE_MAX - RAIL_MARGIN) && level_up >= 10'(RAIL_MARGIN);
+    assign step_down = run && !load && recentre_enable && !recentre && band_step != 0 && cb != 6'd0
+                       && level < 10'(RAIL_MARGIN) && level_down <= 10'(FINE_MAX - RAIL_MARGIN);
+
+    assign integ_kept = step_up || step_down ? integ_next - (integ_lsb <<< SUM_FRAC) : integ_next;
+    assign base_next  = step_up ? level_up : step_down ? level_down : 10'($signed({1'b0, fine_base}));
+
+    assign u         = (UW'(kp_term) <<< (KI_FRAC - KP_FRAC)) + UW'(integ_kept);
     assign u_rounded = (u + (UW'(1) <<< (SUM_FRAC - 1))) >>> SUM_FRAC;
 
     // FINE CODE
@@ -74,8 +106,8 @@ module atc_filter #(
     logic        [6:0]    code_low, code_next;
     logic                 clamp_next;
 
-    assign code_wide = run ? UW'($signed({1'b0, fine_preset})) + UW'(FINE_POLARITY) * u_rounded
-                           : UW'($signed({1'b0, fine_preset}));
+    assign code_wide = !run || load ? UW'($signed({1'b0, fine_preset}))
+                                    : UW'(base_next) + UW'(FINE_POLARITY) * u_rounded;
     assign code_low  = code_wide[6:0];
 
     always_comb begin
@@ -96,21 +128,42 @@ module atc_filter #(
     // reaches the DCO's switches.
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
-            phase <= '0;
-            integ <= '0;
-            code  <= '0;
-            clamp <= 1'b0;
-            ft    <= '0;
-            cb    <= '0;
+            phase         <= '0;
+            integ         <= '0;
+            code          <= '0;
+            clamp         <= 1'b0;
+            ft            <= '0;
+            cb            <= '0;
+            fine_base     <= '0;
+            phase_qnc     <= '0;
+            recentre      <= 1'b0;
+            recentre_code <= '0;
         end else begin
-            phase <= run ? acc_next : '0;
-            integ <= run ? integ_next : '0;
-            code  <= code_next;
-            clamp <= clamp_next;
+            phase     <= run ? acc_next : '0;
+            phase_qnc <= run ? p : '0;
+            code      <= code_next;
+            clamp     <= clamp_next;
             for (int i = 0; i < 64; i++)
                 ft[i] <= 7'(i) < code_next;
-            cb    <= band_preset;
+            recentre <= step_up || step_down;
+            if (step_up || step_down)
+                recentre_code <= 9'(FINE_POLARITY) * 9'(integ_lsb);
+            if (!run || load) begin
+                integ     <= '0;
+                cb        <= band_preset;
+                fine_base <= fine_preset;
+            end else begin
+                integ     <= integ_kept;
+                cb        <= step_up ? cb + 6'd1 : step_down ? cb - 6'd1 : cb;
+                fine_base <= base_next[6:0];
+            end
         end
     end
+
+    // INTEGRATOR IN WHOLE LSBS
+    logic signed [IW-1:0] integ_whole;
+
+    assign integ_whole = (integ + (IW'(1) <<< (SUM_FRAC - 1))) >>> SUM_FRAC;
+    assign integ_code  = 9'(FINE_POLARITY) * 9'(integ_whole);
 
 endmodule

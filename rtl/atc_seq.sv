@@ -1,37 +1,627 @@
-// Start-up sequencer: preset, divider release on the reference, FDC on at the first divider edge.
+// Sequencer: bias settle, calibration, preset, divider release, FDC on, hops and errors.
 `timescale 1ps/1fs
 
-module atc_seq (
-    input  logic clk_ref,
-    input  logic rst_n,
-    input  logic start,      // sampled on clk_ref, held until reset
-    input  logic div_clk,    // divider output DIV
-    output logic div_rst_n,  // low holds the divider
-    output logic pre,        // high holds VC at VMID
-    output logic fdc_on
+module atc_seq #(
+    parameter int BIAS_CYCLES = 1024,  // reference cycles for the bias to settle after reset
+    parameter int HOLD_CYCLES = 2,     // reference cycles at the preset codes before release
+    parameter int RAIL_MARGIN = 4      // a preset keeps its fine code this far from a rail
+) (
+    input  logic               clk_ref,
+    input  logic               rst_n,
+    input  logic               div_clk,
+
+    // REGISTERS
+    input  logic        [2:0]  cmd,
+    input  logic        [2:0]  cmd_entry,
+    input  logic               cmd_valid,
+    output logic               cmd_take,
+    input  logic               mode_hop,
+    input  logic        [2:0]  active,
+    input  logic        [7:0]  cal_mask,
+    input  logic        [6:0]  band_step,
+    input  logic        [4:0]  n_nint,
+    input  logic signed [7:0]  n_alpha,
+
+    // TABLE
+    output logic        [2:0]  tbl_index,
+    input  logic               tbl_valid,
+    input  logic        [4:0]  tbl_nint,
+    input  logic signed [7:0]  tbl_alpha,
+    input  logic        [5:0]  tbl_band,
+    input  logic        [6:0]  tbl_fine,
+    input  logic        [15:0] tbl_kdco,
+    input  logic        [7:0]  tbl_kp,
+    input  logic        [7:0]  tbl_ki,
+    input  logic signed [23:0] tbl_stamp,
+    output logic        [2:0]  wr_index,
+    output logic               tbl_clear,
+    output logic               tbl_we_n,
+    output logic               tbl_we_codes,
+    output logic               tbl_we_cal,
+    output logic        [4:0]  wr_nint,
+    output logic signed [7:0]  wr_alpha,
+    output logic        [5:0]  wr_band,
+    output logic        [6:0]  wr_fine,
+    output logic        [15:0] wr_kdco,
+    output logic        [7:0]  wr_kp,
+    output logic        [7:0]  wr_ki,
+    output logic signed [23:0] wr_stamp,
+    output logic               pv_we,
+    output logic        [1:0]  pv_value,
+    input  logic        [1:0]  pv,
+
+    // BAND SEARCH
+    output logic               bs_start,
+    output logic               bs_find_pv,
+    input  logic               bs_done,
+    input  logic        [2:0]  bs_error,
+    input  logic        [1:0]  bs_pv,
+    input  logic        [5:0]  bs_band,
+    input  logic        [6:0]  bs_fine,
+    input  logic        [15:0] bs_kdco,
+
+    // GAIN NORMALISATION
+    output logic               gn_start,
+    output logic        [15:0] gn_kdco,
+    input  logic               gn_done,
+    input  logic               gn_error,
+    input  logic        [7:0]  gn_kp,
+    input  logic        [7:0]  gn_ki,
+
+    input  logic               lock,
+
+    // FILTER
+    output logic        [5:0]  band,
+    output logic        [6:0]  fine,
+    output logic        [7:0]  kp,
+    output logic        [7:0]  ki,
+    output logic               load,       // filter takes the presets at this edge (hop)
+    output logic               recentre_enable,
+    input  logic               recentre,
+    input  logic signed [8:0]  recentre_code,
+    input  logic signed [8:0]  integ_code,
+    input  logic        [5:0]  band_now,
+    input  logic        [6:0]  fine_base,
+
+    // DIVIDER AND MODULUS
+    output logic        [4:0]  nint,
+    output logic signed [7:0]  alpha,
+    output logic               hop_toggle,
+    output logic        [4:0]  nint_hop,
+    output logic signed [7:0]  alpha_hop,
+    output logic               div_rst_n,  // low holds the divider
+    output logic               pre,        // high holds VC at VMID
+    output logic               fdc_on,
+    output logic               search,     // band search owns the DCO codes and the modulus
+
+    // STATUS
+    output logic        [3:0]  state,
+    output logic        [3:0]  error_code,
+    output logic        [2:0]  error_entry,
+    output logic               refused,
+    output logic signed [23:0] drift,      // ppm
+    output logic        [2:0]  entry
 );
 
-    // DIVIDER RELEASE, ALIGNED TO THE REFERENCE
+    // STATES, READ AS STATUS
+    localparam logic [3:0] S_BIAS     = 4'd0;
+    localparam logic [3:0] S_IDLE     = 4'd1;
+    localparam logic [3:0] S_CAL      = 4'd2;
+    localparam logic [3:0] S_SEARCH   = 4'd3;
+    localparam logic [3:0] S_GAIN     = 4'd4;
+    localparam logic [3:0] S_PRESET   = 4'd5;
+    localparam logic [3:0] S_CONVERT  = 4'd6;
+    localparam logic [3:0] S_ADJUST   = 4'd7;
+    localparam logic [3:0] S_HOLD     = 4'd8;
+    localparam logic [3:0] S_RUN      = 4'd9;
+    localparam logic [3:0] S_LOCK     = 4'd10;
+    localparam logic [3:0] S_SNAP     = 4'd11;
+    localparam logic [3:0] S_RECENTRE = 4'd12;
+    localparam logic [3:0] S_APPLY    = 4'd13;
+    localparam logic [3:0] S_ERROR    = 4'd15;
+
+    // COMMANDS
+    localparam logic [2:0] C_CAL  = 3'd1;
+    localparam logic [2:0] C_RUN  = 3'd2;
+    localparam logic [2:0] C_HOP  = 3'd3;
+    localparam logic [2:0] C_STOP = 3'd4;
+
+    // ERRORS; 1 to 4 are the band search's own codes
+    localparam logic [3:0] E_RANGE  = 4'd5;  // N outside 16.0..24.0 or Nint +- 6 outside 8..31
+    localparam logic [3:0] E_GAIN   = 4'd6;
+    localparam logic [3:0] E_ENTRY  = 4'd7;  // entry not calibrated or its KDCO zero
+    localparam logic [3:0] E_BANDS  = 4'd8;  // preset needs a band beyond 0..63
+
+    // WHAT FOLLOWS A SNAPSHOT
+    localparam logic [1:0] AFTER_BACK = 2'd0;
+    localparam logic [1:0] AFTER_HOP  = 2'd1;
+    localparam logic [1:0] AFTER_STOP = 2'd2;
+    localparam logic [1:0] AFTER_CAL  = 2'd3;
+
+    localparam int FINE_MAX = 64;
+
+    logic [15:0] count;
+    logic [7:0]  pending;       // entries left to calibrate
+    logic        first;         // next search also chooses PV
+    logic        hopping;
+    logic [1:0]  after;
+    logic        written;       // codes written back since the last preset
+    logic        snap_lock;
+    logic        close;         // the next divider edge starts the FDC
+    logic [2:0]  target;
+    logic signed [8:0]  snap_code;
+    logic signed [23:0] ppm_now;
+
+    // target point, held through the preset
+    logic        [5:0]  t_band;
+    logic signed [11:0] t_fine;
+    logic        [4:0]  t_nint;
+    logic signed [7:0]  t_alpha;
+    logic        [7:0]  t_kp, t_ki;
+    logic        [15:0] t_kdco;
+
+    // point in use
+    logic        [15:0] op_kdco;
+    logic        [12:0] op_nq;
+
+    // calibration results of the entry being calibrated
+    logic        [5:0]  cal_band;
+    logic        [6:0]  cal_fine;
+    logic        [15:0] cal_kdco;
+
+    // N RANGE
+    function automatic logic n_valid(input logic [4:0] n_int, input logic signed [7:0] n_frac);
+        logic signed [14:0] scaled;
+        scaled = 15'($signed({1'b0, n_int, 8'b0})) + 15'(n_frac);
+        return n_int >= 5'd14 && n_int <= 5'd25 && scaled >= 15'sd4096 && scaled <= 15'sd6144;
+    endfunction
+
+    function automatic logic [12:0] n_scaled(input logic [4:0] n_int, input logic signed [7:0] n_frac);
+        return 13'({n_int, 8'b0}) + 13'(n_frac);
+    endfunction
+
+    function automatic logic [2:0] lowest(input logic [7:0] mask);
+        lowest = 3'd0;
+        for (int j = 7; j >= 0; j--)
+            if (mask[j]) lowest = 3'(j);
+    endfunction
+
+    // PPM AND CODE CONVERSIONS
+    // ppm = code * KDCO * 1024 / (256 N) and code = ppm * 256 N / (1024 KDCO), with KDCO
+    // in kHz and 256 N = 256 Nint + alpha, since f = N * 250 MHz.
+    logic               md_start, md_busy, md_done;
+    logic signed [24:0] md_a, md_q;
+    logic        [25:0] md_b, md_c;
+
+    atc_muldiv conversion (
+        .clk_ref (clk_ref),
+        .rst_n   (rst_n),
+        .start   (md_start),
+        .a       (md_a),
+        .b       (md_b),
+        .c       (md_c),
+        .busy    (md_busy),
+        .done    (md_done),
+        .q       (md_q)
+    );
+
+    logic signed [23:0] md_ppm;
+    logic signed [24:0] ppm_sum;
+
+    assign ppm_sum = 25'(drift) + md_q;
+    assign md_ppm  = ppm_sum > 25'sh7fffff ? 24'sh7fffff : ppm_sum < -25'sh800000 ? -24'sh800000 : ppm_sum[23:0];
+
+    // ADJUSTMENT OF A PRESET INTO 0..64 BY BAND STEPS
+    logic signed [11:0] step;
+
+    assign step = 12'($signed({1'b0, band_step}));
+
+    // COMMAND DECODE
+    logic take_cal, take_run, take_hop, take_stop;
+
+    assign take_cal  = cmd_valid && cmd == C_CAL;
+    assign take_run  = cmd_valid && cmd == C_RUN;
+    assign take_hop  = cmd_valid && cmd == C_HOP;
+    assign take_stop = cmd_valid && cmd == C_STOP;
+
+    // SEQUENCE
     always_ff @(posedge clk_ref or negedge rst_n) begin
-        if (!rst_n)
-            div_rst_n <= 1'b0;
-        else if (start)
-            div_rst_n <= 1'b1;
+        if (!rst_n) begin
+            state        <= S_BIAS;
+            count        <= '0;
+            pending      <= '0;
+            first        <= 1'b0;
+            hopping      <= 1'b0;
+            after        <= AFTER_BACK;
+            written      <= 1'b0;
+            snap_lock    <= 1'b0;
+            close        <= 1'b0;
+            target       <= '0;
+            snap_code    <= '0;
+            ppm_now      <= '0;
+            drift        <= '0;
+            entry        <= '0;
+            tbl_index    <= '0;
+            error_code   <= '0;
+            error_entry  <= '0;
+            refused      <= 1'b0;
+            div_rst_n    <= 1'b0;
+            band         <= '0;
+            fine         <= '0;
+            kp           <= '0;
+            ki           <= '0;
+            nint         <= 5'd20;
+            alpha        <= '0;
+            hop_toggle   <= 1'b0;
+            nint_hop     <= 5'd20;
+            alpha_hop    <= '0;
+            op_kdco      <= '0;
+            op_nq        <= 13'd5120;
+            t_band       <= '0;
+            t_fine       <= '0;
+            t_nint       <= 5'd20;
+            t_alpha      <= '0;
+            t_kp         <= '0;
+            t_ki         <= '0;
+            t_kdco       <= '0;
+            cal_band     <= '0;
+            cal_fine     <= '0;
+            cal_kdco     <= '0;
+            md_start     <= 1'b0;
+            md_a         <= '0;
+            md_b         <= '0;
+            md_c         <= '0;
+            bs_start     <= 1'b0;
+            bs_find_pv   <= 1'b0;
+            gn_start     <= 1'b0;
+            gn_kdco      <= '0;
+            cmd_take     <= 1'b0;
+            tbl_clear    <= 1'b0;
+            tbl_we_n     <= 1'b0;
+            tbl_we_codes <= 1'b0;
+            tbl_we_cal   <= 1'b0;
+            pv_we        <= 1'b0;
+            wr_index     <= '0;
+            wr_nint      <= '0;
+            wr_alpha     <= '0;
+            wr_band      <= '0;
+            wr_fine      <= '0;
+            wr_kdco      <= '0;
+            wr_kp        <= '0;
+            wr_ki        <= '0;
+            wr_stamp     <= '0;
+            pv_value     <= '0;
+        end else begin
+            md_start     <= 1'b0;
+            bs_start     <= 1'b0;
+            gn_start     <= 1'b0;
+            cmd_take     <= 1'b0;
+            tbl_clear    <= 1'b0;
+            tbl_we_n     <= 1'b0;
+            tbl_we_codes <= 1'b0;
+            tbl_we_cal   <= 1'b0;
+            pv_we        <= 1'b0;
+
+            case (state)
+                S_BIAS: begin
+                    if (count >= 16'(BIAS_CYCLES)) begin
+                        state <= S_IDLE;
+                        count <= '0;
+                    end else
+                        count <= count + 16'd1;
+                end
+
+                // WAITING, LOOP OPEN
+                // cmd_take is a registered pulse, so a command is looked at only when
+                // the previous one has been cleared.
+                S_IDLE, S_ERROR: begin
+                    if (cmd_valid && !cmd_take) begin
+                        cmd_take <= 1'b1;
+                        refused  <= 1'b0;
+                        if (take_cal || take_run || take_stop) begin
+                            error_code  <= '0;
+                            error_entry <= '0;
+                        end
+                        if (take_cal)
+                            start_calibration();
+                        else if (take_run) begin
+                            target    <= active;
+                            tbl_index <= active;
+                            hopping   <= 1'b0;
+                            ppm_now   <= drift;
+                            state     <= S_PRESET;
+                        end else if (take_stop)
+                            state <= S_IDLE;
+                        else
+                            refused <= 1'b1;
+                    end
+                end
+
+                // CALIBRATION, ONE ENTRY AT A TIME
+                S_CAL: begin
+                    if (pending == 8'd0) begin
+                        target    <= active;
+                        tbl_index <= active;
+                        hopping   <= 1'b0;
+                        ppm_now   <= drift;
+                        state     <= S_PRESET;
+                    end else if (!n_valid(tbl_nint, tbl_alpha))
+                        fail(E_RANGE);
+                    else begin
+                        bs_start   <= 1'b1;
+                        bs_find_pv <= first;
+                        div_rst_n  <= 1'b1;
+                        state      <= S_SEARCH;
+                    end
+                end
+
+                S_SEARCH: begin
+                    if (bs_done) begin
+                        div_rst_n <= 1'b0;
+                        if (bs_error != 3'd0)
+                            fail({1'b0, bs_error});
+                        else begin
+                            if (first) begin
+                                pv_we    <= 1'b1;
+                                pv_value <= bs_pv;
+                            end
+                            first    <= 1'b0;
+                            cal_band <= bs_band;
+                            cal_fine <= bs_fine;
+                            cal_kdco <= bs_kdco;
+                            gn_kdco  <= bs_kdco;
+                            gn_start <= 1'b1;
+                            state    <= S_GAIN;
+                        end
+                    end
+                end
+
+                S_GAIN: begin
+                    if (gn_done) begin
+                        if (gn_error)
+                            fail(E_GAIN);
+                        else begin
+                            tbl_we_codes <= 1'b1;
+                            tbl_we_cal   <= 1'b1;
+                            wr_index     <= tbl_index;
+                            wr_band      <= cal_band;
+                            wr_fine      <= cal_fine;
+                            wr_stamp     <= drift;
+                            wr_kdco      <= cal_kdco;
+                            wr_kp        <= gn_kp;
+                            wr_ki        <= gn_ki;
+                            pending      <= pending & ~(8'd1 << tbl_index);
+                            tbl_index    <= lowest(pending & ~(8'd1 << tbl_index));
+                            state        <= S_CAL;
+                        end
+                    end
+                end
+
+                // PRESET OF THE TARGET ENTRY
+                // The code change for the drift since the entry was written is
+                // (ppm_now - stamp) * 256 N / (1024 KDCO).
+                S_PRESET: begin
+                    if (!tbl_valid || tbl_kdco == 16'd0)
+                        fail(E_ENTRY);
+                    else if (!n_valid(tbl_nint, tbl_alpha))
+                        fail(E_RANGE);
+                    else begin
+                        t_band   <= tbl_band;
+                        t_fine   <= 12'($signed({1'b0, tbl_fine}));
+                        t_nint   <= tbl_nint;
+                        t_alpha  <= tbl_alpha;
+                        t_kp     <= tbl_kp;
+                        t_ki     <= tbl_ki;
+                        t_kdco   <= tbl_kdco;
+                        md_a     <= 25'(ppm_now) - 25'(tbl_stamp);
+                        md_b     <= 26'(n_scaled(tbl_nint, tbl_alpha));
+                        md_c     <= {tbl_kdco, 10'b0};
+                        md_start <= 1'b1;
+                        state    <= S_CONVERT;
+                    end
+                end
+
+                S_CONVERT: begin
+                    if (md_done) begin
+                        t_fine <= t_fine + 12'(md_q);
+                        state  <= S_ADJUST;
+                    end
+                end
+
+                S_ADJUST: begin
+                    if (t_fine > 12'(FINE_MAX - RAIL_MARGIN)) begin
+                        if (t_band == 6'd63 || band_step == 7'd0)
+                            fail(E_BANDS);
+                        else begin
+                            t_band <= t_band + 6'd1;
+                            t_fine <= t_fine - step;
+                        end
+                    end else if (t_fine < 12'(RAIL_MARGIN)) begin
+                        if (t_band == 6'd0 || band_step == 7'd0)
+                            fail(E_BANDS);
+                        else begin
+                            t_band <= t_band - 6'd1;
+                            t_fine <= t_fine + step;
+                        end
+                    end else begin
+                        band    <= t_band;
+                        fine    <= t_fine[6:0];
+                        kp      <= t_kp;
+                        ki      <= t_ki;
+                        op_kdco <= t_kdco;
+                        op_nq   <= n_scaled(t_nint, t_alpha);
+                        drift   <= ppm_now;
+                        entry   <= target;
+                        written <= 1'b0;
+                        if (hopping) begin
+                            nint_hop  <= t_nint;
+                            alpha_hop <= t_alpha;
+                            state     <= S_APPLY;
+                        end else begin
+                            nint       <= t_nint;
+                            alpha      <= t_alpha;
+                            hop_toggle <= 1'b0;
+                            close      <= 1'b1;
+                            count      <= '0;
+                            state      <= S_HOLD;
+                        end
+                    end
+                end
+
+                // RELEASE ON A REFERENCE EDGE, FDC ON AT THE FIRST DIVIDER EDGE
+                S_HOLD: begin
+                    if (count >= 16'(HOLD_CYCLES)) begin
+                        div_rst_n <= 1'b1;
+                        state     <= S_RUN;
+                    end else
+                        count <= count + 16'd1;
+                end
+
+                // The filter takes the codes at the edge that flips the toggle, and
+                // the divider takes the new Nint at the first DIV edge after it.
+                S_APPLY: begin
+                    hop_toggle <= !hop_toggle;
+                    state      <= S_RUN;
+                end
+
+                // LOOP CLOSED
+                S_RUN, S_LOCK: begin
+                    state <= lock ? S_LOCK : S_RUN;
+                    if (recentre) begin
+                        md_a     <= 25'(recentre_code);
+                        md_b     <= {op_kdco, 10'b0};
+                        md_c     <= 26'(op_nq);
+                        md_start <= 1'b1;
+                        state    <= S_RECENTRE;
+                    end else if (cmd_valid && !cmd_take) begin
+                        cmd_take <= 1'b1;
+                        refused  <= 1'b0;
+                        if (take_stop)
+                            snapshot(AFTER_STOP);
+                        else if (take_cal)
+                            snapshot(AFTER_CAL);
+                        else if (take_hop && mode_hop) begin
+                            target <= cmd_entry;
+                            snapshot(AFTER_HOP);
+                        end else
+                            refused <= 1'b1;
+                    end else if (lock && !written)
+                        snapshot(AFTER_BACK);
+                end
+
+                // DRIFT NOW, AND THE WRITE-BACK WHEN LOCKED
+                S_SNAP: begin
+                    if (md_done) begin
+                        ppm_now <= md_ppm;
+                        written <= 1'b1;
+                        if (snap_lock) begin
+                            tbl_we_codes <= 1'b1;
+                            wr_index     <= entry;
+                            wr_band      <= band_now;
+                            wr_fine      <= fine_clamped(fine_base, snap_code);
+                            wr_stamp     <= md_ppm;
+                        end
+                        case (after)
+                            AFTER_HOP: begin
+                                tbl_index <= target;
+                                hopping   <= 1'b1;
+                                state     <= S_PRESET;
+                            end
+                            AFTER_STOP: begin
+                                drift <= md_ppm;
+                                open_loop();
+                                state <= S_IDLE;
+                            end
+                            AFTER_CAL: begin
+                                open_loop();
+                                start_calibration();
+                            end
+                            default: state <= lock ? S_LOCK : S_RUN;
+                        endcase
+                    end
+                end
+
+                S_RECENTRE: begin
+                    if (md_done) begin
+                        drift <= md_ppm;
+                        state <= lock ? S_LOCK : S_RUN;
+                    end
+                end
+
+                default: fail(E_ENTRY);
+            endcase
+        end
     end
 
+    // STEPS SHARED BY SEVERAL STATES
+    // Calibration restarts the drift term, so every entry it does not visit is invalid.
+    task automatic start_calibration();
+        logic [7:0] points;
+        points = mode_hop ? cal_mask : 8'd1 << active;
+        if (!mode_hop) begin
+            tbl_we_n <= 1'b1;
+            wr_index <= active;
+            wr_nint  <= n_nint;
+            wr_alpha <= n_alpha;
+        end
+        tbl_clear <= 1'b1;
+        drift     <= '0;
+        first     <= 1'b1;
+        pending   <= points;
+        tbl_index <= mode_hop ? lowest(points) : active;
+        state     <= S_CAL;
+    endtask
+
+    task automatic snapshot(input logic [1:0] next);
+        after     <= next;
+        snap_lock <= lock;
+        snap_code <= integ_code;
+        tbl_index <= entry;
+        md_a      <= 25'(integ_code);
+        md_b      <= {op_kdco, 10'b0};
+        md_c      <= 26'(op_nq);
+        md_start  <= 1'b1;
+        state     <= S_SNAP;
+    endtask
+
+    task automatic open_loop();
+        div_rst_n  <= 1'b0;
+        close      <= 1'b0;
+        hop_toggle <= 1'b0;
+    endtask
+
+    // An error holds the loop open at the preset, so the output never runs at a wrong frequency.
+    task automatic fail(input logic [3:0] code);
+        error_code  <= code;
+        error_entry <= tbl_index;
+        open_loop();
+        state       <= S_ERROR;
+    endtask
+
+    function automatic logic [6:0] fine_clamped(input logic [6:0] base_code, input logic signed [8:0] offset);
+        logic signed [10:0] sum;
+        sum = 11'($signed({1'b0, base_code})) + 11'(offset);
+        return sum < 0 ? 7'd0 : sum > 11'sd64 ? 7'd64 : sum[6:0];
+    endfunction
+
     // FDC ON AT THE FIRST DIVIDER EDGE
-    // pre and fdc_on are flop outputs on div_clk with nothing after them: the
-    // ADC samples 50 to 100 ps after this edge and VC must be released by then
-    // without having moved. The reset comes from div_rst_n, which only changes
-    // while the divider is held, so div_clk is quiet at its release.
+    // pre and fdc_on are flop outputs on div_clk with nothing after them: the ADC
+    // samples 50 to 100 ps after this edge and VC must be released by then without
+    // having moved. The reset comes from div_rst_n, which only changes while the
+    // divider is held, so div_clk is quiet at its release. close changes only while
+    // the divider is held, so during band search the divider runs with PRE high.
     always_ff @(posedge div_clk or negedge div_rst_n) begin
         if (!div_rst_n) begin
             pre    <= 1'b1;
             fdc_on <= 1'b0;
-        end else begin
+        end else if (close) begin
             pre    <= 1'b0;
             fdc_on <= 1'b1;
         end
     end
+
+    assign search          = state == S_SEARCH;
+    assign load            = state == S_APPLY;
+    assign recentre_enable = state == S_RUN || state == S_LOCK;
 
 endmodule

@@ -3,7 +3,7 @@ BUILD ?= ../build/tb
 IVERILOG := iverilog -g2012 -Wall
 VVP   := vvp -n
 
-UNITS := decode modctl filter seq reset standin
+UNITS := decode modctl filter regs seq hop reset standin settle
 
 .PHONY: test lint synth clean $(UNITS)
 
@@ -18,6 +18,10 @@ $(BUILD)/%.vvp: %_tb.sv $(RTL) | $(BUILD)
 # the settling run's oscillator and divider stand-in
 $(BUILD)/standin.vvp: standin_tb.sv ../bench/cosim/dco_div_model.sv | $(BUILD)
 	$(IVERILOG) -s standin_tb -o $@ ../bench/cosim/dco_div_model.sv $<
+
+# the settling run's wrapper with the stand-in
+$(BUILD)/settle.vvp: settle_tb.sv $(RTL) ../bench/cosim/dco_div_model.sv ../bench/cosim/settle_top.sv | $(BUILD)
+	$(IVERILOG) -s settle_tb -o $@ $(RTL) ../bench/cosim/dco_div_model.sv ../bench/cosim/settle_top.sv $<
 
 $(UNITS): %: $(BUILD)/%.vvp
 	$(VVP) $<

@@ -22,7 +22,7 @@ module modctl_tb;
 
     atc_modctl dut (
         .div_ld(div_ld), .div_clk(div_clk), .div_rst_n(div_rst_n), .y(y), .nint(nint), .alpha(alpha),
-        .base(base), .tail(tail), .nint_q(nint_q), .alpha_q(alpha_q),
+        .hop_toggle(1'b0), .nint_hop(5'd0), .alpha_hop(8'sd0), .base(base), .tail(tail), .nint_q(nint_q), .alpha_q(alpha_q),
         .alpha_sample(alpha_sample)
     );
 

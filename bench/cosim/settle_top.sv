@@ -12,6 +12,7 @@ module settle_top #(
   parameter int FINE = 32,
   parameter int QNC = 1,
   parameter int START_CYCLES = 2,
+  parameter int KDCO = 1440,  // kHz, used only to convert drift, which is zero here
   parameter int DIV_HIGH = 4,
   parameter int RELEASE_EXTRA = 6,
   parameter real OUTPUT_DELAY = 0.0
@@ -20,29 +21,86 @@ module settle_top #(
   output logic [11:0] dout
 );
 
-  logic clk_ref, rst_n;
+  logic clk_ref_in, rst_n;
   logic [18:0] therm;
-  assign {clk_ref, rst_n, therm} = din;
+  assign {clk_ref_in, rst_n, therm} = din;
 
   logic [4:0] base;
   logic [3:0] tail;
-  logic div_rst_n, pre, fdc_on, clamp, div, ld, ckdco;
+  logic div_rst_n, pre, fdc_on, clamp, lock, div, ld, ckdco;
   logic [5:0] icp, cb;
+  logic [1:0] pv;
   logic [63:0] ft;
-  logic start;
-  logic [3:0] ref_count;
 
-  // START AFTER A FEW REFERENCE CYCLES
-  always_ff @(posedge clk_ref or negedge rst_n)
-    if (!rst_n) ref_count <= '0;
-    else if (ref_count != 4'hf) ref_count <= ref_count + 4'd1;
-  assign start = ref_count >= START_CYCLES[3:0];
+  // REGISTER SET-UP BEFORE THE FIRST REFERENCE EDGE
+  // The wrapper writes entry 0 and a run command on a bus clock of its own between
+  // the reset's release and the first reference edge, and stops that clock once the
+  // sequencer holds the preset. The next reference edge then releases the divider and
+  // puts the codes on the oscillator, as a start input on that edge did before. No
+  // output moves while the bus clock runs. Re-centring stays off (band step 0) because
+  // the oscillator fit holds one band.
+  logic boot = 1'b1;
+  logic boot_clk = 1'b0;
+  logic sel = 1'b0, we = 1'b0;
+  logic [6:0] addr = '0;
+  logic [15:0] wdata = '0, rdata;
+  logic clk_ref;
 
-  atc_ctrl dut (
-    .clk_ref, .rst_n, .start, .div_clk(div), .div_ld(ld), .therm,
-    .nint(NINT[4:0]), .alpha(ALPHA[7:0]), .kp(KP[7:0]), .ki(KI[7:0]),
-    .band(BAND[5:0]), .fine(FINE[6:0]), .qnc_en(QNC[0]),
-    .base, .tail, .div_rst_n, .pre, .fdc_on, .clamp, .icp, .cb, .ft
+  assign clk_ref = boot ? boot_clk : clk_ref_in;
+
+  task automatic tick();
+    #1 boot_clk = 1'b1;
+    #1 boot_clk = 1'b0;
+  endtask
+
+  task automatic write(input logic [6:0] address, input logic [15:0] data);
+    sel = 1'b1; we = 1'b1; addr = address; wdata = data;
+    tick();
+    sel = 1'b0; we = 1'b0;
+  endtask
+
+  task automatic set_up();
+    write(7'h01, {3'b0, NINT[4:0], ALPHA[7:0]});
+    write(7'h02, {9'b0, 3'd0, 2'b0, QNC[0], 1'b0});
+    write(7'h04, 16'd0);
+    write(7'h40, {1'b1, 2'b0, NINT[4:0], ALPHA[7:0]});
+    write(7'h41, {2'b0, BAND[5:0], 1'b0, FINE[6:0]});
+    write(7'h42, KDCO[15:0]);
+    write(7'h43, {KP[7:0], KI[7:0]});
+    write(7'h00, 16'd2);
+    sel = 1'b1; addr = 7'h06;
+    while (rdata[3:0] != 4'd8) begin
+      if (rdata[3:0] == 4'd15) $fatal(1, "settle_top: the sequencer stopped with error %0d", dut.error_code);
+      tick();
+    end
+    sel = 1'b0;
+    boot = 1'b0;
+  endtask
+
+  // The set-up waits for the fall of the deck's power-on pulse, which resets the logic,
+  // and starts again at every later release of the reset.
+  initial begin
+    @(negedge rst_n);
+    forever begin
+      @(posedge rst_n);
+      boot = 1'b1;
+      fork : setup
+        set_up();
+        @(negedge rst_n);
+      join_any
+      disable setup;
+      sel = 1'b0;
+      we = 1'b0;
+    end
+  end
+
+  always @(posedge clk_ref_in)
+    if (boot) $fatal(1, "settle_top: register set-up still running at the first reference edge");
+
+  atc_ctrl #(.BIAS_CYCLES(0), .HOLD_CYCLES(START_CYCLES)) dut (
+    .clk_ref, .rst_n, .div_clk(div), .div_ld(ld), .therm,
+    .sel, .we, .addr, .wdata, .rdata,
+    .base, .tail, .div_rst_n, .pre, .fdc_on, .clamp, .lock, .icp, .pv, .cb, .ft
   );
 
   dco_div_model #(.DIV_HIGH(DIV_HIGH), .RELEASE_EXTRA(RELEASE_EXTRA), .OUTPUT_DELAY(OUTPUT_DELAY)) standin (
