@@ -338,8 +338,12 @@ module atc_seq #(
                 end
 
                 // CALIBRATION, ONE ENTRY AT A TIME
+                // A table write issued at the last edge lands at this one, so its
+                // entry is read one cycle later.
                 S_CAL: begin
-                    if (pending == 8'd0) begin
+                    if (tbl_we_n || tbl_we_codes)
+                        state <= S_CAL;
+                    else if (pending == 8'd0) begin
                         target    <= active;
                         tbl_index <= active;
                         hopping   <= 1'b0;
@@ -401,7 +405,9 @@ module atc_seq #(
                 // The code change for the drift since the entry was written is
                 // (ppm_now - stamp) * 256 N / (1024 KDCO).
                 S_PRESET: begin
-                    if (!tbl_valid || tbl_kdco == 16'd0)
+                    if (tbl_we_n || tbl_we_codes)
+                        state <= S_PRESET;
+                    else if (!tbl_valid || tbl_kdco == 16'd0)
                         fail(E_ENTRY);
                     else if (!n_valid(tbl_nint, tbl_alpha))
                         fail(E_RANGE);

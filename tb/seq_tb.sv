@@ -1,145 +1,340 @@
-// Start-up bench of atc_ctrl: divider release on the reference, PRE released by the first divider edge.
+// Unit bench of atc_seq with atc_regs: every state, each error path, and no lock in an error state.
 `timescale 1ps/1fs
 
 module seq_tb;
 
-    localparam int  REF_PERIOD = 4000;
-    localparam real DCO_PERIOD = 4000.0 / 20.25;
-    localparam int  ADC_DELAY  = 75;
+    localparam int REF_PERIOD  = 4000;
+    localparam int TRAIL       = 300;
+    localparam int BIAS_CYCLES = 8;
+    localparam int HOLD_CYCLES = 2;
 
-    logic               clk_ref = 0;
-    logic               rst_n, start, div_clk, div_ld, qnc_en;
-    logic        [18:0] therm;
-    logic        [4:0]  nint;
-    logic signed [7:0]  alpha;
-    logic        [7:0]  kp, ki;
+    logic               clk_ref = 0, rst_n, div_clk = 0;
+    logic               sel, we;
+    logic        [6:0]  addr;
+    logic        [15:0] wdata, rdata;
+
+    // register block to sequencer
+    logic        [4:0]  n_nint;
+    logic signed [7:0]  n_alpha;
+    logic               mode_hop, qnc_en;
+    logic        [2:0]  active, cmd, cmd_entry, tbl_index, wr_index, entry, error_entry;
+    logic        [7:0]  cal_mask;
+    logic        [6:0]  band_step;
+    logic               cmd_valid, cmd_take;
+    logic               tbl_valid, tbl_clear, tbl_we_n, tbl_we_codes, tbl_we_cal;
+    logic        [4:0]  tbl_nint, wr_nint;
+    logic signed [7:0]  tbl_alpha, wr_alpha;
+    logic        [5:0]  tbl_band, wr_band;
+    logic        [6:0]  tbl_fine, wr_fine;
+    logic        [15:0] tbl_kdco, wr_kdco;
+    logic        [7:0]  tbl_kp, tbl_ki, wr_kp, wr_ki;
+    logic signed [23:0] tbl_stamp, wr_stamp, drift;
+    logic               pv_we;
+    logic        [1:0]  pv_value, pv;
+    logic        [3:0]  state, error_code;
+    logic               refused;
+
+    // sequencer to the blocks the bench stands in for
+    logic               bs_start, bs_find_pv, bs_done;
+    logic        [2:0]  bs_error;
+    logic        [1:0]  bs_pv;
+    logic        [5:0]  bs_band;
+    logic        [6:0]  bs_fine;
+    logic        [15:0] bs_kdco;
+    logic               gn_start, gn_done, gn_error;
+    logic        [15:0] gn_kdco;
+    logic        [7:0]  gn_kp, gn_ki;
+    logic               lock;
     logic        [5:0]  band;
     logic        [6:0]  fine;
-    logic        [4:0]  base;
-    logic        [3:0]  tail;
-    logic               div_rst_n, pre, fdc_on, clamp;
-    logic        [5:0]  icp, cb;
-    logic        [63:0] ft;
+    logic        [7:0]  kp, ki;
+    logic               load, recentre_enable, recentre;
+    logic signed [8:0]  recentre_code, integ_code;
+    logic        [4:0]  nint, nint_hop;
+    logic signed [7:0]  alpha, alpha_hop;
+    logic               hop_toggle, div_rst_n, pre, fdc_on, search;
 
     int passed = 0;
     int failed = 0;
-
-    // divider model state
-    int      tails_read[$];
-    realtime div_edges[$];
-    int      adc_y = 0;
+    bit seen[16];
 
     always #(REF_PERIOD / 2) clk_ref = ~clk_ref;
 
-    atc_ctrl dut (
-        .clk_ref(clk_ref), .rst_n(rst_n), .start(start), .div_clk(div_clk), .div_ld(div_ld),
-        .therm(therm), .nint(nint), .alpha(alpha), .kp(kp), .ki(ki), .band(band), .fine(fine),
-        .qnc_en(qnc_en), .base(base), .tail(tail), .div_rst_n(div_rst_n), .pre(pre),
-        .fdc_on(fdc_on), .clamp(clamp), .icp(icp), .cb(cb), .ft(ft)
+    atc_regs regs (
+        .clk_ref, .rst_n, .sel, .we, .addr, .wdata, .rdata, .n_nint, .n_alpha, .mode_hop, .qnc_en,
+        .active, .cal_mask, .band_step, .cmd, .cmd_entry, .cmd_valid, .cmd_take, .tbl_index,
+        .tbl_valid, .tbl_nint, .tbl_alpha, .tbl_band, .tbl_fine, .tbl_kdco, .tbl_kp, .tbl_ki,
+        .tbl_stamp, .wr_index, .tbl_clear, .tbl_we_n, .tbl_we_codes, .tbl_we_cal, .wr_nint,
+        .wr_alpha, .wr_band, .wr_fine, .wr_kdco, .wr_kp, .wr_ki, .wr_stamp, .pv_we, .pv_value, .pv,
+        .state, .lock, .lost(1'b0), .cause(2'd0), .refused, .error_code, .error_entry, .drift,
+        .band_now(band), .fine_now(fine), .entry_now(entry)
+    );
+
+    atc_seq #(.BIAS_CYCLES(BIAS_CYCLES), .HOLD_CYCLES(HOLD_CYCLES)) dut (
+        .clk_ref, .rst_n, .div_clk, .cmd, .cmd_entry, .cmd_valid, .cmd_take, .mode_hop, .active,
+        .cal_mask, .band_step, .n_nint, .n_alpha, .tbl_index, .tbl_valid, .tbl_nint, .tbl_alpha,
+        .tbl_band, .tbl_fine, .tbl_kdco, .tbl_kp, .tbl_ki, .tbl_stamp, .wr_index, .tbl_clear,
+        .tbl_we_n, .tbl_we_codes, .tbl_we_cal, .wr_nint, .wr_alpha, .wr_band, .wr_fine, .wr_kdco,
+        .wr_kp, .wr_ki, .wr_stamp, .pv_we, .pv_value, .pv, .bs_start, .bs_find_pv, .bs_done,
+        .bs_error, .bs_pv, .bs_band, .bs_fine, .bs_kdco, .gn_start, .gn_kdco, .gn_done, .gn_error,
+        .gn_kp, .gn_ki, .lock, .band, .fine, .kp, .ki, .load, .recentre_enable, .recentre,
+        .recentre_code, .integ_code, .band_now(band), .fine_base(fine), .nint, .alpha,
+        .hop_toggle, .nint_hop, .alpha_hop, .div_rst_n, .pre, .fdc_on, .search, .state,
+        .error_code, .error_entry, .refused, .drift, .entry
     );
 
     task automatic check(input bit ok, input string what);
         if (ok) passed++;
         else begin
             failed++;
-            $display("FAIL %s at %0t: div_rst_n=%b pre=%b fdc_on=%b tail=%0d code=%0d",
-                     what, $time, div_rst_n, pre, fdc_on, tail, dut.filter.code);
+            $display("FAIL %s at %0t: state=%0d error=%0d div_rst_n=%b pre=%b fdc_on=%b",
+                     what, $time, state, error_code, div_rst_n, pre, fdc_on);
         end
     endtask
 
-    // Late-binding divider: base count, tail read, LD, then DIV after the tail.
-    // Held low while div_rst_n is low; after release its synchroniser adds six cycles.
-    initial begin
-        int tail_now;
-        div_clk = 0;
-        div_ld = 0;
-        forever begin
-            @(posedge div_rst_n);
-            #(DCO_PERIOD * 6);
-            while (div_rst_n) begin
-                #(DCO_PERIOD * base);
-                tail_now = tail;
-                tails_read.push_back(tail_now);
-                #(DCO_PERIOD / 2) div_ld = 1;
-                #(DCO_PERIOD) div_ld = 0;
-                #(DCO_PERIOD * (tail_now - 1.5));
-                div_clk = 1;
-                div_edges.push_back($realtime);
-                #(DCO_PERIOD * 2) div_clk = 0;
-            end
+    always @(posedge clk_ref) seen[state] = 1;
+
+    // DIVIDER: one edge a trail after every reference edge while released
+    always @(posedge clk_ref)
+        if (div_rst_n) begin
+            #(TRAIL) div_clk = 1;
+            #(REF_PERIOD / 2) div_clk = 0;
+        end
+
+    // BAND SEARCH STAND-IN
+    int      search_cycles = 20;
+    logic [2:0] next_error = 0;
+    int      searches = 0;
+    bit      find_pv_first[$];
+
+    always @(posedge clk_ref) begin
+        if (bs_start) begin
+            searches++;
+            find_pv_first.push_back(bs_find_pv);
+            fork begin
+                repeat (search_cycles) begin
+                    @(posedge clk_ref);
+                    check(search && div_rst_n && pre && !fdc_on, "search: divider runs, loop open");
+                end
+                @(negedge clk_ref);
+                bs_done = 1; bs_error = next_error;
+                bs_band = 6'(tbl_nint + 10); bs_fine = 32; bs_kdco = 16'(1200 + 40 * tbl_nint); bs_pv = 2;
+                @(negedge clk_ref) bs_done = 0;
+            end join_none
         end
     end
 
-    // ADC latches: sampled after each divider edge
-    always @(posedge div_clk) begin
-        #(ADC_DELAY);
-        therm = 19'((1 << (4 * (adc_y + 2) + 1)) - 1);
-    end
+    // GAIN STAND-IN
+    bit next_gain_error = 0;
+
+    always @(posedge clk_ref)
+        if (gn_start)
+            fork begin
+                repeat (3) @(posedge clk_ref);
+                @(negedge clk_ref);
+                gn_done = 1; gn_error = next_gain_error;
+                gn_kp = 8'((201062 + gn_kdco / 2) / gn_kdco); gn_ki = 8'((64341 + gn_kdco / 2) / gn_kdco);
+                @(negedge clk_ref) gn_done = 0;
+            end join_none
+
+    // LOCK STAND-IN: asserted by the bench, and only while the FDC runs
+    bit lock_wanted = 0;
+
+    assign lock = lock_wanted && fdc_on;
+
+    // BUS
+    task automatic write(input logic [6:0] address, input logic [15:0] data);
+        @(negedge clk_ref);
+        sel = 1; we = 1; addr = address; wdata = data;
+        @(negedge clk_ref);
+        sel = 0; we = 0;
+    endtask
+
+    task automatic read(input logic [6:0] address, output logic [15:0] data);
+        @(negedge clk_ref);
+        sel = 1; we = 0; addr = address;
+        #10 data = rdata;
+        sel = 0;
+    endtask
+
+    // returns once the sequencer has taken the command
+    task automatic command(input int code, input int entry_index = 0);
+        write(7'h00, 16'((entry_index << 4) | code));
+        while (cmd_valid) @(posedge clk_ref);
+        #1;
+    endtask
+
+    task automatic wait_state(input logic [3:0] wanted, input int cycles, input string what);
+        int n = 0;
+        while (state != wanted && n < cycles) begin
+            @(posedge clk_ref) #1;
+            n++;
+        end
+        check(state == wanted, what);
+    endtask
+
+    // An error state holds the loop open, so no lock can follow.
+    task automatic hold_open(input logic [3:0] code, input string what);
+        logic [15:0] value;
+        wait_state(4'd15, 400, {what, ": error state"});
+        check(error_code == code, {what, ": error code"});
+        lock_wanted = 1;
+        repeat (20) begin
+            @(posedge clk_ref);
+            #(TRAIL + 100);
+            check(!div_rst_n && pre && !fdc_on && !lock && !search, {what, ": loop held open, no lock"});
+        end
+        read(7'h06, value); check(value[3:0] == 4'd15 && !value[4], {what, ": status reads error, no lock"});
+        read(7'h07, value); check(value[3:0] == code, {what, ": error code on the bus"});
+        lock_wanted = 0;
+    endtask
+
+    function automatic logic [6:0] word(input int entry_index, input int index);
+        return 7'(64 + 8 * entry_index + index);
+    endfunction
 
     initial begin
-        realtime t_release, t_first_div;
-        rst_n = 0; start = 0;
-        therm = 19'h3ff;        // level 10, latches before any sample
-        nint = 5'd20; alpha = 8'sd64;
-        kp = 8'd96; ki = 8'd26;
-        band = 6'd37; fine = 7'd32;
-        qnc_en = 1;
+        logic [15:0] value;
+        int hops;
 
-        // RESET AND PRESETS
+        rst_n = 0; sel = 0; we = 0; addr = 0; wdata = 0;
+        bs_done = 0; bs_error = 0; bs_pv = 0; bs_band = 0; bs_fine = 0; bs_kdco = 0;
+        gn_done = 0; gn_error = 0; gn_kp = 0; gn_ki = 0;
+        recentre = 0; recentre_code = 0; integ_code = 0;
         #10000 rst_n = 1;
-        repeat (3) @(posedge clk_ref);
-        #100;
-        check(div_rst_n == 0 && pre == 1 && fdc_on == 0, "held after reset");
-        check(tail == 9 && base == 11 && icp == 20, "modulus and pump code at start");
-        check(cb == 37 && ft == 64'hffff_ffff && !clamp, "codes at presets");
 
-        // a stray divider edge while held must not release PRE
-        div_clk = 1; #100 div_clk = 0;
-        check(pre == 1 && fdc_on == 0, "stray divider edge ignored while held");
+        // BIAS SETTLE, THEN IDLE
+        @(posedge clk_ref) #1;
+        check(state == 4'd0 && !div_rst_n && pre && !fdc_on, "bias settle after reset, loop held");
+        write(7'h00, 16'd1);   // taken once the bias has settled
+        repeat (BIAS_CYCLES - 3) @(posedge clk_ref);
+        #1 check(state == 4'd0 && searches == 0, "no calibration while the bias settles");
 
-        // START IS TAKEN ON THE REFERENCE EDGE
+        // NORMAL CALIBRATION OF N = 20.125
+        wait_state(4'd3, 20, "band search after the bias count");
+        @(posedge clk_ref) #1;
+        check(find_pv_first.size() == 1 && find_pv_first[0], "first search chooses PV");
+        wait_state(4'd8, 200, "preset held after search and gains");
+        check(band == 30 && fine == 32 && kp == 8'd101 && ki == 8'd32, "preset from search and gains");
+        check(nint == 20 && alpha == 0 && !div_rst_n && pre, "divider held at the preset");
+        repeat (HOLD_CYCLES) begin
+            @(posedge clk_ref) #1;
+            check(!div_rst_n, "held for the hold count");
+        end
+        @(posedge clk_ref) #1;
+        check(div_rst_n && pre && !fdc_on, "released on a reference edge, PRE still high");
+        read(7'h05, value); check(value == 2, "PV written by calibration");
+        read(word(0, 0), value); check(value == 16'h9400, "entry 0 calibrated");
+        read(word(0, 2), value); check(value == 16'd2000, "entry 0 KDCO");
+        if (!fdc_on) @(posedge div_clk) #1;
+        check(!pre && fdc_on, "FDC on at the first divider edge");
+        check(state == 4'd9, "loop running");
+
+        // LOCK, WRITE-BACK OF THE SETTLED CODES
+        integ_code = 9'sd3;
+        lock_wanted = 1;
+        wait_state(4'd10, 200, "locked after the write-back");
+        @(posedge clk_ref);   // the write lands one edge after the state changes
+        read(word(0, 1), value); check(value == 16'h1e23, "settled fine code 35 written back");
+        read(word(0, 4), value); check(value == 16'd1200, "stamp 3 LSB * 2000 kHz * 1024 / 5120");
+        check(drift == 0, "drift term unchanged by a write-back");
+
+        // RE-CENTRING ADDS TO THE DRIFT TERM
         @(negedge clk_ref);
-        #300 start = 1;
-        #100;
-        check(div_rst_n == 0, "no release before the reference edge");
-        @(posedge clk_ref);
-        t_release = $realtime;
-        #1;
-        check(div_rst_n == 1, "release on the reference edge");
-        start = 0;
+        recentre = 1; recentre_code = -9'sd25;
+        @(negedge clk_ref) recentre = 0;
+        wait_state(4'd10, 100, "back in lock after re-centring");
+        check(drift == -24'sd10000, "drift -25 LSB * 2000 * 1024 / 5120");
 
-        // PRE HOLDS UNTIL THE FIRST DIVIDER EDGE
-        // The first divider edge trails the next reference edge by about M cycles.
-        @(posedge clk_ref);
-        #1;
-        check(pre == 1 && fdc_on == 0, "PRE held across the reference edge before DIV");
-        check(dut.filter.phase == 0 && ft == 64'hffff_ffff, "filter idle before FDC on");
-        @(posedge div_clk);
-        t_first_div = $realtime;
-        check(pre == 1, "PRE high up to the divider edge");
-        #1;
-        check(pre == 0 && fdc_on == 1, "PRE released at the first divider edge");
-        check(tails_read.size() == 1 && tails_read[0] == 9, "first period read tail 9");
-        check(t_first_div - t_release > REF_PERIOD + 5.5 * DCO_PERIOD &&
-              t_first_div - t_release < REF_PERIOD + 6.5 * DCO_PERIOD,
-              "first divider edge trails its reference edge by about 6 cycles");
+        // COMMANDS REFUSED
+        command(3, 1);
+        repeat (3) @(posedge clk_ref);
+        read(7'h06, value); check(value[8] && state == 4'd10, "hop refused in normal mode");
+        command(2);
+        repeat (3) @(posedge clk_ref);
+        read(7'h06, value); check(value[8] && state == 4'd10, "run refused while running");
 
-        // The ADC now reads y = 1. The filter takes it at the next reference edge only.
-        adc_y = 1;
-        #(ADC_DELAY + 10);
-        check(ft == 64'hffff_ffff, "codes unchanged before the next reference edge");
-        @(posedge clk_ref);
-        #1;
-        check(dut.filter.phase == 256 + 64, "phase = y + alpha after the first filter edge");
-        check(dut.filter.code < 32, "positive phase lowers the fine code");
+        // BAND SEARCH ERROR: TARGET ABOVE EVERY BAND
+        next_error = 3'd1;
+        command(1);
+        wait_state(4'd3, 200, "calibration from lock");
+        check(find_pv_first[find_pv_first.size() - 1] == 1, "a new calibration chooses PV again");
+        hold_open(4'd1, "band search error");
+        next_error = 3'd0;
+        read(word(0, 0), value); check(!value[15], "entry invalid after the failed calibration");
+        command(4);
+        wait_state(4'd1, 10, "stop clears the error");
+        check(error_code == 0, "error code cleared");
 
-        // SECOND PERIOD: y[n-1] = 0
-        @(posedge div_clk);
-        check(tails_read.size() == 2 && tails_read[1] == 9 - 2, "second period tail 9 - 2 y[1]");
-        adc_y = 0;
-        @(posedge div_clk);
-        check(tails_read.size() == 3 && tails_read[2] == 9 - 0 + 1, "third period tail 9 - (0 - 1)");
-        check(pre == 0 && fdc_on == 1 && div_rst_n == 1, "running");
+        // N OUT OF RANGE
+        write(7'h01, 16'h10e6);   // 16 - 26/256
+        command(1);
+        hold_open(4'd5, "N below 16.0");
+        check(searches == 2, "no search for an N out of range");
+        write(7'h01, 16'h180a);   // 24 + 10/256
+        command(1);
+        hold_open(4'd5, "N above 24.0");
+        write(7'h01, 16'h1980);   // Nint 25 - 0.5 is 24.5
+        command(1);
+        hold_open(4'd5, "Nint 25 - 0.5");
+
+        // GAIN ERROR
+        write(7'h01, 16'h1400);
+        next_gain_error = 1;
+        command(1);
+        hold_open(4'd6, "gain normalisation error");
+        next_gain_error = 0;
+
+        // RUN FROM AN ENTRY THAT IS NOT CALIBRATED
+        command(2);
+        hold_open(4'd7, "run from an invalid entry");
+
+        // PRESET THAT NEEDS A BAND BEYOND 63
+        write(7'h04, 16'd0);
+        write(word(0, 0), 16'h9400);
+        write(word(0, 1), 16'h3f3e);   // band 63, fine 62
+        write(word(0, 2), 16'd2000);
+        write(word(0, 3), 16'h6420);
+        command(2);
+        hold_open(4'd8, "preset beyond the bands");
+        write(7'h04, 16'd54);
+
+        // HOP MODE: CALIBRATE ENTRIES 1 AND 2, RUN AT 1, HOP TO 2 AND BACK
+        write(word(1, 0), 16'h1800);   // 24.0
+        write(word(2, 0), 16'h1000);   // 16.0
+        write(7'h03, 16'h0006);
+        write(7'h02, 16'h0013);        // hop mode, QNC, entry 1
+        command(1);
+        wait_state(4'd8, 400, "hop mode: preset of entry 1");
+        check(searches == 5 && find_pv_first[find_pv_first.size() - 2] && !find_pv_first[find_pv_first.size() - 1], "PV chosen once for two entries");
+        check(band == 34 && nint == 24 && entry == 1, "entry 1 preset");
+        read(word(2, 0), value); check(value == 16'h9000, "entry 2 calibrated");
+        read(word(0, 0), value); check(!value[15], "entry 0 outside the mask is invalid");
+        wait_state(4'd9, 10, "hop mode running");
+        @(posedge div_clk) #1;
+        hops = 0;
+        for (int n = 0; n < 2; n++) begin
+            logic toggle_before;
+            toggle_before = hop_toggle;
+            command(3, n == 0 ? 2 : 1);
+            wait_state(4'd13, 200, "hop applies");
+            check(load && hop_toggle == toggle_before, "filter loads at the edge that flips the toggle");
+            @(posedge clk_ref) #1;
+            check(hop_toggle != toggle_before && !load, "toggle flipped");
+            check(nint_hop == (n == 0 ? 16 : 24) && band == (n == 0 ? 26 : 34), "new point's Nint and band");
+            check(div_rst_n && fdc_on, "loop stays closed through a hop");
+            hops++;
+        end
+        check(entry == 1, "back at entry 1");
+
+        // STOP FROM RUN
+        command(4);
+        wait_state(4'd1, 200, "stop opens the loop");
+        #(TRAIL + 100) check(!div_rst_n && pre && !fdc_on, "held after stop");
+
+        // EVERY STATE VISITED
+        for (int s = 0; s < 16; s++)
+            if (s != 14) check(seen[s], $sformatf("state %0d visited", s));
 
         $display("seq_tb: %0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "seq_tb failed");
