@@ -57,7 +57,7 @@ module atc_ctrl #(
     logic        [2:0]  cmd, cmd_entry;
     logic               cmd_valid, cmd_take;
     logic        [2:0]  tbl_index, wr_index;
-    logic               tbl_valid;
+    logic               tbl_valid, tbl_settled;
     logic        [4:0]  tbl_nint, wr_nint;
     logic signed [7:0]  tbl_alpha, wr_alpha;
     logic        [5:0]  tbl_band, wr_band;
@@ -96,6 +96,7 @@ module atc_ctrl #(
         .cmd_take     (cmd_take),
         .tbl_index    (tbl_index),
         .tbl_valid    (tbl_valid),
+        .tbl_settled  (tbl_settled),
         .tbl_nint     (tbl_nint),
         .tbl_alpha    (tbl_alpha),
         .tbl_band     (tbl_band),
@@ -204,6 +205,7 @@ module atc_ctrl #(
         .n_alpha         (n_alpha),
         .tbl_index       (tbl_index),
         .tbl_valid       (tbl_valid),
+        .tbl_settled     (tbl_settled),
         .tbl_nint        (tbl_nint),
         .tbl_alpha       (tbl_alpha),
         .tbl_band        (tbl_band),

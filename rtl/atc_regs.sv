@@ -30,6 +30,7 @@ module atc_regs (
     // TABLE, ONE PORT FOR THE SEQUENCER
     input  logic        [2:0]  tbl_index,
     output logic               tbl_valid,
+    output logic               tbl_settled,   // codes written back from lock since calibration
     output logic        [4:0]  tbl_nint,
     output logic signed [7:0]  tbl_alpha,
     output logic        [5:0]  tbl_band,
@@ -41,7 +42,7 @@ module atc_regs (
     input  logic        [2:0]  wr_index,
     input  logic               tbl_clear,     // every entry invalid
     input  logic               tbl_we_n,      // nint, alpha
-    input  logic               tbl_we_codes,  // band, fine, stamp
+    input  logic               tbl_we_codes,  // band, fine, stamp, and settled unless calibrating
     input  logic               tbl_we_cal,    // kdco, kp, ki, and valid
     input  logic        [4:0]  wr_nint,
     input  logic signed [7:0]  wr_alpha,
@@ -96,6 +97,7 @@ module atc_regs (
     localparam int W_STAMP_HIGH = 5;
 
     logic               e_valid [ENTRIES];
+    logic               e_settled [ENTRIES];
     logic        [4:0]  e_nint  [ENTRIES];
     logic signed [7:0]  e_alpha [ENTRIES];
     logic        [5:0]  e_band  [ENTRIES];
@@ -161,8 +163,9 @@ module atc_regs (
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             for (int j = 0; j < ENTRIES; j++) begin
-                e_valid[j] <= 1'b0;
-                e_nint[j]  <= 5'd20;
+                e_valid[j]   <= 1'b0;
+                e_settled[j] <= 1'b0;
+                e_nint[j]    <= 5'd20;
                 e_alpha[j] <= '0;
                 e_band[j]  <= '0;
                 e_fine[j]  <= 7'd32;
@@ -175,8 +178,9 @@ module atc_regs (
             if (bus_write && table_word) begin
                 case (int'(bus_word))
                     W_N: begin
-                        e_valid[bus_entry] <= wdata[15];
-                        e_nint[bus_entry]  <= wdata[12:8];
+                        e_valid[bus_entry]   <= wdata[15];
+                        e_settled[bus_entry] <= wdata[14];
+                        e_nint[bus_entry]    <= wdata[12:8];
                         e_alpha[bus_entry] <= wdata[7:0];
                     end
                     W_CODES: begin
@@ -201,9 +205,10 @@ module atc_regs (
                 e_alpha[wr_index] <= wr_alpha;
             end
             if (tbl_we_codes) begin
-                e_band[wr_index]  <= wr_band;
-                e_fine[wr_index]  <= wr_fine;
-                e_stamp[wr_index] <= wr_stamp;
+                e_band[wr_index]    <= wr_band;
+                e_fine[wr_index]    <= wr_fine;
+                e_stamp[wr_index]   <= wr_stamp;
+                e_settled[wr_index] <= !tbl_we_cal;
             end
             if (tbl_we_cal) begin
                 e_kdco[wr_index]  <= wr_kdco;
@@ -214,7 +219,8 @@ module atc_regs (
         end
     end
 
-    assign tbl_valid = e_valid[tbl_index];
+    assign tbl_valid   = e_valid[tbl_index];
+    assign tbl_settled = e_settled[tbl_index];
     assign tbl_nint  = e_nint[tbl_index];
     assign tbl_alpha = e_alpha[tbl_index];
     assign tbl_band  = e_band[tbl_index];
@@ -239,7 +245,7 @@ module atc_regs (
         if (sel) begin
             if (table_word) begin
                 case (int'(bus_word))
-                    W_N:          rdata = {e_valid[bus_entry], 2'b0, e_nint[bus_entry], e_alpha[bus_entry]};
+                    W_N:          rdata = {e_valid[bus_entry], e_settled[bus_entry], 1'b0, e_nint[bus_entry], e_alpha[bus_entry]};
                     W_CODES:      rdata = {2'b0, e_band[bus_entry], 1'b0, e_fine[bus_entry]};
                     W_KDCO:       rdata = e_kdco[bus_entry];
                     W_GAIN:       rdata = {e_kp[bus_entry], e_ki[bus_entry]};

@@ -4,7 +4,8 @@
 module atc_seq #(
     parameter int BIAS_CYCLES = 1024,  // reference cycles for the bias to settle after reset
     parameter int HOLD_CYCLES = 2,     // reference cycles at the preset codes before release
-    parameter int RAIL_MARGIN = 4      // a preset keeps its fine code this far from a rail
+    parameter int RAIL_MARGIN = 4,     // a preset keeps its fine code this far from a rail
+    parameter int LOCK_CYCLES = 64     // lock counts only this long after a preset
 ) (
     input  logic               clk_ref,
     input  logic               rst_n,
@@ -25,6 +26,7 @@ module atc_seq #(
     // TABLE
     output logic        [2:0]  tbl_index,
     input  logic               tbl_valid,
+    input  logic               tbl_settled,
     input  logic        [4:0]  tbl_nint,
     input  logic signed [7:0]  tbl_alpha,
     input  logic        [5:0]  tbl_band,
@@ -141,6 +143,8 @@ module atc_seq #(
     localparam int FINE_MAX = 64;
 
     logic [15:0] count;
+    logic [7:0]  settle;        // reference cycles since the last preset
+    logic        lock_ok;
     logic [7:0]  pending;       // entries left to calibrate
     logic        first;         // next search also chooses PV
     logic        hopping;
@@ -150,6 +154,7 @@ module atc_seq #(
     logic        close;         // the next divider edge starts the FDC
     logic [2:0]  target;
     logic signed [8:0]  snap_code;
+    logic signed [8:0]  integ_ref;  // integrator at the first lock of an entry not yet settled
     logic signed [23:0] ppm_now;
 
     // target point, held through the preset
@@ -224,11 +229,17 @@ module atc_seq #(
     assign take_hop  = cmd_valid && cmd == C_HOP;
     assign take_stop = cmd_valid && cmd == C_STOP;
 
+    // LOCK AFTER A PRESET
+    // A hop leaves the lock detector's own count running, so lock is taken only once it
+    // has held for a whole count after the preset.
+    assign lock_ok = lock && settle >= 8'(LOCK_CYCLES);
+
     // SEQUENCE
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             state        <= S_BIAS;
             count        <= '0;
+            settle       <= '0;
             pending      <= '0;
             first        <= 1'b0;
             hopping      <= 1'b0;
@@ -238,6 +249,7 @@ module atc_seq #(
             close        <= 1'b0;
             target       <= '0;
             snap_code    <= '0;
+            integ_ref    <= '0;
             ppm_now      <= '0;
             drift        <= '0;
             entry        <= '0;
@@ -301,6 +313,8 @@ module atc_seq #(
             tbl_we_codes <= 1'b0;
             tbl_we_cal   <= 1'b0;
             pv_we        <= 1'b0;
+            if (settle < 8'(LOCK_CYCLES))
+                settle <= settle + 8'd1;
 
             case (state)
                 S_BIAS: begin
@@ -456,9 +470,11 @@ module atc_seq #(
                         ki      <= t_ki;
                         op_kdco <= t_kdco;
                         op_nq   <= n_scaled(t_nint, t_alpha);
-                        drift   <= ppm_now;
-                        entry   <= target;
-                        written <= 1'b0;
+                        drift     <= ppm_now;
+                        entry     <= target;
+                        written   <= 1'b0;
+                        integ_ref <= '0;
+                        settle    <= '0;
                         if (hopping) begin
                             nint_hop  <= t_nint;
                             alpha_hop <= t_alpha;
@@ -476,6 +492,7 @@ module atc_seq #(
 
                 // RELEASE ON A REFERENCE EDGE, FDC ON AT THE FIRST DIVIDER EDGE
                 S_HOLD: begin
+                    settle <= '0;
                     if (count >= 16'(HOLD_CYCLES)) begin
                         div_rst_n <= 1'b1;
                         state     <= S_RUN;
@@ -487,14 +504,15 @@ module atc_seq #(
                 // the divider takes the new Nint at the first DIV edge after it.
                 S_APPLY: begin
                     hop_toggle <= !hop_toggle;
+                    settle     <= '0;
                     state      <= S_RUN;
                 end
 
                 // LOOP CLOSED
                 S_RUN, S_LOCK: begin
-                    state <= lock ? S_LOCK : S_RUN;
+                    state <= lock_ok ? S_LOCK : S_RUN;
                     if (recentre) begin
-                        md_a     <= 25'(recentre_code);
+                        md_a     <= 25'(recentre_code) - 25'(integ_ref);
                         md_b     <= {op_kdco, 10'b0};
                         md_c     <= 26'(op_nq);
                         md_start <= 1'b1;
@@ -511,21 +529,31 @@ module atc_seq #(
                             snapshot(AFTER_HOP);
                         end else
                             refused <= 1'b1;
-                    end else if (lock && !written)
+                    end else if (lock_ok && !written)
                         snapshot(AFTER_BACK);
                 end
 
                 // DRIFT NOW, AND THE WRITE-BACK WHEN LOCKED
+                // The integrator counts as drift only in lock. At the first lock of an
+                // entry that was calibrated but never settled, its offset is the
+                // calibration's own residual, so it becomes the reference for later
+                // snapshots and the entry is written with the drift term as it stands.
                 S_SNAP: begin
                     if (md_done) begin
-                        ppm_now <= md_ppm;
                         written <= 1'b1;
+                        if (!snap_lock)
+                            ppm_now <= drift;
+                        else if (!tbl_settled) begin
+                            ppm_now   <= drift;
+                            integ_ref <= snap_code;
+                        end else
+                            ppm_now <= md_ppm;
                         if (snap_lock) begin
                             tbl_we_codes <= 1'b1;
                             wr_index     <= entry;
                             wr_band      <= band_now;
                             wr_fine      <= fine_clamped(fine_base, snap_code);
-                            wr_stamp     <= md_ppm;
+                            wr_stamp     <= tbl_settled ? md_ppm : drift;
                         end
                         case (after)
                             AFTER_HOP: begin
@@ -534,7 +562,7 @@ module atc_seq #(
                                 state     <= S_PRESET;
                             end
                             AFTER_STOP: begin
-                                drift <= md_ppm;
+                                drift <= snap_lock && tbl_settled ? md_ppm : drift;
                                 open_loop();
                                 state <= S_IDLE;
                             end
@@ -542,15 +570,16 @@ module atc_seq #(
                                 open_loop();
                                 start_calibration();
                             end
-                            default: state <= lock ? S_LOCK : S_RUN;
+                            default: state <= lock_ok ? S_LOCK : S_RUN;
                         endcase
                     end
                 end
 
                 S_RECENTRE: begin
                     if (md_done) begin
-                        drift <= md_ppm;
-                        state <= lock ? S_LOCK : S_RUN;
+                        drift     <= md_ppm;
+                        integ_ref <= '0;
+                        state     <= lock_ok ? S_LOCK : S_RUN;
                     end
                 end
 
@@ -580,10 +609,10 @@ module atc_seq #(
 
     task automatic snapshot(input logic [1:0] next);
         after     <= next;
-        snap_lock <= lock;
+        snap_lock <= lock_ok;
         snap_code <= integ_code;
         tbl_index <= entry;
-        md_a      <= 25'(integ_code);
+        md_a      <= 25'(integ_code) - 25'(integ_ref);
         md_b      <= {op_kdco, 10'b0};
         md_c      <= 26'(op_nq);
         md_start  <= 1'b1;
@@ -628,6 +657,8 @@ module atc_seq #(
 
     assign search          = state == S_SEARCH;
     assign load            = state == S_APPLY;
-    assign recentre_enable = state == S_RUN || state == S_LOCK;
+    // Re-centring waits for lock: before it, the integrator holds the preset's own error,
+    // which is no drift.
+    assign recentre_enable = state == S_LOCK;
 
 endmodule

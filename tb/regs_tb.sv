@@ -16,7 +16,7 @@ module regs_tb;
     logic        [2:0]  cmd, cmd_entry;
     logic               cmd_valid, cmd_take;
     logic        [2:0]  tbl_index, wr_index;
-    logic               tbl_valid;
+    logic               tbl_valid, tbl_settled;
     logic        [4:0]  tbl_nint, wr_nint;
     logic signed [7:0]  tbl_alpha, wr_alpha;
     logic        [5:0]  tbl_band, wr_band;

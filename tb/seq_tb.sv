@@ -21,7 +21,7 @@ module seq_tb;
     logic        [7:0]  cal_mask;
     logic        [6:0]  band_step;
     logic               cmd_valid, cmd_take;
-    logic               tbl_valid, tbl_clear, tbl_we_n, tbl_we_codes, tbl_we_cal;
+    logic               tbl_valid, tbl_settled, tbl_clear, tbl_we_n, tbl_we_codes, tbl_we_cal;
     logic        [4:0]  tbl_nint, wr_nint;
     logic signed [7:0]  tbl_alpha, wr_alpha;
     logic        [5:0]  tbl_band, wr_band;
@@ -63,7 +63,7 @@ module seq_tb;
     atc_regs regs (
         .clk_ref, .rst_n, .sel, .we, .addr, .wdata, .rdata, .n_nint, .n_alpha, .mode_hop, .qnc_en,
         .active, .cal_mask, .band_step, .cmd, .cmd_entry, .cmd_valid, .cmd_take, .tbl_index,
-        .tbl_valid, .tbl_nint, .tbl_alpha, .tbl_band, .tbl_fine, .tbl_kdco, .tbl_kp, .tbl_ki,
+        .tbl_valid, .tbl_settled, .tbl_nint, .tbl_alpha, .tbl_band, .tbl_fine, .tbl_kdco, .tbl_kp, .tbl_ki,
         .tbl_stamp, .wr_index, .tbl_clear, .tbl_we_n, .tbl_we_codes, .tbl_we_cal, .wr_nint,
         .wr_alpha, .wr_band, .wr_fine, .wr_kdco, .wr_kp, .wr_ki, .wr_stamp, .pv_we, .pv_value, .pv,
         .state, .lock, .lost(1'b0), .cause(2'd0), .refused, .error_code, .error_entry, .drift,
@@ -72,7 +72,7 @@ module seq_tb;
 
     atc_seq #(.BIAS_CYCLES(BIAS_CYCLES), .HOLD_CYCLES(HOLD_CYCLES)) dut (
         .clk_ref, .rst_n, .div_clk, .cmd, .cmd_entry, .cmd_valid, .cmd_take, .mode_hop, .active,
-        .cal_mask, .band_step, .n_nint, .n_alpha, .tbl_index, .tbl_valid, .tbl_nint, .tbl_alpha,
+        .cal_mask, .band_step, .n_nint, .n_alpha, .tbl_index, .tbl_valid, .tbl_settled, .tbl_nint, .tbl_alpha,
         .tbl_band, .tbl_fine, .tbl_kdco, .tbl_kp, .tbl_ki, .tbl_stamp, .wr_index, .tbl_clear,
         .tbl_we_n, .tbl_we_codes, .tbl_we_cal, .wr_nint, .wr_alpha, .wr_band, .wr_fine, .wr_kdco,
         .wr_kp, .wr_ki, .wr_stamp, .pv_we, .pv_value, .pv, .bs_start, .bs_find_pv, .bs_done,
@@ -236,7 +236,8 @@ module seq_tb;
         wait_state(4'd10, 200, "locked after the write-back");
         @(posedge clk_ref);   // the write lands one edge after the state changes
         read(word(0, 1), value); check(value == 16'h1e23, "settled fine code 35 written back");
-        read(word(0, 4), value); check(value == 16'd1200, "stamp 3 LSB * 2000 kHz * 1024 / 5120");
+        read(word(0, 4), value); check(value == 16'd0, "first lock of a calibrated entry keeps the drift term as its stamp");
+        read(word(0, 0), value); check(value[14], "entry 0 settled");
         check(drift == 0, "drift term unchanged by a write-back");
 
         // RE-CENTRING ADDS TO THE DRIFT TERM
@@ -244,7 +245,7 @@ module seq_tb;
         recentre = 1; recentre_code = -9'sd25;
         @(negedge clk_ref) recentre = 0;
         wait_state(4'd10, 100, "back in lock after re-centring");
-        check(drift == -24'sd10000, "drift -25 LSB * 2000 * 1024 / 5120");
+        check(drift == -24'sd11200, "drift (-25 - 3) LSB * 2000 kHz * 1024 / 5120, less the residual at lock");
 
         // COMMANDS REFUSED
         command(3, 1);
