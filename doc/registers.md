@@ -1,0 +1,140 @@
+# Registers of atc_ctrl
+
+The loop logic is configured and observed through one register block, atc_regs, on a
+synchronous bus clocked by clk_ref. A write takes place at the rising clk_ref edge where
+`sel` and `we` are both high. A read needs no clock: while `sel` is high and `we` low,
+`rdata` shows the word at `addr`, and it reads zero while `sel` is low. Every register
+resets with `rst_n`, the table included, so a table kept across a reset must be saved and
+written back by software.
+
+| port | width | direction | meaning |
+|---|---|---|---|
+| sel | 1 | in | bus cycle |
+| we | 1 | in | write |
+| addr | 7 | in | word address |
+| wdata | 16 | in | write data |
+| rdata | 16 | out | read data, combinational from addr |
+
+## Control and status
+
+| address | name | access | bits | reset |
+|---|---|---|---|---|
+| 0x00 | CMD | W | [2:0] command (table below), [6:4] entry of a hop. A write of command 0 does nothing | |
+| | | R | [2:0] command pending, [6:4] its entry, [15] pending | 0 |
+| 0x01 | N | RW | [12:8] Nint, [7:0] alpha in 1/256, two's complement. N = Nint + alpha/256 | 0x1400 (20.0) |
+| 0x02 | MODE | RW | [0] hop mode, [1] QNC enable, [6:4] active entry | 0x0002 |
+| 0x03 | CALMASK | RW | [7:0] entries calibrated in hop mode | 0x0001 |
+| 0x04 | BANDSTEP | RW | [6:0] band step in fine LSBs. 0 turns re-centring off | 54 |
+| 0x05 | PV | R | [1:0] PV chosen by the last calibration. A bus write is ignored | 0 |
+| 0x06 | STATUS | R | [3:0] state, [4] lock, [5] lost, [7:6] cause of loss, [8] command refused, [15] command pending | |
+| 0x07 | ERROR | R | [3:0] error code, [6:4] entry at fault | 0 |
+| 0x08 | DRIFT_LOW | R | drift term in ppm, bits [15:0] | 0 |
+| 0x09 | DRIFT_HIGH | R | drift term, bits [23:16], sign-extended | 0 |
+| 0x0A | CODES | R | [13:8] band, [6:0] fine code on the DCO | |
+| 0x0B | ENTRY | R | [2:0] entry in use | 0 |
+
+Lock, lost and cause come from atc_lockdet (cause 1: ADC end code twice running,
+2: phase beyond the loss bound, 3: fine code at a rail with no band left). The refused bit
+is set by a command that the present state does not take and is cleared by the next
+command taken. DRIFT holds the drift term as it was at the last preset or re-centring,
+without the integrator's live part.
+
+## Commands
+
+| code | name | taken in | action |
+|---|---|---|---|
+| 1 | CAL | IDLE, ERROR, RUN, LOCK | Open the loop, restart the drift term at 0 and invalidate every entry. In normal mode, copy N into the active entry and calibrate it. In hop mode, calibrate every entry in CALMASK. PV is chosen at the first entry only. Then start the loop at the active entry |
+| 2 | RUN | IDLE, ERROR | Start the loop at the active entry from its stored codes, without calibration |
+| 3 | HOP | RUN, LOCK, hop mode only | Move the running loop to the entry in CMD[6:4] |
+| 4 | STOP | IDLE, ERROR, RUN, LOCK | Open the loop and return to IDLE, clearing an error |
+
+A command written during BIAS waits until the bias has settled. A command that arrives
+while calibration or a preset is in progress waits for the next state that takes it.
+
+## DVFS table
+
+Eight entries sit at 0x40 + 8 j + w (j = 0..7). Words 6 and 7 of each entry read zero.
+
+| word | bits | content |
+|---|---|---|
+| 0 | [15] valid, [14] settled, [12:8] Nint, [7:0] alpha | point of the entry |
+| 1 | [13:8] band, [6:0] fine code | DCO codes |
+| 2 | [15:0] | KDCO in kHz per fine LSB |
+| 3 | [15:8] Kp, [7:0] Ki | loop gains (3 and 6 fraction bits) |
+| 4 | [15:0] | drift stamp in ppm, bits [15:0] |
+| 5 | [7:0] | drift stamp, bits [23:16] (reads sign-extended) |
+
+Calibration writes words 1 to 5 and sets valid. It clears settled, because its fine code
+is the search's preset (32), not a settled code. The first lock at an entry writes the
+settled codes back and sets settled. From then on, each write-back (at lock after a hop,
+and before leaving the entry) stores the codes with the drift term of that moment as the
+stamp. PV is not part of an entry, so no hop and no table write can change it.
+
+Software may write an entry directly, for example to restore a saved table or to start
+the loop from known codes (the loop benches do so with RUN). Such an entry needs valid,
+a nonzero KDCO, and settled if its codes are settled ones.
+
+## Sequencer states
+
+| code | state | divider | PRE | FDC |
+|---|---|---|---|---|
+| 0 | BIAS, counting BIAS_CYCLES after reset (1024, 4.1 us) | held | high | off |
+| 1 | IDLE | held | high | off |
+| 2 | CAL, next entry and its N check | held | high | off |
+| 3 | SEARCH, band search at D_SEARCH on the search codes | running | high | off |
+| 4 | GAIN, gain normalisation | held | high | off |
+| 5 | PRESET, entry check and drift conversion started | held, or running in a hop | | |
+| 6 | CONVERT, code change from the drift | as above | | |
+| 7 | ADJUST, band steps until the fine code lies within 4..60 | as above | | |
+| 8 | HOLD, preset codes on the DCO for HOLD_CYCLES | held | high | off |
+| 9 | RUN, loop closed | running | low after the first divider edge | on |
+| 10 | LOCK | running | low | on |
+| 11 | SNAP, drift now and write-back | running | low | on |
+| 12 | RECENTRE, drift of a band step | running | low | on |
+| 13 | APPLY, hop codes taken | running | low | on |
+| 15 | ERROR | held | high | off |
+
+The divider is released on the reference edge that ends HOLD, and the FDC starts at the
+first divider edge after it. In RUN the sequencer takes lock only after lock has held for
+LOCK_CYCLES (64) reference cycles since the last preset, because a hop leaves the lock
+detector's own count running.
+
+## Error codes
+
+| code | cause |
+|---|---|
+| 0 | none |
+| 1 | band search: target above every band |
+| 2 | band search: target below every band |
+| 3 | band search: no divider edges in a count window |
+| 4 | band search: KDCO not positive |
+| 5 | N outside 16.0..24.0, or Nint ± 6 outside the divider's 8..31 (Nint outside 14..25) |
+| 6 | gain normalisation: KDCO zero or a gain beyond 255 |
+| 7 | entry not valid, or its KDCO zero |
+| 8 | preset needs a band beyond 0..63, or a band step while BANDSTEP is 0 |
+
+An error opens the loop (divider held, PRE high, FDC off), so the output never runs at a
+wrong frequency and lock is never reported. ERROR[6:4] names the entry being calibrated
+or preset. STOP, CAL or RUN leaves the error state.
+
+## Hops and the drift term
+
+A hop first takes the drift term now: the drift at the last preset plus the integrator's
+offset in ppm, ppm = code · KDCO · 1024 / (256 N). The entry being left is written back
+if the loop is locked. The preset of entry j is then its fine code plus
+
+  Δcode = (ppm_now − stamp_j) · 256 N_j / (1024 · KDCO_j),
+
+with KDCO in kHz and 256 N = 256 Nint + alpha, which is (ppm_now − stamp_j) · f_new /
+KDCO_new with f = N · 250 MHz. Band steps of BANDSTEP fine LSBs bring the fine code
+within 4..60. The filter takes the new codes, Kp and Ki at one reference edge and clears
+its integrator. The divider takes the new Nint and alpha at the first divider edge after
+that edge, and the filter's alpha follows with the first sample of the new modulus.
+
+In lock, the filter re-centres when its preset plus integrator comes within 4 LSBs of a
+rail: the band steps away from the rail and the integrator's whole LSBs move into the
+preset less one band step, so the frequency stays put. The LSBs moved are added to the
+drift term in ppm with the KDCO of the point in use. Re-centring is off before lock,
+because the integrator then holds the preset's own error. For the same reason, the
+integrator at the first lock of an entry that is not settled is taken as that entry's
+calibration residual and not as drift.
