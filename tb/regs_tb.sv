@@ -137,11 +137,21 @@ module regs_tb;
         wr_kdco = 2031; wr_kp = 99; wr_ki = 32;
         @(negedge clk_ref);
         tbl_we_codes = 0; tbl_we_cal = 0; tbl_we_n = 0;
-        read(word(2, 0), value); check(value == 16'h98fd, "calibration sets entry 2 valid at 24 - 3/256");
+        read(word(2, 0), value); check(value == 16'h98fd, "calibration sets entry 2 valid at 24 - 3/256, not settled");
         read(word(2, 1), value); check(value == 16'h051f, "entry 2 codes");
         read(word(2, 2), value); check(value == 16'd2031, "entry 2 KDCO");
         read(word(2, 4), value); check(value == 16'h1170, "entry 2 stamp, low word");
         read(word(2, 5), value); check(value == 16'h0001, "entry 2 stamp, high word");
+
+        // a write-back without the calibration strobe marks the entry settled
+        @(negedge clk_ref);
+        wr_index = 2; tbl_we_codes = 1; wr_band = 5; wr_fine = 30; wr_stamp = 24'sd70000;
+        @(negedge clk_ref) tbl_we_codes = 0;
+        read(word(2, 0), value); check(value == 16'hd8fd, "write-back sets settled");
+        tbl_index = 2;
+        #10 check(tbl_settled, "settled at the sequencer's port");
+        write(word(2, 0), 16'h98fd);
+        read(word(2, 0), value); check(value == 16'h98fd && !tbl_settled, "bus clears settled");
 
         // the sequencer wins over a bus write in the same cycle
         @(negedge clk_ref);
