@@ -138,7 +138,6 @@ module atc_seq #(
     localparam logic [1:0] AFTER_BACK = 2'd0;
     localparam logic [1:0] AFTER_HOP  = 2'd1;
     localparam logic [1:0] AFTER_STOP = 2'd2;
-    localparam logic [1:0] AFTER_CAL  = 2'd3;
 
     localparam int FINE_MAX = 64;
 
@@ -522,9 +521,10 @@ module atc_seq #(
                         refused  <= 1'b0;
                         if (take_stop)
                             snapshot(AFTER_STOP);
-                        else if (take_cal)
-                            snapshot(AFTER_CAL);
-                        else if (take_hop && mode_hop) begin
+                        else if (take_cal) begin
+                            open_loop();
+                            start_calibration();
+                        end else if (take_hop && mode_hop) begin
                             target <= cmd_entry;
                             snapshot(AFTER_HOP);
                         end else
@@ -565,10 +565,6 @@ module atc_seq #(
                                 drift <= snap_lock && tbl_settled ? md_ppm : drift;
                                 open_loop();
                                 state <= S_IDLE;
-                            end
-                            AFTER_CAL: begin
-                                open_loop();
-                                start_calibration();
                             end
                             default: state <= lock_ok ? S_LOCK : S_RUN;
                         endcase
@@ -658,7 +654,8 @@ module atc_seq #(
     assign search          = state == S_SEARCH;
     assign load            = state == S_APPLY;
     // Re-centring waits for lock: before it, the integrator holds the preset's own error,
-    // which is no drift.
-    assign recentre_enable = state == S_LOCK;
+    // which is no drift. It is also held off at an edge where the sequencer leaves LOCK,
+    // so that the band step's pulse always finds it in LOCK.
+    assign recentre_enable = state == S_LOCK && lock_ok && written && !recentre && !(cmd_valid && !cmd_take);
 
 endmodule
