@@ -4,9 +4,11 @@
 module ctrl_tb;
 
     localparam int  REF_PERIOD = 4000;
-    localparam real A_UNITS    = 3.564e13;  // f = A * speed(PV) / (C0 + 54 band + fine)
-    localparam real C0         = 5692.0;
-    localparam int  BAND_STEP  = 54;
+    // f = A speed(PV) / (C0 + 24 band + fine): PV 2 puts 6.0 GHz at band 4 and 4.0 GHz at
+    // band 59, and KDCO = f^2 / (A speed) is 1.6 MHz at 5 GHz.
+    localparam real A_UNITS    = 1.564e13;
+    localparam real C0         = 2479.0;
+    localparam int  BAND_STEP  = 24;
     localparam int  D_SEARCH   = 16;
 
     logic               clk_ref = 0, rst_n, div_clk = 0, div_ld = 0;
@@ -112,7 +114,7 @@ module ctrl_tb;
         do begin
             read(7'h06, value);
             n++;
-        end while (value[3:0] != wanted && n < cycles);
+        end while (value[3:0] != wanted && (value[3:0] != 15 || wanted == 1) && n < cycles);
         check(value[3:0] == wanted, what);
     endtask
 
