@@ -158,7 +158,7 @@ module atc_seq #(
 
     // target point, held through the preset
     logic        [5:0]  t_band;
-    logic signed [11:0] t_fine;
+    logic signed [13:0] t_fine;
     logic        [4:0]  t_nint;
     logic signed [7:0]  t_alpha;
     logic        [7:0]  t_kp, t_ki;
@@ -215,10 +215,10 @@ module atc_seq #(
     assign ppm_sum = 25'(drift) + md_q;
     assign md_ppm  = ppm_sum > 25'sh7fffff ? 24'sh7fffff : ppm_sum < -25'sh800000 ? -24'sh800000 : ppm_sum[23:0];
 
-    // ADJUSTMENT OF A PRESET INTO 0..64 BY BAND STEPS
-    logic signed [11:0] step;
+    // ADJUSTMENT OF A PRESET INTO THE BANK BY BAND STEPS
+    logic signed [13:0] step;
 
-    assign step = 12'($signed({1'b0, band_step}));
+    assign step = 14'($signed({1'b0, band_step}));
 
     // COMMAND DECODE
     logic take_cal, take_run, take_hop, take_stop;
@@ -426,7 +426,7 @@ module atc_seq #(
                         fail(E_RANGE);
                     else begin
                         t_band   <= tbl_band;
-                        t_fine   <= 12'($signed({1'b0, tbl_fine}));
+                        t_fine   <= 14'($signed({1'b0, tbl_fine}));
                         t_nint   <= tbl_nint;
                         t_alpha  <= tbl_alpha;
                         t_kp     <= tbl_kp;
@@ -440,22 +440,27 @@ module atc_seq #(
                     end
                 end
 
+                // More than 64 bands' worth of codes is a stamp gone wrong, not drift.
                 S_CONVERT: begin
                     if (md_done) begin
-                        t_fine <= t_fine + 12'(md_q);
-                        state  <= S_ADJUST;
+                        if (md_q > 25'sd4095 || md_q < -25'sd4095)
+                            fail(E_BANDS);
+                        else begin
+                            t_fine <= t_fine + 14'(md_q);
+                            state  <= S_ADJUST;
+                        end
                     end
                 end
 
                 S_ADJUST: begin
-                    if (t_fine > 12'(FINE_MAX - RAIL_MARGIN)) begin
+                    if (t_fine > 14'(FINE_MAX - RAIL_MARGIN)) begin
                         if (t_band == 6'd63 || band_step == 7'd0)
                             fail(E_BANDS);
                         else begin
                             t_band <= t_band + 6'd1;
                             t_fine <= t_fine - step;
                         end
-                    end else if (t_fine < 12'(RAIL_MARGIN)) begin
+                    end else if (t_fine < 14'(RAIL_MARGIN)) begin
                         if (t_band == 6'd0 || band_step == 7'd0)
                             fail(E_BANDS);
                         else begin

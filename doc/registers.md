@@ -111,7 +111,7 @@ detector's own count running.
 | 5 | N outside 16.0..24.0, or Nint ± 6 outside the divider's 8..31 (Nint outside 14..25) |
 | 6 | gain normalisation: KDCO zero or a gain beyond 255 |
 | 7 | entry not valid, or its KDCO zero |
-| 8 | preset needs a band beyond 0..63, or a band step while BANDSTEP is 0 |
+| 8 | preset needs a band beyond 0..63, a band step while BANDSTEP is 0, or a drift correction beyond 4095 codes |
 
 An error opens the loop (divider held, PRE high, FDC off), so the output never runs at a
 wrong frequency and lock is never reported. ERROR[6:4] names the entry being calibrated
