@@ -3,7 +3,7 @@ BUILD ?= ../build/tb
 IVERILOG := iverilog -g2012 -Wall
 VVP   := vvp -n
 
-UNITS := decode modctl filter regs seq hop reset standin settle ctrl
+UNITS := decode modctl filter regs seq hop reset standin settle ctrl bandsearch gainnorm lockdet
 
 .PHONY: test lint synth clean $(UNITS)
 
