@@ -30,11 +30,13 @@ This assumes that the divider takes its base count at the start of each period. 
 divider bench must confirm it. modctl_tb checks the two-edge delay and the port value at
 start-up.
 
-## Still open
+## Hops
 
-The `nint` and `alpha` ports come from reference-clock registers and are loaded on LD, so
-a hop that changes them when LD is near a reference edge has the same hazard at the LD
-registers. Nint sets the divider's base, and a mixed value there would be a wrong
-modulus for one period. The hop sequencer must change them behind a crossing, for
-example new values held in reference-clock registers with a valid flag synchronised to
-LD. The start-up sequence is safe, because the ports are static there.
+The `nint` and `alpha` ports come from reference-clock registers, and LD can fall on a
+reference edge, so they are static from release on. A hop brings its values on separate
+ports (`nint_hop`, `alpha_hop`) with a toggle that flips at the reference edge where the
+filter takes the new codes. The first DIV edge after it, a trail later, loads them into
+DIV registers and selects the new Nint for the base count of the period it begins. The LD
+registers read only those DIV registers from then on, and `alpha_stage1` takes the new
+alpha at the same DIV edge, so the filter's alpha changes with the first sample of the
+new modulus. hop_tb checks both edges at seven hops.
