@@ -128,7 +128,7 @@ module atc_seq #(
     localparam logic [2:0] C_HOP  = 3'd3;
     localparam logic [2:0] C_STOP = 3'd4;
 
-    // ERRORS; 1 to 4 are the band search's own codes
+    // ERRORS, 1 TO 4 FROM THE BAND SEARCH
     localparam logic [3:0] E_RANGE  = 4'd5;  // N outside 16.0..24.0 or Nint +- 6 outside 8..31
     localparam logic [3:0] E_GAIN   = 4'd6;
     localparam logic [3:0] E_ENTRY  = 4'd7;  // entry not calibrated or its KDCO zero
@@ -643,9 +643,9 @@ module atc_seq #(
     // FDC ON AT THE FIRST DIVIDER EDGE
     // pre and fdc_on are flop outputs on div_clk with nothing after them: the ADC
     // samples 50 to 100 ps after this edge and VC must be released by then without
-    // having moved. The reset comes from div_rst_n, which only changes while the
-    // divider is held, so div_clk is quiet at its release. close changes only while
-    // the divider is held, so during band search the divider runs with PRE high.
+    // having moved. The reset is div_rst_n, and div_clk is quiet when it is released
+    // because the divider is still held at that moment. close changes only while the
+    // divider is held, so during band search the divider runs with PRE high.
     always_ff @(posedge div_clk or negedge div_rst_n) begin
         if (!div_rst_n) begin
             pre    <= 1'b1;
