@@ -1,4 +1,4 @@
-// Hop bench: calibrate cold, drift 4 % at 6 GHz, hop 6 -> 4 -> 6 and 6 -> 4 -> 5 GHz with the drift term in ppm.
+// Hop bench: calibrate cold, drift 4 % at 6 GHz, hop 6 -> 4 -> 6, 6 -> 4 -> 5 and 5 -> 5.5 GHz with the drift term in ppm.
 `timescale 1ps/1fs
 
 module hop_tb;
@@ -288,7 +288,8 @@ module hop_tb;
         write(word(0, 0), 16'h18f0);   // 24 - 16/256
         write(word(1, 0), 16'h1010);   // 16 + 16/256
         write(word(2, 0), 16'h1420);   // 20 + 32/256
-        write(7'h03, 16'h0007);
+        write(word(3, 0), 16'h1600);   // 22, 10 % above entry 2
+        write(7'h03, 16'h000f);
         write(7'h04, 16'd54);
         write(7'h02, 16'h0001);        // hop mode, QNC off, entry 0
         command(1);
@@ -299,15 +300,16 @@ module hop_tb;
         // FIRST VISITS WRITE SETTLED CODES BACK
         hop(1, "cold 6 -> 4 GHz", error_codes);
         hop(2, "cold 4 -> 5 GHz", error_codes);
-        hop(0, "cold 5 -> 6 GHz", error_codes);
-        check(timing_checked == 3, "R2-1 timing checked at every hop");
+        hop(3, "cold 5 -> 5.5 GHz", error_codes);
+        hop(0, "cold 5.5 -> 6 GHz", error_codes);
+        check(timing_checked == 4, "R2-1 timing checked at every hop");
 
         // HEAT 4 % AT 6 GHZ, LOCKED
         band_before = cb;
         heat(0.04, 60000);
         repeat (500) @(posedge clk_ref);
         #1 check(lock && state == 4'd10, "still locked after the drift");
-        $display("after 4 %% drift at 6 GHz: band %0d -> %0d, code %0d, drift term %0d ppm", band_before, cb, code, drift);
+        $display("after 4 %% drift at 6 GHz: band %0d -> %0d, code %0d, drift term at the last re-centring %0d ppm", band_before, cb, code, drift);
         check(cb >= band_before + 2, "re-centring stepped the band");
 
         // 6 -> 4 -> 6 GHZ AT THE SAME TEMPERATURE
@@ -330,10 +332,16 @@ module hop_tb;
         hop(2, "hot 4 -> 5 GHz", error_codes);
         check(error_codes < 1.5 && error_codes > -1.5, "5 GHz entry, written cold, preset within 1.5 codes");
 
+        // 10 % ACROSS BANDS, HOT
+        band_before = cb;
+        hop(3, "hot 5 -> 5.5 GHz", error_codes);
+        check(error_codes < 1.5 && error_codes > -1.5, "10 % hop preset within 1.5 codes");
+        check(cb != band_before, "the 10 % hop changes band");
+
         // PV NEVER CHANGES IN A HOP
         read(7'h05, value);
         check(value[1:0] == pv_calibrated && pv == pv_calibrated, "PV unchanged by the hops");
-        check(timing_checked == 7, "R2-1 timing checked at every hop");
+        check(timing_checked == 9, "R2-1 timing checked at every hop");
 
         $display("hop_tb: %0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "hop_tb failed");
