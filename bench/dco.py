@@ -7,20 +7,48 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from bench.post import waves  # noqa: E402
+
 KIT_INV = "INVx1_ASAP7_75t_R"
+KIT_STRONG = "INVx4_ASAP7_75t_R"  # for a group of more than STRONG_ABOVE code inputs
+STRONG_ABOVE = 8
 KIT_NETLIST = "asap7/netlist/asap7sc7p5t_28_R.sp"
 OSDI = "asap7/models/osdi/bsimcmg.osdi"
+PV_SETTINGS = 4
 BANDS = 64
 FINE_UNITS = 64
-START_EDGES = 4  # rising edges left for start-up
-PERIODS = 20
-MAX_STEP = 1e-12
-MARGIN = 0.85  # run length over the expected frequency
+CODE_INPUTS = ([f"PV{b}" for b in range(2)] + [f"CB{b}" for b in range(6)]
+               + [f"FT{k}" for k in range(FINE_UNITS)])
+
+# CALIBRATION WINDOW
+LOW_BAND = 4  # highest frequency band that calibration may use
+HIGH_BAND = 59  # lowest frequency band that calibration may use
+PROBE_FINE = 32
+F_LOW = 4.0e9
+F_HIGH = 6.0e9
+T_COLD = -40
+T_HOT = 125
+# Bands 4 and 59 at fine code 32 for each PV setting: the ss figures less 15 %.
+FLOOR_PROBES = [(2.77e9, 0.92e9), (4.39e9, 1.61e9), (5.56e9, 2.18e9), (6.41e9, 2.68e9)]
+
+# STEPPED TRANSIENT
+START_TIME = 1.0e-9  # ring start from its initial condition
+CODE_SETTLE = 0.15e-9  # code driver edge into the banks
+SETTLE_PERIODS = 1
+MEASURE_PERIODS = 3
+GUESS_MARGIN = 0.93  # dwell sized for this share of the guessed frequency
+SOURCE_OHMS = 1000
+SOURCE_EDGE = 20e-12
+STEPS_PER_PERIOD = 60  # on the fastest guess of a run
+MAX_STEP = 2e-12  # CKOUT edges need it at any frequency
 PARALLEL = 2
 RUN_MINUTES = 20
-
-TARGET_FINE = 6.0e9
-TARGET_TEST = 5.0625e9
 
 
 def pdk_root():
@@ -34,21 +62,37 @@ def header_vdd(header):
     return float(match.group(1))
 
 
-def guess_frequency(band):
-    """Lower bound on the frequency, to size each run; a run that is short fails its measure."""
-    return 0.55 * 7.6e9 / (1 + 1.45 * band / (BANDS - 1))
+def floor_frequency(pv, band, fine):
+    """Lower bound on the frequency of a code over every corner and crossing, to size a first run."""
+    return guess_from_probes(*FLOOR_PROBES[pv])(pv, band, fine)
 
 
-# KIT INVERTER
+def guess_from_probes(band4, band59):
+    """Frequency guess for any code from the two calibration probes of one PV setting.
 
-def kit_inverter(workdir, netlist):
-    """The kit's inverter for the code drivers and the tap load, as OSDI devices (N prefix).
+    The period is taken as linear in the switched capacitance, with a fine unit worth
+    1/55 of a band step (the coarse step is about 0.87 of the fine span)."""
+    period4, period59 = 1 / band4, 1 / band59
+    band_step = (period59 - period4) / (HIGH_BAND - LOW_BAND)
+    fine_step = band_step / 55
 
-    Returns None when the cells' netlist already holds it."""
-    if re.search(rf"^\s*\.subckt\s+{KIT_INV}\b", Path(netlist).read_text(), re.M | re.I):
+    def guess(pv, band, fine):
+        return 1 / (period4 + (band - LOW_BAND) * band_step + (fine - PROBE_FINE) * fine_step)
+    return guess
+
+
+# KIT CELLS
+
+def kit_cells(workdir, netlist, cells):
+    """The kit's cells that the netlist lacks, as OSDI devices (N prefix), in one file.
+
+    Returns None when the cells' netlist already holds every one."""
+    text = Path(netlist).read_text()
+    wanted = [cell for cell in cells if not re.search(rf"^\s*\.subckt\s+{cell}\b", text, re.M | re.I)]
+    if not wanted:
         return None
     kit = (pdk_root() / KIT_NETLIST).read_text().splitlines()
-    names = {KIT_INV.lower(), f"pm_{KIT_INV.lower()}%a", f"pm_{KIT_INV.lower()}%y"}
+    names = {name for cell in wanted for name in (cell.lower(), f"pm_{cell.lower()}%a", f"pm_{cell.lower()}%y")}
     out, keep = [], False
     for line in kit:
         words = line.split()
@@ -60,169 +104,329 @@ def kit_inverter(workdir, netlist):
             out.append(line)
         if keep and words and words[0].lower() == ".ends":
             keep = False
-    if sum(line.lower().startswith(".subckt") for line in out) != 3:
-        raise SystemExit(f"dco bench: {KIT_INV} not found in {pdk_root() / KIT_NETLIST}")
-    path = Path(workdir) / "kit_inverter.sp"
+    if sum(line.lower().startswith(".subckt") for line in out) != 3 * len(wanted):
+        raise SystemExit(f"dco bench: {', '.join(wanted)} not all found in {pdk_root() / KIT_NETLIST}")
+    path = Path(workdir) / f"kit_{'_'.join(cell.split('_')[0].lower() for cell in wanted)}.sp"
     path.write_text("\n".join(out) + "\n")
     return path
 
 
-# DECK
-# Code bits at one level share one kit inverter: they are static for a whole run, and a
-# driver per bit would more than double the run time for no change in the result.
+def kit_inverter(workdir, netlist):
+    """The kit's inverter for the code drivers and the tap load, as OSDI devices (N prefix).
 
-def write_point(path, band, fine, header, netlist, kit):
-    high = [f"CB{b}" for b in range(6) if (band >> b) & 1] + [f"FT{k}" for k in range(fine)]
-    low = [f"CB{b}" for b in range(6) if not (band >> b) & 1] + [f"FT{k}" for k in range(fine, FINE_UNITS)]
-    codes = " ".join(f"CB{b}" for b in range(6)) + " " + " ".join(f"FT{k}" for k in range(FINE_UNITS))
-    lines = [f"* dco band {band} fine {fine}",
+    Returns None when the cells' netlist already holds it."""
+    return kit_cells(workdir, netlist, [KIT_INV])
+
+
+# CODES
+
+def code_levels(pv, band, fine):
+    """Level (0 or 1) of every code input, in the order of CODE_INPUTS."""
+    return ([(pv >> b) & 1 for b in range(2)] + [(band >> b) & 1 for b in range(6)]
+            + [int(k < fine) for k in range(FINE_UNITS)])
+
+
+def check_point(point):
+    pv, band, fine = (int(value) for value in point)
+    if not (0 <= pv < PV_SETTINGS and 0 <= band < BANDS and 0 <= fine <= FINE_UNITS):
+        raise ValueError(f"dco bench: no such code: PV {pv}, band {band}, fine {fine}")
+    return pv, band, fine
+
+
+def driver_groups(points):
+    """Code inputs grouped by their level sequence over the points; each group gets one driver."""
+    groups = {}
+    columns = list(zip(*(code_levels(*point) for point in points)))
+    for name, levels in zip(CODE_INPUTS, columns):
+        groups.setdefault(tuple(levels), []).append(name)
+    return groups
+
+
+def schedule(dwells):
+    """Start time of each point and the stop time, with the ring's start ahead of the first."""
+    starts = START_TIME + np.concatenate([[0.0], np.cumsum(dwells)[:-1]])
+    return starts, float(starts[-1] + dwells[-1])
+
+
+def dwell(frequency):
+    return CODE_SETTLE + (SETTLE_PERIODS + MEASURE_PERIODS + 1) / (GUESS_MARGIN * frequency)
+
+
+def split(dwells, parts):
+    """Contiguous index ranges of about equal total dwell, so the parallel runs end together."""
+    before = np.concatenate([[0.0], np.cumsum(dwells)])
+    cuts = [0] + [int(np.argmin(np.abs(before - before[-1] * part / parts))) for part in range(1, parts)]
+    cuts = sorted(set(cuts + [len(dwells)]))
+    return [range(start, end) for start, end in zip(cuts, cuts[1:]) if end > start]
+
+
+# DECK
+# The codes step inside one transient: each group of code inputs with the same level
+# sequence is driven by one kit inverter from a source behind a resistor, so every
+# code edge reaches the banks with a real slope and the ring never restarts.
+
+def pwl(levels, starts, vdd):
+    """Source waveform of a driver whose output follows levels (the kit inverter inverts)."""
+    values = [vdd * (1 - level) for level in levels]
+    pairs = [(0.0, values[0])]
+    for start, before, after in zip(starts[1:], values, values[1:]):
+        if after != before:
+            pairs += [(start - SOURCE_EDGE, before), (start, after)]
+    return "PWL(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in pairs) + ")"
+
+
+def write_deck(path, points, dwells, header, netlist, kit, vdd, step, temperature=None):
+    starts, stop = schedule(dwells)
+    groups = driver_groups(points)
+    nets = {}
+    lines = [f"* dco stepped codes, {len(points)} points",
              f'.include "{header}"',
              f'.include "{netlist}"',
              *([f'.include "{kit}"'] if kit else []),
+             *([f".temp {temperature}"] if temperature is not None else []),
              ".option method=trap",
              "",
              "* SUPPLIES",
              "Vdd vdd 0 {vdd}",
              "Vring vring 0 {vdd}",
+             "Vcode vcode 0 {vdd}",
              "",
-             "* CODE DRIVERS",
-             "Vhigh high_source 0 0",
-             "Rhigh high_source high_in {1k*rfac}",
-             f"Xhigh 0 vdd high_in code_high {KIT_INV}",
-             "Vlow low_source 0 {vdd}",
-             "Rlow low_source low_in {1k*rfac}",
-             f"Xlow 0 vdd low_in code_low {KIT_INV}"]
-    lines += [f"Rhigh_{name} code_high {name} 1" for name in high]
-    lines += [f"Rlow_{name} code_low {name} 1" for name in low]
+             "* CODE DRIVERS"]
+    for number, (levels, names) in enumerate(groups.items()):
+        net = f"code{number}"
+        cell = KIT_STRONG if len(names) > STRONG_ABOVE else KIT_INV
+        lines += [f"Vsource{number} source{number} 0 {pwl(levels, starts, vdd)}",
+                  f"Rsource{number} source{number} drive{number} {{{SOURCE_OHMS}*rfac}}",
+                  f"Xdriver{number} 0 vcode drive{number} {net} {cell}"]
+        nets.update({name: net for name in names})
     lines += ["",
               "* OSCILLATOR, BUFFER AND LOADS",
-              f"Xdco vring 0 {codes} RING atc_dco",
+              f"Xdco vring 0 {' '.join(nets[name] for name in CODE_INPUTS)} RING atc_dco",
               "Xbuf vdd 0 RING CKOUT CKDCO atc_dcobuf",
               "Ctile CKOUT 0 {20f*cfac}",
               "Ctap CKDCO 0 {2f*cfac}",
               f"Xtap 0 vdd CKDCO tap_load {KIT_INV}",
               ".ic v(xdco.RING2)=0",
-              ".save v(CKOUT) i(Vring)",
+              "",
+              ".control",
+              "set noaskquit",
+              "set wr_singlescale",
+              f"tran {step:.3g} {stop:.6g} 0 {step:.3g}",
+              f"wrdata {path.stem}.txt v(CKOUT) i(Vring)",
+              'echo "stepped run done"',
+              ".endc",
               ".end"]
     path.write_text("\n".join(lines) + "\n")
-
-
-def write_deck(path, points, header, netlist, vdd, kit):
-    """One control script that loads each point's circuit in turn; each run's length follows the last frequency."""
-    threshold = vdd / 2
-    first, last = START_EDGES + 1, START_EDGES + 1 + PERIODS
-    lines = ["* dco sweep", ".control", "set noaskquit", f"let f_last = {guess_frequency(points[0][0]):.4g}",
-             f"let b_last = {points[0][0]}"]
-    for index, (band, fine) in enumerate(points):
-        circuit = path.with_name(f"{path.stem}_point{index}.cir")
-        write_point(circuit, band, fine, header, netlist, kit)
-        ratio = guess_frequency(band) / guess_frequency(points[index - 1][0]) if index else 1.0
-        lines += [f"source {circuit.name}",
-                  f"let tstop = {last + 2}/(f_last*{ratio * MARGIN:.4g})",
-                  f"tran {MAX_STEP:.3g} $&tstop 0 {MAX_STEP:.3g}",
-                  "let t_first = -1",
-                  "let t_last = -1",
-                  "let i_ring = 0",
-                  f"meas tran t_first when v(CKOUT)={threshold:.4g} rise={first}",
-                  f"meas tran t_last when v(CKOUT)={threshold:.4g} rise={last}",
-                  "if t_last > t_first",
-                  "  meas tran i_ring avg i(Vring) from=t_first to=t_last",
-                  f"  let f_last = {PERIODS}/(t_last - t_first)",
-                  "end",
-                  f'echo "point {index} $&t_first $&t_last $&i_ring"',
-                  "destroy all",
-                  "remcirc"]
-    lines += [".endc", ".end"]
-    path.write_text("\n".join(lines) + "\n")
+    return starts, stop
 
 
 def run(deck, workdir):
     log = deck.with_suffix(".log")
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=out, stderr=subprocess.STDOUT,
-                              timeout=RUN_MINUTES * 60)
+    try:
+        with open(log, "w") as out:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=out, stderr=subprocess.STDOUT,
+                                  timeout=RUN_MINUTES * 60)
+    except subprocess.TimeoutExpired:
+        raise SystemExit(f"dco bench: ngspice did not finish {deck.name} within {RUN_MINUTES} minutes") from None
     text = log.read_text(errors="replace")
     if done.returncode != 0:
         raise SystemExit(f"dco bench: ngspice exit {done.returncode} on {deck.name}; see {log}")
     for sign in ("simulation(s) aborted", "Timestep too small", "doAnalyses", "Error:", "error on line"):
         if sign.lower() in text.lower():
             raise SystemExit(f"dco bench: ngspice reported '{sign}' on {deck.name}; see {log}")
+    if "stepped run done" not in text:
+        raise SystemExit(f"dco bench: {deck.name} stopped before its end; see {log}")
     return text
 
 
-def parse(text, count, deck):
-    found = {}
-    for match in re.finditer(r"^point (\d+) (\S+) (\S+) (\S+)\s*$", text, re.M):
-        found[int(match.group(1))] = tuple(float(value) for value in match.groups()[1:])
-    results = []
-    for index in range(count):
-        if index not in found:
-            raise SystemExit(f"dco bench: point {index} of {deck.name} printed nothing")
-        t_first, t_last, current = found[index]
-        if not (t_first > 0 and t_last > t_first and math.isfinite(t_last)):
-            raise SystemExit(f"dco bench: edge measure failed at point {index} of {deck.name}")
-        results.append((PERIODS / (t_last - t_first), -current))
-    return results
+# MEASUREMENT
+
+def window_figures(t, clock, current, threshold, start, end):
+    """Frequency and mean supply current over the settled whole periods between start and end.
+
+    The first CODE_SETTLE and SETTLE_PERIODS rising edges after a code change are dropped.
+    Returns None when fewer than MEASURE_PERIODS whole periods remain."""
+    edges = waves.crossings(t, clock, threshold, "rise")
+    edges = edges[(edges > start + CODE_SETTLE) & (edges <= end)][SETTLE_PERIODS:]
+    if len(edges) < MEASURE_PERIODS + 1:
+        return None
+    first, last = edges[0], edges[-1]
+    inside = (t > first) & (t < last)
+    times = np.concatenate([[first], t[inside], [last]])
+    values = np.interp(times, t, current)
+    mean_current = np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2) / (last - first)
+    return (len(edges) - 1) / (last - first), mean_current
 
 
-# SWEEP
+def stepped_run(deck, points, guesses, header, netlist, kit, vdd, workdir, temperature=None, stretch=1):
+    """(frequency in Hz, ring supply current in A) for each point, None where the window was short.
 
-def sweep(points, header, netlist, workdir):
-    """(frequency in Hz, ring supply current in A) for each (band, fine_count)."""
-    points = [(int(band), int(fine)) for band, fine in points]
-    for band, fine in points:
-        if not (0 <= band < BANDS and 0 <= fine <= FINE_UNITS):
-            raise ValueError(f"dco bench: no such code: band {band}, fine {fine}")
+    stretch lengthens every dwell; the time step still follows the guesses."""
+    dwells = np.array([dwell(guess) * stretch for guess in guesses])
+    step = min(MAX_STEP, 1 / (STEPS_PER_PERIOD * max(guesses)))
+    starts, stop = write_deck(deck, points, dwells, header, netlist, kit, vdd, step, temperature)
+    run(deck, workdir)
+    data = waves.read_wrdata(deck.with_suffix(".txt"), ["CKOUT", "IRING"])
+    ends = np.append(starts[1:], stop)
+    return [window_figures(data["time"], data["CKOUT"], data["IRING"], vdd / 2, start, end)
+            for start, end in zip(starts, ends)]
+
+
+def sweep(points, header, netlist, workdir, guess=None, temperature=None):
+    """(frequency in Hz, ring supply current in A) for each (pv, band, fine) point.
+
+    The points run in their own order, split into PARALLEL stepped runs. A point whose
+    window held too few periods runs again once with three times the dwell."""
+    points = [check_point(point) for point in points]
+    if not points:
+        raise ValueError("dco bench: no points")
+    guess = guess or floor_frequency
     header, netlist, workdir = Path(header).resolve(), Path(netlist).resolve(), Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {pdk_root() / OSDI}\n")
     vdd = header_vdd(header)
-    kit = kit_inverter(workdir, netlist)
-
+    kit = kit_cells(workdir, netlist, [KIT_INV, KIT_STRONG])
     stamp = f"{os.getpid()}_{time.monotonic_ns()}"
-    chunks = [points[i::PARALLEL] for i in range(PARALLEL)]
-    chunks = [chunk for chunk in chunks if chunk]
-    decks = []
-    for number, chunk in enumerate(chunks):
-        deck = workdir / f"dco_{stamp}_{number}.sp"
-        write_deck(deck, chunk, header, netlist, vdd, kit)
-        decks.append(deck)
-    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        texts = list(pool.map(lambda deck: run(deck, workdir), decks))
+
+    def jobs(selection, scale):
+        dwells = [dwell(guess(*points[index])) * scale for index in selection]
+        chunks = [[selection[i] for i in part] for part in split(dwells, PARALLEL)]
+        return [(workdir / f"dco_{stamp}_{scale}_{number}.sp", chunk, scale) for number, chunk in enumerate(chunks)]
+
+    def work(job):
+        deck, chunk, scale = job
+        guesses = [guess(*points[index]) for index in chunk]
+        return stepped_run(deck, [points[index] for index in chunk], guesses, header, netlist, kit, vdd,
+                           workdir, temperature, scale)
 
     results = [None] * len(points)
-    for number, (deck, text) in enumerate(zip(decks, texts)):
-        for position, result in enumerate(parse(text, len(chunks[number]), deck)):
-            results[number + position * PARALLEL] = result
-    return results
+    pending = list(range(len(points)))
+    for scale in (1, 3):
+        batch = jobs(pending, scale)
+        with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+            for (_, chunk, _), found in zip(batch, pool.map(work, batch)):
+                for index, result in zip(chunk, found):
+                    results[index] = result
+        pending = [index for index in pending if results[index] is None]
+        if not pending:
+            return results
+    raise SystemExit(f"dco bench: too few periods at {[points[index] for index in pending]}")
 
 
-def measure(points, header, netlist, workdir):
-    """Frequency in Hz at CKOUT for each (band, fine_count) point, at the header's corner."""
-    return [frequency for frequency, _ in sweep(points, header, netlist, workdir)]
+def measure(points, header, netlist, workdir, pv):
+    """Frequency in Hz at CKOUT for each (band, fine_count) point at PV setting pv, at the header's corner."""
+    return [frequency for frequency, _ in
+            sweep([(pv, band, fine) for band, fine in points], header, netlist, workdir)]
+
+
+# CALIBRATION
+
+def centring(band4, band59):
+    """Smaller of the two ratios by which bands 4 and 59 reach past 6.0 and 4.0 GHz."""
+    if not (band4 > 0 and band59 > 0):
+        raise ValueError(f"dco bench: frequencies must be positive ({band4}, {band59})")
+    return min(band4 / F_HIGH, F_LOW / band59)
+
+
+def pick_pv(probes):
+    """PV setting whose bands 4 and 59 best centre 4.0-6.0 GHz, from {pv: (f4, f59)}.
+
+    A tie goes to the lower setting."""
+    if sorted(probes) != list(range(PV_SETTINGS)):
+        raise ValueError(f"dco bench: need probes of PV 0 to {PV_SETTINGS - 1}, got {sorted(probes)}")
+    return max(range(PV_SETTINGS), key=lambda pv: (centring(*probes[pv]), -pv))
+
+
+def choose_pv(header, netlist, workdir):
+    """PV setting that calibration would choose, and {pv: (f(band 4), f(band 59))} at fine code 32."""
+    points = []
+    for pv in range(PV_SETTINGS):
+        bands = (LOW_BAND, HIGH_BAND) if pv % 2 == 0 else (HIGH_BAND, LOW_BAND)
+        points += [(pv, band, PROBE_FINE) for band in bands]
+    found = sweep(points, header, netlist, workdir)
+    frequency = {point: result[0] for point, result in zip(points, found)}
+    probes = {pv: (frequency[(pv, LOW_BAND, PROBE_FINE)], frequency[(pv, HIGH_BAND, PROBE_FINE)])
+              for pv in range(PV_SETTINGS)}
+    return pick_pv(probes), probes
 
 
 # FIGURES
 
-def band_figures(low, high):
-    """Range and overlaps from each band's FT=0 (high) and FT=64 (low) frequency.
+def positive(values):
+    return all(isinstance(f, (int, float)) and math.isfinite(f) and f > 0 for f in values)
 
-    An overlap is taken as a share of the wider of the two bands' spans."""
-    if len(low) != len(high) or len(low) < 2:
-        raise ValueError("dco bench: need two or more bands")
+
+def band_figures(low, high):
+    """Range and overlaps from each band's FT=64 (low) and FT=0 (high) frequency.
+
+    The range is taken over the calibration window, bands 4 to 59. An overlap is taken
+    as a share of the wider of the two bands' spans."""
+    if len(low) != BANDS or len(high) != BANDS:
+        raise ValueError(f"dco bench: need {BANDS} bands, got {len(low)} and {len(high)}")
+    if not positive([*low, *high]):
+        raise ValueError("dco bench: a band end is missing or not a positive frequency")
     overlaps = []
-    for band in range(len(low) - 1):
+    for band in range(BANDS - 1):
         span_this, span_next = high[band] - low[band], high[band + 1] - low[band + 1]
         if span_this <= 0 or span_next <= 0:
             raise ValueError(f"dco bench: fine code does not lower the frequency in band {band}")
         common = high[band + 1] - low[band]
         overlaps.append(100 * common / max(span_this, span_next))
-    return min(low), max(high), min(overlaps), overlaps
+    window = range(LOW_BAND, HIGH_BAND + 1)
+    return min(low[b] for b in window), max(high[b] for b in window), min(overlaps), overlaps
 
 
 def nearest_band(low, high, target):
     middles = [(l + h) / 2 for l, h in zip(low, high)]
     return min(range(len(middles)), key=lambda band: abs(middles[band] - target))
+
+
+def spare(fmin, fmax):
+    """Spare beyond 4.0 and 6.0 GHz in percent: (below 4.0, above 6.0)."""
+    if not (fmin > 0 and fmax > 0):
+        raise ValueError(f"dco bench: frequencies must be positive ({fmin}, {fmax})")
+    return 100 * (F_LOW / fmin - 1), 100 * (fmax / F_HIGH - 1)
+
+
+def drift(cold, hot):
+    """Largest change in percent of a fixed code's frequency between the two temperatures.
+
+    cold and hot list the same codes' frequencies; each change is taken against the lower
+    of its two frequencies, so the figure does not depend on which end is the reference."""
+    if len(cold) != len(hot) or not cold:
+        raise ValueError("dco bench: need the same codes at both temperatures")
+    if not positive([*cold, *hot]):
+        raise ValueError("dco bench: a drift frequency is missing or not positive")
+    return max(100 * (max(c, h) / min(c, h) - 1) for c, h in zip(cold, hot))
+
+
+def interpolate_power(f_high, p_high, f_low, p_low, target):
+    """Supply power at target, linear in frequency between a band's two ends."""
+    if not f_low < f_high:
+        raise ValueError("dco bench: band ends out of order")
+    if not f_low <= target <= f_high:
+        raise ValueError(f"dco bench: {target / 1e9:.3f} GHz lies outside the band")
+    return p_low + (p_high - p_low) * (target - f_low) / (f_high - f_low)
+
+
+def plot_tuning(path, low, high, pv, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    bands = np.arange(BANDS)
+    fig, axis = plt.subplots(figsize=(6, 3.6))
+    axis.vlines(bands, np.array(low) / 1e9, np.array(high) / 1e9, color="tab:blue", linewidth=2.5)
+    axis.axhspan(F_LOW / 1e9, F_HIGH / 1e9, color="tab:green", alpha=0.12)
+    axis.axvspan(LOW_BAND - 0.5, HIGH_BAND + 0.5, color="tab:gray", alpha=0.08)
+    axis.set_xlabel("band CB[5:0] (fine code 0 to 64 along each bar)")
+    axis.set_ylabel("CKOUT frequency (GHz)")
+    axis.set_title(f"atc_dco at {corner}, PV = {pv}: transistor schematic", fontsize=10)
+    axis.set_xlim(-1, BANDS)
+    axis.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(path, dpi=80)
+    plt.close(fig)
 
 
 def main():
@@ -232,42 +436,56 @@ def main():
         raise SystemExit(f"dco bench: {', '.join(missing)} not set; run it through signoff")
     header, netlist, workdir = (Path(os.environ[name]) for name in names)
     start = time.monotonic()
+    vdd = header_vdd(header)
 
-    points = [(band, fine) for band in range(BANDS) for fine in (0, FINE_UNITS)]
-    results = sweep(points, header, netlist, workdir)
-    high = [results[2 * band][0] for band in range(BANDS)]
-    low = [results[2 * band + 1][0] for band in range(BANDS)]
+    pv, probes = choose_pv(header, netlist, workdir)
+    guess = guess_from_probes(*probes[pv])
+
+    # Snake order: one group of code inputs changes at each step.
+    points = []
+    for band in range(BANDS):
+        fines = (0, FINE_UNITS) if band % 2 == 0 else (FINE_UNITS, 0)
+        points += [(pv, band, fine) for fine in fines]
+    ends = [(pv, LOW_BAND, 0), (pv, HIGH_BAND, FINE_UNITS)]
+    results = sweep(points, header, netlist, workdir, guess)
+    found = dict(zip(points, results))
+    high = [found[(pv, band, 0)][0] for band in range(BANDS)]
+    low = [found[(pv, band, FINE_UNITS)][0] for band in range(BANDS)]
     fmin, fmax, overlap, overlaps = band_figures(low, high)
-    worst = overlaps.index(overlap)
+    spare_low, spare_high = spare(fmin, fmax)
 
-    fine_band = nearest_band(low, high, TARGET_FINE)
-    test_band = nearest_band(low, high, TARGET_TEST)
-    extra = sweep([(fine_band, FINE_UNITS // 2), (test_band, 16), (test_band, 32), (test_band, 48)],
-                  header, netlist, workdir)
-    fine_mid, ring_current = extra[0]
-    test_codes = [16, 32, 48]
-    test_freqs = [result[0] for result in extra[1:]]
-    step = (test_freqs[0] - test_freqs[2]) / (test_codes[2] - test_codes[0])
-    test_code = round(test_codes[1] + (test_freqs[1] - TARGET_TEST) / step)
+    cold, hot = (sweep(ends, header, netlist, workdir / f"t{temperature}", guess, temperature)
+                 for temperature in (T_COLD, T_HOT))
+    temperature_drift = drift([f for f, _ in cold], [f for f, _ in hot])
 
-    figures = [("fmin_ghz", fmin / 1e9),
+    fine_band = nearest_band(low, high, F_HIGH)
+    power_band = min(range(BANDS), key=lambda band: (not low[band] <= F_HIGH <= high[band],
+                                                       abs((low[band] + high[band]) / 2 - F_HIGH)))
+    power = interpolate_power(high[power_band], found[(pv, power_band, 0)][1] * -vdd,
+                              low[power_band], found[(pv, power_band, FINE_UNITS)][1] * -vdd, F_HIGH)
+
+    figures = [("pv", pv),
+               *[(f"pv{setting}_band4_ghz", probes[setting][0] / 1e9) for setting in range(PV_SETTINGS)],
+               *[(f"pv{setting}_band59_ghz", probes[setting][1] / 1e9) for setting in range(PV_SETTINGS)],
+               ("fmin_ghz", fmin / 1e9),
                ("fmax_ghz", fmax / 1e9),
+               ("fmin_all_ghz", min(low) / 1e9),
+               ("fmax_all_ghz", max(high) / 1e9),
                ("overlap_pct", overlap),
-               ("overlap_band", worst),
+               ("overlap_band", overlaps.index(overlap)),
                ("fine_step_mhz", (high[fine_band] - low[fine_band]) / FINE_UNITS / 1e6),
                ("fine_band", fine_band),
-               ("fine_band_fmax_ghz", high[fine_band] / 1e9),
-               ("fine_band_fmin_ghz", low[fine_band] / 1e9),
-               ("fine_band_mid_ghz", fine_mid / 1e9),
-               ("ring_current_ua", ring_current * 1e6),
-               ("test_band", test_band),
-               ("test_code", test_code),
-               ("test_mid_ghz", test_freqs[1] / 1e9),
-               ("test_step_mhz", step / 1e6),
-               ("coarse_step_ratio", (high[fine_band] - high[fine_band + 1]) / (high[fine_band] - low[fine_band])),
-               ("run_s", time.monotonic() - start)]
+               ("spare_low_pct", spare_low),
+               ("spare_high_pct", spare_high),
+               ("drift_pct", temperature_drift),
+               ("spare_margin_pct", min(spare_low, spare_high) - temperature_drift),
+               ("power_6g_mw", power * 1e3),
+               ("minutes", (time.monotonic() - start) / 60)]
+    plot_tuning(workdir / "tuning.png", low, high, pv, os.environ.get("SIGNOFF_CORNER", "?"))
     for band in range(BANDS):
         print(f"# band {band:2d}: {high[band] / 1e9:.4f} to {low[band] / 1e9:.4f} GHz")
+    for setting in range(PV_SETTINGS):
+        print(f"# PV {setting}: band 4 {probes[setting][0] / 1e9:.4f} GHz, band 59 {probes[setting][1] / 1e9:.4f} GHz")
     for name, value in figures:
         print(f"{name} = {value:.6g}")
 

@@ -28,11 +28,10 @@ bands and 10 % overlap, the coarse step at ss would then force a fine step near 
 at 6 GHz. The three rows can hold together only if the ratio of ff to ss speed drops
 from about 2.6 to 1.7 or less.
 
-## Fix (open)
+## Fix
 
-Not yet applied. The candidates change the architecture and go to review first:
-- Starve the ring from a current that tracks capacitance rather than threshold
-  (a switched-capacitor reference like the pump's), so f = I/(C V) spreads with the
-  reference only. This needs a bias input, which the port list does not have.
-- Supply the ring from a regulated rail below the lowest supply.
-- A seventh coarse bit (128 bands), which changes the DCO's ports and the band search.
+The ring now carries a PVT bank of gate-switched legs, PV[1:0], chosen once at
+calibration, with the 64 bands and 64 fine units under it (doc/notes/dco-pvt-legs.md).
+The other candidates were not taken. A capacitance-tracking starve current needs a bias
+input that the port list does not have, a regulated rail needs its own reference, and a
+seventh coarse bit changes the ports and the band search.
