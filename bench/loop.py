@@ -127,43 +127,48 @@ def report_progress(path, stop, elapsed):
 
 # OSCILLATOR FIT
 
-def find_band(header, netlist, workdir, target):
-    """Band whose mid fine code is nearest the target.
+def find_band(header, netlist, workdir, target, pv, known):
+    """Band whose mid fine code is nearest the target, at PV setting pv.
 
-    A ring's period grows about linearly with its switched load, so two bands place
-    the target; that band and its neighbours are then measured, and the search goes
-    on outward only if the target lies beyond them (frequency falls as the band rises).
+    A ring's period grows about linearly with its switched load, so the two bands
+    already measured by calibration (known: {band: Hz} at the mid fine code) place the
+    target; that band and its neighbours are then measured, and the search goes on
+    outward only if the target lies beyond them (frequency falls as the band rises).
     """
-    probes = (16, 40)
-    periods = [1 / f for f in dco_bench.measure([(band, 32) for band in probes], header, netlist, workdir)]
-    slope = (periods[1] - periods[0]) / (probes[1] - probes[0])
+    def measure(bands):
+        return dco_bench.measure([(band, 32) for band in bands], header, netlist, workdir, pv)
+
+    (band_a, f_a), (band_b, f_b) = sorted(known.items())
+    slope = (1 / f_b - 1 / f_a) / (band_b - band_a)
     if not slope > 0:
-        raise SystemExit(f"loop bench: the oscillator does not slow as the band rises ({periods})")
-    guess = int(round(probes[0] + (1 / target - periods[0]) / slope))
+        raise SystemExit(f"loop bench: the oscillator does not slow as the band rises ({known})")
+    guess = int(round(band_a + (1 / target - 1 / f_a) / slope))
     guess = min(max(guess, 1), 62)
-    tried = dict(zip(range(guess - 1, guess + 2),
-                     dco_bench.measure([(band, 32) for band in range(guess - 1, guess + 2)], header, netlist, workdir)))
+    tried = dict(zip(range(guess - 1, guess + 2), measure(range(guess - 1, guess + 2))))
     while True:
         low, high = min(tried), max(tried)
         if tried[low] < target and low > 0:
-            tried[low - 1] = dco_bench.measure([(low - 1, 32)], header, netlist, workdir)[0]
+            tried[low - 1] = measure([low - 1])[0]
         elif tried[high] > target and high < 63:
-            tried[high + 1] = dco_bench.measure([(high + 1, 32)], header, netlist, workdir)[0]
+            tried[high + 1] = measure([high + 1])[0]
         else:
             return min(tried, key=lambda band: abs(tried[band] - target))
 
 
 def fit_oscillator(header, netlist, workdir, target):
-    band = find_band(header, netlist, workdir, target)
+    """PV as calibration chooses it, then the band and five fine codes of the fit."""
+    pv, probes = dco_bench.choose_pv(header, netlist, workdir)
+    known = dict(zip((dco_bench.LOW_BAND, dco_bench.HIGH_BAND), probes[pv]))
+    band = find_band(header, netlist, workdir, target, pv, known)
     codes = [0, 16, 32, 48, 64]
-    freqs = dco_bench.measure([(band, code) for code in codes], header, netlist, workdir)
+    freqs = dco_bench.measure([(band, code) for code in codes], header, netlist, workdir, pv)
     if any(not math.isfinite(f) or f <= 0 for f in freqs):
-        raise SystemExit(f"loop bench: oscillator fit failed at band {band}: {freqs}")
+        raise SystemExit(f"loop bench: oscillator fit failed at PV {pv}, band {band}: {freqs}")
     # A preset within a few codes of a rail leaves the loop no room: that calibration fails.
     if not freqs[-1] < target < freqs[0] or not PRESET_MARGIN <= preset_code(codes, freqs, target) <= 64 - PRESET_MARGIN:
         raise SystemExit(f"loop bench: no band reaches {target / 1e9:.4f} GHz with room for the loop at this corner "
-                         f"(band {band} spans {freqs[-1] / 1e9:.4f} to {freqs[0] / 1e9:.4f} GHz)")
-    return band, codes, freqs
+                         f"(PV {pv}, band {band} spans {freqs[-1] / 1e9:.4f} to {freqs[0] / 1e9:.4f} GHz)")
+    return pv, band, codes, freqs
 
 
 def preset_code(codes, freqs, target):
@@ -338,7 +343,7 @@ def transient(probes, tstop, max_step, bias):
             f"wrdata waves.txt {' '.join(f'v({p})' for p in probes)}", ".endc", ".end"]
 
 
-def write_lock10_deck(workdir, vdd, header, netlist, logic_vvp, tstop, bias, step_ps):
+def write_lock10_deck(workdir, vdd, header, netlist, logic_vvp, tstop, bias, step_ps, pv):
     """Ten cycles with every block on transistors."""
     edges = reference_edges(int((tstop - FIRST_REF_EDGE) / T_REF) + 2, step_ps)
     therm = nets("Q", 19)
@@ -358,7 +363,14 @@ def write_lock10_deck(workdir, vdd, header, netlist, logic_vvp, tstop, bias, ste
              "Rfdc FDC_ON 0 100k", "Rclamp CLAMP 0 100k"]
     lines += [f"Xi_{name} vdd 0 a_{name} {name} loop_gate" for name in logic_out]
     lines += fdc_blocks(therm)
-    lines += ["* OSCILLATOR", f"Xdco vdd 0 {' '.join(nets('CB', 6))} {' '.join(nets('FT', 64))} RING atc_dco",
+    # PV is the calibration's register, which no run of the loop writes, so it is a
+    # static level through a source resistance and a gate, like the dco bench's codes.
+    for bit in range(2):
+        level = 0 if (pv >> bit) & 1 else vdd
+        lines += [f"Vpv{bit} pv{bit}_source 0 {level}", f"Rpv{bit} pv{bit}_source pv{bit}_in {{1k*rfac}}",
+                  f"Xi_PV{bit} vdd 0 pv{bit}_in PV{bit} loop_gate"]
+    lines += ["* OSCILLATOR",
+              f"Xdco vdd 0 PV0 PV1 {' '.join(nets('CB', 6))} {' '.join(nets('FT', 64))} RING atc_dco",
               "Xbuf vdd 0 RING CKOUT CKDCO atc_dcobuf", "Ctile CKOUT 0 20f",
               "* DIVIDER", "Xdiv vdd 0 CKDCO RSTN B0 B1 B2 B3 B4 T0 T1 T2 T3 DIV LD atc_div"]
     probes = ["REF", "DIV", "CKOUT", "CKDCO", "VC", "CKADC", "UP", "DN", "FDC_ON", *therm]
@@ -551,7 +563,7 @@ def plot(workdir, mode, runs):
     fig.savefig(workdir / "lock_transient.png", dpi=90)
 
 
-def run_lock10_pair(workdir, vdd, header, netlist, logic_vvp, tstop, bias):
+def run_lock10_pair(workdir, vdd, header, netlist, logic_vvp, tstop, bias, pv):
     """The same start twice, side by side, with the step planted late in one and early in the other.
 
     Half the difference of the two phase errors is what the loop does with the step;
@@ -563,7 +575,7 @@ def run_lock10_pair(workdir, vdd, header, netlist, logic_vvp, tstop, bias):
         folder = workdir / name
         folder.mkdir(exist_ok=True)
         runs.append((folder, *write_lock10_deck(folder, vdd, header, netlist, workdir / logic_vvp, tstop, bias,
-                                                step_ps)))
+                                                step_ps, pv)))
     with ThreadPoolExecutor(len(runs)) as pool:
         list(pool.map(lambda run: run_ngspice(run[1], run[0], RUN_MINUTES), runs))
 
@@ -599,11 +611,12 @@ def main():
     vdd = float(env("SIGNOFF_VDD"))
     began = time.time()
     target = N_TARGET * F_REF
-    band, codes, freqs = fit_oscillator(header, netlist, workdir, target)
+    pv, band, codes, freqs = fit_oscillator(header, netlist, workdir, target)
     divider = divider_fit(header, netlist, workdir, vdd, target) if args.mode == "loop" else None
     step = (freqs[1] - freqs[3]) / (codes[3] - codes[1])
     kp, ki = loop_gains(step)
     fine = preset_code(codes, freqs, target)
+    print(f"fit_pv = {pv}")
     print(f"fit_band = {band}")
     print(f"fit_fine_preset = {fine}")
     print(f"fit_step_mhz = {step / 1e6:.4f}")
@@ -631,7 +644,7 @@ def main():
         plot(workdir, args.mode, [traces])
     else:
         logic_vvp = compile_logic(workdir, parameters)
-        figures, results = run_lock10_pair(workdir, vdd, header, netlist, logic_vvp, tstop, bias)
+        figures, results = run_lock10_pair(workdir, vdd, header, netlist, logic_vvp, tstop, bias, pv)
         run_seconds = time.time() - began_run
         plot(workdir, args.mode, [traces for _figures, *traces in results])
     simulated_ns = (tstop - 0.0) * 1e9
