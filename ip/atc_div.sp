@@ -1,4 +1,4 @@
-.subckt atc_div VDD VSS CKIN RSTN B0 B1 B2 B3 B4 T0 T1 T2 T3 DIV LD
+.subckt atc_div VDD VSS CKIN RSTN B0 B1 B2 B3 B4 T0 T1 T2 T3 DIV LD EARLYB
 
 * CLOCK INPUT
 Nci1 ckn CKIN VDD VDD pmos_rvt l=20n nfin=2 $ light load on the oscillator buffer tap
@@ -342,6 +342,13 @@ NGdvn2 Gdvx arm Gdvy VSS nmos_rvt l=20n nfin=2 $ fast edge for DIV
 NGdvn3 Gdvy RSTN VSS VSS nmos_rvt l=20n nfin=2 $ fast edge for DIV
 NGdvop DIV divb VDD VDD pmos_rvt l=20n nfin=3 $ phase detector clock and logic load
 NGdvon DIV divb VSS VSS nmos_rvt l=20n nfin=3 $ phase detector clock and logic load
+* EARLYB is the complement of DIV from a gate of its own, one stage sooner and free
+* of DIV's load, for the one-shot's first flip-flop. RSTN is left out: the phase flop
+* already holds phb low in reset.
+NGebp1 EARLYB phb VDD VDD pmos_rvt l=20n nfin=1 $ slow rise is harmless, light on phb
+NGebp2 EARLYB arm VDD VDD pmos_rvt l=20n nfin=1 $ slow rise is harmless, light on phb
+NGebn1 EARLYB phb Gebx VSS nmos_rvt l=20n nfin=4 $ fall sets the one-shot's setup slack
+NGebn2 Gebx arm VSS VSS nmos_rvt l=20n nfin=4 $ fall sets the one-shot's setup slack
 NGldp1 ldb ph VDD VDD pmos_rvt l=20n nfin=1 $ minimum, ck1-rate logic
 NGldp2 ldb arm VDD VDD pmos_rvt l=20n nfin=1 $ minimum, ck1-rate logic
 NGldp3 ldb RSTN VDD VDD pmos_rvt l=20n nfin=1 $ minimum, ck1-rate logic
@@ -382,6 +389,8 @@ Cw22 Fs2mb VSS {0.15f*wfac}
 Cw23 Fswm VSS {0.15f*wfac}
 Cw24 Fswmb VSS {0.15f*wfac}
 Cw25 LD VSS {1f*wfac}
+Cw83 EARLYB VSS {1f*wfac}
+Cw84 Gebx VSS {0.15f*wfac}
 Cw26 RSTN VSS {1f*wfac}
 Cw27 T0 VSS {1f*wfac}
 Cw28 T1 VSS {1f*wfac}

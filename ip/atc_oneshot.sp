@@ -33,60 +33,29 @@ CWSKP SKP VSS {0.15f*wfac}
 CWSKN SKN VSS {0.15f*wfac}
 .ends atc_oneshot_dff
 
-* FLIP-FLOP WITH ASYNCHRONOUS RESET
-* R forces the master (NAND) and the slave (NOR) together, so Q stays low when R
-* falls while CK is still high, and the next rising clock edge sets it again.
-.subckt atc_oneshot_dffr VDD VSS D CK R Q
-NCKBP CKB CK VDD VDD pmos_rvt l=20n nfin=2 $ local clock inverse
-NCKBN CKB CK VSS VSS nmos_rvt l=20n nfin=2 $ local clock inverse
-NRBP RB R VDD VDD pmos_rvt l=20n nfin=2 $ reset inverse
-NRBN RB R VSS VSS nmos_rvt l=20n nfin=2 $ reset inverse
-NM1N D CKB M VSS nmos_rvt l=20n nfin=2 $ master open while CK low
-NM1P D CK M VDD pmos_rvt l=20n nfin=2 $ master open while CK low
-NMAP1 MB M VDD VDD pmos_rvt l=20n nfin=2 $ master NAND with RB
-NMAP2 MB RB VDD VDD pmos_rvt l=20n nfin=2 $ reset forces MB high
-NMAN1 MB M MAN VSS nmos_rvt l=20n nfin=2 $ master NAND stack
-NMAN2 MAN RB VSS VSS nmos_rvt l=20n nfin=2 $ master NAND stack
-NMKP1 MKP MB VDD VDD pmos_rvt l=20n nfin=1 $ master keeper, minimum
-NMKP2 M CKB MKP VDD pmos_rvt l=20n nfin=1 $ keeper on while CK high
-NMKN2 M CK MKN VSS nmos_rvt l=20n nfin=1 $ keeper on while CK high
-NMKN1 MKN MB VSS VSS nmos_rvt l=20n nfin=1 $ master keeper, minimum
-NS1N MB CK S VSS nmos_rvt l=20n nfin=2 $ slave open while CK high
-NS1P MB CKB S VDD pmos_rvt l=20n nfin=2 $ slave open while CK high
-NSOP1 SOP S VDD VDD pmos_rvt l=20n nfin=2 $ output NOR with R
-NSOP2 Q R SOP VDD pmos_rvt l=20n nfin=2 $ output NOR stack
-NSON1 Q S VSS VSS nmos_rvt l=20n nfin=2 $ output NOR
-NSON2 Q R VSS VSS nmos_rvt l=20n nfin=2 $ reset forces Q low
-NSKP1 SKP Q VDD VDD pmos_rvt l=20n nfin=1 $ slave keeper, minimum
-NSKP2 S CK SKP VDD pmos_rvt l=20n nfin=1 $ keeper on while CK low
-NSKN2 S CKB SKN VSS nmos_rvt l=20n nfin=1 $ keeper on while CK low
-NSKN1 SKN Q VSS VSS nmos_rvt l=20n nfin=1 $ slave keeper, minimum
-CWCKB CKB VSS {0.15f*wfac}
-CWRB RB VSS {0.15f*wfac}
-CWM M VSS {0.15f*wfac}
-CWMB MB VSS {0.15f*wfac}
-CWMAN MAN VSS {0.15f*wfac}
-CWS S VSS {0.15f*wfac}
-CWSOP SOP VSS {0.15f*wfac}
-CWQ Q VSS {0.15f*wfac}
-CWMKP MKP VSS {0.15f*wfac}
-CWMKN MKN VSS {0.15f*wfac}
-CWSKP SKP VSS {0.15f*wfac}
-CWSKN SKN VSS {0.15f*wfac}
-.ends atc_oneshot_dffr
+.subckt atc_oneshot VDD VSS EARLYB CKDCO CKADC DN
 
-.subckt atc_oneshot VDD VSS DIV CKDCO CKADC DN
-
-* ARMING
-* ARM is set by the divider edge and cleared by the DN flip-flop, so the width of DIV
-* never matters.
-XARM VDD VSS VDD DIV DNQ ARM atc_oneshot_dffr
-CWARM ARM VSS {0.15f*wfac}
+* BASE DETECT
+* EARLYB falls one gate after the divider's phase flop enters the base count, launched
+* by the CKDCO edge that ends the divider period (E0), and is caught at E1. That path
+* from flop to flop is the one-shot's setup limit, so nothing stands in front of XS0.
+* FIRE is high from E1 to E2, whatever the delay of DIV.
+XS0 VDD VSS EARLYB CKDCO S0Q BASE1 atc_oneshot_dff
+XS1 VDD VSS BASE1 CKDCO BASE2 BASE2B atc_oneshot_dff
+XFIREB VDD VSS BASE1 BASE2B FIREB atc_oneshot_nand2
+XFIRE VDD VSS FIREB FIRE atc_oneshot_inv
+CWEARLYB EARLYB VSS {0.15f*wfac}
+CWS0Q S0Q VSS {0.15f*wfac}
+CWBASE1 BASE1 VSS {0.15f*wfac}
+CWBASE2 BASE2 VSS {0.15f*wfac}
+CWBASE2B BASE2B VSS {0.15f*wfac}
+CWFIREB FIREB VSS {0.15f*wfac}
+CWFIRE FIRE VSS {0.15f*wfac}
 
 * COUNT OF SIX PERIODS
-* DNQ rises on the first CKDCO edge after ARM and falls on the seventh. A three-bit
-* Johnson count runs only while DNQ is high and is cleared otherwise; c and not b marks
-* the sixth state, and also ends the two states outside the sequence.
+* DNQ rises at E2 and falls at E8. A three-bit Johnson count runs only while DNQ is
+* high and is cleared otherwise; c and not b marks the sixth state, and also ends the
+* two states outside the sequence.
 XDNQB VDD VSS DNQ DNQB atc_oneshot_inv
 XDN VDD VSS DNNEXT CKDCO DNQ DNQN atc_oneshot_dff
 XA VDD VSS ANEXT CKDCO A AB atc_oneshot_dff
@@ -96,7 +65,7 @@ XANEXT VDD VSS DNQB C ANEXT atc_oneshot_nor2
 XBNEXT VDD VSS DNQB AB BNEXT atc_oneshot_nor2
 XCNEXT VDD VSS DNQB BB CNEXT atc_oneshot_nor2
 XDONEB VDD VSS C BB DONEB atc_oneshot_nand2
-XDNLOGIC VDD VSS DNQ DONEB ARM DNNEXTB atc_oneshot_aoi21
+XDNLOGIC VDD VSS DNQ DONEB FIRE DNNEXTB atc_oneshot_aoi21
 XDNNEXT VDD VSS DNNEXTB DNNEXT atc_oneshot_inv
 CWDNQB DNQB VSS {0.15f*wfac}
 CWDNQN DNQN VSS {0.15f*wfac}
@@ -117,7 +86,7 @@ CWCKDCO CKDCO VSS {1f*wfac}
 
 * DOWN PULSE
 * Both edges of DN come from the one flip-flop through the same four inverters, so the
-* pulse keeps its six periods; the delay puts its start after the comparators decide.
+* pulse keeps its six periods.
 XDND1 VDD VSS DNQ DND1 atc_oneshot_inv_slow
 XDND2 VDD VSS DND1 DND2 atc_oneshot_inv_slow
 XDND3 VDD VSS DND2 DND3 atc_oneshot_inv_slow
@@ -129,20 +98,16 @@ CWDND3 DND3 VSS {0.15f*wfac}
 CWDN DN VSS {1f*wfac}
 
 * ADC CLOCK
-* CKADC follows ARM through a delay line: high from d1 after DIV until the first
-* CKDCO edge has cleared ARM.
-XDEL1 VDD VSS ARM DEL1 atc_oneshot_inv_slow
+* CKADC is FIRE delayed, high for one CKDCO period from E1. The two slow stages keep
+* it 30 ps clear of UP at ss and 6 GHz; DN starts a period later, after the decision.
+XDEL1 VDD VSS FIRE DEL1 atc_oneshot_inv_slow
 XDEL2 VDD VSS DEL1 DEL2 atc_oneshot_inv_slow
-XDEL3 VDD VSS DEL2 DEL3 atc_oneshot_inv_slow
-XDEL4 VDD VSS DEL3 DEL4 atc_oneshot_inv_slow
-NCKPREP CKADCN DEL4 VDD VDD pmos_rvt l=20n nfin=4 $ predriver, fan-out of four
-NCKPREN CKADCN DEL4 VSS VSS nmos_rvt l=20n nfin=3 $ predriver, fan-out of four
-NCKDRP CKADC CKADCN VDD VDD pmos_rvt l=20n nfin=16 $ 41 fF of comparator clocks
-NCKDRN CKADC CKADCN VSS VSS nmos_rvt l=20n nfin=12 $ 41 fF of comparator clocks
+NCKPREP CKADCN DEL2 VDD VDD pmos_rvt l=20n nfin=2 $ predriver, fan-out of three
+NCKPREN CKADCN DEL2 VSS VSS nmos_rvt l=20n nfin=2 $ predriver, fan-out of three
+NCKDRP CKADC CKADCN VDD VDD pmos_rvt l=20n nfin=4 $ ADC clock buffer input and wire
+NCKDRN CKADC CKADCN VSS VSS nmos_rvt l=20n nfin=3 $ ADC clock buffer input and wire
 CWDEL1 DEL1 VSS {0.15f*wfac}
 CWDEL2 DEL2 VSS {0.15f*wfac}
-CWDEL3 DEL3 VSS {0.15f*wfac}
-CWDEL4 DEL4 VSS {0.15f*wfac}
 CWCKADCN CKADCN VSS {0.15f*wfac}
 CWCKADC CKADC VSS {1f*wfac}
 .ends atc_oneshot
