@@ -118,9 +118,9 @@ def level_pwl(changes, vdd, invert=True):
 
 # DECK
 
-GATE = [".subckt oneshot_gate VDD VSS A Y fins=3",
-        "NP Y A VDD VDD pmos_rvt l=20n nfin={fins}",
-        "NN Y A VSS VSS nmos_rvt l=20n nfin={fins}",
+GATE = [".subckt oneshot_gate VDD VSS A Y pfins=3 nfins=3",
+        "NP Y A VDD VDD pmos_rvt l=20n nfin={pfins}",
+        "NN Y A VSS VSS nmos_rvt l=20n nfin={nfins}",
         "CY Y VSS {0.15f*wfac}",
         ".ends oneshot_gate"]
 
@@ -139,14 +139,14 @@ def window_indices(rises, edges):
 
 def clock_driver(name, points, net):
     return [f"V{name} {name}_s 0 pwl({pwl_text(points)})", f"R{name} {name}_s {name}_a {{{SOURCE_OHMS}*rfac}}",
-            f"X{name}1 vdd 0 {name}_a {name}_b oneshot_gate fins=3",
-            f"X{name}2 vdd 0 {name}_b {net} oneshot_gate fins=12",
+            f"X{name}1 vdd 0 {name}_a {name}_b oneshot_gate pfins=3 nfins=3",
+            f"X{name}2 vdd 0 {name}_b {net} oneshot_gate pfins=12 nfins=12",
             f"C{name}w {name}_b 0 {{0.15f*wfac}}", f"C{name}n {net} 0 {{1f*wfac}}"]
 
 
 def code_driver(name, changes, vdd, net):
     return [f"V{name} {name}_s 0 pwl({pwl_text(level_pwl(changes, vdd))})",
-            f"R{name} {name}_s {name}_a {{{SOURCE_OHMS}*rfac}}", f"X{name} vdd 0 {name}_a {net} oneshot_gate fins=2"]
+            f"R{name} {name}_s {name}_a {{{SOURCE_OHMS}*rfac}}", f"X{name} vdd 0 {name}_a {net} oneshot_gate pfins=2 nfins=2"]
 
 
 def write_deck(path, header, netlist, vdd, window_edges=None):
@@ -181,7 +181,7 @@ def write_deck(path, header, netlist, vdd, window_edges=None):
 
     lines += ["* RESET AND CODES",
               f"Vrst rst_s 0 pwl(0 {vdd} {release:.5e} {vdd} {release + EDGE:.5e} 0)",
-              f"Rrst rst_s rst_a {{{SOURCE_OHMS}*rfac}}", "Xrst vdd 0 rst_a RSTN oneshot_gate fins=2"]
+              f"Rrst rst_s rst_a {{{SOURCE_OHMS}*rfac}}", "Xrst vdd 0 rst_a RSTN oneshot_gate pfins=2 nfins=2"]
     for i in range(5):
         lines += code_driver(f"b{i}", bit(b_steps, i), vdd, f"B{i}")
     for i in range(4):
@@ -192,9 +192,9 @@ def write_deck(path, header, netlist, vdd, window_edges=None):
     for when in samples:
         ref_points += [(when, vdd), (when + EDGE, 0.0), (when + 0.8e-9, 0.0), (when + 0.8e-9 + EDGE, vdd)]
     lines += ["* REFERENCE AND PHASE DETECTOR", f"Vref ref_s 0 pwl({pwl_text(ref_points)})",
-              f"Rref ref_s ref_a {{{SOURCE_OHMS}*rfac}}", "Xrefdrv vdd 0 ref_a REFIN oneshot_gate fins=3",
+              f"Rref ref_s ref_a {{{SOURCE_OHMS}*rfac}}", "Xrefdrv vdd 0 ref_a REFIN oneshot_gate pfins=3 nfins=3",
               "Crefin REFIN 0 {1f*wfac}", "Xrefbuf vdd 0 REFIN REF atc_refbuf", "Xpd vdd 0 REF DIV UP atc_pd",
-              "Xupload vdd 0 UP upload oneshot_gate fins=4"]
+              "* the pump's UP input", "Xupload vdd 0 UP upload oneshot_gate pfins=2 nfins=6"]
 
     if len(OVERDRIVES) < len(samples):
         raise ValueError("fewer VIN levels than samples")
@@ -211,10 +211,9 @@ def write_deck(path, header, netlist, vdd, window_edges=None):
 
     lines += ["* DIVIDER AND ONE-SHOT",
               "Xdiv vdd 0 CKDCO RSTN B0 B1 B2 B3 B4 T0 T1 T2 T3 DIV LD EARLYB atc_div",
-              "Xldload vdd 0 LD ldload oneshot_gate fins=2", "Xdivload vdd 0 DIV divload oneshot_gate fins=2",
+              "Xldload vdd 0 LD ldload oneshot_gate pfins=2 nfins=2", "Xdivload vdd 0 DIV divload oneshot_gate pfins=2 nfins=2",
               f"Xoneshot vdd 0 EARLYB {oneshot_clock} CKADC DN atc_oneshot",
-              "* the pump's sink switch gate",
-              "Xdnload vdd 0 DN dnload oneshot_gate fins=2"]
+              "* the pump's DN input", "Xdnload vdd 0 DN dnload oneshot_gate pfins=2 nfins=3"]
 
     probes = probe_names(window_edges is not None)
     lines += [".save " + " ".join(f"v({p})" for p in probes),
@@ -255,6 +254,8 @@ class Event:
     decision: float          # CKADC rising to comparator 9's SET or RESET rising
     latch: float             # SET or RESET to Q9 where Q9 flips, else nan
     early_slack: float       # EARLYB falling to the CKDCO edge that catches it
+    early_delay: float       # E0 to EARLYB falling
+    div_delay: float         # E0 to DIV rising
     dn_rise: float           # DN rising after CKADC rising
     dn_end_margin: float     # DN falling to the next CKADC rising, nan for the last edge
 
@@ -336,7 +337,8 @@ def measure_events(data, vdd, release):
         events.append(Event(div=t_div, launch=e0, period=period, modulus_after=modulus,
                             toc=(t_dnf - t_dnr) / period, d1=t_ckr - t_div, ckadc_after_up=t_ckr - t_upf,
                             width=t_ckf - t_ckr, decision=t_set - t_ckr, latch=latch,
-                            early_slack=e1 - t_early, dn_rise=t_dnr - t_ckr, dn_end_margin=margin))
+                            early_slack=e1 - t_early, early_delay=t_early - e0, div_delay=t_div - e0,
+                            dn_rise=t_dnr - t_ckr, dn_end_margin=margin))
     if not events:
         raise MeasureError("no divider edge with a complete DN pulse")
     return events
@@ -372,6 +374,9 @@ def worst(events):
         "ckadc_width_margin_ps": min(e.width - e.decision - latch for e in events) * 1e12,
         "dn_after_decision_ps": min(e.dn_rise - e.decision - latch for e in events) * 1e12,
         "early_slack_ps": min(e.early_slack for e in events) * 1e12,
+        "early_delay_ps": max(e.early_delay for e in events) * 1e12,
+        "div_delay_ps": max(e.div_delay for e in events) * 1e12,
+        "early_lead_ps": min(e.div_delay - e.early_delay for e in events) * 1e12,
         "dn_end_margin_ps": min(_finite([e.dn_end_margin for e in events], "next sample")) * 1e12,
     }
 

@@ -85,29 +85,23 @@ CWDNQ DNQ VSS {0.15f*wfac}
 CWCKDCO CKDCO VSS {1f*wfac}
 
 * DOWN PULSE
-* Both edges of DN come from the one flip-flop through the same four inverters, so the
-* pulse keeps its six periods.
-XDND1 VDD VSS DNQ DND1 atc_oneshot_inv_slow
-XDND2 VDD VSS DND1 DND2 atc_oneshot_inv_slow
-XDND3 VDD VSS DND2 DND3 atc_oneshot_inv_slow
-NDNP DN DND3 VDD VDD pmos_rvt l=20n nfin=4 $ drives the pump's sink switch
-NDNN DN DND3 VSS VSS nmos_rvt l=20n nfin=8 $ strong fall balances the chain
-CWDND1 DND1 VSS {0.15f*wfac}
-CWDND2 DND2 VSS {0.15f*wfac}
-CWDND3 DND3 VSS {0.15f*wfac}
+* DN starts a whole period after CKADC, so it needs no delay line. Two stages keep the
+* rise and fall of the pulse within a picosecond of each other at every corner.
+XDND VDD VSS DNQ DNB atc_oneshot_inv
+NDNP DN DNB VDD VDD pmos_rvt l=20n nfin=4 $ drives the pump's sink switch
+NDNN DN DNB VSS VSS nmos_rvt l=20n nfin=7 $ fall as fast as the rise, pulse 6.00 periods
+CWDNB DNB VSS {0.15f*wfac}
 CWDN DN VSS {1f*wfac}
 
 * ADC CLOCK
-* CKADC is FIRE delayed, high for one CKDCO period from E1. The two slow stages keep
-* it 30 ps clear of UP at ss and 6 GHz; DN starts a period later, after the decision.
-XDEL1 VDD VSS FIRE DEL1 atc_oneshot_inv_slow
-XDEL2 VDD VSS DEL1 DEL2 atc_oneshot_inv_slow
-NCKPREP CKADCN DEL2 VDD VDD pmos_rvt l=20n nfin=2 $ predriver, fan-out of three
-NCKPREN CKADCN DEL2 VSS VSS nmos_rvt l=20n nfin=2 $ predriver, fan-out of three
+* CKADC is FIREB inverted, high for one CKDCO period from E1. The slow stage keeps it
+* 30 ps clear of UP at ss and 6 GHz.
+XDEL VDD VSS FIREB DEL atc_oneshot_inv_slow
+NCKPREP CKADCN DEL VDD VDD pmos_rvt l=20n nfin=2 $ predriver, fan-out of three
+NCKPREN CKADCN DEL VSS VSS nmos_rvt l=20n nfin=2 $ predriver, fan-out of three
 NCKDRP CKADC CKADCN VDD VDD pmos_rvt l=20n nfin=4 $ ADC clock buffer input and wire
 NCKDRN CKADC CKADCN VSS VSS nmos_rvt l=20n nfin=3 $ ADC clock buffer input and wire
-CWDEL1 DEL1 VSS {0.15f*wfac}
-CWDEL2 DEL2 VSS {0.15f*wfac}
+CWDEL DEL VSS {0.15f*wfac}
 CWCKADCN CKADCN VSS {0.15f*wfac}
 CWCKADC CKADC VSS {1f*wfac}
 .ends atc_oneshot

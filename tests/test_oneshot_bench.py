@@ -60,6 +60,8 @@ def test_known_event():
     assert np.isnan(second.latch)
     assert second.dn_rise == pytest.approx(210e-12, abs=0.5e-12)
     assert second.early_slack == pytest.approx(120e-12, abs=0.5e-12)
+    assert second.early_delay == pytest.approx(80e-12, abs=0.5e-12)
+    assert second.div_delay == pytest.approx(100e-12, abs=0.5e-12)
     assert second.period == pytest.approx(PERIOD, rel=1e-4)
     assert second.launch == pytest.approx(12 * PERIOD, abs=0.5e-12)
     assert first.modulus_after == 10 and second.modulus_after == 0
@@ -109,16 +111,16 @@ def test_garbled_wave_file_fails(tmp_path):
 def _event(**figures):
     base = dict(div=1e-9, launch=0.9e-9, period=PERIOD, modulus_after=10, toc=6.0, d1=150e-12,
                 ckadc_after_up=100e-12, width=200e-12, decision=40e-12, latch=10e-12, early_slack=100e-12,
-                dn_rise=200e-12, dn_end_margin=500e-12)
+                early_delay=100e-12, div_delay=105e-12, dn_rise=200e-12, dn_end_margin=500e-12)
     base.update(figures)
     return oneshot.Event(**base)
 
 
 def test_worst_in_either_order():
     low = _event(toc=5.995, d1=90e-12, width=190e-12, decision=50e-12, latch=np.nan, dn_rise=160e-12,
-                 early_slack=80e-12, dn_end_margin=400e-12)
+                 early_slack=80e-12, early_delay=120e-12, div_delay=124e-12, dn_end_margin=400e-12)
     high = _event(toc=6.003, d1=140e-12, width=210e-12, decision=35e-12, latch=12e-12, dn_rise=230e-12,
-                  early_slack=110e-12, dn_end_margin=np.nan)
+                  early_slack=110e-12, early_delay=90e-12, div_delay=100e-12, dn_end_margin=np.nan)
     for events in ([low, high], [high, low]):
         figures = oneshot.worst(events)
         assert figures["toc_cycles"] == pytest.approx(5.995)
@@ -130,6 +132,9 @@ def test_worst_in_either_order():
         assert figures["ckadc_width_margin_ps"] == pytest.approx(128)
         assert figures["dn_after_decision_ps"] == pytest.approx(98)
         assert figures["early_slack_ps"] == pytest.approx(80)
+        assert figures["early_delay_ps"] == pytest.approx(120)
+        assert figures["div_delay_ps"] == pytest.approx(124)
+        assert figures["early_lead_ps"] == pytest.approx(4)
         assert figures["dn_end_margin_ps"] == pytest.approx(400)
     late = dataclasses.replace(high, toc=6.008)
     assert oneshot.worst([low, late])["toc_cycles"] == pytest.approx(6.008)
