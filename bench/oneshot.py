@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""One-shot bench: atc_div drives DIV and EARLYB, atc_adc loads CKADC, over 4 to 6 GHz.
-
-One transient runs the divider through periods at both ends of the moduli used at
-4.0, 5.0 and 6.0 GHz, and every divider edge fires the one-shot. With --window the
-one-shot's clock is gated as in the settling run and both sets of figures are printed.
-"""
+"""One-shot bench: atc_div drives DIV and EARLYB and atc_adc loads CKADC, from 4 to 6 GHz."""
 
 import argparse
 import os
@@ -435,7 +430,7 @@ def run(workdir, header, netlist, vdd, window_edges=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--window", action="store_true", help="also run with CKDCO windowed")
+    parser.add_argument("--window-at", default="", help="corner at which to run again with CKDCO windowed")
     arguments = parser.parse_args(argv)
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
@@ -446,7 +441,7 @@ def main(argv=None):
     figures, events = run(workdir, header, netlist, vdd)
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
-    if arguments.window:
+    if os.environ.get("SIGNOFF_CORNER", "tt") == arguments.window_at:
         windowed, windowed_events = run(workdir, header, netlist, vdd, [e.launch for e in events])
         for key, value in windowed.items():
             print(f"window_{key} = {value:.6g}")
