@@ -48,12 +48,13 @@ Xib3 0 VDD b3r B3 INVx1_ASAP7_75t_R
 Xib4 0 VDD b4r B4 INVx1_ASAP7_75t_R
 
 * DIVIDER AND ITS LOADS
-Xdut VDD 0 CK RSTN B0 B1 B2 B3 B4 T0 T1 T2 T3 DIV LD atc_div
+Xdut VDD 0 CK RSTN B0 B1 B2 B3 B4 T0 T1 T2 T3 DIV LD EARLYB atc_div
 Xpd 0 VDD DIV VDD pdq DFFHQNx1_ASAP7_75t_R
 Xdl 0 VDD DIV divl INVx1_ASAP7_75t_R
 Xll 0 VDD LD ldl INVx1_ASAP7_75t_R
 Cdw DIV 0 {1f*wfac}
 Cld LD 0 {1f*wfac}
+Xel 0 VDD EARLYB earlyl INVx1_ASAP7_75t_R
 
 .option method=trap
 .save v(CK) v(DIV) v(LD) v(RSTN) v(T0) v(xdut.ck1)

@@ -84,6 +84,24 @@ def period_delays(clock, prescaler, div, div_fall, release, opening, moduli):
     return delays, high, extra
 
 
+def early_offset(div, early_fall):
+    """Mean time from each DIV rising edge to the EARLYB fall nearest it (negative: EARLYB first).
+
+    EARLYB is the complement of DIV from a gate of its own, so each DIV edge must have
+    one EARLYB fall within a quarter of the shortest DIV period.
+    """
+    div = _edges("DIV rising", div)
+    early_fall = _edges("EARLYB falling", early_fall)
+    reach = np.min(np.diff(div)) / 4 if len(div) > 1 else 50e-12
+    offsets = []
+    for edge in div:
+        nearest = early_fall[np.argmin(np.abs(early_fall - edge))]
+        if abs(nearest - edge) > reach:
+            raise SystemExit(f"divider fit: no EARLYB fall near the DIV edge at {edge * 1e9:.4f} ns")
+        offsets.append(nearest - edge)
+    return float(np.mean(offsets))
+
+
 # TRANSISTOR RUN
 
 def _level(code, bit, vdd):
@@ -102,7 +120,8 @@ def _code_source(name, steps, bit, vdd):
 def divider_delays(header, netlist, workdir, vdd, f_clock, moduli, run_ngspice, base=BASE):
     """CKIN rising edge to DIV rising edge of the transistor divider, one period for each modulus.
 
-    Returns ({D: seconds}, DIV high time in whole CKIN cycles, release extra cycles).
+    Returns ({D: seconds}, DIV high time in whole CKIN cycles, release extra cycles, and
+    the time from DIV rising to EARLYB falling, the mean over the periods).
     """
     moduli = [int(d) for d in moduli]
     if not moduli or len(set(moduli)) != len(moduli):
@@ -143,10 +162,10 @@ def divider_delays(header, netlist, workdir, vdd, f_clock, moduli, run_ngspice, 
     b_pins = " ".join("BHI" if (base >> i) & 1 else "BLO" for i in range(5))
 
     # DIVIDER AND LOADS, as in the single-delay fit
-    lines += [f"Xdiv vdd 0 CKIN RSTN {b_pins} T0 T1 T2 T3 DIV LD atc_div",
+    lines += [f"Xdiv vdd 0 CKIN RSTN {b_pins} T0 T1 T2 T3 DIV LD EARLYB atc_div",
               f"Xl1 0 vdd DIV divl {KIT_INV}", f"Xl2 0 vdd LD ldl {KIT_INV}", "Cdiv DIV 0 2f",
-              f"Xl3 0 vdd DIV divl2 {KIT_INV}",
-              ".save v(CKIN) v(DIV) v(RSTN) v(xdiv.ck1)"]
+              f"Xl3 0 vdd DIV divl2 {KIT_INV}", f"Xl4 0 vdd EARLYB earlyl {KIT_INV}",
+              ".save v(CKIN) v(DIV) v(RSTN) v(xdiv.ck1) v(EARLYB)"]
 
     # RUNS
     half = vdd / 2
@@ -159,7 +178,7 @@ def divider_delays(header, netlist, workdir, vdd, f_clock, moduli, run_ngspice, 
               # vectors stay in their run's plot, so the stop time crosses as a variable
               "set tstopv = $&tstop2",
               f"tran {MAX_STEP:.1e} $tstopv 0 {MAX_STEP:.1e}",
-              "wrdata divfits.txt v(CKIN) v(DIV) v(RSTN) v(xdiv.ck1)",
+              "wrdata divfits.txt v(CKIN) v(DIV) v(RSTN) v(xdiv.ck1) v(EARLYB)",
               "echo \"divider fit: tstop2 = $tstopv\"", ".endc", ".end"]
     deck.write_text("\n".join(lines) + "\n")
     log = run_ngspice(deck, workdir, RUN_MINUTES)
@@ -171,7 +190,7 @@ def divider_delays(header, netlist, workdir, vdd, f_clock, moduli, run_ngspice, 
         stop_time = None
     if stop_time is None:
         raise SystemExit(f"divider fit: the run did not finish; see {deck.with_suffix('.log')}")
-    data = waves.load(workdir / "divfits.txt", ["CKIN", "DIV", "RSTN", "CK1"])
+    data = waves.load(workdir / "divfits.txt", ["CKIN", "DIV", "RSTN", "CK1", "EARLYB"])
     if data["time"][-1] < stop_time - MAX_STEP:
         raise SystemExit(f"divider fit: the waves end at {data['time'][-1] * 1e9:.3f} ns, short of the run")
 
@@ -194,4 +213,5 @@ def divider_delays(header, netlist, workdir, vdd, f_clock, moduli, run_ngspice, 
     if np.any(np.abs(off) > T_SET / 2):
         k = int(np.argmax(np.abs(off)))
         raise SystemExit(f"divider fit: DIV edge {k} came {off[k] * 1e12:.1f} ps off the code schedule")
-    return dict(zip(moduli, (float(d) for d in delays))), high, extra
+    early = early_offset(div, edges("EARLYB", "fall"))
+    return dict(zip(moduli, (float(d) for d in delays))), high, extra, early

@@ -199,11 +199,11 @@ def divider_fit(header, netlist, workdir, vdd, f_clock):
     Returns ({D: seconds} for every modulus the divider has, interpolated between the
     fitted ones and held beyond them, DIV high time in cycles, release extra cycles).
     """
-    fitted, high, extra = fits.divider_delays(header, netlist, workdir, vdd, f_clock, FIT_MODULI, run_ngspice,
+    fitted, high, extra, early = fits.divider_delays(header, netlist, workdir, vdd, f_clock, FIT_MODULI, run_ngspice,
                                               base=NINT - 9)
     moduli = sorted(fitted)
     table = np.interp(list(STANDIN_MODULI), moduli, [fitted[d] for d in moduli])
-    return dict(zip(STANDIN_MODULI, (float(d) for d in table))), fitted, high, extra
+    return dict(zip(STANDIN_MODULI, (float(d) for d in table))), fitted, high, extra, early
 
 
 def settled_bias(header, netlist, workdir, vdd):
@@ -249,11 +249,12 @@ def compile_logic(workdir, parameters):
 def compile_settle(workdir, parameters, fit, divider_fit):
     """The logic with the behavioural oscillator and divider, one Icarus simulation, and their fit tables."""
     band, codes, freqs = fit
-    delays, _fitted, high, extra = divider_fit
+    delays, _fitted, high, extra, early = divider_fit
     (workdir / "standin_dco.txt").write_text("".join(f"{c} {f:.6e}\n" for c, f in zip(codes, freqs)))
     (workdir / "standin_div.txt").write_text("".join(f"{d} {delay * 1e12:.4f}\n" for d, delay in delays.items()))
     out = workdir / "settle_top.vvp"
-    parameters = parameters | {"DIV_HIGH": high, "RELEASE_EXTRA": extra, "OUTPUT_DELAY": COSIM_DELAY * 1e12}
+    parameters = parameters | {"DIV_HIGH": high, "RELEASE_EXTRA": extra, "EARLY_OFFSET": early * 1e12,
+                               "OUTPUT_DELAY": COSIM_DELAY * 1e12}
     defines = [f"-Psettle_top.{key}={value}" for key, value in parameters.items()]
     sources = ([str(path) for path in RTL]
                + [str(ROOT / "bench/cosim" / name) for name in ("dco_div_model.sv", "settle_top.sv")])
@@ -326,7 +327,7 @@ def fdc_blocks(therm):
     lines = ["* FDC",
              "Xbias vdd 0 REF ICP0 ICP1 ICP2 ICP3 ICP4 ICP5 IBP IBN VRH VRL VMID atc_bias",
              "Xpd vdd 0 REF DIV UP atc_pd",
-             "Xoneshot vdd 0 DIV CKDCO CKADC DN atc_oneshot",
+             "Xoneshot vdd 0 EARLYB CKDCO CKADC DN atc_oneshot",
              "Xcp vdd 0 UP DN IBP IBN PRE VMID VC atc_cp",
              f"Xadc vdd 0 CKADC VC VRH VRL {' '.join(therm)} atc_adc"]
     # the logic's input gates load the comparators
@@ -372,7 +373,7 @@ def write_lock10_deck(workdir, vdd, header, netlist, logic_vvp, tstop, bias, ste
     lines += ["* OSCILLATOR",
               f"Xdco vdd 0 PV0 PV1 {' '.join(nets('CB', 6))} {' '.join(nets('FT', 64))} RING atc_dco",
               "Xbuf vdd 0 RING CKOUT CKDCO atc_dcobuf", "Ctile CKOUT 0 20f",
-              "* DIVIDER", "Xdiv vdd 0 CKDCO RSTN B0 B1 B2 B3 B4 T0 T1 T2 T3 DIV LD atc_div"]
+              "* DIVIDER", "Xdiv vdd 0 CKDCO RSTN B0 B1 B2 B3 B4 T0 T1 T2 T3 DIV LD EARLYB atc_div"]
     probes = ["REF", "DIV", "CKOUT", "CKDCO", "VC", "CKADC", "UP", "DN", "FDC_ON", *therm]
     lines += transient(probes, tstop, "2p", bias)
     deck = workdir / "lock10.sp"
@@ -390,7 +391,7 @@ def write_settle_deck(workdir, vdd, header, netlist, logic_vvp, tstop, bias):
     """
     edges = reference_edges(int((tstop - FIRST_REF_EDGE) / T_REF) + 2)
     therm = nets("Q", 19)
-    inverted = ["PRE", "ICP5", "ICP4", "ICP3", "ICP2", "ICP1", "ICP0", "DIV", "CKDCO"]
+    inverted = ["PRE", "ICP5", "ICP4", "ICP3", "ICP2", "ICP1", "ICP0", "DIV", "CKDCO", "EARLYB"]
     probes_out = ["FDC_ON", "CLAMP", "RSTN"]
     inputs = " ".join("d_" + q for q in reversed(therm))
     lines = [f"* aritileclock settling run at {os.environ.get('SIGNOFF_CORNER', 'tt')}",
@@ -404,7 +405,7 @@ def write_settle_deck(workdir, vdd, header, netlist, logic_vvp, tstop, bias):
     lines += [f"Xi_{name} vdd 0 a_{name} {name} loop_gate" + (f" fins={TAP_FINS}" if name == "CKDCO" else "")
               for name in inverted]
     lines += [f"Rp_{name} {name} 0 100k" for name in probes_out]
-    lines += ["Cdivw DIV 0 {1f*wfac}", "Cckdcow CKDCO 0 {1f*wfac}",
+    lines += ["Cdivw DIV 0 {1f*wfac}", "Cckdcow CKDCO 0 {1f*wfac}", "Cearlybw EARLYB 0 {1f*wfac}",
               f"Xl_ckdco vdd 0 CKDCO ckdco_divider loop_gate fins={DIVIDER_INPUT_FINS}"]
     lines += fdc_blocks(therm)
     probes = ["REF", "DIV", "CKDCO", "VC", "CKADC", "UP", "DN", "FDC_ON", "RSTN"]
@@ -625,6 +626,7 @@ def main():
     if divider:
         for modulus, delay in divider[1].items():
             print(f"fit_div_delay_d{modulus}_ps = {delay * 1e12:.2f}")
+        print(f"fit_early_offset_ps = {divider[4] * 1e12:.2f}")
         print(f"fit_div_high_cycles = {divider[2]}")
         print(f"fit_release_cycles = {divider[3]}")
     bias = settled_bias(header, netlist, workdir, vdd)

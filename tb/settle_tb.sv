@@ -11,6 +11,7 @@ module settle_tb;
     // TIMES AND COUNTS OF THE WRAPPER THAT TOOK A START INPUT
     localparam real RELEASE_PS = 1000.0;
     localparam real FDC_ON_PS  = 6107.223;
+    localparam real EARLY_OFFSET = -6.0;  // EARLYB falls this far from DIV's rise
     real div_edge_ps[PERIODS] = '{6107.223, 10094.767, 13664.639, 17377.083, 21417.545, 25262.699,
                                   28722.237, 32377.083, 36417.545, 40262.699, 44108.852, 47568.391};
     int  counts[PERIODS] = '{20, 20, 18, 19, 21, 20, 18, 19, 21, 20, 20, 18};
@@ -18,7 +19,7 @@ module settle_tb;
     logic        clk_ref = 1'b0, rst_n = 1'b0;
     logic [18:0] therm = 19'h003ff;
     logic [20:0] din;
-    logic [11:0] dout;
+    logic [12:0] dout;
 
     int passed = 0;
     int failed = 0;
@@ -26,7 +27,8 @@ module settle_tb;
     assign din = {clk_ref, rst_n, therm};
 
     settle_top #(.NINT(20), .ALPHA(32), .KP(100), .KI(32), .BAND(32), .FINE(30), .QNC(1),
-                 .START_CYCLES(0), .DIV_HIGH(4), .RELEASE_EXTRA(6), .OUTPUT_DELAY(0.0)) top (
+                 .START_CYCLES(0), .DIV_HIGH(4), .RELEASE_EXTRA(6), .EARLY_OFFSET(EARLY_OFFSET),
+                 .OUTPUT_DELAY(0.0)) top (
         .din(din), .dout(dout)
     );
 
@@ -51,7 +53,7 @@ module settle_tb;
     int levels[PERIODS] = '{0, 1, 1, 0, 0, 1, 1, 0, 0, 0, 1, 0};
     int edge_count = 0;
 
-    always @(posedge dout[4] === 1'b0) begin
+    always @(posedge dout[5] === 1'b0) begin
         #(ADC_DELAY);
         if (edge_count < PERIODS)
             therm = 19'((1 << (4 * (levels[edge_count] + 2) + 2)) - 1);
@@ -73,12 +75,14 @@ module settle_tb;
     // EVENTS
     realtime t_release = -1, t_fdc_on = -1, t_pre_low = -1;
     realtime div_rise[$];
+    realtime early_fall[$];
     int      modulus[$];
 
     always @(posedge dout[0]) if (t_release < 0) t_release = $realtime;
     always @(posedge dout[2]) if (t_fdc_on < 0) t_fdc_on = $realtime;
-    always @(posedge dout[11]) if (t_pre_low < 0 && rst_n) t_pre_low = $realtime;
-    always @(negedge dout[4]) begin
+    always @(posedge dout[12]) if (t_pre_low < 0 && rst_n) t_pre_low = $realtime;
+    always @(posedge dout[3]) early_fall.push_back($realtime);
+    always @(negedge dout[5]) begin
         div_rise.push_back($realtime);
         modulus.push_back(top.standin.modulus);
     end
@@ -105,6 +109,9 @@ module settle_tb;
             check(near(div_rise[k], div_edge_ps[k]), $sformatf("divider edge %0d", k));
             check(modulus[k] == counts[k], $sformatf("count of period %0d", k));
         end
+        check(early_fall.size() == div_rise.size(), "one EARLYB fall for each divider edge");
+        for (int k = 0; k < early_fall.size() && k < div_rise.size(); k++)
+            check(near(early_fall[k], div_rise[k] + EARLY_OFFSET), $sformatf("EARLYB fall %0d", k));
         $display("settle_tb: %0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "settle_tb failed");
         $finish;

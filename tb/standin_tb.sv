@@ -7,7 +7,7 @@ module standin_tb;
     logic [4:0]  base = 5'd11;
     logic [3:0]  tail = 4'd9;
     logic [63:0] ft = '0;
-    logic        div, ld, ckdco;
+    logic        div, ld, earlyb, ckdco;
 
     int passed = 0;
     int failed = 0;
@@ -15,7 +15,8 @@ module standin_tb;
     dco_div_model #(
         .FIT_FILE("../tests/cases/standin_dco.txt"),
         .DELAY_FILE("../tests/cases/standin_div.txt"),
-        .EDGE_FILE("../build/tb/standin_edges.txt")
+        .EDGE_FILE("../build/tb/standin_edges.txt"),
+        .EARLY_OFFSET(-7.5)
     ) dut (.*);
 
     task automatic check(input bit ok, input string what);
@@ -27,11 +28,14 @@ module standin_tb;
     endtask
 
     // EDGE RECORDS
-    realtime dco_rise[$], div_rise[$], ck_rise[$];
+    realtime dco_rise[$], div_rise[$], div_fall[$], ck_rise[$], early_fall[$], early_rise[$];
     int      ck_since_div[$];
 
     always @(posedge dut.dco) dco_rise.push_back($realtime);
     always @(posedge div) div_rise.push_back($realtime);
+    always @(negedge div) div_fall.push_back($realtime);
+    always @(negedge earlyb) early_fall.push_back($realtime);
+    always @(posedge earlyb) early_rise.push_back($realtime);
     always @(posedge ckdco) ck_rise.push_back($realtime);
 
     function automatic int dco_index(input realtime t);
@@ -67,6 +71,15 @@ module standin_tb;
             check(div_rise[k] - dco_rise[first] > 61.99 && div_rise[k] - dco_rise[first] < 62.01,
                   "delay of modulus 20");
         end
+
+        // EARLYB the complement of DIV, 7.5 ps sooner
+        check(early_fall.size() == div_rise.size() && early_rise.size() == div_fall.size(), "one EARLYB edge a DIV edge");
+        foreach (early_fall[k])
+            if (k < div_rise.size())
+                check(early_fall[k] - div_rise[k] > -7.51 && early_fall[k] - div_rise[k] < -7.49, "EARLYB fall before DIV rise");
+        foreach (early_rise[k])
+            if (k < div_fall.size())
+                check(early_rise[k] - div_fall[k] > -7.51 && early_rise[k] - div_fall[k] < -7.49, "EARLYB rise before DIV fall");
 
         // CKDCO only near divider edges: none in the middle of a period
         foreach (ck_rise[k]) begin

@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from bench import fits  # noqa: E402
 from bench.fits import _code_source, period_delays  # noqa: E402
 
 PERIOD = 1 / (20.125 * 250e6)
@@ -141,3 +142,23 @@ def test_code_source_drives_the_inverted_bit_and_steps_after_the_edge():
                     "{tdiv1+4.0e-09} 0.7 {tdiv1+4.0e-09+1.000e-11} 0)")
     line = _code_source("T2", [("0", 3), ("tdiv1+1.0e-09", 12)], 2, VDD)
     assert line == "VT2 T2_s 0 pwl(0 0.7 {tdiv1+1.0e-09} 0.7 {tdiv1+1.0e-09+1.000e-11} 0)"
+
+
+def test_early_offset_is_the_mean_lead_of_earlyb():
+    div = np.array([1.0e-9, 5.0e-9, 9.0e-9])
+    assert fits.early_offset(div, div - 6e-12) == pytest.approx(-6e-12)
+    assert fits.early_offset(div, div + np.array([4e-12, 6e-12, 8e-12])) == pytest.approx(6e-12)
+
+
+def test_early_offset_pairs_each_div_edge_with_its_own_fall():
+    div = np.array([1.0e-9, 5.0e-9, 9.0e-9])
+    falls = np.array([0.2e-9, 0.994e-9, 3.0e-9, 4.994e-9, 8.994e-9])
+    assert fits.early_offset(div, falls) == pytest.approx(-6e-12)
+
+
+def test_early_offset_fails_without_a_fall_near_a_div_edge():
+    div = np.array([1.0e-9, 5.0e-9, 9.0e-9])
+    with pytest.raises(SystemExit):
+        fits.early_offset(div, np.array([0.994e-9, 4.994e-9]))
+    with pytest.raises(SystemExit):
+        fits.early_offset(div, np.array([]))

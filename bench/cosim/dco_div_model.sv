@@ -6,6 +6,7 @@
 // the oscillator fit (FIT_FILE: "units hertz" a line). The divider counts its rising
 // edges as atc_div does and raises DIV a delay after the edge that ends a period, the
 // delay taken from the divider fit for that modulus (DELAY_FILE: "modulus ps" a line).
+// EARLYB, the complement of DIV that the one-shot takes, moves EARLY_OFFSET from DIV.
 // CKDCO leaves the model only from WINDOW_BEFORE cycles ahead of each divider edge
 // until WINDOW_AFTER cycles after it, which covers the one-shot's count of six. The
 // oscillator's rising edges go to EDGE_FILE, in ps, as they leave the co-simulation.
@@ -17,6 +18,7 @@ module dco_div_model #(
   parameter string FIT_FILE = "standin_dco.txt",
   parameter string DELAY_FILE = "standin_div.txt",
   parameter string EDGE_FILE = "dco_edges.txt",
+  parameter real EARLY_OFFSET = 0.0,  // ps, EARLYB's fall after DIV's rise
   parameter real OUTPUT_DELAY = 0.0  // ps, added by the co-simulation bridge to every output
 ) (
   input  logic        rst_n,
@@ -25,6 +27,7 @@ module dco_div_model #(
   input  logic [63:0] ft,
   output logic        div = 1'b0,
   output logic        ld = 1'b0,
+  output logic        earlyb = 1'b1,
   output logic        ckdco
 );
 
@@ -137,7 +140,7 @@ module dco_div_model #(
     end
 
   // OUTPUT DELAY
-  real late;
+  real late, early_late;
 
   always @(div_early or ld_early) begin
     // Only the reset state has no modulus, and then nothing moves.
@@ -145,6 +148,8 @@ module dco_div_model #(
     if (late < 0.0) $fatal(1, "dco_div_model: no fitted delay for modulus %0d", modulus);
     div <= #(late) div_early;
     ld <= #(late) ld_early;
+    early_late = late + EARLY_OFFSET < 0.0 ? 0.0 : late + EARLY_OFFSET;
+    earlyb <= #(early_late) ~div_early;
   end
 
   // CKDCO WINDOW

@@ -1,7 +1,7 @@
 `timescale 1ps/1fs
 // Settling-run wrapper: atc_ctrl with the behavioural oscillator and divider in one simulation.
 
-// Each analog-bound output feeds a dac_bridge and then a kit inverter, so it leaves here
+// Each analog-bound output feeds a dac_bridge and then an own inverter, so it leaves here
 // inverted. FDC_ON, CLAMP and the divider reset are probes and leave as they are.
 module settle_top #(
   parameter int NINT = 20,
@@ -15,10 +15,11 @@ module settle_top #(
   parameter int KDCO = 1440,  // kHz, used only to convert drift, which is zero here
   parameter int DIV_HIGH = 4,
   parameter int RELEASE_EXTRA = 6,
+  parameter real EARLY_OFFSET = 0.0,
   parameter real OUTPUT_DELAY = 0.0
 ) (
   input  logic [20:0] din,
-  output logic [11:0] dout
+  output logic [12:0] dout
 );
 
   logic clk_ref_in, rst_n;
@@ -27,7 +28,7 @@ module settle_top #(
 
   logic [4:0] base;
   logic [3:0] tail;
-  logic div_rst_n, pre, fdc_on, clamp, lock, div, ld, ckdco;
+  logic div_rst_n, pre, fdc_on, clamp, lock, div, ld, earlyb, ckdco;
   logic [5:0] icp, cb;
   logic [1:0] pv;
   logic [63:0] ft;
@@ -103,13 +104,14 @@ module settle_top #(
     .base, .tail, .div_rst_n, .pre, .fdc_on, .clamp, .lock, .icp, .pv, .cb, .ft
   );
 
-  dco_div_model #(.DIV_HIGH(DIV_HIGH), .RELEASE_EXTRA(RELEASE_EXTRA), .OUTPUT_DELAY(OUTPUT_DELAY)) standin (
-    .rst_n(div_rst_n), .base, .tail, .ft, .div, .ld, .ckdco
+  dco_div_model #(.DIV_HIGH(DIV_HIGH), .RELEASE_EXTRA(RELEASE_EXTRA), .EARLY_OFFSET(EARLY_OFFSET),
+                  .OUTPUT_DELAY(OUTPUT_DELAY)) standin (
+    .rst_n(div_rst_n), .base, .tail, .ft, .div, .ld, .earlyb, .ckdco
   );
 
   // The band is preset and the oscillator fit holds that band alone.
   always @(cb)
     if (rst_n && cb !== BAND[5:0]) $fatal(1, "settle_top: band %0d, but the oscillator fit is for band %0d", cb, BAND);
 
-  assign dout = {~pre, ~icp, ~div, ~ckdco, fdc_on, clamp, div_rst_n};
+  assign dout = {~pre, ~icp, ~div, ~ckdco, ~earlyb, fdc_on, clamp, div_rst_n};
 endmodule
