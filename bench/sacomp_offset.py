@@ -117,6 +117,14 @@ def offset(workdir, header, netlist, alters, seed):
     return (low + high) / 2
 
 
+def summary(offsets):
+    """Sample sigma, mean and largest magnitude of the offsets, in their own unit."""
+    values = np.asarray(offsets, dtype=float)
+    if values.ndim != 1 or len(values) < 2 or not np.all(np.isfinite(values)):
+        raise ValueError("need two or more finite offsets")
+    return values.std(ddof=1), values.mean(), np.abs(values).max()
+
+
 def alter_lines(device_list, values):
     return "\n".join("alter @n.xdut.%s[delvtrand]=%.6g" % (name, value)
                      for (name, _), value in zip(device_list, values))
@@ -143,10 +151,10 @@ def main():
     for seed in SEEDS:
         values = shifts(device_list, seed)
         offsets.append(offset(workdir, header, netlist, alter_lines(device_list, values), seed))
-    offsets = np.array(offsets) * 1e3
-    print("offset_sigma_mv = %.3f" % offsets.std(ddof=1))
-    print("offset_mean_mv = %.3f" % offsets.mean())
-    print("offset_max_mv = %.3f" % np.abs(offsets).max())
+    sigma, mean, largest = summary(np.array(offsets) * 1e3)
+    print("offset_sigma_mv = %.3f" % sigma)
+    print("offset_mean_mv = %.3f" % mean)
+    print("offset_max_mv = %.3f" % largest)
     print("seeds = %d" % len(offsets))
     return 0
 

@@ -1,0 +1,117 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from bench import sacomp_offset  # noqa: E402
+
+NETLIST = """* two cells
+.subckt other A B
+NOTHER A B VSS VSS nmos_lvt l=20n nfin=99
+.ends other
+.subckt atc_sacomp VDD VSS CK INP INN Q QB
+NINP DRAINP INP TAIL VSS nmos_lvt l=20n nfin=48 $ pair
+NLATP LATP LATN DRAINP VSS nmos_lvt l=20n nfin=6
+CWINP INP VSS {0.15f*wfac}
+.ends atc_sacomp
+"""
+
+
+# DEVICE LIST
+
+def test_devices_of_the_named_cell_only():
+    assert sacomp_offset.devices(NETLIST, "atc_sacomp") == [("ninp", 48.0), ("nlatp", 6.0)]
+
+
+def test_device_without_fins_fails():
+    with pytest.raises(ValueError):
+        sacomp_offset.devices(NETLIST.replace("nfin=6", ""), "atc_sacomp")
+
+
+def test_missing_cell_fails():
+    with pytest.raises(ValueError):
+        sacomp_offset.devices(NETLIST, "atc_missing")
+
+
+# SHIFTS
+
+def test_shift_sigma_falls_as_root_of_fins():
+    narrow = sacomp_offset.shifts([("a", 4.0)] * 2000, 3)
+    wide = sacomp_offset.shifts([("a", 16.0)] * 2000, 3)
+    assert wide == pytest.approx(narrow / 2)
+    assert narrow.std() == pytest.approx(0.015 / 2, rel=0.05)
+
+
+def test_shifts_repeat_for_a_seed():
+    devices = [("a", 4.0), ("b", 48.0)]
+    assert np.array_equal(sacomp_offset.shifts(devices, 7), sacomp_offset.shifts(devices, 7))
+    assert not np.array_equal(sacomp_offset.shifts(devices, 7), sacomp_offset.shifts(devices, 8))
+
+
+def test_alter_lines_name_every_device():
+    lines = sacomp_offset.alter_lines([("ninp", 48.0), ("nlatp", 6.0)], [0.002, -0.001])
+    assert lines.splitlines() == ["alter @n.xdut.ninp[delvtrand]=0.002",
+                                  "alter @n.xdut.nlatp[delvtrand]=-0.001"]
+
+
+# SEARCH
+
+@pytest.mark.parametrize("threshold", [0.0033, -0.0071])
+def test_search_finds_a_known_threshold(monkeypatch, threshold):
+    monkeypatch.setattr(sacomp_offset, "decide",
+                        lambda workdir, header, netlist, alters, seed, differential:
+                        differential > threshold)
+    found = sacomp_offset.offset(None, "", "", "", 1)
+    assert found == pytest.approx(threshold, abs=0.1e-3)
+
+
+def test_search_outside_the_span_fails(monkeypatch):
+    monkeypatch.setattr(sacomp_offset, "decide",
+                        lambda workdir, header, netlist, alters, seed, differential:
+                        differential > 0.05)
+    with pytest.raises(RuntimeError):
+        sacomp_offset.offset(None, "", "", "", 1)
+
+
+# READING
+
+def fake_run(stdout, returncode=0):
+    def run(command, cwd, capture_output, text):
+        return subprocess.CompletedProcess(command, returncode, stdout, "")
+    return run
+
+
+def test_reading_q_high_means_inp_above(monkeypatch, tmp_path):
+    monkeypatch.setattr(subprocess, "run", fake_run("reading = 0.70 0.01\n"))
+    assert sacomp_offset.decide(tmp_path, "h", "n", "", 1, 0.001)
+    monkeypatch.setattr(subprocess, "run", fake_run("reading = 0.01 0.70\n"))
+    assert not sacomp_offset.decide(tmp_path, "h", "n", "", 1, 0.001)
+
+
+@pytest.mark.parametrize("stdout, returncode", [("offset: no reading\n", 0),
+                                                ("reading = 0.70\n", 0),
+                                                ("reading = 0.70 0.01\n", 1)])
+def test_garbled_or_failed_run_fails(monkeypatch, tmp_path, stdout, returncode):
+    monkeypatch.setattr(subprocess, "run", fake_run(stdout, returncode))
+    with pytest.raises(RuntimeError):
+        sacomp_offset.decide(tmp_path, "h", "n", "", 1, 0.001)
+
+
+# SUMMARY
+
+def test_summary_known_sigma_and_largest_in_both_orders():
+    for values in ([1.0, -3.0, 1.0, -1.0], [-1.0, 1.0, -3.0, 1.0]):
+        sigma, mean, largest = sacomp_offset.summary(values)
+        assert sigma == pytest.approx(np.sqrt(11.0 / 3.0))
+        assert mean == pytest.approx(-0.5)
+        assert largest == 3.0
+
+
+@pytest.mark.parametrize("values", [[], [2.0], [1.0, float("nan")]])
+def test_summary_of_too_few_or_bad_offsets_fails(values):
+    with pytest.raises(ValueError):
+        sacomp_offset.summary(values)
