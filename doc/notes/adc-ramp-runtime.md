@@ -32,6 +32,6 @@ Kept as they were:
 
 At tt the threshold errors run from -3.0 mV at T0 to +2.4 mV at T18, nearly linear in
 the tap index. VIN takes the kick of all 19 comparators, and a comparator far from its
-threshold kicks its winning input harder, so the kick on VIN may grow with the code
-while a tap's does not. This is not yet confirmed by a run that separates it from the
-ramp's resolution.
+threshold kicks its winning input harder, so the kick on VIN grows with the code while
+a tap's does not. A DC search below the ramp's resolution confirmed this, and the
+comparator now cancels it (adc-kickback-code.md).
