@@ -25,9 +25,9 @@ at T0, T9 and T18, which agrees with the ramp within its resolution.
 
 ## Cause
 When CK rises, the drain of the winning side falls first, and its gate-drain capacitance
-draws charge from its input. In a single comparator at ff, with one input held at 0.42 V
-and the other 40 mV away, that input draws 0.15 fC more in the first 5 ps when its side
-wins than when it loses. The difference is gone by 20 ps, but by then a comparator near
+draws charge from its input. In a single comparator of the old sizes at ff, with both
+inputs on ideal sources, one held at 0.42 V and the other 40 mV away, the first input draws
+0.15 fC more in the first 5 ps when its side wins than when it loses. The difference is gone by 20 ps, but by then a comparator near
 its threshold has made its choice.
 
 A tap feeds one comparator, while VC feeds all 19. While comparator j decides, the others
