@@ -47,3 +47,7 @@ The wider pair and the capacitors also deepen the common-mode kick on VC while C
 In bench/adc.sp at tt, with VIN held in the middle of the ladder, VIN falls 75 mV after the
 clock edge, against 53 mV before, and the charge returns when CK falls. A pump current
 that flows while CKADC is high sees VC that much lower.
+
+The clock input is lighter, with 28 fins of gate on CK instead of 44. On a rising edge from
+a kit INVx1 at tt one comparator now takes the charge of 1.78 fF at VDD, against 2.70 fF
+before (one comparator on ideal DC inputs, charge from the inverter's own supply).
