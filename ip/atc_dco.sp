@@ -9,7 +9,7 @@ NHEAD VRING VSS VDD VDD pmos_rvt l=20n nfin=128 $ light starve; wide for PV 3's 
 CWRING VRING VSS {1f*wfac}
 
 * PVT BANK ENABLES
-NPV0BP PV0B PV0 VDD VDD pmos_rvt l=20n nfin=2 $ drives 6 pass gates
+NPV0BP PV0B PV0 VDD VDD pmos_rvt l=20n nfin=2 $ nine small gates, static after calibration
 NPV0BN PV0B PV0 VSS VSS nmos_rvt l=20n nfin=2
 NPV1BP PV1B PV1 VDD VDD pmos_rvt l=20n nfin=2
 NPV1BN PV1B PV1 VSS VSS nmos_rvt l=20n nfin=2
@@ -36,7 +36,7 @@ CWRING3 RING3 VSS {0.15f*wfac}
 * that gate load cancelled most of the speed-up at PV 3.
 NLEG0P1 OUT LEG0P1 VRING VDD pmos_rvt l=20n nfin=13 $ PV 1 and 3 step
 NLEG0N1 OUT LEG0N1 VSS VSS nmos_rvt l=20n nfin=13 $ matches pmos drive
-NPASS0PN1 LEG0P1 PV0 RING3 VSS nmos_rvt l=20n nfin=3 $ leg gate RC under 2 ps
+NPASS0PN1 LEG0P1 PV0 RING3 VSS nmos_rvt l=20n nfin=3 $ a quarter of the leg
 NPASS0PP1 LEG0P1 PV0B RING3 VDD pmos_rvt l=20n nfin=3
 NPASS0NN1 LEG0N1 PV0 RING3 VSS nmos_rvt l=20n nfin=3
 NPASS0NP1 LEG0N1 PV0B RING3 VDD pmos_rvt l=20n nfin=3
@@ -46,7 +46,7 @@ CWLEG0P1 LEG0P1 VSS {0.15f*wfac}
 CWLEG0N1 LEG0N1 VSS {0.15f*wfac}
 NLEG0P2 RING2 LEG0P2 VRING VDD pmos_rvt l=20n nfin=13 $ PV 1 and 3 step
 NLEG0N2 RING2 LEG0N2 VSS VSS nmos_rvt l=20n nfin=13 $ matches pmos drive
-NPASS0PN2 LEG0P2 PV0 OUT VSS nmos_rvt l=20n nfin=3 $ leg gate RC under 2 ps
+NPASS0PN2 LEG0P2 PV0 OUT VSS nmos_rvt l=20n nfin=3 $ a quarter of the leg
 NPASS0PP2 LEG0P2 PV0B OUT VDD pmos_rvt l=20n nfin=3
 NPASS0NN2 LEG0N2 PV0 OUT VSS nmos_rvt l=20n nfin=3
 NPASS0NP2 LEG0N2 PV0B OUT VDD pmos_rvt l=20n nfin=3
@@ -56,7 +56,7 @@ CWLEG0P2 LEG0P2 VSS {0.15f*wfac}
 CWLEG0N2 LEG0N2 VSS {0.15f*wfac}
 NLEG0P3 RING3 LEG0P3 VRING VDD pmos_rvt l=20n nfin=13 $ PV 1 and 3 step
 NLEG0N3 RING3 LEG0N3 VSS VSS nmos_rvt l=20n nfin=13 $ matches pmos drive
-NPASS0PN3 LEG0P3 PV0 RING2 VSS nmos_rvt l=20n nfin=3 $ leg gate RC under 2 ps
+NPASS0PN3 LEG0P3 PV0 RING2 VSS nmos_rvt l=20n nfin=3 $ a quarter of the leg
 NPASS0PP3 LEG0P3 PV0B RING2 VDD pmos_rvt l=20n nfin=3
 NPASS0NN3 LEG0N3 PV0 RING2 VSS nmos_rvt l=20n nfin=3
 NPASS0NP3 LEG0N3 PV0B RING2 VDD pmos_rvt l=20n nfin=3
@@ -66,7 +66,7 @@ CWLEG0P3 LEG0P3 VSS {0.15f*wfac}
 CWLEG0N3 LEG0N3 VSS {0.15f*wfac}
 NLEG1P1 OUT LEG1P1 VRING VDD pmos_rvt l=20n nfin=25 $ PV 2 and 3 step
 NLEG1N1 OUT LEG1N1 VSS VSS nmos_rvt l=20n nfin=25 $ matches pmos drive
-NPASS1PN1 LEG1P1 PV1 RING3 VSS nmos_rvt l=20n nfin=6 $ leg gate RC under 2 ps
+NPASS1PN1 LEG1P1 PV1 RING3 VSS nmos_rvt l=20n nfin=6 $ a quarter of the leg
 NPASS1PP1 LEG1P1 PV1B RING3 VDD pmos_rvt l=20n nfin=6
 NPASS1NN1 LEG1N1 PV1 RING3 VSS nmos_rvt l=20n nfin=6
 NPASS1NP1 LEG1N1 PV1B RING3 VDD pmos_rvt l=20n nfin=6
@@ -76,7 +76,7 @@ CWLEG1P1 LEG1P1 VSS {0.15f*wfac}
 CWLEG1N1 LEG1N1 VSS {0.15f*wfac}
 NLEG1P2 RING2 LEG1P2 VRING VDD pmos_rvt l=20n nfin=25 $ PV 2 and 3 step
 NLEG1N2 RING2 LEG1N2 VSS VSS nmos_rvt l=20n nfin=25 $ matches pmos drive
-NPASS1PN2 LEG1P2 PV1 OUT VSS nmos_rvt l=20n nfin=6 $ leg gate RC under 2 ps
+NPASS1PN2 LEG1P2 PV1 OUT VSS nmos_rvt l=20n nfin=6 $ a quarter of the leg
 NPASS1PP2 LEG1P2 PV1B OUT VDD pmos_rvt l=20n nfin=6
 NPASS1NN2 LEG1N2 PV1 OUT VSS nmos_rvt l=20n nfin=6
 NPASS1NP2 LEG1N2 PV1B OUT VDD pmos_rvt l=20n nfin=6
@@ -86,7 +86,7 @@ CWLEG1P2 LEG1P2 VSS {0.15f*wfac}
 CWLEG1N2 LEG1N2 VSS {0.15f*wfac}
 NLEG1P3 RING3 LEG1P3 VRING VDD pmos_rvt l=20n nfin=25 $ PV 2 and 3 step
 NLEG1N3 RING3 LEG1N3 VSS VSS nmos_rvt l=20n nfin=25 $ matches pmos drive
-NPASS1PN3 LEG1P3 PV1 RING2 VSS nmos_rvt l=20n nfin=6 $ leg gate RC under 2 ps
+NPASS1PN3 LEG1P3 PV1 RING2 VSS nmos_rvt l=20n nfin=6 $ a quarter of the leg
 NPASS1PP3 LEG1P3 PV1B RING2 VDD pmos_rvt l=20n nfin=6
 NPASS1NN3 LEG1N3 PV1 RING2 VSS nmos_rvt l=20n nfin=6
 NPASS1NP3 LEG1N3 PV1B RING2 VDD pmos_rvt l=20n nfin=6

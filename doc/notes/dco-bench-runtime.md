@@ -39,7 +39,14 @@ The bench now runs many points in one transient and never restarts the ring:
 - The points are split into two runs of equal simulated time.
 
 The PVT bank adds 52 devices to the oscillator, and the bench covers one PV setting only
-(the one that calibration picks from eight probes). At tt the whole bench took 4.0
-minutes, using 5.9 CPU minutes, on a machine shared with other simulations. Repeated
-codes inside one run agree within about 200 ppm, which sets a scatter of about 1.5 %
-points in the band overlaps.
+(the one that calibration picks from eight probes). Measured with `signoff sim` on a
+machine shared with other simulations:
+
+| corner | minutes | CPU minutes |
+|---|---|---|
+| tt | 3.4 | 6.5 |
+| ss | 4.5 | 8.1 |
+| ff | 3.9 | 7.1 |
+
+Repeated codes inside one run agree within about 200 ppm, which sets a scatter of about
+1.5 % points in the band overlaps.
