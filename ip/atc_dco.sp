@@ -34,8 +34,8 @@ CWRING3 RING3 VSS {0.15f*wfac}
 * carry the stage input to the leg's gates, and the off devices hold them at the rails.
 * The legs use Lmin because an enabled leg loads the stage before it, and at 2x Lmin
 * that gate load cancelled most of the speed-up at PV 3.
-NLEG0P1 OUT LEG0P1 VRING VDD pmos_rvt l=20n nfin=13 $ PV 1 and 3 step
-NLEG0N1 OUT LEG0N1 VSS VSS nmos_rvt l=20n nfin=13 $ matches pmos drive
+NLEG0P1 OUT LEG0P1 VRING VDD pmos_rvt l=20n nfin=10 $ PV 1 and 3 step
+NLEG0N1 OUT LEG0N1 VSS VSS nmos_rvt l=20n nfin=10 $ matches pmos drive
 NPASS0PN1 LEG0P1 PV0 RING3 VSS nmos_rvt l=20n nfin=3 $ a quarter of the leg
 NPASS0PP1 LEG0P1 PV0B RING3 VDD pmos_rvt l=20n nfin=3
 NPASS0NN1 LEG0N1 PV0 RING3 VSS nmos_rvt l=20n nfin=3
@@ -44,8 +44,8 @@ NOFF0P1 LEG0P1 PV0 VDD VDD pmos_rvt l=20n nfin=2 $ holds the leg off
 NOFF0N1 LEG0N1 PV0B VSS VSS nmos_rvt l=20n nfin=2 $ holds the leg off
 CWLEG0P1 LEG0P1 VSS {0.15f*wfac}
 CWLEG0N1 LEG0N1 VSS {0.15f*wfac}
-NLEG0P2 RING2 LEG0P2 VRING VDD pmos_rvt l=20n nfin=13 $ PV 1 and 3 step
-NLEG0N2 RING2 LEG0N2 VSS VSS nmos_rvt l=20n nfin=13 $ matches pmos drive
+NLEG0P2 RING2 LEG0P2 VRING VDD pmos_rvt l=20n nfin=10 $ PV 1 and 3 step
+NLEG0N2 RING2 LEG0N2 VSS VSS nmos_rvt l=20n nfin=10 $ matches pmos drive
 NPASS0PN2 LEG0P2 PV0 OUT VSS nmos_rvt l=20n nfin=3 $ a quarter of the leg
 NPASS0PP2 LEG0P2 PV0B OUT VDD pmos_rvt l=20n nfin=3
 NPASS0NN2 LEG0N2 PV0 OUT VSS nmos_rvt l=20n nfin=3
@@ -54,8 +54,8 @@ NOFF0P2 LEG0P2 PV0 VDD VDD pmos_rvt l=20n nfin=2 $ holds the leg off
 NOFF0N2 LEG0N2 PV0B VSS VSS nmos_rvt l=20n nfin=2 $ holds the leg off
 CWLEG0P2 LEG0P2 VSS {0.15f*wfac}
 CWLEG0N2 LEG0N2 VSS {0.15f*wfac}
-NLEG0P3 RING3 LEG0P3 VRING VDD pmos_rvt l=20n nfin=13 $ PV 1 and 3 step
-NLEG0N3 RING3 LEG0N3 VSS VSS nmos_rvt l=20n nfin=13 $ matches pmos drive
+NLEG0P3 RING3 LEG0P3 VRING VDD pmos_rvt l=20n nfin=10 $ PV 1 and 3 step
+NLEG0N3 RING3 LEG0N3 VSS VSS nmos_rvt l=20n nfin=10 $ matches pmos drive
 NPASS0PN3 LEG0P3 PV0 RING2 VSS nmos_rvt l=20n nfin=3 $ a quarter of the leg
 NPASS0PP3 LEG0P3 PV0B RING2 VDD pmos_rvt l=20n nfin=3
 NPASS0NN3 LEG0N3 PV0 RING2 VSS nmos_rvt l=20n nfin=3

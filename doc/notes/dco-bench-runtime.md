@@ -44,9 +44,9 @@ machine shared with other simulations:
 
 | corner | minutes | CPU minutes |
 |---|---|---|
-| tt | 3.4 | 6.5 |
-| ss | 4.5 | 8.1 |
-| ff | 3.9 | 7.1 |
+| tt | 3.9 | 7.6 |
+| ss | 4.1 | 7.6 |
+| ff | 3.8 | 7.0 |
 
 Repeated codes inside one run agree within about 200 ppm, which sets a scatter of about
 1.5 % points in the band overlaps.

@@ -6,8 +6,8 @@ runs faster when cold at every corner and at 0.665 V.
 
 | process, supply | PV | drift of band 4 (FT=0) or band 59 (FT=64), whichever is larger |
 |---|---|---|
-| tt, 0.70 V | 1 | 16.2 % |
-| ss, 0.665 V | 3 | 12.4 % |
+| tt, 0.70 V | 1 | 16.7 % |
+| ss, 0.665 V | 3 | 12.6 % |
 | ff, 0.735 V | 0 | 21.3 % |
 
 Figures from the dco bench (schematic, ideal passives, estimated wire loads), which runs
@@ -24,8 +24,8 @@ the three, the least-driven setting (PV 0, chosen at ff) drifts most.
 
 A chip calibrated at one end of the range and locked while it moves to the other needs
 that much spare beyond 4.0 and 6.0 GHz in bands 4 to 59, or the fine code reaches a rail
-with no band left. The sizing before the present one left 17.8 % below 4.0 GHz at tt
-against a drift of 15.6 % (doc/notes/dco-pvt-legs.md).
+with no band left. An earlier sizing left 17.8 % below 4.0 GHz at tt against a drift of
+15.6 % (doc/notes/dco-pvt-legs.md).
 The legs were resized so that each corner's chosen PV centres 4.0 to 6.0 GHz in the
 window, and the dco bench prints spare_margin_pct, the least spare less the drift, with
 its own row (at least 0).
