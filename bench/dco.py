@@ -34,7 +34,7 @@ F_LOW = 4.0e9
 F_HIGH = 6.0e9
 T_COLD = -40
 T_HOT = 125
-# Bands 4 and 59 at fine code 32 for each PV setting: the ss figures less 15 %.
+# Bands 4 and 59 at fine code 32 for each PV setting, 7 % or more below the ss figures.
 FLOOR_PROBES = [(2.77e9, 0.92e9), (4.39e9, 1.61e9), (5.56e9, 2.18e9), (6.41e9, 2.68e9)]
 
 # STEPPED TRANSIENT

@@ -19,11 +19,11 @@ CWPV0B PV0B VSS {1f*wfac}
 CWPV1B PV1B VSS {1f*wfac}
 
 * RING
-NPSTAGE1 OUT RING3 VRING VDD pmos_rvt l=40n nfin=21 $ 2x Lmin for flicker; PV 0 sets ff
+NPSTAGE1 OUT RING3 VRING VDD pmos_rvt l=40n nfin=21 $ 2x Lmin for flicker; alone at PV 0
 NNSTAGE1 OUT RING3 VSS VSS nmos_rvt l=40n nfin=21 $ matches pmos drive
-NPSTAGE2 RING2 OUT VRING VDD pmos_rvt l=40n nfin=21 $ 2x Lmin for flicker; PV 0 sets ff
+NPSTAGE2 RING2 OUT VRING VDD pmos_rvt l=40n nfin=21 $ 2x Lmin for flicker; alone at PV 0
 NNSTAGE2 RING2 OUT VSS VSS nmos_rvt l=40n nfin=21 $ matches pmos drive
-NPSTAGE3 RING3 RING2 VRING VDD pmos_rvt l=40n nfin=21 $ 2x Lmin for flicker; PV 0 sets ff
+NPSTAGE3 RING3 RING2 VRING VDD pmos_rvt l=40n nfin=21 $ 2x Lmin for flicker; alone at PV 0
 NNSTAGE3 RING3 RING2 VSS VSS nmos_rvt l=40n nfin=21 $ matches pmos drive
 CWOUT OUT VSS {1f*wfac}
 CWRING2 RING2 VSS {0.15f*wfac}
