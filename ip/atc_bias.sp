@@ -1,10 +1,6 @@
 * Pump bias, current DAC and ladder reference voltages
 .subckt atc_bias VDD VSS CKREF ICP0 ICP1 ICP2 ICP3 ICP4 ICP5 IBP IBN VRH VRL VMID
 
-* CKREF is for the switched-capacitor reference; this resistor-referenced
-* version leaves it unused.
-CWCKREF CKREF VSS {1f*wfac}
-
 * REFERENCE DIVIDER
 * 40 uA with the 20 kohm ladder across VRH-VRL: VRH 0.50, VMID 0.42 and
 * VRL 0.34 V at 0.7 V. VMID is the middle of the upper pair and of the
@@ -20,25 +16,55 @@ CVRH VRH VSS {500f*cfac}
 CVMID VMID VSS {500f*cfac}
 CVRL VRL VSS {500f*cfac}
 
+* CLOCK PHASES
+* Non-overlapping SAMPLE (CKREF high) and DUMP (CKREF low) from one inverter
+* on CKREF, so the reference clock sees a single small gate.
+NCKINP CKB CKREF VDD VDD pmos_rvt l=20n nfin=1 $ one small gate on CKREF
+NCKINN CKB CKREF VSS VSS nmos_rvt l=20n nfin=1 $ one small gate on CKREF
+NCKP CK CKB VDD VDD pmos_rvt l=20n nfin=2
+NCKN CK CKB VSS VSS nmos_rvt l=20n nfin=2
+XSAMPLEGATE VDD VSS CKB DUMPLATE SAMPLE atc_bias_nor
+XDUMPGATE VDD VSS CK SAMPLELATE DUMP atc_bias_nor
+XSAMPLEDELAYA VDD VSS SAMPLE SAMPLEB atc_bias_inv
+XSAMPLEDELAYB VDD VSS SAMPLEB SAMPLELATE atc_bias_inv
+XDUMPDELAYA VDD VSS DUMP DUMPB atc_bias_inv
+XDUMPDELAYB VDD VSS DUMPB DUMPLATE atc_bias_inv
+CWCKB CKB VSS {0.15f*wfac}
+CWCK CK VSS {0.15f*wfac}
+CWSAMPLE SAMPLE VSS {0.15f*wfac}
+CWDUMP DUMP VSS {0.15f*wfac}
+CWSAMPLEB SAMPLEB VSS {0.15f*wfac}
+CWDUMPB DUMPB VSS {0.15f*wfac}
+CWSAMPLELATE SAMPLELATE VSS {0.15f*wfac}
+CWDUMPLATE DUMPLATE VSS {0.15f*wfac}
+
+* SWITCHED-CAPACITOR RESISTOR
+* CS takes VQUARTER x CS of charge from SREF every reference period, so the
+* master current is VQUARTER x CS x fref. Delta comes from the same divider,
+* which makes k a capacitor ratio. CSREF smooths SREF and sets the loop's
+* second pole.
+NSAMPLE SREF SAMPLE CTOP VSS nmos_slvt l=20n nfin=8 $ settles CS well inside half a period at ss
+NDUMP CTOP DUMP VSS VSS nmos_slvt l=20n nfin=8 $ empties CS to ground
+CS CTOP VSS {247f*cfac}
+CSREF SREF VSS {1p*cfac}
+CWCTOP CTOP VSS {0.15f*wfac}
+
 * REFERENCE CURRENT
-* The amplifier drives the master's gate so that RREF carries VQUARTER:
-* 8 units of 2.77 uA. Both the current and Delta scale with VDD, so k does
-* not. The DAC copies the master from the same gate line.
+* The amplifier drives the master's gate so that the average of SREF is VQUARTER.
 NTAIL TAIL VRL VDD VDD pmos_lvt l=100n nfin=4 $ a few uA, no start-up needed
 NINSENSE OTAM SREF TAIL VDD pmos_slvt l=60n nfin=8 $ input near 0.17 V needs a PMOS pair
 NINREF REFG VQUARTER TAIL VDD pmos_slvt l=60n nfin=8 $ matches NINSENSE
 NLOADM OTAM OTAM VSS VSS nmos_lvt l=100n nfin=4 $ mirror load
 NLOADO REFG OTAM VSS VSS nmos_lvt l=100n nfin=4 $ matches NLOADM
-CREFG REFG VDD {200f*cfac}
-RREF SREF VSS {7.49k*rfac}
+CREFG REFG VDD {2p*cfac}
 CWTAIL TAIL VSS {0.15f*wfac}
 CWOTAM OTAM VSS {0.15f*wfac}
 CWSREF SREF VSS {0.15f*wfac}
 CWREFG REFG VSS {1f*wfac}
 
 * CURRENT DAC
-* Unit: 4 fins of the master's 32 at 2.77 uA; ICP = 20 gives 55 uA.
-NMASTER SREF REFG VDD VDD pmos_lvt l=200n nfin=32 $ 8 units
+* Unit: 4 fins of the master's 16 at 2.5 uA; ICP = 20 gives 50 uA.
+NMASTER SREF REFG VDD VDD pmos_lvt l=200n nfin=16 $ 4 units
 NBIT0 D0 REFG VDD VDD pmos_lvt l=200n nfin=4 $ 1 unit
 NBIT1 D1 REFG VDD VDD pmos_lvt l=200n nfin=8 $ 2 units
 NBIT2 D2 REFG VDD VDD pmos_lvt l=200n nfin=16 $ 4 units
@@ -113,3 +139,11 @@ CWVMID VMID VSS {1f*wfac}
 NP Y A VDD VDD pmos_rvt l=20n nfin=2 $ static code bit, drive not critical
 NN Y A VSS VSS nmos_rvt l=20n nfin=2 $ static code bit, drive not critical
 .ends atc_bias_inv
+
+.subckt atc_bias_nor VDD VSS A B Y
+NPA MID A VDD VDD pmos_rvt l=20n nfin=2
+NPB Y B MID VDD pmos_rvt l=20n nfin=2
+NNA Y A VSS VSS nmos_rvt l=20n nfin=1
+NNB Y B VSS VSS nmos_rvt l=20n nfin=1
+CWMID MID VSS {0.15f*wfac}
+.ends atc_bias_nor

@@ -1,0 +1,266 @@
+#!/usr/bin/env python3
+"""FDC gain k of atc_bias and atc_cp from the DN drop of VC with atc_adc on VC.
+
+The pump runs a loop's cycle in each reference period: UP from the reference edge, the
+comparator clock after the divider edge, then DN for six DCO periods. k is the drop of
+VC over one DN pulse in ladder steps, divided by six.
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from bench import bias_start  # noqa: E402
+
+T_REF = bias_start.T_REF
+FIRST_EDGE = bias_start.FIRST_EDGE
+M_CYCLES = 6
+MAIN_CODE = 20
+
+# PERIOD PLAN
+# (ICP code, UP and DN in this period); the code is the loop's Nint, and T_OC is six
+# periods of Nint x fref. The first period only releases PRE ahead of its DN pulse.
+PLAN = [(20, False), (20, True), (20, True), (16, True), (16, True), (24, True), (24, True), (24, None)]
+MEASURED = {20: 2, 16: 4, 24: 6}  # the second full period of each code
+IDLE = 7  # no pump activity: the bias block's power is read here
+
+# TIMING INSIDE A PERIOD, FROM THE REFERENCE EDGE
+UP_START = 50e-12  # the phase detector's delay to UP
+CKADC_AFTER_DIV = 140e-12
+CKADC_WIDTH = 170e-12
+DN_AFTER_DIV = 200e-12
+PRE_RELEASE = 0.9e-9
+EDGE = 20e-12
+SETTLE = 150e-12  # after DN falls, before VC is read
+
+GATE = [".subckt bench_gate VDD VSS A Y fins=3",
+        "NP Y A VDD VDD pmos_rvt l=20n nfin={fins}",
+        "NN Y A VSS VSS nmos_rvt l=20n nfin={fins}",
+        "CY Y VSS {0.15f*wfac}",
+        ".ends bench_gate"]
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"bias bench: {name} is not set; run it through signoff")
+    return value
+
+
+def t_oc(code):
+    return M_CYCLES / (code / T_REF)
+
+
+def schedule():
+    """Rise and fall times of UP, DN and CKADC, and the code's changes."""
+    up, dn, ckadc, codes = [], [], [], []
+    for period, (code, active) in enumerate(PLAN):
+        edge = FIRST_EDGE + period * T_REF
+        codes.append((edge - 0.5e-9, code))
+        if active is None:
+            continue
+        div = edge + UP_START + t_oc(code)
+        if active:
+            up.append((edge + UP_START, div))
+        ckadc.append((div + CKADC_AFTER_DIV, div + CKADC_AFTER_DIV + CKADC_WIDTH))
+        dn.append((div + DN_AFTER_DIV, div + DN_AFTER_DIV + t_oc(code)))
+    return up, dn, ckadc, codes
+
+
+def pulses_pwl(pulses, vdd, invert=True):
+    """Levels for a source feeding a bench gate, which inverts: high pulses at the gate's output."""
+    low, high = (vdd, 0.0) if invert else (0.0, vdd)
+    points = [(0.0, high if pulses and pulses[0][0] <= EDGE else low)]
+    for rise, fall in pulses:
+        if rise > EDGE:
+            points += [(rise - EDGE / 2, low), (rise + EDGE / 2, high)]
+        points += [(fall - EDGE / 2, high), (fall + EDGE / 2, low)]
+    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
+
+
+def code_pwl(codes, bit, vdd):
+    """One ICP bit over the plan, inverted for its bench gate."""
+    points = []
+    level = None
+    for time, code in codes:
+        value = 0.0 if (code >> bit) & 1 else vdd
+        if level is None:
+            points.append((0.0, value))
+        elif value != level:
+            points += [(time - EDGE / 2, level), (time + EDGE / 2, value)]
+        level = value
+    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
+
+
+def deck_text(header, netlist, vdd, start):
+    up, dn, ckadc, codes = schedule()
+    stop = FIRST_EDGE + len(PLAN) * T_REF - 0.5e-9
+    therm = " ".join(f"Q{i}" for i in range(19))
+    lines = ["* bias: k from the DN drop", f'.include "{header}"', f'.include "{netlist}"',
+             f'.include "{ROOT / "ip" / "atc_adc.sp"}"', *GATE, bias_start.OPTIONS,
+             f"Vdd vdd 0 {vdd}", f"Vddbias vddbias 0 {vdd}",
+             "* REFERENCE",
+             f"Vref refsrc 0 pwl({bias_start.reference_source(vdd, stop)})",
+             "Rref refsrc refin 100", "Xrefbuf vdd 0 refin REF atc_refbuf",
+             "* ICP CODE"]
+    for bit in range(6):
+        lines += [f"VICP{bit} icpsrc{bit} 0 pwl({code_pwl(codes, bit, vdd)})",
+                  f"RICP{bit} icpsrc{bit} icpin{bit} {{200*rfac}}", f"CICP{bit} icpin{bit} 0 {{0.15f*wfac}}",
+                  f"XICP{bit} vdd 0 icpin{bit} ICP{bit} bench_gate"]
+    lines += ["* PUMP AND ADC CONTROLS"]
+    controls = [("UP", up, 3), ("DN", dn, 3), ("CKADC", ckadc, 12),
+                ("PRE", [(0.0, FIRST_EDGE + PRE_RELEASE)], 3)]  # held from the start
+    for name, pulses, fins in controls:
+        lines += [f"V{name} {name.lower()}src 0 pwl({pulses_pwl(pulses, vdd)})",
+                  f"R{name} {name.lower()}src {name.lower()}in {{200*rfac}}",
+                  f"C{name} {name.lower()}in 0 {{0.15f*wfac}}",
+                  f"X{name} vdd 0 {name.lower()}in {name} bench_gate fins={fins}",
+                  f"CW{name} {name} 0 {{1f*wfac}}"]
+    lines += ["* BLOCKS",
+              "Xbias vddbias 0 REF ICP0 ICP1 ICP2 ICP3 ICP4 ICP5 IBP IBN VRH VRL VMID atc_bias",
+              "Xcp vdd 0 UP DN IBP IBN PRE VMID VC atc_cp",
+              f"Xadc vdd 0 CKADC VC VRH VRL {therm} atc_adc"]
+    lines += [f"Xload{i} vdd 0 Q{i} qload{i} bench_gate" for i in range(19)]
+    start = start | {"vddbias": vdd}
+    settled = [f"v({name})={value:.6f}" for name, value in start.items()]
+    lines += [".ic " + " ".join(settled[k:k + 8]) for k in range(0, len(settled), 8)]
+    lines += [".control", f"tran 1p {stop:.6e} 0 2p", "set wr_vecnames", "set wr_singlescale",
+              "option numdgt=10",
+              "wrdata waves.txt v(VC) v(VRH) v(VRL) v(VMID) v(DN) v(UP) v(CKADC) i(Vddbias)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# MEASUREMENT
+
+def read_waves(path):
+    rows = Path(path).read_text().split("\n")
+    names = [name.lower() for name in rows[0].split()]
+    data = np.array([[float(word) for word in row.split()] for row in rows[1:] if row.strip()])
+    if data.ndim != 2 or data.shape[1] != len(names) or len(data) < 10:
+        raise ValueError(f"{path}: no table of {len(names)} columns")
+    return {name: data[:, k] for k, name in enumerate(names)}
+
+
+def crossing(time, signal, level, rising, after, before):
+    """First crossing of level in the given direction inside (after, before)."""
+    inside = np.nonzero((time > after) & (time < before))[0]
+    for k in inside[1:]:
+        a, b = signal[k - 1], signal[k]
+        if (rising and a < level <= b) or (not rising and a > level >= b):
+            return time[k - 1] + (level - a) / (b - a) * (time[k] - time[k - 1])
+    raise ValueError(f"no {'rising' if rising else 'falling'} crossing of {level:.3f} V "
+                     f"between {after * 1e9:.3f} and {before * 1e9:.3f} ns")
+
+
+def value_at(time, signal, when):
+    if not time[0] <= when <= time[-1]:
+        raise ValueError(f"{when * 1e9:.3f} ns is outside the run")
+    return float(np.interp(when, time, signal))
+
+
+def mean_over(time, signal, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise ValueError(f"no samples between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    return float(np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def drop_gain(time, vc, dn, vrh, vrl, vdd, window, code):
+    """k from one DN pulse: the VC drop in ladder steps over six DCO periods of Nint x fref.
+
+    VC is read before the comparator clock rises and after DN has ended, and the drop is
+    scaled from the pulse's width at the pump's DN pin to exactly T_OC.
+    """
+    start, stop = window
+    rise = crossing(time, dn, vdd / 2, True, start, stop)
+    fall = crossing(time, dn, vdd / 2, False, rise, stop)
+    width = fall - rise
+    if not 0.5 * t_oc(code) < width < 1.5 * t_oc(code):
+        raise ValueError(f"DN is {width * 1e12:.1f} ps wide, T_OC is {t_oc(code) * 1e12:.1f} ps")
+    before = rise - (DN_AFTER_DIV - CKADC_AFTER_DIV) - 30e-12
+    after = fall + SETTLE
+    leak = (value_at(time, vc, after + 300e-12) - value_at(time, vc, after)) / 300e-12
+    drop = value_at(time, vc, before) - value_at(time, vc, after) + leak * (after - before)
+    delta = mean_over(time, vrh - vrl, rise, fall) / 5
+    if not drop > 0 or not delta > 0:
+        raise ValueError(f"no drop on VC ({drop * 1e3:.2f} mV) or no ladder span ({delta * 1e3:.2f} mV)")
+    return drop / delta / M_CYCLES * t_oc(code) / width, delta, width
+
+
+def rise_gain(time, vc, up, vrh, vrl, vdd, window, code):
+    """The same gain from the UP pulse of the period, for the pump's up/down balance."""
+    start, stop = window
+    rise = crossing(time, up, vdd / 2, True, start, stop)
+    fall = crossing(time, up, vdd / 2, False, rise, stop)
+    before = rise - 100e-12
+    after = fall + CKADC_AFTER_DIV - 40e-12
+    gain = value_at(time, vc, after) - value_at(time, vc, before)
+    delta = mean_over(time, vrh - vrl, rise, fall) / 5
+    if not gain > 0 or not delta > 0:
+        raise ValueError(f"no rise on VC ({gain * 1e3:.2f} mV)")
+    return gain / delta / M_CYCLES * t_oc(code) / (fall - rise)
+
+
+def supply_power(time, current, vdd, start):
+    """Mean power of one supply over a period, and the part above its level in a quiet stretch."""
+    total = -mean_over(time, current, start, start + T_REF) * vdd
+    quiet = -mean_over(time, current, start + 1.3e-9, start + 1.8e-9) * vdd
+    return total, total - quiet
+
+
+def figures(waves, vdd):
+    time = waves["time"]
+    vc, dn, up = waves["v(vc)"], waves["v(dn)"], waves["v(up)"]
+    vrh, vrl = waves["v(vrh)"], waves["v(vrl)"]
+    found = {}
+    for code, period in MEASURED.items():
+        window = (FIRST_EDGE + period * T_REF, FIRST_EDGE + (period + 1) * T_REF)
+        k, delta, width = drop_gain(time, vc, dn, vrh, vrl, vdd, window, code)
+        k_up = rise_gain(time, vc, up, vrh, vrl, vdd, window, code)
+        suffix = "" if code == MAIN_CODE else str(code)
+        found[f"k{suffix}"] = k
+        found[f"k_up{suffix}"] = k_up
+        if code == MAIN_CODE:
+            found["delta_mv"] = delta * 1e3
+            found["dn_width_ps"] = width * 1e12
+            found["updown_mismatch_pct"] = (k_up / k - 1) * 100
+    idle = FIRST_EDGE + IDLE * T_REF
+    found["vmid_v"] = mean_over(time, waves["v(vmid)"], idle, idle + T_REF)
+    found["vrh_v"] = mean_over(time, vrh, idle, idle + T_REF)
+    found["vrl_v"] = mean_over(time, vrl, idle, idle + T_REF)
+    total, clock = supply_power(time, waves["i(vddbias)"], vdd, idle - 0.5e-9)
+    found["bias_power_uw"] = total * 1e6
+    found["bias_clock_power_uw"] = clock * 1e6
+    return found
+
+
+def main():
+    header, netlist, workdir = Path(env("SIGNOFF_HEADER")), Path(env("SIGNOFF_NETLIST")), Path(env("SIGNOFF_DIR"))
+    vdd = float(env("SIGNOFF_VDD"))
+    start = bias_start.settle(header, netlist, workdir, vdd, PLAN[0][0], ladder="xadc")
+    deck = workdir / "bias.sp"
+    deck.write_text(deck_text(header, netlist, vdd, start))
+    log = workdir / "bias.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=out, stderr=subprocess.STDOUT,
+                              timeout=25 * 60)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or "aborted" in text or "Timestep too small" in text:
+        raise SystemExit(f"bias bench: ngspice failed (exit {done.returncode}); see {log}")
+    try:
+        found = figures(read_waves(workdir / "waves.txt"), vdd)
+    except ValueError as error:
+        raise SystemExit(f"bias bench: {error}") from None
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

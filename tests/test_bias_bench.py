@@ -1,0 +1,146 @@
+import numpy as np
+import pytest
+
+from bench import bias, cp
+
+VDD = 0.7
+DELTA = 0.032
+
+
+def _ramp(time, start, stop, low=0.0, high=VDD, edge=20e-12):
+    """A pulse with linear edges centred on start and stop."""
+    return np.interp(time, [start - edge / 2, start + edge / 2, stop - edge / 2, stop + edge / 2],
+                     [low, high, high, low])
+
+
+def _period(k, width, leak=0.0):
+    """VC falling at the rate of gain k while DN is high, with an optional steady leak."""
+    time = np.arange(0, 4e-9, 1e-12)
+    start = 1.0e-9
+    dn = _ramp(time, start, start + width)
+    rate = 6 * k * DELTA / bias.t_oc(20)
+    vc = 0.42 - rate * np.clip(time - start, 0, width) + leak * time
+    vrh = np.full_like(time, 0.50)
+    vrl = vrh - 5 * DELTA
+    return time, vc, dn, vrh, vrl
+
+
+# GAIN FROM THE DN DROP
+
+def test_drop_gain_reads_k_and_delta():
+    time, vc, dn, vrh, vrl = _period(0.95, bias.t_oc(20))
+    k, delta, width = bias.drop_gain(time, vc, dn, vrh, vrl, VDD, (0.5e-9, 3.9e-9), 20)
+    assert k == pytest.approx(0.95, rel=2e-3)
+    assert delta == pytest.approx(DELTA)
+    assert width == pytest.approx(1.2e-9, abs=1e-12)
+
+
+def test_drop_gain_scales_a_short_pulse_to_six_periods():
+    time, vc, dn, vrh, vrl = _period(0.95, 1.1e-9)
+    k, _delta, _width = bias.drop_gain(time, vc, dn, vrh, vrl, VDD, (0.5e-9, 3.9e-9), 20)
+    assert k == pytest.approx(0.95, rel=2e-3)
+
+
+def test_drop_gain_takes_off_a_steady_leak():
+    time, vc, dn, vrh, vrl = _period(0.95, bias.t_oc(20), leak=2e6)
+    k, _delta, _width = bias.drop_gain(time, vc, dn, vrh, vrl, VDD, (0.5e-9, 3.9e-9), 20)
+    assert k == pytest.approx(0.95, rel=2e-3)
+
+
+def test_drop_gain_uses_the_code_for_t_oc():
+    time, vc, dn, vrh, vrl = _period(0.95, bias.t_oc(20))
+    k, _delta, _width = bias.drop_gain(time, vc, dn, vrh, vrl, VDD, (0.5e-9, 3.9e-9), 24)
+    assert k == pytest.approx(0.95 * 20 / 24, rel=2e-3)
+
+
+def test_drop_gain_fails_without_a_dn_pulse():
+    time, vc, _dn, vrh, vrl = _period(0.95, bias.t_oc(20))
+    with pytest.raises(ValueError):
+        bias.drop_gain(time, vc, np.zeros_like(time), vrh, vrl, VDD, (0.5e-9, 3.9e-9), 20)
+
+
+def test_drop_gain_fails_when_vc_rises_under_dn():
+    time, vc, dn, vrh, vrl = _period(-0.5, bias.t_oc(20))
+    with pytest.raises(ValueError):
+        bias.drop_gain(time, vc, dn, vrh, vrl, VDD, (0.5e-9, 3.9e-9), 20)
+
+
+def test_rise_gain_reads_the_up_pulse():
+    time = np.arange(0, 4e-9, 1e-12)
+    up = _ramp(time, 1.0e-9, 2.2e-9)
+    rate = 6 * 0.9 * DELTA / bias.t_oc(20)
+    vc = 0.24 + rate * np.clip(time - 1.0e-9, 0, 1.2e-9)
+    vrh = np.full_like(time, 0.50)
+    gain = bias.rise_gain(time, vc, up, vrh, vrh - 5 * DELTA, VDD, (0.5e-9, 3.9e-9), 20)
+    assert gain == pytest.approx(0.9, rel=2e-3)
+
+
+# STIMULUS
+
+def test_pulses_pwl_inverts_for_the_bench_gate():
+    words = bias.pulses_pwl([(1e-9, 2e-9)], VDD).split()
+    values = [float(v) for v in words[1::2]]
+    assert values == [VDD, VDD, 0.0, 0.0, VDD]
+
+
+def test_pulses_pwl_starts_high_for_a_pulse_held_from_zero():
+    words = bias.pulses_pwl([(0.0, 2e-9)], VDD).split()
+    times = [float(t) for t in words[0::2]]
+    assert float(words[1]) == 0.0
+    assert times == sorted(times) and times[0] == 0.0
+
+
+def test_code_pwl_switches_only_the_bits_that_change():
+    codes = [(0.5e-9, 20), (8.5e-9, 16), (16.5e-9, 24)]
+    assert bias.code_pwl(codes, 4, VDD) == f"{0:.6e} 0"
+    bit3 = bias.code_pwl(codes, 3, VDD).split()
+    assert [float(v) for v in bit3[1::2]] == [VDD, VDD, 0.0]
+
+
+def test_crossing_finds_the_edge_in_the_asked_direction():
+    time = np.arange(0, 3e-9, 1e-12)
+    signal = _ramp(time, 1e-9, 2e-9)
+    assert bias.crossing(time, signal, VDD / 2, True, 0, 3e-9) == pytest.approx(1e-9, abs=1e-13)
+    assert bias.crossing(time, signal, VDD / 2, False, 0, 3e-9) == pytest.approx(2e-9, abs=1e-13)
+
+
+# PUMP CURRENTS
+
+def _holding_current(up_amps, dn_amps, base=1e-6):
+    edge = 5e-9
+    time = np.arange(edge - 1e-9, edge + 3e-9, 1e-12)
+    up = _ramp(time, edge + cp.UP_PULSE[0], edge + cp.UP_PULSE[1])
+    dn = _ramp(time, edge + cp.DN_PULSE[0], edge + cp.DN_PULSE[1])
+    current = base + up_amps * up / VDD - dn_amps * dn / VDD
+    return time, current, up, dn, edge
+
+
+def test_pulse_currents_read_up_and_down_with_the_base_taken_off():
+    time, current, up, dn, edge = _holding_current(52e-6, 48e-6)
+    up_amps, dn_amps = cp.pulse_currents(time, current, up, dn, VDD, edge)
+    assert up_amps == pytest.approx(52e-6, rel=1e-3)
+    assert dn_amps == pytest.approx(48e-6, rel=1e-3)
+
+
+def test_pulse_currents_fail_without_a_dn_pulse():
+    time, current, up, _dn, edge = _holding_current(52e-6, 48e-6)
+    with pytest.raises(ValueError):
+        cp.pulse_currents(time, current, up, np.zeros_like(up), VDD, edge)
+
+
+def test_worst_error_picks_the_largest_deviation_either_way():
+    assert cp.worst_error([50.0, 49.0, 52.0], 1) == pytest.approx(100 * 3 / 49)
+    assert cp.worst_error([52.0, 49.0, 50.0], 1) == pytest.approx(100 * 3 / 49)
+    assert cp.worst_error([46.0, 49.0, 50.0], 1) == pytest.approx(100 * 3 / 49)
+
+
+def test_worst_error_refuses_a_current_that_is_not_positive():
+    with pytest.raises(ValueError):
+        cp.worst_error([50.0, 49.0, -1.0], 1)
+
+
+def test_read_waves_fails_on_a_garbled_table(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text("time v(vc) v(dn)\n" + "1e-12 0.4 0\n" * 12 + "2e-12 0.4\n")
+    with pytest.raises(ValueError):
+        bias.read_waves(path)
