@@ -14,7 +14,7 @@ F_REF = 250e6
 T_REF = 1 / F_REF
 FIRST_EDGE = 1e-9  # first rising REF edge of the loop decks
 EDGE_TIME = 20e-12
-CYCLES = 100  # the reference loop settles in about 40 periods at every corner
+CYCLES = 125  # the reference loop slews for some 180 ns and settles by 350 ns at tt
 CHECK_CYCLES = 4  # the state this many periods earlier must agree
 TOLERANCE = 0.5e-3  # volts, on every node, between the two readings
 # Newton stops with "timestep too small" on the reference input a few cycles in with a

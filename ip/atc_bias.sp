@@ -39,56 +39,62 @@ CWSAMPLELATE SAMPLELATE VSS {0.15f*wfac}
 CWDUMPLATE DUMPLATE VSS {0.15f*wfac}
 
 * SWITCHED-CAPACITOR RESISTOR
-* CS takes VQUARTER x CS of charge from SREF every reference period, so the
-* master current is VQUARTER x CS x fref. Delta comes from the same divider,
-* which makes k a capacitor ratio. CSREF smooths SREF and sets the loop's
-* second pole.
-NSAMPLE SREF SAMPLE CTOP VSS nmos_slvt l=20n nfin=8 $ settles CS well inside half a period at ss
+* CS takes VRL x CS of charge from SREF every reference period, so the master
+* current is VRL x CS x fref. Delta comes from the same divider, which makes k a
+* capacitor ratio. SREF sits at VRL so that the master's drain-source voltage is
+* near the DAC's. CSREF smooths SREF and sets the loop's second pole.
+NSAMPLEN SREF SAMPLE CTOP VSS nmos_slvt l=20n nfin=16 $ 0.34 V of drive at ss, settles CS in 0.2 ns
+NSAMPLEP SREF SAMPLEB CTOP VDD pmos_slvt l=20n nfin=16 $ completes the gate near mid-rail
 NDUMP CTOP DUMP VSS VSS nmos_slvt l=20n nfin=8 $ empties CS to ground
-CS CTOP VSS {247f*cfac}
+CS CTOP VSS {126f*cfac}
 CSREF SREF VSS {1p*cfac}
 CWCTOP CTOP VSS {0.15f*wfac}
 
 * REFERENCE CURRENT
-* The amplifier drives the master's gate so that the average of SREF is VQUARTER.
+* The amplifier drives the master's gate so that the average of SREF is VRL.
 NTAIL TAIL VRL VDD VDD pmos_lvt l=100n nfin=4 $ a few uA, no start-up needed
-NINSENSE OTAM SREF TAIL VDD pmos_slvt l=60n nfin=8 $ input near 0.17 V needs a PMOS pair
-NINREF REFG VQUARTER TAIL VDD pmos_slvt l=60n nfin=8 $ matches NINSENSE
+NINSENSE OTAM SREF TAIL VDD pmos_slvt l=60n nfin=8 $ PMOS pair, tail near 0.52 V at ss
+NINREF REFG VRL TAIL VDD pmos_slvt l=60n nfin=8 $ matches NINSENSE
 NLOADM OTAM OTAM VSS VSS nmos_lvt l=100n nfin=4 $ mirror load
 NLOADO REFG OTAM VSS VSS nmos_lvt l=100n nfin=4 $ matches NLOADM
-CREFG REFG VDD {2p*cfac}
+RZERO REFG REFGZ {17k*rfac}
+CREFG REFGZ VDD {2p*cfac}
+CREFGRIPPLE REFG VDD {2p*cfac}
 CWTAIL TAIL VSS {0.15f*wfac}
 CWOTAM OTAM VSS {0.15f*wfac}
 CWSREF SREF VSS {0.15f*wfac}
 CWREFG REFG VSS {1f*wfac}
+CWREFGZ REFGZ VSS {0.15f*wfac}
 
 * CURRENT DAC
-* Unit: 4 fins of the master's 16 at 2.5 uA; ICP = 20 gives 50 uA.
+* Unit: 4 fins of the master's 16 at 2.5 uA; ICP = 20 gives 50 uA. Each bit
+* switches its gate between REFG and VDD, so no switch sits in series with the
+* drain, where the sources have only 0.2 V above IBN at ss.
 NMASTER SREF REFG VDD VDD pmos_lvt l=200n nfin=16 $ 4 units
-NBIT0 D0 REFG VDD VDD pmos_lvt l=200n nfin=4 $ 1 unit
-NBIT1 D1 REFG VDD VDD pmos_lvt l=200n nfin=8 $ 2 units
-NBIT2 D2 REFG VDD VDD pmos_lvt l=200n nfin=16 $ 4 units
-NBIT3 D3 REFG VDD VDD pmos_lvt l=200n nfin=32 $ 8 units
-NBIT4 D4 REFG VDD VDD pmos_lvt l=200n nfin=64 $ 16 units
-NBIT5 D5 REFG VDD VDD pmos_lvt l=200n nfin=128 $ 32 units
+NBIT0 IBN G0 VDD VDD pmos_lvt l=200n nfin=4 $ 1 unit
+NBIT1 IBN G1 VDD VDD pmos_lvt l=200n nfin=8 $ 2 units
+NBIT2 IBN G2 VDD VDD pmos_lvt l=200n nfin=16 $ 4 units
+NBIT3 IBN G3 VDD VDD pmos_lvt l=200n nfin=32 $ 8 units
+NBIT4 IBN G4 VDD VDD pmos_lvt l=200n nfin=64 $ 16 units
+NBIT5 IBN G5 VDD VDD pmos_lvt l=200n nfin=128 $ 32 units
 XINV0 VDD VSS ICP0 ICPN0 atc_bias_inv
 XINV1 VDD VSS ICP1 ICPN1 atc_bias_inv
 XINV2 VDD VSS ICP2 ICPN2 atc_bias_inv
 XINV3 VDD VSS ICP3 ICPN3 atc_bias_inv
 XINV4 VDD VSS ICP4 ICPN4 atc_bias_inv
 XINV5 VDD VSS ICP5 ICPN5 atc_bias_inv
-NSWITCH0 IBN ICPN0 D0 VDD pmos_slvt l=20n nfin=1 $ drop under 10 mV
-NSWITCH1 IBN ICPN1 D1 VDD pmos_slvt l=20n nfin=1 $ drop under 10 mV
-NSWITCH2 IBN ICPN2 D2 VDD pmos_slvt l=20n nfin=2 $ scaled with the bit
-NSWITCH3 IBN ICPN3 D3 VDD pmos_slvt l=20n nfin=4 $ scaled with the bit
-NSWITCH4 IBN ICPN4 D4 VDD pmos_slvt l=20n nfin=8 $ scaled with the bit
-NSWITCH5 IBN ICPN5 D5 VDD pmos_slvt l=20n nfin=16 $ scaled with the bit
-CWD0 D0 VSS {0.15f*wfac}
-CWD1 D1 VSS {0.15f*wfac}
-CWD2 D2 VSS {0.15f*wfac}
-CWD3 D3 VSS {0.15f*wfac}
-CWD4 D4 VSS {0.15f*wfac}
-CWD5 D5 VSS {0.15f*wfac}
+XSELECT0 VDD VSS ICP0 ICPN0 REFG G0 atc_bias_select
+XSELECT1 VDD VSS ICP1 ICPN1 REFG G1 atc_bias_select
+XSELECT2 VDD VSS ICP2 ICPN2 REFG G2 atc_bias_select
+XSELECT3 VDD VSS ICP3 ICPN3 REFG G3 atc_bias_select
+XSELECT4 VDD VSS ICP4 ICPN4 REFG G4 atc_bias_select
+XSELECT5 VDD VSS ICP5 ICPN5 REFG G5 atc_bias_select
+CWG0 G0 VSS {0.15f*wfac}
+CWG1 G1 VSS {0.15f*wfac}
+CWG2 G2 VSS {0.15f*wfac}
+CWG3 G3 VSS {0.15f*wfac}
+CWG4 G4 VSS {0.15f*wfac}
+CWG5 G5 VSS {0.15f*wfac}
 CWICPN0 ICPN0 VSS {0.15f*wfac}
 CWICPN1 ICPN1 VSS {0.15f*wfac}
 CWICPN2 ICPN2 VSS {0.15f*wfac}
@@ -147,3 +153,9 @@ NNA Y A VSS VSS nmos_rvt l=20n nfin=1
 NNB Y B VSS VSS nmos_rvt l=20n nfin=1
 CWMID MID VSS {0.15f*wfac}
 .ends atc_bias_nor
+
+.subckt atc_bias_select VDD VSS ON ONB LINE G
+NPASSN LINE ON G VSS nmos_rvt l=20n nfin=1 $ static, carries no current
+NPASSP LINE ONB G VDD pmos_rvt l=20n nfin=1 $ static, carries no current
+NOFF G ON VDD VDD pmos_rvt l=20n nfin=1 $ holds an unused bit off
+.ends atc_bias_select
