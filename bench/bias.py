@@ -167,7 +167,7 @@ def value_at(time, signal, when):
 
 def mean_over(time, signal, start, stop):
     inside = (time >= start) & (time <= stop)
-    if inside.sum() < 2:
+    if time[0] > start or time[-1] < stop or inside.sum() < 2:
         raise ValueError(f"no samples between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
     return float(np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 

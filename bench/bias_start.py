@@ -118,9 +118,8 @@ def settle(header, netlist, workdir, vdd, code, cycles=CYCLES, ladder=None):
     The keys name the nodes as a loop deck does when it places the bias as Xbias and
     the pump as Xcp with PRE held and the reference's first rise at 1 ns. The supply
     node vdd is among them: with uic, a capacitor to a supply node left out of .ic
-    starts as if that node were at ground. With ladder
-    set to an instance path (xadc for an ADC placed as Xadc), the ladder's taps and
-    filter nodes are returned under that path too.
+    starts as if that node were at ground. With ladder set to an instance path (xadc
+    for an ADC placed as Xadc), the ladder's taps and filter nodes come under that path.
     """
     workdir = Path(workdir)
     deck = workdir / "bias_start.sp"
@@ -140,13 +139,16 @@ def settle(header, netlist, workdir, vdd, code, cycles=CYCLES, ladder=None):
         state = steady_state(first, last)
     except ValueError as error:
         raise SystemExit(f"bias start: {error}") from None
+    return loop_nodes(state, ladder)
+
+
+def loop_nodes(state, ladder=None):
+    """The nodes that a loop deck places under the same names, and the ladder's under its path."""
     found = {name: value for name, value in state.items()
              if name in ("vdd", "pre", "ibp", "ibn", "vrh", "vrl", "vmid", "vc")
              or name.startswith(("xbias.", "xcp.")) or name[:3] == "icp" and name[3:].isdigit()}
     if ladder:
         for name, value in state.items():
-            if name.startswith("xladder."):
-                found[f"{ladder}.{name}"] = value
-            elif name[0] == "t" and name[1:].isdigit():
+            if name.startswith("xladder.") or name[0] == "t" and name[1:].isdigit():
                 found[f"{ladder}.{name}"] = value
     return found

@@ -4,14 +4,11 @@
 * REFERENCE DIVIDER
 * 40 uA with the 20 kohm ladder across VRH-VRL: VRH 0.50, VMID 0.42 and
 * VRL 0.34 V at 0.7 V. VMID is the middle of the upper pair and of the
-* ladder; VQUARTER (0.17 V) sets the reference current.
+* ladder; VRL also sets the reference current.
 RTOP VDD VRH {5k*rfac}
 RUPPER VRH VMID {2.5k*rfac}
 RLOWER VMID VRL {2.5k*rfac}
-RBOTTOMA VRL VQUARTER {4.25k*rfac}
-RBOTTOMB VQUARTER VSS {4.25k*rfac}
-CVQUARTER VQUARTER VSS {200f*cfac}
-CWVQUARTER VQUARTER VSS {0.15f*wfac}
+RBOTTOM VRL VSS {8.5k*rfac}
 CVRH VRH VSS {500f*cfac}
 CVMID VMID VSS {500f*cfac}
 CVRL VRL VSS {500f*cfac}
@@ -21,8 +18,8 @@ CVRL VRL VSS {500f*cfac}
 * on CKREF, so the reference clock sees a single small gate.
 NCKINP CKB CKREF VDD VDD pmos_rvt l=20n nfin=1 $ one small gate on CKREF
 NCKINN CKB CKREF VSS VSS nmos_rvt l=20n nfin=1 $ one small gate on CKREF
-NCKP CK CKB VDD VDD pmos_rvt l=20n nfin=2
-NCKN CK CKB VSS VSS nmos_rvt l=20n nfin=2
+NCKP CK CKB VDD VDD pmos_rvt l=20n nfin=2 $ drives one phase gate
+NCKN CK CKB VSS VSS nmos_rvt l=20n nfin=2 $ drives one phase gate
 XSAMPLEGATE VDD VSS CKB DUMPLATE SAMPLE atc_bias_nor
 XDUMPGATE VDD VSS CK SAMPLELATE DUMP atc_bias_nor
 XSAMPLEDELAYA VDD VSS SAMPLE SAMPLEB atc_bias_inv
@@ -142,15 +139,15 @@ CWVMID VMID VSS {1f*wfac}
 
 * GATES
 .subckt atc_bias_inv VDD VSS A Y
-NP Y A VDD VDD pmos_rvt l=20n nfin=2 $ static code bit, drive not critical
-NN Y A VSS VSS nmos_rvt l=20n nfin=2 $ static code bit, drive not critical
+NP Y A VDD VDD pmos_rvt l=20n nfin=2 $ code bit or phase delay, light load
+NN Y A VSS VSS nmos_rvt l=20n nfin=2 $ code bit or phase delay, light load
 .ends atc_bias_inv
 
 .subckt atc_bias_nor VDD VSS A B Y
-NPA MID A VDD VDD pmos_rvt l=20n nfin=2
-NPB Y B MID VDD pmos_rvt l=20n nfin=2
-NNA Y A VSS VSS nmos_rvt l=20n nfin=1
-NNB Y B VSS VSS nmos_rvt l=20n nfin=1
+NPA MID A VDD VDD pmos_rvt l=20n nfin=2 $ series pair, rise near the fall
+NPB Y B MID VDD pmos_rvt l=20n nfin=2 $ series pair, rise near the fall
+NNA Y A VSS VSS nmos_rvt l=20n nfin=1 $ one switch gate and a delay inverter
+NNB Y B VSS VSS nmos_rvt l=20n nfin=1 $ one switch gate and a delay inverter
 CWMID MID VSS {0.15f*wfac}
 .ends atc_bias_nor
 

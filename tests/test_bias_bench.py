@@ -144,3 +144,21 @@ def test_read_waves_fails_on_a_garbled_table(tmp_path):
     path.write_text("time v(vc) v(dn)\n" + "1e-12 0.4 0\n" * 12 + "2e-12 0.4\n")
     with pytest.raises(ValueError):
         bias.read_waves(path)
+
+
+# POWER
+
+def test_supply_power_splits_the_clocked_charge_from_the_static_current():
+    start = 10e-9
+    time = np.arange(start - 1e-9, start + 5e-9, 1e-12)
+    spike = np.where((time > start + 0.5e-9) & (time <= start + 0.55e-9), 200e-6, 0.0)  # 10 fC
+    current = -(100e-6 + spike)  # ngspice's supply current flows into its + terminal
+    total, clock = bias.supply_power(time, current, VDD, start)
+    assert total == pytest.approx(VDD * (100e-6 + 10e-15 / bias.T_REF), rel=1e-3)
+    assert clock == pytest.approx(VDD * 10e-15 / bias.T_REF, rel=2e-2)
+
+
+def test_supply_power_fails_outside_the_run():
+    time = np.arange(0, 3e-9, 1e-12)
+    with pytest.raises(ValueError):
+        bias.supply_power(time, -np.ones_like(time) * 1e-4, VDD, 1e-9)

@@ -85,3 +85,21 @@ def test_deck_reads_whole_periods():
     text = bias_start.deck_text("h.sp", "n.sp", 0.7, 20, cycles=10, check_cycles=2)
     assert "tran 1p 4.000000e-08 3.199800e-08" in text
     assert "Vmark mark 0 pwl(0 0 3.200000e-08 0" in text
+
+
+# NODES FOR THE LOOP DECK
+
+STATE = {"vdd": 0.7, "ref": 0.0, "refin": 0.0, "xrefbuf.mid": 0.7, "icp2": 0.7, "icpx": 0.1, "ibn": 0.40,
+         "xbias.sref": 0.34, "xcp.xn": 0.0, "t3": 0.36, "tail": 0.5, "xladder.tap3": 0.36, "vc": 0.42}
+
+
+def test_loop_nodes_keep_the_blocks_supply_and_code_but_not_the_reference_buffer():
+    found = bias_start.loop_nodes(STATE)
+    assert set(found) == {"vdd", "icp2", "ibn", "xbias.sref", "xcp.xn", "vc"}
+
+
+def test_loop_nodes_put_the_ladder_under_its_instance():
+    found = bias_start.loop_nodes(STATE, ladder="xadc")
+    assert found["xadc.t3"] == pytest.approx(0.36)
+    assert found["xadc.xladder.tap3"] == pytest.approx(0.36)
+    assert "xadc.tail" not in found and "t3" not in found

@@ -10,8 +10,8 @@ scale with VDD, so k goes as 1/(rfac x cfac) (DR-4). Bias bench (schematic):
 | ss | 45.0 uA | 30.4 mV | 0.750 |
 | ff | 67.8 uA | 33.6 mV | 1.208 |
 
-The row k_fdc (0.9-1.05) is met at tt only. The fix is the planned switched-capacitor
-resistor clocked by CKREF, which makes k a capacitor ratio. CKREF is already a port.
+The row k_fdc (0.9-1.05) was met at tt only, and these figures counted 360 fF on VC
+where the pump sees about 328 fF while the comparators' clock is low (DR-13).
 We also keep the DAC's compression in view. ICP = 63 gives 115 uA at tt and only 69 uA
 at ss, because the DAC's devices run out of drain-source voltage above the IBN diode.
 The loop's codes (16-24) stay in the linear part at tt.
@@ -23,3 +23,10 @@ converge ("trouble with node b0drive"). `reset` before each case did not help ei
 The bench now solves each code with both paths off and switches UP (and DN at code
 20) on in a short transient, reading the settled current at its end. Code 1 is left
 out: at ff even its operating point with both paths off fails to converge.
+
+## Outcome
+The reference current now comes from a capacitor switched by CKREF, and the bias bench
+reads k from the DN drop with atc_adc on VC (doc/attempts/k_fdc-1.md). From the transistor
+schematic at ICP = 20, k is 0.956 at tt, 0.916 at ss and 0.952 at ff. The operating-point workaround
+above no longer applies, since the bias and pump benches start from the periodic steady
+state of bench/bias_start.py.

@@ -13,7 +13,7 @@ also fires the one-shot, which clocks the ADC and then sinks Icp for six DCO per
 | atc_pd | two kit DFFASRHQNx1, reset through an OR and two inverters. UP = Q(up) and not Q(div), so the reset loop is not in the UP path |
 | atc_oneshot | DIV sets an ARM flip-flop. A six-stage token chain on CKDCO clears ARM and ends DN, and DN comes from its own flip-flop. CKADC is ARM through two inverters and a buffer (INVx2, INVx6) |
 | atc_cp | long sources (lvt, 200 nm, 40 fins) whose wide cascodes are the switches. Their gates move between a cascode bias and the rail. A PRE transmission gate to VMID, with PRE also keeping both paths off. 300 fF to VSS |
-| atc_bias | VDD divider for VRH, VMID, VRL and VQUARTER. An amplifier and PMOS master set 8 units of 2.77 uA on RREF. A binary DAC (ICP[5:0]) feeds wide-swing cascode diodes that copy the pump's paths (IBN, IBP) |
+| atc_bias | VDD divider for VRH, VMID, VRL and VQUARTER. An amplifier and PMOS master hold the average of SREF at VRL, where a 126 fF capacitor switched by CKREF (non-overlapping phases from own gates) draws VRL x CS x fref: 4 units of 2.5 uA. A binary DAC (ICP[5:0]) of gate-switched units feeds wide-swing cascode diodes that copy the pump's paths (IBN, IBP) |
 
 ## Figures at tt (schematic)
 
@@ -27,13 +27,13 @@ also fires the one-shot, which clocks the ADC and then sinks Icp for six DCO per
 | CKADC after UP falls | 60 ps | oneshot |
 | d2 (DIV to DN) | 200 ps at 5.0625 GHz, 169 ps at 6 GHz | oneshot |
 | CKADC width | 186 ps at 5.0625 GHz, 155 ps at 6 GHz | oneshot |
-| Icp up / down at VC = 0.32 V, 1 ns pulses | 53.8 / 51.9 uA | cp |
-| Icp error over 0.14-0.50 V | 4.3 % (ss 14.1 %) | cp |
-| up/down mismatch at the middle | 3.8 % | cp |
-| device capacitance on VC (both paths off) | 2.2 fF | cp |
-| Icp at ICP = 16 / 20 / 24 / 63 (DC, UP path) | 44.4 / 55.1 / 64.3 / 114.6 uA | bias |
-| k at ICP = 20 | 0.944 (ss 0.750, ff 1.208) | bias |
-| VRH / VMID / VRL, Delta | 0.50 / 0.42 / 0.34 V, 32.0 mV | bias |
+| Icp up / down at VC = 0.32 V, 1 ns pulses | 49.6 / 50.0 uA | cp |
+| Icp error over 0.14-0.50 V | 5.9 % (ss CP_SS %, ff CP_FF %) | cp |
+| up/down mismatch at the middle | −0.8 % | cp |
+| k from the DN drop at ICP = 16 / 20 / 24 | 0.970 / 0.956 / 0.933 | bias |
+| k at ICP = 20 | 0.956 (ss 0.916, ff 0.952) | bias |
+| VRH / VMID / VRL, Delta | 0.500 / 0.420 / 0.340 V, 31.99 mV | bias |
+| bias block supply, and its part above the static current | 144 uW, 0.32 uW | bias |
 
 The atc_pd row and the refbuf, pd and oneshot figures above were taken with kit
 flip-flops in the phase detector and the one-shot. The phase detector is now built of
@@ -49,12 +49,12 @@ of 11.47 ps at tt.
   transient) plus 5 fF of wire.
 - In the oneshot bench, DIV comes from a kit DFFHQNx1 on CKDCO and an INVx2. The
   margin of CKADC ahead of DN at 6 GHz (19 ps) depends on that clock-to-DIV delay.
-- The ladder is taken as 20 x 1 kohm between VRH and VRL.
+- The bias and cp benches load VC with atc_adc and its ladder, clocked once a period
+  between UP and DN, and drive CKREF through atc_refbuf as in the loop.
 - UP is loaded by an INVx2 in the pd bench. In the bias and cp benches the pump itself
   is the load.
 
 ## Open
 - cp_err misses at tt and ss (fdc-cp-linearity.md).
-- k_fdc misses at ss and ff until the switched-capacitor reference lands
-  (fdc-bias-corners.md).
+- k falls with the code, to 0.863 at ICP = 24 at ss (doc/attempts/k_fdc-1.md).
 - toc misses at ss, where the oneshot bench finds no complete DN pulse.
