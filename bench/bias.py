@@ -232,9 +232,9 @@ def figures(waves, vdd):
             found["dn_width_ps"] = width * 1e12
             found["updown_mismatch_pct"] = (k_up / k - 1) * 100
     idle = FIRST_EDGE + IDLE * T_REF
-    found["vmid_v"] = mean_over(time, waves["v(vmid)"], idle, idle + T_REF)
-    found["vrh_v"] = mean_over(time, vrh, idle, idle + T_REF)
-    found["vrl_v"] = mean_over(time, vrl, idle, idle + T_REF)
+    found["vmid_v"] = mean_over(time, waves["v(vmid)"], idle - 0.5e-9, idle + 3.5e-9)
+    found["vrh_v"] = mean_over(time, vrh, idle - 0.5e-9, idle + 3.5e-9)
+    found["vrl_v"] = mean_over(time, vrl, idle - 0.5e-9, idle + 3.5e-9)
     total, clock = supply_power(time, waves["i(vddbias)"], vdd, idle - 0.5e-9)
     found["bias_power_uw"] = total * 1e6
     found["bias_clock_power_uw"] = clock * 1e6

@@ -40,40 +40,43 @@ with the switched-capacitor bias is `signoff sim signoff/pll.toml cp --corner ss
   Δ = 32 mV fix the drop of 6kΔ), the ladder window and the trail.
 
 ## What the remaining error costs
-The error is a VC-dependent pump current, so the FDC's gain depends on where in the
-window each pulse runs. The estimate below is first order, by hand, from the cp bench's
-per-level currents at ss, and takes the loop to act on the charge of each period. The
-loop model's figures are pending.
+With the switched-capacitor bias the cp bench gives 5.9 % at tt, 17.3 % at ss and 3.7 %
+at ff (transistor schematic, atc_adc on VC). The error is a VC-dependent pump current,
+so the FDC's gain depends on where in the window each pulse runs. The estimate below is
+first order, by hand, from the cp bench's per-level currents, and takes the loop to act on
+the charge of each period. The loop model's figures are pending.
 
 Each DN pulse runs from the sample down by about 6kΔ (0.18 V), and each UP pulse ends at
-the next sample. Averaged over those spans, the currents at ss move with the sample
-across the 0.34–0.50 V window as follows (relative to the current at 0.32 V):
+the next sample. Averaged over those spans, the currents move with the sample across
+the 0.34–0.50 V window as follows (relative to the current at 0.32 V):
 
-| sample | DN over the 0.18 V below | UP over the 0.18 V below |
-|---|---|---|
-| 0.34 V | 0.977 | 1.004 |
-| 0.42 V | 1.000 | 0.994 |
-| 0.50 V | 1.013 | 0.956 |
+| sample | DN, tt | UP, tt | DN, ss | UP, ss | DN, ff | UP, ff |
+|---|---|---|---|---|---|---|
+| 0.34 V | 0.987 | 1.004 | 0.979 | 1.008 | 0.990 | 1.003 |
+| 0.42 V | 1.000 | 0.999 | 1.000 | 0.993 | 1.000 | 0.999 |
+| 0.50 V | 1.008 | 0.989 | 1.009 | 0.946 | 1.008 | 0.995 |
 
-- k spread. The gain the loop sees moves by about 4 % (DN) and 5 % (UP) across the
-  window at ss, on top of the corner figure of the bias bench. At tt the UP path is flat
-  within 2 % and DN moves by about 3 %.
-- QNC residue. The QNC assumes one gain for the whole window. A code-dependent gain error
-  ε leaves about ε of the quantisation error uncancelled, and a 1 % gain error over a
-  six-period pulse is 0.06 DCO periods of phase. Across the window at ss the difference
-  of the two spans' gains moves the measured phase by up to about 0.3 DCO periods
-  peak to peak (about 50 ps at 6 GHz), as a fixed function of the ADC code. That is of
-  the order of the quantisation error itself, so at ss the QNC would cancel only part of
-  it. Taken as an in-band share (4 MHz of the 125 MHz Nyquist band) of an error with
-  0.09 periods rms, it is some 2–3 ps rms at 6 GHz, against the 1.5 ps that the budget
-  gives the FDC after QNC. At tt the same estimate gives about half.
-- Fractional spur. The same error, a function of the code, turns the modulator's
-  periodic pattern at a fractional N into a phase tone at α·fref. A tone of A DCO periods
-  gives about 20·log10(π·A) dBc, so the stretch row of −40 dBc needs A below about
-  0.003 periods after the loop's filtering. Above the 4 MHz bandwidth the loop's
-  second-order roll-off attenuates the tone (35 dB at α = 0.125), and near-integer
-  channels, whose tone falls inside the bandwidth, get no help. There, a tone of even a
-  tenth of the 0.3-period pattern would sit near −20 dBc at ss.
+- k spread. The gain that the loop sees moves with the code by about 3 % at ff and tt,
+  and by 3 % (DN) and 6 % (UP) at ss, on top of the corner spread of the bias bench.
+- Phase error. With UP and DN both near six DCO periods long, the period's charge reads
+  as a phase that is off by 6·(g_UP − g_DN) DCO periods, where g is the span's relative
+  current. That is a fixed function of two successive ADC codes. Over the window it
+  spans about 0.22 DCO periods at tt, 0.16 at ff and 0.56 at ss, peak to peak (37, 27
+  and 93 ps at 6 GHz). The constant part only moves the lock point.
+- QNC residue. The QNC assumes one gain for the whole window, so this error is not
+  cancelled. It is of the order of the quantisation error itself. Taken as white over
+  the reference's Nyquist band with the spread of a uniform error, and passed through
+  the loop's 4 MHz (a noise bandwidth of π/2 x 4 MHz of 125 MHz), it gives about
+  2.4 ps rms at tt, 1.7 ps at ff and 6 ps at ss at 6 GHz. The budget gives the FDC
+  1.5 ps after QNC, and the jitter row is 5 ps at ss. This is an upper estimate: the
+  error follows the shaped code sequence, and only the model can say how much of it
+  lands in band.
+- Fractional spur. The same function of the code turns the modulator's periodic pattern
+  at a fractional N into a phase tone at α·fref. A tone of A DCO periods is about
+  20·log10(π·A) dBc, so the stretch row of −40 dBc needs A below 0.003 periods. Above
+  the 4 MHz bandwidth the loop's second-order roll-off helps (about 35 dB at α = 0.125).
+  Near-integer channels, whose tone falls inside the bandwidth, get no help: a tenth of
+  the ss pattern would stand near −15 dBc, and a tenth of the tt pattern near −23 dBc.
 
-These figures say that the pump's VC dependence, not the bias's corner spread, is what
-would limit jitter and fractional spurs at ss.
+These estimates say that the pump's VC dependence, not the bias block's corner spread,
+would set jitter and fractional spurs at ss.

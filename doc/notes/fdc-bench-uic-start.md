@@ -1,8 +1,9 @@
 # Bias and pump benches: a uic start that was not the steady state
 
 The bias and cp benches start from the bias block's periodic steady state
-(bench/bias_start.py) with `uic`, because the switched-capacitor reference has no DC
-operating point. Two gaps in that start showed up in the first runs at tt.
+(bench/bias_start.py), because the switched-capacitor reference has no DC operating
+point. They first did so with `uic`, and two gaps in that start showed up in the first
+runs at tt.
 
 ## Capacitors to the supply
 ### What we saw

@@ -19,6 +19,21 @@ At tt the worst points are DN at VC = 0.14 V (-4.3 %) and UP at 0.50 V (-3.5 %).
 ss, UP at 0.50 V is 14 % low: the path has 0.165 V of headroom, and the cascode leaves
 saturation.
 
+## With the switched-capacitor bias and the ADC on VC
+The cp bench now holds VC at the seven levels with atc_adc on it, clocked once a period,
+and starts from the bias block's periodic steady state. With the new bias (Icp near
+50 µA in place of 53 µA) the figures are:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| worst DN error, at 0.14 V | −5.9 % | −10.1 % | −3.7 % |
+| worst UP error, at 0.50 V | −3.4 % | −17.3 % | −1.2 % |
+| up/down mismatch at 0.32 V | −0.8 % | −4.4 % | +0.8 % |
+
+The pump is unchanged. Its sink loses more at 0.14 V at tt than with the resistor
+bias's 54 µA, which we have not traced. A regulated cascode was tried as the third
+attempt (doc/attempts/cp_err-3.md), with the cost of the remaining error.
+
 ## Cause
 A single FinFET of any length in this kit varies by about 10 % in current over a
 0.36 V drain swing. A cascode fixes that, but two stacked devices in weak inversion
