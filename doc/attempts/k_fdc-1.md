@@ -15,10 +15,10 @@ bias bench:
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | k at ICP = 20 (DN drop) | 0.956 | 0.916 | 0.952 | 0.9–1.05 |
-| k at ICP = 16 | 0.970 | 0.953 | 0.962 | |
-| k at ICP = 24 | 0.933 | 0.863 | 0.937 | |
+| k at ICP = 16 | 0.970 | 0.952 | 0.962 | |
+| k at ICP = 24 | 0.933 | 0.862 | 0.936 | |
 | k from the UP rise, ICP = 20 | 0.947 | 0.889 | 0.952 | |
-| Delta | 31.99 mV | 30.38 mV | 33.59 mV | |
+| Delta | 32.00 mV | 30.38 mV | 33.60 mV | |
 
 Run: `signoff sim signoff/pll.toml bias --corner tt` (and `ss`, `ff`) in this tree.
 

@@ -28,11 +28,11 @@ also fires the one-shot, which clocks the ADC and then sinks Icp for six DCO per
 | d2 (DIV to DN) | 200 ps at 5.0625 GHz, 169 ps at 6 GHz | oneshot |
 | CKADC width | 186 ps at 5.0625 GHz, 155 ps at 6 GHz | oneshot |
 | Icp up / down at VC = 0.32 V, 1 ns pulses | 49.6 / 50.0 uA | cp |
-| Icp error over 0.14-0.50 V | 5.9 % (ss CP_SS %, ff CP_FF %) | cp |
+| Icp error over 0.14-0.50 V | 5.9 % (ss 17.3 %, ff 3.7 %) | cp |
 | up/down mismatch at the middle | −0.8 % | cp |
 | k from the DN drop at ICP = 16 / 20 / 24 | 0.970 / 0.956 / 0.933 | bias |
 | k at ICP = 20 | 0.956 (ss 0.916, ff 0.952) | bias |
-| VRH / VMID / VRL, Delta | 0.500 / 0.420 / 0.340 V, 31.99 mV | bias |
+| VRH / VMID / VRL, Delta | 0.500 / 0.420 / 0.340 V, 32.00 mV | bias |
 | bias block supply, and its part above the static current | 144 uW, 0.32 uW | bias |
 
 The atc_pd row and the refbuf, pd and oneshot figures above were taken with kit
@@ -56,5 +56,5 @@ of 11.47 ps at tt.
 
 ## Open
 - cp_err misses at tt and ss (fdc-cp-linearity.md).
-- k falls with the code, to 0.863 at ICP = 24 at ss (doc/attempts/k_fdc-1.md).
+- k falls with the code, to 0.862 at ICP = 24 at ss (doc/attempts/k_fdc-1.md).
 - toc misses at ss, where the oneshot bench finds no complete DN pulse.
