@@ -1,68 +1,97 @@
 * Pump bias, current DAC and ladder reference voltages
 .subckt atc_bias VDD VSS CKREF ICP0 ICP1 ICP2 ICP3 ICP4 ICP5 IBP IBN VRH VRL VMID
 
-* CKREF is for the switched-capacitor reference; this resistor-referenced
-* version leaves it unused.
-CWCKREF CKREF VSS {1f*wfac}
-
 * REFERENCE DIVIDER
 * 40 uA with the 20 kohm ladder across VRH-VRL: VRH 0.50, VMID 0.42 and
 * VRL 0.34 V at 0.7 V. VMID is the middle of the upper pair and of the
-* ladder; VQUARTER (0.17 V) sets the reference current.
+* ladder; VRL also sets the reference current.
 RTOP VDD VRH {5k*rfac}
 RUPPER VRH VMID {2.5k*rfac}
 RLOWER VMID VRL {2.5k*rfac}
-RBOTTOMA VRL VQUARTER {4.25k*rfac}
-RBOTTOMB VQUARTER VSS {4.25k*rfac}
-CVQUARTER VQUARTER VSS {200f*cfac}
-CWVQUARTER VQUARTER VSS {0.15f*wfac}
+RBOTTOM VRL VSS {8.5k*rfac}
 CVRH VRH VSS {500f*cfac}
 CVMID VMID VSS {500f*cfac}
 CVRL VRL VSS {500f*cfac}
 
+* CLOCK PHASES
+* Non-overlapping SAMPLE (CKREF high) and DUMP (CKREF low) from one inverter
+* on CKREF, so the reference clock sees a single small gate.
+NCKINP CKB CKREF VDD VDD pmos_rvt l=20n nfin=1 $ one small gate on CKREF
+NCKINN CKB CKREF VSS VSS nmos_rvt l=20n nfin=1 $ one small gate on CKREF
+NCKP CK CKB VDD VDD pmos_rvt l=20n nfin=2 $ drives one phase gate
+NCKN CK CKB VSS VSS nmos_rvt l=20n nfin=2 $ drives one phase gate
+XSAMPLEGATE VDD VSS CKB DUMPLATE SAMPLE atc_bias_nor
+XDUMPGATE VDD VSS CK SAMPLELATE DUMP atc_bias_nor
+XSAMPLEDELAYA VDD VSS SAMPLE SAMPLEB atc_bias_inv
+XSAMPLEDELAYB VDD VSS SAMPLEB SAMPLELATE atc_bias_inv
+XDUMPDELAYA VDD VSS DUMP DUMPB atc_bias_inv
+XDUMPDELAYB VDD VSS DUMPB DUMPLATE atc_bias_inv
+CWCKB CKB VSS {0.15f*wfac}
+CWCK CK VSS {0.15f*wfac}
+CWSAMPLE SAMPLE VSS {0.15f*wfac}
+CWDUMP DUMP VSS {0.15f*wfac}
+CWSAMPLEB SAMPLEB VSS {0.15f*wfac}
+CWDUMPB DUMPB VSS {0.15f*wfac}
+CWSAMPLELATE SAMPLELATE VSS {0.15f*wfac}
+CWDUMPLATE DUMPLATE VSS {0.15f*wfac}
+
+* SWITCHED-CAPACITOR RESISTOR
+* CS takes VRL x CS of charge from SREF every reference period, so the master
+* current is VRL x CS x fref. Delta comes from the same divider, which makes k a
+* capacitor ratio. SREF sits at VRL so that the master's drain-source voltage is
+* near the DAC's. CSREF smooths SREF and sets the loop's second pole.
+NSAMPLEN SREF SAMPLE CTOP VSS nmos_slvt l=20n nfin=16 $ 0.34 V of drive at ss, settles CS in 0.2 ns
+NSAMPLEP SREF SAMPLEB CTOP VDD pmos_slvt l=20n nfin=16 $ completes the gate near mid-rail
+NDUMP CTOP DUMP VSS VSS nmos_slvt l=20n nfin=8 $ empties CS to ground
+CS CTOP VSS {126f*cfac}
+CSREF SREF VSS {1p*cfac}
+CWCTOP CTOP VSS {0.15f*wfac}
+
 * REFERENCE CURRENT
-* The amplifier drives the master's gate so that RREF carries VQUARTER:
-* 8 units of 2.77 uA. Both the current and Delta scale with VDD, so k does
-* not. The DAC copies the master from the same gate line.
+* The amplifier drives the master's gate so that the average of SREF is VRL.
 NTAIL TAIL VRL VDD VDD pmos_lvt l=100n nfin=4 $ a few uA, no start-up needed
-NINSENSE OTAM SREF TAIL VDD pmos_slvt l=60n nfin=8 $ input near 0.17 V needs a PMOS pair
-NINREF REFG VQUARTER TAIL VDD pmos_slvt l=60n nfin=8 $ matches NINSENSE
+NINSENSE OTAM SREF TAIL VDD pmos_slvt l=60n nfin=8 $ PMOS pair, tail near 0.52 V at ss
+NINREF REFG VRL TAIL VDD pmos_slvt l=60n nfin=8 $ matches NINSENSE
 NLOADM OTAM OTAM VSS VSS nmos_lvt l=100n nfin=4 $ mirror load
 NLOADO REFG OTAM VSS VSS nmos_lvt l=100n nfin=4 $ matches NLOADM
-CREFG REFG VDD {200f*cfac}
-RREF SREF VSS {7.49k*rfac}
+RZERO REFG REFGZ {17k*rfac}
+CREFG REFGZ VDD {2p*cfac}
+CREFGRIPPLE REFG VDD {2p*cfac}
 CWTAIL TAIL VSS {0.15f*wfac}
 CWOTAM OTAM VSS {0.15f*wfac}
 CWSREF SREF VSS {0.15f*wfac}
 CWREFG REFG VSS {1f*wfac}
+CWREFGZ REFGZ VSS {0.15f*wfac}
 
 * CURRENT DAC
-* Unit: 4 fins of the master's 32 at 2.77 uA; ICP = 20 gives 55 uA.
-NMASTER SREF REFG VDD VDD pmos_lvt l=200n nfin=32 $ 8 units
-NBIT0 D0 REFG VDD VDD pmos_lvt l=200n nfin=4 $ 1 unit
-NBIT1 D1 REFG VDD VDD pmos_lvt l=200n nfin=8 $ 2 units
-NBIT2 D2 REFG VDD VDD pmos_lvt l=200n nfin=16 $ 4 units
-NBIT3 D3 REFG VDD VDD pmos_lvt l=200n nfin=32 $ 8 units
-NBIT4 D4 REFG VDD VDD pmos_lvt l=200n nfin=64 $ 16 units
-NBIT5 D5 REFG VDD VDD pmos_lvt l=200n nfin=128 $ 32 units
+* Unit: 4 fins of the master's 16 at 2.5 uA; ICP = 20 gives 50 uA. Each bit
+* switches its gate between REFG and VDD, so no switch sits in series with the
+* drain, where the sources have only 0.2 V above IBN at ss.
+NMASTER SREF REFG VDD VDD pmos_lvt l=200n nfin=16 $ 4 units
+NBIT0 IBN G0 VDD VDD pmos_lvt l=200n nfin=4 $ 1 unit
+NBIT1 IBN G1 VDD VDD pmos_lvt l=200n nfin=8 $ 2 units
+NBIT2 IBN G2 VDD VDD pmos_lvt l=200n nfin=16 $ 4 units
+NBIT3 IBN G3 VDD VDD pmos_lvt l=200n nfin=32 $ 8 units
+NBIT4 IBN G4 VDD VDD pmos_lvt l=200n nfin=64 $ 16 units
+NBIT5 IBN G5 VDD VDD pmos_lvt l=200n nfin=128 $ 32 units
 XINV0 VDD VSS ICP0 ICPN0 atc_bias_inv
 XINV1 VDD VSS ICP1 ICPN1 atc_bias_inv
 XINV2 VDD VSS ICP2 ICPN2 atc_bias_inv
 XINV3 VDD VSS ICP3 ICPN3 atc_bias_inv
 XINV4 VDD VSS ICP4 ICPN4 atc_bias_inv
 XINV5 VDD VSS ICP5 ICPN5 atc_bias_inv
-NSWITCH0 IBN ICPN0 D0 VDD pmos_slvt l=20n nfin=1 $ drop under 10 mV
-NSWITCH1 IBN ICPN1 D1 VDD pmos_slvt l=20n nfin=1 $ drop under 10 mV
-NSWITCH2 IBN ICPN2 D2 VDD pmos_slvt l=20n nfin=2 $ scaled with the bit
-NSWITCH3 IBN ICPN3 D3 VDD pmos_slvt l=20n nfin=4 $ scaled with the bit
-NSWITCH4 IBN ICPN4 D4 VDD pmos_slvt l=20n nfin=8 $ scaled with the bit
-NSWITCH5 IBN ICPN5 D5 VDD pmos_slvt l=20n nfin=16 $ scaled with the bit
-CWD0 D0 VSS {0.15f*wfac}
-CWD1 D1 VSS {0.15f*wfac}
-CWD2 D2 VSS {0.15f*wfac}
-CWD3 D3 VSS {0.15f*wfac}
-CWD4 D4 VSS {0.15f*wfac}
-CWD5 D5 VSS {0.15f*wfac}
+XSELECT0 VDD VSS ICP0 ICPN0 REFG G0 atc_bias_select
+XSELECT1 VDD VSS ICP1 ICPN1 REFG G1 atc_bias_select
+XSELECT2 VDD VSS ICP2 ICPN2 REFG G2 atc_bias_select
+XSELECT3 VDD VSS ICP3 ICPN3 REFG G3 atc_bias_select
+XSELECT4 VDD VSS ICP4 ICPN4 REFG G4 atc_bias_select
+XSELECT5 VDD VSS ICP5 ICPN5 REFG G5 atc_bias_select
+CWG0 G0 VSS {0.15f*wfac}
+CWG1 G1 VSS {0.15f*wfac}
+CWG2 G2 VSS {0.15f*wfac}
+CWG3 G3 VSS {0.15f*wfac}
+CWG4 G4 VSS {0.15f*wfac}
+CWG5 G5 VSS {0.15f*wfac}
 CWICPN0 ICPN0 VSS {0.15f*wfac}
 CWICPN1 ICPN1 VSS {0.15f*wfac}
 CWICPN2 ICPN2 VSS {0.15f*wfac}
@@ -110,6 +139,20 @@ CWVMID VMID VSS {1f*wfac}
 
 * GATES
 .subckt atc_bias_inv VDD VSS A Y
-NP Y A VDD VDD pmos_rvt l=20n nfin=2 $ static code bit, drive not critical
-NN Y A VSS VSS nmos_rvt l=20n nfin=2 $ static code bit, drive not critical
+NP Y A VDD VDD pmos_rvt l=20n nfin=2 $ code bit or phase delay, light load
+NN Y A VSS VSS nmos_rvt l=20n nfin=2 $ code bit or phase delay, light load
 .ends atc_bias_inv
+
+.subckt atc_bias_nor VDD VSS A B Y
+NPA MID A VDD VDD pmos_rvt l=20n nfin=2 $ series pair, rise near the fall
+NPB Y B MID VDD pmos_rvt l=20n nfin=2 $ series pair, rise near the fall
+NNA Y A VSS VSS nmos_rvt l=20n nfin=1 $ one switch gate and a delay inverter
+NNB Y B VSS VSS nmos_rvt l=20n nfin=1 $ one switch gate and a delay inverter
+CWMID MID VSS {0.15f*wfac}
+.ends atc_bias_nor
+
+.subckt atc_bias_select VDD VSS ON ONB LINE G
+NPASSN LINE ON G VSS nmos_rvt l=20n nfin=1 $ static, carries no current
+NPASSP LINE ONB G VDD pmos_rvt l=20n nfin=1 $ static, carries no current
+NOFF G ON VDD VDD pmos_rvt l=20n nfin=1 $ holds an unused bit off
+.ends atc_bias_select
