@@ -21,6 +21,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from bench import bias_start  # noqa: E402
 from bench import dco as dco_bench  # noqa: E402
 from bench import fits  # noqa: E402
 from bench.post import loopmeas, waves  # noqa: E402
@@ -206,35 +207,6 @@ def divider_fit(header, netlist, workdir, vdd, f_clock):
     return dict(zip(STANDIN_MODULI, (float(d) for d in table))), fitted, high, extra, early
 
 
-def settled_bias(header, netlist, workdir, vdd):
-    """Every node voltage of the bias block and the pump at their DC operating point.
-
-    The bias takes some 60 ns to settle from power-up, longer than the whole start of a
-    loop run, and the loop deck as a whole has no DC operating point. So the bias and the
-    pump (PRE on, at this corner's ICP code for Nint) are solved alone, and the loop
-    starts from their voltages.
-    """
-    deck = workdir / "biasfit.sp"
-    code = [f"V{name} {name} 0 {vdd if (NINT >> i) & 1 else 0}" for i, name in enumerate(nets("ICP", 6))]
-    lines = ["* bias operating point", f'.include "{header}"', f'.include "{netlist}"', LOOP_OPTIONS,
-             f"Vdd vdd 0 {vdd}", "Vref REF 0 0", *code, f"Vpre PRE 0 {vdd}",
-             "Xbias vdd 0 REF ICP0 ICP1 ICP2 ICP3 ICP4 ICP5 IBP IBN VRH VRL VMID atc_bias",
-             "Xcp vdd 0 0 0 IBP IBN PRE VMID VC atc_cp",
-             ".control", "op", "print all > biasfit.txt", ".endc", ".end"]
-    deck.write_text("\n".join(lines) + "\n")
-    run_ngspice(deck, workdir, 5)
-    found = {}
-    for line in (workdir / "biasfit.txt").read_text().splitlines():
-        words = line.split()
-        if len(words) == 3 and words[1] == "=":
-            found[words[0]] = float(words[2])
-    wanted = {"ibp", "ibn", "vrh", "vrl", "vmid", "vc"}
-    if not wanted <= set(found):
-        raise SystemExit(f"loop bench: the bias operating point lacks {sorted(wanted - set(found))}")
-    return {name: value for name, value in found.items()
-            if name in wanted or name.startswith(("xbias.", "xcp."))}
-
-
 # LOGIC
 
 def compile_logic(workdir, parameters):
@@ -289,9 +261,9 @@ def nets(prefix, count):
 
 
 def initial_conditions(bias):
-    """The bias block's settled voltages as the start (uic), with full supply from the first instant.
+    """The bias block's periodic steady state as the start (uic), with full supply from the first instant.
 
-    The deck has no DC operating point, and the bias would take some 60 ns to settle
+    The deck has no DC operating point, and the bias would take some 350 ns to settle
     from a supply ramp, so every other node starts at zero.
     """
     settled = [f"v({name})={value:.5f}" for name, value in bias.items()]
@@ -629,7 +601,8 @@ def main():
         print(f"fit_early_offset_ps = {divider[4] * 1e12:.2f}")
         print(f"fit_div_high_cycles = {divider[2]}")
         print(f"fit_release_cycles = {divider[3]}")
-    bias = settled_bias(header, netlist, workdir, vdd)
+    # the bias has no DC operating point: the loop starts at its periodic steady state
+    bias = bias_start.settle(header, netlist, workdir, vdd, NINT, ladder="xadc")
     print(f"fit_vmid_v = {bias['vmid']:.4f}")
     fit_seconds = time.time() - began
     parameters = {"NINT": NINT, "ALPHA": round(ALPHA * 256), "KP": kp, "KI": ki, "BAND": band, "FINE": fine,
