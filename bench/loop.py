@@ -380,7 +380,7 @@ def write_settle_deck(workdir, vdd, header, netlist, logic_vvp, tstop, bias):
     lines += ["Cdivw DIV 0 {1f*wfac}", "Cckdcow CKDCO 0 {1f*wfac}", "Cearlybw EARLYB 0 {1f*wfac}",
               f"Xl_ckdco vdd 0 CKDCO ckdco_divider loop_gate fins={DIVIDER_INPUT_FINS}"]
     lines += fdc_blocks(therm)
-    probes = ["REF", "DIV", "CKDCO", "VC", "CKADC", "UP", "DN", "FDC_ON", "RSTN"]
+    probes = ["REF", "DIV", "CKDCO", "VC", "CKADC", "UP", "DN", "FDC_ON", "RSTN", "VRH", "VRL"]
     lines += transient(probes, tstop, f"{SETTLE_MAX_STEP:.3e}", bias)
     deck = workdir / "loop.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -423,6 +423,9 @@ def analyse(mode, workdir, probes, vdd, edges_planned):
     figures["toc_min_cycles"], figures["toc_max_cycles"] = float(np.min(toc)), float(np.max(toc))
     if mode == "loop":
         figures["freq_err_ppm"] = loopmeas.freq_err_ppm(ref, dco, N_TARGET, last=64)
+        delta = (data["VRH"] - data["VRL"]) / 5
+        figures["k_dn_drop"] = float(np.median(loopmeas.dn_drop_gain(t, data["VC"], data["CKADC"], data["DN"],
+                                                                     delta, vdd, first)))
         figures["cycles"] = len(ref[ref > step_cut])
     else:
         starts = div[div >= first][: LOCK10_CYCLES + 1]

@@ -657,3 +657,55 @@ def test_paired_correction_without_step_fails():
         loopmeas.paired_correction_pct(0.2, 0.1, 0.2, 0.1)
     with pytest.raises(ValueError):
         loopmeas.paired_drift(0.2, float("nan"), 0.1, 0.1)
+
+
+# FDC GAIN FROM THE DN DROP
+
+def _fdc_periods(k, delta=0.032, drops_at=(1.0e-9, 5.0e-9, 9.0e-9), width=1.2e-9):
+    t = np.linspace(0, 12e-9, 120001)
+    vc = np.full_like(t, 0.40)
+    ckadc = np.zeros_like(t)
+    dn = np.zeros_like(t)
+    for start in drops_at:
+        ckadc[(t >= start) & (t < start + 0.2e-9)] = VDD
+        on = (t >= start + 0.3e-9) & (t < start + 0.3e-9 + width)
+        dn[on] = VDD
+        ramp = np.clip((t - start - 0.3e-9) / width, 0, 1)
+        vc = vc - 6 * k * delta * ramp
+        # the pump's UP restores VC before the next period
+        vc = vc + 6 * k * delta * np.clip((t - start - 3.0e-9) / 0.5e-9, 0, 1)
+    return t, vc, ckadc, dn, np.full_like(t, delta)
+
+
+def test_dn_drop_gain_known_answer():
+    t, vc, ckadc, dn, delta = _fdc_periods(0.95)
+    gains = loopmeas.dn_drop_gain(t, vc, ckadc, dn, delta, VDD, 0.5e-9)
+    assert len(gains) == 3
+    assert gains == pytest.approx([0.95, 0.95, 0.95], abs=1e-3)
+
+
+def test_dn_drop_gain_scales_with_the_ladder_step():
+    t, vc, ckadc, dn, delta = _fdc_periods(0.95)
+    gains = loopmeas.dn_drop_gain(t, vc, ckadc, dn, 2 * delta, VDD, 0.5e-9)
+    assert gains == pytest.approx([0.475] * 3, abs=1e-3)
+
+
+def test_dn_drop_gain_sign_follows_the_drop():
+    t, vc, ckadc, dn, delta = _fdc_periods(0.95)
+    gains = loopmeas.dn_drop_gain(t, 0.8 - vc, ckadc, dn, delta, VDD, 0.5e-9)
+    assert np.all(gains < 0)
+
+
+def test_dn_drop_gain_skips_pulses_before_the_start():
+    t, vc, ckadc, dn, delta = _fdc_periods(0.95)
+    assert len(loopmeas.dn_drop_gain(t, vc, ckadc, dn, delta, VDD, 4.5e-9)) == 2
+
+
+def test_dn_drop_gain_fails_without_pulses_or_on_bad_input():
+    t, vc, ckadc, dn, delta = _fdc_periods(0.95)
+    with pytest.raises(ValueError):
+        loopmeas.dn_drop_gain(t, vc, ckadc, np.zeros_like(t), delta, VDD, 0.5e-9)
+    with pytest.raises(ValueError):
+        loopmeas.dn_drop_gain(t, vc[:-1], ckadc, dn, delta, VDD, 0.5e-9)
+    with pytest.raises(ValueError):
+        loopmeas.dn_drop_gain(t, vc, ckadc, dn, np.zeros_like(t), VDD, 0.5e-9)

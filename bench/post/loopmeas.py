@@ -276,6 +276,39 @@ def pulse_cycles(t, wave, vdd, dco_edges, start):
     return phase[len(widths):] - phase[: len(widths)]
 
 
+def dn_drop_gain(t, vc, ckadc, dn, delta, vdd, start, m_cycles=6, settle=150e-12, lead=10e-12):
+    """FDC gain k of each period from the VC drop across its DN pulse: drop / (M delta).
+
+    VC is read lead before the comparator clock rises (UP is over by then) and settle after
+    DN falls, and nothing else moves VC in between, so the drop is the sink's charge over
+    M oscillator periods. delta is the ladder's coarse step at each time point.
+    """
+    t = np.asarray(t, dtype=float)
+    vc, ckadc, dn, delta = (np.asarray(x, dtype=float) for x in (vc, ckadc, dn, delta))
+    if not (t.shape == vc.shape == ckadc.shape == dn.shape == delta.shape) or t.ndim != 1:
+        raise ValueError("t, VC, CKADC, DN and delta must be equal 1-D arrays")
+    clock = crossings(t, ckadc, vdd / 2, "rise")
+    rises = crossings(t, dn, vdd / 2, "rise")
+    falls = crossings(t, dn, vdd / 2, "fall")
+    gains = []
+    for rise in rises[rises > start]:
+        before = clock[clock < rise]
+        after = falls[falls > rise]
+        if len(before) == 0 or len(after) == 0 or after[0] + settle > t[-1]:
+            continue
+        read_before, read_after = before[-1] - lead, after[0] + settle
+        if read_before < start:
+            continue
+        drop = np.interp(read_before, t, vc) - np.interp(read_after, t, vc)
+        step = np.interp(rise, t, delta)
+        if not step > 0:
+            raise ValueError(f"no ladder step at {rise * 1e9:.3f} ns")
+        gains.append(drop / (m_cycles * step))
+    if not gains:
+        raise ValueError("no complete DN pulse after the start")
+    return np.asarray(gains)
+
+
 def tau_ns(times, values, floor):
     """Time constant in ns of a decaying error sequence.
 
