@@ -43,7 +43,7 @@ CWDUMPLATE DUMPLATE VSS {0.15f*wfac}
 NSAMPLEN SREF SAMPLE CTOP VSS nmos_slvt l=20n nfin=16 $ 0.34 V of drive at ss, settles CS in 0.2 ns
 NSAMPLEP SREF SAMPLEB CTOP VDD pmos_slvt l=20n nfin=16 $ completes the gate near mid-rail
 NDUMP CTOP DUMP VSS VSS nmos_slvt l=20n nfin=8 $ empties CS to ground
-CS CTOP VSS {126f*cfac}
+CS CTOP VSS {131f*cfac} $ k = 0.95 at tt on C_int with the ADC at about 36 fF
 CSREF SREF VSS {1p*cfac}
 CWCTOP CTOP VSS {0.15f*wfac}
 
