@@ -100,7 +100,7 @@ XDEL VDD VSS FIREB DEL atc_oneshot_inv_slow
 NCKPREP CKADCN DEL VDD VDD pmos_rvt l=20n nfin=2 $ predriver, fan-out of three
 NCKPREN CKADCN DEL VSS VSS nmos_rvt l=20n nfin=2 $ predriver, fan-out of three
 NCKDRP CKADC CKADCN VDD VDD pmos_rvt l=20n nfin=4 $ ADC clock buffer input and wire
-NCKDRN CKADC CKADCN VSS VSS nmos_rvt l=20n nfin=3 $ ADC clock buffer input and wire
+NCKDRN CKADC CKADCN VSS VSS nmos_rvt l=20n nfin=2 $ slower fall keeps the pulse over one period
 CWDEL DEL VSS {0.15f*wfac}
 CWCKADCN CKADCN VSS {0.15f*wfac}
 CWCKADC CKADC VSS {1f*wfac}
