@@ -19,6 +19,9 @@ from bench.post import waves  # noqa: E402
 PARENTS = [f'.include "{ROOT / "ip" / name}"' for name in ("atc_div.sp", "atc_adc.sp")]
 OPTIONS = ".option method=trap chgtol=1e-16"
 MAX_STEP = 2e-12
+# At ff the 2 ps step stops on the clock driver's input with "timestep too small", as in
+# the divider fit (doc/notes/div-fit-timestep.md), so that corner runs at 1.5 ps.
+MAX_STEP_AT = {"ff": 1.5e-12}
 EDGE = 10e-12
 SOURCE_OHMS = 200
 RUN_MINUTES = 19
@@ -136,12 +139,13 @@ def clock_driver(name, points, net):
     return [f"V{name} {name}_s 0 pwl({pwl_text(points)})", f"R{name} {name}_s {name}_a {{{SOURCE_OHMS}*rfac}}",
             f"X{name}1 vdd 0 {name}_a {name}_b oneshot_gate pfins=3 nfins=3",
             f"X{name}2 vdd 0 {name}_b {net} oneshot_gate pfins=12 nfins=12",
-            f"C{name}w {name}_b 0 {{0.15f*wfac}}", f"C{name}n {net} 0 {{1f*wfac}}"]
+            f"C{name}a {name}_a 0 {{1f*wfac}}", f"C{name}w {name}_b 0 {{0.15f*wfac}}", f"C{name}n {net} 0 {{1f*wfac}}"]
 
 
 def code_driver(name, changes, vdd, net):
     return [f"V{name} {name}_s 0 pwl({pwl_text(level_pwl(changes, vdd))})",
-            f"R{name} {name}_s {name}_a {{{SOURCE_OHMS}*rfac}}", f"X{name} vdd 0 {name}_a {net} oneshot_gate pfins=2 nfins=2"]
+            f"R{name} {name}_s {name}_a {{{SOURCE_OHMS}*rfac}}", f"C{name}a {name}_a 0 {{0.15f*wfac}}",
+            f"X{name} vdd 0 {name}_a {net} oneshot_gate pfins=2 nfins=2"]
 
 
 def write_deck(path, header, netlist, vdd, window_edges=None):
@@ -160,7 +164,9 @@ def write_deck(path, header, netlist, vdd, window_edges=None):
     def bit(steps, i):
         return [(t, (value >> i) & 1) for t, value in steps]
 
-    lines = [f"* oneshot sweep at {os.environ.get('SIGNOFF_CORNER', 'tt')}", f'.include "{header}"',
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    step = MAX_STEP_AT.get(corner, MAX_STEP)
+    lines = [f"* oneshot sweep at {corner}", f'.include "{header}"',
              f'.include "{netlist}"', *PARENTS, *GATE, OPTIONS,
              f"Vdd vdd 0 pwl(0 0 100p {vdd})",
              "* CLOCK"]
@@ -176,7 +182,8 @@ def write_deck(path, header, netlist, vdd, window_edges=None):
 
     lines += ["* RESET AND CODES",
               f"Vrst rst_s 0 pwl(0 {vdd} {release:.5e} {vdd} {release + EDGE:.5e} 0)",
-              f"Rrst rst_s rst_a {{{SOURCE_OHMS}*rfac}}", "Xrst vdd 0 rst_a RSTN oneshot_gate pfins=2 nfins=2"]
+              f"Rrst rst_s rst_a {{{SOURCE_OHMS}*rfac}}", "Crst rst_a 0 {0.15f*wfac}",
+              "Xrst vdd 0 rst_a RSTN oneshot_gate pfins=2 nfins=2"]
     for i in range(5):
         lines += code_driver(f"b{i}", bit(b_steps, i), vdd, f"B{i}")
     for i in range(4):
@@ -187,7 +194,8 @@ def write_deck(path, header, netlist, vdd, window_edges=None):
     for when in samples:
         ref_points += [(when, vdd), (when + EDGE, 0.0), (when + 0.8e-9, 0.0), (when + 0.8e-9 + EDGE, vdd)]
     lines += ["* REFERENCE AND PHASE DETECTOR", f"Vref ref_s 0 pwl({pwl_text(ref_points)})",
-              f"Rref ref_s ref_a {{{SOURCE_OHMS}*rfac}}", "Xrefdrv vdd 0 ref_a REFIN oneshot_gate pfins=3 nfins=3",
+              f"Rref ref_s ref_a {{{SOURCE_OHMS}*rfac}}", "Cref ref_a 0 {0.15f*wfac}",
+              "Xrefdrv vdd 0 ref_a REFIN oneshot_gate pfins=3 nfins=3",
               "Crefin REFIN 0 {1f*wfac}", "Xrefbuf vdd 0 REFIN REF atc_refbuf", "Xpd vdd 0 REF DIV UP atc_pd",
               "* the pump's UP input", "Xupload vdd 0 UP upload oneshot_gate pfins=2 nfins=6"]
 
@@ -212,7 +220,7 @@ def write_deck(path, header, netlist, vdd, window_edges=None):
 
     probes = probe_names(window_edges is not None)
     lines += [".save " + " ".join(f"v({p})" for p in probes),
-              f".tran 1p {stop:.6e} 0 {MAX_STEP:.1e}",
+              f".tran 1p {stop:.6e} 0 {step:.1e}",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
               f"wrdata {path.with_suffix('.txt').name} " + " ".join(f"v({p})" for p in probes),
               f'echo "oneshot: finished at {stop:.6e}"', ".endc", ".end"]

@@ -22,15 +22,16 @@ and cleared by CKDCO turns that delay into a choice between two edges.
   count at E1. The path from the phase flop to that flip-flop must fit in one period,
   and the bench prints its slack. A second flip-flop marks E2, and FIRE is high from E1
   to E2.
-- CKADC is FIRE through one slow inverter and a driver, so it is high for exactly one
-  CKDCO period. No flip-flop that samples DIV ends it.
+- CKADC is FIREB through one slow inverter, a predriver and a driver, so it is high for
+  one CKDCO period from E1, a little longer because its fall is made the slower edge.
+  No flip-flop that samples DIV ends it.
 - The DN flip-flop takes FIRE at E2, and the Johnson count ends DN at E8. DN now starts
   a whole period after CKADC, so its delay line is gone and DN is driven through two
   stages, which keeps its width within 0.01 period at every corner. With the old line of
   three slow inverters, the pulse was 6.015 periods at tt and 6.034 at ss at 6 GHz.
 
-DN ends at E8, so a period of D cycles must satisfy D > 8 + d1 f, which holds for the
-least modulus of 10 with more than 0.75 ns to spare.
+DN ends at E8 and the next CKADC rises after E(D+1), so every modulus above 7 leaves
+room. At the least modulus of 10 the bench finds more than 0.75 ns between them.
 
 ## Results
 From the transistor schematics (ASAP7 BSIM-CMG, ideal passives, estimated wire loads) in
