@@ -94,8 +94,8 @@ CWDNB DNB VSS {0.15f*wfac}
 CWDN DN VSS {1f*wfac}
 
 * ADC CLOCK
-* CKADC is FIREB inverted, high for one CKDCO period from E1. The slow stage keeps it
-* 30 ps clear of UP at ss and 6 GHz.
+* CKADC is FIREB inverted, high for a little over one CKDCO period from E1. The slow
+* stage holds its rise until UP has been off for 30 ps at ss and 6 GHz.
 XDEL VDD VSS FIREB DEL atc_oneshot_inv_slow
 NCKPREP CKADCN DEL VDD VDD pmos_rvt l=20n nfin=2 $ predriver, fan-out of three
 NCKPREN CKADCN DEL VSS VSS nmos_rvt l=20n nfin=2 $ predriver, fan-out of three

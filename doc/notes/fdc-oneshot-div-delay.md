@@ -41,12 +41,18 @@ and 6.0 GHz with moduli 10, 22, 14, 18 and 30. Each figure is the worst over the
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| T_OC (periods) | 5.9998 | | | 5.99 to 6.01 |
-| d1, DIV to CKADC (ps) | 138.3 | | | at least 30 |
-| CKADC after UP falls (ps) | 95.5 | | | at least 30 |
-| CKADC width (ps) | 167.0 | | | |
-| decision and latch of comparator 9 (ps) | 63.4 | | | |
-| CKADC width less decision and latch (ps) | 103.6 | | | at least 0 |
-| DN start after the decision (ps) | 76.1 | | | at least 0 |
-| EARLYB slack to E1 (ps) | 88.2 | | | |
-| DN end to the next CKADC (ps) | 777 | | | |
+| T_OC (periods) | 5.9999 | 6.0024 | 5.9983 | 5.99 to 6.01 |
+| d1, DIV to CKADC (ps) | 137.6 | 130.3 | 142.6 | at least 30 |
+| CKADC after UP falls (ps) | 94.8 | 69.9 | 111.7 | at least 30 |
+| CKADC width (ps) | 172.7 | 174.2 | 172.1 | |
+| CKADC width (periods) | 1.024 | 1.029 | 1.022 | |
+| decision and latch of comparator 9 (ps) | 64.5 | 78.9 | 45.8 | |
+| CKADC width less decision and latch (ps) | 108.1 | 95.3 | 126.3 | at least 0 |
+| DN start after the decision (ps) | 75.7 | 49.1 | 102.5 | at least 0 |
+| EARLYB slack to E1 (ps) | 88.2 | 55.7 | 108.0 | |
+| E0 to EARLYB falling (ps) | 78.5 | 110.9 | 58.7 | |
+| E0 to DIV rising (ps) | 93.4 | 127.7 | 70.2 | |
+| DN end to the next CKADC (ps) | 777 | 788 | 769 | |
+
+The ss column comes from the run before 1 fF of wire load was put on the clock source's
+node (and 0.15 fF on the code sources' nodes) in the bench.
