@@ -94,13 +94,13 @@ CWDNB DNB VSS {0.15f*wfac}
 CWDN DN VSS {1f*wfac}
 
 * ADC CLOCK
-* CKADC is FIREB inverted, high for one CKDCO period from E1. The slow stage keeps it
-* 30 ps clear of UP at ss and 6 GHz.
+* CKADC is FIREB inverted, high for a little over one CKDCO period from E1. The slow
+* stage holds its rise until UP has been off for 30 ps at ss and 6 GHz.
 XDEL VDD VSS FIREB DEL atc_oneshot_inv_slow
 NCKPREP CKADCN DEL VDD VDD pmos_rvt l=20n nfin=2 $ predriver, fan-out of three
 NCKPREN CKADCN DEL VSS VSS nmos_rvt l=20n nfin=2 $ predriver, fan-out of three
 NCKDRP CKADC CKADCN VDD VDD pmos_rvt l=20n nfin=4 $ ADC clock buffer input and wire
-NCKDRN CKADC CKADCN VSS VSS nmos_rvt l=20n nfin=3 $ ADC clock buffer input and wire
+NCKDRN CKADC CKADCN VSS VSS nmos_rvt l=20n nfin=2 $ slower fall keeps the pulse over one period
 CWDEL DEL VSS {0.15f*wfac}
 CWCKADCN CKADCN VSS {0.15f*wfac}
 CWCKADC CKADC VSS {1f*wfac}
