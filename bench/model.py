@@ -1,0 +1,579 @@
+import math
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from bench import dco as dco_bench  # noqa: E402
+from bench import fits  # noqa: E402
+from bench import sacomp_offset  # noqa: E402
+from bench.loop import run_ngspice  # noqa: E402
+from model import corner as corner_model  # noqa: E402
+from model import fdc, linear, logic  # noqa: E402
+from model import loop as loop_model  # noqa: E402
+
+F_REF = 250e6
+TARGETS = (4.0e9, 5.0e9, 6.0e9)
+BANDS = dco_bench.BANDS
+CAL_CODES = (16, 48)
+MID_CODE = 32
+KICKS = 32
+KICK_CHARGE = 1e-15
+KICK_WIDTH = 4e-12
+KICK_SPACING = 5       # oscillator periods from one kick to the next
+KICK_SETTLE = 2        # periods after a kick left out of the fit
+ISF_STEP = 0.5e-12
+BIAS_POINTS = 12
+NOISE_WHITE_HZ = 1e8
+PUMP_NOISE_HZ = 1e7
+OFFSET_SEEDS = range(1, fdc.TAPS + 1)
+DIVIDER_MODULI = (18, 24, 30)  # both ends of the swing at Nint = 24 and its middle
+RUN_MINUTES = 20
+
+# One ngspice process a run: the bench has one core.
+dco_bench.PARALLEL = 1
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"model bench: {name} is not set; run it through signoff")
+    return value
+
+
+def header_params(header):
+    text = Path(header).read_text()
+    found = {name: float(value) for name, value in
+             re.findall(r"^\s*\.param\s+(\w+)\s*=\s*([0-9.eE+-]+)", text, re.M | re.I)}
+    for name in ("vdd", "rfac", "cfac", "wfac"):
+        if name not in found:
+            raise SystemExit(f"model bench: no {name} parameter in {header}")
+    return found
+
+
+def figure(name, value):
+    if value is None or not math.isfinite(value):
+        raise SystemExit(f"model bench: {name} has no value")
+    print(f"{name} = {value:.6g}")
+
+
+# OSCILLATOR
+
+def covers(low, high, target, margin=4):
+    """True when the target lies within codes margin..64-margin of a band measured at 16 and 48."""
+    step = (high - low) / (CAL_CODES[1] - CAL_CODES[0])
+    return low - (CAL_CODES[0] - margin) * step <= target <= high + (CAL_CODES[0] - margin) * step
+
+
+def oscillator_points(header, netlist, workdir):
+    """Band, fine step and band step near 4, 5 and 6 GHz from the transistor oscillator.
+
+    The ring's period grows about linearly with the band, so the two end bands place each
+    target, and each measured band corrects the guess. A band fits when the target lies
+    within fine codes 4..60, reckoned from the calibration codes 16 and 48; the band step
+    comes from the end bands' slope.
+    """
+    ends = dco_bench.measure([(0, MID_CODE), (BANDS - 1, MID_CODE)], header, netlist, workdir)
+    slope = (1 / ends[1] - 1 / ends[0]) / (BANDS - 1)
+    if not slope > 0:
+        raise SystemExit(f"model bench: the oscillator does not slow as the band rises ({ends})")
+    rows, missing = [], []
+    for target in TARGETS:
+        band = min(max(int(round((1 / target - 1 / ends[0]) / slope)), 0), BANDS - 2)
+        tried = set()
+        while band not in tried:
+            tried.add(band)
+            low, high = dco_bench.measure([(band, CAL_CODES[1]), (band, CAL_CODES[0])], header, netlist, workdir)
+            if covers(low, high, target):
+                break
+            mid = 0.5 * (low + high)
+            jump = int(round((1 / target - 1 / mid) / slope)) or (1 if target < low else -1)
+            band = min(max(band + jump, 0), BANDS - 2)
+        if not covers(low, high, target):
+            print(f"# no band reaches {target / 1e9:.2f} GHz: band {band} spans {low / 1e9:.4f} to "
+                  f"{high / 1e9:.4f} GHz over codes 16..48")
+            missing.append(target)
+            continue
+        kdco = (high - low) / (CAL_CODES[1] - CAL_CODES[0])
+        mid = 0.5 * (low + high)
+        rows.append({"target": target, "band": band, "mid": mid, "kdco": kdco,
+                     "band_step_codes": (mid - 1 / (1 / mid + slope)) / kdco})
+    return rows, missing
+
+
+# IMPULSE SENSITIVITY
+
+def isf_deck(workdir, band, fine, header, netlist, kit, period):
+    """The dco bench's circuit at one code with charge kicks into the ring's output node."""
+    circuit = workdir / "isf.cir"
+    dco_bench.write_point(circuit, band, fine, header, netlist, kit)
+    text = circuit.read_text().replace(".end\n", "")
+    text = text.replace(".save v(CKOUT) i(Vring)", ".save v(RING) v(xdco.ring2) v(xdco.ring3)")
+    start = 12 * period
+    kicks = [start + j * (KICK_SPACING + 1 / KICKS) * period for j in range(KICKS)]
+    amplitude = KICK_CHARGE / KICK_WIDTH
+    pwl = ["0 0"]
+    for t in kicks:
+        pwl.append(f"{t:.6e} 0 {t + 1e-13:.6e} {amplitude:.6e} {t + KICK_WIDTH - 1e-13:.6e} {amplitude:.6e} "
+                   f"{t + KICK_WIDTH:.6e} 0")
+    stop = kicks[-1] + (KICK_SPACING + 2) * period
+    lines = [text, "* CHARGE KICKS", f"Ikick 0 RING pwl({' '.join(pwl)})",
+             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+             f"tran {ISF_STEP:.3e} {stop:.6e} 0 {ISF_STEP:.3e}",
+             "wrdata isf.txt v(RING) xdco.ring2 xdco.ring3",
+             ".endc", ".end"]
+    deck = workdir / "isf.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck, kicks
+
+
+def read_columns(path, count):
+    data = np.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or data.shape[1] < count + 1:
+        raise SystemExit(f"model bench: {path.name} holds no {count} waveforms")
+    return data[:, 0], [data[:, i + 1] for i in range(count)]
+
+
+def crossings(t, v, level):
+    above = v > level
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    return t[index] + (level - v[index]) / (v[index + 1] - v[index]) * (t[index + 1] - t[index])
+
+
+def isf_fit(edges, kicks, period):
+    """Phase step of each kick, in cycles, from rising edges by least squares.
+
+    Edge m sits at t0 + m T minus the sum of the steps of the kicks before it, each step
+    in periods; edges within KICK_SETTLE periods after a kick are left out.
+    """
+    edges = np.asarray(edges)
+    kicks = np.asarray(kicks)
+    keep = np.ones(len(edges), bool)
+    for t in kicks:
+        keep &= ~((edges > t) & (edges < t + KICK_SETTLE * period))
+    rows = []
+    for m, edge in enumerate(edges):
+        if keep[m]:
+            rows.append([1.0, m] + [-float(t < edge) for t in kicks])
+    a = np.array(rows)
+    solution, *_ = np.linalg.lstsq(a, edges[keep], rcond=None)
+    t0, t_period = solution[0], solution[1]
+    shifts = solution[2:] / t_period
+    # the phase of each kick, in cycles after the last rising edge before it
+    before = np.concatenate([[0.0], np.cumsum(shifts)[:-1]])
+    phases = ((kicks - t0) / t_period + before) % 1.0
+    return phases, shifts, t_period
+
+
+def measure_isf(header, netlist, workdir, row, vdd):
+    kit = dco_bench.kit_inverter(workdir, netlist)
+    period = 1 / row["mid"]
+    deck, kicks = isf_deck(workdir, row["band"], MID_CODE, header, netlist, kit, period)
+    run_ngspice(deck, workdir, RUN_MINUTES)
+    t, (ring, ring2, ring3) = read_columns(workdir / "isf.txt", 3)
+    edges = crossings(t, ring, vdd / 2)
+    edges = edges[edges > 4 * period]
+    phases, shifts, t_period = isf_fit(edges, kicks, period)
+    # rad of phase per coulomb
+    gamma = 2 * np.pi * shifts / KICK_CHARGE
+    order = np.argsort(phases)
+    # bias points: the three ring nodes at evenly spaced phases of one clean period
+    first = edges[2]
+    points = []
+    for j in range(BIAS_POINTS):
+        when = first + j * t_period / BIAS_POINTS
+        points.append((j / BIAS_POINTS, *(float(np.interp(when, t, v)) for v in (ring, ring2, ring3))))
+    return phases[order], gamma[order], points, t_period
+
+
+# DEVICE NOISE
+
+def ring_noise(header, netlist, workdir, row, points, vdd):
+    """Noise current into the output node at each bias point, A^2/Hz one-sided, over frequency."""
+    opened = open_subckt(netlist, "atc_dco", ["RING2", "RING3"], workdir)
+    codes = [f"CB{b}" for b in range(6)] + [f"FT{k}" for k in range(64)]
+    high = {f"CB{b}" for b in range(6) if (row["band"] >> b) & 1} | {f"FT{k}" for k in range(MID_CODE)}
+    lines = ["* ring noise at its bias points", f'.include "{header}"', f'.include "{netlist}"',
+             f'.include "{opened}"', "Vdd vdd 0 {vdd}", "Vhigh code_high 0 {vdd}", "Vlow code_low 0 0",
+             f"Xdco vdd 0 {' '.join('code_high' if c in high else 'code_low' for c in codes)} OUT RING2 RING3 "
+             "atc_dco_open",
+             "Vhold1 hold1 0 0", "Vsense1 hold1 OUT 0", "Hsense sense 0 Vsense1 1",
+             "Vhold2 RING2 0 dc 0 ac 1", "Vhold3 RING3 0 0", ".control", "set noaskquit"]
+    for index, (_, v1, v2, v3) in enumerate(points):
+        lines += [f"alter Vhold1 dc = {v1:.5f}", f"alter Vhold2 dc = {v2:.5f}", f"alter Vhold3 dc = {v3:.5f}",
+                  "noise v(sense) Vhold2 dec 4 1e3 1e9",
+                  f"wrdata ringnoise{index}.txt noise{2 * index + 1}.onoise_spectrum"]
+    lines += [".endc", ".end"]
+    deck = workdir / "ringnoise.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    run_ngspice(deck, workdir, RUN_MINUTES)
+    spectra = []
+    for index in range(len(points)):
+        data = np.loadtxt(workdir / f"ringnoise{index}.txt")
+        spectra.append(data[:, 1] ** 2)
+        freqs = data[:, 0]
+    return freqs, np.array(spectra)
+
+
+def dco_phase_noise(phases, gamma, points, freqs, spectra, f_osc):
+    """Free-running phase PSD, cycles^2/Hz one-sided, from the ISF and the node's noise.
+
+    White noise adds as the cycle mean of Gamma^2 S; flicker, slow against the cycle,
+    adds as the square of the cycle mean of Gamma sqrt(S). The three nodes alike.
+    """
+    bias_phases = np.array([p[0] for p in points])
+    gamma_at = np.interp(bias_phases, phases, gamma, period=1.0)
+    white = np.array([np.interp(NOISE_WHITE_HZ, freqs, s) for s in spectra])
+    flicker = np.clip(spectra - white[:, None], 0, None)
+    white_rate = np.mean(gamma_at ** 2 * white)
+    flicker_rate = np.mean(gamma_at[:, None] * np.sqrt(flicker), axis=0) ** 2
+    rate_rad2 = 3 * (white_rate + flicker_rate)
+
+    def psd(f):
+        f = np.asarray(f, dtype=float)
+        rate = np.exp(np.interp(np.log(f), np.log(freqs), np.log(rate_rad2)))
+        return rate / (2 * np.pi * f) ** 2 / (2 * np.pi) ** 2
+
+    return psd, white_rate, rate_rad2
+
+
+# PUMP, BIAS AND ADC
+
+def kit_cells(workdir, netlist):
+    """The kit inverters that the block benches drive through, as OSDI devices."""
+    lines = []
+    for cell in ("INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"):
+        folder = workdir / cell
+        folder.mkdir(exist_ok=True)
+        saved = dco_bench.KIT_INV
+        dco_bench.KIT_INV = cell
+        try:
+            path = dco_bench.kit_inverter(folder, netlist)
+        finally:
+            dco_bench.KIT_INV = saved
+        if path:
+            lines.append(f'.include "{path}"')
+    return lines
+
+
+def block_deck(name, header, netlist, workdir, kits):
+    """A block bench of bench/ with the corner's header and netlist in place of its own lines."""
+    text = (ROOT / "bench" / f"{name}.sp").read_text().splitlines()
+    out = [text[0], f'.include "{header}"', f'.include "{netlist}"', *kits]
+    out += [line for line in text[1:] if not re.match(r"\s*\.(param\s+vdd|include\s+\.\./ip)", line, re.I)]
+    deck = workdir / f"model_{name}.sp"
+    deck.write_text("\n".join(out) + "\n")
+    log = run_ngspice(deck, workdir, RUN_MINUTES)
+    return log
+
+
+def pump_table(header, netlist, workdir, kits):
+    log = block_deck("cp", header, netlist, workdir, kits)
+    rows = [tuple(float(x) for x in m) for m in
+            re.findall(r"^VC (\S+) V: up (\S+) uA,? down (\S+) uA", log, re.M)]
+    device = re.search(r"^vc_device_ff = (\S+)", log, re.M)
+    if len(rows) != 7 or device is None:
+        raise SystemExit("model bench: the pump run printed no table")
+    vc, up, down = (np.array(column) for column in zip(*rows))
+    return vc, up * 1e-6, down * 1e-6, float(device.group(1)) * 1e-15
+
+
+def bias_figures(header, netlist, workdir, kits):
+    log = block_deck("bias", header, netlist, workdir, kits)
+    wanted = ["icp_ua_code16", "icp_ua_code20", "icp_ua_code24", "vrh_v", "vrl_v"]
+    found = {}
+    for name in wanted:
+        match = re.search(rf"^{name} = (\S+)", log, re.M)
+        if match is None:
+            raise SystemExit(f"model bench: the bias run printed no {name}")
+        found[name] = float(match.group(1))
+    return found
+
+
+def adc_input_capacitance(header, netlist, workdir, vrh, vrl, vdd):
+    """Charge that VC gives the ADC per volt while its clock is low, the pump's working phase."""
+    deck = workdir / "adccap.sp"
+    therm = " ".join(f"Q{i}" for i in range(19))
+    middle = (vrh + vrl) / 2
+    lines = ["* adc input capacitance, clock low", f'.include "{header}"', f'.include "{netlist}"',
+             f'.include "{ROOT / "ip" / "atc_adc.sp"}"', ".option method=trap", f"Vdd vdd 0 {vdd}",
+             f"Vrh VRH 0 {vrh}", f"Vrl VRL 0 {vrl}", "Vck CK 0 0",
+             f"Vin vin_s 0 pwl(0 {middle - 0.03} 0.2n {middle - 0.03} 0.7n {middle + 0.03} 1n {middle + 0.03})",
+             "Vsense vin_s VC 0", f"Xadc vdd 0 CK VC VRH VRL {therm} atc_adc",
+             ".control", "tran 1p 1n", "let q = integ(i(Vsense))", "let qa = -1", "let qb = -1",
+             "meas tran qa find q at=0.15n", "meas tran qb find q at=0.95n",
+             "let c = (qb - qa)/0.06", 'echo "adc_cap = $&c"', ".endc", ".end"]
+    deck.write_text("\n".join(lines) + "\n")
+    log = run_ngspice(deck, workdir, RUN_MINUTES)
+    match = re.search(r"^adc_cap = (\S+)", log, re.M)
+    if match is None or not float(match.group(1)) > 0:
+        raise SystemExit("model bench: the ADC capacitance run printed no positive value")
+    return float(match.group(1))
+
+
+def pump_noise(header, netlist, workdir, vdd, vc, icp_code):
+    """Noise of the sourcing less the sinking current into VC, A^2/Hz one-sided, over frequency.
+
+    Both paths are on at once, so noise that the bias gives both paths alike cancels as it
+    does in lock, where the UP pulse is about as long as DN.
+    """
+    bits = [vdd if (icp_code >> i) & 1 else 0 for i in range(6)]
+    lines = ["* pump noise, both paths on", f'.include "{header}"', f'.include "{netlist}"',
+             ".option rshunt=1e12 itl1=1000", f"Vdd vdd 0 {vdd}", "Vckref ckref 0 0",
+             *[f"Vicp{i} icp{i} 0 {bit}" for i, bit in enumerate(bits)],
+             "Xbias vdd 0 ckref icp0 icp1 icp2 icp3 icp4 icp5 ibp ibn vrh vrl vmid atc_bias",
+             "Rladder vrh vrl {20k*rfac}",
+             f"Vup up 0 {vdd}", f"Vdn dn 0 {vdd}", "Vpre pre 0 0",
+             "Xcp vdd 0 up dn ibp ibn pre vmid vcnode atc_cp",
+             f"Vhold hold 0 dc {vc} ac 1", "Vsense hold vcnode 0", "Hsense sense 0 Vsense 1",
+             ".control", "set noaskquit",
+             "noise v(sense) Vhold dec 5 1e5 1e10", "wrdata pumpnoise.txt noise1.onoise_spectrum",
+             ".endc", ".end"]
+    deck = workdir / "pumpnoise.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    run_ngspice(deck, workdir, RUN_MINUTES)
+    try:
+        data = np.loadtxt(workdir / "pumpnoise.txt", ndmin=2)
+    except OSError:
+        raise SystemExit("model bench: the pump noise run wrote no spectrum") from None
+    if data.shape[0] < 10 or not np.all(data[:, 1] > 0):
+        raise SystemExit("model bench: the pump noise spectrum is empty or not positive")
+    return data[:, 0], data[:, 1] ** 2
+
+
+def open_subckt(netlist, name, nodes, workdir):
+    """A copy of one subcircuit with inner nodes added to its ports, so that a bench can hold them."""
+    text = Path(netlist).read_text()
+    body = re.search(rf"^\.subckt\s+{name}\b(.*?)^\.ends", text, re.M | re.I | re.S)
+    if body is None:
+        raise SystemExit(f"model bench: no {name} in the netlist")
+    head, rest = body.group(1).split("\n", 1)
+    while rest.startswith("+"):
+        line, rest = rest.split("\n", 1)
+        head += " " + line[1:]
+    path = workdir / f"{name}_open.sp"
+    path.write_text(f".subckt {name}_open {head.strip()} {' '.join(nodes)}\n{rest}.ends {name}_open\n")
+    return path
+
+
+def comparator_noise(header, netlist, workdir, vdd, vin):
+    """Input-referred noise of one comparator, V rms, as an integrator over its integration time.
+
+    The integration time is the time from the clock edge until a drain of the input pair
+    has fallen 0.2 V with equal inputs (transient). The input-referred white noise comes
+    from .noise with the clock high and the drains and latch held at that phase's levels;
+    an integration of T_int passes a noise bandwidth of 1 / (2 T_int).
+    """
+    opened = open_subckt(netlist, "atc_sacomp", ["DRAINP", "DRAINN", "LATP", "LATN"], workdir)
+    timing = workdir / "compnoise_time.sp"
+    timing.write_text("\n".join([
+        "* comparator integration time", f'.include "{header}"', f'.include "{netlist}"',
+        ".option method=trap", f"Vdd vdd 0 {vdd}",
+        f"Vck cksrc 0 pulse(0 {vdd} 100p 20p 20p 400p 1n)", "Rck cksrc CK {200*rfac}", "Cck CK 0 {1f*wfac}",
+        f"Vin in 0 {vin}", "Xc vdd 0 CK in in q qb atc_sacomp",
+        "Cq q 0 0.5f", "Cqb qb 0 0.5f",
+        ".control", "tran 0.5p 0.45n", "let t_ck = -1", "let t_drain = -1",
+        f"meas tran t_ck when v(CK)={vdd / 2} rise=1",
+        f"meas tran t_drain when v(xc.drainp)={vdd - 0.2} fall=1",
+        "let t_int = t_drain - t_ck", 'echo "t_int = $&t_int"', ".endc", ".end"]) + "\n")
+    log = run_ngspice(timing, workdir, RUN_MINUTES)
+    match = re.search(r"^t_int = (\S+)", log, re.M)
+    if match is None or not 0 < float(match.group(1)) < 300e-12:
+        raise SystemExit("model bench: the comparator's integration time was not measured")
+    t_int = float(match.group(1))
+
+    deck = workdir / "compnoise.sp"
+    deck.write_text("\n".join([
+        "* comparator noise, clock high", f'.include "{header}"', f'.include "{netlist}"', f'.include "{opened}"',
+        f"Vdd vdd 0 {vdd}", f"Vck CK 0 {vdd}", f"Vinp inp 0 dc {vin} ac 1", f"Vinn inn 0 {vin}",
+        "Xc vdd 0 CK inp inn q qb DRAINP DRAINN LATP LATN atc_sacomp_open",
+        f"Vhp holdp 0 {vdd - 0.1}", "Vsp holdp DRAINP 0", "Hsp sp 0 Vsp 1",
+        f"Vhn holdn 0 {vdd - 0.1}", "Vsn holdn DRAINN 0", "Hsn sn 0 Vsn 1",
+        f"Vlp LATP 0 {vdd}", f"Vln LATN 0 {vdd}",
+        ".control", "noise v(sp,sn) Vinp dec 5 1e6 1e11", "wrdata compnoise.txt noise1.inoise_spectrum",
+        ".endc", ".end"]) + "\n")
+    run_ngspice(deck, workdir, RUN_MINUTES)
+    data = np.loadtxt(workdir / "compnoise.txt", ndmin=2)
+    white = float(np.interp(1e9, data[:, 0], data[:, 1])) ** 2
+    return math.sqrt(white / (2 * t_int)), t_int
+
+
+def comparator_offsets(header, netlist, workdir, kits):
+    """Input offset of one comparator a seed, volts, by bench.sacomp_offset's search."""
+    cells = workdir / "offset_cells.sp"
+    cells.write_text(Path(netlist).read_text() + "\n" +
+                     "\n".join(Path(re.search(r'"(.*)"', line).group(1)).read_text() for line in kits[:1]))
+    devices = sacomp_offset.devices(Path(netlist).read_text(), sacomp_offset.CELL)
+    offsets = []
+    for seed in OFFSET_SEEDS:
+        alters = sacomp_offset.alter_lines(devices, sacomp_offset.shifts(devices, seed))
+        try:
+            offsets.append(sacomp_offset.offset(workdir, header, cells, alters, seed))
+        except RuntimeError as error:
+            raise SystemExit(f"model bench: comparator offset: {error}") from None
+    return np.array(offsets)
+
+
+# PLOT
+
+def plot(path, f, parts, corner, jitter):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fig, axis = plt.subplots(figsize=(6.4, 4.0))
+    for name, psd in parts.items():
+        dbc = 10 * np.log10(np.maximum(psd * (2 * np.pi) ** 2 / 2, 1e-30))
+        axis.semilogx(f, dbc, label=f"{name}, {jitter[name] * 1e12:.2f} ps")
+    total = sum(parts.values())
+    axis.semilogx(f, 10 * np.log10(total * (2 * np.pi) ** 2 / 2), "k", lw=1.5,
+                  label=f"total, {jitter['total'] * 1e12:.2f} ps")
+    axis.set_ylim(-180, -70)
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.grid(True, which="both", lw=0.3)
+    axis.legend(fontsize=7)
+    axis.set_title(f"6.0 GHz at {corner}: loop model, estimates from simulated sensitivities and device noise",
+                   fontsize=8)
+    fig.tight_layout()
+    fig.savefig(path, dpi=80)
+
+
+# MAIN
+
+def main():
+    header, netlist, workdir = Path(env("SIGNOFF_HEADER")), Path(env("SIGNOFF_NETLIST")), Path(env("SIGNOFF_DIR"))
+    header, netlist = header.resolve(), netlist.resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    params = header_params(header)
+    vdd = params["vdd"]
+    began = time.time()
+    (workdir / ".spiceinit").write_text(
+        f"set num_threads=1\nset ng_nomodcheck\nosdi {dco_bench.pdk_root() / dco_bench.OSDI}\n")
+    print("# every figure below comes from the loop model fed by transistor benches of this corner; "
+          "noise figures are estimates from simulated sensitivities and device noise")
+
+    # BLOCK FIGURES
+    kits = kit_cells(workdir, netlist)
+    bias = bias_figures(header, netlist, workdir, kits)
+    delta = (bias["vrh_v"] - bias["vrl_v"]) / 5
+    vc, up, down, c_device = pump_table(header, netlist, workdir, kits)
+    c_adc = adc_input_capacitance(header, netlist, workdir, bias["vrh_v"], bias["vrl_v"], vdd)
+    c_int = 300e-15 * params["cfac"] + 1e-15 * params["wfac"] + c_device + c_adc
+    k_of_nint = {code: bias[f"icp_ua_code{code}"] * 1e-6 / (c_int * delta * code * F_REF) for code in (16, 20, 24)}
+    # the pump table is at code 20; its shape over VC is kept and its size set by the bias run
+    scale = bias["icp_ua_code20"] * 1e-6 / np.interp(0.32, vc, 0.5 * (up + down))
+    pump = loop_model.Pump(vc, up * scale, down * scale, c_int, delta, bias["vrl_v"])
+    figure("delta_mv", delta * 1e3)
+    figure("c_int_ff", c_int * 1e15)
+    figure("c_adc_ff", c_adc * 1e15)
+    for code, k in k_of_nint.items():
+        figure(f"k_nint{code}", k)
+
+    offsets = comparator_offsets(header, netlist, workdir, kits)
+    figure("offset_sigma_mv", offsets.std(ddof=1) * 1e3)
+    taps = fdc.tap_positions(offsets / delta)
+    residue = fdc.residue_variance(taps)
+    figure("residue_rms_lsb", math.sqrt(residue) * 4)
+
+    rows, missing = oscillator_points(header, netlist, workdir)
+    if not rows:
+        raise SystemExit("model bench: the oscillator reaches none of the points 4, 5 and 6 GHz")
+    # Without every point the model covers only part of 4.0-6.0 GHz, so its figures get
+    # other names than the rows' and the bench fails.
+    suffix = "_partial" if missing else ""
+    for row in rows:
+        tag = f"{row['target'] / 1e9:.0f}ghz"
+        figure(f"dco_band_{tag}", row["band"])
+        figure(f"kdco_{tag}_mhz", row["kdco"] / 1e6)
+        figure(f"band_step_{tag}_codes", row["band_step_codes"])
+
+    delays, _, _ = fits.divider_delays(header, netlist, workdir, vdd, TARGETS[-1], DIVIDER_MODULI, run_ngspice,
+                                       base=24 - 9)
+    div_delay = float(np.mean(list(delays.values())))
+    for modulus, delay in delays.items():
+        figure(f"div_delay_d{modulus}_ps", delay * 1e12)
+
+    top = rows[-1]
+    phases, gamma, points, t_period = measure_isf(header, netlist, workdir, top, vdd)
+    figure("isf_rms_rad_per_fc", float(np.sqrt(np.mean(gamma ** 2))) * 1e-15)
+    figure("isf_mean_rad_per_fc", float(np.mean(gamma)) * 1e-15)
+    freqs, spectra = ring_noise(header, netlist, workdir, top, points, vdd)
+    dco_psd, white_rate, _ = dco_phase_noise(phases, gamma, points, freqs, spectra, 1 / t_period)
+    figure("dco_pn_1mhz_dbc", 10 * math.log10(dco_psd(1e6) * (2 * math.pi) ** 2 / 2))
+
+    noise_f, noise_s = pump_noise(header, netlist, workdir, vdd, 0.32, 24)
+    on_time = loop_model.M_CYCLES * t_period
+    pump_psd = linear.windowed_pump(noise_f, noise_s, on_time, F_REF, 1 / (c_int * delta) ** 2)
+    band = np.linspace(0, F_REF / 2, 2001)
+    pump_rms = math.sqrt(np.trapezoid(pump_psd(band), band))
+    figure("pump_noise_rms_lsb", pump_rms)
+    comparator_rms, t_int = comparator_noise(header, netlist, workdir, vdd, bias["vrl_v"] + 2.5 * delta)
+    figure("comp_integration_ps", t_int * 1e12)
+    figure("comp_noise_uv", comparator_rms * 1e6)
+    sources = linear.NoiseSources(dco_psd, residue, pump_psd, (comparator_rms / delta) ** 2)
+
+    # MODEL
+    model = corner_model.CornerModel(
+        frequencies=np.array([row["target"] for row in rows]),
+        kdco_local=np.array([row["kdco"] for row in rows]),
+        kdco_calibration=np.array([row["kdco"] for row in rows]),
+        band_step_codes=np.array([row["band_step_codes"] for row in rows]),
+        k_of_nint=k_of_nint, pump=pump, offsets_v=offsets, div_delay=div_delay, sources=sources)
+    low, high = rows[0]["target"] / F_REF, rows[-1]["target"] / F_REF
+    model.n_grid = corner_model.N_GRID[(corner_model.N_GRID >= low) & (corner_model.N_GRID <= high)]
+    model.hop_starts = np.arange(low, high / corner_model.HOP_RATIO + 1e-9, 0.5)
+
+    bandwidths = model.bandwidths()
+    if not all(row[5] for row in bandwidths):
+        raise SystemExit("model bench: the linear loop is unstable at some point of 4.0-6.0 GHz")
+    figure("bw_min_mhz" + suffix, min(row[1] for row in bandwidths) / 1e6)
+    figure("bw_max_mhz" + suffix, max(row[1] for row in bandwidths) / 1e6)
+    figure("peaking_db" + suffix, max(row[2] for row in bandwidths))
+    figure("kp_num", model.kp_num)
+    figure("ki_num", model.ki_num)
+
+    hops = model.hop_study(model.hop_starts)
+    unsettled = [row for row in hops if row[3] is None]
+    for row in hops:
+        print(f"# hop {row[0] / 1e9:.3f} to {row[1] / 1e9:.3f} GHz, preset error {row[2] / 1e6:+.0f} MHz: "
+              f"{'never' if row[3] is None else f'{row[3] * 1e6:.3f} us'}, wraps {row[4]}, end codes {row[5]}, "
+              f"least trail {row[6] * 1e12:.0f} ps, band steps {row[7]}")
+    if hops:
+        # a hop still outside the limit when its run ends counts as the run's length
+        if unsettled:
+            print(f"# {len(unsettled)} hops did not settle within {corner_model.HOP_PERIODS / F_REF * 1e6:.1f} us; "
+                  "hop_settle_us below is that run length, a lower bound")
+        settle = [corner_model.HOP_PERIODS / F_REF if row[3] is None else row[3] for row in hops]
+        figure("hop_settle_us" + suffix, max(settle) * 1e6)
+        figure("hop_unsettled", len(unsettled))
+
+    jitter, f, parts = model.jitter(high)
+    figure("jitter_ps" + suffix, jitter["total"] * 1e12)
+    for name in ("dco", "fine", "fdc", "cp", "ref"):
+        figure(f"jitter_{name}_ps" + suffix, jitter[name] * 1e12)
+    plot(workdir / "phase_noise.png", f, parts, corner, jitter)
+
+    # white FM of the oscillator, averaged over a reference period
+    fm_rms = math.sqrt(3 * white_rate * F_REF / 2) / (2 * math.pi)
+    spurs = model.frac_spurs(int(round(high)), fm_rms_hz=fm_rms, charge_noise_v=pump_rms * delta,
+                             comparator_noise_v=comparator_rms)
+    for n, level, where, _ in spurs:
+        print(f"# fractional spur at N = {n:.4f}: {level:.1f} dBc at {where / 1e6:.3f} MHz")
+    figure("frac_spur_dbc" + suffix, max(row[1] for row in spurs))
+    figure("minutes", (time.time() - began) / 60)
+    if missing:
+        raise SystemExit("model bench: the oscillator misses " +
+                         ", ".join(f"{target / 1e9:.1f} GHz" for target in missing) +
+                         " at this corner, so the model covers only part of 4.0-6.0 GHz")
+
+
+if __name__ == "__main__":
+    main()

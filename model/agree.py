@@ -1,0 +1,62 @@
+import math
+
+import numpy as np
+
+from model import loop as loop_model
+
+F_REF = 250e6
+STEP_EDGE = 2  # first reference edge of the run that carries the step
+AFTER = 60     # reference edges from the step on
+
+
+def phase_error_tau(times, errors):
+    """tau in seconds from reference-edge times and phase errors, the step at times[0].
+
+    The phase error is in oscillator cycles at each reference edge from the first edge
+    that carries the step, and tau is the time from that edge until the error first falls
+    to 1/e of its value there, interpolated linearly between edges. The same function
+    serves the model and the transistor run, whose errors bench/loop.py's phase_error()
+    gives in this form.
+    """
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.ndim != 1 or times.shape != errors.shape or len(times) < 3:
+        raise ValueError("need matching times and phase errors, three or more edges")
+    if not np.all(np.isfinite(times)) or not np.all(np.isfinite(errors)) or np.any(np.diff(times) <= 0):
+        raise ValueError("times must rise and every value must be finite")
+    if errors[0] == 0:
+        raise ValueError("no phase error at the step")
+    ratio = errors / errors[0]
+    target = 1 / math.e
+    below = np.flatnonzero(ratio <= target)
+    if len(below) == 0:
+        raise ValueError("the phase error never falls to 1/e of its step")
+    i = below[0]
+    share = (ratio[i - 1] - target) / (ratio[i - 1] - ratio[i])
+    return float(times[i - 1] + share * (times[i] - times[i - 1]) - times[0])
+
+
+def model_tau(nint, alpha, kdco_hz, kp, ki, k, step_ps=100.0, preset_error_hz=0.0, warm_up=0,
+              f_ref=F_REF, taps=None, div_delay=100e-12):
+    """tau of the model for the settling run's start and step, in seconds.
+
+    The run starts as the settling run does: FDC on at its first divider edge, the filter
+    from reset, the fine code at its preset and the oscillator preset_error_hz off the
+    target. Every reference edge from edge STEP_EDGE on is late by step_ps. warm_up
+    reference periods ahead of that start the step from lock instead. alpha is in cycles
+    (rounded to the logic's 1/256) and kdco_hz is the fine step in Hz per LSB. The phase
+    error is counted, as in the settling run, from the last reference edge before the step.
+    """
+    alpha_code = int(round(alpha * 256))
+    n = nint + alpha_code / 256
+    f_out = n * f_ref
+    point = loop_model.Point(nint, alpha_code, kp, ki, fine_preset=32)
+    oscillator = loop_model.Oscillator(f_zero=f_out + preset_error_hz + 32 * kdco_hz, kdco_hz=kdco_hz)
+    model = loop_model.Loop(f_ref, point, oscillator, loop_model.Pump.ideal(k, f_out), taps=taps,
+                            div_delay=div_delay)
+    first = warm_up + STEP_EDGE
+    model.reference_offsets = {index: step_ps * 1e-12 for index in range(first, first + AFTER)}
+    record = model.run(first + AFTER)
+    errors = loop_model.phase_error_cycles(record, n, first - 1)
+    times = np.asarray(record.t[first - 1:])
+    return phase_error_tau(times[1:], errors[1:])

@@ -1,0 +1,181 @@
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from model import fdc, linear, logic
+from model import loop as loop_model
+
+F_REF = 250e6
+N_GRID = np.arange(16.0, 24.0 + 1e-9, 0.25)
+HOP_RATIO = 1.10
+PRESET_ERROR_HZ = 62e6
+HOP_WARM_UP = 300
+HOP_PERIODS = 500   # 2 us after the hop
+RECENTRE_MARGIN = 2  # fine codes from a rail
+RECENTRE_HOLD = 2
+RECENTRE_HOLDOFF = 16
+SPUR_ALPHAS = (1 / 256, 3 / 256, 1 / 16, 0.25, 0.4921875)
+SPUR_PERIODS = 8192
+JITTER_BAND = (1e4, 125e6)
+
+
+@dataclass
+class CornerModel:
+    frequencies: np.ndarray     # Hz, where the oscillator was measured
+    kdco_local: np.ndarray      # Hz per LSB about the mid code
+    kdco_calibration: np.ndarray  # Hz per LSB as band search measures it (codes 16 and 48)
+    band_step_codes: np.ndarray  # one band's step in fine codes at each frequency
+    k_of_nint: dict             # FDC gain at each Nint
+    pump: loop_model.Pump
+    offsets_v: np.ndarray       # the 19 comparators' input offsets
+    div_delay: float = 100e-12
+    sources: linear.NoiseSources = None
+    kp_num: int = logic.KP_NUM
+    ki_num: int = logic.KI_NUM
+    f_ref: float = F_REF
+    n_grid: np.ndarray = field(default_factory=lambda: N_GRID.copy())
+
+    # PARAMETERS AT ANY FREQUENCY
+    def _interp(self, values, f):
+        # fine step grows about as f^2, so interpolate on logarithms
+        return float(np.exp(np.interp(np.log(f), np.log(self.frequencies), np.log(values))))
+
+    def kdco(self, f):
+        return self._interp(self.kdco_local, f)
+
+    def kdco_cal(self, f):
+        return self._interp(self.kdco_calibration, f)
+
+    def band_step(self, f):
+        return self._interp(self.band_step_codes, f)
+
+    def k(self, nint):
+        keys = sorted(self.k_of_nint)
+        return float(np.interp(nint, keys, [self.k_of_nint[key] for key in keys]))
+
+    def taps(self):
+        return fdc.tap_positions(np.asarray(self.offsets_v) / self.pump.delta)
+
+    def gains(self, f):
+        return logic.normalised_gains(self.kdco_cal(f) / 1e3, self.kp_num, self.ki_num)
+
+    def linear_point(self, n):
+        f = n * self.f_ref
+        kp, ki = self.gains(f)
+        return linear.LoopPoint(self.f_ref, n, self.kdco(f), kp, ki, self.k(round(n)))
+
+    # BANDWIDTH AND PEAKING
+    def bandwidths(self):
+        rows = []
+        for n in self.n_grid:
+            point = self.linear_point(n)
+            bandwidth, peaking = linear.bandwidth_and_peaking(point)
+            rows.append((n * self.f_ref, bandwidth, peaking, point.kp, point.ki, linear.stable(point)))
+        return rows
+
+    # NON-LINEAR RUNS
+    def split(self, n):
+        nint = int(np.floor(n + 0.5))
+        alpha_code = int(round((n - nint) * 256))
+        if alpha_code == 128:
+            nint, alpha_code = nint + 1, -128
+        return nint, alpha_code
+
+    def point(self, n):
+        nint, alpha_code = self.split(n)
+        kp, ki = self.gains(n * self.f_ref)
+        return loop_model.Point(nint, alpha_code, kp, ki, fine_preset=32)
+
+    def oscillator(self, n, preset_error=0.0, fm_rms_hz=0.0):
+        f = self.point(n).n * self.f_ref
+        kdco = self.kdco(f)
+        return loop_model.Oscillator(f + preset_error + 32 * kdco, kdco, fm_rms_hz)
+
+    def loop(self, n, fm_rms_hz=0.0, seed=1, charge_noise_v=0.0, comparator_noise_v=0.0):
+        pump = self.pump_at(n)
+        return loop_model.Loop(self.f_ref, self.point(n), self.oscillator(n, 0.0, fm_rms_hz), pump,
+                               taps=self.taps(), div_delay=self.div_delay, seed=seed,
+                               charge_noise_v=charge_noise_v, comparator_noise_v=comparator_noise_v)
+
+    def pump_at(self, n):
+        """The measured pump scaled to the ICP code of Nint; the table holds code 20's currents."""
+        k_ratio = self.k(round(n)) / self.k(20) * round(n) / 20
+        p = self.pump
+        return loop_model.Pump(p.vc, p.up * k_ratio, p.down * k_ratio, p.c_int, p.delta, p.v_low)
+
+    def recentre(self, model):
+        """Hitless re-centring: step the band and move the integrator by the band step.
+
+        A band step is worth about 53 of the 64 codes, so the code lands near the other
+        rail, and while the loop settles the code dithers by several LSBs. A step therefore
+        needs the code at a rail for RECENTRE_HOLD edges running and then blocks the next
+        step for RECENTRE_HOLDOFF edges, or the band would step back and forth.
+        """
+        twin = model.filter
+        state = model.__dict__.setdefault("recentre_state", {"run": 0, "last": 0, "edge": 0})
+        state["edge"] += 1
+        side = -1 if twin.code <= RECENTRE_MARGIN else 1 if twin.code >= logic.FINE_MAX - RECENTRE_MARGIN else 0
+        state["run"] = state["run"] + 1 if side and side == state.get("side") else (1 if side else 0)
+        state["side"] = side
+        if not side or state["run"] < RECENTRE_HOLD or state["edge"] - state["last"] < RECENTRE_HOLDOFF:
+            return False
+        state["last"], state["run"] = state["edge"], 0
+        step = self.band_step(model.point.n * self.f_ref)
+        # side -1 is the low rail: a faster band, so the fine code rises
+        model.oscillator.f_zero -= side * step * model.oscillator.kdco_hz
+        twin.integ = logic.clamp(twin.integ + side * int(round(step * 2 ** logic.SUM_FRAC)),
+                                 logic.INTEG_MIN, logic.INTEG_MAX)
+        return True
+
+    def hop(self, n_from, n_to, preset_error):
+        """Settling time after a hop, s, to the 200 ppm row; None if it never settles."""
+        model = self.loop(n_from)
+        model.run(HOP_WARM_UP)
+        destination = self.point(n_to)
+        model.hop(destination, self.oscillator(n_to, preset_error))
+        model.pump = self.pump_at(n_to)
+        steps = 0
+        for _ in range(HOP_PERIODS):
+            model.run(1)
+            steps += self.recentre(model)
+        errors = loop_model.frequency_error_ppm(model.record, destination.n, self.f_ref, start=HOP_WARM_UP)
+        return loop_model.settle_time(errors, 1 / self.f_ref), model.record, steps
+
+    def hop_study(self, starts=None):
+        """Slowest settling over 10 % hops up and down across 4.0-6.0 GHz, both preset error signs."""
+        starts = np.arange(16.0, 24.0 / HOP_RATIO + 1e-9, 0.5) if starts is None else starts
+        rows = []
+        for n_low in starts:
+            n_high = n_low * HOP_RATIO
+            for n_from, n_to in ((n_low, n_high), (n_high, n_low)):
+                for error in (-PRESET_ERROR_HZ, PRESET_ERROR_HZ):
+                    settle, record, steps = self.hop(n_from, n_to, error)
+                    rows.append((n_from * self.f_ref, n_to * self.f_ref, error, settle, record.wraps,
+                                 record.clipped, min(record.trail[HOP_WARM_UP:]), steps))
+        return rows
+
+    # FRACTIONAL SPURS
+    def frac_spurs(self, nint=24, alphas=SPUR_ALPHAS, seed=1, **noise):
+        """Largest tone of the output phase at each alpha; noise passes the device noise
+        of the oscillator, pump and comparators to the run, so the ADC's error is not
+        more periodic than on silicon."""
+        rows = []
+        for alpha in alphas:
+            n = nint + alpha - 1 if alpha >= 0.5 else nint + alpha
+            model = self.loop(n, seed=seed, **noise)
+            record = model.run(HOP_WARM_UP + SPUR_PERIODS)
+            phase = loop_model.phase_error_cycles(record, model.point.n, HOP_WARM_UP)
+            level, where = loop_model.spur_dbc(phase, self.f_ref)
+            rows.append((model.point.n, level, where, min(record.trail[HOP_WARM_UP:])))
+        return rows
+
+    # JITTER
+    def jitter(self, n=24.0, f=None):
+        """rms jitter in seconds by source and in total over 10 kHz-125 MHz, and the PSDs."""
+        f = np.logspace(np.log10(JITTER_BAND[0]), np.log10(JITTER_BAND[1]), 3000) if f is None else f
+        point = self.linear_point(n)
+        parts = linear.psd_by_source(point, self.sources, f)
+        total = sum(parts.values())
+        jitter = {name: linear.jitter_seconds(point, psd, f) for name, psd in parts.items()}
+        jitter["total"] = linear.jitter_seconds(point, total, f)
+        return jitter, f, parts

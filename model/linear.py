@@ -1,0 +1,159 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from model import fdc, logic
+
+REFERENCE_FLOOR_DBC = -150.0  # assumed, dBc/Hz at the output of the reference buffer
+
+
+@dataclass
+class LoopPoint:
+    f_ref: float
+    n: float            # Nint + alpha
+    kdco_hz: float      # local fine step, Hz per LSB
+    kp: int             # 3 fraction bits
+    ki: int             # 6 fraction bits
+    k: float            # FDC gain Icp / (C_int Delta f)
+
+    @property
+    def t_ref(self):
+        return 1.0 / self.f_ref
+
+    @property
+    def f_out(self):
+        return self.n * self.f_ref
+
+
+def z_of(f, f_ref):
+    return np.exp(2j * np.pi * np.asarray(f, dtype=float) / f_ref)
+
+
+def loop_filter(point, z):
+    """L(z) = Kp + Ki / (1 - z^-1), in fine LSB per cycle of phase."""
+    kp = point.kp / 2 ** logic.KP_FRAC
+    ki = point.ki / 2 ** logic.KI_FRAC
+    return kp + ki / (1 - 1 / z)
+
+
+def loop_gain(point, f):
+    """T(z) = k / D(z) KDCO Tref L(z) z^-2 / (1 - z^-1) on the unit circle, eq. (34) with the FDC's gain.
+
+    The two periods of delay are the sample at the divider edge and the code update at
+    the next reference edge.
+    """
+    z = z_of(f, point.f_ref)
+    oscillator = point.kdco_hz * point.t_ref * loop_filter(point, z) * z ** -2 / (1 - 1 / z)
+    return point.k / fdc.d_of_z(point.k, z) * oscillator
+
+
+def closed_loop(point, f):
+    """G(f) of eq. (33): T / (1 + T) times the hold's sinc^2."""
+    t = loop_gain(point, f)
+    hold = np.sinc(np.asarray(f) / point.f_ref) ** 2
+    return t / (1 + t) * hold
+
+
+def frequency_grid(f_ref, low=1e4, points=2000):
+    return np.logspace(np.log10(low), np.log10(f_ref / 2), points)
+
+
+def bandwidth_and_peaking(point, f=None):
+    """(-3 dB bandwidth in Hz, peaking in dB) of |G|.
+
+    The bandwidth is the first frequency, after the peak, where |G| falls below
+    1/sqrt(2); it is interpolated on a logarithmic grid.
+    """
+    f = frequency_grid(point.f_ref, 1e4, 6000) if f is None else f
+    magnitude = np.abs(closed_loop(point, f))
+    peak = int(np.argmax(magnitude))
+    below = np.flatnonzero(magnitude[peak:] < 1 / np.sqrt(2))
+    if len(below) == 0:
+        raise ValueError("closed loop never falls 3 dB below its low-frequency gain")
+    index = peak + below[0]
+    low, high = magnitude[index - 1], magnitude[index]
+    share = (low - 1 / np.sqrt(2)) / (low - high)
+    bandwidth = np.exp(np.log(f[index - 1]) + share * (np.log(f[index]) - np.log(f[index - 1])))
+    return float(bandwidth), float(20 * np.log10(max(magnitude.max(), 1.0)))
+
+
+def stable(point):
+    """Closed-loop poles of 1 + T(z) = 0 inside the unit circle."""
+    kp = point.kp / 2 ** logic.KP_FRAC
+    ki = point.ki / 2 ** logic.KI_FRAC
+    gain = point.k * point.kdco_hz * point.t_ref
+    # numerator and denominator in powers of z^-1
+    numerator = gain * np.polymul([kp + ki, -kp], [0, 0, 1])
+    denominator = np.polymul(np.polymul([1, -1], [1, -1]), fdc.d_coefficients(point.k))
+    characteristic = np.polyadd(denominator, numerator)
+    return bool(np.all(np.abs(np.roots(characteristic)) < 1.0))
+
+
+# NOISE, EQS. (28)-(32)
+# Phase is in output cycles and every PSD one-sided, in cycles^2/Hz, unless a name says otherwise.
+
+@dataclass
+class NoiseSources:
+    dco_cycles2: object        # callable: free-running DCO phase PSD at offset f, cycles^2/Hz
+    residue_variance: float    # e_Rq with the measured taps, levels^2
+    pump: object               # callable: e_p as a sequence, Delta^2/Hz one-sided
+    comparator_variance: float = 0.0  # input noise at the sample, Delta^2
+    reference_dbc: float = REFERENCE_FLOOR_DBC
+
+
+def psd_by_source(point, sources, f):
+    """One-sided output phase PSD of each source, cycles^2/Hz, at offsets f."""
+    f = np.asarray(f, dtype=float)
+    z = z_of(f, point.f_ref)
+    g = closed_loop(point, f)
+    sine2 = np.sin(np.pi * f * point.t_ref) ** 2
+    d = fdc.d_of_z(point.k, z)
+    t = point.t_ref
+
+    # e_Rq and the share of e_q that QNC leaves when k is not 1
+    # Comparator noise moves y and e_hat alike, so QNC leaves it whole.
+    quantisation = (np.abs(d) ** 2 * sources.residue_variance + np.abs(1 - d) ** 2 / 12.0
+                    + sources.comparator_variance)
+    fdc_term = 2 * t * 4 * sine2 * np.abs(g / point.k) ** 2 * quantisation
+
+    pump_term = np.abs(g / point.k) ** 2 * sources.pump(f)
+
+    reference_cycles2 = 2 * 10 ** (sources.reference_dbc / 10) / (2 * np.pi) ** 2
+    reference_term = point.n ** 2 * np.abs(g) ** 2 * reference_cycles2
+
+    # fine-step quantisation: white FM of KDCO^2 / 12 held for each reference period
+    fine_term = (np.abs(1 - g) ** 2 * 2 * t * (point.kdco_hz * t) ** 2 / 12.0
+                 * np.sinc(f * t) ** 2 / (4 * sine2))
+
+    dco_term = np.abs(1 - g) ** 2 * sources.dco_cycles2(f)
+    return {"dco": dco_term, "fine": fine_term, "fdc": fdc_term, "cp": pump_term, "ref": reference_term}
+
+
+def white_pump(variance, f_ref):
+    """e_p white from period to period, variance in Delta^2."""
+    return lambda f: np.full_like(np.asarray(f, dtype=float), 2 * variance / f_ref)
+
+
+def windowed_pump(f_noise, s_noise, window, f_ref, scale, aliases=40):
+    """e_p of a current noise integrated over a window each period, Delta^2/Hz one-sided.
+
+    P(f) = sum over k of S(|f + k f_ref|) |window sinc((f + k f_ref) window)|^2, the
+    noise's one-sided PSD S (A^2/Hz, held flat beyond its ends) folded by the sampling,
+    times scale = 1 / (C_int Delta)^2.
+    """
+    log_f, log_s = np.log(np.asarray(f_noise, float)), np.log(np.asarray(s_noise, float))
+
+    def psd(f):
+        f = np.asarray(f, dtype=float)
+        total = np.zeros_like(f)
+        for k in range(-aliases, aliases + 1):
+            shifted = np.abs(f + k * f_ref)
+            s = np.exp(np.interp(np.log(np.maximum(shifted, 1.0)), log_f, log_s))
+            total += s * (window * np.sinc(shifted * window)) ** 2
+        return total * scale
+    return psd
+
+
+def jitter_seconds(point, psd, f):
+    """rms jitter from a one-sided PSD in cycles^2/Hz, trapezoid on the given offsets."""
+    return float(np.sqrt(np.trapezoid(psd, f)) / point.f_out)

@@ -1,0 +1,92 @@
+from dataclasses import dataclass
+
+# RTL CONSTANTS (rtl/atc_filter.sv)
+PHASE_FRAC = 8
+KP_FRAC = 3
+KI_FRAC = 6
+SUM_FRAC = PHASE_FRAC + KI_FRAC
+PHASE_WIDTH = 24
+INTEG_LIMIT = 128
+FINE_MAX = 64
+FINE_POLARITY = -1
+
+PHASE_MAX = (1 << (PHASE_WIDTH - 1)) - 1
+PHASE_MIN = -(1 << (PHASE_WIDTH - 1))
+INTEG_MAX = INTEG_LIMIT << SUM_FRAC
+INTEG_MIN = -INTEG_MAX
+
+# GAIN NORMALISATION
+# kp and ki are eight-bit ports, so the normalised codes saturate at 255. The constants
+# set a 4.4 MHz bandwidth with 1.7 dB of peaking; 201062 and 64341 gave 6.6 MHz and 2.05 dB.
+KP_NUM = 150000
+KI_NUM = 28000
+GAIN_MAX = 255
+
+
+def clamp(value, low, high):
+    return low if value < low else high if value > high else value
+
+
+def decode(count):
+    """(y, e_hat in quarters) from the number of comparators above their taps, 0..19."""
+    if not 0 <= count <= 19:
+        raise ValueError(f"comparator count {count} outside 0..19")
+    y = (count >> 2) - 2
+    e_hat = 2 - (count & 3)
+    return y, e_hat
+
+
+def normalised_gains(kdco_khz, kp_num=KP_NUM, ki_num=KI_NUM):
+    """kp = round(KP_NUM / kdco), ki = round(KI_NUM / kdco), kdco in kHz per fine LSB."""
+    if not kdco_khz > 0:
+        raise ValueError(f"oscillator gain {kdco_khz} kHz per LSB is not positive")
+    kp = clamp(int(round(kp_num / kdco_khz)), 1, GAIN_MAX)
+    ki = clamp(int(round(ki_num / kdco_khz)), 1, GAIN_MAX)
+    return kp, ki
+
+
+@dataclass
+class Filter:
+    """atc_filter with atc_qnc ahead of it, one call a reference edge.
+
+    phase and integ are the registers in their own fixed-point units (2^-8 cycle and
+    2^-14 fine LSB); code is the registered fine code.
+    """
+    kp: int
+    ki: int
+    fine_preset: int
+    qnc_enable: bool = True
+    phase: int = 0
+    integ: int = 0
+    e_previous: int = 0
+    code: int = 0
+    clamped: bool = False
+
+    def __post_init__(self):
+        self.code = self.fine_preset
+
+    def step(self, y, e_hat, alpha_code, run=True):
+        if not (-2 <= y <= 2 and -2 <= e_hat <= 2 and -128 <= alpha_code <= 127):
+            raise ValueError(f"filter input out of range: y {y}, e_hat {e_hat}, alpha {alpha_code}")
+
+        # QNC
+        qnc = (self.e_previous - e_hat) if self.qnc_enable else 0
+        if run:
+            self.e_previous = e_hat
+
+        # PHASE
+        acc_next = clamp(self.phase + (y << PHASE_FRAC) + alpha_code, PHASE_MIN, PHASE_MAX)
+        p = clamp(acc_next + (qnc << (PHASE_FRAC - 2)), PHASE_MIN, PHASE_MAX)
+
+        # PI
+        integ_next = clamp(self.integ + p * self.ki, INTEG_MIN, INTEG_MAX)
+        u = ((p * self.kp) << (KI_FRAC - KP_FRAC)) + integ_next
+        u_rounded = (u + (1 << (SUM_FRAC - 1))) >> SUM_FRAC
+
+        # FINE CODE
+        wide = self.fine_preset + FINE_POLARITY * u_rounded if run else self.fine_preset
+        self.code = clamp(wide, 0, FINE_MAX)
+        self.clamped = wide != self.code
+        self.phase = acc_next if run else 0
+        self.integ = integ_next if run else 0
+        return self.code

@@ -1,0 +1,67 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from model import agree, logic  # noqa: E402
+
+T_REF = 4e-9
+
+
+def test_tau_of_an_exponential():
+    t = np.arange(40) * T_REF
+    assert agree.phase_error_tau(t, 0.5 * np.exp(-t / 30e-9)) == pytest.approx(30e-9, rel=0.02)
+    assert agree.phase_error_tau(t, 0.5 * np.exp(-t / 60e-9)) == pytest.approx(60e-9, rel=0.02)
+
+
+def test_tau_of_a_negative_step():
+    t = np.arange(40) * T_REF
+    assert agree.phase_error_tau(t, -0.5 * np.exp(-t / 30e-9)) == pytest.approx(30e-9, rel=0.02)
+
+
+def test_tau_counts_from_the_first_edge():
+    t = 1e-6 + np.arange(40) * T_REF
+    assert agree.phase_error_tau(t, np.exp(-(t - t[0]) / 20e-9)) == pytest.approx(20e-9, rel=0.02)
+
+
+@pytest.mark.parametrize("times, errors", [
+    (np.arange(5) * T_REF, np.ones(5)),                 # never falls
+    (np.arange(5) * T_REF, np.zeros(5)),                # no step
+    (np.arange(5) * T_REF, np.ones(4)),                 # lengths differ
+    (np.arange(5)[::-1] * T_REF, np.exp(-np.arange(5))),  # time runs back
+    (np.arange(5) * T_REF, np.array([1, 0.5, np.nan, 0.1, 0])),
+])
+def test_garbled_input_fails(times, errors):
+    with pytest.raises(ValueError):
+        agree.phase_error_tau(times, errors)
+
+
+def test_model_tau_follows_the_loop_gain():
+    kdco = 1.44e6
+    kp, ki = logic.normalised_gains(kdco / 1e3)
+    tau = agree.model_tau(20, 0.125, kdco, kp, ki, 1.0, warm_up=300)
+    slower = agree.model_tau(20, 0.125, kdco / 2, kp, ki, 1.0, warm_up=300)
+    assert 25e-9 < tau < 70e-9
+    assert 1.4 < slower / tau < 2.6
+
+
+def test_from_lock_the_sign_of_the_step_does_not_matter():
+    kdco = 1.44e6
+    kp, ki = logic.normalised_gains(kdco / 1e3)
+    late = agree.model_tau(20, 0.125, kdco, kp, ki, 1.0, step_ps=100, warm_up=300)
+    early = agree.model_tau(20, 0.125, kdco, kp, ki, 1.0, step_ps=-100, warm_up=300)
+    assert early == pytest.approx(late, rel=0.1)
+    assert not math.isnan(late)
+
+
+def test_preset_error_moves_tau_of_the_settling_run_start():
+    # a fast preset (positive error) runs the phase up, against the late step
+    kdco = 1.44e6
+    kp, ki = logic.normalised_gains(kdco / 1e3)
+    fast = agree.model_tau(20, 0.125, kdco, kp, ki, 1.0, preset_error_hz=7e6)
+    slow = agree.model_tau(20, 0.125, kdco, kp, ki, 1.0, preset_error_hz=-7e6)
+    assert fast > 2 * slow

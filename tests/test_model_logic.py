@@ -1,0 +1,75 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from model import logic  # noqa: E402
+
+
+def test_decode_ends_and_middle():
+    assert logic.decode(0) == (-2, 2)
+    assert logic.decode(10) == (0, 0)
+    assert logic.decode(11) == (0, -1)
+    assert logic.decode(19) == (2, -1)
+
+
+@pytest.mark.parametrize("count", [-1, 20])
+def test_decode_rejects_counts_outside_the_adc(count):
+    with pytest.raises(ValueError):
+        logic.decode(count)
+
+
+def test_one_cycle_of_phase_through_kp_lowers_the_code():
+    # kp = 8 is one fine LSB per cycle; a positive phase must speed up, which lowers the code
+    twin = logic.Filter(kp=8, ki=0, fine_preset=32)
+    assert twin.step(1, 0, 0) == 31
+    assert twin.step(1, 0, 0) == 30
+    assert twin.phase == 2 * 256
+
+
+def test_integrator_and_alpha():
+    twin = logic.Filter(kp=0, ki=64, fine_preset=32)
+    # alpha of a quarter cycle each edge: phase 0.25, 0.5, 0.75; integral 0.25, 0.75, 1.5
+    codes = [twin.step(0, 0, 64) for _ in range(3)]
+    assert codes == [32, 31, 30]
+
+
+def test_qnc_subtracts_the_difference_of_the_estimates():
+    twin = logic.Filter(kp=64, ki=0, fine_preset=32)
+    # e_hat from 0 to 2 quarters: p = -(2 - 0)/4 cycle, 8 LSB a cycle gives +4
+    assert twin.step(0, 2, 0) == 36
+    assert twin.step(0, 2, 0) == 32
+
+
+def test_code_clamps_at_both_rails():
+    twin = logic.Filter(kp=255, ki=255, fine_preset=32)
+    for _ in range(4):
+        twin.step(2, 0, 0)
+    assert twin.code == 0 and twin.clamped
+    twin = logic.Filter(kp=255, ki=255, fine_preset=32)
+    for _ in range(4):
+        twin.step(-2, 0, 0)
+    assert twin.code == 64 and twin.clamped
+
+
+def test_filter_rejects_inputs_outside_its_ports():
+    twin = logic.Filter(kp=8, ki=8, fine_preset=32)
+    with pytest.raises(ValueError):
+        twin.step(3, 0, 0)
+    with pytest.raises(ValueError):
+        twin.step(0, 0, 200)
+
+
+def test_gain_normalisation():
+    assert logic.normalised_gains(1000.0) == (150, 28)
+    assert logic.normalised_gains(2000.0) == (75, 14)
+    # eight-bit ports saturate
+    assert logic.normalised_gains(100.0)[0] == 255
+
+
+@pytest.mark.parametrize("kdco", [0.0, -5.0, float("nan")])
+def test_gain_normalisation_rejects_a_garbled_gain(kdco):
+    with pytest.raises(ValueError):
+        logic.normalised_gains(kdco)
