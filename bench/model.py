@@ -15,7 +15,7 @@ from bench import fits  # noqa: E402
 from bench import sacomp_offset  # noqa: E402
 from bench.loop import run_ngspice  # noqa: E402
 from model import corner as corner_model  # noqa: E402
-from model import fdc, linear, logic  # noqa: E402
+from model import fdc, linear  # noqa: E402
 from model import loop as loop_model  # noqa: E402
 
 F_REF = 250e6
@@ -422,7 +422,7 @@ def comparator_offsets(header, netlist, workdir, kits):
 
 # PLOT
 
-def plot(path, f, parts, corner, jitter):
+def plot(path, f, parts, corner, jitter, f_out):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -439,8 +439,8 @@ def plot(path, f, parts, corner, jitter):
     axis.set_ylabel("L(f) (dBc/Hz)")
     axis.grid(True, which="both", lw=0.3)
     axis.legend(fontsize=7)
-    axis.set_title(f"6.0 GHz at {corner}: loop model, estimates from simulated sensitivities and device noise",
-                   fontsize=8)
+    axis.set_title(f"{f_out / 1e9:.1f} GHz at {corner}: loop model, estimates from simulated sensitivities "
+                   "and device noise", fontsize=8)
     fig.tight_layout()
     fig.savefig(path, dpi=80)
 
@@ -529,7 +529,6 @@ def main():
         k_of_nint=k_of_nint, pump=pump, offsets_v=offsets, div_delay=div_delay, sources=sources)
     low, high = rows[0]["target"] / F_REF, rows[-1]["target"] / F_REF
     model.n_grid = corner_model.N_GRID[(corner_model.N_GRID >= low) & (corner_model.N_GRID <= high)]
-    model.hop_starts = np.arange(low, high / corner_model.HOP_RATIO + 1e-9, 0.5)
 
     bandwidths = model.bandwidths()
     if not all(row[5] for row in bandwidths):
@@ -540,7 +539,7 @@ def main():
     figure("kp_num", model.kp_num)
     figure("ki_num", model.ki_num)
 
-    hops = model.hop_study(model.hop_starts)
+    hops = model.hop_study(np.arange(low, high / corner_model.HOP_RATIO + 1e-9, 0.5))
     unsettled = [row for row in hops if row[3] is None]
     for row in hops:
         print(f"# hop {row[0] / 1e9:.3f} to {row[1] / 1e9:.3f} GHz, preset error {row[2] / 1e6:+.0f} MHz: "
@@ -559,7 +558,7 @@ def main():
     figure("jitter_ps" + suffix, jitter["total"] * 1e12)
     for name in ("dco", "fine", "fdc", "cp", "ref"):
         figure(f"jitter_{name}_ps" + suffix, jitter[name] * 1e12)
-    plot(workdir / "phase_noise.png", f, parts, corner, jitter)
+    plot(workdir / "phase_noise.png", f, parts, corner, jitter, high * F_REF)
 
     # white FM of the oscillator, averaged over a reference period
     fm_rms = math.sqrt(3 * white_rate * F_REF / 2) / (2 * math.pi)

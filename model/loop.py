@@ -240,7 +240,7 @@ def frequency_error_ppm(record, n, f_ref, start=0):
     return (np.diff(phase) / np.diff(t) / (n * f_ref) - 1) * 1e6
 
 
-def settle_time(errors_ppm, t_ref, limit_ppm=200.0, window=16):
+def settle_time(errors_ppm, t_ref, limit_ppm=200.0, window=32):
     """Time from the first period to the end of the first window of `window` periods after
     which every window's mean stays within the limit; None if the run ends unsettled."""
     errors = np.asarray(errors_ppm, dtype=float)

@@ -46,12 +46,12 @@ def test_frequency_error_sign():
 
 def test_settle_time_picks_the_last_excursion():
     errors = np.zeros(200)
-    errors[10] = 5000
-    errors[60] = -5000
-    # the last window holding period 60 starts at 60 and ends 16 periods later
-    assert loop_model.settle_time(errors, 4e-9) == pytest.approx((61 + 16) * 4e-9)
-    errors[60], errors[10] = 5000, -5000
-    assert loop_model.settle_time(errors, 4e-9) == pytest.approx((61 + 16) * 4e-9)
+    errors[10] = 10000
+    errors[60] = -10000
+    # the last window holding period 60 starts at 60 and ends 32 periods later
+    assert loop_model.settle_time(errors, 4e-9) == pytest.approx((61 + 32) * 4e-9)
+    errors[60], errors[10] = 10000, -10000
+    assert loop_model.settle_time(errors, 4e-9) == pytest.approx((61 + 32) * 4e-9)
     assert loop_model.settle_time(np.full(200, 300.0), 4e-9) is None
     with pytest.raises(ValueError):
         loop_model.settle_time(np.zeros(10), 4e-9)

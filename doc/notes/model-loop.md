@@ -1,0 +1,113 @@
+# Loop model
+
+The loop model (model/) holds the loop at one corner over 4.0 to 6.0 GHz. The command
+bench `model` (bench/model.py) measures the transistor blocks at the corner and feeds
+them to it. Every figure it prints is a model figure, and its noise figures are estimates
+from simulated sensitivities and device noise: ngspice has no periodic noise analysis and
+its devices are silent in transient.
+
+## Linear loop
+
+The loop is the sampled loop of "Quantization Noise Cancellation for FDC-Based
+Fractional-N PLLs" (section II-D, eqs. 28 to 34), with the FDC's gain k kept in its
+transfer:
+
+- D(z) = 1 + 2(k − 1)z⁻¹ + (1 − k)z⁻², the FDC's denominator; y carries −k/D(z) of the
+  frequency error, which is 1 at low frequency whatever k is.
+- T(z) = k / D(z) · KDCO·Tref·L(z)·z⁻² / (1 − z⁻¹), with L(z) = Kp + Ki / (1 − z⁻¹) in fine
+  codes per cycle. One period of delay is the sample at the divider edge, the other the
+  code update at the next reference edge.
+- G(f) = T / (1 + T) times the hold's sinc², eq. (33). The bandwidth is the first
+  frequency above the peak where |G| falls 3 dB, and the peaking is the peak of |G|.
+
+The bandwidth rows are taken over N = 16.0 to 24.0 in steps of 0.25. KDCO at each point
+is interpolated on logarithms between the points measured near 4, 5 and 6 GHz, and kp
+and ki come from gain normalisation of that KDCO.
+
+## Gain normalisation
+
+kp = round(KP_NUM / KDCO) and ki = round(KI_NUM / KDCO), KDCO in kHz per fine LSB, both
+saturating at 255 (eight-bit ports). We use KP_NUM = 150000 and KI_NUM = 28000, which
+give about 4.4 MHz and 1.65 dB (model-gain-constants.md). Gain normalisation in the logic
+must use these constants.
+
+## Per-period run
+
+The non-linear run steps from edge to edge of REF and DIV in time order:
+
+- REF: the filter twin runs on the latched y and e_hat, the oscillator takes the new
+  code (f = f_zero − KDCO·code, plus white FM when noise is asked for) and UP is set.
+- DIV: UP ends and VC gains Icp_up(VC)·(τ − t)/C_int, eq. (1). A divider edge with UP
+  already reset is a PD wrap. The ADC reads VC against its 19 taps with the measured
+  offsets and clips at its end codes. DN then removes Icp_dn(VC)·M/(f·C_int), and the next
+  modulus Nint − (2y[n] − y[n−1]) is held to 8..31.
+- The filter twin is bit-exact to rtl/atc_filter.sv and rtl/atc_qnc.sv
+  (tests/test_model_rtl_twin.py runs both on the same 1435 edges). It runs from the
+  first sample on, with y[n−1] and the latches at zero as after reset.
+
+## Hop
+
+A hop presets, at one reference edge, the destination's band and fine code (code 32),
+its kp and ki and the pump's ICP code, and clears the filter's phase and integrator. The
+oscillator then runs off its target by the preset error, 62 MHz either way, the most the
+table allows. Nint and alpha load at the first divider edge after the code change, and
+the filter takes the new alpha with the first sample of a period counted with the new
+modulus.
+
+A band step (hitless re-centring) follows when the fine code has sat within two codes of
+a rail for two reference edges, and no second step follows within 16 edges
+(model-hop-recentring.md). It moves the oscillator by the measured band step and the
+integrator by the same number of codes.
+
+The settling time runs from the hop's reference edge to the end of the first window of
+32 reference periods (128 ns) after which the mean frequency of every window stays within
+±200 ppm. A window is needed because the fine code dithers by a few LSBs a period in lock,
+which alone is several hundred ppm over one period. A window of 16 periods was too short:
+at tt its mean in lock reached 212 ppm once in 360 periods after a hop to 5.0 GHz, which
+put that hop's settling at 1.1 µs, where a 32-period window stays below 90 ppm. We run hops up by 10 % from N = 16.0,
+16.5 and so on to 21.5, and back down, with both signs of preset error, for 2 µs each.
+
+## Noise
+
+| source | from | into the output |
+|---|---|---|
+| oscillator | ISF from 32 kicks of 1 fC into the ring's output node in one transient at the 6 GHz code; noise current into that node from `.noise` with the three ring nodes held at 12 points of the cycle; white part as the cycle mean of Γ²S, flicker as the square of the mean of Γ√S, three nodes alike | \|1 − G\|², eq. (32) |
+| fine-step quantisation | white FM of KDCO²/12 held for each reference period | \|1 − G\|² |
+| FDC quantisation after QNC | e_Rq variance of the ADC with the measured comparator offsets, and the share (1 − D) of e_q that QNC leaves when k ≠ 1 | \|G/k\|²·4 sin²(πfT), eq. (31) |
+| comparators | input pair's white noise from `.noise` with the clock high and the drains held 0.1 V down, over the integration time (drain down 0.2 V, from a transient) | as e_Rq, not cancelled |
+| pump | `.noise` of the current into VC with both paths on, so noise common to both cancels as in lock; folded through the 6-cycle window | \|G/k\|² |
+| reference | −150 dBc/Hz floor, assumed | N²\|G\|², eq. (29) |
+
+Jitter is integrated from 10 kHz to 125 MHz at the highest point measured (6.0 GHz when
+the oscillator reaches it).
+
+The fractional spur is the largest tone of the output phase over 8192 reference periods
+at N = 24 + α for α of 1/256, 3/256, 1/16, 1/4 and 126/256, with the oscillator's white
+FM, the pump's charge noise and the comparators' noise drawn from fixed seeds.
+
+## Settling time constant for the row agree
+
+`model.agree.phase_error_tau(times, errors)` takes the reference-edge times and phase
+errors (oscillator cycles) from the first edge that carries the step, and returns the
+time from that edge until the error first falls to 1/e of its value there, interpolated
+between edges. `model.agree.model_tau(nint, alpha, kdco_hz, kp, ki, k, step_ps=100.0,
+preset_error_hz=0.0, warm_up=0)` runs the model from the settling run's start (FDC on at
+the first divider edge, filter from reset, fine code at its preset and the oscillator
+preset_error_hz off) with every reference edge from edge 2 on late by step_ps, and
+measures it the same way. The transistor run's phase error from bench/loop.py's
+phase_error() goes straight into phase_error_tau.
+
+Note that from this start tau depends strongly on the preset's error, because the
+frequency error runs the phase while the loop is still starting: at 5.03 GHz, tt, tau is
+28, 65 and 200 ns for −7, 0 and +7 MHz. The preset error of the run's oscillator fit must
+therefore be passed. From lock (warm_up = 300) tau is about 44 ns for either sign of step.
+
+## Limits of the model
+
+- The oscillator is linear in the fine code within a band, with the slope of codes 16 to
+  48, and the same slope serves gain normalisation.
+- Icp is scaled from the pump's table at code 20 by the bias run's currents at codes 16,
+  20 and 24.
+- The comparator noise counts the input pair and tail only, not the latch.
+- The divider's delay is the mean of the div fit at 6 GHz (moduli 18, 24 and 30) and
+  enters only the trail.
