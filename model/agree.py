@@ -5,8 +5,12 @@ import numpy as np
 from model import loop as loop_model
 
 F_REF = 250e6
-STEP_EDGE = 2  # first reference edge of the run that carries the step
-AFTER = 60     # reference edges from the step on
+STEP_EDGE = 2  # first reference edge of the settling run that carries the step
+# The settling run releases its divider at reference edge 0 and the first divider period
+# lasts Nint + M cycles, so the FDC starts M cycles after edge 1. The model's edge 0 is the
+# run's edge 1.
+MODEL_STEP_EDGE = STEP_EDGE - 1
+AFTER = 150    # reference edges from the step on
 
 
 def phase_error_tau(times, errors):
@@ -42,7 +46,7 @@ def model_tau(nint, alpha, kdco_hz, kp, ki, k, step_ps=100.0, preset_error_hz=0.
 
     The run starts as the settling run does: FDC on at its first divider edge, the filter
     from reset, the fine code at its preset and the oscillator preset_error_hz off the
-    target. Every reference edge from edge STEP_EDGE on is late by step_ps. warm_up
+    target. Every reference edge from the run's edge STEP_EDGE on is late by step_ps. warm_up
     reference periods ahead of that start the step from lock instead. alpha is in cycles
     (rounded to the logic's 1/256) and kdco_hz is the fine step in Hz per LSB. The phase
     error is counted, as in the settling run, from the last reference edge before the step.
@@ -54,7 +58,7 @@ def model_tau(nint, alpha, kdco_hz, kp, ki, k, step_ps=100.0, preset_error_hz=0.
     oscillator = loop_model.Oscillator(f_zero=f_out + preset_error_hz + 32 * kdco_hz, kdco_hz=kdco_hz)
     model = loop_model.Loop(f_ref, point, oscillator, loop_model.Pump.ideal(k, f_out), taps=taps,
                             div_delay=div_delay)
-    first = warm_up + STEP_EDGE
+    first = warm_up + MODEL_STEP_EDGE
     model.reference_offsets = {index: step_ps * 1e-12 for index in range(first, first + AFTER)}
     record = model.run(first + AFTER)
     errors = loop_model.phase_error_cycles(record, n, first - 1)

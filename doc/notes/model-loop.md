@@ -91,16 +91,18 @@ FM, the pump's charge noise and the comparators' noise drawn from fixed seeds.
 errors (oscillator cycles) from the first edge that carries the step, and returns the
 time from that edge until the error first falls to 1/e of its value there, interpolated
 between edges. `model.agree.model_tau(nint, alpha, kdco_hz, kp, ki, k, step_ps=100.0,
-preset_error_hz=0.0, warm_up=0)` runs the model from the settling run's start (FDC on at
-the first divider edge, filter from reset, fine code at its preset and the oscillator
-preset_error_hz off) with every reference edge from edge 2 on late by step_ps, and
-measures it the same way. The transistor run's phase error from bench/loop.py's
-phase_error() goes straight into phase_error_tau.
+preset_error_hz=0.0, warm_up=0)` runs the model from the settling run's start and
+measures it the same way. As in the settling run, the divider is released at reference
+edge 0, the FDC starts at the first divider edge, M cycles after edge 1, the filter runs
+from reset with the fine code at its preset and the oscillator preset_error_hz off its
+target, and every reference edge from edge 2 on is late by step_ps. The transistor run's
+phase error from bench/loop.py's phase_error() goes straight into phase_error_tau.
 
 Note that from this start tau depends strongly on the preset's error, because the
-frequency error runs the phase while the loop is still starting: at 5.03 GHz, tt, tau is
-28, 65 and 200 ns for −7, 0 and +7 MHz. The preset error of the run's oscillator fit must
-therefore be passed. From lock (warm_up = 300) tau is about 44 ns for either sign of step.
+frequency error runs the phase while the loop is still starting: at 5.03 GHz, tt, with
+the settling run's kp = 139 and ki = 43, tau is 24, 44 and 116 ns for −7, 0 and +7 MHz.
+The preset error of the run's oscillator fit must therefore be passed. From lock
+(warm_up = 300) tau is 31 to 32 ns whatever the preset error.
 
 ## Limits of the model
 
