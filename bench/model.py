@@ -544,7 +544,8 @@ def main():
     for row in hops:
         print(f"# hop {row[0] / 1e9:.3f} to {row[1] / 1e9:.3f} GHz, preset error {row[2] / 1e6:+.0f} MHz: "
               f"{'never' if row[3] is None else f'{row[3] * 1e6:.3f} us'}, wraps {row[4]}, end codes {row[5]}, "
-              f"least trail {row[6] * 1e12:.0f} ps, band steps {row[7]}")
+              f"least trail {row[6] * 1e12:.0f} ps, band steps {row[7]}, "
+              f"{'never' if row[8] is None else f'{row[8] * 1e6:.3f} us'} with a 16-period window")
     if hops:
         # a hop still outside the limit when its run ends counts as the run's length
         if unsettled:

@@ -128,7 +128,8 @@ class CornerModel:
         return True
 
     def hop(self, n_from, n_to, preset_error):
-        """Settling time after a hop, s, to the 200 ppm row; None if it never settles."""
+        """Settling time after a hop, s, to the 200 ppm row, with the row's window and with 16
+        periods; None if it never settles."""
         model = self.loop(n_from)
         model.run(HOP_WARM_UP)
         destination = self.point(n_to)
@@ -139,7 +140,8 @@ class CornerModel:
             model.run(1)
             steps += self.recentre(model)
         errors = loop_model.frequency_error_ppm(model.record, destination.n, self.f_ref, start=HOP_WARM_UP)
-        return loop_model.settle_time(errors, 1 / self.f_ref), model.record, steps
+        short = loop_model.settle_time(errors, 1 / self.f_ref, window=16)
+        return loop_model.settle_time(errors, 1 / self.f_ref), short, model.record, steps
 
     def hop_study(self, starts=None):
         """Slowest settling over 10 % hops up and down across 4.0-6.0 GHz, both preset error signs."""
@@ -149,9 +151,9 @@ class CornerModel:
             n_high = n_low * HOP_RATIO
             for n_from, n_to in ((n_low, n_high), (n_high, n_low)):
                 for error in (-PRESET_ERROR_HZ, PRESET_ERROR_HZ):
-                    settle, record, steps = self.hop(n_from, n_to, error)
+                    settle, short, record, steps = self.hop(n_from, n_to, error)
                     rows.append((n_from * self.f_ref, n_to * self.f_ref, error, settle, record.wraps,
-                                 record.clipped, min(record.trail[HOP_WARM_UP:]), steps))
+                                 record.clipped, min(record.trail[HOP_WARM_UP:]), steps, short))
         return rows
 
     # FRACTIONAL SPURS
