@@ -82,11 +82,11 @@ def stable(point):
     kp = point.kp / 2 ** logic.KP_FRAC
     ki = point.ki / 2 ** logic.KI_FRAC
     gain = point.k * point.kdco_hz * point.t_ref
-    # numerator and denominator in powers of z^-1
-    numerator = gain * np.polymul([kp + ki, -kp], [0, 0, 1])
-    denominator = np.polymul(np.polymul([1, -1], [1, -1]), fdc.d_coefficients(point.k))
-    characteristic = np.polyadd(denominator, numerator)
-    return bool(np.all(np.abs(np.roots(characteristic)) < 1.0))
+    # coefficients of z^0, z^-1, ... of the denominator and the numerator
+    denominator = np.convolve(np.convolve([1, -1], [1, -1]), fdc.d_coefficients(point.k))
+    numerator = np.zeros_like(denominator)
+    numerator[2:4] = gain * np.array([kp + ki, -kp])
+    return bool(np.all(np.abs(np.roots(denominator + numerator)) < 1.0))
 
 
 # NOISE, EQS. (28)-(32)

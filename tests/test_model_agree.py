@@ -65,3 +65,19 @@ def test_preset_error_moves_tau_of_the_settling_run_start():
     fast = agree.model_tau(20, 0.125, kdco, kp, ki, 1.0, preset_error_hz=7e6)
     slow = agree.model_tau(20, 0.125, kdco, kp, ki, 1.0, preset_error_hz=-7e6)
     assert fast > 2 * slow
+
+
+def test_per_period_run_matches_the_linear_loop():
+    # phase error after a reference step from lock: (1 - G) of T(z) = k/D KDCO Tref L z^-2 / (1 - z^-1)
+    from scipy import signal
+
+    from model import fdc
+
+    kdco, kp, ki, k = 1.4429e6, 139, 43, 1.05
+    gain = k * kdco * T_REF
+    denominator = np.convolve(np.convolve([1, -1], [1, -1]), fdc.d_coefficients(k))
+    numerator = np.zeros_like(denominator)
+    numerator[2:4] = gain * np.array([kp / 8 + ki / 64, -kp / 8])
+    errors = signal.lfilter(denominator, denominator + numerator, np.ones(200))
+    linear_tau = agree.phase_error_tau(np.arange(200) * T_REF, errors)
+    assert agree.model_tau(20, 0.125, kdco, kp, ki, k, warm_up=300) == pytest.approx(linear_tau, rel=0.05)
