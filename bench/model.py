@@ -36,7 +36,7 @@ OFFSET_SEEDS = range(1, fdc.TAPS + 1)
 DIVIDER_MODULI = (18, 24, 30)  # both ends of the swing at Nint = 24 and its middle
 RUN_MINUTES = 20
 
-# One ngspice process a run: the bench has one core.
+# One ngspice process at a time: the bench has one core.
 dco_bench.PARALLEL = 1
 
 
@@ -72,24 +72,28 @@ def covers(low, high, target, margin=4):
 
 
 def oscillator_points(header, netlist, workdir):
-    """Band, fine step and band step near 4, 5 and 6 GHz from the transistor oscillator.
+    """PV, and band, fine step and band step near 4, 5 and 6 GHz, from the transistor oscillator.
 
-    The ring's period grows about linearly with the band, so the two end bands place each
-    target, and each measured band corrects the guess. A band fits when the target lies
-    within fine codes 4..60, reckoned from the calibration codes 16 and 48; the band step
-    comes from the end bands' slope.
+    PV is the setting that calibration chooses. The ring's period grows about linearly
+    with the band, so its probes of bands 4 and 59 place each target, and each measured
+    band corrects the guess. A band fits when the target lies within fine codes 4..60,
+    reckoned from the calibration codes 16 and 48; the band step comes from the probes'
+    slope.
     """
-    ends = dco_bench.measure([(0, MID_CODE), (BANDS - 1, MID_CODE)], header, netlist, workdir)
-    slope = (1 / ends[1] - 1 / ends[0]) / (BANDS - 1)
+    pv, probes = dco_bench.choose_pv(header, netlist, workdir)
+    fast, slow = probes[pv]
+    low_band, high_band = dco_bench.LOW_BAND, dco_bench.HIGH_BAND
+    slope = (1 / slow - 1 / fast) / (high_band - low_band)
     if not slope > 0:
-        raise SystemExit(f"model bench: the oscillator does not slow as the band rises ({ends})")
+        raise SystemExit(f"model bench: the oscillator does not slow as the band rises ({probes[pv]})")
     rows, missing = [], []
     for target in TARGETS:
-        band = min(max(int(round((1 / target - 1 / ends[0]) / slope)), 0), BANDS - 2)
+        band = min(max(int(round(low_band + (1 / target - 1 / fast) / slope)), 0), BANDS - 2)
         tried = set()
         while band not in tried:
             tried.add(band)
-            low, high = dco_bench.measure([(band, CAL_CODES[1]), (band, CAL_CODES[0])], header, netlist, workdir)
+            low, high = dco_bench.measure([(band, CAL_CODES[1]), (band, CAL_CODES[0])], header, netlist, workdir,
+                                          pv)
             if covers(low, high, target):
                 break
             mid = 0.5 * (low + high)
@@ -104,17 +108,22 @@ def oscillator_points(header, netlist, workdir):
         mid = 0.5 * (low + high)
         rows.append({"target": target, "band": band, "mid": mid, "kdco": kdco,
                      "band_step_codes": (mid - 1 / (1 / mid + slope)) / kdco})
-    return rows, missing
+    return pv, rows, missing
 
 
 # IMPULSE SENSITIVITY
 
-def isf_deck(workdir, band, fine, header, netlist, kit, period):
-    """The dco bench's circuit at one code with charge kicks into the ring's output node."""
-    circuit = workdir / "isf.cir"
-    dco_bench.write_point(circuit, band, fine, header, netlist, kit)
-    text = circuit.read_text().replace(".end\n", "")
-    text = text.replace(".save v(CKOUT) i(Vring)", ".save v(RING) v(xdco.ring2) v(xdco.ring3)")
+def code_nets(pv, band, fine):
+    """The oscillator's code pins in port order, each on the high or the low code net."""
+    levels = dco_bench.code_levels(pv, band, fine)
+    return " ".join("code_high" if level else "code_low" for level in levels)
+
+
+def isf_deck(workdir, pv, band, fine, header, netlist, kit, period):
+    """The dco bench's oscillator, buffer and loads at one code, with charge kicks into the ring's output.
+
+    The code pins are static, so the high ones share one kit inverter and the low ones another.
+    """
     start = 12 * period
     kicks = [start + j * (KICK_SPACING + 1 / KICKS) * period for j in range(KICKS)]
     amplitude = KICK_CHARGE / KICK_WIDTH
@@ -123,7 +132,21 @@ def isf_deck(workdir, band, fine, header, netlist, kit, period):
         pwl.append(f"{t:.6e} 0 {t + 1e-13:.6e} {amplitude:.6e} {t + KICK_WIDTH - 1e-13:.6e} {amplitude:.6e} "
                    f"{t + KICK_WIDTH:.6e} 0")
     stop = kicks[-1] + (KICK_SPACING + 2) * period
-    lines = [text, "* CHARGE KICKS", f"Ikick 0 RING pwl({' '.join(pwl)})",
+    inverter = dco_bench.KIT_INV
+    lines = [f"* oscillator kicks at PV {pv} band {band} fine {fine}", f'.include "{header}"',
+             f'.include "{netlist}"', *([f'.include "{kit}"'] if kit else []), ".option method=trap",
+             "Vdd vdd 0 {vdd}", "Vring vring 0 {vdd}",
+             "* CODE DRIVERS",
+             "Vhigh high_source 0 0", "Rhigh high_source high_in {1k*rfac}",
+             f"Xhigh 0 vdd high_in code_high {inverter}",
+             "Vlow low_source 0 {vdd}", "Rlow low_source low_in {1k*rfac}",
+             f"Xlow 0 vdd low_in code_low {inverter}",
+             "* OSCILLATOR, BUFFER AND LOADS",
+             f"Xdco vring 0 {code_nets(pv, band, fine)} RING atc_dco",
+             "Xbuf vdd 0 RING CKOUT CKDCO atc_dcobuf", "Ctile CKOUT 0 {20f*cfac}", "Ctap CKDCO 0 {2f*cfac}",
+             f"Xtap 0 vdd CKDCO tap_load {inverter}", ".ic v(xdco.RING2)=0",
+             ".save v(RING) v(xdco.ring2) v(xdco.ring3)",
+             "* CHARGE KICKS", f"Ikick 0 RING pwl({' '.join(pwl)})",
              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
              f"tran {ISF_STEP:.3e} {stop:.6e} 0 {ISF_STEP:.3e}",
              "wrdata isf.txt v(RING) xdco.ring2 xdco.ring3",
@@ -171,10 +194,10 @@ def isf_fit(edges, kicks, period):
     return phases, shifts, t_period
 
 
-def measure_isf(header, netlist, workdir, row, vdd):
+def measure_isf(header, netlist, workdir, pv, row, vdd):
     kit = dco_bench.kit_inverter(workdir, netlist)
     period = 1 / row["mid"]
-    deck, kicks = isf_deck(workdir, row["band"], MID_CODE, header, netlist, kit, period)
+    deck, kicks = isf_deck(workdir, pv, row["band"], MID_CODE, header, netlist, kit, period)
     run_ngspice(deck, workdir, RUN_MINUTES)
     t, (ring, ring2, ring3) = read_columns(workdir / "isf.txt", 3)
     edges = crossings(t, ring, vdd / 2)
@@ -194,15 +217,12 @@ def measure_isf(header, netlist, workdir, row, vdd):
 
 # DEVICE NOISE
 
-def ring_noise(header, netlist, workdir, row, points, vdd):
+def ring_noise(header, netlist, workdir, pv, row, points, vdd):
     """Noise current into the output node at each bias point, A^2/Hz one-sided, over frequency."""
     opened = open_subckt(netlist, "atc_dco", ["RING2", "RING3"], workdir)
-    codes = [f"CB{b}" for b in range(6)] + [f"FT{k}" for k in range(64)]
-    high = {f"CB{b}" for b in range(6) if (row["band"] >> b) & 1} | {f"FT{k}" for k in range(MID_CODE)}
     lines = ["* ring noise at its bias points", f'.include "{header}"', f'.include "{netlist}"',
              f'.include "{opened}"', "Vdd vdd 0 {vdd}", "Vhigh code_high 0 {vdd}", "Vlow code_low 0 0",
-             f"Xdco vdd 0 {' '.join('code_high' if c in high else 'code_low' for c in codes)} OUT RING2 RING3 "
-             "atc_dco_open",
+             f"Xdco vdd 0 {code_nets(pv, row['band'], MID_CODE)} OUT RING2 RING3 atc_dco_open",
              "Vhold1 hold1 0 0", "Vsense1 hold1 OUT 0", "Hsense sense 0 Vsense1 1",
              "Vhold2 RING2 0 dc 0 ac 1", "Vhold3 RING3 0 0", ".control", "set noaskquit"]
     for index, (_, v1, v2, v3) in enumerate(points):
@@ -247,19 +267,8 @@ def dco_phase_noise(phases, gamma, points, freqs, spectra, f_osc):
 
 def kit_cells(workdir, netlist):
     """The kit inverters that the block benches drive through, as OSDI devices."""
-    lines = []
-    for cell in ("INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"):
-        folder = workdir / cell
-        folder.mkdir(exist_ok=True)
-        saved = dco_bench.KIT_INV
-        dco_bench.KIT_INV = cell
-        try:
-            path = dco_bench.kit_inverter(folder, netlist)
-        finally:
-            dco_bench.KIT_INV = saved
-        if path:
-            lines.append(f'.include "{path}"')
-    return lines
+    path = dco_bench.kit_cells(workdir, netlist, ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"])
+    return [f'.include "{path}"'] if path else []
 
 
 def block_deck(name, header, netlist, workdir, kits):
@@ -408,7 +417,7 @@ def comparator_offsets(header, netlist, workdir, kits):
     """Input offset of one comparator a seed, volts, by bench.sacomp_offset's search."""
     cells = workdir / "offset_cells.sp"
     cells.write_text(Path(netlist).read_text() + "\n" +
-                     "\n".join(Path(re.search(r'"(.*)"', line).group(1)).read_text() for line in kits[:1]))
+                     "\n".join(Path(re.search(r'"(.*)"', line).group(1)).read_text() for line in kits))
     devices = sacomp_offset.devices(Path(netlist).read_text(), sacomp_offset.CELL)
     offsets = []
     for seed in OFFSET_SEEDS:
@@ -483,12 +492,13 @@ def main():
     residue = fdc.residue_variance(taps)
     figure("residue_rms_lsb", math.sqrt(residue) * 4)
 
-    rows, missing = oscillator_points(header, netlist, workdir)
+    pv, rows, missing = oscillator_points(header, netlist, workdir)
     if not rows:
         raise SystemExit("model bench: the oscillator reaches none of the points 4, 5 and 6 GHz")
     # Without every point the model covers only part of 4.0-6.0 GHz, so its figures get
     # other names than the rows' and the bench fails.
     suffix = "_partial" if missing else ""
+    figure("dco_pv", pv)
     for row in rows:
         tag = f"{row['target'] / 1e9:.0f}ghz"
         figure(f"dco_band_{tag}", row["band"])
@@ -502,10 +512,10 @@ def main():
         figure(f"div_delay_d{modulus}_ps", delay * 1e12)
 
     top = rows[-1]
-    phases, gamma, points, t_period = measure_isf(header, netlist, workdir, top, vdd)
+    phases, gamma, points, t_period = measure_isf(header, netlist, workdir, pv, top, vdd)
     figure("isf_rms_rad_per_fc", float(np.sqrt(np.mean(gamma ** 2))) * 1e-15)
     figure("isf_mean_rad_per_fc", float(np.mean(gamma)) * 1e-15)
-    freqs, spectra = ring_noise(header, netlist, workdir, top, points, vdd)
+    freqs, spectra = ring_noise(header, netlist, workdir, pv, top, points, vdd)
     dco_psd, white_rate, _ = dco_phase_noise(phases, gamma, points, freqs, spectra, 1 / t_period)
     figure("dco_pn_1mhz_dbc", 10 * math.log10(dco_psd(1e6) * (2 * math.pi) ** 2 / 2))
 
