@@ -540,12 +540,21 @@ def main():
     low, high = rows[0]["target"] / F_REF, rows[-1]["target"] / F_REF
     model.n_grid = corner_model.N_GRID[(corner_model.N_GRID >= low) & (corner_model.N_GRID <= high)]
 
-    bandwidths = model.bandwidths()
-    if not all(row[5] for row in bandwidths):
-        raise SystemExit("model bench: the linear loop is unstable at some point of 4.0-6.0 GHz")
-    figure("bw_min_mhz" + suffix, min(row[1] for row in bandwidths) / 1e6)
-    figure("bw_max_mhz" + suffix, max(row[1] for row in bandwidths) / 1e6)
-    figure("peaking_db" + suffix, max(row[2] for row in bandwidths))
+    # An FDC gain past 4/3 puts a root of D(z) outside the unit circle: the FDC alone is
+    # unstable, and the linear figures mean nothing.
+    failures = []
+    unstable = [n for n in model.n_grid if not linear.stable(model.linear_point(n))]
+    figure("unstable_points", len(unstable))
+    if unstable:
+        failures.append(f"the linear loop is unstable at {len(unstable)} of {len(model.n_grid)} points "
+                        f"(FDC gain {min(k_of_nint.values()):.3f} to {max(k_of_nint.values()):.3f}, "
+                        f"its own pole reaches the unit circle at 4/3)")
+        print(f"# {failures[-1]}; no bandwidth, peaking or jitter")
+    else:
+        bandwidths = model.bandwidths()
+        figure("bw_min_mhz" + suffix, min(row[1] for row in bandwidths) / 1e6)
+        figure("bw_max_mhz" + suffix, max(row[1] for row in bandwidths) / 1e6)
+        figure("peaking_db" + suffix, max(row[2] for row in bandwidths))
     figure("kp_num", model.kp_num)
     figure("ki_num", model.ki_num)
 
@@ -565,11 +574,12 @@ def main():
         figure("hop_settle_us" + suffix, max(settle) * 1e6)
         figure("hop_unsettled", len(unsettled))
 
-    jitter, f, parts = model.jitter(high)
-    figure("jitter_ps" + suffix, jitter["total"] * 1e12)
-    for name in ("dco", "fine", "fdc", "cp", "ref"):
-        figure(f"jitter_{name}_ps" + suffix, jitter[name] * 1e12)
-    plot(workdir / "phase_noise.png", f, parts, corner, jitter, high * F_REF)
+    if not unstable:
+        jitter, f, parts = model.jitter(high)
+        figure("jitter_ps" + suffix, jitter["total"] * 1e12)
+        for name in ("dco", "fine", "fdc", "cp", "ref"):
+            figure(f"jitter_{name}_ps" + suffix, jitter[name] * 1e12)
+        plot(workdir / "phase_noise.png", f, parts, corner, jitter, high * F_REF)
 
     # white FM of the oscillator, averaged over a reference period
     fm_rms = math.sqrt(3 * white_rate * F_REF / 2) / (2 * math.pi)
@@ -580,9 +590,10 @@ def main():
     figure("frac_spur_dbc" + suffix, max(row[1] for row in spurs))
     figure("minutes", (time.time() - began) / 60)
     if missing:
-        raise SystemExit("model bench: the oscillator misses " +
-                         ", ".join(f"{target / 1e9:.1f} GHz" for target in missing) +
-                         " at this corner, so the model covers only part of 4.0-6.0 GHz")
+        failures.append("the oscillator misses " + ", ".join(f"{target / 1e9:.1f} GHz" for target in missing) +
+                        " at this corner, so the model covers only part of 4.0-6.0 GHz")
+    if failures:
+        raise SystemExit("model bench: " + "; ".join(failures))
 
 
 if __name__ == "__main__":

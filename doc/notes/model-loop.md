@@ -22,7 +22,10 @@ transfer:
 
 The bandwidth rows are taken over N = 16.0 to 24.0 in steps of 0.25. KDCO at each point
 is interpolated on logarithms between the points measured near 4, 5 and 6 GHz, and kp
-and ki come from gain normalisation of that KDCO.
+and ki come from gain normalisation of that KDCO. The oscillator is measured at the PV
+setting that calibration chooses (bench.dco.choose_pv), in the band that places each of
+4.0, 5.0 and 6.0 GHz within fine codes 4 to 60. KDCO is the slope between fine codes 16
+and 48, as band search measures it.
 
 ## Gain normalisation
 
@@ -103,6 +106,37 @@ frequency error runs the phase while the loop is still starting: at 5.03 GHz, tt
 the settling run's kp = 139 and ki = 43, tau is 24, 44 and 116 ns for −7, 0 and +7 MHz.
 The preset error of the run's oscillator fit must therefore be passed. From lock
 (warm_up = 300) tau is 31 to 32 ns whatever the preset error.
+
+## Results
+
+From `signoff sim signoff/pll.toml model --corner CORNER`, the loop model fed by the
+transistor schematics of that corner (ASAP7 BSIM-CMG, ideal passives scaled by the
+corner, estimated wire loads), with the oscillator's PVT bank at the PV that calibration
+chooses. Noise figures are estimates from simulated sensitivities and device noise.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| least bandwidth, 4.0-6.0 GHz | 4.36 MHz | 4.37 MHz | FF_BWMIN | ≥ 2.8 MHz |
+| greatest bandwidth | 4.43 MHz | 4.45 MHz | FF_BWMAX | ≤ 5.2 MHz |
+| greatest peaking | 1.67 dB | 1.65 dB | FF_PK | ≤ 2 dB |
+| slowest 10 % hop to ±200 ppm, 62 MHz preset error | 0.636 µs | 0.628 µs | FF_HOP | ≤ 1 µs |
+| the same with a 16-period window | 1.86 µs | 0.848 µs | FF_HOP16 | |
+| jitter at 6.0 GHz, 10 kHz-125 MHz | 2.60 ps | 3.35 ps | FF_JIT | ≤ 5 ps at ss |
+| of it: oscillator | 1.90 ps | 2.41 ps | FF_JDCO | |
+| fine-step quantisation | 1.22 ps | 1.16 ps | FF_JFINE | |
+| FDC quantisation after QNC, comparators | 1.13 ps | 1.89 ps | FF_JFDC | |
+| pump | 0.63 ps | 0.69 ps | FF_JCP | |
+| reference, −150 dBc/Hz floor | 0.07 ps | 0.08 ps | FF_JREF | |
+| worst fractional spur | −26.5 dBc | −28.2 dBc | FF_SPUR | ≤ −40 dBc (stretch) |
+| oscillator L(1 MHz) at 6 GHz, free-running | −83.6 dBc/Hz | −81.6 dBc/Hz | FF_PN | |
+| FDC gain k at Nint 16, 20, 24 | 1.06, 1.05, 1.02 | 0.87, 0.84, 0.78 | FF_K | |
+| KDCO at 4, 5, 6 GHz | 1.05, 1.62, 2.29 MHz | 0.98, 1.53, 2.19 MHz | FF_KDCO | |
+| bench time, one core | 9.9 min | 9.4 min | FF_MIN | |
+
+At ss the FDC's gain is 0.78 to 0.87 (the bias is not yet referenced to a capacitor). The
+share of e_q that QNC then leaves raises the FDC's term at 6.0 GHz to 1.89 ps, where the
+same ADC with k = 1 would give 1.25 ps. The PSD by source at 6.0 GHz, ss, is plotted in
+doc/phase_noise_ss.png.
 
 ## Limits of the model
 
