@@ -116,22 +116,30 @@ chooses. Noise figures are estimates from simulated sensitivities and device noi
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| least bandwidth, 4.0-6.0 GHz | 4.36 MHz | 4.37 MHz | FF_BWMIN | ≥ 2.8 MHz |
-| greatest bandwidth | 4.43 MHz | 4.45 MHz | FF_BWMAX | ≤ 5.2 MHz |
-| greatest peaking | 1.67 dB | 1.65 dB | FF_PK | ≤ 2 dB |
-| slowest 10 % hop to ±200 ppm, 62 MHz preset error | 0.636 µs | 0.628 µs | FF_HOP | ≤ 1 µs |
-| the same with a 16-period window | 1.86 µs | 0.848 µs | FF_HOP16 | |
-| jitter at 6.0 GHz, 10 kHz-125 MHz | 2.60 ps | 3.35 ps | FF_JIT | ≤ 5 ps at ss |
-| of it: oscillator | 1.90 ps | 2.41 ps | FF_JDCO | |
-| fine-step quantisation | 1.22 ps | 1.16 ps | FF_JFINE | |
-| FDC quantisation after QNC, comparators | 1.13 ps | 1.89 ps | FF_JFDC | |
-| pump | 0.63 ps | 0.69 ps | FF_JCP | |
-| reference, −150 dBc/Hz floor | 0.07 ps | 0.08 ps | FF_JREF | |
-| worst fractional spur | −26.5 dBc | −28.2 dBc | FF_SPUR | ≤ −40 dBc (stretch) |
-| oscillator L(1 MHz) at 6 GHz, free-running | −83.6 dBc/Hz | −81.6 dBc/Hz | FF_PN | |
-| FDC gain k at Nint 16, 20, 24 | 1.06, 1.05, 1.02 | 0.87, 0.84, 0.78 | FF_K | |
-| KDCO at 4, 5, 6 GHz | 1.05, 1.62, 2.29 MHz | 0.98, 1.53, 2.19 MHz | FF_KDCO | |
-| bench time, one core | 9.9 min | 9.4 min | FF_MIN | |
+| least bandwidth, 4.0-6.0 GHz | 4.36 MHz | 4.37 MHz | none, FDC unstable | ≥ 2.8 MHz |
+| greatest bandwidth | 4.43 MHz | 4.45 MHz | none | ≤ 5.2 MHz |
+| greatest peaking | 1.67 dB | 1.65 dB | none | ≤ 2 dB |
+| slowest 10 % hop to ±200 ppm, 62 MHz preset error | 0.636 µs | 0.628 µs | 0.676 µs | ≤ 1 µs |
+| the same with a 16-period window | 1.86 µs | 0.848 µs | never | |
+| jitter at 6.0 GHz, 10 kHz-125 MHz | 2.60 ps | 3.35 ps | none | ≤ 5 ps at ss |
+| of it: oscillator | 1.90 ps | 2.41 ps |  | |
+| fine-step quantisation | 1.22 ps | 1.16 ps |  | |
+| FDC quantisation after QNC, comparators | 1.13 ps | 1.89 ps |  | |
+| pump | 0.63 ps | 0.69 ps |  | |
+| reference, −150 dBc/Hz floor | 0.07 ps | 0.08 ps |  | |
+| worst fractional spur | −26.5 dBc | −28.2 dBc | −21.1 dBc | ≤ −40 dBc (stretch) |
+| oscillator L(1 MHz) at 6 GHz, free-running | −83.6 dBc/Hz | −81.6 dBc/Hz | −87.1 dBc/Hz | |
+| FDC gain k at Nint 16, 20, 24 | 1.06, 1.05, 1.02 | 0.87, 0.84, 0.78 | 1.36, 1.35, 1.33 | |
+| KDCO at 4, 5, 6 GHz | 1.05, 1.62, 2.29 MHz | 0.98, 1.53, 2.19 MHz | 1.06, 1.65, 2.35 MHz | |
+| bench time, one core | 9.9 min | 9.4 min | 11.1 min | |
+
+At ff the FDC's gain is 1.33 to 1.36, past the pole of D(z) at 4/3, so the FDC on its
+own is unstable and the linear loop at 14 of the 33 points with it. The bench then gives
+no bandwidth, peaking or jitter and fails. The per-period run still locks, because the
+ADC's end codes bound the FDC's swing: the hops settle within 0.68 µs, but up to 163 of
+the 800 samples of a hop's run (300 periods before the hop, 500 after) sit at an end code,
+and the fractional spur reaches −21 dBc. The switched-capacitor bias that holds k at 0.9
+to 1.05 is the fix.
 
 At ss the FDC's gain is 0.78 to 0.87 (the bias is not yet referenced to a capacitor). The
 share of e_q that QNC then leaves raises the FDC's term at 6.0 GHz to 1.89 ps, where the
@@ -147,3 +155,4 @@ doc/phase_noise_ss.png.
 - The comparator noise counts the input pair and tail only, not the latch.
 - The divider's delay is the mean of the div fit at 6 GHz (moduli 18, 24 and 30) and
   enters only the trail.
+- The bench needs the dco bench's PV calibration (choose_pv, and measure at a PV).
