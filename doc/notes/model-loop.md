@@ -59,16 +59,18 @@ modulus.
 
 A band step (hitless re-centring) follows when the fine code has sat within two codes of
 a rail for two reference edges, and no second step follows within 16 edges
-(model-hop-recentring.md). It moves the oscillator by the measured band step and the
-integrator by the same number of codes.
+(model-hop-recentring.md). It moves the oscillator by one band step, reckoned from the
+measured bands 4 and 59 of the chosen PV, and the integrator by the same number of codes.
 
 The settling time runs from the hop's reference edge to the end of the first window of
 32 reference periods (128 ns) after which the mean frequency of every window stays within
 ±200 ppm. A window is needed because the fine code dithers by a few LSBs a period in lock,
-which alone is several hundred ppm over one period. A window of 16 periods was too short:
-at tt its mean in lock reached 212 ppm once in 360 periods after a hop to 5.0 GHz, which
-put that hop's settling at 1.1 µs, where a 32-period window stays below 90 ppm. We run hops up by 10 % from N = 16.0,
-16.5 and so on to 21.5, and back down, with both signs of preset error, for 2 µs each.
+which alone is several hundred ppm over one period. A window of 16 periods is too short:
+its mean in lock strays past 200 ppm now and then, so at tt the slowest hop reads 1.86 µs
+with it against 0.64 µs with 32 periods. The bench prints both for every hop.
+
+We run hops up by 10 % from N = 16.0, 16.5 and so on to 21.5, and back down, with both
+signs of preset error, for 2 µs each.
 
 ## Noise
 
