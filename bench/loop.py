@@ -25,6 +25,7 @@ from bench import bias_start  # noqa: E402
 from bench import dco as dco_bench  # noqa: E402
 from bench import fits  # noqa: E402
 from bench.post import loopmeas, waves  # noqa: E402
+from model import agree  # noqa: E402
 
 F_REF = 250e6
 T_REF = 1 / F_REF
@@ -508,6 +509,26 @@ def phase_error(ref, dco, step_cut):
     return out
 
 
+def settling_agreement(phase, edges, kdco_hz, kp, ki, k, preset_error_hz, div_delay):
+    """Settling time constant of the run's phase error against the model's on the same start and step.
+
+    Both are the time from the first reference edge that carries the step until the
+    phase error falls to 1/e of its value there. An error that never falls so far
+    leaves the figure out, so the row agree fails.
+    """
+    step_cut = edges[STEP_EDGE] - T_REF / 2
+    after = [(tn, p) for tn, p in phase if tn >= step_cut]
+    try:
+        measured = agree.phase_error_tau(*zip(*after))
+        modelled = agree.model_tau(NINT, ALPHA, kdco_hz, kp, ki, k, step_ps=STEP_PS,
+                                   preset_error_hz=preset_error_hz, div_delay=div_delay)
+    except ValueError as error:
+        print(f"loop bench: no settling time constant: {error}")
+        return {}
+    return {"tau_ns": measured * 1e9, "tau_model_ns": modelled * 1e9,
+            "tau_err_pct": 100 * (measured - modelled) / modelled}
+
+
 def plot(workdir, mode, runs):
     """Phase error, frequency error and VC of one run, or of the two stepped runs of lock10."""
     import matplotlib
@@ -620,6 +641,9 @@ def main():
         run_seconds = time.time() - began_run
         figures, *traces = analyse(args.mode, workdir, probes, vdd, edges)
         plot(workdir, args.mode, [traces])
+        preset_error = float(np.interp(fine, codes, freqs)) - target
+        figures |= settling_agreement(traces[4], edges, step, kp, ki, figures["k_dn_drop"], preset_error,
+                                      divider[0][NINT])
     else:
         logic_vvp = compile_logic(workdir, parameters)
         figures, results = run_lock10_pair(workdir, vdd, header, netlist, logic_vvp, tstop, bias, pv)

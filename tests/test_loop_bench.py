@@ -97,3 +97,24 @@ def test_minutes_left_scales_with_what_remains():
     assert loop.minutes_left(600.0, 100e-9, 330e-9) == pytest.approx(23.0)
     assert loop.minutes_left(600.0, 300e-9, 330e-9) == pytest.approx(1.0)
     assert loop.minutes_left(600.0, 0.0, 330e-9) == float("inf")
+
+
+def _decaying_phase(tau):
+    edges = loop.reference_edges(100)
+    start = edges[loop.STEP_EDGE - 1]
+    return edges, [(tn, 0.0 if tn < edges[loop.STEP_EDGE] - 1e-12 else 0.5 * np.exp(-(tn - edges[loop.STEP_EDGE]) / tau))
+                   for tn in edges if tn >= start]
+
+
+def test_settling_agreement_measures_the_run_and_the_model():
+    edges, phase = _decaying_phase(30e-9)
+    figures = loop.settling_agreement(phase, edges, 1.64e6, 122, 38, 0.95, 0.0, 100e-12)
+    assert figures["tau_ns"] == pytest.approx(30.0, rel=0.02)
+    assert figures["tau_model_ns"] > 0
+    assert figures["tau_err_pct"] == pytest.approx(100 * (figures["tau_ns"] / figures["tau_model_ns"] - 1))
+
+
+def test_settling_agreement_leaves_the_figure_out_when_the_error_never_settles():
+    edges, phase = _decaying_phase(30e-9)
+    phase = [(tn, 0.5 if tn >= edges[loop.STEP_EDGE] - 1e-12 else 0.0) for tn, _ in phase]
+    assert loop.settling_agreement(phase, edges, 1.64e6, 122, 38, 0.95, 0.0, 100e-12) == {}
