@@ -12,7 +12,8 @@ margin or a mode, and *low* when it costs test coverage only.
 Results come from the transistor schematics, each from the bench in its row at the
 corner given, with ``signoff sim signoff/pll.toml BENCH --corner`` in this tree unless
 the cell names the whole sign-off run or a partial sweep outside sign-off. The logic's
-unit benches run in Icarus. No result comes from the loop model or an extracted layout.
+unit benches run in Icarus. A result marked as the model's comes from the loop model fed
+by that corner's block benches. No result comes from an extracted layout.
 A result marked *pending* is not met or not built, and the part or row it needs stands
 in ``signoff/pending`` where named.
 
@@ -78,41 +79,47 @@ in ``signoff/pending`` where named.
        starts at the first divider edge, with a first period of Nint + M.
      - ``tb/seq_tb.sv``; every ``loop`` and ``lock10`` run starts this way; model cold
        start over start phases at ff 4.1 GHz, α = ±0.45
-     - seq_tb passed 18 checks. The first 30 ns of ``loop`` at tt (behavioural oscillator
-       and divider) showed the release on a reference edge and the FDC starting at the
-       first divider edge with VC at its preset. Model cold start not built (*pending*,
-       ``model``).
+     - seq_tb passed 332 checks with the whole sequencer, and settle_tb shows the settling
+       run's wrapper releasing the divider at 1000 ps and turning the FDC on at the first
+       divider edge exactly as before the register bus. Every loop and lock10 run starts
+       this way. Model cold start over start phases at ff 4.1 GHz not run (*pending*, part
+       of logic_bench).
    * - DR-6
      - A hop after drift presets from a stale table and overloads the FDC.
      - high
      - Drift term kept and scaled to the destination. R2-2 and DR-16 give its form.
      - model and logic bench: calibrate at −40 °C, drift to 125 °C locked, hop 10 %
        across a band
-     - Not built (*pending*, ``hop_mode``).
+     - Built in the logic: hop_tb (Icarus, behavioural ring and loop emulation) calibrates
+       cold, drifts 4 % at 6.0 GHz in lock and hops across bands, with preset errors of
+       1.1, 0.3, 1.0 and 2.3 MHz against 62 MHz. Model hop settling: see the row hop. The
+       logic bench around the model is not built (*pending*, cocotb_bench).
    * - DR-7
      - Hops keep the old loop gains while KDCO grows as f².
      - medium
      - KDCO measured at each DVFS point, and Kp, Ki loaded with the codes.
      - logic bench with two successive hops each way; model bandwidth and peaking after
        each
-     - Not built (*pending*, ``atc_gainnorm``, ``model``).
+     - atc_gainnorm built: kp = round(KP_NUM/KDCO), ki = round(KI_NUM/KDCO), gainnorm_tb
+       30032 checks. hop_tb loads KDCO, Kp and Ki with the codes on every hop. The model
+       prints bandwidth and peaking over 4.0–6.0 GHz after normalisation (rows bw_low,
+       bw_high, peaking). kp saturates below 788 kHz a code (*pending*, kp_range).
    * - DR-8
      - FDC and fine-step jitter terms were budgeted too small.
      - medium
      - Fine step ≤ 2.8 MHz at ss, k held 0.9–1.05, budget re-based to ≤ 3.3 ps.
      - bench ``dco`` (fine step at 6 GHz, every corner); model jitter by source
-     - Fine step 2.03 MHz at tt (``dco`` alone), 1.14 MHz at ff (whole sign-off run) and
-       about 3.5 MHz at ss in a partial sweep (*pending*, ``fine_step``). Model not built
-       (*pending*, ``jitter``).
+     - Fine step at 6 GHz 2.557, 2.301 and 2.427 MHz at tt, ss and ff for the chosen PV
+       (dco), 3.04 MHz at the ff crossing with slow passives (doc/notes/dco-crossings.md,
+       *pending*, crossings). Model jitter by source: see the row jitter.
    * - DR-9
      - The band plan misses 4.0 GHz at ff once cfac scales the switched capacitors.
      - high
      - Typical range 3.1–7.6 GHz over 64 bands.
      - bench ``dco`` at every corner, and again at wfac = 2
-     - 3.054–7.702 GHz with least overlap 14.6 % at tt (``dco`` alone). At ff
-       5.167–11.954 GHz and 14.6 % (whole sign-off run). At ss band 0 tops out at
-       4.97 GHz in a partial sweep. *Pending* (``range_low``, ``range_high``, see DR-14).
-       wfac = 2 not run (``wire_doubling``).
+     - For the PV that calibration picks, bands 4..59 span 2.801–7.434 GHz at tt,
+       3.013–7.481 GHz at ss and 3.101–8.256 GHz at ff, with least overlap 13.10, 12.75
+       and 13.34 % (dco). wfac = 2 not run (*pending*, wire_doubling).
    * - R2-1
      - A hop changes the DCO codes at a reference edge, but the strobe that loads the new
        Nint has usually passed, so one whole period runs at the new frequency with the
@@ -121,8 +128,10 @@ in ``signoff/pending`` where named.
      - The new Nint and α load at the first divider edge after the codes change, before
        that period's base count, and the filter's α is delayed to match. The model
        treats these edges separately.
-     - none yet; the rule stands in the pending row ``hop_mode``
-     - Not built (*pending*, ``hop_mode``).
+     - hop_tb (Icarus)
+     - Built: hop_tb checks, at nine hops, the old Nint up to the first divider edge after
+       the code change and the new Nint from that edge, with the filter's α one sample
+       later.
    * - R2-2
      - Writing settled codes back to the table double-counts the single drift term (or
        drops it for points not visited), so a hop presets 134 MHz off against 62 MHz
@@ -130,8 +139,10 @@ in ``signoff/pending`` where named.
      - high
      - Each table entry stores the drift term at the time it was written, and a hop adds
        only the scaled difference between the present and the stored drift.
-     - none yet; the rule stands in the pending row ``hop_mode``
-     - Not built (*pending*, ``hop_mode``).
+     - regs_tb, hop_tb (Icarus)
+     - Built: each table entry keeps the drift stamp in ppm at the time it was written
+       (regs_tb, hop_tb: the 4 GHz entry written back with 39734 ppm, the drift term at
+       that moment).
    * - R2-3
      - Nothing checks the logic's delay from the comparator latches to the divider's P
        and to the filter registers. Ordinary port delays against a 4 ns clock pass a
@@ -151,8 +162,10 @@ in ``signoff/pending`` where named.
        is 1.72 ns at its worst point (B = 7, 4.125 GHz). The decision time is to be set
        from a stated error rate.
      - bench ``div`` (t_bind at B = 7, 4.125 GHz); error-rate analysis
-     - t_bind 1.72, 1.73 and 1.71 ns (tt, ss, ff). Error-rate analysis not done
-       (*pending*, ``comparator_error_rate``).
+     - t_bind 1.72, 1.73 and 1.71 ns (tt, ss, ff). Analysed at ss (doc/notes/adc-decision-
+       error-rate.md): regeneration time constant 2.4 ps (bound 3.5 ps), so a decision
+       still open at t_bind has a probability below 1e-179; with CKADC only one DCO period
+       wide and the latch not counted it is up to 3e-14.
    * - DR-10
      - The FDC turns on the period before the planted +100 ps step, with the preset
        about −500 ppm off. The phase then falls 0.05–0.08 cycles a period at −2500 to
@@ -206,8 +219,11 @@ in ``signoff/pending`` where named.
      - Pump and bias benches load VC with the real atc_adc and print k from the DN drop
        in Δ. The switched-capacitor reference is sized on C_int.
      - bench ``bias`` (k at every corner); DN drop in ``lock10``
-     - *Pending*, not built (``k_fdc``). The bias bench still prints k from the resistor
-       reference.
+     - Built: the bias and cp benches load VC with atc_adc and print k from the DN drop. k
+       = 0.957, 0.910 and 0.955 at ICP = 20 (tt, ss, ff; bias) with CS resized for the
+       widened comparators (doc/attempts/k_fdc-2.md). k at ICP = 24 is 0.852 at ss
+       (*pending*, k_fdc_codes). The settling run prints its own k from the DN drop of
+       each period.
    * - DR-14
      - Band 0 at ss reaches 4.97 GHz (row ≥ 6.0) and band 63 at ff bottoms at 5.17 GHz
        (row ≤ 4.0). The ring runs at 0.645 (ss) and 1.55–1.69 (ff) of its tt speed, so
@@ -218,8 +234,9 @@ in ``signoff/pending`` where named.
        and 64 fine units under it.
      - bench ``dco`` at every corner for the chosen PV (range, overlap, fine step), and
        at the crossings
-     - *Pending*, not built. Range rows unmet at ss and ff (``range_low``,
-       ``range_high``).
+     - Built: atc_dco has PV[1:0] of gate-switched legs. The calibration picks PV 1, 3 and
+       0 at tt, ss and ff, and 4.0–6.0 GHz lies inside bands 4..59 at every corner (dco;
+       figures in DR-9).
    * - DR-15
      - 132 points took 17 minutes at tt alone, and in the whole sign-off run the tt and
        ss sweeps hit the 20-minute limit, so the range rows were never judged there.
@@ -227,8 +244,9 @@ in ``signoff/pending`` where named.
      - Each band's two ends measured in as few ngspice processes as possible, and only
        for the PV that band search would choose.
      - the time of bench ``dco`` at each corner in the whole sign-off run
-     - *Pending*, not built. The bench took 17 minutes at tt alone and hit its 20-minute
-       limit at tt and ss in the whole sign-off run.
+     - Built: the dco bench steps the codes inside one transient and sweeps only the
+       chosen PV, 3.9, 4.1 and 3.8 minutes at tt, ss and ff on two processes (signoff
+       sim); its time in the whole sign-off run is in the README.
    * - DR-16
      - Calibrate cold, heat 4 % at 6.0 GHz (118 codes at 2.03 MHz a code, written back),
        hop to 4.0 GHz (177 codes, written back) and back to 6.0 GHz at the same
@@ -239,7 +257,10 @@ in ``signoff/pending`` where named.
        (ppm_now − ppm_entry)·f_new/KDCO_new.
      - logic bench: calibrate cold, drift at 6.0 GHz, hop 6→4→6 and 6→4→5 GHz, preset
        error printed against the allowance
-     - *Pending*, not built (``hop_mode``).
+     - Built in the logic: hop_tb's case (calibrate, drift 4 % at 6.0 GHz, hop 6→4→6 and
+       4→5 GHz) gives preset errors of 1.21, −0.15 and −0.75 codes (1.1, 0.3 and 1.0 MHz)
+       against the 62 MHz allowance, where scaled raw codes would give 39 codes. The model
+       logic bench is not built (*pending*, cocotb_bench).
    * - DR-17
      - Bands 4..59 of the tt plan cover a speed window of 1.48 while a PV step is about
        1.26. The first PV that fits can put 4.0 GHz at band 59 with 3.8 % of speed-up
@@ -249,7 +270,10 @@ in ``signoff/pending`` where named.
      - Band search picks the PV that best centres 4.0–6.0 GHz.
      - bench ``dco`` prints the spare beyond both ends and the drift of a fixed code
        over temperature at the corner, in its own row of spare ≥ drift
-     - *Pending*, not built.
+     - Built: dco prints spare and drift, and its row spare_margin (spare less drift ≥ 0)
+       holds at 7.2, 12.1 and 7.7 % (tt, ss, ff), and at 4.8–12.5 % at the four crossings.
+       Drift from −40 to 125 °C is 12.6–21.3 %, far above the 4 % first assumed.
+       atc_bandsearch picks PV by the same centring rule (bandsearch_tb).
    * - DR-18
      - Six ``lock10`` runs at 33 minutes plus fits, the settling run at 26–48 minutes a
        corner and the dco bench come to 450–515 CPU-minutes, at least 56–64 minutes on
@@ -281,5 +305,6 @@ in ``signoff/pending`` where named.
        frequency by a PV step (20–26 %), so \|α + e\| ≈ 4–5 against 0.75 and lock is lost.
      - high
      - One PV register, written only by calibration. PV is not part of a table entry.
-     - none named
-     - *Pending*, not built.
+     - regs_tb, hop_tb
+     - Built: PV is one register, read-only on the bus and written only by calibration
+       (regs_tb), and unchanged through nine hops (hop_tb).
