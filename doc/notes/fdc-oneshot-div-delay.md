@@ -53,6 +53,3 @@ and 6.0 GHz with moduli 10, 22, 14, 18 and 30. Each figure is the worst over the
 | E0 to EARLYB falling (ps) | 78.5 | 110.9 | 58.7 | |
 | E0 to DIV rising (ps) | 93.4 | 127.7 | 70.2 | |
 | DN end to the next CKADC (ps) | 777 | 788 | 769 | |
-
-The ss column comes from the run before 1 fF of wire load was put on the clock source's
-node (and 0.15 fF on the code sources' nodes) in the bench.
