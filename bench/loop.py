@@ -53,6 +53,11 @@ SETTLE_MAX_STEP = 40e-12
 
 # The default charge tolerance stops the run with "timestep too small" at power-up.
 LOOP_OPTIONS = ".option method=trap chgtol=1e-16"
+# Below 0 C a node between two off devices all but floats and Newton stalls on it
+# (doc/notes/fdc-op-cold.md); there the decks add a shunt conductance, and lock10's
+# transistor ring and divider, whose edges are fastest there, take a shorter step.
+COLD_OPTIONS = ".option method=trap chgtol=1e-16 rshunt=1e10"
+LOCK10_MAX_STEP = {"warm": "2p", "cold": "1.5p"}
 
 # A run that has not finished by then fails; the sign-off entry allows 85 minutes in all.
 RUN_MINUTES = 70
@@ -317,6 +322,17 @@ def transient(probes, tstop, max_step, bias):
             f"wrdata waves.txt {' '.join(f'v({p})' for p in probes)}", ".endc", ".end"]
 
 
+def header_temperature(header):
+    match = re.search(r"^\s*\.temp\s+([0-9.eE+-]+)", Path(header).read_text(), re.M | re.I)
+    if not match:
+        raise SystemExit(f"loop bench: no .temp line in {header}")
+    return float(match.group(1))
+
+
+def deck_options(header):
+    return COLD_OPTIONS if header_temperature(header) < 0 else LOOP_OPTIONS
+
+
 def write_lock10_deck(workdir, vdd, header, netlist, logic_vvp, tstop, bias, step_ps, pv):
     """Ten cycles with every block on transistors."""
     edges = reference_edges(int((tstop - FIRST_REF_EDGE) / T_REF) + 2, step_ps)
@@ -325,7 +341,7 @@ def write_lock10_deck(workdir, vdd, header, netlist, logic_vvp, tstop, bias, ste
                  + [f"ICP{i}" for i in range(5, -1, -1)] + [f"CB{i}" for i in range(5, -1, -1)]
                  + [f"FT{i}" for i in range(63, -1, -1)])
     lines = [f"* aritileclock lock10 at {os.environ.get('SIGNOFF_CORNER', 'tt')}",
-             f'.include "{header}"', f'.include "{netlist}"', *PARENTS, *GATE, LOOP_OPTIONS, f"Vdd vdd 0 {vdd}",
+             f'.include "{header}"', f'.include "{netlist}"', *PARENTS, *GATE, deck_options(header), f"Vdd vdd 0 {vdd}",
              *reference_and_reset(edges, vdd),
              f"abridge_in [REF rstn_l DIV LD {' '.join(reversed(therm))}] "
              f"[d_ref d_rst d_div d_ld {' '.join('d_' + q for q in reversed(therm))}] bridge_in",
@@ -348,7 +364,8 @@ def write_lock10_deck(workdir, vdd, header, netlist, logic_vvp, tstop, bias, ste
               "Xbuf vdd 0 RING CKOUT CKDCO atc_dcobuf", "Ctile CKOUT 0 20f",
               "* DIVIDER", "Xdiv vdd 0 CKDCO RSTN B0 B1 B2 B3 B4 T0 T1 T2 T3 DIV LD EARLYB atc_div"]
     probes = ["REF", "DIV", "CKOUT", "CKDCO", "VC", "CKADC", "UP", "DN", "FDC_ON", *therm]
-    lines += transient(probes, tstop, "2p", bias)
+    cold = header_temperature(header) < 0
+    lines += transient(probes, tstop, LOCK10_MAX_STEP["cold" if cold else "warm"], bias)
     deck = workdir / "lock10.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck, probes, edges
@@ -368,7 +385,7 @@ def write_settle_deck(workdir, vdd, header, netlist, logic_vvp, tstop, bias):
     probes_out = ["FDC_ON", "CLAMP", "RSTN"]
     inputs = " ".join("d_" + q for q in reversed(therm))
     lines = [f"* aritileclock settling run at {os.environ.get('SIGNOFF_CORNER', 'tt')}",
-             f'.include "{header}"', f'.include "{netlist}"', *PARENTS, *GATE, LOOP_OPTIONS, f"Vdd vdd 0 {vdd}",
+             f'.include "{header}"', f'.include "{netlist}"', *PARENTS, *GATE, deck_options(header), f"Vdd vdd 0 {vdd}",
              *reference_and_reset(edges, vdd),
              f"abridge_in [REF rstn_l {' '.join(reversed(therm))}] [d_ref d_rst {inputs}] bridge_in",
              f"alogic [d_ref d_rst {inputs}] [{' '.join('o_' + n for n in inverted + probes_out)}] logic",

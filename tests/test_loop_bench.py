@@ -118,3 +118,20 @@ def test_settling_agreement_leaves_the_figure_out_when_the_error_never_settles()
     edges, phase = _decaying_phase(30e-9)
     phase = [(tn, 0.5 if tn >= edges[loop.STEP_EDGE] - 1e-12 else 0.0) for tn, _ in phase]
     assert loop.settling_agreement(phase, edges, 1.64e6, 122, 38, 0.95, 0.0, 100e-12) == {}
+
+
+def test_cold_decks_take_the_shunt(tmp_path):
+    cold, warm = tmp_path / "cold.spice", tmp_path / "warm.spice"
+    cold.write_text("* ff\n.temp -40\n.param vdd=0.735\n")
+    warm.write_text("* ss\n.TEMP 125\n.param vdd=0.665\n")
+    assert loop.header_temperature(cold) == -40.0
+    assert loop.header_temperature(warm) == 125.0
+    assert "rshunt" in loop.deck_options(cold)
+    assert "rshunt" not in loop.deck_options(warm)
+
+
+def test_header_without_temperature_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=0.7\n")
+    with pytest.raises(SystemExit):
+        loop.header_temperature(header)
