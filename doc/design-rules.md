@@ -30,15 +30,15 @@ loop testbench and the logic connect to them by position.
 |---|---|
 | atc_refbuf | VDD VSS REFIN REF |
 | atc_pd | VDD VSS REF DIV UP |
-| atc_oneshot | VDD VSS DIV CKDCO CKADC DN |
+| atc_oneshot | VDD VSS EARLYB CKDCO CKADC DN |
 | atc_cp | VDD VSS UP DN IBP IBN PRE VMID VC |
 | atc_bias | VDD VSS CKREF ICP0 ICP1 ICP2 ICP3 ICP4 ICP5 IBP IBN VRH VRL VMID |
 | atc_sacomp | VDD VSS CK INP INN Q QB |
 | atc_ladder | VSS VRH VRL T0 ... T18 |
 | atc_adc | VDD VSS CK VIN VRH VRL Q0 ... Q18 |
 | atc_div23 | VDD VSS CKI MODI P CKO MODO |
-| atc_div | VDD VSS CKIN RSTN B0 B1 B2 B3 B4 T0 T1 T2 T3 DIV LD |
-| atc_dco | VDD VSS CB0 ... CB5 FT0 ... FT63 OUT |
+| atc_div | VDD VSS CKIN RSTN B0 B1 B2 B3 B4 T0 T1 T2 T3 DIV LD EARLYB |
+| atc_dco | VDD VSS PV0 PV1 CB0 ... CB5 FT0 ... FT63 OUT |
 | atc_dcobuf | VDD VSS IN CKOUT CKDCO |
 
 Bit 0 is the least significant. `Q0` is the comparator on the lowest ladder tap, so the
@@ -52,8 +52,8 @@ ADC output is a thermometer code that fills from `Q0` up as VIN rises.
 | loop test point | N = 20.125 (Nint = 20, alpha = 0.125), 5.03125 GHz |
 | ADC step | Delta = 32 mV, fine step 8 mV, 19 thresholds at VMID + Delta(-2.25 + 0.25 j), j = 0..18 |
 | ladder ends | VRL = VMID - 80 mV, VRH = VMID + 80 mV, VMID = 0.42 V at typical |
-| pump | Icp = k C_tot Delta f, k = 0.95, C_tot about 360 fF, so about Nint x 2.7 uA |
-| one-shot | DN for M = 6 CKDCO periods from the first CKDCO rising edge after DIV rises; CKADC rises d1 after DIV, at least 30 ps after UP falls |
+| pump | Icp = k C_int Delta f, k = 0.95, C_int about 340 fF (300 fF and the ADC's input while its clock is low), so about Nint x 2.6 uA |
+| one-shot | EARLYB falls with the CKDCO edge E0 that launches DIV and is caught at E1; CKADC is high for a little over one CKDCO period from E1, and DN runs from E2 to E8 (M = 6 periods); CKADC rises d1 after DIV, at least 30 ps after UP falls |
 | divider | modulus D = B + T. B (5..16) is static; T (3..15) is read when the base count of B cycles ends, and LD rises then. In the loop B = Nint - 9 and T = 9 - (2 y[n] - y[n-1]) |
 
 ## Testbenches
