@@ -14,9 +14,12 @@ there, as the operating points of the phase detector and the bias showed
 than 2 ps, as the divider fit and the oneshot bench showed on their clock inputs
 (div-fit-timestep.md, fdc-oneshot-ff-timestep.md). We did not trace the node further.
 
-## Fix
+## Fix, in part
 Decks whose header sets a temperature below 0 °C add `rshunt=1e10` to their options, and
-lock10 runs there with a 1.5 ps maximum step. On copies of the two decks, the settling
-run with the shunt went past 26 ns, and lock10 with the shorter step went past 4 ns with
-and without the shunt. The shunt puts 40 pA on VC against a pump current of about 50 µA.
-tt and ss keep their options.
+lock10 runs there with a 1.5 ps maximum step. On a copy of its deck, lock10 with the
+shorter step went past 4 ns with and without the shunt. The shunt puts 40 pA on VC
+against a pump current of about 50 µA. tt and ss keep their options.
+
+The shunt does not cure the settling run: in the whole run at ff it moved the stop from
+22.6 ns to 38.8 ns, still "cause unrecorded". As with the earlier stops of the loop decks,
+the node has to be found; until then the settling run gives no figures at ff.
