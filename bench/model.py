@@ -10,6 +10,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from bench import bias as bias_bench  # noqa: E402
+from bench import bias_start  # noqa: E402
+from bench import cp as cp_bench  # noqa: E402
 from bench import dco as dco_bench  # noqa: E402
 from bench import fits  # noqa: E402
 from bench import sacomp_offset  # noqa: E402
@@ -271,75 +274,84 @@ def kit_cells(workdir, netlist):
     return [f'.include "{path}"'] if path else []
 
 
-def block_deck(name, header, netlist, workdir, kits):
-    """A block bench of bench/ with the corner's header and netlist in place of its own lines."""
-    text = (ROOT / "bench" / f"{name}.sp").read_text().splitlines()
-    out = [text[0], f'.include "{header}"', f'.include "{netlist}"', *kits]
-    out += [line for line in text[1:] if not re.match(r"\s*\.(param\s+vdd|include\s+\.\./ip)", line, re.I)]
+def block_run(name, text, workdir, read):
+    """One block bench's deck in the model's work folder, and its figures."""
     deck = workdir / f"model_{name}.sp"
-    deck.write_text("\n".join(out) + "\n")
-    log = run_ngspice(deck, workdir, RUN_MINUTES)
-    return log
+    deck.write_text(text)
+    run_ngspice(deck, workdir, RUN_MINUTES)
+    try:
+        return read(bias_bench.read_waves(workdir / "waves.txt"))
+    except ValueError as error:
+        raise SystemExit(f"model bench: {name} run: {error}") from None
 
 
-def pump_table(header, netlist, workdir, kits):
-    log = block_deck("cp", header, netlist, workdir, kits)
-    rows = [tuple(float(x) for x in m) for m in
-            re.findall(r"^VC (\S+) V: up (\S+) uA,? down (\S+) uA", log, re.M)]
-    device = re.search(r"^vc_device_ff = (\S+)", log, re.M)
-    if len(rows) != 7 or device is None:
-        raise SystemExit("model bench: the pump run printed no table")
-    vc, up, down = (np.array(column) for column in zip(*rows))
-    return vc, up * 1e-6, down * 1e-6, float(device.group(1)) * 1e-15
-
-
-def bias_figures(header, netlist, workdir, kits):
-    log = block_deck("bias", header, netlist, workdir, kits)
-    wanted = ["icp_ua_code16", "icp_ua_code20", "icp_ua_code24", "vrh_v", "vrl_v"]
-    found = {}
-    for name in wanted:
-        match = re.search(rf"^{name} = (\S+)", log, re.M)
-        if match is None:
-            raise SystemExit(f"model bench: the bias run printed no {name}")
-        found[name] = float(match.group(1))
+def bias_figures(header, netlist, workdir, vdd, start):
+    """k at ICP codes 16, 20 and 24 from the DN drop, the ladder step and VRH, VRL."""
+    found = block_run("bias", bias_bench.deck_text(header, netlist, vdd, start), workdir,
+                      lambda waves: bias_bench.figures(waves, vdd))
+    for name in ("k", "k16", "k24", "delta_mv", "vrh_v", "vrl_v"):
+        if not found.get(name, 0) > 0:
+            raise SystemExit(f"model bench: the bias run gave no {name}")
     return found
 
 
-def adc_input_capacitance(header, netlist, workdir, vrh, vrl, vdd):
-    """Charge that VC gives the ADC per volt while its clock is low, the pump's working phase."""
-    deck = workdir / "adccap.sp"
+def pump_table(header, netlist, workdir, vdd, start):
+    """UP and DN currents at ICP = 20 over the VC levels of the cp bench."""
+    found = block_run("cp", cp_bench.deck_text(header, netlist, vdd, start), workdir,
+                      lambda waves: cp_bench.figures(waves, vdd))
+    vc = np.array(cp_bench.LEVELS)
+    up = np.array([found[f"icp_up_ua_{round(level * 100):03d}"] for level in cp_bench.LEVELS]) * 1e-6
+    down = np.array([found[f"icp_dn_ua_{round(level * 100):03d}"] for level in cp_bench.LEVELS]) * 1e-6
+    return vc, up, down
+
+
+def vc_capacitance(header, netlist, workdir, vdd, start):
+    """Charge per volt that VC takes from the pump and from the ADC, pump idle and comparator clock low.
+
+    The pump's bias nodes are held at the bias block's steady state, since the
+    switched-capacitor reference has no operating point of its own.
+    """
+    deck = workdir / "vccap.sp"
     therm = " ".join(f"Q{i}" for i in range(19))
-    middle = (vrh + vrl) / 2
-    lines = ["* adc input capacitance, clock low", f'.include "{header}"', f'.include "{netlist}"',
-             f'.include "{ROOT / "ip" / "atc_adc.sp"}"', ".option method=trap", f"Vdd vdd 0 {vdd}",
-             f"Vrh VRH 0 {vrh}", f"Vrl VRL 0 {vrl}", "Vck CK 0 0",
-             f"Vin vin_s 0 pwl(0 {middle - 0.03} 0.2n {middle - 0.03} 0.7n {middle + 0.03} 1n {middle + 0.03})",
-             "Vsense vin_s VC 0", f"Xadc vdd 0 CK VC VRH VRL {therm} atc_adc",
-             ".control", "tran 1p 1n", "let q = integ(i(Vsense))", "let qa = -1", "let qb = -1",
-             "meas tran qa find q at=0.15n", "meas tran qb find q at=0.95n",
-             "let c = (qb - qa)/0.06", 'echo "adc_cap = $&c"', ".endc", ".end"]
+    middle = cp_bench.LEVELS[cp_bench.MIDDLE]
+    held = [f"V{name} {name.upper()} 0 {start[name]:.6f}" for name in ("ibp", "ibn", "vmid", "vrh", "vrl")]
+    lines = ["* charge per volt on VC", f'.include "{header}"', f'.include "{netlist}"',
+             f'.include "{ROOT / "ip" / "atc_adc.sp"}"', ".option method=trap", f"Vdd vdd 0 {vdd}", *held,
+             "Vck CK 0 0", "Vup UP 0 0", "Vdn DN 0 0", "Vpre PRE 0 0",
+             f"Vin vin 0 pwl(0 {middle - 0.03} 0.2n {middle - 0.03} 0.7n {middle + 0.03} 1n {middle + 0.03})",
+             "Vsadc vin VCADC 0", "Vscp vin VCCP 0",
+             f"Xadc vdd 0 CK VCADC VRH VRL {therm} atc_adc",
+             "Xcp vdd 0 UP DN IBP IBN PRE VMID VCCP atc_cp",
+             ".control", "tran 1p 1n",
+             "let qadc = integ(i(Vsadc))", "let qcp = integ(i(Vscp))",
+             "meas tran qa0 find qadc at=0.15n", "meas tran qa1 find qadc at=0.95n",
+             "meas tran qc0 find qcp at=0.15n", "meas tran qc1 find qcp at=0.95n",
+             "let cadc = (qa1 - qa0)/0.06", "let ccp = (qc1 - qc0)/0.06",
+             'echo "c_adc = $&cadc"', 'echo "c_cp = $&ccp"', ".endc", ".end"]
     deck.write_text("\n".join(lines) + "\n")
     log = run_ngspice(deck, workdir, RUN_MINUTES)
-    match = re.search(r"^adc_cap = (\S+)", log, re.M)
-    if match is None or not float(match.group(1)) > 0:
-        raise SystemExit("model bench: the ADC capacitance run printed no positive value")
-    return float(match.group(1))
+    found = {}
+    for name in ("c_adc", "c_cp"):
+        match = re.search(rf"^{name} = (\S+)", log, re.M)
+        if match is None or not float(match.group(1)) > 0:
+            raise SystemExit(f"model bench: the VC capacitance run printed no positive {name}")
+        found[name] = float(match.group(1))
+    return found["c_cp"], found["c_adc"]
 
 
-def pump_noise(header, netlist, workdir, vdd, vc, icp_code):
+def pump_noise(header, netlist, workdir, vdd, vc, start):
     """Noise of the sourcing less the sinking current into VC, A^2/Hz one-sided, over frequency.
 
-    Both paths are on at once, so noise that the bias gives both paths alike cancels as it
-    does in lock, where the UP pulse is about as long as DN.
+    Both paths are on at once, so noise common to both cancels as it does in lock, where
+    the UP pulse is about as long as DN. The bias nodes are held at the bias block's
+    steady state at the same ICP code, because its switched-capacitor reference has no
+    operating point, so the bias block's own noise is left out.
     """
-    bits = [vdd if (icp_code >> i) & 1 else 0 for i in range(6)]
+    held = [f"V{name} {name.upper()} 0 {start[name]:.6f}" for name in ("ibp", "ibn", "vmid")]
     lines = ["* pump noise, both paths on", f'.include "{header}"', f'.include "{netlist}"',
-             ".option rshunt=1e12 itl1=1000", f"Vdd vdd 0 {vdd}", "Vckref ckref 0 0",
-             *[f"Vicp{i} icp{i} 0 {bit}" for i, bit in enumerate(bits)],
-             "Xbias vdd 0 ckref icp0 icp1 icp2 icp3 icp4 icp5 ibp ibn vrh vrl vmid atc_bias",
-             "Rladder vrh vrl {20k*rfac}",
+             ".option rshunt=1e12 itl1=1000", f"Vdd vdd 0 {vdd}", *held,
              f"Vup up 0 {vdd}", f"Vdn dn 0 {vdd}", "Vpre pre 0 0",
-             "Xcp vdd 0 up dn ibp ibn pre vmid vcnode atc_cp",
+             "Xcp vdd 0 up dn IBP IBN pre VMID vcnode atc_cp",
              f"Vhold hold 0 dc {vc} ac 1", "Vsense hold vcnode 0", "Hsense sense 0 Vsense 1",
              ".control", "set noaskquit",
              "noise v(sense) Vhold dec 5 1e5 1e10", "wrdata pumpnoise.txt noise1.onoise_spectrum",
@@ -471,18 +483,28 @@ def main():
 
     # BLOCK FIGURES
     kits = kit_cells(workdir, netlist)
-    bias = bias_figures(header, netlist, workdir, kits)
-    delta = (bias["vrh_v"] - bias["vrl_v"]) / 5
-    vc, up, down, c_device = pump_table(header, netlist, workdir, kits)
-    c_adc = adc_input_capacitance(header, netlist, workdir, bias["vrh_v"], bias["vrl_v"], vdd)
-    c_int = 300e-15 * params["cfac"] + 1e-15 * params["wfac"] + c_device + c_adc
-    k_of_nint = {code: bias[f"icp_ua_code{code}"] * 1e-6 / (c_int * delta * code * F_REF) for code in (16, 20, 24)}
-    # the pump table is at code 20; its shape over VC is kept and its size set by the bias run
-    scale = bias["icp_ua_code20"] * 1e-6 / np.interp(0.32, vc, 0.5 * (up + down))
+    start = bias_start.settle(header, netlist, workdir, vdd, cp_bench.CODE, ladder="xadc")
+    bias = bias_figures(header, netlist, workdir, vdd, start)
+    delta = bias["delta_mv"] * 1e-3
+    vc, up, down = pump_table(header, netlist, workdir, vdd, start)
+    c_cp, c_adc = vc_capacitance(header, netlist, workdir, vdd, start)
+    c_int = c_cp + c_adc
+    k_of_nint = {16: bias["k16"], 20: bias["k"], 24: bias["k24"]}
+
+    # The per-period run takes the pump's shape over VC from the cp run and its size from
+    # the DN drop, so that its FDC gain at code 20 is the measured k.
+    middle = vc[cp_bench.MIDDLE]
+    k_pump = np.interp(middle, vc, down) / (c_int * delta * cp_bench.CODE * F_REF)
+    scale = k_of_nint[20] / k_pump
     pump = loop_model.Pump(vc, up * scale, down * scale, c_int, delta, bias["vrl_v"])
     figure("delta_mv", delta * 1e3)
+    figure("vrh_v", bias["vrh_v"])
+    figure("vrl_v", bias["vrl_v"])
+    figure("icp_up_ua_032", np.interp(middle, vc, up) * 1e6)
+    figure("icp_dn_ua_032", np.interp(middle, vc, down) * 1e6)
     figure("c_int_ff", c_int * 1e15)
     figure("c_adc_ff", c_adc * 1e15)
+    figure("k_from_pump_and_c_int", k_pump)
     for code, k in k_of_nint.items():
         figure(f"k_nint{code}", k)
 
@@ -519,7 +541,8 @@ def main():
     dco_psd, white_rate, _ = dco_phase_noise(phases, gamma, points, freqs, spectra, 1 / t_period)
     figure("dco_pn_1mhz_dbc", 10 * math.log10(dco_psd(1e6) * (2 * math.pi) ** 2 / 2))
 
-    noise_f, noise_s = pump_noise(header, netlist, workdir, vdd, 0.32, 24)
+    start_top = bias_start.settle(header, netlist, workdir, vdd, int(round(top["target"] / F_REF)))
+    noise_f, noise_s = pump_noise(header, netlist, workdir, vdd, middle, start_top)
     on_time = loop_model.M_CYCLES * t_period
     pump_psd = linear.windowed_pump(noise_f, noise_s, on_time, F_REF, 1 / (c_int * delta) ** 2)
     band = np.linspace(0, F_REF / 2, 2001)
