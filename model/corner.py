@@ -11,9 +11,6 @@ HOP_RATIO = 1.10
 PRESET_ERROR_HZ = 62e6
 HOP_WARM_UP = 300
 HOP_PERIODS = 500   # 2 us after the hop
-RECENTRE_MARGIN = 2  # fine codes from a rail
-RECENTRE_HOLD = 2
-RECENTRE_HOLDOFF = 16
 SPUR_ALPHAS = (1 / 256, 3 / 256, 1 / 16, 0.25, 0.4921875)
 SPUR_PERIODS = 8192
 JITTER_BAND = (1e4, 125e6)
@@ -103,30 +100,6 @@ class CornerModel:
         p = self.pump
         return loop_model.Pump(p.vc, p.up * k_ratio, p.down * k_ratio, p.c_int, p.delta, p.v_low)
 
-    def recentre(self, model):
-        """Hitless re-centring: step the band and move the integrator by the band step.
-
-        A band step is worth about 53 of the 64 codes, so the code lands near the other
-        rail, and while the loop settles the code dithers by several LSBs. A step therefore
-        needs the code at a rail for RECENTRE_HOLD edges running and then blocks the next
-        step for RECENTRE_HOLDOFF edges, or the band would step back and forth.
-        """
-        twin = model.filter
-        state = model.__dict__.setdefault("recentre_state", {"run": 0, "last": 0, "edge": 0})
-        state["edge"] += 1
-        side = -1 if twin.code <= RECENTRE_MARGIN else 1 if twin.code >= logic.FINE_MAX - RECENTRE_MARGIN else 0
-        state["run"] = state["run"] + 1 if side and side == state.get("side") else (1 if side else 0)
-        state["side"] = side
-        if not side or state["run"] < RECENTRE_HOLD or state["edge"] - state["last"] < RECENTRE_HOLDOFF:
-            return False
-        state["last"], state["run"] = state["edge"], 0
-        step = self.band_step(model.point.n * self.f_ref)
-        # side -1 is the low rail: a faster band, so the fine code rises
-        model.oscillator.f_zero -= side * step * model.oscillator.kdco_hz
-        twin.integ = logic.clamp(twin.integ + side * int(round(step * 2 ** logic.SUM_FRAC)),
-                                 logic.INTEG_MIN, logic.INTEG_MAX)
-        return True
-
     def hop(self, n_from, n_to, preset_error):
         """Settling time after a hop, s, to the 200 ppm row, with the row's window and with 16
         periods; None if it never settles."""
@@ -135,10 +108,14 @@ class CornerModel:
         destination = self.point(n_to)
         model.hop(destination, self.oscillator(n_to, preset_error))
         model.pump = self.pump_at(n_to)
-        steps = 0
-        for _ in range(HOP_PERIODS):
-            model.run(1)
-            steps += self.recentre(model)
+
+        # re-centring with BANDSTEP as software writes it, the oscillator moving by the measured step
+        step = self.band_step(destination.n * self.f_ref)
+        model.filter.recentre_enable = True
+        model.filter.band_step = logic.clamp(int(round(step)), 1, 127)
+        model.band_step_hz = step * model.oscillator.kdco_hz
+        model.run(HOP_PERIODS)
+        steps = model.record.band_steps
         errors = loop_model.frequency_error_ppm(model.record, destination.n, self.f_ref, start=HOP_WARM_UP)
         short = loop_model.settle_time(errors, 1 / self.f_ref, window=16)
         return loop_model.settle_time(errors, 1 / self.f_ref), short, model.record, steps

@@ -7,6 +7,7 @@ KI_FRAC = 6
 SUM_FRAC = PHASE_FRAC + KI_FRAC
 PHASE_WIDTH = 24
 INTEG_LIMIT = 128
+RAIL_MARGIN = 4
 FINE_MAX = 64
 FINE_POLARITY = -1
 
@@ -50,22 +51,32 @@ class Filter:
     """atc_filter with atc_qnc ahead of it, one call a reference edge.
 
     phase and integ are the registers in their own fixed-point units (2^-8 cycle and
-    2^-14 fine LSB); code is the registered fine code.
+    2^-14 fine LSB); code is the registered fine code, fine_base the preset in use and
+    band the band code. Re-centring runs only with recentre_enable set and band_step
+    above zero.
     """
     kp: int
     ki: int
     fine_preset: int
     qnc_enable: bool = True
+    band_preset: int = 0
+    recentre_enable: bool = False
+    band_step: int = 0
     phase: int = 0
     integ: int = 0
     e_previous: int = 0
     code: int = 0
     clamped: bool = False
+    fine_base: int = 0
+    band: int = 0
+    recentred: bool = False
 
     def __post_init__(self):
         self.code = self.fine_preset
+        self.fine_base = self.fine_preset
+        self.band = self.band_preset
 
-    def step(self, y, e_hat, alpha_code, run=True):
+    def step(self, y, e_hat, alpha_code, run=True, load=False):
         if not (-2 <= y <= 2 and -2 <= e_hat <= 2 and -128 <= alpha_code <= 127):
             raise ValueError(f"filter input out of range: y {y}, e_hat {e_hat}, alpha {alpha_code}")
 
@@ -80,13 +91,30 @@ class Filter:
 
         # PI
         integ_next = clamp(self.integ + p * self.ki, INTEG_MIN, INTEG_MAX)
-        u = ((p * self.kp) << (KI_FRAC - KP_FRAC)) + integ_next
+
+        # RE-CENTRING
+        integ_lsb = (integ_next + (1 << (SUM_FRAC - 1))) >> SUM_FRAC
+        level = self.fine_base + FINE_POLARITY * integ_lsb
+        level_up, level_down = level - self.band_step, level + self.band_step
+        allowed = run and not load and self.recentre_enable and not self.recentred and self.band_step != 0
+        step_up = allowed and self.band != 63 and level > FINE_MAX - RAIL_MARGIN and level_up >= RAIL_MARGIN
+        step_down = allowed and self.band != 0 and level < RAIL_MARGIN and level_down <= FINE_MAX - RAIL_MARGIN
+        integ_kept = integ_next - (integ_lsb << SUM_FRAC) if step_up or step_down else integ_next
+        base_next = level_up if step_up else level_down if step_down else self.fine_base
+
+        u = ((p * self.kp) << (KI_FRAC - KP_FRAC)) + integ_kept
         u_rounded = (u + (1 << (SUM_FRAC - 1))) >> SUM_FRAC
 
         # FINE CODE
-        wide = self.fine_preset + FINE_POLARITY * u_rounded if run else self.fine_preset
+        wide = self.fine_preset if not run or load else base_next + FINE_POLARITY * u_rounded
         self.code = clamp(wide, 0, FINE_MAX)
         self.clamped = wide != self.code
         self.phase = acc_next if run else 0
-        self.integ = integ_next if run else 0
+        self.recentred = step_up or step_down
+        if not run or load:
+            self.integ, self.band, self.fine_base = 0, self.band_preset, self.fine_preset
+        else:
+            self.integ = integ_kept
+            self.band += 1 if step_up else -1 if step_down else 0
+            self.fine_base = base_next & 0x7F
         return self.code

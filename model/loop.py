@@ -6,6 +6,8 @@ from model import fdc, logic
 
 MODULUS_MIN, MODULUS_MAX = 8, 31
 M_CYCLES = 6
+# The model holds no band table, so the twin's band starts mid-range and only its steps count.
+BAND_MIDDLE = 31
 
 
 @dataclass
@@ -83,6 +85,7 @@ class Record:
     clipped: int = 0
     modulus_limited: int = 0
     clamped: int = 0
+    band_steps: int = 0
 
     def arrays(self):
         return {name: np.asarray(getattr(self, name)) for name in
@@ -108,8 +111,11 @@ class Loop:
         self.charge_noise_v = charge_noise_v          # e_p / C_int, rms a period
         self.comparator_noise_v = comparator_noise_v  # at the sample, rms
         self.rng = np.random.default_rng(seed)
-        self.filter = logic.Filter(point.kp, point.ki, point.fine_preset)
+        self.filter = logic.Filter(point.kp, point.ki, point.fine_preset, band_preset=BAND_MIDDLE)
         self.record = Record()
+        self.band = BAND_MIDDLE
+        self.band_step_hz = 0.0  # oscillator step of one band, for re-centring
+        self.load = False
 
         # STATE
         self.t = 0.0
@@ -143,8 +149,15 @@ class Loop:
     # EVENTS
     def reference_edge(self, t, run=True):
         self.advance(t)
-        code = self.filter.step(self.y, self.e_hat, self.alpha_filter, run and self.n_edge > 0)
+        code = self.filter.step(self.y, self.e_hat, self.alpha_filter, run and self.n_edge > 0, load=self.load)
+        self.load = False
         self.record.clamped += self.filter.clamped
+
+        # a higher band is slower
+        if self.filter.band != self.band:
+            self.oscillator.f_zero -= (self.filter.band - self.band) * self.band_step_hz
+            self.record.band_steps += 1
+            self.band = self.filter.band
         fm = self.rng.normal(0.0, self.oscillator.fm_rms_hz) if self.oscillator.fm_rms_hz else 0.0
         self.f = self.oscillator.frequency(code) + fm
         if self.up_since is None:
@@ -222,10 +235,11 @@ class Loop:
         return index * self.t_ref + self.reference_offsets.get(index, 0.0)
 
     def hop(self, point, oscillator):
-        """Preset the codes and gains now; Nint and alpha load at the next divider edge."""
-        e_previous = self.filter.e_previous
-        self.filter = logic.Filter(point.kp, point.ki, point.fine_preset)
-        self.filter.e_previous = e_previous
+        """The filter loads the presets and gains at the next reference edge, clearing its
+        integrator, and Nint and alpha load at the divider edge after it."""
+        self.filter.kp, self.filter.ki, self.filter.fine_preset = point.kp, point.ki, point.fine_preset
+        self.load = True
+        self.band = self.filter.band_preset
         self.oscillator = oscillator
         self.pending = (point.nint, point.alpha_code)
         self.point = point

@@ -2,8 +2,8 @@
 `timescale 1ps/1fs
 
 module atc_gainnorm #(
-    parameter int KP_NUM = 201062,   // 8 * 2 pi * 4 MHz, in kHz
-    parameter int KI_NUM = 64341     // ki = 0.04 kp, at 6 fraction bits
+    parameter int KP_NUM = 150000,   // 4.4 MHz bandwidth, kHz
+    parameter int KI_NUM = 28000     // 1.7 dB peaking, kHz
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,

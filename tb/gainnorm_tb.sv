@@ -3,8 +3,8 @@
 
 module gainnorm_tb;
 
-    localparam int KP_NUM       = 201062;
-    localparam int KI_NUM       = 64341;
+    localparam int KP_NUM       = 150000;
+    localparam int KI_NUM       = 28000;
     localparam int SMALL_KP_NUM = 1000;
     localparam int SMALL_KI_NUM = 10;
 
@@ -94,20 +94,20 @@ module gainnorm_tb;
         check(kp == 0 && ki == 0 && !busy && !done && !error, "reset values");
 
         // KNOWN POINTS
-        // 2.0 MHz: 201062 / 2000 = 100.53, 64341 / 2000 = 32.17
+        // 2.0 MHz: 150000 / 2000 = 75, 28000 / 2000 = 14
         normalise(2000);
-        check(kp == 101 && ki == 32 && !error, "kdco 2000 kHz gives kp 101, ki 32");
+        check(kp == 75 && ki == 14 && !error, "kdco 2000 kHz gives kp 75, ki 14");
         $display("latency %0d cycles from start to done", latency);
 
-        // 1.0 MHz: 201.06 and 64.34
+        // 1.0 MHz: 150 and 28
         normalise(1000);
-        check(kp == 201 && ki == 64 && !error, "kdco 1000 kHz gives kp 201, ki 64");
+        check(kp == 150 && ki == 28 && !error, "kdco 1000 kHz gives kp 150, ki 28");
 
-        // largest kp: 201062 / 787 = 255.48, and 786 rounds to 256
-        normalise(787);
-        check(kp == 255 && ki == 82 && !error, "kdco 787 kHz, kp 255 unsaturated");
-        normalise(786);
-        check(kp == 255 && ki == 82 && error, "kdco 786 kHz saturates kp");
+        // largest kp: 150000 / 588 = 255.10, and 587 rounds to 256
+        normalise(588);
+        check(kp == 255 && ki == 48 && !error, "kdco 588 kHz, kp 255 unsaturated");
+        normalise(587);
+        check(kp == 255 && ki == 48 && error, "kdco 587 kHz saturates kp");
 
         // SATURATION AND ZERO
         normalise(1);
@@ -117,7 +117,7 @@ module gainnorm_tb;
         normalise(2000);
         check(!error, "error cleared by the next result");
         normalise(65535);
-        check(kp == 3 && ki == 1 && !error, "kdco 65535 kHz gives kp 3, ki 1");
+        check(kp == 2 && ki == 0 && error, "kdco 65535 kHz gives kp 2 and ki 0, an error");
 
         // SWEEP
         for (value = 1; value < 3000; value++) begin
@@ -150,7 +150,7 @@ module gainnorm_tb;
         @(negedge clk_ref) start = 0;
         wait (done);
         @(negedge clk_ref);
-        check(kp == 101 && ki == 32, "second start and a kdco change while busy ignored");
+        check(kp == 75 && ki == 14, "second start and a kdco change while busy ignored");
 
         // RESET
         rst_n = 0;
