@@ -1,0 +1,46 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from bench import cp as cp_bench  # noqa: E402
+from bench import model as model_bench  # noqa: E402
+
+
+def cp_figures(up_of_level, down_of_level):
+    found = {}
+    for level in cp_bench.LEVELS:
+        found[f"icp_up_ua_{round(level * 100):03d}"] = up_of_level(level)
+        found[f"icp_dn_ua_{round(level * 100):03d}"] = down_of_level(level)
+    return found
+
+
+def test_pump_table_keeps_levels_and_gives_amperes(monkeypatch):
+    figures = cp_figures(lambda v: 50.0 + 10 * v, lambda v: 60.0 - 10 * v)
+    monkeypatch.setattr(model_bench, "block_run", lambda *args: figures)
+    vc, up, down = model_bench.pump_table("h", "n", Path("."), 0.7, {})
+    assert list(vc) == cp_bench.LEVELS
+    assert up[0] == pytest.approx(51.4e-6) and up[-1] == pytest.approx(55.0e-6)
+    assert down[0] == pytest.approx(58.6e-6) and down[-1] == pytest.approx(55.0e-6)
+    assert np.all(np.diff(up) > 0) and np.all(np.diff(down) < 0)
+
+
+def test_pump_table_without_a_level_fails(monkeypatch):
+    figures = cp_figures(lambda v: 50.0, lambda v: 50.0)
+    del figures["icp_dn_ua_026"]
+    monkeypatch.setattr(model_bench, "block_run", lambda *args: figures)
+    with pytest.raises(KeyError):
+        model_bench.pump_table("h", "n", Path("."), 0.7, {})
+
+
+@pytest.mark.parametrize("missing", ["k16", "k24", "delta_mv", "vrl_v"])
+def test_bias_figures_need_every_gain_and_the_ladder(monkeypatch, missing):
+    figures = {"k": 0.957, "k16": 0.97, "k24": 0.93, "delta_mv": 32.0, "vrh_v": 0.50, "vrl_v": 0.34}
+    monkeypatch.setattr(model_bench, "block_run", lambda *args: figures)
+    assert model_bench.bias_figures("h", "n", Path("."), 0.7, {})["k24"] == 0.93
+    figures[missing] = 0.0
+    with pytest.raises(SystemExit):
+        model_bench.bias_figures("h", "n", Path("."), 0.7, {})

@@ -14,4 +14,5 @@ Fix: KP_NUM = 150000 and KI_NUM = 28000. We chose them from a sweep of both cons
 the linear model, held against the hop settling of the non-linear run, which grows as
 KI_NUM falls (a 10 % hop with 62 MHz of preset error needed 0.86 µs at KI_NUM = 20000 and
 0.52 µs at 32000). The FDC's gain k has almost no effect on either figure because k / D(z)
-is 1 at low frequency. Gain normalisation in the logic must use the same constants.
+is 1 at low frequency. They are atc_gainnorm's defaults, so kp now saturates at 255 below
+588 kHz a code.

@@ -14,5 +14,9 @@ that but waited for the integrator with the code clamped, and the slowest hop to
 
 Fix: a band step needs the code within two codes of a rail for two reference edges
 running, and no second step follows within 16 edges. The slowest hop at tt then settles
-in about 0.63 µs. The rule is the model's picture of the re-centring that the logic must
-carry out; the logic does not have it yet.
+in about 0.63 µs.
+
+That rule was the model's own. atc_filter now re-centres on the preset less the
+integrator's whole LSBs, within four codes of a rail, and steps only when the landing
+level is at least four codes inside the other rail, which stops the back and forth
+without a hold-off. The model now runs the filter twin's copy of that rule instead.

@@ -27,12 +27,31 @@ setting that calibration chooses (bench.dco.choose_pv), in the band that places 
 4.0, 5.0 and 6.0 GHz within fine codes 4 to 60. KDCO is the slope between fine codes 16
 and 48, as band search measures it.
 
+## Pump and bias
+
+The pump and bias figures come from the decks of the bias and cp command benches
+(bench/bias.py, bench/cp.py), written with the corner's header and netlist and started
+from the bias block's periodic steady state at ICP = 20 (bench/bias_start.py):
+
+- k at ICP codes 16, 20 and 24 from the DN drop, with the ADC on VC (bias deck). It is
+  used as measured, for Nint 16, 20 and 24, and interpolated between them.
+- Δ, the mean ladder step over the DN pulse at code 20, and VRH and VRL (bias deck).
+- Icp_up and Icp_dn at seven levels of VC from 0.14 to 0.50 V at code 20 (cp deck).
+- C_int, the charge per volt that VC takes from atc_cp with the pump idle and from atc_adc
+  with its clock low, in one deck of the model bench. The pump's bias nodes are held there
+  at the steady state, because the switched-capacitor reference has no operating point.
+
+The per-period run keeps the cp deck's shape of Icp over VC and scales it so that
+Icp_dn(0.32 V) / (C_int·Δ·20·fref) is the measured k at code 20. The bench prints the
+unscaled ratio as k_from_pump_and_c_int, which shows how well the two benches agree. At
+other codes the currents are scaled by k(Nint)·Nint / (k(20)·20).
+
 ## Gain normalisation
 
 kp = round(KP_NUM / KDCO) and ki = round(KI_NUM / KDCO), KDCO in kHz per fine LSB, both
 saturating at 255 (eight-bit ports). We use KP_NUM = 150000 and KI_NUM = 28000, which
-give about 4.4 MHz and 1.65 dB (model-gain-constants.md). Gain normalisation in the logic
-must use these constants.
+give about 4.4 MHz and 1.65 dB (model-gain-constants.md). atc_gainnorm has them as
+its defaults.
 
 ## Per-period run
 
@@ -44,23 +63,27 @@ The non-linear run steps from edge to edge of REF and DIV in time order:
   already reset is a PD wrap. The ADC reads VC against its 19 taps with the measured
   offsets and clips at its end codes. DN then removes Icp_dn(VC)·M/(f·C_int), and the next
   modulus Nint − (2y[n] − y[n−1]) is held to 8..31.
-- The filter twin is bit-exact to rtl/atc_filter.sv and rtl/atc_qnc.sv
-  (tests/test_model_rtl_twin.py runs both on the same 1435 edges). It runs from the
-  first sample on, with y[n−1] and the latches at zero as after reset.
+- The filter twin is bit-exact to rtl/atc_filter.sv and rtl/atc_qnc.sv, with the
+  presets' load and re-centring (tests/test_model_rtl_twin.py runs both on the same
+  edges, 1435 with re-centring off and 1222 with it on). It runs from the first sample
+  on, with y[n−1] and the latches at zero as after reset.
 
 ## Hop
 
 A hop presets, at one reference edge, the destination's band and fine code (code 32),
-its kp and ki and the pump's ICP code, and clears the filter's phase and integrator. The
-oscillator then runs off its target by the preset error, 62 MHz either way, the most the
-table allows. Nint and alpha load at the first divider edge after the code change, and
-the filter takes the new alpha with the first sample of a period counted with the new
-modulus.
+its kp and ki and the pump's ICP code. The filter takes the presets as atc_filter does
+on load: the integrator is cleared and the phase accumulator runs on. The oscillator then
+runs off its target by the preset error, 62 MHz either way, the most the table allows.
+Nint and alpha load at the first divider edge after the code change, and the filter
+takes the new alpha with the first sample of a period counted with the new modulus.
 
-A band step (hitless re-centring) follows when the fine code has sat within two codes of
-a rail for two reference edges, and no second step follows within 16 edges
-(model-hop-recentring.md). It moves the oscillator by one band step, reckoned from the
-measured bands 4 and 59 of the chosen PV, and the integrator by the same number of codes.
+A band step (hitless re-centring) is the filter twin's own, by the rule of atc_filter:
+when the preset in use less the integrator's whole LSBs comes within four codes of a
+rail, the band steps away from it and the preset moves by BANDSTEP. In the model BANDSTEP
+is the band step rounded to whole codes, as software would write it, while the
+oscillator moves by the step itself, reckoned from the measured bands 4 and 59 of the
+chosen PV. The model holds no band table, so its twin's band starts at 31 and only its
+steps count.
 
 The settling time runs from the hop's reference edge to the end of the first window of
 32 reference periods (128 ns) after which the mean frequency of every window stays within
@@ -152,8 +175,9 @@ doc/phase_noise_ss.png.
 
 - The oscillator is linear in the fine code within a band, with the slope of codes 16 to
   48, and the same slope serves gain normalisation.
-- Icp is scaled from the pump's table at code 20 by the bias run's currents at codes 16,
-  20 and 24.
+- The pump's table is taken at code 20 only and scaled to the other codes by k.
+- The pump's noise is taken with the bias nodes held at their steady state, so the bias
+  block's own noise is not in it.
 - The comparator noise counts the input pair and tail only, not the latch.
 - The divider's delay is the mean of the div fit at 6 GHz (moduli 18, 24 and 30) and
   enters only the trail.
