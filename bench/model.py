@@ -527,8 +527,8 @@ def main():
         figure(f"kdco_{tag}_mhz", row["kdco"] / 1e6)
         figure(f"band_step_{tag}_codes", row["band_step_codes"])
 
-    delays, _, _ = fits.divider_delays(header, netlist, workdir, vdd, TARGETS[-1], DIVIDER_MODULI, run_ngspice,
-                                       base=24 - 9)
+    delays = fits.divider_delays(header, netlist, workdir, vdd, TARGETS[-1], DIVIDER_MODULI, run_ngspice,
+                                 base=24 - 9)[0]
     div_delay = float(np.mean(list(delays.values())))
     for modulus, delay in delays.items():
         figure(f"div_delay_d{modulus}_ps", delay * 1e12)
