@@ -141,34 +141,34 @@ chooses. Noise figures are estimates from simulated sensitivities and device noi
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| least bandwidth, 4.0-6.0 GHz | 4.36 MHz | 4.37 MHz | none, FDC unstable | ≥ 2.8 MHz |
-| greatest bandwidth | 4.43 MHz | 4.45 MHz | none | ≤ 5.2 MHz |
-| greatest peaking | 1.67 dB | 1.65 dB | none | ≤ 2 dB |
-| slowest 10 % hop to ±200 ppm, 62 MHz preset error | 0.636 µs | 0.628 µs | 0.676 µs | ≤ 1 µs |
-| the same with a 16-period window | 1.86 µs | 0.848 µs | never | |
-| jitter at 6.0 GHz, 10 kHz-125 MHz | 2.60 ps | 3.35 ps | none | ≤ 5 ps at ss |
-| of it: oscillator | 1.90 ps | 2.41 ps |  | |
-| fine-step quantisation | 1.22 ps | 1.16 ps |  | |
-| FDC quantisation after QNC, comparators | 1.13 ps | 1.89 ps |  | |
-| pump | 0.63 ps | 0.69 ps |  | |
-| reference, −150 dBc/Hz floor | 0.07 ps | 0.08 ps |  | |
-| worst fractional spur | −26.5 dBc | −28.2 dBc | −21.1 dBc | ≤ −40 dBc (stretch) |
-| oscillator L(1 MHz) at 6 GHz, free-running | −83.6 dBc/Hz | −81.6 dBc/Hz | −87.1 dBc/Hz | |
-| FDC gain k at Nint 16, 20, 24 | 1.06, 1.05, 1.02 | 0.87, 0.84, 0.78 | 1.36, 1.35, 1.33 | |
-| KDCO at 4, 5, 6 GHz | 1.05, 1.62, 2.29 MHz | 0.98, 1.53, 2.19 MHz | 1.06, 1.65, 2.35 MHz | |
-| bench time, one core | 9.9 min | 9.4 min | 11.1 min | |
+| least bandwidth, 4.0-6.0 GHz | 4.36 MHz | 4.36 MHz | 4.36 MHz | ≥ 2.8 MHz |
+| greatest bandwidth | 4.45 MHz | 4.45 MHz | 4.43 MHz | ≤ 5.2 MHz |
+| greatest peaking | 1.66 dB | 1.67 dB | 1.65 dB | ≤ 2 dB |
+| slowest 10 % hop to ±200 ppm, 62 MHz preset error | 0.672 µs | 0.692 µs | 0.632 µs | ≤ 1 µs |
+| the same with a 16-period window | never | 0.904 µs | 0.980 µs | |
+| jitter at 6.0 GHz, 10 kHz-125 MHz | 2.60 ps | 3.10 ps | 2.17 ps | ≤ 5 ps at ss |
+| of it: oscillator | 1.84 ps | 2.39 ps | 1.26 ps | |
+| fine-step quantisation | 1.34 ps | 1.20 ps | 1.24 ps | |
+| FDC quantisation after QNC, comparators | 1.13 ps | 1.45 ps | 1.12 ps | |
+| pump (bias block's noise not included) | 0.55 ps | 0.60 ps | 0.57 ps | |
+| reference, −150 dBc/Hz floor | 0.07 ps | 0.07 ps | 0.07 ps | |
+| worst fractional spur | -26.3 dBc | -26.9 dBc | -26.1 dBc | ≤ −40 dBc (stretch) |
+| oscillator L(1 MHz) at 6 GHz, free-running | -83.9 dBc/Hz | -81.6 dBc/Hz | -87.1 dBc/Hz | |
+| FDC gain k at Nint 16, 20, 24 | 0.972, 0.957, 0.934 | 0.950, 0.910, 0.852 | 0.965, 0.955, 0.939 | |
+| KDCO at 4, 5, 6 GHz | 1.14, 1.80, 2.52 MHz | 1.01, 1.62, 2.27 MHz | 1.06, 1.60, 2.36 MHz | |
+| C_int | 339 fF | 363 fF | 310 fF | |
+| Δ | 32.0 mV | 30.4 mV | 33.6 mV | |
+| bench time, one core | 22.5 min | 23.3 min | 24.7 min | |
 
-At ff the FDC's gain is 1.33 to 1.36, past the pole of D(z) at 4/3, so the FDC on its
-own is unstable and the linear loop at 14 of the 33 points with it. The bench then gives
-no bandwidth, peaking or jitter and fails. The per-period run still locks, because the
-ADC's end codes bound the FDC's swing: the hops settle within 0.68 µs, but up to 163 of
-the 800 samples of a hop's run (300 periods before the hop, 500 after) sit at an end code,
-and the fractional spur reaches −21 dBc. The switched-capacitor bias that holds k at 0.9
-to 1.05 is the fix.
+Every corner now has an FDC gain between 0.85 and 0.97, so the linear loop is stable at
+all 33 points, and the bandwidth and peaking hardly move between corners because gain
+normalisation follows KDCO. The slowest hops are 5.64 to 5.13 GHz (tt), 4.40 to 4.00 GHz
+(ss) and 5.78 to 5.25 GHz (ff), each with one band step, and no hop steps the band more
+than once. At tt one hop never settles by the 16-period window in its 2 µs run.
 
-At ss the FDC's gain is 0.78 to 0.87 (the bias is not yet referenced to a capacitor). The
-share of e_q that QNC then leaves raises the FDC's term at 6.0 GHz to 1.89 ps, where the
-same ADC with k = 1 would give 1.25 ps. The PSD by source at 6.0 GHz, ss, is plotted in
+The fractional spur stays at about −26 dBc at every corner and misses the stretch limit.
+At ss the FDC's gain falls to 0.85 at Nint 24, and the share of e_q that QNC then leaves
+is part of the FDC's 1.45 ps at 6.0 GHz. The PSD by source at 6.0 GHz, ss, is plotted in
 doc/phase_noise_ss.png.
 
 ## Limits of the model
