@@ -27,12 +27,31 @@ setting that calibration chooses (bench.dco.choose_pv), in the band that places 
 4.0, 5.0 and 6.0 GHz within fine codes 4 to 60. KDCO is the slope between fine codes 16
 and 48, as band search measures it.
 
+## Pump and bias
+
+The pump and bias figures come from the decks of the bias and cp command benches
+(bench/bias.py, bench/cp.py), written with the corner's header and netlist and started
+from the bias block's periodic steady state at ICP = 20 (bench/bias_start.py):
+
+- k at ICP codes 16, 20 and 24 from the DN drop, with the ADC on VC (bias deck). It is
+  used as measured, for Nint 16, 20 and 24, and interpolated between them.
+- Δ, the mean ladder step over the DN pulse at code 20, and VRH and VRL (bias deck).
+- Icp_up and Icp_dn at seven levels of VC from 0.14 to 0.50 V at code 20 (cp deck).
+- C_int, the charge per volt that VC takes from atc_cp with the pump idle and from atc_adc
+  with its clock low, in one deck of the model bench. The pump's bias nodes are held there
+  at the steady state, because the switched-capacitor reference has no operating point.
+
+The per-period run keeps the cp deck's shape of Icp over VC and scales it so that
+Icp_dn(0.32 V) / (C_int·Δ·20·fref) is the measured k at code 20. The bench prints the
+unscaled ratio as k_from_pump_and_c_int, which shows how well the two benches agree. At
+other codes the currents are scaled by k(Nint)·Nint / (k(20)·20).
+
 ## Gain normalisation
 
 kp = round(KP_NUM / KDCO) and ki = round(KI_NUM / KDCO), KDCO in kHz per fine LSB, both
 saturating at 255 (eight-bit ports). We use KP_NUM = 150000 and KI_NUM = 28000, which
-give about 4.4 MHz and 1.65 dB (model-gain-constants.md). Gain normalisation in the logic
-must use these constants.
+give about 4.4 MHz and 1.65 dB (model-gain-constants.md). atc_gainnorm has them as
+its defaults.
 
 ## Per-period run
 
@@ -44,23 +63,27 @@ The non-linear run steps from edge to edge of REF and DIV in time order:
   already reset is a PD wrap. The ADC reads VC against its 19 taps with the measured
   offsets and clips at its end codes. DN then removes Icp_dn(VC)·M/(f·C_int), and the next
   modulus Nint − (2y[n] − y[n−1]) is held to 8..31.
-- The filter twin is bit-exact to rtl/atc_filter.sv and rtl/atc_qnc.sv
-  (tests/test_model_rtl_twin.py runs both on the same 1435 edges). It runs from the
-  first sample on, with y[n−1] and the latches at zero as after reset.
+- The filter twin is bit-exact to rtl/atc_filter.sv and rtl/atc_qnc.sv, with the
+  presets' load and re-centring (tests/test_model_rtl_twin.py runs both on the same
+  edges, 1435 with re-centring off and 1222 with it on). It runs from the first sample
+  on, with y[n−1] and the latches at zero as after reset.
 
 ## Hop
 
 A hop presets, at one reference edge, the destination's band and fine code (code 32),
-its kp and ki and the pump's ICP code, and clears the filter's phase and integrator. The
-oscillator then runs off its target by the preset error, 62 MHz either way, the most the
-table allows. Nint and alpha load at the first divider edge after the code change, and
-the filter takes the new alpha with the first sample of a period counted with the new
-modulus.
+its kp and ki and the pump's ICP code. The filter takes the presets as atc_filter does
+on load: the integrator is cleared and the phase accumulator runs on. The oscillator then
+runs off its target by the preset error, 62 MHz either way, the most the table allows.
+Nint and alpha load at the first divider edge after the code change, and the filter
+takes the new alpha with the first sample of a period counted with the new modulus.
 
-A band step (hitless re-centring) follows when the fine code has sat within two codes of
-a rail for two reference edges, and no second step follows within 16 edges
-(model-hop-recentring.md). It moves the oscillator by one band step, reckoned from the
-measured bands 4 and 59 of the chosen PV, and the integrator by the same number of codes.
+A band step (hitless re-centring) is the filter twin's own, by the rule of atc_filter:
+when the preset in use less the integrator's whole LSBs comes within four codes of a
+rail, the band steps away from it and the preset moves by BANDSTEP. In the model BANDSTEP
+is the band step rounded to whole codes, as software would write it, while the
+oscillator moves by the step itself, reckoned from the measured bands 4 and 59 of the
+chosen PV. The model holds no band table, so its twin's band starts at 31 and only its
+steps count.
 
 The settling time runs from the hop's reference edge to the end of the first window of
 32 reference periods (128 ns) after which the mean frequency of every window stays within
@@ -118,42 +141,43 @@ chooses. Noise figures are estimates from simulated sensitivities and device noi
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| least bandwidth, 4.0-6.0 GHz | 4.36 MHz | 4.37 MHz | none, FDC unstable | ≥ 2.8 MHz |
-| greatest bandwidth | 4.43 MHz | 4.45 MHz | none | ≤ 5.2 MHz |
-| greatest peaking | 1.67 dB | 1.65 dB | none | ≤ 2 dB |
-| slowest 10 % hop to ±200 ppm, 62 MHz preset error | 0.636 µs | 0.628 µs | 0.676 µs | ≤ 1 µs |
-| the same with a 16-period window | 1.86 µs | 0.848 µs | never | |
-| jitter at 6.0 GHz, 10 kHz-125 MHz | 2.60 ps | 3.35 ps | none | ≤ 5 ps at ss |
-| of it: oscillator | 1.90 ps | 2.41 ps |  | |
-| fine-step quantisation | 1.22 ps | 1.16 ps |  | |
-| FDC quantisation after QNC, comparators | 1.13 ps | 1.89 ps |  | |
-| pump | 0.63 ps | 0.69 ps |  | |
-| reference, −150 dBc/Hz floor | 0.07 ps | 0.08 ps |  | |
-| worst fractional spur | −26.5 dBc | −28.2 dBc | −21.1 dBc | ≤ −40 dBc (stretch) |
-| oscillator L(1 MHz) at 6 GHz, free-running | −83.6 dBc/Hz | −81.6 dBc/Hz | −87.1 dBc/Hz | |
-| FDC gain k at Nint 16, 20, 24 | 1.06, 1.05, 1.02 | 0.87, 0.84, 0.78 | 1.36, 1.35, 1.33 | |
-| KDCO at 4, 5, 6 GHz | 1.05, 1.62, 2.29 MHz | 0.98, 1.53, 2.19 MHz | 1.06, 1.65, 2.35 MHz | |
-| bench time, one core | 9.9 min | 9.4 min | 11.1 min | |
+| least bandwidth, 4.0-6.0 GHz | 4.36 MHz | 4.36 MHz | 4.36 MHz | ≥ 2.8 MHz |
+| greatest bandwidth | 4.45 MHz | 4.45 MHz | 4.43 MHz | ≤ 5.2 MHz |
+| greatest peaking | 1.66 dB | 1.67 dB | 1.65 dB | ≤ 2 dB |
+| slowest 10 % hop to ±200 ppm, 62 MHz preset error | 0.672 µs | 0.692 µs | 0.632 µs | ≤ 1 µs |
+| the same with a 16-period window | never | 0.904 µs | 0.980 µs | |
+| jitter at 6.0 GHz, 10 kHz-125 MHz | 2.60 ps | 3.10 ps | 2.17 ps | ≤ 5 ps at ss |
+| of it: oscillator | 1.84 ps | 2.39 ps | 1.26 ps | |
+| fine-step quantisation | 1.34 ps | 1.20 ps | 1.24 ps | |
+| FDC quantisation after QNC, comparators | 1.13 ps | 1.45 ps | 1.12 ps | |
+| pump (bias block's noise not included) | 0.55 ps | 0.60 ps | 0.57 ps | |
+| reference, −150 dBc/Hz floor | 0.07 ps | 0.07 ps | 0.07 ps | |
+| worst fractional spur | -26.3 dBc | -26.9 dBc | -26.1 dBc | ≤ −40 dBc (stretch) |
+| oscillator L(1 MHz) at 6 GHz, free-running | -83.9 dBc/Hz | -81.6 dBc/Hz | -87.1 dBc/Hz | |
+| FDC gain k at Nint 16, 20, 24 | 0.972, 0.957, 0.934 | 0.950, 0.910, 0.852 | 0.965, 0.955, 0.939 | |
+| KDCO at 4, 5, 6 GHz | 1.14, 1.80, 2.52 MHz | 1.01, 1.62, 2.27 MHz | 1.06, 1.60, 2.36 MHz | |
+| C_int | 339 fF | 363 fF | 310 fF | |
+| Δ | 32.0 mV | 30.4 mV | 33.6 mV | |
+| bench time, one core | 22.5 min | 23.3 min | 24.7 min | |
 
-At ff the FDC's gain is 1.33 to 1.36, past the pole of D(z) at 4/3, so the FDC on its
-own is unstable and the linear loop at 14 of the 33 points with it. The bench then gives
-no bandwidth, peaking or jitter and fails. The per-period run still locks, because the
-ADC's end codes bound the FDC's swing: the hops settle within 0.68 µs, but up to 163 of
-the 800 samples of a hop's run (300 periods before the hop, 500 after) sit at an end code,
-and the fractional spur reaches −21 dBc. The switched-capacitor bias that holds k at 0.9
-to 1.05 is the fix.
+Every corner now has an FDC gain between 0.85 and 0.97, so the linear loop is stable at
+all 33 points, and the bandwidth and peaking hardly move between corners because gain
+normalisation follows KDCO. The slowest hops are 5.64 to 5.13 GHz (tt), 4.40 to 4.00 GHz
+(ss) and 5.78 to 5.25 GHz (ff), each with one band step, and no hop steps the band more
+than once. At tt one hop never settles by the 16-period window in its 2 µs run.
 
-At ss the FDC's gain is 0.78 to 0.87 (the bias is not yet referenced to a capacitor). The
-share of e_q that QNC then leaves raises the FDC's term at 6.0 GHz to 1.89 ps, where the
-same ADC with k = 1 would give 1.25 ps. The PSD by source at 6.0 GHz, ss, is plotted in
+The fractional spur stays at about −26 dBc at every corner and misses the stretch limit.
+At ss the FDC's gain falls to 0.85 at Nint 24, and the share of e_q that QNC then leaves
+is part of the FDC's 1.45 ps at 6.0 GHz. The PSD by source at 6.0 GHz, ss, is plotted in
 doc/phase_noise_ss.png.
 
 ## Limits of the model
 
 - The oscillator is linear in the fine code within a band, with the slope of codes 16 to
   48, and the same slope serves gain normalisation.
-- Icp is scaled from the pump's table at code 20 by the bias run's currents at codes 16,
-  20 and 24.
+- The pump's table is taken at code 20 only and scaled to the other codes by k.
+- The pump's noise is taken with the bias nodes held at their steady state, so the bias
+  block's own noise is not in it.
 - The comparator noise counts the input pair and tail only, not the latch.
 - The divider's delay is the mean of the div fit at 6 GHz (moduli 18, 24 and 30) and
   enters only the trail.
