@@ -11,26 +11,30 @@ STEP_EDGE = 2  # first reference edge of the settling run that carries the step
 # run's edge 1.
 MODEL_STEP_EDGE = STEP_EDGE - 1
 AFTER = 150    # reference edges from the step on
+SETTLED_EDGES = 16  # last edges whose mean is the settled phase
 
 
 def phase_error_tau(times, errors):
     """tau in seconds from reference-edge times and phase errors, the step at times[0].
 
     The phase error is in oscillator cycles at each reference edge from the first edge
-    that carries the step, and tau is the time from that edge until the error first falls
-    to 1/e of its value there, interpolated linearly between edges. The same function
-    serves the model and the transistor run, whose errors bench/loop.py's phase_error()
-    gives in this form.
+    that carries the step. It settles to the phase at which the loop locks, which need
+    not be the phase of the edge before the step, so tau is taken on the error less its
+    settled value (the mean of the last SETTLED_EDGES edges): the time from the step's
+    edge until that difference first falls to 1/e of its value there, interpolated
+    linearly between edges. The same function serves the model and the transistor run,
+    whose errors bench/loop.py's phase_error() gives in this form.
     """
     times = np.asarray(times, dtype=float)
     errors = np.asarray(errors, dtype=float)
-    if times.ndim != 1 or times.shape != errors.shape or len(times) < 3:
-        raise ValueError("need matching times and phase errors, three or more edges")
+    if times.ndim != 1 or times.shape != errors.shape or len(times) < SETTLED_EDGES + 3:
+        raise ValueError(f"need matching times and phase errors, {SETTLED_EDGES + 3} or more edges")
     if not np.all(np.isfinite(times)) or not np.all(np.isfinite(errors)) or np.any(np.diff(times) <= 0):
         raise ValueError("times must rise and every value must be finite")
-    if errors[0] == 0:
+    moving = errors - np.mean(errors[-SETTLED_EDGES:])
+    if moving[0] == 0:
         raise ValueError("no phase error at the step")
-    ratio = errors / errors[0]
+    ratio = moving / moving[0]
     target = 1 / math.e
     below = np.flatnonzero(ratio <= target)
     if len(below) == 0:

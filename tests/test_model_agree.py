@@ -13,13 +13,13 @@ T_REF = 4e-9
 
 
 def test_tau_of_an_exponential():
-    t = np.arange(40) * T_REF
+    t = np.arange(120) * T_REF
     assert agree.phase_error_tau(t, 0.5 * np.exp(-t / 30e-9)) == pytest.approx(30e-9, rel=0.02)
     assert agree.phase_error_tau(t, 0.5 * np.exp(-t / 60e-9)) == pytest.approx(60e-9, rel=0.02)
 
 
 def test_tau_of_a_negative_step():
-    t = np.arange(40) * T_REF
+    t = np.arange(120) * T_REF
     assert agree.phase_error_tau(t, -0.5 * np.exp(-t / 30e-9)) == pytest.approx(30e-9, rel=0.02)
 
 
@@ -81,3 +81,17 @@ def test_per_period_run_matches_the_linear_loop():
     errors = signal.lfilter(denominator, denominator + numerator, np.ones(200))
     linear_tau = agree.phase_error_tau(np.arange(200) * T_REF, errors)
     assert agree.model_tau(20, 0.125, kdco, kp, ki, k, warm_up=300) == pytest.approx(linear_tau, rel=0.05)
+
+
+def test_phase_error_tau_measures_the_approach_to_the_settled_phase():
+    t = np.arange(80) * T_REF
+    settled = 0.2
+    errors = settled + 0.3 * np.exp(-t / 30e-9)
+    assert agree.phase_error_tau(t, errors) == pytest.approx(30e-9, rel=0.03)
+    assert agree.phase_error_tau(t, -errors) == pytest.approx(30e-9, rel=0.03)
+
+
+def test_phase_error_tau_needs_the_settled_edges():
+    t = np.arange(agree.SETTLED_EDGES + 2) * T_REF
+    with pytest.raises(ValueError):
+        agree.phase_error_tau(t, np.exp(-t / 30e-9))
