@@ -35,9 +35,11 @@ in ``signoff/pending`` where named.
        Δ = 32 mV, C_tot counted with the comparator inputs.
      - bench ``cp`` (Icp error over 0.14–0.50 V); ``loop`` and ``lock10`` print VC's
        minimum and maximum
-     - *Pending* (``cp_err``). Icp error 4.3 % at tt, 14.1 % at ss and 4.0 % at ff
-       against 2 %. ``lock10`` at tt in the whole sign-off run kept VC between 0.196 and
-       0.453 V.
+     - Icp error over 0.14–0.50 V is 5.9, 17.3 and 3.7 % (tt, ss, ff; cp with the
+       switched-capacitor bias and the ADC on VC) against 2 %, out of reach after three
+       recorded attempts (doc/attempts/cp_err-3.md gives its cost in jitter and spur). The
+       settling run kept VC between 0.172 and 0.502 V at tt and between 0.192 and 0.472 V
+       at ss.
    * - DR-2
      - y[n−1] registered on the reference clock races a divider that binds late. The
        divider then reads Nint − y[n] and the FDC's poles reach the unit circle.
@@ -65,12 +67,9 @@ in ``signoff/pending`` where named.
        switched-capacitor reference.
      - benches ``oneshot`` (T_OC), ``pd``, ``bias`` (k at every corner); ``loop`` and
        ``lock10`` (trail)
-     - T_OC 6.006 periods at tt and 5.995 at ff, no complete pulse at ss (*pending*,
-       ``toc``). PD reset delay 4.67, 6.94 and 3.16 ps (``pd`` at tt, ss, ff, own-gate
-       atc_pd), with UP falling 43.5, 61.8 and 31.4 ps after DIV. k = 0.944, 0.750 and
-       1.208 (tt, ss, ff) from the resistor reference (*pending*, ``k_fdc``,
-       ``switched_cap_bias``).
-       ``lock10`` at tt, whole sign-off run, least trail 910 ps.
+     - T_OC 5.9999, 6.0024 and 5.9983 periods, worst over 4.0–6.0 GHz (oneshot at tt, ss,
+       ff). k = 0.957, 0.910 and 0.955 from the switched-capacitor reference (bias). The
+       settling run's least trail is 271 ps at tt and 304 ps at ss; lock10 at ss 782 ps.
    * - DR-5
      - Cold start from a pump rail winds the phase past zero for about a quarter of
        start phases at ff.
@@ -178,9 +177,10 @@ in ``signoff/pending`` where named.
        the model comparison uses the same separation.
      - ``lock10`` at each corner prints the correction from the pair and the unpaired
        drift
-     - Met at tt: ``lock10`` pair (every block on transistors, ``signoff sim`` at tt)
-       removed 76.1 % of the step, with a common drift of −1.09 DCO cycles that the
-       pair cancels. ss and ff stop at the oscillator fit (DR-14).
+     - lock10 pair at ss (every block on transistors): 79.2 % of the step removed, common
+       drift −0.05 cycles, no count error in 20 periods. tt and ff: see the README's
+       closed-loop table. The row agree compares the settling run with the model on the
+       phase error less its settled value rather than on a pair.
    * - DR-11
      - At 11.7 s of CPU a simulated ns the 340 ns run takes 62 minutes at tt. A
        continuous 6 GHz analog clock costs about 50 time points a DCO period, the kit
@@ -192,10 +192,9 @@ in ``signoff/pending`` where named.
        of kit cells in the FDC blocks, 50 ps maximum step, Newton failures traced to
        their cause.
      - ``loop`` prints its CPU seconds a simulated ns; ``lock_tt`` met within its time
-     - Met at tt: ``loop`` (FDC blocks on transistors, stand-in fitted at tt) gave
-       −26.8 ppm in 1658 s for 330 ns, 5.0 s of CPU a simulated ns, with 40 ps
-       maximum step. Newton stops traced to kit cells in the phase detector and the
-       bridge drivers (doc/notes/loop-newton-kit-cells.md).
+     - Settling run at tt and ss with every FDC block on transistors: −90.2 and −87.9 ppm,
+       5.4 and 4.9 s of CPU a simulated ns, progress printed each minute. At ff it stops
+       with "timestep too small" at 38.8 ns (doc/notes/loop-cold-decks.md, *pending*).
    * - DR-12
      - ARM, launched by DIV, is caught by the first CKDCO edge that meets setup. At
        6 GHz and tt the next edge comes 75 ps after DIV and CKADC is high 73 ps, and at
@@ -209,7 +208,12 @@ in ``signoff/pending`` where named.
      - bench ``oneshot`` with atc_div driving DIV and atc_adc on CKADC, swept over
        4.0–6.0 GHz at every corner, with rows for CKADC width and DN start after the
        decision
-     - *Pending*, not built. The bench still drives DIV from a kit flip-flop.
+     - Built: EARLYB from the divider, caught at E1 in the CKDCO domain, and a CKADC pulse
+       of a little over one period. oneshot with atc_div and atc_adc over 4.0–6.0 GHz:
+       CKADC width less decision and latch time 108.1, 95.3 and 126.3 ps, DN after the
+       last decision 75.7, 49.1 and 102.5 ps, d1 137.6, 130.3 and 142.6 ps (tt, ss, ff).
+       The windowed run at tt does not yet show the figures unchanged (*pending*,
+       oneshot_window).
    * - DR-13
      - Benches count 300 fF plus 60 fF of comparator input, but the ADC presents
        24.4 fF while UP and DN flow, so C_int ≈ 328 fF at tt. The DN drop of
@@ -285,10 +289,9 @@ in ``signoff/pending`` where named.
        (about 26 of ``lock10``'s 66.5 ns came before the ten cycles). The pair runs as
        concurrent processes, and CI is planned at 45–60 minutes.
      - each bench prints its minutes; README records CI's time
-     - Both runs now start from the operating point one reference period before FDC-on
-       (FDC on at 6.2 ns, step at 9 ns), and the pair runs as two processes: ``lock10``
-       at tt took 23.5 minutes for both runs. A clean-clone CI run took 44 minutes,
-       the settling run at tt its longest bench (README, Run times).
+     - Both runs start from the bias block's periodic steady state one reference period
+       before FDC-on, and the pair runs as two processes (lock10 at ss: 27 minutes for
+       both). CI's time is in the README.
    * - DR-19
      - The first cut's divider delay moves by tens of ps with the modulus, and D spans
        10..30 in lock. 30 ps is 0.18 cycles at 6 GHz against 54 ps of trail margin at
@@ -297,9 +300,9 @@ in ``signoff/pending`` where named.
      - The stand-in's delay taken from a table over D made by the div bench at the
        corner.
      - ``loop`` prints the fitted delays
-     - Built: the stand-in reads a delay for each modulus, interpolated from the
-       transistor divider at D = 14, 20 and 26. At tt they are 100.15, 100.12 and
-       100.12 ps, so this divider's delay does not move with D at B = 11.
+     - Built: the stand-in reads a delay for each modulus from the transistor divider at D
+       = 14, 20 and 26: 103.3 ps at tt and 143.2 ps at ss, flat over D within 0.04 ps,
+       with EARLYB 23.4 and 33.4 ps ahead of DIV.
    * - DR-20
      - Restoring a table saved at another temperature, or a hop that loads PV, steps the
        frequency by a PV step (20–26 %), so \|α + e\| ≈ 4–5 against 0.75 and lock is lost.
