@@ -33,87 +33,113 @@ serve in its place. The settling run `loop` keeps every FDC block on transistors
 buffer, phase detector, one-shot, pump, bias, ladder and 19 comparators) and runs the
 oscillator, its buffer and the divider as one behavioural stand-in inside the logic's
 simulation, fitted at the same corner to the transistor DCO and divider. `lock10` runs ten
-reference cycles with every block on transistors (see Run times).
+reference cycles with every block on transistors. The loop model (model/) is fed by block
+benches that the `model` bench runs at the same corner.
 
-All block figures below are from the transistor schematics (ASAP7 BSIM-CMG, ideal
-passives scaled by the corner, estimated wire loads), run with
-`signoff sim signoff/pll.toml BENCH --corner tt` (or `ss,ff`) in this tree.
+### Blocks
+
+All figures below are from the transistor schematics (ASAP7 BSIM-CMG, ideal passives
+scaled by the corner, estimated wire loads), run with
+`signoff sim signoff/pll.toml BENCH --corner tt` (or `ss`, `ff`) in this tree.
 
 | figure | tt | ss | ff | limit | bench |
 |---|---|---|---|---|---|
-| DCO lowest frequency | 3.054 GHz | not run whole | 5.167 GHz | ≤ 4.0 GHz | dco |
-| DCO highest frequency | 7.702 GHz | not run whole | 11.954 GHz | ≥ 6.0 GHz | dco |
-| least band overlap | 14.6 % | not run whole | 14.6 % | ≥ 10 % | dco |
-| fine step at 6 GHz | 2.03 MHz | not run whole | 1.14 MHz | ≤ 2.8 MHz | dco |
+| PV chosen by calibration | 1 | 3 | 0 | | dco |
+| DCO lowest frequency, bands 4..59 | 2.801 GHz | 3.013 GHz | 3.101 GHz | ≤ 4.0 GHz | dco |
+| DCO highest frequency, bands 4..59 | 7.434 GHz | 7.481 GHz | 8.256 GHz | ≥ 6.0 GHz | dco |
+| least band overlap | 13.10 % | 12.75 % | 13.34 % | ≥ 10 % | dco |
+| fine step at 6 GHz | 2.557 MHz | 2.301 MHz | 2.427 MHz | ≤ 2.8 MHz | dco |
+| least spare beyond 4.0 and 6.0 GHz, less the drift from −40 to 125 °C | 7.17 % | 12.08 % | 7.67 % | ≥ 0 | dco |
+| DCO supply power at 6 GHz | 0.260 mW | | | | dco |
 | divider range ends | 8, 31 | 8, 31 | 8, 31 | 8, 31 | div |
 | divider count errors | 0 | 0 | 0 | 0 | div |
 | binding time, B = 5 at 6 GHz | 0.855 ns | 0.863 ns | 0.849 ns | ≥ 0.5 ns | div |
-| binding time, B = 7 at 4.125 GHz | 1.72 ns | 1.73 ns | 1.71 ns | | div |
-| comparator decision, 1 mV | 34.1 ps | 45.2 ps | 26.4 ps | ≤ 100 ps | sacomp |
-| comparator offset sigma, 20 seeds | 3.93 mV | 4.17 mV | 3.82 mV | ≤ 4 mV | sacomp_offset |
-| worst ADC threshold error | 3.05 mV | 1.88 mV | 4.75 mV | ≤ 4 mV | adc |
+| comparator decision, 1 mV | 38.1 ps | 49.7 ps | 30.1 ps | ≤ 100 ps | sacomp |
+| comparator offset sigma, 20 seeds | 3.47 mV | 3.49 mV | 3.45 mV | ≤ 4 mV | sacomp_offset |
+| worst ADC threshold error | 1.95 mV | 2.00 mV | 2.00 mV | ≤ 4 mV | adc |
 | REF edge, 20–80 % | 11.5 ps | 17.5 ps | 7.8 ps | ≤ 20 ps | refbuf |
-| PD reset delay | 4.7 ps | 6.9 ps | 3.2 ps | | pd |
-| UP fall after DIV | 43.5 ps | 61.8 ps | 31.4 ps | | pd |
-| T_OC | 6.006 periods | no complete pulse | 5.995 periods | 5.99–6.01 | oneshot |
-| d1, DIV to CKADC | 140 ps | not measured | 96 ps | ≥ 30 ps | oneshot |
-| Icp error over VC 0.14–0.50 V | 4.3 % | 14.1 % | 4.0 % | ≤ 2 % | cp |
-| FDC gain k at ICP = 20 | 0.944 | 0.750 | 1.208 | 0.9–1.05 | bias |
+| T_OC, worst over 4.0–6.0 GHz | 5.9999 | 6.0024 | 5.9983 | 5.99–6.01 periods | oneshot |
+| d1, DIV to CKADC | 137.6 ps | 130.3 ps | 142.6 ps | ≥ 30 ps | oneshot |
+| UP falling to CKADC rising | 94.8 ps | 69.9 ps | 111.7 ps | ≥ 30 ps | oneshot |
+| CKADC width less decision and latch time | 108.1 ps | 95.3 ps | 126.3 ps | ≥ 0 | oneshot |
+| DN start after the last comparator decision | 75.7 ps | 49.1 ps | 102.5 ps | ≥ 0 | oneshot |
+| Icp error over VC 0.14–0.50 V | 5.9 % | 17.3 % | 3.7 % | ≤ 2 % (out of reach) | cp |
+| FDC gain k at ICP = 20, from the DN drop | 0.957 | 0.910 | 0.955 | 0.9–1.05 | bias |
+| FDC gain k at ICP = 24 | 0.934 | 0.852 | 0.939 | | bias |
 | logic outputs unknown after reset | 0 | | | 0 | reset (Icarus) |
 
-The DCO's ff figures come from the whole sign-off run of the previous tree; its ss figure
-comes from a partial sweep run outside sign-off (doc/attempts/range_high-1.md): at ss band
-0 reaches only 4.97 GHz and at ff band 63 bottoms out at 5.17 GHz, so the range rows fail
-there until the DCO has its PVT bank. The one-shot's ss and ff figures and the DCO's were
-taken before the phase detector lost its kit cells; the phase detector, pump, bias and
-reference buffer figures are from this tree.
+The one-shot's figures are the worst over 4.0, 5.0 and 6.0 GHz with moduli 10 to 30, with
+atc_div driving it and atc_adc on CKADC. The Icp error stays above its limit after three
+recorded attempts (doc/attempts/cp_err-1.md to cp_err-3.md), because two stacked devices
+need about 0.2 V where the trajectory leaves 0.14 V at 0.665 V. The dco bench was also run
+at the four crossings of the ranges; the fine step missed there once, at ff with slow
+passives (doc/notes/dco-crossings.md).
 
-The logic's unit benches (tb/, Icarus) pass: decode 114 checks, modctl 1232, filter
-50066, start-up sequence 18, and 56 checks of the settling run's oscillator and divider
-stand-in. Yosys synthesises atc_ctrl to 3671 generic cells, 159 of them flip-flops.
+The logic's unit benches (tb/, Icarus) pass, among them the register block, the whole
+start-up sequence with its error states, band search, gain normalisation, lock detection,
+hop mode with the drift term in ppm, and the whole top against a behavioural oscillator
+and divider. Yosys synthesises atc_ctrl with no latches.
 
-### Closed loop at typical
+### Loop model
 
-The settling run at tt starts at full supply from the bias block's operating point with
-VC held at VMID, releases the divider on the first reference edge, turns the FDC on at the
-first divider edge and plants a +100 ps reference phase step one period later. It then
-runs 81 reference cycles (doc/lock_tt.png, from `signoff sim signoff/pll.toml loop
---corner tt`):
+The loop model (model/) is the sampled z-domain loop of the QNC paper's equations with a
+per-period run that carries a bit-exact twin of the logic's filter (checked against the
+RTL in Icarus). The `model` bench measures every block at the corner through the
+sign-off netlist (oscillator f(PV, CB, FT), KDCO, the ISF from 32 charge kicks and
+`.noise` at the cycle's bias points, pump current over VC, C_int, Δ and k from the bias
+deck, comparator offsets and noise, the divider's delay) and runs the model on them. The
+noise figures are estimates from simulated sensitivities and device noise. From
+`signoff sim signoff/pll.toml model --corner tt` (and `ss`, `ff`):
 
-| figure | tt | limit | row |
-|---|---|---|---|
-| mean output frequency error, last 64 reference cycles | −26.8 ppm | ≤ 200 ppm | lock_tt, lock |
-| least trail of a divider edge after its reference edge | 653 ps, no slip | ≥ 150 ps | trail |
-| VC minimum and maximum | 0.161 V, 0.457 V | | |
-| T_OC in every period, with CKDCO windowed | 6.0036–6.0073 periods | | |
+| figure | tt | ss | ff | limit | row |
+|---|---|---|---|---|---|
+| least closed-loop bandwidth over 4.0–6.0 GHz | 4.36 MHz | 4.36 MHz | 4.36 MHz | ≥ 2.8 MHz | bw_low |
+| greatest closed-loop bandwidth | 4.45 MHz | 4.45 MHz | 4.43 MHz | ≤ 5.2 MHz | bw_high |
+| greatest peaking | 1.66 dB | 1.67 dB | 1.65 dB | ≤ 2 dB | peaking |
+| slowest 10 % hop to within 200 ppm | 0.672 µs | 0.692 µs | 0.632 µs | ≤ 1 µs | hop |
+| integrated jitter at 6.0 GHz, 10 kHz–125 MHz (estimate) | 2.60 ps | 3.10 ps | 2.17 ps | ≤ 5 ps at ss | jitter |
+| worst fractional spur | −26.3 dBc | −26.9 dBc | −26.1 dBc | ≤ −40 dBc (stretch) | frac_spur |
 
-Netlist: every FDC block on transistors; the oscillator, buffer and divider behavioural,
-fitted at tt to the transistor DCO (band 22, fine step 1.44 MHz) and divider (CKIN to DIV
-100.1 ps at moduli 14, 20 and 26).
+At ss the jitter estimate splits into 2.39 ps from the oscillator, 1.20 ps from the fine
+step, 1.45 ps from the FDC's quantisation after QNC with the comparators, 0.60 ps from
+the pump and 0.07 ps from the reference (doc/phase_noise_ss.png). Gain normalisation uses
+kp = 150000/KDCO and ki = 28000/KDCO (KDCO in kHz a code). The fractional spur, a stretch
+row, comes mostly from the fine code's quantisation and misses by some 14 dB.
 
-`lock10` runs the same start twice with every block on transistors, with the step planted
-at +100 ps in one run and −100 ps in the other at the same edge. Half the difference of
-their phase errors is the loop's answer to the step, and their mean is what moves both
-alike (the FDC's start, the preset's frequency error). From `signoff sim signoff/pll.toml
-lock10 --corner tt` (doc/lock10_tt.png):
+### Closed loop
 
-| figure | tt | limit | row |
-|---|---|---|---|
-| share of the planted step removed in ten cycles | 76.1 % | ≥ 10 % | lock10_sign |
-| common drift of the pair over the same ten cycles | −1.09 DCO cycles | | |
-| divider counts against Nint − (2y[n] − y[n−1]) from the sampled ADC codes | 0 errors in 20 periods | 0 | lock10_count |
-| least trail of a divider edge after its reference edge | 755 ps, no slip | ≥ 150 ps | trail_tr |
-| VC minimum and maximum | 0.188 V, 0.454 V | | |
+Both runs start at full supply from the bias block's periodic steady state with VC held
+at VMID, release the divider on the first reference edge, turn the FDC on at the first
+divider edge and plant a +100 ps reference phase step one period later. The oscillator
+fit picks PV as calibration does, then the band and five fine codes. The settling run
+(`loop`) then runs 81 reference cycles; `lock10` runs the same start twice with every
+block on transistors, with the step at +100 ps in one run and −100 ps in the other, and
+takes half the difference of their phase errors as the loop's answer to the step. From
+`signoff sim signoff/pll.toml loop --corner C` and `lock10 --corner C` (doc/lock_tt.png,
+doc/lock10_tt.png):
 
-The common drift comes mostly from the preset's frequency error, about −5400 ppm over the
-ten cycles. Its cause is not traced yet. Note that the oscillator fit loads CKDCO with the
-dco bench's 2 fF and a kit inverter, where lock10 has the divider and the one-shot. At ss
-and ff both loop benches stop at their oscillator fit, because no band reaches the test point until the
-DCO has its PVT bank.
+| figure | tt | ss | ff | limit | row |
+|---|---|---|---|---|---|
+| mean output frequency error, last 64 reference cycles | −90.2 ppm | −87.9 ppm | stops at 38.8 ns | ≤ 200 ppm | lock_tt, lock |
+| least trail of a divider edge after its reference edge | 271 ps | 304 ps | stops | ≥ 150 ps | trail |
+| settling time constant, run against model | 59.3 / 31.6 ns | 85.2 / 31.7 ns | stops | within 20 % | agree |
+| FDC gain k from the DN drop in the run | 0.955 | 0.892 | | | |
+| VC minimum and maximum | 0.172, 0.502 V | 0.192, 0.472 V | | | |
+| lock10: share of the planted step removed in ten cycles | see CI | 79.2 % | 65.3 % | ≥ 10 % | lock10_sign |
+| lock10: common drift of the pair | see CI | −0.05 cycles | −0.95 cycles | | |
+| lock10: count errors against Nint − (2y[n] − y[n−1]) | see CI | 0 of 20 | 0 of 20 | 0 | lock10_count |
+| lock10: least trail | see CI | 782 ps | 783 ps | ≥ 150 ps | trail_tr |
+
+Netlist: in `loop` every FDC block on transistors, the oscillator, buffer and divider
+behavioural and fitted at the corner to the transistor DCO and divider (PV 1 band 20 at
+tt, PV 3 band 22 at ss); in `lock10` every block on transistors. At ff the settling run
+stops with "timestep too small" (doc/notes/loop-cold-decks.md). The transistor loop
+settles about twice as slowly as the model predicts on the same start: its phase error
+grows for two to three periods after the step before it decays. The cause is not traced,
+and the row agree stays open.
 
 Rows that are not met stand in `signoff/pending` with their reason; `signoff run` prints
-them. Random jitter and phase noise are not reported yet: they will be estimates from
-simulated sensitivities and device noise in the loop model, which is not built.
+them.
 
 ## Set-up on a fresh clone
 
@@ -150,32 +176,29 @@ While designing, one bench at one corner runs with
 
 ## Run times
 
-Measured at tt on this machine, one ngspice thread a run:
+Measured on this machine, one ngspice thread a run, with other simulations sharing the
+cores:
 
-| bench | time |
+| bench | time a corner |
 |---|---|
-| dco | 17 min (132 points, two ngspice processes) |
+| dco | about 4 min on two processes (stepped codes, the chosen PV only) |
 | div | 7 min |
-| adc | 3.5 min |
-| sacomp_offset | 1.8 min (20 seeds) |
-| oneshot | 1.5 min |
-| cp, bias, pd, refbuf, sacomp | under 1.5 min each |
-| loop | 4.4 min of fits, then 27.6 min for 330 ns (5.0 s a simulated ns) |
-| lock10 | 2.2 min of fits, then 23.5 min for the two runs of 53.5 ns side by side (26 s a simulated ns each) |
+| adc | 5 min |
+| sacomp_offset | 2 min (20 seeds) |
+| oneshot | 9.5 to 10 min at ss and ff, 15.5 min at tt with its windowed run |
+| cp, bias | about 5 min each, 1.5 min of it settling the bias |
+| model | 22.5 to 24.7 min |
+| loop | about 8 min of fits, then 29.5 min at tt (5.4 s a simulated ns) and 27.1 min at ss (4.9 s) for 330 ns |
+| lock10 | 2.4 min of fits, then 27 min for the two runs of 53.5 ns side by side at ss; at ff, with a 1.5 ps step, 5.3 min of fits and 35.6 min |
 
-The loop and lock10 times are from the `signoff sim` runs named above, made while other
-simulations shared the machine. With every block on transistors a settling run of 330 ns
-would take about 2.4 hours at lock10's cost, which is why `loop` keeps the oscillator,
-buffer and divider behavioural and `lock10` carries the transistors, as the
-specification allows. The settling run's cost is set by the windowed CKDCO edges at the
-one-shot, some 60 % of its time points (doc/notes/loop-runtime.md).
+The loop and lock10 times are from the `signoff sim` runs named above. With every block on
+transistors a settling run of 330 ns would take about 2.5 hours at lock10's cost, which is
+why `loop` keeps the oscillator, buffer and divider behavioural and `lock10` carries the
+transistors, as the specification allows. The settling run prints its progress each
+minute (simulated ns and minutes left).
 
-A clean-clone run of `.ci/run` with an empty HOME on this machine's 8 cores took
-44 minutes and ended `SIGNOFF OPEN`, with the same loop and lock10 figures as above. The
-settling run at tt was its longest bench: 11.4 minutes of fits and 32.3 minutes of
-simulation (5.9 s a simulated ns) with every bench of the three corners sharing the
-cores. lock10 at tt took 5.5 and 34.8 minutes. In that run the dco bench hit its
-20-minute limit per ngspice process at tt, so the range rows gave no value there.
+A clean-clone run of `.ci/run` with an empty HOME on this machine's 8 cores is recorded
+here with its time once it has run on this tree.
 
 ## Repository
 
