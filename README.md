@@ -159,8 +159,9 @@ tests, and then `signoff run signoff/pll.toml` whole. CI (`.ci/run`) runs the sa
 
 The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45
 with d_cosim, Icarus Verilog, Yosys with read_slang, and Python 3 with the packages of
-`requirements.txt`; the ASAP7 kit lies under `$PDK_ROOT`. The package `control` is the
-nearest served name for the loop model's control-systems library.
+`requirements.txt`; the ASAP7 kit lies under `$PDK_ROOT`. The loop model computes its
+transfer functions with NumPy and SciPy directly, so the project does not install the
+`control` package that the specification names.
 
 ## Sign-off
 
