@@ -134,9 +134,10 @@ Netlist: in `loop` every FDC block on transistors, the oscillator, buffer and di
 behavioural and fitted at the corner to the transistor DCO and divider (PV 1 band 20 at
 tt, PV 3 band 22 at ss); in `lock10` every block on transistors. At ff the settling run
 stops with "timestep too small" (doc/notes/loop-cold-decks.md). The transistor loop
-settles about twice as slowly as the model predicts on the same start: its phase error
-grows for two to three periods after the step before it decays. The cause is not traced,
-and the row agree stays open.
+settles about twice as slowly as the model predicts on the same start. In the first two
+periods after the FDC turns on its frequency error jumps by 5000 to 7000 ppm, so the phase
+error rises to about 0.6 cycles before it decays (doc/lock_tt.png); the model's start
+does not show that jump. The cause is not traced, and the row agree stays open.
 
 Rows that are not met stand in `signoff/pending` with their reason; `signoff run` prints
 them.
