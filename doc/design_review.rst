@@ -35,7 +35,7 @@ in ``signoff/pending`` where named.
        Δ = 32 mV, C_tot counted with the comparator inputs.
      - bench ``cp`` (Icp error over 0.14–0.50 V); ``loop`` and ``lock10`` print VC's
        minimum and maximum
-     - Icp error over 0.14–0.50 V is 5.9, 17.3 and 3.7 % (tt, ss, ff; cp with the
+     - Icp error over 0.14–0.50 V is 6.0, 17.9 and 3.8 % (tt, ss, ff; cp with the
        switched-capacitor bias and the ADC on VC) against 2 %, out of reach after three
        recorded attempts (doc/attempts/cp_err-3.md gives its cost in jitter and spur). The
        settling run kept VC between 0.172 and 0.502 V at tt and between 0.192 and 0.472 V

@@ -58,12 +58,12 @@ scaled by the corner, estimated wire loads), run with
 | comparator offset sigma, 20 seeds | 3.47 mV | 3.49 mV | 3.45 mV | ≤ 4 mV | sacomp_offset |
 | worst ADC threshold error | 1.95 mV | 2.00 mV | 2.00 mV | ≤ 4 mV | adc |
 | REF edge, 20–80 % | 11.5 ps | 17.5 ps | 7.8 ps | ≤ 20 ps | refbuf |
-| T_OC, worst over 4.0–6.0 GHz | 5.9999 | 6.0024 | 5.9983 | 5.99–6.01 periods | oneshot |
+| T_OC, worst over 4.0–6.0 GHz | 6.0001 | 6.0024 | 5.9983 | 5.99–6.01 periods | oneshot |
 | d1, DIV to CKADC | 137.6 ps | 130.3 ps | 142.6 ps | ≥ 30 ps | oneshot |
 | UP falling to CKADC rising | 94.8 ps | 69.9 ps | 111.7 ps | ≥ 30 ps | oneshot |
-| CKADC width less decision and latch time | 108.1 ps | 95.3 ps | 126.3 ps | ≥ 0 | oneshot |
-| DN start after the last comparator decision | 75.7 ps | 49.1 ps | 102.5 ps | ≥ 0 | oneshot |
-| Icp error over VC 0.14–0.50 V | 5.9 % | 17.3 % | 3.7 % | ≤ 2 % (out of reach) | cp |
+| CKADC width less decision and latch time | 113.5 ps | 95.6 ps | 126.3 ps | ≥ 0 | oneshot |
+| DN start after the last comparator decision | 81.0 ps | 49.4 ps | 102.5 ps | ≥ 0 | oneshot |
+| Icp error over VC 0.14–0.50 V | 6.0 % | 17.9 % | 3.8 % | ≤ 2 % (out of reach) | cp |
 | FDC gain k at ICP = 20, from the DN drop | 0.957 | 0.910 | 0.955 | 0.9–1.05 | bias |
 | FDC gain k at ICP = 24 | 0.934 | 0.852 | 0.939 | | bias |
 | logic outputs unknown after reset | 0 | | | 0 | reset (Icarus) |
@@ -115,20 +115,20 @@ fit picks PV as calibration does, then the band and five fine codes. The settlin
 (`loop`) then runs 81 reference cycles; `lock10` runs the same start twice with every
 block on transistors, with the step at +100 ps in one run and −100 ps in the other, and
 takes half the difference of their phase errors as the loop's answer to the step. From
-`signoff sim signoff/pll.toml loop --corner C` and `lock10 --corner C` (doc/lock_tt.png,
-doc/lock10_tt.png):
+`signoff sim signoff/pll.toml loop --corner C` and `lock10 --corner C`, except lock10 at tt,
+which is from the clean-clone CI run below (doc/lock_tt.png, doc/lock10_tt.png):
 
 | figure | tt | ss | ff | limit | row |
 |---|---|---|---|---|---|
 | mean output frequency error, last 64 reference cycles | −90.2 ppm | −87.9 ppm | stops at 38.8 ns | ≤ 200 ppm | lock_tt, lock |
 | least trail of a divider edge after its reference edge | 271 ps | 304 ps | stops | ≥ 150 ps | trail |
-| settling time constant, run against model | 59.3 / 31.6 ns | 85.2 / 31.7 ns | stops | within 20 % | agree |
+| settling time constant, run against model | 59.3 / 31.9 ns | 85.2 / 31.7 ns | stops | within 20 % | agree |
 | FDC gain k from the DN drop in the run | 0.955 | 0.892 | | | |
 | VC minimum and maximum | 0.172, 0.502 V | 0.192, 0.472 V | | | |
-| lock10: share of the planted step removed in ten cycles | see CI | 79.2 % | 65.3 % | ≥ 10 % | lock10_sign |
-| lock10: common drift of the pair | see CI | −0.05 cycles | −0.95 cycles | | |
-| lock10: count errors against Nint − (2y[n] − y[n−1]) | see CI | 0 of 20 | 0 of 20 | 0 | lock10_count |
-| lock10: least trail | see CI | 782 ps | 783 ps | ≥ 150 ps | trail_tr |
+| lock10: share of the planted step removed in ten cycles | 77.7 % | 79.2 % | 65.3 % | ≥ 10 % | lock10_sign |
+| lock10: common drift of the pair | −0.22 cycles | −0.05 cycles | −0.95 cycles | | |
+| lock10: count errors against Nint − (2y[n] − y[n−1]) | 0 of 20 | 0 of 20 | 0 of 20 | 0 | lock10_count |
+| lock10: least trail | 849 ps | 782 ps | 783 ps | ≥ 150 ps | trail_tr |
 
 Netlist: in `loop` every FDC block on transistors, the oscillator, buffer and divider
 behavioural and fitted at the corner to the transistor DCO and divider (PV 1 band 20 at
@@ -199,8 +199,12 @@ why `loop` keeps the oscillator, buffer and divider behavioural and `lock10` car
 transistors, as the specification allows. The settling run prints its progress each
 minute (simulated ns and minutes left).
 
-A clean-clone run of `.ci/run` with an empty HOME on this machine's 8 cores is recorded
-here with its time once it has run on this tree.
+A clean-clone run of `.ci/run` with an empty HOME on this machine's 8 cores took
+73.5 minutes (495 CPU minutes) and ended `SIGNOFF OPEN` with exit 0: 30 of the 41 rows
+passed and every other stands in `signoff/pending`. The block figures above match that run
+to the digits shown, except the pump's Icp error and the one-shot's tt figures, which are
+given as that run printed them after the bias and comparator changes. The settling run
+took 41 minutes at tt there (7.5 s a simulated ns), and lock10 at ff (1.5 ps step) was the longest bench.
 
 ## Repository
 
