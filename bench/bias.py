@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from bench import bias_start  # noqa: E402
+from bench import signoff_env  # noqa: E402
 
 T_REF = bias_start.T_REF
 FIRST_EDGE = bias_start.FIRST_EDGE
@@ -47,10 +48,19 @@ GATE = [".subckt bench_gate VDD VSS A Y fins=3",
 
 
 def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"bias bench: {name} is not set; run it through signoff")
-    return value
+    return signoff_env.env(name, "bias")
+
+
+def control_drivers(controls, vdd):
+    """Each control from a pulse source through 200 ohm and a kit-sized gate, with its wire load."""
+    lines = []
+    for name, pulses, fins in controls:
+        lines += [f"V{name} {name.lower()}src 0 pwl({pulses_pwl(pulses, vdd)})",
+                  f"R{name} {name.lower()}src {name.lower()}in {{200*rfac}}",
+                  f"C{name} {name.lower()}in 0 {{0.15f*wfac}}",
+                  f"X{name} vdd 0 {name.lower()}in {name} bench_gate fins={fins}",
+                  f"CW{name} {name} 0 {{1f*wfac}}"]
+    return lines
 
 
 def t_oc(code):
@@ -116,12 +126,7 @@ def deck_text(header, netlist, vdd, start):
     lines += ["* PUMP AND ADC CONTROLS"]
     controls = [("UP", up, 3), ("DN", dn, 3), ("CKADC", ckadc, 12),
                 ("PRE", [(0.0, FIRST_EDGE + PRE_RELEASE)], 3)]  # held from the start
-    for name, pulses, fins in controls:
-        lines += [f"V{name} {name.lower()}src 0 pwl({pulses_pwl(pulses, vdd)})",
-                  f"R{name} {name.lower()}src {name.lower()}in {{200*rfac}}",
-                  f"C{name} {name.lower()}in 0 {{0.15f*wfac}}",
-                  f"X{name} vdd 0 {name.lower()}in {name} bench_gate fins={fins}",
-                  f"CW{name} {name} 0 {{1f*wfac}}"]
+    lines += control_drivers(controls, vdd)
     lines += ["* BLOCKS",
               "Xbias vddbias 0 REF ICP0 ICP1 ICP2 ICP3 ICP4 ICP5 IBP IBN VRH VRL VMID atc_bias",
               "Xcp vdd 0 UP DN IBP IBN PRE VMID VC atc_cp",

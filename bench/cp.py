@@ -69,12 +69,7 @@ def deck_text(header, netlist, vdd, start):
     controls = [("UP", [(e + UP_PULSE[0], e + UP_PULSE[1]) for e in edges], 3),
                 ("DN", [(e + DN_PULSE[0], e + DN_PULSE[1]) for e in edges], 3),
                 ("CKADC", [(e + CKADC_START, e + CKADC_START + CKADC_WIDTH) for e in edges], 12)]
-    for name, pulses, fins in controls:
-        lines += [f"V{name} {name.lower()}src 0 pwl({bias.pulses_pwl(pulses, vdd)})",
-                  f"R{name} {name.lower()}src {name.lower()}in {{200*rfac}}",
-                  f"C{name} {name.lower()}in 0 {{0.15f*wfac}}",
-                  f"X{name} vdd 0 {name.lower()}in {name} bench_gate fins={fins}",
-                  f"CW{name} {name} 0 {{1f*wfac}}"]
+    lines += bias.control_drivers(controls, vdd)
     lines += ["* BLOCKS",
               "Xbias vdd 0 REF ICP0 ICP1 ICP2 ICP3 ICP4 ICP5 IBP IBN VRH VRL VMID atc_bias",
               "Xcp vdd 0 UP DN IBP IBN PRE VMID VC atc_cp",

@@ -22,6 +22,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from bench import bias_start  # noqa: E402
+from bench import signoff_env  # noqa: E402
 from bench import dco as dco_bench  # noqa: E402
 from bench import fits  # noqa: E402
 from bench.post import loopmeas, waves  # noqa: E402
@@ -73,10 +74,7 @@ PARENTS = [f'.include "{ROOT / "ip" / name}"' for name in ("atc_adc.sp", "atc_di
 
 
 def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"loop bench: {name} is not set; run it through signoff")
-    return value
+    return signoff_env.env(name, "loop")
 
 
 def run_ngspice(deck, workdir, minutes, progress=None):

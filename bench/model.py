@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from bench import bias as bias_bench  # noqa: E402
 from bench import bias_start  # noqa: E402
+from bench import signoff_env  # noqa: E402
 from bench import cp as cp_bench  # noqa: E402
 from bench import dco as dco_bench  # noqa: E402
 from bench import fits  # noqa: E402
@@ -44,10 +45,7 @@ dco_bench.PARALLEL = 1
 
 
 def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"model bench: {name} is not set; run it through signoff")
-    return value
+    return signoff_env.env(name, "model")
 
 
 def header_params(header):
