@@ -12,7 +12,7 @@ test: $(UNITS)
 $(BUILD):
 	mkdir -p $@
 
-$(BUILD)/%.vvp: %_tb.sv $(RTL) | $(BUILD)
+$(BUILD)/%.vvp: %_tb.sv bus_tasks.svh $(RTL) | $(BUILD)
 	$(IVERILOG) -s $*_tb -o $@ $(RTL) $<
 
 # the settling run's oscillator and divider stand-in

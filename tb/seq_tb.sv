@@ -143,19 +143,7 @@ module seq_tb;
     assign lock = lock_wanted && fdc_on;
 
     // BUS
-    task automatic write(input logic [6:0] address, input logic [15:0] data);
-        @(negedge clk_ref);
-        sel = 1; we = 1; addr = address; wdata = data;
-        @(negedge clk_ref);
-        sel = 0; we = 0;
-    endtask
-
-    task automatic read(input logic [6:0] address, output logic [15:0] data);
-        @(negedge clk_ref);
-        sel = 1; we = 0; addr = address;
-        #10 data = rdata;
-        sel = 0;
-    endtask
+    `include "bus_tasks.svh"
 
     // returns once the sequencer has taken the command
     task automatic command(input int code, input int entry_index = 0);
