@@ -143,8 +143,7 @@ module atc_filter #(
             phase_qnc <= run ? p : '0;
             code      <= code_next;
             clamp     <= clamp_next;
-            for (int i = 0; i < 64; i++)
-                ft[i] <= 7'(i) < code_next;
+            ft        <= code_next >= 7'(FINE_MAX) ? '1 : ~({64{1'b1}} << code_next);
             recentre <= step_up || step_down;
             if (step_up || step_down)
                 recentre_code <= 9'(FINE_POLARITY) * 9'(integ_lsb);
