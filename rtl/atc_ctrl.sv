@@ -362,10 +362,13 @@ module atc_ctrl #(
     assign fine_rail = code == 7'd0 || code == 7'd64;
     assign band_left = code >= 7'd32 ? cb != 6'd63 : cb != 6'd0;
 
+    // A hop restarts lock detection. The divider period in flight when the codes change
+    // ends at the new frequency, so the ADC can clip twice running, and a loss latched
+    // there would hold off lock until the next STOP.
     atc_lockdet lockdet (
         .clk_ref   (clk_ref),
         .rst_n     (rst_n),
-        .run       (fdc_on),
+        .run       (fdc_on && !load),
         .phase     (phase),
         .end_code  (end_code),
         .fine_rail (fine_rail),
