@@ -505,9 +505,14 @@ def main():
     figure("k_from_pump_and_c_int", k_pump)
     for code, k in k_of_nint.items():
         figure(f"k_nint{code}", k)
+    for level, source, sink in zip(vc, pump.up, pump.down):
+        figure(f"pump_up_ua_{round(level * 100):03d}", source * 1e6)
+        figure(f"pump_dn_ua_{round(level * 100):03d}", sink * 1e6)
 
     offsets = comparator_offsets(header, netlist, workdir, kits)
     figure("offset_sigma_mv", offsets.std(ddof=1) * 1e3)
+    for tap, offset in enumerate(offsets):
+        figure(f"offset_mv_tap{tap:02d}", offset * 1e3)
     taps = fdc.tap_positions(offsets / delta)
     residue = fdc.residue_variance(taps)
     figure("residue_rms_lsb", math.sqrt(residue) * 4)
