@@ -1,11 +1,12 @@
 RTL   := $(wildcard ../rtl/atc_*.sv)
 BUILD ?= ../build/tb
+PYTHON ?= python3
 IVERILOG := iverilog -g2012 -Wall
 VVP   := vvp -n
 
 UNITS := decode modctl filter regs seq hop reset standin settle ctrl bandsearch gainnorm lockdet
 
-.PHONY: test lint synth clean $(UNITS)
+.PHONY: test lint synth clean logic $(UNITS)
 
 test: $(UNITS)
 
@@ -25,6 +26,10 @@ $(BUILD)/settle.vvp: settle_tb.sv $(RTL) ../bench/cosim/dco_div_model.sv ../benc
 
 $(UNITS): %: $(BUILD)/%.vvp
 	$(VVP) $<
+
+# the cocotb bench that closes the loop around the loop model
+logic: | $(BUILD)
+	$(PYTHON) logic_run.py $(BUILD)/logic
 
 lint:
 	verilator --lint-only -Wall -Wno-UNUSEDSIGNAL --top-module atc_ctrl $(RTL)

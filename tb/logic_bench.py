@@ -1,0 +1,701 @@
+import json
+import math
+import os
+import random
+
+import cocotb
+from cocotb.triggers import FallingEdge, First, RisingEdge, Timer, ValueChange
+from cocotb.utils import get_sim_time
+
+import plant as plant_model
+from model import logic
+
+T_REF_PS = 4000
+CODE_DELAY = 10e-12    # codes read after the reference edge that registers them
+THERM_DELAY = 100e-12  # comparator decision and latch after DIV
+DIV_HIGH = 4           # DCO cycles of DIV high
+RELEASE_EXTRA = 6      # DCO cycles the divider spends after release
+FAST_AFTER = 8         # divider edges with the FDC off before the search clock takes over
+SEED = 7
+BIAS_CYCLES = 1024
+LOCK_LIMIT_PPM = 200.0
+HOP_SETTLE_S = 1e-6
+PRESET_ALLOWANCE_HZ = 62e6
+CAL_PERIODS = 400000   # one calibration with PV search takes about 300000
+LOCK_PERIODS = 2000
+HOP_WAIT = 512         # snapshot, drift conversion and band steps before the presets load
+
+# REGISTERS
+CMD, N_REG, MODE, CALMASK, BANDSTEP, PV_REG, STATUS, ERROR, DRIFT_LOW, DRIFT_HIGH, CODES = range(11)
+TABLE = 0x40
+C_CAL, C_RUN, C_HOP, C_STOP = 1, 2, 3, 4
+S_IDLE, S_RUN, S_LOCK, S_ERROR = 1, 9, 10, 15
+
+RESULTS = []
+
+
+def n_word(n):
+    nint = int(math.floor(n + 0.5))
+    alpha = int(round((n - nint) * 256))
+    return (nint << 8) | (alpha & 0xFF), nint, alpha
+
+
+def signed(value, bits):
+    return value - (1 << bits) if value & (1 << (bits - 1)) else value
+
+
+class Case:
+    def __init__(self, name):
+        self.name = name
+        self.failures = 0
+        self.checks = 0
+        self.figures = []
+        self.notes = []
+
+    def check(self, ok, what):
+        self.checks += 1
+        if not ok:
+            self.failures += 1
+            self.notes.append(what)
+            cocotb.log.warning("%s: failed check: %s", self.name, what)
+
+    def figure(self, text):
+        self.figures.append(text)
+
+    def close(self):
+        RESULTS.append({"name": self.name, "checks": self.checks, "failures": self.failures,
+                        "figures": self.figures, "missed": self.notes})
+        path = os.environ.get("LOGIC_RESULTS")
+        if path:
+            with open(path, "w") as handle:
+                json.dump(RESULTS, handle, indent=1)
+
+
+# PLANT: OSCILLATOR, DIVIDER AND FDC FRONT END AROUND THE LOGIC
+
+class Plant:
+    """Drives div_clk, div_ld and therm from the loop model's blocks, event by event.
+
+    While the divider runs with the FDC off (band search), a simulator clock at the
+    counted modulus stands in for the event loop, restarted at every code change.
+    """
+
+    def __init__(self, dut, params, t_start):
+        self.dut = dut
+        self.dco = plant_model.Dco(params)
+        steps = params["model"]["band_step_codes"]
+        self.band_step = int(round(sum(steps.values()) / len(steps)))
+        self.front = plant_model.Frontend(params)
+        self.rng = random.Random(SEED)
+        self.t = t_start
+        self.phase = self.rng.random()
+        self.f = 0.0
+        self.next_reference = t_start
+        self.held = True
+        self.events = {}
+        self.modulus = 0
+        self.base = 0
+        self.edge_phase = 0
+        self.since_release = 0
+        self.pre_before = 1
+        self.therm_word = 0x3FF
+        self.icp = 20
+        self.fast_clock = None
+        self.disturbance = None
+        self.period = 0
+
+        # records, one a reference period while the event loop runs
+        self.ref_t, self.ref_phase, self.ref_code, self.ref_band, self.ref_lock = [], [], [], [], []
+        self.loads = []        # reference edges at which the filter takes hop presets
+        self.presets = []      # (t, f at the preset codes)
+        self.div_periods = []  # (tau, base, tail, alpha_sample at tau)
+        self.load_next = False
+
+    # TIME
+    def now(self):
+        return get_sim_time(unit="fs") * 1e-15
+
+    async def until(self, t):
+        steps = int(round(t * 1e15)) - get_sim_time(unit="fs")
+        if steps > 0:
+            await Timer(steps, unit="fs")
+
+    def advance(self, t):
+        self.phase += self.f * (t - self.t)
+        self.t = t
+
+    def dco_time(self, phase):
+        return self.t + (phase - self.phase) / self.f if self.f > 0 else math.inf
+
+    def event_time(self, name):
+        phase, delay, fixed = self.events[name]
+        return fixed if fixed is not None else self.dco_time(phase) + delay
+
+    def schedule(self, name, phase, delay=0.0):
+        self.events[name] = (phase, delay, None)
+
+    def freeze_passed(self):
+        """Outputs whose oscillator edge has passed keep their time when the frequency changes."""
+        for name, (phase, delay, fixed) in list(self.events.items()):
+            if fixed is None and phase <= self.phase and self.f > 0:
+                self.events[name] = (phase, delay, self.dco_time(phase) + delay)
+
+    # MAIN LOOP
+    async def run(self):
+        dut = self.dut
+        while True:
+            if self.fast_clock is not None:
+                await self.fast()
+                continue
+            t_code = self.next_reference + CODE_DELAY
+            name, t_next = "code", t_code
+            for event in self.events:
+                when = self.event_time(event)
+                if when < t_next:
+                    name, t_next = event, when
+            await self.until(t_next)
+            self.advance(t_next)
+            if name == "code":
+                self.code_event()
+            else:
+                del self.events[name]
+                getattr(self, f"on_{name}")()
+            if self.fast_clock is None and dut.div_rst_n.value == 1 and self.since_release >= FAST_AFTER \
+                    and dut.fdc_on.value == 0 and dut.pre.value == 1:
+                self.start_fast()
+
+    def code_event(self):
+        dut = self.dut
+        t_ref = self.next_reference
+        self.next_reference += plant_model.T_REF
+        self.period += 1
+        if self.disturbance is not None:
+            self.disturbance(self)
+        self.freeze_passed()
+
+        pv, band = int(dut.pv.value), int(dut.cb.value)
+        fine = bin(int(dut.ft.value)).count("1")
+        self.icp = int(dut.icp.value)
+        self.f = self.dco.frequency(pv, band, fine)
+        if self.load_next:
+            self.loads.append(t_ref)
+            self.presets.append((t_ref, self.f))
+        self.load_next = int(dut.ctrl.load.value) == 1
+
+        self.ref_t.append(t_ref)
+        self.ref_phase.append(self.phase - self.f * CODE_DELAY)
+        self.ref_code.append(fine)
+        self.ref_band.append(band)
+        self.ref_lock.append(int(dut.lock.value))
+        if int(dut.pre.value) == 0:
+            self.front.reference_edge(t_ref)
+        else:
+            self.front.hold()
+
+        running = int(dut.div_rst_n.value) == 1
+        if running and self.held:
+            self.held = False
+            self.since_release = 0
+            released = math.floor(self.phase - self.f * CODE_DELAY) + 1
+            self.base = int(dut.base.value)
+            self.modulus = self.base + 9
+            self.ld_phase = released + RELEASE_EXTRA - 1 + self.base
+            self.schedule("ld", self.ld_phase)
+        elif not running and not self.held:
+            self.hold_divider()
+
+    def hold_divider(self):
+        self.held = True
+        self.events.clear()
+        self.dut.div_plant.value = 0
+        self.dut.div_ld.value = 0
+
+    def on_ld(self):
+        dut = self.dut
+        tail = int(dut.tail.value)
+        dut.div_ld.value = 1
+        self.edge_phase = self.ld_phase + tail
+        self.modulus = self.base + tail
+        self.schedule("div", self.edge_phase, self.front.divider_delay(self.modulus))
+        self.last_tail = tail
+
+    def on_div(self):
+        dut = self.dut
+        self.pre_before = int(dut.pre.value)
+        dut.div_plant.value = 1
+        dut.div_ld.value = 0
+        self.since_release += 1
+        self.therm_word = self.front.sample(self.t, self.icp, self.pre_before == 1)
+        self.events["therm"] = (0, 0, self.t + THERM_DELAY)
+        edge = self.edge_phase
+        self.schedule("fall", edge + DIV_HIGH, self.front.divider_delay(self.modulus))
+        self.tau = self.t
+
+    def on_fall(self):
+        self.dut.div_plant.value = 0
+
+    def on_therm(self):
+        dut = self.dut
+        dut.therm.value = self.therm_word
+        if int(dut.pre.value) == 0:
+            self.front.discharge(self.f, self.icp)
+        self.base = int(dut.base.value)
+        self.div_periods.append((self.tau, self.base, self.last_tail, signed(int(dut.ctrl.alpha_sample.value), 8)))
+        self.ld_phase = self.edge_phase + self.base
+        self.schedule("ld", self.ld_phase, self.front.divider_delay(self.modulus))
+
+    # SEARCH CLOCK
+    def start_fast(self):
+        self.events.clear()
+        self.dut.div_ld.value = 0
+        self.fast_codes = None
+        self.fast_clock = "starting"
+
+    async def fast(self):
+        dut = self.dut
+        codes = (int(dut.pv.value), int(dut.cb.value), int(dut.ft.value), int(dut.base.value) + int(dut.tail.value))
+        if codes != self.fast_codes:
+            f = self.dco.frequency(codes[0], codes[1], bin(codes[2]).count("1"))
+            self.fast_codes = codes
+            dut.search_half.value = codes[3] / f / 2 * 1e12 if f > 0 else 0.0
+            dut.search_on.value = 1
+        await First(ValueChange(dut.cb), ValueChange(dut.ft), ValueChange(dut.pv), ValueChange(dut.div_rst_n),
+                    ValueChange(dut.base), ValueChange(dut.tail))
+        if int(dut.div_rst_n.value) == 0:
+            dut.search_on.value = 0
+            self.fast_clock = None
+            now = self.now()
+            self.t = now
+            periods = math.ceil((now - CODE_DELAY - self.next_reference) / plant_model.T_REF)
+            self.next_reference += max(periods, 0) * plant_model.T_REF
+            self.f = self.dco.frequency(int(dut.pv.value), int(dut.cb.value), bin(int(dut.ft.value)).count("1"))
+            self.hold_divider()
+
+    # FIGURES FROM THE RECORDS
+    def error_ppm(self, n, periods=64):
+        return plant_model.mean_error_ppm(self.ref_phase, n, periods)
+
+    def phases_since(self, t):
+        return [p for when, p in zip(self.ref_t, self.ref_phase) if when >= t]
+
+
+# BUS
+
+class Bus:
+    def __init__(self, dut):
+        self.dut = dut
+
+    async def write(self, address, data):
+        dut = self.dut
+        await FallingEdge(dut.clk_ref)
+        dut.sel.value, dut.we.value, dut.addr.value, dut.wdata.value = 1, 1, address, data
+        await FallingEdge(dut.clk_ref)
+        dut.sel.value, dut.we.value = 0, 0
+
+    async def read(self, address):
+        dut = self.dut
+        await FallingEdge(dut.clk_ref)
+        dut.sel.value, dut.we.value, dut.addr.value = 1, 0, address
+        await Timer(10, unit="ps")
+        value = int(dut.rdata.value)
+        dut.sel.value = 0
+        return value
+
+    async def state(self):
+        return (await self.read(STATUS)) & 0xF
+
+    async def wait_state(self, wanted, periods, poll=16):
+        """Polls STATUS until the state is one of wanted; the state seen last."""
+        wanted = (wanted,) if isinstance(wanted, int) else tuple(wanted)
+        seen = None
+        for _ in range(0, periods, poll):
+            seen = await self.state()
+            if seen in wanted:
+                return seen
+            await Timer(poll * T_REF_PS, unit="ps")
+        return seen
+
+    async def entry(self, index):
+        return [await self.read(TABLE + 8 * index + word) for word in range(6)]
+
+    async def drift(self):
+        low, high = await self.read(DRIFT_LOW), await self.read(DRIFT_HIGH)
+        return signed(((high & 0xFF) << 16) | low, 24)
+
+
+# SET-UP
+
+def params():
+    return plant_model.load(os.environ.get("PLANT", os.path.join(os.path.dirname(__file__), "..", "tests",
+                                                                  "cases", "plant_tt.json")))
+
+
+async def start(dut):
+    """Reset, clocks and plant; returns (bus, plant) once the bias wait has ended."""
+    dut.rst_n.value = 0
+    dut.sel.value, dut.we.value, dut.addr.value, dut.wdata.value = 0, 0, 0, 0
+    dut.div_plant.value, dut.div_ld.value, dut.therm.value = 0, 0, 0x3FF
+    dut.search_on.value = 0
+    await Timer(1, unit="ns")
+    await RisingEdge(dut.clk_ref)
+    plant = Plant(dut, params(), get_sim_time(unit="fs") * 1e-15)
+    plant.task = cocotb.start_soon(plant.run())
+    await Timer(3 * T_REF_PS, unit="ps")
+    dut.rst_n.value = 1
+    bus = Bus(dut)
+    await Timer((BIAS_CYCLES + 4) * T_REF_PS, unit="ps")
+
+    # software writes the band step that the block benches measured
+    await bus.write(BANDSTEP, plant.band_step)
+    return bus, plant
+
+
+async def stop(plant):
+    plant.task.cancel()
+    plant.dut.search_on.value = 0
+    await Timer(T_REF_PS, unit="ps")
+
+
+async def calibrate_and_lock(bus, n, case):
+    word, nint, alpha = n_word(n)
+    await bus.write(N_REG, word)
+    await bus.write(CMD, C_CAL)
+    reached = await wait_lock(bus, CAL_PERIODS)
+    case.check(reached == S_LOCK, f"N = {n:.4f}: lock reached (state {reached})")
+    return reached
+
+
+async def wait_lock(bus, calibration):
+    """Calibration or preset, then lock within LOCK_PERIODS of the loop closing."""
+    reached = await bus.wait_state((S_RUN, S_LOCK, S_ERROR), calibration, poll=256)
+    if reached == S_RUN:
+        reached = await bus.wait_state((S_LOCK, S_ERROR), LOCK_PERIODS)
+    return reached
+
+
+async def settle_lock(bus, periods=256):
+    await Timer(periods * T_REF_PS, unit="ps")
+
+
+# CASES
+
+@cocotb.test()
+async def cold_start(dut):
+    """Calibration then lock at 4.0, 5.0 and 6.0 GHz."""
+    for n in (16.0, 20.0, 24.0):
+        case = Case(f"cold_start_{n * 0.25:.1f}ghz")
+        bus, plant = await start(dut)
+        target = n * plant_model.F_REF
+        pv_expected = plant.dco.expected_pv()
+        band_expected = plant.dco.expected_band(pv_expected, target)
+        kdco_expected = plant.dco.kdco(pv_expected, band_expected)
+
+        await calibrate_and_lock(bus, n, case)
+        await settle_lock(bus)
+        pv = await bus.read(PV_REG)
+        entry = await bus.entry(0)
+        codes = await bus.read(CODES)
+        status = await bus.read(STATUS)
+        band, kdco_khz = (entry[1] >> 8) & 0x3F, entry[2]
+        error = plant.error_ppm(n)
+        kp, ki = logic.normalised_gains(kdco_khz)
+
+        case.check(pv == pv_expected and int(dut.pv.value) == pv_expected, f"PV {pv}, expected {pv_expected}")
+        case.check(band == band_expected, f"band {band}, nearest at fine 32 is {band_expected}")
+        # one count of the 2^14-cycle window at D = 16 is 7.6 kHz of KDCO
+        case.check(abs(kdco_khz - kdco_expected / 1e3) <= 3 * 7.63, f"KDCO {kdco_khz} kHz, oscillator {kdco_expected / 1e3:.1f}")
+        case.check(entry[3] == (kp << 8 | ki), f"Kp, Ki {entry[3] >> 8}, {entry[3] & 0xFF}, twin {kp}, {ki}")
+        case.check(status & 0x10 and (status & 0xF) == S_LOCK and int(dut.lock.value) == 1, f"status {status:#06x}")
+        case.check((codes >> 8) & 0x3F == int(dut.cb.value), "CODES band matches the DCO")
+        case.check(abs(error) < LOCK_LIMIT_PPM, f"frequency error {error:.1f} ppm")
+        case.figure(f"pv {pv} band {band} kdco_khz {kdco_khz} (oscillator {kdco_expected / 1e3:.1f}) "
+                    f"error_ppm {error:.1f}")
+        case.close()
+        await stop(plant)
+
+
+@cocotb.test()
+async def fraction_at_band_edge(dut):
+    """alpha = +0.45 and -0.45 where the settled fine code sits nearest a rail."""
+    probe = plant_model.Dco(params())
+    pv = probe.expected_pv()
+    for sign in (1, -1):
+        best = None
+        for nint in range(17, 24):
+            n = nint + sign * 0.45
+            word, _, alpha = n_word(n)
+            n = nint + alpha / 256
+            band = probe.expected_band(pv, n * plant_model.F_REF)
+            fine = probe.fine_for(pv, band, n * plant_model.F_REF)
+            margin = min(fine, plant_model.FINE_UNITS - fine)
+            if best is None or margin < best[0]:
+                best = (margin, n, fine)
+        _, n, fine_expected = best
+        case = Case(f"alpha_{'plus' if sign > 0 else 'minus'}_0.45")
+        bus, plant = await start(dut)
+        await calibrate_and_lock(bus, n, case)
+        await settle_lock(bus)
+        error = plant.error_ppm(n)
+        codes = plant.ref_code[-64:]
+        fine_mean = sum(codes) / len(codes)
+        case.check(int(dut.lock.value) == 1, "lock asserted")
+        case.check(abs(error) < LOCK_LIMIT_PPM, f"frequency error {error:.1f} ppm")
+        case.check(abs(fine_mean - fine_expected) < 2.0, f"mean fine code {fine_mean:.1f}, oscillator {fine_expected:.1f}")
+        case.figure(f"N {n:.4f} fine_mean {fine_mean:.1f} (oscillator {fine_expected:.1f}) error_ppm {error:.1f} "
+                    f"least_trail_ps {min(plant.front.trails[-64:]) * 1e12:.0f}")
+        case.close()
+        await stop(plant)
+
+
+async def held_open(dut, periods, case, what):
+    bad = 0
+    for _ in range(periods):
+        await FallingEdge(dut.clk_ref)
+        bad += not (dut.div_rst_n.value == 0 and dut.pre.value == 1 and dut.fdc_on.value == 0 and dut.lock.value == 0)
+    case.check(bad == 0, f"{what}: loop held open with no lock ({bad} periods not)")
+
+
+@cocotb.test()
+async def calibration_fails(dut):
+    """An oscillator too slow for 6.0 GHz, and one that never toggles."""
+    for name, speed, dead, expected in (("slow_oscillator", 0.45, False, 1), ("dead_oscillator", 1.0, True, 3)):
+        case = Case(f"calibration_fails_{name}")
+        bus, plant = await start(dut)
+        plant.dco.speed, plant.dco.dead = speed, dead
+        if not dead:
+            case.check(not plant.dco.reachable(24 * plant_model.F_REF), "the slowed plant cannot reach 6.0 GHz")
+        word, _, _ = n_word(24.0)
+        await bus.write(N_REG, word)
+        await bus.write(CMD, C_CAL)
+        locks = 0
+        reached = None
+        for _ in range(400000 // 256):
+            reached = await bus.state()
+            locks += int(dut.lock.value)
+            if reached == S_ERROR:
+                break
+            await Timer(256 * T_REF_PS, unit="ps")
+        error = await bus.read(ERROR)
+        status = await bus.read(STATUS)
+        case.check(reached == S_ERROR, f"error state (state {reached})")
+        case.check(error & 0xF == expected, f"error code {error & 0xF}, expected {expected}")
+        case.check(not status & 0x10 and locks == 0, "lock never asserted")
+        await held_open(dut, 64, case, "after the error")
+        case.figure(f"error_code {error & 0xF} status {status:#06x}")
+        case.close()
+        await stop(plant)
+
+
+@cocotb.test()
+async def n_out_of_range(dut):
+    """N beyond 16.0..24.0: error 5, no calibration, no lock, no clock."""
+    for n in (25.0, 15.75):
+        case = Case(f"n_out_of_range_{n:.2f}")
+        bus, plant = await start(dut)
+        word, _, _ = n_word(n)
+        await bus.write(N_REG, word)
+        await bus.write(CMD, C_CAL)
+        released = 0
+        for _ in range(64):
+            await FallingEdge(dut.clk_ref)
+            released += int(dut.div_rst_n.value)
+        error = await bus.read(ERROR)
+        status = await bus.read(STATUS)
+        entry = await bus.entry(0)
+        case.check(status & 0xF == S_ERROR and error & 0xF == 5, f"state {status & 0xF}, error {error & 0xF}")
+        case.check(released == 0 and not plant.div_periods, "divider never released, no divider edge")
+        case.check(not entry[0] & 0x8000, "entry left invalid")
+        await held_open(dut, 64, case, "after the error")
+        case.figure(f"error_code {error & 0xF} status {status:#06x}")
+        case.close()
+        await stop(plant)
+
+
+@cocotb.test()
+async def loss_and_recovery(dut):
+    """A 4 % jump of the oscillator in lock at 5.0 GHz, then STOP and CAL."""
+    case = Case("loss_of_lock_and_recovery")
+    n = 20.0
+    bus, plant = await start(dut)
+    await calibrate_and_lock(bus, n, case)
+    await settle_lock(bus, 128)
+    case.check(int(dut.lock.value) == 1, "locked before the jump")
+    plant.dco.speed = 1.04
+    lost_after = None
+    for period in range(400):
+        await FallingEdge(dut.clk_ref)
+        if dut.lock.value == 0:
+            lost_after = period
+            break
+    await Timer(8 * T_REF_PS, unit="ps")
+    status = await bus.read(STATUS)
+    cause = (status >> 6) & 3
+    case.check(lost_after is not None, "lock dropped after the jump")
+    case.check(bool(status & 0x20) and not status & 0x10, f"status lost set, lock clear ({status:#06x})")
+    case.check(cause in (1, 2), f"cause {cause}: end codes or phase beyond the bound")
+    await bus.write(CMD, C_STOP)
+    state = await bus.wait_state(S_IDLE, 64, poll=4)
+    status_idle = await bus.read(STATUS)
+    case.check(state == S_IDLE and not status_idle & 0x30, f"STOP: idle, lost cleared ({status_idle:#06x})")
+    await bus.write(CMD, C_CAL)
+    reached = await wait_lock(bus, CAL_PERIODS)
+    await settle_lock(bus)
+    error = plant.error_ppm(n)
+    case.check(reached == S_LOCK and int(dut.lock.value) == 1, "lock again after calibration")
+    case.check(abs(error) < LOCK_LIMIT_PPM, f"frequency error after recovery {error:.1f} ppm")
+    case.figure(f"lost_after_periods {lost_after} cause {cause} error_after_recovery_ppm {error:.1f}")
+    case.close()
+    await stop(plant)
+
+
+def ramp(start_period, periods, total):
+    def disturb(plant):
+        done = min(max(plant.period - start_period, 0), periods) / periods
+        plant.dco.speed = 1.0 + total * done
+    return disturb
+
+
+@cocotb.test()
+async def drift_in_lock(dut):
+    """The oscillator slows by 3 % over 6000 periods in lock at 5.0 GHz."""
+    case = Case("drift_recentring")
+    n = 20.0
+    bus, plant = await start(dut)
+    await calibrate_and_lock(bus, n, case)
+    await settle_lock(bus, 128)
+    band_before = int(dut.cb.value)
+    first = len(plant.ref_lock)
+    plant.disturbance = ramp(plant.period + 1, 6000, -0.03)
+    await Timer(6500 * T_REF_PS, unit="ps")
+    locks = plant.ref_lock[first:]
+    bands = plant.ref_band[first:]
+    steps = sum(1 for a, b in zip(bands, bands[1:]) if a != b)
+    last_step = max((i for i in range(1, len(bands)) if bands[i] != bands[i - 1]), default=None)
+    drift_ppm = await bus.drift()
+    error = plant.error_ppm(n)
+    case.check(all(locks), f"lock held through the drift ({len(locks) - sum(locks)} periods without)")
+    case.check(steps >= 1 and bands[-1] < band_before, f"band stepped to a faster band ({band_before} to {bands[-1]})")
+    case.check(all(b - a == -1 for a, b in zip(bands, bands[1:]) if a != b), "every band step is one band, faster")
+    case.check(abs(error) < LOCK_LIMIT_PPM, f"frequency error {error:.1f} ppm")
+    if last_step is not None:
+        slowed = 0.03 * min(last_step, 6000) / 6000 * 1e6
+        case.check(abs(drift_ppm + slowed) < 0.25 * slowed + 1000, f"DRIFT {drift_ppm} ppm against {-slowed:.0f}")
+    case.figure(f"band {band_before} to {bands[-1]} steps {steps} drift_ppm {drift_ppm} error_ppm {error:.1f}")
+    case.close()
+    await stop(plant)
+
+
+async def hop(bus, plant, entry, n_to, case, nint_from, alpha_from, label):
+    """One hop; returns (settling s or None, preset error Hz)."""
+    _, nint_to, alpha_to = n_word(n_to)
+    marks = len(plant.loads)
+    await bus.write(CMD, C_HOP | entry << 4)
+    for _ in range(HOP_WAIT):
+        await Timer(T_REF_PS, unit="ps")
+        if len(plant.loads) > marks:
+            break
+    case.check(len(plant.loads) > marks, f"{label}: filter took the presets")
+    if len(plant.loads) == marks:
+        return None, None, False, False, (None, None)
+    t_load = plant.loads[-1]
+    f_preset = plant.presets[-1][1]
+    await Timer(400 * T_REF_PS, unit="ps")
+    phases = plant.phases_since(t_load)
+    settle = plant_model.settle_time(phases, n_to)
+    reached = await bus.wait_state(S_LOCK, 512)
+    status = await bus.read(STATUS)
+
+    # the new Nint at the first divider edge after the codes change
+    before = [p for p in plant.div_periods if p[0] < t_load]
+    after = [p for p in plant.div_periods if p[0] > t_load]
+    timing = (before and after and before[-1][1] == nint_from - 9 and after[0][1] == nint_to - 9
+              and len(after) > 1 and after[0][3] == alpha_from and after[1][3] == alpha_to)
+    case.check(reached == S_LOCK, f"{label}: lock again (status {status:#06x})")
+    return settle, plant_model.preset_error_hz(f_preset, n_to), reached == S_LOCK, bool(timing), \
+        (before[-1][1] if before else None, after[0][1] if after else None)
+
+
+@cocotb.test()
+async def hops_across_bands(dut):
+    """Two 10 % hops up and two down, and the Nint timing of each."""
+    case = Case("two_hops_each_way")
+    timing_case = Case("hop_nint_timing")
+    # fractions within 0.22 of an integer, so that lock is declared at each point (see alpha cases)
+    points = (18.0, 18.0 * 1.1, 18.0 * 1.21)
+    bus, plant = await start(dut)
+    for index, n in enumerate(points):
+        word, _, _ = n_word(n)
+        await bus.write(TABLE + 8 * index, word)
+    await bus.write(CALMASK, 0b111)
+    await bus.write(MODE, 0x3)
+    await bus.write(CMD, C_CAL)
+    reached = await wait_lock(bus, 3 * CAL_PERIODS)
+    case.check(reached == S_LOCK, f"lock at entry 0 after calibration (state {reached})")
+    entries = [await bus.entry(index) for index in range(3)]
+    for index, words in enumerate(entries):
+        kp, ki = logic.normalised_gains(words[2])
+        case.check(words[3] == (kp << 8 | ki), f"entry {index}: gains {words[3]:#06x} against the twin {kp}, {ki}")
+    await settle_lock(bus, 128)
+    path = (0, 1, 2, 1, 0)
+    rows = []
+    for source, destination in zip(path, path[1:]):
+        _, nint_from, alpha_from = n_word(points[source])
+        _, _, alpha_to = n_word(points[destination])
+        band_from = int(dut.cb.value)
+        settle, preset, locked, timing, bases = await hop(bus, plant, destination, points[destination], case,
+                                                          nint_from, alpha_from, f"hop {source}->{destination}")
+        band_to = int(dut.cb.value)
+        label = f"{points[source] * 0.25:.3f}->{points[destination] * 0.25:.3f}GHz"
+        case.check(settle is not None and settle <= HOP_SETTLE_S, f"{label}: settles within 1 us ({settle})")
+        case.check(band_to != band_from, f"{label}: across bands ({band_from} to {band_to})")
+        timing_case.check(timing, f"{label}: new Nint {bases} and alpha at the first divider edge after the codes")
+        rows.append(f"{label} settle_us {'never' if settle is None else f'{settle * 1e6:.3f}'} "
+                    f"bands {band_from}->{band_to} preset_mhz {preset / 1e6:+.1f}")
+        timing_case.figure(f"{label} base before/after {bases}")
+    for row in rows:
+        case.figure(row)
+    case.close()
+    timing_case.close()
+    await stop(plant)
+
+
+@cocotb.test()
+async def hop_after_drift(dut):
+    """Table calibrated cold, drift to hot at 6.0 GHz in lock, then 6-4-6 and 6-4-5 GHz."""
+    case = Case("hop_after_drift")
+    points = (24.0, 16.0, 20.0)
+    bus, plant = await start(dut)
+    hot = -plant.dco.drift / (1 + plant.dco.drift)
+    for index, n in enumerate(points):
+        word, _, _ = n_word(n)
+        await bus.write(TABLE + 8 * index, word)
+    await bus.write(CALMASK, 0b111)
+    await bus.write(MODE, 0x3)
+    await bus.write(CMD, C_CAL)
+    reached = await wait_lock(bus, 3 * CAL_PERIODS)
+    case.check(reached == S_LOCK, f"lock at 6.0 GHz after the cold calibration (state {reached})")
+    await settle_lock(bus, 128)
+    ramp_periods = 20000
+    plant.disturbance = ramp(plant.period + 1, ramp_periods, hot)
+    first = len(plant.ref_lock)
+    await Timer((ramp_periods + 300) * T_REF_PS, unit="ps")
+    locks = plant.ref_lock[first:]
+    case.check(all(locks), f"lock held while heating ({len(locks) - sum(locks)} periods without)")
+    drift_ppm = await bus.drift()
+    case.figure(f"heated {hot * 100:.1f} % drift_ppm {drift_ppm} bands {plant.ref_band[first]}->{plant.ref_band[-1]}")
+    worst = []
+    for source, destination in ((0, 1), (1, 0), (0, 1), (1, 2)):
+        _, nint_from, alpha_from = n_word(points[source])
+        settle, preset, locked, _, _ = await hop(bus, plant, destination, points[destination], case, nint_from,
+                                                 alpha_from, f"hop {source}->{destination}")
+        label = f"{points[source] * 0.25:.1f}->{points[destination] * 0.25:.1f}GHz"
+        if preset is None:
+            continue
+        worst.append(preset)
+        case.check(abs(preset) <= PRESET_ALLOWANCE_HZ, f"{label}: preset error {preset / 1e6:+.1f} MHz")
+        case.figure(f"{label} preset_mhz {preset / 1e6:+.1f} (allowance 62) "
+                    f"settle_us {'never' if settle is None else f'{settle * 1e6:.3f}'}")
+    if worst:
+        case.figure(f"worst_preset_mhz {plant_model.worst_by_magnitude(worst) / 1e6:+.1f}")
+    case.close()
+    await stop(plant)
