@@ -362,10 +362,12 @@ module atc_ctrl #(
     assign fine_rail = code == 7'd0 || code == 7'd64;
     assign band_left = code >= 7'd32 ? cb != 6'd63 : cb != 6'd0;
 
-    // A hop restarts lock detection. The divider period in flight when the codes change
-    // ends at the new frequency, so the ADC can clip twice running, and a loss latched
-    // there would hold off lock until the next STOP.
-    atc_lockdet lockdet (
+    // Lock detection restarts at a hop: the divider period in flight when the codes change
+    // ends at the new frequency, so the ADC can clip twice running, and a loss latched there
+    // would hold off lock until the next STOP. The bound is half a cycle because the phase
+    // after QNC carries the ADC's residue (0.1 to 0.16 cycle rms with the comparator
+    // offsets), against which a quarter cycle can miss 64 periods running for microseconds.
+    atc_lockdet #(.LOCK_BOUND(128)) lockdet (
         .clk_ref   (clk_ref),
         .rst_n     (rst_n),
         .run       (fdc_on && !load),
