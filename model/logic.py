@@ -16,6 +16,14 @@ PHASE_MIN = -(1 << (PHASE_WIDTH - 1))
 INTEG_MAX = INTEG_LIMIT << SUM_FRAC
 INTEG_MIN = -INTEG_MAX
 
+# LOCK DETECTION (rtl/atc_lockdet.sv with the bound that atc_ctrl sets)
+LOCK_BOUND = 128
+LOCK_CYCLES = 64
+LOSS_BOUND = 1024
+
+# SEQUENCER (rtl/atc_seq.sv): a ppm conversion of atc_muldiv, from start to the state after it
+CONVERSION_CYCLES = 54
+
 # GAIN NORMALISATION
 # kp and ki are eight-bit ports, so the normalised codes saturate at 255. The constants
 # set a 4.4 MHz bandwidth with 1.7 dB of peaking; 201062 and 64341 gave 6.6 MHz and 2.05 dB.
@@ -70,6 +78,7 @@ class Filter:
     fine_base: int = 0
     band: int = 0
     recentred: bool = False
+    phase_qnc: int = 0
 
     def __post_init__(self):
         self.code = self.fine_preset
@@ -110,6 +119,7 @@ class Filter:
         self.code = clamp(wide, 0, FINE_MAX)
         self.clamped = wide != self.code
         self.phase = acc_next if run else 0
+        self.phase_qnc = p if run else 0
         self.recentred = step_up or step_down
         if not run or load:
             self.integ, self.band, self.fine_base = 0, self.band_preset, self.fine_preset
@@ -118,3 +128,61 @@ class Filter:
             self.band += 1 if step_up else -1 if step_down else 0
             self.fine_base = base_next & 0x7F
         return self.code
+
+
+@dataclass
+class LockDetector:
+    """atc_lockdet, one call a reference edge with the filter's phase register before that edge."""
+    lock: bool = False
+    lost: bool = False
+    cause: int = 0
+    settled: int = 0
+    end_code_last: bool = False
+
+    def step(self, run, phase, end_code=False, fine_rail=False, band_left=True):
+        if not run:
+            self.lock, self.lost, self.cause, self.settled, self.end_code_last = False, False, 0, 0, False
+            return self.lock
+        end_code_last, self.end_code_last = self.end_code_last, end_code
+        if self.lock:
+            if end_code and end_code_last:
+                self.lock, self.lost, self.cause = False, True, 1
+            elif abs(phase) > LOSS_BOUND:
+                self.lock, self.lost, self.cause = False, True, 2
+            elif fine_rail and not band_left:
+                self.lock, self.lost, self.cause = False, True, 3
+        elif not self.lost:
+            if abs(phase) > LOCK_BOUND:
+                self.settled = 0
+            elif self.settled == LOCK_CYCLES - 1:
+                self.settled, self.lock = LOCK_CYCLES, True
+            else:
+                self.settled += 1
+        return self.lock
+
+
+@dataclass
+class RecentreGate:
+    """When atc_seq lets the filter re-centre: in LOCK, once lock has held LOCK_CYCLES since
+    the preset and the write-back's conversion has ended, and never during the conversion
+    that follows a band step."""
+    settle: int = 0
+    written: bool = False
+    busy: int = 0
+
+    def preset(self):
+        self.settle, self.written, self.busy = 0, False, 0
+
+    def step(self, lock, recentred):
+        """Call once a reference edge after the filter; returns recentre_enable for the next edge."""
+        lock_ok = lock and self.settle >= LOCK_CYCLES
+        self.settle = min(self.settle + 1, LOCK_CYCLES)
+        if self.busy:
+            self.busy -= 1
+            if self.busy == 0:
+                self.written = True
+        elif recentred:
+            self.busy = CONVERSION_CYCLES
+        elif lock_ok and not self.written:
+            self.busy = CONVERSION_CYCLES
+        return lock_ok and self.written and self.busy == 0

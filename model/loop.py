@@ -116,6 +116,10 @@ class Loop:
         self.band = BAND_MIDDLE
         self.band_step_hz = 0.0  # oscillator step of one band, for re-centring
         self.load = False
+        # re-centring waits for lock, as the sequencer lets it
+        self.lock_detector = logic.LockDetector()
+        self.gate = logic.RecentreGate()
+        self.end_code = False
 
         # STATE
         self.t = 0.0
@@ -149,7 +153,15 @@ class Loop:
     # EVENTS
     def reference_edge(self, t, run=True):
         self.advance(t)
-        code = self.filter.step(self.y, self.e_hat, self.alpha_filter, run and self.n_edge > 0, load=self.load)
+        running = run and self.n_edge > 0
+        previous = self.filter
+        rail = previous.code in (0, logic.FINE_MAX)
+        band_left = previous.band != 63 if previous.code >= 32 else previous.band != 0
+        lock = self.lock_detector.step(running and not self.load, previous.phase_qnc, self.end_code, rail, band_left)
+        code = self.filter.step(self.y, self.e_hat, self.alpha_filter, running, load=self.load)
+        if self.load:
+            self.gate.preset()
+        self.filter.recentre_enable = self.gate.step(lock, self.filter.recentred)
         self.load = False
         self.record.clamped += self.filter.clamped
 
@@ -186,7 +198,8 @@ class Loop:
         v = pump.levels(self.vc)
         noise = self.rng.normal(0.0, self.comparator_noise_v / pump.delta) if self.comparator_noise_v else 0.0
         count = fdc.count(v + noise, self.taps)
-        self.record.clipped += count in (0, fdc.TAPS)
+        self.end_code = count in (0, fdc.TAPS)
+        self.record.clipped += self.end_code
         self.y, self.e_hat = logic.decode(count)
         self.record.y.append(self.y)
         self.record.vc.append(self.vc)

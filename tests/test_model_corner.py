@@ -39,18 +39,21 @@ def test_split_of_n():
     assert m.split(16.5) == (17, -128)
 
 
-def test_hop_settles_either_way_with_the_allowed_preset_error():
+def test_hop_settles_either_way_within_the_fine_bank():
+    # 1.68 MHz a code at 5.5 GHz leaves +-54 MHz about the middle code
     m = model()
     for n_from, n_to in ((20.0, 22.0), (22.0, 20.0)):
-        for error in (-corner.PRESET_ERROR_HZ, corner.PRESET_ERROR_HZ):
+        for error in (-30e6, 30e6):
             settle, _, record, _ = m.hop(n_from, n_to, error)
             assert settle is not None and settle < 1e-6
             assert record.wraps == 0
 
 
-def test_band_step_closes_an_error_beyond_the_fine_bank():
-    # 0.9 MHz a code leaves +-29 MHz about the middle code, less than 62 MHz
+def test_preset_error_beyond_the_fine_bank_waits_for_lock():
+    # 0.9 MHz a code leaves +-29 MHz about the middle code, less than 62 MHz. As in the
+    # logic, re-centring waits for lock, so the fine code rails and no band step comes.
     m = model()
-    settle, _, _, steps = m.hop(17.6, 16.0, corner.PRESET_ERROR_HZ)
-    assert steps >= 1
-    assert settle is not None and settle < 1e-6
+    settle, _, record, steps = m.hop(17.6, 16.0, corner.PRESET_ERROR_HZ)
+    assert steps == 0
+    assert settle is None
+    assert max(record.code[-64:]) == 64

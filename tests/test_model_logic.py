@@ -73,3 +73,49 @@ def test_gain_normalisation():
 def test_gain_normalisation_rejects_a_garbled_gain(kdco):
     with pytest.raises(ValueError):
         logic.normalised_gains(kdco)
+
+
+# LOCK DETECTION AND THE RE-CENTRING GATE
+
+def test_lock_after_64_periods_inside_the_bound_either_sign():
+    detector = logic.LockDetector()
+    for index in range(logic.LOCK_CYCLES - 1):
+        assert not detector.step(True, logic.LOCK_BOUND if index % 2 else -logic.LOCK_BOUND)
+    assert detector.step(True, 0)
+
+
+def test_a_period_outside_the_bound_restarts_the_count():
+    detector = logic.LockDetector()
+    for _ in range(logic.LOCK_CYCLES - 1):
+        detector.step(True, 0)
+    detector.step(True, -logic.LOCK_BOUND - 1)
+    assert not detector.lock and detector.settled == 0
+
+
+def test_loss_by_phase_and_by_end_codes_then_no_lock_until_run_falls():
+    for phase, end_codes, cause in ((logic.LOSS_BOUND + 1, False, 2), (-logic.LOSS_BOUND - 1, False, 2), (0, True, 1)):
+        detector = logic.LockDetector()
+        for _ in range(logic.LOCK_CYCLES):
+            detector.step(True, 0)
+        assert detector.lock
+        detector.step(True, phase, end_codes)
+        detector.step(True, phase, end_codes)
+        assert detector.lost and not detector.lock and detector.cause == cause
+        for _ in range(2 * logic.LOCK_CYCLES):
+            detector.step(True, 0)
+        assert not detector.lock
+        detector.step(False, 0)
+        assert not detector.lost and detector.cause == 0
+
+
+def test_gate_opens_after_lock_and_the_write_back_and_closes_after_a_step():
+    gate = logic.RecentreGate()
+    opened = [gate.step(True, False) for _ in range(logic.LOCK_CYCLES + logic.CONVERSION_CYCLES + 2)]
+    first = opened.index(True)
+    assert first == logic.LOCK_CYCLES + logic.CONVERSION_CYCLES
+    assert not gate.step(True, True)
+    assert not any(gate.step(True, False) for _ in range(logic.CONVERSION_CYCLES - 1))
+    assert gate.step(True, False)
+    gate.preset()
+    assert not gate.step(True, False)
+    assert not any(gate.step(False, False) for _ in range(3 * logic.LOCK_CYCLES))
