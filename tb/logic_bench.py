@@ -100,8 +100,10 @@ class Plant:
         self.pre_before = 1
         self.therm_word = 0x3FF
         self.icp = 20
-        self.fast_clock = None
+        self.searching = False
+        self.search_codes = None
         self.disturbance = None
+        self.on_load = None    # called at the edge where the filter takes hop presets
         self.period = 0
 
         # records, one a reference period while the event loop runs
@@ -144,8 +146,8 @@ class Plant:
     async def run(self):
         dut = self.dut
         while True:
-            if self.fast_clock is not None:
-                await self.fast()
+            if self.searching:
+                await self.search()
                 continue
             t_code = self.next_reference + CODE_DELAY
             name, t_next = "code", t_code
@@ -160,9 +162,9 @@ class Plant:
             else:
                 del self.events[name]
                 getattr(self, f"on_{name}")()
-            if self.fast_clock is None and dut.div_rst_n.value == 1 and self.since_release >= FAST_AFTER \
+            if not self.searching and dut.div_rst_n.value == 1 and self.since_release >= FAST_AFTER \
                     and dut.fdc_on.value == 0 and dut.pre.value == 1:
-                self.start_fast()
+                self.start_search()
 
     def code_event(self):
         dut = self.dut
@@ -178,6 +180,9 @@ class Plant:
         self.icp = int(dut.icp.value)
         self.f = self.dco.frequency(pv, band, fine)
         if self.load_next:
+            if self.on_load is not None:
+                self.on_load(self)
+                self.f = self.dco.frequency(pv, band, fine)
             self.loads.append(t_ref)
             self.presets.append((t_ref, self.f))
         self.load_next = int(dut.ctrl.load.value) == 1
@@ -245,25 +250,25 @@ class Plant:
         self.schedule("ld", self.ld_phase, self.front.divider_delay(self.modulus))
 
     # SEARCH CLOCK
-    def start_fast(self):
+    def start_search(self):
         self.events.clear()
         self.dut.div_ld.value = 0
-        self.fast_codes = None
-        self.fast_clock = "starting"
+        self.search_codes = None
+        self.searching = True
 
-    async def fast(self):
+    async def search(self):
         dut = self.dut
         codes = (int(dut.pv.value), int(dut.cb.value), int(dut.ft.value), int(dut.base.value) + int(dut.tail.value))
-        if codes != self.fast_codes:
+        if codes != self.search_codes:
             f = self.dco.frequency(codes[0], codes[1], bin(codes[2]).count("1"))
-            self.fast_codes = codes
+            self.search_codes = codes
             dut.search_half.value = codes[3] / f / 2 * 1e12 if f > 0 else 0.0
             dut.search_on.value = 1
         await First(ValueChange(dut.cb), ValueChange(dut.ft), ValueChange(dut.pv), ValueChange(dut.div_rst_n),
                     ValueChange(dut.base), ValueChange(dut.tail))
         if int(dut.div_rst_n.value) == 0:
             dut.search_on.value = 0
-            self.fast_clock = None
+            self.searching = False
             now = self.now()
             self.t = now
             periods = math.ceil((now - CODE_DELAY - self.next_reference) / plant_model.T_REF)
@@ -574,13 +579,19 @@ async def drift_in_lock(dut):
     drift_ppm = await bus.drift()
     error = plant.error_ppm(n)
     case.check(all(locks), f"lock held through the drift ({len(locks) - sum(locks)} periods without)")
-    case.check(steps >= 1 and bands[-1] < band_before, f"band stepped to a faster band ({band_before} to {bands[-1]})")
+    # re-centring steps while the settled fine code would sit within RAIL_MARGIN of code 0
+    pv = int(dut.pv.value)
+    expected = next(band_before - j for j in range(band_before + 1)
+                    if plant.dco.fine_for(pv, band_before - j, n * plant_model.F_REF) >= logic.RAIL_MARGIN)
+    case.check(expected < band_before, f"the drift needs a band step (band {band_before} to {expected})")
+    case.check(bands[-1] == expected, f"band {bands[-1]} after the drift, oscillator needs {expected}")
     case.check(all(b - a == -1 for a, b in zip(bands, bands[1:]) if a != b), "every band step is one band, faster")
     case.check(abs(error) < LOCK_LIMIT_PPM, f"frequency error {error:.1f} ppm")
     if last_step is not None:
         slowed = 0.03 * min(last_step, 6000) / 6000 * 1e6
         case.check(abs(drift_ppm + slowed) < 0.25 * slowed + 1000, f"DRIFT {drift_ppm} ppm against {-slowed:.0f}")
-    case.figure(f"band {band_before} to {bands[-1]} steps {steps} drift_ppm {drift_ppm} error_ppm {error:.1f}")
+    case.figure(f"band {band_before} to {bands[-1]} (oscillator {expected}) steps {steps} drift_ppm {drift_ppm} "
+                f"error_ppm {error:.1f}")
     case.close()
     await stop(plant)
 
@@ -697,5 +708,56 @@ async def hop_after_drift(dut):
                     f"settle_us {'never' if settle is None else f'{settle * 1e6:.3f}'}")
     if worst:
         case.figure(f"worst_preset_mhz {plant_model.worst_by_magnitude(worst) / 1e6:+.1f}")
+    case.close()
+    await stop(plant)
+
+
+@cocotb.test()
+async def hop_preset_allowance(dut):
+    """Hops 4.4 -> 4.0 GHz whose preset lands 62 MHz off, both signs, as the model's hop row assumes."""
+    case = Case("hop_preset_allowance")
+    points = (17.6, 16.0)
+    bus, plant = await start(dut)
+    for index, n in enumerate(points):
+        word, _, _ = n_word(n)
+        await bus.write(TABLE + 8 * index, word)
+    await bus.write(CALMASK, 0b11)
+    await bus.write(MODE, 0x3)
+    await bus.write(CMD, C_CAL)
+    reached = await wait_lock(bus, 2 * CAL_PERIODS)
+    case.check(reached == S_LOCK, f"lock at 4.4 GHz after calibration (state {reached})")
+    await settle_lock(bus, 128)
+    _, nint_from, alpha_from = n_word(points[0])
+
+    # a first hop there and back writes settled codes into both entries
+    for entry, n in ((1, points[1]), (0, points[0])):
+        await bus.write(CMD, C_HOP | entry << 4)
+        reached = await wait_lock(bus, 2048)
+        case.check(reached == S_LOCK, f"settling hop to {n * 0.25:.1f} GHz locks (state {reached})")
+        await settle_lock(bus, 128)
+
+    for error in (PRESET_ALLOWANCE_HZ, -PRESET_ALLOWANCE_HZ):
+        # the oscillator moves with the preset codes, so the preset lands the allowance off
+        def shift(plant, scale=1 + error / (points[1] * plant_model.F_REF)):
+            plant.dco.speed *= scale
+        plant.on_load = shift
+        label = f"4.4->4.0GHz {error / 1e6:+.0f} MHz"
+        settle, preset, locked, _, _ = await hop(bus, plant, 1, points[1], case, nint_from, alpha_from, label)
+        plant.on_load = None
+        case.check(preset is not None and abs(preset - error) < 5e6, f"{label}: preset error {preset}")
+        case.check(settle is not None and settle <= HOP_SETTLE_S, f"{label}: settles within 1 us ({settle})")
+        codes = plant.ref_code[-64:]
+        case.figure(f"{error / 1e6:+.0f}MHz preset_mhz {preset / 1e6 if preset is not None else float('nan'):+.1f} "
+                    f"settle_us {'never' if settle is None else f'{settle * 1e6:.3f}'} locked {int(locked)} "
+                    f"fine {min(codes)}..{max(codes)} band {plant.ref_band[-1]}")
+
+        # back to 4.4 GHz from its own entry
+        plant.dco.speed = 1.0
+        await bus.write(CMD, C_STOP)
+        await bus.wait_state(S_IDLE, 256)
+        await bus.write(CMD, C_RUN)
+        reached = await wait_lock(bus, 4096)
+        case.check(reached == S_LOCK, f"back at 4.4 GHz (state {reached})")
+        await settle_lock(bus, 128)
     case.close()
     await stop(plant)

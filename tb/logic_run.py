@@ -11,7 +11,7 @@ ROOT = HERE.parent
 CASES = ["cold_start_4.0ghz", "cold_start_5.0ghz", "cold_start_6.0ghz", "alpha_plus_0.45", "alpha_minus_0.45",
          "calibration_fails_slow_oscillator", "calibration_fails_dead_oscillator", "n_out_of_range_25.00",
          "n_out_of_range_15.75", "loss_of_lock_and_recovery", "drift_recentring", "two_hops_each_way",
-         "hop_nint_timing", "hop_after_drift"]
+         "hop_nint_timing", "hop_after_drift", "hop_preset_allowance"]
 
 
 def summary(results):

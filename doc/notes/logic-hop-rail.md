@@ -1,0 +1,30 @@
+# Logic: a hop preset off by more than half the fine bank never settles
+
+The loop model's hop row takes every 10 % hop with a preset error of 62 MHz either way,
+the allowance that keeps |alpha + e| within 0.75. The cocotb bench hops atc_ctrl from
+4.4 to 4.0 GHz with the plant moved at the load edge so that the preset lands exactly
+62 MHz off (RTL in Icarus around the loop model fed by the tt block benches). Both signs
+failed: the fine code went to the rail (64 for +62 MHz, 0 for -62 MHz) and stayed there,
+the sequencer stayed in RUN without lock, and the frequency never came within 200 ppm.
+
+Cause: at 4.0 GHz one fine code is 1.14 MHz at tt, so the bank reaches about +-36 MHz from
+a settled middle code, less than the allowance. Only a band step can close the rest, and
+atc_seq lets the filter re-centre in LOCK only, after the write-back (the integrator holds
+the preset's own error before lock, and the drift term must not take it). With the fine
+code at a rail the phase never stays within the lock bound, so lock and the band step wait
+for each other. The model's twin had re-centred right after the hop, which is why the
+model printed 0.672 us for the row at tt with one band step in every hop.
+
+The twin now follows the logic (model/logic.py LockDetector and RecentreGate, used by
+model/loop.py): re-centring waits for lock, LOCK_CYCLES since the preset, and the
+write-back's conversion, and pauses for the conversion after each step. Run on the tt
+figures of tests/cases/plant_tt.json, the model's hop study then leaves 32 of 48 hops
+unsettled, every hop that lands below about 5.2 GHz, so the hop row reads the run length
+(2.0 us) at tt.
+
+Not fixed. A fix needs the logic to step the band before lock after a hop, for example
+when the fine code has sat at a rail for some periods in RUN with band steps allowed, and
+to book the codes moved then as the entry's preset residual (as integ_ref does at the
+first lock), not as drift. Narrowing the allowance instead would need the table's
+settled codes and the drift conversion to land within half the fine bank, about 36 MHz at
+4.0 GHz, with margin for the loop's own excursion.
