@@ -1,0 +1,49 @@
+# Logic bench: atc_ctrl closed around the loop model
+
+The `logic` bench (`make -C tb logic`, or `signoff sim signoff/pll.toml logic --corner tt`)
+runs the RTL of atc_ctrl in Icarus under cocotb and drives it only through its register
+bus, as software would. The plant around it is built from the loop model's blocks and the
+tt block benches, and it closes the loop one divider edge at a time:
+
+- The oscillator's frequency follows PV, CB and the number of FT units on. Within a band
+  the period is linear in the fine count between the band's two measured ends (dco bench,
+  chosen PV). The other PV settings scale that by the ratio of their band 4 and band 59
+  probes, log-linear in the band.
+- The divider counts oscillator edges as atc_div does: six cycles after release, a base
+  of `base` cycles, then `tail` read and LD raised, then `tail` cycles to DIV, which stays
+  high for four cycles. Its output delay is the div bench's figure for the modulus.
+- The phase detector's UP runs from each reference edge to DIV, the pump (the model's
+  Pump at the ICP code) charges C_int, and the 19 comparators sample VC against the
+  ladder taps plus the measured offsets. `therm` changes 100 ps after DIV. DN then
+  removes M = 6 oscillator periods of the sink current. PRE holds VC at VMID until the
+  FDC is on.
+
+While band search counts with the FDC off, a clock in the harness (tb/logic_top.sv) at
+the plant's divided frequency stands in for the event loop. It is restarted at every
+code change. Each count window is 2^14 reference cycles as on the chip, so a Python event
+for every edge would cost minutes.
+
+The plant's figures come from tests/cases/plant_tt.json, which tests/cases/make_plant.py
+writes from the printed figures of `signoff sim signoff/pll.toml dco --corner tt` and
+`signoff sim signoff/pll.toml model --corner tt`. The model bench prints its pump table
+and each comparator's offset for this. Fixed seed, and every run length is a count of
+reference periods.
+
+## Cases
+
+Results from the RTL in Icarus around the loop model fed by the tt block benches.
+
+| case | what is checked | result |
+|---|---|---|
+| cold_start 4.0, 5.0, 6.0 GHz | PV and band as the oscillator predicts, KDCO within 3 counts, Kp and Ki as the gain twin, lock, error < 200 ppm over 64 periods | pass, 1.2, 5.7 and -18.0 ppm |
+| alpha +-0.45 | N where the fine code sits 4.5 and 8.5 codes from a rail, lock, error, mean fine code against the oscillator | pass |
+| calibration_fails | oscillator at 0.45 of its speed (error 1) and one that never toggles (error 3), loop held open, no lock | pass |
+| n_out_of_range | N = 25.0 and 15.75: error 5, divider never released, entry invalid | pass |
+| loss_of_lock_and_recovery | 4 % jump in lock: lost, cause 2, then STOP and CAL lock again | pass |
+| drift_recentring | 3 % slow-down over 6000 periods: lock held, band steps to the band the oscillator needs, DRIFT against the slow-down | pass |
+| two_hops_each_way | 4.5 -> 4.95 -> 5.445 GHz and back: settle within 1 us, lock, new band, table gains | pass |
+| hop_nint_timing | new Nint at the first divider edge after the codes change, alpha with the first sample of the new modulus | pass |
+| hop_after_drift | table calibrated cold, 14.3 % slower in lock at 6.0 GHz, hops 6-4-6 and 6-4-5 GHz, preset error against 62 MHz | pass, worst -21.6 MHz |
+| hop_preset_allowance | 4.4 -> 4.0 GHz with the preset 62 MHz off either way | miss, the fine code rails (logic-hop-rail.md) |
+
+The bench runs in about 3 minutes on one core.
