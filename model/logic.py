@@ -21,8 +21,9 @@ LOCK_BOUND = 128
 LOCK_CYCLES = 64
 LOSS_BOUND = 1024
 
-# SEQUENCER (rtl/atc_seq.sv): a ppm conversion of atc_muldiv, from start to the state after it
-CONVERSION_CYCLES = 54
+# SEQUENCER (rtl/atc_seq.sv): reference edges from the one that asks for a ppm conversion
+# to the one that leaves its state (start pulse, 51 quotient bits, done, and the state's edge)
+CONVERSION_CYCLES = 55
 
 # GAIN NORMALISATION
 # kp and ki are eight-bit ports, so the normalised codes saturate at 255. The constants

@@ -104,6 +104,8 @@ class Plant:
         self.search_codes = None
         self.disturbance = None
         self.on_load = None    # called at the edge where the filter takes hop presets
+        self.twin_log = None   # atc_filter's ports each period, for the model's twin
+        self.hop_pending = False  # from a HOP command to the edge that loads its presets
         self.period = 0
 
         # records, one a reference period while the event loop runs
@@ -185,6 +187,7 @@ class Plant:
                 self.f = self.dco.frequency(pv, band, fine)
             self.loads.append(t_ref)
             self.presets.append((t_ref, self.f))
+            self.hop_pending = False
         self.load_next = int(dut.ctrl.load.value) == 1
 
         self.ref_t.append(t_ref)
@@ -192,6 +195,8 @@ class Plant:
         self.ref_code.append(fine)
         self.ref_band.append(band)
         self.ref_lock.append(int(dut.lock.value))
+        if self.twin_log is not None:
+            self.twin_log.append(filter_ports(dut) | {"pending": int(self.hop_pending)})
         if int(dut.pre.value) == 0:
             self.front.reference_edge(t_ref)
         else:
@@ -269,6 +274,8 @@ class Plant:
         if int(dut.div_rst_n.value) == 0:
             dut.search_on.value = 0
             self.searching = False
+            if self.twin_log is not None:
+                self.twin_log.clear()
             now = self.now()
             self.t = now
             periods = math.ceil((now - CODE_DELAY - self.next_reference) / plant_model.T_REF)
@@ -282,6 +289,45 @@ class Plant:
 
     def phases_since(self, t):
         return [p for when, p in zip(self.ref_t, self.ref_phase) if when >= t]
+
+
+# FILTER TWIN
+# Sampled 10 ps after a reference edge: y, e_hat, alpha and run are what that edge took,
+# since they move only on DIV, and the sequencer's outputs are what the next edge takes.
+
+def filter_ports(dut):
+    ctrl = dut.ctrl
+    return {"y": ctrl.y.value.to_signed(), "e_hat": ctrl.e_hat.value.to_signed(),
+            "alpha": ctrl.alpha_sample.value.to_signed(), "run": int(ctrl.fdc_on.value),
+            "load": int(ctrl.load.value), "enable": int(ctrl.recentre_enable.value),
+            "kp": int(ctrl.kp.value), "ki": int(ctrl.ki.value), "fine_preset": int(ctrl.filter.fine_preset.value),
+            "band_preset": int(ctrl.filter.band_preset.value), "band_step": int(ctrl.band_step.value),
+            "code": int(ctrl.code.value), "band": int(ctrl.cb.value), "lock": int(ctrl.lock.value),
+            "recentred": int(ctrl.recentre.value)}
+
+
+def twin_replay(rows):
+    """The model's filter twin on the RTL's own inputs: periods whose code or band differ,
+    and periods where the model's re-centring gate differs from the sequencer's. The model
+    hops at the load edge, so the gate is not compared between a HOP command and its load,
+    while the sequencer writes back and converts the drift."""
+    if len(rows) < 2:
+        raise ValueError("twin_replay: need two periods")
+    first = rows[0]
+    twin = logic.Filter(first["kp"], first["ki"], first["fine_preset"], band_preset=first["band_preset"])
+    gate = logic.RecentreGate()
+    codes = gates = 0
+    for previous, row in zip(rows, rows[1:]):
+        twin.kp, twin.ki = previous["kp"], previous["ki"]
+        twin.fine_preset, twin.band_preset = previous["fine_preset"], previous["band_preset"]
+        twin.recentre_enable, twin.band_step = bool(previous["enable"]), previous["band_step"]
+        twin.step(row["y"], row["e_hat"], row["alpha"], bool(row["run"]), load=bool(previous["load"]))
+        codes += twin.code != row["code"] or twin.band != row["band"]
+        if previous["load"] or not row["run"]:
+            gate.preset()
+        enable = gate.step(bool(row["lock"]), bool(row["recentred"]))
+        gates += enable != bool(row["enable"]) and not previous["pending"]
+    return codes, gates
 
 
 # BUS
@@ -566,12 +612,18 @@ async def drift_in_lock(dut):
     case = Case("drift_recentring")
     n = 20.0
     bus, plant = await start(dut)
+
+    # the twin's log starts with the loop open, where the filter is cleared
+    plant.twin_log = []
     await calibrate_and_lock(bus, n, case)
     await settle_lock(bus, 128)
     band_before = int(dut.cb.value)
     first = len(plant.ref_lock)
     plant.disturbance = ramp(plant.period + 1, 6000, -0.03)
     await Timer(6500 * T_REF_PS, unit="ps")
+    codes_differ, gates_differ = twin_replay(plant.twin_log)
+    case.check(codes_differ == 0, f"model twin: code or band differs in {codes_differ} periods")
+    case.check(gates_differ == 0, f"model twin: re-centring gate differs in {gates_differ} periods")
     locks = plant.ref_lock[first:]
     bands = plant.ref_band[first:]
     steps = sum(1 for a, b in zip(bands, bands[1:]) if a != b)
@@ -591,7 +643,7 @@ async def drift_in_lock(dut):
         slowed = 0.03 * min(last_step, 6000) / 6000 * 1e6
         case.check(abs(drift_ppm + slowed) < 0.25 * slowed + 1000, f"DRIFT {drift_ppm} ppm against {-slowed:.0f}")
     case.figure(f"band {band_before} to {bands[-1]} (oscillator {expected}) steps {steps} drift_ppm {drift_ppm} "
-                f"error_ppm {error:.1f}")
+                f"error_ppm {error:.1f} twin_code_differs {codes_differ} twin_gate_differs {gates_differ}")
     case.close()
     await stop(plant)
 
@@ -600,6 +652,7 @@ async def hop(bus, plant, entry, n_to, case, nint_from, alpha_from, label):
     """One hop; returns (settling s or None, preset error Hz)."""
     _, nint_to, alpha_to = n_word(n_to)
     marks = len(plant.loads)
+    plant.hop_pending = True
     await bus.write(CMD, C_HOP | entry << 4)
     for _ in range(HOP_WAIT):
         await Timer(T_REF_PS, unit="ps")
@@ -634,6 +687,7 @@ async def hops_across_bands(dut):
     # fractions within 0.22 of an integer, so that lock is declared at each point (see alpha cases)
     points = (18.0, 18.0 * 1.1, 18.0 * 1.21)
     bus, plant = await start(dut)
+    plant.twin_log = []
     for index, n in enumerate(points):
         word, _, _ = n_word(n)
         await bus.write(TABLE + 8 * index, word)
@@ -663,8 +717,12 @@ async def hops_across_bands(dut):
         rows.append(f"{label} settle_us {'never' if settle is None else f'{settle * 1e6:.3f}'} "
                     f"bands {band_from}->{band_to} preset_mhz {preset / 1e6:+.1f}")
         timing_case.figure(f"{label} base before/after {bases}")
+    codes_differ, gates_differ = twin_replay(plant.twin_log)
+    case.check(codes_differ == 0, f"model twin: code or band differs in {codes_differ} periods")
+    case.check(gates_differ == 0, f"model twin: re-centring gate differs in {gates_differ} periods")
     for row in rows:
         case.figure(row)
+    case.figure(f"twin_code_differs {codes_differ} twin_gate_differs {gates_differ} over {len(plant.twin_log)} periods")
     case.close()
     timing_case.close()
     await stop(plant)
@@ -718,6 +776,7 @@ async def hop_preset_allowance(dut):
     case = Case("hop_preset_allowance")
     points = (17.6, 16.0)
     bus, plant = await start(dut)
+    plant.twin_log = []
     for index, n in enumerate(points):
         word, _, _ = n_word(n)
         await bus.write(TABLE + 8 * index, word)
@@ -759,5 +818,9 @@ async def hop_preset_allowance(dut):
         reached = await wait_lock(bus, 4096)
         case.check(reached == S_LOCK, f"back at 4.4 GHz (state {reached})")
         await settle_lock(bus, 128)
+    codes_differ, gates_differ = twin_replay(plant.twin_log)
+    case.check(codes_differ == 0 and gates_differ == 0,
+               f"model twin: code or band differs in {codes_differ} periods, gate in {gates_differ}")
+    case.figure(f"twin_code_differs {codes_differ} twin_gate_differs {gates_differ} over {len(plant.twin_log)} periods")
     case.close()
     await stop(plant)

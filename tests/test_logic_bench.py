@@ -1,0 +1,79 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tb"))
+sys.path.insert(0, str(ROOT))
+
+import logic_bench  # noqa: E402
+import logic_run  # noqa: E402
+from model import logic  # noqa: E402
+
+
+def rows_from_twin(periods=400, seed=3):
+    """Filter ports as the bench logs them, made by the twin itself: the loop is open for two
+    periods, then runs in lock with its preset two codes from the rail, so the gate opens
+    and the band steps."""
+    rng = np.random.default_rng(seed)
+    twin = logic.Filter(80, 15, 2, band_preset=20)
+    gate = logic.RecentreGate()
+    detector = logic.LockDetector()
+    rows, enable = [], False
+    for index in range(periods):
+        run = index >= 2
+        y, e_hat = 0, int(rng.integers(-1, 2))
+        lock = detector.step(run, twin.phase_qnc)
+        twin.recentre_enable, twin.band_step = enable, 54
+        twin.step(y, e_hat, 0, run)
+        if not run:
+            gate.preset()
+        enable = gate.step(lock, twin.recentred)
+        rows.append({"y": y, "e_hat": e_hat, "alpha": 0, "run": int(run), "load": 0, "enable": int(enable),
+                     "kp": 80, "ki": 15, "fine_preset": 2, "band_preset": 20, "band_step": 54,
+                     "code": twin.code, "band": twin.band, "lock": int(lock), "recentred": int(twin.recentred),
+                     "pending": 0})
+    return rows
+
+
+def test_replay_of_the_twins_own_run_agrees():
+    rows = rows_from_twin()
+    assert sum(row["recentred"] for row in rows) >= 1 and sum(row["enable"] for row in rows) > 100
+    assert logic_bench.twin_replay(rows) == (0, 0)
+
+
+def test_replay_counts_a_wrong_code_and_a_wrong_gate():
+    rows = rows_from_twin()
+    rows[300]["code"] += 1
+    rows[150]["enable"] ^= 1
+    assert logic_bench.twin_replay(rows) == (1, 1)
+
+
+def test_gate_is_not_compared_while_a_hop_is_pending():
+    rows = rows_from_twin()
+    rows[149]["pending"] = 1
+    rows[150]["enable"] ^= 1
+    assert logic_bench.twin_replay(rows) == (0, 0)
+
+
+def test_replay_needs_two_periods():
+    with pytest.raises(ValueError):
+        logic_bench.twin_replay(rows_from_twin()[:1])
+
+
+def test_summary_counts_failures_and_cases_that_never_reported():
+    rows = [{"name": logic_run.CASES[0], "checks": 5, "failures": 2, "figures": ["a 1"], "missed": ["x", "y"]},
+            {"name": logic_run.CASES[1], "checks": 3, "failures": 0, "figures": [], "missed": []}]
+    lines, cases, failures = logic_run.summary(rows)
+    assert cases == len(logic_run.CASES)
+    assert failures == 2 + len(logic_run.CASES) - 2
+    assert f"# case {logic_run.CASES[0]}: MISS, 3 of 5 checks; a 1" in lines
+    assert any(line.startswith(f"# case {logic_run.CASES[1]}: PASS") for line in lines)
+
+
+def test_n_word_rounds_to_the_register_format():
+    assert logic_bench.n_word(20.125)[0] == 0x1420
+    assert logic_bench.n_word(16.5) == ((17 << 8) | 0x80, 17, -128)
+    assert logic_bench.signed(0xFF, 8) == -1 and logic_bench.signed(0x7F, 8) == 127
