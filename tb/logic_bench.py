@@ -105,7 +105,7 @@ class Plant:
         self.disturbance = None
         self.on_load = None    # called at the edge where the filter takes hop presets
         self.twin_log = None   # atc_filter's ports each period, for the model's twin
-        self.hop_pending = False  # from a HOP command to the edge that loads its presets
+        self.command_pending = False  # from a HOP or STOP command to its load or the loop opening
         self.period = 0
 
         # records, one a reference period while the event loop runs
@@ -187,7 +187,7 @@ class Plant:
                 self.f = self.dco.frequency(pv, band, fine)
             self.loads.append(t_ref)
             self.presets.append((t_ref, self.f))
-            self.hop_pending = False
+            self.command_pending = False
         self.load_next = int(dut.ctrl.load.value) == 1
 
         self.ref_t.append(t_ref)
@@ -195,8 +195,10 @@ class Plant:
         self.ref_code.append(fine)
         self.ref_band.append(band)
         self.ref_lock.append(int(dut.lock.value))
+        if int(dut.fdc_on.value) == 0:
+            self.command_pending = False
         if self.twin_log is not None:
-            self.twin_log.append(filter_ports(dut) | {"pending": int(self.hop_pending)})
+            self.twin_log.append(filter_ports(dut) | {"pending": int(self.command_pending)})
         if int(dut.pre.value) == 0:
             self.front.reference_edge(t_ref)
         else:
@@ -294,11 +296,14 @@ class Plant:
 # FILTER TWIN
 # Sampled 10 ps after a reference edge: y, e_hat, alpha and run are what that edge took,
 # since they move only on DIV, and the sequencer's outputs are what the next edge takes.
+# The one exception is the edge that opens the loop: it resets fdc_on through div_rst_n
+# just after the filter has taken it high.
 
 def filter_ports(dut):
     ctrl = dut.ctrl
     return {"y": ctrl.y.value.to_signed(), "e_hat": ctrl.e_hat.value.to_signed(),
             "alpha": ctrl.alpha_sample.value.to_signed(), "run": int(ctrl.fdc_on.value),
+            "released": int(ctrl.div_rst_n.value),
             "load": int(ctrl.load.value), "enable": int(ctrl.recentre_enable.value),
             "kp": int(ctrl.kp.value), "ki": int(ctrl.ki.value), "fine_preset": int(ctrl.filter.fine_preset.value),
             "band_preset": int(ctrl.filter.band_preset.value), "band_step": int(ctrl.band_step.value),
@@ -309,8 +314,8 @@ def filter_ports(dut):
 def twin_replay(rows):
     """The model's filter twin on the RTL's own inputs: periods whose code or band differ,
     and periods where the model's re-centring gate differs from the sequencer's. The model
-    hops at the load edge, so the gate is not compared between a HOP command and its load,
-    while the sequencer writes back and converts the drift."""
+    hops at the load edge and has no STOP, so the gate is not compared from such a command to
+    its load or to the loop opening, while the sequencer writes back and converts."""
     if len(rows) < 2:
         raise ValueError("twin_replay: need two periods")
     first = rows[0]
@@ -321,9 +326,10 @@ def twin_replay(rows):
         twin.kp, twin.ki = previous["kp"], previous["ki"]
         twin.fine_preset, twin.band_preset = previous["fine_preset"], previous["band_preset"]
         twin.recentre_enable, twin.band_step = bool(previous["enable"]), previous["band_step"]
-        twin.step(row["y"], row["e_hat"], row["alpha"], bool(row["run"]), load=bool(previous["load"]))
+        opened = previous["run"] and previous["released"] and not row["released"]
+        twin.step(row["y"], row["e_hat"], row["alpha"], bool(row["run"] or opened), load=bool(previous["load"]))
         codes += twin.code != row["code"] or twin.band != row["band"]
-        if previous["load"] or not row["run"]:
+        if previous["load"] or not (row["run"] or opened):
             gate.preset()
         enable = gate.step(bool(row["lock"]), bool(row["recentred"]))
         gates += enable != bool(row["enable"]) and not previous["pending"]
@@ -652,7 +658,7 @@ async def hop(bus, plant, entry, n_to, case, nint_from, alpha_from, label):
     """One hop; returns (settling s or None, preset error Hz)."""
     _, nint_to, alpha_to = n_word(n_to)
     marks = len(plant.loads)
-    plant.hop_pending = True
+    plant.command_pending = True
     await bus.write(CMD, C_HOP | entry << 4)
     for _ in range(HOP_WAIT):
         await Timer(T_REF_PS, unit="ps")
@@ -790,6 +796,7 @@ async def hop_preset_allowance(dut):
 
     # a first hop there and back writes settled codes into both entries
     for entry, n in ((1, points[1]), (0, points[0])):
+        plant.command_pending = True
         await bus.write(CMD, C_HOP | entry << 4)
         reached = await wait_lock(bus, 2048)
         case.check(reached == S_LOCK, f"settling hop to {n * 0.25:.1f} GHz locks (state {reached})")
@@ -812,6 +819,7 @@ async def hop_preset_allowance(dut):
 
         # back to 4.4 GHz from its own entry
         plant.dco.speed = 1.0
+        plant.command_pending = True
         await bus.write(CMD, C_STOP)
         await bus.wait_state(S_IDLE, 256)
         await bus.write(CMD, C_RUN)

@@ -31,7 +31,7 @@ def rows_from_twin(periods=400, seed=3):
         if not run:
             gate.preset()
         enable = gate.step(lock, twin.recentred)
-        rows.append({"y": y, "e_hat": e_hat, "alpha": 0, "run": int(run), "load": 0, "enable": int(enable),
+        rows.append({"y": y, "e_hat": e_hat, "alpha": 0, "run": int(run), "released": 1, "load": 0, "enable": int(enable),
                      "kp": 80, "ki": 15, "fine_preset": 2, "band_preset": 20, "band_step": 54,
                      "code": twin.code, "band": twin.band, "lock": int(lock), "recentred": int(twin.recentred),
                      "pending": 0})
