@@ -23,6 +23,12 @@ the plant's divided frequency stands in for the event loop. It is restarted at e
 code change. Each count window is 2^14 reference cycles as on the chip, so a Python event
 for every edge would cost minutes.
 
+In the drift and hop cases the bench also replays the model's filter twin and its
+re-centring gate (model/logic.py) on the RTL's own filter ports, logged each period, and
+counts the periods whose code, band or gate differ. The model hops at the load edge and
+has no STOP, so the gate is not compared from a HOP or STOP command to its load or to the
+loop opening, while the sequencer writes back and converts.
+
 The plant's figures come from tests/cases/plant_tt.json, which tests/cases/make_plant.py
 writes from the printed figures of `signoff sim signoff/pll.toml dco --corner tt` and
 `signoff sim signoff/pll.toml model --corner tt`. The model bench prints its pump table
@@ -40,10 +46,10 @@ Results from the RTL in Icarus around the loop model fed by the tt block benches
 | calibration_fails | oscillator at 0.45 of its speed (error 1) and one that never toggles (error 3), loop held open, no lock | pass |
 | n_out_of_range | N = 25.0 and 15.75: error 5, divider never released, entry invalid | pass |
 | loss_of_lock_and_recovery | 4 % jump in lock: lost, cause 2, then STOP and CAL lock again | pass |
-| drift_recentring | 3 % slow-down over 6000 periods: lock held, band steps to the band the oscillator needs, DRIFT against the slow-down | pass |
-| two_hops_each_way | 4.5 -> 4.95 -> 5.445 GHz and back: settle within 1 us, lock, new band, table gains | pass |
+| drift_recentring | 3 % slow-down over 6000 periods: lock held, band steps to the band the oscillator needs, DRIFT against the slow-down, twin agrees | pass, twin differs in 0 periods |
+| two_hops_each_way | 4.5 -> 4.95 -> 5.445 GHz and back: settle within 1 us, lock, new band, table gains, twin agrees | pass, settling 0.128 to 0.556 us |
 | hop_nint_timing | new Nint at the first divider edge after the codes change, alpha with the first sample of the new modulus | pass |
 | hop_after_drift | table calibrated cold, 14.3 % slower in lock at 6.0 GHz, hops 6-4-6 and 6-4-5 GHz, preset error against 62 MHz | pass, worst -21.6 MHz |
-| hop_preset_allowance | 4.4 -> 4.0 GHz with the preset 62 MHz off either way | miss, the fine code rails (logic-hop-rail.md) |
+| hop_preset_allowance | 4.4 -> 4.0 GHz with the preset 62 MHz off either way, twin agrees | miss, the fine code rails (logic-hop-rail.md); twin differs in 0 periods |
 
 The bench runs in about 3 minutes on one core.

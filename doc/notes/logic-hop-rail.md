@@ -17,7 +17,9 @@ model printed 0.672 us for the row at tt with one band step in every hop.
 
 The twin now follows the logic (model/logic.py LockDetector and RecentreGate, used by
 model/loop.py): re-centring waits for lock, LOCK_CYCLES since the preset, and the
-write-back's conversion, and pauses for the conversion after each step. Run on the tt
+write-back's conversion, and pauses for the conversion after each step. Replayed on the
+RTL's own filter ports in the cocotb bench, the filter twin and the gate agree with the
+logic in every period of the drift, hop and allowance cases. Run on the tt
 figures of tests/cases/plant_tt.json, the model's hop study then leaves 32 of 48 hops
 unsettled, every hop that lands below about 5.2 GHz, so the hop row reads the run length
 (2.0 us) at tt.
