@@ -13,9 +13,9 @@ block less than 0.6 s.
 
 Fix: FT is now one vector assignment, all ones at code 64 and otherwise
 `~({64{1'b1}} << code_next)`, which sets bit i exactly when i < code_next as before. The
-register, its reset and its timing are unchanged, and so is the logic that synthesis
-makes of it. The same 100 000 cycles now take 2.4 s, and a calibration in the cocotb bench
-about 9 s.
+register, its reset and its timing are unchanged. Yosys maps atc_filter alone to 3895
+cells against 3900 before, with the same 165 flip-flops. The same 100 000 cycles now take
+2.4 s, and a calibration in the cocotb bench about 9 s.
 
 Check: `make -C tb test` passes every unit bench with the new line (filter_tb 69773
 checks, ctrl_tb 181901, hop_tb 87, seq_tb 332 among them).
