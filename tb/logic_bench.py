@@ -414,7 +414,7 @@ async def stop(plant):
 
 
 async def calibrate_and_lock(bus, n, case):
-    word, nint, alpha = n_word(n)
+    word, _, _ = n_word(n)
     await bus.write(N_REG, word)
     await bus.write(CMD, C_CAL)
     reached = await wait_lock(bus, CAL_PERIODS)
@@ -655,7 +655,7 @@ async def drift_in_lock(dut):
 
 
 async def hop(bus, plant, entry, n_to, case, nint_from, alpha_from, label):
-    """One hop; returns (settling s or None, preset error Hz)."""
+    """One hop: settling (s, None if never), preset error (Hz), lock again, Nint timing, bases."""
     _, nint_to, alpha_to = n_word(n_to)
     marks = len(plant.loads)
     plant.command_pending = True
@@ -711,7 +711,6 @@ async def hops_across_bands(dut):
     rows = []
     for source, destination in zip(path, path[1:]):
         _, nint_from, alpha_from = n_word(points[source])
-        _, _, alpha_to = n_word(points[destination])
         band_from = int(dut.cb.value)
         settle, preset, locked, timing, bases = await hop(bus, plant, destination, points[destination], case,
                                                           nint_from, alpha_from, f"hop {source}->{destination}")
