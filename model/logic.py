@@ -24,6 +24,7 @@ LOSS_BOUND = 1024
 # SEQUENCER (rtl/atc_seq.sv): reference edges from the one that asks for a ppm conversion
 # to the one that leaves its state (start pulse, 51 quotient bits, done, and the state's edge)
 CONVERSION_CYCLES = 55
+RAIL_CYCLES = 16   # fine code at a rail this long out of lock steps the band
 
 # GAIN NORMALISATION
 # kp and ki are eight-bit ports, so the normalised codes saturate at 255. The constants
@@ -70,6 +71,7 @@ class Filter:
     qnc_enable: bool = True
     band_preset: int = 0
     recentre_enable: bool = False
+    reload_enable: bool = False
     band_step: int = 0
     phase: int = 0
     integ: int = 0
@@ -109,6 +111,12 @@ class Filter:
         allowed = run and not load and self.recentre_enable and not self.recentred and self.band_step != 0
         step_up = allowed and self.band != 63 and level > FINE_MAX - RAIL_MARGIN and level_up >= RAIL_MARGIN
         step_down = allowed and self.band != 0 and level < RAIL_MARGIN and level_down <= FINE_MAX - RAIL_MARGIN
+        # out of lock, a code held at a rail restarts the loop one band over
+        reload_allowed = run and not load and self.reload_enable and not self.recentred and self.band_step != 0
+        reload_up = reload_allowed and self.band != 63 and self.code == FINE_MAX
+        reload_down = reload_allowed and self.band != 0 and self.code == 0
+        reload = reload_up or reload_down
+
         integ_kept = integ_next - (integ_lsb << SUM_FRAC) if step_up or step_down else integ_next
         base_next = level_up if step_up else level_down if step_down else self.fine_base
 
@@ -116,14 +124,22 @@ class Filter:
         u_rounded = (u + (1 << (SUM_FRAC - 1))) >> SUM_FRAC
 
         # FINE CODE
-        wide = self.fine_preset if not run or load else base_next + FINE_POLARITY * u_rounded
+        if not run or load:
+            wide = self.fine_preset
+        elif reload:
+            wide = self.fine_base
+        else:
+            wide = base_next + FINE_POLARITY * u_rounded
         self.code = clamp(wide, 0, FINE_MAX)
         self.clamped = wide != self.code
-        self.phase = acc_next if run else 0
-        self.phase_qnc = p if run else 0
-        self.recentred = step_up or step_down
+        self.phase = acc_next if run and not reload else 0
+        self.phase_qnc = p if run and not reload else 0
+        self.recentred = step_up or step_down or reload
         if not run or load:
             self.integ, self.band, self.fine_base = 0, self.band_preset, self.fine_preset
+        elif reload:
+            self.integ = 0
+            self.band += 1 if reload_up else -1
         else:
             self.integ = integ_kept
             self.band += 1 if step_up else -1 if step_down else 0
@@ -164,26 +180,44 @@ class LockDetector:
 
 @dataclass
 class RecentreGate:
-    """When atc_seq lets the filter re-centre: in LOCK, once lock has held LOCK_CYCLES since
-    the preset and the write-back's conversion has ended, and never during the conversion
-    that follows a band step."""
+    """When atc_seq lets the filter step the band: re-centring in LOCK, once lock has held
+    LOCK_CYCLES since the preset and the write-back's conversion has ended; a restart one
+    band over out of lock, once the fine code has sat at a rail for RAIL_CYCLES; neither
+    during a conversion. A band step converts its codes into drift, except before the first
+    lock of an entry that has not settled."""
     settle: int = 0
     written: bool = False
     busy: int = 0
+    snapping: bool = False
+    settled: bool = False
+    railed: int = 0
+    previous: tuple = (False, False, False)   # in RUN, clamped, recentred at the last edge
 
-    def preset(self):
-        self.settle, self.written, self.busy = 0, False, 0
+    def preset(self, settled=False):
+        self.settle, self.written, self.busy, self.snapping = 0, False, 0, False
+        self.settled, self.railed, self.previous = settled, 0, (False, False, False)
 
-    def step(self, lock, recentred):
-        """Call once a reference edge after the filter; returns recentre_enable for the next edge."""
+    def step(self, lock, recentred, clamped=False):
+        """Call once a reference edge after the filter; returns (recentre_enable, reload_enable)
+        for the next edge."""
         lock_ok = lock and self.settle >= LOCK_CYCLES
         self.settle = min(self.settle + 1, LOCK_CYCLES)
+
+        # the sequencer counts the filter's clamp one edge late
+        in_run, was_clamped, was_recentred = self.previous
+        self.railed = min(self.railed + 1, RAIL_CYCLES) if in_run and was_clamped and not was_recentred else 0
+
         if self.busy:
             self.busy -= 1
-            if self.busy == 0:
-                self.written = True
+            if self.busy == 0 and self.snapping:
+                self.written, self.snapping = True, False
         elif recentred:
-            self.busy = CONVERSION_CYCLES
+            if self.written or self.settled:
+                self.busy = CONVERSION_CYCLES
         elif lock_ok and not self.written:
-            self.busy = CONVERSION_CYCLES
-        return lock_ok and self.written and self.busy == 0
+            self.busy, self.snapping = CONVERSION_CYCLES, True
+        self.previous = (self.busy == 0 and not lock_ok, clamped, recentred)
+
+        if self.busy or recentred:
+            return False, False
+        return lock_ok and self.written, not lock_ok and self.railed == RAIL_CYCLES

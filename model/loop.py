@@ -160,8 +160,9 @@ class Loop:
         lock = self.lock_detector.step(running and not self.load, previous.phase_qnc, self.end_code, rail, band_left)
         code = self.filter.step(self.y, self.e_hat, self.alpha_filter, running, load=self.load)
         if self.load:
-            self.gate.preset()
-        self.filter.recentre_enable = self.gate.step(lock, self.filter.recentred)
+            self.gate.preset(settled=True)
+        self.filter.recentre_enable, self.filter.reload_enable = self.gate.step(
+            lock, self.filter.recentred, self.filter.clamped)
         self.load = False
         self.record.clamped += self.filter.clamped
 

@@ -183,7 +183,7 @@ module atc_ctrl #(
     logic        [5:0]  seq_band;
     logic        [6:0]  seq_fine, fine_base;
     logic        [7:0]  kp, ki;
-    logic               load, recentre_enable, recentre, seq_search;
+    logic               load, recentre_enable, reload_enable, recentre, seq_search;
     logic signed [8:0]  recentre_code, integ_code;
     logic        [4:0]  nint, nint_hop;
     logic signed [7:0]  alpha, alpha_hop;
@@ -251,7 +251,9 @@ module atc_ctrl #(
         .ki              (ki),
         .load            (load),
         .recentre_enable (recentre_enable),
+        .reload_enable   (reload_enable),
         .recentre        (recentre),
+        .clamp           (clamp),
         .recentre_code   (recentre_code),
         .integ_code      (integ_code),
         .band_now        (cb),
@@ -335,6 +337,7 @@ module atc_ctrl #(
         .band_preset     (searching ? cb_search : seq_band),
         .load            (load),
         .recentre_enable (recentre_enable),
+        .reload_enable   (reload_enable),
         .band_step       (band_step),
         .ft              (ft),
         .cb              (cb),

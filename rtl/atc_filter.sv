@@ -18,6 +18,7 @@ module atc_filter #(
     input  logic        [5:0]  band_preset,
     input  logic               load,         // take the presets while running, clear the integrator
     input  logic               recentre_enable,
+    input  logic               reload_enable,
     input  logic        [6:0]  band_step,    // fine LSBs a band, 0 for none
     output logic        [63:0] ft,           // ft[i] = i < code
     output logic        [5:0]  cb,
@@ -95,6 +96,17 @@ module atc_filter #(
     assign step_down = run && !load && recentre_enable && !recentre && band_step != 0 && cb != 6'd0
                        && level < 10'(RAIL_MARGIN) && level_down <= 10'(FINE_MAX - RAIL_MARGIN);
 
+    // Out of lock, a fine code held at a rail restarts the loop one band over, from the
+    // fine base with the phase and the integrator cleared, as a hop would. The wound-up
+    // integrator and phase would otherwise carry the loop across the next band as well.
+    logic reload_up, reload_down, reload;
+
+    assign reload_up   = run && !load && reload_enable && !recentre && band_step != 0 && cb != 6'd63
+                         && code == 7'(FINE_MAX);
+    assign reload_down = run && !load && reload_enable && !recentre && band_step != 0 && cb != 6'd0
+                         && code == 7'd0;
+    assign reload      = reload_up || reload_down;
+
     assign integ_kept = step_up || step_down ? integ_next - (integ_lsb <<< SUM_FRAC) : integ_next;
     assign base_next  = step_up ? level_up : step_down ? level_down : 10'($signed({1'b0, fine_base}));
 
@@ -106,7 +118,8 @@ module atc_filter #(
     logic        [6:0]    code_low, code_next;
     logic                 clamp_next;
 
-    assign code_wide = !run || load ? UW'($signed({1'b0, fine_preset}))
+    assign code_wide = !run || load ? UW'($signed({1'b0, fine_preset})) :
+                       reload       ? UW'($signed({1'b0, fine_base}))
                                     : UW'(base_next) + UW'(FINE_POLARITY) * u_rounded;
     assign code_low  = code_wide[6:0];
 
@@ -139,18 +152,23 @@ module atc_filter #(
             recentre      <= 1'b0;
             recentre_code <= '0;
         end else begin
-            phase     <= run ? acc_next : '0;
-            phase_qnc <= run ? p : '0;
+            phase     <= run && !reload ? acc_next : '0;
+            phase_qnc <= run && !reload ? p : '0;
             code      <= code_next;
             clamp     <= clamp_next;
             ft        <= code_next >= 7'(FINE_MAX) ? '1 : ~({64{1'b1}} << code_next);
-            recentre <= step_up || step_down;
+            recentre <= step_up || step_down || reload;
             if (step_up || step_down)
                 recentre_code <= 9'(FINE_POLARITY) * 9'(integ_lsb);
+            else if (reload)
+                recentre_code <= reload_up ? 9'(band_step) : -9'(band_step);
             if (!run || load) begin
                 integ     <= '0;
                 cb        <= band_preset;
                 fine_base <= fine_preset;
+            end else if (reload) begin
+                integ <= '0;
+                cb    <= reload_up ? cb + 6'd1 : cb - 6'd1;
             end else begin
                 integ     <= integ_kept;
                 cb        <= step_up ? cb + 6'd1 : step_down ? cb - 6'd1 : cb;

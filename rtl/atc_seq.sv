@@ -5,7 +5,8 @@ module atc_seq #(
     parameter int BIAS_CYCLES = 1024,  // reference cycles for the bias to settle after reset
     parameter int HOLD_CYCLES = 2,     // reference cycles at the preset codes before release
     parameter int RAIL_MARGIN = 4,     // a preset keeps its fine code this far from a rail
-    parameter int LOCK_CYCLES = 64     // lock counts only this long after a preset
+    parameter int LOCK_CYCLES = 64,    // lock counts only this long after a preset
+    parameter int RAIL_CYCLES = 16     // fine code at a rail this long out of lock steps the band
 ) (
     input  logic               clk_ref,
     input  logic               rst_n,
@@ -79,7 +80,9 @@ module atc_seq #(
     output logic        [7:0]  ki,
     output logic               load,       // filter takes the presets at this edge (hop)
     output logic               recentre_enable,
+    output logic               reload_enable,
     input  logic               recentre,
+    input  logic               clamp,
     input  logic signed [8:0]  recentre_code,
     input  logic signed [8:0]  integ_code,
     input  logic        [5:0]  band_now,
@@ -149,6 +152,8 @@ module atc_seq #(
     logic        hopping;
     logic [1:0]  after;
     logic        written;       // codes written back since the last preset
+    logic        settled;       // the entry in use had settled before its preset
+    logic [4:0]  railed;        // edges in RUN with the fine code at a rail
     logic        snap_lock;
     logic        close;         // the next divider edge starts the FDC
     logic [2:0]  target;
@@ -244,6 +249,8 @@ module atc_seq #(
             hopping      <= 1'b0;
             after        <= AFTER_BACK;
             written      <= 1'b0;
+            settled      <= 1'b0;
+            railed       <= '0;
             snap_lock    <= 1'b0;
             close        <= 1'b0;
             target       <= '0;
@@ -314,6 +321,10 @@ module atc_seq #(
             pv_we        <= 1'b0;
             if (settle < 8'(LOCK_CYCLES))
                 settle <= settle + 8'd1;
+            if (state != S_RUN || !clamp || recentre)
+                railed <= '0;
+            else if (railed < 5'(RAIL_CYCLES))
+                railed <= railed + 5'd1;
 
             case (state)
                 S_BIAS: begin
@@ -477,6 +488,7 @@ module atc_seq #(
                         drift     <= ppm_now;
                         entry     <= target;
                         written   <= 1'b0;
+                        settled   <= tbl_settled;
                         integ_ref <= '0;
                         settle    <= '0;
                         if (hopping) begin
@@ -515,7 +527,11 @@ module atc_seq #(
                 // LOOP CLOSED
                 S_RUN, S_LOCK: begin
                     state <= lock_ok ? S_LOCK : S_RUN;
-                    if (recentre) begin
+                    // A band step before the first lock of a calibrated entry moves only
+                    // the calibration's own residual, which is no drift.
+                    if (recentre && !written && !settled)
+                        state <= S_RUN;
+                    else if (recentre) begin
                         md_a     <= 25'(recentre_code) - 25'(integ_ref);
                         md_b     <= {op_kdco, 10'b0};
                         md_c     <= 26'(op_nq);
@@ -658,9 +674,13 @@ module atc_seq #(
 
     assign search          = state == S_SEARCH;
     assign load            = state == S_APPLY;
-    // Re-centring waits for lock: before it, the integrator holds the preset's own error,
-    // which is no drift. It is also held off at an edge where the sequencer leaves LOCK,
-    // so that the band step's pulse always finds it in LOCK.
-    assign recentre_enable = state == S_LOCK && lock_ok && written && !recentre && !(cmd_valid && !cmd_take);
+    // In lock the band steps once the write-back has set the integrator's reference. Out of
+    // lock the loop restarts one band over when the fine code has sat at a rail for
+    // RAIL_CYCLES, because a hop's preset may lie beyond half the fine bank and the phase
+    // then never settles. Both are held off at an edge where the sequencer leaves RUN or
+    // LOCK, so that the band step's pulse always finds it in one of them.
+    assign recentre_enable = !recentre && !(cmd_valid && !cmd_take) && state == S_LOCK && lock_ok && written;
+    assign reload_enable   = !recentre && !(cmd_valid && !cmd_take) && state == S_RUN && !lock_ok
+                             && railed == 5'(RAIL_CYCLES);
 
 endmodule

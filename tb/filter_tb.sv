@@ -47,7 +47,7 @@ module filter_tb;
     atc_filter dut (
         .clk_ref(clk_ref), .rst_n(rst_n), .run(run), .y(y), .alpha(alpha), .qnc(qnc),
         .kp(kp), .ki(ki), .fine_preset(fine_preset), .band_preset(band_preset),
-        .load(load), .recentre_enable(recentre_enable), .band_step(band_step),
+        .load(load), .recentre_enable(recentre_enable), .reload_enable(1'b0), .band_step(band_step),
         .ft(ft), .cb(cb), .code(code), .clamp(clamp), .fine_base(fine_base),
         .integ_code(integ_code), .phase_qnc(phase_qnc), .recentre(recentre),
         .recentre_code(recentre_code)

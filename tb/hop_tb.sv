@@ -52,7 +52,7 @@ module hop_tb;
     logic        [5:0]  band, cb;
     logic        [6:0]  fine, fine_base, code;
     logic        [7:0]  kp, ki;
-    logic               load, recentre_enable, recentre, clamp;
+    logic               load, recentre_enable, reload_enable, recentre, clamp;
     logic signed [8:0]  recentre_code, integ_code;
     logic        [4:0]  nint, nint_hop, base, nint_q;
     logic signed [7:0]  alpha, alpha_hop, alpha_q, alpha_sample;
@@ -85,7 +85,7 @@ module hop_tb;
         .tbl_we_n, .tbl_we_codes, .tbl_we_cal, .wr_nint, .wr_alpha, .wr_band, .wr_fine, .wr_kdco,
         .wr_kp, .wr_ki, .wr_stamp, .pv_we, .pv_value, .pv, .bs_start, .bs_find_pv, .bs_done,
         .bs_error, .bs_pv, .bs_band, .bs_fine, .bs_kdco, .gn_start, .gn_kdco, .gn_done, .gn_error,
-        .gn_kp, .gn_ki, .lock, .band, .fine, .kp, .ki, .load, .recentre_enable, .recentre,
+        .gn_kp, .gn_ki, .lock, .band, .fine, .kp, .ki, .load, .recentre_enable, .reload_enable, .recentre, .clamp,
         .recentre_code, .integ_code, .band_now(cb), .fine_base, .nint, .alpha,
         .hop_toggle, .nint_hop, .alpha_hop, .div_rst_n, .pre, .fdc_on, .search, .state,
         .error_code, .error_entry, .refused, .drift, .entry
@@ -98,7 +98,7 @@ module hop_tb;
 
     atc_filter filter (
         .clk_ref, .rst_n, .run(fdc_on), .y, .alpha(alpha_sample), .qnc(4'sd0), .kp, .ki,
-        .fine_preset(fine), .band_preset(band), .load, .recentre_enable, .band_step,
+        .fine_preset(fine), .band_preset(band), .load, .recentre_enable, .reload_enable, .band_step,
         .ft, .cb, .code, .clamp, .fine_base, .integ_code, .phase_qnc, .recentre, .recentre_code
     );
 

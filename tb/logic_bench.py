@@ -305,10 +305,12 @@ def filter_ports(dut):
             "alpha": ctrl.alpha_sample.value.to_signed(), "run": int(ctrl.fdc_on.value),
             "released": int(ctrl.div_rst_n.value),
             "load": int(ctrl.load.value), "enable": int(ctrl.recentre_enable.value),
+            "reload": int(ctrl.reload_enable.value),
             "kp": int(ctrl.kp.value), "ki": int(ctrl.ki.value), "fine_preset": int(ctrl.filter.fine_preset.value),
             "band_preset": int(ctrl.filter.band_preset.value), "band_step": int(ctrl.band_step.value),
             "code": int(ctrl.code.value), "band": int(ctrl.cb.value), "lock": int(ctrl.lock.value),
-            "recentred": int(ctrl.recentre.value)}
+            "recentred": int(ctrl.recentre.value), "clamp": int(ctrl.clamp.value),
+            "settled": int(ctrl.seq.settled.value)}
 
 
 def twin_replay(rows):
@@ -326,13 +328,14 @@ def twin_replay(rows):
         twin.kp, twin.ki = previous["kp"], previous["ki"]
         twin.fine_preset, twin.band_preset = previous["fine_preset"], previous["band_preset"]
         twin.recentre_enable, twin.band_step = bool(previous["enable"]), previous["band_step"]
+        twin.reload_enable = bool(previous["reload"])
         opened = previous["run"] and previous["released"] and not row["released"]
         twin.step(row["y"], row["e_hat"], row["alpha"], bool(row["run"] or opened), load=bool(previous["load"]))
         codes += twin.code != row["code"] or twin.band != row["band"]
         if previous["load"] or not (row["run"] or opened):
-            gate.preset()
-        enable = gate.step(bool(row["lock"]), bool(row["recentred"]))
-        gates += enable != bool(row["enable"]) and not previous["pending"]
+            gate.preset(settled=bool(row["settled"]))
+        enable = gate.step(bool(row["lock"]), bool(row["recentred"]), bool(row["clamp"]))
+        gates += enable != (bool(row["enable"]), bool(row["reload"])) and not previous["pending"]
     return codes, gates
 
 

@@ -48,7 +48,7 @@ module seq_tb;
     logic        [5:0]  band;
     logic        [6:0]  fine;
     logic        [7:0]  kp, ki;
-    logic               load, recentre_enable, recentre;
+    logic               load, recentre_enable, reload_enable, recentre;
     logic signed [8:0]  recentre_code, integ_code;
     logic        [4:0]  nint, nint_hop;
     logic signed [7:0]  alpha, alpha_hop;
@@ -77,7 +77,7 @@ module seq_tb;
         .tbl_we_n, .tbl_we_codes, .tbl_we_cal, .wr_nint, .wr_alpha, .wr_band, .wr_fine, .wr_kdco,
         .wr_kp, .wr_ki, .wr_stamp, .pv_we, .pv_value, .pv, .bs_start, .bs_find_pv, .bs_done,
         .bs_error, .bs_pv, .bs_band, .bs_fine, .bs_kdco, .gn_start, .gn_kdco, .gn_done, .gn_error,
-        .gn_kp, .gn_ki, .lock, .band, .fine, .kp, .ki, .load, .recentre_enable, .recentre,
+        .gn_kp, .gn_ki, .lock, .band, .fine, .kp, .ki, .load, .recentre_enable, .reload_enable, .recentre, .clamp(1'b0),
         .recentre_code, .integ_code, .band_now(band), .fine_base(fine), .nint, .alpha,
         .hop_toggle, .nint_hop, .alpha_hop, .div_rst_n, .pre, .fdc_on, .search, .state,
         .error_code, .error_entry, .refused, .drift, .entry

@@ -21,20 +21,20 @@ def rows_from_twin(periods=400, seed=3):
     twin = logic.Filter(80, 15, 2, band_preset=20)
     gate = logic.RecentreGate()
     detector = logic.LockDetector()
-    rows, enable = [], False
+    rows, enable = [], (False, False)
     for index in range(periods):
         run = index >= 2
         y, e_hat = 0, int(rng.integers(-1, 2))
         lock = detector.step(run, twin.phase_qnc)
-        twin.recentre_enable, twin.band_step = enable, 54
+        (twin.recentre_enable, twin.reload_enable), twin.band_step = enable, 54
         twin.step(y, e_hat, 0, run)
         if not run:
             gate.preset()
-        enable = gate.step(lock, twin.recentred)
-        rows.append({"y": y, "e_hat": e_hat, "alpha": 0, "run": int(run), "released": 1, "load": 0, "enable": int(enable),
+        enable = gate.step(lock, twin.recentred, twin.clamped)
+        rows.append({"y": y, "e_hat": e_hat, "alpha": 0, "run": int(run), "released": 1, "load": 0, "enable": int(enable[0]), "reload": int(enable[1]),
                      "kp": 80, "ki": 15, "fine_preset": 2, "band_preset": 20, "band_step": 54,
                      "code": twin.code, "band": twin.band, "lock": int(lock), "recentred": int(twin.recentred),
-                     "pending": 0})
+                     "clamp": int(twin.clamped), "settled": 0, "pending": 0})
     return rows
 
 

@@ -49,11 +49,11 @@ def test_hop_settles_either_way_within_the_fine_bank():
             assert record.wraps == 0
 
 
-def test_preset_error_beyond_the_fine_bank_waits_for_lock():
-    # 0.9 MHz a code leaves +-29 MHz about the middle code, less than 62 MHz. As in the
-    # logic, re-centring waits for lock, so the fine code rails and no band step comes.
+def test_preset_error_beyond_the_fine_bank_steps_the_band_from_the_rail():
+    # 0.9 MHz a code leaves +-29 MHz about the middle code, less than 62 MHz. Out of lock
+    # the fine code sits at its rail for RAIL_CYCLES, the band steps, and the hop settles.
     m = model()
     settle, _, record, steps = m.hop(17.6, 16.0, corner.PRESET_ERROR_HZ)
-    assert steps == 0
-    assert settle is None
-    assert max(record.code[-64:]) == 64
+    assert steps >= 1
+    assert settle is not None and settle < 1e-6
+    assert 0 < min(record.code[-64:]) and max(record.code[-64:]) < 64

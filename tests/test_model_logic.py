@@ -110,12 +110,48 @@ def test_loss_by_phase_and_by_end_codes_then_no_lock_until_run_falls():
 
 def test_gate_opens_after_lock_and_the_write_back_and_closes_after_a_step():
     gate = logic.RecentreGate()
-    opened = [gate.step(True, False) for _ in range(logic.LOCK_CYCLES + logic.CONVERSION_CYCLES + 2)]
+    opened = [gate.step(True, False)[0] for _ in range(logic.LOCK_CYCLES + logic.CONVERSION_CYCLES + 2)]
     first = opened.index(True)
     assert first == logic.LOCK_CYCLES + logic.CONVERSION_CYCLES
-    assert not gate.step(True, True)
-    assert not any(gate.step(True, False) for _ in range(logic.CONVERSION_CYCLES - 1))
-    assert gate.step(True, False)
+    assert gate.step(True, True) == (False, False)
+    assert not any(gate.step(True, False)[0] for _ in range(logic.CONVERSION_CYCLES - 1))
+    assert gate.step(True, False) == (True, False)
     gate.preset()
-    assert not gate.step(True, False)
-    assert not any(gate.step(False, False) for _ in range(3 * logic.LOCK_CYCLES))
+    assert gate.step(True, False) == (False, False)
+    assert not any(any(gate.step(False, False)) for _ in range(3 * logic.LOCK_CYCLES))
+
+
+def test_gate_restarts_out_of_lock_after_the_code_sits_at_a_rail():
+    gate = logic.RecentreGate()
+    gate.preset(settled=False)
+    opened = [gate.step(False, False, True) for _ in range(logic.RAIL_CYCLES + 3)]
+    assert [pair[0] for pair in opened] == [False] * len(opened)
+    assert [pair[1] for pair in opened].index(True) == logic.RAIL_CYCLES
+    # a step before the first lock of an unsettled entry needs no conversion
+    assert gate.step(False, True, False) == (False, False)
+    assert not any(gate.step(False, False, True)[1] for _ in range(logic.RAIL_CYCLES))
+    # a code off the rail restarts the count
+    gate.preset(settled=True)
+    for _ in range(logic.RAIL_CYCLES - 1):
+        gate.step(False, False, True)
+    assert gate.step(False, False, False) == (False, False)
+    assert not any(gate.step(False, False, True)[1] for _ in range(logic.RAIL_CYCLES))
+    # after a step into a settled entry the sequencer converts, so the gate stays shut
+    assert gate.step(False, False, True) == (False, True)
+    assert gate.step(False, True, False) == (False, False)
+    assert not any(any(gate.step(False, False, True)) for _ in range(logic.CONVERSION_CYCLES - 1))
+
+
+def test_filter_restarts_one_band_over_from_a_rail():
+    twin = logic.Filter(40, 10, 30, band_preset=20, band_step=54)
+    twin.step(0, 0, 0, run=True)
+    twin.integ, twin.phase, twin.code = 5 << logic.SUM_FRAC, 3 << logic.PHASE_FRAC, logic.FINE_MAX
+    twin.reload_enable = True
+    assert twin.step(2, 0, 0) == 30
+    assert (twin.band, twin.integ, twin.phase, twin.recentred) == (21, 0, 0, True)
+    twin.code = 0
+    twin.step(0, 0, 0)
+    assert twin.band == 21   # not in the edge after a step
+    twin.code = 0
+    twin.step(-2, 0, 0)
+    assert twin.band == 20 and twin.code == 30

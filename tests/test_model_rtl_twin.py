@@ -27,7 +27,7 @@ module twin_tb;
     integer file, got, vy, ve, va, vkp, vki, vpre, vload, venable, vstep;
     atc_qnc differentiator (.clk_ref, .rst_n, .run, .qnc_en, .e_hat, .correction(qnc));
     atc_filter dut (.clk_ref, .rst_n, .run, .y, .alpha, .qnc, .kp, .ki, .fine_preset,
-                    .band_preset(6'd31), .load, .recentre_enable, .band_step, .ft, .cb, .code, .clamp,
+                    .band_preset(6'd31), .load, .recentre_enable, .reload_enable(1'b0), .band_step, .ft, .cb, .code, .clamp,
                     .fine_base, .integ_code, .phase_qnc, .recentre, .recentre_code);
     initial begin
         file = $fopen("vectors.txt", "r");
