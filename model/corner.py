@@ -109,8 +109,8 @@ class CornerModel:
         model.hop(destination, self.oscillator(n_to, preset_error))
         model.pump = self.pump_at(n_to)
 
-        # re-centring with BANDSTEP as software writes it, the oscillator moving by the measured
-        # step; as in the logic, it waits for lock after the hop
+        # band steps with BANDSTEP as software writes it, the oscillator moving by the measured
+        # step; as in the logic, out of lock only from a rail, in lock by re-centring
         step = self.band_step(destination.n * self.f_ref)
         model.filter.band_step = logic.clamp(int(round(step)), 1, 127)
         model.band_step_hz = step * model.oscillator.kdco_hz

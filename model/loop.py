@@ -116,7 +116,7 @@ class Loop:
         self.band = BAND_MIDDLE
         self.band_step_hz = 0.0  # oscillator step of one band, for re-centring
         self.load = False
-        # re-centring waits for lock, as the sequencer lets it
+        # band steps when the sequencer lets them: re-centring in lock, a restart from a rail out of it
         self.lock_detector = logic.LockDetector()
         self.gate = logic.RecentreGate()
         self.end_code = False

@@ -99,6 +99,11 @@ first divider edge after it. In RUN the sequencer takes lock only after lock has
 LOCK_CYCLES (64) reference cycles since the last preset, because a hop leaves the lock
 detector's own count running.
 
+In LOCK the filter re-centres the band by BANDSTEP once the write-back is done. In RUN,
+out of lock, a fine code held at a rail for 16 reference cycles restarts the loop one band
+over, from the fine base with the phase and integrator cleared; this closes a hop whose
+preset lies beyond half the fine bank.
+
 ## Error codes
 
 | code | cause |

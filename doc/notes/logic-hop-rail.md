@@ -24,9 +24,9 @@ figures of tests/cases/plant_tt.json, the model's hop study then leaves 32 of 48
 unsettled, every hop that lands below about 5.2 GHz, so the hop row reads the run length
 (2.0 us) at tt.
 
-Not fixed. A fix needs the logic to step the band before lock after a hop, for example
-when the fine code has sat at a rail for some periods in RUN with band steps allowed, and
-to book the codes moved then as the entry's preset residual (as integ_ref does at the
-first lock), not as drift. Narrowing the allowance instead would need the table's
-settled codes and the drift conversion to land within half the fine bank, about 36 MHz at
-4.0 GHz, with margin for the loop's own excursion.
+Fix: out of lock, a fine code held at a rail for 16 reference edges restarts the loop one
+band over, from the fine base with the phase and integrator cleared (doc/attempts/hop-2.md).
+A re-centring step out of lock was tried first and hunted across three bands, because the
+phase gathered while the code sat at the rail carried the loop past the new band
+(doc/attempts/hop-1.md). The logic bench's allowance case now settles both ways within
+0.56 µs and locks, and the twin agrees with the logic in every period.
