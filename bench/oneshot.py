@@ -53,8 +53,16 @@ COMPARATOR = "xadc.xcomparator9"
 # CKDCO WINDOW
 # As bench/cosim/dco_div_model.sv with WINDOW_BEFORE = 1 and WINDOW_AFTER = 10: the
 # window opens in the low phase before the edge that ends a divider period (E0) and
-# closes after E10.
+# closes after E10. The stand-in's EARLYB is low for four cycles, but atc_div holds it
+# low for the whole base count (up to 15 cycles here), so the window also stays open
+# until two edges after EARLYB rises. Otherwise the base-detect flops keep a stale state
+# into the next window and CKADC rises 3.7 ps later at 6 GHz.
+# The one-shot has no reset of its own. In the product CKDCO runs from the oscillator's
+# start, while the divider is held, and that clears the one-shot within eight cycles, so
+# the windowed run also passes the first START_CYCLES cycles.
 WINDOW_AFTER = 10
+EARLY_EDGES = 2
+START_CYCLES = 10
 
 
 class MeasureError(ValueError):
@@ -122,9 +130,8 @@ GATE = [".subckt oneshot_gate VDD VSS A Y pfins=3 nfins=3",
         "CY Y VSS {0.15f*wfac}",
         ".ends oneshot_gate"]
 
-def probe_names(windowed):
-    return ["CKDCO", *(["CKOS"] if windowed else []), "DIV", "EARLYB", "UP", "CKADC", "DN", "RSTN", "Q9",
-            f"{COMPARATOR}.set", f"{COMPARATOR}.reset"]
+PROBES = ["CKDCO", "CKOS", "DIV", "EARLYB", "UP", "CKADC", "DN", "RSTN", "Q9",
+          f"{COMPARATOR}.set", f"{COMPARATOR}.reset"]
 
 
 def window_indices(rises, edges):
@@ -133,6 +140,22 @@ def window_indices(rises, edges):
     if np.any(indices < 0):
         raise ValueError("a window edge comes before the clock starts")
     return [int(k) for k in indices]
+
+
+def window_cycles(rises, windows, start=START_CYCLES, after=WINDOW_AFTER):
+    """Source cycles that reach the one-shot in the windowed run.
+
+    windows holds (E0, EARLYB rise) times for each divider edge; a missing rise (nan)
+    leaves the window at E0 to E10.
+    """
+    opened = set(range(start))
+    launches = window_indices(rises, [launch for launch, _ in windows])
+    for k, (_, early_rise) in zip(launches, windows):
+        last = k + after
+        if np.isfinite(early_rise):
+            last = max(last, window_indices(rises, [early_rise])[0] + EARLY_EDGES)
+        opened.update(range(k, last + 1))
+    return opened
 
 
 def clock_driver(name, points, net):
@@ -149,7 +172,7 @@ def code_driver(name, changes, vdd, net):
 
 
 def write_deck(path, header, netlist, vdd, window_edges=None):
-    """Write the deck; window_edges, if given, are the times of the E0 edges at the one-shot."""
+    """Write the deck; window_edges, if given, are (E0, EARLYB rise) times at the one-shot."""
     cycle_periods, launch, changes = cycle_plan()
     start = 0.3e-9
     rises = rising_edges(cycle_periods, start)
@@ -170,15 +193,14 @@ def write_deck(path, header, netlist, vdd, window_edges=None):
              f'.include "{netlist}"', *PARENTS, *GATE, OPTIONS,
              f"Vdd vdd 0 pwl(0 0 100p {vdd})",
              "* CLOCK"]
+    # The divider (CKDCO) and the one-shot (CKOS) have a driver each in both runs, as the
+    # stand-in's bridges have, so that gating CKOS leaves every load unchanged.
     lines += clock_driver("ck", clock_pwl(rises, cycle_periods, vdd), "CKDCO")
-    oneshot_clock = "CKDCO"
+    keep = None
     if window_edges is not None:
-        # the gated copy has its own source, resistor and gates, as the stand-in's bridge
-        opened = set()
-        for k in window_indices(rises, window_edges):
-            opened.update(range(k, k + WINDOW_AFTER + 1))
-        lines += clock_driver("cko", clock_pwl(rises, cycle_periods, vdd, lambda k: k in opened), "CKOS")
-        oneshot_clock = "CKOS"
+        opened = window_cycles(rises, window_edges)
+        keep = opened.__contains__
+    lines += clock_driver("cko", clock_pwl(rises, cycle_periods, vdd, keep), "CKOS")
 
     lines += ["* RESET AND CODES",
               f"Vrst rst_s 0 pwl(0 {vdd} {release:.5e} {vdd} {release + EDGE:.5e} 0)",
@@ -215,10 +237,10 @@ def write_deck(path, header, netlist, vdd, window_edges=None):
     lines += ["* DIVIDER AND ONE-SHOT",
               "Xdiv vdd 0 CKDCO RSTN B0 B1 B2 B3 B4 T0 T1 T2 T3 DIV LD EARLYB atc_div",
               "Xldload vdd 0 LD ldload oneshot_gate pfins=2 nfins=2", "Xdivload vdd 0 DIV divload oneshot_gate pfins=2 nfins=2",
-              f"Xoneshot vdd 0 EARLYB {oneshot_clock} CKADC DN atc_oneshot",
+              "Xoneshot vdd 0 EARLYB CKOS CKADC DN atc_oneshot",
               "* the pump's DN input", "Xdnload vdd 0 DN dnload oneshot_gate pfins=2 nfins=3"]
 
-    probes = probe_names(window_edges is not None)
+    probes = PROBES
     lines += [".save " + " ".join(f"v({p})" for p in probes),
               f".tran 1p {stop:.6e} 0 {step:.1e}",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
@@ -258,6 +280,7 @@ class Event:
     latch: float             # SET or RESET to Q9 where Q9 flips, else nan
     early_slack: float       # EARLYB falling to the CKDCO edge that catches it
     early_delay: float       # E0 to EARLYB falling
+    early_rise: float        # EARLYB rising after the edge, nan past the end of the run
     div_delay: float         # E0 to DIV rising
     dn_rise: float           # DN rising after CKADC rising
     dn_end_margin: float     # DN falling to the next CKADC rising, nan for the last edge
@@ -280,7 +303,7 @@ def _last_before(times, t, what):
 def measure_events(data, vdd, release):
     """One Event for each DIV rising edge after the release that has a complete DN pulse.
 
-    The one-shot's clock is CKOS where the data hold it (windowed run), else CKDCO.
+    The one-shot's clock is CKOS where the data hold it, else CKDCO.
     """
     t = data["time"]
     half = vdd / 2
@@ -296,7 +319,7 @@ def measure_events(data, vdd, release):
     div = div[div > release]
     if len(div) == 0:
         raise MeasureError("no DIV edge after the release")
-    early = edges("EARLYB", "fall")
+    early, early_up = edges("EARLYB", "fall"), edges("EARLYB")
     up_fall = edges("UP", "fall")
     ck_rise, ck_fall = edges("CKADC"), edges("CKADC", "fall")
     dn_rise, dn_fall = edges("DN"), edges("DN", "fall")
@@ -310,6 +333,8 @@ def measure_events(data, vdd, release):
             break
         t_dnr = t_dnr[0]
         t_early = _last_before(early, t_div, "EARLYB fall")
+        later_rises = early_up[early_up > t_div]
+        early_rise = later_rises[0] if len(later_rises) else np.nan
         e0 = _last_before(clock, t_early, "CKDCO edge")
         e1 = _first_after(clock, t_early, "CKDCO edge")
         t_ckr = _first_after(ck_rise, t_div, "CKADC rise")
@@ -340,7 +365,8 @@ def measure_events(data, vdd, release):
         events.append(Event(div=t_div, launch=e0, period=period, modulus_after=modulus,
                             toc=(t_dnf - t_dnr) / period, d1=t_ckr - t_div, ckadc_after_up=t_ckr - t_upf,
                             width=t_ckf - t_ckr, decision=t_set - t_ckr, latch=latch,
-                            early_slack=e1 - t_early, early_delay=t_early - e0, div_delay=t_div - e0,
+                            early_slack=e1 - t_early, early_delay=t_early - e0,
+                            early_rise=early_rise, div_delay=t_div - e0,
                             dn_rise=t_dnr - t_ckr, dn_end_margin=margin))
     if not events:
         raise MeasureError("no divider edge with a complete DN pulse")
@@ -420,7 +446,7 @@ def run(workdir, header, netlist, vdd, window_edges=None):
     deck = workdir / f"{name}.sp"
     stop = write_deck(deck, header, netlist, vdd, window_edges)
     run_ngspice(deck, workdir)
-    data = waves.load(deck.with_suffix(".txt"), probe_names(window_edges is not None))
+    data = waves.load(deck.with_suffix(".txt"), PROBES)
     if data["time"][-1] < stop - MAX_STEP:
         raise SystemExit(f"oneshot bench: the waves of {name} end at {data['time'][-1] * 1e9:.3f} ns")
     release = waves.crossings(data["time"], data["RSTN"], vdd / 2, "rise")
@@ -450,7 +476,7 @@ def main(argv=None):
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     if os.environ.get("SIGNOFF_CORNER", "tt") == arguments.window_at:
-        windowed, windowed_events = run(workdir, header, netlist, vdd, [e.launch for e in events])
+        windowed, windowed_events = run(workdir, header, netlist, vdd, [(e.launch, e.early_rise) for e in events])
         for key, value in windowed.items():
             print(f"window_{key} = {value:.6g}")
         try:

@@ -62,6 +62,7 @@ def test_known_event():
     assert second.early_slack == pytest.approx(120e-12, abs=0.5e-12)
     assert second.early_delay == pytest.approx(80e-12, abs=0.5e-12)
     assert second.div_delay == pytest.approx(100e-12, abs=0.5e-12)
+    assert first.early_rise == pytest.approx(2 * PERIOD + 80e-12 + 5 * PERIOD, abs=0.5e-12)
     assert second.period == pytest.approx(PERIOD, rel=1e-4)
     assert second.launch == pytest.approx(12 * PERIOD, abs=0.5e-12)
     assert first.modulus_after == 10 and second.modulus_after == 0
@@ -111,7 +112,7 @@ def test_garbled_wave_file_fails(tmp_path):
 def _event(**figures):
     base = dict(div=1e-9, launch=0.9e-9, period=PERIOD, modulus_after=10, toc=6.0, d1=150e-12,
                 ckadc_after_up=100e-12, width=200e-12, decision=40e-12, latch=10e-12, early_slack=100e-12,
-                early_delay=100e-12, div_delay=105e-12, dn_rise=200e-12, dn_end_margin=500e-12)
+                early_delay=100e-12, early_rise=2e-9, div_delay=105e-12, dn_rise=200e-12, dn_end_margin=500e-12)
     base.update(figures)
     return oneshot.Event(**base)
 
@@ -178,6 +179,16 @@ def test_code_changes_fall_inside_the_base():
         f = oneshot.PERIODS[min(n + 1, len(oneshot.PERIODS) - 1)][2]
         for cycle in range(k - 3, k + oneshot.M_CYCLES + 3):
             assert 1 / cycle_periods[cycle] == pytest.approx(f)
+
+
+def test_window_stays_open_until_earlyb_returns():
+    rises = np.arange(60) * PERIOD + 0.3e-9
+    short = oneshot.window_cycles(rises, [(rises[20] + 25e-12, rises[24] + 90e-12)])
+    assert short == set(range(oneshot.START_CYCLES)) | set(range(20, 31))
+    long = oneshot.window_cycles(rises, [(rises[20] + 25e-12, rises[35] + 90e-12)])
+    assert long == set(range(oneshot.START_CYCLES)) | set(range(20, 38))
+    late = oneshot.window_cycles(rises, [(rises[40] + 25e-12, np.nan)])
+    assert max(late) == 50
 
 
 def test_window_edges_map_to_their_source_edges():

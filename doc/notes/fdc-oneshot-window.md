@@ -3,34 +3,46 @@
 The settling run passes CKDCO to the one-shot only from the edge that ends a divider
 period (E0) to ten edges after it. At tt the oneshot bench runs a second time with the
 one-shot's clock gated that way, from the E0 edges of the first run, while the divider
-keeps its continuous clock. Each clock net then has its own source, resistor and gates.
+keeps its continuous clock. The divider (CKDCO) and the one-shot (CKOS) have a clock
+driver each in both runs, with the same source, resistor, gates and wire loads, so that
+the only difference between the runs is the gating.
 
 ## What we saw
-From the transistor schematics at tt, same schedule, worst over the divider edges:
+From the transistor schematics (ASAP7 BSIM-CMG, ideal passives, estimated wire loads),
+oneshot bench at tt, same schedule, worst over the divider edges from 4.0 to 6.0 GHz:
 
 | figure | continuous | windowed |
 |---|---|---|
-| T_OC (periods) | 5.9999 | 5.9995 |
-| d1 (ps) | 137.6 | 145.0 |
-| CKADC after UP falls (ps) | 94.8 | 102.3 |
-| CKADC width (ps) | 172.7 | 168.9 |
-| CKADC width less decision and latch (ps) | 108.2 | 102.8 |
-| DN start after the decision (ps) | 75.7 | 70.4 |
-| EARLYB slack to E1 (ps) | 88.2 | 92.7 |
+| T_OC (periods) | 5.9995 | 5.9995 |
+| d1 (ps) | 141.33 | 141.33 |
+| CKADC after UP falls (ps) | 98.55 | 98.55 |
+| CKADC width (ps) | 172.73 | 172.73 |
+| CKADC width less decision and latch (ps) | 113.49 | 113.49 |
+| DN start after the decision (ps) | 81.04 | 81.04 |
+| EARLYB slack to E1 (ps) | 92.77 | 92.77 |
 
-Every row is met in both runs, but the figures are not unchanged, and the bench's
-window_change_ps of 2500 ps is not a timing change:
-- At the first divider edge DN was already high. With no clock edge before the first
-  window, the one-shot keeps the state it powered up in, here DN high, and the first
-  window ends it. The bench then paired that edge with the next DN pulse.
-- Without the one-shot's clock pin on its net, the divider's clock edges come sooner and
-  DIV and EARLYB move 5 to 6 ps earlier against the source. d1, the UP margin and the
-  EARLYB slack move by that much. The one-shot's own net now carries only the one-shot,
-  so its edges and CKADC width move by a few picoseconds too.
+The largest change of any one-shot timing, paired edge by edge, is 0.0014 ps
+(window_change_ps). The continuous run's d1 is 141.3 ps against the 137.6 ps that the
+shared clock net gave, because the divider's clock net no longer carries the one-shot.
 
-## Still open
-- The comparison must give both clock nets the same loads in both runs, so that only the
-  gating differs.
-- The one-shot's power-up state matters wherever its clock is gated: DN can be high from
-  the start until the first window, which overlaps the first real DN pulse. The settling
-  run must set the one-shot's flip-flops at its start, or the one-shot needs a reset.
+## Faults found on the way
+- With the clock gated from the start, the one-shot kept its power-up state (DN high)
+  until the first window, and the bench paired the first divider edge with the wrong DN
+  pulse. In the product CKDCO runs from the oscillator's start while the divider is held
+  in reset, and eight clock edges with EARLYB high clear the one-shot. The windowed run
+  now passes the first ten cycles, as the product's clock would.
+- With equal loads, CKADC still rose 3.7 ps later in the windowed run at 6 GHz. atc_div
+  holds EARLYB low for its whole base count (7, 11 and 15 cycles here), so with B above
+  eight EARLYB rose after the window had closed. XS0 and XS1 kept BASE1 and BASE2 high
+  across the gap, and at the next window XS1 updated only at E1, so FIREB waited for
+  BASE2B. The bench window now stays open until two edges after EARLYB rises.
+
+## What the settling run must keep
+The stand-in holds EARLYB low for four cycles (DIV_HIGH), so its ten-cycle window
+clears the base-detect flops, which holds only while DIV_HIGH + 2 does not exceed
+WINDOW_AFTER. Its window is closed while the divider is in reset, so the one-shot
+in the settling run keeps the state that its start (uic, no initial condition on the
+one-shot) gives it. In the settling run at tt of the last clean-clone CI run, CKADC is
+high from 0.1 ns until the first window opens at 6.2 ns. The window must be open for
+eight cycles or more before the first divider edge, or the deck must set the one-shot's
+flip-flops.
