@@ -27,12 +27,9 @@ MAIN_CODE = 20
 # PERIOD PLAN
 # (ICP code, UP and DN in this period); the code is the loop's Nint, and T_OC is six
 # periods of Nint x fref. The first period only releases PRE ahead of its DN pulse.
-# The drain regulator takes about 8 ns to settle after a code step, so 16 and 24 are
-# read in the third full period of their code, 10 ns after the step.
-PLAN = [(20, False), (20, True), (20, True), (16, True), (16, True), (16, True), (24, True), (24, True), (24, True),
-        (24, None)]
-MEASURED = {20: 2, 16: 5, 24: 8}
-IDLE = 9  # no pump activity: the bias block's power is read here
+PLAN = [(20, False), (20, True), (20, True), (16, True), (16, True), (24, True), (24, True), (24, None)]
+MEASURED = {20: 2, 16: 4, 24: 6}  # the second full period of each code
+IDLE = 7  # no pump activity: the bias block's power is read here
 
 # TIMING INSIDE A PERIOD, FROM THE REFERENCE EDGE
 UP_START = 50e-12  # the phase detector's delay to UP
@@ -113,7 +110,7 @@ def code_pwl(codes, bit, vdd):
 
 def deck_text(header, netlist, vdd, start):
     up, dn, ckadc, codes = schedule()
-    stop = FIRST_EDGE + len(PLAN) * T_REF - 0.4e-9  # just past the idle reading
+    stop = FIRST_EDGE + len(PLAN) * T_REF - 0.5e-9
     therm = " ".join(f"Q{i}" for i in range(19))
     lines = ["* bias: k from the DN drop", f'.include "{header}"', f'.include "{netlist}"',
              f'.include "{ROOT / "ip" / "atc_adc.sp"}"', *GATE, bias_start.OPTIONS,

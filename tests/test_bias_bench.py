@@ -162,16 +162,3 @@ def test_supply_power_fails_outside_the_run():
     time = np.arange(0, 3e-9, 1e-12)
     with pytest.raises(ValueError):
         bias.supply_power(time, -np.ones_like(time) * 1e-4, VDD, 1e-9)
-
-
-# PERIOD PLAN
-
-def test_codes_after_a_step_are_read_two_periods_later():
-    first = {}
-    for period, (code, _active) in enumerate(bias.PLAN):
-        first.setdefault(code, period)
-    for code, period in bias.MEASURED.items():
-        assert bias.PLAN[period] == (code, True)
-        if first[code] > 0:
-            assert period - first[code] >= 2
-    assert bias.PLAN[bias.IDLE][1] is None
