@@ -39,7 +39,7 @@ bias and cp benches, before (k_fdc-2) and with the regulator:
 | Icp error over the VC trajectory (%) | 6.05 | 6.14 | 17.94 | 19.91 | 3.80 | 3.81 | 2 |
 
 Runs: `signoff sim signoff/pll.toml bias --corner tt` (and `ss`, `ff`), and `cp` at the
-three corners, in a tree with the regulator.
+three corners, in the tree of the commit that added the regulator.
 
 k stayed within 0.96–1.005 at every corner and code, against 0.852–0.972 before. The
 remaining fall of about 3 % from ICP = 16 to 24 at ss is in the pump's switching, not the
