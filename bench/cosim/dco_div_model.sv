@@ -7,14 +7,16 @@
 // edges as atc_div does and raises DIV a delay after the edge that ends a period, the
 // delay taken from the divider fit for that modulus (DELAY_FILE: "modulus ps" a line).
 // EARLYB, the complement of DIV that the one-shot takes, moves EARLY_OFFSET from DIV.
-// CKDCO leaves the model only from WINDOW_BEFORE cycles ahead of each divider edge
-// until WINDOW_AFTER cycles after it, which covers the one-shot's count of six. The
-// oscillator's rising edges go to EDGE_FILE, in ps, as they leave the co-simulation.
+// CKDCO leaves the model only for its first POWER_UP_EDGES edges and from
+// WINDOW_BEFORE cycles ahead of each divider edge until WINDOW_AFTER cycles after it,
+// which covers the one-shot's count of six. The oscillator's rising edges go to
+// EDGE_FILE, in ps, as they leave the co-simulation.
 module dco_div_model #(
   parameter int DIV_HIGH = 4,
   parameter int RELEASE_EXTRA = 6,
   parameter int WINDOW_BEFORE = 1,
   parameter int WINDOW_AFTER = 10,
+  parameter int POWER_UP_EDGES = 16,
   parameter string FIT_FILE = "standin_dco.txt",
   parameter string DELAY_FILE = "standin_div.txt",
   parameter string EDGE_FILE = "dco_edges.txt",
@@ -164,6 +166,15 @@ module dco_div_model #(
     if (!rst_n) window <= 1'b0;
     else window <= near_edge;
 
-  assign ckdco = dco & window;
+  // On the chip the one-shot is clocked long before the loop closes. CKDCO therefore
+  // also passes for the first POWER_UP_EDGES edges, while PRE still holds VC, so that
+  // the one-shot leaves its power-up state (CKADC or DN high) before the first FDC
+  // edge instead of firing at it.
+  int power_up_left = POWER_UP_EDGES;
+
+  always @(negedge dco)
+    if (power_up_left > 0) power_up_left <= power_up_left - 1;
+
+  assign ckdco = dco & (window || power_up_left > 0);
 
 endmodule
