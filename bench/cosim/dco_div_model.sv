@@ -16,7 +16,7 @@ module dco_div_model #(
   parameter int RELEASE_EXTRA = 6,
   parameter int WINDOW_BEFORE = 1,
   parameter int WINDOW_AFTER = 10,
-  parameter int POWER_UP_EDGES = 16,
+  parameter int POWER_UP_EDGES = 0,
   parameter string FIT_FILE = "standin_dco.txt",
   parameter string DELAY_FILE = "standin_div.txt",
   parameter string EDGE_FILE = "dco_edges.txt",

@@ -16,7 +16,8 @@ module settle_top #(
   parameter int DIV_HIGH = 4,
   parameter int RELEASE_EXTRA = 6,
   parameter real EARLY_OFFSET = 0.0,
-  parameter real OUTPUT_DELAY = 0.0
+  parameter real OUTPUT_DELAY = 0.0,
+  parameter int POWER_UP_EDGES = 16  // CKDCO edges that flush the one-shot's power-up state
 ) (
   input  logic [20:0] din,
   output logic [12:0] dout
@@ -105,7 +106,7 @@ module settle_top #(
   );
 
   dco_div_model #(.DIV_HIGH(DIV_HIGH), .RELEASE_EXTRA(RELEASE_EXTRA), .EARLY_OFFSET(EARLY_OFFSET),
-                  .OUTPUT_DELAY(OUTPUT_DELAY)) standin (
+                  .OUTPUT_DELAY(OUTPUT_DELAY), .POWER_UP_EDGES(POWER_UP_EDGES)) standin (
     .rst_n(div_rst_n), .base, .tail, .ft, .div, .ld, .earlyb, .ckdco
   );
 
