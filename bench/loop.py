@@ -58,6 +58,11 @@ LOOP_OPTIONS = ".option method=trap chgtol=1e-16"
 # (doc/notes/fdc-op-cold.md); there the decks add a shunt conductance, and lock10's
 # transistor ring and divider, whose edges are fastest there, take a shorter step.
 COLD_OPTIONS = ".option method=trap chgtol=1e-16 rshunt=1e10"
+# At -40 C the trapezoidal rule stops the settling run with "timestep too small" at fast
+# edges through our own gates (the comparators' decision, the phase detector's reset),
+# and gear ran through every such stop (doc/notes/loop-ff-stop.md). Gear costs about half
+# as much time again, so only the cold settling run takes it.
+SETTLE_COLD_OPTIONS = ".option method=gear chgtol=1e-16 rshunt=1e10"
 LOCK10_MAX_STEP = {"warm": "2p", "cold": "1.5p"}
 
 # A run that has not finished by then fails; the sign-off entry allows 85 minutes in all.
@@ -327,8 +332,10 @@ def header_temperature(header):
     return float(match.group(1))
 
 
-def deck_options(header):
-    return COLD_OPTIONS if header_temperature(header) < 0 else LOOP_OPTIONS
+def deck_options(header, settle=False):
+    if header_temperature(header) >= 0:
+        return LOOP_OPTIONS
+    return SETTLE_COLD_OPTIONS if settle else COLD_OPTIONS
 
 
 def write_lock10_deck(workdir, vdd, header, netlist, logic_vvp, tstop, bias, step_ps, pv):
@@ -383,7 +390,7 @@ def write_settle_deck(workdir, vdd, header, netlist, logic_vvp, tstop, bias):
     probes_out = ["FDC_ON", "CLAMP", "RSTN"]
     inputs = " ".join("d_" + q for q in reversed(therm))
     lines = [f"* aritileclock settling run at {os.environ.get('SIGNOFF_CORNER', 'tt')}",
-             f'.include "{header}"', f'.include "{netlist}"', *PARENTS, *GATE, deck_options(header), f"Vdd vdd 0 {vdd}",
+             f'.include "{header}"', f'.include "{netlist}"', *PARENTS, *GATE, deck_options(header, settle=True), f"Vdd vdd 0 {vdd}",
              *reference_and_reset(edges, vdd),
              f"abridge_in [REF rstn_l {' '.join(reversed(therm))}] [d_ref d_rst {inputs}] bridge_in",
              f"alogic [d_ref d_rst {inputs}] [{' '.join('o_' + n for n in inverted + probes_out)}] logic",

@@ -130,6 +130,17 @@ def test_cold_decks_take_the_shunt(tmp_path):
     assert "rshunt" not in loop.deck_options(warm)
 
 
+def test_only_the_cold_settling_run_takes_gear(tmp_path):
+    cold, warm = tmp_path / "cold.spice", tmp_path / "warm.spice"
+    cold.write_text("* ff\n.temp -40\n")
+    warm.write_text("* tt\n.temp 25\n")
+    assert "method=gear" in loop.deck_options(cold, settle=True)
+    assert "rshunt" in loop.deck_options(cold, settle=True)
+    assert "method=trap" in loop.deck_options(cold)
+    assert "method=trap" in loop.deck_options(warm, settle=True)
+    assert "method=trap" in loop.deck_options(warm)
+
+
 def test_header_without_temperature_fails(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* tt\n.param vdd=0.7\n")
