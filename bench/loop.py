@@ -531,19 +531,31 @@ def phase_error(ref, dco, step_cut):
     return out
 
 
-def settling_agreement(phase, edges, kdco_hz, kp, ki, k, preset_error_hz, div_delay):
+def first_trail_cycles(ref, dco, first):
+    """Oscillator cycles from the reference edge before the first FDC divider edge to that edge."""
+    before = ref[ref < first]
+    if len(before) == 0 or len(dco) < 2 or not dco[0] <= before[-1] or not first <= dco[-1]:
+        raise SystemExit("loop bench: no reference and oscillator edges around the first FDC edge")
+    index = np.arange(len(dco))
+    return float(np.interp(first, dco, index) - np.interp(before[-1], dco, index))
+
+
+def settling_agreement(phase, edges, kdco_hz, kp, ki, k, preset_error_hz, div_delay, first_trail=None):
     """Settling time constant of the run's phase error against the model's on the same start and step.
 
     Both are the time from the first reference edge that carries the step until the
-    phase error falls to 1/e of its value there. An error that never falls so far
-    leaves the figure out, so the row agree fails.
+    phase error falls to 1/e of its value there, less the mean of the last edges. The
+    model runs as many edges from the step as the run has, with its first divider edge
+    first_trail cycles after the reference edge, as measured in the run. An error that
+    never falls so far leaves the figure out, so the row agree fails.
     """
     step_cut = edges[STEP_EDGE] - T_REF / 2
     after = [(tn, p) for tn, p in phase if tn >= step_cut]
     try:
         measured = agree.phase_error_tau(*zip(*after))
         modelled = agree.model_tau(NINT, ALPHA, kdco_hz, kp, ki, k, step_ps=STEP_PS,
-                                   preset_error_hz=preset_error_hz, div_delay=div_delay)
+                                   preset_error_hz=preset_error_hz, div_delay=div_delay,
+                                   after=len(after), first_trail=first_trail)
     except ValueError as error:
         print(f"loop bench: no settling time constant: {error}")
         return {}
@@ -664,8 +676,10 @@ def main():
         figures, *traces = analyse(args.mode, workdir, probes, vdd, edges)
         plot(workdir, args.mode, [traces])
         preset_error = float(np.interp(fine, codes, freqs)) - target
-        figures |= settling_agreement(traces[4], edges, step, kp, ki, figures["k_dn_drop"], preset_error,
-                                      divider[0][NINT])
+        _data, ref, div, dco, phase, t_on = traces
+        figures["first_trail_cycles"] = first_trail_cycles(ref, dco, first_fdc_edge(div, t_on))
+        figures |= settling_agreement(phase, edges, step, kp, ki, figures["k_dn_drop"], preset_error,
+                                      divider[0][NINT], figures["first_trail_cycles"])
     else:
         logic_vvp = compile_logic(workdir, parameters)
         figures, results = run_lock10_pair(workdir, vdd, header, netlist, logic_vvp, tstop, bias, pv)

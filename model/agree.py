@@ -44,9 +44,14 @@ def phase_error_tau(times, errors):
     return float(times[i - 1] + share * (times[i] - times[i - 1]) - times[0])
 
 
-def model_tau(nint, alpha, kdco_hz, kp, ki, k, step_ps=100.0, preset_error_hz=0.0, warm_up=0,
-              f_ref=F_REF, taps=None, div_delay=100e-12):
-    """tau of the model for the settling run's start and step, in seconds.
+def model_tau(nint, alpha, kdco_hz, kp, ki, k, **start):
+    """tau of the model for the settling run's start and step, in seconds (see model_phase_error)."""
+    return phase_error_tau(*model_phase_error(nint, alpha, kdco_hz, kp, ki, k, **start))
+
+
+def model_phase_error(nint, alpha, kdco_hz, kp, ki, k, step_ps=100.0, preset_error_hz=0.0, warm_up=0,
+                      f_ref=F_REF, taps=None, div_delay=100e-12, after=AFTER, first_trail=None):
+    """(times, phase errors in cycles) of the model from the step's edge on, for the settling run's start.
 
     The run starts as the settling run does: FDC on at its first divider edge, the filter
     from reset, the fine code at its preset and the oscillator preset_error_hz off the
@@ -54,7 +59,15 @@ def model_tau(nint, alpha, kdco_hz, kp, ki, k, step_ps=100.0, preset_error_hz=0.
     reference periods ahead of that start the step from lock instead. alpha is in cycles
     (rounded to the logic's 1/256) and kdco_hz is the fine step in Hz per LSB. The phase
     error is counted, as in the settling run, from the last reference edge before the step.
+
+    first_trail puts the first divider edge that many oscillator cycles after its reference
+    edge, as measured in the run, instead of M; after is the number of reference edges
+    from the step on, which must be the run's so that both settle over the same edges.
     """
+    if first_trail is not None and not (math.isfinite(first_trail) and 0 < first_trail < nint):
+        raise ValueError(f"first trail {first_trail} cycles is not inside a divider period")
+    if after < SETTLED_EDGES + 3:
+        raise ValueError(f"need {SETTLED_EDGES + 3} or more edges from the step, got {after}")
     alpha_code = int(round(alpha * 256))
     n = nint + alpha_code / 256
     f_out = n * f_ref
@@ -62,9 +75,13 @@ def model_tau(nint, alpha, kdco_hz, kp, ki, k, step_ps=100.0, preset_error_hz=0.
     oscillator = loop_model.Oscillator(f_zero=f_out + preset_error_hz + 32 * kdco_hz, kdco_hz=kdco_hz)
     model = loop_model.Loop(f_ref, point, oscillator, loop_model.Pump.ideal(k, f_out), taps=taps,
                             div_delay=div_delay)
+    if first_trail is not None:
+        if warm_up:
+            raise ValueError("a measured first trail belongs to the run's own start, not to a warm-up")
+        model.div_phase = first_trail - model.f * div_delay
     first = warm_up + MODEL_STEP_EDGE
-    model.reference_offsets = {index: step_ps * 1e-12 for index in range(first, first + AFTER)}
-    record = model.run(first + AFTER)
+    model.reference_offsets = {index: step_ps * 1e-12 for index in range(first, first + after)}
+    record = model.run(first + after)
     errors = loop_model.phase_error_cycles(record, n, first - 1)
     times = np.asarray(record.t[first - 1:])
-    return phase_error_tau(times[1:], errors[1:])
+    return times[1:], errors[1:]

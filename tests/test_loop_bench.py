@@ -146,3 +146,31 @@ def test_header_without_temperature_fails(tmp_path):
     header.write_text("* tt\n.param vdd=0.7\n")
     with pytest.raises(SystemExit):
         loop.header_temperature(header)
+
+
+def test_first_trail_counts_oscillator_cycles_from_the_reference_edge():
+    dco = np.arange(200) * 200e-12  # 5 GHz
+    ref = np.array([1.0e-9, 5.0e-9])
+    assert loop.first_trail_cycles(ref, dco, 6.2e-9) == pytest.approx(6.0)
+    assert loop.first_trail_cycles(ref, dco, 5.6e-9) == pytest.approx(3.0)
+    # only the reference edge before the divider edge counts
+    assert loop.first_trail_cycles(ref, dco, 2.3e-9) == pytest.approx(6.5)
+
+
+def test_first_trail_fails_without_edges_around_it():
+    dco = np.arange(200) * 200e-12
+    with pytest.raises(SystemExit):
+        loop.first_trail_cycles(np.array([5.0e-9]), dco, 4.0e-9)   # divider edge before every reference edge
+    with pytest.raises(SystemExit):
+        loop.first_trail_cycles(np.array([1.0e-9]), dco, 50e-9)   # past the last oscillator edge
+    with pytest.raises(SystemExit):
+        loop.first_trail_cycles(np.array([1.0e-9]), np.array([]), 2e-9)
+
+
+def test_settling_agreement_runs_the_model_over_the_run_s_edges():
+    edges, phase = _decaying_phase(30e-9)
+    whole = loop.settling_agreement(phase, edges, 1.64e6, 122, 38, 0.95, 0.0, 100e-12)
+    shorter = loop.settling_agreement(phase[:60], edges, 1.64e6, 122, 38, 0.95, 0.0, 100e-12)
+    assert whole["tau_ns"] == pytest.approx(30.0, rel=0.02)
+    assert shorter["tau_ns"] == pytest.approx(30.0, rel=0.05)
+    assert whole["tau_model_ns"] > 0 and shorter["tau_model_ns"] > 0

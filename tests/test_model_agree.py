@@ -95,3 +95,40 @@ def test_phase_error_tau_needs_the_settled_edges():
     t = np.arange(agree.SETTLED_EDGES + 2) * T_REF
     with pytest.raises(ValueError):
         agree.phase_error_tau(t, np.exp(-t / 30e-9))
+
+
+def test_first_trail_of_m_cycles_is_the_default_start():
+    kdco = 1.82e6
+    kp, ki = 110, 34
+    default = agree.model_tau(20, 0.125, kdco, kp, ki, 0.955, div_delay=103e-12, after=81)
+    same = agree.model_tau(20, 0.125, kdco, kp, ki, 0.955, div_delay=103e-12, after=81, first_trail=6.0)
+    assert same == pytest.approx(default, rel=1e-9)
+
+
+def test_a_late_first_divider_edge_reads_as_a_slow_oscillator():
+    # one cycle more of UP in the first period lifts the first sample a level, so the
+    # code at the step's edge speeds the oscillator and the phase error grows faster
+    start = dict(div_delay=103e-12, after=81)
+    _, on_time = agree.model_phase_error(20, 0.125, 1.82e6, 110, 34, 0.955, first_trail=6.0, **start)
+    _, late = agree.model_phase_error(20, 0.125, 1.82e6, 110, 34, 0.955, first_trail=7.0, **start)
+    assert on_time[0] == pytest.approx(late[0], abs=1e-3)
+    assert (late[1] - late[0]) - (on_time[1] - on_time[0]) > 0.02
+
+
+def test_the_model_settles_over_the_edges_it_is_given():
+    kdco = 1.44e6
+    kp, ki = logic.normalised_gains(kdco / 1e3)
+    assert agree.model_tau(20, 0.125, kdco, kp, ki, 1.0, after=81) > 0
+    with pytest.raises(ValueError):
+        agree.model_tau(20, 0.125, kdco, kp, ki, 1.0, after=agree.SETTLED_EDGES)
+
+
+@pytest.mark.parametrize("trail", [float("nan"), -1.0, 0.0, 25.0])
+def test_a_garbled_first_trail_fails(trail):
+    with pytest.raises(ValueError):
+        agree.model_tau(20, 0.125, 1.44e6, 104, 19, 1.0, first_trail=trail)
+
+
+def test_a_measured_first_trail_does_not_mix_with_a_warm_up():
+    with pytest.raises(ValueError):
+        agree.model_tau(20, 0.125, 1.44e6, 104, 19, 1.0, warm_up=100, first_trail=6.0)
