@@ -381,8 +381,8 @@ def write_settle_deck(workdir, vdd, header, netlist, logic_vvp, tstop, bias):
 
     The stand-in runs inside the logic's simulation, so no 6 GHz node is analog. DIV
     and CKDCO leave it through a bridge and a gate, like every other digital output
-    bound for a transistor block, and CKDCO does so only around each divider edge,
-    long enough for the one-shot's count.
+    bound for a transistor block, and CKDCO does so only for its first edges and around
+    each divider edge, long enough for the one-shot's count.
     """
     edges = reference_edges(int((tstop - FIRST_REF_EDGE) / T_REF) + 2)
     therm = nets("Q", 19)

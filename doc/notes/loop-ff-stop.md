@@ -45,3 +45,11 @@ The settling run at −40 °C integrates with gear (`SETTLE_COLD_OPTIONS` in
 bench/loop.py), which ran through every stop above. The shunt stays. lock10, tt and ss
 keep the trapezoidal rule. Gear costs about half as much time again, 8.2 against 5.4 s a
 simulated ns over the first 46 ns at ff.
+
+The whole settling run at ff then ran to its end, 330 ns in 3512 s of ngspice while other
+simulations ran on the machine (10.7 s a simulated ns), after 389 s of fits. From the
+transistor schematic (ASAP7 BSIM-CMG, ideal passives, estimated wire loads),
+`signoff sim signoff/pll.toml loop --corner ff`: frequency error −6.7 ppm over the last 64
+of 81 reference periods, least trail 815 ps with no slip, VC between 0.205 and 0.473 V,
+T_OC 5.997 to 5.998 periods. That is 65 minutes of the bench's 85, so the cold corner
+leaves the settling run little room.
