@@ -21,5 +21,5 @@ shorter step went past 4 ns with and without the shunt. The shunt puts 40 pA on 
 against a pump current of about 50 µA. tt and ss keep their options.
 
 The shunt does not cure the settling run: in the whole run at ff it moved the stop from
-22.6 ns to 38.8 ns, still "cause unrecorded". As with the earlier stops of the loop decks,
-the node has to be found; until then the settling run gives no figures at ff.
+22.6 ns to 38.8 ns, still "cause unrecorded". That stop and its cure, gear integration for
+the cold settling run, are in loop-ff-stop.md.
