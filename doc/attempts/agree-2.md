@@ -21,14 +21,14 @@ and first trail:
 | corner | first trail (cycles) | tau, run (ns) | tau, model (ns) | tau_err_pct |
 |---|---|---|---|---|
 | tt | 6.08 | 40.57 | 33.59 | +20.8 |
-| ss | 6.27 | 55.55 | 45.98 | +20.8 |
+| ss | 6.27 | 55.55 | 45.97 | +20.9 |
 | ff | 5.92 | 33.94 | 30.62 | +10.8 |
 
-The row is met at ff and missed by 0.8 points at tt and ss. At ss the run and the model now
+The row is met at ff and missed by 0.8 and 0.9 points at tt and ss. At ss the run and the model now
 follow each other edge by edge to within about 0.05 cycles, and both settle
 near 0.35 to 0.38 cycles, so tau rests on a fall of only 0.15 cycles, over which the
 fine code's dither of a few hundredths of a cycle weighs.
 
-Runs: `signoff sim signoff/pll.toml loop --corner tt` on this change. The ss and ff figures
-are the same analysis (bench/loop.py at this change) applied to the waves of the ss and ff
-runs of attempt 1, whose transistor decks are the same.
+Runs: `signoff sim signoff/pll.toml loop --corner tt` and `--corner ss` on this change. The
+ff figure is the same analysis (bench/loop.py at this change) applied to the waves of the
+ff run of attempt 1, whose transistor deck is the same.
