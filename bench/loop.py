@@ -58,6 +58,11 @@ LOOP_OPTIONS = ".option method=trap chgtol=1e-16"
 # (doc/notes/fdc-op-cold.md); there the decks add a shunt conductance, and lock10's
 # transistor ring and divider, whose edges are fastest there, take a shorter step.
 COLD_OPTIONS = ".option method=trap chgtol=1e-16 rshunt=1e10"
+# At -40 C the trapezoidal rule stops the settling run with "timestep too small" at fast
+# edges through our own gates (the comparators' decision, the phase detector's reset),
+# and gear ran through every such stop (doc/notes/loop-ff-stop.md). Gear costs about half
+# as much time again, so only the cold settling run takes it.
+SETTLE_COLD_OPTIONS = ".option method=gear chgtol=1e-16 rshunt=1e10"
 LOCK10_MAX_STEP = {"warm": "2p", "cold": "1.5p"}
 
 # A run that has not finished by then fails; the sign-off entry allows 85 minutes in all.
@@ -327,8 +332,10 @@ def header_temperature(header):
     return float(match.group(1))
 
 
-def deck_options(header):
-    return COLD_OPTIONS if header_temperature(header) < 0 else LOOP_OPTIONS
+def deck_options(header, settle=False):
+    if header_temperature(header) >= 0:
+        return LOOP_OPTIONS
+    return SETTLE_COLD_OPTIONS if settle else COLD_OPTIONS
 
 
 def write_lock10_deck(workdir, vdd, header, netlist, logic_vvp, tstop, bias, step_ps, pv):
@@ -374,8 +381,8 @@ def write_settle_deck(workdir, vdd, header, netlist, logic_vvp, tstop, bias):
 
     The stand-in runs inside the logic's simulation, so no 6 GHz node is analog. DIV
     and CKDCO leave it through a bridge and a gate, like every other digital output
-    bound for a transistor block, and CKDCO does so only around each divider edge,
-    long enough for the one-shot's count.
+    bound for a transistor block, and CKDCO does so only for its first edges and around
+    each divider edge, long enough for the one-shot's count.
     """
     edges = reference_edges(int((tstop - FIRST_REF_EDGE) / T_REF) + 2)
     therm = nets("Q", 19)
@@ -383,7 +390,7 @@ def write_settle_deck(workdir, vdd, header, netlist, logic_vvp, tstop, bias):
     probes_out = ["FDC_ON", "CLAMP", "RSTN"]
     inputs = " ".join("d_" + q for q in reversed(therm))
     lines = [f"* aritileclock settling run at {os.environ.get('SIGNOFF_CORNER', 'tt')}",
-             f'.include "{header}"', f'.include "{netlist}"', *PARENTS, *GATE, deck_options(header), f"Vdd vdd 0 {vdd}",
+             f'.include "{header}"', f'.include "{netlist}"', *PARENTS, *GATE, deck_options(header, settle=True), f"Vdd vdd 0 {vdd}",
              *reference_and_reset(edges, vdd),
              f"abridge_in [REF rstn_l {' '.join(reversed(therm))}] [d_ref d_rst {inputs}] bridge_in",
              f"alogic [d_ref d_rst {inputs}] [{' '.join('o_' + n for n in inverted + probes_out)}] logic",
@@ -524,19 +531,31 @@ def phase_error(ref, dco, step_cut):
     return out
 
 
-def settling_agreement(phase, edges, kdco_hz, kp, ki, k, preset_error_hz, div_delay):
+def first_trail_cycles(ref, dco, first):
+    """Oscillator cycles from the reference edge before the first FDC divider edge to that edge."""
+    before = ref[ref < first]
+    if len(before) == 0 or len(dco) < 2 or not dco[0] <= before[-1] or not first <= dco[-1]:
+        raise SystemExit("loop bench: no reference and oscillator edges around the first FDC edge")
+    index = np.arange(len(dco))
+    return float(np.interp(first, dco, index) - np.interp(before[-1], dco, index))
+
+
+def settling_agreement(phase, edges, kdco_hz, kp, ki, k, preset_error_hz, div_delay, first_trail=None):
     """Settling time constant of the run's phase error against the model's on the same start and step.
 
     Both are the time from the first reference edge that carries the step until the
-    phase error falls to 1/e of its value there. An error that never falls so far
-    leaves the figure out, so the row agree fails.
+    phase error falls to 1/e of its value there, less the mean of the last edges. The
+    model runs as many edges from the step as the run has, with its first divider edge
+    first_trail cycles after the reference edge, as measured in the run. An error that
+    never falls so far leaves the figure out, so the row agree fails.
     """
     step_cut = edges[STEP_EDGE] - T_REF / 2
     after = [(tn, p) for tn, p in phase if tn >= step_cut]
     try:
         measured = agree.phase_error_tau(*zip(*after))
         modelled = agree.model_tau(NINT, ALPHA, kdco_hz, kp, ki, k, step_ps=STEP_PS,
-                                   preset_error_hz=preset_error_hz, div_delay=div_delay)
+                                   preset_error_hz=preset_error_hz, div_delay=div_delay,
+                                   after=len(after), first_trail=first_trail)
     except ValueError as error:
         print(f"loop bench: no settling time constant: {error}")
         return {}
@@ -657,8 +676,10 @@ def main():
         figures, *traces = analyse(args.mode, workdir, probes, vdd, edges)
         plot(workdir, args.mode, [traces])
         preset_error = float(np.interp(fine, codes, freqs)) - target
-        figures |= settling_agreement(traces[4], edges, step, kp, ki, figures["k_dn_drop"], preset_error,
-                                      divider[0][NINT])
+        _data, ref, div, dco, phase, t_on = traces
+        figures["first_trail_cycles"] = first_trail_cycles(ref, dco, first_fdc_edge(div, t_on))
+        figures |= settling_agreement(phase, edges, step, kp, ki, figures["k_dn_drop"], preset_error,
+                                      divider[0][NINT], figures["first_trail_cycles"])
     else:
         logic_vvp = compile_logic(workdir, parameters)
         figures, results = run_lock10_pair(workdir, vdd, header, netlist, logic_vvp, tstop, bias, pv)
