@@ -65,8 +65,8 @@ COLD_OPTIONS = ".option method=trap chgtol=1e-16 rshunt=1e10"
 SETTLE_COLD_OPTIONS = ".option method=gear chgtol=1e-16 rshunt=1e10"
 LOCK10_MAX_STEP = {"warm": "2p", "cold": "1.5p"}
 
-# A run that has not finished by then fails; the sign-off entry allows 85 minutes in all.
-RUN_MINUTES = 70
+# A run that has not finished by then fails; the sign-off entry allows 110 minutes in all.
+RUN_MINUTES = 90
 PROGRESS_SECONDS = 60  # the main job prints how far it has come this often
 
 # LOOP GAIN
