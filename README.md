@@ -58,9 +58,9 @@ scaled by the corner, estimated wire loads), run with
 | comparator offset sigma, 20 seeds | 3.47 mV | 3.49 mV | 3.45 mV | ≤ 4 mV | sacomp_offset |
 | worst ADC threshold error | 1.95 mV | 2.00 mV | 2.00 mV | ≤ 4 mV | adc |
 | REF edge, 20–80 % | 11.5 ps | 17.5 ps | 7.8 ps | ≤ 20 ps | refbuf |
-| T_OC, worst over 4.0–6.0 GHz | 6.0001 | 6.0024 | 5.9983 | 5.99–6.01 periods | oneshot |
-| d1, DIV to CKADC | 137.6 ps | 130.3 ps | 142.6 ps | ≥ 30 ps | oneshot |
-| UP falling to CKADC rising | 94.8 ps | 69.9 ps | 111.7 ps | ≥ 30 ps | oneshot |
+| T_OC, worst over 4.0–6.0 GHz | 5.9995 | 6.0024 | 5.9983 | 5.99–6.01 periods | oneshot |
+| d1, DIV to CKADC | 141.3 ps | 130.3 ps | 142.6 ps | ≥ 30 ps | oneshot |
+| UP falling to CKADC rising | 98.6 ps | 69.9 ps | 111.7 ps | ≥ 30 ps | oneshot |
 | CKADC width less decision and latch time | 113.5 ps | 95.6 ps | 126.3 ps | ≥ 0 | oneshot |
 | DN start after the last comparator decision | 81.0 ps | 49.4 ps | 102.5 ps | ≥ 0 | oneshot |
 | Icp error over VC 0.14–0.50 V | 6.0 % | 17.9 % | 3.8 % | ≤ 2 % (out of reach) | cp |
@@ -69,7 +69,10 @@ scaled by the corner, estimated wire loads), run with
 | logic outputs unknown after reset | 0 | | | 0 | reset (Icarus) |
 
 The one-shot's figures are the worst over 4.0, 5.0 and 6.0 GHz with moduli 10 to 30, with
-atc_div driving it and atc_adc on CKADC. The Icp error stays above its limit after three
+atc_div driving it and atc_adc on CKADC. At tt the bench runs the one-shot a second
+time with CKDCO reaching it only around each divider edge, as the settling run does, with
+the same clock loads in both runs; its edges move by 0.0014 ps at most (row
+window_change, doc/notes/fdc-oneshot-window.md). The Icp error stays above its limit after three
 recorded attempts (doc/attempts/cp_err-1.md to cp_err-3.md), because two stacked devices
 need about 0.2 V where the trajectory leaves 0.14 V at 0.665 V. The dco bench was also run
 at the four crossings of the ranges; the fine step missed there once, at ff with slow
@@ -79,6 +82,33 @@ The logic's unit benches (tb/, Icarus) pass, among them the register block, the 
 start-up sequence with its error states, band search, gain normalisation, lock detection,
 hop mode with the drift term in ppm, and the whole top against a behavioural oscillator
 and divider. Yosys synthesises atc_ctrl with no latches.
+
+The logic's own bench `logic` (tb/logic_bench.py, cocotb on Icarus) closes the loop of
+atc_ctrl, driven only through its register bus, around the loop model's blocks one
+reference period at a time. The plant is fed by tests/cases/plant_tt.json, which
+tests/cases/make_plant.py generates from the tt runs of the dco and model benches. In the
+drift, hop and allowance cases it also replays the model's filter twin and band-step gate
+on the RTL's own ports; they agree in every period. From
+`signoff sim signoff/pll.toml logic --corner tt` (RTL in Icarus, plant from the tt block
+benches on the transistor schematics), 15 cases, 0 failed checks:
+
+| case | result |
+|---|---|
+| cold start at 4.0, 5.0 and 6.0 GHz | bands 33, 20, 12 as the oscillator predicts; KDCO within 0.5 % of the oscillator's; locked at 1.2, 5.7 and −18.0 ppm |
+| α = +0.45 and −0.45 at a band edge | mean fine code 4.5 and 55.5 against 4.6 and 55.5 predicted; −2.2 and −4.1 ppm |
+| calibration that cannot succeed (slow or dead oscillator) | error codes 1 and 3, loop held open, lock never asserted |
+| N out of range (25.0, 15.75) | error code 5, divider never released |
+| loss of lock and recovery | lost after 8 periods (cause 2), locked again at −8.3 ppm after STOP and CAL |
+| drift of 3 % in lock | one band step by re-centring, band 20 to 19 as predicted, 1.1 ppm |
+| two 10 % hops each way across bands | settled in 0.128 to 0.556 µs, presets within 39 MHz |
+| hop Nint timing | new Nint at the first divider edge after the codes change |
+| hop after drift with write-back, 6→4→6 and 6→4→5 GHz | presets −21.6, −2.6, +0.1 and −10.5 MHz against 62 MHz |
+| hop whose preset lands 62 MHz off at 4.0 GHz | one band step from the rail, settled in 0.552 and 0.356 µs, locked |
+
+A hop whose preset lies beyond half the fine bank (about ±36 MHz at 4.0 GHz) first left
+the fine code at its rail for good, because the band stepped in lock only. Out of lock, a
+fine code held at a rail for 16 reference cycles now restarts the loop one band over
+(doc/notes/logic-hop-rail.md, doc/attempts/hop-1.md, hop-2.md).
 
 ### Loop model
 
@@ -116,15 +146,17 @@ fit picks PV as calibration does, then the band and five fine codes. The settlin
 block on transistors, with the step at +100 ps in one run and −100 ps in the other, and
 takes half the difference of their phase errors as the loop's answer to the step. From
 `signoff sim signoff/pll.toml loop --corner C` and `lock10 --corner C`, except lock10 at tt,
-which is from the clean-clone CI run below (doc/lock_tt.png, doc/lock10_tt.png):
+which is from the clean-clone CI run below. doc/lock_tt.png is the settling run at tt named
+below, and doc/lock10_tt.png the CI run's lock10 at tt:
 
 | figure | tt | ss | ff | limit | row |
 |---|---|---|---|---|---|
-| mean output frequency error, last 64 reference cycles | −90.2 ppm | −87.9 ppm | stops at 38.8 ns | ≤ 200 ppm | lock_tt, lock |
-| least trail of a divider edge after its reference edge | 271 ps | 304 ps | stops | ≥ 150 ps | trail |
-| settling time constant, run against model | 59.3 / 31.9 ns | 85.2 / 31.7 ns | stops | within 20 % | agree |
-| FDC gain k from the DN drop in the run | 0.955 | 0.892 | | | |
-| VC minimum and maximum | 0.172, 0.502 V | 0.192, 0.472 V | | | |
+| mean output frequency error, last 64 reference cycles | −14.9 ppm | −26.4 ppm | −6.7 ppm | ≤ 200 ppm | lock_tt, lock |
+| least trail of a divider edge after its reference edge | 786 ps | 806 ps | 815 ps | ≥ 150 ps | trail |
+| settling time constant, run against model | 40.6 / 33.6 ns | 55.6 / 46.0 ns | 33.9 / 30.6 ns | within 20 % | agree |
+| the same as an error | +20.8 % | +20.9 % | +10.8 % | ≤ 20 % | agree |
+| first divider edge after its reference edge | 6.08 cycles | 6.27 cycles | 5.92 cycles | | |
+| VC minimum and maximum | 0.190, 0.461 V | 0.201, 0.429 V | 0.205, 0.473 V | | |
 | lock10: share of the planted step removed in ten cycles | 77.7 % | 79.2 % | 65.3 % | ≥ 10 % | lock10_sign |
 | lock10: common drift of the pair | −0.22 cycles | −0.05 cycles | −0.95 cycles | | |
 | lock10: count errors against Nint − (2y[n] − y[n−1]) | 0 of 20 | 0 of 20 | 0 of 20 | 0 | lock10_count |
@@ -132,12 +164,16 @@ which is from the clean-clone CI run below (doc/lock_tt.png, doc/lock10_tt.png):
 
 Netlist: in `loop` every FDC block on transistors, the oscillator, buffer and divider
 behavioural and fitted at the corner to the transistor DCO and divider (PV 1 band 20 at
-tt, PV 3 band 22 at ss); in `lock10` every block on transistors. At ff the settling run
-stops with "timestep too small" (doc/notes/loop-cold-decks.md). The transistor loop
-settles about twice as slowly as the model predicts on the same start. In the first two
-periods after the FDC turns on its frequency error jumps by 5000 to 7000 ppm, so the phase
-error rises to about 0.6 cycles before it decays (doc/lock_tt.png); the model's start
-does not show that jump. The cause is not traced, and the row agree stays open.
+tt, PV 3 band 22 at ss); in `lock10` every block on transistors. The settling-run figures
+are from runs of this tree's decks with the one-shot clocked for its first 16 edges,
+as on the chip, so that it leaves its power-up state before the FDC starts
+(doc/notes/loop-oneshot-power-up.md); the ff figures of the time constant were computed
+by the present bench code from that run's waves. At −40 °C the settling run integrates
+with gear, because the trapezoidal method stops at fast edges of our own gates there
+(doc/notes/loop-ff-stop.md). The model runs from the first divider edge the run measured
+and over the same 81 edges. Its time constant is within 20 % at ff and 21 % at tt and ss,
+where it rests on a fall of only 0.15 to 0.37 cycles on which the fine code's dither
+weighs (doc/attempts/agree-1.md, agree-2.md), so the row agree stays open.
 
 Rows that are not met stand in `signoff/pending` with their reason; `signoff run` prints
 them.
@@ -187,10 +223,11 @@ cores:
 | div | 7 min |
 | adc | 5 min |
 | sacomp_offset | 2 min (20 seeds) |
-| oneshot | 9.5 to 10 min at ss and ff, 15.5 min at tt with its windowed run |
+| oneshot | 9.5 to 10 min at ss and ff, about 20 min at tt with its windowed run |
 | cp, bias | about 5 min each, 1.5 min of it settling the bias |
-| model | 22.5 to 24.7 min |
-| loop | about 8 min of fits, then 29.5 min at tt (5.4 s a simulated ns) and 27.1 min at ss (4.9 s) for 330 ns |
+| model | 22.5 to 26.6 min |
+| loop | about 8 min of fits, then about 30 min at tt and ss for 330 ns (5 s a simulated ns); at ff, with gear at −40 °C, 6.5 min of fits and 58.5 min (10.7 s a simulated ns) |
+| logic | 2.8 min (cocotb on Icarus, the RTL around the loop model) |
 | lock10 | 2.4 min of fits, then 27 min for the two runs of 53.5 ns side by side at ss; at ff, with a 1.5 ps step, 5.3 min of fits and 35.6 min |
 
 The loop and lock10 times are from the `signoff sim` runs named above. With every block on
