@@ -80,19 +80,24 @@ in ``signoff/pending`` where named.
        start over start phases at ff 4.1 GHz, α = ±0.45
      - seq_tb passed 332 checks with the whole sequencer, and settle_tb shows the settling
        run's wrapper releasing the divider at 1000 ps and turning the FDC on at the first
-       divider edge exactly as before the register bus. Every loop and lock10 run starts
-       this way. Model cold start over start phases at ff 4.1 GHz not run (*pending*, part
-       of logic_bench).
+       divider edge. Every loop and lock10 run starts this way. The logic bench (cocotb,
+       RTL around the loop model fed by the tt block benches) cold-starts at 4.0, 5.0 and
+       6.0 GHz and at α = ±0.45 near a band edge, each locked within 18 ppm. Cold start
+       over start phases at ff 4.1 GHz not run, since the logic bench runs at tt only
+       (lock_bound_corners).
    * - DR-6
      - A hop after drift presets from a stale table and overloads the FDC.
      - high
      - Drift term kept and scaled to the destination. R2-2 and DR-16 give its form.
      - model and logic bench: calibrate at −40 °C, drift to 125 °C locked, hop 10 %
        across a band
-     - Built in the logic: hop_tb (Icarus, behavioural ring and loop emulation) calibrates
-       cold, drifts 4 % at 6.0 GHz in lock and hops across bands, with preset errors of
-       1.1, 0.3, 1.0 and 2.3 MHz against 62 MHz. Model hop settling: see the row hop. The
-       logic bench around the model is not built (*pending*, cocotb_bench).
+     - hop_tb (Icarus) calibrates cold, drifts 4 % at 6.0 GHz in lock and hops across
+       bands, with preset errors of 1.1, 0.3, 1.0 and 2.3 MHz against 62 MHz. Logic bench
+       (cocotb, RTL around the loop model, tt): calibrated cold, slowed 14.3 % at 6.0 GHz
+       in lock, then 6→4→6 and 6→4→5 GHz with presets of −21.6, −2.6, +0.1 and −10.5 MHz,
+       settled in 0.14–0.49 µs. Hops landing 62 MHz off at 4.0 GHz settle in 0.552 and
+       0.356 µs by a band step from the rail (doc/attempts/hop-2.md). Model hop settling
+       0.768, 0.768 and 0.816 µs (tt, ss, ff).
    * - DR-7
      - Hops keep the old loop gains while KDCO grows as f².
      - medium
@@ -100,9 +105,11 @@ in ``signoff/pending`` where named.
      - logic bench with two successive hops each way; model bandwidth and peaking after
        each
      - atc_gainnorm built: kp = round(KP_NUM/KDCO), ki = round(KI_NUM/KDCO), gainnorm_tb
-       30032 checks. hop_tb loads KDCO, Kp and Ki with the codes on every hop. The model
-       prints bandwidth and peaking over 4.0–6.0 GHz after normalisation (rows bw_low,
-       bw_high, peaking). kp saturates below 788 kHz a code (*pending*, kp_range).
+       30032 checks. The logic bench (tt) hops twice each way by 10 % across bands
+       (4.5→4.95→5.445 GHz and back), each with a new band, KDCO, Kp and Ki, settled in
+       0.128 to 0.556 µs. The model prints bandwidth 4.36–4.45 MHz and peaking at most
+       1.67 dB over 4.0–6.0 GHz after normalisation at every corner (rows bw_low, bw_high,
+       peaking).
    * - DR-8
      - FDC and fine-step jitter terms were budgeted too small.
      - medium
@@ -128,9 +135,10 @@ in ``signoff/pending`` where named.
        that period's base count, and the filter's α is delayed to match. The model
        treats these edges separately.
      - hop_tb (Icarus)
-     - Built: hop_tb checks, at nine hops, the old Nint up to the first divider edge after
-       the code change and the new Nint from that edge, with the filter's α one sample
-       later.
+     - hop_tb checks, at nine hops, the old Nint up to the first divider edge after the
+       code change and the new Nint from that edge, with the filter's α one sample later.
+       The logic bench (cocotb, tt) checks the same at four hops across bands around the
+       loop model (case hop_nint_timing, passed).
    * - R2-2
      - Writing settled codes back to the table double-counts the single drift term (or
        drops it for points not visited), so a hop presets 134 MHz off against 62 MHz
@@ -139,9 +147,10 @@ in ``signoff/pending`` where named.
      - Each table entry stores the drift term at the time it was written, and a hop adds
        only the scaled difference between the present and the stored drift.
      - regs_tb, hop_tb (Icarus)
-     - Built: each table entry keeps the drift stamp in ppm at the time it was written
-       (regs_tb, hop_tb: the 4 GHz entry written back with 39734 ppm, the drift term at
-       that moment).
+     - Each table entry keeps the drift stamp in ppm at the time it was written (regs_tb;
+       hop_tb: the 4 GHz entry written back with the drift term of that moment). The logic
+       bench's hop after drift (tt) presets within 21.6 MHz of the target against the 62
+       MHz allowance.
    * - R2-3
      - Nothing checks the logic's delay from the comparator latches to the divider's P
        and to the filter registers. Ordinary port delays against a 4 ns clock pass a
@@ -178,9 +187,10 @@ in ``signoff/pending`` where named.
      - ``lock10`` at each corner prints the correction from the pair and the unpaired
        drift
      - lock10 pair at ss (every block on transistors): 79.2 % of the step removed, common
-       drift −0.05 cycles, no count error in 20 periods. tt and ff: see the README's
-       closed-loop table. The row agree compares the settling run with the model on the
-       phase error less its settled value rather than on a pair.
+       drift −0.05 cycles, no count error in 20 periods; tt and ff in the README's closed-
+       loop table. The row agree compares the settling run with the model, which starts
+       from the run's measured first divider edge, on the phase error less its settled
+       value: +20.8 % at tt, +20.9 % at ss, +10.8 % at ff (*pending*, agree).
    * - DR-11
      - At 11.7 s of CPU a simulated ns the 340 ns run takes 62 minutes at tt. A
        continuous 6 GHz analog clock costs about 50 time points a DCO period, the kit
@@ -192,9 +202,11 @@ in ``signoff/pending`` where named.
        of kit cells in the FDC blocks, 50 ps maximum step, Newton failures traced to
        their cause.
      - ``loop`` prints its CPU seconds a simulated ns; ``lock_tt`` met within its time
-     - Settling run at tt and ss with every FDC block on transistors: −90.2 and −87.9 ppm,
-       5.4 and 4.9 s of CPU a simulated ns, progress printed each minute. At ff it stops
-       with "timestep too small" at 38.8 ns (doc/notes/loop-cold-decks.md, *pending*).
+     - Settling run with every FDC block on transistors at all three corners: −14.9, −26.4
+       and −6.7 ppm (tt, ss, ff), least trail 786 to 815 ps, about 5 s of CPU a simulated
+       ns at tt and ss and 10.7 s at ff, progress printed each minute. The ff stop was the
+       trapezoidal method at fast edges of our own gates at −40 °C; the cold run
+       integrates with gear (doc/notes/loop-ff-stop.md).
    * - DR-12
      - ARM, launched by DIV, is caught by the first CKDCO edge that meets setup. At
        6 GHz and tt the next edge comes 75 ps after DIV and CKADC is high 73 ps, and at
@@ -210,10 +222,10 @@ in ``signoff/pending`` where named.
        decision
      - Built: EARLYB from the divider, caught at E1 in the CKDCO domain, and a CKADC pulse
        of a little over one period. oneshot with atc_div and atc_adc over 4.0–6.0 GHz:
-       CKADC width less decision and latch time 108.1, 95.3 and 126.3 ps, DN after the
-       last decision 75.7, 49.1 and 102.5 ps, d1 137.6, 130.3 and 142.6 ps (tt, ss, ff).
-       The windowed run at tt does not yet show the figures unchanged (*pending*,
-       oneshot_window).
+       CKADC width less decision and latch time 113.5, 95.3 and 126.3 ps, DN after the
+       last decision 81.0, 49.1 and 102.5 ps, d1 141.3, 130.3 and 142.6 ps (tt, ss, ff).
+       The windowed run at tt, with equal clock loads and the one-shot cleared by its
+       first clock edges, moves no edge by more than 0.0014 ps (row window_change).
    * - DR-13
      - Benches count 300 fF plus 60 fF of comparator input, but the ADC presents
        24.4 fF while UP and DN flow, so C_int ≈ 328 fF at tt. The DN drop of
@@ -225,9 +237,9 @@ in ``signoff/pending`` where named.
      - bench ``bias`` (k at every corner); DN drop in ``lock10``
      - Built: the bias and cp benches load VC with atc_adc and print k from the DN drop. k
        = 0.957, 0.910 and 0.955 at ICP = 20 (tt, ss, ff; bias) with CS resized for the
-       widened comparators (doc/attempts/k_fdc-2.md). k at ICP = 24 is 0.852 at ss
-       (*pending*, k_fdc_codes). The settling run prints its own k from the DN drop of
-       each period.
+       widened comparators (doc/attempts/k_fdc-2.md). k at ICP = 24 is 0.852 at ss; a DAC
+       drain regulator mended it but worsened cp_err at ss, so it was taken out
+       (doc/attempts/k_fdc-3.md, *pending*, k_fdc_codes).
    * - DR-14
      - Band 0 at ss reaches 4.97 GHz (row ≥ 6.0) and band 63 at ff bottoms at 5.17 GHz
        (row ≤ 4.0). The ring runs at 0.645 (ss) and 1.55–1.69 (ff) of its tt speed, so
@@ -261,10 +273,11 @@ in ``signoff/pending`` where named.
        (ppm_now − ppm_entry)·f_new/KDCO_new.
      - logic bench: calibrate cold, drift at 6.0 GHz, hop 6→4→6 and 6→4→5 GHz, preset
        error printed against the allowance
-     - Built in the logic: hop_tb's case (calibrate, drift 4 % at 6.0 GHz, hop 6→4→6 and
-       4→5 GHz) gives preset errors of 1.21, −0.15 and −0.75 codes (1.1, 0.3 and 1.0 MHz)
-       against the 62 MHz allowance, where scaled raw codes would give 39 codes. The model
-       logic bench is not built (*pending*, cocotb_bench).
+     - hop_tb (calibrate, drift 4 % at 6.0 GHz, hop 6→4→6 and 4→5 GHz) gives preset errors
+       of 1.21, −0.15 and −0.75 codes (1.1, 0.3 and 1.0 MHz) against the 62 MHz allowance,
+       where scaled raw codes would give 39 codes. The logic bench around the model (tt,
+       14.3 % drift at 6.0 GHz) prints presets of −21.6, −2.6, +0.1 and −10.5 MHz for
+       6→4→6 and 6→4→5 GHz against 62 MHz, every hop settled and locked.
    * - DR-17
      - Bands 4..59 of the tt plan cover a speed window of 1.48 while a PV step is about
        1.26. The first PV that fits can put 4.0 GHz at band 59 with 3.8 % of speed-up

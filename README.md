@@ -126,14 +126,16 @@ noise figures are estimates from simulated sensitivities and device noise. From
 | least closed-loop bandwidth over 4.0–6.0 GHz | 4.36 MHz | 4.36 MHz | 4.36 MHz | ≥ 2.8 MHz | bw_low |
 | greatest closed-loop bandwidth | 4.45 MHz | 4.45 MHz | 4.43 MHz | ≤ 5.2 MHz | bw_high |
 | greatest peaking | 1.66 dB | 1.67 dB | 1.65 dB | ≤ 2 dB | peaking |
-| slowest 10 % hop to within 200 ppm | 0.672 µs | 0.692 µs | 0.632 µs | ≤ 1 µs | hop |
+| slowest 10 % hop to within 200 ppm | 0.768 µs | 0.768 µs | 0.816 µs | ≤ 1 µs | hop |
 | integrated jitter at 6.0 GHz, 10 kHz–125 MHz (estimate) | 2.60 ps | 3.10 ps | 2.17 ps | ≤ 5 ps at ss | jitter |
 | worst fractional spur | −26.3 dBc | −26.9 dBc | −26.1 dBc | ≤ −40 dBc (stretch) | frac_spur |
 
 At ss the jitter estimate splits into 2.39 ps from the oscillator, 1.20 ps from the fine
 step, 1.45 ps from the FDC's quantisation after QNC with the comparators, 0.60 ps from
 the pump and 0.07 ps from the reference (doc/phase_noise_ss.png). Gain normalisation uses
-kp = 150000/KDCO and ki = 28000/KDCO (KDCO in kHz a code). The fractional spur, a stretch
+kp = 150000/KDCO and ki = 28000/KDCO (KDCO in kHz a code). The hop figures take every 10 % hop up and
+down with the preset 62 MHz off either way; the model's twin steps the band as the logic
+does, by re-centring in lock and by a restart one band over from a rail out of lock. The fractional spur, a stretch
 row, comes mostly from the fine code's quantisation and misses by some 14 dB.
 
 ### Closed loop
@@ -225,7 +227,7 @@ cores:
 | sacomp_offset | 2 min (20 seeds) |
 | oneshot | 9.5 to 10 min at ss and ff, about 20 min at tt with its windowed run |
 | cp, bias | about 5 min each, 1.5 min of it settling the bias |
-| model | 22.5 to 26.6 min |
+| model | 26.5 to 27.4 min |
 | loop | about 8 min of fits, then about 30 min at tt and ss for 330 ns (5 s a simulated ns); at ff, with gear at −40 °C, 6.5 min of fits and 58.5 min (10.7 s a simulated ns) |
 | logic | 2.8 min (cocotb on Icarus, the RTL around the loop model) |
 | lock10 | 2.4 min of fits, then 27 min for the two runs of 53.5 ns side by side at ss; at ff, with a 1.5 ps step, 5.3 min of fits and 35.6 min |
