@@ -688,6 +688,16 @@ async def hop(bus, plant, entry, n_to, case, nint_from, alpha_from, label):
         (before[-1][1] if before else None, after[0][1] if after else None)
 
 
+async def calibrate_table(bus, points, periods):
+    """Write one table entry for each N, calibrate them all in hop mode and wait for lock."""
+    for index, n in enumerate(points):
+        word, _, _ = n_word(n)
+        await bus.write(TABLE + 8 * index, word)
+    await bus.write(CALMASK, (1 << len(points)) - 1)
+    await bus.write(MODE, 0x3)
+    await bus.write(CMD, C_CAL)
+    return await wait_lock(bus, periods)
+
 @cocotb.test()
 async def hops_across_bands(dut):
     """Two 10 % hops up and two down, and the Nint timing of each."""
@@ -697,13 +707,7 @@ async def hops_across_bands(dut):
     points = (18.0, 18.0 * 1.1, 18.0 * 1.21)
     bus, plant = await start(dut)
     plant.twin_log = []
-    for index, n in enumerate(points):
-        word, _, _ = n_word(n)
-        await bus.write(TABLE + 8 * index, word)
-    await bus.write(CALMASK, 0b111)
-    await bus.write(MODE, 0x3)
-    await bus.write(CMD, C_CAL)
-    reached = await wait_lock(bus, 3 * CAL_PERIODS)
+    reached = await calibrate_table(bus, points, 3 * CAL_PERIODS)
     case.check(reached == S_LOCK, f"lock at entry 0 after calibration (state {reached})")
     entries = [await bus.entry(index) for index in range(3)]
     for index, words in enumerate(entries):
@@ -743,13 +747,7 @@ async def hop_after_drift(dut):
     points = (24.0, 16.0, 20.0)
     bus, plant = await start(dut)
     hot = -plant.dco.drift / (1 + plant.dco.drift)
-    for index, n in enumerate(points):
-        word, _, _ = n_word(n)
-        await bus.write(TABLE + 8 * index, word)
-    await bus.write(CALMASK, 0b111)
-    await bus.write(MODE, 0x3)
-    await bus.write(CMD, C_CAL)
-    reached = await wait_lock(bus, 3 * CAL_PERIODS)
+    reached = await calibrate_table(bus, points, 3 * CAL_PERIODS)
     case.check(reached == S_LOCK, f"lock at 6.0 GHz after the cold calibration (state {reached})")
     await settle_lock(bus, 128)
     ramp_periods = 20000
@@ -785,13 +783,7 @@ async def hop_preset_allowance(dut):
     points = (17.6, 16.0)
     bus, plant = await start(dut)
     plant.twin_log = []
-    for index, n in enumerate(points):
-        word, _, _ = n_word(n)
-        await bus.write(TABLE + 8 * index, word)
-    await bus.write(CALMASK, 0b11)
-    await bus.write(MODE, 0x3)
-    await bus.write(CMD, C_CAL)
-    reached = await wait_lock(bus, 2 * CAL_PERIODS)
+    reached = await calibrate_table(bus, points, 2 * CAL_PERIODS)
     case.check(reached == S_LOCK, f"lock at 4.4 GHz after calibration (state {reached})")
     await settle_lock(bus, 128)
     _, nint_from, alpha_from = n_word(points[0])
