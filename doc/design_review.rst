@@ -303,8 +303,10 @@ in ``signoff/pending`` where named.
        concurrent processes, and CI is planned at 45–60 minutes.
      - each bench prints its minutes; README records CI's time
      - Both runs start from the bias block's periodic steady state one reference period
-       before FDC-on, and the pair runs as two processes (lock10 at ss: 27 minutes for
-       both). CI's time is in the README.
+       before FDC-on, and the pair runs as two processes. The last clean-clone CI took
+       101.5 minutes on 8 cores, the settling run at ff (gear at −40 °C) being the longest
+       bench at 91.3 minutes, and stopped on the model bench's 40-minute limit at tt; that
+       limit is now 75 minutes (README).
    * - DR-19
      - The first cut's divider delay moves by tens of ps with the modulus, and D spans
        10..30 in lock. 30 ps is 0.18 cycles at 6 GHz against 54 ps of trail margin at

@@ -58,11 +58,11 @@ scaled by the corner, estimated wire loads), run with
 | comparator offset sigma, 20 seeds | 3.47 mV | 3.49 mV | 3.45 mV | ≤ 4 mV | sacomp_offset |
 | worst ADC threshold error | 1.95 mV | 2.00 mV | 2.00 mV | ≤ 4 mV | adc |
 | REF edge, 20–80 % | 11.5 ps | 17.5 ps | 7.8 ps | ≤ 20 ps | refbuf |
-| T_OC, worst over 4.0–6.0 GHz | 5.9995 | 6.0024 | 5.9983 | 5.99–6.01 periods | oneshot |
-| d1, DIV to CKADC | 141.3 ps | 130.3 ps | 142.6 ps | ≥ 30 ps | oneshot |
-| UP falling to CKADC rising | 98.6 ps | 69.9 ps | 111.7 ps | ≥ 30 ps | oneshot |
-| CKADC width less decision and latch time | 113.5 ps | 95.6 ps | 126.3 ps | ≥ 0 | oneshot |
-| DN start after the last comparator decision | 81.0 ps | 49.4 ps | 102.5 ps | ≥ 0 | oneshot |
+| T_OC, worst over 4.0–6.0 GHz | 5.9995 | 6.0017 | 5.9983 | 5.99–6.01 periods | oneshot |
+| d1, DIV to CKADC | 141.3 ps | 135.4 ps | 145.5 ps | ≥ 30 ps | oneshot |
+| UP falling to CKADC rising | 98.6 ps | 75.0 ps | 114.6 ps | ≥ 30 ps | oneshot |
+| CKADC width less decision and latch time | 113.5 ps | 95.7 ps | 126.3 ps | ≥ 0 | oneshot |
+| DN start after the last comparator decision | 81.0 ps | 49.5 ps | 102.6 ps | ≥ 0 | oneshot |
 | Icp error over VC 0.14–0.50 V | 6.0 % | 17.9 % | 3.8 % | ≤ 2 % (out of reach) | cp |
 | FDC gain k at ICP = 20, from the DN drop | 0.957 | 0.910 | 0.955 | 0.9–1.05 | bias |
 | FDC gain k at ICP = 24 | 0.934 | 0.852 | 0.939 | | bias |
@@ -238,12 +238,16 @@ why `loop` keeps the oscillator, buffer and divider behavioural and `lock10` car
 transistors, as the specification allows. The settling run prints its progress each
 minute (simulated ns and minutes left).
 
-A clean-clone run of `.ci/run` with an empty HOME on this machine's 8 cores took
-73.5 minutes (495 CPU minutes) and ended `SIGNOFF OPEN` with exit 0: 30 of the 41 rows
-passed and every other stands in `signoff/pending`. The block figures above match that run
-to the digits shown, except the pump's Icp error and the one-shot's tt figures, which are
-given as that run printed them after the bias and comparator changes. The settling run
-took 41 minutes at tt there (7.5 s a simulated ns), and lock10 at ff (1.5 ps step) was the longest bench.
+The last clean-clone run of `.ci/run`, with an empty HOME on this machine's 8 cores, ran
+on commit b756c39 and took 101.5 minutes. It ended `SIGNOFF FAIL` (exit 2) on one time-out:
+the model bench at tt had not finished after its 40 minutes while both closed-loop runs
+shared the cores (ss took 39.6 minutes there and ff 33.1), so bw_low, bw_high, peaking and
+hop had no value at tt. Every other failure stood in `signoff/pending`, and 31 of the 42
+rows passed. The model bench now has 75 minutes; its figures above are from its own
+`signoff sim` runs. The block, loop and lock10 figures above are those that CI run printed. There the
+settling run took 66.8, 64.0 and 91.3 minutes at tt, ss and ff with its fits (the ff
+ngspice run 79 of its 90 minutes, with gear at −40 °C), and lock10 58.0, 54.6 and 64.8
+minutes.
 
 ## Repository
 
