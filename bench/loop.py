@@ -3,13 +3,15 @@
 The settling run keeps every FDC block on transistors and puts the oscillator, its buffer
 and the divider into the logic's simulation as a stand-in fitted at the same corner,
 because the whole loop on transistors does not fit the run-time budget (README, "Run
-times"). lock10 runs every block on transistors, twice, with the step planted either way.
+times"). Both runs are pairs, with the step planted either way, and both close the
+product's loop: they write the fitted KDCO and the logic sets the gains.
 """
 
 import argparse
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -21,7 +23,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from bench import bias as bias_bench  # noqa: E402
 from bench import bias_start  # noqa: E402
+from bench import cp as cp_bench  # noqa: E402
 from bench import signoff_env  # noqa: E402
 from bench import dco as dco_bench  # noqa: E402
 from bench import fits  # noqa: E402
@@ -42,8 +46,10 @@ FIRST_REF_EDGE = 1e-9
 REF_EDGE_TIME = 20e-12
 START_CYCLES = 0
 STEP_EDGE = 2  # first reference edge that carries the planted step
-LOOP_CYCLES = 80  # reference edges after the step: about 16 to settle, then the 64-cycle window
+LOOP_CYCLES = 97  # reference edges after the step: about 33 to settle, then the 64-cycle window
 LOCK10_CYCLES = 10
+FIT_EDGES = agree.FIT_EDGES
+PARTNER_CYCLES = FIT_EDGES + 2  # the settling run's -100 ps partner stops after its fit window
 
 PRESET_MARGIN = 6
 # The stand-in's edges come from inside the logic's simulation. An output delay of at
@@ -68,10 +74,6 @@ LOCK10_MAX_STEP = {"warm": "2p", "cold": "1.5p"}
 # A run that has not finished by then fails; the sign-off entry allows 110 minutes in all.
 RUN_MINUTES = 90
 PROGRESS_SECONDS = 60  # the main job prints how far it has come this often
-
-# LOOP GAIN
-PROPORTIONAL_GAIN = 0.1  # phase correction per reference period, about 4 MHz bandwidth
-DAMPING = 0.8
 
 RTL = sorted((ROOT / "rtl").glob("*.sv"))  # every module; iverilog -s names the top
 # Blocks made of listed leaf cells; the sign-off netlist holds the leaves only.
@@ -185,14 +187,36 @@ def preset_code(codes, freqs, target):
     return int(round(np.interp(-target, [-f for f in freqs], codes)))
 
 
-def loop_gains(step_hz):
-    """kp (3 fraction bits) and ki (6 fraction bits) in fine codes per cycle of phase."""
-    per_code = step_hz * T_REF
-    integral = (PROPORTIONAL_GAIN / (2 * DAMPING)) ** 2
-    kp = round(8 * PROPORTIONAL_GAIN / per_code)
-    ki = round(64 * integral / per_code)
-    if not (0 < kp < 256 and 0 < ki < 256):
-        raise SystemExit(f"loop bench: gains out of range (kp {kp}, ki {ki}) for a fine step of {step_hz:.3g} Hz")
+def kdco_khz(step_hz):
+    """The fine step as an entry's KDCO word, kHz per LSB."""
+    kdco = round(step_hz / 1e3)
+    if not 0 < kdco < 65536:
+        raise SystemExit(f"loop bench: a fine step of {step_hz:.4g} Hz does not fit the KDCO word")
+    return kdco
+
+
+GAINS_LINE = re.compile(r"^(?:settle_top|loop_top): gains held kp (\d+) ki (\d+), entry word 0x([0-9a-fA-F]{4})", re.M)
+
+
+def held_gains(folder):
+    """kp and ki that the logic holds, from the line the wrapper writes to logic_gains.txt.
+
+    The wrapper writes them at the end of its register set-up, read from the sequencer's
+    outputs to the filter, with the entry's gain word read back over the bus; the two
+    must agree and the line must appear exactly once.
+    """
+    try:
+        text = (Path(folder) / "logic_gains.txt").read_text()
+    except OSError as error:
+        raise SystemExit(f"loop bench: the logic wrote no gains: {error}") from None
+    found = GAINS_LINE.findall(text)
+    if len(found) != 1:
+        raise SystemExit(f"loop bench: the logic printed its gains {len(found)} times, not once")
+    kp, ki, word = int(found[0][0]), int(found[0][1]), int(found[0][2], 16)
+    if word != (kp << 8 | ki):
+        raise SystemExit(f"loop bench: the logic holds kp {kp}, ki {ki} but the entry reads 0x{word:04x}")
+    if kp == 0 or ki == 0:
+        raise SystemExit(f"loop bench: the logic holds kp {kp}, ki {ki}: the loop would run open")
     return kp, ki
 
 
@@ -218,6 +242,24 @@ def divider_fit(header, netlist, workdir, vdd, f_clock):
 
 # LOGIC
 
+# START
+# The settling run starts this many fine codes off the fitted code (about 860 ppm at tt,
+# inside the hop allowance), so that the lock rows are met only by the loop's action.
+FINE_OFFSET = 3
+
+# CKDCO WINDOW
+# The stand-in passes CKDCO from WINDOW_BEFORE cycles ahead of each divider edge until
+# window_after(DIV_HIGH) edges after it. The one-shot's base stages must see EARLYB
+# return while the clock still runs, so the window closes no earlier than two edges
+# after DIV falls.
+WINDOW_BEFORE = 1
+STANDIN_EDGE_COUNT_LIMIT = 31  # the stand-in's count since the divider edge saturates here
+
+
+def window_after(div_high):
+    return div_high + 2
+
+
 def compile_logic(workdir, parameters):
     """The logic of the ten-cycle run for d_cosim on Icarus."""
     out = workdir / "loop_top.vvp"
@@ -231,11 +273,16 @@ def compile_settle(workdir, parameters, fit, divider_fit):
     """The logic with the behavioural oscillator and divider, one Icarus simulation, and their fit tables."""
     band, codes, freqs = fit
     delays, _fitted, high, extra, early = divider_fit
+    after = window_after(high)
+    if not high + 2 <= after < STANDIN_EDGE_COUNT_LIMIT:
+        raise SystemExit(f"loop bench: the CKDCO window of {after} edges does not outlast DIV's {high} high cycles "
+                         f"by two, or exceeds the stand-in's count")
     (workdir / "standin_dco.txt").write_text("".join(f"{c} {f:.6e}\n" for c, f in zip(codes, freqs)))
     (workdir / "standin_div.txt").write_text("".join(f"{d} {delay * 1e12:.4f}\n" for d, delay in delays.items()))
     out = workdir / "settle_top.vvp"
     parameters = parameters | {"DIV_HIGH": high, "RELEASE_EXTRA": extra, "EARLY_OFFSET": early * 1e12,
-                               "OUTPUT_DELAY": COSIM_DELAY * 1e12}
+                               "OUTPUT_DELAY": COSIM_DELAY * 1e12, "WINDOW_BEFORE": WINDOW_BEFORE,
+                               "WINDOW_AFTER": after}
     defines = [f"-Psettle_top.{key}={value}" for key, value in parameters.items()]
     sources = ([str(path) for path in RTL]
                + [str(ROOT / "bench/cosim" / name) for name in ("dco_div_model.sv", "settle_top.sv")])
@@ -376,7 +423,7 @@ def write_lock10_deck(workdir, vdd, header, netlist, logic_vvp, tstop, bias, ste
     return deck, probes, edges
 
 
-def write_settle_deck(workdir, vdd, header, netlist, logic_vvp, tstop, bias):
+def write_settle_deck(workdir, vdd, header, netlist, logic_vvp, tstop, bias, step_ps):
     """The settling run: the oscillator, its buffer and the divider are one behavioural stand-in.
 
     The stand-in runs inside the logic's simulation, so no 6 GHz node is analog. DIV
@@ -384,26 +431,27 @@ def write_settle_deck(workdir, vdd, header, netlist, logic_vvp, tstop, bias):
     bound for a transistor block, and CKDCO does so only for its first edges and around
     each divider edge, long enough for the one-shot's count.
     """
-    edges = reference_edges(int((tstop - FIRST_REF_EDGE) / T_REF) + 2)
+    edges = reference_edges(int((tstop - FIRST_REF_EDGE) / T_REF) + 2, step_ps)
     therm = nets("Q", 19)
     inverted = ["PRE", "ICP5", "ICP4", "ICP3", "ICP2", "ICP1", "ICP0", "DIV", "CKDCO", "EARLYB"]
     probes_out = ["FDC_ON", "CLAMP", "RSTN"]
+    lock_out = ["LOCK"]
     inputs = " ".join("d_" + q for q in reversed(therm))
     lines = [f"* aritileclock settling run at {os.environ.get('SIGNOFF_CORNER', 'tt')}",
              f'.include "{header}"', f'.include "{netlist}"', *PARENTS, *GATE, deck_options(header, settle=True), f"Vdd vdd 0 {vdd}",
              *reference_and_reset(edges, vdd),
              f"abridge_in [REF rstn_l {' '.join(reversed(therm))}] [d_ref d_rst {inputs}] bridge_in",
-             f"alogic [d_ref d_rst {inputs}] [{' '.join('o_' + n for n in inverted + probes_out)}] logic",
+             f"alogic [d_ref d_rst {inputs}] [{' '.join('o_' + n for n in lock_out + inverted + probes_out)}] logic",
              f'.model logic d_cosim simulation="ivlng" sim_args=["{logic_vvp}"] delay={COSIM_DELAY:.3e}',
-             f"abridge_out [{' '.join('o_' + n for n in inverted + probes_out)}] "
-             f"[{' '.join(['a_' + n for n in inverted] + probes_out)}] bridge_out"]
+             f"abridge_out [{' '.join('o_' + n for n in lock_out + inverted + probes_out)}] "
+             f"[{' '.join(lock_out + ['a_' + n for n in inverted] + probes_out)}] bridge_out"]
     lines += [f"Xi_{name} vdd 0 a_{name} {name} loop_gate" + (f" fins={TAP_FINS}" if name == "CKDCO" else "")
               for name in inverted]
-    lines += [f"Rp_{name} {name} 0 100k" for name in probes_out]
+    lines += [f"Rp_{name} {name} 0 100k" for name in lock_out + probes_out]
     lines += ["Cdivw DIV 0 {1f*wfac}", "Cckdcow CKDCO 0 {1f*wfac}", "Cearlybw EARLYB 0 {1f*wfac}",
               f"Xl_ckdco vdd 0 CKDCO ckdco_divider loop_gate fins={DIVIDER_INPUT_FINS}"]
     lines += fdc_blocks(therm)
-    probes = ["REF", "DIV", "CKDCO", "VC", "CKADC", "UP", "DN", "FDC_ON", "RSTN", "VRH", "VRL"]
+    probes = ["REF", "DIV", "CKDCO", "VC", "CKADC", "UP", "DN", "FDC_ON", "RSTN", "VRH", "VRL", "LOCK"]
     lines += transient(probes, tstop, f"{SETTLE_MAX_STEP:.3e}", bias)
     deck = workdir / "loop.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -412,7 +460,8 @@ def write_settle_deck(workdir, vdd, header, netlist, logic_vvp, tstop, bias):
 
 # MEASUREMENT
 
-def analyse(mode, workdir, probes, vdd, edges_planned):
+def analyse(mode, workdir, probes, vdd, edges_planned, judged=True):
+    """Figures of one run; judged is False for the settling run's partner, which stops after its fit window."""
     data = waves.load(workdir / "waves.txt", probes)
     t = data["time"]
     ref = waves.crossings(t, data["REF"], vdd / 2, "rise")
@@ -444,8 +493,15 @@ def analyse(mode, workdir, probes, vdd, edges_planned):
     phase = phase_error(ref, dco, step_cut)
     toc = loopmeas.pulse_cycles(t, data["DN"], vdd, dco, first)
     figures["toc_min_cycles"], figures["toc_max_cycles"] = float(np.min(toc)), float(np.max(toc))
-    if mode == "loop":
+    if mode == "loop" and judged:
         figures["freq_err_ppm"] = loopmeas.freq_err_ppm(ref, dco, N_TARGET, last=64)
+        windows = loopmeas.window_errors_ppm(ref, dco, N_TARGET, last=64, window=16)
+        for index, error in enumerate(windows):
+            figures[f"freq_err_16_{index}_ppm"] = error
+        figures["freq_err_16_ppm"] = max(abs(error) for error in windows)
+        step_edge = ref[ref >= step_cut][0]
+        figures["lock_rise_cycle"], figures["lock_held"] = loopmeas.lock_figures(t, data["LOCK"], vdd, ref, step_edge)
+    if mode == "loop":
         delta = (data["VRH"] - data["VRL"]) / 5
         figures["k_dn_drop"] = float(np.median(loopmeas.dn_drop_gain(t, data["VC"], data["CKADC"], data["DN"],
                                                                      delta, vdd, first)))
@@ -540,27 +596,71 @@ def first_trail_cycles(ref, dco, first):
     return float(np.interp(first, dco, index) - np.interp(before[-1], dco, index))
 
 
-def settling_agreement(phase, edges, kdco_hz, kp, ki, k, preset_error_hz, div_delay, first_trail=None):
-    """Settling time constant of the run's phase error against the model's on the same start and step.
+def pair_difference(late, early, step_cut, count=FIT_EDGES):
+    """(times, half the difference of the phase errors) over the first count reference edges from the step.
 
-    Both are the time from the first reference edge that carries the step until the
-    phase error falls to 1/e of its value there, less the mean of the last edges. The
-    model runs as many edges from the step as the run has, with its first divider edge
-    first_trail cycles after the reference edge, as measured in the run. An error that
-    never falls so far leaves the figure out, so the row agree fails.
+    late and early are the phase errors of the two runs stepped either way. They share
+    every reference edge before the step, so whatever else moves the phase (the FDC's
+    start, the preset's frequency error) cancels and the difference settles at 0.
     """
-    step_cut = edges[STEP_EDGE] - T_REF / 2
-    after = [(tn, p) for tn, p in phase if tn >= step_cut]
+    late = [(tn, p) for tn, p in late if tn >= step_cut][:count]
+    early = [(tn, p) for tn, p in early if tn >= step_cut][:count]
+    if len(late) < count or len(early) < count:
+        raise SystemExit(f"loop bench: {len(late)} and {len(early)} reference edges from the step, {count} needed")
+    times = np.array([tn for tn, _ in late])
+    if np.any(np.abs(times - np.array([tn for tn, _ in early])) > T_REF / 4):
+        raise SystemExit("loop bench: the two runs' reference edges do not pair")
+    return times, (np.array([p for _, p in late]) - np.array([p for _, p in early])) / 2
+
+
+def settling_agreement(times, half, kdco_hz, kp, ki, k, preset_error_hz, div_delay, first_trail, pump):
+    """Time constant of the pair's half difference against the model's pair on the same start and pump.
+
+    Both are fitted by agree.decay_fit over the same number of edges, with the settled
+    value 0. A fit that fails leaves the figures out, so the row agree fails.
+    """
     try:
-        measured = agree.phase_error_tau(*zip(*after))
-        modelled = agree.model_tau(NINT, ALPHA, kdco_hz, kp, ki, k, step_ps=STEP_PS,
-                                   preset_error_hz=preset_error_hz, div_delay=div_delay,
-                                   after=len(after), first_trail=first_trail)
+        tau, sigma = agree.decay_fit(times, half)
+        tau_model, sigma_model = agree.pair_tau(NINT, ALPHA, kdco_hz, kp, ki, k, step_ps=STEP_PS,
+                                                preset_error_hz=preset_error_hz, div_delay=div_delay,
+                                                after=len(times), first_trail=first_trail, pump=pump)
     except ValueError as error:
         print(f"loop bench: no settling time constant: {error}")
         return {}
-    return {"tau_ns": measured * 1e9, "tau_model_ns": modelled * 1e9,
-            "tau_err_pct": 100 * (measured - modelled) / modelled}
+    ratio = tau / tau_model
+    return {"tau_ns": tau * 1e9, "tau_sigma_ns": sigma * 1e9,
+            "tau_model_ns": tau_model * 1e9, "tau_model_sigma_ns": sigma_model * 1e9,
+            "tau_err_pct": 100 * (ratio - 1),
+            "tau_err_sigma_pct": 100 * ratio * math.hypot(sigma / tau, sigma_model / tau_model)}
+
+
+def pump_table(workdir, header, netlist, vdd, bias):
+    """Deck of the cp bench in its own folder: UP and DN over the VC levels at ICP = NINT."""
+    if cp_bench.CODE != NINT:
+        raise SystemExit(f"loop bench: the cp bench runs at ICP {cp_bench.CODE}, the loop at {NINT}")
+    folder = workdir / "pump"
+    folder.mkdir(exist_ok=True)
+    deck = folder / "cp.sp"
+    deck.write_text(cp_bench.deck_text(header, netlist, vdd, bias))
+    return deck
+
+
+def read_pump(folder, vdd):
+    try:
+        found = cp_bench.figures(bias_bench.read_waves(folder / "waves.txt"), vdd)
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"loop bench: pump run: {error}") from None
+    vc = np.array(cp_bench.LEVELS)
+    up = np.array([found[f"icp_up_ua_{round(level * 100):03d}"] for level in cp_bench.LEVELS]) * 1e-6
+    down = np.array([found[f"icp_dn_ua_{round(level * 100):03d}"] for level in cp_bench.LEVELS]) * 1e-6
+    return vc, up, down
+
+
+def run_concurrently(jobs):
+    """ngspice runs side by side, one process each; jobs are (deck, folder, progress or None). Their logs."""
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        return list(pool.map(lambda job: run_ngspice(job[0], job[1], RUN_MINUTES, progress=job[2]), jobs))
+
 
 
 def plot(workdir, mode, runs):
@@ -607,8 +707,8 @@ def run_lock10_pair(workdir, vdd, header, netlist, logic_vvp, tstop, bias, pv):
         folder.mkdir(exist_ok=True)
         runs.append((folder, *write_lock10_deck(folder, vdd, header, netlist, workdir / logic_vvp, tstop, bias,
                                                 step_ps, pv)))
-    with ThreadPoolExecutor(len(runs)) as pool:
-        list(pool.map(lambda run: run_ngspice(run[1], run[0], RUN_MINUTES), runs))
+    run_concurrently([(deck, folder, None) for folder, deck, _, _ in runs])
+    gains = held_pair_gains([folder for folder, *_ in runs])
 
     results = [analyse("lock10", folder, probes, vdd, edges) for folder, _, probes, edges in runs]
     step_cut = runs[0][3][STEP_EDGE] - T_REF / 2
@@ -630,7 +730,51 @@ def run_lock10_pair(workdir, vdd, header, netlist, logic_vvp, tstop, bias, pv):
     figures["correction_pct"] = loopmeas.paired_correction_pct(late[0], late[LOCK10_CYCLES],
                                                                early[0], early[LOCK10_CYCLES])
     figures["drift_cycles"] = loopmeas.paired_drift(late[0], late[LOCK10_CYCLES], early[0], early[LOCK10_CYCLES])
-    return figures, results
+    return figures, results, gains
+
+
+def held_pair_gains(folders):
+    gains = {held_gains(folder) for folder in folders}
+    if len(gains) != 1:
+        raise SystemExit(f"loop bench: the two runs hold different gains {sorted(gains)}")
+    return gains.pop()
+
+
+def run_settle_pair(workdir, vdd, header, netlist, parameters, fit, divider, bias, cycles):
+    """The settling run, +100 ps, beside its -100 ps partner, which stops at the end of the fit window.
+
+    The cp bench's deck runs beside them for the model's pump. Only the + run prints its progress.
+    """
+    runs = []
+    for name, step_ps, count in (("late", STEP_PS, cycles), ("early", -STEP_PS, min(cycles, PARTNER_CYCLES))):
+        folder = workdir / name
+        folder.mkdir(exist_ok=True)
+        stop = stop_time(count)
+        logic_vvp = compile_settle(folder, parameters, fit, divider)
+        deck, probes, edges = write_settle_deck(folder, vdd, header, netlist, logic_vvp, stop, bias, step_ps)
+        runs.append((folder, deck, probes, edges, stop))
+    pump_deck = pump_table(workdir, header, netlist, vdd, bias)
+    (late_folder, late_deck, _, _, late_stop), (early_folder, early_deck, _, _, _) = runs
+    run_concurrently([(late_deck, late_folder, (late_folder / "dco_edges.txt", late_stop)),
+                      (early_deck, early_folder, None), (pump_deck, pump_deck.parent, None)])
+    gains = held_pair_gains([late_folder, early_folder])
+    results = [analyse("loop", folder, probes, vdd, edges, judged=judged)
+               for (folder, _, probes, edges, _), judged in zip(runs, (True, False))]
+    return results, runs, gains, read_pump(pump_deck.parent, vdd)
+
+
+def stop_time(cycles):
+    return FIRST_REF_EDGE + (STEP_EDGE + cycles) * T_REF + 0.5e-9
+
+
+def fine_offset(fitted):
+    """The settling run's start, FINE_OFFSET codes from the fitted code towards the middle of the bank."""
+    return FINE_OFFSET if fitted <= 32 else -FINE_OFFSET
+
+
+def cpu_minutes():
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 def main():
@@ -645,52 +789,70 @@ def main():
     pv, band, codes, freqs = fit_oscillator(header, netlist, workdir, target)
     divider = divider_fit(header, netlist, workdir, vdd, target) if args.mode == "loop" else None
     step = (freqs[1] - freqs[3]) / (codes[3] - codes[1])
-    kp, ki = loop_gains(step)
-    fine = preset_code(codes, freqs, target)
+    kdco = kdco_khz(step)
+    fitted = preset_code(codes, freqs, target)
+    fine = fitted + (fine_offset(fitted) if args.mode == "loop" else 0)
     print(f"fit_pv = {pv}")
     print(f"fit_band = {band}")
-    print(f"fit_fine_preset = {fine}")
+    print(f"fit_fine_preset = {fitted}")
+    print(f"fine_start = {fine}")
     print(f"fit_step_mhz = {step / 1e6:.4f}")
-    print(f"kp_code = {kp}")
-    print(f"ki_code = {ki}")
+    print(f"kdco_khz = {kdco}")
     if divider:
         for modulus, delay in divider[1].items():
             print(f"fit_div_delay_d{modulus}_ps = {delay * 1e12:.2f}")
         print(f"fit_early_offset_ps = {divider[4] * 1e12:.2f}")
         print(f"fit_div_high_cycles = {divider[2]}")
         print(f"fit_release_cycles = {divider[3]}")
+        print(f"window_after_edges = {window_after(divider[2])}")
     # the bias has no DC operating point: the loop starts at its periodic steady state
     bias = bias_start.settle(header, netlist, workdir, vdd, NINT, ladder="xadc")
     print(f"fit_vmid_v = {bias['vmid']:.4f}")
     fit_seconds = time.time() - began
-    parameters = {"NINT": NINT, "ALPHA": round(ALPHA * 256), "KP": kp, "KI": ki, "BAND": band, "FINE": fine,
+    parameters = {"NINT": NINT, "ALPHA": round(ALPHA * 256), "KDCO": kdco, "BAND": band, "FINE": fine,
                   "QNC": 1, "START_CYCLES": START_CYCLES}
     cycles = args.cycles or (LOOP_CYCLES if args.mode == "loop" else LOCK10_CYCLES + 1)
-    tstop = FIRST_REF_EDGE + (STEP_EDGE + cycles) * T_REF + 0.5e-9
+    tstop = stop_time(cycles)
     began_run = time.time()
     if args.mode == "loop":
-        logic_vvp = compile_settle(workdir, parameters, (band, codes, freqs), divider)
-        deck, probes, edges = write_settle_deck(workdir, vdd, header, netlist, logic_vvp, tstop, bias)
-        run_ngspice(deck, workdir, RUN_MINUTES, progress=(workdir / "dco_edges.txt", tstop))
+        results, runs, (kp, ki), (vc, up, down) = run_settle_pair(workdir, vdd, header, netlist, parameters,
+                                                                  (band, codes, freqs), divider, bias, cycles)
         run_seconds = time.time() - began_run
-        figures, *traces = analyse(args.mode, workdir, probes, vdd, edges)
-        plot(workdir, args.mode, [traces])
-        preset_error = float(np.interp(fine, codes, freqs)) - target
-        _data, ref, div, dco, phase, t_on = traces
+        (figures, *late), (partner, *early) = results
+        plot(workdir, args.mode, [late, early])
+        for name in ("min_trail_ps", "vc_min_v", "toc_min_cycles"):
+            figures[name] = min(figures[name], partner[name])
+        for name in ("vc_max_v", "toc_max_cycles"):
+            figures[name] = max(figures[name], partner[name])
+        figures["slips"] += partner["slips"]
+        data, ref, div, dco, phase, t_on = late
         figures["first_trail_cycles"] = first_trail_cycles(ref, dco, first_fdc_edge(div, t_on))
-        figures |= settling_agreement(phase, edges, step, kp, ki, figures["k_dn_drop"], preset_error,
-                                      divider[0][NINT], figures["first_trail_cycles"])
+        _data, ref_b, div_b, dco_b, phase_b, t_on_b = early
+        figures["partner_first_trail_cycles"] = first_trail_cycles(ref_b, dco_b, first_fdc_edge(div_b, t_on_b))
+        settled = data["time"] > t_on
+        delta = float(np.median((data["VRH"] - data["VRL"])[settled])) / 5
+        v_low = float(np.median(data["VRL"][settled]))
+        pump = agree.measured_pump(vc, up, down, figures["k_dn_drop"], target, delta, v_low)
+        centre = v_low + 2.5 * delta
+        figures["pump_mismatch_pct"] = 100 * (np.interp(centre, vc, up) / np.interp(centre, vc, down) - 1)
+        times, half = pair_difference(phase, phase_b, runs[0][3][STEP_EDGE] - T_REF / 2)
+        preset_error = float(np.interp(fine, codes, freqs)) - target
+        figures |= settling_agreement(times, half, step, kp, ki, figures["k_dn_drop"], preset_error,
+                                      divider[0][NINT], figures["first_trail_cycles"], pump)
     else:
         logic_vvp = compile_logic(workdir, parameters)
-        figures, results = run_lock10_pair(workdir, vdd, header, netlist, logic_vvp, tstop, bias, pv)
+        figures, results, (kp, ki) = run_lock10_pair(workdir, vdd, header, netlist, logic_vvp, tstop, bias, pv)
         run_seconds = time.time() - began_run
         plot(workdir, args.mode, [traces for _figures, *traces in results])
-    simulated_ns = (tstop - 0.0) * 1e9
+    print(f"kp_held = {kp}")
+    print(f"ki_held = {ki}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"fit_seconds = {fit_seconds:.1f}")
     print(f"run_seconds = {run_seconds:.1f}")
-    print(f"run_seconds_per_ns = {run_seconds / simulated_ns:.2f}")
+    print(f"run_seconds_per_ns = {run_seconds / (tstop * 1e9):.2f}")
+    print(f"bench_minutes = {(time.time() - began) / 60:.1f}")
+    print(f"cpu_minutes = {cpu_minutes():.1f}")
 
 
 if __name__ == "__main__":

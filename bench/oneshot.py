@@ -13,6 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from bench import loop as settling  # noqa: E402
 from bench.post import waves  # noqa: E402
 
 # The sign-off netlist holds the leaf cells only, so the parents are included.
@@ -51,17 +52,13 @@ OVERDRIVES = [10e-3, -10e-3, 1e-3, -1e-3, 1e-3, -1e-3]
 COMPARATOR = "xadc.xcomparator9"
 
 # CKDCO WINDOW
-# As bench/cosim/dco_div_model.sv with WINDOW_BEFORE = 1 and WINDOW_AFTER = 10: the
-# window opens in the low phase before the edge that ends a divider period (E0) and
-# closes after E10. The stand-in's EARLYB is low for four cycles, but atc_div holds it
-# low for the whole base count (up to 15 cycles here), so the window also stays open
-# until two edges after EARLYB rises. Otherwise the base-detect flops keep a stale state
-# into the next window and CKADC rises 3.7 ps later at 6 GHz.
+# The settling run's own window (bench/loop.py): it opens in the low phase before the
+# edge that ends a divider period (E0) and passes edges up to settling.window_after(H)
+# after it, where H is DIV's high time. atc_div holds DIV high for the base count of the
+# period that the edge starts, so H is that base here.
 # The one-shot has no reset of its own. In the product CKDCO runs from the oscillator's
 # start, while the divider is held, and that clears the one-shot within eight cycles, so
 # the windowed run also passes the first START_CYCLES cycles.
-WINDOW_AFTER = 10
-EARLY_EDGES = 2
 START_CYCLES = 10
 
 
@@ -142,20 +139,22 @@ def window_indices(rises, edges):
     return [int(k) for k in indices]
 
 
-def window_cycles(rises, windows, start=START_CYCLES, after=WINDOW_AFTER):
+def window_cycles(rises, windows, start=START_CYCLES):
     """Source cycles that reach the one-shot in the windowed run.
 
-    windows holds (E0, EARLYB rise) times for each divider edge; a missing rise (nan)
-    leaves the window at E0 to E10.
+    windows holds (E0 time, DIV high cycles) for each divider edge.
     """
     opened = set(range(start))
     launches = window_indices(rises, [launch for launch, _ in windows])
-    for k, (_, early_rise) in zip(launches, windows):
-        last = k + after
-        if np.isfinite(early_rise):
-            last = max(last, window_indices(rises, [early_rise])[0] + EARLY_EDGES)
-        opened.update(range(k, last + 1))
+    for k, (_, high) in zip(launches, windows):
+        opened.update(range(k, k + settling.window_after(high) + 1))
     return opened
+
+
+def div_high_cycles(count):
+    """DIV's high time after each of the first count divider edges: the base of the period it starts."""
+    bases = [base for base, _, _ in PERIODS[1:]]
+    return [bases[min(n, len(bases) - 1)] for n in range(count)]
 
 
 def clock_driver(name, points, net):
@@ -172,7 +171,7 @@ def code_driver(name, changes, vdd, net):
 
 
 def write_deck(path, header, netlist, vdd, window_edges=None):
-    """Write the deck; window_edges, if given, are (E0, EARLYB rise) times at the one-shot."""
+    """Write the deck; window_edges, if given, are (E0 time at the one-shot, DIV high cycles)."""
     cycle_periods, launch, changes = cycle_plan()
     start = 0.3e-9
     rises = rising_edges(cycle_periods, start)
@@ -476,7 +475,8 @@ def main(argv=None):
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     if os.environ.get("SIGNOFF_CORNER", "tt") == arguments.window_at:
-        windowed, windowed_events = run(workdir, header, netlist, vdd, [(e.launch, e.early_rise) for e in events])
+        windows = list(zip([e.launch for e in events], div_high_cycles(len(events))))
+        windowed, windowed_events = run(workdir, header, netlist, vdd, windows)
         for key, value in windowed.items():
             print(f"window_{key} = {value:.6g}")
         try:

@@ -12,21 +12,23 @@ module settle_tb;
     localparam real RELEASE_PS = 1000.0;
     localparam real FDC_ON_PS  = 6107.223;
     localparam real EARLY_OFFSET = -6.0;  // EARLYB falls this far from DIV's rise
-    real div_edge_ps[PERIODS] = '{6107.223, 10094.767, 13664.639, 17377.083, 21417.545, 25262.699,
-                                  28722.237, 32377.083, 36417.545, 40262.699, 44108.852, 47568.391};
+    // From the third edge on the edges follow the loop gains: these are the wrapper's own
+    // with the gains that atc_gainnorm gives for KDCO = 1440 kHz (kp 104, ki 19).
+    real div_edge_ps[PERIODS] = '{6107.223, 10094.767, 13663.922, 17372.187, 21412.649, 25257.803,
+                                  28717.341, 32372.187, 36412.649, 40257.803, 44103.956, 47563.495};
     int  counts[PERIODS] = '{20, 20, 18, 19, 21, 20, 18, 19, 21, 20, 20, 18};
 
     logic        clk_ref = 1'b0, rst_n = 1'b0;
     logic [18:0] therm = 19'h003ff;
     logic [20:0] din;
-    logic [12:0] dout;
+    logic [13:0] dout;
 
     int passed = 0;
     int failed = 0;
 
     assign din = {clk_ref, rst_n, therm};
 
-    settle_top #(.NINT(20), .ALPHA(32), .KP(100), .KI(32), .BAND(32), .FINE(30), .QNC(1),
+    settle_top #(.NINT(20), .ALPHA(32), .BAND(32), .FINE(30), .QNC(1),
                  .START_CYCLES(0), .DIV_HIGH(4), .RELEASE_EXTRA(6), .EARLY_OFFSET(EARLY_OFFSET),
                  .OUTPUT_DELAY(0.0)) top (
         .din(din), .dout(dout)
@@ -35,6 +37,7 @@ module settle_tb;
     defparam top.standin.FIT_FILE   = "../tests/cases/standin_dco.txt";
     defparam top.standin.DELAY_FILE = "../tests/cases/standin_div.txt";
     defparam top.standin.EDGE_FILE  = "../build/tb/settle_edges.txt";
+    defparam top.GAINS_FILE         = "../build/tb/settle_gains.txt";
 
     // REFERENCE AND RESET AS IN THE DECK
     initial begin
@@ -104,6 +107,7 @@ module settle_tb;
 
         check(near(t_release, RELEASE_PS), "divider released on the first reference edge");
         check(near(t_fdc_on, FDC_ON_PS) && near(t_pre_low, FDC_ON_PS), "FDC on and PRE low at the first divider edge");
+        check(top.dut.kp == 8'd104 && top.dut.ki == 8'd19, "gains from KDCO through atc_gainnorm");
         check(div_rise.size() >= PERIODS, "divider edges");
         for (int k = 0; k < PERIODS && k < div_rise.size(); k++) begin
             check(near(div_rise[k], div_edge_ps[k]), $sformatf("divider edge %0d", k));

@@ -16,7 +16,8 @@ module standin_tb;
         .FIT_FILE("../tests/cases/standin_dco.txt"),
         .DELAY_FILE("../tests/cases/standin_div.txt"),
         .EDGE_FILE("../build/tb/standin_edges.txt"),
-        .EARLY_OFFSET(-7.5)
+        .EARLY_OFFSET(-7.5),
+        .DIV_HIGH(11)  // the transistor divider's, as in the settling run
     ) dut (.*);
 
     task automatic check(input bit ok, input string what);
@@ -89,15 +90,20 @@ module standin_tb;
                 if (d < 0) d = -d;
                 if (d < nearest) nearest = d;
             end
-            check(nearest <= 11, $sformatf("CKDCO edge %0d at %0t far from any divider edge (%0d)", k, ck_rise[k], nearest));
+            check(nearest <= 13, $sformatf("CKDCO edge %0d at %0t far from any divider edge (%0d)", k, ck_rise[k], nearest));
         end
-        // and every edge from the one that ends a period to ten after it
+        // and every edge from the one that ends a period to DIV_HIGH + 2 after it, so the
+        // window outlasts DIV's high time of 11 cycles
         for (int k = 1; k < div_rise.size() - 1; k++) begin
             n = 0;
             foreach (ck_rise[j])
-                if (ck_rise[j] > div_rise[k] - period && ck_rise[j] < div_rise[k] + 10.0 * period) n++;
-            check(n == 11, $sformatf("CKDCO edges around divider edge %0d: %0d", k, n));
+                if (ck_rise[j] > div_rise[k] - period && ck_rise[j] < div_rise[k] + 13.0 * period) n++;
+            check(n == 14, $sformatf("CKDCO edges around divider edge %0d: %0d", k, n));
         end
+        foreach (div_fall[k])
+            if (k < div_rise.size())
+                check(div_fall[k] - div_rise[k] > 11.0 * period - 0.01 && div_fall[k] - div_rise[k] < 11.0 * period + 0.01,
+                      $sformatf("DIV high for 11 cycles after edge %0d", k));
 
         // 64 units: 4.8 GHz
         ft = '1;

@@ -99,25 +99,135 @@ def test_minutes_left_scales_with_what_remains():
     assert loop.minutes_left(600.0, 0.0, 330e-9) == float("inf")
 
 
-def _decaying_phase(tau):
-    edges = loop.reference_edges(100)
-    start = edges[loop.STEP_EDGE - 1]
-    return edges, [(tn, 0.0 if tn < edges[loop.STEP_EDGE] - 1e-12 else 0.5 * np.exp(-(tn - edges[loop.STEP_EDGE]) / tau))
-                   for tn in edges if tn >= start]
+def _pair(tau, count=40):
+    """Phase errors of a +100 ps and a -100 ps run that share a drift, from the edge before the step."""
+    late, early = loop.reference_edges(count, 100.0), loop.reference_edges(count, -100.0)
+    step = 0.503
+
+    def phase(edges, sign):
+        out = []
+        for n, tn in enumerate(edges[loop.STEP_EDGE - 1:]):
+            drift = 0.01 * n
+            out.append((tn, drift + (sign * step * np.exp(-(n - 1) * loop.T_REF / tau) if n else 0.0)))
+        return out
+
+    return late, phase(late, 1), phase(early, -1)
 
 
-def test_settling_agreement_measures_the_run_and_the_model():
-    edges, phase = _decaying_phase(30e-9)
-    figures = loop.settling_agreement(phase, edges, 1.64e6, 122, 38, 0.95, 0.0, 100e-12)
-    assert figures["tau_ns"] == pytest.approx(30.0, rel=0.02)
-    assert figures["tau_model_ns"] > 0
+def test_pair_difference_cancels_what_moves_both_runs():
+    edges, late, early = _pair(30e-9)
+    times, half = loop.pair_difference(late, early, edges[loop.STEP_EDGE] - loop.T_REF / 2)
+    assert len(times) == loop.FIT_EDGES
+    assert half[0] == pytest.approx(0.503)
+    assert half == pytest.approx(0.503 * np.exp(-np.arange(loop.FIT_EDGES) * loop.T_REF / 30e-9), abs=1e-12)
+
+
+def test_pair_difference_takes_the_late_run_first():
+    edges, late, early = _pair(30e-9)
+    _, half = loop.pair_difference(early, late, edges[loop.STEP_EDGE] - loop.T_REF / 2)
+    assert half[0] == pytest.approx(-0.503)
+
+
+def test_pair_difference_fails_on_a_short_partner():
+    edges, late, early = _pair(30e-9)
+    with pytest.raises(SystemExit):
+        loop.pair_difference(late, early[:loop.FIT_EDGES - 2], edges[loop.STEP_EDGE] - loop.T_REF / 2)
+
+
+def test_settling_agreement_fits_the_run_and_the_model():
+    edges, late, early = _pair(30e-9)
+    times, half = loop.pair_difference(late, early, edges[loop.STEP_EDGE] - loop.T_REF / 2)
+    figures = loop.settling_agreement(times, half, 1.44e6, 104, 19, 0.95, -4e6, 100e-12, 6.0, None)
+    assert figures["tau_ns"] == pytest.approx(30.0, rel=1e-3)
+    assert figures["tau_sigma_ns"] < 0.01
+    assert figures["tau_model_ns"] > 0 and figures["tau_model_sigma_ns"] > 0
     assert figures["tau_err_pct"] == pytest.approx(100 * (figures["tau_ns"] / figures["tau_model_ns"] - 1))
+    assert figures["tau_err_sigma_pct"] > 0
 
 
 def test_settling_agreement_leaves_the_figure_out_when_the_error_never_settles():
-    edges, phase = _decaying_phase(30e-9)
-    phase = [(tn, 0.5 if tn >= edges[loop.STEP_EDGE] - 1e-12 else 0.0) for tn, _ in phase]
-    assert loop.settling_agreement(phase, edges, 1.64e6, 122, 38, 0.95, 0.0, 100e-12) == {}
+    times = np.arange(loop.FIT_EDGES) * loop.T_REF
+    assert loop.settling_agreement(times, 0.5 + 0.01 * np.arange(loop.FIT_EDGES), 1.44e6, 104, 19, 0.95, 0.0,
+                                   100e-12, 6.0, None) == {}
+
+
+# PRODUCT'S GAINS
+
+def _gains_file(tmp_path, text):
+    (tmp_path / "logic_gains.txt").write_text(text)
+    return tmp_path
+
+
+def test_held_gains_read_the_logic_s_line(tmp_path):
+    folder = _gains_file(tmp_path, "settle_top: gains held kp 104 ki 19, entry word 0x6813, KDCO 1442 kHz\n")
+    assert loop.held_gains(folder) == (104, 19)
+
+
+@pytest.mark.parametrize("text", [
+    "",                                                                           # no line
+    "settle_top: gains held kp 104 ki 19, entry word 0x1368, KDCO 1442 kHz\n",    # entry disagrees (swapped)
+    "loop_top: gains held kp 0 ki 0, entry word 0x0000, KDCO 1442 kHz\n",        # loop open
+    "loop_top: gains held kp 104 ki 19, entry word 0x6813, KDCO 1442 kHz\n" * 2,  # twice
+    "loop_top: gains held kp x ki 19, entry word 0x6813\n",                      # garbled
+])
+def test_held_gains_refuse_a_missing_garbled_or_open_loop_line(tmp_path, text):
+    with pytest.raises(SystemExit):
+        loop.held_gains(_gains_file(tmp_path, text))
+
+
+def test_held_gains_fail_without_the_file(tmp_path):
+    with pytest.raises(SystemExit):
+        loop.held_gains(tmp_path)
+
+
+def test_pair_gains_must_agree(tmp_path):
+    late, early = tmp_path / "late", tmp_path / "early"
+    late.mkdir()
+    early.mkdir()
+    _gains_file(late, "loop_top: gains held kp 104 ki 19, entry word 0x6813, KDCO 1442 kHz\n")
+    _gains_file(early, "loop_top: gains held kp 104 ki 19, entry word 0x6813, KDCO 1442 kHz\n")
+    assert loop.held_pair_gains([late, early]) == (104, 19)
+    _gains_file(early, "loop_top: gains held kp 105 ki 19, entry word 0x6913, KDCO 1430 kHz\n")
+    with pytest.raises(SystemExit):
+        loop.held_pair_gains([late, early])
+
+
+def test_kdco_word_is_the_fine_step_in_khz():
+    assert loop.kdco_khz(1.4424e6) == 1442
+    assert loop.kdco_khz(2.8e6) == 2800
+    with pytest.raises(SystemExit):
+        loop.kdco_khz(0.0)
+    with pytest.raises(SystemExit):
+        loop.kdco_khz(70e6)
+
+
+def test_no_bench_constant_sets_a_gain():
+    for name in ("PROPORTIONAL_GAIN", "DAMPING", "loop_gains"):
+        assert not hasattr(loop, name)
+
+
+# START AND WINDOW
+
+def test_fine_start_is_three_codes_off_towards_the_middle():
+    assert loop.fine_offset(20) == 3
+    assert loop.fine_offset(44) == -3
+    assert loop.fine_offset(32) == 3
+
+
+def test_window_outlasts_div_high_by_two_edges():
+    assert loop.window_after(11) == 13
+    assert loop.window_after(4) == 6
+
+
+def test_settling_logic_compiles_with_the_window_and_refuses_a_short_one(tmp_path, monkeypatch):
+    fit = (32, [0, 16, 32, 48, 64], [5.08e9, 5.06e9, 5.03e9, 5.0e9, 4.98e9])
+    divider = ({d: 100e-12 for d in loop.STANDIN_MODULI}, {20: 100e-12}, 11, 6, -6e-12)
+    parameters = {"NINT": 20, "ALPHA": 32, "KDCO": 1442, "BAND": 32, "FINE": 33, "QNC": 1, "START_CYCLES": 0}
+    name = loop.compile_settle(tmp_path, parameters, fit, divider)
+    assert (tmp_path / name).exists()
+    monkeypatch.setattr(loop, "window_after", lambda high: high + 1)
+    with pytest.raises(SystemExit):
+        loop.compile_settle(tmp_path, parameters, fit, divider)
 
 
 def test_cold_decks_take_the_shunt(tmp_path):
@@ -165,12 +275,3 @@ def test_first_trail_fails_without_edges_around_it():
         loop.first_trail_cycles(np.array([1.0e-9]), dco, 50e-9)   # past the last oscillator edge
     with pytest.raises(SystemExit):
         loop.first_trail_cycles(np.array([1.0e-9]), np.array([]), 2e-9)
-
-
-def test_settling_agreement_runs_the_model_over_the_run_s_edges():
-    edges, phase = _decaying_phase(30e-9)
-    whole = loop.settling_agreement(phase, edges, 1.64e6, 122, 38, 0.95, 0.0, 100e-12)
-    shorter = loop.settling_agreement(phase[:60], edges, 1.64e6, 122, 38, 0.95, 0.0, 100e-12)
-    assert whole["tau_ns"] == pytest.approx(30.0, rel=0.02)
-    assert shorter["tau_ns"] == pytest.approx(30.0, rel=0.05)
-    assert whole["tau_model_ns"] > 0 and shorter["tau_model_ns"] > 0

@@ -264,6 +264,100 @@ def test_freq_err_no_dco_edge_in_window():
         freq_err_ppm(ref, np.array([0.1e-9, 0.2e-9, 0.3e-9]), N)
 
 
+def _swinging_train(errors_ppm, ref):
+    """Oscillator edges whose frequency error is errors_ppm[k] over reference cycles 16 k .. 16 k + 15 of ref."""
+    errors = [errors_ppm[min(n // 16, len(errors_ppm) - 1)] for n in range(len(ref) - 1)]
+    phase = np.concatenate([[0.0], np.cumsum(N * (1 + np.array(errors) * 1e-6))])
+    # one more period past the last reference edge, as the bench's runs have
+    phase = np.append(phase, phase[-1] + N)
+    return np.interp(np.arange(np.floor(phase[-1])), phase, np.append(ref, ref[-1] + T_REF))
+
+
+def test_window_errors_show_a_swing_that_the_mean_hides():
+    ref = 1e-9 + T_REF * np.arange(65)
+    dco = _swinging_train([280.0, -158.0, -114.0, -89.0], ref)
+    windows = loopmeas.window_errors_ppm(ref, dco, N)
+    assert windows == pytest.approx([280.0, -158.0, -114.0, -89.0], abs=2.0)
+    assert freq_err_ppm(ref, dco, N) == pytest.approx(np.mean(windows), abs=0.5)
+    assert loopmeas.worst_window_ppm(ref, dco, N) == pytest.approx(280.0, abs=2.0)
+
+
+def test_worst_window_takes_the_largest_magnitude_in_either_order():
+    ref = 1e-9 + T_REF * np.arange(65)
+    one = loopmeas.worst_window_ppm(ref, _swinging_train([-300.0, 100.0, 100.0, 100.0], ref), N)
+    other = loopmeas.worst_window_ppm(ref, _swinging_train([100.0, 100.0, 100.0, -300.0], ref), N)
+    assert one == pytest.approx(300.0, abs=2.0)
+    assert other == pytest.approx(300.0, abs=2.0)
+
+
+def test_window_errors_take_the_last_cycles_only():
+    ref = 1e-9 + T_REF * np.arange(81)
+    dco = _swinging_train([600.0, 10.0, 20.0, 30.0, 40.0], ref)
+    assert loopmeas.window_errors_ppm(ref, dco, N) == pytest.approx([10.0, 20.0, 30.0, 40.0], abs=2.0)
+
+
+@pytest.mark.parametrize("count, last, window", [(64, 64, 16), (65, 64, 15), (65, 64, 0)])
+def test_window_errors_refuse_short_or_uneven_windows(count, last, window):
+    ref = 1e-9 + T_REF * np.arange(count)
+    with pytest.raises(ValueError):
+        loopmeas.window_errors_ppm(ref, dco_train(0.0), N, last=last, window=window)
+
+
+def test_window_errors_fail_when_the_oscillator_stops_early():
+    ref = 1e-9 + T_REF * np.arange(65)
+    dco = dco_train(0.0)
+    with pytest.raises(ValueError):
+        loopmeas.window_errors_ppm(ref, dco[dco < ref[40]], N)
+
+
+# LOCK
+
+def _lock_wave(rise=None, fall=None):
+    t = np.linspace(0, 400e-9, 40001)
+    wave = np.zeros_like(t)
+    if rise is not None:
+        wave[t >= rise] = VDD
+    if fall is not None:
+        wave[t >= fall] = 0.0
+    return t, wave
+
+
+def test_lock_rise_counts_reference_cycles_from_the_first_edge():
+    ref = 9e-9 + T_REF * np.arange(97)
+    t, wave = _lock_wave(rise=ref[70] + 60e-12)
+    assert loopmeas.lock_figures(t, wave, VDD, ref, ref[0]) == (70, 1)
+    assert loopmeas.lock_figures(t, wave, VDD, ref, ref[5]) == (65, 1)
+
+
+def test_lock_that_falls_again_is_not_held():
+    ref = 9e-9 + T_REF * np.arange(97)
+    t, wave = _lock_wave(rise=ref[70] + 60e-12, fall=ref[80] + 60e-12)
+    assert loopmeas.lock_figures(t, wave, VDD, ref, ref[0]) == (70, 0)
+
+
+def test_lock_that_never_rises():
+    ref = 9e-9 + T_REF * np.arange(97)
+    t, wave = _lock_wave()
+    assert loopmeas.lock_figures(t, wave, VDD, ref, ref[0]) == (-1, 0)
+
+
+def test_lock_high_before_the_first_counted_edge_fails():
+    ref = 9e-9 + T_REF * np.arange(97)
+    t, wave = _lock_wave(rise=5e-9)
+    with pytest.raises(ValueError):
+        loopmeas.lock_figures(t, wave, VDD, ref, ref[0])
+
+
+def test_lock_garbled_wave_fails():
+    ref = 9e-9 + T_REF * np.arange(97)
+    t, wave = _lock_wave(rise=ref[70])
+    with pytest.raises(ValueError):
+        loopmeas.lock_figures(t, wave[:-1], VDD, ref, ref[0])
+    wave[100] = np.nan
+    with pytest.raises(ValueError):
+        loopmeas.lock_figures(t, wave, VDD, ref, ref[0])
+
+
 def test_cycle_phase_interpolates():
     edges = np.array([0.0, 1.0, 3.0])
     assert np.allclose(cycle_phase(edges, [-0.5, 0.5, 2.0, 4.0]), [-0.5, 0.5, 1.5, 2.5])

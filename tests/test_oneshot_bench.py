@@ -3,7 +3,7 @@ import dataclasses
 import numpy as np
 import pytest
 
-from bench import oneshot
+from bench import loop, oneshot
 
 VDD = 0.7
 PERIOD = 200e-12
@@ -181,14 +181,20 @@ def test_code_changes_fall_inside_the_base():
             assert 1 / cycle_periods[cycle] == pytest.approx(f)
 
 
-def test_window_stays_open_until_earlyb_returns():
+def test_window_is_the_settling_run_s_own():
+    # DIV high 11 cycles: the window passes E0 to E13, as the stand-in's with DIV_HIGH 11
     rises = np.arange(60) * PERIOD + 0.3e-9
-    short = oneshot.window_cycles(rises, [(rises[20] + 25e-12, rises[24] + 90e-12)])
-    assert short == set(range(oneshot.START_CYCLES)) | set(range(20, 31))
-    long = oneshot.window_cycles(rises, [(rises[20] + 25e-12, rises[35] + 90e-12)])
+    short = oneshot.window_cycles(rises, [(rises[20] + 25e-12, 11)])
+    assert short == set(range(oneshot.START_CYCLES)) | set(range(20, 34))
+    long = oneshot.window_cycles(rises, [(rises[20] + 25e-12, 15)])
     assert long == set(range(oneshot.START_CYCLES)) | set(range(20, 38))
-    late = oneshot.window_cycles(rises, [(rises[40] + 25e-12, np.nan)])
-    assert max(late) == 50
+    assert max(long) - 20 == loop.window_after(15)
+
+
+def test_div_high_is_the_base_of_the_period_each_edge_starts():
+    assert oneshot.div_high_cycles(3) == [oneshot.PERIODS[1][0], oneshot.PERIODS[2][0], oneshot.PERIODS[3][0]]
+    many = oneshot.div_high_cycles(len(oneshot.PERIODS) + 2)
+    assert many[-1] == oneshot.PERIODS[-1][0]
 
 
 def test_window_edges_map_to_their_source_edges():

@@ -8,14 +8,15 @@
 // delay taken from the divider fit for that modulus (DELAY_FILE: "modulus ps" a line).
 // EARLYB, the complement of DIV that the one-shot takes, moves EARLY_OFFSET from DIV.
 // CKDCO leaves the model only for its first POWER_UP_EDGES edges and from
-// WINDOW_BEFORE cycles ahead of each divider edge until WINDOW_AFTER cycles after it,
-// which covers the one-shot's count of six. The oscillator's rising edges go to
-// EDGE_FILE, in ps, as they leave the co-simulation.
+// WINDOW_BEFORE cycles ahead of each divider edge until WINDOW_AFTER edges after it.
+// The window must cover the one-shot's count of six and outlast DIV's high time by two
+// edges, so that the one-shot's base stages see EARLYB return. The oscillator's rising
+// edges go to EDGE_FILE, in ps, as they leave the co-simulation.
 module dco_div_model #(
   parameter int DIV_HIGH = 4,
   parameter int RELEASE_EXTRA = 6,
   parameter int WINDOW_BEFORE = 1,
-  parameter int WINDOW_AFTER = 10,
+  parameter int WINDOW_AFTER = DIV_HIGH + 2,
   parameter int POWER_UP_EDGES = 0,
   parameter string FIT_FILE = "standin_dco.txt",
   parameter string DELAY_FILE = "standin_div.txt",
@@ -34,6 +35,10 @@ module dco_div_model #(
 );
 
   localparam int MAX_POINTS = 65;
+
+  initial
+    if (WINDOW_AFTER < DIV_HIGH + 2 || WINDOW_AFTER > 30)
+      $fatal(1, "dco_div_model: a CKDCO window of %0d edges for DIV high %0d cycles", WINDOW_AFTER, DIV_HIGH);
 
   // FITS
   real fit_units [0:MAX_POINTS-1];

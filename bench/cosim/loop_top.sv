@@ -7,13 +7,12 @@
 module loop_top #(
   parameter int NINT = 20,
   parameter int ALPHA = 64,
-  parameter int KP = 100,
-  parameter int KI = 32,
   parameter int BAND = 32,
   parameter int FINE = 32,
   parameter int QNC = 1,
   parameter int START_CYCLES = 2,
-  parameter int KDCO = 1440  // kHz, used only to convert drift, which is zero here
+  parameter int KDCO = 1440,  // kHz per fine LSB, from the oscillator fit
+  parameter string GAINS_FILE = "logic_gains.txt"
 ) (
   input  logic [22:0] din,
   output logic [31:0] dout_high,
@@ -45,6 +44,19 @@ module loop_top #(
 
   assign clk_ref = boot ? boot_clk : clk_ref_in;
 
+  // LOOP GAINS
+  // atc_seq takes an entry's gains as stored, and only calibration runs them through
+  // atc_ctrl's own atc_gainnorm. Band search needs the whole oscillator, which this run
+  // does not have, so the wrapper runs a second atc_gainnorm on the entry's KDCO and
+  // writes what it gives, as calibration does.
+  logic gain_start = 1'b0, gain_done, gain_error;
+  logic [7:0] gain_kp, gain_ki;
+
+  atc_gainnorm gains (
+    .clk_ref(boot_clk), .rst_n, .start(gain_start), .kdco(KDCO[15:0]),
+    .busy(), .done(gain_done), .kp(gain_kp), .ki(gain_ki), .error(gain_error)
+  );
+
   task automatic tick();
     #1 boot_clk = 1'b1;
     #1 boot_clk = 1'b0;
@@ -56,6 +68,9 @@ module loop_top #(
     sel = 1'b0; we = 1'b0;
   endtask
 
+  // The gains the sequencer gives the filter go to GAINS_FILE.
+  int gains_file;
+
   task automatic set_up();
     write(7'h01, {3'b0, NINT[4:0], ALPHA[7:0]});
     write(7'h02, {9'b0, 3'd0, 2'b0, QNC[0], 1'b0});
@@ -63,13 +78,22 @@ module loop_top #(
     write(7'h40, {1'b1, 2'b0, NINT[4:0], ALPHA[7:0]});
     write(7'h41, {2'b0, BAND[5:0], 1'b0, FINE[6:0]});
     write(7'h42, KDCO[15:0]);
-    write(7'h43, {KP[7:0], KI[7:0]});
+    gain_start = 1'b1;
+    tick();
+    gain_start = 1'b0;
+    while (!gain_done) tick();
+    if (gain_error) $fatal(1, "loop_top: gain normalisation failed for KDCO %0d kHz", KDCO);
+    write(7'h43, {gain_kp, gain_ki});
     write(7'h00, 16'd2);
     sel = 1'b1; addr = 7'h06;
     while (rdata[3:0] != 4'd8) begin
       if (rdata[3:0] == 4'd15) $fatal(1, "loop_top: the sequencer stopped with error %0d", dut.error_code);
       tick();
     end
+    sel = 1'b1; addr = 7'h43;
+    #1 gains_file = $fopen(GAINS_FILE, "w");
+    $fdisplay(gains_file, "loop_top: gains held kp %0d ki %0d, entry word 0x%04h, KDCO %0d kHz", dut.kp, dut.ki, rdata, KDCO);
+    $fclose(gains_file);
     sel = 1'b0;
     boot = 1'b0;
   endtask

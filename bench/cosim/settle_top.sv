@@ -2,25 +2,26 @@
 // Settling-run wrapper: atc_ctrl with the behavioural oscillator and divider in one simulation.
 
 // Each analog-bound output feeds a dac_bridge and then an own inverter, so it leaves here
-// inverted. FDC_ON, CLAMP and the divider reset are probes and leave as they are.
+// inverted. LOCK, FDC_ON, CLAMP and the divider reset are probes and leave as they are.
 module settle_top #(
   parameter int NINT = 20,
   parameter int ALPHA = 64,
-  parameter int KP = 100,
-  parameter int KI = 32,
   parameter int BAND = 32,
   parameter int FINE = 32,
   parameter int QNC = 1,
   parameter int START_CYCLES = 2,
-  parameter int KDCO = 1440,  // kHz, used only to convert drift, which is zero here
+  parameter int KDCO = 1440,  // kHz per fine LSB, from the oscillator fit
   parameter int DIV_HIGH = 4,
   parameter int RELEASE_EXTRA = 6,
   parameter real EARLY_OFFSET = 0.0,
   parameter real OUTPUT_DELAY = 0.0,
-  parameter int POWER_UP_EDGES = 16  // CKDCO edges that flush the one-shot's power-up state
+  parameter int WINDOW_BEFORE = 1,
+  parameter int WINDOW_AFTER = DIV_HIGH + 2,
+  parameter int POWER_UP_EDGES = 16,  // CKDCO edges that flush the one-shot's power-up state
+  parameter string GAINS_FILE = "logic_gains.txt"
 ) (
   input  logic [20:0] din,
-  output logic [12:0] dout
+  output logic [13:0] dout
 );
 
   logic clk_ref_in, rst_n;
@@ -50,6 +51,19 @@ module settle_top #(
 
   assign clk_ref = boot ? boot_clk : clk_ref_in;
 
+  // LOOP GAINS
+  // atc_seq takes an entry's gains as stored, and only calibration runs them through
+  // atc_ctrl's own atc_gainnorm. Band search needs the whole oscillator, which this run
+  // does not have, so the wrapper runs a second atc_gainnorm on the entry's KDCO and
+  // writes what it gives, as calibration does.
+  logic gain_start = 1'b0, gain_done, gain_error;
+  logic [7:0] gain_kp, gain_ki;
+
+  atc_gainnorm gains (
+    .clk_ref(boot_clk), .rst_n, .start(gain_start), .kdco(KDCO[15:0]),
+    .busy(), .done(gain_done), .kp(gain_kp), .ki(gain_ki), .error(gain_error)
+  );
+
   task automatic tick();
     #1 boot_clk = 1'b1;
     #1 boot_clk = 1'b0;
@@ -61,6 +75,9 @@ module settle_top #(
     sel = 1'b0; we = 1'b0;
   endtask
 
+  // The gains the sequencer gives the filter go to GAINS_FILE.
+  int gains_file;
+
   task automatic set_up();
     write(7'h01, {3'b0, NINT[4:0], ALPHA[7:0]});
     write(7'h02, {9'b0, 3'd0, 2'b0, QNC[0], 1'b0});
@@ -68,13 +85,22 @@ module settle_top #(
     write(7'h40, {1'b1, 2'b0, NINT[4:0], ALPHA[7:0]});
     write(7'h41, {2'b0, BAND[5:0], 1'b0, FINE[6:0]});
     write(7'h42, KDCO[15:0]);
-    write(7'h43, {KP[7:0], KI[7:0]});
+    gain_start = 1'b1;
+    tick();
+    gain_start = 1'b0;
+    while (!gain_done) tick();
+    if (gain_error) $fatal(1, "settle_top: gain normalisation failed for KDCO %0d kHz", KDCO);
+    write(7'h43, {gain_kp, gain_ki});
     write(7'h00, 16'd2);
     sel = 1'b1; addr = 7'h06;
     while (rdata[3:0] != 4'd8) begin
       if (rdata[3:0] == 4'd15) $fatal(1, "settle_top: the sequencer stopped with error %0d", dut.error_code);
       tick();
     end
+    sel = 1'b1; addr = 7'h43;
+    #1 gains_file = $fopen(GAINS_FILE, "w");
+    $fdisplay(gains_file, "settle_top: gains held kp %0d ki %0d, entry word 0x%04h, KDCO %0d kHz", dut.kp, dut.ki, rdata, KDCO);
+    $fclose(gains_file);
     sel = 1'b0;
     boot = 1'b0;
   endtask
@@ -106,7 +132,8 @@ module settle_top #(
   );
 
   dco_div_model #(.DIV_HIGH(DIV_HIGH), .RELEASE_EXTRA(RELEASE_EXTRA), .EARLY_OFFSET(EARLY_OFFSET),
-                  .OUTPUT_DELAY(OUTPUT_DELAY), .POWER_UP_EDGES(POWER_UP_EDGES)) standin (
+                  .OUTPUT_DELAY(OUTPUT_DELAY), .POWER_UP_EDGES(POWER_UP_EDGES),
+                  .WINDOW_BEFORE(WINDOW_BEFORE), .WINDOW_AFTER(WINDOW_AFTER)) standin (
     .rst_n(div_rst_n), .base, .tail, .ft, .div, .ld, .earlyb, .ckdco
   );
 
@@ -114,5 +141,5 @@ module settle_top #(
   always @(cb)
     if (rst_n && cb !== BAND[5:0]) $fatal(1, "settle_top: band %0d, but the oscillator fit is for band %0d", cb, BAND);
 
-  assign dout = {~pre, ~icp, ~div, ~ckdco, ~earlyb, fdc_on, clamp, div_rst_n};
+  assign dout = {lock, ~pre, ~icp, ~div, ~ckdco, ~earlyb, fdc_on, clamp, div_rst_n};
 endmodule

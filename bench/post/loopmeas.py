@@ -77,6 +77,56 @@ def freq_err_ppm(ref_edges, dco_edges, n_target, last=64):
     return float((phase[1] - phase[0]) / (n_target * last) - 1.0) * 1e6
 
 
+def window_errors_ppm(ref_edges, dco_edges, n_target, last=64, window=16):
+    """Mean output frequency error of each consecutive window over the last `last` cycles, in ppm.
+
+    The windows tile the span of freq_err_ppm, oldest first, and each is measured as
+    freq_err_ppm measures the whole, so their mean is that figure.
+    """
+    if window <= 0 or last % window:
+        raise ValueError(f"{last} cycles do not split into windows of {window}")
+    ref = _edges(ref_edges, "reference edges")
+    if len(ref) < last + 1:
+        raise ValueError(f"{len(ref)} reference edges, {last + 1} needed for {last} cycles")
+    bounds = ref[len(ref) - last - 1::window]
+    dco = _edges(dco_edges, "DCO edges", least=2)
+    if dco[0] > bounds[0] or dco[-1] < bounds[-1]:
+        raise ValueError("the DCO edges do not cover the measurement window")
+    phase = cycle_phase(dco, bounds)
+    return [float(cycles / (n_target * window) - 1.0) * 1e6 for cycles in np.diff(phase)]
+
+
+def worst_window_ppm(ref_edges, dco_edges, n_target, last=64, window=16):
+    """Largest magnitude of the windows' mean frequency errors, in ppm (see window_errors_ppm)."""
+    return max(abs(error) for error in window_errors_ppm(ref_edges, dco_edges, n_target, last, window))
+
+
+def lock_figures(t, lock, vdd, ref_edges, first_edge):
+    """(reference cycle at which LOCK first rises, 1 if it then holds to the end else 0).
+
+    Cycles count the reference edges from first_edge, which is cycle 0; the rise is given
+    the cycle of the last reference edge at or before it, since LOCK leaves a flip-flop
+    on that edge. A LOCK that never rises gives (-1, 0).
+    """
+    ref = _edges(ref_edges, "reference edges")
+    t = np.asarray(t, dtype=float)
+    lock = np.asarray(lock, dtype=float)
+    if t.shape != lock.shape or len(t) < 2 or not np.all(np.isfinite(lock)):
+        raise ValueError("time and LOCK must be equal finite arrays of at least two samples")
+    rises = crossings(t, lock, vdd / 2, "rise")
+    falls = crossings(t, lock, vdd / 2, "fall")
+    rises = rises[rises >= first_edge]
+    if len(rises) == 0:
+        if lock[-1] > vdd / 2:
+            raise ValueError("LOCK is high before the first counted edge")
+        return -1, 0
+    counted = ref[(ref >= first_edge) & (ref <= rises[0])]
+    if len(counted) == 0:
+        raise ValueError("LOCK rose before the first counted reference edge")
+    held = int(not np.any(falls > rises[0]) and lock[-1] > vdd / 2)
+    return len(counted) - 1, held
+
+
 @dataclass
 class Trails:
     reference: np.ndarray  # reference edge of each paired period
