@@ -10,6 +10,8 @@ INTEG_LIMIT = 128
 RAIL_MARGIN = 4
 FINE_MAX = 64
 FINE_POLARITY = -1
+FINE_FRAC = 8   # fraction bits the fine code's ΔΣ keeps
+MEAN_SHIFT = 4  # the integrator's mean follows it by 1/16 a period
 
 PHASE_MAX = (1 << (PHASE_WIDTH - 1)) - 1
 PHASE_MIN = -(1 << (PHASE_WIDTH - 1))
@@ -62,8 +64,11 @@ class Filter:
 
     phase and integ are the registers in their own fixed-point units (2^-8 cycle and
     2^-14 fine LSB); code is the registered fine code, fine_base the preset in use and
-    band the band code. Re-centring runs only with recentre_enable set and band_step
-    above zero.
+    band the band code. level is the PI output that the code's ΔΣ takes, and
+    shape_error the ΔΣ's error register, both in 2^-FINE_FRAC fine LSB. clamped and rail
+    are judged on level, not on the shaped code. integ_mean is the integrator's one-pole
+    mean in 2^-(14 + MEAN_SHIFT) fine LSB, which integ_code rounds for the drift term and
+    the write-back. Re-centring runs only with recentre_enable set and band_step above zero.
     """
     kp: int
     ki: int
@@ -78,6 +83,11 @@ class Filter:
     e_previous: int = 0
     code: int = 0
     clamped: bool = False
+    rail_high: bool = False
+    rail_low: bool = False
+    level: int = 0
+    shape_error: int = 0
+    integ_mean: int = 0
     fine_base: int = 0
     band: int = 0
     recentred: bool = False
@@ -85,6 +95,7 @@ class Filter:
 
     def __post_init__(self):
         self.code = self.fine_preset
+        self.level = self.fine_preset << FINE_FRAC
         self.fine_base = self.fine_preset
         self.band = self.band_preset
 
@@ -113,28 +124,41 @@ class Filter:
         step_down = allowed and self.band != 0 and level < RAIL_MARGIN and level_down <= FINE_MAX - RAIL_MARGIN
         # out of lock, a code held at a rail restarts the loop one band over
         reload_allowed = run and not load and self.reload_enable and not self.recentred and self.band_step != 0
-        reload_up = reload_allowed and self.band != 63 and self.code == FINE_MAX
-        reload_down = reload_allowed and self.band != 0 and self.code == 0
+        reload_up = reload_allowed and self.band != 63 and self.rail_high
+        reload_down = reload_allowed and self.band != 0 and self.rail_low
         reload = reload_up or reload_down
 
         integ_kept = integ_next - (integ_lsb << SUM_FRAC) if step_up or step_down else integ_next
         base_next = level_up if step_up else level_down if step_down else self.fine_base
 
         u = ((p * self.kp) << (KI_FRAC - KP_FRAC)) + integ_kept
-        u_rounded = (u + (1 << (SUM_FRAC - 1))) >> SUM_FRAC
 
-        # FINE CODE
+        # FINE CODE: FIRST-ORDER ERROR-FEEDBACK ΔΣ
+        shaping = run and not load and not reload
         if not run or load:
-            wide = self.fine_preset
+            fine_level = self.fine_preset << FINE_FRAC
         elif reload:
-            wide = self.fine_base
+            fine_level = self.fine_base << FINE_FRAC
         else:
-            wide = base_next + FINE_POLARITY * u_rounded
+            shift = SUM_FRAC - FINE_FRAC
+            fine_level = ((base_next << SUM_FRAC) + FINE_POLARITY * u + (1 << (shift - 1))) >> shift
+        shaped = fine_level + (self.shape_error if shaping else 0)
+        wide = (shaped + (1 << (FINE_FRAC - 1))) >> FINE_FRAC
+        self.shape_error = shaped - (wide << FINE_FRAC) if shaping else 0
         self.code = clamp(wide, 0, FINE_MAX)
-        self.clamped = wide != self.code
+        self.level = fine_level
+        self.clamped = fine_level < 0 or fine_level > FINE_MAX << FINE_FRAC
+        self.rail_high = fine_level >= FINE_MAX << FINE_FRAC
+        self.rail_low = fine_level <= 0
         self.phase = acc_next if run and not reload else 0
         self.phase_qnc = p if run and not reload else 0
         self.recentred = step_up or step_down or reload
+        # INTEGRATOR MEAN, MOVED WITH THE INTEGRATOR AT A BAND STEP
+        moved = self.integ_mean - (integ_lsb << (SUM_FRAC + MEAN_SHIFT)) if step_up or step_down else self.integ_mean
+        mean_limit = INTEG_MAX << MEAN_SHIFT
+        self.integ_mean = 0 if not run or load or reload else \
+            clamp(moved + (((integ_kept << MEAN_SHIFT) - moved) >> MEAN_SHIFT), -mean_limit, mean_limit)
+
         if not run or load:
             self.integ, self.band, self.fine_base = 0, self.band_preset, self.fine_preset
         elif reload:
@@ -145,6 +169,17 @@ class Filter:
             self.band += 1 if step_up else -1 if step_down else 0
             self.fine_base = base_next & 0x7F
         return self.code
+
+    @property
+    def integ_code(self):
+        """The integrator's mean in whole fine LSBs, code direction, as atc_filter's integ_code."""
+        whole = (self.integ_mean + (1 << (SUM_FRAC + MEAN_SHIFT - 1))) >> (SUM_FRAC + MEAN_SHIFT)
+        return FINE_POLARITY * whole
+
+    @property
+    def rail(self):
+        """The PI output at or beyond a rail, which the lock detector reads."""
+        return self.rail_high or self.rail_low
 
 
 @dataclass

@@ -314,6 +314,7 @@ module atc_ctrl #(
     // plain data.
     logic signed [3:0]  qnc;
     logic signed [23:0] phase;
+    logic               fine_rail;   // PI output at a rail, not the shaped code
 
     atc_qnc qnc_differentiator (
         .clk_ref    (clk_ref),
@@ -343,6 +344,7 @@ module atc_ctrl #(
         .cb              (cb),
         .code            (code),
         .clamp           (clamp),
+        .rail            (fine_rail),
         .fine_base       (fine_base),
         .integ_code      (integ_code),
         .phase_qnc       (phase),
@@ -359,10 +361,9 @@ module atc_ctrl #(
     end
 
     // LOCK
-    logic end_code, fine_rail, band_left;
+    logic end_code, band_left;
 
     assign end_code  = therm == '0 || therm == '1;
-    assign fine_rail = code == 7'd0 || code == 7'd64;
     assign band_left = code >= 7'd32 ? cb != 6'd63 : cb != 6'd0;
 
     // Lock detection restarts at a hop: the divider period in flight when the codes change

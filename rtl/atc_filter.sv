@@ -23,9 +23,10 @@ module atc_filter #(
     output logic        [63:0] ft,           // ft[i] = i < code
     output logic        [5:0]  cb,
     output logic        [6:0]  code,         // 0..64
-    output logic               clamp,        // code asked beyond 0..64
+    output logic               clamp,        // PI output beyond 0..64
+    output logic               rail,         // PI output at or beyond 0 or 64
     output logic        [6:0]  fine_base,    // preset in use, moved by re-centring
-    output logic signed [8:0]  integ_code,   // integrator, fine LSBs in code direction
+    output logic signed [8:0]  integ_code,   // integrator mean, fine LSBs in code direction
     output logic signed [PHASE_WIDTH-1:0] phase_qnc,  // accumulated phase after QNC
     output logic               recentre,     // one cycle after a band step
     output logic signed [8:0]  recentre_code // integrator moved into the preset, code direction
@@ -39,6 +40,7 @@ module atc_filter #(
     localparam int IW         = $clog2(INTEG_LIMIT) + SUM_FRAC + 2;
     localparam int UW         = PW + 12;
     localparam int FINE_MAX   = 64;
+    localparam int FINE_FRAC  = 8;   // fraction bits the fine code's ΔΣ keeps
 
     // A positive phase means the output is behind and must speed up. Each fine
     // unit adds capacitance, so speeding up lowers the code.
@@ -66,7 +68,7 @@ module atc_filter #(
 
     // PI, IN UNITS OF 2^-SUM_FRAC FINE LSB
     logic signed [PW+9:0] kp_term, ki_term;
-    logic signed [UW-1:0] integ_sum, u, u_rounded;
+    logic signed [UW-1:0] integ_sum, u;
     logic signed [IW-1:0] integ_next;
 
     assign kp_term = p * $signed({1'b0, kp});
@@ -99,41 +101,56 @@ module atc_filter #(
     // Out of lock, a fine code held at a rail restarts the loop one band over, from the
     // fine base with the phase and the integrator cleared, as a hop would. The wound-up
     // integrator and phase would otherwise carry the loop across the next band as well.
+    // The side is read from the PI output, because the shaped code touches a rail
+    // whenever the output lies within one code of it.
     logic reload_up, reload_down, reload;
+    logic rail_high, rail_low;
 
     assign reload_up   = run && !load && reload_enable && !recentre && band_step != 0 && cb != 6'd63
-                         && code == 7'(FINE_MAX);
+                         && rail_high;
     assign reload_down = run && !load && reload_enable && !recentre && band_step != 0 && cb != 6'd0
-                         && code == 7'd0;
+                         && rail_low;
     assign reload      = reload_up || reload_down;
 
     assign integ_kept = step_up || step_down ? integ_next - (integ_lsb <<< SUM_FRAC) : integ_next;
     assign base_next  = step_up ? level_up : step_down ? level_down : 10'($signed({1'b0, fine_base}));
 
-    assign u         = (UW'(kp_term) <<< (KI_FRAC - KP_FRAC)) + UW'(integ_kept);
-    assign u_rounded = (u + (UW'(1) <<< (SUM_FRAC - 1))) >>> SUM_FRAC;
+    assign u = (UW'(kp_term) <<< (KI_FRAC - KP_FRAC)) + UW'(integ_kept);
 
     // FINE CODE
-    logic signed [UW-1:0] code_wide;
-    logic        [6:0]    code_low, code_next;
-    logic                 clamp_next;
+    // The PI output, rounded to FINE_FRAC fraction bits, leaves through a first-order
+    // error-feedback ΔΣ: each edge adds the last edge's error and rounds, so the code
+    // moves between the two codes around the output with the output as its mean. A plain
+    // rounding settles into a limit cycle whenever the output lies between two codes.
+    // The error register is cleared wherever the integrator is (stop, load, restart).
+    localparam logic signed [UW-1:0] HALF_FRAC = UW'(1) <<< (FINE_FRAC - 1);
+    localparam logic signed [UW-1:0] LEVEL_MAX = UW'(FINE_MAX) <<< FINE_FRAC;
 
-    assign code_wide = !run || load ? UW'($signed({1'b0, fine_preset})) :
-                       reload       ? UW'($signed({1'b0, fine_base}))
-                                    : UW'(base_next) + UW'(FINE_POLARITY) * u_rounded;
-    assign code_low  = code_wide[6:0];
+    logic signed [FINE_FRAC-1:0] shape_error, shape_error_next;
+    logic signed [UW-1:0] pi_level, fine_level, shaped, code_wide;
+    logic                 shaping;
+    logic        [6:0]    code_low, code_next;
+
+    assign pi_level = ((UW'(base_next) <<< SUM_FRAC) + UW'(FINE_POLARITY) * u
+                       + (UW'(1) <<< (SUM_FRAC - FINE_FRAC - 1))) >>> (SUM_FRAC - FINE_FRAC);
+
+    assign shaping = run && !load && !reload;
+    assign fine_level = !run || load ? UW'($signed({1'b0, fine_preset})) <<< FINE_FRAC :
+                        reload       ? UW'($signed({1'b0, fine_base})) <<< FINE_FRAC
+                                     : pi_level;
+
+    assign shaped           = fine_level + (shaping ? UW'(shape_error) : UW'(0));
+    assign code_wide        = (shaped + HALF_FRAC) >>> FINE_FRAC;
+    assign shape_error_next = shaping ? FINE_FRAC'(shaped - (code_wide <<< FINE_FRAC)) : '0;
+    assign code_low         = code_wide[6:0];
 
     always_comb begin
-        if (code_wide < 0) begin
-            code_next  = 7'd0;
-            clamp_next = 1'b1;
-        end else if (code_wide > UW'(FINE_MAX)) begin
-            code_next  = 7'(FINE_MAX);
-            clamp_next = 1'b1;
-        end else begin
-            code_next  = code_low;
-            clamp_next = 1'b0;
-        end
+        if (code_wide < 0)
+            code_next = 7'd0;
+        else if (code_wide > UW'(FINE_MAX))
+            code_next = 7'(FINE_MAX);
+        else
+            code_next = code_low;
     end
 
     // REGISTERS
@@ -145,6 +162,9 @@ module atc_filter #(
             integ         <= '0;
             code          <= '0;
             clamp         <= 1'b0;
+            rail_high     <= 1'b0;
+            rail_low      <= 1'b0;
+            shape_error   <= '0;
             ft            <= '0;
             cb            <= '0;
             fine_base     <= '0;
@@ -154,9 +174,14 @@ module atc_filter #(
         end else begin
             phase     <= run && !reload ? acc_next : '0;
             phase_qnc <= run && !reload ? p : '0;
-            code      <= code_next;
-            clamp     <= clamp_next;
-            ft        <= code_next >= 7'(FINE_MAX) ? '1 : ~({64{1'b1}} << code_next);
+            code        <= code_next;
+            // The clamp, the rail and with them the restart and the lock detector's
+            // rail read the PI output, not the shaped code.
+            clamp       <= fine_level < 0 || fine_level > LEVEL_MAX;
+            rail_high   <= fine_level >= LEVEL_MAX;
+            rail_low    <= fine_level <= 0;
+            shape_error <= shape_error_next;
+            ft          <= code_next >= 7'(FINE_MAX) ? '1 : ~({64{1'b1}} << code_next);
             recentre <= step_up || step_down || reload;
             if (step_up || step_down)
                 recentre_code <= 9'(FINE_POLARITY) * 9'(integ_lsb);
@@ -177,10 +202,34 @@ module atc_filter #(
         end
     end
 
-    // INTEGRATOR IN WHOLE LSBS
+    // INTEGRATOR MEAN IN WHOLE LSBS
+    // The drift term and the write-back read a one-pole mean of the integrator over about
+    // 16 periods, never the shaped code: the integrator itself ripples by a code with the
+    // FDC's quantisation. A band step moves the mean with the integrator.
+    localparam int MEAN_SHIFT = 4;
+    localparam int MW         = IW + MEAN_SHIFT + 1;
+
+    localparam logic signed [MW-1:0] MEAN_MAX = MW'(INTEG_MAX) <<< MEAN_SHIFT;
+    localparam logic signed [MW-1:0] MEAN_MIN = -MEAN_MAX;
+
+    logic signed [MW-1:0] integ_mean, mean_moved, mean_sum, mean_next;
     logic signed [IW-1:0] integ_whole;
 
-    assign integ_whole = (integ + (IW'(1) <<< (SUM_FRAC - 1))) >>> SUM_FRAC;
+    assign mean_moved = step_up || step_down ? integ_mean - (MW'(integ_lsb) <<< (SUM_FRAC + MEAN_SHIFT)) : integ_mean;
+    assign mean_sum   = mean_moved + (((MW'(integ_kept) <<< MEAN_SHIFT) - mean_moved) >>> MEAN_SHIFT);
+    assign mean_next  = mean_sum > MEAN_MAX ? MEAN_MAX : mean_sum < MEAN_MIN ? MEAN_MIN : mean_sum;
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n)
+            integ_mean <= '0;
+        else if (!run || load || reload)
+            integ_mean <= '0;
+        else
+            integ_mean <= mean_next;
+    end
+
+    assign integ_whole = IW'((integ_mean + (MW'(1) <<< (SUM_FRAC + MEAN_SHIFT - 1))) >>> (SUM_FRAC + MEAN_SHIFT));
     assign integ_code  = 9'(FINE_POLARITY) * 9'(integ_whole);
+    assign rail        = rail_high || rail_low;
 
 endmodule

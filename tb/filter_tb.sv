@@ -1,4 +1,4 @@
-// Unit bench of atc_filter and atc_qnc against a real-valued model of the PI filter.
+// Unit bench of atc_filter and atc_qnc against a real-valued model of the PI filter and the fine code's ΔΣ.
 `timescale 1ps/1fs
 
 module filter_tb;
@@ -6,6 +6,8 @@ module filter_tb;
     localparam real PHASE_MAX = (2.0 ** 23 - 1.0) / 256.0;
     localparam real PHASE_MIN = -(2.0 ** 23) / 256.0;
     localparam real INTEG_LIMIT = 128.0;
+    localparam int  FINE_FRAC = 8;   // fraction bits the fine code's ΔΣ keeps
+    localparam real FINE_STEP = 1.0 / 2.0 ** FINE_FRAC;
 
     logic               clk_ref = 0;
     logic               rst_n;
@@ -17,7 +19,7 @@ module filter_tb;
     logic        [6:0]  fine_preset;
     logic        [5:0]  band_preset;
     logic               load;
-    logic               recentre_enable;
+    logic               recentre_enable, reload_enable;
     logic        [6:0]  band_step;
     logic        [6:0]  fine_base;
     logic signed [8:0]  integ_code, recentre_code;
@@ -27,15 +29,17 @@ module filter_tb;
     logic        [63:0] ft;
     logic        [5:0]  cb;
     logic        [6:0]  code;
-    logic               clamp;
+    logic               clamp, rail;
 
     int passed = 0;
     int failed = 0;
 
     // model state
     real phase_model, integ_model, e_prev_model;
+    real level_model, error_model;   // PI output at FINE_FRAC bits, ΔΣ error
+    real mean_model;                 // the integrator's one-pole mean
     int  code_model, base_model, band_model;
-    bit  clamp_model, recentre_model;
+    bit  clamp_model, rail_model, recentre_model;
 
     always #2000 clk_ref = ~clk_ref;
 
@@ -47,8 +51,8 @@ module filter_tb;
     atc_filter dut (
         .clk_ref(clk_ref), .rst_n(rst_n), .run(run), .y(y), .alpha(alpha), .qnc(qnc),
         .kp(kp), .ki(ki), .fine_preset(fine_preset), .band_preset(band_preset),
-        .load(load), .recentre_enable(recentre_enable), .reload_enable(1'b0), .band_step(band_step),
-        .ft(ft), .cb(cb), .code(code), .clamp(clamp), .fine_base(fine_base),
+        .load(load), .recentre_enable(recentre_enable), .reload_enable(reload_enable), .band_step(band_step),
+        .ft(ft), .cb(cb), .code(code), .clamp(clamp), .rail(rail), .fine_base(fine_base),
         .integ_code(integ_code), .phase_qnc(phase_qnc), .recentre(recentre),
         .recentre_code(recentre_code)
     );
@@ -68,8 +72,10 @@ module filter_tb;
 
     // One reference edge of the model: the same sums in real numbers.
     // Re-centring moves the integrator's whole LSBs into the preset, less a band step.
+    // The PI output is rounded to FINE_FRAC bits and leaves through the ΔΣ: the code is
+    // the rounded sum of the output and the last error, and the error what rounding left.
     task automatic model_edge();
-        real p, u, q;
+        real p, u, q, shaped, moved;
         int  wanted, whole, level;
         bit  was_recentre;
         was_recentre   = recentre_model;
@@ -97,16 +103,26 @@ module filter_tb;
                     integ_model -= whole;
                 end
             end
+            moved        = recentre_model ? mean_model - whole : mean_model;
+            mean_model   = limit(moved + $floor((integ_model - moved) * 16384.0) / 262144.0,
+                                 -INTEG_LIMIT, INTEG_LIMIT);
             u            = kp / 8.0 * p + integ_model;
-            wanted       = base_model - int'($floor(u + 0.5));
+            level_model  = $floor((base_model - u) / FINE_STEP + 0.5) * FINE_STEP;
+            shaped       = level_model + error_model;
+            wanted       = int'($floor(shaped + 0.5));
+            error_model  = shaped - wanted;
         end else begin
             if (!run) phase_model = 0.0;
             integ_model = 0.0;
+            mean_model  = 0.0;
+            error_model = 0.0;
+            level_model = fine_preset;
             wanted      = fine_preset;
             base_model  = fine_preset;
             band_model  = band_preset;
         end
-        clamp_model = wanted < 0 || wanted > 64;
+        clamp_model = level_model < 0.0 || level_model > 64.0;
+        rail_model  = level_model <= 0.0 || level_model >= 64.0;
         code_model  = wanted < 0 ? 0 : wanted > 64 ? 64 : wanted;
     endtask
 
@@ -115,24 +131,93 @@ module filter_tb;
         @(posedge clk_ref);
         model_edge();
         #100;
-        check(code == code_model && clamp == clamp_model, what);
+        check(code == code_model && clamp == clamp_model && rail == rail_model, what);
+        check(dut.shape_error == int'(error_model / FINE_STEP), {what, ", ΔΣ error"});
+        check(integ_code == -int'($floor(mean_model + 0.5)), {what, ", integrator mean"});
         check(cb == band_model && fine_base == base_model && recentre == recentre_model, {what, ", band and preset"});
         check(ft == 64'((65'(1) << code) - 1), {what, ", thermometer"});
         @(negedge clk_ref);
+    endtask
+
+    // FINE CODE AT A FIXED PI OUTPUT
+    // From a stop, the phase is steered to target/256 cycles in whole edges and then held
+    // with y = alpha = 0 and ki = 0, so the PI output stays at preset - kp/8 * target/256.
+    // Over the hold the code must stay on the two codes around the output, its running sum
+    // within one code of the output's, and its mean within 2^-FINE_FRAC of the output.
+    task automatic hold_output(input int preset, input int gain, input int target, input int edges);
+        real    output_level, mean, worst;
+        longint total;
+        int     remaining, lowest, highest, visited;
+        logic [64:0] seen;
+        bit     top_without_rail, bottom_without_rail;
+
+        run = 0; qnc_en = 0; load = 0; alpha = 0; y = 0; kp = 8'(gain); ki = 0;
+        fine_preset = 7'(preset);
+        edge_and_check("stop before a fixed output");
+        check(dut.shape_error == 0, "stop clears the ΔΣ error");
+        run = 1;
+        remaining = target;
+        while (remaining != 0) begin
+            if (remaining >= 384 || remaining <= -384) begin
+                y = remaining > 0 ? 3'sd1 : -3'sd1;
+                if (remaining >= 640 || remaining <= -640) y = remaining > 0 ? 3'sd2 : -3'sd2;
+                alpha = 0;
+                remaining -= int'(y) * 256;
+            end else if (remaining > 127 || remaining < -128) begin
+                y = remaining > 0 ? 3'sd1 : -3'sd1;
+                alpha = 8'(remaining - int'(y) * 256);
+                remaining = 0;
+            end else begin
+                y = 0;
+                alpha = 8'(remaining);
+                remaining = 0;
+            end
+            edge_and_check("steering to a fixed output");
+        end
+        y = 0; alpha = 0;
+
+        output_level = preset - gain / 8.0 * target / 256.0;
+        total = 0; lowest = 64; highest = 0; worst = 0.0; seen = '0;
+        top_without_rail = 0; bottom_without_rail = 0;
+        for (int n = 1; n <= edges; n++) begin
+            edge_and_check($sformatf("fixed output %f", output_level));
+            total += code;
+            lowest  = code < lowest ? code : lowest;
+            highest = code > highest ? code : highest;
+            seen[code] = 1'b1;
+            if (code == 64 && !rail) top_without_rail = 1;
+            if (code == 0 && !rail) bottom_without_rail = 1;
+            if (output_level > 0.0 && output_level < 64.0)
+                check(code == int'($floor(output_level)) || code == int'($ceil(output_level)),
+                      "code on one of the two codes around the output");
+            if ($abs(total - n * level_model) > worst) worst = $abs(total - n * level_model);
+        end
+        mean = real'(total) / edges;
+        visited = $countones(seen);
+        check(worst < 1.0, "running sum within one code of the output's");
+        check($abs(mean - output_level) <= FINE_STEP, "mean code within 2^-FINE_FRAC of the PI output");
+        if (output_level > 0.0 && output_level < 64.0)
+            check(!clamp && !rail, "no clamp or rail inside the bank");
+        if (output_level > 63.0 && output_level < 64.0)
+            check(top_without_rail, "the shaped code touches 64 with the rail low");
+        if (output_level > 0.0 && output_level < 1.0)
+            check(bottom_without_rail, "the shaped code touches 0 with the rail low");
+        $display("fixed PI output %9.5f: mean code %9.5f, error %+.2e LSB, codes %0d..%0d (%0d), running sum within %.3f",
+                 output_level, mean, mean - output_level, lowest, highest, visited, worst);
     endtask
 
     initial begin
         int seed, target;
         longint phase_before;
 
-        rst_n = 0; run = 0; qnc_en = 0; load = 0; recentre_enable = 0; band_step = 0;
+        rst_n = 0; run = 0; qnc_en = 0; load = 0; recentre_enable = 0; reload_enable = 0; band_step = 0;
         base_model = 0; band_model = 0; recentre_model = 0;
         y = 0; e_hat = 0; alpha = 0;
         kp = 8'd96;   // 12 LSB per cycle
         ki = 8'd26;   // 0.40625
         fine_preset = 7'd32;
         band_preset = 6'd41;
-        phase_model = 0; integ_model = 0; e_prev_model = 0;
+        phase_model = 0; integ_model = 0; e_prev_model = 0; level_model = 0; error_model = 0; mean_model = 0;
         #9000 rst_n = 1;
         @(negedge clk_ref);
 
@@ -235,6 +320,75 @@ module filter_tb;
         end
         run = 0; recentre_enable = 0; band_step = 0;
         edge_and_check("stop after re-centring");
+
+        // FINE CODE ΔΣ
+        // Named PI outputs: whole, quarter, half and three quarter codes, 1/256 above a code,
+        // a fraction finer than FINE_FRAC bits (kp = 1), and a quarter from either rail.
+        band_preset = 6'd30;
+        hold_output(32,   8,    0, 4096);
+        hold_output(32,   8,  -64, 4096);
+        hold_output(32,   8, -128, 4096);
+        hold_output(32,   8, -192, 4096);
+        hold_output(32,   8,  179, 4096);
+        hold_output(32,   8,   -1, 4096);
+        hold_output(32,   1,  259, 4096);
+        hold_output(60,   8, -960, 4096);
+        hold_output(4,    8,  960, 4096);
+
+        // a load clears the ΔΣ error with the integrator
+        hold_output(32, 8, -64, 4097);
+        check(dut.shape_error != 0, "ΔΣ error standing before the load");
+        load = 1; fine_preset = 7'd40;
+        edge_and_check("load during a fixed output");
+        check(dut.shape_error == 0 && code == 40, "load clears the ΔΣ error and takes the preset");
+        load = 0;
+
+        // RAMP
+        // ki = 64 and a phase of -1/256 cycle raise the PI output by 1/256 code an edge from
+        // 0 to beyond 64. Every code must appear, in order and one step at a time.
+        run = 0; kp = 0; ki = 8'd64; y = 0; alpha = 0; qnc_en = 0; fine_preset = 7'd0;
+        edge_and_check("stop before the ramp");
+        run = 1; alpha = -8'sd1;
+        edge_and_check("ramp start");
+        alpha = 0;
+        begin
+            logic [64:0] ramp_seen;
+            int previous, jumps;
+            previous = code; jumps = 0; ramp_seen = '0;
+            for (int n = 0; n < 64 * 256 + 256; n++) begin
+                edge_and_check("ramp");
+                ramp_seen[code] = 1'b1;
+                if (int'(code) > previous + 1 || int'(code) < previous - 1) jumps++;
+                if (level_model > 0.0 && level_model < 64.0)
+                    check(code == int'($floor(level_model)) || code == int'($ceil(level_model)),
+                          "ramp code on one of the two codes around the output");
+                previous = code;
+            end
+            check($countones(ramp_seen) == 65, "the ramp passes through every code 0..64");
+            check(jumps == 0, "the ramp code moves one code at a time");
+            check(clamp && rail && code == 64, "the ramp ends clamped at the upper rail");
+            $display("ramp: %0d of 65 codes visited, %0d jumps", $countones(ramp_seen), jumps);
+        end
+
+        // RESTART FROM A RAIL
+        // The restart takes the side from the PI output's rail and clears the ΔΣ error with
+        // the integrator. The model has no restart, so this edge is checked by hand.
+        band_step = 7'd20; reload_enable = 1;
+        begin
+            int band_before;
+            band_before = cb;
+            @(posedge clk_ref);
+            #100;
+            check(cb == band_before + 1 && recentre && recentre_code == 20, "restart steps the band up");
+            check(code == fine_base && dut.integ == 0 && dut.shape_error == 0,
+                  "restart clears the integrator and the ΔΣ error");
+            @(negedge clk_ref);
+        end
+        reload_enable = 0; band_step = 0; run = 0;
+        edge_and_check("stop after the restart");
+
+        $display("filter_tb: re-centring reads the integrator, the drift term and the write-back its mean (integ_code)");
+        $display("filter_tb: the clamp, the restart and the lock detector's rail read the PI output, not the shaped code");
 
         // RESET
         rst_n = 0;

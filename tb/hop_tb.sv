@@ -133,22 +133,32 @@ module hop_tb;
     // LOOP: THE FDC AS A QUANTISER OF THE TRUE PHASE
     // theta is the output's phase behind the reference in DCO cycles. y is chosen so that
     // the filter's accumulated y + alpha follows it, within half a cycle.
+    // This quantiser has neither noise nor QNC, so the loop parks theta on one of its
+    // thresholds, anywhere within half a cycle as the fraction left in the accumulator
+    // sets it. A period is quiet when theta lies inside half a cycle and has moved less
+    // than a quarter cycle over the last 64 periods.
     real theta = 0.0;
-    int  quiet = 0;       // periods with |theta| <= 0.25
+    real theta_past[64];
+    int  quiet = 0;       // quiet periods running
+    int  periods = 0;     // periods since the FDC came on
     bit  lock_model = 0;
 
     always @(posedge clk_ref) begin
-        real target;
+        real target, moved;
         #(TRAIL + 100);
         if (fdc_on) begin
             theta  = theta + frequency(cb, code) / F_REF - (nint_q + alpha_sample / 256.0);
             target = -theta - filter.phase / 256.0 - alpha_sample / 256.0;
             y      = target > 2.0 ? 3'sd2 : target < -2.0 ? -3'sd2 : 3'(int'($floor(target + 0.5)));
-            quiet  = theta <= 0.25 && theta >= -0.25 ? quiet + 1 : 0;
+            moved  = periods >= 64 ? theta - theta_past[periods % 64] : 1.0;
+            quiet  = theta <= 0.5 && theta >= -0.5 && moved <= 0.25 && moved >= -0.25 ? quiet + 1 : 0;
+            theta_past[periods % 64] = theta;
+            periods++;
         end else begin
-            theta = 0.0;
-            y     = 0;
-            quiet = 0;
+            theta   = 0.0;
+            y       = 0;
+            quiet   = 0;
+            periods = 0;
         end
         lock_model = fdc_on && quiet >= 64;
     end

@@ -31,9 +31,15 @@ def test_one_cycle_of_phase_through_kp_lowers_the_code():
 
 def test_integrator_and_alpha():
     twin = logic.Filter(kp=0, ki=64, fine_preset=32)
-    # alpha of a quarter cycle each edge: phase 0.25, 0.5, 0.75; integral 0.25, 0.75, 1.5
-    codes = [twin.step(0, 0, 64) for _ in range(3)]
-    assert codes == [32, 31, 30]
+    # alpha of a quarter cycle each edge: phase 0.25, 0.5, 0.75; integral 0.25, 0.75, 1.5;
+    # the ΔΣ carries the 0.25 left from 31.75 into 31.25 and the half of 30.5 onwards
+    codes, errors = [], []
+    for _ in range(3):
+        codes.append(twin.step(0, 0, 64))
+        errors.append(twin.shape_error)
+    assert codes == [32, 31, 31]
+    assert errors == [-64, 0, -128]
+    assert twin.level == 61 << (logic.FINE_FRAC - 1)
 
 
 def test_qnc_subtracts_the_difference_of_the_estimates():
@@ -145,13 +151,13 @@ def test_gate_restarts_out_of_lock_after_the_code_sits_at_a_rail():
 def test_filter_restarts_one_band_over_from_a_rail():
     twin = logic.Filter(40, 10, 30, band_preset=20, band_step=54)
     twin.step(0, 0, 0, run=True)
-    twin.integ, twin.phase, twin.code = 5 << logic.SUM_FRAC, 3 << logic.PHASE_FRAC, logic.FINE_MAX
+    twin.integ, twin.phase, twin.rail_high = 5 << logic.SUM_FRAC, 3 << logic.PHASE_FRAC, True
     twin.reload_enable = True
     assert twin.step(2, 0, 0) == 30
     assert (twin.band, twin.integ, twin.phase, twin.recentred) == (21, 0, 0, True)
-    twin.code = 0
+    twin.rail_low = True
     twin.step(0, 0, 0)
     assert twin.band == 21   # not in the edge after a step
-    twin.code = 0
+    twin.rail_low = True
     twin.step(-2, 0, 0)
     assert twin.band == 20 and twin.code == 30
