@@ -12,10 +12,8 @@ module settle_tb;
     localparam real RELEASE_PS = 1000.0;
     localparam real FDC_ON_PS  = 6107.223;
     localparam real EARLY_OFFSET = -6.0;  // EARLYB falls this far from DIV's rise
-    // From the third edge on the edges follow the loop gains: these are the wrapper's own
-    // with the gains that atc_gainnorm gives for KDCO = 1440 kHz (kp 104, ki 19).
-    real div_edge_ps[PERIODS] = '{6107.223, 10094.767, 13663.922, 17372.187, 21412.649, 25257.803,
-                                  28717.341, 32372.187, 36412.649, 40257.803, 44103.956, 47563.495};
+    real div_edge_ps[PERIODS] = '{6107.223, 10094.767, 13664.639, 17377.083, 21417.545, 25262.699,
+                                  28722.237, 32377.083, 36417.545, 40262.699, 44108.852, 47568.391};
     int  counts[PERIODS] = '{20, 20, 18, 19, 21, 20, 18, 19, 21, 20, 20, 18};
 
     logic        clk_ref = 1'b0, rst_n = 1'b0;
