@@ -37,12 +37,25 @@ shared clock net gave, because the divider's clock net no longer carries the one
   across the gap, and at the next window XS1 updated only at E1, so FIREB waited for
   BASE2B. The bench window now stays open until two edges after EARLYB rises.
 
+## The settling run's window closed before EARLYB returned
+The stand-in's window ran to ten edges after the divider edge (WINDOW_AFTER = 10), but the
+divider fit gives DIV high for its base count, 11 cycles at every corner, so the
+one-shot's base stages kept their state across the gap, the case above, while the
+oneshot bench checked a window of its own that stayed open until two edges after EARLYB
+rose.
+
+Fix: the stand-in's window runs to window_after(DIV_HIGH) = DIV_HIGH + 2 edges after the
+divider edge (13 at tt). compile_settle in bench/loop.py refuses a window shorter than
+that, and dco_div_model stops on one. The oneshot bench's windowed run now takes the same
+rule from bench/loop.py, with DIV_HIGH the base count of the period that each divider
+edge starts (7, 11 and 15 cycles here), and no longer looks at EARLYB.
+
+With that window, oneshot bench at tt (transistor schematic, `signoff sim
+signoff/pll.toml oneshot --corner tt`): every windowed figure equals the continuous one
+to the digits printed, and window_change_ps is 0.0015.
+
 ## What the settling run must keep
-The stand-in holds EARLYB low for four cycles (DIV_HIGH), so its ten-cycle window
-clears the base-detect flops, which holds only while DIV_HIGH + 2 does not exceed
-WINDOW_AFTER. Its window is closed while the divider is in reset, so the one-shot
-in the settling run keeps the state that its start (uic, no initial condition on the
-one-shot) gives it. In the settling run at tt of the last clean-clone CI run, CKADC is
-high from 0.1 ns until the first window opens at 6.2 ns. The window must be open for
-eight cycles or more before the first divider edge, or the deck must set the one-shot's
-flip-flops.
+The window must stay open until DIV_HIGH + 2 edges after each divider edge. It is
+closed while the divider is in reset, so the one-shot would keep the state that its start
+(uic, no initial condition on the one-shot) gives it. The stand-in therefore also passes
+its first 16 edges (loop-oneshot-power-up.md).
