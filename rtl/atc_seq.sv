@@ -528,15 +528,16 @@ module atc_seq #(
                 S_RUN, S_LOCK: begin
                     state <= lock_ok ? S_LOCK : S_RUN;
                     // A band step before the first lock of a calibrated entry moves only
-                    // the calibration's own residual, which is no drift.
-                    if (recentre && !written && !settled)
-                        state <= S_RUN;
-                    else if (recentre) begin
-                        md_a     <= 25'(recentre_code) - 25'(integ_ref);
-                        md_b     <= {op_kdco, 10'b0};
-                        md_c     <= 26'(op_nq);
-                        md_start <= 1'b1;
-                        state    <= S_RECENTRE;
+                    // the calibration's own residual, which is no drift, so it is not
+                    // converted and the state follows lock as on any other edge.
+                    if (recentre) begin
+                        if (written || settled) begin
+                            md_a     <= 25'(recentre_code) - 25'(integ_ref);
+                            md_b     <= {op_kdco, 10'b0};
+                            md_c     <= 26'(op_nq);
+                            md_start <= 1'b1;
+                            state    <= S_RECENTRE;
+                        end
                     end else if (cmd_valid && !cmd_take) begin
                         cmd_take <= 1'b1;
                         refused  <= 1'b0;

@@ -341,6 +341,7 @@ module hop_tb;
         check(value[1:0] == pv_calibrated && pv == pv_calibrated, "PV unchanged by the hops");
         check(timing_checked == 9, "R2-1 timing checked at every hop");
 
+        $display("hop_tb: write-back and drift term read the filter's integrator mean, the oscillator the shaped code");
         $display("hop_tb: %0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "hop_tb failed");
         $finish;

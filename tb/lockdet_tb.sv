@@ -180,6 +180,7 @@ module lockdet_tb;
         #10;
         check(!lock && !lost && cause == 0 && !lock_product && !lost_product, "reset clears");
 
+        $display("lockdet_tb: fine_rail stands for atc_filter's rail, the PI output at or beyond 0 or 64, not the shaped code");
         $display("lockdet_tb: %0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "lockdet_tb failed");
         $finish;

@@ -219,8 +219,17 @@ module seq_tb;
         check(state == 4'd9, "loop running");
 
         // LOCK, WRITE-BACK OF THE SETTLED CODES
+        // A band step at the edge where lock first holds needs no conversion for an entry
+        // that has not settled, so the state goes to LOCK on that edge all the same.
         integ_code = 9'sd3;
         lock_wanted = 1;
+        @(negedge clk_ref);
+        while (!dut.lock_ok) @(negedge clk_ref);
+        recentre = 1; recentre_code = 9'sd4;
+        @(posedge clk_ref) #1;
+        check(state == 4'd10, "a band step at the first lock edge leaves the state in LOCK");
+        @(negedge clk_ref) recentre = 0; recentre_code = 0;
+        wait_state(4'd11, 4, "write-back on the edge after the band step");
         wait_state(4'd10, 200, "locked after the write-back");
         @(posedge clk_ref);   // the write lands one edge after the state changes
         read(word(0, 1), value); check(value == 16'h1e23, "settled fine code 35 written back");
@@ -325,6 +334,7 @@ module seq_tb;
         for (int s = 0; s < 16; s++)
             if (s != 14) check(seen[s], $sformatf("state %0d visited", s));
 
+        $display("seq_tb: integ_code stands for the filter's integrator mean and clamp for its PI output beyond 0..64");
         $display("seq_tb: %0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "seq_tb failed");
         $finish;

@@ -161,3 +161,42 @@ def test_filter_restarts_one_band_over_from_a_rail():
     twin.rail_low = True
     twin.step(-2, 0, 0)
     assert twin.band == 20 and twin.code == 30
+
+
+# FINE CODE ΔΣ
+
+@pytest.mark.parametrize("preset, y, alpha, wanted", [
+    (32, 0, -64, 32.25), (32, 0, -128, 32.5), (32, -1, 64, 32.75), (32, 0, -1, 32 + 1 / 256),
+    (60, -2, 0, 62.0), (4, 2, -64, 2.25)])
+def test_fixed_output_mean_and_two_codes(preset, y, alpha, wanted):
+    # kp = 8 is one code a cycle: one edge sets the output at preset - y - alpha/256
+    twin = logic.Filter(kp=8, ki=0, fine_preset=preset, qnc_enable=False)
+    twin.step(y, 0, alpha)
+    codes = [twin.step(0, 0, 0) for _ in range(1024)]
+    assert twin.level == wanted * 256
+    assert abs(sum(codes) / len(codes) - wanted) <= 1 / 256
+    assert set(codes) <= {int(wanted), -int(-wanted // 1)}
+    assert not twin.clamped and not twin.rail
+
+
+def test_shaped_code_touches_the_rail_with_the_rail_flag_low():
+    twin = logic.Filter(kp=8, ki=0, fine_preset=60, qnc_enable=False, band_step=54, band_preset=20)
+    for y, alpha in ((-2, 0), (-2, 0), (0, 64)):   # output 63.75
+        twin.step(y, 0, alpha)
+    twin.reload_enable = True
+    codes = [twin.step(0, 0, 0) for _ in range(64)]
+    assert set(codes) == {63, 64} and codes.count(64) == 48
+    assert not twin.rail and not twin.clamped and twin.band == 20 and not twin.recentred
+
+
+def test_stop_and_load_clear_the_error():
+    twin = logic.Filter(kp=8, ki=0, fine_preset=32, qnc_enable=False)
+    twin.step(0, 0, -64)
+    twin.step(0, 0, 0)
+    assert twin.shape_error != 0
+    twin.step(0, 0, 0, load=True)
+    assert twin.shape_error == 0 and twin.code == 32
+    twin.step(0, 0, -64)
+    twin.step(0, 0, 0)
+    twin.step(0, 0, 0, run=False)
+    assert twin.shape_error == 0 and twin.code == 32

@@ -30,11 +30,11 @@ written back by software.
 | 0x07 | ERROR | R | [3:0] error code, [6:4] entry at fault | 0 |
 | 0x08 | DRIFT_LOW | R | drift term in ppm, bits [15:0] | 0 |
 | 0x09 | DRIFT_HIGH | R | drift term, bits [23:16], sign-extended | 0 |
-| 0x0A | CODES | R | [13:8] band, [6:0] fine code on the DCO | |
+| 0x0A | CODES | R | [13:8] band, [6:0] fine code on the DCO, one of the two codes around the loop filter's output | |
 | 0x0B | ENTRY | R | [2:0] entry in use | 0 |
 
 Lock, lost and cause come from atc_lockdet (cause 1: ADC end code twice running,
-2: phase beyond the loss bound, 3: fine code at a rail with no band left). The refused bit
+2: phase beyond the loss bound, 3: loop filter output at a rail with no band left). The refused bit
 is set by a command that the present state does not take and is cleared by the next
 command taken. DRIFT holds the drift term as it was at the last preset or re-centring,
 without the integrator's live part.
@@ -100,7 +100,7 @@ LOCK_CYCLES (64) reference cycles since the last preset, because a hop leaves th
 detector's own count running.
 
 In LOCK the filter re-centres the band by BANDSTEP once the write-back is done. In RUN,
-out of lock, a fine code held at a rail for 16 reference cycles restarts the loop one band
+out of lock, a loop filter output held beyond 0..64 for 16 reference cycles restarts the loop one band
 over, from the fine base with the phase and integrator cleared; this closes a hop whose
 preset lies beyond half the fine bank.
 
