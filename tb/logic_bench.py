@@ -4,6 +4,7 @@ import os
 import random
 
 import cocotb
+import numpy as np
 from cocotb.triggers import FallingEdge, First, RisingEdge, Timer, ValueChange
 from cocotb.utils import get_sim_time
 
@@ -437,6 +438,22 @@ async def settle_lock(bus, periods=256):
     await Timer(periods * T_REF_PS, unit="ps")
 
 
+def phase_tone(phases, n):
+    """Largest tone of the output phase at the reference edges, dBc and Hz, from a
+    Hann-windowed spectrum with the mean frequency error taken out."""
+    phases = np.asarray(phases, dtype=float)
+    if len(phases) < 16 or not np.all(np.isfinite(phases)):
+        raise ValueError("phase_tone: need 16 or more finite phases")
+    theta = 2 * np.pi * (phases - n * np.arange(len(phases)))
+    theta = theta - np.polyval(np.polyfit(np.arange(len(theta)), theta, 1), np.arange(len(theta)))
+    window = np.hanning(len(theta))
+    spectrum = np.abs(np.fft.rfft(theta * window)) * 2 / window.sum()
+    freqs = np.fft.rfftfreq(len(theta), T_REF_PS * 1e-12)
+    keep = np.flatnonzero(freqs > 2 / (len(theta) * T_REF_PS * 1e-12))
+    index = keep[np.argmax(spectrum[keep])]
+    return float(20 * np.log10(spectrum[index] / 2)), float(freqs[index])
+
+
 # CASES
 
 @cocotb.test()
@@ -468,8 +485,15 @@ async def cold_start(dut):
         case.check(status & 0x10 and (status & 0xF) == S_LOCK and int(dut.lock.value) == 1, f"status {status:#06x}")
         case.check((codes >> 8) & 0x3F == int(dut.cb.value), "CODES band matches the DCO")
         case.check(abs(error) < LOCK_LIMIT_PPM, f"frequency error {error:.1f} ppm")
+        # the fine code, 16-period errors and the largest tone over the 256 periods in lock
+        codes_held = plant.ref_code[-256:]
+        errors_16 = np.array([plant_model.mean_error_ppm(plant.ref_phase[:len(plant.ref_phase) - back], n, 16)
+                              for back in range(0, 240)])
+        tone_dbc, tone_hz = phase_tone(plant.ref_phase[-256:], n)
         case.figure(f"pv {pv} band {band} kdco_khz {kdco_khz} (oscillator {kdco_expected / 1e3:.1f}) "
-                    f"error_ppm {error:.1f}")
+                    f"error_ppm {error:.1f} codes {min(codes_held)}..{max(codes_held)} "
+                    f"error_16_ppm rms {np.sqrt(np.mean(errors_16 ** 2)):.0f} worst {np.max(np.abs(errors_16)):.0f} "
+                    f"tone_dbc {tone_dbc:.1f} at {tone_hz / 1e6:.1f} MHz")
         case.close()
         await stop(plant)
 

@@ -77,3 +77,24 @@ def test_n_word_rounds_to_the_register_format():
     assert logic_bench.n_word(20.125)[0] == 0x1420
     assert logic_bench.n_word(16.5) == ((17 << 8) | 0x80, 17, -128)
     assert logic_bench.signed(0xFF, 8) == -1 and logic_bench.signed(0x7F, 8) == 127
+
+
+def test_phase_tone_finds_a_known_tone():
+    # 0.01 cycle peak at 31.25 MHz (bin 32 of 256) on a 24.0 run with a 3 ppm error
+    n, periods = 24.0, 256
+    k = np.arange(periods)
+    phases = n * (1 + 3e-6) * k + 0.01 * np.sin(2 * np.pi * 32 * k / periods)
+    level, where = logic_bench.phase_tone(phases, n)
+    assert level == pytest.approx(20 * np.log10(2 * np.pi * 0.01 / 2), abs=0.1)
+    assert where == pytest.approx(31.25e6)
+    # twice the amplitude is 6 dB up, at a lower frequency found as such
+    phases = n * k + 0.02 * np.sin(2 * np.pi * 10 * k / periods)
+    level_twice, where_low = logic_bench.phase_tone(phases, n)
+    assert level_twice - level == pytest.approx(6.02, abs=0.1)
+    assert where_low == pytest.approx(9.765625e6)
+
+
+@pytest.mark.parametrize("phases", [[], [0.0, 24.0], [0.0, float("nan")] * 8])
+def test_phase_tone_rejects_a_short_or_garbled_record(phases):
+    with pytest.raises(ValueError):
+        logic_bench.phase_tone(phases, 24.0)

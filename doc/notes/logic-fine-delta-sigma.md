@@ -67,6 +67,34 @@ At 63.75 and 0.25 the code touches 64 and 0 with the rail flag low. A ramp of 1/
 an edge from 0 to beyond 64 visits all 65 codes, one step at a time, and ends clamped
 at 64 with the rail flag set. Load and the rail restart clear the error register.
 
+## Logic bench figures
+
+The logic bench's cold starts (cocotb, RTL in Icarus around the loop model fed by the tt
+block benches, no noise) now print the fine code's range, the error over every 16-period
+window and the largest tone of the output phase, all over the 256 periods after lock.
+Rounded is the commit before this change, run with the same bench.
+
+| Point | Code | Codes | 16-period error rms / worst (ppm) | Largest tone (dBc at MHz) | Phase rms (ps) |
+|---|---|---|---|---|---|
+| 6.0 GHz | rounded | 9..13 | 64 / 262 | −24.8 at 2.9 | 3.22 |
+| 6.0 GHz | ΔΣ | 9..13 | 27 / 72 | −40.4 at 29.3 | 1.25 |
+| 5.0 GHz | rounded | 33..38 | 44 / 91 | −30.7 at 20.5 | 1.86 |
+| 5.0 GHz | ΔΣ | 33..39 | 9 / 68 | −43.1 at 62.5 | 0.58 |
+| 4.0 GHz | rounded | 11..19 | 8 / 74 | −78.1 at 2.9 | 0.41 |
+| 4.0 GHz | ΔΣ | 10..20 | 43 / 162 | −36.0 at 2.9 | 2.93 |
+
+At 6.0 GHz the rounded run repeats the review's 262 ppm. The phase rms comes from the same
+256 periods with the mean frequency removed.
+
+At 4.0 GHz the ΔΣ is worse. There the settled code needs 15.004, so the rounded code
+sat at 15 and the phase drifted by 0.02 mcycle a period, too slowly to show in 256 periods.
+With the ΔΣ the integrator's steps of about 0.09 code (ki = 24, a quarter cycle after QNC)
+reach the oscillator. The phase then ramps until the FDC resolves it, the proportional
+kick and the next integrator step follow, and the loop cycles inside the FDC's
+resolution. This cycle comes from the FDC's quantisation and not from the fine code. In
+this plant without noise a rounded code hides it only when the settled code is within a
+small fraction of an integer. We have not measured it with the device noise on.
+
 ## Model figures
 
 Per-period model with the filter's twin, on a synthetic corner rather than block bench
@@ -99,4 +127,5 @@ corner's own figures, swept over the settled fraction, come from the model bench
   counts as quiet when θ lies within half a cycle and has moved less than a quarter cycle
   over 64 periods.
 - The logic bench (cocotb around the loop model, tt) runs its 15 cases with no failure,
-  and the twin agrees with the RTL's code and band in every period.
+  and the twin agrees with the RTL's code and band in every period. Its cold starts
+  print the figures above (`phase_tone` is tested in tests/test_logic_bench.py).
