@@ -438,14 +438,20 @@ async def settle_lock(bus, periods=256):
     await Timer(periods * T_REF_PS, unit="ps")
 
 
-def phase_tone(phases, n):
-    """Largest tone of the output phase at the reference edges, dBc and Hz, from a
-    Hann-windowed spectrum with the mean frequency error taken out."""
+def phase_wander(phases, n):
+    """Output phase at the reference edges in cycles, less its mean and mean frequency error."""
     phases = np.asarray(phases, dtype=float)
     if len(phases) < 16 or not np.all(np.isfinite(phases)):
-        raise ValueError("phase_tone: need 16 or more finite phases")
-    theta = 2 * np.pi * (phases - n * np.arange(len(phases)))
-    theta = theta - np.polyval(np.polyfit(np.arange(len(theta)), theta, 1), np.arange(len(theta)))
+        raise ValueError("phase_wander: need 16 or more finite phases")
+    index = np.arange(len(phases))
+    theta = phases - n * index
+    return theta - np.polyval(np.polyfit(index, theta, 1), index)
+
+
+def phase_tone(phases, n):
+    """Largest tone of the output phase at the reference edges, dBc and Hz, from a
+    Hann-windowed spectrum."""
+    theta = 2 * np.pi * phase_wander(phases, n)
     window = np.hanning(len(theta))
     spectrum = np.abs(np.fft.rfft(theta * window)) * 2 / window.sum()
     freqs = np.fft.rfftfreq(len(theta), T_REF_PS * 1e-12)
@@ -493,7 +499,8 @@ async def cold_start(dut):
         case.figure(f"pv {pv} band {band} kdco_khz {kdco_khz} (oscillator {kdco_expected / 1e3:.1f}) "
                     f"error_ppm {error:.1f} codes {min(codes_held)}..{max(codes_held)} "
                     f"error_16_ppm rms {np.sqrt(np.mean(errors_16 ** 2)):.0f} worst {np.max(np.abs(errors_16)):.0f} "
-                    f"tone_dbc {tone_dbc:.1f} at {tone_hz / 1e6:.1f} MHz")
+                    f"tone_dbc {tone_dbc:.1f} at {tone_hz / 1e6:.1f} MHz "
+                    f"phase_rms_ps {np.std(phase_wander(plant.ref_phase[-256:], n)) / target * 1e12:.2f}")
         case.close()
         await stop(plant)
 

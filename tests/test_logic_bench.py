@@ -94,7 +94,17 @@ def test_phase_tone_finds_a_known_tone():
     assert where_low == pytest.approx(9.765625e6)
 
 
+def test_phase_wander_takes_out_the_frequency_error_only():
+    n, k = 20.0, np.arange(256)
+    phases = n * (1 - 5e-6) * k + 7.0 + 0.01 * np.sin(2 * np.pi * 16 * k / 256)
+    wander = logic_bench.phase_wander(phases, n)
+    assert np.std(wander) == pytest.approx(0.01 / np.sqrt(2), rel=0.02)
+    assert abs(np.mean(wander)) < 1e-9
+
+
 @pytest.mark.parametrize("phases", [[], [0.0, 24.0], [0.0, float("nan")] * 8])
 def test_phase_tone_rejects_a_short_or_garbled_record(phases):
     with pytest.raises(ValueError):
         logic_bench.phase_tone(phases, 24.0)
+    with pytest.raises(ValueError):
+        logic_bench.phase_wander(phases, 24.0)

@@ -71,8 +71,9 @@ at 64 with the rail flag set. Load and the rail restart clear the error register
 
 The logic bench's cold starts (cocotb, RTL in Icarus around the loop model fed by the tt
 block benches, no noise) now print the fine code's range, the error over every 16-period
-window and the largest tone of the output phase, all over the 256 periods after lock.
-Rounded is the commit before this change, run with the same bench.
+window, the largest tone of the output phase and the phase's rms, all over the 256
+periods after lock (`signoff sim signoff/pll.toml logic --corner tt`). Rounded is the RTL
+and twin of the commit before this change, run with the same bench.
 
 | Point | Code | Codes | 16-period error rms / worst (ppm) | Largest tone (dBc at MHz) | Phase rms (ps) |
 |---|---|---|---|---|---|
@@ -83,8 +84,8 @@ Rounded is the commit before this change, run with the same bench.
 | 4.0 GHz | rounded | 11..19 | 8 / 74 | −78.1 at 2.9 | 0.41 |
 | 4.0 GHz | ΔΣ | 10..20 | 43 / 162 | −36.0 at 2.9 | 2.93 |
 
-At 6.0 GHz the rounded run repeats the review's 262 ppm. The phase rms comes from the same
-256 periods with the mean frequency removed.
+At 6.0 GHz the rounded run repeats the review's 262 ppm. The phase rms is taken with the
+mean frequency error removed.
 
 At 4.0 GHz the ΔΣ is worse. There the settled code needs 15.004, so the rounded code
 sat at 15 and the phase drifted by 0.02 mcycle a period, too slowly to show in 256 periods.
