@@ -37,13 +37,14 @@ now takes the output or a mean:
 | re-centring | integrator, rounded | the whole codes moved must leave the integrator exactly |
 | clamp, the rail restart's side | PI output (level) | output beyond 0..64, or at or beyond a rail |
 | lock detector's fine_rail | PI output at or beyond 0 or 64 (new port `rail`) | was code == 0 or 64, which the shaped code meets at 63.5 |
-| write-back and drift term (integ_code) | one-pole mean of the integrator, 1/16 a period, moved with it at a band step | the integrator ripples by about a code with the FDC's quantisation |
-| status register A_CODES | shaped code | a live reading; software sees one of two codes |
+| write-back and drift term (integ_code) | one-pole mean of the integrator over about 16 periods, moved with it at a band step | the integrator ripples by about a code with the FDC's quantisation |
+| status register CODES (0x0A) | shaped code | a live reading, so software sees one of two codes |
 
-The mean on integ_code was first tried because the hop bench's presets moved by a code
-from one run to the next. With the instantaneous integrator the hot hop presets of that
-bench were off by 0.21 to 1.36 codes (rounded code) and up to 1.75 codes (shaped code). With
-the mean they are within 0.36 codes (RTL in Icarus, tb/hop_tb.sv).
+The mean on integ_code was added because the hop bench's presets moved by a code from one
+run to the next. With the instantaneous integrator the hot hop presets of that bench were
+off by 0.21 to 1.36 codes (rounded code) and up to 1.75 codes (shaped code, with the
+bench's new lock stand-in below). With the mean they are within 0.36 codes (RTL in
+Icarus, tb/hop_tb.sv).
 
 ## Unit bench figures
 
@@ -87,7 +88,7 @@ and twin of the commit before this change, run with the same bench.
 At 6.0 GHz the rounded run repeats the review's 262 ppm. The phase rms is taken with the
 mean frequency error removed.
 
-At 4.0 GHz the ΔΣ is worse. There the settled code needs 15.004, so the rounded code
+At 4.0 GHz the ΔΣ is worse. There the settled code needs about 15.004, so the rounded code
 sat at 15 and the phase drifted by 0.02 mcycle a period, too slowly to show in 256 periods.
 With the ΔΣ the integrator's steps of about 0.09 code (ki = 24, a quarter cycle after QNC)
 reach the oscillator. The phase then ramps until the FDC resolves it, the proportional
@@ -113,9 +114,9 @@ its error register dropped at every edge.
 
 The worst tone falls from −28.1 to −36.2 dBc. At α = 1/16 the ΔΣ is 1.6 dB worse, and at
 α = 1/4 its worst tone sits at 2.4 MHz, inside the loop's band. Both are idle tones of a
-first-order shaper at a steady fraction. A dithered or second-order shaper would
-spread them, but a second-order shaper leaves the two codes around the output. The
-corner's own figures, swept over the settled fraction, come from the model bench.
+first-order shaper at a steady fraction. We have not tried a dithered or a second-order
+shaper; a second-order one would leave the two codes around the output. The corner's own
+figures, swept over the settled fraction, come from the model bench.
 
 ## Benches changed with it
 
