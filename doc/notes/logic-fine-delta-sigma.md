@@ -115,7 +115,7 @@ its error register dropped at every edge.
 The worst tone falls from −28.1 to −36.2 dBc. At α = 1/16 the ΔΣ is 1.6 dB worse, and at
 α = 1/4 its worst tone sits at 2.4 MHz, inside the loop's band. Both are idle tones of a
 first-order shaper at a steady fraction. We have not tried a dithered or a second-order
-shaper; a second-order one would leave the two codes around the output. The corner's own
+shaper. A second-order one would leave the two codes around the output. The corner's own
 figures, swept over the settled fraction, come from the model bench.
 
 ## Benches changed with it
