@@ -37,13 +37,14 @@ now takes the output or a mean:
 | re-centring | integrator, rounded | the whole codes moved must leave the integrator exactly |
 | clamp, the rail restart's side | PI output (level) | output beyond 0..64, or at or beyond a rail |
 | lock detector's fine_rail | PI output at or beyond 0 or 64 (new port `rail`) | was code == 0 or 64, which the shaped code meets at 63.5 |
-| write-back and drift term (integ_code) | one-pole mean of the integrator, 1/16 a period, moved with it at a band step | the integrator ripples by about a code with the FDC's quantisation |
-| status register A_CODES | shaped code | a live reading; software sees one of two codes |
+| write-back and drift term (integ_code) | one-pole mean of the integrator over about 16 periods, moved with it at a band step | the integrator ripples by about a code with the FDC's quantisation |
+| status register CODES (0x0A) | shaped code | a live reading, so software sees one of two codes |
 
-The mean on integ_code was first tried because the hop bench's presets moved by a code
-from one run to the next. With the instantaneous integrator the hot hop presets of that
-bench were off by 0.21 to 1.36 codes (rounded code) and up to 1.75 codes (shaped code). With
-the mean they are within 0.36 codes (RTL in Icarus, tb/hop_tb.sv).
+The mean on integ_code was added because the hop bench's presets moved by a code from one
+run to the next. With the instantaneous integrator the hot hop presets of that bench were
+off by 0.21 to 1.36 codes (rounded code) and up to 1.75 codes (shaped code, with the
+bench's new lock stand-in below). With the mean they are within 0.36 codes (RTL in
+Icarus, tb/hop_tb.sv).
 
 ## Unit bench figures
 
@@ -67,6 +68,35 @@ At 63.75 and 0.25 the code touches 64 and 0 with the rail flag low. A ramp of 1/
 an edge from 0 to beyond 64 visits all 65 codes, one step at a time, and ends clamped
 at 64 with the rail flag set. Load and the rail restart clear the error register.
 
+## Logic bench figures
+
+The logic bench's cold starts (cocotb, RTL in Icarus around the loop model fed by the tt
+block benches, no noise) now print the fine code's range, the error over every 16-period
+window, the largest tone of the output phase and the phase's rms, all over the 256
+periods after lock (`signoff sim signoff/pll.toml logic --corner tt`). Rounded is the RTL
+and twin of the commit before this change, run with the same bench.
+
+| Point | Code | Codes | 16-period error rms / worst (ppm) | Largest tone (dBc at MHz) | Phase rms (ps) |
+|---|---|---|---|---|---|
+| 6.0 GHz | rounded | 9..13 | 64 / 262 | −24.8 at 2.9 | 3.22 |
+| 6.0 GHz | ΔΣ | 9..13 | 27 / 72 | −40.4 at 29.3 | 1.25 |
+| 5.0 GHz | rounded | 33..38 | 44 / 91 | −30.7 at 20.5 | 1.86 |
+| 5.0 GHz | ΔΣ | 33..39 | 9 / 68 | −43.1 at 62.5 | 0.58 |
+| 4.0 GHz | rounded | 11..19 | 8 / 74 | −78.1 at 2.9 | 0.41 |
+| 4.0 GHz | ΔΣ | 10..20 | 43 / 162 | −36.0 at 2.9 | 2.93 |
+
+At 6.0 GHz the rounded run repeats the review's 262 ppm. The phase rms is taken with the
+mean frequency error removed.
+
+At 4.0 GHz the ΔΣ is worse. There the settled code needs about 15.004, so the rounded code
+sat at 15 and the phase drifted by 0.02 mcycle a period, too slowly to show in 256 periods.
+With the ΔΣ the integrator's steps of about 0.09 code (ki = 24, a quarter cycle after QNC)
+reach the oscillator. The phase then ramps until the FDC resolves it, the proportional
+kick and the next integrator step follow, and the loop cycles inside the FDC's
+resolution. This cycle comes from the FDC's quantisation and not from the fine code. In
+this plant without noise a rounded code hides it only when the settled code is within a
+small fraction of an integer. We have not measured it with the device noise on.
+
 ## Model figures
 
 Per-period model with the filter's twin, on a synthetic corner rather than block bench
@@ -84,9 +114,9 @@ its error register dropped at every edge.
 
 The worst tone falls from −28.1 to −36.2 dBc. At α = 1/16 the ΔΣ is 1.6 dB worse, and at
 α = 1/4 its worst tone sits at 2.4 MHz, inside the loop's band. Both are idle tones of a
-first-order shaper at a steady fraction. A dithered or second-order shaper would
-spread them, but a second-order shaper leaves the two codes around the output. The
-corner's own figures, swept over the settled fraction, come from the model bench.
+first-order shaper at a steady fraction. We have not tried a dithered or a second-order
+shaper. A second-order one would leave the two codes around the output. The corner's own
+figures, swept over the settled fraction, come from the model bench.
 
 ## Benches changed with it
 
@@ -99,4 +129,5 @@ corner's own figures, swept over the settled fraction, come from the model bench
   counts as quiet when θ lies within half a cycle and has moved less than a quarter cycle
   over 64 periods.
 - The logic bench (cocotb around the loop model, tt) runs its 15 cases with no failure,
-  and the twin agrees with the RTL's code and band in every period.
+  and the twin agrees with the RTL's code and band in every period. Its cold starts
+  print the figures above (`phase_tone` is tested in tests/test_logic_bench.py).
