@@ -25,6 +25,21 @@ prints them as kp_held and ki_held, and it stops if the two disagree, if a gain 
 or if the two runs of a pair hold different gains. No constant of the bench sets a gain.
 settle_tb checks kp 104 and ki 19 for KDCO 1440 kHz.
 
+## Figures
+Transistor schematic (ASAP7 BSIM-CMG, ideal passives, estimated wire loads), at tt, on
+the logic with the fine code's ΔΣ. Both runs held kp 82 and ki 15 for KDCO 1821 kHz.
+
+| figure | bench's gains (kp 110, ki 34), earlier run | product's gains |
+|---|---|---|
+| lock10: share of the planted step removed in ten cycles | 77.7 % | 58.9 % |
+| lock10: common drift of the pair | −0.22 cycles | −0.19 cycles |
+| lock10: count errors | 0 of 20 | 0 of 20 |
+| lock10: least trail | 849 ps | 875 ps |
+
+lock10: `signoff sim signoff/pll.toml lock10 --corner tt`, 29.9 minutes and 56.7
+CPU-minutes (30.9 s a simulated ns for the pair side by side). The settling run's
+figures are in loop-settling-pair.md and in attempt agree-3.
+
 ## For the logic
 A RUN from an entry written by software uses word 3 as written, zero included, and
 raises no error: the loop then runs open. The register description asks only for valid
