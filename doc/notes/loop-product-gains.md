@@ -29,7 +29,7 @@ settle_tb checks kp 104 and ki 19 for KDCO 1440 kHz.
 Transistor schematic (ASAP7 BSIM-CMG, ideal passives, estimated wire loads), at tt, on
 the logic with the fine code's ΔΣ. Both runs held kp 82 and ki 15 for KDCO 1821 kHz.
 
-| figure | bench's gains (kp 110, ki 34), earlier run | product's gains |
+| figure | bench's gains (kp 110, ki 34), clean-clone CI run | product's gains |
 |---|---|---|
 | lock10: share of the planted step removed in ten cycles | 77.7 % | 58.9 % |
 | lock10: common drift of the pair | −0.22 cycles | −0.19 cycles |
