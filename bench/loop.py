@@ -772,11 +772,6 @@ def fine_offset(fitted):
     return FINE_OFFSET if fitted <= 32 else -FINE_OFFSET
 
 
-def cpu_minutes():
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("mode", choices=["loop", "lock10"])
@@ -846,13 +841,19 @@ def main():
         plot(workdir, args.mode, [traces for _figures, *traces in results])
     print(f"kp_held = {kp}")
     print(f"ki_held = {ki}")
+    simulated_ns = (tstop - 0.0) * 1e9
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"fit_seconds = {fit_seconds:.1f}")
     print(f"run_seconds = {run_seconds:.1f}")
-    print(f"run_seconds_per_ns = {run_seconds / (tstop * 1e9):.2f}")
-    print(f"bench_minutes = {(time.time() - began) / 60:.1f}")
+    print(f"run_seconds_per_ns = {run_seconds / simulated_ns:.2f}")
     print(f"cpu_minutes = {cpu_minutes():.1f}")
+
+
+def cpu_minutes():
+    """CPU time of this bench so far, its own and its finished children's (every ngspice run)."""
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(usage.ru_utime + usage.ru_stime for usage in used) / 60
 
 
 if __name__ == "__main__":
