@@ -275,3 +275,10 @@ def test_first_trail_fails_without_edges_around_it():
         loop.first_trail_cycles(np.array([1.0e-9]), dco, 50e-9)   # past the last oscillator edge
     with pytest.raises(SystemExit):
         loop.first_trail_cycles(np.array([1.0e-9]), np.array([]), 2e-9)
+
+
+def test_ten_cycle_logic_compiles_with_kdco_and_no_gains(tmp_path):
+    parameters = {"NINT": 20, "ALPHA": 32, "KDCO": 1821, "BAND": 20, "FINE": 19, "QNC": 1, "START_CYCLES": 0}
+    assert (tmp_path / loop.compile_logic(tmp_path, parameters)).exists()
+    with pytest.raises(Exception):
+        loop.compile_logic(tmp_path, parameters | {"KP": 110})
