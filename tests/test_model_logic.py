@@ -31,9 +31,15 @@ def test_one_cycle_of_phase_through_kp_lowers_the_code():
 
 def test_integrator_and_alpha():
     twin = logic.Filter(kp=0, ki=64, fine_preset=32)
-    # alpha of a quarter cycle each edge: phase 0.25, 0.5, 0.75; integral 0.25, 0.75, 1.5
-    codes = [twin.step(0, 0, 64) for _ in range(3)]
-    assert codes == [32, 31, 30]
+    # alpha of a quarter cycle each edge: phase 0.25, 0.5, 0.75; integral 0.25, 0.75, 1.5;
+    # the ΔΣ carries the 0.25 left from 31.75 into 31.25 and the half of 30.5 onwards
+    codes, errors = [], []
+    for _ in range(3):
+        codes.append(twin.step(0, 0, 64))
+        errors.append(twin.shape_error)
+    assert codes == [32, 31, 31]
+    assert errors == [-64, 0, -128]
+    assert twin.level == 61 << (logic.FINE_FRAC - 1)
 
 
 def test_qnc_subtracts_the_difference_of_the_estimates():
@@ -145,13 +151,52 @@ def test_gate_restarts_out_of_lock_after_the_code_sits_at_a_rail():
 def test_filter_restarts_one_band_over_from_a_rail():
     twin = logic.Filter(40, 10, 30, band_preset=20, band_step=54)
     twin.step(0, 0, 0, run=True)
-    twin.integ, twin.phase, twin.code = 5 << logic.SUM_FRAC, 3 << logic.PHASE_FRAC, logic.FINE_MAX
+    twin.integ, twin.phase, twin.rail_high = 5 << logic.SUM_FRAC, 3 << logic.PHASE_FRAC, True
     twin.reload_enable = True
     assert twin.step(2, 0, 0) == 30
     assert (twin.band, twin.integ, twin.phase, twin.recentred) == (21, 0, 0, True)
-    twin.code = 0
+    twin.rail_low = True
     twin.step(0, 0, 0)
     assert twin.band == 21   # not in the edge after a step
-    twin.code = 0
+    twin.rail_low = True
     twin.step(-2, 0, 0)
     assert twin.band == 20 and twin.code == 30
+
+
+# FINE CODE ΔΣ
+
+@pytest.mark.parametrize("preset, y, alpha, wanted", [
+    (32, 0, -64, 32.25), (32, 0, -128, 32.5), (32, -1, 64, 32.75), (32, 0, -1, 32 + 1 / 256),
+    (60, -2, 0, 62.0), (4, 2, -64, 2.25)])
+def test_fixed_output_mean_and_two_codes(preset, y, alpha, wanted):
+    # kp = 8 is one code a cycle: one edge sets the output at preset - y - alpha/256
+    twin = logic.Filter(kp=8, ki=0, fine_preset=preset, qnc_enable=False)
+    twin.step(y, 0, alpha)
+    codes = [twin.step(0, 0, 0) for _ in range(1024)]
+    assert twin.level == wanted * 256
+    assert abs(sum(codes) / len(codes) - wanted) <= 1 / 256
+    assert set(codes) <= {int(wanted), -int(-wanted // 1)}
+    assert not twin.clamped and not twin.rail
+
+
+def test_shaped_code_touches_the_rail_with_the_rail_flag_low():
+    twin = logic.Filter(kp=8, ki=0, fine_preset=60, qnc_enable=False, band_step=54, band_preset=20)
+    for y, alpha in ((-2, 0), (-2, 0), (0, 64)):   # output 63.75
+        twin.step(y, 0, alpha)
+    twin.reload_enable = True
+    codes = [twin.step(0, 0, 0) for _ in range(64)]
+    assert set(codes) == {63, 64} and codes.count(64) == 48
+    assert not twin.rail and not twin.clamped and twin.band == 20 and not twin.recentred
+
+
+def test_stop_and_load_clear_the_error():
+    twin = logic.Filter(kp=8, ki=0, fine_preset=32, qnc_enable=False)
+    twin.step(0, 0, -64)
+    twin.step(0, 0, 0)
+    assert twin.shape_error != 0
+    twin.step(0, 0, 0, load=True)
+    assert twin.shape_error == 0 and twin.code == 32
+    twin.step(0, 0, -64)
+    twin.step(0, 0, 0)
+    twin.step(0, 0, 0, run=False)
+    assert twin.shape_error == 0 and twin.code == 32
