@@ -171,5 +171,6 @@ if failed = 0
 else
   echo adc: measurement failed
 end
+shell sh $ROOT/bench/ngspice_cpu.sh
 .endc
 .end

@@ -265,6 +265,7 @@ def main():
         raise SystemExit(f"bias bench: {error}") from None
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
+    signoff_env.print_cpu_minutes()
 
 
 if __name__ == "__main__":

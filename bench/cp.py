@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from bench import bias, bias_start  # noqa: E402
+from bench import bias, bias_start, signoff_env  # noqa: E402
 
 T_REF = bias_start.T_REF
 FIRST_EDGE = bias_start.FIRST_EDGE
@@ -157,6 +157,7 @@ def main():
         raise SystemExit(f"cp bench: {error}") from None
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
+    signoff_env.print_cpu_minutes()
 
 
 if __name__ == "__main__":

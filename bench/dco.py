@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from bench import signoff_env  # noqa: E402
 from bench.post import waves  # noqa: E402
 
 KIT_INV = "INVx1_ASAP7_75t_R"
@@ -488,6 +489,7 @@ def main():
         print(f"# PV {setting}: band 4 {probes[setting][0] / 1e9:.4f} GHz, band 59 {probes[setting][1] / 1e9:.4f} GHz")
     for name, value in figures:
         print(f"{name} = {value:.6g}")
+    signoff_env.print_cpu_minutes()
 
 
 if __name__ == "__main__":

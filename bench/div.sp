@@ -184,6 +184,7 @@ echo "ld_hold_ps = $holdv"
 echo "t_change_ps = $chv"
 echo "rst_extra = $rstv"
 echo "counts: $gotv"
+shell sh $ROOT/bench/ngspice_cpu.sh
 if fail > 0
   echo "a measurement failed"
   quit 1

@@ -13,6 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from bench import signoff_env  # noqa: E402
 from bench.post import waves  # noqa: E402
 
 # The sign-off netlist holds the leaf cells only, so the parents are included.
@@ -484,6 +485,7 @@ def main(argv=None):
         except MeasureError as error:
             raise SystemExit(f"oneshot bench: {error}") from None
         print(f"window_change_ps = {change * 1e12:.6g}")
+    signoff_env.print_cpu_minutes()
 
 
 if __name__ == "__main__":

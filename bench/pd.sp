@@ -81,5 +81,6 @@ if failed = 0
 else
   echo pd: failed
 end
+shell sh $ROOT/bench/ngspice_cpu.sh
 .endc
 .end

@@ -47,5 +47,6 @@ if r20 > 0 & r80 > r20 & f80 > 0 & f20 > f80
 else
   echo refbuf: failed
 end
+shell sh $ROOT/bench/ngspice_cpu.sh
 .endc
 .end

@@ -108,5 +108,6 @@ if failed = 0
 else
   echo sacomp: measurement failed
 end
+shell sh $ROOT/bench/ngspice_cpu.sh
 .endc
 .end

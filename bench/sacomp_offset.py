@@ -7,6 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from bench import signoff_env  # noqa: E402
+
 SEEDS = range(1, 21)
 ITERATIONS = 10                 # 80 mV / 2^10 = 0.08 mV resolution
 SPAN = 0.040                    # search from -SPAN to +SPAN, V
@@ -156,6 +160,7 @@ def main():
     print("offset_mean_mv = %.3f" % mean)
     print("offset_max_mv = %.3f" % largest)
     print("seeds = %d" % len(offsets))
+    signoff_env.print_cpu_minutes()
     return 0
 
 

@@ -8,6 +8,10 @@ from cocotb_tools.runner import get_runner
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
+sys.path.append(str(ROOT))
+
+from bench import signoff_env  # noqa: E402
+
 CASES = ["cold_start_4.0ghz", "cold_start_5.0ghz", "cold_start_6.0ghz", "alpha_plus_0.45", "alpha_minus_0.45",
          "calibration_fails_slow_oscillator", "calibration_fails_dead_oscillator", "n_out_of_range_25.00",
          "n_out_of_range_15.75", "loss_of_lock_and_recovery", "drift_recentring", "two_hops_each_way",
@@ -59,6 +63,7 @@ def main(argv):
     print(f"cases = {cases}")
     print(f"failures = {failures}")
     print(f"minutes = {(time.time() - began) / 60:.2f}")
+    signoff_env.print_cpu_minutes()
 
 
 if __name__ == "__main__":
