@@ -37,9 +37,10 @@ signoff: rtl
 test: deps rtl synth unit pytest signoff
 
 # MAIN JOB: the locked loop at typical, with its plot
+# Prints the run's progress while it runs, then the lock rows' figures; fails only when
+# they fail or the run left no figures or plot, whatever the bench's other rows did.
 lock: deps rtl
-	signoff sim $(CONFIG) loop --corner tt
-	cp $(BUILD)/signoff/pll.sim.loop/spec/loop/tt/lock_transient.png doc/lock_tt.png
+	$(PYTHON) bench/lock_job.py --config $(CONFIG) --corner tt --build $(BUILD)/signoff --plot doc/lock_tt.png
 
 bench: rtl
 	signoff sim $(CONFIG) $(NAME) --corner $(or $(CORNER),tt)
