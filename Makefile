@@ -5,7 +5,7 @@ BUILD := build
 RTL := rtl/atc_decode.sv rtl/atc_modctl.sv rtl/atc_qnc.sv rtl/atc_filter.sv rtl/atc_muldiv.sv rtl/atc_regs.sv \
        rtl/atc_bandsearch.sv rtl/atc_gainnorm.sv rtl/atc_lockdet.sv rtl/atc_seq.sv rtl/atc_ctrl.sv
 
-.PHONY: all deps rtl synth unit pytest test signoff lock bench clean
+.PHONY: all deps rtl synth unit pytest test signoff lock bench cpu-table clean
 
 all: rtl
 
@@ -37,13 +37,18 @@ signoff: rtl
 test: deps rtl synth unit pytest signoff
 
 # MAIN JOB: the locked loop at typical, with its plot
-# Prints the run's progress while it runs, then the lock rows' figures; fails only when
-# they fail or the run left no figures or plot, whatever the bench's other rows did.
+# The run's progress is followed from its log, because signoff prints a bench's output
+# only at its end. Lock is judged from the lock rows alone, so a pending row of the same
+# bench does not stop the job.
 lock: deps rtl
 	$(PYTHON) bench/lock_job.py --config $(CONFIG) --corner tt --build $(BUILD)/signoff --plot doc/lock_tt.png
 
 bench: rtl
 	signoff sim $(CONFIG) $(NAME) --corner $(or $(CORNER),tt)
+
+# CPU and wall minutes of every bench of the last signoff run, as a Markdown table
+cpu-table:
+	$(PYTHON) bench/cpu_table.py $(BUILD)/signoff/pll
 
 clean:
 	rm -rf $(BUILD)
