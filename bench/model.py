@@ -1,6 +1,8 @@
+import contextlib
 import math
 import os
 import re
+import resource
 import sys
 import time
 from pathlib import Path
@@ -56,6 +58,21 @@ def header_params(header):
         if name not in found:
             raise SystemExit(f"model bench: no {name} parameter in {header}")
     return found
+
+
+def cpu_seconds():
+    """CPU time of this process and of the simulations it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+@contextlib.contextmanager
+def timed(name):
+    wall, cpu = time.time(), cpu_seconds()
+    yield
+    print(f"# {name}: {(cpu_seconds() - cpu) / 60:.2f} CPU minutes, {(time.time() - wall) / 60:.2f} minutes",
+          flush=True)
 
 
 def figure(name, value):
@@ -481,11 +498,15 @@ def main():
 
     # BLOCK FIGURES
     kits = kit_cells(workdir, netlist)
-    start = bias_start.settle(header, netlist, workdir, vdd, cp_bench.CODE, ladder="xadc")
-    bias = bias_figures(header, netlist, workdir, vdd, start)
+    with timed("bias start at ICP 20"):
+        start = bias_start.settle(header, netlist, workdir, vdd, cp_bench.CODE, ladder="xadc")
+    with timed("bias run"):
+        bias = bias_figures(header, netlist, workdir, vdd, start)
     delta = bias["delta_mv"] * 1e-3
-    vc, up, down = pump_table(header, netlist, workdir, vdd, start)
-    c_cp, c_adc = vc_capacitance(header, netlist, workdir, vdd, start)
+    with timed("pump run"):
+        vc, up, down = pump_table(header, netlist, workdir, vdd, start)
+    with timed("VC capacitance"):
+        c_cp, c_adc = vc_capacitance(header, netlist, workdir, vdd, start)
     c_int = c_cp + c_adc
     k_of_nint = {16: bias["k16"], 20: bias["k"], 24: bias["k24"]}
 
@@ -509,7 +530,8 @@ def main():
         figure(f"pump_up_ua_{round(level * 100):03d}", source * 1e6)
         figure(f"pump_dn_ua_{round(level * 100):03d}", sink * 1e6)
 
-    offsets = comparator_offsets(header, netlist, workdir, kits)
+    with timed("comparator offsets"):
+        offsets = comparator_offsets(header, netlist, workdir, kits)
     figure("offset_sigma_mv", offsets.std(ddof=1) * 1e3)
     for tap, offset in enumerate(offsets):
         figure(f"offset_mv_tap{tap:02d}", offset * 1e3)
@@ -517,7 +539,8 @@ def main():
     residue = fdc.residue_variance(taps)
     figure("residue_rms_lsb", math.sqrt(residue) * 4)
 
-    pv, rows, missing = oscillator_points(header, netlist, workdir)
+    with timed("oscillator points"):
+        pv, rows, missing = oscillator_points(header, netlist, workdir)
     if not rows:
         raise SystemExit("model bench: the oscillator reaches none of the points 4, 5 and 6 GHz")
     # Without every point the model covers only part of 4.0-6.0 GHz, so its figures get
@@ -530,28 +553,34 @@ def main():
         figure(f"kdco_{tag}_mhz", row["kdco"] / 1e6)
         figure(f"band_step_{tag}_codes", row["band_step_codes"])
 
-    delays = fits.divider_delays(header, netlist, workdir, vdd, TARGETS[-1], DIVIDER_MODULI, run_ngspice,
-                                 base=24 - 9)[0]
+    with timed("divider delays"):
+        delays = fits.divider_delays(header, netlist, workdir, vdd, TARGETS[-1], DIVIDER_MODULI, run_ngspice,
+                                     base=24 - 9)[0]
     div_delay = float(np.mean(list(delays.values())))
     for modulus, delay in delays.items():
         figure(f"div_delay_d{modulus}_ps", delay * 1e12)
 
     top = rows[-1]
-    phases, gamma, points, t_period = measure_isf(header, netlist, workdir, pv, top, vdd)
+    with timed("ISF"):
+        phases, gamma, points, t_period = measure_isf(header, netlist, workdir, pv, top, vdd)
     figure("isf_rms_rad_per_fc", float(np.sqrt(np.mean(gamma ** 2))) * 1e-15)
     figure("isf_mean_rad_per_fc", float(np.mean(gamma)) * 1e-15)
-    freqs, spectra = ring_noise(header, netlist, workdir, pv, top, points, vdd)
-    dco_psd, white_rate, _ = dco_phase_noise(phases, gamma, points, freqs, spectra, 1 / t_period)
+    with timed("ring noise"):
+        freqs, spectra = ring_noise(header, netlist, workdir, pv, top, points, vdd)
+    dco_psd, _, _ = dco_phase_noise(phases, gamma, points, freqs, spectra, 1 / t_period)
     figure("dco_pn_1mhz_dbc", 10 * math.log10(dco_psd(1e6) * (2 * math.pi) ** 2 / 2))
 
-    start_top = bias_start.settle(header, netlist, workdir, vdd, int(round(top["target"] / F_REF)))
-    noise_f, noise_s = pump_noise(header, netlist, workdir, vdd, middle, start_top)
+    with timed("bias start at the top ICP"):
+        start_top = bias_start.settle(header, netlist, workdir, vdd, int(round(top["target"] / F_REF)))
+    with timed("pump noise"):
+        noise_f, noise_s = pump_noise(header, netlist, workdir, vdd, middle, start_top)
     on_time = loop_model.M_CYCLES * t_period
     pump_psd = linear.windowed_pump(noise_f, noise_s, on_time, F_REF, 1 / (c_int * delta) ** 2)
     band = np.linspace(0, F_REF / 2, 2001)
     pump_rms = math.sqrt(np.trapezoid(pump_psd(band), band))
     figure("pump_noise_rms_lsb", pump_rms)
-    comparator_rms, t_int = comparator_noise(header, netlist, workdir, vdd, bias["vrl_v"] + 2.5 * delta)
+    with timed("comparator noise"):
+        comparator_rms, t_int = comparator_noise(header, netlist, workdir, vdd, bias["vrl_v"] + 2.5 * delta)
     figure("comp_integration_ps", t_int * 1e12)
     figure("comp_noise_uv", comparator_rms * 1e6)
     sources = linear.NoiseSources(dco_psd, residue, pump_psd, (comparator_rms / delta) ** 2)
@@ -584,7 +613,8 @@ def main():
     figure("kp_num", model.kp_num)
     figure("ki_num", model.ki_num)
 
-    hops = model.hop_study(np.arange(low, high / corner_model.HOP_RATIO + 1e-9, 0.5))
+    with timed("hop study"):
+        hops = model.hop_study(np.arange(low, high / corner_model.HOP_RATIO + 1e-9, 0.5))
     unsettled = [row for row in hops if row[3] is None]
     for row in hops:
         print(f"# hop {row[0] / 1e9:.3f} to {row[1] / 1e9:.3f} GHz, preset error {row[2] / 1e6:+.0f} MHz: "
@@ -602,19 +632,37 @@ def main():
 
     if not unstable:
         jitter, f, parts = model.jitter(high)
-        figure("jitter_ps" + suffix, jitter["total"] * 1e12)
+        figure("jitter_linear_ps" + suffix, jitter["total"] * 1e12)
         for name in ("dco", "fine", "fdc", "cp", "ref"):
             figure(f"jitter_{name}_ps" + suffix, jitter[name] * 1e12)
         plot(workdir / "phase_noise.png", f, parts, corner, jitter, high * F_REF)
 
-    # white FM of the oscillator, averaged over a reference period
-    fm_rms = math.sqrt(3 * white_rate * F_REF / 2) / (2 * math.pi)
-    spurs = model.frac_spurs(int(round(high)), fm_rms_hz=fm_rms, charge_noise_v=pump_rms * delta,
-                             comparator_noise_v=comparator_rms)
-    for n, level, where, _ in spurs:
-        print(f"# fractional spur at N = {n:.4f}: {level:.1f} dBc at {where / 1e6:.3f} MHz")
-    figure("frac_spur_dbc" + suffix, max(row[1] for row in spurs))
+        # The per-period runs take the oscillator's measured phase noise as a frequency
+        # track, the pump's and the comparators' noise and the reference's floor as draws.
+        periods = corner_model.JITTER_WARM_UP + corner_model.JITTER_PERIODS + 1
+        track = loop_model.frequency_track(dco_psd, high * F_REF, F_REF, periods)
+        reference_s = (math.sqrt(2 * 10 ** (linear.REFERENCE_FLOOR_DBC / 10) * F_REF / 2)
+                       / (2 * math.pi * F_REF))
+        with timed("jitter runs"):
+            runs = model.jitter_runs(high, fm_track=track, charge_noise_v=pump_rms * delta,
+                                     comparator_noise_v=comparator_rms, reference_jitter_s=reference_s)
+        for fraction, seconds, trail, codes in runs:
+            print(f"# jitter with the settled fine code {32 + fraction:.3f}: {seconds * 1e12:.3f} ps, "
+                  f"codes {codes.min()}..{codes.max()}, least trail {trail * 1e12:.0f} ps")
+            figure(f"jitter_fraction_{round(fraction * 1000):03d}_ps" + suffix, seconds * 1e12)
+        figure("jitter_ps" + suffix, max(row[1] for row in runs) * 1e12)
+
+    with timed("fractional spurs"):
+        spurs = model.frac_spurs(int(round(high)), fractions=corner_model.SPUR_FRACTIONS)
+    for n, fraction, level, where, _ in spurs:
+        found = "no tone above the floor" if level is None else f"{level:.1f} dBc at {where / 1e6:.3f} MHz"
+        print(f"# fractional spur at N = {n:.4f}, settled fine code {32 + fraction:.3f}: {found}")
+    levels = [row[2] for row in spurs if row[2] is not None]
+    if not levels:
+        raise SystemExit("model bench: no run shows its fractional tone above the floor")
+    figure("frac_spur_dbc" + suffix, max(levels))
     figure("minutes", (time.time() - began) / 60)
+    figure("cpu_minutes", cpu_seconds() / 60)
     if missing:
         failures.append("the oscillator misses " + ", ".join(f"{target / 1e9:.1f} GHz" for target in missing) +
                         " at this corner, so the model covers only part of 4.0-6.0 GHz")

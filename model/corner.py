@@ -12,8 +12,12 @@ PRESET_ERROR_HZ = 62e6
 HOP_WARM_UP = 300
 HOP_PERIODS = 500   # 2 us after the hop
 SPUR_ALPHAS = (1 / 256, 3 / 256, 1 / 16, 0.25, 0.4921875)
-SPUR_PERIODS = 8192
+SPUR_PERIODS = 16384
 JITTER_BAND = (1e4, 125e6)
+JITTER_FRACTIONS = np.arange(8) / 8   # settled fine code less 32, in codes
+SPUR_FRACTIONS = (0.0, 0.25, 0.5)
+JITTER_WARM_UP = 1024
+JITTER_PERIODS = 32768
 
 
 @dataclass
@@ -83,14 +87,18 @@ class CornerModel:
         kp, ki = self.gains(n * self.f_ref)
         return loop_model.Point(nint, alpha_code, kp, ki, fine_preset=32)
 
-    def oscillator(self, n, preset_error=0.0, fm_rms_hz=0.0):
+    def oscillator(self, n, preset_error=0.0, fm_rms_hz=0.0, fm_track=None):
         f = self.point(n).n * self.f_ref
         kdco = self.kdco(f)
-        return loop_model.Oscillator(f + preset_error + 32 * kdco, kdco, fm_rms_hz)
+        return loop_model.Oscillator(f + preset_error + 32 * kdco, kdco, fm_rms_hz, fm_track)
 
-    def loop(self, n, fm_rms_hz=0.0, seed=1, charge_noise_v=0.0, comparator_noise_v=0.0):
+    def loop(self, n, fm_rms_hz=0.0, seed=1, charge_noise_v=0.0, comparator_noise_v=0.0, fraction=0.0,
+             fm_track=None):
+        """The per-period loop at n, settling on fine code 32 + fraction."""
         pump = self.pump_at(n)
-        return loop_model.Loop(self.f_ref, self.point(n), self.oscillator(n, 0.0, fm_rms_hz), pump,
+        kdco = self.kdco(self.point(n).n * self.f_ref)
+        oscillator = self.oscillator(n, fraction * kdco, fm_rms_hz, fm_track)
+        return loop_model.Loop(self.f_ref, self.point(n), oscillator, pump,
                                taps=self.taps(), div_delay=self.div_delay, seed=seed,
                                charge_noise_v=charge_noise_v, comparator_noise_v=comparator_noise_v)
 
@@ -134,21 +142,47 @@ class CornerModel:
         return rows
 
     # FRACTIONAL SPURS
-    def frac_spurs(self, nint=24, alphas=SPUR_ALPHAS, seed=1, **noise):
-        """Largest tone of the output phase at each alpha; noise passes the device noise
-        of the oscillator, pump and comparators to the run, so the ADC's error is not
-        more periodic than on silicon."""
+    def frac_spurs(self, nint=24, alphas=SPUR_ALPHAS, fractions=(0.0,)):
+        """Strongest tone above the local floor of the output phase at N = nint - alpha, from
+        noise-free runs, at each alpha and settled fraction of the fine code.
+
+        N lies below nint because the logic takes alpha in -128..127 / 256 and N up to 24.0.
+        Rows are (N, fraction, dBc, Hz, least trail), the level None where no tone stands out.
+        """
         rows = []
         for alpha in alphas:
-            n = nint + alpha - 1 if alpha >= 0.5 else nint + alpha
-            model = self.loop(n, seed=seed, **noise)
-            record = model.run(HOP_WARM_UP + SPUR_PERIODS)
-            phase = loop_model.phase_error_cycles(record, model.point.n, HOP_WARM_UP)
-            level, where = loop_model.spur_dbc(phase, self.f_ref)
-            rows.append((model.point.n, level, where, min(record.trail[HOP_WARM_UP:])))
+            for fraction in fractions:
+                model = self.loop(nint - alpha, fraction=fraction)
+                record = model.run(HOP_WARM_UP + SPUR_PERIODS)
+                phase = loop_model.phase_error_cycles(record, model.point.n, HOP_WARM_UP)
+                tone = loop_model.strongest_tone(phase, self.f_ref)
+                level, where = tone if tone else (None, None)
+                rows.append((model.point.n, fraction, level, where, min(record.trail[HOP_WARM_UP:])))
         return rows
 
     # JITTER
+    def jitter_runs(self, n=24.0, fractions=JITTER_FRACTIONS, seed=1, fm_track=None, charge_noise_v=0.0,
+                    comparator_noise_v=0.0, reference_jitter_s=0.0):
+        """rms jitter over 10 kHz-125 MHz in seconds from per-period runs with noise, one a
+        settled fraction of the fine code, as rows (fraction, jitter, least trail, codes used).
+
+        Every run takes the same noise: fm_track, the oscillator's frequency noise of each
+        period in Hz, and the seeded pump, comparator and reference draws.
+        """
+        rows = []
+        periods = JITTER_WARM_UP + JITTER_PERIODS
+        for fraction in fractions:
+            model = self.loop(n, seed=seed, charge_noise_v=charge_noise_v, comparator_noise_v=comparator_noise_v,
+                              fraction=fraction, fm_track=fm_track)
+            if reference_jitter_s:
+                draws = np.random.default_rng(seed + 1000).normal(0.0, reference_jitter_s, periods + 1)
+                model.reference_offsets = dict(enumerate(draws))
+            record = model.run(periods)
+            jitter = loop_model.record_jitter(record, model.point.n, self.f_ref, JITTER_WARM_UP, JITTER_BAND)
+            codes = np.unique(record.code[JITTER_WARM_UP:])
+            rows.append((fraction, jitter, min(record.trail[JITTER_WARM_UP:]), codes))
+        return rows
+
     def jitter(self, n=24.0, f=None):
         """rms jitter in seconds by source and in total over 10 kHz-125 MHz, and the PSDs."""
         f = np.logspace(np.log10(JITTER_BAND[0]), np.log10(JITTER_BAND[1]), 3000) if f is None else f

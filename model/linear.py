@@ -99,6 +99,7 @@ class NoiseSources:
     pump: object               # callable: e_p as a sequence, Delta^2/Hz one-sided
     comparator_variance: float = 0.0  # input noise at the sample, Delta^2
     reference_dbc: float = REFERENCE_FLOOR_DBC
+    fine_delta_sigma: bool = True     # False for a rounded fine code
 
 
 def psd_by_source(point, sources, f):
@@ -121,9 +122,11 @@ def psd_by_source(point, sources, f):
     reference_cycles2 = 2 * 10 ** (sources.reference_dbc / 10) / (2 * np.pi) ** 2
     reference_term = point.n ** 2 * np.abs(g) ** 2 * reference_cycles2
 
-    # fine-step quantisation: white FM of KDCO^2 / 12 held for each reference period
-    fine_term = (np.abs(1 - g) ** 2 * 2 * t * (point.kdco_hz * t) ** 2 / 12.0
-                 * np.sinc(f * t) ** 2 / (4 * sine2))
+    # Fine-step quantisation, KDCO^2 / 12 held for each reference period. The first-order
+    # delta-sigma differences it, so its phase is white; a rounded code leaves white FM.
+    fine_term = np.abs(1 - g) ** 2 * 2 * t * (point.kdco_hz * t) ** 2 / 12.0 * np.sinc(f * t) ** 2
+    if not sources.fine_delta_sigma:
+        fine_term = fine_term / (4 * sine2)
 
     dco_term = np.abs(1 - g) ** 2 * sources.dco_cycles2(f)
     return {"dco": dco_term, "fine": fine_term, "fdc": fdc_term, "cp": pump_term, "ref": reference_term}

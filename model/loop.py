@@ -50,10 +50,12 @@ class Pump:
 
 @dataclass
 class Oscillator:
-    """f = f_zero - kdco * code within the present band, plus white FM a period."""
+    """f = f_zero - kdco * code within the present band, plus white FM a period, or else
+    fm_track, the frequency noise of each reference period in Hz."""
     f_zero: float
     kdco_hz: float
     fm_rms_hz: float = 0.0
+    fm_track: np.ndarray = None
 
     def frequency(self, code):
         return self.f_zero - self.kdco_hz * code
@@ -171,7 +173,11 @@ class Loop:
             self.oscillator.f_zero -= (self.filter.band - self.band) * self.band_step_hz
             self.record.band_steps += 1
             self.band = self.filter.band
-        fm = self.rng.normal(0.0, self.oscillator.fm_rms_hz) if self.oscillator.fm_rms_hz else 0.0
+        track = self.oscillator.fm_track
+        if track is not None:
+            fm = float(track[len(self.record.t) % len(track)])
+        else:
+            fm = self.rng.normal(0.0, self.oscillator.fm_rms_hz) if self.oscillator.fm_rms_hz else 0.0
         self.f = self.oscillator.frequency(code) + fm
         if self.up_since is None:
             self.up_since = t
@@ -301,3 +307,92 @@ def spur_dbc(phase_cycles, f_ref, exclude_hz=0.0):
     keep = freqs > max(exclude_hz, 2 * f_ref / len(theta))
     index = np.flatnonzero(keep)[np.argmax(spectrum[keep])]
     return float(20 * np.log10(spectrum[index] / 2)), float(freqs[index])
+
+
+def record_jitter(record, n, f_ref, start, band):
+    """rms output jitter in seconds over band = (low, high) Hz, from the phase at each reference edge.
+
+    The phase error is the oscillator's phase less n f_ref times the edge's time, so a late
+    reference edge counts as its own share. It is detrended and read on a Hann-windowed
+    periodogram.
+    """
+    t = np.asarray(record.t[start:], dtype=float)
+    phase = np.asarray(record.phase[start:], dtype=float)
+    if len(t) < 64 or len(t) != len(phase) or not np.all(np.isfinite(phase)):
+        raise ValueError("need 64 or more finite phases from the run")
+    error = phase - phase[0] - n * f_ref * (t - t[0])
+    index = np.arange(len(error))
+    error = error - np.polyval(np.polyfit(index, error, 1), index)
+    window = np.hanning(len(error))
+    spectrum = np.abs(np.fft.rfft(error * window)) ** 2 * 2 / (f_ref * np.sum(window ** 2))
+    freqs = np.fft.rfftfreq(len(error), 1 / f_ref)
+    keep = (freqs >= band[0]) & (freqs <= band[1])
+    variance = np.sum(spectrum[keep]) * f_ref / len(error)
+    return float(np.sqrt(variance) / (n * f_ref))
+
+
+def frequency_track(psd_cycles2, f_out, f_ref, periods, seed=1, aliases=20):
+    """A seeded draw of an oscillator's frequency noise, Hz, held over each reference period.
+
+    psd_cycles2 is the free-running phase PSD, cycles^2/Hz one-sided, at the output. The
+    phase gained over a period has the PSD times 4 sin^2(pi f T), folded about f_ref.
+    """
+    if periods < 2 or not f_out > 0:
+        raise ValueError("need two or more periods and a positive frequency")
+    freqs = np.fft.rfftfreq(periods, 1 / f_ref)[1:]
+    folded = np.zeros_like(freqs)
+    for k in range(-aliases, aliases + 1):
+        shifted = np.abs(freqs + k * f_ref)
+        folded += np.asarray(psd_cycles2(np.maximum(shifted, freqs[0])), dtype=float)
+    folded *= 4 * np.sin(np.pi * freqs / f_ref) ** 2
+    if not np.all(np.isfinite(folded)) or np.any(folded < 0):
+        raise ValueError("the oscillator's phase PSD is not finite and positive")
+    rng = np.random.default_rng(seed)
+    coefficients = np.zeros(len(freqs) + 1, complex)
+    coefficients[1:] = (np.sqrt(periods * f_ref * folded / 2)
+                        * (rng.normal(size=len(freqs)) + 1j * rng.normal(size=len(freqs))) / np.sqrt(2))
+    if periods % 2 == 0:
+        coefficients[-1] = np.sqrt(periods * f_ref * folded[-1]) * rng.normal()
+    gained = np.fft.irfft(coefficients, n=periods)
+    return gained * f_ref
+
+
+def strongest_tone(phase_cycles, f_ref, lobe=3, floor_bins=(8, 48), least_bin=4, above_db=13.0,
+                   least_dbc=-160.0):
+    """(dBc, Hz) of the strongest tone of the output phase that stands above its local floor, or None.
+
+    The phase is detrended and Hann-windowed. A tone is a local peak more than above_db over
+    the floor of its own bins, the mean of the bins floor_bins away on either side taken
+    from their median; its power is the sum over the peak's lobe (lobe bins either side)
+    less the floor's share. A tone of peak deviation A radians gives sidebands of (A / 2)^2.
+    Bins below least_bin are skipped, and so are tones under least_dbc, which a run with a
+    fixed fine code leaves as rounding residue.
+    """
+    phase = np.asarray(phase_cycles, dtype=float)
+    if phase.ndim != 1 or len(phase) < 8 * floor_bins[1] or not np.all(np.isfinite(phase)):
+        raise ValueError(f"need a finite phase sequence of {8 * floor_bins[1]} or more edges")
+    theta = 2 * np.pi * phase
+    index = np.arange(len(theta))
+    theta = theta - np.polyval(np.polyfit(index, theta, 1), index)
+    window = np.hanning(len(theta))
+    power = np.abs(np.fft.rfft(theta * window)) ** 2 / (len(theta) * np.sum(window ** 2))
+    freqs = np.fft.rfftfreq(len(theta), 1 / f_ref)
+
+    best = None
+    top = len(power) - lobe - 1
+    for k in range(max(least_bin, lobe), top):
+        if power[k] < power[k - lobe:k + lobe + 1].max() or power[k] <= 0:
+            continue
+        near, far = floor_bins
+        sides = np.concatenate([power[max(k - far, 1):max(k - near, 1)], power[k + near:k + far]])
+        if len(sides) < far - near:
+            continue
+        floor = np.median(sides) / np.log(2)
+        if power[k] < floor * 10 ** (above_db / 10):
+            continue
+        level = power[k - lobe:k + lobe + 1].sum() - (2 * lobe + 1) * floor
+        if level > 10 ** (least_dbc / 10) and (best is None or level > best[0]):
+            best = (level, freqs[k])
+    if best is None:
+        return None
+    return float(10 * np.log10(best[0])), float(best[1])

@@ -57,3 +57,27 @@ def test_preset_error_beyond_the_fine_bank_steps_the_band_from_the_rail():
     assert steps >= 1
     assert settle is not None and settle < 1e-6
     assert 0 < min(record.code[-64:]) and max(record.code[-64:]) < 64
+
+
+def test_jitter_runs_settle_on_each_fraction_of_a_code():
+    m = model()
+    rows = m.jitter_runs(24.0, fractions=(0.0, 0.25, 0.5))
+    assert [row[0] for row in rows] == [0.0, 0.25, 0.5]
+    for fraction, jitter, trail, codes in rows:
+        assert 0 < jitter < 20e-12 and trail > 0
+        assert codes.min() >= 32 - 3 and codes.max() <= 33 + 3
+
+
+def test_fine_code_averages_its_settled_fraction():
+    m = model()
+    for fraction in (0.0, 0.25, 0.75):
+        record = m.loop(24.0, fraction=fraction).run(3000)
+        assert np.mean(record.code[-2048:]) == pytest.approx(32 + fraction, abs=0.03)
+
+
+def test_fractional_tones_come_from_n_below_the_integer():
+    m = model()
+    rows = m.frac_spurs(24, alphas=(1 / 256, 0.25), fractions=(0.0, 0.5))
+    assert [row[0] for row in rows] == [24 - 1 / 256] * 2 + [23.75] * 2
+    assert [row[1] for row in rows] == [0.0, 0.5, 0.0, 0.5]
+    assert all(row[2] is None or row[2] < 0 for row in rows)

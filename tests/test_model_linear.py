@@ -82,3 +82,16 @@ def test_windowed_white_noise_gives_its_variance():
     f = np.linspace(0, F_REF / 2, 2001)
     assert np.trapezoid(psd(f), f) == pytest.approx(s * window / 2, rel=0.03)
     assert psd(np.array([1e6]))[0] == pytest.approx(linear.white_pump(s * window / 2, F_REF)(1e6), rel=0.03)
+
+
+def test_fine_code_delta_sigma_shapes_its_step_first_order():
+    f = np.logspace(4, np.log10(125e6), 300)
+    shaped = linear.NoiseSources(lambda x: 0 * x, 1 / 192, linear.white_pump(0.0, F_REF))
+    rounded = linear.NoiseSources(lambda x: 0 * x, 1 / 192, linear.white_pump(0.0, F_REF), fine_delta_sigma=False)
+    p = point(kdco=2.8e6)
+    ratio = linear.psd_by_source(p, shaped, f)["fine"] / linear.psd_by_source(p, rounded, f)["fine"]
+    assert ratio == pytest.approx(4 * np.sin(np.pi * f / F_REF) ** 2, rel=1e-9)
+    # far above the bandwidth the shaped step is white phase of (KDCO Tref)^2 / 12 a period
+    high = np.array([100e6])
+    expected = 2 / F_REF * (2.8e6 / F_REF) ** 2 / 12 * np.sinc(100e6 / F_REF) ** 2
+    assert linear.psd_by_source(p, shaped, high)["fine"][0] == pytest.approx(expected, rel=0.02)
