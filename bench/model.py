@@ -29,17 +29,18 @@ TARGETS = (4.0e9, 5.0e9, 6.0e9)
 BANDS = dco_bench.BANDS
 CAL_CODES = (16, 48)
 MID_CODE = 32
-KICKS = 32
+KICKS = 24
 KICK_CHARGE = 1e-15
 KICK_WIDTH = 4e-12
-KICK_SPACING = 5       # oscillator periods from one kick to the next
+KICK_SPACING = 3       # oscillator periods from one kick to the next
 KICK_SETTLE = 2        # periods after a kick left out of the fit
-ISF_STEP = 0.5e-12
+ISF_STEP = 0.8e-12     # 200 steps a cycle at 6 GHz
 BIAS_POINTS = 12
 NOISE_WHITE_HZ = 1e8
 PUMP_NOISE_HZ = 1e7
 OFFSET_SEEDS = range(1, fdc.TAPS + 1)
-DIVIDER_MODULI = (18, 24, 30)  # both ends of the swing at Nint = 24 and its middle
+# The delay moves under 0.11 ps over D = 14..26, so one modulus serves.
+DIVIDER_MODULI = (24,)
 RUN_MINUTES = 20
 
 # One ngspice process at a time: the bench has one core.
@@ -301,10 +302,24 @@ def block_run(name, text, workdir, read):
 
 
 def bias_figures(header, netlist, workdir, vdd, start):
-    """k at ICP codes 16, 20 and 24 from the DN drop, the ladder step and VRH, VRL."""
-    found = block_run("bias", bias_bench.deck_text(header, netlist, vdd, start), workdir,
-                      lambda waves: bias_bench.figures(waves, vdd))
-    for name in ("k", "k16", "k24", "delta_mv", "vrh_v", "vrl_v"):
+    """k at ICP codes 16, 20 and 24 from the DN drop, the ladder step and VRH, VRL, and the
+    pump's bias IBP, IBN and VMID over the run's last, idle period at ICP 24."""
+    text = bias_bench.deck_text(header, netlist, vdd, start)
+    written = "wrdata waves.txt "
+    if text.count(written) != 1:
+        raise SystemExit("model bench: the bias deck does not write its waves once")
+    text = text.replace(written, written + "v(IBP) v(IBN) ")
+    idle = bias_bench.FIRST_EDGE + bias_bench.IDLE * bias_bench.T_REF
+
+    def read(waves):
+        found = bias_bench.figures(waves, vdd)
+        for name in ("ibp", "ibn", "vmid"):
+            found[f"{name}_idle_v"] = bias_bench.mean_over(waves["time"], waves[f"v({name})"], idle - 0.5e-9,
+                                                          idle + 3.5e-9)
+        return found
+
+    found = block_run("bias", text, workdir, read)
+    for name in ("k", "k16", "k24", "delta_mv", "vrh_v", "vrl_v", "ibp_idle_v", "ibn_idle_v", "vmid_idle_v"):
         if not found.get(name, 0) > 0:
             raise SystemExit(f"model bench: the bias run gave no {name}")
     return found
@@ -570,8 +585,10 @@ def main():
     dco_psd, _, _ = dco_phase_noise(phases, gamma, points, freqs, spectra, 1 / t_period)
     figure("dco_pn_1mhz_dbc", 10 * math.log10(dco_psd(1e6) * (2 * math.pi) ** 2 / 2))
 
-    with timed("bias start at the top ICP"):
-        start_top = bias_start.settle(header, netlist, workdir, vdd, int(round(top["target"] / F_REF)))
+    # The bias run's last period idles at the top ICP code, and its bias holds the pump.
+    if int(round(top["target"] / F_REF)) != bias_bench.PLAN[bias_bench.IDLE][0]:
+        raise SystemExit("model bench: the bias run idles at another ICP code than the top frequency's")
+    start_top = {name: bias[f"{name}_idle_v"] for name in ("ibp", "ibn", "vmid")}
     with timed("pump noise"):
         noise_f, noise_s = pump_noise(header, netlist, workdir, vdd, middle, start_top)
     on_time = loop_model.M_CYCLES * t_period

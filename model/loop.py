@@ -157,7 +157,7 @@ class Loop:
         self.advance(t)
         running = run and self.n_edge > 0
         previous = self.filter
-        rail = previous.code in (0, logic.FINE_MAX)
+        rail = previous.rail
         band_left = previous.band != 63 if previous.code >= 32 else previous.band != 0
         lock = self.lock_detector.step(running and not self.load, previous.phase_qnc, self.end_code, rail, band_left)
         code = self.filter.step(self.y, self.e_hat, self.alpha_filter, running, load=self.load)

@@ -36,9 +36,10 @@ def test_pump_table_without_a_level_fails(monkeypatch):
         model_bench.pump_table("h", "n", Path("."), 0.7, {})
 
 
-@pytest.mark.parametrize("missing", ["k16", "k24", "delta_mv", "vrl_v"])
+@pytest.mark.parametrize("missing", ["k16", "k24", "delta_mv", "vrl_v", "ibn_idle_v"])
 def test_bias_figures_need_every_gain_and_the_ladder(monkeypatch, missing):
-    figures = {"k": 0.957, "k16": 0.97, "k24": 0.93, "delta_mv": 32.0, "vrh_v": 0.50, "vrl_v": 0.34}
+    figures = {"k": 0.957, "k16": 0.97, "k24": 0.93, "delta_mv": 32.0, "vrh_v": 0.50, "vrl_v": 0.34,
+               "ibp_idle_v": 0.31, "ibn_idle_v": 0.40, "vmid_idle_v": 0.33}
     monkeypatch.setattr(model_bench, "block_run", lambda *args: figures)
     assert model_bench.bias_figures("h", "n", Path("."), 0.7, {})["k24"] == 0.93
     figures[missing] = 0.0
