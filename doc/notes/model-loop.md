@@ -58,13 +58,14 @@ its defaults.
 The non-linear run steps from edge to edge of REF and DIV in time order:
 
 - REF: the filter twin runs on the latched y and e_hat, the oscillator takes the new
-  code (f = f_zero − KDCO·code, plus white FM when noise is asked for) and UP is set.
+  code (f = f_zero − KDCO·code, plus its frequency noise for the period when noise is
+  asked for) and UP is set.
 - DIV: UP ends and VC gains Icp_up(VC)·(τ − t)/C_int, eq. (1). A divider edge with UP
   already reset is a PD wrap. The ADC reads VC against its 19 taps with the measured
   offsets and clips at its end codes. DN then removes Icp_dn(VC)·M/(f·C_int), and the next
   modulus Nint − (2y[n] − y[n−1]) is held to 8..31.
 - The filter twin is bit-exact to rtl/atc_filter.sv and rtl/atc_qnc.sv, with the
-  presets' load and re-centring (tests/test_model_rtl_twin.py runs both on the same
+  presets' load, re-centring and the fine code's first-order ΔΣ (tests/test_model_rtl_twin.py runs both on the same
   edges, 1435 with re-centring off and 1222 with it on). It runs from the first sample
   on, with y[n−1] and the latches at zero as after reset.
 
@@ -99,19 +100,38 @@ signs of preset error, for 2 µs each.
 
 | source | from | into the output |
 |---|---|---|
-| oscillator | ISF from 32 kicks of 1 fC into the ring's output node in one transient at the 6 GHz code; noise current into that node from `.noise` with the three ring nodes held at 12 points of the cycle; white part as the cycle mean of Γ²S, flicker as the square of the mean of Γ√S, three nodes alike | \|1 − G\|², eq. (32) |
-| fine-step quantisation | white FM of KDCO²/12 held for each reference period | \|1 − G\|² |
+| oscillator | ISF from 24 kicks of 1 fC, three periods apart, into the ring's output node in one transient at the 6 GHz code; noise current into that node from `.noise` with the three ring nodes held at 12 points of the cycle; white part as the cycle mean of Γ²S, flicker as the square of the mean of Γ√S, three nodes alike | \|1 − G\|², eq. (32) |
+| fine-step quantisation | KDCO²/12 held for each reference period, differenced by the fine code's ΔΣ: white phase of (KDCO·Tref)²/12 a period (white FM for a rounded code) | \|1 − G\|² |
 | FDC quantisation after QNC | e_Rq variance of the ADC with the measured comparator offsets, and the share (1 − D) of e_q that QNC leaves when k ≠ 1 | \|G/k\|²·4 sin²(πfT), eq. (31) |
 | comparators | input pair's white noise from `.noise` with the clock high and the drains held 0.1 V down, over the integration time (drain down 0.2 V, from a transient) | as e_Rq, not cancelled |
 | pump | `.noise` of the current into VC with both paths on, so noise common to both cancels as in lock; folded through the 6-cycle window | \|G/k\|² |
 | reference | −150 dBc/Hz floor, assumed | N²\|G\|², eq. (29) |
 
 Jitter is integrated from 10 kHz to 125 MHz at the highest point measured (6.0 GHz when
-the oscillator reaches it).
+the oscillator reaches it). The linear sum by source is printed, but the jitter row takes
+its figure from per-period runs, because the fine code's ΔΣ, the FDC's quantiser and the
+modulus limits are not linear. Eight runs at N = 24.0 settle the fine code at 32, 32 1/8,
+..., 32 7/8 (the oscillator's preset is moved by that fraction of KDCO), and each runs
+1024 periods to settle and 32768 periods to measure. Every run carries the same seeded
+draws:
 
-The fractional spur is the largest tone of the output phase over 8192 reference periods
-at N = 24 + α for α of 1/256, 3/256, 1/16, 1/4 and 126/256, with the oscillator's white
-FM, the pump's charge noise and the comparators' noise drawn from fixed seeds.
+- the oscillator's phase noise as a frequency track, one value a reference period, drawn
+  from the measured PSD times 4 sin²(πf·Tref) folded about fref;
+- the pump's charge noise on VC at each sample and the comparators' input noise, white;
+- the reference's −150 dBc/Hz floor as jitter on each reference edge.
+
+The output phase error at each reference edge (the oscillator's phase less N·fref times
+the edge's time) is detrended and integrated over 10 kHz to 125 MHz on a Hann-windowed
+periodogram. The row's figure is the worst of the eight.
+
+Fractional tones come from noise-free per-period runs at N = 24 − α for α of 1/256,
+3/256, 1/16, 1/4 and 126/256 (the logic takes N up to 24.0 and α from −128/256), with
+the settled code at 32, 32 1/4 and 32 1/2, over 16384 periods after 300. A tone is a
+peak of the Hann-windowed spectrum of the output phase that stands 13 dB above its local
+floor, the mean of the bins 8 to 48 away on either side taken from their median; its
+level is the power of its lobe (three bins either side) less the floor's share, as
+sidebands of (A/2)² for a peak deviation of A radians. The worst tone of all runs is the
+row's figure.
 
 ## Settling time constant for the row agree
 
@@ -176,9 +196,8 @@ doc/phase_noise_ss.png.
 - The oscillator is linear in the fine code within a band, with the slope of codes 16 to
   48, and the same slope serves gain normalisation.
 - The pump's table is taken at code 20 only and scaled to the other codes by k.
-- The pump's noise is taken with the bias nodes held at their steady state, so the bias
-  block's own noise is not in it.
+- The pump's noise is taken with the bias nodes held at their mean over the bias
+  deck's idle period at ICP 24, so the bias block's own noise is not in it.
 - The comparator noise counts the input pair and tail only, not the latch.
-- The divider's delay is the mean of the div fit at 6 GHz (moduli 18, 24 and 30) and
-  enters only the trail.
+- The divider's delay is the div fit at 6 GHz at modulus 24, and enters only the trail.
 - The bench needs the dco bench's PV calibration (choose_pv, and measure at a PV).
