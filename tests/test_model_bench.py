@@ -45,3 +45,33 @@ def test_bias_figures_need_every_gain_and_the_ladder(monkeypatch, missing):
     figures[missing] = 0.0
     with pytest.raises(SystemExit):
         model_bench.bias_figures("h", "n", Path("."), 0.7, {})
+
+
+def idle_waves(levels):
+    """Bias nodes at `levels` over the bias deck's idle period and 0.1 V off elsewhere."""
+    from bench import bias as bias_bench
+    time = np.linspace(0, 33e-9, 3301)
+    idle = bias_bench.FIRST_EDGE + bias_bench.IDLE * bias_bench.T_REF
+    inside = (time > idle - 0.6e-9) & (time < idle + 3.6e-9)
+    waves = {"time": time}
+    for name, level in levels.items():
+        waves[f"v({name})"] = np.where(inside, level, level + 0.1)
+    return waves
+
+
+def test_pump_bias_is_read_over_the_idle_period(monkeypatch):
+    from bench import bias as bias_bench
+    decks = []
+    waves = idle_waves({"ibp": 0.17, "ibn": 0.49, "vmid": 0.40})
+    monkeypatch.setattr(bias_bench, "figures", lambda waves, vdd: {
+        "k": 0.9, "k16": 0.95, "k24": 0.85, "delta_mv": 30.0, "vrh_v": 0.48, "vrl_v": 0.32})
+    monkeypatch.setattr(model_bench, "block_run", lambda name, text, workdir, read: decks.append(text) or read(waves))
+    found = model_bench.bias_figures("h", "n", Path("."), 0.7, {})
+    assert found["ibp_idle_v"] == pytest.approx(0.17)
+    assert found["ibn_idle_v"] == pytest.approx(0.49)
+    assert found["vmid_idle_v"] == pytest.approx(0.40)
+    assert "wrdata waves.txt v(IBP) v(IBN) " in decks[0]
+
+    del waves["v(ibn)"]
+    with pytest.raises(KeyError):
+        model_bench.bias_figures("h", "n", Path("."), 0.7, {})
