@@ -293,22 +293,6 @@ def phase_error_cycles(record, n, start=0):
     return phase - phase[0] - n * np.arange(len(phase))
 
 
-def spur_dbc(phase_cycles, f_ref, exclude_hz=0.0):
-    """Largest tone of the output phase, dBc, from a Hann-windowed spectrum.
-
-    A tone of peak phase deviation A radians gives sidebands of (A / 2)^2. Bins below
-    exclude_hz are skipped.
-    """
-    theta = 2 * np.pi * (np.asarray(phase_cycles) - np.mean(phase_cycles))
-    theta = theta - np.polyval(np.polyfit(np.arange(len(theta)), theta, 1), np.arange(len(theta)))
-    window = np.hanning(len(theta))
-    spectrum = np.abs(np.fft.rfft(theta * window)) * 2 / window.sum()
-    freqs = np.fft.rfftfreq(len(theta), 1 / f_ref)
-    keep = freqs > max(exclude_hz, 2 * f_ref / len(theta))
-    index = np.flatnonzero(keep)[np.argmax(spectrum[keep])]
-    return float(20 * np.log10(spectrum[index] / 2)), float(freqs[index])
-
-
 def record_jitter(record, n, f_ref, start, band):
     """rms output jitter in seconds over band = (low, high) Hz, from the phase at each reference edge.
 

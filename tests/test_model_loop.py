@@ -57,14 +57,6 @@ def test_settle_time_picks_the_last_excursion():
         loop_model.settle_time(np.zeros(10), 4e-9)
 
 
-def test_spur_of_a_known_tone():
-    n = np.arange(8192)
-    theta = 0.01 * np.sin(2 * np.pi * 1000.5 / 8192 * n)  # radians, between bins
-    level, where = loop_model.spur_dbc(theta / (2 * np.pi), F_REF)
-    assert level == pytest.approx(20 * np.log10(0.005), abs=1.6)
-    assert where == pytest.approx(1000.5 / 8192 * F_REF, rel=2e-3)
-
-
 def test_hop_applies_nint_at_the_next_divider_edge():
     model = locked_loop(n=20.0)
     model.run(400)
