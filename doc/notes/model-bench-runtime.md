@@ -25,7 +25,9 @@ figures are CPU minutes under load, not those of a quiet machine.
 
 The bias and cp decks did not change, yet took 1.9 times as long in the second run,
 which is how much the load rose between the two. At the first run's load the cuts take
-about 7 of its 18.6 CPU minutes away, leaving about 11.5.
+about 7 of its 18.6 CPU minutes away, leaving about 11.5. A repeat of the second run at
+ss gave the same figures to the last digit in 17.3 CPU minutes (its bias deck 4.12); at
+tt and ff the bench took 16.7 and 18.6 CPU minutes under the same sharing.
 
 What each cut rests on:
 

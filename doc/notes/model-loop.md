@@ -164,32 +164,37 @@ chooses. Noise figures are estimates from simulated sensitivities and device noi
 | least bandwidth, 4.0-6.0 GHz | 4.36 MHz | 4.36 MHz | 4.36 MHz | ≥ 2.8 MHz |
 | greatest bandwidth | 4.45 MHz | 4.45 MHz | 4.43 MHz | ≤ 5.2 MHz |
 | greatest peaking | 1.66 dB | 1.67 dB | 1.65 dB | ≤ 2 dB |
-| slowest 10 % hop to ±200 ppm, 62 MHz preset error | 0.672 µs | 0.692 µs | 0.632 µs | ≤ 1 µs |
-| the same with a 16-period window | never | 0.904 µs | 0.980 µs | |
-| jitter at 6.0 GHz, 10 kHz-125 MHz | 2.60 ps | 3.10 ps | 2.17 ps | ≤ 5 ps at ss |
-| of it: oscillator | 1.84 ps | 2.39 ps | 1.26 ps | |
-| fine-step quantisation | 1.34 ps | 1.20 ps | 1.24 ps | |
+| slowest 10 % hop to ±200 ppm, 62 MHz preset error | 0.756 µs | 0.776 µs | 0.812 µs | ≤ 1 µs |
+| the same with a 16-period window | 0.744 µs | 0.740 µs | 0.780 µs | |
+| jitter at 6.0 GHz, 10 kHz-125 MHz, worst settled fraction | 2.70 ps | 3.33 ps | 2.42 ps | ≤ 5 ps at ss |
+| the same over the eight fractions | 2.33-2.70 ps | 3.09-3.33 ps | 1.90-2.42 ps | |
+| linear sum | 2.31 ps | 2.96 ps | 1.85 ps | |
+| of it: oscillator | 1.89 ps | 2.47 ps | 1.29 ps | |
+| fine-step quantisation after the ΔΣ | 0.44 ps | 0.40 ps | 0.41 ps | |
 | FDC quantisation after QNC, comparators | 1.13 ps | 1.45 ps | 1.12 ps | |
 | pump (bias block's noise not included) | 0.55 ps | 0.60 ps | 0.57 ps | |
 | reference, −150 dBc/Hz floor | 0.07 ps | 0.07 ps | 0.07 ps | |
-| worst fractional spur | -26.3 dBc | -26.9 dBc | -26.1 dBc | ≤ −40 dBc (stretch) |
-| oscillator L(1 MHz) at 6 GHz, free-running | -83.9 dBc/Hz | -81.6 dBc/Hz | -87.1 dBc/Hz | |
+| worst fractional tone, noise-free | -32.1 dBc | -30.6 dBc | -30.9 dBc | ≤ −40 dBc (stretch) |
+| oscillator L(1 MHz) at 6 GHz, free-running | -83.7 dBc/Hz | -81.3 dBc/Hz | -86.8 dBc/Hz | |
 | FDC gain k at Nint 16, 20, 24 | 0.972, 0.957, 0.934 | 0.950, 0.910, 0.852 | 0.965, 0.955, 0.939 | |
 | KDCO at 4, 5, 6 GHz | 1.14, 1.80, 2.52 MHz | 1.01, 1.62, 2.27 MHz | 1.06, 1.60, 2.36 MHz | |
 | C_int | 339 fF | 363 fF | 310 fF | |
 | Δ | 32.0 mV | 30.4 mV | 33.6 mV | |
-| bench time, one core | 22.5 min | 23.3 min | 24.7 min | |
+| bench, CPU minutes (cores shared) | 16.7 | 19.3 | 18.6 | |
 
-Every corner now has an FDC gain between 0.85 and 0.97, so the linear loop is stable at
-all 33 points, and the bandwidth and peaking hardly move between corners because gain
-normalisation follows KDCO. The slowest hops are 5.64 to 5.13 GHz (tt), 4.40 to 4.00 GHz
-(ss) and 5.78 to 5.25 GHz (ff), each with one band step, and no hop steps the band more
-than once. At tt one hop never settles by the 16-period window in its 2 µs run.
+Every corner has an FDC gain between 0.85 and 0.97, so the linear loop is stable at all
+33 points, and the bandwidth and peaking hardly move between corners because gain
+normalisation follows KDCO. The slowest hops are 5.00 to 5.50 GHz (tt), 5.38 to 5.91 GHz
+(ss) and 5.25 to 5.78 GHz (ff), each with one band step. With the fine code's ΔΣ every
+hop also settles by the 16-period window; with the rounded code the tt study never did
+in one of its 2 µs runs.
 
-The fractional spur stays at about −26 dBc at every corner and misses the stretch limit.
+The per-period jitter is 0.4 to 0.6 ps above the linear sum at every corner, and it
+moves by 0.2 to 0.5 ps with the settled fraction, with no fraction far from the others.
 At ss the FDC's gain falls to 0.85 at Nint 24, and the share of e_q that QNC then leaves
-is part of the FDC's 1.45 ps at 6.0 GHz. The PSD by source at 6.0 GHz, ss, is plotted in
-doc/phase_noise_ss.png.
+is part of the FDC's 1.45 ps at 6.0 GHz. The fractional tones stay above −40 dBc
+(model-frac-spur.md). The PSD by source at 6.0 GHz, ss, from the linear model, is
+plotted in doc/phase_noise_ss.png.
 
 ## Limits of the model
 
