@@ -33,11 +33,11 @@ def worst_tone(monkeypatch, filter_class):
     monkeypatch.setattr(loop_model.logic, "Filter", filter_class)
     rows = synthetic_corner().frac_spurs(nint=24)
     assert len(rows) == len(corner.SPUR_ALPHAS)
-    return max(level for _, level, _, _ in rows)
+    return max(row[2] for row in rows if row[2] is not None)
 
 
 def test_delta_sigma_lowers_the_worst_fractional_tone(monkeypatch):
-    # per-period model, noise-free: -28.1 dBc rounded, -36.2 dBc through the ΔΣ
+    # per-period model, noise-free at N = 24 - alpha: -27.1 dBc rounded, -35.8 dBc through the ΔΣ
     rounded = worst_tone(monkeypatch, RoundedFilter)
     shaped = worst_tone(monkeypatch, SHAPED)
     assert rounded > -32.0
