@@ -117,6 +117,29 @@ def _code_source(name, steps, bit, vdd):
     return f"V{name} {name}_s 0 pwl({' '.join(points)})"
 
 
+def runs(moduli, first_stop, stop, period, half):
+    """The control block's analyses; the last writes the waves and echoes its stop time.
+
+    With one modulus T never changes, so a single run from the release serves: it ends a
+    whole period after the latest the first DIV edge may come, and the first two DIV
+    edges bound the period. More moduli take a second run that sets T after each edge.
+    """
+    write = ["wrdata divfits.txt v(CKIN) v(DIV) v(RSTN) v(xdiv.ck1) v(EARLYB)"]
+    if len(moduli) == 1:
+        single = first_stop + moduli[0] * period
+        return [f"tran {MAX_STEP:.1e} {single:.6e} 0 {MAX_STEP:.1e}", *write,
+                f"echo \"divider fit: tstop2 = {single:.6e}\""]
+    return [f"tran {MAX_STEP:.1e} {first_stop:.6e} 0 {MAX_STEP:.1e}",
+            "let t1 = -1", f"meas tran t1 when v(div)={half} rise=1 td={RELEASE:.4e}",
+            "if t1 < 0", "  echo \"divider fit: no DIV edge in the first pass\"", "  quit 1", "end",
+            "alterparam tdiv1 = $&t1", "reset",
+            f"let tstop2 = t1 + {stop:.6e}",
+            # vectors stay in their run's plot, so the stop time crosses as a variable
+            "set tstopv = $&tstop2",
+            f"tran {MAX_STEP:.1e} $tstopv 0 {MAX_STEP:.1e}", *write,
+            "echo \"divider fit: tstop2 = $tstopv\""]
+
+
 def divider_delays(header, netlist, workdir, vdd, f_clock, moduli, run_ngspice, base=BASE):
     """CKIN rising edge to DIV rising edge of the transistor divider, one period for each modulus.
 
@@ -170,16 +193,7 @@ def divider_delays(header, netlist, workdir, vdd, f_clock, moduli, run_ngspice, 
     # RUNS
     half = vdd / 2
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-              f"tran {MAX_STEP:.1e} {first_stop:.6e} 0 {MAX_STEP:.1e}",
-              "let t1 = -1", f"meas tran t1 when v(div)={half} rise=1 td={RELEASE:.4e}",
-              "if t1 < 0", "  echo \"divider fit: no DIV edge in the first pass\"", "  quit 1", "end",
-              "alterparam tdiv1 = $&t1", "reset",
-              f"let tstop2 = t1 + {stop:.6e}",
-              # vectors stay in their run's plot, so the stop time crosses as a variable
-              "set tstopv = $&tstop2",
-              f"tran {MAX_STEP:.1e} $tstopv 0 {MAX_STEP:.1e}",
-              "wrdata divfits.txt v(CKIN) v(DIV) v(RSTN) v(xdiv.ck1) v(EARLYB)",
-              "echo \"divider fit: tstop2 = $tstopv\"", ".endc", ".end"]
+              *runs(moduli, first_stop, stop, period, half), ".endc", ".end"]
     deck.write_text("\n".join(lines) + "\n")
     log = run_ngspice(deck, workdir, RUN_MINUTES)
 
@@ -204,13 +218,15 @@ def divider_delays(header, netlist, workdir, vdd, f_clock, moduli, run_ngspice, 
     # DIV may glitch while the supply ramps, so its edges count from the release
     div = edges("DIV")
     div = div[div > release[0]]
+    if len(moduli) == 1:
+        div = div[:2]
     div_fall = edges("DIV", "fall")
     delays, high, extra = period_delays(edges("CKIN"), edges("CK1"), div, div_fall[div_fall > release[0]],
                                         release[0], moduli[0], moduli)
 
     # every T change must have come T_SET after its DIV edge, long before the base count ends
     off = div - (stop_time - stop + ends)
-    if np.any(np.abs(off) > T_SET / 2):
+    if len(moduli) > 1 and np.any(np.abs(off) > T_SET / 2):
         k = int(np.argmax(np.abs(off)))
         raise SystemExit(f"divider fit: DIV edge {k} came {off[k] * 1e12:.1f} ps off the code schedule")
     early = early_offset(div, edges("EARLYB", "fall"))

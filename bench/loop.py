@@ -10,6 +10,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -198,8 +199,9 @@ def loop_gains(step_hz):
 
 # DIVIDER FIT
 
-# moduli of the divider fit: both ends of the swing at NINT = 20 and its middle
-FIT_MODULI = (14, 20, 26)
+# The divider's delay moved under 0.11 ps over D = 14..26, so one modulus is fitted and
+# the stand-in holds its delay at every modulus.
+FIT_MODULI = (NINT,)
 STANDIN_MODULI = range(8, 32)
 
 
@@ -691,6 +693,13 @@ def main():
     print(f"fit_seconds = {fit_seconds:.1f}")
     print(f"run_seconds = {run_seconds:.1f}")
     print(f"run_seconds_per_ns = {run_seconds / simulated_ns:.2f}")
+    print(f"cpu_minutes = {cpu_minutes():.1f}")
+
+
+def cpu_minutes():
+    """CPU time of this bench so far, its own and its finished children's (every ngspice run)."""
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(usage.ru_utime + usage.ru_stime for usage in used) / 60
 
 
 if __name__ == "__main__":

@@ -162,3 +162,21 @@ def test_early_offset_fails_without_a_fall_near_a_div_edge():
         fits.early_offset(div, np.array([0.994e-9, 4.994e-9]))
     with pytest.raises(SystemExit):
         fits.early_offset(div, np.array([]))
+
+
+# RUNS
+
+def test_one_modulus_takes_a_single_run_a_period_past_the_first_edge():
+    lines = fits.runs([20], 7e-9, 4.2e-9, PERIOD, VDD / 2)
+    assert sum(line.startswith("tran ") for line in lines) == 1
+    assert lines[0] == f"tran 2.0e-12 {7e-9 + 20 * PERIOD:.6e} 0 2.0e-12"
+    assert lines[-1] == f'echo "divider fit: tstop2 = {7e-9 + 20 * PERIOD:.6e}"'
+    assert not any("alterparam" in line for line in lines)
+
+
+def test_more_moduli_take_a_second_run_timed_from_the_first_edge():
+    lines = fits.runs([14, 20, 26], 7e-9, 12e-9, PERIOD, VDD / 2)
+    assert sum(line.startswith("tran ") for line in lines) == 2
+    assert "alterparam tdiv1 = $&t1" in lines
+    assert f"let tstop2 = t1 + {12e-9:.6e}" in lines
+    assert lines.index("reset") < [k for k, line in enumerate(lines) if line.startswith("tran ")][1]

@@ -1,3 +1,6 @@
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
@@ -174,3 +177,11 @@ def test_settling_agreement_runs_the_model_over_the_run_s_edges():
     assert whole["tau_ns"] == pytest.approx(30.0, rel=0.02)
     assert shorter["tau_ns"] == pytest.approx(30.0, rel=0.05)
     assert whole["tau_model_ns"] > 0 and shorter["tau_model_ns"] > 0
+
+
+def test_cpu_minutes_counts_finished_children():
+    before = loop.cpu_minutes()
+    subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.6\nwhile time.process_time() < end: pass"],
+                   check=True)
+    after = loop.cpu_minutes()
+    assert 0.5 / 60 < after - before < 5 / 60

@@ -1,4 +1,4 @@
-# Settling run at ff: "timestep too small" at fast edges through own gates
+# Settling run at ff: "timestep too small" at the comparators' decision
 
 ## What we saw
 The settling run at ff stopped at 38.7768 ns with "Timestep too small; time =
@@ -28,28 +28,65 @@ comparators tied to VSS in a copy of atc_adc:
 | 10 to 18 | gear | past 30.9 ns |
 | 18 | gear | past 24.8 ns |
 
-Before the stop with comparator 18 alone, the phase detector's RESETA and the up
-flip-flop's keeper node alternated in sign from step to step, the ringing of the
-trapezoidal rule on a node whose time constant is far below the step.
+## Trap against gear, edge by edge
+We took the deck that `signoff sim signoff/pll.toml loop --corner ff` wrote on this tree
+(transistor schematic, fits of that run) and ran a 40 ns copy twice, with the cold
+options and the trapezoidal rule, and with gear as the bench runs it. Trap stopped at
+22.4954 ns, again "timestep 5e-23, cause unrecorded"; gear ran to 40 ns. Up to 22.49 ns
+every edge of REF, DIV, CKDCO, CKADC, UP, DN, EARLYB and the 19 comparator outputs agreed
+between the two within 0.52 ps, and VC within 2.8 mV, so nothing drifted before the stop.
+
+A copy of each with every node saved from 22.3 ns showed the chain:
+
+| time (ns) | event |
+|---|---|
+| 22.414 | CKDCO's bridge output rises (the digital edge enters) |
+| 22.425 | CKDCO at half supply, one-shot counts |
+| 22.474 | CKADC at half supply |
+| 22.493 to 22.495 | CKLOCAL, the ADC's clock buffer output, passes 0.5 V |
+| 22.4954 | stop, 81 ps after the digital edge and 21 ps after CKADC |
+
+In the last step that trap accepted (2.4 ps long) the tail of every comparator
+(xadc.xcomparatorN.tail) fell from 0.639 to 0.257 V, after the clock's coupling had
+lifted it 20 mV above VDD, and VC fell 16 mV. No node alternated in sign over the last
+steps. The next step failed Newton at every length down to 5e-23 s, which is ngspice's
+minimum step divided by 8, so the stop is Newton failing and not the truncation error.
+Gear went through the same collapse (0.75 to 0.10 V in 4 ps) in steps of 0.5 to 1.2 ps,
+and VC then fell 89 mV over 35 ps while comparator 9 (tap 0.441 V, VC 0.437 V) resolved.
 
 ## Cause
-Trapezoidal integration at fast edges through our own gates at −40 °C, where the edges
-are fastest and the stack nodes all but float. The stop falls on whichever such edge
-comes first (the comparators' decision in the whole deck, the phase detector's reset
-with one comparator), which is why every change to the deck moved it and why the shunt
-conductance only moved it from 22.6 ns to 38.8 ns (loop-cold-decks.md). No block was
-changed.
+The comparators' tails. NPRETAIL precharges each tail to VDD in the low phase, so at
+every rise of the ADC clock 19 tails, each with a 16-fin tail device and a pair of 56-fin
+input devices, fall by about 0.65 V together within 3 to 4 ps, and at −40 °C that edge
+is the fastest in the deck. The trapezoidal rule's step, chosen from a flat history at
+trtol 7, lands across 0.4 V of that collapse, and Newton then finds no solution from
+there. The node is xadc.xcomparatorN.tail in ip/atc_sacomp.sp. The stop moves with every
+change to the deck because it falls on whichever decision first meets such a step.
+
+We tried cures on the trapezoidal rule on the same 40 ns copy (CPU time from
+`/usr/bin/time`, one ngspice thread, other simulations on the machine):
+
+| options | result | CPU |
+|---|---|---|
+| gear, chgtol 1e-16, rshunt 1e10 (the bench) | 40 ns | 264.6 s, 6.6 s a ns |
+| trap, chgtol 1e-16, rshunt 1e10 | stopped at 22.4954 ns | 103.4 s to the stop, 4.6 s a ns |
+| trap, default chgtol, rshunt 1e10 | stopped at 7.66 ps, at power-up | |
+| trap, chgtol 1e-16, rshunt 1e10, xtrtol 3 | 40 ns, edges within 3.6 ps of gear | 434.7 s, 10.9 s a ns |
+| trap, chgtol 1e-16, rshunt 1e10, xtrtol 1 | 7.7 ns in 150 s, stopped by us | about 19 s a ns |
+
+A tighter truncation-error control carries trap through, but at more cost than gear.
 
 ## Fix
-The settling run at −40 °C integrates with gear (`SETTLE_COLD_OPTIONS` in
-bench/loop.py), which ran through every stop above. The shunt stays. lock10, tt and ss
-keep the trapezoidal rule. Gear costs about half as much time again, 8.2 against 5.4 s a
-simulated ns over the first 46 ns at ff.
+The settling run at −40 °C keeps gear (`SETTLE_COLD_OPTIONS` in bench/loop.py). The shunt
+stays. lock10, tt and ss keep the trapezoidal rule. A cure at the cause belongs to the
+ADC: a tail that does not swing from VDD at each decision, for example no tail precharge
+or one to a lower level, would remove both the stop and most of the kick on VC. That
+changes the comparator's offset and kickback, which the ADC bench must measure again, so
+it is proposed and not made here.
 
-The whole settling run at ff then ran to its end, 330 ns in 3512 s of ngspice while other
-simulations ran on the machine (10.7 s a simulated ns), after 389 s of fits. From the
-transistor schematic (ASAP7 BSIM-CMG, ideal passives, estimated wire loads),
+The whole settling run at ff ran to its end on gear, 330 ns in 3512 s of ngspice while
+other simulations ran on the machine (10.7 s a simulated ns), after 389 s of fits. From
+the transistor schematic (ASAP7 BSIM-CMG, ideal passives, estimated wire loads),
 `signoff sim signoff/pll.toml loop --corner ff`: frequency error −6.7 ppm over the last 64
 of 81 reference periods, least trail 815 ps with no slip, VC between 0.205 and 0.473 V,
-T_OC 5.997 to 5.998 periods. That is 65 minutes of the bench's 85, so the cold corner
-leaves the settling run little room.
+T_OC 5.997 to 5.998 periods.
