@@ -78,11 +78,18 @@ A tighter truncation-error control carries trap through, but at more cost than g
 
 ## Fix
 The settling run at −40 °C keeps gear (`SETTLE_COLD_OPTIONS` in bench/loop.py). The shunt
-stays. lock10, tt and ss keep the trapezoidal rule. A cure at the cause belongs to the
-ADC: a tail that does not swing from VDD at each decision, for example no tail precharge
-or one to a lower level, would remove both the stop and most of the kick on VC. That
-changes the comparator's offset and kickback, which the ADC bench must measure again, so
-it is proposed and not made here.
+stays. lock10, tt and ss keep the trapezoidal rule.
+
+The cure at the cause belongs to the ADC, and we propose it with this evidence: leave the
+tail without a precharge (NPRETAIL out of atc_sacomp), so that it starts each decision
+where the input pair left it instead of at VDD. On a copy of the corner's cell netlist
+with that one device removed (ip/ unchanged), trap with the cold options ran the 40 ns ff
+copy through in 231.6 s of CPU (5.8 s a ns, against 264.6 s on gear with today's
+comparator). The ten ADC codes were those of the gear run, every loop edge (REF, DIV,
+CKDCO, CKADC, UP, DN, EARLYB) lay within 0.57 ps of it and every comparator output within
+3.3 ps, and the drop of VC in the 60 ps after CKADC rose was 74 to 88 mV against 85 to
+105 mV. The comparator's offset, decision time and kickback must be measured again by
+the ADC bench before the change is made.
 
 The whole settling run at ff ran to its end on gear, 330 ns in 3512 s of ngspice while
 other simulations ran on the machine (10.7 s a simulated ns), after 389 s of fits. From

@@ -1,0 +1,70 @@
+# Closed-loop runs: CPU time
+
+The settling run costs about 50 ms of CPU an accepted time point, and 90 % of its
+analysis time goes to loading the matrix (2171 equations), that is to evaluating the
+BSIM-CMG devices at every Newton iteration. Its cost is the number of time points and the
+iterations each takes, and the deck's edges (the CKDCO window, the comparators' decision,
+the phase detector's reset) set most of both. We tried the levers below, each on one
+bench at one corner, on copies of the deck that `signoff sim signoff/pll.toml loop
+--corner C` wrote on this tree (transistor schematic, the fits of that run), cut to
+40 ns. CPU time is ngspice's user and system time from `/usr/bin/time`, one ngspice
+thread, while other simulations ran on the machine, which moves a figure by about 10 %.
+The first 40 ns hold the power-up and the FDC's start, so they cost more a nanosecond
+than a whole run.
+
+| lever | corner, run | before | after | taken |
+|---|---|---|---|---|
+| ff on trap instead of gear | ff, 40 ns copy | gear 264.6 s, 6.6 s/ns | trap stops at 22.5 ns (4.6 s/ns to there); trap at xtrtol 3 runs, 434.7 s, 10.9 s/ns; trap without the comparators' tail precharge runs, 231.6 s, 5.8 s/ns | no, the ADC must change first |
+| maximum step 40 → 100 ps, output delay 120 ps | tt, 40 ns copy | 260.6 s, 6.5 s/ns (40 ps, 120 ps delay) | 277.5 s, 6.9 s/ns | no |
+| start at the blocks' idle state | tt, first 0.45 ns, 40 ns copy | 8.0 s for the power-up | chgtol 1e-14 or 1e-15 stops at 0.26 ns | no |
+| divider fitted at one modulus | tt, divider fit | 126.3 s, 23.6 ns in two runs | 68.0 s, 11.3 ns in one run | yes |
+| lock10 step 2 → 4 ps | tt, 12 ns copy of the +100 ps run | 2 ps: 478.3 s, 39.9 s/ns | 4 ps stops at 2.144 ns, 3 ps at 2.141 ns | no |
+
+## ff on trap
+The stop at −40 °C is the comparators' tails collapsing from VDD at each decision
+(loop-ff-stop.md). Trap with a tighter truncation-error control runs through it, but
+costs more than gear. With the tail precharge left out of a copy of the comparator, trap
+ran through at 12 % less CPU than gear with the same ADC codes, so the cold settling run
+keeps gear until the ADC takes that change.
+
+## Maximum step
+With the output delay at 120 ps in both, a 100 ps maximum step moved no edge by more than
+0.74 ps against 40 ps over the 40 ns (DIV 0.17 ps, CKADC 0.19 ps, EARLYB 0.74 ps, VC
+1.1 mV), but saved no time: only 351 of the 5789 time points at tt were at the 40 ps
+limit, 14 ns of the 40. A 200 ps step stopped the run at 6.27 ns with "timestep too
+small", on the step that reached the FDC's first edges.
+
+The output delay itself moves every edge. The oscillator and divider run inside the
+logic's simulation, so d_cosim's delay lies between a fine code and the oscillator as the
+FDC sees it, and between the reference edge that releases the divider and its first
+edge. Raising it from 50 to 120 ps moved FDC_ON by 70 ps and the divider edges by up to
+353 ps by 26 ns, the loop's answer to a start 70 ps later. The delay stays at 50 ps and
+the step at 40 ps.
+
+## Idle start
+The whole deck still has no DC operating point: at tt ngspice's gmin stepping failed
+with the bridges' outputs at NaN. We then started a 40 ns copy at tt from the state of
+every node at 0.45 ns of a run that powered up as today (8.0 s of CPU for those 0.45 ns,
+the devices' internal nodes left at zero). With the default charge tolerance it stopped
+at 0.26 ns, and with 1e-15 at 0.27 ns ("trouble with node pre"), when the bridges' first
+CKDCO edges reached the gates. Started as today, 1e-15 stopped at 12 ps. So the tight
+charge tolerance is needed at the bridges' edges as well as at power-up, and an idle
+start could save at most the power-up itself, under the 8 s of those 0.45 ns and under
+2 % of a 90 ns run. The run keeps its start.
+
+## Divider fit
+The divider's delay moved by under 0.11 ps over D = 14..26 at every corner
+(div-fit-timestep.md), so the fit measures D = 20 alone, and then needs no code change
+after the first edge: one run from the release to a period after the first DIV edge
+instead of a run to find that edge and a second through three periods. At tt both fits
+gave 103.29 ps at D = 20, EARLYB 23.42 ps ahead of DIV, DIV high for 11 cycles and 6
+release cycles, and the three-modulus fit 103.32 and 103.29 ps at D = 14 and 26.
+
+## lock10 step
+At 4 ps lock10 at tt stopped at 2.144 ns with "timestep too small", and at 3 ps at
+2.141 ns. With every node saved from 2.0 ns the 3 ps run was at its maximum step through
+the divider's first swallow after release: xdiv.swq, xdiv.psw and xdiv.ph moved 0.15 to
+0.25 V a step, and xdiv.xpre.qb3 turned back by 111 mV in the last step, 76 ps after
+CKOUT rose. The truncation-error control at trtol 7 did not shorten the step there, so the
+maximum step is what keeps trap on the divider's edges, and the 50-steps-a-cycle rule does
+not hold for the transistor divider. lock10 keeps 2 ps warm and 1.5 ps cold.
