@@ -68,3 +68,25 @@ the divider's first swallow after release: xdiv.swq, xdiv.psw and xdiv.ph moved 
 CKOUT rose. The truncation-error control at trtol 7 did not shorten the step there, so the
 maximum step is what keeps trap on the divider's edges, and the 50-steps-a-cycle rule does
 not hold for the transistor divider. lock10 keeps 2 ps warm and 1.5 ps cold.
+
+## Where the settling run stands
+With the levers taken (the divider fit at one modulus; the deck itself is unchanged) we
+ran the bench at each corner with `--cycles 20`, 20 reference cycles after the step
+(89.5 ns), with the SIGNOFF_* environment of a `signoff sim signoff/pll.toml loop` run at
+that corner, one corner at a time, while other simulations ran on the machine:
+
+| corner | method | ngspice CPU of the run | CPU a simulated ns | divider fit | whole bench |
+|---|---|---|---|---|---|
+| tt | trap | 367.5 s | 4.1 s | 68.0 s | 11.0 min |
+| ss | trap | 450.6 s | 5.0 s | 82.0 s | 12.6 min |
+| ff | gear | 855.8 s | 9.6 s | 78.5 s | 19.1 min |
+
+No corner meets 3.8 s a simulated ns. The bench's analysis then stopped on each of these runs,
+because the frequency error needs 64 cycles after the step, so they printed no figures.
+The fits (oscillator, divider and bias start) and the bench's own work cost about 5 CPU
+minutes at every corner.
+
+The cold corner is the costliest, and gear's cost there grows once the loop runs: 6.6 s a
+ns over the first 40 ns, 9.6 s over 89.5 ns. Trap on the comparator without its tail
+precharge ran the whole 330 ns ff deck at 5.7 s a simulated ns (loop-ff-stop.md), which
+would bring ff below tt's figure for the same length.

@@ -88,8 +88,14 @@ copy through in 231.6 s of CPU (5.8 s a ns, against 264.6 s on gear with today's
 comparator). The ten ADC codes were those of the gear run, every loop edge (REF, DIV,
 CKDCO, CKADC, UP, DN, EARLYB) lay within 0.57 ps of it and every comparator output within
 3.3 ps, and the drop of VC in the 60 ps after CKADC rose was 74 to 88 mV against 85 to
-105 mV. The comparator's offset, decision time and kickback must be measured again by
-the ADC bench before the change is made.
+105 mV. The whole 330 ns ff deck on trap with the same change ran to its end in 1893 s
+of CPU (5.7 s a simulated ns, against 9.6 s on gear over the first 89.5 ns of the bench
+with today's comparator), with no time reversal reported: frequency error +8.4 ppm over
+the last 64 of 81 reference periods, least trail 782 ps with no slip, VC between 0.198
+and 0.489 V, T_OC 5.997 to 5.999 periods (transistor schematic with that one device out
+of atc_sacomp, fits of today's `signoff sim signoff/pll.toml loop --corner ff`). The
+comparator's offset, decision time and kickback must be measured again by the ADC bench
+before the change is made.
 
 The whole settling run at ff ran to its end on gear, 330 ns in 3512 s of ngspice while
 other simulations ran on the machine (10.7 s a simulated ns), after 389 s of fits. From
