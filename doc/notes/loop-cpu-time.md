@@ -88,5 +88,4 @@ minutes at every corner.
 
 The cold corner is the costliest, and gear's cost there grows once the loop runs: 6.6 s a
 ns over the first 40 ns, 9.6 s over 89.5 ns. Trap on the comparator without its tail
-precharge ran the whole 330 ns ff deck at 5.7 s a simulated ns (loop-ff-stop.md), which
-would bring ff below tt's figure for the same length.
+precharge ran the whole 330 ns ff deck at 5.7 s a simulated ns (loop-ff-stop.md).
