@@ -1,8 +1,8 @@
 # Closed-loop runs: CPU time
 
-The settling run costs about 50 ms of CPU an accepted time point, and 90 % of its
-analysis time goes to loading the matrix (2171 equations), that is to evaluating the
-BSIM-CMG devices at every Newton iteration. Its cost is the number of time points and the
+The settling run costs about 50 ms of CPU an accepted time point at tt, and in a run at
+ff with ngspice's statistics 90 % of the analysis time went to loading the matrix (2171
+equations), that is to evaluating the BSIM-CMG devices at every Newton iteration. Its cost is the number of time points and the
 iterations each takes, and the deck's edges (the CKDCO window, the comparators' decision,
 the phase detector's reset) set most of both. We tried the levers below, each on one
 bench at one corner, on copies of the deck that `signoff sim signoff/pll.toml loop
@@ -31,7 +31,8 @@ keeps gear until the ADC takes that change.
 With the output delay at 120 ps in both, a 100 ps maximum step moved no edge by more than
 0.74 ps against 40 ps over the 40 ns (DIV 0.17 ps, CKADC 0.19 ps, EARLYB 0.74 ps, VC
 1.1 mV), but saved no time: only 351 of the 5789 time points at tt were at the 40 ps
-limit, 14 ns of the 40. A 200 ps step stopped the run at 6.27 ns with "timestep too
+limit, 14 ns of the 40. Today's deck (40 ps, 50 ps delay) took 289.9 s on the same copy.
+A 200 ps step stopped the run at 6.27 ns with "timestep too
 small", on the step that reached the FDC's first edges.
 
 The output delay itself moves every edge. The oscillator and divider run inside the
@@ -49,7 +50,7 @@ the devices' internal nodes left at zero). With the default charge tolerance it 
 at 0.26 ns, and with 1e-15 at 0.27 ns ("trouble with node pre"), when the bridges' first
 CKDCO edges reached the gates. Started as today, 1e-15 stopped at 12 ps. So the tight
 charge tolerance is needed at the bridges' edges as well as at power-up, and an idle
-start could save at most the power-up itself, under the 8 s of those 0.45 ns and under
+start could save at most the power-up itself, under the 8 s of those 0.45 ns, about
 2 % of a 90 ns run. The run keeps its start.
 
 ## Divider fit
