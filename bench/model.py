@@ -21,7 +21,7 @@ from bench import fits  # noqa: E402
 from bench import sacomp_offset  # noqa: E402
 from bench.loop import run_ngspice  # noqa: E402
 from model import corner as corner_model  # noqa: E402
-from model import fdc, linear  # noqa: E402
+from model import cold_start, fdc, linear  # noqa: E402
 from model import loop as loop_model  # noqa: E402
 
 F_REF = 250e6
@@ -646,6 +646,18 @@ def main():
         settle = [corner_model.HOP_PERIODS / F_REF if row[3] is None else row[3] for row in hops]
         figure("hop_settle_us" + suffix, max(settle) * 1e6)
         figure("hop_unsettled", len(unsettled))
+
+    # COLD START FROM FDC-ON
+    with timed("cold starts"):
+        cold = cold_start.study(model)
+    print(f"# cold start near 4.1 GHz over {cold['runs']} runs (start phase, alpha +-0.45, preset -2/0/+2 codes): "
+          f"wraps {cold['wraps']}, end codes at most {cold['clipped_max']} a run, least trail "
+          f"{cold['min_trail_s'] * 1e12:.0f} ps, slowest to 200 ppm "
+          + ("never" if cold["settle_s"] is None else f"{cold['settle_s'] * 1e6:.3f} us"))
+    figure("cold_wraps", cold["wraps"])
+    figure("cold_min_trail_ps", cold["min_trail_s"] * 1e12)
+    if cold["settle_s"] is not None:
+        figure("cold_settle_us", cold["settle_s"] * 1e6)
 
     if not unstable:
         jitter, f, parts = model.jitter(high)
