@@ -222,8 +222,9 @@ def held_gains(folder):
 
 # DIVIDER FIT
 
-# moduli of the divider fit: both ends of the swing at NINT = 20 and its middle
-FIT_MODULI = (14, 20, 26)
+# The divider's delay moved under 0.11 ps over D = 14..26, so one modulus is fitted and
+# the stand-in holds its delay at every modulus.
+FIT_MODULI = (NINT,)
 STANDIN_MODULI = range(8, 32)
 
 

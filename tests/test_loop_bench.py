@@ -1,3 +1,6 @@
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
@@ -282,3 +285,11 @@ def test_ten_cycle_logic_compiles_with_kdco_and_no_gains(tmp_path):
     assert (tmp_path / loop.compile_logic(tmp_path, parameters)).exists()
     with pytest.raises(Exception):
         loop.compile_logic(tmp_path, parameters | {"KP": 110})
+
+
+def test_cpu_minutes_counts_finished_children():
+    before = loop.cpu_minutes()
+    subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.6\nwhile time.process_time() < end: pass"],
+                   check=True)
+    after = loop.cpu_minutes()
+    assert 0.5 / 60 < after - before < 5 / 60

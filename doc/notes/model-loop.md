@@ -58,13 +58,14 @@ its defaults.
 The non-linear run steps from edge to edge of REF and DIV in time order:
 
 - REF: the filter twin runs on the latched y and e_hat, the oscillator takes the new
-  code (f = f_zero − KDCO·code, plus white FM when noise is asked for) and UP is set.
+  code (f = f_zero − KDCO·code, plus its frequency noise for the period when noise is
+  asked for) and UP is set.
 - DIV: UP ends and VC gains Icp_up(VC)·(τ − t)/C_int, eq. (1). A divider edge with UP
   already reset is a PD wrap. The ADC reads VC against its 19 taps with the measured
   offsets and clips at its end codes. DN then removes Icp_dn(VC)·M/(f·C_int), and the next
   modulus Nint − (2y[n] − y[n−1]) is held to 8..31.
 - The filter twin is bit-exact to rtl/atc_filter.sv and rtl/atc_qnc.sv, with the
-  presets' load and re-centring (tests/test_model_rtl_twin.py runs both on the same
+  presets' load, re-centring and the fine code's first-order ΔΣ (tests/test_model_rtl_twin.py runs both on the same
   edges, 1435 with re-centring off and 1222 with it on). It runs from the first sample
   on, with y[n−1] and the latches at zero as after reset.
 
@@ -99,19 +100,38 @@ signs of preset error, for 2 µs each.
 
 | source | from | into the output |
 |---|---|---|
-| oscillator | ISF from 32 kicks of 1 fC into the ring's output node in one transient at the 6 GHz code; noise current into that node from `.noise` with the three ring nodes held at 12 points of the cycle; white part as the cycle mean of Γ²S, flicker as the square of the mean of Γ√S, three nodes alike | \|1 − G\|², eq. (32) |
-| fine-step quantisation | white FM of KDCO²/12 held for each reference period | \|1 − G\|² |
+| oscillator | ISF from 24 kicks of 1 fC, three periods apart, into the ring's output node in one transient at the 6 GHz code; noise current into that node from `.noise` with the three ring nodes held at 12 points of the cycle; white part as the cycle mean of Γ²S, flicker as the square of the mean of Γ√S, three nodes alike | \|1 − G\|², eq. (32) |
+| fine-step quantisation | KDCO²/12 held for each reference period, differenced by the fine code's ΔΣ: white phase of (KDCO·Tref)²/12 a period (white FM for a rounded code) | \|1 − G\|² |
 | FDC quantisation after QNC | e_Rq variance of the ADC with the measured comparator offsets, and the share (1 − D) of e_q that QNC leaves when k ≠ 1 | \|G/k\|²·4 sin²(πfT), eq. (31) |
 | comparators | input pair's white noise from `.noise` with the clock high and the drains held 0.1 V down, over the integration time (drain down 0.2 V, from a transient) | as e_Rq, not cancelled |
 | pump | `.noise` of the current into VC with both paths on, so noise common to both cancels as in lock; folded through the 6-cycle window | \|G/k\|² |
 | reference | −150 dBc/Hz floor, assumed | N²\|G\|², eq. (29) |
 
 Jitter is integrated from 10 kHz to 125 MHz at the highest point measured (6.0 GHz when
-the oscillator reaches it).
+the oscillator reaches it). The linear sum by source is printed, but the jitter row takes
+its figure from per-period runs, because the fine code's ΔΣ, the FDC's quantiser and the
+modulus limits are not linear. Eight runs at N = 24.0 settle the fine code at 32, 32 1/8,
+..., 32 7/8 (the oscillator's preset is moved by that fraction of KDCO), and each runs
+1024 periods to settle and 32768 periods to measure. Every run carries the same seeded
+draws:
 
-The fractional spur is the largest tone of the output phase over 8192 reference periods
-at N = 24 + α for α of 1/256, 3/256, 1/16, 1/4 and 126/256, with the oscillator's white
-FM, the pump's charge noise and the comparators' noise drawn from fixed seeds.
+- the oscillator's phase noise as a frequency track, one value a reference period, drawn
+  from the measured PSD times 4 sin²(πf·Tref) folded about fref;
+- the pump's charge noise on VC at each sample and the comparators' input noise, white;
+- the reference's −150 dBc/Hz floor as jitter on each reference edge.
+
+The output phase error at each reference edge (the oscillator's phase less N·fref times
+the edge's time) is detrended and integrated over 10 kHz to 125 MHz on a Hann-windowed
+periodogram. The row's figure is the worst of the eight.
+
+Fractional tones come from noise-free per-period runs at N = 24 − α for α of 1/256,
+3/256, 1/16, 1/4 and 126/256 (the logic takes N up to 24.0 and α from −128/256), with
+the settled code at 32, 32 1/4 and 32 1/2, over 16384 periods after 300. A tone is a
+peak of the Hann-windowed spectrum of the output phase that stands 13 dB above its local
+floor, the mean of the bins 8 to 48 away on either side taken from their median; its
+level is the power of its lobe (three bins either side) less the floor's share, as
+sidebands of (A/2)² for a peak deviation of A radians. The worst tone of all runs is the
+row's figure.
 
 ## Settling time constant for the row agree
 
@@ -144,41 +164,45 @@ chooses. Noise figures are estimates from simulated sensitivities and device noi
 | least bandwidth, 4.0-6.0 GHz | 4.36 MHz | 4.36 MHz | 4.36 MHz | ≥ 2.8 MHz |
 | greatest bandwidth | 4.45 MHz | 4.45 MHz | 4.43 MHz | ≤ 5.2 MHz |
 | greatest peaking | 1.66 dB | 1.67 dB | 1.65 dB | ≤ 2 dB |
-| slowest 10 % hop to ±200 ppm, 62 MHz preset error | 0.672 µs | 0.692 µs | 0.632 µs | ≤ 1 µs |
-| the same with a 16-period window | never | 0.904 µs | 0.980 µs | |
-| jitter at 6.0 GHz, 10 kHz-125 MHz | 2.60 ps | 3.10 ps | 2.17 ps | ≤ 5 ps at ss |
-| of it: oscillator | 1.84 ps | 2.39 ps | 1.26 ps | |
-| fine-step quantisation | 1.34 ps | 1.20 ps | 1.24 ps | |
+| slowest 10 % hop to ±200 ppm, 62 MHz preset error | 0.756 µs | 0.776 µs | 0.812 µs | ≤ 1 µs |
+| the same with a 16-period window | 0.744 µs | 0.740 µs | 0.780 µs | |
+| jitter at 6.0 GHz, 10 kHz-125 MHz, worst settled fraction | 2.70 ps | 3.33 ps | 2.42 ps | ≤ 5 ps at ss |
+| the same over the eight fractions | 2.33-2.70 ps | 3.09-3.33 ps | 1.90-2.42 ps | |
+| linear sum | 2.31 ps | 2.96 ps | 1.85 ps | |
+| of it: oscillator | 1.89 ps | 2.47 ps | 1.29 ps | |
+| fine-step quantisation after the ΔΣ | 0.44 ps | 0.40 ps | 0.41 ps | |
 | FDC quantisation after QNC, comparators | 1.13 ps | 1.45 ps | 1.12 ps | |
 | pump (bias block's noise not included) | 0.55 ps | 0.60 ps | 0.57 ps | |
 | reference, −150 dBc/Hz floor | 0.07 ps | 0.07 ps | 0.07 ps | |
-| worst fractional spur | -26.3 dBc | -26.9 dBc | -26.1 dBc | ≤ −40 dBc (stretch) |
-| oscillator L(1 MHz) at 6 GHz, free-running | -83.9 dBc/Hz | -81.6 dBc/Hz | -87.1 dBc/Hz | |
+| worst fractional tone, noise-free | -32.1 dBc | -30.6 dBc | -30.9 dBc | ≤ −40 dBc (stretch) |
+| oscillator L(1 MHz) at 6 GHz, free-running | -83.7 dBc/Hz | -81.3 dBc/Hz | -86.8 dBc/Hz | |
 | FDC gain k at Nint 16, 20, 24 | 0.972, 0.957, 0.934 | 0.950, 0.910, 0.852 | 0.965, 0.955, 0.939 | |
 | KDCO at 4, 5, 6 GHz | 1.14, 1.80, 2.52 MHz | 1.01, 1.62, 2.27 MHz | 1.06, 1.60, 2.36 MHz | |
 | C_int | 339 fF | 363 fF | 310 fF | |
 | Δ | 32.0 mV | 30.4 mV | 33.6 mV | |
-| bench time, one core | 22.5 min | 23.3 min | 24.7 min | |
+| bench, CPU minutes (cores shared) | 16.7 | 19.3 | 18.6 | |
 
-Every corner now has an FDC gain between 0.85 and 0.97, so the linear loop is stable at
-all 33 points, and the bandwidth and peaking hardly move between corners because gain
-normalisation follows KDCO. The slowest hops are 5.64 to 5.13 GHz (tt), 4.40 to 4.00 GHz
-(ss) and 5.78 to 5.25 GHz (ff), each with one band step, and no hop steps the band more
-than once. At tt one hop never settles by the 16-period window in its 2 µs run.
+Every corner has an FDC gain between 0.85 and 0.97, so the linear loop is stable at all
+33 points, and the bandwidth and peaking hardly move between corners because gain
+normalisation follows KDCO. The slowest hops are 5.00 to 5.50 GHz (tt), 5.38 to 5.91 GHz
+(ss) and 5.25 to 5.78 GHz (ff), each with one band step. With the fine code's ΔΣ every
+hop also settles by the 16-period window; with the rounded code the tt study never did
+in one of its 2 µs runs.
 
-The fractional spur stays at about −26 dBc at every corner and misses the stretch limit.
+The per-period jitter is 0.4 to 0.6 ps above the linear sum at every corner, and it
+moves by 0.2 to 0.5 ps with the settled fraction, with no fraction far from the others.
 At ss the FDC's gain falls to 0.85 at Nint 24, and the share of e_q that QNC then leaves
-is part of the FDC's 1.45 ps at 6.0 GHz. The PSD by source at 6.0 GHz, ss, is plotted in
-doc/phase_noise_ss.png.
+is part of the FDC's 1.45 ps at 6.0 GHz. The fractional tones stay above −40 dBc
+(model-frac-spur.md). The PSD by source at 6.0 GHz, ss, from the linear model, is
+plotted in doc/phase_noise_ss.png.
 
 ## Limits of the model
 
 - The oscillator is linear in the fine code within a band, with the slope of codes 16 to
   48, and the same slope serves gain normalisation.
 - The pump's table is taken at code 20 only and scaled to the other codes by k.
-- The pump's noise is taken with the bias nodes held at their steady state, so the bias
-  block's own noise is not in it.
+- The pump's noise is taken with the bias nodes held at their mean over the bias
+  deck's idle period at ICP 24, so the bias block's own noise is not in it.
 - The comparator noise counts the input pair and tail only, not the latch.
-- The divider's delay is the mean of the div fit at 6 GHz (moduli 18, 24 and 30) and
-  enters only the trail.
+- The divider's delay is the div fit at 6 GHz at modulus 24, and enters only the trail.
 - The bench needs the dco bench's PV calibration (choose_pv, and measure at a PV).
