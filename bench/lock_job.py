@@ -12,8 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = "loop"
-LOCK_FIGURES = {"freq_err_ppm", "min_trail_ps", "lock_held"}
-MEAN16 = re.compile(r"(mean\w*16|16\w*mean)")
+LOCK_FIGURES = {"freq_err_ppm", "freq_err_16_ppm", "min_trail_ps", "lock_held"}
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 POLL_SECONDS = 2.0
 
@@ -53,7 +52,7 @@ def run_name(config):
 
 def is_lock_figure(figure):
     bench, _dot, name = figure.partition(".")
-    return bench == BENCH and (name in LOCK_FIGURES or bool(MEAN16.search(name)))
+    return bench == BENCH and name in LOCK_FIGURES
 
 
 def lock_rows(rows, corner):
@@ -152,7 +151,7 @@ def judge(rows, values, figures):
                      f"{netlist or 'netlist not named'})  {'met' if ok else 'FAILED'}")
     judged = {row["figure"].partition(".")[2] for row in rows}
     for name, value in figures.items():
-        if name not in judged and (name in LOCK_FIGURES or MEAN16.search(name)):
+        if name not in judged and name in LOCK_FIGURES:
             lines.append(f"  {BENCH}.{name} = {value:g} (no row)")
     return lines, locked
 

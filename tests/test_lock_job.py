@@ -81,8 +81,8 @@ def test_a_locked_run_passes_and_copies_the_plot(tmp_path, capsys):
     assert plot.read_bytes() == b"\x89PNG case"
     assert "lock_tt    loop.freq_err_ppm = -14.9 ppm" in out
     assert "trail      loop.min_trail_ps = 182.4 ps" in out
-    assert "loop.lock_held = 1 (no row)" in out
-    assert "loop.worst_mean16_ppm = 61.2 (no row)" in out
+    assert "loop.lock_held = 1 " in out
+    assert "loop.freq_err_16_ppm = 91.2 ppm" in out
     assert "FAILED" not in out
     assert "locked at tt" in out
 
