@@ -82,9 +82,11 @@ in ``signoff/pending`` where named.
        run's wrapper releasing the divider at 1000 ps and turning the FDC on at the first
        divider edge. Every loop and lock10 run starts this way. The logic bench (cocotb,
        RTL around the loop model fed by the tt block benches) cold-starts at 4.0, 5.0 and
-       6.0 GHz and at α = ±0.45 near a band edge, each locked within 18 ppm. Cold start
-       over start phases at ff 4.1 GHz not run, since the logic bench runs at tt only
-       (lock_bound_corners).
+       6.0 GHz and at α = ±0.45 near a band edge, each locked within 18 ppm. The model
+       bench cold-starts the loop from FDC-on near 4.1 GHz (N = 16.45 and 16.55) over 16
+       start phases with the preset 2 codes either way, 96 runs a corner (rows cold_wraps
+       and cold_trail): at ff no wrap, least trail 858 ps, every run within 200 ppm by
+       0.468 µs (model fed by the ff block benches, ``signoff sim`` at ff).
    * - DR-6
      - A hop after drift presets from a stale table and overloads the FDC.
      - high
