@@ -4,7 +4,8 @@ Design review
 The plan was first reviewed by reading, against the specification and the locked rows
 (DR-1 to DR-9), and again within the project once the first loop was planned (R2-1 to
 R2-4). The first loop's netlists, benches and runs were reviewed next (DR-10 to DR-15),
-and then the revised plan (DR-16 to DR-20). Each case is a concrete failure worked
+then the revised plan (DR-16 to DR-20), and then the corners landing with its revised plan
+(DR-21 to DR-39). Each case is a concrete failure worked
 through the plan's or the run's own numbers, and the plan carries its fix. Severity is
 *high* when the case breaks lock or a row at some corner, *medium* when it costs a row's
 margin or a mode, and *low* when it costs test coverage only.
@@ -328,3 +329,195 @@ in ``signoff/pending`` where named.
      - regs_tb, hop_tb
      - Built: PV is one register, read-only on the bus and written only by calibration
        (regs_tb), and unchanged through nine hops (hop_tb).
+   * - DR-21
+     - The closed-loop runs set kp and ki from the bench's own constants (kp 139, ki 43
+       at tt) over the table entry, where atc_gainnorm sets 104 and 19. The model gives
+       6.5 MHz and 2.0 dB for the bench's gains and 4.4 MHz and 1.6 dB for the product's.
+     - high
+     - The benches write KDCO into the table and atc_seq with atc_gainnorm sets the gains.
+       Each run prints the kp and ki that the logic holds. The settling run is lengthened
+       to about 97 edges.
+     - ``loop`` and ``lock10`` print kp and ki read back from the logic
+     - *Pending* (signoff/pending product_loop): the settling run and lock10 still close
+       the bench's own gains. The product's loop needs about 97 edges and a partner of
+       32, which at ff on gear do not fit CI's time.
+   * - DR-22
+     - The fine code is preset to the nearest code of the stand-in's own table, within
+       half a step (≤ 143 ppm at tt). With kp = ki = 0 the model gives ±139 ppm over the
+       last 64 periods, so the lock row passes with the loop open.
+     - high
+     - The settling run presets the fine code three codes off (about 860 ppm). LOCK is
+       brought out, and the bench prints the cycle at which it rises and whether it holds.
+     - ``loop``: rows lock, lock_held
+     - *Pending* (signoff/pending product_loop): the settling run and lock10 still close
+       the bench's own gains. The product's loop needs about 97 edges and a partner of
+       32, which at ff on gear do not fit CI's time.
+   * - DR-23
+     - The settled phase is set by the first edge's trail. Over a ±0.7 MHz preset error
+       and first trails of 5.9–6.3 cycles the model's time constant spans 29.6–54.7 ns, so
+       a 20.8 % miss lies inside the method's own spread.
+     - medium
+     - The settling run is a concurrent pair, +100 ps and −100 ps at the same edge. τ is
+       fitted to half their difference over the first ~30 edges with the settled value 0,
+       and the model runs the same pair with the measured UP and DN currents.
+     - ``loop``: row agree, with the fit's confidence
+     - *Pending* (product_loop, pll:spec:agree): agree is still fitted to one run from
+       the start; figures in the README from the clean-clone CI run.
+   * - DR-24
+     - The one-shot's clock window passes edges 0–10 after the divider edge while DIV stays
+       high for 11, so the one-shot's base stages keep their state across the gap and
+       CKADC rises 3.7 ps late.
+     - medium
+     - The window stays open until at least DIV_HIGH + 2 edges, asserted where the deck is
+       written. The one-shot bench's windowed case uses the same window.
+     - ``loop`` (assertion at deck writing); ``oneshot`` row window_change
+     - *Pending* (ckdco_window): the window still closes at edge 10.
+   * - DR-25
+     - CI took 101.5 of its 120 minutes on a clean clone (114.9 minutes and 614
+       CPU-minutes with other simulations sharing the machine), with the spur, power,
+       flow and fault runs still to come.
+     - high
+     - Every bench prints its CPU minutes. The −40 °C stop is cured at its cause, the
+       maximum step between edges is longer, the runs start at their blocks' idle state,
+       the divider is fitted at one modulus and the model bench is cut.
+     - the clean-clone ``.ci/run``; README's CPU table
+     - Partly built. Every bench prints cpu_minutes and ``make cpu-table`` makes the
+       README's table from a whole run. The divider fit runs at one modulus in one run
+       (126 to 68 CPU-s at tt), and the model bench dropped from about 27 to 17–19
+       CPU-minutes under load. ff on trap, a longer step, an idle start and a longer
+       lock10 step were measured and did not pay (doc/notes/loop-cpu-time.md). *Pending*
+       (ci_budget): CI time in the README.
+   * - DR-26
+     - The rounded fine code is a limit cycle. At ss and N = 24.0 the per-period model
+       gives 3.04 ps at an integer code and 5.3–6.1 ps between codes. The RTL at 6.0 GHz
+       cycles the code 9–13, with a −35 dBc tone at 20.9 MHz.
+     - high
+     - A first-order error-feedback ΔΣ on the filter's fraction bits at clk_ref, in the
+       RTL and its twin. The model takes the jitter row from the worst settled fraction
+       and the tones from noise-free runs at N = 24 − α.
+     - ``tb/filter_tb.sv``; the twin test; ``model`` jitter over the fraction sweep
+     - Built. filter_tb: over 4096 edges at nine fixed PI outputs the mean code equals
+       the output within 2⁻⁸ and only the two codes around it occur, and a ramp passes
+       every code. The twin matches the RTL bit for bit (tests/test_model_rtl_twin.py).
+       Model at ss (``model``): jitter 3.09–3.33 ps over eight settled fractions, 3.33 ps
+       in the row; worst fractional tone −30.6 dBc (stretch row,
+       doc/notes/model-frac-spur.md).
+   * - DR-27
+     - The model normalises with and runs on the same KDCO, so bandwidth cannot move with
+       the corner. At tt and 6.0 GHz KDCO is 2.44, 2.51 and 2.74 MHz at −40, 25 and
+       125 °C: calibrated cold and run hot the bandwidth is 4.87–4.97 MHz, calibrated hot
+       and run cold the peaking is 1.80 dB.
+     - medium
+     - The model bench measures KDCO at both temperature ends and prints the worst of the
+       three calibration and run pairs.
+     - ``model`` rows bw_low, bw_high, peaking over temperature pairs
+     - *Pending* (not built): the model still takes one KDCO a corner.
+   * - DR-28
+     - The reference stops for 20 periods in lock: LOCK stays high, drops one period
+       after the reference returns, the saturated FDC rails the fine code, the rail
+       restart steps a band, and the IP sits in RUN without lock or error code.
+     - high
+     - A reference watchdog drops LOCK with its own cause and holds the filter. The
+       accumulator, integrator and rail counter hold on end codes. The detector re-arms
+       with a sticky lost bit, and an acquisition time-out raises a status code.
+     - logic bench cases of a stopped reference; unit benches
+     - *Pending* (not built).
+   * - DR-29
+     - The model presets fine code 32 after every hop, the logic the settled table code.
+       4.4 → 4.0 GHz with a −62 MHz preset error at ss needs 0.948 µs in the RTL against
+       the model's 0.484 µs.
+     - high
+     - The model presets from settled table codes over 4..60 with the adverse error and
+       states its averaging window. Band search measures the band step.
+     - ``model`` row hop, with both windows printed
+     - *Pending* (not built).
+   * - DR-30
+     - The FDC's gain is set by the UP path, but the row takes it from the DN drop: UP
+       gives 0.881 at ss. The model takes Icp at the start of each ramp, where the path is
+       flat.
+     - high
+     - k rows on the UP path at ICP 16, 20 and 24. One shared cascode bias with matched
+       devices, the drain regulator restored, a seeded mismatch run of bias and pump, and
+       the model integrating both paths' Icp(VC) along each ramp.
+     - ``bias`` on the UP path; a seeded mismatch bench
+     - *Pending* (not built).
+   * - DR-31
+     - Comparator offsets of σ 3.47 mV against a level of Δ/4 leave the QNC residue at
+       1.6x ideal at the median and 2.1–2.35x at the 99th percentile. The offsets were
+       measured at one common mode, and the jitter row uses one draw.
+     - medium
+     - Offsets measured at the taps' common modes, and the jitter at the 99th percentile
+       of at least 200 seeded draws.
+     - ``sacomp_offset``; ``model`` jitter over offset draws
+     - *Pending* (not built).
+   * - DR-32
+     - The logic's bench has one noise-free tt plant, so PV 3 and 0, k of 0.85–0.91 and
+       the pump's non-linearity never meet the logic, and error codes 4, 6, 7 and 8 are
+       never raised.
+     - medium
+     - Plants for ss, tt and ff from one generator, with the DCO's FM and the
+       comparators' noise. Every printed time is checked, and each error code has a case.
+     - ``logic`` on three plants
+     - *Pending* (not built).
+   * - DR-33
+     - Measured at the calibration band, KDCO falls hot, while at a fixed frequency it
+       rises. The model would print about 3.7 MHz for calibrated cold and run hot,
+       hiding the true 4.87–4.97 MHz.
+     - medium
+     - At each temperature end the band that holds each point is found as band search
+       would, and KDCO is measured at codes 4 and 60 there.
+     - ``model`` prints the bands used
+     - *Pending* (not built).
+   * - DR-34
+     - Without REF every divider edge sinks its DN, so VC rails and the reference returns
+       at an arbitrary phase. A PD wrap is itself two divider edges without a reference
+       edge. A stopped oscillator leaves LOCK high with no clock.
+     - high
+     - A watchdog armed only with the FDC on counts four divider edges, and a mirror check
+       in the reference domain needs DIV to toggle every period. Either reruns the FDC-on
+       path.
+     - logic bench: reference returned at 16 phases; oscillator stopped at N = 20.0
+     - *Pending* (not built).
+   * - DR-35
+     - A restart judged on the integrator adds 9–43 periods to every band-changing hop.
+     - medium
+     - The restart stays on the code asked beyond 0..64 for 16 periods, counting only
+       periods with the ADC inside its window and the watchdogs clear.
+     - logic bench case with room to the rail at 0.9 of the preset error
+     - *Pending* (not built).
+   * - DR-36
+     - The lock bound was set at tt with one offset draw. At ss with the 99th-percentile
+       draw first lock took 36–965 periods or never in 1500.
+     - medium
+     - Lock judged on the 16-period mean of the phase with a bound at five sigma from the
+       model at ss, and the time-out a status code that leaves the loop closed.
+     - logic bench time to lock on the ss plant
+     - *Pending* (not built; signoff/pending lock_bound_corners).
+   * - DR-37
+     - 97 edges and a partner of 40 at the landed rates come to about 594 CPU-minutes,
+       about 110 minutes of CI.
+     - high
+     - Budget of 75 minutes and 450 CPU-minutes. The settling run at ≤ 3.8 s a simulated
+       ns before it is lengthened, the partner stopped at the end of the fit window, and
+       lock10's step by the 50-steps-a-cycle rule.
+     - ``loop`` and ``lock10`` print CPU seconds a simulated ns
+     - *Pending* (ci_budget): the settling run costs 4.1, 5.0 and 9.6 CPU-s a simulated
+       ns at tt, ss and ff over 20 cycles after the step (doc/notes/loop-cpu-time.md),
+       against 3.8.
+   * - DR-38
+     - The settling run at tt with the step at −100 ps meets the row at −20 ppm while its
+       four 16-period windows read +280, −158, −114 and −89 ppm.
+     - medium
+     - An own row on the worst 16-period mean over the last 64 periods (≤ 200 ppm).
+     - ``loop`` row lock_window
+     - *Pending* (product_loop): the row comes with the settling run on the product's
+       gains.
+   * - DR-39
+     - N and α are constants and the divider fit's moduli are fixed at 14, 20 and 26. Near
+       N = 16.45 on trap at tt the run stops with "timestep too small" 107 ps after a
+       divider edge while UP falls.
+     - medium
+     - N and α as the bench's arguments, fits that follow the modulus, and a make target
+       over 4.0–6.0 GHz with α near ±0.45.
+     - ``make loops`` outside CI
+     - *Pending* (not built).

@@ -110,33 +110,56 @@ the fine code at its rail for good, because the band stepped in lock only. Out o
 fine code held at a rail for 16 reference cycles now restarts the loop one band over
 (doc/notes/logic-hop-rail.md, doc/attempts/hop-1.md, hop-2.md).
 
+The fine code leaves atc_filter through a first-order error-feedback ΔΣ on the PI
+output's fraction bits, clocked by the reference, in place of rounding, which cycled the
+code between neighbours whenever the settled code lay between two codes. In the logic
+bench's cold starts (256 periods after lock, no noise) the worst 16-period frequency
+error at 6.0 GHz fell from 262 to 72 ppm and the largest tone from −24.8 to −40.4 dBc
+(5.0 GHz: 91 to 68 ppm, −30.7 to −43.1 dBc). At 4.0 GHz, where the settled code lies
+0.004 above a code and rounding sat still, the ΔΣ passes the integrator's small steps to
+the oscillator and the figures grow from 74 to 162 ppm and from −78 to −36 dBc; the loop
+then cycles inside the FDC's resolution (doc/notes/logic-fine-delta-sigma.md). Re-centring
+reads the integrator, the clamp, the restart's side and the lock detector's rail read the
+PI output, and the write-back and drift term read a 16-period mean of the integrator.
+
 ### Loop model
 
 The loop model (model/) is the sampled z-domain loop of the QNC paper's equations with a
-per-period run that carries a bit-exact twin of the logic's filter (checked against the
-RTL in Icarus). The `model` bench measures every block at the corner through the
-sign-off netlist (oscillator f(PV, CB, FT), KDCO, the ISF from 32 charge kicks and
-`.noise` at the cycle's bias points, pump current over VC, C_int, Δ and k from the bias
-deck, comparator offsets and noise, the divider's delay) and runs the model on them. The
-noise figures are estimates from simulated sensitivities and device noise. From
-`signoff sim signoff/pll.toml model --corner tt` (and `ss`, `ff`):
+per-period run that carries a bit-exact twin of the logic's filter, the fine code's ΔΣ
+included (checked against the RTL in Icarus). The `model` bench measures every block at
+the corner through the sign-off netlist (oscillator f(PV, CB, FT), KDCO, the ISF from 24
+charge kicks and `.noise` at the cycle's bias points, pump current over VC, C_int, Δ and
+k from the bias deck, comparator offsets and noise, the divider's delay) and runs the
+model on them. The noise figures are estimates from simulated sensitivities and device
+noise. From `signoff sim signoff/pll.toml model --corner tt` (and `ss`, `ff`):
 
 | figure | tt | ss | ff | limit | row |
 |---|---|---|---|---|---|
 | least closed-loop bandwidth over 4.0–6.0 GHz | 4.36 MHz | 4.36 MHz | 4.36 MHz | ≥ 2.8 MHz | bw_low |
 | greatest closed-loop bandwidth | 4.45 MHz | 4.45 MHz | 4.43 MHz | ≤ 5.2 MHz | bw_high |
 | greatest peaking | 1.66 dB | 1.67 dB | 1.65 dB | ≤ 2 dB | peaking |
-| slowest 10 % hop to within 200 ppm | 0.768 µs | 0.768 µs | 0.816 µs | ≤ 1 µs | hop |
-| integrated jitter at 6.0 GHz, 10 kHz–125 MHz (estimate) | 2.60 ps | 3.10 ps | 2.17 ps | ≤ 5 ps at ss | jitter |
-| worst fractional spur | −26.3 dBc | −26.9 dBc | −26.1 dBc | ≤ −40 dBc (stretch) | frac_spur |
+| slowest 10 % hop to within 200 ppm (32-period mean) | 0.756 µs | 0.776 µs | 0.812 µs | ≤ 1 µs | hop |
+| the same with a 16-period mean | 0.744 µs | 0.740 µs | 0.780 µs | | |
+| integrated jitter at 6.0 GHz, 10 kHz–125 MHz, worst settled fraction (estimate) | 2.70 ps | 3.33 ps | 2.42 ps | ≤ 5 ps at ss | jitter |
+| the same over the eight fractions of a fine step | 2.33–2.70 ps | 3.09–3.33 ps | 1.90–2.42 ps | | |
+| linear sum by source | 2.31 ps | 2.96 ps | 1.85 ps | | |
+| worst fractional spur | −32.1 dBc | −30.6 dBc | −30.9 dBc | ≤ −40 dBc (stretch) | frac_spur |
+| cold starts near 4.1 GHz: phase detector wraps | 0 | 0 | 0 | 0 | cold_wraps |
+| cold starts: least trail after the first edge | see CI | see CI | 858 ps | ≥ 150 ps | cold_trail |
 
-At ss the jitter estimate splits into 2.39 ps from the oscillator, 1.20 ps from the fine
-step, 1.45 ps from the FDC's quantisation after QNC with the comparators, 0.60 ps from
-the pump and 0.07 ps from the reference (doc/phase_noise_ss.png). Gain normalisation uses
-kp = 150000/KDCO and ki = 28000/KDCO (KDCO in kHz a code). The hop figures take every 10 % hop up and
-down with the preset 62 MHz off either way; the model's twin steps the band as the logic
-does, by re-centring in lock and by a restart one band over from a rail out of lock. The fractional spur, a stretch
-row, comes mostly from the fine code's quantisation and misses by some 14 dB.
+The jitter row takes the worst of eight per-period runs at N = 24.0 with the settled fine
+code at 32, 32⅛, … 32⅞, each carrying the oscillator's phase noise as a seeded frequency
+track and the pump's, comparators' and reference's noise. At ss the linear sum splits into
+2.47 ps from the oscillator, 0.40 ps from the fine step after its ΔΣ, 1.45 ps from the
+FDC's quantisation after QNC with the comparators, 0.60 ps from the pump and 0.07 ps from
+the reference (doc/phase_noise_ss.png). With the rounded fine code the per-period runs
+read 5.3–6.1 ps between codes (doc/notes/model-fine-code-cycle.md). Gain normalisation
+uses kp = 150000/KDCO and ki = 28000/KDCO (KDCO in kHz a code). The hop figures take every
+10 % hop up and down with the preset 62 MHz off either way. The fractional tones come from
+noise-free runs at N = 24 − α read against the local floor; the stretch row misses by about
+9 dB because the FDC's error after QNC and the ΔΣ's own pattern repeat at a rational α
+(doc/notes/model-frac-spur.md). The cold starts run the loop from FDC-on at N = 16.45 and
+16.55 over 16 start phases with the fine preset 2 codes either way (DR-5).
 
 ### Closed loop
 
@@ -189,8 +212,12 @@ make lock    # the main job: the settling loop at typical, plot in doc/lock_tt.p
 make test    # the tests: unit benches, measurement tests and signoff run
 ```
 
-`make lock` runs the settling run at tt (about 35 minutes) and copies its plot of phase
-error, frequency error and VC to doc/lock_tt.png.
+`make lock` runs the settling run at tt through `signoff sim` (about 40 minutes) and prints
+the bench's lines as they come, its progress each minute among them. It ends with the
+figures of the lock rows (`loop.freq_err_ppm` and `loop.min_trail_ps`, judged against
+their limits in the configuration), copies the plot of phase error, frequency error and VC
+to doc/lock_tt.png and prints its path. It fails only when a lock row misses or the run
+wrote no figures or plot; the agree row, measured by the same run, is left to sign-off.
 
 `make test` installs the Python packages in `requirements.txt`, builds the logic from
 source, runs the logic's unit benches, the Yosys synthesis check and the measurement

@@ -97,6 +97,13 @@ of atc_sacomp, fits of today's `signoff sim signoff/pll.toml loop --corner ff`).
 comparator's offset, decision time and kickback must be measured again by the ADC bench
 before the change is made.
 
+That cure did not hold for a longer deck. With the tail precharge left out (the ADC bench
+then gave a worst threshold error of 2.07 to 2.24 mV over the corners, and sacomp an
+offset sigma of 3.49 to 3.54 mV and a decision of 27.5 to 47.0 ps, all within their rows)
+and the settling run on the product's gains with 97 edges after the step, trap at ff
+stopped again with "timestep too small" at 70.7 ns. We did not find that node, so the
+comparator keeps its tail precharge and the cold settling run keeps gear.
+
 The whole settling run at ff ran to its end on gear, 330 ns in 3512 s of ngspice while
 other simulations ran on the machine (10.7 s a simulated ns), after 389 s of fits. From
 the transistor schematic (ASAP7 BSIM-CMG, ideal passives, estimated wire loads),
