@@ -4,11 +4,11 @@ PYTHON ?= python3
 IVERILOG := iverilog -g2012 -Wall
 VVP   := vvp -n
 
-UNITS := decode modctl filter regs seq hop reset standin settle ctrl bandsearch gainnorm lockdet
+UNITS := decode modctl filter regs seq hop standin settle ctrl bandsearch gainnorm lockdet
 
-.PHONY: test lint synth clean logic $(UNITS)
+.PHONY: test lint synth clean logic reset $(UNITS)
 
-test: $(UNITS)
+test: $(UNITS) reset
 
 $(BUILD):
 	mkdir -p $@
@@ -26,6 +26,11 @@ $(BUILD)/settle.vvp: settle_tb.sv $(RTL) ../bench/cosim/dco_div_model.sv ../benc
 
 $(UNITS): %: $(BUILD)/%.vvp
 	$(VVP) $<
+
+# the reset test is also a sign-off bench, so it prints its CPU minutes
+reset: $(BUILD)/reset.vvp
+	$(PYTHON) -c "import subprocess, sys; sys.path.insert(0, '..'); from bench import signoff_env; \
+	code = subprocess.run(['vvp', '-n', '$<']).returncode; signoff_env.print_cpu_minutes(); sys.exit(code)"
 
 # the cocotb bench that closes the loop around the loop model
 logic: | $(BUILD)
