@@ -22,7 +22,6 @@ PV_SETTINGS = 4
 LOW_BAND, HIGH_BAND = dco_bench.LOW_BAND, dco_bench.HIGH_BAND
 SEARCH_FINE = 32
 KDCO_CODES = (16, 48)
-DIVIDER_MODULI = (18, 24, 30)
 
 
 def load(path):
@@ -121,7 +120,7 @@ def corner_of(params):
         frequencies=np.array(frequencies), kdco_local=kdco, kdco_calibration=kdco, band_step_codes=steps,
         k_of_nint={int(n): k for n, k in pump["k_of_nint"].items()}, pump=table,
         offsets_v=np.asarray(params["offsets_v"], dtype=float),
-        div_delay=float(np.mean([delays[str(d)] for d in DIVIDER_MODULI])))
+        div_delay=float(np.mean(list(delays.values()))))
 
 
 class Frontend:
@@ -131,8 +130,9 @@ class Frontend:
         self.corner = corner_of(params)
         self.taps = self.corner.taps()
         delays = params["div_delay_s"]
-        self.delay_moduli = np.array(DIVIDER_MODULI, dtype=float)
-        self.delays = np.array([delays[str(d)] for d in DIVIDER_MODULI])
+        moduli = sorted(delays, key=int)
+        self.delay_moduli = np.array([int(d) for d in moduli], dtype=float)
+        self.delays = np.array([delays[d] for d in moduli])
         self.pumps = {}
         self.vc = self.corner.pump.centre()
         self.up_since = None

@@ -215,3 +215,12 @@ def test_parameter_file_fails_on_a_missing_figure():
         make_plant.plant(dco.replace("# band 63", "# bend 63"), model, "dco", "model")
     with pytest.raises(SystemExit):
         make_plant.plant(dco, model.replace("dco_pv = 1", "dco_pv = 2"), "dco", "model")
+
+
+def test_parameter_file_takes_the_divider_at_the_moduli_measured():
+    dco, model = logs()
+    one = "\n".join(line for line in model.splitlines() if not line.startswith(("div_delay_d18", "div_delay_d30")))
+    result = make_plant.plant(dco, one, "dco", "model")
+    assert result["div_delay_s"] == {"24": pytest.approx(130e-12)}
+    with pytest.raises(SystemExit):
+        make_plant.plant(dco, one.replace("div_delay_d24_ps", "div_wait"), "dco", "model")

@@ -76,8 +76,17 @@ def plant(dco_text, model_text, dco_name, model_name):
             "k_of_nint": {str(n): need(model, f"k_nint{n}", model_name) for n in (16, 20, 24)},
         },
         "offsets_v": [need(model, f"offset_mv_tap{tap:02d}", model_name) * 1e-3 for tap in range(TAPS)],
-        "div_delay_s": {str(d): need(model, f"div_delay_d{d}_ps", model_name) * 1e-12 for d in (18, 24, 30)},
+        "div_delay_s": divider_delays(model, model_name),
     }
+
+
+def divider_delays(model, source):
+    """The divider's delay at every modulus the model bench measured, s."""
+    delays = {name[len("div_delay_d"):-len("_ps")]: value * 1e-12 for name, value in model.items()
+              if name.startswith("div_delay_d") and name.endswith("_ps")}
+    if not delays:
+        raise SystemExit(f"make_plant: {source} printed no divider delay")
+    return delays
 
 
 def main(argv):

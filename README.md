@@ -89,21 +89,21 @@ reference period at a time. The plant is fed by tests/cases/plant_tt.json, which
 tests/cases/make_plant.py generates from the tt runs of the dco and model benches. In the
 drift, hop and allowance cases it also replays the model's filter twin and band-step gate
 on the RTL's own ports; they agree in every period. From
-`signoff sim signoff/pll.toml logic --corner tt` (RTL in Icarus, plant from the tt block
-benches on the transistor schematics), 15 cases, 0 failed checks:
+the clean-clone CI run below (RTL in Icarus, plant from the tt block benches on the
+transistor schematics), 15 cases, 0 failed checks:
 
 | case | result |
 |---|---|
-| cold start at 4.0, 5.0 and 6.0 GHz | bands 33, 20, 12 as the oscillator predicts; KDCO within 0.5 % of the oscillator's; locked at 1.2, 5.7 and −18.0 ppm |
-| α = +0.45 and −0.45 at a band edge | mean fine code 4.5 and 55.5 against 4.6 and 55.5 predicted; −2.2 and −4.1 ppm |
+| cold start at 4.0, 5.0 and 6.0 GHz | bands 33, 20, 12 as the oscillator predicts; KDCO within 0.5 % of the oscillator's; locked at 32.9, −0.1 and 2.4 ppm |
+| α = +0.45 and −0.45 at a band edge | mean fine code 4.6 and 55.5 against 4.6 and 55.5 predicted; 8.8 and −10.3 ppm |
 | calibration that cannot succeed (slow or dead oscillator) | error codes 1 and 3, loop held open, lock never asserted |
 | N out of range (25.0, 15.75) | error code 5, divider never released |
-| loss of lock and recovery | lost after 8 periods (cause 2), locked again at −8.3 ppm after STOP and CAL |
-| drift of 3 % in lock | one band step by re-centring, band 20 to 19 as predicted, 1.1 ppm |
-| two 10 % hops each way across bands | settled in 0.128 to 0.556 µs, presets within 39 MHz |
+| loss of lock and recovery | lost after 9 periods (cause 2), locked again at −19.1 ppm after STOP and CAL |
+| drift of 3 % in lock | one band step by re-centring, band 20 to 19 as predicted, 1.2 ppm |
+| two 10 % hops each way across bands | settled in 0.128 to 0.564 µs, presets within 39 MHz |
 | hop Nint timing | new Nint at the first divider edge after the codes change |
-| hop after drift with write-back, 6→4→6 and 6→4→5 GHz | presets −21.6, −2.6, +0.1 and −10.5 MHz against 62 MHz |
-| hop whose preset lands 62 MHz off at 4.0 GHz | one band step from the rail, settled in 0.552 and 0.356 µs, locked |
+| hop after drift with write-back, 6→4→6 and 6→4→5 GHz | presets −20.3, +3.4, −1.2 and −8.4 MHz against 62 MHz |
+| hop whose preset lands 62 MHz off at 4.0 GHz | settled in 0.256 and 0.448 µs, locked |
 
 A hop whose preset lies beyond half the fine bank (about ±36 MHz at 4.0 GHz) first left
 the fine code at its rail for good, because the band stepped in lock only. Out of lock, a
