@@ -306,10 +306,10 @@ in ``signoff/pending`` where named.
        concurrent processes, and CI is planned at 45–60 minutes.
      - each bench prints its minutes; README records CI's time
      - Both runs start from the bias block's periodic steady state one reference period
-       before FDC-on, and the pair runs as two processes. The last clean-clone CI took
-       101.5 minutes on 8 cores, the settling run at ff (gear at −40 °C) being the longest
-       bench at 91.3 minutes, and stopped on the model bench's 40-minute limit at tt; that
-       limit is now 75 minutes (README).
+       before FDC-on, and the pair runs as two processes. The last clean-clone CI
+       (commit cc0f4db) took 93.1 minutes and 618 CPU-minutes on 8 cores and ended
+       ``SIGNOFF OPEN``; the settling run at ff (gear at −40 °C) was the longest bench at
+       82 minutes (README, "Run times").
    * - DR-19
      - The first cut's divider delay moves by tens of ps with the modulus, and D spans
        10..30 in lock. 30 ps is 0.18 cycles at 6 GHz against 54 ps of trail margin at
@@ -386,7 +386,8 @@ in ``signoff/pending`` where named.
        (126 to 68 CPU-s at tt), and the model bench dropped from about 27 to 17–19
        CPU-minutes under load. ff on trap, a longer step, an idle start and a longer
        lock10 step were measured and did not pay (doc/notes/loop-cpu-time.md). *Pending*
-       (ci_budget): CI time in the README.
+       (ci_budget): the clean-clone CI on commit cc0f4db took 93.1 minutes and 618
+       CPU-minutes against 75 and 450.
    * - DR-26
      - The rounded fine code is a limit cycle. At ss and N = 24.0 the per-period model
        gives 3.04 ps at an integer code and 5.3–6.1 ps between codes. The RTL at 6.0 GHz

@@ -131,7 +131,8 @@ the corner through the sign-off netlist (oscillator f(PV, CB, FT), KDCO, the ISF
 charge kicks and `.noise` at the cycle's bias points, pump current over VC, C_int, Δ and
 k from the bias deck, comparator offsets and noise, the divider's delay) and runs the
 model on them. The noise figures are estimates from simulated sensitivities and device
-noise. From `signoff sim signoff/pll.toml model --corner tt` (and `ss`, `ff`):
+noise. From the clean-clone CI run ("Run times"); `signoff sim signoff/pll.toml model
+--corner tt` (and `ss`, `ff`) gave the same figures:
 
 | figure | tt | ss | ff | limit | row |
 |---|---|---|---|---|---|
@@ -145,7 +146,8 @@ noise. From `signoff sim signoff/pll.toml model --corner tt` (and `ss`, `ff`):
 | linear sum by source | 2.31 ps | 2.96 ps | 1.85 ps | | |
 | worst fractional spur | −32.1 dBc | −30.6 dBc | −30.9 dBc | ≤ −40 dBc (stretch) | frac_spur |
 | cold starts near 4.1 GHz: phase detector wraps | 0 | 0 | 0 | 0 | cold_wraps |
-| cold starts: least trail after the first edge | see CI | see CI | 858 ps | ≥ 150 ps | cold_trail |
+| cold starts: least trail after the first edge | 864 ps | 930 ps | 858 ps | ≥ 150 ps | cold_trail |
+| cold starts: slowest to within 200 ppm | 0.460 µs | 0.452 µs | 0.468 µs | | |
 
 The jitter row takes the worst of eight per-period runs at N = 24.0 with the settled fine
 code at 32, 32⅛, … 32⅞, each carrying the oscillator's phase noise as a seeded frequency
@@ -169,36 +171,38 @@ divider edge and plant a +100 ps reference phase step one period later. The osci
 fit picks PV as calibration does, then the band and five fine codes. The settling run
 (`loop`) then runs 81 reference cycles; `lock10` runs the same start twice with every
 block on transistors, with the step at +100 ps in one run and −100 ps in the other, and
-takes half the difference of their phase errors as the loop's answer to the step. From
-`signoff sim signoff/pll.toml loop --corner C` and `lock10 --corner C`, except lock10 at tt,
-which is from the clean-clone CI run below. doc/lock_tt.png is the settling run at tt named
-below, and doc/lock10_tt.png the CI run's lock10 at tt:
+takes half the difference of their phase errors as the loop's answer to the step. Both
+runs still set kp and ki from the bench's own phase correction of 0.1 a period with
+damping 0.8, not through atc_gainnorm, and the settling run presets the fitted code
+(signoff/pending, product_loop). All figures are from the clean-clone CI run below.
+doc/lock_tt.png and doc/lock10_tt.png are earlier runs of the same benches at tt.
 
 | figure | tt | ss | ff | limit | row |
 |---|---|---|---|---|---|
-| mean output frequency error, last 64 reference cycles | −14.9 ppm | −26.4 ppm | −6.7 ppm | ≤ 200 ppm | lock_tt, lock |
-| least trail of a divider edge after its reference edge | 786 ps | 806 ps | 815 ps | ≥ 150 ps | trail |
-| settling time constant, run against model | 40.6 / 33.6 ns | 55.6 / 46.0 ns | 33.9 / 30.6 ns | within 20 % | agree |
-| the same as an error | +20.8 % | +20.9 % | +10.8 % | ≤ 20 % | agree |
+| kp, ki set by the bench | 110, 34 | 124, 39 | 118, 37 | | |
+| mean output frequency error, last 64 reference cycles | −28.5 ppm | −6.6 ppm | −6.2 ppm | ≤ 200 ppm | lock_tt, lock |
+| least trail of a divider edge after its reference edge | 809 ps | 805 ps | 813 ps | ≥ 150 ps | trail |
+| settling time constant, run against model | 41.3 / 34.7 ns | 47.5 / 38.7 ns | 33.4 / 31.5 ns | within 20 % | agree |
+| the same as an error | +18.9 % | +22.8 % | +6.2 % | ≤ 20 % | agree |
 | first divider edge after its reference edge | 6.08 cycles | 6.27 cycles | 5.92 cycles | | |
-| VC minimum and maximum | 0.190, 0.461 V | 0.201, 0.429 V | 0.205, 0.473 V | | |
-| lock10: share of the planted step removed in ten cycles | 77.7 % | 79.2 % | 65.3 % | ≥ 10 % | lock10_sign |
-| lock10: common drift of the pair | −0.22 cycles | −0.05 cycles | −0.95 cycles | | |
+| VC minimum and maximum | 0.196, 0.458 V | 0.201, 0.428 V | 0.205, 0.472 V | | |
+| lock10: share of the planted step removed in ten cycles | 76.3 % | 79.2 % | 65.3 % | ≥ 10 % | lock10_sign |
+| lock10: common drift of the pair | −0.23 cycles | −0.05 cycles | −0.95 cycles | | |
 | lock10: count errors against Nint − (2y[n] − y[n−1]) | 0 of 20 | 0 of 20 | 0 of 20 | 0 | lock10_count |
-| lock10: least trail | 849 ps | 782 ps | 783 ps | ≥ 150 ps | trail_tr |
+| lock10: least trail | 850 ps | 782 ps | 783 ps | ≥ 150 ps | trail_tr |
 
 Netlist: in `loop` every FDC block on transistors, the oscillator, buffer and divider
 behavioural and fitted at the corner to the transistor DCO and divider (PV 1 band 20 at
-tt, PV 3 band 22 at ss); in `lock10` every block on transistors. The settling-run figures
-are from runs of this tree's decks with the one-shot clocked for its first 16 edges,
-as on the chip, so that it leaves its power-up state before the FDC starts
-(doc/notes/loop-oneshot-power-up.md); the ff figures of the time constant were computed
-by the present bench code from that run's waves. At −40 °C the settling run integrates
-with gear, because the trapezoidal method stops at fast edges of our own gates there
-(doc/notes/loop-ff-stop.md). The model runs from the first divider edge the run measured
-and over the same 81 edges. Its time constant is within 20 % at ff and 21 % at tt and ss,
-where it rests on a fall of only 0.15 to 0.37 cycles on which the fine code's dither
-weighs (doc/attempts/agree-1.md, agree-2.md), so the row agree stays open.
+tt, PV 3 band 22 at ss, PV 0 band 25 at ff); in `lock10` every block on transistors. The
+one-shot is clocked for its first 16 edges, as on the chip, so that it leaves its
+power-up state before the FDC starts (doc/notes/loop-oneshot-power-up.md). At −40 °C the
+settling run integrates with gear, because the trapezoidal method stops where the 19
+comparator tails fall from VDD together (doc/notes/loop-ff-stop.md). The model runs from
+the first divider edge the run measured and over the same 81 edges. With the fine code's
+ΔΣ the time constant agrees within 20 % at tt and ff and misses by 2.8 points at ss, so the
+row agree stays open (doc/attempts/agree-1.md, agree-2.md). The review found that this
+single-run fit measures the start-up as much as the step (DR-23), so the row waits for the
+paired fit on the product's gains.
 
 Rows that are not met stand in `signoff/pending` with their reason; `signoff run` prints
 them.
@@ -243,38 +247,41 @@ While designing, one bench at one corner runs with
 
 ## Run times
 
-Measured on this machine, one ngspice thread a run, with other simulations sharing the
-cores:
+Every bench prints its CPU minutes (`cpu_minutes`), and `make cpu-table` prints each
+bench's CPU and wall minutes at each corner of the last whole sign-off run. The table below
+is its output for the clean-clone run of `.ci/run` on commit cc0f4db with an empty HOME on
+this machine's 8 cores: CI exited 0 with `SIGNOFF OPEN` after 93.1 minutes (the sign-off
+itself 90.4 minutes), 37 of the 44 row items passed and every failure stands in
+`signoff/pending`. One ngspice thread a run, with up to 15 processes sharing the cores.
 
-| bench | time a corner |
-|---|---|
-| dco | about 4 min on two processes (stepped codes, the chosen PV only) |
-| div | 7 min |
-| adc | 5 min |
-| sacomp_offset | 2 min (20 seeds) |
-| oneshot | 9.5 to 10 min at ss and ff, about 20 min at tt with its windowed run |
-| cp, bias | about 5 min each, 1.5 min of it settling the bias |
-| model | 26.5 to 27.4 min |
-| loop | about 8 min of fits, then about 30 min at tt and ss for 330 ns (5 s a simulated ns); at ff, with gear at −40 °C, 6.5 min of fits and 58.5 min (10.7 s a simulated ns) |
-| logic | 2.8 min (cocotb on Icarus, the RTL around the loop model) |
-| lock10 | 2.4 min of fits, then 27 min for the two runs of 53.5 ns side by side at ss; at ff, with a 1.5 ps step, 5.3 min of fits and 35.6 min |
+| bench | tt CPU | tt wall | ss CPU | ss wall | ff CPU | ff wall | CPU | wall |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| adc | 8.2 | 9.1 | 7.5 | 8.2 | 9.2 | 10.2 | 24.9 | 27.6 |
+| bias | 7.6 | 7.9 | 7.4 | 7.7 | 7.6 | 7.9 | 22.5 | 23.5 |
+| cp | 7.1 | 7.9 | 7.2 | 7.9 | 7.4 | 8.0 | 21.7 | 23.8 |
+| dco | 12.8 | 10.4 | 12.0 | 9.9 | 12.5 | 10.3 | 37.3 | 30.6 |
+| div | 10.8 | 12.7 | 10.7 | 11.9 | 10.8 | 12.0 | 32.3 | 36.6 |
+| lock10 | 66.2 | 49.8 | 60.5 | 46.5 | 86.5 | 58.6 | 213.2 | 154.9 |
+| logic | 4.0 | 5.6 | – | – | – | – | 4.0 | 5.6 |
+| loop | 40.3 | 54.7 | 37.3 | 51.5 | 66.3 | 81.9 | 143.9 | 188.1 |
+| model | 19.6 | 25.6 | 19.4 | 25.0 | 22.8 | 27.3 | 61.8 | 77.8 |
+| oneshot | 21.8 | 21.9 | 10.6 | 10.8 | 14.2 | 14.3 | 46.6 | 47.0 |
+| refbuf | 0.2 | 0.2 | 0.1 | 0.2 | 0.1 | 0.1 | 0.4 | 0.5 |
+| reset | 0.0 | 0.0 | – | – | – | – | 0.0 | 0.0 |
+| sacomp | 0.7 | 0.7 | 0.6 | 0.7 | 0.6 | 0.7 | 1.9 | 2.1 |
+| sacomp_offset | 2.5 | 2.9 | 2.7 | 3.1 | 2.7 | 3.0 | 7.9 | 9.0 |
+| total | 201.6 | 209.4 | 176.1 | 183.3 | 240.6 | 234.3 | 618.4 | 627.0 |
 
-The loop and lock10 times are from the `signoff sim` runs named above. With every block on
-transistors a settling run of 330 ns would take about 2.5 hours at lock10's cost, which is
-why `loop` keeps the oscillator, buffer and divider behavioural and `lock10` carries the
-transistors, as the specification allows. The settling run prints its progress each
-minute (simulated ns and minutes left).
-
-The last clean-clone run of `.ci/run`, with an empty HOME on this machine's 8 cores, ran
-on commit b756c39 and took 101.5 minutes. It ended `SIGNOFF FAIL` (exit 2) on one time-out:
-the model bench at tt had not finished after its 40 minutes while both closed-loop runs
-shared the cores (ss took 39.6 minutes there and ff 33.1), so bw_low, bw_high, peaking and
-hop had no value at tt. Every other failure stood in `signoff/pending`, and 31 of the 42
-rows passed. The model bench now has 75 minutes; its figures above are from its own
-`signoff sim` runs. The block, loop and lock10 figures above are those that CI run printed. There the
-settling run took 66.8, 64.0 and 91.3 minutes at tt, ss and ff with its fits (the ff
-ngspice run 79 of its 90 minutes, with gear at −40 °C), and lock10 58.0, 54.6 and 64.8
-minutes.
+The whole run used 618 CPU-minutes against the plan's 450, and took 93 minutes against
+75 (signoff/pending, ci_budget). The settling run at ff is the longest bench, 82 minutes
+of which 73 are ngspice on gear at 13.2 s a simulated ns, and lock10 is the largest
+CPU cost, its two runs side by side taking 45–60 s a simulated ns. The levers tried on the
+closed-loop runs and what each paid are in doc/notes/loop-cpu-time.md, and the model
+bench's in doc/notes/model-bench-runtime.md. With every block on transistors a settling
+run of 330 ns would take about 2.5 hours at lock10's cost, which is why `loop` keeps the
+oscillator, buffer and divider behavioural and `lock10` carries the transistors, as the
+specification allows. The settling run prints its progress each minute (simulated ns and
+minutes left), which `make lock` shows on the terminal.
 
 ## Repository
 
