@@ -175,7 +175,7 @@ takes half the difference of their phase errors as the loop's answer to the step
 runs still set kp and ki from the bench's own phase correction of 0.1 a period with
 damping 0.8, not through atc_gainnorm, and the settling run presets the fitted code
 (signoff/pending, product_loop). All figures are from the clean-clone CI run below.
-doc/lock_tt.png and doc/lock10_tt.png are earlier runs of the same benches at tt.
+doc/lock_tt.png and doc/lock10_tt.png are the plots of that run at tt.
 
 | figure | tt | ss | ff | limit | row |
 |---|---|---|---|---|---|
