@@ -10,7 +10,6 @@ import argparse
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -693,13 +692,7 @@ def main():
     print(f"fit_seconds = {fit_seconds:.1f}")
     print(f"run_seconds = {run_seconds:.1f}")
     print(f"run_seconds_per_ns = {run_seconds / simulated_ns:.2f}")
-    print(f"cpu_minutes = {cpu_minutes():.1f}")
-
-
-def cpu_minutes():
-    """CPU time of this bench so far, its own and its finished children's (every ngspice run)."""
-    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    return sum(usage.ru_utime + usage.ru_stime for usage in used) / 60
+    print(f"cpu_minutes = {signoff_env.cpu_minutes():.1f}")
 
 
 if __name__ == "__main__":

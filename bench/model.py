@@ -2,7 +2,6 @@ import contextlib
 import math
 import os
 import re
-import resource
 import sys
 import time
 from pathlib import Path
@@ -62,10 +61,7 @@ def header_params(header):
 
 
 def cpu_seconds():
-    """CPU time of this process and of the simulations it has waited for."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    return signoff_env.cpu_minutes() * 60
 
 
 @contextlib.contextmanager

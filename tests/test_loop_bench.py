@@ -180,8 +180,8 @@ def test_settling_agreement_runs_the_model_over_the_run_s_edges():
 
 
 def test_cpu_minutes_counts_finished_children():
-    before = loop.cpu_minutes()
+    before = loop.signoff_env.cpu_minutes()
     subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.6\nwhile time.process_time() < end: pass"],
                    check=True)
-    after = loop.cpu_minutes()
+    after = loop.signoff_env.cpu_minutes()
     assert 0.5 / 60 < after - before < 5 / 60
