@@ -89,54 +89,79 @@ reference period at a time. The plant is fed by tests/cases/plant_tt.json, which
 tests/cases/make_plant.py generates from the tt runs of the dco and model benches. In the
 drift, hop and allowance cases it also replays the model's filter twin and band-step gate
 on the RTL's own ports; they agree in every period. From
-`signoff sim signoff/pll.toml logic --corner tt` (RTL in Icarus, plant from the tt block
-benches on the transistor schematics), 15 cases, 0 failed checks:
+the clean-clone CI run below (RTL in Icarus, plant from the tt block benches on the
+transistor schematics), 15 cases, 0 failed checks:
 
 | case | result |
 |---|---|
-| cold start at 4.0, 5.0 and 6.0 GHz | bands 33, 20, 12 as the oscillator predicts; KDCO within 0.5 % of the oscillator's; locked at 1.2, 5.7 and −18.0 ppm |
-| α = +0.45 and −0.45 at a band edge | mean fine code 4.5 and 55.5 against 4.6 and 55.5 predicted; −2.2 and −4.1 ppm |
+| cold start at 4.0, 5.0 and 6.0 GHz | bands 33, 20, 12 as the oscillator predicts; KDCO within 0.5 % of the oscillator's; locked at 32.9, −0.1 and 2.4 ppm |
+| α = +0.45 and −0.45 at a band edge | mean fine code 4.6 and 55.5 against 4.6 and 55.5 predicted; 8.8 and −10.3 ppm |
 | calibration that cannot succeed (slow or dead oscillator) | error codes 1 and 3, loop held open, lock never asserted |
 | N out of range (25.0, 15.75) | error code 5, divider never released |
-| loss of lock and recovery | lost after 8 periods (cause 2), locked again at −8.3 ppm after STOP and CAL |
-| drift of 3 % in lock | one band step by re-centring, band 20 to 19 as predicted, 1.1 ppm |
-| two 10 % hops each way across bands | settled in 0.128 to 0.556 µs, presets within 39 MHz |
+| loss of lock and recovery | lost after 9 periods (cause 2), locked again at −19.1 ppm after STOP and CAL |
+| drift of 3 % in lock | one band step by re-centring, band 20 to 19 as predicted, 1.2 ppm |
+| two 10 % hops each way across bands | settled in 0.128 to 0.564 µs, presets within 39 MHz |
 | hop Nint timing | new Nint at the first divider edge after the codes change |
-| hop after drift with write-back, 6→4→6 and 6→4→5 GHz | presets −21.6, −2.6, +0.1 and −10.5 MHz against 62 MHz |
-| hop whose preset lands 62 MHz off at 4.0 GHz | one band step from the rail, settled in 0.552 and 0.356 µs, locked |
+| hop after drift with write-back, 6→4→6 and 6→4→5 GHz | presets −20.3, +3.4, −1.2 and −8.4 MHz against 62 MHz |
+| hop whose preset lands 62 MHz off at 4.0 GHz | settled in 0.256 and 0.448 µs, locked |
 
 A hop whose preset lies beyond half the fine bank (about ±36 MHz at 4.0 GHz) first left
 the fine code at its rail for good, because the band stepped in lock only. Out of lock, a
 fine code held at a rail for 16 reference cycles now restarts the loop one band over
 (doc/notes/logic-hop-rail.md, doc/attempts/hop-1.md, hop-2.md).
 
+The fine code leaves atc_filter through a first-order error-feedback ΔΣ on the PI
+output's fraction bits, clocked by the reference, in place of rounding, which cycled the
+code between neighbours whenever the settled code lay between two codes. In the logic
+bench's cold starts (256 periods after lock, no noise) the worst 16-period frequency
+error at 6.0 GHz fell from 262 to 72 ppm and the largest tone from −24.8 to −40.4 dBc
+(5.0 GHz: 91 to 68 ppm, −30.7 to −43.1 dBc). At 4.0 GHz, where the settled code lies
+0.004 above a code and rounding sat still, the ΔΣ passes the integrator's small steps to
+the oscillator and the figures grow from 74 to 162 ppm and from −78 to −36 dBc; the loop
+then cycles inside the FDC's resolution (doc/notes/logic-fine-delta-sigma.md). Re-centring
+reads the integrator, the clamp, the restart's side and the lock detector's rail read the
+PI output, and the write-back and drift term read a 16-period mean of the integrator.
+
 ### Loop model
 
 The loop model (model/) is the sampled z-domain loop of the QNC paper's equations with a
-per-period run that carries a bit-exact twin of the logic's filter (checked against the
-RTL in Icarus). The `model` bench measures every block at the corner through the
-sign-off netlist (oscillator f(PV, CB, FT), KDCO, the ISF from 32 charge kicks and
-`.noise` at the cycle's bias points, pump current over VC, C_int, Δ and k from the bias
-deck, comparator offsets and noise, the divider's delay) and runs the model on them. The
-noise figures are estimates from simulated sensitivities and device noise. From
-`signoff sim signoff/pll.toml model --corner tt` (and `ss`, `ff`):
+per-period run that carries a bit-exact twin of the logic's filter, the fine code's ΔΣ
+included (checked against the RTL in Icarus). The `model` bench measures every block at
+the corner through the sign-off netlist (oscillator f(PV, CB, FT), KDCO, the ISF from 24
+charge kicks and `.noise` at the cycle's bias points, pump current over VC, C_int, Δ and
+k from the bias deck, comparator offsets and noise, the divider's delay) and runs the
+model on them. The noise figures are estimates from simulated sensitivities and device
+noise. From the clean-clone CI run ("Run times"); `signoff sim signoff/pll.toml model
+--corner tt` (and `ss`, `ff`) gave the same figures:
 
 | figure | tt | ss | ff | limit | row |
 |---|---|---|---|---|---|
 | least closed-loop bandwidth over 4.0–6.0 GHz | 4.36 MHz | 4.36 MHz | 4.36 MHz | ≥ 2.8 MHz | bw_low |
 | greatest closed-loop bandwidth | 4.45 MHz | 4.45 MHz | 4.43 MHz | ≤ 5.2 MHz | bw_high |
 | greatest peaking | 1.66 dB | 1.67 dB | 1.65 dB | ≤ 2 dB | peaking |
-| slowest 10 % hop to within 200 ppm | 0.768 µs | 0.768 µs | 0.816 µs | ≤ 1 µs | hop |
-| integrated jitter at 6.0 GHz, 10 kHz–125 MHz (estimate) | 2.60 ps | 3.10 ps | 2.17 ps | ≤ 5 ps at ss | jitter |
-| worst fractional spur | −26.3 dBc | −26.9 dBc | −26.1 dBc | ≤ −40 dBc (stretch) | frac_spur |
+| slowest 10 % hop to within 200 ppm (32-period mean) | 0.756 µs | 0.776 µs | 0.812 µs | ≤ 1 µs | hop |
+| the same with a 16-period mean | 0.744 µs | 0.740 µs | 0.780 µs | | |
+| integrated jitter at 6.0 GHz, 10 kHz–125 MHz, worst settled fraction (estimate) | 2.70 ps | 3.33 ps | 2.42 ps | ≤ 5 ps at ss | jitter |
+| the same over the eight fractions of a fine step | 2.33–2.70 ps | 3.09–3.33 ps | 1.90–2.42 ps | | |
+| linear sum by source | 2.31 ps | 2.96 ps | 1.85 ps | | |
+| worst fractional spur | −32.1 dBc | −30.6 dBc | −30.9 dBc | ≤ −40 dBc (stretch) | frac_spur |
+| cold starts near 4.1 GHz: phase detector wraps | 0 | 0 | 0 | 0 | cold_wraps |
+| cold starts: least trail after the first edge | 864 ps | 930 ps | 858 ps | ≥ 150 ps | cold_trail |
+| cold starts: slowest to within 200 ppm | 0.460 µs | 0.452 µs | 0.468 µs | | |
 
-At ss the jitter estimate splits into 2.39 ps from the oscillator, 1.20 ps from the fine
-step, 1.45 ps from the FDC's quantisation after QNC with the comparators, 0.60 ps from
-the pump and 0.07 ps from the reference (doc/phase_noise_ss.png). Gain normalisation uses
-kp = 150000/KDCO and ki = 28000/KDCO (KDCO in kHz a code). The hop figures take every 10 % hop up and
-down with the preset 62 MHz off either way; the model's twin steps the band as the logic
-does, by re-centring in lock and by a restart one band over from a rail out of lock. The fractional spur, a stretch
-row, comes mostly from the fine code's quantisation and misses by some 14 dB.
+The jitter row takes the worst of eight per-period runs at N = 24.0 with the settled fine
+code at 32, 32⅛, … 32⅞, each carrying the oscillator's phase noise as a seeded frequency
+track and the pump's, comparators' and reference's noise. At ss the linear sum splits into
+2.47 ps from the oscillator, 0.40 ps from the fine step after its ΔΣ, 1.45 ps from the
+FDC's quantisation after QNC with the comparators, 0.60 ps from the pump and 0.07 ps from
+the reference (doc/phase_noise_ss.png). With the rounded fine code the per-period runs
+read 5.3–6.1 ps between codes (doc/notes/model-fine-code-cycle.md). Gain normalisation
+uses kp = 150000/KDCO and ki = 28000/KDCO (KDCO in kHz a code). The hop figures take every
+10 % hop up and down with the preset 62 MHz off either way. The fractional tones come from
+noise-free runs at N = 24 − α read against the local floor; the stretch row misses by about
+9 dB because the FDC's error after QNC and the ΔΣ's own pattern repeat at a rational α
+(doc/notes/model-frac-spur.md). The cold starts run the loop from FDC-on at N = 16.45 and
+16.55 over 16 start phases with the fine preset 2 codes either way (DR-5).
 
 ### Closed loop
 
@@ -146,36 +171,38 @@ divider edge and plant a +100 ps reference phase step one period later. The osci
 fit picks PV as calibration does, then the band and five fine codes. The settling run
 (`loop`) then runs 81 reference cycles; `lock10` runs the same start twice with every
 block on transistors, with the step at +100 ps in one run and −100 ps in the other, and
-takes half the difference of their phase errors as the loop's answer to the step. From
-`signoff sim signoff/pll.toml loop --corner C` and `lock10 --corner C`, except lock10 at tt,
-which is from the clean-clone CI run below. doc/lock_tt.png is the settling run at tt named
-below, and doc/lock10_tt.png the CI run's lock10 at tt:
+takes half the difference of their phase errors as the loop's answer to the step. Both
+runs still set kp and ki from the bench's own phase correction of 0.1 a period with
+damping 0.8, not through atc_gainnorm, and the settling run presets the fitted code
+(signoff/pending, product_loop). All figures are from the clean-clone CI run below.
+doc/lock_tt.png and doc/lock10_tt.png are the plots of that run at tt.
 
 | figure | tt | ss | ff | limit | row |
 |---|---|---|---|---|---|
-| mean output frequency error, last 64 reference cycles | −14.9 ppm | −26.4 ppm | −6.7 ppm | ≤ 200 ppm | lock_tt, lock |
-| least trail of a divider edge after its reference edge | 786 ps | 806 ps | 815 ps | ≥ 150 ps | trail |
-| settling time constant, run against model | 40.6 / 33.6 ns | 55.6 / 46.0 ns | 33.9 / 30.6 ns | within 20 % | agree |
-| the same as an error | +20.8 % | +20.9 % | +10.8 % | ≤ 20 % | agree |
+| kp, ki set by the bench | 110, 34 | 124, 39 | 118, 37 | | |
+| mean output frequency error, last 64 reference cycles | −28.5 ppm | −6.6 ppm | −6.2 ppm | ≤ 200 ppm | lock_tt, lock |
+| least trail of a divider edge after its reference edge | 809 ps | 805 ps | 813 ps | ≥ 150 ps | trail |
+| settling time constant, run against model | 41.3 / 34.7 ns | 47.5 / 38.7 ns | 33.4 / 31.5 ns | within 20 % | agree |
+| the same as an error | +18.9 % | +22.8 % | +6.2 % | ≤ 20 % | agree |
 | first divider edge after its reference edge | 6.08 cycles | 6.27 cycles | 5.92 cycles | | |
-| VC minimum and maximum | 0.190, 0.461 V | 0.201, 0.429 V | 0.205, 0.473 V | | |
-| lock10: share of the planted step removed in ten cycles | 77.7 % | 79.2 % | 65.3 % | ≥ 10 % | lock10_sign |
-| lock10: common drift of the pair | −0.22 cycles | −0.05 cycles | −0.95 cycles | | |
+| VC minimum and maximum | 0.196, 0.458 V | 0.201, 0.428 V | 0.205, 0.472 V | | |
+| lock10: share of the planted step removed in ten cycles | 76.3 % | 79.2 % | 65.3 % | ≥ 10 % | lock10_sign |
+| lock10: common drift of the pair | −0.23 cycles | −0.05 cycles | −0.95 cycles | | |
 | lock10: count errors against Nint − (2y[n] − y[n−1]) | 0 of 20 | 0 of 20 | 0 of 20 | 0 | lock10_count |
-| lock10: least trail | 849 ps | 782 ps | 783 ps | ≥ 150 ps | trail_tr |
+| lock10: least trail | 850 ps | 782 ps | 783 ps | ≥ 150 ps | trail_tr |
 
 Netlist: in `loop` every FDC block on transistors, the oscillator, buffer and divider
 behavioural and fitted at the corner to the transistor DCO and divider (PV 1 band 20 at
-tt, PV 3 band 22 at ss); in `lock10` every block on transistors. The settling-run figures
-are from runs of this tree's decks with the one-shot clocked for its first 16 edges,
-as on the chip, so that it leaves its power-up state before the FDC starts
-(doc/notes/loop-oneshot-power-up.md); the ff figures of the time constant were computed
-by the present bench code from that run's waves. At −40 °C the settling run integrates
-with gear, because the trapezoidal method stops at fast edges of our own gates there
-(doc/notes/loop-ff-stop.md). The model runs from the first divider edge the run measured
-and over the same 81 edges. Its time constant is within 20 % at ff and 21 % at tt and ss,
-where it rests on a fall of only 0.15 to 0.37 cycles on which the fine code's dither
-weighs (doc/attempts/agree-1.md, agree-2.md), so the row agree stays open.
+tt, PV 3 band 22 at ss, PV 0 band 25 at ff); in `lock10` every block on transistors. The
+one-shot is clocked for its first 16 edges, as on the chip, so that it leaves its
+power-up state before the FDC starts (doc/notes/loop-oneshot-power-up.md). At −40 °C the
+settling run integrates with gear, because the trapezoidal method stops where the 19
+comparator tails fall from VDD together (doc/notes/loop-ff-stop.md). The model runs from
+the first divider edge the run measured and over the same 81 edges. With the fine code's
+ΔΣ the time constant agrees within 20 % at tt and ff and misses by 2.8 points at ss, so the
+row agree stays open (doc/attempts/agree-1.md, agree-2.md). The review found that this
+single-run fit measures the start-up as much as the step (DR-23), so the row waits for the
+paired fit on the product's gains.
 
 Rows that are not met stand in `signoff/pending` with their reason; `signoff run` prints
 them.
@@ -189,8 +216,12 @@ make lock    # the main job: the settling loop at typical, plot in doc/lock_tt.p
 make test    # the tests: unit benches, measurement tests and signoff run
 ```
 
-`make lock` runs the settling run at tt (about 35 minutes) and copies its plot of phase
-error, frequency error and VC to doc/lock_tt.png.
+`make lock` runs the settling run at tt through `signoff sim` (about 40 minutes) and prints
+the bench's lines as they come, its progress each minute among them. It ends with the
+figures of the lock rows (`loop.freq_err_ppm` and `loop.min_trail_ps`, judged against
+their limits in the configuration), copies the plot of phase error, frequency error and VC
+to doc/lock_tt.png and prints its path. It fails only when a lock row misses or the run
+wrote no figures or plot; the agree row, measured by the same run, is left to sign-off.
 
 `make test` installs the Python packages in `requirements.txt`, builds the logic from
 source, runs the logic's unit benches, the Yosys synthesis check and the measurement
@@ -216,38 +247,41 @@ While designing, one bench at one corner runs with
 
 ## Run times
 
-Measured on this machine, one ngspice thread a run, with other simulations sharing the
-cores:
+Every bench prints its CPU minutes (`cpu_minutes`), and `make cpu-table` prints each
+bench's CPU and wall minutes at each corner of the last whole sign-off run. The table below
+is its output for the clean-clone run of `.ci/run` on commit cc0f4db with an empty HOME on
+this machine's 8 cores: CI exited 0 with `SIGNOFF OPEN` after 93.1 minutes (the sign-off
+itself 90.4 minutes), 37 of the 44 row items passed and every failure stands in
+`signoff/pending`. One ngspice thread a run, with up to 15 processes sharing the cores.
 
-| bench | time a corner |
-|---|---|
-| dco | about 4 min on two processes (stepped codes, the chosen PV only) |
-| div | 7 min |
-| adc | 5 min |
-| sacomp_offset | 2 min (20 seeds) |
-| oneshot | 9.5 to 10 min at ss and ff, about 20 min at tt with its windowed run |
-| cp, bias | about 5 min each, 1.5 min of it settling the bias |
-| model | 26.5 to 27.4 min |
-| loop | about 8 min of fits, then about 30 min at tt and ss for 330 ns (5 s a simulated ns); at ff, with gear at −40 °C, 6.5 min of fits and 58.5 min (10.7 s a simulated ns) |
-| logic | 2.8 min (cocotb on Icarus, the RTL around the loop model) |
-| lock10 | 2.4 min of fits, then 27 min for the two runs of 53.5 ns side by side at ss; at ff, with a 1.5 ps step, 5.3 min of fits and 35.6 min |
+| bench | tt CPU | tt wall | ss CPU | ss wall | ff CPU | ff wall | CPU | wall |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| adc | 8.2 | 9.1 | 7.5 | 8.2 | 9.2 | 10.2 | 24.9 | 27.6 |
+| bias | 7.6 | 7.9 | 7.4 | 7.7 | 7.6 | 7.9 | 22.5 | 23.5 |
+| cp | 7.1 | 7.9 | 7.2 | 7.9 | 7.4 | 8.0 | 21.7 | 23.8 |
+| dco | 12.8 | 10.4 | 12.0 | 9.9 | 12.5 | 10.3 | 37.3 | 30.6 |
+| div | 10.8 | 12.7 | 10.7 | 11.9 | 10.8 | 12.0 | 32.3 | 36.6 |
+| lock10 | 66.2 | 49.8 | 60.5 | 46.5 | 86.5 | 58.6 | 213.2 | 154.9 |
+| logic | 4.0 | 5.6 | – | – | – | – | 4.0 | 5.6 |
+| loop | 40.3 | 54.7 | 37.3 | 51.5 | 66.3 | 81.9 | 143.9 | 188.1 |
+| model | 19.6 | 25.6 | 19.4 | 25.0 | 22.8 | 27.3 | 61.8 | 77.8 |
+| oneshot | 21.8 | 21.9 | 10.6 | 10.8 | 14.2 | 14.3 | 46.6 | 47.0 |
+| refbuf | 0.2 | 0.2 | 0.1 | 0.2 | 0.1 | 0.1 | 0.4 | 0.5 |
+| reset | 0.0 | 0.0 | – | – | – | – | 0.0 | 0.0 |
+| sacomp | 0.7 | 0.7 | 0.6 | 0.7 | 0.6 | 0.7 | 1.9 | 2.1 |
+| sacomp_offset | 2.5 | 2.9 | 2.7 | 3.1 | 2.7 | 3.0 | 7.9 | 9.0 |
+| total | 201.6 | 209.4 | 176.1 | 183.3 | 240.6 | 234.3 | 618.4 | 627.0 |
 
-The loop and lock10 times are from the `signoff sim` runs named above. With every block on
-transistors a settling run of 330 ns would take about 2.5 hours at lock10's cost, which is
-why `loop` keeps the oscillator, buffer and divider behavioural and `lock10` carries the
-transistors, as the specification allows. The settling run prints its progress each
-minute (simulated ns and minutes left).
-
-The last clean-clone run of `.ci/run`, with an empty HOME on this machine's 8 cores, ran
-on commit b756c39 and took 101.5 minutes. It ended `SIGNOFF FAIL` (exit 2) on one time-out:
-the model bench at tt had not finished after its 40 minutes while both closed-loop runs
-shared the cores (ss took 39.6 minutes there and ff 33.1), so bw_low, bw_high, peaking and
-hop had no value at tt. Every other failure stood in `signoff/pending`, and 31 of the 42
-rows passed. The model bench now has 75 minutes; its figures above are from its own
-`signoff sim` runs. The block, loop and lock10 figures above are those that CI run printed. There the
-settling run took 66.8, 64.0 and 91.3 minutes at tt, ss and ff with its fits (the ff
-ngspice run 79 of its 90 minutes, with gear at −40 °C), and lock10 58.0, 54.6 and 64.8
-minutes.
+The whole run used 618 CPU-minutes against the plan's 450, and took 93 minutes against
+75 (signoff/pending, ci_budget). The settling run at ff is the longest bench, 82 minutes
+of which 73 are ngspice on gear at 13.2 s a simulated ns, and lock10 is the largest
+CPU cost, its two runs side by side taking 45–60 s a simulated ns. The levers tried on the
+closed-loop runs and what each paid are in doc/notes/loop-cpu-time.md, and the model
+bench's in doc/notes/model-bench-runtime.md. With every block on transistors a settling
+run of 330 ns would take about 2.5 hours at lock10's cost, which is why `loop` keeps the
+oscillator, buffer and divider behavioural and `lock10` carries the transistors, as the
+specification allows. The settling run prints its progress each minute (simulated ns and
+minutes left), which `make lock` shows on the terminal.
 
 ## Repository
 
