@@ -68,6 +68,12 @@ COLD_OPTIONS = ".option method=trap chgtol=1e-16 rshunt=1e10"
 # and gear ran through every such stop (doc/notes/loop-ff-stop.md). Gear costs about half
 # as much time again, so only the cold settling run takes it.
 SETTLE_COLD_OPTIONS = ".option method=gear chgtol=1e-16 rshunt=1e10"
+# With XSPICE devices in the deck ngspice cuts trtol to 1 unless xtrtol is set. Gear at
+# -40 C holds its edges at twice the default truncation error (within 0.74 ps of trtol 7
+# on a 40 ns ff copy until the two runs' ADC codes part) for 27 % less CPU; trap at tt
+# stops at any trtol above 7 (doc/notes/loop-cpu-time.md).
+TRTOL = 7
+SETTLE_COLD_TRTOL = 14
 LOCK10_MAX_STEP = {"warm": "2p", "cold": "1.5p"}
 
 # A run that has not finished by then fails; the sign-off entry allows 110 minutes in all.
@@ -363,12 +369,12 @@ def fdc_blocks(therm):
     return lines
 
 
-def transient(probes, tstop, max_step, bias):
+def transient(probes, tstop, max_step, bias, trtol=TRTOL):
     # Only the probes are kept: the devices' internal nodes run to thousands.
     return [*initial_conditions(bias), ".save " + " ".join(f"v({probe})" for probe in probes),
             f".tran 1p {tstop:.6e} 0 {max_step} uic", ".control",
             # XSPICE devices would cut trtol to 1 for the whole circuit; the block benches run at 7.
-            "set xtrtol=7", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
+            f"set xtrtol={trtol}", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
             f"wrdata waves.txt {' '.join(f'v({p})' for p in probes)}", ".endc", ".end"]
 
 
@@ -383,6 +389,10 @@ def deck_options(header, settle=False):
     if header_temperature(header) >= 0:
         return LOOP_OPTIONS
     return SETTLE_COLD_OPTIONS if settle else COLD_OPTIONS
+
+
+def deck_trtol(header, settle=False):
+    return SETTLE_COLD_TRTOL if settle and header_temperature(header) < 0 else TRTOL
 
 
 def write_lock10_deck(workdir, vdd, header, netlist, logic_vvp, tstop, bias, step_ps, pv):
@@ -452,13 +462,25 @@ def write_settle_deck(workdir, vdd, header, netlist, logic_vvp, tstop, bias, ste
               f"Xl_ckdco vdd 0 CKDCO ckdco_divider loop_gate fins={DIVIDER_INPUT_FINS}"]
     lines += fdc_blocks(therm)
     probes = ["REF", "DIV", "CKDCO", "VC", "CKADC", "UP", "DN", "FDC_ON", "RSTN", "VRH", "VRL", "LOCK"]
-    lines += transient(probes, tstop, f"{SETTLE_MAX_STEP:.3e}", bias)
+    lines += transient(probes, tstop, f"{SETTLE_MAX_STEP:.3e}", bias, deck_trtol(header, settle=True))
     deck = workdir / "loop.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck, probes, edges
 
 
 # MEASUREMENT
+
+def lock_error_figures(ref, dco, n_target=N_TARGET):
+    """Frequency error over the last 64 periods and its four 16-period windows, in ppm."""
+    # The lock rows bound the error from above only, so they read its magnitude.
+    signed = loopmeas.freq_err_ppm(ref, dco, n_target, last=64)
+    figures = {"freq_err_signed_ppm": signed, "freq_err_ppm": abs(signed)}
+    windows = loopmeas.window_errors_ppm(ref, dco, n_target, last=64, window=16)
+    for index, error in enumerate(windows):
+        figures[f"freq_err_16_{index}_ppm"] = error
+    figures["freq_err_16_ppm"] = max(abs(error) for error in windows)
+    return figures
+
 
 def analyse(mode, workdir, probes, vdd, edges_planned, judged=True):
     """Figures of one run; judged is False for the settling run's partner, which stops after its fit window."""
@@ -494,11 +516,7 @@ def analyse(mode, workdir, probes, vdd, edges_planned, judged=True):
     toc = loopmeas.pulse_cycles(t, data["DN"], vdd, dco, first)
     figures["toc_min_cycles"], figures["toc_max_cycles"] = float(np.min(toc)), float(np.max(toc))
     if mode == "loop" and judged:
-        figures["freq_err_ppm"] = loopmeas.freq_err_ppm(ref, dco, N_TARGET, last=64)
-        windows = loopmeas.window_errors_ppm(ref, dco, N_TARGET, last=64, window=16)
-        for index, error in enumerate(windows):
-            figures[f"freq_err_16_{index}_ppm"] = error
-        figures["freq_err_16_ppm"] = max(abs(error) for error in windows)
+        figures.update(lock_error_figures(ref, dco))
         step_edge = ref[ref >= step_cut][0]
         figures["lock_rise_cycle"], figures["lock_held"] = loopmeas.lock_figures(t, data["LOCK"], vdd, ref, step_edge)
     if mode == "loop":

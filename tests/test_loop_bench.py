@@ -252,6 +252,8 @@ def test_only_the_cold_settling_run_takes_gear(tmp_path):
     assert "method=trap" in loop.deck_options(cold)
     assert "method=trap" in loop.deck_options(warm, settle=True)
     assert "method=trap" in loop.deck_options(warm)
+    assert loop.deck_trtol(cold, settle=True) == 14
+    assert loop.deck_trtol(cold) == loop.deck_trtol(warm, settle=True) == 7
 
 
 def test_header_without_temperature_fails(tmp_path):
@@ -293,3 +295,16 @@ def test_cpu_minutes_counts_finished_children():
                    check=True)
     after = loop.signoff_env.cpu_minutes()
     assert 0.5 / 60 < after - before < 5 / 60
+
+
+@pytest.mark.parametrize("ppm", [150.0, -150.0])
+def test_lock_error_reads_the_magnitude_and_keeps_the_sign(ppm):
+    f_ref = 1 / loop.T_REF
+    ref = 1e-9 + loop.T_REF * np.arange(70)
+    period = 1 / (loop.N_TARGET * f_ref * (1 + ppm * 1e-6))
+    dco = 0.1234e-9 + period * np.arange(int(299e-9 / period))
+    figures = loop.lock_error_figures(ref, dco)
+    assert figures["freq_err_ppm"] == pytest.approx(150.0, abs=1.0)
+    assert figures["freq_err_signed_ppm"] == pytest.approx(ppm, abs=1.0)
+    assert figures["freq_err_16_ppm"] == pytest.approx(150.0, abs=2.0)
+    assert all(figures[f"freq_err_16_{k}_ppm"] == pytest.approx(ppm, abs=2.0) for k in range(4))
