@@ -68,12 +68,13 @@ COLD_OPTIONS = ".option method=trap chgtol=1e-16 rshunt=1e10"
 # and gear ran through every such stop (doc/notes/loop-ff-stop.md). Gear costs about half
 # as much time again, so only the cold settling run takes it.
 SETTLE_COLD_OPTIONS = ".option method=gear chgtol=1e-16 rshunt=1e10"
-# With XSPICE devices in the deck ngspice cuts trtol to 1 unless xtrtol is set. Gear at
-# -40 C holds its edges at twice the default truncation error (within 0.74 ps of trtol 7
-# on a 40 ns ff copy until the two runs' ADC codes part) for 27 % less CPU; trap at tt
-# stops at any trtol above 7 (doc/notes/loop-cpu-time.md).
+# With XSPICE devices in the deck ngspice cuts trtol to 1 unless xtrtol is set. Twice
+# the default truncation error holds the edges of the cold settling run on gear and of
+# warm lock10 within 0.74 and 0.39 ps of trtol 7 on 40 and 12 ns copies, for 27 % and
+# 10 % less CPU. The warm settling run and cold lock10 stop above 7
+# (doc/notes/loop-cpu-time.md).
 TRTOL = 7
-SETTLE_COLD_TRTOL = 14
+LOOSE_TRTOL = 14
 LOCK10_MAX_STEP = {"warm": "2p", "cold": "1.5p"}
 
 # A run that has not finished by then fails; the sign-off entry allows 110 minutes in all.
@@ -392,7 +393,8 @@ def deck_options(header, settle=False):
 
 
 def deck_trtol(header, settle=False):
-    return SETTLE_COLD_TRTOL if settle and header_temperature(header) < 0 else TRTOL
+    cold = header_temperature(header) < 0
+    return LOOSE_TRTOL if settle == cold else TRTOL
 
 
 def write_lock10_deck(workdir, vdd, header, netlist, logic_vvp, tstop, bias, step_ps, pv):
@@ -427,7 +429,7 @@ def write_lock10_deck(workdir, vdd, header, netlist, logic_vvp, tstop, bias, ste
               "* DIVIDER", "Xdiv vdd 0 CKDCO RSTN B0 B1 B2 B3 B4 T0 T1 T2 T3 DIV LD EARLYB atc_div"]
     probes = ["REF", "DIV", "CKOUT", "CKDCO", "VC", "CKADC", "UP", "DN", "FDC_ON", *therm]
     cold = header_temperature(header) < 0
-    lines += transient(probes, tstop, LOCK10_MAX_STEP["cold" if cold else "warm"], bias)
+    lines += transient(probes, tstop, LOCK10_MAX_STEP["cold" if cold else "warm"], bias, deck_trtol(header))
     deck = workdir / "lock10.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck, probes, edges

@@ -252,7 +252,7 @@ def test_only_the_cold_settling_run_takes_gear(tmp_path):
     assert "method=trap" in loop.deck_options(cold)
     assert "method=trap" in loop.deck_options(warm, settle=True)
     assert "method=trap" in loop.deck_options(warm)
-    assert loop.deck_trtol(cold, settle=True) == 14
+    assert loop.deck_trtol(cold, settle=True) == loop.deck_trtol(warm) == 14
     assert loop.deck_trtol(cold) == loop.deck_trtol(warm, settle=True) == 7
 
 
