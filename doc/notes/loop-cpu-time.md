@@ -90,3 +90,36 @@ minutes at every corner.
 The cold corner is the costliest, and gear's cost there grows once the loop runs: 6.6 s a
 ns over the first 40 ns, 9.6 s over 89.5 ns. Trap on the comparator without its tail
 precharge ran the whole 330 ns ff deck at 5.7 s a simulated ns (loop-ff-stop.md).
+
+## Truncation error and charge tolerance
+ngspice cuts trtol to 1 in a deck with XSPICE devices unless `xtrtol` is set, and the
+decks set 7, the default without them. We ran the 40 ns copies again (tt on trap, ff on
+gear) and a 12 ns copy of lock10's +100 ps run at tt, with xtrtol raised, one corner at a
+time while other simulations shared the machine:
+
+| copy | xtrtol 7 | raised | edges against xtrtol 7 | taken |
+|---|---|---|---|---|
+| settling run, ff, gear | 371.3 s | 14: 270.0 s (−27 %); 20 and 28 stop at 0.75 and 0.17 ns | within 0.74 ps up to 30 ns, VC within 5.1 mV | yes |
+| settling run, tt, trap | 260.6 s | 10 and 14 stop at 7.12 ns and 91 ps | | no |
+| settling run, tt, gear | | 14 and 20 reached 25 and 30 ns in the time trap at 7 took for about 36 ns | | no |
+| lock10, tt, trap, 2 ps | 402.0 s | 14: 362.8 s (−10 %); 28: 379.4 s | within 0.39 ps (FDC_ON), the rest within 0.14 ps | yes |
+| lock10, ff, trap, 1.5 ps | | 14 stops at 1.93 ns | | no |
+| lock10, tt, gear | | 3 ps slower than trap at 2 ps; 4 ps stops at 2.15 ns | | no |
+
+On the ff copy comparator 6 resolved one decision at 34.47 ns the other way at xtrtol 14
+(its input within a fraction of a millivolt of its tap), after which the two runs are two
+loops with one code apart and their edges part by up to 3.7 ps. Before that decision no
+edge moved by more than 0.74 ps, which is 3 ppm over the lock row's 64 periods and under
+1 % of the trail's margin. The cold settling run and warm lock10 take xtrtol 14.
+
+The charge tolerance of 1e-16 is what the settling run pays most for. With rusage on the
+tt copy, 90 % of the analysis (206.6 of 230.3 s) loaded the 2171 equations, in 25 665
+Newton iterations for 5790 accepted and 1451 rejected time points (4.4 a point), and 83 %
+of the points lay in the CKDCO windows: 400 a period in 1.8 ns, about 21 for each CKDCO
+edge, against 83 in the rest of the period. Loosening the charge tolerance did not run:
+chgtol 1e-15 and 1e-14 stopped at 12 ps on trap and on gear, also with itl4 40, and a run
+that switched from 1e-16 to 1e-15 after the power-up (stop at 0.8 ns, `option`, `resume`)
+stopped at 0.876 ns with "trouble with node ref", on the first reference edge. A BSIM-CMG
+model compiled here by OpenVAF from the kit's source ran the tt copy 8 % faster (211.6
+against 229.4 s), within the spread of a shared machine and not the kit's compiled model
+that the benches load, so it was not taken.
