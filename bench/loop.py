@@ -68,13 +68,14 @@ COLD_OPTIONS = ".option method=trap chgtol=1e-16 rshunt=1e10"
 # and gear ran through every such stop (doc/notes/loop-ff-stop.md). Gear costs about half
 # as much time again, so only the cold settling run takes it.
 SETTLE_COLD_OPTIONS = ".option method=gear chgtol=1e-16 rshunt=1e10"
-# With XSPICE devices in the deck ngspice cuts trtol to 1 unless xtrtol is set. Twice
-# the default truncation error holds the edges of the cold settling run on gear and of
-# warm lock10 within 0.74 and 0.39 ps of trtol 7 on 40 and 12 ns copies, for 27 % and
-# 10 % less CPU. The warm settling run and cold lock10 stop above 7
+# With XSPICE devices in the deck ngspice cuts trtol to 1 unless xtrtol is set. A looser
+# truncation error holds the edges of the cold settling run on gear and of warm lock10
+# within a picosecond of trtol 7 for less CPU, but the cold settling run stopped at
+# 136 ns at trtol 14, and the warm settling run and cold lock10 stop above 7
 # (doc/notes/loop-cpu-time.md).
 TRTOL = 7
 LOOSE_TRTOL = 14
+SETTLE_COLD_TRTOL = 10
 LOCK10_MAX_STEP = {"warm": "2p", "cold": "1.5p"}
 
 # A run that has not finished by then fails; the sign-off entry allows 110 minutes in all.
@@ -394,7 +395,9 @@ def deck_options(header, settle=False):
 
 def deck_trtol(header, settle=False):
     cold = header_temperature(header) < 0
-    return LOOSE_TRTOL if settle == cold else TRTOL
+    if settle and cold:
+        return SETTLE_COLD_TRTOL
+    return LOOSE_TRTOL if not settle and not cold else TRTOL
 
 
 def write_lock10_deck(workdir, vdd, header, netlist, logic_vvp, tstop, bias, step_ps, pv):
@@ -650,7 +653,8 @@ def settling_agreement(times, half, kdco_hz, kp, ki, k, preset_error_hz, div_del
     ratio = tau / tau_model
     return {"tau_ns": tau * 1e9, "tau_sigma_ns": sigma * 1e9,
             "tau_model_ns": tau_model * 1e9, "tau_model_sigma_ns": sigma_model * 1e9,
-            "tau_err_pct": 100 * (ratio - 1),
+            # the row agree bounds the error from above only, so it reads the magnitude
+            "tau_err_signed_pct": 100 * (ratio - 1), "tau_err_pct": 100 * abs(ratio - 1),
             "tau_err_sigma_pct": 100 * ratio * math.hypot(sigma / tau, sigma_model / tau_model)}
 
 
@@ -829,6 +833,7 @@ def main():
     cycles = args.cycles or (LOOP_CYCLES if args.mode == "loop" else LOCK10_CYCLES + 1)
     tstop = stop_time(cycles)
     began_run = time.time()
+    cpu_before_run = signoff_env.cpu_minutes()
     if args.mode == "loop":
         results, runs, (kp, ki), (vc, up, down) = run_settle_pair(workdir, vdd, header, netlist, parameters,
                                                                   (band, codes, freqs), divider, bias, cycles)
@@ -862,11 +867,16 @@ def main():
     print(f"kp_held = {kp}")
     print(f"ki_held = {ki}")
     simulated_ns = (tstop - 0.0) * 1e9
+    # both runs of the pair together, with the cp deck that runs beside the settling pair
+    both_ns = (tstop + (stop_time(min(cycles, PARTNER_CYCLES)) if args.mode == "loop" else tstop)) * 1e9
+    run_cpu_seconds = 60 * (signoff_env.cpu_minutes() - cpu_before_run)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"fit_seconds = {fit_seconds:.1f}")
     print(f"run_seconds = {run_seconds:.1f}")
     print(f"run_seconds_per_ns = {run_seconds / simulated_ns:.2f}")
+    print(f"run_cpu_seconds = {run_cpu_seconds:.1f}")
+    print(f"run_cpu_seconds_per_ns = {run_cpu_seconds / both_ns:.2f}")
     print(f"cpu_minutes = {signoff_env.cpu_minutes():.1f}")
 
 

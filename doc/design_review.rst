@@ -338,9 +338,10 @@ in ``signoff/pending`` where named.
        Each run prints the kp and ki that the logic holds. The settling run is lengthened
        to about 97 edges.
      - ``loop`` and ``lock10`` print kp and ki read back from the logic
-     - *Pending* (signoff/pending product_loop): the settling run and lock10 still close
-       the bench's own gains. The product's loop needs about 97 edges and a partner of
-       32, which at ff on gear do not fit CI's time.
+     - Built. Both runs write KDCO and the logic's atc_gainnorm sets the gains (kp, ki
+       82, 15 at tt; 93, 17 at ss; 89, 17 at ff, read back from the logic). The settling
+       run is a pair of 97 and 32 edges after the step. lock10 at tt removes 58.9 % of
+       the step in ten cycles, 0 count errors (``signoff sim ... loop|lock10``).
    * - DR-22
      - The fine code is preset to the nearest code of the stand-in's own table, within
        half a step (≤ 143 ppm at tt). With kp = ki = 0 the model gives ±139 ppm over the
@@ -349,9 +350,10 @@ in ``signoff/pending`` where named.
      - The settling run presets the fine code three codes off (about 860 ppm). LOCK is
        brought out, and the bench prints the cycle at which it rises and whether it holds.
      - ``loop``: rows lock, lock_held
-     - *Pending* (signoff/pending product_loop): the settling run and lock10 still close
-       the bench's own gains. The product's loop needs about 97 edges and a partner of
-       32, which at ff on gear do not fit CI's time.
+     - Built. The fine code starts three codes off (22 against 19 at tt, 31 against 34
+       at ss, 39 against 42 at ff). Frequency error over the last 64 periods 127.2, 106.2
+       and 85.2 ppm; LOCK rises at cycle 63, 63 and 71 and holds. The lock rows now read
+       the error's magnitude, since their limits bound it from above only.
    * - DR-23
      - The settled phase is set by the first edge's trail. Over a ±0.7 MHz preset error
        and first trails of 5.9–6.3 cycles the model's time constant spans 29.6–54.7 ns, so
@@ -361,8 +363,9 @@ in ``signoff/pending`` where named.
        fitted to half their difference over the first ~30 edges with the settled value 0,
        and the model runs the same pair with the measured UP and DN currents.
      - ``loop``: row agree, with the fit's confidence
-     - *Pending* (product_loop, pll:spec:agree): agree is still fitted to one run from
-       the start; figures in the README from the clean-clone CI run.
+     - Met. τ run against model 34.48 / 34.61 ns at tt (−0.4 ± 8.8 %), 33.21 / 34.23 ns
+       at ss (−3.0 ± 8.8 %), 33.98 / 33.91 ns at ff (+0.2 ± 9.1 %); the row reads the
+       error's magnitude (doc/attempts/agree-3.md).
    * - DR-24
      - The one-shot's clock window passes edges 0–10 after the divider edge while DIV stays
        high for 11, so the one-shot's base stages keep their state across the gap and
@@ -371,7 +374,8 @@ in ``signoff/pending`` where named.
      - The window stays open until at least DIV_HIGH + 2 edges, asserted where the deck is
        written. The one-shot bench's windowed case uses the same window.
      - ``loop`` (assertion at deck writing); ``oneshot`` row window_change
-     - *Pending* (ckdco_window): the window still closes at edge 10.
+     - Built. The window stays open 13 edges after each divider edge (DIV high 11),
+       asserted when the deck is written; the one-shot bench's windowed case uses it.
    * - DR-25
      - CI took 101.5 of its 120 minutes on a clean clone (114.9 minutes and 614
        CPU-minutes with other simulations sharing the machine), with the spur, power,
@@ -504,15 +508,19 @@ in ``signoff/pending`` where named.
      - ``loop`` and ``lock10`` print CPU seconds a simulated ns
      - *Pending* (ci_budget): the settling run costs 4.1, 5.0 and 9.6 CPU-s a simulated
        ns at tt, ss and ff over 20 cycles after the step (doc/notes/loop-cpu-time.md),
-       against 3.8.
+       against 3.8. With the pair on the product's gains the bench took 68.7, 61.4 and
+       90.9 CPU-minutes; a looser truncation error saved 13.5 % on the cold settling run
+       and 10 % on warm lock10 (doc/attempts/ci_budget-2.md).
    * - DR-38
      - The settling run at tt with the step at −100 ps meets the row at −20 ppm while its
        four 16-period windows read +280, −158, −114 and −89 ppm.
      - medium
      - An own row on the worst 16-period mean over the last 64 periods (≤ 200 ppm).
-     - ``loop`` row lock_window
-     - *Pending* (product_loop): the row comes with the settling run on the product's
-       gains.
+     - ``loop`` rows lock_swing, lock_held
+     - Row lock_swing: 185.1 ppm at tt, 168.6 at ss, missed at ff with 235.0 ppm in the
+       first window, still in the tail of the three-code preset. *Pending*
+       (pll:spec:lock_swing, doc/attempts/lock_swing-1.md): a longer + run waits for CI
+       room.
    * - DR-39
      - N and α are constants and the divider fit's moduli are fixed at 14, 20 and 26. Near
        N = 16.45 on trap at tt the run stops with "timestep too small" 107 ps after a

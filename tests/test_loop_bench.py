@@ -144,8 +144,21 @@ def test_settling_agreement_fits_the_run_and_the_model():
     assert figures["tau_ns"] == pytest.approx(30.0, rel=1e-3)
     assert figures["tau_sigma_ns"] < 0.01
     assert figures["tau_model_ns"] > 0 and figures["tau_model_sigma_ns"] > 0
-    assert figures["tau_err_pct"] == pytest.approx(100 * (figures["tau_ns"] / figures["tau_model_ns"] - 1))
+    assert figures["tau_err_signed_pct"] == pytest.approx(100 * (figures["tau_ns"] / figures["tau_model_ns"] - 1))
+    assert figures["tau_err_pct"] == pytest.approx(abs(figures["tau_err_signed_pct"]))
     assert figures["tau_err_sigma_pct"] > 0
+
+
+def test_settling_agreement_reads_a_fast_and_a_slow_run_as_errors():
+    signs = []
+    for tau in (15e-9, 60e-9):
+        edges, late, early = _pair(tau)
+        times, half = loop.pair_difference(late, early, edges[loop.STEP_EDGE] - loop.T_REF / 2)
+        figures = loop.settling_agreement(times, half, 1.44e6, 104, 19, 0.95, -4e6, 100e-12, 6.0, None)
+        assert figures["tau_err_pct"] == pytest.approx(abs(figures["tau_err_signed_pct"]))
+        assert figures["tau_err_pct"] > 20
+        signs.append(np.sign(figures["tau_err_signed_pct"]))
+    assert signs == [-1, 1]
 
 
 def test_settling_agreement_leaves_the_figure_out_when_the_error_never_settles():
@@ -252,7 +265,8 @@ def test_only_the_cold_settling_run_takes_gear(tmp_path):
     assert "method=trap" in loop.deck_options(cold)
     assert "method=trap" in loop.deck_options(warm, settle=True)
     assert "method=trap" in loop.deck_options(warm)
-    assert loop.deck_trtol(cold, settle=True) == loop.deck_trtol(warm) == 14
+    assert loop.deck_trtol(cold, settle=True) == 10
+    assert loop.deck_trtol(warm) == 14
     assert loop.deck_trtol(cold) == loop.deck_trtol(warm, settle=True) == 7
 
 

@@ -167,42 +167,63 @@ noise-free runs at N = 24 − α read against the local floor; the stretch row m
 
 Both runs start at full supply from the bias block's periodic steady state with VC held
 at VMID, release the divider on the first reference edge, turn the FDC on at the first
-divider edge and plant a +100 ps reference phase step one period later. The oscillator
-fit picks PV as calibration does, then the band and five fine codes. The settling run
-(`loop`) then runs 81 reference cycles; `lock10` runs the same start twice with every
-block on transistors, with the step at +100 ps in one run and −100 ps in the other, and
-takes half the difference of their phase errors as the loop's answer to the step. Both
-runs still set kp and ki from the bench's own phase correction of 0.1 a period with
-damping 0.8, not through atc_gainnorm, and the settling run presets the fitted code
-(signoff/pending, product_loop). All figures are from the clean-clone CI run below.
-doc/lock_tt.png and doc/lock10_tt.png are the plots of that run at tt.
+divider edge and plant a reference phase step one period later. The oscillator fit picks
+PV as calibration does, then the band and five fine codes, and the logic's own
+atc_gainnorm sets kp and ki from the fitted KDCO, written into the table entry as
+calibration writes it; each run prints the gains the logic holds, and no bench constant
+sets a gain. The settling run (`loop`) is a pair started three fine codes off the fitted
+code, towards the middle of the bank, so that the lock rows are met only by the loop's
+action: the + run carries +100 ps from the step on and runs 97 reference edges, and its
+partner carries −100 ps and stops after the 32 edges of the fit window. The lock rows
+read the + run's last 64 periods, as their mean (lock_tt, lock) and as the worst of its
+four 16-period means (lock_swing), and the logic's LOCK bit is brought out (lock_held).
+The time constant of row agree is fitted to half the pair's difference over the first 30
+edges with the settled value 0, and the model runs the same pair from the run's first
+trail with the held gains, k from the DN drop and the pump's UP and DN currents over VC.
+The lock and agree rows bound the magnitude of the error; its sign is printed beside it.
+`lock10` runs the same start twice with every block on transistors, with +100 ps and
+−100 ps, and takes half the difference of their phase errors after ten cycles as the
+loop's answer to the step.
+
+From `signoff sim signoff/pll.toml loop --corner C` and `lock10 --corner C` on this tree
+(transistor schematic, ASAP7 BSIM-CMG, ideal passives, estimated wire loads):
 
 | figure | tt | ss | ff | limit | row |
 |---|---|---|---|---|---|
-| kp, ki set by the bench | 110, 34 | 124, 39 | 118, 37 | | |
-| mean output frequency error, last 64 reference cycles | −28.5 ppm | −6.6 ppm | −6.2 ppm | ≤ 200 ppm | lock_tt, lock |
-| least trail of a divider edge after its reference edge | 809 ps | 805 ps | 813 ps | ≥ 150 ps | trail |
-| settling time constant, run against model | 41.3 / 34.7 ns | 47.5 / 38.7 ns | 33.4 / 31.5 ns | within 20 % | agree |
-| the same as an error | +18.9 % | +22.8 % | +6.2 % | ≤ 20 % | agree |
-| first divider edge after its reference edge | 6.08 cycles | 6.27 cycles | 5.92 cycles | | |
-| VC minimum and maximum | 0.196, 0.458 V | 0.201, 0.428 V | 0.205, 0.472 V | | |
-| lock10: share of the planted step removed in ten cycles | 76.3 % | 79.2 % | 65.3 % | ≥ 10 % | lock10_sign |
-| lock10: common drift of the pair | −0.23 cycles | −0.05 cycles | −0.95 cycles | | |
-| lock10: count errors against Nint − (2y[n] − y[n−1]) | 0 of 20 | 0 of 20 | 0 of 20 | 0 | lock10_count |
-| lock10: least trail | 850 ps | 782 ps | 783 ps | ≥ 150 ps | trail_tr |
+| KDCO written, kp and ki held by the logic | 1821 kHz, 82, 15 | 1614 kHz, 93, 17 | 1693 kHz, 89, 17 | | |
+| fine code at the start, fitted code | 22, 19 | 31, 34 | 39, 42 | | |
+| mean output frequency error, last 64 reference cycles | +127.2 ppm | −106.2 ppm | −85.2 ppm | ≤ 200 ppm | lock_tt, lock |
+| the four 16-cycle windows, oldest first | +116, +185, +115, +92 ppm | −169, −149, −73, −34 ppm | −235, −52, −88, +34 ppm | ≤ 200 ppm | lock_swing |
+| LOCK rises at reference cycle, and holds | 63, yes | 63, yes | 71, yes | holds | lock_held |
+| least trail of a divider edge after its reference edge | 814 ps | 796 ps | 803 ps | ≥ 150 ps | trail |
+| settling time constant, run against model | 34.48 ± 2.13 / 34.61 ± 2.19 ns | 33.21 ± 2.13 / 34.23 ± 2.18 ns | 33.98 ± 2.22 / 33.91 ± 2.15 ns | within 20 % | agree |
+| the same as an error, with its standard error | −0.4 ± 8.8 % | −3.0 ± 8.8 % | +0.2 ± 9.1 % | ≤ 20 % | agree |
+| pump UP against DN at the window's centre | −3.0 % | −8.9 % | −1.2 % | | |
+| first divider edge after its reference edge | 6.11 cycles | 6.25 cycles | 5.90 cycles | | |
+| VC minimum and maximum | 0.197, 0.457 V | 0.204, 0.435 V | 0.200, 0.477 V | | |
+| lock10: share of the planted step removed in ten cycles | 58.9 % | | | ≥ 10 % | lock10_sign |
+| lock10: common drift of the pair | −0.19 cycles | | | | |
+| lock10: count errors against Nint − (2y[n] − y[n−1]) | 0 of 20 | | | 0 | lock10_count |
+| lock10: least trail | 875 ps | | | ≥ 150 ps | trail_tr |
+
+The standard errors are those of the exponential fit; the type-II loop's answer overshoots
+and has a slow tail, so they say how well one exponential describes 30 edges. The row
+lock_swing misses at ff, where the first window, 34 to 49 edges after the step, is still
+in the tail of the three-code preset, as the windows at ss show falling; a longer + run
+waits for room in CI (doc/attempts/lock_swing-1.md). The product's loop removes 59 % of
+the planted step in ten cycles at tt where the bench's own gains removed 76 %
+(doc/notes/loop-product-gains.md, loop-settling-pair.md). doc/lock_tt.png and
+doc/lock10_tt.png are the runs at tt.
 
 Netlist: in `loop` every FDC block on transistors, the oscillator, buffer and divider
 behavioural and fitted at the corner to the transistor DCO and divider (PV 1 band 20 at
 tt, PV 3 band 22 at ss, PV 0 band 25 at ff); in `lock10` every block on transistors. The
 one-shot is clocked for its first 16 edges, as on the chip, so that it leaves its
-power-up state before the FDC starts (doc/notes/loop-oneshot-power-up.md). At −40 °C the
-settling run integrates with gear, because the trapezoidal method stops where the 19
-comparator tails fall from VDD together (doc/notes/loop-ff-stop.md). The model runs from
-the first divider edge the run measured and over the same 81 edges. With the fine code's
-ΔΣ the time constant agrees within 20 % at tt and ff and misses by 2.8 points at ss, so the
-row agree stays open (doc/attempts/agree-1.md, agree-2.md). The review found that this
-single-run fit measures the start-up as much as the step (DR-23), so the row waits for the
-paired fit on the product's gains.
+power-up state before the FDC starts (doc/notes/loop-oneshot-power-up.md), and its clock
+window stays open until DIV_HIGH + 2 edges after each divider edge (13 edges), asserted
+where the deck is written. At −40 °C the settling run integrates with gear, because the
+trapezoidal method stops where the 19 comparator tails fall from VDD together
+(doc/notes/loop-ff-stop.md).
 
 Rows that are not met stand in `signoff/pending` with their reason; `signoff run` prints
 them.
@@ -216,10 +237,11 @@ make lock    # the main job: the settling loop at typical, plot in doc/lock_tt.p
 make test    # the tests: unit benches, measurement tests and signoff run
 ```
 
-`make lock` runs the settling run at tt through `signoff sim` (about 40 minutes) and prints
-the bench's lines as they come, its progress each minute among them. It ends with the
-figures of the lock rows (`loop.freq_err_ppm` and `loop.min_trail_ps`, judged against
-their limits in the configuration), copies the plot of phase error, frequency error and VC
+`make lock` runs the settling pair at tt through `signoff sim` (about 50 minutes) and
+prints the bench's lines as they come, its progress each minute among them. It ends with
+the figures of the lock rows (`loop.freq_err_ppm`, `loop.freq_err_16_ppm`,
+`loop.lock_held` and `loop.min_trail_ps`, judged against their limits in the
+configuration), copies the plot of phase error, frequency error and VC
 to doc/lock_tt.png and prints its path. It fails only when a lock row misses or the run
 wrote no figures or plot; the agree row, measured by the same run, is left to sign-off.
 

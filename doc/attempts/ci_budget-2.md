@@ -2,8 +2,9 @@
 
 What changed: the truncation-error tolerance of the closed-loop runs. ngspice cuts trtol
 to 1 with XSPICE devices in the deck unless xtrtol is set, and the decks set 7. The cold
-settling run on gear and lock10 at tt and ss take 14, which saved 27 % and 10 % on 40 and
-12 ns copies with no edge moved by more than 0.74 and 0.39 ps. The warm settling run and
+settling run on gear takes 10 and lock10 at tt and ss 14, which saved 13.5 % and 10 % on
+40 and 12 ns copies with no edge moved by more than 0.72 and 0.39 ps; at 14 the cold
+settling run saved 27 % on its copy but the whole run stopped at 136 ns. The warm settling run and
 cold lock10 stop above 7, and so does every looser charge tolerance, from the start or
 after the power-up (doc/notes/loop-cpu-time.md, "Truncation error and charge tolerance").
 This attempt also carries the product's loop, whose settling pair runs about 400 and

@@ -99,7 +99,7 @@ time while other simulations shared the machine:
 
 | copy | xtrtol 7 | raised | edges against xtrtol 7 | taken |
 |---|---|---|---|---|
-| settling run, ff, gear | 371.3 s | 14: 270.0 s (−27 %); 20 and 28 stop at 0.75 and 0.17 ns | within 0.74 ps up to 30 ns, VC within 5.1 mV | yes |
+| settling run, ff, gear | 371.3 s; 401.3 s beside the 10 | 14: 270.0 s (−27 %); 10: 347.1 s (−13.5 %); 20 and 28 stop at 0.75 and 0.17 ns | 14: within 0.74 ps up to 30 ns, VC within 5.1 mV; 10: within 0.72 ps up to 40 ns, VC within 2.7 mV | 10 |
 | settling run, tt, trap | 260.6 s | 10 and 14 stop at 7.12 ns and 91 ps | | no |
 | settling run, tt, gear | | 14 and 20 reached 25 and 30 ns in the time trap at 7 took for about 36 ns | | no |
 | lock10, tt, trap, 2 ps | 402.0 s | 14: 362.8 s (−10 %); 28: 379.4 s | within 0.39 ps (FDC_ON), the rest within 0.14 ps | yes |
@@ -110,7 +110,13 @@ On the ff copy comparator 6 resolved one decision at 34.47 ns the other way at x
 (its input within a fraction of a millivolt of its tap), after which the two runs are two
 loops with one code apart and their edges part by up to 3.7 ps. Before that decision no
 edge moved by more than 0.74 ps, which is 3 ppm over the lock row's 64 periods and under
-1 % of the trail's margin. The cold settling run and warm lock10 take xtrtol 14.
+1 % of the trail's margin. The whole ff settling pair at xtrtol 14 then stopped at
+136.26 ns with "timestep too small" and "trouble with node ref", about 1 ns after a
+reference edge, while at xtrtol 10 it ran to its end (397.5 ns, 61 minutes of ngspice and
+90.9 CPU-minutes with its fits, on a machine with six to eight other runs). The cold
+settling run takes xtrtol 10 and warm lock10 takes 14. lock10 at tt on the whole run gave
+the same figures as at 7 to three digits (58.9 % removed, least trail 875 ps, drift
+−0.19 cycles).
 
 The charge tolerance of 1e-16 is what the settling run pays most for. With rusage on the
 tt copy, 90 % of the analysis (206.6 of 230.3 s) loaded the 2171 equations, in 25 665
