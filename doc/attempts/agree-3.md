@@ -30,6 +30,17 @@ below DN at the window's centre:
 |---|---|---|---|---|
 | tt | 34.64 ± 2.09 | 34.61 ± 2.19 | +0.10 | 8.7 |
 
+On the tree that landed the product's loop, with the other corners (kp and ki 93 and 17
+at ss, 89 and 17 at ff; pump UP 8.9 % and 1.2 % below DN):
+
+| corner | tau, run (ns) | tau, model (ns) | tau_err_pct | standard error (points) |
+|---|---|---|---|---|
+| tt | 34.48 ± 2.13 | 34.61 ± 2.19 | −0.36 | 8.8 |
+| ss | 33.21 ± 2.13 | 34.23 ± 2.18 | −2.98 | 8.8 |
+| ff | 33.98 ± 2.22 | 33.91 ± 2.15 | +0.23 | 9.1 |
+
+The row is met at every corner and reads the magnitude of the error.
+
 The standard errors are those of the exponential fit. The response of the type-II loop
 is not an exponential (it overshoots and has a slow tail), so they measure how well one
 exponential describes 30 edges, which is alike for the run and the model, rather than
@@ -37,4 +48,4 @@ noise in the run.
 
 Run: `signoff sim signoff/pll.toml loop --corner tt` on this change (51.2 minutes,
 69.4 CPU-minutes with its fits, while other simulations shared the machine). ss and ff
-have not been run with the pair.
+followed with `signoff sim signoff/pll.toml loop --corner ss` and `--corner ff`.
