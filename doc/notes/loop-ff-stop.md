@@ -110,3 +110,99 @@ the transistor schematic (ASAP7 BSIM-CMG, ideal passives, estimated wire loads),
 `signoff sim signoff/pll.toml loop --corner ff`: frequency error −6.7 ppm over the last 64
 of 81 reference periods, least trail 815 ps with no slip, VC between 0.205 and 0.473 V,
 T_OC 5.997 to 5.998 periods.
+
+## The product's loop on trap: the phase detector's reset
+On a side branch with the comparator's tail precharge out and the cold settling run on
+trap, `signoff sim signoff/pll.toml loop --corner ff` fitted the stand-in (PV 0,
+band 25, preset 42, start 39, KDCO 1693 kHz) and started the pair. The −100 ps partner
+ran its 137.5 ns to the end on trap, 17.5 minutes of wall time. The +100 ps run stopped at
+70.6989 ns with "Timestep too small; timestep = 5e-23: cause unrecorded", 7.5 minutes
+into its run, so the bench failed.
+
+A copy of that deck with every node saved from 70.3 ns stopped at the same instant. The
+ADC took no part in it: CKADC was low and every comparator output static from 70.3 ns on.
+The chain was in the phase detector:
+
+| time (ns) | event |
+|---|---|
+| 69.10 | REF rises (the loop is still settling and DIV is 1.5 ns late) |
+| 70.62 | DIV rises, DIVQ sets and RESETA falls |
+| 70.65 | UP ends |
+| 70.66 to 70.68 | RESET high, UPQ and DIVQ cleared |
+| 70.6936 to 70.6989 | last accepted step, 5.3 ps long |
+
+In that step RESET fell from 0.336 to 0.059 V, the reset inverse of both edge flip-flops
+(xpd.xupff.rb and xpd.xdivff.rb) rose from −3 mV to 0.422 V, their master NOR stack nodes
+(xpd.xupff.mxp, xpd.xdivff.mxp) fell from 0.70 to 0.46 V and the master NAND stack nodes
+(MAN) from 0.37 to 0.24 V. So the step spans the release of the reset in both flip-flops.
+
+With `set ngdebug` the same copy shows what failed next. Every Newton attempt of the next
+step, from the first one down to 5e-23 s, ended with "non-convergence, node refin is nan".
+REFIN is only the first node that is not held by a source, and the whole solution is NaN.
+A NaN iterate stays in the solution vector, so every retry starts from it and the step
+can only shrink to the minimum. ngspice records no node for this, which is why the message
+says "cause unrecorded". The comparator tails' stop earlier in this note is most likely the
+same failure at another fast edge.
+
+The circuit's state at the stop is sound. The FDC alone (every node's voltage at
+70.6989 ns as its initial condition, the bridge outputs and the reference replayed as
+PWL sources, the same options) ran on past the stop, and so did restarts from 3, 5, 8
+and 12 saved points earlier. The failure needs trap's own history, a long step across
+the fast rise of RB.
+
+Several nodes of our own gates sit beyond the rails at that instant. Each is a stack node
+between two off devices, and the kit's model cards have no junctions (cfs = cfd = 0 and an
+empty junction section), so at −40 °C nothing pulls such a node back:
+
+| node | at the stop | in the 0.4 ns before |
+|---|---|---|
+| xpd.xresetnand.x | −0.115 V | down to −0.118 V |
+| xpd.xupff.mxp, xpd.xdivff.mxp | 0.456 V | up to 0.840 V |
+| xpd.xupff.skp | 0.808 V | |
+| xpd.xupff.m | 0.001 V | up to 0.833 V while cleared |
+| xoneshot.xbnext.x, xoneshot.xcnext.x | 0.818 V | |
+
+We have not shown which device's evaluation first returned NaN, so these are where we would
+look next, not a found cause.
+
+## What we tried on the reset
+Both runs below are copies of the stopped deck (the same fits, trap, chgtol 1e-16,
+rshunt 1e10), run to 70.75 ns with one ngspice thread. Their CPU times are from
+/usr/bin/time while other simulations ran on the machine.
+
+| change | result | CPU |
+|---|---|---|
+| none | stopped at 70.6989 ns | 535 s and 605 s in two runs, 7.6 and 8.6 s a ns |
+| reset driver XDELAY3 at 4 fins a side instead of 2, in a copy of the cell netlist | stopped at 22.5583 ns, at the reset release again: RESET 0.287 to 0.023 V and both RB −0.010 to 0.440 V in one 4.4 ps step, then NaN | |
+| charge tolerance 1e-17 | ran past 70.75 ns | 954 s, 13.5 s a ns |
+
+A sharper reset edge moved the stop earlier and left the same step across the release of
+RB. RB swings about 0.2 fC (roughly 0.3 fF of gates and wire times 0.735 V, an estimate),
+close to the charge tolerance, so the step control takes little account of it. Dividing
+the tolerance by ten carried trap past this stop, but at more CPU than gear.
+
+## Trap against gear on the partner
+The −100 ps partner's deck of that run (137.5 ns, the same fits) ran to its end on both
+methods, each alone with one ngspice thread and CPU from /usr/bin/time: trap in 932 s
+(6.8 s a simulated ns), gear in 1407 s (10.2 s a ns). Over the whole run every edge of
+DIV, CKADC, UP and DN agreed between the two within 2.7 ps, and VC within 2.1 mV. Both
+gave a least trail of 814.5 ps with no slip, VC between 0.198 and 0.480 V and T_OC of
+5.997 to 5.999 periods (transistor schematic, the bench's own analysis). Trap would save
+about a third of the cold run's CPU, still well above the 3.8 s a ns that the CI budget
+asks for.
+
+## Where it stands
+We found no change to the phase detector that cures the stop at its cause. Every change
+to the deck moves the stop, so a cure can be shown only by the whole ff pair running on
+trap, and the next fast edge of a small node may stop it again. The cold settling run
+therefore stays on gear, and the comparator keeps its tail precharge, since leaving it
+out did not let trap run. Gear at xtrtol 10 runs the pair (loop-cpu-time.md).
+
+The +100 ps deck of the side branch's run (397.5 ns) ran to its end on gear, with the
+comparator without its tail precharge, in 4179 s of CPU (10.5 s a simulated ns, alone
+with one ngspice thread, xtrtol 7). By the bench's own analysis of that run (transistor
+schematic, behavioural oscillator and divider): LOCK rose at cycle 71 and held, frequency
+error −84.8 ppm over the last 64 periods, windows of 16 at −241.8, −65.8, −67.0 and
++35.4 ppm, least trail 794 ps with no slip, VC between 0.200 and 0.481 V, T_OC 5.997 to
+5.998 periods. Its first window misses row lock_swing as the bench's run does
+(doc/attempts/lock_swing-1.md).
