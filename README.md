@@ -221,8 +221,8 @@ tt, PV 3 band 22 at ss, PV 0 band 25 at ff); in `lock10` every block on transist
 one-shot is clocked for its first 16 edges, as on the chip, so that it leaves its
 power-up state before the FDC starts (doc/notes/loop-oneshot-power-up.md), and its clock
 window stays open until DIV_HIGH + 2 edges after each divider edge (13 edges), asserted
-where the deck is written. At −40 °C the settling run integrates with gear at xtrtol 10 (the
-decks set 7 elsewhere), because the trapezoidal method stops where the 19 comparator tails fall
+where the deck is written. At −40 °C the settling run integrates with gear at xtrtol 10 (warm
+lock10 takes 14, the other runs 7), because the trapezoidal method stops where the 19 comparator tails fall
 from VDD together and, with those cured on a side branch, at the phase detector's reset
 release (doc/notes/loop-ff-stop.md, loop-cpu-time.md).
 
