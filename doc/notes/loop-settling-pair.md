@@ -26,21 +26,25 @@ run with the step at −100 ps met it at −20 ppm while its four 16-period wind
   lock rows judge its last 64.
 
 ## Figures
-Transistor schematic (ASAP7 BSIM-CMG, ideal passives, estimated wire loads), settling run
-at tt, behavioural oscillator and divider, `signoff sim signoff/pll.toml loop --corner tt`:
+Transistor schematic (ASAP7 BSIM-CMG, ideal passives, estimated wire loads), settling pair
+with behavioural oscillator and divider, `signoff sim signoff/pll.toml loop --corner C` on
+the tree that landed it:
 
-| figure | tt |
-|---|---|
-| mean frequency error, last 64 periods | +127.7 ppm |
-| 16-period windows, oldest first | +118.3, +185.9, +114.7, +92.1 ppm |
-| worst 16-period window | 185.9 ppm |
-| LOCK rises at cycle | 63 |
-| LOCK held to the end | yes |
-| least trail (both runs) | 814 ps |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| fine code at the start, fitted code | 22, 19 | 31, 34 | 39, 42 |
+| mean frequency error, last 64 periods | +127.2 ppm | −106.2 ppm | −85.2 ppm |
+| 16-period windows, oldest first | +116.2, +185.1, +115.4, +92.1 ppm | −168.6, −149.0, −73.2, −34.2 ppm | −235.0, −51.9, −87.6, +33.7 ppm |
+| worst 16-period window | 185.1 ppm | 168.6 ppm | 235.0 ppm |
+| LOCK rises at cycle | 63 | 63 | 71 |
+| LOCK held to the end | yes | yes | yes |
+| least trail (both runs) | 814 ps | 796 ps | 803 ps |
 
-The model on the same start (the run's first trail, k and pump, fine code 984 ppm slow)
-gives windows of +147, +215, +79 and +170 ppm for the + run, a mean of +153 ppm. The
-integrator takes up the three codes over the slow tail of the type-II loop, whose time
-constant is 8 kp/ki reference periods (about 44 at tt), so the phase still rises by
-about 0.1 cycle over the last 64 periods in the run and in the model. The margin to the
-16-period row is small at tt, and ss and ff have not been run.
+An earlier run at tt, before the merge with the model's cold start, read +127.7 ppm and
+windows of +118.3, +185.9, +114.7 and +92.1 ppm. The model on the same start (the run's
+first trail, k and pump, fine code 984 ppm slow) gives windows of +147, +215, +79 and
++170 ppm for the + run at tt, a mean of +153 ppm. The integrator takes up the three codes
+over the slow tail of the type-II loop, whose time constant is 8 kp/ki reference periods
+(about 44 at tt), so the phase still rises by about 0.1 cycle over the last 64 periods in
+the run and in the model. At ss the windows fall from first to last, and at ff the first
+window still lies in that tail and misses the 16-period row (doc/attempts/lock_swing-1.md).
