@@ -78,8 +78,9 @@ LOOSE_TRTOL = 14
 SETTLE_COLD_TRTOL = 10
 LOCK10_MAX_STEP = {"warm": "2p", "cold": "1.5p"}
 
-# A run that has not finished by then fails; the sign-off entry allows 110 minutes in all.
-RUN_MINUTES = 90
+# A run that has not finished by then fails; the sign-off entry allows 110 minutes in all,
+# and the fits before the cold pair took 13 minutes in CI while every closed-loop run started.
+RUN_MINUTES = 95
 PROGRESS_SECONDS = 60  # the main job prints how far it has come this often
 
 RTL = sorted((ROOT / "rtl").glob("*.sv"))  # every module; iverilog -s names the top
