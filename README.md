@@ -185,8 +185,9 @@ The lock and agree rows bound the magnitude of the error; its sign is printed be
 −100 ps, and takes half the difference of their phase errors after ten cycles as the
 loop's answer to the step.
 
-From `signoff sim signoff/pll.toml loop --corner C` and `lock10 --corner C` on this tree
-(transistor schematic, ASAP7 BSIM-CMG, ideal passives, estimated wire loads):
+From the clean-clone CI run in "Run times" (transistor schematic, ASAP7 BSIM-CMG, ideal
+passives, estimated wire loads); `signoff sim signoff/pll.toml loop --corner C` at every
+corner and `lock10 --corner tt` and `ss`, run on the same tree, gave the same figures:
 
 | figure | tt | ss | ff | limit | row |
 |---|---|---|---|---|---|
@@ -201,10 +202,10 @@ From `signoff sim signoff/pll.toml loop --corner C` and `lock10 --corner C` on t
 | pump UP against DN at the window's centre | −3.0 % | −8.9 % | −1.2 % | | |
 | first divider edge after its reference edge | 6.11 cycles | 6.25 cycles | 5.90 cycles | | |
 | VC minimum and maximum | 0.197, 0.457 V | 0.204, 0.435 V | 0.200, 0.477 V | | |
-| lock10: share of the planted step removed in ten cycles | 58.9 % | | | ≥ 10 % | lock10_sign |
-| lock10: common drift of the pair | −0.19 cycles | | | | |
-| lock10: count errors against Nint − (2y[n] − y[n−1]) | 0 of 20 | | | 0 | lock10_count |
-| lock10: least trail | 875 ps | | | ≥ 150 ps | trail_tr |
+| lock10: share of the planted step removed in ten cycles | 58.9 % | 57.2 % | 57.6 % | ≥ 10 % | lock10_sign |
+| lock10: common drift of the pair | −0.19 cycles | −0.06 cycles | −0.77 cycles | | |
+| lock10: count errors against Nint − (2y[n] − y[n−1]) | 0 of 20 | 0 of 20 | 0 of 20 | 0 | lock10_count |
+| lock10: least trail | 875 ps | 787 ps | 784 ps | ≥ 150 ps | trail_tr |
 
 The standard errors are those of the exponential fit; the type-II loop's answer overshoots
 and has a slow tail, so they say how well one exponential describes 30 edges. The row
