@@ -390,8 +390,11 @@ in ``signoff/pending`` where named.
        (126 to 68 CPU-s at tt), and the model bench dropped from about 27 to 17–19
        CPU-minutes under load. ff on trap, a longer step, an idle start and a longer
        lock10 step were measured and did not pay (doc/notes/loop-cpu-time.md). *Pending*
-       (ci_budget): the clean-clone CI on commit cc0f4db took 93.1 minutes and 618
-       CPU-minutes against 75 and 450.
+       (ci_budget): the clean-clone CI on commit 7397cb7, with the settling pair on the
+       product's gains, took 88.3 minutes and 613 CPU-minutes against 75 and 450 (93.1
+       and 618 on commit cc0f4db with the single run); the xtrtol levers paid 13.5 % on
+       the cold settling run and 10 % on warm lock10 (doc/attempts/ci_budget-2.md), and
+       trap at ff stops in the phase detector's reset release (ci_budget-3.md).
    * - DR-26
      - The rounded fine code is a limit cycle. At ss and N = 24.0 the per-period model
        gives 3.04 ps at an integer code and 5.3–6.1 ps between codes. The RTL at 6.0 GHz

@@ -273,39 +273,41 @@ While designing, one bench at one corner runs with
 
 Every bench prints its CPU minutes (`cpu_minutes`), and `make cpu-table` prints each
 bench's CPU and wall minutes at each corner of the last whole sign-off run. The table below
-is its output for the clean-clone run of `.ci/run` on commit cc0f4db with an empty HOME on
-this machine's 8 cores: CI exited 0 with `SIGNOFF OPEN` after 93.1 minutes (the sign-off
-itself 90.4 minutes), 37 of the 44 row items passed and every failure stands in
+is its output for the clean-clone run of `.ci/run` on commit 7397cb7 with an empty HOME on
+this machine's 8 cores: CI exited 0 with `SIGNOFF OPEN` after 88.3 minutes (the spec check
+itself 85.6 minutes), 39 of the 46 row items passed and every failure stands in
 `signoff/pending`. One ngspice thread a run, with up to 15 processes sharing the cores.
 
 | bench | tt CPU | tt wall | ss CPU | ss wall | ff CPU | ff wall | CPU | wall |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
-| adc | 8.2 | 9.1 | 7.5 | 8.2 | 9.2 | 10.2 | 24.9 | 27.6 |
-| bias | 7.6 | 7.9 | 7.4 | 7.7 | 7.6 | 7.9 | 22.5 | 23.5 |
-| cp | 7.1 | 7.9 | 7.2 | 7.9 | 7.4 | 8.0 | 21.7 | 23.8 |
-| dco | 12.8 | 10.4 | 12.0 | 9.9 | 12.5 | 10.3 | 37.3 | 30.6 |
-| div | 10.8 | 12.7 | 10.7 | 11.9 | 10.8 | 12.0 | 32.3 | 36.6 |
-| lock10 | 66.2 | 49.8 | 60.5 | 46.5 | 86.5 | 58.6 | 213.2 | 154.9 |
-| logic | 4.0 | 5.6 | – | – | – | – | 4.0 | 5.6 |
-| loop | 40.3 | 54.7 | 37.3 | 51.5 | 66.3 | 81.9 | 143.9 | 188.1 |
-| model | 19.6 | 25.6 | 19.4 | 25.0 | 22.8 | 27.3 | 61.8 | 77.8 |
-| oneshot | 21.8 | 21.9 | 10.6 | 10.8 | 14.2 | 14.3 | 46.6 | 47.0 |
-| refbuf | 0.2 | 0.2 | 0.1 | 0.2 | 0.1 | 0.1 | 0.4 | 0.5 |
+| adc | 6.1 | 6.7 | 5.7 | 6.2 | 7.0 | 7.6 | 18.8 | 20.6 |
+| bias | 5.0 | 5.1 | 4.5 | 4.5 | 4.7 | 4.7 | 14.2 | 14.3 |
+| cp | 5.7 | 6.2 | 5.5 | 5.8 | 4.9 | 5.0 | 16.1 | 17.0 |
+| dco | 13.2 | 12.2 | 12.3 | 10.8 | 13.0 | 11.8 | 38.4 | 34.7 |
+| div | 7.3 | 8.5 | 7.6 | 8.5 | 7.5 | 8.2 | 22.5 | 25.2 |
+| lock10 | 58.6 | 52.4 | 56.1 | 50.6 | 74.6 | 58.0 | 189.3 | 161.1 |
+| logic | 2.8 | 4.4 | – | – | – | – | 2.8 | 4.4 |
+| loop | 66.8 | 69.4 | 61.6 | 65.2 | 87.3 | 84.0 | 215.7 | 218.7 |
+| model | 19.1 | 31.6 | 18.8 | 30.7 | 16.0 | 19.0 | 53.8 | 81.2 |
+| oneshot | 16.0 | 16.0 | 7.6 | 7.6 | 9.7 | 9.7 | 33.2 | 33.2 |
+| refbuf | 0.1 | 0.2 | 0.2 | 0.2 | 0.1 | 0.1 | 0.4 | 0.5 |
 | reset | 0.0 | 0.0 | – | – | – | – | 0.0 | 0.0 |
-| sacomp | 0.7 | 0.7 | 0.6 | 0.7 | 0.6 | 0.7 | 1.9 | 2.1 |
-| sacomp_offset | 2.5 | 2.9 | 2.7 | 3.1 | 2.7 | 3.0 | 7.9 | 9.0 |
-| total | 201.6 | 209.4 | 176.1 | 183.3 | 240.6 | 234.3 | 618.4 | 627.0 |
+| sacomp | 0.6 | 0.6 | 0.5 | 0.5 | 0.5 | 0.6 | 1.5 | 1.7 |
+| sacomp_offset | 2.0 | 2.3 | 1.8 | 2.1 | 1.8 | 2.1 | 5.7 | 6.6 |
+| total | 203.3 | 215.5 | 182.0 | 192.7 | 227.2 | 211.0 | 612.5 | 619.1 |
 
-The whole run used 618 CPU-minutes against the plan's 450, and took 93 minutes against
-75 (signoff/pending, ci_budget). The settling run at ff is the longest bench, 82 minutes
-of which 73 are ngspice on gear at 13.2 s a simulated ns, and lock10 is the largest
-CPU cost, its two runs side by side taking 45–60 s a simulated ns. The levers tried on the
-closed-loop runs and what each paid are in doc/notes/loop-cpu-time.md, and the model
-bench's in doc/notes/model-bench-runtime.md. With every block on transistors a settling
-run of 330 ns would take about 2.5 hours at lock10's cost, which is why `loop` keeps the
-oscillator, buffer and divider behavioural and `lock10` carries the transistors, as the
-specification allows. The settling run prints its progress each minute (simulated ns and
-minutes left), which `make lock` shows on the terminal.
+The whole run used 613 CPU-minutes against the plan's 450, and took 88 minutes against
+75 (signoff/pending, ci_budget). The settling pair at ff is the longest bench, 84 minutes
+of which 73 are the + run's ngspice on gear, and the closed-loop runs take 405 of the 613
+CPU-minutes. The pair costs 6.7, 6.2 and 8.9 CPU-s a simulated ns at tt, ss and ff
+(`run_cpu_seconds_per_ns`, both runs together) and lock10 30, 29 and 39. The levers tried
+on the closed-loop runs and what each paid are in doc/notes/loop-cpu-time.md and
+doc/attempts/ci_budget-1.md to -3.md, and the model bench's in
+doc/notes/model-bench-runtime.md. With every block on transistors a settling run of 400 ns
+would take 3 to 4 hours at lock10's cost, which is why `loop` keeps the oscillator,
+buffer and divider behavioural and `lock10` carries the transistors, as the specification
+allows. The settling run prints its progress each minute (simulated ns and minutes left),
+which `make lock` shows on the terminal.
 
 ## Repository
 

@@ -10,6 +10,9 @@ after the power-up (doc/notes/loop-cpu-time.md, "Truncation error and charge tol
 This attempt also carries the product's loop, whose settling pair runs about 400 and
 140 ns where the single run ran 330 ns.
 
-Figure: see the clean-clone CI run of this commit in the README's "Run times".
+Figure: the clean-clone CI run took 88.3 minutes and 613 CPU-minutes (limit 75 and 450),
+against 93.1 and 618 before with a settling run of 330 ns. The settling pair took 66.8,
+61.6 and 87.3 CPU-minutes at tt, ss and ff (84 minutes at ff, limit 45 a bench) and
+lock10 58.6, 56.1 and 74.6.
 
-Run: `.ci/run` on a clean clone with an empty HOME.
+Run: `.ci/run` on a clean clone of commit 7397cb7 with an empty HOME.
