@@ -74,8 +74,7 @@ SETTLE_COLD_OPTIONS = ".option method=gear chgtol=1e-16 rshunt=1e10"
 # 136 ns at trtol 14, and the warm settling run and cold lock10 stop above 7
 # (doc/notes/loop-cpu-time.md).
 TRTOL = 7
-LOOSE_TRTOL = 14
-SETTLE_COLD_TRTOL = 10
+LOOSE_TRTOL = {(True, True): 10, (False, False): 14}  # (settling run, below 0 C): xtrtol
 LOCK10_MAX_STEP = {"warm": "2p", "cold": "1.5p"}
 
 # A run that has not finished by then fails; the sign-off entry allows 110 minutes in all,
@@ -395,10 +394,7 @@ def deck_options(header, settle=False):
 
 
 def deck_trtol(header, settle=False):
-    cold = header_temperature(header) < 0
-    if settle and cold:
-        return SETTLE_COLD_TRTOL
-    return LOOSE_TRTOL if not settle and not cold else TRTOL
+    return LOOSE_TRTOL.get((settle, header_temperature(header) < 0), TRTOL)
 
 
 def write_lock10_deck(workdir, vdd, header, netlist, logic_vvp, tstop, bias, step_ps, pv):
