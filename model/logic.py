@@ -19,14 +19,18 @@ INTEG_MAX = INTEG_LIMIT << SUM_FRAC
 INTEG_MIN = -INTEG_MAX
 
 # LOCK DETECTION (rtl/atc_lockdet.sv with the bound that atc_ctrl sets)
-LOCK_BOUND = 128
+LOCK_BOUND = 64     # 1/256 cycle, on the 16-period mean of the phase after QNC
 LOCK_CYCLES = 64
+MEAN_CYCLES = 16
 LOSS_BOUND = 1024
+CAUSE_END_CODE, CAUSE_PHASE, CAUSE_RAIL, CAUSE_REFERENCE, CAUSE_DIVIDER = 1, 2, 3, 4, 5
 
 # SEQUENCER (rtl/atc_seq.sv): reference edges from the one that asks for a ppm conversion
 # to the one that leaves its state (start pulse, 51 quotient bits, done, and the state's edge)
 CONVERSION_CYCLES = 55
 RAIL_CYCLES = 16   # fine code at a rail this long out of lock steps the band
+RERUN_CYCLES = 4   # reference edges the divider is held when the FDC restarts
+WATCHDOG_EDGES = 4 # rtl/atc_watchdog.sv
 
 # GAIN NORMALISATION
 # kp and ki are eight-bit ports, so the normalised codes saturate at 255. The constants
@@ -99,31 +103,40 @@ class Filter:
         self.fine_base = self.fine_preset
         self.band = self.band_preset
 
-    def step(self, y, e_hat, alpha_code, run=True, load=False):
+    def step(self, y, e_hat, alpha_code, run=True, load=False, end_code=False, hold=False):
+        """One reference edge. An end code holds the phase and the integrator; hold (the FDC
+        restarting after a watchdog) clears the phase and keeps integrator, band and preset."""
         if not (-2 <= y <= 2 and -2 <= e_hat <= 2 and -128 <= alpha_code <= 127):
             raise ValueError(f"filter input out of range: y {y}, e_hat {e_hat}, alpha {alpha_code}")
+        active = run or hold
+        measuring = run and not hold and not end_code
 
         # QNC
         qnc = (self.e_previous - e_hat) if self.qnc_enable else 0
-        if run:
+        if measuring:
             self.e_previous = e_hat
 
         # PHASE
-        acc_next = clamp(self.phase + (y << PHASE_FRAC) + alpha_code, PHASE_MIN, PHASE_MAX)
-        p = clamp(acc_next + (qnc << (PHASE_FRAC - 2)), PHASE_MIN, PHASE_MAX)
+        if hold:
+            acc_next = 0
+        elif not measuring:
+            acc_next = self.phase
+        else:
+            acc_next = clamp(self.phase + (y << PHASE_FRAC) + alpha_code, PHASE_MIN, PHASE_MAX)
+        p = clamp(acc_next + ((qnc << (PHASE_FRAC - 2)) if measuring else 0), PHASE_MIN, PHASE_MAX)
 
         # PI
-        integ_next = clamp(self.integ + p * self.ki, INTEG_MIN, INTEG_MAX)
+        integ_next = clamp(self.integ + p * self.ki, INTEG_MIN, INTEG_MAX) if measuring else self.integ
 
         # RE-CENTRING
         integ_lsb = (integ_next + (1 << (SUM_FRAC - 1))) >> SUM_FRAC
         level = self.fine_base + FINE_POLARITY * integ_lsb
         level_up, level_down = level - self.band_step, level + self.band_step
-        allowed = run and not load and self.recentre_enable and not self.recentred and self.band_step != 0
+        allowed = run and not hold and not load and self.recentre_enable and not self.recentred and self.band_step != 0
         step_up = allowed and self.band != 63 and level > FINE_MAX - RAIL_MARGIN and level_up >= RAIL_MARGIN
         step_down = allowed and self.band != 0 and level < RAIL_MARGIN and level_down <= FINE_MAX - RAIL_MARGIN
         # out of lock, a code held at a rail restarts the loop one band over
-        reload_allowed = run and not load and self.reload_enable and not self.recentred and self.band_step != 0
+        reload_allowed = run and not hold and not load and self.reload_enable and not self.recentred and self.band_step != 0
         reload_up = reload_allowed and self.band != 63 and self.rail_high
         reload_down = reload_allowed and self.band != 0 and self.rail_low
         reload = reload_up or reload_down
@@ -134,8 +147,8 @@ class Filter:
         u = ((p * self.kp) << (KI_FRAC - KP_FRAC)) + integ_kept
 
         # FINE CODE: FIRST-ORDER ERROR-FEEDBACK ΔΣ
-        shaping = run and not load and not reload
-        if not run or load:
+        shaping = active and not load and not reload
+        if not active or load:
             fine_level = self.fine_preset << FINE_FRAC
         elif reload:
             fine_level = self.fine_base << FINE_FRAC
@@ -150,16 +163,16 @@ class Filter:
         self.clamped = fine_level < 0 or fine_level > FINE_MAX << FINE_FRAC
         self.rail_high = fine_level >= FINE_MAX << FINE_FRAC
         self.rail_low = fine_level <= 0
-        self.phase = acc_next if run and not reload else 0
-        self.phase_qnc = p if run and not reload else 0
+        self.phase = acc_next if active and not reload else 0
+        self.phase_qnc = p if active and not reload else 0
         self.recentred = step_up or step_down or reload
         # INTEGRATOR MEAN, MOVED WITH THE INTEGRATOR AT A BAND STEP
         moved = self.integ_mean - (integ_lsb << (SUM_FRAC + MEAN_SHIFT)) if step_up or step_down else self.integ_mean
         mean_limit = INTEG_MAX << MEAN_SHIFT
-        self.integ_mean = 0 if not run or load or reload else \
+        self.integ_mean = 0 if not active or load or reload else \
             clamp(moved + (((integ_kept << MEAN_SHIFT) - moved) >> MEAN_SHIFT), -mean_limit, mean_limit)
 
-        if not run or load:
+        if not active or load:
             self.integ, self.band, self.fine_base = 0, self.band_preset, self.fine_preset
         elif reload:
             self.integ = 0
@@ -184,32 +197,59 @@ class Filter:
 
 @dataclass
 class LockDetector:
-    """atc_lockdet, one call a reference edge with the filter's phase register before that edge."""
+    """atc_lockdet, one call a reference edge with the filter's phase register before that edge.
+
+    Lock needs LOCK_CYCLES / MEAN_CYCLES windows in a row whose mean phase lies within
+    LOCK_BOUND; loss is judged in lock on each period; a watchdog clears lock at any time.
+    lost and cause stay until clear(), and lock is looked for again after a loss."""
+    bound: int = LOCK_BOUND
     lock: bool = False
     lost: bool = False
     cause: int = 0
-    settled: int = 0
+    total: int = 0
+    periods: int = 0
+    windows: int = 0
     end_code_last: bool = False
 
-    def step(self, run, phase, end_code=False, fine_rail=False, band_left=True):
+    def clear(self):
+        self.lost, self.cause = False, 0
+
+    def _empty(self):
+        self.total, self.periods, self.windows = 0, 0, 0
+
+    def step(self, run, phase, end_code=False, fine_rail=False, band_left=True, ref_lost=False,
+             div_stopped=False):
+        if ref_lost or div_stopped:
+            self.lock, self.lost = False, True
+            self.cause = CAUSE_REFERENCE if ref_lost else CAUSE_DIVIDER
+            self._empty()
+            self.end_code_last = False
+            return self.lock
         if not run:
-            self.lock, self.lost, self.cause, self.settled, self.end_code_last = False, False, 0, 0, False
+            self.lock, self.end_code_last = False, False
+            self._empty()
             return self.lock
         end_code_last, self.end_code_last = self.end_code_last, end_code
         if self.lock:
             if end_code and end_code_last:
-                self.lock, self.lost, self.cause = False, True, 1
+                self.lock, self.lost, self.cause = False, True, CAUSE_END_CODE
             elif abs(phase) > LOSS_BOUND:
-                self.lock, self.lost, self.cause = False, True, 2
+                self.lock, self.lost, self.cause = False, True, CAUSE_PHASE
             elif fine_rail and not band_left:
-                self.lock, self.lost, self.cause = False, True, 3
-        elif not self.lost:
-            if abs(phase) > LOCK_BOUND:
-                self.settled = 0
-            elif self.settled == LOCK_CYCLES - 1:
-                self.settled, self.lock = LOCK_CYCLES, True
+                self.lock, self.lost, self.cause = False, True, CAUSE_RAIL
+            self._empty()
+        elif self.periods == MEAN_CYCLES - 1:
+            inside = abs(self.total + phase) <= self.bound * MEAN_CYCLES
+            self.total, self.periods = 0, 0
+            if not inside:
+                self.windows = 0
+            elif self.windows == LOCK_CYCLES // MEAN_CYCLES - 1:
+                self.windows, self.lock = LOCK_CYCLES // MEAN_CYCLES, True
             else:
-                self.settled += 1
+                self.windows += 1
+        else:
+            self.total += phase
+            self.periods += 1
         return self.lock
 
 
@@ -226,21 +266,25 @@ class RecentreGate:
     snapping: bool = False
     settled: bool = False
     railed: int = 0
-    previous: tuple = (False, False, False)   # in RUN, clamped, recentred at the last edge
+    previous: tuple = (False, False, False, False)  # in RUN, clamped, recentred, end code at the last edge
 
     def preset(self, settled=False):
         self.settle, self.written, self.busy, self.snapping = 0, False, 0, False
-        self.settled, self.railed, self.previous = settled, 0, (False, False, False)
+        self.settled, self.railed, self.previous = settled, 0, (False, False, False, False)
 
-    def step(self, lock, recentred, clamped=False):
+    def step(self, lock, recentred, clamped=False, end_code=False):
         """Call once a reference edge after the filter; returns (recentre_enable, reload_enable)
-        for the next edge."""
+        for the next edge. end_code is the sample the filter took at this edge."""
         lock_ok = lock and self.settle >= LOCK_CYCLES
         self.settle = min(self.settle + 1, LOCK_CYCLES)
 
-        # the sequencer counts the filter's clamp one edge late
-        in_run, was_clamped, was_recentred = self.previous
-        self.railed = min(self.railed + 1, RAIL_CYCLES) if in_run and was_clamped and not was_recentred else 0
+        # the sequencer counts the filter's clamp one edge late, and only periods whose
+        # sample lay inside the ADC's window
+        in_run, was_clamped, was_recentred, was_end = self.previous
+        if not in_run or was_recentred:
+            self.railed = 0
+        elif not was_end:
+            self.railed = min(self.railed + 1, RAIL_CYCLES) if was_clamped else 0
 
         if self.busy:
             self.busy -= 1
@@ -251,7 +295,7 @@ class RecentreGate:
                 self.busy = CONVERSION_CYCLES
         elif lock_ok and not self.written:
             self.busy, self.snapping = CONVERSION_CYCLES, True
-        self.previous = (self.busy == 0 and not lock_ok, clamped, recentred)
+        self.previous = (self.busy == 0 and not lock_ok, clamped, recentred, end_code)
 
         if self.busy or recentred:
             return False, False

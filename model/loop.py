@@ -160,11 +160,12 @@ class Loop:
         rail = previous.rail
         band_left = previous.band != 63 if previous.code >= 32 else previous.band != 0
         lock = self.lock_detector.step(running and not self.load, previous.phase_qnc, self.end_code, rail, band_left)
-        code = self.filter.step(self.y, self.e_hat, self.alpha_filter, running, load=self.load)
+        code = self.filter.step(self.y, self.e_hat, self.alpha_filter, running, load=self.load,
+                                end_code=running and self.end_code)
         if self.load:
             self.gate.preset(settled=True)
         self.filter.recentre_enable, self.filter.reload_enable = self.gate.step(
-            lock, self.filter.recentred, self.filter.clamped)
+            lock, self.filter.recentred, self.filter.clamped, running and self.end_code)
         self.load = False
         self.record.clamped += self.filter.clamped
 

@@ -4,7 +4,8 @@
 module atc_ctrl #(
     parameter int BIAS_CYCLES = 1024,  // 4.1 us
     parameter int HOLD_CYCLES = 2,
-    parameter int D_SEARCH    = 16     // divider modulus while band search counts
+    parameter int D_SEARCH    = 16,    // divider modulus while band search counts
+    parameter int LOCK_BOUND  = 64     // 1/256 cycle on the 16-period mean of the phase
 ) (
     input  logic               clk_ref,
     input  logic               rst_n,
@@ -70,8 +71,8 @@ module atc_ctrl #(
     logic        [1:0]  pv_value, pv_calibrated;
     logic        [3:0]  state, error_code;
     logic        [2:0]  error_entry, entry;
-    logic               refused, lost;
-    logic        [1:0]  cause;
+    logic               refused, lost, lost_clear, lock_held, lost_status;
+    logic        [2:0]  cause, cause_status;
     logic signed [23:0] drift;
     logic        [6:0]  code;
 
@@ -123,8 +124,9 @@ module atc_ctrl #(
         .pv           (pv_calibrated),
         .state        (state),
         .lock         (lock),
-        .lost         (lost),
-        .cause        (cause),
+        .lost         (lost_status),
+        .cause        (cause_status),
+        .lost_clear   (lost_clear),
         .refused      (refused),
         .error_code   (error_code),
         .error_entry  (error_entry),
@@ -184,6 +186,8 @@ module atc_ctrl #(
     logic        [6:0]  seq_fine, fine_base;
     logic        [7:0]  kp, ki;
     logic               load, recentre_enable, reload_enable, recentre, seq_search;
+    logic               seq_div_rst_n, seq_pre, hold, armed, clear_lost, end_code;
+    logic               ref_lost_div, ref_lost, div_stopped;
     logic signed [8:0]  recentre_code, integ_code;
     logic        [4:0]  nint, nint_hop;
     logic signed [7:0]  alpha, alpha_hop;
@@ -244,7 +248,13 @@ module atc_ctrl #(
         .gn_error        (gn_error),
         .gn_kp           (gn_kp),
         .gn_ki           (gn_ki),
-        .lock            (lock),
+        .lock            (lock_held),
+        .end_code        (end_code),
+        .ref_lost        (ref_lost),
+        .div_stopped     (div_stopped),
+        .hold            (hold),
+        .armed           (armed),
+        .clear_lost      (clear_lost),
         .band            (seq_band),
         .fine            (seq_fine),
         .kp              (kp),
@@ -263,8 +273,8 @@ module atc_ctrl #(
         .hop_toggle      (hop_toggle),
         .nint_hop        (nint_hop),
         .alpha_hop       (alpha_hop),
-        .div_rst_n       (div_rst_n),
-        .pre             (pre),
+        .div_rst_n       (seq_div_rst_n),
+        .pre             (seq_pre),
         .fdc_on          (fdc_on),
         .search          (seq_search),
         .state           (state),
@@ -274,6 +284,25 @@ module atc_ctrl #(
         .drift           (drift),
         .entry           (entry)
     );
+
+    // WATCHDOGS
+    // The reference watchdog holds the divider and raises PRE itself, since without a
+    // reference the sequencer has no clock. LOCK falls with it at once.
+    atc_watchdog watchdog (
+        .clk_ref      (clk_ref),
+        .rst_n        (rst_n),
+        .div_clk      (div_clk),
+        .div_rst_n    (seq_div_rst_n),
+        .div_held_n   (div_rst_n),
+        .fdc_on       (fdc_on),
+        .armed        (armed),
+        .ref_lost_div (ref_lost_div),
+        .ref_lost     (ref_lost),
+        .div_stopped  (div_stopped)
+    );
+
+    assign div_rst_n = seq_div_rst_n && !ref_lost_div;
+    assign pre       = seq_pre || ref_lost_div;
 
     // MODULUS
     // While band search counts, the divider runs at D_SEARCH on the search codes.
@@ -319,7 +348,7 @@ module atc_ctrl #(
     atc_qnc qnc_differentiator (
         .clk_ref    (clk_ref),
         .rst_n      (rst_n),
-        .run        (fdc_on),
+        .run        (fdc_on && !hold && !end_code),
         .qnc_en     (qnc_en),
         .e_hat      (e_hat),
         .correction (qnc)
@@ -329,6 +358,8 @@ module atc_ctrl #(
         .clk_ref         (clk_ref),
         .rst_n           (rst_n),
         .run             (fdc_on),
+        .end_code        (end_code),
+        .hold            (hold),
         .y               (y),
         .alpha           (alpha_sample),
         .qnc             (qnc),
@@ -361,27 +392,34 @@ module atc_ctrl #(
     end
 
     // LOCK
-    logic end_code, band_left;
+    logic band_left;
 
     assign end_code  = therm == '0 || therm == '1;
     assign band_left = code >= 7'd32 ? cb != 6'd63 : cb != 6'd0;
 
     // Lock detection restarts at a hop: the divider period in flight when the codes change
-    // ends at the new frequency, so the ADC can clip twice running, and a loss latched there
-    // would hold off lock until the next STOP. The bound is half a cycle because the phase
-    // after QNC carries the ADC's residue (0.1 to 0.16 cycle rms with the comparator
-    // offsets), against which a quarter cycle can miss 64 periods running for microseconds.
-    atc_lockdet #(.LOCK_BOUND(128)) lockdet (
-        .clk_ref   (clk_ref),
-        .rst_n     (rst_n),
-        .run       (fdc_on && !load),
-        .phase     (phase),
-        .end_code  (end_code),
-        .fine_rail (fine_rail),
-        .band_left (band_left),
-        .lock      (lock),
-        .lost      (lost),
-        .cause     (cause)
+    // ends at the new frequency, so the ADC can clip twice running, and a loss judged there
+    // would stand for nothing. Lock is judged on the 16-period mean of the phase after QNC,
+    // because each period carries the ADC's residue; the bound comes from the model at ss
+    // with the 99th-percentile comparator offsets.
+    atc_lockdet #(.LOCK_BOUND(LOCK_BOUND)) lockdet (
+        .clk_ref     (clk_ref),
+        .rst_n       (rst_n),
+        .run         (fdc_on && !load && !hold),
+        .phase       (phase),
+        .end_code    (end_code),
+        .fine_rail   (fine_rail),
+        .band_left   (band_left),
+        .ref_lost    (ref_lost),
+        .div_stopped (div_stopped),
+        .clear_lost  (clear_lost || lost_clear),
+        .lock        (lock_held),
+        .lost        (lost),
+        .cause       (cause)
     );
+
+    assign lock         = lock_held && !ref_lost_div;
+    assign lost_status  = lost || ref_lost_div;
+    assign cause_status = ref_lost_div ? 3'd4 : cause;
 
 endmodule

@@ -9,6 +9,8 @@ module atc_filter #(
     input  logic               clk_ref,
     input  logic               rst_n,
     input  logic               run,          // accumulate from this edge on
+    input  logic               end_code,     // the ADC read an end code: accumulator and integrator hold
+    input  logic               hold,         // FDC restarting: accumulator cleared, codes and integrator kept
     input  logic signed [2:0]  y,            // live, held across the reference edge
     input  logic signed [7:0]  alpha,        // 1/256 cycle
     input  logic signed [3:0]  qnc,          // quarters of a cycle
@@ -58,11 +60,20 @@ module atc_filter #(
     logic signed [PW+1:0] acc_sum, p_sum;
     logic signed [PW-1:0] acc_next, p;
 
+    // An end code says only that VC left the ladder, so that period adds nothing. While
+    // the FDC restarts the phase is cleared and the proportional path is off.
+    logic measuring, active;
+
+    assign active    = run || hold;
+    assign measuring = run && !hold && !end_code;
+
     assign acc_sum  = (PW+2)'(phase) + ((PW+2)'(y) <<< PHASE_FRAC) + (PW+2)'(alpha);
-    assign acc_next = acc_sum > (PW+2)'(PHASE_MAX) ? PHASE_MAX :
+    assign acc_next = hold       ? '0 :
+                      !measuring ? phase :
+                      acc_sum > (PW+2)'(PHASE_MAX) ? PHASE_MAX :
                       acc_sum < (PW+2)'(PHASE_MIN) ? PHASE_MIN : acc_sum[PW-1:0];
 
-    assign p_sum = (PW+2)'(acc_next) + ((PW+2)'(qnc) <<< (PHASE_FRAC - 2));
+    assign p_sum = (PW+2)'(acc_next) + (measuring ? (PW+2)'(qnc) <<< (PHASE_FRAC - 2) : (PW+2)'(0));
     assign p     = p_sum > (PW+2)'(PHASE_MAX) ? PHASE_MAX :
                    p_sum < (PW+2)'(PHASE_MIN) ? PHASE_MIN : p_sum[PW-1:0];
 
@@ -74,7 +85,7 @@ module atc_filter #(
     assign kp_term = p * $signed({1'b0, kp});
     assign ki_term = p * $signed({1'b0, ki});
 
-    assign integ_sum  = UW'(integ) + UW'(ki_term);
+    assign integ_sum  = UW'(integ) + (measuring ? UW'(ki_term) : UW'(0));
     assign integ_next = integ_sum > UW'(INTEG_MAX) ? INTEG_MAX :
                         integ_sum < UW'(INTEG_MIN) ? INTEG_MIN : integ_sum[IW-1:0];
 
@@ -93,9 +104,9 @@ module atc_filter #(
     assign level_up   = level - 10'($signed({1'b0, band_step}));
     assign level_down = level + 10'($signed({1'b0, band_step}));
 
-    assign step_up   = run && !load && recentre_enable && !recentre && band_step != 0 && cb != 6'd63
+    assign step_up   = run && !hold && !load && recentre_enable && !recentre && band_step != 0 && cb != 6'd63
                        && level > 10'(FINE_MAX - RAIL_MARGIN) && level_up >= 10'(RAIL_MARGIN);
-    assign step_down = run && !load && recentre_enable && !recentre && band_step != 0 && cb != 6'd0
+    assign step_down = run && !hold && !load && recentre_enable && !recentre && band_step != 0 && cb != 6'd0
                        && level < 10'(RAIL_MARGIN) && level_down <= 10'(FINE_MAX - RAIL_MARGIN);
 
     // Out of lock, a fine code held at a rail restarts the loop one band over, from the
@@ -106,9 +117,9 @@ module atc_filter #(
     logic reload_up, reload_down, reload;
     logic rail_high, rail_low;
 
-    assign reload_up   = run && !load && reload_enable && !recentre && band_step != 0 && cb != 6'd63
+    assign reload_up   = run && !hold && !load && reload_enable && !recentre && band_step != 0 && cb != 6'd63
                          && rail_high;
-    assign reload_down = run && !load && reload_enable && !recentre && band_step != 0 && cb != 6'd0
+    assign reload_down = run && !hold && !load && reload_enable && !recentre && band_step != 0 && cb != 6'd0
                          && rail_low;
     assign reload      = reload_up || reload_down;
 
@@ -134,8 +145,8 @@ module atc_filter #(
     assign pi_level = ((UW'(base_next) <<< SUM_FRAC) + UW'(FINE_POLARITY) * u
                        + (UW'(1) <<< (SUM_FRAC - FINE_FRAC - 1))) >>> (SUM_FRAC - FINE_FRAC);
 
-    assign shaping = run && !load && !reload;
-    assign fine_level = !run || load ? UW'($signed({1'b0, fine_preset})) <<< FINE_FRAC :
+    assign shaping = active && !load && !reload;
+    assign fine_level = !active || load ? UW'($signed({1'b0, fine_preset})) <<< FINE_FRAC :
                         reload       ? UW'($signed({1'b0, fine_base})) <<< FINE_FRAC
                                      : pi_level;
 
@@ -172,8 +183,8 @@ module atc_filter #(
             recentre      <= 1'b0;
             recentre_code <= '0;
         end else begin
-            phase     <= run && !reload ? acc_next : '0;
-            phase_qnc <= run && !reload ? p : '0;
+            phase     <= active && !reload ? acc_next : '0;
+            phase_qnc <= active && !reload ? p : '0;
             code        <= code_next;
             // The clamp, the rail and with them the restart and the lock detector's
             // rail read the PI output, not the shaped code.
@@ -187,7 +198,7 @@ module atc_filter #(
                 recentre_code <= 9'(FINE_POLARITY) * 9'(integ_lsb);
             else if (reload)
                 recentre_code <= reload_up ? 9'(band_step) : -9'(band_step);
-            if (!run || load) begin
+            if (!active || load) begin
                 integ     <= '0;
                 cb        <= band_preset;
                 fine_base <= fine_preset;
@@ -222,7 +233,7 @@ module atc_filter #(
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n)
             integ_mean <= '0;
-        else if (!run || load || reload)
+        else if (!active || load || reload)
             integ_mean <= '0;
         else
             integ_mean <= mean_next;

@@ -1,10 +1,10 @@
-// Lock and loss-of-lock detection from the filter's phase, the ADC and the fine code.
+// Lock and loss-of-lock detection from the filter's phase, the ADC, the fine code and the watchdogs.
 `timescale 1ps/1fs
 
 module atc_lockdet #(
-    parameter int LOCK_BOUND  = 64,     // 1/256 cycle
-    parameter int LOCK_CYCLES = 64,
-    parameter int LOSS_BOUND  = 1024    // 1/256 cycle
+    parameter int LOCK_BOUND  = 64,     // 1/256 cycle, on the 16-period mean
+    parameter int LOCK_CYCLES = 64,     // a whole number of 16-period windows
+    parameter int LOSS_BOUND  = 1024    // 1/256 cycle, on each period
 ) (
     input  logic               clk_ref,
     input  logic               rst_n,
@@ -13,68 +13,106 @@ module atc_lockdet #(
     input  logic               end_code,
     input  logic               fine_rail,
     input  logic               band_left,
+    input  logic               ref_lost,    // reference watchdog, synchronised
+    input  logic               div_stopped, // divider check in the reference domain
+    input  logic               clear_lost,  // software or a command
     output logic               lock,
-    output logic               lost,
-    output logic        [1:0]  cause
+    output logic               lost,        // sticky until clear_lost
+    output logic        [2:0]  cause
 );
 
-    localparam int CNT_W = $clog2(LOCK_CYCLES + 1);
+    localparam int MEAN_CYCLES = 16;
+    localparam int WINDOWS     = LOCK_CYCLES / MEAN_CYCLES;
+    localparam int SUM_W       = 24 + $clog2(MEAN_CYCLES) + 1;
+    localparam int WIN_W       = $clog2(WINDOWS + 1);
 
-    localparam logic signed [23:0] LOCK_LIMIT = 24'(LOCK_BOUND);
-    localparam logic signed [23:0] LOSS_LIMIT = 24'(LOSS_BOUND);
+    localparam logic signed [SUM_W-1:0] SUM_LIMIT  = SUM_W'(LOCK_BOUND * MEAN_CYCLES);
+    localparam logic signed [23:0]      LOSS_LIMIT = 24'(LOSS_BOUND);
 
-    localparam logic [1:0] CAUSE_NONE     = 2'd0;
-    localparam logic [1:0] CAUSE_END_CODE = 2'd1;
-    localparam logic [1:0] CAUSE_PHASE    = 2'd2;
-    localparam logic [1:0] CAUSE_RAIL     = 2'd3;
+    localparam logic [2:0] CAUSE_NONE      = 3'd0;
+    localparam logic [2:0] CAUSE_END_CODE  = 3'd1;
+    localparam logic [2:0] CAUSE_PHASE     = 3'd2;
+    localparam logic [2:0] CAUSE_RAIL      = 3'd3;
+    localparam logic [2:0] CAUSE_REFERENCE = 3'd4;
+    localparam logic [2:0] CAUSE_DIVIDER   = 3'd5;
 
-    logic             inside_lock, beyond_loss, end_code_last;
-    logic [CNT_W-1:0] settled;   // consecutive periods inside LOCK_BOUND
+    logic                    beyond_loss, end_code_last, window_end, window_inside;
+    logic signed [SUM_W-1:0] sum, sum_next;
+    logic [3:0]              periods;   // periods in the window so far
+    logic [WIN_W-1:0]        windows;   // consecutive windows with the mean inside LOCK_BOUND
 
-    assign inside_lock = phase <= LOCK_LIMIT && phase >= -LOCK_LIMIT;
-    assign beyond_loss = phase > LOSS_LIMIT || phase < -LOSS_LIMIT;
+    assign beyond_loss   = phase > LOSS_LIMIT || phase < -LOSS_LIMIT;
+    assign sum_next      = sum + SUM_W'(phase);
+    assign window_end    = periods == 4'(MEAN_CYCLES - 1);
+    assign window_inside = sum_next <= SUM_LIMIT && sum_next >= -SUM_LIMIT;
 
-    // Loss is judged only once lock has been reached, because the phase may
-    // exceed LOSS_BOUND and the ADC may clip while the loop acquires. Lock then
-    // holds while the phase stays within LOSS_BOUND.
+    // Loss is judged only in lock, because the phase may exceed LOSS_BOUND and the
+    // ADC may clip while the loop acquires. The watchdogs count at any time the loop
+    // is closed. After a loss the detector looks for lock again from an empty window,
+    // and lost stays set for software.
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             lock          <= 1'b0;
             lost          <= 1'b0;
             cause         <= CAUSE_NONE;
-            settled       <= '0;
-            end_code_last <= 1'b0;
-        end else if (!run) begin
-            lock          <= 1'b0;
-            lost          <= 1'b0;
-            cause         <= CAUSE_NONE;
-            settled       <= '0;
+            sum           <= '0;
+            periods       <= '0;
+            windows       <= '0;
             end_code_last <= 1'b0;
         end else begin
-            end_code_last <= end_code;
+            if (clear_lost) begin
+                lost  <= 1'b0;
+                cause <= CAUSE_NONE;
+            end
 
-            if (lock) begin
-                if (end_code && end_code_last) begin
-                    lock  <= 1'b0;
-                    lost  <= 1'b1;
-                    cause <= CAUSE_END_CODE;
-                end else if (beyond_loss) begin
-                    lock  <= 1'b0;
-                    lost  <= 1'b1;
-                    cause <= CAUSE_PHASE;
-                end else if (fine_rail && !band_left) begin
-                    lock  <= 1'b0;
-                    lost  <= 1'b1;
-                    cause <= CAUSE_RAIL;
+            if (ref_lost || div_stopped) begin
+                lock          <= 1'b0;
+                lost          <= 1'b1;
+                cause         <= ref_lost ? CAUSE_REFERENCE : CAUSE_DIVIDER;
+                sum           <= '0;
+                periods       <= '0;
+                windows       <= '0;
+                end_code_last <= 1'b0;
+            end else if (!run) begin
+                lock          <= 1'b0;
+                sum           <= '0;
+                periods       <= '0;
+                windows       <= '0;
+                end_code_last <= 1'b0;
+            end else begin
+                end_code_last <= end_code;
+
+                if (lock) begin
+                    if (end_code && end_code_last) begin
+                        lock  <= 1'b0;
+                        lost  <= 1'b1;
+                        cause <= CAUSE_END_CODE;
+                    end else if (beyond_loss) begin
+                        lock  <= 1'b0;
+                        lost  <= 1'b1;
+                        cause <= CAUSE_PHASE;
+                    end else if (fine_rail && !band_left) begin
+                        lock  <= 1'b0;
+                        lost  <= 1'b1;
+                        cause <= CAUSE_RAIL;
+                    end
+                    sum     <= '0;
+                    periods <= '0;
+                    windows <= '0;
+                end else if (window_end) begin
+                    sum     <= '0;
+                    periods <= '0;
+                    if (!window_inside)
+                        windows <= '0;
+                    else if (windows == WIN_W'(WINDOWS - 1)) begin
+                        windows <= WIN_W'(WINDOWS);
+                        lock    <= 1'b1;
+                    end else
+                        windows <= windows + 1'b1;
+                end else begin
+                    sum     <= sum_next;
+                    periods <= periods + 4'd1;
                 end
-            end else if (!lost) begin
-                if (!inside_lock)
-                    settled <= '0;
-                else if (settled == CNT_W'(LOCK_CYCLES - 1)) begin
-                    settled <= CNT_W'(LOCK_CYCLES);
-                    lock    <= 1'b1;
-                end else
-                    settled <= settled + 1'b1;
             end
         end
     end

@@ -62,7 +62,8 @@ module atc_regs (
     input  logic        [3:0]  state,
     input  logic               lock,
     input  logic               lost,
-    input  logic        [1:0]  cause,
+    input  logic        [2:0]  cause,
+    output logic               lost_clear,    // STATUS written with bit 5 set
     input  logic               refused,
     input  logic        [3:0]  error_code,
     input  logic        [2:0]  error_entry,
@@ -219,6 +220,13 @@ module atc_regs (
         end
     end
 
+    // Cause's third bit sits above the refused bit, so causes 1 to 3 read as before.
+    logic [15:0] status;
+
+    assign status = {cmd_valid, 5'b0, cause[2], refused, cause[1:0], lost, lock, state};
+
+    assign lost_clear = bus_write && !table_word && addr == A_STATUS && wdata[5];
+
     assign tbl_valid   = e_valid[tbl_index];
     assign tbl_settled = e_settled[tbl_index];
     assign tbl_nint  = e_nint[tbl_index];
@@ -261,7 +269,7 @@ module atc_regs (
                     A_CALMASK:    rdata = {8'b0, cal_mask};
                     A_BANDSTEP:   rdata = {9'b0, band_step};
                     A_PV:         rdata = {14'b0, pv};
-                    A_STATUS:     rdata = {cmd_valid, 6'b0, refused, cause, lost, lock, state};
+                    A_STATUS:     rdata = status;
                     A_ERROR:      rdata = {9'b0, error_entry, error_code};
                     A_DRIFT_LOW:  rdata = drift_low;
                     A_DRIFT_HIGH: rdata = drift_high;

@@ -6,7 +6,9 @@ module atc_seq #(
     parameter int HOLD_CYCLES = 2,     // reference cycles at the preset codes before release
     parameter int RAIL_MARGIN = 4,     // a preset keeps its fine code this far from a rail
     parameter int LOCK_CYCLES = 64,    // lock counts only this long after a preset
-    parameter int RAIL_CYCLES = 16     // fine code at a rail this long out of lock steps the band
+    parameter int RAIL_CYCLES = 16,    // fine code at a rail this long out of lock steps the band
+    parameter int RERUN_CYCLES = 4,    // reference edges the divider is held when the FDC restarts
+    parameter int ACQUIRE_CYCLES = 4096 // reference cycles without lock before the time-out code
 ) (
     input  logic               clk_ref,
     input  logic               rst_n,
@@ -72,6 +74,12 @@ module atc_seq #(
     input  logic        [7:0]  gn_ki,
 
     input  logic               lock,
+    input  logic               end_code,
+    input  logic               ref_lost,     // reference watchdog, synchronised
+    input  logic               div_stopped,  // divider check
+    output logic               hold,         // filter keeps its codes and integrator
+    output logic               armed,        // divider check armed
+    output logic               clear_lost,
 
     // FILTER
     output logic        [5:0]  band,
@@ -123,6 +131,7 @@ module atc_seq #(
     localparam logic [3:0] S_SNAP     = 4'd11;
     localparam logic [3:0] S_RECENTRE = 4'd12;
     localparam logic [3:0] S_APPLY    = 4'd13;
+    localparam logic [3:0] S_RERUN    = 4'd14;
     localparam logic [3:0] S_ERROR    = 4'd15;
 
     // COMMANDS
@@ -136,6 +145,8 @@ module atc_seq #(
     localparam logic [3:0] E_GAIN   = 4'd6;
     localparam logic [3:0] E_ENTRY  = 4'd7;  // entry not calibrated or its KDCO zero
     localparam logic [3:0] E_BANDS  = 4'd8;  // preset needs a band beyond 0..63
+    localparam logic [3:0] E_ZERO   = 4'd9;  // entry's Kp or Ki zero, the loop would run open
+    localparam logic [3:0] E_ACQUIRE = 4'd10; // no lock within ACQUIRE_CYCLES, loop left closed
 
     // WHAT FOLLOWS A SNAPSHOT
     localparam logic [1:0] AFTER_BACK = 2'd0;
@@ -143,6 +154,7 @@ module atc_seq #(
     localparam logic [1:0] AFTER_STOP = 2'd2;
 
     localparam int FINE_MAX = 64;
+    localparam int AW       = $clog2(ACQUIRE_CYCLES + 1);
 
     logic [15:0] count;
     logic [7:0]  settle;        // reference cycles since the last preset
@@ -154,6 +166,13 @@ module atc_seq #(
     logic        written;       // codes written back since the last preset
     logic        settled;       // the entry in use had settled before its preset
     logic [4:0]  railed;        // edges in RUN with the fine code at a rail
+    logic        rerun;         // FDC restarting after a watchdog, until the FDC is on again
+    logic [AW-1:0] acquire;     // reference cycles without lock since the last preset
+    logic        watchdog;      // a watchdog fired at this edge or waits for RUN or LOCK
+    logic        watchdog_seen;
+    logic        released;      // loop closed and the divider running
+    logic        end_last;      // the ADC's sample that the filter's clamp was judged on
+    logic [2:0]  held;          // reference edges the divider has been held in a restart
     logic        snap_lock;
     logic        close;         // the next divider edge starts the FDC
     logic [2:0]  target;
@@ -251,6 +270,12 @@ module atc_seq #(
             written      <= 1'b0;
             settled      <= 1'b0;
             railed       <= '0;
+            rerun        <= 1'b0;
+            acquire      <= '0;
+            watchdog_seen <= 1'b0;
+            end_last     <= 1'b0;
+            held         <= '0;
+            clear_lost   <= 1'b0;
             snap_lock    <= 1'b0;
             close        <= 1'b0;
             target       <= '0;
@@ -319,12 +344,40 @@ module atc_seq #(
             tbl_we_codes <= 1'b0;
             tbl_we_cal   <= 1'b0;
             pv_we        <= 1'b0;
+            clear_lost   <= 1'b0;
+            end_last     <= end_code;
             if (settle < 8'(LOCK_CYCLES))
                 settle <= settle + 8'd1;
-            if (state != S_RUN || !clamp || recentre)
+
+            // The rail counter counts only periods whose sample lay inside the ADC's window,
+            // with no watchdog report and the FDC running, and holds through the others.
+            if ((state != S_RUN && state != S_RERUN) || recentre)
+                railed <= '0;
+            else if (end_last || watchdog || rerun || state == S_RERUN)
+                railed <= railed;
+            else if (!clamp)
                 railed <= '0;
             else if (railed < 5'(RAIL_CYCLES))
                 railed <= railed + 5'd1;
+
+            // ACQUISITION TIME-OUT, A STATUS CODE THAT LEAVES THE LOOP CLOSED
+            if (!close || lock_ok || settle == 8'd0)
+                acquire <= '0;
+            else if (acquire != AW'(ACQUIRE_CYCLES))
+                acquire <= acquire + 1'b1;
+            else if (error_code == 4'd0) begin
+                error_code  <= E_ACQUIRE;
+                error_entry <= entry;
+            end
+
+            // FDC RESTART
+            // A watchdog report waits for RUN or LOCK, so that a conversion or a hop under way
+            // ends first. The divider is held for RERUN_CYCLES and then released on a
+            // reference edge; the filter holds until the FDC is on again.
+            if ((ref_lost || div_stopped) && released)
+                watchdog_seen <= 1'b1;
+            if (rerun && released && fdc_on)
+                rerun <= 1'b0;
 
             case (state)
                 S_BIAS: begin
@@ -345,6 +398,7 @@ module atc_seq #(
                         if (take_cal || take_run || take_stop) begin
                             error_code  <= '0;
                             error_entry <= '0;
+                            clear_lost  <= 1'b1;
                         end
                         if (take_cal)
                             start_calibration();
@@ -435,6 +489,8 @@ module atc_seq #(
                         fail(E_ENTRY);
                     else if (!n_valid(tbl_nint, tbl_alpha))
                         fail(E_RANGE);
+                    else if (tbl_kp == 8'd0 || tbl_ki == 8'd0)
+                        fail(E_ZERO);
                     else begin
                         t_band   <= tbl_band;
                         t_fine   <= 14'($signed({1'b0, tbl_fine}));
@@ -527,10 +583,19 @@ module atc_seq #(
                 // LOOP CLOSED
                 S_RUN, S_LOCK: begin
                     state <= lock_ok ? S_LOCK : S_RUN;
-                    // A band step before the first lock of a calibrated entry moves only
-                    // the calibration's own residual, which is no drift, so it is not
-                    // converted and the state follows lock as on any other edge.
-                    if (recentre) begin
+                    if (watchdog && !recentre) begin
+                        watchdog_seen <= 1'b0;
+                        rerun         <= 1'b1;
+                        div_rst_n     <= 1'b0;
+                        nint          <= t_nint;
+                        alpha         <= t_alpha;
+                        hop_toggle    <= 1'b0;
+                        held          <= '0;
+                        state         <= S_RERUN;
+                    end else if (recentre) begin
+                        // A band step before the first lock of a calibrated entry moves only
+                        // the calibration's own residual, which is no drift, so it is not
+                        // converted and the state follows lock as on any other edge.
                         if (written || settled) begin
                             md_a     <= 25'(recentre_code) - 25'(integ_ref);
                             md_b     <= {op_kdco, 10'b0};
@@ -541,9 +606,11 @@ module atc_seq #(
                     end else if (cmd_valid && !cmd_take) begin
                         cmd_take <= 1'b1;
                         refused  <= 1'b0;
-                        if (take_stop)
+                        if (take_stop) begin
+                            clear_lost <= 1'b1;
                             snapshot(AFTER_STOP);
-                        else if (take_cal) begin
+                        end else if (take_cal) begin
+                            clear_lost <= 1'b1;
                             open_loop();
                             start_calibration();
                         end else if (take_hop && mode_hop) begin
@@ -601,6 +668,14 @@ module atc_seq #(
                     end
                 end
 
+                S_RERUN: begin
+                    if (held == 3'(RERUN_CYCLES - 1)) begin
+                        div_rst_n <= 1'b1;
+                        state     <= S_RUN;
+                    end else
+                        held <= held + 3'd1;
+                end
+
                 default: fail(E_ENTRY);
             endcase
         end
@@ -638,9 +713,11 @@ module atc_seq #(
     endtask
 
     task automatic open_loop();
-        div_rst_n  <= 1'b0;
-        close      <= 1'b0;
-        hop_toggle <= 1'b0;
+        div_rst_n     <= 1'b0;
+        close         <= 1'b0;
+        hop_toggle    <= 1'b0;
+        rerun         <= 1'b0;
+        watchdog_seen <= 1'b0;
     endtask
 
     // An error holds the loop open at the preset, so the output never runs at a wrong frequency.
@@ -673,6 +750,10 @@ module atc_seq #(
         end
     end
 
+    assign watchdog        = ref_lost || div_stopped || watchdog_seen;
+    assign hold            = rerun || (watchdog && close);
+    assign released        = close && state != S_HOLD && state != S_RERUN;
+    assign armed           = released;
     assign search          = state == S_SEARCH;
     assign load            = state == S_APPLY;
     // In lock the band steps once the write-back has set the integrator's reference. Out of
@@ -680,8 +761,9 @@ module atc_seq #(
     // RAIL_CYCLES, because a hop's preset may lie beyond half the fine bank and the phase
     // then never settles. Both are held off at an edge where the sequencer leaves RUN or
     // LOCK, so that the band step's pulse always finds it in one of them.
-    assign recentre_enable = !recentre && !(cmd_valid && !cmd_take) && state == S_LOCK && lock_ok && written;
+    assign recentre_enable = !recentre && !(cmd_valid && !cmd_take) && state == S_LOCK && lock_ok && written
+                             && !hold;
     assign reload_enable   = !recentre && !(cmd_valid && !cmd_take) && state == S_RUN && !lock_ok
-                             && railed == 5'(RAIL_CYCLES);
+                             && !hold && railed == 5'(RAIL_CYCLES);
 
 endmodule

@@ -12,6 +12,7 @@ module filter_tb;
     logic               clk_ref = 0;
     logic               rst_n;
     logic               run;
+    logic               end_code, hold;
     logic               qnc_en;
     logic signed [2:0]  y, e_hat;
     logic signed [7:0]  alpha;
@@ -44,12 +45,13 @@ module filter_tb;
     always #2000 clk_ref = ~clk_ref;
 
     atc_qnc qnc_differentiator (
-        .clk_ref(clk_ref), .rst_n(rst_n), .run(run), .qnc_en(qnc_en),
+        .clk_ref(clk_ref), .rst_n(rst_n), .run(run && !hold && !end_code), .qnc_en(qnc_en),
         .e_hat(e_hat), .correction(qnc)
     );
 
     atc_filter dut (
-        .clk_ref(clk_ref), .rst_n(rst_n), .run(run), .y(y), .alpha(alpha), .qnc(qnc),
+        .clk_ref(clk_ref), .rst_n(rst_n), .run(run), .end_code(end_code), .hold(hold),
+        .y(y), .alpha(alpha), .qnc(qnc),
         .kp(kp), .ki(ki), .fine_preset(fine_preset), .band_preset(band_preset),
         .load(load), .recentre_enable(recentre_enable), .reload_enable(reload_enable), .band_step(band_step),
         .ft(ft), .cb(cb), .code(code), .clamp(clamp), .rail(rail), .fine_base(fine_base),
@@ -72,25 +74,34 @@ module filter_tb;
 
     // One reference edge of the model: the same sums in real numbers.
     // Re-centring moves the integrator's whole LSBs into the preset, less a band step.
+    // An end code holds the phase and the integrator; hold clears the phase and keeps the
+    // integrator, band and preset.
     // The PI output is rounded to FINE_FRAC bits and leaves through the ΔΣ: the code is
     // the rounded sum of the output and the last error, and the error what rounding left.
     task automatic model_edge();
         real p, u, q, shaped, moved;
         int  wanted, whole, level;
-        bit  was_recentre;
+        bit  was_recentre, measuring, active;
         was_recentre   = recentre_model;
         recentre_model = 0;
-        if (run) begin
+        measuring      = run && !hold && !end_code;
+        active         = run || hold;
+        p              = 0.0;
+        if (hold)
+            phase_model = 0.0;
+        else if (measuring) begin
             phase_model  = limit(phase_model + y + alpha / 256.0, PHASE_MIN, PHASE_MAX);
             q            = qnc_en ? (e_prev_model - e_hat / 4.0) : 0.0;
             e_prev_model = e_hat / 4.0;
             p            = limit(phase_model + q, PHASE_MIN, PHASE_MAX);
-        end
-        if (run && !load) begin
-            integ_model  = limit(integ_model + ki / 64.0 * p, -INTEG_LIMIT, INTEG_LIMIT);
+        end else if (run)
+            p = phase_model;
+        if (active && !load) begin
+            if (measuring)
+                integ_model = limit(integ_model + ki / 64.0 * p, -INTEG_LIMIT, INTEG_LIMIT);
             whole        = int'($floor(integ_model + 0.5));
             level        = base_model - whole;
-            if (recentre_enable && !was_recentre && band_step != 0) begin
+            if (run && !hold && recentre_enable && !was_recentre && band_step != 0) begin
                 if (level > 60 && band_model != 63 && level - band_step >= 4) begin
                     recentre_model = 1;
                     band_model++;
@@ -112,7 +123,7 @@ module filter_tb;
             wanted       = int'($floor(shaped + 0.5));
             error_model  = shaped - wanted;
         end else begin
-            if (!run) phase_model = 0.0;
+            if (!active) phase_model = 0.0;
             integ_model = 0.0;
             mean_model  = 0.0;
             error_model = 0.0;
@@ -210,7 +221,7 @@ module filter_tb;
         int seed, target;
         longint phase_before;
 
-        rst_n = 0; run = 0; qnc_en = 0; load = 0; recentre_enable = 0; reload_enable = 0; band_step = 0;
+        rst_n = 0; run = 0; end_code = 0; hold = 0; qnc_en = 0; load = 0; recentre_enable = 0; reload_enable = 0; band_step = 0;
         base_model = 0; band_model = 0; recentre_model = 0;
         y = 0; e_hat = 0; alpha = 0;
         kp = 8'd96;   // 12 LSB per cycle
@@ -386,6 +397,37 @@ module filter_tb;
         end
         reload_enable = 0; band_step = 0; run = 0;
         edge_and_check("stop after the restart");
+
+        // END CODES AND THE FDC RESTART, BIT EXACT
+        // Random samples with end codes one period in five and a restart (hold, with run
+        // low after its first edge) every 300 periods; re-centring enabled throughout.
+        run = 0; kp = 8'd96; ki = 8'd26; qnc_en = 1; fine_preset = 7'd32; band_preset = 6'd30;
+        band_step = 7'd20; recentre_enable = 1;
+        edge_and_check("stop before end codes");
+        run = 1;
+        begin
+            int held_integ, held_band, held_base;
+            for (int n = 0; n < 3000; n++) begin
+                int phase_step;
+                end_code = $urandom_range(4, 0) == 0;
+                hold = n % 300 >= 280;
+                run = !(n % 300 >= 282);
+                alpha = 8'sd40;
+                target = -int'($floor(phase_model + 0.5)) + int'($urandom_range(2, 0)) - 1;
+                y = target > 2 ? 3'sd2 : target < -2 ? -3'sd2 : 3'(target);
+                e_hat = 3'(int'($urandom_range(3, 0)) - 1);
+                held_integ = dut.integ; held_band = cb; held_base = fine_base;
+                phase_step = dut.phase;
+                edge_and_check($sformatf("end codes and restarts n = %0d", n));
+                if (end_code && !hold)
+                    check(dut.phase == phase_step && dut.integ == held_integ, "an end code holds phase and integrator");
+                if (hold)
+                    check(dut.phase == 0 && dut.integ == held_integ && cb == held_band && fine_base == held_base,
+                          "a restart clears the phase and keeps integrator, band and preset");
+            end
+        end
+        end_code = 0; hold = 0; run = 0; recentre_enable = 0; band_step = 0;
+        edge_and_check("stop after end codes");
 
         $display("filter_tb: re-centring reads the integrator, the drift term and the write-back its mean (integ_code)");
         $display("filter_tb: the clamp, the restart and the lock detector's rail read the PI output, not the shaped code");

@@ -48,7 +48,7 @@ module hop_tb;
     logic               gn_start, gn_done, gn_error;
     logic        [15:0] gn_kdco;
     logic        [7:0]  gn_kp, gn_ki;
-    logic               lock;
+    logic               lock, hold;
     logic        [5:0]  band, cb;
     logic        [6:0]  fine, fine_base, code;
     logic        [7:0]  kp, ki;
@@ -74,7 +74,7 @@ module hop_tb;
         .tbl_valid, .tbl_settled, .tbl_nint, .tbl_alpha, .tbl_band, .tbl_fine, .tbl_kdco, .tbl_kp, .tbl_ki,
         .tbl_stamp, .wr_index, .tbl_clear, .tbl_we_n, .tbl_we_codes, .tbl_we_cal, .wr_nint,
         .wr_alpha, .wr_band, .wr_fine, .wr_kdco, .wr_kp, .wr_ki, .wr_stamp, .pv_we, .pv_value, .pv,
-        .state, .lock, .lost(1'b0), .cause(2'd0), .refused, .error_code, .error_entry, .drift,
+        .state, .lock, .lost(1'b0), .cause(3'd0), .lost_clear(), .refused, .error_code, .error_entry, .drift,
         .band_now(cb), .fine_now(code), .entry_now(entry)
     );
 
@@ -85,7 +85,8 @@ module hop_tb;
         .tbl_we_n, .tbl_we_codes, .tbl_we_cal, .wr_nint, .wr_alpha, .wr_band, .wr_fine, .wr_kdco,
         .wr_kp, .wr_ki, .wr_stamp, .pv_we, .pv_value, .pv, .bs_start, .bs_find_pv, .bs_done,
         .bs_error, .bs_pv, .bs_band, .bs_fine, .bs_kdco, .gn_start, .gn_kdco, .gn_done, .gn_error,
-        .gn_kp, .gn_ki, .lock, .band, .fine, .kp, .ki, .load, .recentre_enable, .reload_enable, .recentre, .clamp,
+        .gn_kp, .gn_ki, .lock, .end_code(1'b0), .ref_lost(1'b0), .div_stopped(1'b0), .hold, .armed(), .clear_lost(),
+        .band, .fine, .kp, .ki, .load, .recentre_enable, .reload_enable, .recentre, .clamp,
         .recentre_code, .integ_code, .band_now(cb), .fine_base, .nint, .alpha,
         .hop_toggle, .nint_hop, .alpha_hop, .div_rst_n, .pre, .fdc_on, .search, .state,
         .error_code, .error_entry, .refused, .drift, .entry
@@ -97,7 +98,7 @@ module hop_tb;
     );
 
     atc_filter filter (
-        .clk_ref, .rst_n, .run(fdc_on), .y, .alpha(alpha_sample), .qnc(4'sd0), .kp, .ki,
+        .clk_ref, .rst_n, .run(fdc_on), .end_code(1'b0), .hold, .y, .alpha(alpha_sample), .qnc(4'sd0), .kp, .ki,
         .fine_preset(fine), .band_preset(band), .load, .recentre_enable, .reload_enable, .band_step,
         .ft, .cb, .code, .clamp, .fine_base, .integ_code, .phase_qnc, .recentre, .recentre_code
     );

@@ -1,9 +1,9 @@
-// Unit bench of atc_lockdet: lock count, each cause of loss, stickiness.
+// Unit bench of atc_lockdet: lock on the 16-period mean, each cause of loss, re-arming and the sticky lost bit.
 `timescale 1ps/1fs
 
 module lockdet_tb;
 
-    localparam int SMALL_CYCLES = 8;
+    localparam int SMALL_CYCLES = 32;
     localparam int LOCK_BOUND   = 64;
     localparam int LOSS_BOUND   = 1024;
 
@@ -11,11 +11,11 @@ module lockdet_tb;
     logic               rst_n;
     logic               run;
     logic signed [23:0] phase;
-    logic               end_code, fine_rail, band_left;
+    logic               end_code, fine_rail, band_left, ref_lost, div_stopped, clear_lost;
     logic               lock, lost;
-    logic        [1:0]  cause;
+    logic        [2:0]  cause;
     logic               lock_product, lost_product;
-    logic        [1:0]  cause_product;
+    logic        [2:0]  cause_product;
 
     int passed = 0;
     int failed = 0;
@@ -24,13 +24,14 @@ module lockdet_tb;
 
     atc_lockdet #(.LOCK_CYCLES(SMALL_CYCLES)) dut (
         .clk_ref(clk_ref), .rst_n(rst_n), .run(run), .phase(phase), .end_code(end_code),
-        .fine_rail(fine_rail), .band_left(band_left), .lock(lock), .lost(lost), .cause(cause)
+        .fine_rail(fine_rail), .band_left(band_left), .ref_lost(ref_lost), .div_stopped(div_stopped),
+        .clear_lost(clear_lost), .lock(lock), .lost(lost), .cause(cause)
     );
 
     atc_lockdet dut_product (
         .clk_ref(clk_ref), .rst_n(rst_n), .run(run), .phase(phase), .end_code(end_code),
-        .fine_rail(fine_rail), .band_left(band_left), .lock(lock_product), .lost(lost_product),
-        .cause(cause_product)
+        .fine_rail(fine_rail), .band_left(band_left), .ref_lost(ref_lost), .div_stopped(div_stopped),
+        .clear_lost(clear_lost), .lock(lock_product), .lost(lost_product), .cause(cause_product)
     );
 
     task automatic check(input bit ok, input string what);
@@ -43,18 +44,28 @@ module lockdet_tb;
     endtask
 
     // Inputs change at the falling edge, as from the filter's registers.
-    task automatic period(input int value, input bit end_now = 0, input bit rail = 0, input bit left = 1);
+    task automatic period(input int value, input bit end_now = 0, input bit rail = 0, input bit left = 1,
+                          input bit reference = 0, input bit divider = 0, input bit clear = 0);
         phase = 24'(value);
         end_code = end_now;
         fine_rail = rail;
         band_left = left;
+        ref_lost = reference;
+        div_stopped = divider;
+        clear_lost = clear;
         @(negedge clk_ref);
+    endtask
+
+    task automatic clear();
+        period(0, 0, 0, 1, 0, 0, 1);
+        check(!lost && cause == 0, "clear_lost clears lost and cause");
     endtask
 
     task automatic restart();
         run = 0;
         period(0);
-        check(!lock && !lost && cause == 0, "run low clears lock, lost and cause");
+        check(!lock, "run low clears lock");
+        clear();
         run = 1;
     endtask
 
@@ -66,32 +77,33 @@ module lockdet_tb;
 
     initial begin
         rst_n = 0; run = 0; phase = 0; end_code = 0; fine_rail = 0; band_left = 1;
+        ref_lost = 0; div_stopped = 0; clear_lost = 0;
         #9000 rst_n = 1;
         @(negedge clk_ref);
 
         // IDLE
-        repeat (20) period(0);
+        repeat (40) period(0);
         check(!lock && !lost && cause == 0, "no lock while run is low");
 
-        // LOCK AFTER LOCK_CYCLES, NOT BEFORE
+        // LOCK ON THE MEAN, AFTER LOCK_CYCLES AND NOT BEFORE
+        // Each period lies three bounds out, but each window's mean is zero.
         run = 1;
-        repeat (SMALL_CYCLES - 1) period(LOCK_BOUND);
-        check(!lock, "no lock after LOCK_CYCLES - 1 periods at the bound");
-        period(-LOCK_BOUND);
-        check(lock && !lost && cause == 0, "lock after LOCK_CYCLES periods");
+        for (int n = 0; n < SMALL_CYCLES - 1; n++) period(n % 2 ? 3 * LOCK_BOUND : -3 * LOCK_BOUND);
+        check(!lock, "no lock after LOCK_CYCLES - 1 periods");
+        period(3 * LOCK_BOUND);
+        check(lock && !lost && cause == 0, "lock after LOCK_CYCLES periods with every window's mean at zero");
 
-        // A PERIOD OUTSIDE THE BOUND RESTARTS THE COUNT
+        // A WINDOW'S MEAN AT THE BOUND COUNTS, ONE ABOVE IT RESTARTS THE COUNT
         restart();
-        repeat (SMALL_CYCLES - 1) period(10);
-        period(LOCK_BOUND + 1);
-        check(!lock, "count restarts above the bound");
-        repeat (SMALL_CYCLES - 1) period(-10);
-        check(!lock, "no lock before a full count after the restart");
-        period(-LOCK_BOUND - 1);
-        repeat (SMALL_CYCLES - 1) period(0);
-        check(!lock, "count restarts below the bound");
-        period(0);
-        check(lock, "lock after a full count");
+        repeat (16) period(LOCK_BOUND);
+        repeat (15) period(-LOCK_BOUND);
+        period(-LOCK_BOUND - 16);
+        check(!lock, "second window's mean 1/256 beyond the bound: no lock");
+        repeat (15) period(-LOCK_BOUND);
+        period(-LOCK_BOUND + 16);
+        check(!lock, "count restarted after the window beyond the bound");
+        repeat (16) period(LOCK_BOUND);
+        check(lock, "two windows with means inside the bound, the second exactly at it: lock");
 
         // NO LOSS BEFORE LOCK
         restart();
@@ -99,8 +111,8 @@ module lockdet_tb;
         period(-5000, 1, 1, 0);
         period(0, 1, 1, 0);
         check(!lost && !lock && cause == 0, "acquisition does not report loss");
-        repeat (SMALL_CYCLES) period(0);
-        check(lock && !lost, "lock after acquisition");
+        repeat (13 + SMALL_CYCLES) period(0);
+        check(lock && !lost, "lock after acquisition, from the next window");
 
         // LOCK HOLDS INSIDE THE LOSS BOUND
         repeat (5) period(LOSS_BOUND);
@@ -153,27 +165,55 @@ module lockdet_tb;
         period(-LOSS_BOUND - 1, 0, 1, 0);
         check(lost && cause == 2, "phase before rail");
 
-        // LOST IS STICKY
+        // RE-ARMING: LOCK COMES BACK BY ITSELF, LOST AND ITS CAUSE STAY FOR SOFTWARE
         lock_up();
         period(0, 0, 1, 0);
         check(lost && cause == 3, "lost by rail");
-        repeat (3 * SMALL_CYCLES) period(0);
-        period(0, 1);
-        period(5000, 1);
-        check(!lock && lost && cause == 3, "lost and its cause held while run is high");
+        repeat (SMALL_CYCLES - 1) period(0);
+        check(!lock, "no lock within LOCK_CYCLES - 1 periods of the loss");
+        period(0);
+        check(lock && lost && cause == 3, "lock again after LOCK_CYCLES, lost and its cause kept");
+        run = 0;
+        repeat (4) period(0);
+        run = 1;
+        check(!lock && lost && cause == 3, "run low clears lock but not lost");
+        clear();
+        check(!lock, "clear_lost leaves lock alone");
 
-        // RUN FALLS, THEN LOCK AGAIN
+        // CAUSES 4 AND 5: THE WATCHDOGS, IN LOCK AND WHILE ACQUIRING
         lock_up();
-        check(cause == 0, "cause cleared by a new run");
-
-        // PRODUCT COUNT OF 64
+        period(0, 0, 0, 1, 1);
+        check(!lock && lost && cause == 4, "reference watchdog: lock cleared at once, cause 4");
+        lock_up();
+        period(0, 0, 0, 1, 0, 1);
+        check(!lock && lost && cause == 5, "divider check: lock cleared at once, cause 5");
+        lock_up();
+        period(0, 0, 0, 1, 1, 1);
+        check(!lock && lost && cause == 4, "both at once: the reference is named");
         restart();
-        repeat (63) period(3);
+        repeat (SMALL_CYCLES - 2) period(0);
+        period(0, 0, 0, 1, 0, 1);
+        check(!lock && lost && cause == 5, "divider check while acquiring sets lost");
+        repeat (SMALL_CYCLES - 1) period(0);
+        check(!lock, "the watchdog emptied the window count");
+        period(0);
+        check(lock, "lock LOCK_CYCLES after the watchdog");
+        restart();
+        period(0, 0, 0, 1, 1, 0, 1);
+        check(lost && cause == 4, "a loss wins over clear_lost at the same edge");
+
+        // PRODUCT: 64 PERIODS, BOUND 64 ON THE MEAN
+        restart();
+        repeat (63) period(64);
         check(!lock_product, "product: no lock after 63 periods");
-        period(-3);
-        check(lock_product && !lost_product, "product: lock after 64 periods");
+        period(64);
+        check(lock_product && !lost_product, "product: lock after 64 periods with the mean at the bound");
         period(1025);
         check(!lock_product && lost_product && cause_product == 2, "product: loss above 4 cycles");
+        restart();
+        repeat (48) period(0);
+        repeat (16) period(65);
+        check(!lock_product, "product: last window's mean 65: no lock");
 
         // RESET
         rst_n = 0;

@@ -1,4 +1,4 @@
-// Unit bench of atc_seq with atc_regs: every state, each error path, and no lock in an error state.
+// Unit bench of atc_seq with atc_regs: every state, each error path, no lock in an error state, the FDC restart.
 `timescale 1ps/1fs
 
 module seq_tb;
@@ -7,6 +7,7 @@ module seq_tb;
     localparam int TRAIL       = 300;
     localparam int BIAS_CYCLES = 8;
     localparam int HOLD_CYCLES = 2;
+    localparam int ACQUIRE_CYCLES = 200;
 
     logic               clk_ref = 0, rst_n, div_clk = 0;
     logic               sel, we;
@@ -53,6 +54,8 @@ module seq_tb;
     logic        [4:0]  nint, nint_hop;
     logic signed [7:0]  alpha, alpha_hop;
     logic               hop_toggle, div_rst_n, pre, fdc_on, search;
+    logic               end_code = 0, ref_lost = 0, div_stopped = 0, clamp = 0;
+    logic               hold, armed, clear_lost;
 
     int passed = 0;
     int failed = 0;
@@ -66,18 +69,19 @@ module seq_tb;
         .tbl_valid, .tbl_settled, .tbl_nint, .tbl_alpha, .tbl_band, .tbl_fine, .tbl_kdco, .tbl_kp, .tbl_ki,
         .tbl_stamp, .wr_index, .tbl_clear, .tbl_we_n, .tbl_we_codes, .tbl_we_cal, .wr_nint,
         .wr_alpha, .wr_band, .wr_fine, .wr_kdco, .wr_kp, .wr_ki, .wr_stamp, .pv_we, .pv_value, .pv,
-        .state, .lock, .lost(1'b0), .cause(2'd0), .refused, .error_code, .error_entry, .drift,
+        .state, .lock, .lost(1'b0), .cause(3'd0), .lost_clear(), .refused, .error_code, .error_entry, .drift,
         .band_now(band), .fine_now(fine), .entry_now(entry)
     );
 
-    atc_seq #(.BIAS_CYCLES(BIAS_CYCLES), .HOLD_CYCLES(HOLD_CYCLES)) dut (
+    atc_seq #(.BIAS_CYCLES(BIAS_CYCLES), .HOLD_CYCLES(HOLD_CYCLES), .ACQUIRE_CYCLES(ACQUIRE_CYCLES)) dut (
         .clk_ref, .rst_n, .div_clk, .cmd, .cmd_entry, .cmd_valid, .cmd_take, .mode_hop, .active,
         .cal_mask, .band_step, .n_nint, .n_alpha, .tbl_index, .tbl_valid, .tbl_settled, .tbl_nint, .tbl_alpha,
         .tbl_band, .tbl_fine, .tbl_kdco, .tbl_kp, .tbl_ki, .tbl_stamp, .wr_index, .tbl_clear,
         .tbl_we_n, .tbl_we_codes, .tbl_we_cal, .wr_nint, .wr_alpha, .wr_band, .wr_fine, .wr_kdco,
         .wr_kp, .wr_ki, .wr_stamp, .pv_we, .pv_value, .pv, .bs_start, .bs_find_pv, .bs_done,
         .bs_error, .bs_pv, .bs_band, .bs_fine, .bs_kdco, .gn_start, .gn_kdco, .gn_done, .gn_error,
-        .gn_kp, .gn_ki, .lock, .band, .fine, .kp, .ki, .load, .recentre_enable, .reload_enable, .recentre, .clamp(1'b0),
+        .gn_kp, .gn_ki, .lock, .end_code, .ref_lost, .div_stopped, .hold, .armed, .clear_lost,
+        .band, .fine, .kp, .ki, .load, .recentre_enable, .reload_enable, .recentre, .clamp,
         .recentre_code, .integ_code, .band_now(band), .fine_base(fine), .nint, .alpha,
         .hop_toggle, .nint_hop, .alpha_hop, .div_rst_n, .pre, .fdc_on, .search, .state,
         .error_code, .error_entry, .refused, .drift, .entry
@@ -297,6 +301,15 @@ module seq_tb;
         hold_open(4'd8, "preset beyond the bands");
         write(7'h04, 16'd54);
 
+        // RUN FROM AN ENTRY WITH A ZERO GAIN WORD, EITHER GAIN
+        write(word(0, 1), 16'h1e20);
+        write(word(0, 3), 16'h0020);
+        command(2);
+        hold_open(4'd9, "run with Kp zero");
+        write(word(0, 3), 16'h6400);
+        command(2);
+        hold_open(4'd9, "run with Ki zero");
+
         // HOP MODE: CALIBRATE ENTRIES 1 AND 2, RUN AT 1, HOP TO 2 AND BACK
         write(word(1, 0), 16'h1800);   // 24.0
         write(word(2, 0), 16'h1000);   // 16.0
@@ -325,6 +338,75 @@ module seq_tb;
         end
         check(entry == 1, "back at entry 1");
 
+        // ACQUISITION TIME-OUT: A STATUS CODE, THE LOOP STAYS CLOSED
+        lock_wanted = 0;
+        wait_state(4'd9, 100, "running without lock");
+        repeat (ACQUIRE_CYCLES - 70) @(posedge clk_ref);
+        #1 check(error_code == 0, "no time-out before ACQUIRE_CYCLES");
+        repeat (80) @(posedge clk_ref);
+        #1 check(error_code == 4'd10 && error_entry == 3'd1, "time-out code 10 on entry 1");
+        check(state == 4'd9 && div_rst_n && fdc_on && !pre, "loop left closed after the time-out");
+
+        // REFERENCE WATCHDOG IN LOCK
+        // The report holds the divider, raises PRE and keeps the codes and gains; the
+        // divider is released RERUN_CYCLES later and the filter holds until the FDC is on.
+        lock_wanted = 1;
+        wait_state(4'd10, 200, "lock before the reference watchdog");
+        begin
+            logic [5:0] band_before;
+            logic [6:0] fine_before;
+            logic [7:0] kp_before;
+            logic [4:0] nint_before;
+            int released_after;
+            band_before = band; fine_before = fine; kp_before = kp; nint_before = nint_hop;
+            @(negedge clk_ref) ref_lost = 1;
+            #1 check(hold, "filter holds at the edge that sees the report");
+            @(posedge clk_ref) #1;
+            check(state == 4'd14 && !div_rst_n && pre && !fdc_on && hold && !armed, "restart: divider held, PRE high");
+            check(nint == nint_before && hop_toggle == 0, "restart: divider on the point's own Nint");
+            repeat (2) @(negedge clk_ref);
+            ref_lost = 0;
+            released_after = 1;
+            while (!div_rst_n && released_after < 20) begin
+                @(posedge clk_ref) #1;
+                released_after++;
+            end
+            check(released_after == 4, $sformatf("released on the fourth reference edge (%0d)", released_after));
+            check(state == 4'd9 && hold && pre, "released, filter still holding until the FDC is on");
+            check(band == band_before && fine == fine_before && kp == kp_before, "codes and gains kept");
+            @(posedge div_clk) #1;
+            check(fdc_on && !pre, "FDC on at the first divider edge");
+            @(posedge clk_ref) #1;
+            check(!hold && armed, "filter runs again, divider check armed");
+            wait_state(4'd10, 200, "lock again after the restart");
+        end
+
+        // DIVIDER CHECK: ONE PULSE IN LOCK
+        @(negedge clk_ref) div_stopped = 1;
+        @(negedge clk_ref) div_stopped = 0;
+        check(state == 4'd14 && !div_rst_n, "divider check: restart");
+        wait_state(4'd10, 200, "lock again after the divider check");
+
+        // RAIL COUNTER: ONLY PERIODS WITH THE ADC INSIDE ITS WINDOW COUNT
+        // clamp follows the sample one edge later than end_code, as from the filter.
+        lock_wanted = 0;
+        wait_state(4'd9, 200, "out of lock for the rail counter");
+        begin
+            int periods;
+            periods = 0;
+            @(negedge clk_ref) clamp = 1;
+            while (!reload_enable && periods < 64) begin
+                end_code = periods >= 5 && periods < 11;
+                @(negedge clk_ref);
+                periods++;
+            end
+            end_code = 0;
+            check(periods == 16 + 6, $sformatf("restart enabled after 16 clean periods at the rail (%0d)", periods));
+            clamp = 0;
+        end
+        lock_wanted = 1;
+        wait_state(4'd10, 200, "lock after the rail counter");
+
         // STOP FROM RUN
         command(4);
         wait_state(4'd1, 200, "stop opens the loop");
@@ -332,7 +414,7 @@ module seq_tb;
 
         // EVERY STATE VISITED
         for (int s = 0; s < 16; s++)
-            if (s != 14) check(seen[s], $sformatf("state %0d visited", s));
+            check(seen[s], $sformatf("state %0d visited", s));
 
         $display("seq_tb: integ_code stands for the filter's integrator mean and clamp for its PI output beyond 0..64");
         $display("seq_tb: %0d passed, %0d failed", passed, failed);

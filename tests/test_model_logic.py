@@ -83,35 +83,88 @@ def test_gain_normalisation_rejects_a_garbled_gain(kdco):
 
 # LOCK DETECTION AND THE RE-CENTRING GATE
 
-def test_lock_after_64_periods_inside_the_bound_either_sign():
+def test_lock_after_64_periods_with_each_window_mean_inside_the_bound():
     detector = logic.LockDetector()
+    # every period three bounds out, each 16-period mean zero
     for index in range(logic.LOCK_CYCLES - 1):
-        assert not detector.step(True, logic.LOCK_BOUND if index % 2 else -logic.LOCK_BOUND)
-    assert detector.step(True, 0)
+        assert not detector.step(True, 3 * logic.LOCK_BOUND if index % 2 else -3 * logic.LOCK_BOUND)
+    assert detector.step(True, 3 * logic.LOCK_BOUND)
 
 
-def test_a_period_outside_the_bound_restarts_the_count():
-    detector = logic.LockDetector()
-    for _ in range(logic.LOCK_CYCLES - 1):
-        detector.step(True, 0)
-    detector.step(True, -logic.LOCK_BOUND - 1)
-    assert not detector.lock and detector.settled == 0
+def test_a_window_mean_beyond_the_bound_restarts_the_count_either_sign():
+    for sign in (1, -1):
+        detector = logic.LockDetector()
+        for _ in range(logic.LOCK_CYCLES - logic.MEAN_CYCLES):
+            detector.step(True, sign * logic.LOCK_BOUND)
+        for _ in range(logic.MEAN_CYCLES - 1):
+            detector.step(True, sign * logic.LOCK_BOUND)
+        detector.step(True, sign * (logic.LOCK_BOUND + 1))
+        assert not detector.lock and detector.windows == 0
+        # a mean exactly at the bound counts
+        for _ in range(logic.LOCK_CYCLES):
+            detector.step(True, sign * logic.LOCK_BOUND)
+        assert detector.lock
 
 
-def test_loss_by_phase_and_by_end_codes_then_no_lock_until_run_falls():
+def test_loss_keeps_lost_and_cause_and_lock_returns_by_itself():
     for phase, end_codes, cause in ((logic.LOSS_BOUND + 1, False, 2), (-logic.LOSS_BOUND - 1, False, 2), (0, True, 1)):
         detector = logic.LockDetector()
         for _ in range(logic.LOCK_CYCLES):
             detector.step(True, 0)
         assert detector.lock
         detector.step(True, phase, end_codes)
-        detector.step(True, phase, end_codes)
+        if end_codes:
+            detector.step(True, phase, end_codes)
         assert detector.lost and not detector.lock and detector.cause == cause
-        for _ in range(2 * logic.LOCK_CYCLES):
+        for _ in range(logic.LOCK_CYCLES - 1):
             detector.step(True, 0)
         assert not detector.lock
+        detector.step(True, 0)
+        assert detector.lock and detector.lost and detector.cause == cause
         detector.step(False, 0)
+        assert not detector.lock and detector.lost
+        detector.clear()
         assert not detector.lost and detector.cause == 0
+
+
+def test_watchdogs_clear_lock_at_once_with_their_own_cause():
+    for reference, divider, cause in ((True, False, 4), (False, True, 5), (True, True, 4)):
+        detector = logic.LockDetector()
+        for _ in range(logic.LOCK_CYCLES):
+            detector.step(True, 0)
+        assert not detector.step(True, 0, ref_lost=reference, div_stopped=divider)
+        assert detector.lost and detector.cause == cause and detector.windows == 0
+
+
+def test_end_code_holds_phase_and_integrator():
+    twin = logic.Filter(kp=64, ki=32, fine_preset=32)
+    twin.step(1, 1, 16)
+    phase, integ = twin.phase, twin.integ
+    twin.step(-2, 2, 16, end_code=True)
+    assert (twin.phase, twin.integ) == (phase, integ)
+    # the proportional path reads the held phase without the QNC term
+    wanted = 32 - (64 / 8 * phase / 256 + integ / 2 ** logic.SUM_FRAC)
+    assert twin.phase_qnc == phase and abs(twin.level / 2 ** logic.FINE_FRAC - wanted) < 0.01
+    twin.step(0, 0, 16)
+    assert twin.phase == phase + 16
+
+
+def test_hold_clears_the_phase_and_keeps_integrator_band_and_preset():
+    twin = logic.Filter(kp=64, ki=32, fine_preset=32, band_preset=20)
+    for _ in range(3):
+        twin.step(1, 0, 0)
+    integ, band, base = twin.integ, twin.band, twin.fine_base
+    assert integ != 0
+    for run in (True, False, False):
+        twin.step(2, 1, 100, run=run, hold=True)
+        assert twin.phase == 0 and twin.phase_qnc == 0
+        assert (twin.integ, twin.band, twin.fine_base) == (integ, band, base)
+    # the code follows the integrator alone: preset less the integrator's LSBs
+    wanted = base - integ / 2 ** logic.SUM_FRAC
+    assert abs(twin.code - wanted) <= 1
+    # run low without hold is a stop
+    twin.step(0, 0, 0, run=False)
+    assert twin.integ == 0 and twin.code == 32
 
 
 def test_gate_opens_after_lock_and_the_write_back_and_closes_after_a_step():
@@ -146,6 +199,14 @@ def test_gate_restarts_out_of_lock_after_the_code_sits_at_a_rail():
     assert gate.step(False, False, True) == (False, True)
     assert gate.step(False, True, False) == (False, False)
     assert not any(any(gate.step(False, False, True)) for _ in range(logic.CONVERSION_CYCLES - 1))
+
+
+def test_gate_counts_only_rail_periods_inside_the_adc_window():
+    gate = logic.RecentreGate()
+    gate.preset(settled=False)
+    opened = [gate.step(False, False, True, end_code=5 <= index < 11)[1]
+              for index in range(logic.RAIL_CYCLES + 10)]
+    assert opened.index(True) == logic.RAIL_CYCLES + 6
 
 
 def test_filter_restarts_one_band_over_from_a_rail():

@@ -13,6 +13,7 @@ from model import logic  # noqa: E402
 HARNESS = """`timescale 1ps/1fs
 module twin_tb;
     logic clk_ref = 0, rst_n = 1, run = 0, qnc_en = 1, load = 0, recentre_enable = 0, reload_enable = 0;
+    logic end_code = 0, hold = 0;
     logic signed [2:0] y = 0, e_hat = 0;
     logic signed [7:0] alpha = 0;
     logic [7:0] kp = 0, ki = 0;
@@ -25,9 +26,9 @@ module twin_tb;
     logic signed [8:0] integ_code, recentre_code;
     logic signed [23:0] phase_qnc;
     logic signed [35:0] level_taken;
-    integer file, got, vy, ve, va, vkp, vki, vpre, vload, venable, vstep, vreload;
-    atc_qnc differentiator (.clk_ref, .rst_n, .run, .qnc_en, .e_hat, .correction(qnc));
-    atc_filter dut (.clk_ref, .rst_n, .run, .y, .alpha, .qnc, .kp, .ki, .fine_preset,
+    integer file, got, vy, ve, va, vkp, vki, vpre, vload, venable, vstep, vreload, vend, vhold, vrun;
+    atc_qnc differentiator (.clk_ref, .rst_n, .run(run && !hold && !end_code), .qnc_en, .e_hat, .correction(qnc));
+    atc_filter dut (.clk_ref, .rst_n, .run, .end_code, .hold, .y, .alpha, .qnc, .kp, .ki, .fine_preset,
                     .band_preset(6'd31), .load, .recentre_enable, .reload_enable, .band_step, .ft, .cb, .code, .clamp,
                     .rail, .fine_base, .integ_code, .phase_qnc, .recentre, .recentre_code);
     initial begin
@@ -36,11 +37,12 @@ module twin_tb;
         #1000 rst_n = 1;
         run = 1;
         while (!$feof(file)) begin
-            got = $fscanf(file, "%d %d %d %d %d %d %d %d %d %d\\n", vy, ve, va, vkp, vki, vpre, vload, venable,
-                          vstep, vreload);
-            if (got == 10) begin
+            got = $fscanf(file, "%d %d %d %d %d %d %d %d %d %d %d %d %d\\n", vy, ve, va, vkp, vki, vpre, vload,
+                          venable, vstep, vreload, vend, vhold, vrun);
+            if (got == 13) begin
                 y = vy; e_hat = ve; alpha = va; kp = vkp; ki = vki; fine_preset = vpre;
                 load = vload; recentre_enable = venable; band_step = vstep; reload_enable = vreload;
+                end_code = vend; hold = vhold; run = vrun;
                 #1000 level_taken = dut.fine_level;
                 clk_ref = 1;
                 #1000 clk_ref = 0;
@@ -64,11 +66,13 @@ def run_rtl(tmp_path, rows):
     return [line.split() for line in out.stdout.splitlines() if not line.startswith(("twin_tb", "VCD"))]
 
 
-def vectors(seed, recentre):
+def vectors(seed, recentre, restarts=False):
     """Stretches of one sign, which drive the phase and the integrator into their limits.
 
     Each stretch loads its own gains and preset at its first edge. With re-centring on,
-    some stretches also let the loop restart one band over from a rail.
+    some stretches also let the loop restart one band over from a rail. With restarts,
+    one period in seven reads an end code and every fifth stretch holds for six periods
+    as an FDC restart does, with run low from its third.
     """
     rng = np.random.default_rng(seed)
     rows = []
@@ -79,8 +83,11 @@ def vectors(seed, recentre):
         reload = int(recentre and stretch % 3 == 2)
         for index in range(int(rng.integers(5, 60))):
             y = int(np.clip(bias + rng.integers(-1, 2), -2, 2))
+            end = int(restarts and len(rows) % 7 == 3)
+            hold = int(restarts and stretch % 5 == 4 and 1 <= index <= 6)
+            run = int(not (hold and index >= 3))
             rows.append((y, int(rng.integers(-1, 3)), int(rng.integers(-128, 128)), kp, ki, preset,
-                         int(index == 0), int(recentre), step, reload))
+                         int(index == 0), int(recentre), step, reload, end, hold, run))
     return rows
 
 
@@ -96,18 +103,18 @@ def settled_vectors(seed):
             phase = 0.0 if index == 0 else phase
             y = int(np.clip(-np.floor(phase + alpha / 256 + 0.5) + rng.integers(-1, 2), -2, 2))
             phase += y + alpha / 256
-            rows.append((y, int(rng.integers(-1, 3)), alpha, kp, ki, preset, int(index == 0), 0, 0, 0))
+            rows.append((y, int(rng.integers(-1, 3)), alpha, kp, ki, preset, int(index == 0), 0, 0, 0, 0, 0, 1))
     return rows
 
 
 def replay(rows, lines):
     twin = logic.Filter(kp=0, ki=0, fine_preset=32, band_preset=31)
     steps = reloads = dithered = 0
-    for (y, e_hat, alpha, kp, ki, preset, load, enable, step, reload), line in zip(rows, lines):
+    for (y, e_hat, alpha, kp, ki, preset, load, enable, step, reload, end, hold, run), line in zip(rows, lines):
         twin.kp, twin.ki, twin.fine_preset = kp, ki, preset
         twin.recentre_enable, twin.band_step, twin.reload_enable = bool(enable), step, bool(reload)
         band = twin.band
-        twin.step(y, e_hat, alpha, load=bool(load))
+        twin.step(y, e_hat, alpha, run=bool(run), load=bool(load), end_code=bool(end), hold=bool(hold))
         steps += twin.recentred
         reloads += twin.recentred and twin.integ == 0 and twin.phase == 0 and abs(twin.band - band) == 1
         plain = (twin.level + (1 << (logic.FINE_FRAC - 1))) >> logic.FINE_FRAC
@@ -126,6 +133,16 @@ def test_twin_matches_the_rtl_edge_by_edge(tmp_path, recentre):
     steps, reloads, dithered = replay(rows, lines)
     assert (steps > 10) == recentre
     assert (reloads > 0) == recentre
+
+
+@pytest.mark.parametrize("recentre", [False, True])
+def test_twin_matches_the_rtl_through_end_codes_and_restarts(tmp_path, recentre):
+    rows = vectors(13, recentre, restarts=True)
+    lines = run_rtl(tmp_path, rows)
+    assert len(lines) == len(rows)
+    assert sum(row[10] for row in rows) > 50 and sum(row[11] for row in rows) > 20
+    steps, reloads, dithered = replay(rows, lines)
+    assert (steps > 5) == recentre
 
 
 def test_twin_matches_the_rtl_delta_sigma_between_codes(tmp_path):
