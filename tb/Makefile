@@ -4,7 +4,7 @@ PYTHON ?= python3
 IVERILOG := iverilog -g2012 -Wall
 VVP   := vvp -n
 
-UNITS := decode modctl filter regs seq hop standin settle ctrl bandsearch gainnorm lockdet
+UNITS := decode modctl filter regs seq hop standin settle ctrl bandsearch gainnorm lockdet watchdog
 
 .PHONY: test lint synth clean logic reset $(UNITS)
 
