@@ -8,7 +8,7 @@ module atc_seq #(
     parameter int LOCK_CYCLES = 64,    // lock counts only this long after a preset
     parameter int RAIL_CYCLES = 16,    // fine code at a rail this long out of lock steps the band
     parameter int RERUN_CYCLES = 4,    // reference edges the divider is held when the FDC restarts
-    parameter int ACQUIRE_CYCLES = 4096 // reference cycles without lock before the time-out code
+    parameter int ACQUIRE_CYCLES = 2048 // reference cycles without lock before the time-out code (8.2 us)
 ) (
     input  logic               clk_ref,
     input  logic               rst_n,
