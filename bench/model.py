@@ -654,6 +654,7 @@ def main():
     figure("cold_min_trail_ps", cold["min_trail_s"] * 1e12)
     if cold["settle_s"] is not None:
         figure("cold_settle_us", cold["settle_s"] * 1e6)
+    figure("ref_return_lock_periods", __import__("model.ref_return").ref_return.study(model)["lock_periods"] or math.inf)
 
     if not unstable:
         jitter, f, parts = model.jitter(high)

@@ -122,6 +122,7 @@ class Loop:
         self.lock_detector = logic.LockDetector()
         self.gate = logic.RecentreGate()
         self.end_code = False
+        self.restarting = False  # FDC restart after a watchdog: the filter holds until the FDC is on
 
         # STATE
         self.t = 0.0
@@ -159,9 +160,11 @@ class Loop:
         previous = self.filter
         rail = previous.rail
         band_left = previous.band != 63 if previous.code >= 32 else previous.band != 0
+        hold = self.restarting and not running
+        self.restarting = hold
         lock = self.lock_detector.step(running and not self.load, previous.phase_qnc, self.end_code, rail, band_left)
         code = self.filter.step(self.y, self.e_hat, self.alpha_filter, running, load=self.load,
-                                end_code=running and self.end_code)
+                                end_code=running and self.end_code, hold=hold)
         if self.load:
             self.gate.preset(settled=True)
         self.filter.recentre_enable, self.filter.reload_enable = self.gate.step(
