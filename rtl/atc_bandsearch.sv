@@ -1,4 +1,4 @@
-// Calibration of PV, band and KDCO from a frequency count of the divider output.
+// Calibration of PV, band, KDCO and the band step from a frequency count of the divider output.
 `timescale 1ps/1fs
 
 module atc_bandsearch #(
@@ -25,6 +25,7 @@ module atc_bandsearch #(
     output logic        [5:0]  band,
     output logic        [6:0]  fine,
     output logic        [15:0] kdco,       // kHz per fine LSB
+    output logic        [6:0]  band_step,  // fine LSBs a band, at fine 16
     output logic               search,
     output logic        [5:0]  cb_search,
     output logic        [6:0]  ft_search,
@@ -42,7 +43,7 @@ module atc_bandsearch #(
     localparam logic [2:0] ERROR_ABOVE     = 3'd1;
     localparam logic [2:0] ERROR_BELOW     = 3'd2;
     localparam logic [2:0] ERROR_NO_EDGES  = 3'd3;
-    localparam logic [2:0] ERROR_KDCO      = 3'd4;
+    localparam logic [2:0] ERROR_KDCO      = 3'd4;  // also a band step not positive or beyond 127
 
     // Counts up to 8 * 2^K, which is 32 GHz at the default modulus.
     localparam int CW = K + 3;
@@ -183,7 +184,7 @@ module atc_bandsearch #(
     end
 
     // SEARCH SEQUENCE
-    typedef enum logic [3:0] {
+    typedef enum logic [4:0] {
         S_IDLE,
         S_PV_FAST,      // band 4 of one PV
         S_PV_SLOW,      // band 59
@@ -199,7 +200,9 @@ module atc_bandsearch #(
         S_FINE_FAST,    // fine 16
         S_FINE_SLOW,    // fine 48
         S_KDCO,
-        S_KDCO_ROUND
+        S_KDCO_ROUND,
+        S_STEP_COUNT,   // the next band at fine 16
+        S_STEP_DIVIDE
     } state_t;
 
     state_t state;
@@ -211,6 +214,8 @@ module atc_bandsearch #(
     logic        [2*MW-1:0] cross_term;
     logic        [5:0]      band_fast, band_slow;
     logic signed [EW-1:0]   error_fast, error_slow;
+    logic        [CW+5:0]   step_rest;    // 32 (count(band) - count(next)) + span / 2, less the spans taken
+    logic        [6:0]      step_codes;
 
     // frequency error of the count against the target, >= 0 when at or above it
     logic signed [13:0]   n_256;
@@ -292,6 +297,9 @@ module atc_bandsearch #(
             band_slow     <= '0;
             error_fast    <= '0;
             error_slow    <= '0;
+            step_rest     <= '0;
+            step_codes    <= '0;
+            band_step     <= '0;
         end else begin
             done          <= 1'b0;
             measure_start <= 1'b0;
@@ -455,17 +463,56 @@ module atc_bandsearch #(
                     S_KDCO:
                         state <= S_KDCO_ROUND;
                     S_KDCO_ROUND: begin
-                        state     <= S_IDLE;
-                        busy      <= 1'b0;
-                        search    <= 1'b0;
-                        done      <= 1'b1;
-                        ft_search <= 7'(FINE_PRESET);
                         if (count_fast <= count_slow || kdco_wide == '0) begin
-                            error <= ERROR_KDCO;
-                            kdco  <= '0;
-                        end else
-                            kdco <= kdco_wide > (2*MW)'(16'hffff) ? 16'hffff : kdco_wide[15:0];
+                            state     <= S_IDLE;
+                            busy      <= 1'b0;
+                            search    <= 1'b0;
+                            done      <= 1'b1;
+                            ft_search <= 7'(FINE_PRESET);
+                            error     <= ERROR_KDCO;
+                            kdco      <= '0;
+                        end else begin
+                            kdco          <= kdco_wide > (2*MW)'(16'hffff) ? 16'hffff : kdco_wide[15:0];
+                            cb_search     <= band == 6'(BAND_LAST) ? band - 6'd1 : band + 6'd1;
+                            ft_search     <= 7'(FINE_FAST);
+                            measure_start <= 1'b1;
+                            state         <= S_STEP_COUNT;
+                        end
                     end
+
+                    // BAND STEP
+                    // One band slows the oscillator by (count(band) - count(band + 1)) / span
+                    // of the 32 fine codes between 16 and 48, rounded by repeated subtraction
+                    // (at most 127 cycles, against a 2^K count window). Band 63 is measured
+                    // against band 62.
+                    S_STEP_COUNT:
+                        if (measure_done) begin
+                            step_codes <= '0;
+                            if (band == 6'(BAND_LAST) ? measure_count <= count_fast : measure_count >= count_fast)
+                                step_rest <= '0;
+                            else
+                                step_rest <= ((band == 6'(BAND_LAST) ? (CW+6)'(measure_count - count_fast)
+                                                                     : (CW+6)'(count_fast - measure_count)) << 5)
+                                             + (CW+6)'(count_span >> 1);
+                            state <= S_STEP_DIVIDE;
+                        end
+                    S_STEP_DIVIDE:
+                        if (step_rest >= (CW+6)'(count_span) && step_codes != 7'd127) begin
+                            step_rest  <= step_rest - (CW+6)'(count_span);
+                            step_codes <= step_codes + 7'd1;
+                        end else begin
+                            state     <= S_IDLE;
+                            busy      <= 1'b0;
+                            search    <= 1'b0;
+                            done      <= 1'b1;
+                            ft_search <= 7'(FINE_PRESET);
+                            cb_search <= band;
+                            if (step_codes == 7'd0 || step_codes == 7'd127) begin
+                                error     <= ERROR_KDCO;
+                                band_step <= '0;
+                            end else
+                                band_step <= step_codes;
+                        end
 
                     default:
                         state <= S_IDLE;

@@ -54,7 +54,8 @@ module atc_ctrl #(
     logic               mode_hop, qnc_en;
     logic        [2:0]  active;
     logic        [7:0]  cal_mask;
-    logic        [6:0]  band_step;
+    logic        [6:0]  band_step, bs_band_step;
+    logic               band_step_we;
     logic        [2:0]  cmd, cmd_entry;
     logic               cmd_valid, cmd_take;
     logic        [2:0]  tbl_index, wr_index;
@@ -91,6 +92,8 @@ module atc_ctrl #(
         .active       (active),
         .cal_mask     (cal_mask),
         .band_step    (band_step),
+        .band_step_we (band_step_we),
+        .band_step_measured (bs_band_step),
         .cmd          (cmd),
         .cmd_entry    (cmd_entry),
         .cmd_valid    (cmd_valid),
@@ -163,6 +166,7 @@ module atc_ctrl #(
         .band      (bs_band),
         .fine      (bs_fine),
         .kdco      (bs_kdco),
+        .band_step (bs_band_step),
         .search    (bs_search),
         .cb_search (cb_search),
         .ft_search (ft_search),
@@ -242,6 +246,8 @@ module atc_ctrl #(
         .bs_band         (bs_band),
         .bs_fine         (bs_fine),
         .bs_kdco         (bs_kdco),
+        .bs_band_step    (bs_band_step),
+        .band_step_we    (band_step_we),
         .gn_start        (gn_start),
         .gn_kdco         (gn_kdco),
         .gn_done         (gn_done),

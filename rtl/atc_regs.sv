@@ -20,6 +20,8 @@ module atc_regs (
     output logic        [2:0]  active,
     output logic        [7:0]  cal_mask,
     output logic        [6:0]  band_step,     // fine LSBs, 0 turns re-centring off
+    input  logic               band_step_we,  // calibration's measured band step
+    input  logic        [6:0]  band_step_measured,
 
     // COMMAND
     output logic        [2:0]  cmd,
@@ -156,6 +158,8 @@ module atc_regs (
             end
             if (pv_we)
                 pv <= pv_value;
+            if (band_step_we)
+                band_step <= band_step_measured;
         end
     end
 

@@ -64,6 +64,8 @@ module atc_seq #(
     input  logic        [5:0]  bs_band,
     input  logic        [6:0]  bs_fine,
     input  logic        [15:0] bs_kdco,
+    input  logic        [6:0]  bs_band_step,
+    output logic               band_step_we,   // BANDSTEP takes the measured band step
 
     // GAIN NORMALISATION
     output logic               gn_start,
@@ -334,6 +336,7 @@ module atc_seq #(
             wr_ki        <= '0;
             wr_stamp     <= '0;
             pv_value     <= '0;
+            band_step_we <= 1'b0;
         end else begin
             md_start     <= 1'b0;
             bs_start     <= 1'b0;
@@ -344,6 +347,7 @@ module atc_seq #(
             tbl_we_codes <= 1'b0;
             tbl_we_cal   <= 1'b0;
             pv_we        <= 1'b0;
+            band_step_we <= 1'b0;
             clear_lost   <= 1'b0;
             end_last     <= end_code;
             if (settle < 8'(LOCK_CYCLES))
@@ -447,13 +451,14 @@ module atc_seq #(
                                 pv_we    <= 1'b1;
                                 pv_value <= bs_pv;
                             end
-                            first    <= 1'b0;
-                            cal_band <= bs_band;
-                            cal_fine <= bs_fine;
-                            cal_kdco <= bs_kdco;
-                            gn_kdco  <= bs_kdco;
-                            gn_start <= 1'b1;
-                            state    <= S_GAIN;
+                            first        <= 1'b0;
+                            band_step_we <= 1'b1;
+                            cal_band     <= bs_band;
+                            cal_fine     <= bs_fine;
+                            cal_kdco     <= bs_kdco;
+                            gn_kdco      <= bs_kdco;
+                            gn_start     <= 1'b1;
+                            state        <= S_GAIN;
                         end
                     end
                 end

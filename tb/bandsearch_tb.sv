@@ -1,4 +1,4 @@
-// Unit bench of atc_bandsearch against a behavioural ring oscillator and divider.
+// Unit bench of atc_bandsearch against a behavioural ring oscillator and divider: PV, band, KDCO and band step.
 `timescale 1ps/1fs
 
 module bandsearch_tb;
@@ -57,6 +57,7 @@ module bandsearch_tb;
     logic       [5:0]  band_small, cb_search_small;
     logic       [6:0]  fine_small, ft_search_small;
     logic       [15:0] kdco_small;
+    logic       [6:0]  step_small;
 
     logic              busy_product, done_product, search_product;
     logic       [2:0]  error_product;
@@ -64,6 +65,7 @@ module bandsearch_tb;
     logic       [5:0]  band_product, cb_search_product;
     logic       [6:0]  fine_product, ft_search_product;
     logic       [15:0] kdco_product;
+    logic       [6:0]  step_product;
 
     int passed = 0;
     int failed = 0;
@@ -74,7 +76,7 @@ module bandsearch_tb;
         .clk_ref(clk_ref), .rst_n(rst_n), .div_clk(div_small), .start(start_small),
         .find_pv(find_pv), .nint(nint), .alpha(alpha), .pv_in(pv_in),
         .busy(busy_small), .done(done_small), .error(error_small), .pv(pv_small),
-        .band(band_small), .fine(fine_small), .kdco(kdco_small), .search(search_small),
+        .band(band_small), .fine(fine_small), .kdco(kdco_small), .band_step(step_small), .search(search_small),
         .cb_search(cb_search_small), .ft_search(ft_search_small), .pv_search(pv_search_small)
     );
 
@@ -82,7 +84,8 @@ module bandsearch_tb;
         .clk_ref(clk_ref), .rst_n(rst_n), .div_clk(div_product), .start(start_product),
         .find_pv(find_pv), .nint(nint), .alpha(alpha), .pv_in(pv_in),
         .busy(busy_product), .done(done_product), .error(error_product), .pv(pv_product),
-        .band(band_product), .fine(fine_product), .kdco(kdco_product), .search(search_product),
+        .band(band_product), .fine(fine_product), .kdco(kdco_product), .band_step(step_product),
+        .search(search_product),
         .cb_search(cb_search_product), .ft_search(ft_search_product), .pv_search(pv_search_product)
     );
 
@@ -250,12 +253,19 @@ module bandsearch_tb;
         return (dco_hz(pv, band, 16) - dco_hz(pv, band, 48)) / 32.0 / 1.0e3;
     endfunction
 
+    // fine codes a band at fine 16, against the band above (band 63 against 62)
+    function automatic real model_band_step(input int pv, input int band);
+        int other;
+        other = band == 63 ? 62 : band + 1;
+        return $abs(dco_hz(pv, band, 16) - dco_hz(pv, other, 16)) / 1.0e3 / model_kdco_khz(pv, band);
+    endfunction
+
     initial begin
         static real speeds [6] = '{0.645, 0.9, 1.0, 1.1, 1.2, 1.6};
         static int  alphas [5] = '{-128, -37, 0, 64, 127};
         bit  upper_limited_seen, lower_limited_seen, not_first_fit_seen, not_last_fit_seen;
         int  first_fit, last_fit, windows_before;
-        real target_hz, kdco_error, second;
+        real target_hz, kdco_error, second, span_counts;
         int  expected, window_cycles, pv_keep, seed;
 
         seed = 17;
@@ -329,6 +339,11 @@ module bandsearch_tb;
                 kdco_error = kdco_small - model_kdco_khz(pv_keep, band_small);
                 check($abs(kdco_error) < 2.5 * FREF * D_SEARCH / (2.0 ** K_SMALL * 32.0) / 1.0e3,
                       $sformatf("kdco %0d kHz against %.1f", kdco_small, model_kdco_khz(pv_keep, band_small)));
+                // one count either way in each of the three counts, against the 32 codes' span in counts
+                span_counts = model_kdco_khz(pv_keep, band_small) * 1.0e3 * 32.0 * 2.0 ** K_SMALL / (FREF * D_SEARCH);
+                check($abs(step_small - model_band_step(pv_keep, band_small))
+                      < (32.0 + 2.0 * model_band_step(pv_keep, band_small)) / span_counts + 1.0,
+                      $sformatf("band step %0d codes against %.2f", step_small, model_band_step(pv_keep, band_small)));
             end
         end
 
@@ -444,8 +459,8 @@ module bandsearch_tb;
         $display("product K = %0d, PV kept: band %0d, kdco %0d kHz, %0d cycles (%.3f ms)",
                  K_PRODUCT, band_product, kdco_product, cycles_taken, cycles_taken * REF_PERIOD * 1.0e-9);
         check(error_product == 0 && pv_product == best_pv(), "product, PV kept: no error");
-        check(cycles_taken > 10 * window_cycles && cycles_taken < 10 * (window_cycles + 40),
-              "product, PV kept: 10 windows");
+        check(cycles_taken > 11 * window_cycles && cycles_taken < 11 * (window_cycles + 40),
+              "product, PV kept: 11 windows, the band step's included");
 
         // PRODUCT WINDOW AT THREE SPREADS
         // A target per spread: 6.0 GHz at ss, 5.0625 GHz at tt, 4.0 GHz at ff.
@@ -459,16 +474,20 @@ module bandsearch_tb;
                 target_hz = (nints[c] + fracs[c] / 256.0) * FREF;
                 kdco_error = (kdco_product - model_kdco_khz(pv_product, band_product))
                              / model_kdco_khz(pv_product, band_product);
-                $display("product K = %0d at speed %.3f: PV %0d, band %0d, kdco %0d kHz (model %.1f, %+.2f %%), %0d cycles (%.3f ms)",
+                $display("product K = %0d at speed %.3f: PV %0d, band %0d, kdco %0d kHz (model %.1f, %+.2f %%), band step %0d (model %.2f), %0d cycles (%.3f ms)",
                          K_PRODUCT, speed, pv_product, band_product, kdco_product,
                          model_kdco_khz(pv_product, band_product), 100.0 * kdco_error,
+                         step_product, model_band_step(pv_product, band_product),
                          cycles_taken, cycles_taken * REF_PERIOD * 1.0e-9);
                 check(error_product == 0, "product: no error");
                 check(pv_product == best_pv(), "product: PV");
                 check(band_acceptable(pv_product, band_product, target_hz, K_PRODUCT), "product: nearest band");
                 check($abs(kdco_error) < 0.02, "product: kdco within 2 % of the model");
-                check(cycles_taken > 18 * window_cycles && cycles_taken < 18 * (window_cycles + 40),
-                      "product: 18 windows with PV");
+                check(cycles_taken > 19 * window_cycles && cycles_taken < 19 * (window_cycles + 40),
+                      "product: 19 windows with PV");
+                check($abs(step_product - model_band_step(pv_product, band_product)) <= 1.0,
+                      $sformatf("product: band step %0d codes against %.2f", step_product,
+                                model_band_step(pv_product, band_product)));
             end
         end
 

@@ -48,7 +48,7 @@ module hop_tb;
     logic               gn_start, gn_done, gn_error;
     logic        [15:0] gn_kdco;
     logic        [7:0]  gn_kp, gn_ki;
-    logic               lock, hold;
+    logic               lock, hold, band_step_we;
     logic        [5:0]  band, cb;
     logic        [6:0]  fine, fine_base, code;
     logic        [7:0]  kp, ki;
@@ -70,7 +70,7 @@ module hop_tb;
     // LOGIC UNDER TEST
     atc_regs regs (
         .clk_ref, .rst_n, .sel, .we, .addr, .wdata, .rdata, .n_nint, .n_alpha, .mode_hop, .qnc_en,
-        .active, .cal_mask, .band_step, .cmd, .cmd_entry, .cmd_valid, .cmd_take, .tbl_index,
+        .active, .cal_mask, .band_step, .band_step_we, .band_step_measured(band_step), .cmd, .cmd_entry, .cmd_valid, .cmd_take, .tbl_index,
         .tbl_valid, .tbl_settled, .tbl_nint, .tbl_alpha, .tbl_band, .tbl_fine, .tbl_kdco, .tbl_kp, .tbl_ki,
         .tbl_stamp, .wr_index, .tbl_clear, .tbl_we_n, .tbl_we_codes, .tbl_we_cal, .wr_nint,
         .wr_alpha, .wr_band, .wr_fine, .wr_kdco, .wr_kp, .wr_ki, .wr_stamp, .pv_we, .pv_value, .pv,
@@ -84,7 +84,7 @@ module hop_tb;
         .tbl_band, .tbl_fine, .tbl_kdco, .tbl_kp, .tbl_ki, .tbl_stamp, .wr_index, .tbl_clear,
         .tbl_we_n, .tbl_we_codes, .tbl_we_cal, .wr_nint, .wr_alpha, .wr_band, .wr_fine, .wr_kdco,
         .wr_kp, .wr_ki, .wr_stamp, .pv_we, .pv_value, .pv, .bs_start, .bs_find_pv, .bs_done,
-        .bs_error, .bs_pv, .bs_band, .bs_fine, .bs_kdco, .gn_start, .gn_kdco, .gn_done, .gn_error,
+        .bs_error, .bs_pv, .bs_band, .bs_fine, .bs_kdco, .bs_band_step(band_step), .band_step_we, .gn_start, .gn_kdco, .gn_done, .gn_error,
         .gn_kp, .gn_ki, .lock, .end_code(1'b0), .ref_lost(1'b0), .div_stopped(1'b0), .hold, .armed(), .clear_lost(),
         .band, .fine, .kp, .ki, .load, .recentre_enable, .reload_enable, .recentre, .clamp,
         .recentre_code, .integ_code, .band_now(cb), .fine_base, .nint, .alpha,

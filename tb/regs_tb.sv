@@ -29,6 +29,8 @@ module regs_tb;
     logic        [1:0]  pv_value, pv;
     logic        [3:0]  state, error_code;
     logic               lock, lost, refused, lost_clear;
+    logic               band_step_we = 0;
+    logic        [6:0]  band_step_measured = '0;
     logic        [2:0]  cause;
     logic        [2:0]  error_entry, entry_now;
     logic signed [23:0] drift;
@@ -87,6 +89,10 @@ module regs_tb;
         write(7'h03, 16'h00a5); check(cal_mask == 8'ha5, "mask at the port");
         write(7'h04, 16'd37); check(band_step == 37, "band step at the port");
         read(7'h04, value); check(value == 16'd37, "band step read back");
+        @(negedge clk_ref) band_step_we = 1; band_step_measured = 7'd55;
+        @(negedge clk_ref) band_step_we = 0;
+        read(7'h04, value); check(value == 16'd55 && band_step == 55, "calibration's band step written and read back");
+        write(7'h04, 16'd37); check(band_step == 37, "software may overwrite the measured band step");
         read(7'h0f, value); check(value == 0, "unused address reads zero");
 
         // PV: CALIBRATION ONLY

@@ -42,6 +42,8 @@ module seq_tb;
     logic        [5:0]  bs_band;
     logic        [6:0]  bs_fine;
     logic        [15:0] bs_kdco;
+    logic        [6:0]  bs_band_step;
+    logic               band_step_we;
     logic               gn_start, gn_done, gn_error;
     logic        [15:0] gn_kdco;
     logic        [7:0]  gn_kp, gn_ki;
@@ -65,7 +67,7 @@ module seq_tb;
 
     atc_regs regs (
         .clk_ref, .rst_n, .sel, .we, .addr, .wdata, .rdata, .n_nint, .n_alpha, .mode_hop, .qnc_en,
-        .active, .cal_mask, .band_step, .cmd, .cmd_entry, .cmd_valid, .cmd_take, .tbl_index,
+        .active, .cal_mask, .band_step, .band_step_we, .band_step_measured(bs_band_step), .cmd, .cmd_entry, .cmd_valid, .cmd_take, .tbl_index,
         .tbl_valid, .tbl_settled, .tbl_nint, .tbl_alpha, .tbl_band, .tbl_fine, .tbl_kdco, .tbl_kp, .tbl_ki,
         .tbl_stamp, .wr_index, .tbl_clear, .tbl_we_n, .tbl_we_codes, .tbl_we_cal, .wr_nint,
         .wr_alpha, .wr_band, .wr_fine, .wr_kdco, .wr_kp, .wr_ki, .wr_stamp, .pv_we, .pv_value, .pv,
@@ -79,7 +81,7 @@ module seq_tb;
         .tbl_band, .tbl_fine, .tbl_kdco, .tbl_kp, .tbl_ki, .tbl_stamp, .wr_index, .tbl_clear,
         .tbl_we_n, .tbl_we_codes, .tbl_we_cal, .wr_nint, .wr_alpha, .wr_band, .wr_fine, .wr_kdco,
         .wr_kp, .wr_ki, .wr_stamp, .pv_we, .pv_value, .pv, .bs_start, .bs_find_pv, .bs_done,
-        .bs_error, .bs_pv, .bs_band, .bs_fine, .bs_kdco, .gn_start, .gn_kdco, .gn_done, .gn_error,
+        .bs_error, .bs_pv, .bs_band, .bs_fine, .bs_kdco, .bs_band_step, .band_step_we, .gn_start, .gn_kdco, .gn_done, .gn_error,
         .gn_kp, .gn_ki, .lock, .end_code, .ref_lost, .div_stopped, .hold, .armed, .clear_lost,
         .band, .fine, .kp, .ki, .load, .recentre_enable, .reload_enable, .recentre, .clamp,
         .recentre_code, .integ_code, .band_now(band), .fine_base(fine), .nint, .alpha,
@@ -123,6 +125,7 @@ module seq_tb;
                 @(negedge clk_ref);
                 bs_done = 1; bs_error = next_error;
                 bs_band = 6'(tbl_nint + 10); bs_fine = 32; bs_kdco = 16'(1200 + 40 * tbl_nint); bs_pv = 2;
+                bs_band_step = 7'(40 + tbl_nint);
                 @(negedge clk_ref) bs_done = 0;
             end join_none
         end
@@ -190,7 +193,7 @@ module seq_tb;
         int hops;
 
         rst_n = 0; sel = 0; we = 0; addr = 0; wdata = 0;
-        bs_done = 0; bs_error = 0; bs_pv = 0; bs_band = 0; bs_fine = 0; bs_kdco = 0;
+        bs_done = 0; bs_error = 0; bs_pv = 0; bs_band = 0; bs_fine = 0; bs_kdco = 0; bs_band_step = 0;
         gn_done = 0; gn_error = 0; gn_kp = 0; gn_ki = 0;
         recentre = 0; recentre_code = 0; integ_code = 0;
         #10000 rst_n = 1;
@@ -218,6 +221,7 @@ module seq_tb;
         read(7'h05, value); check(value == 2, "PV written by calibration");
         read(word(0, 0), value); check(value == 16'h9400, "entry 0 calibrated");
         read(word(0, 2), value); check(value == 16'd2000, "entry 0 KDCO");
+        read(7'h04, value); check(value == 16'd60 && band_step == 60, "BANDSTEP takes the band step the search measured");
         if (!fdc_on) @(posedge div_clk) #1;
         check(!pre && fdc_on, "FDC on at the first divider edge");
         check(state == 4'd9, "loop running");
