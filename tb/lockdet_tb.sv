@@ -111,8 +111,10 @@ module lockdet_tb;
         period(-5000, 1, 1, 0);
         period(0, 1, 1, 0);
         check(!lost && !lock && cause == 0, "acquisition does not report loss");
-        repeat (13 + SMALL_CYCLES) period(0);
-        check(lock && !lost, "lock after acquisition, from the next window");
+        repeat (SMALL_CYCLES - 1) period(0);
+        check(!lock, "an end code empties the window count");
+        period(0);
+        check(lock && !lost, "lock LOCK_CYCLES after the last end code");
 
         // LOCK HOLDS INSIDE THE LOSS BOUND
         repeat (5) period(LOSS_BOUND);
@@ -143,13 +145,13 @@ module lockdet_tb;
         period(0, 1);
         check(!lock && lost && cause == 1, "end code twice running");
 
-        // an end code in the last period before lock counts towards the pair
+        // an end code in the last period before lock holds it off
         restart();
         repeat (SMALL_CYCLES - 1) period(0);
         period(0, 1);
-        check(lock, "lock with an end code in the period");
-        period(0, 1);
-        check(lost && cause == 1, "pair straddling the lock edge");
+        check(!lock, "no lock with an end code in the last period");
+        repeat (SMALL_CYCLES) period(0);
+        check(lock && !lost, "lock a whole count after it");
 
         // CAUSE 3: FINE AT A RAIL WITH NO BAND LEFT
         lock_up();

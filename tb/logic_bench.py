@@ -104,6 +104,7 @@ class Plant:
         self.searching = False
         self.search_codes = None
         self.disturbance = None
+        self.reference_gap = None   # (first missing reference edge, first edge back), s
         self.on_load = None    # called at the edge where the filter takes hop presets
         self.twin_log = None   # atc_filter's ports each period, for the model's twin
         self.command_pending = False  # from a HOP or STOP command to its load or the loop opening
@@ -172,6 +173,9 @@ class Plant:
     def code_event(self):
         dut = self.dut
         t_ref = self.next_reference
+        if self.reference_gap is not None and self.reference_gap[0] - 1e-13 <= t_ref < self.reference_gap[1] - 1e-13:
+            self.next_reference = self.reference_gap[1]
+            return
         self.next_reference += plant_model.T_REF
         self.period += 1
         if self.disturbance is not None:
@@ -225,6 +229,10 @@ class Plant:
 
     def on_ld(self):
         dut = self.dut
+        # the reference watchdog holds the divider between reference edges
+        if int(dut.div_rst_n.value) == 0:
+            self.hold_divider()
+            return
         tail = int(dut.tail.value)
         dut.div_ld.value = 1
         self.edge_phase = self.ld_phase + tail
@@ -311,7 +319,8 @@ def filter_ports(dut):
             "band_preset": int(ctrl.filter.band_preset.value), "band_step": int(ctrl.band_step.value),
             "code": int(ctrl.code.value), "band": int(ctrl.cb.value), "lock": int(ctrl.lock.value),
             "recentred": int(ctrl.recentre.value), "clamp": int(ctrl.clamp.value),
-            "settled": int(ctrl.seq.settled.value)}
+            "settled": int(ctrl.seq.settled.value), "end_code": int(ctrl.end_code.value),
+            "hold": int(ctrl.hold.value)}
 
 
 def twin_replay(rows):
@@ -331,11 +340,13 @@ def twin_replay(rows):
         twin.recentre_enable, twin.band_step = bool(previous["enable"]), previous["band_step"]
         twin.reload_enable = bool(previous["reload"])
         opened = previous["run"] and previous["released"] and not row["released"]
-        twin.step(row["y"], row["e_hat"], row["alpha"], bool(row["run"] or opened), load=bool(previous["load"]))
+        twin.step(row["y"], row["e_hat"], row["alpha"], bool(row["run"] or opened), load=bool(previous["load"]),
+                  end_code=bool(row["end_code"]), hold=bool(previous["hold"]))
         codes += twin.code != row["code"] or twin.band != row["band"]
         if previous["load"] or not (row["run"] or opened):
             gate.preset(settled=bool(row["settled"]))
-        enable = gate.step(bool(row["lock"]), bool(row["recentred"]), bool(row["clamp"]))
+        enable = gate.step(bool(row["lock"]), bool(row["recentred"]), bool(row["clamp"]),
+                           bool(row["end_code"] and (row["run"] or opened)))
         gates += enable != (bool(row["enable"]), bool(row["reload"])) and not previous["pending"]
     return codes, gates
 
@@ -857,3 +868,312 @@ async def hop_preset_allowance(dut):
     case.figure(f"twin_code_differs {codes_differ} twin_gate_differs {gates_differ} over {len(plant.twin_log)} periods")
     case.close()
     await stop(plant)
+
+
+# REFERENCE LOSS, A STOPPED OSCILLATOR, THE RESTART WINDOW, TIME TO LOCK AND EVERY ERROR CODE
+
+ACQUIRE_CYCLES = 2048      # rtl/atc_seq.sv: no lock this long is error code 10, loop left closed
+RELOCK_PERIODS = 256       # reference's return to lock again; the model's worst is 82 (bench/model.py)
+LOCK_PERIODS_LIMIT = 512   # FDC-on to lock after calibration; the model's slowest cold start is 130
+LOSS_DIV_EDGES = 7         # divider edges from the last reference edge to LOCK low: 4 and the synchroniser
+LOSS_REF_EDGES = 8         # reference edges from a stopped oscillator to LOCK low: 4, synchroniser, report
+GAPS = (12, 40, 400)       # reference periods missing
+RETURNS = 8                # return phases a gap, spread over a reference period
+THERM_Y0 = (1 << 10) - 1   # ten comparators above their taps: y = 0, e_hat = 0
+S_RERUN = 14
+
+
+def status_fields(status):
+    """(state, lock, lost, cause) from STATUS; cause's third bit is bit 9."""
+    return status & 0xF, (status >> 4) & 1, (status >> 5) & 1, ((status >> 6) & 3) | ((status >> 9) & 1) << 2
+
+
+def periods_to_lock(plant, t_from):
+    """Reference periods from t_from to the first period with LOCK high, None if none."""
+    for index, (when, locked) in enumerate((w, l) for w, l in zip(plant.ref_t, plant.ref_lock) if w >= t_from):
+        if locked:
+            return index
+    return None
+
+
+async def stop_reference(dut, plant, gap, fraction):
+    """The reference stops after a falling edge for `gap` periods and returns `fraction` of a
+    period late. Returns (first missing edge, first edge back, divider edges from the first
+    missing edge to LOCK low, or None if LOCK stayed high until the return)."""
+    await FallingEdge(dut.clk_ref)
+    t_missing = plant.now() + plant_model.T_REF / 2
+    t_back = t_missing + (gap + fraction) * plant_model.T_REF
+    plant.reference_gap = (t_missing, t_back)
+    dut.ref_on.value = 0
+    t_low = None
+    while plant.now() < t_back - plant_model.T_REF:
+        await Timer(250, unit="ps")
+        if t_low is None and int(dut.lock.value) == 0:
+            t_low = plant.now()
+    await plant.until(t_back - plant_model.T_REF / 2)
+    dut.ref_on.value = 1
+    edges = None if t_low is None else sum(1 for p in plant.div_periods if t_missing < p[0] <= t_low)
+    return t_missing, t_back, edges
+
+
+@cocotb.test()
+async def reference_lost_in_lock(dut):
+    """The reference stops in lock at 4.0 and 6.0 GHz for 12, 40 and 400 periods and returns at
+    eight phases: loss with its own cause, no rail, no band step, lock again from the kept codes."""
+    for n in (16.0, 24.0):
+        case = Case(f"reference_lost_{n * 0.25:.1f}ghz")
+        timing = Case(f"time_to_lock_{n * 0.25:.1f}ghz")
+        bus, plant = await start(dut)
+        word, _, _ = n_word(n)
+        await bus.write(N_REG, word)
+        await bus.write(CMD, C_CAL)
+        reached = await bus.wait_state((S_RUN, S_LOCK, S_ERROR), CAL_PERIODS, poll=256)
+        t_run = plant.ref_t[-1]
+        if reached == S_RUN:
+            reached = await bus.wait_state((S_LOCK, S_ERROR), LOCK_PERIODS)
+        case.check(reached == S_LOCK, f"lock after calibration (state {reached})")
+        to_lock = periods_to_lock(plant, t_run)
+        timing.check(to_lock is not None and to_lock < LOCK_PERIODS_LIMIT < ACQUIRE_CYCLES,
+                     f"FDC on to lock {to_lock} periods, limit {LOCK_PERIODS_LIMIT}, time-out {ACQUIRE_CYCLES}")
+        timing.figure(f"lock_periods {to_lock} (limit {LOCK_PERIODS_LIMIT}, time-out {ACQUIRE_CYCLES})")
+        timing.close()
+        await settle_lock(bus, 128)
+        entry = await bus.entry(0)
+        worst_relock, worst_edges, rails, steps, causes = 0, 0, 0, 0, set()
+        for gap in GAPS:
+            for turn in range(RETURNS):
+                band_before = int(dut.cb.value)
+                first = len(plant.ref_t)
+                t_missing, t_back, edges = await stop_reference(dut, plant, gap, (turn + 0.37) / RETURNS)
+                label = f"gap {gap} return {turn}"
+                case.check(edges is not None and edges <= LOSS_DIV_EDGES,
+                           f"{label}: LOCK low {edges} divider edges after the reference stopped (limit {LOSS_DIV_EDGES})")
+                # the sequencer sees the report on the second reference edge back
+                restarted = await bus.wait_state(S_RERUN, 16, poll=1)
+                case.check(restarted == S_RERUN, f"{label}: the FDC restarts (state {restarted})")
+                reached = await bus.wait_state(S_LOCK, 2 * RELOCK_PERIODS)
+                status = await bus.read(STATUS)
+                state, _, lost, cause = status_fields(status)
+                relock = periods_to_lock(plant, t_back)
+                codes, bands = plant.ref_code[first:], plant.ref_band[first:]
+                rails += sum(1 for code in codes if code in (0, plant_model.FINE_UNITS))
+                steps += sum(1 for a, b in zip(bands, bands[1:]) if a != b) + (bands[0] != band_before)
+                causes.add(cause)
+                case.check(reached == S_LOCK and relock is not None and relock <= RELOCK_PERIODS,
+                           f"{label}: lock again {relock} periods after the return (limit {RELOCK_PERIODS})")
+                case.check(lost and cause == 4, f"{label}: lost with cause 4 ({status:#06x})")
+                await bus.write(STATUS, 0x20)
+                case.check(not status_fields(await bus.read(STATUS))[2], f"{label}: writing STATUS bit 5 clears lost")
+                worst_relock = max(worst_relock, relock or RELOCK_PERIODS + 1)
+                worst_edges = max(worst_edges, edges if edges is not None else LOSS_DIV_EDGES + 1)
+                await settle_lock(bus, 64)
+        plant.reference_gap = None
+        await settle_lock(bus, 128)
+        error = plant.error_ppm(n)
+        case.check(rails == 0, f"fine code at a rail in {rails} periods")
+        case.check(steps == 0, f"{steps} band steps")
+        case.check(await bus.entry(0) == entry, "table entry unchanged: no calibration, no write-back of other codes")
+        case.check(abs(error) < LOCK_LIMIT_PPM, f"frequency error {error:.1f} ppm after the last return")
+        case.figure(f"returns {len(GAPS) * RETURNS} worst_lock_low_div_edges {worst_edges} (limit {LOSS_DIV_EDGES}) "
+                    f"worst_relock_periods {worst_relock} (limit {RELOCK_PERIODS}) causes {sorted(causes)} "
+                    f"rail_periods {rails} band_steps {steps} error_ppm {error:.1f}")
+        case.close()
+        await stop(plant)
+
+
+@cocotb.test()
+async def oscillator_stopped_in_lock(dut):
+    """The oscillator stops in lock at N = 20.0 with the ADC latched at y = 0, then runs again."""
+    case = Case("oscillator_stopped")
+    n = 20.0
+    bus, plant = await start(dut)
+    await calibrate_and_lock(bus, n, case)
+    await settle_lock(bus, 128)
+    band_before = int(dut.cb.value)
+    plant.dco.dead = True
+    await FallingEdge(dut.clk_ref)
+    dut.therm.value = THERM_Y0
+    low_after = None
+    for period in range(64):
+        await FallingEdge(dut.clk_ref)
+        if low_after is None and int(dut.lock.value) == 0:
+            low_after = period + 1
+    status = await bus.read(STATUS)
+    _, _, lost, cause = status_fields(status)
+    states = set()
+    bands = set()
+    for _ in range(200):
+        await FallingEdge(dut.clk_ref)
+        states.add(int(dut.ctrl.state.value))
+        bands.add(int(dut.cb.value))
+    case.check(low_after is not None and low_after <= LOSS_REF_EDGES,
+               f"LOCK low {low_after} reference edges after the oscillator stopped (limit {LOSS_REF_EDGES})")
+    case.check(lost and cause == 5, f"lost with cause 5 ({status:#06x})")
+    case.check(bands == {band_before}, f"no band walk while stopped (bands {sorted(bands)})")
+    case.check(S_RERUN in states and S_LOCK not in states, f"the FDC restarts and no lock while stopped (states {sorted(states)})")
+    t_alive = plant.now()
+    plant.dco.dead = False
+    reached = await bus.wait_state(S_LOCK, 4 * RELOCK_PERIODS)
+    relock = periods_to_lock(plant, t_alive)
+    case.check(reached == S_LOCK and relock is not None and relock <= 2 * RELOCK_PERIODS,
+               f"lock again {relock} periods after the oscillator runs again (limit {2 * RELOCK_PERIODS})")
+    await settle_lock(bus, 128)
+    error = plant.error_ppm(n)
+    case.check(abs(error) < LOCK_LIMIT_PPM, f"frequency error {error:.1f} ppm")
+    case.figure(f"lock_low_ref_edges {low_after} (limit {LOSS_REF_EDGES}) cause {cause} bands {sorted(bands)} "
+                f"relock_periods {relock} (limit {2 * RELOCK_PERIODS}) error_ppm {error:.1f}")
+    case.close()
+    await stop(plant)
+
+
+@cocotb.test()
+async def hop_beyond_the_rail(dut):
+    """Hops 4.4 -> 4.0 GHz whose room to the rail is 0.9 of the preset error, either side:
+    the restart one band over counts only periods inside the ADC's window."""
+    case = Case("hop_room_0.9_of_error")
+    points = (17.6, 16.0)
+    bus, plant = await start(dut)
+    reached = await calibrate_table(bus, points, 2 * CAL_PERIODS)
+    case.check(reached == S_LOCK, f"lock at 4.4 GHz after calibration (state {reached})")
+    await settle_lock(bus, 128)
+    _, nint_from, alpha_from = n_word(points[0])
+    for entry, n in ((1, points[1]), (0, points[0])):
+        plant.command_pending = True
+        await bus.write(CMD, C_HOP | entry << 4)
+        reached = await wait_lock(bus, 2048)
+        case.check(reached == S_LOCK, f"settling hop to {n * 0.25:.1f} GHz locks (state {reached})")
+        await settle_lock(bus, 128)
+    words = await bus.entry(1)
+    fine, kdco_hz = words[1] & 0x7F, words[2] * 1e3
+    for side in (1, -1):
+        # a faster oscillator needs a higher code, so its room is to code 64
+        room = plant_model.FINE_UNITS - fine if side > 0 else fine
+        error = side * room / 0.9 * kdco_hz
+
+        def shift(plant, scale=1 + error / (points[1] * plant_model.F_REF)):
+            plant.dco.speed *= scale
+        plant.on_load = shift
+        label = f"room {room} codes, preset {error / 1e6:+.1f} MHz"
+        band_from = int(dut.cb.value)
+        settle, preset, locked, _, _ = await hop(bus, plant, 1, points[1], case, nint_from, alpha_from, label)
+        plant.on_load = None
+        band_to = int(dut.cb.value)
+        case.check(preset is not None and abs(preset - error) < 5e6, f"{label}: preset error {preset}")
+        case.check(settle is not None and settle <= HOP_SETTLE_S, f"{label}: settles within 1 us ({settle})")
+        case.figure(f"{label} settle_us {'never' if settle is None else f'{settle * 1e6:.3f}'} (limit 1) "
+                    f"locked {int(locked)} bands {band_from}->{band_to}")
+        plant.dco.speed = 1.0
+        plant.command_pending = True
+        await bus.write(CMD, C_STOP)
+        await bus.wait_state(S_IDLE, 256)
+        await bus.write(CMD, C_RUN)
+        reached = await wait_lock(bus, 4096)
+        case.check(reached == S_LOCK, f"back at 4.4 GHz (state {reached})")
+        await settle_lock(bus, 128)
+    case.close()
+    await stop(plant)
+
+
+async def write_entry(bus, plant, index, n, band_shift=0, fine=None, gains=None, valid=True):
+    """A table entry as calibration would leave it, from the plant's own oscillator."""
+    word, _, _ = n_word(n)
+    pv = plant.dco.expected_pv()
+    band = plant.dco.expected_band(pv, n * plant_model.F_REF) + band_shift
+    fine = int(round(plant.dco.fine_for(pv, band, n * plant_model.F_REF))) if fine is None else fine
+    kdco_khz = int(round(plant.dco.kdco(pv, band) / 1e3))
+    kp, ki = logic.normalised_gains(kdco_khz) if gains is None else gains
+    await bus.write(TABLE + 8 * index, (0xC000 if valid else 0) | word)
+    await bus.write(TABLE + 8 * index + 1, (band << 8) | fine)
+    await bus.write(TABLE + 8 * index + 2, kdco_khz)
+    await bus.write(TABLE + 8 * index + 3, (kp << 8) | ki)
+    await bus.write(MODE, 0x2 | index << 4)
+    return band, fine
+
+
+@cocotb.test()
+async def acquisition_time_out(dut):
+    """An oscillator 2 % fast with re-centring off never locks: code 10, the loop stays closed."""
+    case = Case("acquisition_never_settles")
+    n = 20.0
+    bus, plant = await start(dut)
+    await bus.write(BANDSTEP, 0)
+    await write_entry(bus, plant, 0, n)
+    plant.dco.speed = 1.02
+    await bus.write(CMD, C_RUN)
+    reached = await bus.wait_state(S_RUN, 64, poll=4)
+    t_run = plant.now()
+    error = 0
+    closed = True
+    for _ in range((ACQUIRE_CYCLES + 256) // 64):
+        await Timer(64 * T_REF_PS, unit="ps")
+        error = (await bus.read(ERROR)) & 0xF
+        closed &= int(dut.div_rst_n.value) == 1 and int(dut.fdc_on.value) == 1 and int(dut.pre.value) == 0
+        if error:
+            break
+    waited = (plant.now() - t_run) / plant_model.T_REF
+    status = await bus.read(STATUS)
+    state, locked, _, _ = status_fields(status)
+    case.check(reached == S_RUN, f"loop closed (state {reached})")
+    case.check(error == 10, f"error code {error}, expected 10")
+    case.check(ACQUIRE_CYCLES <= waited <= ACQUIRE_CYCLES + 96,
+               f"time-out after {waited:.0f} periods, expected {ACQUIRE_CYCLES} (+96 for the polling)")
+    case.check(closed and state == S_RUN and not locked, f"loop left closed, no lock ({status:#06x})")
+    case.figure(f"error_code {error} after {waited:.0f} periods (time-out {ACQUIRE_CYCLES}) status {status:#06x}")
+    case.close()
+    await stop(plant)
+
+
+async def expect_error(dut, bus, plant, case, expected, periods):
+    reached, locks = None, 0
+    for _ in range(max(periods // 256, 1)):
+        reached = await bus.state()
+        locks += int(dut.lock.value)
+        if reached == S_ERROR:
+            break
+        await Timer(256 * T_REF_PS, unit="ps")
+    error = await bus.read(ERROR)
+    status = await bus.read(STATUS)
+    case.check(reached == S_ERROR, f"error state (state {reached})")
+    case.check(error & 0xF == expected, f"error code {error & 0xF}, expected {expected}")
+    case.check(not status & 0x10 and locks == 0, "lock never asserted")
+    await held_open(dut, 64, case, "after the error")
+    case.figure(f"error_code {error & 0xF} status {status:#06x}")
+
+
+@cocotb.test()
+async def error_codes(dut):
+    """Codes 4, 6, 7, 8 and 9: a reversed fine bank, a fine bank too wide for the gains, an entry
+    never calibrated, a preset beyond band 63 and a zero gain word."""
+    def reversed_bank(dco):
+        dco.period_fast, dco.period_slow = dco.period_slow.copy(), dco.period_fast.copy()
+
+    def wide_bank(dco, factor=40.0):
+        middle = (dco.period_fast + dco.period_slow) / 2
+        dco.period_fast, dco.period_slow = middle - factor * (middle - dco.period_fast), \
+            middle + factor * (dco.period_slow - middle)
+
+    for name, expected, plant_change in (("reversed_fine_bank", 4, reversed_bank), ("fine_bank_40x", 6, wide_bank)):
+        case = Case(f"error_{expected}_{name}")
+        bus, plant = await start(dut)
+        plant_change(plant.dco)
+        word, _, _ = n_word(20.0)
+        await bus.write(N_REG, word)
+        await bus.write(CMD, C_CAL)
+        await expect_error(dut, bus, plant, case, expected, CAL_PERIODS)
+        case.close()
+        await stop(plant)
+
+    for name, expected in (("entry_not_calibrated", 7), ("preset_beyond_band_63", 8), ("zero_gain_word", 9)):
+        case = Case(f"error_{expected}_{name}")
+        bus, plant = await start(dut)
+        if expected == 7:
+            await write_entry(bus, plant, 3, 20.0, valid=False)
+        elif expected == 8:
+            await write_entry(bus, plant, 0, 20.0)
+            await bus.write(TABLE + 1, (63 << 8) | 62)
+        else:
+            await write_entry(bus, plant, 0, 20.0, gains=(0, 0))
+        await bus.write(CMD, C_RUN)
+        await expect_error(dut, bus, plant, case, expected, 512)
+        case.close()
+        await stop(plant)

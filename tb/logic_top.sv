@@ -30,7 +30,14 @@ module logic_top;
     logic search_clk = 1'b0;
     real  search_half = 0.0;  // ps, set by the plant at every code change
 
-    always #(REF_HALF) clk_ref = ~clk_ref;
+    // The bench stops the reference with ref_on low after a falling edge; it rises again
+    // half a period after ref_on does.
+    logic ref_on = 1'b1;
+
+    always begin
+        #(REF_HALF) clk_ref = ref_on ? ~clk_ref : 1'b0;
+        if (!ref_on) wait (ref_on);
+    end
 
     always begin
         if (search_on && search_half > 0.0)

@@ -261,3 +261,13 @@ def test_stop_and_load_clear_the_error():
     twin.step(0, 0, 0)
     twin.step(0, 0, 0, run=False)
     assert twin.shape_error == 0 and twin.code == 32
+
+
+def test_an_end_code_while_acquiring_empties_the_window_count():
+    detector = logic.LockDetector()
+    for _ in range(logic.LOCK_CYCLES - 1):
+        detector.step(True, 0)
+    assert not detector.step(True, 0, end_code=True)
+    for _ in range(logic.LOCK_CYCLES - 1):
+        assert not detector.step(True, 0)
+    assert detector.step(True, 0)
