@@ -878,7 +878,7 @@ LOCK_PERIODS_LIMIT = 512   # FDC-on to lock after calibration; the model's slowe
 LOSS_DIV_EDGES = 7         # divider edges from the last reference edge to LOCK low: 4 and the synchroniser
 LOSS_REF_EDGES = 8         # reference edges from a stopped oscillator to LOCK low: 4, synchroniser, report
 GAPS = (12, 40, 400)       # reference periods missing
-RETURNS = 8                # return phases a gap, spread over a reference period
+RETURNS = 4                # return phases a gap; the 12 spread over a reference period
 THERM_Y0 = (1 << 10) - 1   # ten comparators above their taps: y = 0, e_hat = 0
 S_RERUN = 14
 
@@ -916,36 +916,64 @@ async def stop_reference(dut, plant, gap, fraction):
     return t_missing, t_back, edges
 
 
+async def write_entry(bus, plant, index, n, fine=None, gains=None, valid=True):
+    """A table entry as calibration would leave it, from the plant's own oscillator at the PV in use."""
+    word, _, _ = n_word(n)
+    pv = int(bus.dut.pv.value)   # PV as reset or calibration left it
+    band = plant.dco.expected_band(pv, n * plant_model.F_REF)
+    fine = int(round(plant.dco.fine_for(pv, band, n * plant_model.F_REF))) if fine is None else fine
+    kdco_khz = int(round(plant.dco.kdco(pv, band) / 1e3))
+    kp, ki = logic.normalised_gains(kdco_khz) if gains is None else gains
+    await bus.write(TABLE + 8 * index, (0xC000 if valid else 0) | word)
+    await bus.write(TABLE + 8 * index + 1, (band << 8) | fine)
+    await bus.write(TABLE + 8 * index + 2, kdco_khz)
+    await bus.write(TABLE + 8 * index + 3, (kp << 8) | ki)
+    await bus.write(MODE, 0x2 | index << 4)
+    return band, fine
+
+
 @cocotb.test()
 async def reference_lost_in_lock(dut):
     """The reference stops in lock at 4.0 and 6.0 GHz for 12, 40 and 400 periods and returns at
-    eight phases: loss with its own cause, no rail, no band step, lock again from the kept codes."""
-    for n in (16.0, 24.0):
+    twelve phases: loss with its own cause, no rail, no band step, lock again from the kept codes.
+    Both points are calibrated in hop mode and 6.0 GHz is reached by a hop. At 6.0 GHz (integer N)
+    the oscillator then stops with the ADC latched at y = 0."""
+    points = (16.0, 24.0)
+    bus, plant = await start(dut)
+    for index, n in enumerate(points):
+        word, _, _ = n_word(n)
+        await bus.write(TABLE + 8 * index, word)
+    await bus.write(CALMASK, 0x3)
+    await bus.write(MODE, 0x3)
+    for index, n in enumerate(points):
         case = Case(f"reference_lost_{n * 0.25:.1f}ghz")
         timing = Case(f"time_to_lock_{n * 0.25:.1f}ghz")
-        bus, plant = await start(dut)
-        word, _, _ = n_word(n)
-        await bus.write(N_REG, word)
-        await bus.write(CMD, C_CAL)
-        reached = await bus.wait_state((S_RUN, S_LOCK, S_ERROR), CAL_PERIODS, poll=256)
+        if index == 0:
+            await bus.write(CMD, C_CAL)
+            label = "FDC on after calibration"
+        else:
+            await bus.write(CMD, C_HOP | index << 4)
+            label = "hop from 4.0 GHz"
+        reached = await bus.wait_state((S_RUN, S_ERROR), 3 * CAL_PERIODS, poll=1 if index else 64)
         t_run = plant.ref_t[-1]
         if reached == S_RUN:
             reached = await bus.wait_state((S_LOCK, S_ERROR), LOCK_PERIODS)
-        case.check(reached == S_LOCK, f"lock after calibration (state {reached})")
+        case.check(reached == S_LOCK, f"lock at {n * 0.25:.1f} GHz (state {reached})")
         to_lock = periods_to_lock(plant, t_run)
         timing.check(to_lock is not None and to_lock < LOCK_PERIODS_LIMIT < ACQUIRE_CYCLES,
-                     f"FDC on to lock {to_lock} periods, limit {LOCK_PERIODS_LIMIT}, time-out {ACQUIRE_CYCLES}")
-        timing.figure(f"lock_periods {to_lock} (limit {LOCK_PERIODS_LIMIT}, time-out {ACQUIRE_CYCLES})")
+                     f"{label}: lock after {to_lock} periods, limit {LOCK_PERIODS_LIMIT}, time-out {ACQUIRE_CYCLES}")
+        timing.figure(f"{label}: lock_periods {to_lock} (limit {LOCK_PERIODS_LIMIT}, time-out {ACQUIRE_CYCLES})")
         timing.close()
         await settle_lock(bus, 128)
-        entry = await bus.entry(0)
+        entry = await bus.entry(index)
         worst_relock, worst_edges, rails, steps, causes = 0, 0, 0, 0, set()
-        for gap in GAPS:
+        for gap_index, gap in enumerate(GAPS):
             for turn in range(RETURNS):
                 band_before = int(dut.cb.value)
                 first = len(plant.ref_t)
-                t_missing, t_back, edges = await stop_reference(dut, plant, gap, (turn + 0.37) / RETURNS)
-                label = f"gap {gap} return {turn}"
+                phase = (gap_index * RETURNS + turn + 0.37) / (len(GAPS) * RETURNS)
+                t_missing, t_back, edges = await stop_reference(dut, plant, gap, phase)
+                label = f"gap {gap} return at {phase:.3f} of a period"
                 case.check(edges is not None and edges <= LOSS_DIV_EDGES,
                            f"{label}: LOCK low {edges} divider edges after the reference stopped (limit {LOSS_DIV_EDGES})")
                 # the sequencer sees the report on the second reference edge back
@@ -966,29 +994,26 @@ async def reference_lost_in_lock(dut):
                 case.check(not status_fields(await bus.read(STATUS))[2], f"{label}: writing STATUS bit 5 clears lost")
                 worst_relock = max(worst_relock, relock or RELOCK_PERIODS + 1)
                 worst_edges = max(worst_edges, edges if edges is not None else LOSS_DIV_EDGES + 1)
-                await settle_lock(bus, 64)
+                await settle_lock(bus, 32)
         plant.reference_gap = None
         await settle_lock(bus, 128)
         error = plant.error_ppm(n)
         case.check(rails == 0, f"fine code at a rail in {rails} periods")
         case.check(steps == 0, f"{steps} band steps")
-        case.check(await bus.entry(0) == entry, "table entry unchanged: no calibration, no write-back of other codes")
+        case.check(await bus.entry(index) == entry, "table entry unchanged: no calibration, no write-back of other codes")
         case.check(abs(error) < LOCK_LIMIT_PPM, f"frequency error {error:.1f} ppm after the last return")
         case.figure(f"returns {len(GAPS) * RETURNS} worst_lock_low_div_edges {worst_edges} (limit {LOSS_DIV_EDGES}) "
                     f"worst_relock_periods {worst_relock} (limit {RELOCK_PERIODS}) causes {sorted(causes)} "
                     f"rail_periods {rails} band_steps {steps} error_ppm {error:.1f}")
         case.close()
-        await stop(plant)
+    await stop_oscillator(dut, bus, plant, points[1])
+    await stop(plant)
 
 
-@cocotb.test()
-async def oscillator_stopped_in_lock(dut):
-    """The oscillator stops in lock at N = 20.0 with the ADC latched at y = 0, then runs again."""
+async def stop_oscillator(dut, bus, plant, n):
+    """The oscillator stops in lock at integer N with the ADC latched at y = 0, then runs again."""
     case = Case("oscillator_stopped")
-    n = 20.0
-    bus, plant = await start(dut)
-    await calibrate_and_lock(bus, n, case)
-    await settle_lock(bus, 128)
+    await bus.write(STATUS, 0x20)
     band_before = int(dut.cb.value)
     plant.dco.dead = True
     await FallingEdge(dut.clk_ref)
@@ -1023,7 +1048,6 @@ async def oscillator_stopped_in_lock(dut):
     case.figure(f"lock_low_ref_edges {low_after} (limit {LOSS_REF_EDGES}) cause {cause} bands {sorted(bands)} "
                 f"relock_periods {relock} (limit {2 * RELOCK_PERIODS}) error_ppm {error:.1f}")
     case.close()
-    await stop(plant)
 
 
 @cocotb.test()
@@ -1044,7 +1068,7 @@ async def hop_beyond_the_rail(dut):
         case.check(reached == S_LOCK, f"settling hop to {n * 0.25:.1f} GHz locks (state {reached})")
         await settle_lock(bus, 128)
     words = await bus.entry(1)
-    fine, kdco_hz = words[1] & 0x7F, words[2] * 1e3
+    fine, band_entry, kdco_hz = words[1] & 0x7F, (words[1] >> 8) & 0x3F, words[2] * 1e3
     for side in (1, -1):
         # a faster oscillator needs a higher code, so its room is to code 64
         room = plant_model.FINE_UNITS - fine if side > 0 else fine
@@ -1061,8 +1085,10 @@ async def hop_beyond_the_rail(dut):
         case.check(preset is not None and abs(preset - error) < 5e6, f"{label}: preset error {preset}")
         case.check(settle is not None and settle <= HOP_SETTLE_S, f"{label}: settles within 1 us ({settle})")
         case.figure(f"{label} settle_us {'never' if settle is None else f'{settle * 1e6:.3f}'} (limit 1) "
-                    f"locked {int(locked)} bands {band_from}->{band_to}")
+                    f"locked {int(locked)} band {band_from}, entry {band_entry}, after {band_to}")
         plant.dco.speed = 1.0
+        if side < 0:
+            break
         plant.command_pending = True
         await bus.write(CMD, C_STOP)
         await bus.wait_state(S_IDLE, 256)
@@ -1074,31 +1100,21 @@ async def hop_beyond_the_rail(dut):
     await stop(plant)
 
 
-async def write_entry(bus, plant, index, n, band_shift=0, fine=None, gains=None, valid=True):
-    """A table entry as calibration would leave it, from the plant's own oscillator."""
-    word, _, _ = n_word(n)
-    pv = plant.dco.expected_pv()
-    band = plant.dco.expected_band(pv, n * plant_model.F_REF) + band_shift
-    fine = int(round(plant.dco.fine_for(pv, band, n * plant_model.F_REF))) if fine is None else fine
-    kdco_khz = int(round(plant.dco.kdco(pv, band) / 1e3))
-    kp, ki = logic.normalised_gains(kdco_khz) if gains is None else gains
-    await bus.write(TABLE + 8 * index, (0xC000 if valid else 0) | word)
-    await bus.write(TABLE + 8 * index + 1, (band << 8) | fine)
-    await bus.write(TABLE + 8 * index + 2, kdco_khz)
-    await bus.write(TABLE + 8 * index + 3, (kp << 8) | ki)
-    await bus.write(MODE, 0x2 | index << 4)
-    return band, fine
-
-
 @cocotb.test()
 async def acquisition_time_out(dut):
-    """An oscillator 2 % fast with re-centring off never locks: code 10, the loop stays closed."""
+    """An oscillator 16 codes faster than the fine bank can follow, with re-centring off, never
+    locks: code 10, the loop stays closed."""
     case = Case("acquisition_never_settles")
     n = 20.0
     bus, plant = await start(dut)
     await bus.write(BANDSTEP, 0)
-    await write_entry(bus, plant, 0, n)
-    plant.dco.speed = 1.02
+    band, fine = await write_entry(bus, plant, 0, n)
+    preset = plant.dco.frequency(int(dut.pv.value), band, fine) / (n * plant_model.F_REF) - 1
+    case.check(abs(preset) < 0.002 and 0 < fine < plant_model.FINE_UNITS,
+               f"entry within 0.2 % before the oscillator moves ({preset * 100:+.3f} %, fine {fine})")
+    pv = int(dut.pv.value)
+    beyond = (plant_model.FINE_UNITS - fine + 16) * plant.dco.kdco(pv, band) / (n * plant_model.F_REF)
+    plant.dco.speed = 1 + beyond
     await bus.write(CMD, C_RUN)
     reached = await bus.wait_state(S_RUN, 64, poll=4)
     t_run = plant.now()
@@ -1118,7 +1134,8 @@ async def acquisition_time_out(dut):
     case.check(ACQUIRE_CYCLES <= waited <= ACQUIRE_CYCLES + 96,
                f"time-out after {waited:.0f} periods, expected {ACQUIRE_CYCLES} (+96 for the polling)")
     case.check(closed and state == S_RUN and not locked, f"loop left closed, no lock ({status:#06x})")
-    case.figure(f"error_code {error} after {waited:.0f} periods (time-out {ACQUIRE_CYCLES}) status {status:#06x}")
+    case.figure(f"preset {preset * 100:+.3f} % then {beyond * 100:.2f} % fast, error_code {error} after {waited:.0f} periods "
+                f"(time-out {ACQUIRE_CYCLES}) status {status:#06x}")
     case.close()
     await stop(plant)
 

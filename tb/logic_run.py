@@ -16,7 +16,7 @@ CASES = ["cold_start_4.0ghz", "cold_start_5.0ghz", "cold_start_6.0ghz", "alpha_p
          "calibration_fails_slow_oscillator", "calibration_fails_dead_oscillator", "n_out_of_range_25.00",
          "n_out_of_range_15.75", "loss_of_lock_and_recovery", "drift_recentring", "two_hops_each_way",
          "hop_nint_timing", "hop_after_drift", "hop_preset_allowance"]
-CASES += ["reference_lost_4.0ghz", "time_to_lock_4.0ghz", "reference_lost_6.0ghz", "time_to_lock_6.0ghz",
+CASES += ["time_to_lock_4.0ghz", "reference_lost_4.0ghz", "time_to_lock_6.0ghz", "reference_lost_6.0ghz",
           "oscillator_stopped", "hop_room_0.9_of_error", "acquisition_never_settles", "error_4_reversed_fine_bank",
           "error_6_fine_bank_40x", "error_7_entry_not_calibrated", "error_8_preset_beyond_band_63",
           "error_9_zero_gain_word"]
