@@ -238,7 +238,7 @@ class LockDetector:
             elif fine_rail and not band_left:
                 self.lock, self.lost, self.cause = False, True, CAUSE_RAIL
             self._empty()
-        elif end_code:
+        elif end_code and end_code_last:
             self._empty()
         elif self.periods == MEAN_CYCLES - 1:
             inside = abs(self.total + phase) <= self.bound * MEAN_CYCLES

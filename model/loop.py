@@ -123,6 +123,7 @@ class Loop:
         self.gate = logic.RecentreGate()
         self.end_code = False
         self.restarting = False  # FDC restart after a watchdog: the filter holds until the FDC is on
+        self.end_last = False    # the last sample the filter took was an end code
 
         # STATE
         self.t = 0.0
@@ -163,8 +164,11 @@ class Loop:
         hold = self.restarting and not running
         self.restarting = hold
         lock = self.lock_detector.step(running and not self.load, previous.phase_qnc, self.end_code, rail, band_left)
+        # the filter holds on end codes twice running
+        end_run = running and self.end_code and self.end_last
+        self.end_last = running and not hold and self.end_code
         code = self.filter.step(self.y, self.e_hat, self.alpha_filter, running, load=self.load,
-                                end_code=running and self.end_code, hold=hold)
+                                end_code=end_run, hold=hold)
         if self.load:
             self.gate.preset(settled=True)
         self.filter.recentre_enable, self.filter.reload_enable = self.gate.step(

@@ -342,6 +342,21 @@ module atc_ctrl #(
     assign tail = searching ? 4'(TAIL_SEARCH) : loop_tail;
     assign icp  = {1'b0, nint_q};
 
+    // END CODES TWICE RUNNING
+    // A lone end code is a sample beyond the ladder whose excess VC carries into the next
+    // one, so the filter counts it. Twice running, the FDC has lost the reference period,
+    // and the filter holds.
+    logic end_code_last, end_run;
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n)
+            end_code_last <= 1'b0;
+        else
+            end_code_last <= fdc_on && !hold && end_code;
+    end
+
+    assign end_run = end_code && end_code_last;
+
     // QNC AND FILTER
     // fdc_on and alpha_sample come from flops on DIV, like the comparator
     // latches. They change one trail after a reference edge, at least 150 ps
@@ -354,7 +369,7 @@ module atc_ctrl #(
     atc_qnc qnc_differentiator (
         .clk_ref    (clk_ref),
         .rst_n      (rst_n),
-        .run        (fdc_on && !hold && !end_code),
+        .run        (fdc_on && !hold && !end_run),
         .qnc_en     (qnc_en),
         .e_hat      (e_hat),
         .correction (qnc)
@@ -364,7 +379,7 @@ module atc_ctrl #(
         .clk_ref         (clk_ref),
         .rst_n           (rst_n),
         .run             (fdc_on),
-        .end_code        (end_code),
+        .end_code        (end_run),
         .hold            (hold),
         .y               (y),
         .alpha           (alpha_sample),

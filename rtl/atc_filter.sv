@@ -9,7 +9,7 @@ module atc_filter #(
     input  logic               clk_ref,
     input  logic               rst_n,
     input  logic               run,          // accumulate from this edge on
-    input  logic               end_code,     // the ADC read an end code: accumulator and integrator hold
+    input  logic               end_code,     // the ADC read end codes twice running: accumulator and integrator hold
     input  logic               hold,         // FDC restarting: accumulator cleared, codes and integrator kept
     input  logic signed [2:0]  y,            // live, held across the reference edge
     input  logic signed [7:0]  alpha,        // 1/256 cycle
@@ -60,8 +60,10 @@ module atc_filter #(
     logic signed [PW+1:0] acc_sum, p_sum;
     logic signed [PW-1:0] acc_next, p;
 
-    // An end code says only that VC left the ladder, so that period adds nothing. While
-    // the FDC restarts the phase is cleared and the proportional path is off.
+    // End codes twice running say only that VC has left the ladder, so that period adds
+    // nothing. A lone end code is still counted, because VC carries its excess into the
+    // next sample. While the FDC restarts the phase is cleared and the proportional path
+    // is off.
     logic measuring, active;
 
     assign active    = run || hold;

@@ -49,8 +49,8 @@ module atc_lockdet #(
     // Loss is judged only in lock, because the phase may exceed LOSS_BOUND and the
     // ADC may clip while the loop acquires. The watchdogs count at any time the loop
     // is closed. After a loss the detector looks for lock again from an empty window,
-    // and lost stays set for software. An end code empties the window count, because the
-    // filter holds its phase through end codes and a held phase is no settled one.
+    // and lost stays set for software. End codes twice running empty the window count,
+    // because the filter then holds its phase and a held phase is no settled one.
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             lock          <= 1'b0;
@@ -100,7 +100,7 @@ module atc_lockdet #(
                     sum     <= '0;
                     periods <= '0;
                     windows <= '0;
-                end else if (end_code) begin
+                end else if (end_code && end_code_last) begin
                     sum     <= '0;
                     periods <= '0;
                     windows <= '0;

@@ -112,9 +112,14 @@ module lockdet_tb;
         period(0, 1, 1, 0);
         check(!lost && !lock && cause == 0, "acquisition does not report loss");
         repeat (SMALL_CYCLES - 1) period(0);
-        check(!lock, "an end code empties the window count");
+        check(!lock, "end codes twice running empty the window count");
         period(0);
         check(lock && !lost, "lock LOCK_CYCLES after the last end code");
+        restart();
+        repeat (SMALL_CYCLES - 2) period(0);
+        period(0, 1);
+        period(0);
+        check(lock, "a lone end code while acquiring counts as a period");
 
         // LOCK HOLDS INSIDE THE LOSS BOUND
         repeat (5) period(LOSS_BOUND);
@@ -145,13 +150,14 @@ module lockdet_tb;
         period(0, 1);
         check(!lock && lost && cause == 1, "end code twice running");
 
-        // an end code in the last period before lock holds it off
+        // end codes twice running at the end of the count hold lock off
         restart();
-        repeat (SMALL_CYCLES - 1) period(0);
+        repeat (SMALL_CYCLES - 2) period(0);
         period(0, 1);
-        check(!lock, "no lock with an end code in the last period");
+        period(0, 1);
+        check(!lock, "no lock with end codes in the last two periods");
         repeat (SMALL_CYCLES) period(0);
-        check(lock && !lost, "lock a whole count after it");
+        check(lock && !lost, "lock a whole count after them");
 
         // CAUSE 3: FINE AT A RAIL WITH NO BAND LEFT
         lock_up();

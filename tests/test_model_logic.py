@@ -263,11 +263,19 @@ def test_stop_and_load_clear_the_error():
     assert twin.shape_error == 0 and twin.code == 32
 
 
-def test_an_end_code_while_acquiring_empties_the_window_count():
+def test_end_codes_twice_running_while_acquiring_empty_the_window_count():
     detector = logic.LockDetector()
-    for _ in range(logic.LOCK_CYCLES - 1):
+    for _ in range(logic.LOCK_CYCLES - 2):
         detector.step(True, 0)
+    detector.step(True, 0, end_code=True)
     assert not detector.step(True, 0, end_code=True)
     for _ in range(logic.LOCK_CYCLES - 1):
         assert not detector.step(True, 0)
+    assert detector.step(True, 0)
+
+
+def test_a_lone_end_code_while_acquiring_counts():
+    detector = logic.LockDetector()
+    for index in range(logic.LOCK_CYCLES - 1):
+        detector.step(True, 0, end_code=index == 10)
     assert detector.step(True, 0)
