@@ -428,8 +428,14 @@ in ``signoff/pending`` where named.
      - A reference watchdog drops LOCK with its own cause and holds the filter. The
        accumulator, integrator and rail counter hold on end codes. The detector re-arms
        with a sticky lost bit, and an acquisition time-out raises a status code.
-     - logic bench cases of a stopped reference; unit benches
-     - *Pending* (not built).
+     - unit benches lockdet, seq, filter, watchdog; logic bench case reference_lost
+       (tb/logic_bench.py); the settling run ``loop --corner tt`` with the new logic
+     - Built. Logic bench (RTL in Icarus, tt plant): the reference stopped for 12, 40 and
+       400 periods at 4.0 and 6.0 GHz, back at 12 phases each, drops LOCK within 6 divider
+       edges with cause 4, no rail, no band step, lock again within 88 periods (limit 256)
+       without recalibration; lost stays until written. Time-out: code 10 after 2080
+       periods, loop closed. Filter holds on end codes twice running only
+       (doc/notes/logic-end-code-hold.md). Settling run: LOOP_RESULT
    * - DR-29
      - The model presets fine code 32 after every hop, the logic the settled table code.
        4.4 → 4.0 GHz with a −62 MHz preset error at ss needs 0.948 µs in the RTL against
@@ -437,8 +443,11 @@ in ``signoff/pending`` where named.
      - high
      - The model presets from settled table codes over 4..60 with the adverse error and
        states its averaging window. Band search measures the band step.
-     - ``model`` row hop, with both windows printed
-     - *Pending* (not built).
+     - ``model`` row hop, with both windows printed; band step: unit bench bandsearch,
+       seq
+     - Hop presets: *pending* (hop_preset_table). Band step built: band search measures it
+       at fine 16 against the next band and calibration writes BANDSTEP; the unit bench
+       reads 55–56 codes against the oscillator's 55.4–55.6 with the product window.
    * - DR-30
      - The FDC's gain is set by the UP path, but the row takes it from the DN drop: UP
        gives 0.881 at ss. The model takes Icp at the start of each ramp, where the path is
@@ -484,23 +493,36 @@ in ``signoff/pending`` where named.
      - A watchdog armed only with the FDC on counts four divider edges, and a mirror check
        in the reference domain needs DIV to toggle every period. Either reruns the FDC-on
        path.
-     - logic bench: reference returned at 16 phases; oscillator stopped at N = 20.0
-     - *Pending* (not built).
+     - unit bench watchdog; logic bench cases reference_lost (4.0 and 6.0 GHz, 24 returns)
+       and oscillator_stopped (N = 24.0, y latched at 0); the model's return,
+       model/ref_return.py, printed by ``model``
+     - Built. Logic bench (tt plant): LOCK low within 6 divider edges of a stopped
+       reference and within 7 reference edges of a stopped oscillator (cause 5), no band
+       walk, lock again 71 periods after the oscillator runs. Unit bench: wraps with the
+       divider at 1.5, 2.1 and 9 ns fire neither check. Model (tt blocks): 32 returns at
+       4.0 and 6.0 GHz lock again within 82 periods, no rail, no band step, no wrap.
    * - DR-35
      - A restart judged on the integrator adds 9–43 periods to every band-changing hop.
      - medium
      - The restart stays on the code asked beyond 0..64 for 16 periods, counting only
        periods with the ADC inside its window and the watchdogs clear.
-     - logic bench case with room to the rail at 0.9 of the preset error
-     - *Pending* (not built).
+     - logic bench case hop_room_0.9_of_error; unit bench seq (rail counter with end
+       codes)
+     - Built. Logic bench (tt plant): 4.4 → 4.0 GHz with the room to the rail at 0.9 of
+       the preset error settles in 0.324 µs (+62.7 MHz) and 0.744 µs (−19.2 MHz), limit
+       1 µs, each after a restart one band over.
    * - DR-36
      - The lock bound was set at tt with one offset draw. At ss with the 99th-percentile
        draw first lock took 36–965 periods or never in 1500.
      - medium
      - Lock judged on the 16-period mean of the phase with a bound at five sigma from the
        model at ss, and the time-out a status code that leaves the loop closed.
-     - logic bench time to lock on the ss plant
-     - *Pending* (not built; signoff/pending lock_bound_corners).
+     - bench/lock_bound.py on the loop model; logic bench time_to_lock at 4.0 and 6.0 GHz
+     - Built. Model (tt blocks, k = 0.881, 200 offset draws): the 16-period mean's rms is
+       4.73/256 cycle at the 99th percentile, so the bound of 64/256 is 13.5 sigma; the
+       slowest cold start locks in 130 periods against the 2048-period time-out. Logic
+       bench: lock 98 periods after FDC-on at 4.0 GHz, 178 after a hop to 6.0 GHz. ss and
+       ff blocks: *pending* (lock_bound_corners).
    * - DR-37
      - 97 edges and a partner of 40 at the landed rates come to about 594 CPU-minutes,
        about 110 minutes of CI.

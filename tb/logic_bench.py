@@ -320,7 +320,7 @@ def filter_ports(dut):
             "code": int(ctrl.code.value), "band": int(ctrl.cb.value), "lock": int(ctrl.lock.value),
             "recentred": int(ctrl.recentre.value), "clamp": int(ctrl.clamp.value),
             "settled": int(ctrl.seq.settled.value), "end_code": int(ctrl.end_code.value),
-            "end_run": int(ctrl.end_run.value),
+            "end_code_last": int(ctrl.end_code_last.value),
             "hold": int(ctrl.hold.value)}
 
 
@@ -342,7 +342,7 @@ def twin_replay(rows):
         twin.reload_enable = bool(previous["reload"])
         opened = previous["run"] and previous["released"] and not row["released"]
         twin.step(row["y"], row["e_hat"], row["alpha"], bool(row["run"] or opened), load=bool(previous["load"]),
-                  end_code=bool(row["end_run"]), hold=bool(previous["hold"]))
+                  end_code=bool(row["end_code"] and previous["end_code_last"]), hold=bool(previous["hold"]))
         codes += twin.code != row["code"] or twin.band != row["band"]
         if previous["load"] or not (row["run"] or opened):
             gate.preset(settled=bool(row["settled"]))

@@ -34,7 +34,7 @@ def rows_from_twin(periods=400, seed=3):
         rows.append({"y": y, "e_hat": e_hat, "alpha": 0, "run": int(run), "released": 1, "load": 0, "enable": int(enable[0]), "reload": int(enable[1]),
                      "kp": 80, "ki": 15, "fine_preset": 2, "band_preset": 20, "band_step": 54,
                      "code": twin.code, "band": twin.band, "lock": int(lock), "recentred": int(twin.recentred),
-                     "clamp": int(twin.clamped), "settled": 0, "pending": 0, "end_code": 0, "end_run": 0,
+                     "clamp": int(twin.clamped), "settled": 0, "pending": 0, "end_code": 0, "end_code_last": 0,
                      "hold": 0})
     return rows
 

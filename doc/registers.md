@@ -24,19 +24,31 @@ written back by software.
 | 0x01 | N | RW | [12:8] Nint, [7:0] alpha in 1/256, two's complement. N = Nint + alpha/256 | 0x1400 (20.0) |
 | 0x02 | MODE | RW | [0] hop mode, [1] QNC enable, [6:4] active entry | 0x0002 |
 | 0x03 | CALMASK | RW | [7:0] entries calibrated in hop mode | 0x0001 |
-| 0x04 | BANDSTEP | RW | [6:0] band step in fine LSBs. 0 turns re-centring off | 54 |
+| 0x04 | BANDSTEP | RW | [6:0] band step in fine LSBs, written by every band search with the step it measured. 0 turns re-centring and the restart off | 54 |
 | 0x05 | PV | R | [1:0] PV chosen by the last calibration. A bus write is ignored | 0 |
-| 0x06 | STATUS | R | [3:0] state, [4] lock, [5] lost, [7:6] cause of loss, [8] command refused, [15] command pending | |
+| 0x06 | STATUS | R | [3:0] state, [4] lock, [5] lost, [7:6] cause of loss bits 1:0, [8] command refused, [9] cause of loss bit 2, [15] command pending | |
+| | | W | a write with [5] set clears lost and the cause | |
 | 0x07 | ERROR | R | [3:0] error code, [6:4] entry at fault | 0 |
 | 0x08 | DRIFT_LOW | R | drift term in ppm, bits [15:0] | 0 |
 | 0x09 | DRIFT_HIGH | R | drift term, bits [23:16], sign-extended | 0 |
 | 0x0A | CODES | R | [13:8] band, [6:0] fine code on the DCO, one of the two codes around the loop filter's output | |
 | 0x0B | ENTRY | R | [2:0] entry in use | 0 |
 
-Lock, lost and cause come from atc_lockdet (cause 1: ADC end code twice running,
-2: phase beyond the loss bound, 3: loop filter output at a rail with no band left). The refused bit
-is set by a command that the present state does not take and is cleared by the next
-command taken. DRIFT holds the drift term as it was at the last preset or re-centring,
+Lock, lost and cause come from atc_lockdet. Lock is declared when four 16-period windows in
+a row each have the mean of the phase after QNC within a quarter cycle, and end codes twice
+running empty the count. Lost is set by a loss and stays set, with its cause, until STATUS
+is written with bit 5 set or a CAL, RUN or STOP is taken; lock is looked for again at once.
+
+| cause | loss |
+|---|---|
+| 1 | ADC end code twice running, in lock |
+| 2 | phase beyond 4 cycles, in lock |
+| 3 | loop filter output at a rail with no band left, in lock |
+| 4 | reference watchdog: four divider edges without a reference edge |
+| 5 | divider check: four reference edges without a divider edge (eight after a release) |
+
+The refused bit is set by a command that the present state does not take and is cleared
+by the next command taken. DRIFT holds the drift term as it was at the last preset or re-centring,
 without the integrator's live part.
 
 ## Commands
@@ -72,7 +84,8 @@ stamp. PV is not part of an entry, so no hop and no table write can change it.
 
 Software may write an entry directly, for example to restore a saved table or to start
 the loop from known codes (the loop benches do so with RUN). Such an entry needs valid,
-a nonzero KDCO, and settled if its codes are settled ones.
+a nonzero KDCO, nonzero Kp and Ki, and settled if its codes are settled ones. PV is not
+part of an entry and is set only by calibration.
 
 ## Sequencer states
 
@@ -92,6 +105,7 @@ a nonzero KDCO, and settled if its codes are settled ones.
 | 11 | SNAP, drift now and write-back | running | low | on |
 | 12 | RECENTRE, drift of a band step | running | low | on |
 | 13 | APPLY, hop codes taken | running | low | on |
+| 14 | RERUN, FDC restart after a watchdog, RERUN_CYCLES (4) | held | high | off |
 | 15 | ERROR | held | high | off |
 
 The divider is released on the reference edge that ends HOLD, and the FDC starts at the
@@ -100,9 +114,43 @@ LOCK_CYCLES (64) reference cycles since the last preset, because a hop leaves th
 detector's own count running.
 
 In LOCK the filter re-centres the band by BANDSTEP once the write-back is done. In RUN,
-out of lock, a loop filter output held beyond 0..64 for 16 reference cycles restarts the loop one band
-over, from the fine base with the phase and integrator cleared; this closes a hop whose
-preset lies beyond half the fine bank.
+out of lock, a loop filter output held beyond 0..64 for 16 reference cycles restarts the
+loop one band over, from the fine base with the phase and integrator cleared; this closes a
+hop whose preset lies beyond half the fine bank. Only periods whose ADC sample lay inside
+its window, with no watchdog report, count towards the 16; the others hold the count.
+
+While the ADC reads end codes twice running, the filter's phase accumulator and
+integrator hold. A lone end code is counted, because VC carries its excess into the next
+sample.
+
+## Watchdogs and the FDC restart
+
+Two checks watch the clocks while the loop is closed.
+
+- The reference watchdog runs on DIV. Armed while the FDC is on and reset with the
+  divider, it counts divider edges since the last reference edge seen through a two-flop
+  synchroniser, and fires at four. It holds the divider in reset, raises PRE and clears
+  LOCK at once, without a reference clock. The shortest moduli in lock take longer than a
+  reference period, so a phase-detector wrap never fires it, and band search (FDC off)
+  is not watched.
+- The divider check runs on the reference clock. With the loop closed and the divider
+  released, it fires after four reference edges in a row without a divider edge (eight
+  after a release, since the first divider edge comes Nint + 6 cycles late).
+
+Either report clears LOCK, sets lost with cause 4 or 5, and sends the sequencer through
+the FDC-on path again once it is in RUN or LOCK (a conversion or a hop under way ends
+first): RERUN holds the divider and PRE for four reference edges and releases the divider
+on a reference edge, and the FDC starts at the first divider edge. Band, fine code and
+integrator are kept and the phase accumulator is cleared, so a returning reference meets
+VC at VMID and the oscillator at its codes. The report of a stopped reference reaches the
+sequencer on the second reference edge after the reference returns. A stopped
+oscillator repeats the restart until it runs again.
+
+## Acquisition time-out
+
+In RUN, ACQUIRE_CYCLES (2048, 8.2 us) reference cycles without lock since the last preset
+set error code 10 with the entry in use, and the loop stays closed. Lock resets the count.
+The code stays until CAL, RUN or STOP.
 
 ## Error codes
 
@@ -112,14 +160,16 @@ preset lies beyond half the fine bank.
 | 1 | band search: target above every band |
 | 2 | band search: target below every band |
 | 3 | band search: no divider edges in a count window |
-| 4 | band search: KDCO not positive |
+| 4 | band search: KDCO not positive, or a band step not within 1..126 fine LSBs |
 | 5 | N outside 16.0..24.0, or Nint ± 6 outside the divider's 8..31 (Nint outside 14..25) |
 | 6 | gain normalisation: KDCO zero or a gain beyond 255 |
 | 7 | entry not valid, or its KDCO zero |
 | 8 | preset needs a band beyond 0..63, a band step while BANDSTEP is 0, or a drift correction beyond 4095 codes |
+| 9 | entry's Kp or Ki zero, which would run the loop open |
+| 10 | acquisition time-out; the loop stays closed (see above) |
 
-An error opens the loop (divider held, PRE high, FDC off), so the output never runs at a
-wrong frequency and lock is never reported. ERROR[6:4] names the entry being calibrated
+Every error but 10 opens the loop (divider held, PRE high, FDC off), so the output never
+runs at a wrong frequency and lock is never reported. ERROR[6:4] names the entry being calibrated
 or preset. STOP, CAL or RUN leaves the error state.
 
 ## Hops and the drift term
