@@ -105,6 +105,27 @@ transistor schematics), 15 cases, 0 failed checks:
 | hop after drift with write-back, 6→4→6 and 6→4→5 GHz | presets −20.3, +3.4, −1.2 and −8.4 MHz against 62 MHz |
 | hop whose preset lands 62 MHz off at 4.0 GHz | settled in 0.256 and 0.448 µs, locked |
 
+The cases for the lost reference, the stopped oscillator, the restart window, the time
+to lock and the error codes came later; `make -C tb logic` in this tree (RTL in Icarus, tt
+plant) ran all 27 cases with 0 failed checks, and these rows come from that run:
+
+| case | result |
+|---|---|
+| reference stopped in lock for 12, 40 and 400 periods at 4.0 and 6.0 GHz, back at 12 phases each | LOCK low within 6 divider edges (limit 7), cause 4, no rail, no band step, lock again within 88 periods (limit 256) from the kept codes |
+| oscillator stopped at N = 24.0 with the ADC latched at y = 0 | LOCK low after 7 reference edges (limit 8), cause 5, no band walk, lock again 71 periods after it runs |
+| time to lock | 98 periods from FDC-on at 4.0 GHz, 160 after a hop to 6.0 GHz (limit 512, time-out 2048) |
+| hop 4.4 → 4.0 GHz with the room to the rail 0.9 of the preset error | settled in 0.324 µs (+62.7 MHz) and 0.744 µs (−19.2 MHz), one restart a band over |
+| acquisition that never settles (oscillator 16 codes beyond the fine bank, re-centring off) | error code 10 after 2080 periods, loop closed |
+| error codes 4, 6, 7, 8 and 9 (reversed fine bank, fine bank 40 times too wide, entry not calibrated, preset beyond band 63, zero gain word) | each code raised, loop held open, lock never asserted |
+
+The logic watches both clocks while the loop is closed: a reference watchdog on DIV and a
+divider check on the reference, either of which clears LOCK, sets lost with its own cause
+and restarts the FDC from VMID with the band, fine code and integrator kept (doc/registers.md,
+"Watchdogs and the FDC restart"). Lock is judged on the 16-period mean of the phase after
+QNC with a bound of a quarter cycle, 13.5 times the mean's rms at the 99th-percentile
+comparator-offset draw in the loop model with the ss FDC gain (doc/notes/logic-lock-bound.md).
+The filter holds on end codes twice running only (doc/notes/logic-end-code-hold.md).
+
 A hop whose preset lies beyond half the fine bank (about ±36 MHz at 4.0 GHz) first left
 the fine code at its rail for good, because the band stepped in lock only. Out of lock, a
 fine code held at a rail for 16 reference cycles now restarts the loop one band over

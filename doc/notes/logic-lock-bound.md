@@ -35,7 +35,7 @@ larger residue (ss, where k is lower) may need the bound again; the bench runs a
 The half-cycle bound above was set at tt with one offset draw, and at ss with larger
 offsets a per-period bound can miss lock for microseconds. atc_lockdet now judges lock on
 the mean of the phase after QNC over 16 periods: four windows in a row, each with its mean
-within LOCK_BOUND, declare lock. An end code empties the count, and loss is still judged
+within LOCK_BOUND, declare lock. End codes twice running empty the count, and loss is still judged
 on each period (4 cycles, end codes twice running, a rail with no band left).
 
 The bound comes from the loop model's per-period run (model/lock_bound.py, run by
@@ -50,7 +50,7 @@ noise-free, so the oscillator's FM and the comparators' noise are left out.
 | FDC gain | 99th-percentile rms of the mean | median | five sigma | bound | bound in sigma | slowest first lock, cold starts |
 |---|---|---|---|---|---|---|
 | 0.881 (ss) | 4.73/256 cycle | 3.34/256 | 24/256 | 64/256 | 13.5 | 130 periods |
-| 1.0 (ff) | FF_SIGMA/256 cycle | FF_MEDIAN/256 | FF_FIVE/256 | 64/256 | FF_SIGMAS | FF_LOCK periods |
+| 1.0 (ff) | 3.89/256 cycle | 2.88/256 | 20/256 | 64/256 | 16.5 | 130 periods |
 
 We kept LOCK_BOUND at 64 (a quarter cycle), well above five sigma, because the settling
 run must lock within its 97 edges. Its three-code preset and 100 ps step keep the
@@ -58,3 +58,6 @@ run must lock within its 97 edges. Its three-code preset and 100 ps step keep th
 pair (tt, ss and ff gains from the README, ideal pump): with a bound of 32 lock rose at
 period 96 or not at all, with 64 at period 64 or 80. The cold starts lock within 130
 periods at ss, and the acquisition time-out (2048 periods, 8.2 µs) sits far above that.
+The runs in the table were made after the filter came to hold on end codes twice running
+only (doc/notes/logic-end-code-hold.md); with the earlier hold on every end code the run
+at k = 1.0 read 150/256 at the 99th percentile.
