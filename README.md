@@ -182,7 +182,11 @@ uses kp = 150000/KDCO and ki = 28000/KDCO (KDCO in kHz a code). The hop figures 
 noise-free runs at N = 24 − α read against the local floor; the stretch row misses by about
 9 dB because the FDC's error after QNC and the ΔΣ's own pattern repeat at a rational α
 (doc/notes/model-frac-spur.md). The cold starts run the loop from FDC-on at N = 16.45 and
-16.55 over 16 start phases with the fine preset 2 codes either way (DR-5).
+16.55 over 16 start phases with the fine preset 2 codes either way (DR-5). The model bench also runs the
+reference's return through the logic's FDC restart (model/ref_return.py: band, fine code
+and integrator kept, the divider released on a reference edge at 16 phases, 4.0 and
+6.0 GHz) and prints the slowest lock afterwards; on the tt blocks of
+tests/cases/plant_tt.json it reads 82 periods, with no rail, band step or wrap.
 
 ### Closed loop
 
