@@ -435,7 +435,10 @@ in ``signoff/pending`` where named.
        edges with cause 4, no rail, no band step, lock again within 88 periods (limit 256)
        without recalibration; lost stays until written. Time-out: code 10 after 2080
        periods, loop closed. Filter holds on end codes twice running only
-       (doc/notes/logic-end-code-hold.md). Settling run: LOOP_RESULT
+       (doc/notes/logic-end-code-hold.md). Settling run at tt (logic of commit 6fadfdf,
+       before the end-code rule and the band step): LOCK rises at cycle 63 and holds,
+       127.2 ppm, least trail 814 ps, as before the watchdogs; FDC_ON and the divider
+       reset never fall after the start, so neither watchdog fired.
    * - DR-29
      - The model presets fine code 32 after every hop, the logic the settled table code.
        4.4 → 4.0 GHz with a −62 MHz preset error at ss needs 0.948 µs in the RTL against
@@ -498,7 +501,9 @@ in ``signoff/pending`` where named.
        model/ref_return.py, printed by ``model``
      - Built. Logic bench (tt plant): LOCK low within 6 divider edges of a stopped
        reference and within 7 reference edges of a stopped oscillator (cause 5), no band
-       walk, lock again 71 periods after the oscillator runs. Unit bench: wraps with the
+       walk, lock again 71 periods after the oscillator runs. The divider check fires after
+       four reference edges without a divider edge, not one, since a wrap or a late
+       synchroniser can leave a single period without one. Unit bench: wraps with the
        divider at 1.5, 2.1 and 9 ns fire neither check. Model (tt blocks): 32 returns at
        4.0 and 6.0 GHz lock again within 82 periods, no rail, no band step, no wrap.
    * - DR-35

@@ -212,7 +212,11 @@ loop's answer to the step.
 
 From the clean-clone CI run in "Run times" (transistor schematic, ASAP7 BSIM-CMG, ideal
 passives, estimated wire loads); `signoff sim signoff/pll.toml loop --corner C` at every
-corner and `lock10 --corner tt` and `ss`, run on the same tree, gave the same figures:
+corner and `lock10 --corner tt` and `ss`, run on the same tree, gave the same figures.
+The settling run at tt was run again with the reference watchdog, the divider check and
+the lock detector on the 16-period mean in the logic (`signoff sim signoff/pll.toml loop
+--corner tt`) and gave the same tt figures; FDC_ON and the divider reset stayed high from
+the start, so neither watchdog fired:
 
 | figure | tt | ss | ff | limit | row |
 |---|---|---|---|---|---|
