@@ -147,8 +147,8 @@ module atc_seq #(
     localparam logic [3:0] E_GAIN   = 4'd6;
     localparam logic [3:0] E_ENTRY  = 4'd7;  // entry not calibrated or its KDCO zero
     localparam logic [3:0] E_BANDS  = 4'd8;  // preset needs a band beyond 0..63
-    localparam logic [3:0] E_ZERO   = 4'd9;  // entry's Kp or Ki zero, the loop would run open
-    localparam logic [3:0] E_ACQUIRE = 4'd10; // no lock within ACQUIRE_CYCLES, loop left closed
+    localparam logic [3:0] E_ZERO    = 4'd9;   // entry's Kp or Ki zero, the loop would run open
+    localparam logic [3:0] E_ACQUIRE = 4'd10;  // no lock within ACQUIRE_CYCLES, loop left closed
 
     // WHAT FOLLOWS A SNAPSHOT
     localparam logic [1:0] AFTER_BACK = 2'd0;
@@ -173,7 +173,7 @@ module atc_seq #(
     logic        watchdog;      // a watchdog fired at this edge or waits for RUN or LOCK
     logic        watchdog_seen;
     logic        released;      // loop closed and the divider running
-    logic        end_last;      // the ADC's sample that the filter's clamp was judged on
+    logic        end_last;      // end code in the sample the filter's clamp was judged on
     logic [2:0]  held;          // reference edges the divider has been held in a restart
     logic        snap_lock;
     logic        close;         // the next divider edge starts the FDC

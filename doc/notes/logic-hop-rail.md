@@ -30,3 +30,11 @@ A re-centring step out of lock was tried first and hunted across three bands, be
 phase gathered while the code sat at the rail carried the loop past the new band
 (doc/attempts/hop-1.md). The logic bench's allowance case now settles both ways within
 0.56 µs and locks, and the twin agrees with the logic in every period.
+
+The third review asked that the restart count only periods in which the ADC reads inside
+its window and no watchdog has reported, since a rule on the integrator alone would add
+9 to 43 periods to every band-changing hop. atc_seq's rail counter now holds through
+periods with an end code or a watchdog report and restarts only when the PI output comes
+back inside 0..64. The logic bench's case with the room to the rail at 0.9 of the preset
+error (4.4 → 4.0 GHz, tt plant) settles in 0.324 µs at +62.7 MHz and 0.744 µs at
+−19.2 MHz, each through one restart a band over.
