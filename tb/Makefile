@@ -1,6 +1,7 @@
 RTL   := $(wildcard ../rtl/atc_*.sv)
 BUILD ?= ../build/tb
 PYTHON ?= python3
+PLANTS ?= ss tt ff
 IVERILOG := iverilog -g2012 -Wall
 VVP   := vvp -n
 
@@ -33,8 +34,9 @@ reset: $(BUILD)/reset.vvp
 	code = subprocess.run(['vvp', '-n', '$<']).returncode; signoff_env.print_cpu_minutes(); sys.exit(code)"
 
 # the cocotb bench that closes the loop around the loop model
+# one run of the cases on each corner's plant
 logic: | $(BUILD)
-	$(PYTHON) logic_run.py $(BUILD)/logic
+	$(PYTHON) logic_run.py $(BUILD)/logic $(PLANTS)
 
 lint:
 	verilator --lint-only -Wall -Wno-UNUSEDSIGNAL --top-module atc_ctrl $(RTL)

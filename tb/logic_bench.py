@@ -21,6 +21,10 @@ SEED = 7
 BIAS_CYCLES = 1024
 LOCK_LIMIT_PPM = 200.0
 HOP_SETTLE_S = 1e-6
+LEAST_TRAIL_S = 150e-12  # the model's cold_trail row
+JITTER_S = 5e-12         # the jitter row, against the phase at the reference edges over 256 periods
+LOSS_PERIODS = 400
+DRIFT_PERIODS = 20000    # -40 to 125 C in lock
 PRESET_ALLOWANCE_HZ = 62e6
 CAL_PERIODS = 400000   # one calibration with PV search takes about 300000
 LOCK_PERIODS = 2000
@@ -87,6 +91,7 @@ class Plant:
         steps = params["model"]["band_step_codes"]
         self.band_step = int(round(sum(steps.values()) / len(steps)))
         self.front = plant_model.Frontend(params)
+        self.noise = self.front.noise
         self.rng = random.Random(SEED)
         self.t = t_start
         self.phase = self.rng.random()
@@ -181,13 +186,14 @@ class Plant:
         pv, band = int(dut.pv.value), int(dut.cb.value)
         fine = bin(int(dut.ft.value)).count("1")
         self.icp = int(dut.icp.value)
-        self.f = self.dco.frequency(pv, band, fine)
+        wander = self.noise.fm_factor()
+        self.f = self.dco.frequency(pv, band, fine) * wander
         if self.load_next:
             if self.on_load is not None:
                 self.on_load(self)
-                self.f = self.dco.frequency(pv, band, fine)
+                self.f = self.dco.frequency(pv, band, fine) * wander
             self.loads.append(t_ref)
-            self.presets.append((t_ref, self.f))
+            self.presets.append((t_ref, self.f / wander))
             self.command_pending = False
         self.load_next = int(dut.ctrl.load.value) == 1
 
@@ -496,11 +502,13 @@ async def cold_start(dut):
         errors_16 = np.array([plant_model.mean_error_ppm(plant.ref_phase[:len(plant.ref_phase) - back], n, 16)
                               for back in range(0, 240)])
         tone_dbc, tone_hz = phase_tone(plant.ref_phase[-256:], n)
+        wander_s = np.std(phase_wander(plant.ref_phase[-256:], n)) / target
+        case.check(wander_s <= JITTER_S, f"phase wander {wander_s * 1e12:.2f} ps rms against {JITTER_S * 1e12:.1f}")
         case.figure(f"pv {pv} band {band} kdco_khz {kdco_khz} (oscillator {kdco_expected / 1e3:.1f}) "
                     f"error_ppm {error:.1f} codes {min(codes_held)}..{max(codes_held)} "
                     f"error_16_ppm rms {np.sqrt(np.mean(errors_16 ** 2)):.0f} worst {np.max(np.abs(errors_16)):.0f} "
                     f"tone_dbc {tone_dbc:.1f} at {tone_hz / 1e6:.1f} MHz "
-                    f"phase_rms_ps {np.std(phase_wander(plant.ref_phase[-256:], n)) / target * 1e12:.2f}")
+                    f"phase_rms_ps {wander_s * 1e12:.2f}")
         case.close()
         await stop(plant)
 
@@ -532,8 +540,10 @@ async def fraction_at_band_edge(dut):
         case.check(int(dut.lock.value) == 1, "lock asserted")
         case.check(abs(error) < LOCK_LIMIT_PPM, f"frequency error {error:.1f} ppm")
         case.check(abs(fine_mean - fine_expected) < 2.0, f"mean fine code {fine_mean:.1f}, oscillator {fine_expected:.1f}")
+        trail = min(plant.front.trails[-64:])
+        case.check(trail >= LEAST_TRAIL_S, f"least trail {trail * 1e12:.0f} ps against {LEAST_TRAIL_S * 1e12:.0f}")
         case.figure(f"N {n:.4f} fine_mean {fine_mean:.1f} (oscillator {fine_expected:.1f}) error_ppm {error:.1f} "
-                    f"least_trail_ps {min(plant.front.trails[-64:]) * 1e12:.0f}")
+                    f"least_trail_ps {trail * 1e12:.0f}")
         case.close()
         await stop(plant)
 
@@ -549,9 +559,13 @@ async def held_open(dut, periods, case, what):
 @cocotb.test()
 async def calibration_fails(dut):
     """An oscillator too slow for 6.0 GHz, and one that never toggles."""
-    for name, speed, dead, expected in (("slow_oscillator", 0.45, False, 1), ("dead_oscillator", 1.0, True, 3)):
+    for name, slow, dead, expected in (("slow_oscillator", True, False, 1), ("dead_oscillator", False, True, 3)):
         case = Case(f"calibration_fails_{name}")
         bus, plant = await start(dut)
+
+        # the slowed plant's fastest code reaches 0.9 of 6.0 GHz
+        fastest = max(plant.dco.frequency(pv, 0, 0) for pv in range(plant_model.PV_SETTINGS))
+        speed = 0.9 * 24 * plant_model.F_REF / fastest if slow else 1.0
         plant.dco.speed, plant.dco.dead = speed, dead
         if not dead:
             case.check(not plant.dco.reachable(24 * plant_model.F_REF), "the slowed plant cannot reach 6.0 GHz")
@@ -572,7 +586,7 @@ async def calibration_fails(dut):
         case.check(error & 0xF == expected, f"error code {error & 0xF}, expected {expected}")
         case.check(not status & 0x10 and locks == 0, "lock never asserted")
         await held_open(dut, 64, case, "after the error")
-        case.figure(f"error_code {error & 0xF} status {status:#06x}")
+        case.figure(f"speed {speed:.3f} error_code {error & 0xF} status {status:#06x}")
         case.close()
         await stop(plant)
 
@@ -613,7 +627,7 @@ async def loss_and_recovery(dut):
     case.check(int(dut.lock.value) == 1, "locked before the jump")
     plant.dco.speed = 1.04
     lost_after = None
-    for period in range(400):
+    for period in range(LOSS_PERIODS):
         await FallingEdge(dut.clk_ref)
         if dut.lock.value == 0:
             lost_after = period
@@ -621,7 +635,7 @@ async def loss_and_recovery(dut):
     await Timer(8 * T_REF_PS, unit="ps")
     status = await bus.read(STATUS)
     cause = (status >> 6) & 3
-    case.check(lost_after is not None, "lock dropped after the jump")
+    case.check(lost_after is not None, f"lock dropped within {LOSS_PERIODS} periods of the jump")
     case.check(bool(status & 0x20) and not status & 0x10, f"status lost set, lock clear ({status:#06x})")
     case.check(cause in (1, 2), f"cause {cause}: end codes or phase beyond the bound")
     await bus.write(CMD, C_STOP)
@@ -639,6 +653,14 @@ async def loss_and_recovery(dut):
     await stop(plant)
 
 
+def check_drift_term(case, drift_ppm, total, last_step, periods):
+    """DRIFT against the slow-down at the last band step, which the drift term counts up to."""
+    case.check(last_step is not None, "the drift stepped the band")
+    if last_step is not None:
+        slowed = abs(total) * min(last_step, periods) / periods * 1e6
+        case.check(abs(drift_ppm + slowed) < 0.25 * slowed + 1000, f"DRIFT {drift_ppm} ppm against {-slowed:.0f}")
+
+
 def ramp(start_period, periods, total):
     def disturb(plant):
         done = min(max(plant.period - start_period, 0), periods) / periods
@@ -646,12 +668,18 @@ def ramp(start_period, periods, total):
     return disturb
 
 
+def heating(plant):
+    """Speed of a fixed code at 125 C against -40 C, less one: the corner's measured drift."""
+    return -plant.dco.drift / (1 + plant.dco.drift)
+
+
 @cocotb.test()
 async def drift_in_lock(dut):
-    """The oscillator slows by 3 % over 6000 periods in lock at 5.0 GHz."""
+    """Calibrated cold at 5.0 GHz, the oscillator heats to 125 C in lock over DRIFT_PERIODS."""
     case = Case("drift_recentring")
     n = 20.0
     bus, plant = await start(dut)
+    hot = heating(plant)
 
     # the twin's log starts with the loop open, where the filter is cleared
     plant.twin_log = []
@@ -659,8 +687,8 @@ async def drift_in_lock(dut):
     await settle_lock(bus, 128)
     band_before = int(dut.cb.value)
     first = len(plant.ref_lock)
-    plant.disturbance = ramp(plant.period + 1, 6000, -0.03)
-    await Timer(6500 * T_REF_PS, unit="ps")
+    plant.disturbance = ramp(plant.period + 1, DRIFT_PERIODS, hot)
+    await Timer((DRIFT_PERIODS + 500) * T_REF_PS, unit="ps")
     codes_differ, gates_differ = twin_replay(plant.twin_log)
     case.check(codes_differ == 0, f"model twin: code or band differs in {codes_differ} periods")
     case.check(gates_differ == 0, f"model twin: re-centring gate differs in {gates_differ} periods")
@@ -679,11 +707,10 @@ async def drift_in_lock(dut):
     case.check(bands[-1] == expected, f"band {bands[-1]} after the drift, oscillator needs {expected}")
     case.check(all(b - a == -1 for a, b in zip(bands, bands[1:]) if a != b), "every band step is one band, faster")
     case.check(abs(error) < LOCK_LIMIT_PPM, f"frequency error {error:.1f} ppm")
-    if last_step is not None:
-        slowed = 0.03 * min(last_step, 6000) / 6000 * 1e6
-        case.check(abs(drift_ppm + slowed) < 0.25 * slowed + 1000, f"DRIFT {drift_ppm} ppm against {-slowed:.0f}")
-    case.figure(f"band {band_before} to {bands[-1]} (oscillator {expected}) steps {steps} drift_ppm {drift_ppm} "
-                f"error_ppm {error:.1f} twin_code_differs {codes_differ} twin_gate_differs {gates_differ}")
+    check_drift_term(case, drift_ppm, hot, last_step, DRIFT_PERIODS)
+    case.figure(f"heated {hot * 100:.1f} % band {band_before} to {bands[-1]} (oscillator {expected}) steps {steps} "
+                f"drift_ppm {drift_ppm} error_ppm {error:.1f} twin_code_differs {codes_differ} "
+                f"twin_gate_differs {gates_differ}")
     case.close()
     await stop(plant)
 
@@ -777,18 +804,20 @@ async def hop_after_drift(dut):
     case = Case("hop_after_drift")
     points = (24.0, 16.0, 20.0)
     bus, plant = await start(dut)
-    hot = -plant.dco.drift / (1 + plant.dco.drift)
+    hot = heating(plant)
     reached = await calibrate_table(bus, points, 3 * CAL_PERIODS)
     case.check(reached == S_LOCK, f"lock at 6.0 GHz after the cold calibration (state {reached})")
     await settle_lock(bus, 128)
-    ramp_periods = 20000
-    plant.disturbance = ramp(plant.period + 1, ramp_periods, hot)
+    plant.disturbance = ramp(plant.period + 1, DRIFT_PERIODS, hot)
     first = len(plant.ref_lock)
-    await Timer((ramp_periods + 300) * T_REF_PS, unit="ps")
+    await Timer((DRIFT_PERIODS + 300) * T_REF_PS, unit="ps")
     locks = plant.ref_lock[first:]
+    bands = plant.ref_band[first:]
     case.check(all(locks), f"lock held while heating ({len(locks) - sum(locks)} periods without)")
     drift_ppm = await bus.drift()
-    case.figure(f"heated {hot * 100:.1f} % drift_ppm {drift_ppm} bands {plant.ref_band[first]}->{plant.ref_band[-1]}")
+    last_step = max((i for i in range(1, len(bands)) if bands[i] != bands[i - 1]), default=None)
+    check_drift_term(case, drift_ppm, hot, last_step, DRIFT_PERIODS)
+    case.figure(f"heated {hot * 100:.1f} % drift_ppm {drift_ppm} bands {bands[0]}->{bands[-1]}")
     worst = []
     for source, destination in ((0, 1), (1, 0), (0, 1), (1, 2)):
         _, nint_from, alpha_from = n_word(points[source])
@@ -799,6 +828,7 @@ async def hop_after_drift(dut):
             continue
         worst.append(preset)
         case.check(abs(preset) <= PRESET_ALLOWANCE_HZ, f"{label}: preset error {preset / 1e6:+.1f} MHz")
+        case.check(settle is not None and settle <= HOP_SETTLE_S, f"{label}: settles within 1 us ({settle})")
         case.figure(f"{label} preset_mhz {preset / 1e6:+.1f} (allowance 62) "
                     f"settle_us {'never' if settle is None else f'{settle * 1e6:.3f}'}")
     if worst:

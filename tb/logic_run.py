@@ -17,51 +17,86 @@ CASES = ["cold_start_4.0ghz", "cold_start_5.0ghz", "cold_start_6.0ghz", "alpha_p
          "n_out_of_range_15.75", "loss_of_lock_and_recovery", "drift_recentring", "two_hops_each_way",
          "hop_nint_timing", "hop_after_drift", "hop_preset_allowance"]
 
+PLANTS = ("ss", "tt", "ff")
 
-def summary(results):
-    """Case lines and totals; a case that never reported counts as one failure."""
+# Cases that fail on a plant and stay in as listed misses (signoff/pending, logic_plants,
+# with the cause in doc/notes/logic-plants.md): their failed checks are printed and summed
+# in listed_failures, not in failures.
+LISTED_MISSES = {}
+
+
+def summary(results, plant="tt", listed=None):
+    """Case lines and totals on one plant: (lines, cases, failures, listed failures).
+
+    A case that never reported counts as one failure."""
+    listed = LISTED_MISSES if listed is None else listed
     found = {row["name"]: row for row in results}
-    lines, failures = [], 0
+    lines, failures, listed_failures = [], 0, 0
     for name in CASES + [name for name in found if name not in CASES]:
         row = found.get(name)
+        missed = 1 if row is None else row["failures"]
+        is_listed = (plant, name) in listed
+        if is_listed:
+            listed_failures += missed
+        else:
+            failures += missed
+        tag = " (listed miss)" if is_listed else ""
         if row is None:
-            failures += 1
-            lines.append(f"# case {name}: MISS, did not run to its end")
+            lines.append(f"# case {name} on {plant}: MISS{tag}, did not run to its end")
             continue
-        failures += row["failures"]
         verdict = "PASS" if row["failures"] == 0 else "MISS"
-        lines.append(f"# case {name}: {verdict}, {row['checks'] - row['failures']} of {row['checks']} checks; "
-                     + "; ".join(row["figures"]))
+        lines.append(f"# case {name} on {plant}: {verdict}{tag}, {row['checks'] - row['failures']} of "
+                     f"{row['checks']} checks; " + "; ".join(row["figures"]))
         for what in row["missed"]:
             lines.append(f"#   missed: {what}")
-    return lines, len(CASES), failures
+        if is_listed and row["failures"] == 0:
+            lines.append(f"#   listed as a miss on {plant} but passes: take it off the list")
+    return lines, len(CASES), failures, listed_failures
+
+
+def plant_file(plant):
+    return ROOT / "tests" / "cases" / f"plant_{plant}.json"
 
 
 def main(argv):
-    if len(argv) != 1:
-        raise SystemExit("usage: logic_run.py BUILD_DIR")
+    if len(argv) < 1:
+        raise SystemExit("usage: logic_run.py BUILD_DIR [PLANT ...]")
     build = Path(argv[0]).resolve()
+    plants = argv[1:] or list(PLANTS)
+    for plant in plants:
+        if plant not in PLANTS or not plant_file(plant).is_file():
+            raise SystemExit(f"logic_run: no plant {plant} (tests/cases/plant_{plant}.json)")
     build.mkdir(parents=True, exist_ok=True)
-    results = build / "logic_results.json"
-    results.unlink(missing_ok=True)
     began = time.time()
     sources = sorted((ROOT / "rtl").glob("atc_*.sv")) + [HERE / "logic_top.sv"]
     runner = get_runner("icarus")
     runner.build(sources=sources, hdl_toplevel="logic_top", build_dir=build, build_args=["-g2012"],
                  always=True, log_file=build / "build.log")
     path = os.pathsep.join([str(HERE), str(ROOT), os.environ.get("PYTHONPATH", "")])
-    runner.test(hdl_toplevel="logic_top", test_module="logic_bench", build_dir=build, test_dir=build,
-                extra_env={"LOGIC_RESULTS": str(results), "PYTHONPATH": path, "COCOTB_LOG_LEVEL": "WARNING",
-                           **({"PLANT": os.environ["PLANT"]} if "PLANT" in os.environ else {})},
-                log_file=build / "sim.log", test_filter=os.environ.get("LOGIC_TESTS"))
-    rows = json.loads(results.read_text()) if results.is_file() else []
-    lines, cases, failures = summary(rows)
     print("# RTL atc_ctrl in Icarus through its register bus, closed around the loop model's blocks fed by "
-          "the tt block benches (tests/cases/plant_tt.json)")
-    for line in lines:
-        print(line)
+          "each corner's block benches on the transistor schematics, with the ring's FM, the pump's and the "
+          "comparators' noise from fixed seeds")
+    cases = failures = listed_failures = 0
+    for plant in plants:
+        started = time.time()
+        results = build / f"logic_results_{plant}.json"
+        results.unlink(missing_ok=True)
+        runner.test(hdl_toplevel="logic_top", test_module="logic_bench", build_dir=build, test_dir=build,
+                    extra_env={"LOGIC_RESULTS": str(results), "PYTHONPATH": path, "COCOTB_LOG_LEVEL": "WARNING",
+                               "PLANT": str(plant_file(plant))},
+                    log_file=build / f"sim_{plant}.log", results_xml=f"results_{plant}.xml",
+                    test_filter=os.environ.get("LOGIC_TESTS"))
+        rows = json.loads(results.read_text()) if results.is_file() else []
+        lines, count, missed, listed = summary(rows, plant)
+        print(f"# plant {plant} (tests/cases/plant_{plant}.json): {(time.time() - started) / 60:.2f} minutes")
+        for line in lines:
+            print(line, flush=True)
+        cases += count
+        failures += missed
+        listed_failures += listed
     print(f"cases = {cases}")
     print(f"failures = {failures}")
+    print(f"listed_failures = {listed_failures}")
     print(f"minutes = {(time.time() - began) / 60:.2f}")
     signoff_env.print_cpu_minutes()
 

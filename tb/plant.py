@@ -22,12 +22,14 @@ PV_SETTINGS = 4
 LOW_BAND, HIGH_BAND = dco_bench.LOW_BAND, dco_bench.HIGH_BAND
 SEARCH_FINE = 32
 KDCO_CODES = (16, 48)
+PN_OFFSET_HZ = 1e6  # where the model bench prints the ring's phase noise
+SEED = 11           # the noise sources take SEED, SEED + 1 and SEED + 2
 
 
 def load(path):
     """Plant parameters from a file written by tests/cases/make_plant.py."""
     params = json.loads(Path(path).read_text())
-    for key in ("generated", "dco", "pump", "offsets_v", "div_delay_s", "model"):
+    for key in ("generated", "corner", "dco", "pump", "offsets_v", "div_delay_s", "model", "noise"):
         if key not in params:
             raise ValueError(f"plant file {path} has no {key}")
     return params
@@ -106,6 +108,50 @@ class Dco:
                    for pv in range(PV_SETTINGS))
 
 
+# NOISE
+
+def fm_rms_hz(pn_dbc, offset_hz, f_ref=F_REF):
+    """Rms of white FM held over each reference period that gives L(offset_hz) = pn_dbc.
+
+    L = S_f / (2 f^2) for white FM of one-sided PSD S_f, and a draw a period carries S_f over
+    0..f_ref / 2.
+    """
+    if not (math.isfinite(pn_dbc) and offset_hz > 0 and f_ref > 0):
+        raise ValueError("fm_rms_hz: need a finite level and positive frequencies")
+    return offset_hz * math.sqrt(10 ** (pn_dbc / 10) * f_ref)
+
+
+class Noise:
+    """The plant's device noise, each source from its own fixed seed.
+
+    The ring's phase noise at 1 MHz is taken as white FM, a frequency draw held over each
+    reference period and scaled with the frequency from the point where it was measured.
+    The pump's charge noise lands on C_int at each sample, and each comparator draws its
+    own input noise at each decision.
+    """
+
+    def __init__(self, params, seed=SEED):
+        noise = params["noise"]
+        self.fm_relative = fm_rms_hz(noise["dco_pn_1mhz_dbc"], PN_OFFSET_HZ) / noise["dco_pn_at_hz"]
+        self.comparator_v = float(noise["comparator_rms_v"])
+        self.charge_v = float(noise["charge_rms_v"])
+        if not all(math.isfinite(v) and v >= 0 for v in (self.fm_relative, self.comparator_v, self.charge_v)):
+            raise ValueError("plant: noise figures must be finite and not negative")
+        self.fm_rng = np.random.default_rng(seed)
+        self.charge_rng = np.random.default_rng(seed + 1)
+        self.comparator_rng = np.random.default_rng(seed + 2)
+
+    def fm_factor(self):
+        """The oscillator's frequency over the next reference period, relative to its mean."""
+        return 1.0 + self.fm_relative * self.fm_rng.standard_normal()
+
+    def charge_v_draw(self):
+        return self.charge_v * self.charge_rng.standard_normal()
+
+    def comparators_v(self):
+        return self.comparator_v * self.comparator_rng.standard_normal(fdc.TAPS)
+
+
 def corner_of(params):
     """The loop model's corner, for its pump at each ICP code and its comparator taps."""
     pump = params["pump"]
@@ -126,8 +172,9 @@ def corner_of(params):
 class Frontend:
     """Phase detector, pump on C_int and the 19 comparators, one divider edge at a time."""
 
-    def __init__(self, params):
+    def __init__(self, params, seed=SEED):
         self.corner = corner_of(params)
+        self.noise = Noise(params, seed)
         self.taps = self.corner.taps()
         delays = params["div_delay_s"]
         moduli = sorted(delays, key=int)
@@ -160,15 +207,17 @@ class Frontend:
     def sample(self, tau, icp, held):
         """UP ends at the divider edge, the comparators sample VC: the thermometer word."""
         pump = self.pump(icp)
+        charge = self.noise.charge_v_draw()
         if held:
             self.hold()
         elif self.up_since is not None:
-            self.vc += pump.source(self.vc) * (tau - self.up_since) / pump.c_int
+            self.vc += pump.source(self.vc) * (tau - self.up_since) / pump.c_int + charge
             self.trails.append(tau - self.up_since)
             self.up_since = None
         else:
+            self.vc += charge
             self.wraps += 1
-        level = pump.levels(self.vc)
+        level = pump.levels(self.vc) + self.noise.comparators_v() / pump.delta
         bits = level > self.taps
         count = int(np.count_nonzero(bits))
         self.end_codes += count in (0, fdc.TAPS) and not held

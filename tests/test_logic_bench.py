@@ -66,11 +66,32 @@ def test_replay_needs_two_periods():
 def test_summary_counts_failures_and_cases_that_never_reported():
     rows = [{"name": logic_run.CASES[0], "checks": 5, "failures": 2, "figures": ["a 1"], "missed": ["x", "y"]},
             {"name": logic_run.CASES[1], "checks": 3, "failures": 0, "figures": [], "missed": []}]
-    lines, cases, failures = logic_run.summary(rows)
+    lines, cases, failures, listed = logic_run.summary(rows, "ss", listed={})
     assert cases == len(logic_run.CASES)
-    assert failures == 2 + len(logic_run.CASES) - 2
-    assert f"# case {logic_run.CASES[0]}: MISS, 3 of 5 checks; a 1" in lines
-    assert any(line.startswith(f"# case {logic_run.CASES[1]}: PASS") for line in lines)
+    assert failures == 2 + len(logic_run.CASES) - 2 and listed == 0
+    assert f"# case {logic_run.CASES[0]} on ss: MISS, 3 of 5 checks; a 1" in lines
+    assert any(line.startswith(f"# case {logic_run.CASES[1]} on ss: PASS") for line in lines)
+    assert all(" on ss: " in line for line in lines if line.startswith("# case"))
+
+
+def test_a_listed_miss_is_summed_apart_on_its_own_plant_only():
+    rows = [{"name": name, "checks": 4, "failures": 0, "figures": [], "missed": []} for name in logic_run.CASES]
+    rows[3] = {"name": logic_run.CASES[3], "checks": 4, "failures": 3, "figures": [], "missed": ["a", "b", "c"]}
+    listed = {("ff", logic_run.CASES[3]), ("ff", logic_run.CASES[5])}
+    lines, _, failures, listed_failures = logic_run.summary(rows, "ff", listed=listed)
+    assert (failures, listed_failures) == (0, 3)
+    assert f"# case {logic_run.CASES[3]} on ff: MISS (listed miss), 1 of 4 checks; " in lines
+    # a listed case that passes says so
+    assert any("passes: take it off the list" in line for line in lines)
+    # the same failure on another plant is not listed there
+    _, _, failures, listed_failures = logic_run.summary(rows, "ss", listed=listed)
+    assert (failures, listed_failures) == (3, 0)
+
+
+def test_runner_refuses_an_unknown_plant(tmp_path):
+    for name in ("nokit", "xx"):
+        with pytest.raises(SystemExit):
+            logic_run.main([str(tmp_path), name])
 
 
 def test_n_word_rounds_to_the_register_format():

@@ -16,8 +16,8 @@ make_plant = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(make_plant)
 
 
-def params(offsets=None):
-    """A plant whose period grows 1 % a band and 2 % over the fine bank, PV 1 chosen."""
+def params(offsets=None, noise=None):
+    """A plant whose period grows 1 % a band and 2 % over the fine bank, PV 1 chosen, no noise."""
     period0 = np.array([1 / 8e9 * 1.01 ** band for band in range(64)])
     fast = list(1 / period0)
     slow = list(1 / (period0 * 1.02))
@@ -25,6 +25,7 @@ def params(offsets=None):
     base59 = 1 / (period0[59] * 1.01)
     return {
         "generated": "test",
+        "corner": "tt",
         "dco": {"pv": 1, "band_fine0_hz": fast, "band_fine64_hz": slow,
                 "pv_band4_hz": [0.8 * base4, base4, 1.2 * base4, 1.4 * base4],
                 "pv_band59_hz": [0.8 * base59, base59, 1.25 * base59, 1.5 * base59],
@@ -35,6 +36,8 @@ def params(offsets=None):
                  "delta_v": 0.032, "v_low_v": 0.34, "k_of_nint": {"16": 1.0, "20": 1.0, "24": 1.0}},
         "offsets_v": list(np.zeros(19) if offsets is None else offsets),
         "div_delay_s": {"18": 120e-12, "24": 130e-12, "30": 140e-12},
+        "noise": noise or {"dco_pn_1mhz_dbc": -400.0, "dco_pn_at_hz": 6e9, "comparator_rms_v": 0.0,
+                           "charge_rms_v": 0.0},
     }
 
 
@@ -193,34 +196,174 @@ def logs():
                       + [f"offset_mv_tap{t:02d} = {t - 9}" for t in range(19)]
                       + [f"div_delay_d{d}_ps = 130" for d in (18, 24, 30)]
                       + [f"kdco_{g}ghz_mhz = {g / 3}" for g in (4, 5, 6)]
-                      + [f"band_step_{g}ghz_codes = 54" for g in (4, 5, 6)])
+                      + [f"band_step_{g}ghz_codes = 54" for g in (4, 5, 6)]
+                      + ["dco_pn_1mhz_dbc = -101.5", "comp_noise_uv = 410", "pump_noise_rms_lsb = 0.02"])
     return dco, model
 
 
 def test_parameter_file_from_the_logs():
-    result = make_plant.plant(*logs(), "dco", "model")
+    result = make_plant.plant(*logs(), "dco", "model", "ss")
     assert list(result)[0] == "generated"
     assert result["dco"]["band_fine0_hz"][2] == pytest.approx(7.9e9)
     assert result["dco"]["band_fine64_hz"][2] == pytest.approx(7.7e9)
     assert result["offsets_v"][0] == pytest.approx(-9e-3)
     assert result["pump"]["delta_v"] == pytest.approx(0.032)
     assert result["dco"]["pv_band59_hz"][3] == pytest.approx(5e9)
+    assert result["corner"] == "ss" and "make_plant.py ss" in result["generated"]
+    assert "--corner ss" in result["generated"]
+    noise = result["noise"]
+    assert noise["dco_pn_1mhz_dbc"] == -101.5
+    assert noise["comparator_rms_v"] == pytest.approx(410e-6)
+    assert noise["charge_rms_v"] == pytest.approx(0.02 * 0.032)
 
 
 def test_parameter_file_fails_on_a_missing_figure():
     dco, model = logs()
     with pytest.raises(SystemExit):
-        make_plant.plant(dco, model.replace("offset_mv_tap07", "offset_mv_tapxx"), "dco", "model")
+        make_plant.plant(dco, model.replace("offset_mv_tap07", "offset_mv_tapxx"), "dco", "model", "tt")
     with pytest.raises(SystemExit):
-        make_plant.plant(dco.replace("# band 63", "# bend 63"), model, "dco", "model")
+        make_plant.plant(dco.replace("# band 63", "# bend 63"), model, "dco", "model", "tt")
     with pytest.raises(SystemExit):
-        make_plant.plant(dco, model.replace("dco_pv = 1", "dco_pv = 2"), "dco", "model")
+        make_plant.plant(dco, model.replace("dco_pv = 1", "dco_pv = 2"), "dco", "model", "tt")
+
+
+def test_parameter_file_fails_without_a_noise_figure():
+    dco, model = logs()
+    for name in ("dco_pn_1mhz_dbc", "comp_noise_uv", "pump_noise_rms_lsb"):
+        with pytest.raises(SystemExit):
+            make_plant.plant(dco, model.replace(name, "unknown"), "dco", "model", "tt")
+
+
+@pytest.mark.parametrize("corner", ["nokit", "xx", "TT", ""])
+def test_generator_refuses_a_corner_not_ss_tt_ff(corner, tmp_path):
+    with pytest.raises(SystemExit):
+        make_plant.main([corner], out_dir=tmp_path)
+    with pytest.raises(SystemExit):
+        make_plant.plant(*logs(), "dco", "model", corner)
+    assert not list(tmp_path.iterdir())
+
+
+def test_generator_fails_on_a_missing_log_and_writes_nothing(tmp_path):
+    dco, model = logs()
+    (tmp_path / "dco.log").write_text(dco)
+    with pytest.raises(SystemExit):
+        make_plant.main(["ff", str(tmp_path / "dco.log"), str(tmp_path / "model.log")], out_dir=tmp_path)
+    with pytest.raises(SystemExit):
+        make_plant.main(["ff", str(tmp_path / "dco.log")], out_dir=tmp_path)
+    assert not (tmp_path / "plant_ff.json").exists()
+
+
+def test_generator_writes_the_corners_plant(tmp_path):
+    dco, model = logs()
+    (tmp_path / "dco.log").write_text(dco)
+    (tmp_path / "model.log").write_text(model)
+    out = make_plant.main(["ff", str(tmp_path / "dco.log"), str(tmp_path / "model.log")], out_dir=tmp_path)
+    assert out == tmp_path / "plant_ff.json"
+    written = plant.load(out)
+    assert written["corner"] == "ff"
+    assert next(iter(written)) == "generated"
+
+
+def test_generator_refuses_a_log_of_another_corner(tmp_path):
+    dco, model = logs()
+    for name, text in (("dco", dco), ("model", model)):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "command.log").write_text(text)
+        (tmp_path / name / "header.spice").write_text("* ss\n.temp 125\n")
+    logs_given = [str(tmp_path / "dco" / "command.log"), str(tmp_path / "model" / "command.log")]
+    with pytest.raises(SystemExit):
+        make_plant.main(["ff"] + logs_given, out_dir=tmp_path)
+    assert make_plant.main(["ss"] + logs_given, out_dir=tmp_path).is_file()
+
+
+@pytest.mark.parametrize("corner", ["ss", "tt", "ff"])
+def test_committed_plants_are_generated_and_carry_their_corner(corner):
+    params_file = ROOT / "tests" / "cases" / f"plant_{corner}.json"
+    first = params_file.read_text().splitlines()[1]
+    assert first.lstrip().startswith('"generated": "by tests/cases/make_plant.py ' + corner)
+    loaded = plant.load(params_file)
+    assert loaded["corner"] == corner
+    assert plant.Noise(loaded).fm_relative > 0
 
 
 def test_parameter_file_takes_the_divider_at_the_moduli_measured():
     dco, model = logs()
     one = "\n".join(line for line in model.splitlines() if not line.startswith(("div_delay_d18", "div_delay_d30")))
-    result = make_plant.plant(dco, one, "dco", "model")
+    result = make_plant.plant(dco, one, "dco", "model", "tt")
     assert result["div_delay_s"] == {"24": pytest.approx(130e-12)}
     with pytest.raises(SystemExit):
-        make_plant.plant(dco, one.replace("div_delay_d24_ps", "div_wait"), "dco", "model")
+        make_plant.plant(dco, one.replace("div_delay_d24_ps", "div_wait"), "dco", "model", "tt")
+
+
+# NOISE
+
+def test_fm_rms_known_answer():
+    # -100 dBc/Hz at 1 MHz, 250 MHz reference: 1 MHz * sqrt(1e-10 * 2.5e8) = 158.1 kHz
+    assert plant.fm_rms_hz(-100.0, 1e6) == pytest.approx(158113.9, rel=1e-6)
+    # 6 dB more phase noise is twice the rms
+    assert plant.fm_rms_hz(-94.0, 1e6) / plant.fm_rms_hz(-100.0, 1e6) == pytest.approx(10 ** 0.3, rel=1e-9)
+    with pytest.raises(ValueError):
+        plant.fm_rms_hz(float("nan"), 1e6)
+
+
+def noisy(seed=plant.SEED):
+    return plant.Noise(params(noise={"dco_pn_1mhz_dbc": -100.0, "dco_pn_at_hz": 6e9,
+                                      "comparator_rms_v": 500e-6, "charge_rms_v": 0.64e-3}), seed)
+
+
+def test_fm_draws_give_back_the_phase_noise():
+    from scipy import signal
+    draws = np.array([noisy().fm_factor() for _ in range(1)])
+    noise = noisy()
+    factors = np.array([noise.fm_factor() for _ in range(40000)])
+    assert draws[0] == factors[0]
+    f = 6e9 * (factors - 1)
+    assert abs(np.mean(f)) < 4 * 158113.9 / np.sqrt(len(f))
+    assert np.sqrt(np.mean(f ** 2)) == pytest.approx(158113.9, rel=0.015)
+    # L(1 MHz) from the frequency draws' one-sided PSD, S_f / (2 f^2)
+    freqs, psd = signal.welch(f, fs=plant.F_REF, nperseg=1024)
+    level = 10 * np.log10(np.interp(1e6, freqs, psd) / (2 * 1e6 ** 2))
+    assert level == pytest.approx(-100.0, abs=0.5)
+
+
+def test_noise_draws_known_seed_known_rms():
+    noise = noisy(seed=5)
+    comparators = np.array([noise.comparators_v() for _ in range(4000)])
+    charges = np.array([noise.charge_v_draw() for _ in range(40000)])
+    assert comparators.shape == (4000, 19)
+    assert np.sqrt(np.mean(comparators ** 2)) == pytest.approx(500e-6, rel=0.01)
+    # every comparator draws its own noise
+    assert abs(np.corrcoef(comparators[:, 0], comparators[:, 1])[0, 1]) < 0.05
+    assert np.sqrt(np.mean(charges ** 2)) == pytest.approx(0.64e-3, rel=0.015)
+    # the same seed gives the same draws, another seed others
+    again = noisy(seed=5)
+    assert np.array_equal(again.comparators_v(), comparators[0])
+    assert not np.array_equal(noisy(seed=6).comparators_v(), comparators[0])
+
+
+def test_noise_figures_must_be_present_and_sane():
+    bad = params()
+    del bad["noise"]
+    with pytest.raises(KeyError):
+        plant.Noise(bad)
+    negative = params(noise={"dco_pn_1mhz_dbc": -100.0, "dco_pn_at_hz": 6e9, "comparator_rms_v": -1e-4,
+                             "charge_rms_v": 0.0})
+    with pytest.raises(ValueError):
+        plant.Noise(negative)
+
+
+def test_comparator_noise_flips_a_tap_at_its_threshold():
+    quiet = plant.Frontend(params())
+    loud = plant.Frontend(params(noise={"dco_pn_1mhz_dbc": -400.0, "dco_pn_at_hz": 6e9,
+                                        "comparator_rms_v": 2e-3, "charge_rms_v": 0.0}))
+    counts = {}
+    for name, front in (("quiet", quiet), ("loud", loud)):
+        pump = front.pump(20)
+        found = set()
+        for _ in range(200):
+            front.vc = pump.v_low + (2.5 + front.taps[10] - 0.001) * pump.delta  # just under tap 10
+            front.reference_edge(0.0)
+            found.add(bin(front.sample(0.0, 20, held=False)).count("1"))
+        counts[name] = found
+    assert counts["quiet"] == {10}
+    assert {10, 11} <= counts["loud"]

@@ -1,9 +1,10 @@
-"""Writes the logic bench's plant parameters from the dco and model benches' printed figures.
+"""Writes the logic bench's plant at one corner from the dco and model benches' printed figures.
 
-    python3 tests/cases/make_plant.py [DCO_LOG MODEL_LOG] > tests/cases/plant_tt.json
+    python3 tests/cases/make_plant.py CORNER [DCO_LOG MODEL_LOG]
 
-The logs default to the runs of `signoff sim signoff/pll.toml dco --corner tt` and
-`signoff sim signoff/pll.toml model --corner tt` in build/.
+CORNER is ss, tt or ff, and the plant goes to tests/cases/plant_CORNER.json. The logs
+default to the runs of `signoff sim signoff/pll.toml dco --corner CORNER` and
+`signoff sim signoff/pll.toml model --corner CORNER` in build/.
 """
 import json
 import re
@@ -11,13 +12,13 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-CORNER = "tt"
-DEFAULT_LOGS = (ROOT / f"build/signoff/pll.sim.dco/spec/dco/{CORNER}/command.log",
-                ROOT / f"build/signoff/pll.sim.model/spec/model/{CORNER}/command.log")
+HERE = Path(__file__).resolve().parent
+CORNERS = ("ss", "tt", "ff")
 BANDS = 64
 PV_SETTINGS = 4
 TAPS = 19
 PUMP_LEVELS = (14, 20, 26, 32, 38, 44, 50)  # VC in hundredths of a volt, as the cp bench steps it
+TOP_POINT_HZ = 6e9  # the model bench takes the ring's noise at its top point
 
 
 def figures(text):
@@ -40,7 +41,24 @@ def band_ends(text):
     return [ends[band][0] for band in range(BANDS)], [ends[band][1] for band in range(BANDS)]
 
 
-def plant(dco_text, model_text, dco_name, model_name):
+def default_logs(corner):
+    return (ROOT / f"build/signoff/pll.sim.dco/spec/dco/{corner}/command.log",
+            ROOT / f"build/signoff/pll.sim.model/spec/model/{corner}/command.log")
+
+
+def check_corner(path, corner):
+    """The signoff run leaves its corner's header beside the log; its first line names the corner."""
+    header = path.parent / "header.spice"
+    if header.is_file():
+        first = header.read_text().splitlines()[:1]
+        if first != [f"* {corner}"]:
+            raise SystemExit(f"make_plant: {path} comes from a run at {first[0][2:] if first else 'no corner'}, "
+                             f"not {corner}")
+
+
+def plant(dco_text, model_text, dco_name, model_name, corner):
+    if corner not in CORNERS:
+        raise SystemExit(f"make_plant: corner {corner} is not one of {', '.join(CORNERS)}")
     dco = figures(dco_text)
     model = figures(model_text)
     fast, slow = band_ends(dco_text)
@@ -49,10 +67,11 @@ def plant(dco_text, model_text, dco_name, model_name):
         raise SystemExit("make_plant: the dco and model runs chose different PV settings")
     delta = need(model, "delta_mv", model_name) * 1e-3
     return {
-        "generated": (f"by tests/cases/make_plant.py from `signoff sim signoff/pll.toml dco --corner {CORNER}` "
-                      f"and `signoff sim signoff/pll.toml model --corner {CORNER}`; transistor schematic "
-                      "(ASAP7 BSIM-CMG, ideal passives, estimated wire loads); do not edit"),
-        "corner": CORNER,
+        "generated": (f"by tests/cases/make_plant.py {corner} from `signoff sim signoff/pll.toml dco --corner {corner}` "
+                      f"and `signoff sim signoff/pll.toml model --corner {corner}`; transistor schematic "
+                      "(ASAP7 BSIM-CMG, ideal passives, estimated wire loads); noise figures are the model "
+                      "bench's estimates from simulated sensitivities and device noise; do not edit"),
+        "corner": corner,
         "dco": {
             "pv": pv,
             "band_fine0_hz": fast,
@@ -77,6 +96,12 @@ def plant(dco_text, model_text, dco_name, model_name):
         },
         "offsets_v": [need(model, f"offset_mv_tap{tap:02d}", model_name) * 1e-3 for tap in range(TAPS)],
         "div_delay_s": divider_delays(model, model_name),
+        "noise": {
+            "dco_pn_1mhz_dbc": need(model, "dco_pn_1mhz_dbc", model_name),
+            "dco_pn_at_hz": TOP_POINT_HZ,
+            "comparator_rms_v": need(model, "comp_noise_uv", model_name) * 1e-6,
+            "charge_rms_v": need(model, "pump_noise_rms_lsb", model_name) * delta,
+        },
     }
 
 
@@ -89,17 +114,22 @@ def divider_delays(model, source):
     return delays
 
 
-def main(argv):
-    if len(argv) not in (0, 2):
-        raise SystemExit("usage: make_plant.py [DCO_LOG MODEL_LOG]")
-    paths = [Path(a) for a in argv] if argv else list(DEFAULT_LOGS)
+def main(argv, out_dir=HERE):
+    if len(argv) not in (1, 3):
+        raise SystemExit("usage: make_plant.py CORNER [DCO_LOG MODEL_LOG]")
+    corner = argv[0]
+    if corner not in CORNERS:
+        raise SystemExit(f"make_plant: corner {corner} is not one of {', '.join(CORNERS)}")
+    paths = [Path(a) for a in argv[1:]] if len(argv) == 3 else list(default_logs(corner))
     for path in paths:
         if not path.is_file():
             raise SystemExit(f"make_plant: no log {path}")
-    result = plant(paths[0].read_text(), paths[1].read_text(), paths[0].name, paths[1].name)
-    json.dump(result, sys.stdout, indent=1)
-    sys.stdout.write("\n")
+        check_corner(path, corner)
+    result = plant(paths[0].read_text(), paths[1].read_text(), str(paths[0]), str(paths[1]), corner)
+    out = Path(out_dir) / f"plant_{corner}.json"
+    out.write_text(json.dumps(result, indent=1) + "\n")
+    return out
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:])
+    print(f"make_plant: wrote {main(sys.argv[1:])}")

@@ -2,8 +2,9 @@
 
 The `logic` bench (`make -C tb logic`, or `signoff sim signoff/pll.toml logic --corner tt`)
 runs the RTL of atc_ctrl in Icarus under cocotb and drives it only through its register
-bus, as software would. The plant around it is built from the loop model's blocks and the
-tt block benches, and it closes the loop one divider edge at a time:
+bus, as software would. It runs every case once on each of three plants, built from the
+loop model's blocks and the ss, tt and ff block benches, and each plant closes the loop
+one divider edge at a time:
 
 - The oscillator's frequency follows PV, CB and the number of FT units on. Within a band
   the period is linear in the fine count between the band's two measured ends (dco bench,
@@ -17,6 +18,10 @@ tt block benches, and it closes the loop one divider edge at a time:
   ladder taps plus the measured offsets. `therm` changes 100 ps after DIV. DN then
   removes M = 6 oscillator periods of the sink current. PRE holds VC at VMID until the
   FDC is on.
+- Device noise comes from fixed seeds. The ring's phase noise at 1 MHz (model bench, at
+  6.0 GHz) is taken as white FM, a frequency draw held over each reference period and
+  scaled with the frequency. The pump's charge noise is added to VC at each sample, and
+  each of the 19 comparators draws its own input noise at each decision.
 
 While band search counts with the FDC off, a clock in the harness (tb/logic_top.sv) at
 the plant's divided frequency stands in for the event loop. It is restarted at every
@@ -29,11 +34,17 @@ counts the periods whose code, band or gate differ. The model hops at the load e
 has no STOP, so the gate is not compared from a HOP or STOP command to its load or to the
 loop opening, while the sequencer writes back and converts.
 
-The plant's figures come from tests/cases/plant_tt.json, which tests/cases/make_plant.py
-writes from the printed figures of `signoff sim signoff/pll.toml dco --corner tt` and
-`signoff sim signoff/pll.toml model --corner tt`. The model bench prints its pump table
-and each comparator's offset for this. Fixed seed, and every run length is a count of
-reference periods.
+The plants are tests/cases/plant_ss.json, plant_tt.json and plant_ff.json, which
+`tests/cases/make_plant.py CORNER` writes from the printed figures of
+`signoff sim signoff/pll.toml dco --corner CORNER` and
+`signoff sim signoff/pll.toml model --corner CORNER`. Each carries its corner's PV, band
+ends and drift, KDCO and band step, the pump's Icp(VC) table and k at ICP 16, 20 and 24,
+the comparator offsets, the divider's delays and the three noise figures. The seeds are
+fixed, and every run length is a count of reference periods.
+
+The drift cases take the corner's own drift of a fixed code from −40 to 125 °C (dco
+bench: 16.7 % at tt, 12.6 % at ss, 21.3 % at ff), so the oscillator slows by 14.3, 11.2
+and 17.6 % over 20000 reference periods in lock.
 
 ## Cases
 
