@@ -466,7 +466,14 @@ in ``signoff/pending`` where named.
      - Plants for ss, tt and ff from one generator, with the DCO's FM and the
        comparators' noise. Every printed time is checked, and each error code has a case.
      - ``logic`` on three plants
-     - *Pending* (not built).
+     - Partly built. ``tests/cases/make_plant.py CORNER`` makes the ss, tt and ff plants
+       from each corner's dco and model runs, with the ring's white FM, the pump's and
+       each comparator's noise from fixed seeds; the bench runs every case on each, and
+       every printed time is checked (hop_after_drift's settling among them).
+       ``signoff sim ... logic`` (RTL around the model fed by schematic benches): 44 of
+       45 cases pass, 6.9 CPU-minutes. *Pending* (logic_plants): the −62 MHz allowance
+       hop at ss settles in 1.028 µs against 1 µs, a listed miss
+       (doc/notes/logic-plants.md); no cases yet for error codes 4, 6, 7 and 8.
    * - DR-33
      - Measured at the calibration band, KDCO falls hot, while at a fixed frequency it
        rises. The model would print about 3.7 MHz for calibrated cold and run hot,
@@ -476,6 +483,9 @@ in ``signoff/pending`` where named.
        would, and KDCO is measured at codes 4 and 60 there.
      - ``model`` prints the bands used
      - *Pending* (not built).
+       Logic part built: the logic bench's drift cases take each corner's drift of a fixed
+       code from −40 to 125 °C (11.2, 14.3 and 17.6 % slower at ss, tt and ff) and hold
+       lock, re-centre to the band needed and hop within 1 µs after it (``logic``).
    * - DR-34
      - Without REF every divider edge sinks its DN, so VC rails and the reference returns
        at an arbitrary phase. A PD wrap is itself two divider edges without a reference

@@ -22,7 +22,9 @@ PLANTS = ("ss", "tt", "ff")
 # Cases that fail on a plant and stay in as listed misses (signoff/pending, logic_plants,
 # with the cause in doc/notes/logic-plants.md): their failed checks are printed and summed
 # in listed_failures, not in failures.
-LISTED_MISSES = {}
+LISTED_MISSES = {
+    ("ss", "hop_preset_allowance"),  # the -62 MHz hop settles in 0.88-1.03 us over noise seeds
+}
 
 
 def summary(results, plant="tt", listed=None):

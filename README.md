@@ -85,25 +85,35 @@ and divider. Yosys synthesises atc_ctrl with no latches.
 
 The logic's own bench `logic` (tb/logic_bench.py, cocotb on Icarus) closes the loop of
 atc_ctrl, driven only through its register bus, around the loop model's blocks one
-reference period at a time. The plant is fed by tests/cases/plant_tt.json, which
-tests/cases/make_plant.py generates from the tt runs of the dco and model benches. In the
-drift, hop and allowance cases it also replays the model's filter twin and band-step gate
-on the RTL's own ports; they agree in every period. From
-the clean-clone CI run below (RTL in Icarus, plant from the tt block benches on the
-transistor schematics), 15 cases, 0 failed checks:
+reference period at a time. It runs every case on three plants, tests/cases/plant_ss.json,
+plant_tt.json and plant_ff.json, which `tests/cases/make_plant.py CORNER` generates from
+that corner's runs of the dco and model benches. Each plant carries its corner's PV, band
+ends, drift, KDCO, the pump's Icp(VC) and k, the comparator offsets and the divider's
+delays, with the ring's white FM, the pump's charge noise and each comparator's input noise
+drawn from fixed seeds (doc/notes/logic-plants.md). The drift cases take the corner's
+drift of a fixed code from −40 to 125 °C. In the drift, hop and allowance cases the bench
+also replays the model's filter twin and band-step gate on the RTL's own ports; they agree
+in every period on every plant. Every time the bench prints is checked against its limit.
+From `signoff sim signoff/pll.toml logic --corner tt` (RTL in Icarus, plants from each
+corner's block benches on the transistor schematics, noise figures estimated by the model
+bench), 45 cases on three plants, 44 passed, 6.9 CPU-minutes and 7.3 minutes:
 
-| case | result |
-|---|---|
-| cold start at 4.0, 5.0 and 6.0 GHz | bands 33, 20, 12 as the oscillator predicts; KDCO within 0.5 % of the oscillator's; locked at 32.9, −0.1 and 2.4 ppm |
-| α = +0.45 and −0.45 at a band edge | mean fine code 4.6 and 55.5 against 4.6 and 55.5 predicted; 8.8 and −10.3 ppm |
-| calibration that cannot succeed (slow or dead oscillator) | error codes 1 and 3, loop held open, lock never asserted |
-| N out of range (25.0, 15.75) | error code 5, divider never released |
-| loss of lock and recovery | lost after 9 periods (cause 2), locked again at −19.1 ppm after STOP and CAL |
-| drift of 3 % in lock | one band step by re-centring, band 20 to 19 as predicted, 1.2 ppm |
-| two 10 % hops each way across bands | settled in 0.128 to 0.564 µs, presets within 39 MHz |
-| hop Nint timing | new Nint at the first divider edge after the codes change |
-| hop after drift with write-back, 6→4→6 and 6→4→5 GHz | presets −20.3, +3.4, −1.2 and −8.4 MHz against 62 MHz |
-| hop whose preset lands 62 MHz off at 4.0 GHz | settled in 0.256 and 0.448 µs, locked |
+| case | ss | tt | ff |
+|---|---|---|---|
+| cold start at 4.0, 5.0 and 6.0 GHz | PV 3, bands 37, 22, 13; 0.9, −20.5, −2.5 ppm | PV 1, bands 33, 20, 12; 4.7, −0.3, 21.2 ppm | PV 0, bands 39, 26, 16; 1.6, −9.6, 10.0 ppm |
+| phase wander at the reference edges, 256 periods (limit 5 ps) | 2.81–3.17 ps | 2.29–2.71 ps | 1.85–2.68 ps |
+| α = ±0.45 at a band edge, least trail (limit 150 ps) | 759 and 1033 ps | 786 and 696 ps | 655 and 879 ps |
+| calibration that cannot succeed | error codes 1 and 3 | error codes 1 and 3 | error codes 1 and 3 |
+| N out of range (25.0, 15.75) | error code 5 | error code 5 | error code 5 |
+| loss of lock and recovery | lost after 8 periods, 7.0 ppm after CAL | lost after 8, −2.4 ppm | lost after 9, 5.2 ppm |
+| drift in lock at 5.0 GHz, −40 to 125 °C | 11.2 % slower, 6 band steps, 29.8 ppm | 14.3 %, 7 steps, 5.6 ppm | 17.6 %, 10 steps, −18.6 ppm |
+| two 10 % hops each way across bands | 0.128–0.508 µs | 0.128–0.608 µs | 0.128–0.300 µs |
+| hop after drift, 6→4→6 and 6→4→5 GHz | presets within 30.1 MHz, 0.176–0.536 µs | 20.3 MHz, 0.144–0.452 µs | 49.6 MHz, 0.140–0.596 µs |
+| hop whose preset lands 62 MHz off at 4.0 GHz | 0.492 µs and **1.028 µs** (listed miss) | 0.252 and 0.424 µs | 0.356 and 0.568 µs |
+
+The −62 MHz allowance hop at ss settles in 0.936 µs without noise and 0.880–1.028 µs over
+noise seeds, through the rail restart one band over. It stays in as a listed miss
+(signoff/pending, logic_plants), summed in `listed_failures` and not in `failures`.
 
 A hop whose preset lies beyond half the fine bank (about ±36 MHz at 4.0 GHz) first left
 the fine code at its rail for good, because the band stepped in lock only. Out of lock, a

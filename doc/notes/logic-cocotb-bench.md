@@ -48,19 +48,20 @@ and 17.6 % over 20000 reference periods in lock.
 
 ## Cases
 
-Results from the RTL in Icarus around the loop model fed by the tt block benches.
+Results from the RTL in Icarus around the loop model fed by each corner's block benches,
+with noise. The figures for each plant are in README.md and doc/notes/logic-plants.md.
 
 | case | what is checked | result |
 |---|---|---|
-| cold_start 4.0, 5.0, 6.0 GHz | PV and band as the oscillator predicts, KDCO within 3 counts, Kp and Ki as the gain twin, lock, error < 200 ppm over 64 periods | pass, 1.2, 5.7 and -18.0 ppm |
-| alpha +-0.45 | N where the fine code sits 4.5 and 8.5 codes from a rail, lock, error, mean fine code against the oscillator | pass |
-| calibration_fails | oscillator at 0.45 of its speed (error 1) and one that never toggles (error 3), loop held open, no lock | pass |
-| n_out_of_range | N = 25.0 and 15.75: error 5, divider never released, entry invalid | pass |
-| loss_of_lock_and_recovery | 4 % jump in lock: lost, cause 2, then STOP and CAL lock again | pass |
-| drift_recentring | 3 % slow-down over 6000 periods: lock held, band steps to the band the oscillator needs, DRIFT against the slow-down, twin agrees | pass, twin differs in 0 periods |
-| two_hops_each_way | 4.5 -> 4.95 -> 5.445 GHz and back: settle within 1 us, lock, new band, table gains, twin agrees | pass, settling 0.128 to 0.556 us |
-| hop_nint_timing | new Nint at the first divider edge after the codes change, alpha with the first sample of the new modulus | pass |
-| hop_after_drift | table calibrated cold, 14.3 % slower in lock at 6.0 GHz, hops 6-4-6 and 6-4-5 GHz, preset error against 62 MHz | pass, worst -21.6 MHz |
-| hop_preset_allowance | 4.4 -> 4.0 GHz with the preset 62 MHz off either way, twin agrees | miss, the fine code rails (logic-hop-rail.md); twin differs in 0 periods |
+| cold_start 4.0, 5.0, 6.0 GHz | PV and band as the oscillator predicts, KDCO within 3 counts, Kp and Ki as the gain twin, lock, error < 200 ppm over 64 periods, phase wander at the reference edges over 256 periods within the jitter row's 5 ps | pass on every plant |
+| alpha +-0.45 | N where the fine code sits nearest a rail, lock, error, mean fine code against the oscillator, least trail of the last 64 periods at least the cold_trail row's 150 ps | pass on every plant |
+| calibration_fails | oscillator slowed until its fastest code gives 0.9 of 6.0 GHz (error 1) and one that never toggles (error 3), loop held open, no lock | pass on every plant |
+| n_out_of_range | N = 25.0 and 15.75: error 5, divider never released, entry invalid | pass on every plant |
+| loss_of_lock_and_recovery | 4 % jump in lock: lost within 400 periods, cause 2, then STOP and CAL lock again | pass on every plant |
+| drift_recentring | calibrated at 5.0 GHz, the corner's drift from -40 to 125 C over 20000 periods: lock held, band steps to the band the oscillator needs, DRIFT against the slow-down, twin agrees | pass on every plant |
+| two_hops_each_way | 4.5 -> 4.95 -> 5.445 GHz and back: settle within 1 us, lock, new band, table gains, twin agrees | pass on every plant |
+| hop_nint_timing | new Nint at the first divider edge after the codes change, alpha with the first sample of the new modulus | pass on every plant |
+| hop_after_drift | table calibrated cold, the corner's drift in lock at 6.0 GHz, DRIFT against it, hops 6-4-6 and 6-4-5 GHz, preset error against 62 MHz, each settling within 1 us | pass on every plant |
+| hop_preset_allowance | 4.4 -> 4.0 GHz with the preset 62 MHz off either way, settling within 1 us, twin agrees | pass on tt and ff; listed miss on ss, -62 MHz settles in 1.028 us (logic-plants.md) |
 
-The bench runs in about 3 minutes on one core.
+The bench runs the three plants one after another in about 7 minutes on one core.
