@@ -55,8 +55,8 @@ def deck_text(header, netlist, vdd, code, cycles=CYCLES, check_cycles=CHECK_CYCL
              "Rref refsrc refin 100",
              "Xrefbuf vdd 0 refin REF atc_refbuf",
              "* BIAS AND PUMP", *icp_sources(code, vdd), f"Vpre PRE 0 {vdd}",
-             "Xbias vdd 0 REF ICP0 ICP1 ICP2 ICP3 ICP4 ICP5 IBP IBN VRH VRL VMID atc_bias",
-             "Xcp vdd 0 0 0 IBP IBN PRE VMID VC atc_cp",
+             "Xbias vdd 0 REF ICP0 ICP1 ICP2 ICP3 ICP4 ICP5 IBP IBN VCASN VCASP VRH VRL VMID atc_bias",
+             "Xcp vdd 0 0 0 IBP IBN VCASN VCASP PRE VMID VC atc_cp",
              "* READING TIMES",
              f"Vmark mark 0 pwl(0 0 {check:.6e} 0 {check + 1e-12:.6e} 0)",
              "* LADDER OF THE ADC",
@@ -106,14 +106,14 @@ def steady_state(first, last, tolerance=TOLERANCE):
     if moving:
         worst = max(moving, key=lambda name: abs(moving[name]))
         raise ValueError(f"bias not settled: {len(moving)} nodes still move, {worst} by {moving[worst] * 1e3:.2f} mV")
-    for name in ("ibp", "ibn", "vrh", "vrl", "vmid", "vc"):
+    for name in ("ibp", "ibn", "vcasn", "vcasp", "vrh", "vrl", "vmid", "vc"):
         if name not in last:
             raise ValueError(f"the steady state lacks {name}")
     return last
 
 
 def settle(header, netlist, workdir, vdd, code, cycles=CYCLES, ladder=None):
-    """Every node of Xbias and Xcp, their supply and inputs, and IBP, IBN, VRH, VRL, VMID and VC, for .ic.
+    """Every node of Xbias and Xcp, their supply and inputs, and IBP, IBN, VCASN, VCASP, VRH, VRL, VMID and VC, for .ic.
 
     The keys name the nodes as a loop deck does when it places the bias as Xbias and
     the pump as Xcp with PRE held and the reference's first rise at 1 ns. The supply
@@ -121,6 +121,11 @@ def settle(header, netlist, workdir, vdd, code, cycles=CYCLES, ladder=None):
     starts as if that node were at ground. With ladder set to an instance path (xadc
     for an ADC placed as Xadc), the ladder's taps and filter nodes come under that path.
     """
+    return loop_nodes(settled_state(header, netlist, workdir, vdd, code, cycles), ladder)
+
+
+def settled_state(header, netlist, workdir, vdd, code, cycles=CYCLES):
+    """Every node of the steady-state deck under its own name, once settled."""
     workdir = Path(workdir)
     deck = workdir / "bias_start.sp"
     log = workdir / "bias_start.log"
@@ -139,13 +144,13 @@ def settle(header, netlist, workdir, vdd, code, cycles=CYCLES, ladder=None):
         state = steady_state(first, last)
     except ValueError as error:
         raise SystemExit(f"bias start: {error}") from None
-    return loop_nodes(state, ladder)
+    return state
 
 
 def loop_nodes(state, ladder=None):
     """The nodes that a loop deck places under the same names, and the ladder's under its path."""
     found = {name: value for name, value in state.items()
-             if name in ("vdd", "pre", "ibp", "ibn", "vrh", "vrl", "vmid", "vc")
+             if name in ("vdd", "pre", "ibp", "ibn", "vcasn", "vcasp", "vrh", "vrl", "vmid", "vc")
              or name.startswith(("xbias.", "xcp.")) or name[:3] == "icp" and name[3:].isdigit()}
     if ladder:
         for name, value in state.items():

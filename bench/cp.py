@@ -71,8 +71,8 @@ def deck_text(header, netlist, vdd, start):
                 ("CKADC", [(e + CKADC_START, e + CKADC_START + CKADC_WIDTH) for e in edges], 12)]
     lines += bias.control_drivers(controls, vdd)
     lines += ["* BLOCKS",
-              "Xbias vdd 0 REF ICP0 ICP1 ICP2 ICP3 ICP4 ICP5 IBP IBN VRH VRL VMID atc_bias",
-              "Xcp vdd 0 UP DN IBP IBN PRE VMID VC atc_cp",
+              "Xbias vdd 0 REF ICP0 ICP1 ICP2 ICP3 ICP4 ICP5 IBP IBN VCASN VCASP VRH VRL VMID atc_bias",
+              "Xcp vdd 0 UP DN IBP IBN VCASN VCASP PRE VMID VC atc_cp",
               f"Xadc vdd 0 CKADC VC VRH VRL {therm} atc_adc"]
     lines += [f"Xload{i} vdd 0 Q{i} qload{i} bench_gate" for i in range(19)]
     lines += ["* VC HOLD", f"Vset vset 0 pwl({level_pwl(edges)})", f"Rset vset VC {HOLD_RESISTANCE}"]

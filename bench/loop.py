@@ -361,10 +361,10 @@ DIVIDER_INPUT_FINS = 2  # atc_div's clock input
 
 def fdc_blocks(therm):
     lines = ["* FDC",
-             "Xbias vdd 0 REF ICP0 ICP1 ICP2 ICP3 ICP4 ICP5 IBP IBN VRH VRL VMID atc_bias",
+             "Xbias vdd 0 REF ICP0 ICP1 ICP2 ICP3 ICP4 ICP5 IBP IBN VCASN VCASP VRH VRL VMID atc_bias",
              "Xpd vdd 0 REF DIV UP atc_pd",
              "Xoneshot vdd 0 EARLYB CKDCO CKADC DN atc_oneshot",
-             "Xcp vdd 0 UP DN IBP IBN PRE VMID VC atc_cp",
+             "Xcp vdd 0 UP DN IBP IBN VCASN VCASP PRE VMID VC atc_cp",
              f"Xadc vdd 0 CKADC VC VRH VRL {' '.join(therm)} atc_adc"]
     # the logic's input gates load the comparators
     lines += [f"Xl_{q} vdd 0 {q} {q}_load loop_gate" for q in therm]

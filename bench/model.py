@@ -304,18 +304,19 @@ def bias_figures(header, netlist, workdir, vdd, start):
     written = "wrdata waves.txt "
     if text.count(written) != 1:
         raise SystemExit("model bench: the bias deck does not write its waves once")
-    text = text.replace(written, written + "v(IBP) v(IBN) ")
+    text = text.replace(written, written + "v(IBP) v(IBN) v(VCASN) v(VCASP) ")
     idle = bias_bench.FIRST_EDGE + bias_bench.IDLE * bias_bench.T_REF
 
     def read(waves):
         found = bias_bench.figures(waves, vdd)
-        for name in ("ibp", "ibn", "vmid"):
+        for name in ("ibp", "ibn", "vcasn", "vcasp", "vmid"):
             found[f"{name}_idle_v"] = bias_bench.mean_over(waves["time"], waves[f"v({name})"], idle - 0.5e-9,
                                                           idle + 3.5e-9)
         return found
 
     found = block_run("bias", text, workdir, read)
-    for name in ("k", "k16", "k24", "delta_mv", "vrh_v", "vrl_v", "ibp_idle_v", "ibn_idle_v", "vmid_idle_v"):
+    for name in ("k", "k16", "k24", "delta_mv", "vrh_v", "vrl_v", "ibp_idle_v", "ibn_idle_v", "vcasn_idle_v", "vcasp_idle_v",
+                 "vmid_idle_v"):
         if not found.get(name, 0) > 0:
             raise SystemExit(f"model bench: the bias run gave no {name}")
     return found
@@ -340,14 +341,14 @@ def vc_capacitance(header, netlist, workdir, vdd, start):
     deck = workdir / "vccap.sp"
     therm = " ".join(f"Q{i}" for i in range(19))
     middle = cp_bench.LEVELS[cp_bench.MIDDLE]
-    held = [f"V{name} {name.upper()} 0 {start[name]:.6f}" for name in ("ibp", "ibn", "vmid", "vrh", "vrl")]
+    held = [f"V{name} {name.upper()} 0 {start[name]:.6f}" for name in ("ibp", "ibn", "vcasn", "vcasp", "vmid", "vrh", "vrl")]
     lines = ["* charge per volt on VC", f'.include "{header}"', f'.include "{netlist}"',
              f'.include "{ROOT / "ip" / "atc_adc.sp"}"', ".option method=trap", f"Vdd vdd 0 {vdd}", *held,
              "Vck CK 0 0", "Vup UP 0 0", "Vdn DN 0 0", "Vpre PRE 0 0",
              f"Vin vin 0 pwl(0 {middle - 0.03} 0.2n {middle - 0.03} 0.7n {middle + 0.03} 1n {middle + 0.03})",
              "Vsadc vin VCADC 0", "Vscp vin VCCP 0",
              f"Xadc vdd 0 CK VCADC VRH VRL {therm} atc_adc",
-             "Xcp vdd 0 UP DN IBP IBN PRE VMID VCCP atc_cp",
+             "Xcp vdd 0 UP DN IBP IBN VCASN VCASP PRE VMID VCCP atc_cp",
              ".control", "tran 1p 1n",
              "let qadc = integ(i(Vsadc))", "let qcp = integ(i(Vscp))",
              "meas tran qa0 find qadc at=0.15n", "meas tran qa1 find qadc at=0.95n",
@@ -373,11 +374,11 @@ def pump_noise(header, netlist, workdir, vdd, vc, start):
     steady state at the same ICP code, because its switched-capacitor reference has no
     operating point, so the bias block's own noise is left out.
     """
-    held = [f"V{name} {name.upper()} 0 {start[name]:.6f}" for name in ("ibp", "ibn", "vmid")]
+    held = [f"V{name} {name.upper()} 0 {start[name]:.6f}" for name in ("ibp", "ibn", "vcasn", "vcasp", "vmid")]
     lines = ["* pump noise, both paths on", f'.include "{header}"', f'.include "{netlist}"',
              ".option rshunt=1e12 itl1=1000", f"Vdd vdd 0 {vdd}", *held,
              f"Vup up 0 {vdd}", f"Vdn dn 0 {vdd}", "Vpre pre 0 0",
-             "Xcp vdd 0 up dn IBP IBN pre VMID vcnode atc_cp",
+             "Xcp vdd 0 up dn IBP IBN VCASN VCASP pre VMID vcnode atc_cp",
              f"Vhold hold 0 dc {vc} ac 1", "Vsense hold vcnode 0", "Hsense sense 0 Vsense 1",
              ".control", "set noaskquit",
              "noise v(sense) Vhold dec 5 1e5 1e10", "wrdata pumpnoise.txt noise1.onoise_spectrum",
@@ -584,7 +585,7 @@ def main():
     # The bias run's last period idles at the top ICP code, and its bias holds the pump.
     if int(round(top["target"] / F_REF)) != bias_bench.PLAN[bias_bench.IDLE][0]:
         raise SystemExit("model bench: the bias run idles at another ICP code than the top frequency's")
-    start_top = {name: bias[f"{name}_idle_v"] for name in ("ibp", "ibn", "vmid")}
+    start_top = {name: bias[f"{name}_idle_v"] for name in ("ibp", "ibn", "vcasn", "vcasp", "vmid")}
     with timed("pump noise"):
         noise_f, noise_s = pump_noise(header, netlist, workdir, vdd, middle, start_top)
     on_time = loop_model.M_CYCLES * t_period

@@ -1,5 +1,5 @@
 * Pump bias, current DAC and ladder reference voltages
-.subckt atc_bias VDD VSS CKREF ICP0 ICP1 ICP2 ICP3 ICP4 ICP5 IBP IBN VRH VRL VMID
+.subckt atc_bias VDD VSS CKREF ICP0 ICP1 ICP2 ICP3 ICP4 ICP5 IBP IBN VCASN VCASP VRH VRL VMID
 
 * REFERENCE DIVIDER
 * 40 uA with the 20 kohm ladder across VRH-VRL: VRH 0.50, VMID 0.42 and
@@ -66,14 +66,15 @@ CWREFGZ REFGZ VSS {0.15f*wfac}
 * CURRENT DAC
 * Unit: 4 fins of the master's 16 at 2.5 uA; ICP = 20 gives 50 uA. Each bit
 * switches its gate between REFG and VDD, so no switch sits in series with the
-* drain, where the sources have only 0.2 V above IBN at ss.
+* drain. The drains share DACOUT, which the regulator below holds at VRL, where
+* the master's drain sits, so every bit copies the master at its own VSD.
 NMASTER SREF REFG VDD VDD pmos_lvt l=200n nfin=16 $ 4 units
-NBIT0 IBN G0 VDD VDD pmos_lvt l=200n nfin=4 $ 1 unit
-NBIT1 IBN G1 VDD VDD pmos_lvt l=200n nfin=8 $ 2 units
-NBIT2 IBN G2 VDD VDD pmos_lvt l=200n nfin=16 $ 4 units
-NBIT3 IBN G3 VDD VDD pmos_lvt l=200n nfin=32 $ 8 units
-NBIT4 IBN G4 VDD VDD pmos_lvt l=200n nfin=64 $ 16 units
-NBIT5 IBN G5 VDD VDD pmos_lvt l=200n nfin=128 $ 32 units
+NBIT0 DACOUT G0 VDD VDD pmos_lvt l=200n nfin=4 $ 1 unit
+NBIT1 DACOUT G1 VDD VDD pmos_lvt l=200n nfin=8 $ 2 units
+NBIT2 DACOUT G2 VDD VDD pmos_lvt l=200n nfin=16 $ 4 units
+NBIT3 DACOUT G3 VDD VDD pmos_lvt l=200n nfin=32 $ 8 units
+NBIT4 DACOUT G4 VDD VDD pmos_lvt l=200n nfin=64 $ 16 units
+NBIT5 DACOUT G5 VDD VDD pmos_lvt l=200n nfin=128 $ 32 units
 XINV0 VDD VSS ICP0 ICPN0 atc_bias_inv
 XINV1 VDD VSS ICP1 ICPN1 atc_bias_inv
 XINV2 VDD VSS ICP2 ICPN2 atc_bias_inv
@@ -99,13 +100,33 @@ CWICPN3 ICPN3 VSS {0.15f*wfac}
 CWICPN4 ICPN4 VSS {0.15f*wfac}
 CWICPN5 ICPN5 VSS {0.15f*wfac}
 
-* SINK DIODE
-* Wide-swing cascode diode, a copy of the pump's sinking path, so NSINK in
-* atc_cp sees the same drain voltage as NDIODEN here.
-NDIODECASN IBN VCASN XN VSS nmos_slvt l=60n nfin=96 $ copy of NDNCAS, always on
+* SINK MIRROR
+* A copy of the pump's sinking path, so NSINK in atc_cp sees the same drain
+* voltage as NDIODEN here. NDIODEN is not diode-connected: the regulator sets
+* IBN so that NDIODEN takes the DAC's current with DACOUT at VRL. As a diode,
+* DACOUT sat at IBN, 0.18 V below VDD at ss and ICP = 24, and the DAC lost 12 %.
+NDIODECASN DACOUT VCASN XN VSS nmos_slvt l=60n nfin=96 $ copy of NDNCAS, always on
 NDIODEN XN IBN VSS VSS nmos_lvt l=200n nfin=40 $ copy of NSINK
 CWXN XN VSS {0.15f*wfac}
+CWDACOUT DACOUT VSS {1f*wfac}
 CIBN IBN VSS {100f*cfac}
+
+* DRAIN REGULATOR
+* NMOS pair at VRL with a resistor tail, which needs no headroom at ff and -40 C.
+* IBN reaches 0.53 V at ss and ICP = 24, so the wide load keeps its output
+* device in saturation there. CCOMP splits the poles of the amplifier and the
+* NDIODEN stage, and RCOMP moves the zero into the left half plane. A code step
+* settles to 1 % in about 8 ns.
+NREGSENSE REGM DACOUT REGTAIL VSS nmos_slvt l=60n nfin=8 $ low VGS leaves the tail 0.14 V
+NREGREF IBN VRL REGTAIL VSS nmos_slvt l=60n nfin=8 $ matches NREGSENSE
+NREGLOADM REGM REGM VDD VDD pmos_lvt l=100n nfin=16 $ mirror load
+NREGLOADO IBN REGM VDD VDD pmos_lvt l=100n nfin=16 $ matches NREGLOADM
+RREGTAIL REGTAIL VSS {10k*rfac} $ about 15 uA at ss
+RCOMP IBN REGZ {5k*rfac}
+CCOMP REGZ DACOUT {200f*cfac}
+CWREGM REGM VSS {0.15f*wfac}
+CWREGTAIL REGTAIL VSS {0.15f*wfac}
+CWREGZ REGZ VSS {0.15f*wfac}
 
 * SOURCE DIODE
 NCOPYN XNC IBN VSS VSS nmos_lvt l=200n nfin=40 $ copy of NSINK
@@ -117,14 +138,17 @@ CWXP XP VSS {0.15f*wfac}
 CIBP IBP VDD {100f*cfac}
 
 * CASCODE BIAS
-* Same generators as in atc_cp, so both blocks put their sources at the
-* same drain voltage.
-NCASNFEED VCASN IBP VDD VDD pmos_lvt l=200n nfin=5 $ 1/8 of NDIODEP
-NCASNDIODE VCASN VCASN VSS VSS nmos_slvt l=60n nfin=4 $ 3x the current density of NDIODECASN
+* One generator for the pump and the bias's copies of it, so the cascode
+* gates of both blocks are the same node. Each diode runs at 3x the current
+* density of the 96-fin cascodes, which sets the sources' drain voltage:
+* about 75 mV (sink) and 110 mV (source) at tt. The 1 Mohm leaks start the
+* loop from all-off.
+NCASNFEED VCASN IBP VDD VDD pmos_lvt l=200n nfin=40 $ copy of NDIODEP, one pump current
+NCASNDIODE VCASN VCASN VSS VSS nmos_slvt l=60n nfin=32 $ 3x the density of NDNCAS, 32 fins for matching
 RCASNLEAK VDD VCASN {1meg*rfac}
 CCASN VCASN VSS {200f*cfac}
-NCASPFEED VCASP IBN VSS VSS nmos_lvt l=200n nfin=5 $ 1/8 of NDIODEN
-NCASPDIODE VCASP VCASP VDD VDD pmos_slvt l=60n nfin=4 $ 3x the current density of NDIODECASP
+NCASPFEED VCASP IBN VSS VSS nmos_lvt l=200n nfin=40 $ copy of NDIODEN, one pump current
+NCASPDIODE VCASP VCASP VDD VDD pmos_slvt l=60n nfin=32 $ 3x the density of NUPCAS, 32 fins for matching
 RCASPLEAK VCASP VSS {1meg*rfac}
 CCASP VCASP VSS {200f*cfac}
 
@@ -134,6 +158,8 @@ CWIBP IBP VSS {1f*wfac}
 CWVRH VRH VSS {1f*wfac}
 CWVRL VRL VSS {1f*wfac}
 CWVMID VMID VSS {1f*wfac}
+CWVCASN VCASN VSS {1f*wfac}
+CWVCASP VCASP VSS {1f*wfac}
 
 .ends atc_bias
 

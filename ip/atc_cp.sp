@@ -1,5 +1,5 @@
 * Charge pump: one sourcing and one sinking path onto the integrating capacitor
-.subckt atc_cp VDD VSS UP DN IBP IBN PRE VMID VC
+.subckt atc_cp VDD VSS UP DN IBP IBN VCASN VCASP PRE VMID VC
 
 * SOURCING PATH
 * The cascode is the switch: its gate moves between VCASP and VDD, so no
@@ -15,20 +15,15 @@ NDNCAS VC DNG XN VSS nmos_slvt l=60n nfin=96 $ weak inversion, low saturation vo
 CWXN XN VSS {0.15f*wfac}
 
 * CASCODE BIAS
-* A narrower diode at 1/8 of the pump current sets each cascode gate. The excess
-* over the wide cascode's gate-source voltage is the source's drain-source
-* voltage: about 75 mV (sink) and 110 mV (source) at tt.
-* The 1 Mohm leaks start the loop through atc_bias from all-off.
-NCASNFEED VCASN IBP VDD VDD pmos_lvt l=200n nfin=5 $ 1/8 of NSOURCE
-NCASNDIODE VCASN VCASN VSS VSS nmos_slvt l=60n nfin=4 $ 3x the current density of NDNCAS
-RCASNLEAK VDD VCASN {1meg*rfac}
+* VCASN and VCASP come from atc_bias, whose one generator also biases the
+* bias block's copies of these paths. The local capacitors take the switch
+* drivers' kicks.
 CCASN VCASN VSS {200f*cfac}
-NCASPFEED VCASP IBN VSS VSS nmos_lvt l=200n nfin=5 $ 1/8 of NSINK
-NCASPDIODE VCASP VCASP VDD VDD pmos_slvt l=60n nfin=4 $ 3x the current density of NUPCAS
-RCASPLEAK VCASP VSS {1meg*rfac}
 CCASP VCASP VSS {200f*cfac}
 CWIBP IBP VSS {1f*wfac}
 CWIBN IBN VSS {1f*wfac}
+CWVCASN VCASN VSS {1f*wfac}
+CWVCASP VCASP VSS {1f*wfac}
 
 * SWITCH DRIVERS
 * UPG = NAND(UP, !PRE) between VDD and VCASP; DNG = AND(DN, !PRE) between

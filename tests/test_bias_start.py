@@ -40,7 +40,7 @@ def test_read_state_fails_on_a_garbled_row(tmp_path):
 
 # SETTLING
 
-NODES = {"ibp": 0.24, "ibn": 0.40, "vrh": 0.50, "vrl": 0.34, "vmid": 0.42, "vc": 0.42, "xbias.refg": 0.34}
+NODES = {"ibp": 0.24, "ibn": 0.40, "vcasn": 0.33, "vcasp": 0.30, "vrh": 0.50, "vrl": 0.34, "vmid": 0.42, "vc": 0.42, "xbias.refg": 0.34}
 
 
 def test_steady_state_returns_the_later_reading():
