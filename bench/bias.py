@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
-"""FDC gain k of atc_bias and atc_cp from the DN drop of VC with atc_adc on VC.
+"""FDC gain k of atc_bias and atc_cp on the UP path and from the DN drop, with atc_adc on VC.
 
 The pump runs a loop's cycle in each reference period: UP from the reference edge, the
-comparator clock after the divider edge, then DN for six DCO periods. k is the drop of
-VC over one DN pulse in ladder steps, divided by six.
+comparator clock after the divider edge, then DN for six DCO periods. The deck runs
+twice, the second time with the divider edge of each measured period moved later by
+SHIFT. k on the UP path is the sample's change between the two runs, in ladder steps,
+for a shift of one DCO period; k from the DN drop is the drop of VC over one DN pulse in
+ladder steps, divided by six.
 """
 
 import os
@@ -27,9 +30,12 @@ MAIN_CODE = 20
 # PERIOD PLAN
 # (ICP code, UP and DN in this period); the code is the loop's Nint, and T_OC is six
 # periods of Nint x fref. The first period only releases PRE ahead of its DN pulse.
-PLAN = [(20, False), (20, True), (20, True), (16, True), (16, True), (24, True), (24, True), (24, None)]
-MEASURED = {20: 2, 16: 4, 24: 6}  # the second full period of each code
-IDLE = 7  # no pump activity: the bias block's power is read here
+# The drain regulator takes about 8 ns to settle after a code step, so 16 and 24 are
+# read in the third full period of their code, 10 ns after the step.
+PLAN = [(20, False), (20, True), (20, True), (16, True), (16, True), (16, True), (24, True), (24, True), (24, True),
+        (24, None)]
+MEASURED = {20: 2, 16: 5, 24: 8}
+IDLE = 9  # no pump activity: the bias block's power is read here
 
 # TIMING INSIDE A PERIOD, FROM THE REFERENCE EDGE
 UP_START = 50e-12  # the phase detector's delay to UP
@@ -39,6 +45,8 @@ DN_AFTER_DIV = 200e-12
 PRE_RELEASE = 0.9e-9
 EDGE = 20e-12
 SETTLE = 150e-12  # after DN falls, before VC is read
+SHIFT = 25e-12  # divider edge step of the second run, an eighth of a DCO period at ICP 20
+SAMPLE_LEAD = 20e-12  # VC is read this long before the comparator clock's edge
 
 GATE = [".subckt bench_gate VDD VSS A Y fins=3",
         "NP Y A VDD VDD pmos_rvt l=20n nfin={fins}",
@@ -67,15 +75,17 @@ def t_oc(code):
     return M_CYCLES / (code / T_REF)
 
 
-def schedule():
-    """Rise and fall times of UP, DN and CKADC, and the code's changes."""
+def schedule(shift=0.0, plan=PLAN, measured=MEASURED):
+    """Rise and fall times of UP, DN and CKADC, and the code's changes; the measured
+    periods' divider edges are moved by shift."""
     up, dn, ckadc, codes = [], [], [], []
-    for period, (code, active) in enumerate(PLAN):
+    measured = set(measured.values())
+    for period, (code, active) in enumerate(plan):
         edge = FIRST_EDGE + period * T_REF
         codes.append((edge - 0.5e-9, code))
         if active is None:
             continue
-        div = edge + UP_START + t_oc(code)
+        div = edge + UP_START + t_oc(code) + (shift if period in measured else 0.0)
         if active:
             up.append((edge + UP_START, div))
         ckadc.append((div + CKADC_AFTER_DIV, div + CKADC_AFTER_DIV + CKADC_WIDTH))
@@ -108,11 +118,12 @@ def code_pwl(codes, bit, vdd):
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
-def deck_text(header, netlist, vdd, start):
-    up, dn, ckadc, codes = schedule()
-    stop = FIRST_EDGE + len(PLAN) * T_REF - 0.5e-9
+def deck_text(header, netlist, vdd, start, shift=0.0, plan=PLAN, measured=MEASURED, stop=None):
+    up, dn, ckadc, codes = schedule(shift, plan, measured)
+    if stop is None:
+        stop = FIRST_EDGE + len(plan) * T_REF - 0.4e-9  # just past the idle reading
     therm = " ".join(f"Q{i}" for i in range(19))
-    lines = ["* bias: k from the DN drop", f'.include "{header}"', f'.include "{netlist}"',
+    lines = ["* bias: k on the UP path and from the DN drop", f'.include "{header}"', f'.include "{netlist}"',
              f'.include "{ROOT / "ip" / "atc_adc.sp"}"', *GATE, bias_start.OPTIONS,
              f"Vdd vdd 0 {vdd}", f"Vddbias vddbias 0 {vdd}",
              "* REFERENCE",
@@ -128,8 +139,8 @@ def deck_text(header, netlist, vdd, start):
                 ("PRE", [(0.0, FIRST_EDGE + PRE_RELEASE)], 3)]  # held from the start
     lines += control_drivers(controls, vdd)
     lines += ["* BLOCKS",
-              "Xbias vddbias 0 REF ICP0 ICP1 ICP2 ICP3 ICP4 ICP5 IBP IBN VRH VRL VMID atc_bias",
-              "Xcp vdd 0 UP DN IBP IBN PRE VMID VC atc_cp",
+              "Xbias vddbias 0 REF ICP0 ICP1 ICP2 ICP3 ICP4 ICP5 IBP IBN VCASN VCASP VRH VRL VMID atc_bias",
+              "Xcp vdd 0 UP DN IBP IBN VCASN VCASP PRE VMID VC atc_cp",
               f"Xadc vdd 0 CKADC VC VRH VRL {therm} atc_adc"]
     lines += [f"Xload{i} vdd 0 Q{i} qload{i} bench_gate" for i in range(19)]
     start = start | {"vddbias": vdd}
@@ -200,7 +211,7 @@ def drop_gain(time, vc, dn, vrh, vrl, vdd, window, code):
 
 
 def rise_gain(time, vc, up, vrh, vrl, vdd, window, code):
-    """The same gain from the UP pulse of the period, for the pump's up/down balance."""
+    """The same gain from the whole UP pulse of the period, for the pump's up/down balance."""
     start, stop = window
     rise = crossing(time, up, vdd / 2, True, start, stop)
     fall = crossing(time, up, vdd / 2, False, rise, stop)
@@ -213,11 +224,62 @@ def rise_gain(time, vc, up, vrh, vrl, vdd, window, code):
     return gain / delta / M_CYCLES * t_oc(code) / (fall - rise)
 
 
+def sample_rise(time, vc, up, ckadc, vdd, window):
+    """VC's rise from before UP to the sample, the sample's time and UP's falling edge in one period."""
+    start, stop = window
+    rise = crossing(time, up, vdd / 2, True, start, stop)
+    fall = crossing(time, up, vdd / 2, False, rise, stop)
+    clock = crossing(time, ckadc, vdd / 2, True, fall, stop)
+    if not 0 < clock - fall < 2 * CKADC_AFTER_DIV:
+        raise ValueError(f"the comparator clock rises {(clock - fall) * 1e12:.1f} ps after UP falls")
+    sample = clock - SAMPLE_LEAD
+    return value_at(time, vc, sample) - value_at(time, vc, rise - 100e-12), sample, fall
+
+
+def up_gain(base, shifted, delta, code, shift=SHIFT):
+    """k on the UP path from two runs of one period: the sample's change over the divider edge's shift.
+
+    base and shifted are sample_rise's readings of the same period in the run as planned and
+    in the run with the divider edge moved later by shift. The change is scaled to a shift
+    of one DCO period of Nint x fref and read in ladder steps, as k is.
+    """
+    rise_base, sample_base, fall_base = base
+    rise_shifted, sample_shifted, fall_shifted = shifted
+    moved = fall_shifted - fall_base
+    if not 0.8 * shift < moved < 1.2 * shift:
+        raise ValueError(f"UP's falling edge moved {moved * 1e12:.2f} ps, the step is {shift * 1e12:.2f} ps")
+    if abs((sample_shifted - sample_base) - moved) > 0.2 * shift:
+        raise ValueError("the sample did not move with UP's falling edge")
+    if not delta > 0:
+        raise ValueError(f"no ladder span ({delta * 1e3:.2f} mV)")
+    gain = (rise_shifted - rise_base) / moved * (T_REF / code) / delta
+    if not gain > 0:
+        raise ValueError(f"the sample fell when the divider edge came later (k = {gain:.4f})")
+    return gain
+
+
 def supply_power(time, current, vdd, start):
     """Mean power of one supply over a period, and the part above its level in a quiet stretch."""
     total = -mean_over(time, current, start, start + T_REF) * vdd
     quiet = -mean_over(time, current, start + 1.3e-9, start + 1.8e-9) * vdd
     return total, total - quiet
+
+
+def up_figures(base, shifted, vdd, shift=SHIFT, measured=MEASURED):
+    """k on the UP path at each measured code, from the run as planned and the shifted run."""
+    for waves in (base, shifted):
+        missing = {"time", "v(vc)", "v(up)", "v(ckadc)", "v(vrh)", "v(vrl)"} - set(waves)
+        if missing:
+            raise ValueError(f"the run wrote no {', '.join(sorted(missing))}")
+    found = {}
+    for code, period in measured.items():
+        window = (FIRST_EDGE + period * T_REF, FIRST_EDGE + (period + 1) * T_REF)
+        readings = [sample_rise(waves["time"], waves["v(vc)"], waves["v(up)"], waves["v(ckadc)"], vdd, window)
+                    for waves in (base, shifted)]
+        fall = readings[0][2]
+        delta = mean_over(base["time"], base["v(vrh)"] - base["v(vrl)"], fall - t_oc(code), fall) / 5
+        found[f"k_up_{code}"] = up_gain(readings[0], readings[1], delta, code, shift)
+    return found
 
 
 def figures(waves, vdd):
@@ -228,14 +290,14 @@ def figures(waves, vdd):
     for code, period in MEASURED.items():
         window = (FIRST_EDGE + period * T_REF, FIRST_EDGE + (period + 1) * T_REF)
         k, delta, width = drop_gain(time, vc, dn, vrh, vrl, vdd, window, code)
-        k_up = rise_gain(time, vc, up, vrh, vrl, vdd, window, code)
+        k_rise = rise_gain(time, vc, up, vrh, vrl, vdd, window, code)
         suffix = "" if code == MAIN_CODE else str(code)
         found[f"k{suffix}"] = k
-        found[f"k_up{suffix}"] = k_up
+        found[f"k_rise{suffix}"] = k_rise
         if code == MAIN_CODE:
             found["delta_mv"] = delta * 1e3
             found["dn_width_ps"] = width * 1e12
-            found["updown_mismatch_pct"] = (k_up / k - 1) * 100
+            found["updown_mismatch_pct"] = (k_rise / k - 1) * 100
     idle = FIRST_EDGE + IDLE * T_REF
     found["vmid_v"] = mean_over(time, waves["v(vmid)"], idle - 0.5e-9, idle + 3.5e-9)
     found["vrh_v"] = mean_over(time, vrh, idle - 0.5e-9, idle + 3.5e-9)
@@ -246,21 +308,32 @@ def figures(waves, vdd):
     return found
 
 
-def main():
-    header, netlist, workdir = Path(env("SIGNOFF_HEADER")), Path(env("SIGNOFF_NETLIST")), Path(env("SIGNOFF_DIR"))
-    vdd = float(env("SIGNOFF_VDD"))
-    start = bias_start.settle(header, netlist, workdir, vdd, PLAN[0][0], ladder="xadc")
-    deck = workdir / "bias.sp"
-    deck.write_text(deck_text(header, netlist, vdd, start))
-    log = workdir / "bias.log"
+def run_deck(workdir, name, text):
+    """One ngspice run of a deck in the work folder, writing its waves to name.txt."""
+    deck = workdir / f"{name}.sp"
+    deck.write_text(text.replace("wrdata waves.txt", f"wrdata {name}.txt"))
+    log = workdir / f"{name}.log"
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=out, stderr=subprocess.STDOUT,
                               timeout=25 * 60)
     text = log.read_text(errors="replace")
     if done.returncode != 0 or "aborted" in text or "Timestep too small" in text:
         raise SystemExit(f"bias bench: ngspice failed (exit {done.returncode}); see {log}")
+    return read_waves(workdir / f"{name}.txt")
+
+
+def main():
+    header, netlist, workdir = Path(env("SIGNOFF_HEADER")), Path(env("SIGNOFF_NETLIST")), Path(env("SIGNOFF_DIR"))
+    vdd = float(env("SIGNOFF_VDD"))
+    start = bias_start.settle(header, netlist, workdir, vdd, PLAN[0][0], ladder="xadc")
+
     try:
-        found = figures(read_waves(workdir / "waves.txt"), vdd)
+        base = run_deck(workdir, "bias", deck_text(header, netlist, vdd, start))
+        found = figures(base, vdd)
+        # the second run stops after the last sample it is read for
+        stop = FIRST_EDGE + max(MEASURED.values()) * T_REF + 2e-9
+        shifted = run_deck(workdir, "bias_shifted", deck_text(header, netlist, vdd, start, SHIFT, stop=stop))
+        found |= up_figures(base, shifted, vdd)
     except ValueError as error:
         raise SystemExit(f"bias bench: {error}") from None
     for name, value in found.items():

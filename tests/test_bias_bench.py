@@ -162,3 +162,113 @@ def test_supply_power_fails_outside_the_run():
     time = np.arange(0, 3e-9, 1e-12)
     with pytest.raises(ValueError):
         bias.supply_power(time, -np.ones_like(time) * 1e-4, VDD, 1e-9)
+
+
+# PERIOD PLAN
+
+def test_codes_after_a_step_are_read_two_periods_later():
+    first = {}
+    for period, (code, _active) in enumerate(bias.PLAN):
+        first.setdefault(code, period)
+    for code, period in bias.MEASURED.items():
+        assert bias.PLAN[period] == (code, True)
+        if first[code] > 0:
+            assert period - first[code] >= 2
+    assert bias.PLAN[bias.IDLE][1] is None
+
+
+# GAIN ON THE UP PATH
+
+def _up_period(k, code, shift=0.0, length=6e-9, span=5 * DELTA, curve=0.0):
+    """One period as the bias deck records it: UP from 1 ns to the divider edge moved by
+    shift, VC rising at gain k while UP is high (slowing by curve per volt of rise), and the
+    comparator clock after the divider edge."""
+    time = np.arange(0, length, 1e-12)
+    start = 1.0e-9
+    fall = start + bias.t_oc(code) + shift
+    up = _ramp(time, start, fall)
+    clock = _ramp(time, fall + bias.CKADC_AFTER_DIV, fall + bias.CKADC_AFTER_DIV + bias.CKADC_WIDTH)
+    rate = k * DELTA * code / bias.T_REF
+    on = np.clip(time - start, 0, fall - start)
+    vc = 0.24 + rate * on - curve * (rate * on) ** 2
+    vrh = np.full_like(time, 0.50)
+    return {"time": time, "v(vc)": vc, "v(up)": up, "v(ckadc)": clock, "v(vrh)": vrh, "v(vrl)": vrh - span}
+
+
+def _up_gain(base, shifted, code, shift=bias.SHIFT):
+    window = (0.5e-9, base["time"][-1])
+    readings = [bias.sample_rise(w["time"], w["v(vc)"], w["v(up)"], w["v(ckadc)"], VDD,
+                                 (window[0], w["time"][-1])) for w in (base, shifted)]
+    return bias.up_gain(readings[0], readings[1], DELTA, code, shift)
+
+
+@pytest.mark.parametrize("code", [16, 20, 24])
+def test_up_gain_reads_k_from_the_divider_edge_step(code):
+    gain = _up_gain(_up_period(0.97, code), _up_period(0.97, code, bias.SHIFT), code)
+    assert gain == pytest.approx(0.97, rel=2e-3)
+
+
+def test_up_gain_reads_the_slope_at_the_sample_not_along_the_ramp():
+    # the ramp slows as VC rises: the step reads the slope at its end, below the mean
+    base, shifted = _up_period(1.0, 20, curve=0.5), _up_period(1.0, 20, bias.SHIFT, curve=0.5)
+    rise = 6 * DELTA
+    assert _up_gain(base, shifted, 20) == pytest.approx(1 - rise, rel=5e-3)
+
+
+def test_up_gain_uses_the_code_for_the_dco_period():
+    base, shifted = _up_period(0.97, 20), _up_period(0.97, 20, bias.SHIFT)
+    assert _up_gain(base, shifted, 24) == pytest.approx(0.97 * 20 / 24, rel=2e-3)
+
+
+def test_up_gain_fails_with_the_runs_swapped():
+    base, shifted = _up_period(0.97, 20), _up_period(0.97, 20, bias.SHIFT)
+    with pytest.raises(ValueError):
+        _up_gain(shifted, base, 20)
+
+
+def test_up_gain_fails_when_the_sample_falls_with_a_later_edge():
+    base, shifted = _up_period(-0.5, 20), _up_period(-0.5, 20, bias.SHIFT)
+    with pytest.raises(ValueError):
+        _up_gain(base, shifted, 20)
+
+
+def test_up_gain_fails_on_a_step_other_than_the_planned_one():
+    base, shifted = _up_period(0.97, 20), _up_period(0.97, 20, 2 * bias.SHIFT)
+    with pytest.raises(ValueError):
+        _up_gain(base, shifted, 20)
+
+
+def test_sample_rise_reads_up_falling_not_rising():
+    base = _up_period(0.97, 20)
+    rise, sample, fall = bias.sample_rise(base["time"], base["v(vc)"], base["v(up)"], base["v(ckadc)"], VDD,
+                                          (0.5e-9, 5.9e-9))
+    assert fall == pytest.approx(1e-9 + bias.t_oc(20), abs=1e-13)
+    assert sample == pytest.approx(fall + bias.CKADC_AFTER_DIV - bias.SAMPLE_LEAD, abs=1e-13)
+    assert rise == pytest.approx(6 * 0.97 * DELTA, rel=1e-3)
+
+
+def test_sample_rise_fails_without_a_comparator_clock():
+    base = _up_period(0.97, 20)
+    with pytest.raises(ValueError):
+        bias.sample_rise(base["time"], base["v(vc)"], base["v(up)"], np.zeros_like(base["time"]), VDD,
+                         (0.5e-9, 5.9e-9))
+
+
+def test_sample_rise_fails_on_a_run_that_ends_before_the_sample():
+    base = _up_period(0.97, 20, length=2.2e-9)
+    with pytest.raises(ValueError):
+        bias.sample_rise(base["time"], base["v(vc)"], base["v(up)"], base["v(ckadc)"], VDD, (0.5e-9, 5.9e-9))
+
+
+def test_up_figures_fail_on_a_missing_waveform():
+    base, shifted = _up_period(0.97, 20), _up_period(0.97, 20, bias.SHIFT)
+    del shifted["v(ckadc)"]
+    with pytest.raises(ValueError):
+        bias.up_figures(base, shifted, VDD, measured={20: 0})
+
+
+def test_up_figures_read_every_measured_code():
+    base, shifted = _up_period(0.97, 20, length=5e-9), _up_period(0.97, 20, bias.SHIFT, length=5e-9)
+    shift = {"time": base["time"] + bias.FIRST_EDGE - 0.5e-9}
+    found = bias.up_figures(base | shift, shifted | shift, VDD, measured={20: 0})
+    assert found == {"k_up_20": pytest.approx(0.97, rel=2e-3)}

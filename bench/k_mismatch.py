@@ -1,0 +1,148 @@
+#!/usr/bin/env python3
+"""Spread of the FDC's gain k on the UP path over seeded threshold mismatch of atc_bias and atc_cp.
+
+Every device of the two blocks gets a threshold shift (DELVTRAND) drawn with a sigma of
+15 mV for one fin, scaled by 1/sqrt(fins). For each seed the bias settles from the
+nominal periodic steady state at ICP 24, and the bias bench's UP-path measurement runs
+on a short deck of two periods from there.
+"""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from bench import bias, bias_start, signoff_env  # noqa: E402
+
+SEEDS = range(1, 21)
+SIGMA_PER_ROOT_FIN = 0.015  # threshold sigma of one fin, V
+CELLS = {"atc_bias": "xbias", "atc_cp": "xcp"}
+CODE = 24  # the top of the loop's codes, where k has least margin
+SETTLE_CYCLES = 40  # from the nominal state; the check below fails a seed that has not settled
+PLAN = [(CODE, False), (CODE, True)]
+MEASURED = {CODE: 1}
+STOP = bias.FIRST_EDGE + 1.5 * bias.T_REF  # past the second period's sample
+MINUTES = 5
+
+
+def devices(netlist_text, cell):
+    """Device names and fin counts of one subcircuit, in file order."""
+    body = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends", netlist_text, re.I | re.M | re.S)
+    if body is None:
+        raise ValueError(f"no subcircuit {cell} in the netlist")
+    found = []
+    for line in body.group(0).splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "Nn":
+            nfin = re.search(r"\bnfin\s*=\s*([0-9.]+)", line, re.I)
+            if nfin is None:
+                raise ValueError(f"device {fields[0]} has no nfin")
+            found.append((fields[0].lower(), float(nfin.group(1))))
+    if not found:
+        raise ValueError(f"no devices in {cell}")
+    return found
+
+
+def draws(device_list, seed):
+    """One threshold shift a device, in volts."""
+    rng = np.random.default_rng(seed)
+    sigma = np.array([SIGMA_PER_ROOT_FIN / np.sqrt(nfin) for _, nfin in device_list])
+    return rng.normal(0.0, 1.0, len(device_list)) * sigma
+
+
+def alter_lines(device_list, values):
+    return [f"alter @n.{path}[delvtrand]={value:.6g}" for (path, _), value in zip(device_list, values)]
+
+
+def with_alters(text, alters, initial=None):
+    """A deck with the seed's threshold shifts ahead of its transient and an optional start."""
+    if text.count(".control\n") != 1:
+        raise ValueError("the deck has no single control block")
+    head, tail = text.split(".control\n")
+    if initial:
+        settled = [f"v({name})={value:.6f}" for name, value in initial.items()]
+        head += "".join(".ic " + " ".join(settled[k:k + 8]) + "\n" for k in range(0, len(settled), 8))
+    return head + ".control\n" + "".join(line + "\n" for line in alters) + tail
+
+
+def spread(gains):
+    """Least, median and greatest k, and the seed of the one farthest outside or nearest the 0.9-1.05 band."""
+    if not gains or any(not np.isfinite(value) for value in gains.values()):
+        raise ValueError("no finite k to spread")
+    values = np.array(list(gains.values()))
+    worst = max(gains, key=lambda seed: max(0.9 - gains[seed], gains[seed] - 1.05))
+    return float(values.min()), float(np.median(values)), float(values.max()), worst
+
+
+def ngspice(workdir, name, text):
+    deck = workdir / f"{name}.sp"
+    deck.write_text(text)
+    log = workdir / f"{name}.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=out, stderr=subprocess.STDOUT,
+                              timeout=MINUTES * 60)
+    words = log.read_text(errors="replace")
+    if done.returncode != 0 or "aborted" in words or "Timestep too small" in words:
+        raise SystemExit(f"k_mismatch bench: ngspice failed on {name} (exit {done.returncode}); see {log}")
+
+
+def seed_gain(header, netlist, workdir, vdd, nominal, alters, seed):
+    """k on the UP path at CODE for one seed's threshold shifts."""
+    cycles = SETTLE_CYCLES
+    text = bias_start.deck_text(header, netlist, vdd, CODE, cycles)
+    ngspice(workdir, f"settle{seed:02d}", with_alters(text.replace("wrdata start.txt", f"wrdata start{seed:02d}.txt"),
+                                                     alters, nominal))
+    first, last = bias_start.read_state(workdir / f"start{seed:02d}.txt",
+                                        (cycles - bias_start.CHECK_CYCLES) * bias.T_REF, cycles * bias.T_REF)
+    try:
+        state = bias_start.loop_nodes(bias_start.steady_state(first, last), ladder="xadc")
+    except ValueError as error:
+        raise SystemExit(f"k_mismatch bench: seed {seed}: {error}") from None
+
+    waves = {}
+    for name, shift in (("base", 0.0), ("shifted", bias.SHIFT)):
+        text = bias.deck_text(header, netlist, vdd, state, shift, PLAN, MEASURED, STOP)
+        run = f"k{seed:02d}_{name}"
+        ngspice(workdir, run, with_alters(text.replace("wrdata waves.txt", f"wrdata {run}.txt"), alters))
+        waves[name] = bias.read_waves(workdir / f"{run}.txt")
+    return bias.up_figures(waves["base"], waves["shifted"], vdd, measured=MEASURED)[f"k_up_{CODE}"]
+
+
+def main():
+    header, netlist = Path(bias.env("SIGNOFF_HEADER")), Path(bias.env("SIGNOFF_NETLIST"))
+    workdir, vdd = Path(bias.env("SIGNOFF_DIR")), float(bias.env("SIGNOFF_VDD"))
+    corner = bias.env("SIGNOFF_CORNER")
+    if corner != "tt":
+        raise SystemExit(f"k_mismatch bench: runs at tt only, not at {corner}")
+    text = Path(netlist).read_text()
+    device_list = [(f"{path}.{name}", fins) for cell, path in CELLS.items() for name, fins in devices(text, cell)]
+
+    # the nominal state, read with every node's name, as each seed's start
+    nominal = bias_start.settled_state(header, netlist, workdir, vdd, CODE)
+
+    gains = {}
+    for seed in SEEDS:
+        alters = alter_lines(device_list, draws(device_list, seed))
+        try:
+            gains[seed] = seed_gain(header, netlist, workdir, vdd, nominal, alters, seed)
+        except ValueError as error:
+            raise SystemExit(f"k_mismatch bench: seed {seed}: {error}") from None
+        print(f"k_up_seed{seed:02d} = {gains[seed]:.6g}", flush=True)
+    least, median, greatest, worst = spread(gains)
+    print(f"k_min = {least:.6g}")
+    print(f"k_median = {median:.6g}")
+    print(f"k_max = {greatest:.6g}")
+    print(f"k_worst = {gains[worst]:.6g}")
+    print(f"worst_seed = {worst}")
+    print(f"seeds = {len(gains)}")
+    print(f"devices = {len(device_list)}")
+    signoff_env.print_cpu_minutes()
+
+
+if __name__ == "__main__":
+    main()
