@@ -118,7 +118,7 @@ def code_pwl(codes, bit, vdd):
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
-def deck_text(header, netlist, vdd, start, shift=0.0, plan=PLAN, measured=MEASURED, stop=None):
+def deck_text(header, netlist, vdd, start, shift=0.0, plan=PLAN, measured=MEASURED, stop=None, precharge=True):
     up, dn, ckadc, codes = schedule(shift, plan, measured)
     if stop is None:
         stop = FIRST_EDGE + len(plan) * T_REF - 0.4e-9  # just past the idle reading
@@ -136,7 +136,7 @@ def deck_text(header, netlist, vdd, start, shift=0.0, plan=PLAN, measured=MEASUR
                   f"XICP{bit} vdd 0 icpin{bit} ICP{bit} bench_gate"]
     lines += ["* PUMP AND ADC CONTROLS"]
     controls = [("UP", up, 3), ("DN", dn, 3), ("CKADC", ckadc, 12),
-                ("PRE", [(0.0, FIRST_EDGE + PRE_RELEASE)], 3)]  # held from the start
+                ("PRE", [(0.0, FIRST_EDGE + PRE_RELEASE)] if precharge else [], 3)]  # held from the start
     lines += control_drivers(controls, vdd)
     lines += ["* BLOCKS",
               "Xbias vddbias 0 REF ICP0 ICP1 ICP2 ICP3 ICP4 ICP5 IBP IBN VCASN VCASP VRH VRL VMID atc_bias",
@@ -258,6 +258,26 @@ def up_gain(base, shifted, delta, code, shift=SHIFT):
     return gain
 
 
+def slope_gain(time, vc, up, vrh, vrl, vdd, window, code, span=(200e-12, 50e-12)):
+    """k from VC's slope just before UP falls, which a step of the divider edge would add to the sample.
+
+    One run gives it, so the mismatch bench can use it; the bias bench prints it beside the
+    two-run figure for comparison. The slope is a line fitted over span before the edge.
+    """
+    start, stop = window
+    rise = crossing(time, up, vdd / 2, True, start, stop)
+    fall = crossing(time, up, vdd / 2, False, rise, stop)
+    inside = (time >= fall - span[0]) & (time <= fall - span[1])
+    if inside.sum() < 10 or fall - span[0] < rise:
+        raise ValueError("too few samples of VC before UP falls")
+    rate = np.polyfit(time[inside], vc[inside], 1)[0]
+    delta = mean_over(time, vrh - vrl, rise, fall) / 5
+    gain = rate * (T_REF / code) / delta
+    if not gain > 0 or not delta > 0:
+        raise ValueError(f"VC does not rise under UP (k = {gain:.4f})")
+    return gain
+
+
 def supply_power(time, current, vdd, start):
     """Mean power of one supply over a period, and the part above its level in a quiet stretch."""
     total = -mean_over(time, current, start, start + T_REF) * vdd
@@ -294,6 +314,7 @@ def figures(waves, vdd):
         suffix = "" if code == MAIN_CODE else str(code)
         found[f"k{suffix}"] = k
         found[f"k_rise{suffix}"] = k_rise
+        found[f"k_slope_{code}"] = slope_gain(time, vc, up, vrh, vrl, vdd, window, code)
         if code == MAIN_CODE:
             found["delta_mv"] = delta * 1e3
             found["dn_width_ps"] = width * 1e12

@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 """Spread of the FDC's gain k on the UP path over seeded threshold mismatch of atc_bias and atc_cp.
 
-Every device of the two blocks gets a threshold shift (DELVTRAND) drawn with a sigma of
-15 mV for one fin, scaled by 1/sqrt(fins). For each seed the bias settles from the
-nominal periodic steady state at ICP 24, and the bias bench's UP-path measurement runs
-on a short deck of two periods from there.
+Every device at the top level of the two blocks gets a threshold shift (DELVTRAND) drawn
+with a sigma of 15 mV for one fin, scaled by 1/sqrt(fins); the bias's small code and
+clock gates keep their nominal thresholds. For each seed the bias settles from the
+nominal periodic steady state at ICP 24. The bias bench's deck then runs one UP pulse of
+T_OC from there, with PRE released and VC starting where a DN pulse of T_OC leaves it, and
+k is read from VC's slope just before UP falls.
 """
 
 import re
@@ -23,10 +25,12 @@ SEEDS = range(1, 21)
 SIGMA_PER_ROOT_FIN = 0.015  # threshold sigma of one fin, V
 CELLS = {"atc_bias": "xbias", "atc_cp": "xcp"}
 CODE = 24  # the top of the loop's codes, where k has least margin
-SETTLE_CYCLES = 40  # from the nominal state; the check below fails a seed that has not settled
-PLAN = [(CODE, False), (CODE, True)]
-MEASURED = {CODE: 1}
-STOP = bias.FIRST_EDGE + 1.5 * bias.T_REF  # past the second period's sample
+SETTLE_CYCLES = 12  # a pass, from the nominal state or the last pass
+SETTLE_PASSES = 5  # a seed still moving after these fails the bench
+PLAN = [(CODE, True)]
+MEASURED = {CODE: 0}
+VC_START = 0.24  # VMID less six steps of the ladder, where the loop's UP ramps start
+STOP = bias.FIRST_EDGE + bias.UP_START + bias.t_oc(CODE) + 0.1e-9  # just past UP's falling edge
 MINUTES = 5
 
 
@@ -91,26 +95,37 @@ def ngspice(workdir, name, text):
         raise SystemExit(f"k_mismatch bench: ngspice failed on {name} (exit {done.returncode}); see {log}")
 
 
+def settle(header, netlist, workdir, vdd, nominal, alters, seed):
+    """The seed's periodic steady state, in passes of SETTLE_CYCLES from the nominal one."""
+    state = nominal
+    cycles = SETTLE_CYCLES
+    text = bias_start.deck_text(header, netlist, vdd, CODE, cycles).replace("wrdata start.txt",
+                                                                          f"wrdata start{seed:02d}.txt")
+    for _ in range(SETTLE_PASSES):
+        ngspice(workdir, f"settle{seed:02d}", with_alters(text, alters, state))
+        first, last = bias_start.read_state(workdir / f"start{seed:02d}.txt",
+                                            (cycles - bias_start.CHECK_CYCLES) * bias.T_REF, cycles * bias.T_REF)
+        state = last
+        try:
+            return bias_start.steady_state(first, last)
+        except ValueError as error:
+            moving = error
+    raise ValueError(f"seed {seed} after {SETTLE_PASSES * cycles} periods: {moving}")
+
+
 def seed_gain(header, netlist, workdir, vdd, nominal, alters, seed):
     """k on the UP path at CODE for one seed's threshold shifts."""
-    cycles = SETTLE_CYCLES
-    text = bias_start.deck_text(header, netlist, vdd, CODE, cycles)
-    ngspice(workdir, f"settle{seed:02d}", with_alters(text.replace("wrdata start.txt", f"wrdata start{seed:02d}.txt"),
-                                                     alters, nominal))
-    first, last = bias_start.read_state(workdir / f"start{seed:02d}.txt",
-                                        (cycles - bias_start.CHECK_CYCLES) * bias.T_REF, cycles * bias.T_REF)
-    try:
-        state = bias_start.loop_nodes(bias_start.steady_state(first, last), ladder="xadc")
-    except ValueError as error:
-        raise SystemExit(f"k_mismatch bench: seed {seed}: {error}") from None
-
-    waves = {}
-    for name, shift in (("base", 0.0), ("shifted", bias.SHIFT)):
-        text = bias.deck_text(header, netlist, vdd, state, shift, PLAN, MEASURED, STOP)
-        run = f"k{seed:02d}_{name}"
-        ngspice(workdir, run, with_alters(text.replace("wrdata waves.txt", f"wrdata {run}.txt"), alters))
-        waves[name] = bias.read_waves(workdir / f"{run}.txt")
-    return bias.up_figures(waves["base"], waves["shifted"], vdd, measured=MEASURED)[f"k_up_{CODE}"]
+    state = settle(header, netlist, workdir, vdd, nominal, alters, seed) if alters else nominal
+    # the pump's own nodes are left to the operating point, since PRE is low in this deck
+    start = {name: value for name, value in bias_start.loop_nodes(state, ladder="xadc").items()
+             if name != "pre" and not name.startswith("xcp.")} | {"vc": VC_START}
+    run = f"k{seed:02d}"
+    text = bias.deck_text(header, netlist, vdd, start, 0.0, PLAN, MEASURED, STOP, precharge=False)
+    ngspice(workdir, run, with_alters(text.replace("wrdata waves.txt", f"wrdata {run}.txt"), alters))
+    waves = bias.read_waves(workdir / f"{run}.txt")
+    window = (bias.FIRST_EDGE - 0.5e-9, STOP)
+    return bias.slope_gain(waves["time"], waves["v(vc)"], waves["v(up)"], waves["v(vrh)"], waves["v(vrl)"], vdd,
+                           window, CODE)
 
 
 def main():
@@ -125,6 +140,8 @@ def main():
     # the nominal state, read with every node's name, as each seed's start
     nominal = bias_start.settled_state(header, netlist, workdir, vdd, CODE)
 
+    k_nominal = seed_gain(header, netlist, workdir, vdd, nominal, [], 0)
+    print(f"k_nominal = {k_nominal:.6g}", flush=True)
     gains = {}
     for seed in SEEDS:
         alters = alter_lines(device_list, draws(device_list, seed))

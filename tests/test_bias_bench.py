@@ -272,3 +272,19 @@ def test_up_figures_read_every_measured_code():
     shift = {"time": base["time"] + bias.FIRST_EDGE - 0.5e-9}
     found = bias.up_figures(base | shift, shifted | shift, VDD, measured={20: 0})
     assert found == {"k_up_20": pytest.approx(0.97, rel=2e-3)}
+
+
+def test_slope_gain_reads_the_rate_before_up_falls():
+    base = _up_period(0.97, 20)
+    gain = bias.slope_gain(base["time"], base["v(vc)"], base["v(up)"], base["v(vrh)"], base["v(vrl)"], VDD,
+                           (0.5e-9, 5.9e-9), 20)
+    assert gain == pytest.approx(0.97, rel=2e-3)
+    assert bias.slope_gain(base["time"], base["v(vc)"], base["v(up)"], base["v(vrh)"], base["v(vrl)"], VDD,
+                           (0.5e-9, 5.9e-9), 24) == pytest.approx(0.97 * 20 / 24, rel=2e-3)
+
+
+def test_slope_gain_fails_when_vc_falls_under_up():
+    base = _up_period(-0.5, 20)
+    with pytest.raises(ValueError):
+        bias.slope_gain(base["time"], base["v(vc)"], base["v(up)"], base["v(vrh)"], base["v(vrl)"], VDD,
+                        (0.5e-9, 5.9e-9), 20)

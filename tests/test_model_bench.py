@@ -39,7 +39,7 @@ def test_pump_table_without_a_level_fails(monkeypatch):
 @pytest.mark.parametrize("missing", ["k16", "k24", "delta_mv", "vrl_v", "ibn_idle_v"])
 def test_bias_figures_need_every_gain_and_the_ladder(monkeypatch, missing):
     figures = {"k": 0.957, "k16": 0.97, "k24": 0.93, "delta_mv": 32.0, "vrh_v": 0.50, "vrl_v": 0.34,
-               "ibp_idle_v": 0.31, "ibn_idle_v": 0.40, "vmid_idle_v": 0.33}
+               "ibp_idle_v": 0.31, "ibn_idle_v": 0.40, "vcasn_idle_v": 0.33, "vcasp_idle_v": 0.30, "vmid_idle_v": 0.33}
     monkeypatch.setattr(model_bench, "block_run", lambda *args: figures)
     assert model_bench.bias_figures("h", "n", Path("."), 0.7, {})["k24"] == 0.93
     figures[missing] = 0.0
@@ -50,7 +50,8 @@ def test_bias_figures_need_every_gain_and_the_ladder(monkeypatch, missing):
 def idle_waves(levels):
     """Bias nodes at `levels` over the bias deck's idle period and 0.1 V off elsewhere."""
     from bench import bias as bias_bench
-    time = np.linspace(0, 33e-9, 3301)
+    idle = bias_bench.FIRST_EDGE + bias_bench.IDLE * bias_bench.T_REF
+    time = np.linspace(0, idle + 4e-9, int((idle + 4e-9) / 1e-11) + 1)
     idle = bias_bench.FIRST_EDGE + bias_bench.IDLE * bias_bench.T_REF
     inside = (time > idle - 0.6e-9) & (time < idle + 3.6e-9)
     waves = {"time": time}
@@ -62,7 +63,7 @@ def idle_waves(levels):
 def test_pump_bias_is_read_over_the_idle_period(monkeypatch):
     from bench import bias as bias_bench
     decks = []
-    waves = idle_waves({"ibp": 0.17, "ibn": 0.49, "vmid": 0.40})
+    waves = idle_waves({"ibp": 0.17, "ibn": 0.49, "vcasn": 0.33, "vcasp": 0.30, "vmid": 0.40})
     monkeypatch.setattr(bias_bench, "figures", lambda waves, vdd: {
         "k": 0.9, "k16": 0.95, "k24": 0.85, "delta_mv": 30.0, "vrh_v": 0.48, "vrl_v": 0.32})
     monkeypatch.setattr(model_bench, "block_run", lambda name, text, workdir, read: decks.append(text) or read(waves))
@@ -70,7 +71,8 @@ def test_pump_bias_is_read_over_the_idle_period(monkeypatch):
     assert found["ibp_idle_v"] == pytest.approx(0.17)
     assert found["ibn_idle_v"] == pytest.approx(0.49)
     assert found["vmid_idle_v"] == pytest.approx(0.40)
-    assert "wrdata waves.txt v(IBP) v(IBN) " in decks[0]
+    assert found["vcasn_idle_v"] == pytest.approx(0.33)
+    assert "wrdata waves.txt v(IBP) v(IBN) v(VCASN) v(VCASP) " in decks[0]
 
     del waves["v(ibn)"]
     with pytest.raises(KeyError):
