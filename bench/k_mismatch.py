@@ -30,6 +30,7 @@ SETTLE_PASSES = 5  # a seed still moving after these fails the bench
 PLAN = [(CODE, True)]
 MEASURED = {CODE: 0}
 VC_START = 0.24  # VMID less six steps of the ladder, where the loop's UP ramps start
+PRE_NODES = ("pre", "xcp.preb", "xcp.upmid", "xcp.dnstack")
 STOP = bias.FIRST_EDGE + bias.UP_START + bias.t_oc(CODE) + 0.1e-9  # just past UP's falling edge
 MINUTES = 5
 
@@ -69,7 +70,7 @@ def with_alters(text, alters, initial=None):
         raise ValueError("the deck has no single control block")
     head, tail = text.split(".control\n")
     if initial:
-        settled = [f"v({name})={value:.6f}" for name, value in initial.items()]
+        settled = [f"v({name})={value:.6f}" for name, value in initial.items() if name != "time"]
         head += "".join(".ic " + " ".join(settled[k:k + 8]) + "\n" for k in range(0, len(settled), 8))
     return head + ".control\n" + "".join(line + "\n" for line in alters) + tail
 
@@ -116,9 +117,9 @@ def settle(header, netlist, workdir, vdd, nominal, alters, seed):
 def seed_gain(header, netlist, workdir, vdd, nominal, alters, seed):
     """k on the UP path at CODE for one seed's threshold shifts."""
     state = settle(header, netlist, workdir, vdd, nominal, alters, seed) if alters else nominal
-    # the pump's own nodes are left to the operating point, since PRE is low in this deck
+    # PRE is low in this deck, so the nodes that PRE sets are left to the operating point
     start = {name: value for name, value in bias_start.loop_nodes(state, ladder="xadc").items()
-             if name != "pre" and not name.startswith("xcp.")} | {"vc": VC_START}
+             if name not in PRE_NODES} | {"vc": VC_START}
     run = f"k{seed:02d}"
     text = bias.deck_text(header, netlist, vdd, start, 0.0, PLAN, MEASURED, STOP, precharge=False)
     ngspice(workdir, run, with_alters(text.replace("wrdata waves.txt", f"wrdata {run}.txt"), alters))
@@ -131,11 +132,17 @@ def seed_gain(header, netlist, workdir, vdd, nominal, alters, seed):
 def main():
     header, netlist = Path(bias.env("SIGNOFF_HEADER")), Path(bias.env("SIGNOFF_NETLIST"))
     workdir, vdd = Path(bias.env("SIGNOFF_DIR")), float(bias.env("SIGNOFF_VDD"))
-    corner = bias.env("SIGNOFF_CORNER")
-    if corner != "tt":
-        raise SystemExit(f"k_mismatch bench: runs at tt only, not at {corner}")
     text = Path(netlist).read_text()
     device_list = [(f"{path}.{name}", fins) for cell, path in CELLS.items() for name, fins in devices(text, cell)]
+
+    # Handed another corner, the bench says so and draws nothing, since its row is judged at tt only.
+    corner = bias.env("SIGNOFF_CORNER")
+    if corner != "tt":
+        print(f"k_mismatch bench: seeds are drawn at tt only, not at {corner}", file=sys.stderr)
+        print("tt_only = 1")
+        print(f"devices = {len(device_list)}")
+        signoff_env.print_cpu_minutes()
+        return
 
     # the nominal state, read with every node's name, as each seed's start
     nominal = bias_start.settled_state(header, netlist, workdir, vdd, CODE)

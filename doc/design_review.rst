@@ -447,8 +447,17 @@ in ``signoff/pending`` where named.
      - k rows on the UP path at ICP 16, 20 and 24. One shared cascode bias with matched
        devices, the drain regulator restored, a seeded mismatch run of bias and pump, and
        the model integrating both paths' Icp(VC) along each ramp.
-     - ``bias`` on the UP path; a seeded mismatch bench
-     - *Pending* (not built).
+     - ``bias`` rows k_up_16, k_up_20, k_up_24 (the sample's change for a 25 ps step of
+       the divider edge); ``k_mismatch`` (20 seeds, tt); ``cp``; ``loop`` at ss
+     - Circuit part built: the drain regulator and one cascode generator with 32-fin
+       diodes for pump and bias. k on the UP path at ICP 16, 20, 24 is 0.991, 0.996,
+       0.974 (tt), 0.942, 0.958, 0.903 (ss) and 0.993, 0.994, 0.973 (ff); from the DN
+       drop at ICP 20 it is 1.002, 1.012 and 0.990. The mismatch run misses with 0.930 to
+       1.138 over 20 seeds, the spread being in the current reference
+       (doc/attempts/k_mismatch-1.md, *pending*). cp_err at ss rises from 17.9 to 20.4 %
+       (out of reach). The settling run at ss on this circuit locks (LOCK at cycle 63,
+       100.8 ppm, agree −3.8 %; doc/notes/fdc-k-up-path.md). The model's Icp(VC) along
+       each ramp is *pending* (k_up_path).
    * - DR-31
      - Comparator offsets of σ 3.47 mV against a level of Δ/4 leave the QNC residue at
        1.6x ideal at the median and 2.1–2.35x at the 99th percentile. The offsets were

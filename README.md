@@ -63,9 +63,11 @@ scaled by the corner, estimated wire loads), run with
 | UP falling to CKADC rising | 98.6 ps | 75.0 ps | 114.6 ps | ≥ 30 ps | oneshot |
 | CKADC width less decision and latch time | 113.5 ps | 95.7 ps | 126.3 ps | ≥ 0 | oneshot |
 | DN start after the last comparator decision | 81.0 ps | 49.5 ps | 102.6 ps | ≥ 0 | oneshot |
-| Icp error over VC 0.14–0.50 V | 6.0 % | 17.9 % | 3.8 % | ≤ 2 % (out of reach) | cp |
-| FDC gain k at ICP = 20, from the DN drop | 0.957 | 0.910 | 0.955 | 0.9–1.05 | bias |
-| FDC gain k at ICP = 24 | 0.934 | 0.852 | 0.939 | | bias |
+| Icp error over VC 0.14–0.50 V | 6.1 % | 20.4 % | 3.8 % | ≤ 2 % (out of reach) | cp |
+| FDC gain k on the UP path at ICP = 16, 20, 24 | 0.991, 0.996, 0.974 | 0.942, 0.958, 0.903 | 0.993, 0.994, 0.973 | 0.9–1.05 | bias |
+| FDC gain k at ICP = 20, from the DN drop | 1.002 | 1.012 | 0.990 | 0.9–1.05 | bias |
+| FDC gain k at ICP = 16 and 24, from the DN drop | 1.007, 0.986 | 1.020, 0.989 | 0.992, 0.984 | | bias |
+| k on the UP path at ICP = 24 over 20 mismatch seeds: least, median, greatest | 0.930, 0.983, 1.138 | | | 0.9–1.05 | k_mismatch |
 | logic outputs unknown after reset | 0 | | | 0 | reset (Icarus) |
 
 The one-shot's figures are the worst over 4.0, 5.0 and 6.0 GHz with moduli 10 to 30, with
@@ -74,7 +76,12 @@ time with CKDCO reaching it only around each divider edge, as the settling run d
 the same clock loads in both runs; its edges move by 0.0014 ps at most (row
 window_change, doc/notes/fdc-oneshot-window.md). The Icp error stays above its limit after three
 recorded attempts (doc/attempts/cp_err-1.md to cp_err-3.md), because two stacked devices
-need about 0.2 V where the trajectory leaves 0.14 V at 0.665 V. The dco bench was also run
+need about 0.2 V where the trajectory leaves 0.14 V at 0.665 V. It rose from 17.9 to
+20.4 % at ss when the DAC's drain regulator came back and pump and bias took one shared
+cascode bias, which hold k within 0.90–1.02 at every corner and code. k on the UP path is
+the sample's change for a 25 ps step of the divider edge, in Δ per DCO period. The mismatch
+row misses at tt, with the spread in the current reference (doc/notes/fdc-k-up-path.md,
+doc/attempts/k_mismatch-1.md). The dco bench was also run
 at the four crossings of the ranges; the fine step missed there once, at ff with slow
 passives (doc/notes/dco-crossings.md).
 
@@ -215,6 +222,11 @@ waits for room in CI (doc/attempts/lock_swing-1.md). The product's loop removes 
 the planted step in ten cycles at tt where the bench's own gains removed 76 %
 (doc/notes/loop-product-gains.md, loop-settling-pair.md). doc/lock_tt.png and
 doc/lock10_tt.png are the runs at tt.
+
+The settling run at ss on the circuit with the shared cascode bias and the drain
+regulator gave −100.8 ppm (windows −190, −86, −98, −30 ppm), LOCK at cycle 63 and held,
+a least trail of 796 ps and agree −3.8 ± 8.5 % (doc/notes/fdc-k-up-path.md); the table
+above is the previous circuit's.
 
 Netlist: in `loop` every FDC block on transistors, the oscillator, buffer and divider
 behavioural and fitted at the corner to the transistor DCO and divider (PV 1 band 20 at
