@@ -112,4 +112,6 @@ reference and the DAC, not in the cascodes:
 | NDIODEN against NCOPYN (40 fins each) | −0.23 % | 3.4 mV | 0.8 % |
 | drain regulator's pair (8 fins each) | −0.05 % | 7.5 mV | 0.4 % |
 
-The record is doc/attempts/k_mismatch-1.md.
+The records are doc/attempts/k_mismatch-1.md and k_mismatch-2.md; the second tried four
+times the fins in the current reference and narrowed the spread to 3.4 % rms, still
+missing at seed 17 (1.099).
