@@ -1138,6 +1138,12 @@ async def acquisition_time_out(dut):
     case = Case("acquisition_never_settles")
     n = 20.0
     bus, plant = await start(dut)
+
+    # calibration first, since PV is read-only and the ss plant reaches 5.0 GHz at PV 3 only
+    await calibrate_and_lock(bus, n, case)
+    plant.command_pending = True
+    await bus.write(CMD, C_STOP)
+    await bus.wait_state(S_IDLE, 256)
     await bus.write(BANDSTEP, 0)
     band, fine = await write_entry(bus, plant, 0, n)
     preset = plant.dco.frequency(int(dut.pv.value), band, fine) / (n * plant_model.F_REF) - 1

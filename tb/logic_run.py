@@ -31,7 +31,6 @@ LISTED_MISSES = {
     ("ss", "reference_lost_4.0ghz"),  # the fine code reaches a rail in 41 periods over the returns
     ("ff", "reference_lost_4.0ghz"),  # the same in 92 periods
     ("ff", "reference_lost_6.0ghz"),  # the same in 9 periods
-    ("ss", "acquisition_never_settles"),  # the case's entry takes PV 0 before calibration and leaves the ss plant's range
 }
 
 
