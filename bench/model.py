@@ -18,10 +18,12 @@ from bench import cp as cp_bench  # noqa: E402
 from bench import dco as dco_bench  # noqa: E402
 from bench import fits  # noqa: E402
 from bench import sacomp_offset  # noqa: E402
+from bench import temperature as temperature_bench  # noqa: E402
 from bench.loop import run_ngspice  # noqa: E402
 from model import corner as corner_model  # noqa: E402
 from model import cold_start, fdc, linear  # noqa: E402
 from model import loop as loop_model  # noqa: E402
+from model import temperature  # noqa: E402
 
 F_REF = 250e6
 TARGETS = (4.0e9, 5.0e9, 6.0e9)
@@ -620,9 +622,23 @@ def main():
         print(f"# {failures[-1]}; no bandwidth, peaking or jitter")
     else:
         bandwidths = model.bandwidths()
-        figure("bw_min_mhz" + suffix, min(row[1] for row in bandwidths) / 1e6)
-        figure("bw_max_mhz" + suffix, max(row[1] for row in bandwidths) / 1e6)
-        figure("peaking_db" + suffix, max(row[2] for row in bandwidths))
+        pairs = {"corner": (min(row[1] for row in bandwidths), max(row[1] for row in bandwidths),
+                            max(row[2] for row in bandwidths))}
+        print(f"# calibrated and run at the corner's temperature: {pairs['corner'][0] / 1e6:.3f} to "
+              f"{pairs['corner'][1] / 1e6:.3f} MHz, {pairs['corner'][2]:.2f} dB")
+
+        # Bandwidth and peaking over temperature: the logic's gains from the calibration
+        # end's KDCO, the loop on the run end's, at the same frequency.
+        with timed("temperature ends"):
+            pvs, points, codes, runs = temperature_bench.measure_ends(header, netlist, workdir)
+        print(f"# temperature ends: {codes} codes in {runs} oscillator runs")
+        temperature_bench.report(pvs, points)
+        pairs.update(temperature_bench.pair_figures(model, points))
+        (bw_min, low_pair), (bw_max, high_pair), (peaking, peak_pair) = temperature.worst(pairs)
+        print(f"# worst pairs: least bandwidth {low_pair}, greatest bandwidth {high_pair}, peaking {peak_pair}")
+        figure("bw_min_mhz" + suffix, bw_min / 1e6)
+        figure("bw_max_mhz" + suffix, bw_max / 1e6)
+        figure("peaking_db" + suffix, peaking)
     figure("kp_num", model.kp_num)
     figure("ki_num", model.ki_num)
 

@@ -1,6 +1,8 @@
 from dataclasses import dataclass
 
+import control
 import numpy as np
+import scipy.optimize
 
 from model import fdc, logic
 
@@ -58,8 +60,69 @@ def frequency_grid(f_ref, low=1e4, points=2000):
     return np.logspace(np.log10(low), np.log10(f_ref / 2), points)
 
 
+# TRANSFER FUNCTIONS
+# The same loop as loop_gain and closed_loop, as discrete transfer functions in z (dt = Tref)
+# for the control package, each factor in positive powers of z.
+
+def filter_tf(point):
+    """L(z) = ((Kp + Ki) z - Kp) / (z - 1)."""
+    kp = point.kp / 2 ** logic.KP_FRAC
+    ki = point.ki / 2 ** logic.KI_FRAC
+    return control.tf([kp + ki, -kp], [1, -1], point.t_ref)
+
+
+def oscillator_tf(point):
+    """KDCO Tref z^-2 / (1 - z^-1) = KDCO Tref / (z (z - 1))."""
+    return control.tf([point.kdco_hz * point.t_ref], [1, -1, 0], point.t_ref)
+
+
+def fdc_tf(point):
+    """k / D(z) = k z^2 / (z^2 + 2(k - 1) z + (1 - k))."""
+    return control.tf([point.k, 0, 0], list(fdc.d_coefficients(point.k)), point.t_ref)
+
+
+def loop_tf(point):
+    return fdc_tf(point) * oscillator_tf(point) * filter_tf(point)
+
+
+def closed_loop_tf(point):
+    return control.feedback(loop_tf(point), 1)
+
+
 def bandwidth_and_peaking(point, f=None):
-    """(-3 dB bandwidth in Hz, peaking in dB) of |G|.
+    """(-3 dB bandwidth in Hz, peaking in dB) of the discrete closed loop T / (1 + T).
+
+    The hold's sinc^2 of closed_loop is left out: below f_ref / 50 it costs under 0.01 dB.
+    Peaking is read on a logarithmic grid from 10 kHz to f_ref / 2. control.bandwidth takes
+    a discrete system at z = j omega (control 0.10), so the first crossing of 1/sqrt(2) on
+    the grid is refined here on the response at z = exp(j omega Tref).
+    """
+    f = frequency_grid(point.f_ref, 1e4, 6000) if f is None else np.asarray(f, dtype=float)
+    system = closed_loop_tf(point)
+    response = control.frequency_response(system, 2 * np.pi * f)
+    magnitude = np.abs(np.squeeze(response.complex))
+    below = np.flatnonzero(magnitude < 1 / np.sqrt(2))
+    if len(below) == 0 or below[0] == 0:
+        raise ValueError("closed loop never falls 3 dB below its low-frequency gain")
+    index = below[0]
+
+    def excess(frequency):
+        return abs(system(np.exp(2j * np.pi * frequency * point.t_ref))) - 1 / np.sqrt(2)
+
+    bandwidth = scipy.optimize.brentq(excess, f[index - 1], f[index], xtol=1.0)
+    return float(bandwidth), float(20 * np.log10(max(magnitude.max(), 1.0)))
+
+
+def stable(point):
+    """Closed-loop poles of 1 + T(z) = 0 inside the unit circle."""
+    return bool(np.all(np.abs(control.poles(closed_loop_tf(point))) < 1.0))
+
+
+# THE SAME BY HAND
+# Kept beside the control package's figures, so that a test holds the two together.
+
+def bandwidth_and_peaking_by_hand(point, f=None):
+    """(-3 dB bandwidth in Hz, peaking in dB) of |G| with the hold.
 
     The bandwidth is the first frequency, after the peak, where |G| falls below
     1/sqrt(2); it is interpolated on a logarithmic grid.
@@ -77,8 +140,8 @@ def bandwidth_and_peaking(point, f=None):
     return float(bandwidth), float(20 * np.log10(max(magnitude.max(), 1.0)))
 
 
-def stable(point):
-    """Closed-loop poles of 1 + T(z) = 0 inside the unit circle."""
+def stable_by_hand(point):
+    """Roots of (1 - z^-1)^2 D(z) + k KDCO Tref ((Kp + Ki) z^-2 - Kp z^-3) inside the unit circle."""
     kp = point.kp / 2 ** logic.KP_FRAC
     ki = point.ki / 2 ** logic.KI_FRAC
     gain = point.k * point.kdco_hz * point.t_ref

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 # RTL CONSTANTS (rtl/atc_filter.sv)
@@ -31,8 +32,8 @@ RAIL_CYCLES = 16   # fine code at a rail this long out of lock steps the band
 # GAIN NORMALISATION
 # kp and ki are eight-bit ports, so the normalised codes saturate at 255. The constants
 # set a 4.4 MHz bandwidth with 1.7 dB of peaking; 201062 and 64341 gave 6.6 MHz and 2.05 dB.
-KP_NUM = 150000
-KI_NUM = 28000
+KP_NUM = 142000
+KI_NUM = 23000
 GAIN_MAX = 255
 
 
@@ -53,8 +54,9 @@ def normalised_gains(kdco_khz, kp_num=KP_NUM, ki_num=KI_NUM):
     """kp = round(KP_NUM / kdco), ki = round(KI_NUM / kdco), kdco in kHz per fine LSB."""
     if not kdco_khz > 0:
         raise ValueError(f"oscillator gain {kdco_khz} kHz per LSB is not positive")
-    kp = clamp(int(round(kp_num / kdco_khz)), 1, GAIN_MAX)
-    ki = clamp(int(round(ki_num / kdco_khz)), 1, GAIN_MAX)
+    # half up, as atc_gainnorm rounds; Python's round() takes a half to the even side
+    kp = clamp(math.floor(kp_num / kdco_khz + 0.5), 1, GAIN_MAX)
+    ki = clamp(math.floor(ki_num / kdco_khz + 0.5), 1, GAIN_MAX)
     return kp, ki
 
 

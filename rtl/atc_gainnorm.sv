@@ -2,8 +2,8 @@
 `timescale 1ps/1fs
 
 module atc_gainnorm #(
-    parameter int KP_NUM = 150000,   // 4.4 MHz bandwidth, kHz
-    parameter int KI_NUM = 28000     // 1.7 dB peaking, kHz
+    parameter int KP_NUM = 142000,   // 4.2 MHz bandwidth at one temperature, kHz
+    parameter int KI_NUM = 23000     // 1.8 dB peaking calibrated hot and run cold, kHz
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,

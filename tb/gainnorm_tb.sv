@@ -3,8 +3,8 @@
 
 module gainnorm_tb;
 
-    localparam int KP_NUM       = 150000;
-    localparam int KI_NUM       = 28000;
+    localparam int KP_NUM       = 142000;
+    localparam int KI_NUM       = 23000;
     localparam int SMALL_KP_NUM = 1000;
     localparam int SMALL_KI_NUM = 10;
 
@@ -94,20 +94,20 @@ module gainnorm_tb;
         check(kp == 0 && ki == 0 && !busy && !done && !error, "reset values");
 
         // KNOWN POINTS
-        // 2.0 MHz: 150000 / 2000 = 75, 28000 / 2000 = 14
+        // 2.0 MHz: 142000 / 2000 = 71, 23000 / 2000 = 11.5 rounds up to 12
         normalise(2000);
-        check(kp == 75 && ki == 14 && !error, "kdco 2000 kHz gives kp 75, ki 14");
+        check(kp == 71 && ki == 12 && !error, "kdco 2000 kHz gives kp 71, ki 12");
         $display("latency %0d cycles from start to done", latency);
 
-        // 1.0 MHz: 150 and 28
+        // 1.0 MHz: 142 and 23
         normalise(1000);
-        check(kp == 150 && ki == 28 && !error, "kdco 1000 kHz gives kp 150, ki 28");
+        check(kp == 142 && ki == 23 && !error, "kdco 1000 kHz gives kp 142, ki 23");
 
-        // largest kp: 150000 / 588 = 255.10, and 587 rounds to 256
-        normalise(588);
-        check(kp == 255 && ki == 48 && !error, "kdco 588 kHz, kp 255 unsaturated");
-        normalise(587);
-        check(kp == 255 && ki == 48 && error, "kdco 587 kHz saturates kp");
+        // largest kp: 142000 / 556 = 255.40, and 555 rounds to 256
+        normalise(556);
+        check(kp == 255 && ki == 41 && !error, "kdco 556 kHz, kp 255 unsaturated");
+        normalise(555);
+        check(kp == 255 && ki == 41 && error, "kdco 555 kHz saturates kp");
 
         // SATURATION AND ZERO
         normalise(1);
@@ -150,7 +150,7 @@ module gainnorm_tb;
         @(negedge clk_ref) start = 0;
         wait (done);
         @(negedge clk_ref);
-        check(kp == 75 && ki == 14, "second start and a kdco change while busy ignored");
+        check(kp == 71 && ki == 12, "second start and a kdco change while busy ignored");
 
         // RESET
         rst_n = 0;

@@ -95,3 +95,24 @@ def test_fine_code_delta_sigma_shapes_its_step_first_order():
     high = np.array([100e6])
     expected = 2 / F_REF * (2.8e6 / F_REF) ** 2 / 12 * np.sinc(100e6 / F_REF) ** 2
     assert linear.psd_by_source(p, shaped, high)["fine"][0] == pytest.approx(expected, rel=0.02)
+
+
+@pytest.mark.parametrize("kdco, k", [(1.1e6, 1.0), (2.5e6, 0.95), (3.0e6, 0.85), (2.0e6, 1.2)])
+def test_control_package_and_the_equations_give_the_same_loop(kdco, k):
+    kp, ki = logic.normalised_gains(kdco / 1e3)
+    loop = linear.LoopPoint(F_REF, 24.0, kdco, kp, ki, k)
+    bandwidth, peaking = linear.bandwidth_and_peaking(loop)
+    by_hand, peaking_by_hand = linear.bandwidth_and_peaking_by_hand(loop)
+    assert bandwidth == pytest.approx(by_hand, rel=3e-3)
+    assert peaking == pytest.approx(peaking_by_hand, abs=0.01)
+    f = linear.frequency_grid(F_REF, 1e4, 200)
+    response = linear.closed_loop_tf(loop)(linear.z_of(f, F_REF))
+    hold = np.sinc(f / F_REF) ** 2
+    assert np.allclose(response * hold, linear.closed_loop(loop, f), rtol=1e-9)
+
+
+def test_control_package_and_the_equations_agree_on_stability():
+    for kdco in (1e6, 8e6, 30e6):
+        loop = point(kdco=kdco)
+        assert linear.stable(loop) == linear.stable_by_hand(loop)
+    assert not linear.stable(point(kdco=30e6))

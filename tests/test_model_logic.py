@@ -69,8 +69,8 @@ def test_filter_rejects_inputs_outside_its_ports():
 
 
 def test_gain_normalisation():
-    assert logic.normalised_gains(1000.0) == (150, 28)
-    assert logic.normalised_gains(2000.0) == (75, 14)
+    assert logic.normalised_gains(1000.0) == (142, 23)
+    assert logic.normalised_gains(2000.0) == (71, 12)
     # eight-bit ports saturate
     assert logic.normalised_gains(100.0)[0] == 255
 
@@ -200,3 +200,9 @@ def test_stop_and_load_clear_the_error():
     twin.step(0, 0, 0)
     twin.step(0, 0, 0, run=False)
     assert twin.shape_error == 0 and twin.code == 32
+
+
+def test_gains_round_half_up_as_the_rtl():
+    # 23000 / 1840 = 12.5 exactly: atc_gainnorm gives 13
+    assert logic.normalised_gains(1840.0)[1] == 13
+    assert logic.normalised_gains(1840.0 * 1.001)[1] == 12
