@@ -60,13 +60,13 @@ def measure_ends(header, netlist, workdir, targets=TARGETS):
         runs += table.measure_asked()
     for _ in range(PASSES):
         try:
-            result = temperature.temperature_ends(tables, targets)
+            result = temperature.temperature_ends(tables, targets, temperature.straddle_band)
         except temperature.SearchError:
             # a guess sent the search astray; what it asked for is measured below
             result = None
         if not any(table.asked for table in tables.values()):
             if result is None:
-                result = temperature.temperature_ends(tables, targets)
+                result = temperature.temperature_ends(tables, targets, temperature.straddle_band)
             counts = sum(len(table.measured) for table in tables.values())
             return (*result, counts, runs)
         for table in tables.values():
@@ -91,8 +91,9 @@ def report(pvs, points):
                     f"band {gain.band} {gain.f_code60 / 1e9:.4f}-{gain.f_code4 / 1e9:.4f} GHz, KDCO "
                     f"{gain.kdco(gain.f_code4) / 1e6:.3f} MHz at code 4, {gain.kdco(gain.f_code60) / 1e6:.3f} "
                     f"at code 60, {gain.kdco(point.target) / 1e6:.3f} at the point" for gain in point.gains)
+                written = "" if point.kdco_search_khz is None else f" and writes KDCO {point.kdco_search_khz} kHz"
                 print(f"# {point.target / 1e9:.1f} GHz at the {end} end, PV {point.pv}: band search picks band "
-                      f"{point.band} and writes KDCO {point.kdco_search_khz} kHz; {bands}")
+                      f"{point.band}{written}; {bands}")
 
 
 def pair_figures(model, points):

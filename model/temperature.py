@@ -84,6 +84,30 @@ def search_band(table, pv, n):
     return fast if error_fast <= -error_slow else slow
 
 
+def straddle_band(table, pv, n):
+    """The same answer as search_band from the two bands around the target at fine 32 alone,
+    starting from the band that the probes of bands 4 and 59 predict.
+
+    The frequency at fine 32 falls with the band, so exactly one pair of neighbours
+    straddles the target, and the binary search ends on it."""
+    target = n * F_REF
+    fast_probe, slow_probe = table(pv, BAND_PV_FAST, FINE_PRESET), table(pv, BAND_PV_SLOW, FINE_PRESET)
+    share = (1 / target - 1 / fast_probe) / (1 / slow_probe - 1 / fast_probe)
+    band = min(max(int(math.floor(BAND_PV_FAST + share * (BAND_PV_SLOW - BAND_PV_FAST))), 0), BAND_LAST - 1)
+    tried = set()
+    while band not in tried:
+        tried.add(band)
+        error_fast = count_error(table(pv, band, FINE_PRESET), n)
+        error_slow = count_error(table(pv, band + 1, FINE_PRESET), n)
+        if error_fast >= 0 > error_slow:
+            return band if error_fast <= -error_slow else band + 1
+        if error_fast < 0 and band > 0:
+            band -= 1
+        elif error_slow >= 0 and band < BAND_LAST - 1:
+            band += 1
+    raise SearchError(f"N = {n}: no two bands straddle the target at PV {pv}")
+
+
 def search_kdco_khz(table, pv, band):
     """KDCO as band search writes it, kHz a code, from the counts at fine 16 and 48."""
     fast, slow = count(table(pv, band, FINE_FAST)), count(table(pv, band, FINE_SLOW))
@@ -159,7 +183,7 @@ class EndPoint:
     target: float
     pv: int
     band: int
-    kdco_search_khz: int
+    kdco_search_khz: object     # kHz a code as band search writes it; None at a run end
     gains: list
 
     def kdco_range(self):
@@ -167,13 +191,15 @@ class EndPoint:
         return min(values), max(values)
 
 
-def end_point(table, pv, target):
-    n = target / F_REF
-    band = search_band(table, pv, n)
-    return EndPoint(target, pv, band, search_kdco_khz(table, pv, band), visited_bands(table, pv, band, target))
+def end_point(table, pv, target, search=search_band, calibrate=True):
+    """The band search's band for target, the KDCO it writes (calibration ends only) and the
+    bands re-centring may use."""
+    band = search(table, pv, target / F_REF)
+    kdco = search_kdco_khz(table, pv, band) if calibrate else None
+    return EndPoint(target, pv, band, kdco, visited_bands(table, pv, band, target))
 
 
-def temperature_ends(tables, targets):
+def temperature_ends(tables, targets, search=search_band):
     """PV at each end, and each target's end point for every (calibration, run) pair.
 
     tables maps "cold" and "hot" to a table(pv, band, fine). The run end takes the
@@ -185,8 +211,9 @@ def temperature_ends(tables, targets):
     points = {}
     for calibration, run in PAIRS:
         pv = pvs[calibration]
-        points[(calibration, run)] = ([end_point(tables[calibration], pv, target) for target in targets],
-                                      [end_point(tables[run], pv, target) for target in targets])
+        points[(calibration, run)] = (
+            [end_point(tables[calibration], pv, target, search) for target in targets],
+            [end_point(tables[run], pv, target, search, calibrate=run == calibration) for target in targets])
     return pvs, points
 
 

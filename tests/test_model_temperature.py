@@ -118,3 +118,28 @@ def test_a_hotter_run_widens_the_loop_by_its_gain():
     assert crossed[1] / same[1] == pytest.approx(ratio, rel=0.1)
     assert reverse[0] < same[0] < crossed[0]
     assert reverse[2] > same[2]
+
+
+@pytest.mark.parametrize("scale", [0.8, 0.87, 1.0, 1.1, 1.2])
+def test_the_bench_shortcut_ends_where_the_binary_search_does(scale):
+    for target in np.linspace(4.0e9, 6.0e9, 41):
+        n = target / temperature.F_REF
+        asked = []
+        found = temperature.straddle_band(table(scale=scale, asked=asked), 2, n)
+        assert found == temperature.search_band(table(scale=scale), 2, n)
+        # two probes and the straddling pair, give or take a band
+        assert len(asked) <= 6
+
+
+def test_the_shortcut_fails_where_no_band_reaches():
+    with pytest.raises(temperature.SearchError):
+        temperature.straddle_band(table(scale=0.2), 2, 24.0)
+
+
+def test_run_ends_carry_no_written_kdco():
+    pvs, points = temperature.temperature_ends({"cold": table(), "hot": table(scale=0.87)}, (6.0e9,),
+                                               temperature.straddle_band)
+    calibrated, running = points[("cold", "hot")]
+    assert calibrated[0].kdco_search_khz > 0 and running[0].kdco_search_khz is None
+    same_calibrated, same_running = points[("hot", "hot")]
+    assert same_running[0].kdco_search_khz == same_calibrated[0].kdco_search_khz
