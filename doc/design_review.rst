@@ -418,8 +418,14 @@ in ``signoff/pending`` where named.
      - medium
      - The model bench measures KDCO at both temperature ends and prints the worst of the
        three calibration and run pairs.
-     - ``model`` rows bw_low, bw_high, peaking over temperature pairs
-     - *Pending* (not built): the model still takes one KDCO a corner.
+     - ``model`` rows bw_low, bw_high, peaking over temperature pairs;
+       tests/test_model_temperature.py
+     - Built (model part). The rows take the worst of the corner's own temperature and four
+       pairs at −40 and 125 °C. With the former constants ff reached 5.33 MHz, so the
+       gains were retargeted to KP_NUM 142000 and KI_NUM 23000
+       (doc/notes/model-temperature-gains.md). Model, ``signoff sim`` at each corner:
+       TT_DR MHz and TT_DRP dB at tt, 3.65–4.58 MHz and 1.68 dB at ss, 3.41–4.93 MHz and
+       1.75 dB at ff. The logic bench's drift case is not part of this row.
    * - DR-28
      - The reference stops for 20 periods in lock: LOCK stays high, drops one period
        after the reference returns, the saturated FDC rails the fine code, the rail
@@ -475,7 +481,11 @@ in ``signoff/pending`` where named.
      - At each temperature end the band that holds each point is found as band search
        would, and KDCO is measured at codes 4 and 60 there.
      - ``model`` prints the bands used
-     - *Pending* (not built).
+     - Built. At each end PV is chosen as calibration does, 4.0 and 6.0 GHz are placed
+       in the band that band search picks, with the calibration end's PV, and KDCO is taken
+       at the point from codes 4 and 60 of that band and of a neighbour that re-centring
+       can reach. The bands move by 5–12 between the ends, and KDCO written at 6.0 GHz rises
+       from 2388 to 2869 kHz at ff (schematic oscillator, ``model --corner ff``).
    * - DR-34
      - Without REF every divider edge sinks its DN, so VC rails and the reference returns
        at an arbitrary phase. A PD wrap is itself two divider edges without a reference

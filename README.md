@@ -131,32 +131,49 @@ the corner through the sign-off netlist (oscillator f(PV, CB, FT), KDCO, the ISF
 charge kicks and `.noise` at the cycle's bias points, pump current over VC, C_int, Δ and
 k from the bias deck, comparator offsets and noise, the divider's delay) and runs the
 model on them. The noise figures are estimates from simulated sensitivities and device
-noise. From the clean-clone CI run ("Run times"); `signoff sim signoff/pll.toml model
---corner tt` (and `ss`, `ff`) gave the same figures:
+noise. From `signoff sim signoff/pll.toml model --corner tt` (and `ss`, `ff`) on the gain
+constants 142000 and 23000; the clean-clone CI run in "Run times" predates them:
 
 | figure | tt | ss | ff | limit | row |
 |---|---|---|---|---|---|
-| least closed-loop bandwidth over 4.0–6.0 GHz | 4.36 MHz | 4.36 MHz | 4.36 MHz | ≥ 2.8 MHz | bw_low |
-| greatest closed-loop bandwidth | 4.45 MHz | 4.45 MHz | 4.43 MHz | ≤ 5.2 MHz | bw_high |
-| greatest peaking | 1.66 dB | 1.67 dB | 1.65 dB | ≤ 2 dB | peaking |
-| slowest 10 % hop to within 200 ppm (32-period mean) | 0.756 µs | 0.776 µs | 0.812 µs | ≤ 1 µs | hop |
-| the same with a 16-period mean | 0.744 µs | 0.740 µs | 0.780 µs | | |
-| integrated jitter at 6.0 GHz, 10 kHz–125 MHz, worst settled fraction (estimate) | 2.70 ps | 3.33 ps | 2.42 ps | ≤ 5 ps at ss | jitter |
-| the same over the eight fractions of a fine step | 2.33–2.70 ps | 3.09–3.33 ps | 1.90–2.42 ps | | |
-| linear sum by source | 2.31 ps | 2.96 ps | 1.85 ps | | |
-| worst fractional spur | −32.1 dBc | −30.6 dBc | −30.9 dBc | ≤ −40 dBc (stretch) | frac_spur |
+| least closed-loop bandwidth over 4.0–6.0 GHz, worst pair over temperature | TT_BWMIN MHz | 3.65 MHz | 3.41 MHz | ≥ 2.8 MHz | bw_low |
+| greatest closed-loop bandwidth, worst pair | TT_BWMAX MHz | 4.58 MHz | 4.93 MHz | ≤ 5.2 MHz | bw_high |
+| greatest peaking, worst pair | TT_PEAK dB | 1.68 dB | 1.75 dB | ≤ 2 dB | peaking |
+| calibrated and run at the corner's temperature | TT_CORNER | 4.04–4.10 MHz, 1.55 dB | 4.01–4.09 MHz, 1.54 dB | | |
+| calibrated cold and run cold | TT_CC | 3.96–4.10 MHz, 1.56 dB | 4.05–4.14 MHz, 1.55 dB | | |
+| calibrated hot and run hot | TT_HH | 4.05–4.11 MHz, 1.55 dB | 4.02–4.15 MHz, 1.54 dB | | |
+| calibrated cold and run hot | TT_CH | 4.42–4.58 MHz, 1.44 dB | 4.83–4.93 MHz, 1.36 dB | | |
+| calibrated hot and run cold | TT_HC | 3.65–3.71 MHz, 1.68 dB | 3.41–3.52 MHz, 1.75 dB | | |
+| slowest 10 % hop to within 200 ppm (32-period mean) | TT_HOP µs | 0.836 µs | 0.828 µs | ≤ 1 µs | hop |
+| the same with a 16-period mean | TT_HOP16 µs | 0.812 µs | 0.828 µs | | |
+| integrated jitter at 6.0 GHz, 10 kHz–125 MHz, worst settled fraction (estimate) | TT_JIT ps | 3.32 ps | 2.31 ps | ≤ 5 ps at ss | jitter |
+| the same over the eight fractions of a fine step | TT_JITR ps | 3.14–3.32 ps | 1.84–2.31 ps | | |
+| linear sum by source | TT_LIN ps | 2.96 ps | 1.82 ps | | |
+| worst fractional spur | TT_SPUR dBc | −31.4 dBc | −28.7 dBc | ≤ −40 dBc (stretch) | frac_spur |
 | cold starts near 4.1 GHz: phase detector wraps | 0 | 0 | 0 | 0 | cold_wraps |
-| cold starts: least trail after the first edge | 864 ps | 930 ps | 858 ps | ≥ 150 ps | cold_trail |
-| cold starts: slowest to within 200 ppm | 0.460 µs | 0.452 µs | 0.468 µs | | |
+| cold starts: least trail after the first edge | TT_TRAIL ps | 930 ps | 861 ps | ≥ 150 ps | cold_trail |
+| cold starts: slowest to within 200 ppm | TT_COLD µs | 0.460 µs | 0.476 µs | | |
 
 The jitter row takes the worst of eight per-period runs at N = 24.0 with the settled fine
 code at 32, 32⅛, … 32⅞, each carrying the oscillator's phase noise as a seeded frequency
 track and the pump's, comparators' and reference's noise. At ss the linear sum splits into
-2.47 ps from the oscillator, 0.40 ps from the fine step after its ΔΣ, 1.45 ps from the
-FDC's quantisation after QNC with the comparators, 0.60 ps from the pump and 0.07 ps from
+2.52 ps from the oscillator, 0.40 ps from the fine step after its ΔΣ, 1.38 ps from the
+FDC's quantisation after QNC with the comparators, 0.58 ps from the pump and 0.07 ps from
 the reference (doc/phase_noise_ss.png). With the rounded fine code the per-period runs
 read 5.3–6.1 ps between codes (doc/notes/model-fine-code-cycle.md). Gain normalisation
-uses kp = 150000/KDCO and ki = 28000/KDCO (KDCO in kHz a code). The hop figures take every
+uses kp = 142000/KDCO and ki = 23000/KDCO (KDCO in kHz a code, a half rounded up). The
+bandwidth rows take the worst of five cases at 4.0–6.0 GHz: calibrated and run at the
+corner's temperature, and four pairs at −40 and 125 °C, each with the gains from the KDCO
+that band search writes at the calibration end (with that end's PV) and the loop on the
+KDCO at the point in the band that holds it at the run end. The ends are measured on the
+transistor oscillator at those temperatures, 4.0 and 6.0 GHz, codes 4, 16, 48 and 60 of
+the bands used, which the bench prints (doc/notes/model-temperature-gains.md). KDCO at a
+fixed frequency rises from cold to hot by 15 % at tt, 12 % at ss and 20 % at ff, so
+calibrated cold and run hot gives the widest loop and calibrated hot and run cold the
+narrowest with the most peaking. With the former constants 150000 and 28000 the ff
+corner reached 5.33 MHz (doc/attempts/bw_high-1.md); the lower constants moved the hop
+figures up by 0.02–0.09 µs, the ff fractional tone up by 2.2 dB and the jitter by under
+0.1 ps. The hop figures take every
 10 % hop up and down with the preset 62 MHz off either way. The fractional tones come from
 noise-free runs at N = 24 − α read against the local floor; the stretch row misses by about
 9 dB because the FDC's error after QNC and the ΔΣ's own pattern repeat at a rational α
@@ -198,6 +215,10 @@ corner and `lock10 --corner tt` and `ss`, run on the same tree, gave the same fi
 | LOCK rises at reference cycle, and holds | 63, yes | 63, yes | 71, yes | holds | lock_held |
 | least trail of a divider edge after its reference edge | 814 ps | 796 ps | 803 ps | ≥ 150 ps | trail |
 | settling time constant, run against model | 34.48 ± 2.13 / 34.61 ± 2.19 ns | 33.21 ± 2.13 / 34.23 ± 2.18 ns | 33.98 ± 2.22 / 33.91 ± 2.15 ns | within 20 % | agree |
+
+These closed-loop figures were taken with the former gain constants 150000 and 28000 and
+have not been run again on 142000 and 23000, under which the logic holds kp and ki of 78
+and 13 at tt, 88 and 14 at ss and 84 and 14 at ff for the same KDCO.
 | the same as an error, with its standard error | −0.4 ± 8.8 % | −3.0 ± 8.8 % | +0.2 ± 9.1 % | ≤ 20 % | agree |
 | pump UP against DN at the window's centre | −3.0 % | −8.9 % | −1.2 % | | |
 | first divider edge after its reference edge | 6.11 cycles | 6.25 cycles | 5.90 cycles | | |
@@ -253,9 +274,10 @@ tests, and then `signoff run signoff/pll.toml` whole. CI (`.ci/run`) runs the sa
 
 The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45
 with d_cosim, Icarus Verilog, Yosys with read_slang, and Python 3 with the packages of
-`requirements.txt`; the ASAP7 kit lies under `$PDK_ROOT`. The loop model computes its
-transfer functions with NumPy and SciPy directly, so the project does not install the
-`control` package that the specification names.
+`requirements.txt`; the ASAP7 kit lies under `$PDK_ROOT`. The loop model takes its
+closed-loop bandwidth, peaking and stability from discrete transfer functions of the
+`control` package; the noise equations stay in NumPy, and a test holds the two forms of
+the closed loop to the same figures.
 
 ## Sign-off
 

@@ -16,3 +16,7 @@ KI_NUM falls (a 10 % hop with 62 MHz of preset error needed 0.86 µs at KI_NUM =
 0.52 µs at 32000). The FDC's gain k has almost no effect on either figure because k / D(z)
 is 1 at low frequency. They are atc_gainnorm's defaults, so kp now saturates at 255 below
 588 kHz a code.
+
+The constants were later lowered to KP_NUM = 142000 and KI_NUM = 23000, so that a loop
+calibrated at one temperature end and run at the other stays inside the bandwidth rows
+(model-temperature-gains.md); kp now saturates at 255 below 556 kHz a code.

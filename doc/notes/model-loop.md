@@ -49,9 +49,10 @@ other codes the currents are scaled by k(Nint)·Nint / (k(20)·20).
 ## Gain normalisation
 
 kp = round(KP_NUM / KDCO) and ki = round(KI_NUM / KDCO), KDCO in kHz per fine LSB, both
-saturating at 255 (eight-bit ports). We use KP_NUM = 150000 and KI_NUM = 28000, which
-give about 4.4 MHz and 1.65 dB (model-gain-constants.md). atc_gainnorm has them as
-its defaults.
+saturating at 255 (eight-bit ports), a half rounded up as atc_gainnorm does. We use
+KP_NUM = 142000 and KI_NUM = 23000, which give about 4.2 MHz and 1.6 dB calibrated and run
+at one temperature and keep the worst calibration and run pair across −40 to 125 °C
+inside the rows (model-temperature-gains.md). atc_gainnorm has them as its defaults.
 
 ## Per-period run
 
