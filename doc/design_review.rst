@@ -424,7 +424,7 @@ in ``signoff/pending`` where named.
        pairs at −40 and 125 °C. With the former constants ff reached 5.33 MHz, so the
        gains were retargeted to KP_NUM 142000 and KI_NUM 23000
        (doc/notes/model-temperature-gains.md). Model, ``signoff sim`` at each corner:
-       TT_DR MHz and TT_DRP dB at tt, 3.65–4.58 MHz and 1.68 dB at ss, 3.41–4.93 MHz and
+       3.57–4.66 MHz and 1.70 dB at tt, 3.65–4.58 MHz and 1.68 dB at ss, 3.41–4.93 MHz and
        1.75 dB at ff. The logic bench's drift case is not part of this row.
    * - DR-28
      - The reference stops for 20 periods in lock: LOCK stays high, drops one period

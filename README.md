@@ -136,23 +136,23 @@ constants 142000 and 23000; the clean-clone CI run in "Run times" predates them:
 
 | figure | tt | ss | ff | limit | row |
 |---|---|---|---|---|---|
-| least closed-loop bandwidth over 4.0–6.0 GHz, worst pair over temperature | TT_BWMIN MHz | 3.65 MHz | 3.41 MHz | ≥ 2.8 MHz | bw_low |
-| greatest closed-loop bandwidth, worst pair | TT_BWMAX MHz | 4.58 MHz | 4.93 MHz | ≤ 5.2 MHz | bw_high |
-| greatest peaking, worst pair | TT_PEAK dB | 1.68 dB | 1.75 dB | ≤ 2 dB | peaking |
-| calibrated and run at the corner's temperature | TT_CORNER | 4.04–4.10 MHz, 1.55 dB | 4.01–4.09 MHz, 1.54 dB | | |
-| calibrated cold and run cold | TT_CC | 3.96–4.10 MHz, 1.56 dB | 4.05–4.14 MHz, 1.55 dB | | |
-| calibrated hot and run hot | TT_HH | 4.05–4.11 MHz, 1.55 dB | 4.02–4.15 MHz, 1.54 dB | | |
-| calibrated cold and run hot | TT_CH | 4.42–4.58 MHz, 1.44 dB | 4.83–4.93 MHz, 1.36 dB | | |
-| calibrated hot and run cold | TT_HC | 3.65–3.71 MHz, 1.68 dB | 3.41–3.52 MHz, 1.75 dB | | |
-| slowest 10 % hop to within 200 ppm (32-period mean) | TT_HOP µs | 0.836 µs | 0.828 µs | ≤ 1 µs | hop |
-| the same with a 16-period mean | TT_HOP16 µs | 0.812 µs | 0.828 µs | | |
-| integrated jitter at 6.0 GHz, 10 kHz–125 MHz, worst settled fraction (estimate) | TT_JIT ps | 3.32 ps | 2.31 ps | ≤ 5 ps at ss | jitter |
-| the same over the eight fractions of a fine step | TT_JITR ps | 3.14–3.32 ps | 1.84–2.31 ps | | |
-| linear sum by source | TT_LIN ps | 2.96 ps | 1.82 ps | | |
-| worst fractional spur | TT_SPUR dBc | −31.4 dBc | −28.7 dBc | ≤ −40 dBc (stretch) | frac_spur |
+| least closed-loop bandwidth over 4.0–6.0 GHz, worst pair over temperature | 3.57 MHz | 3.65 MHz | 3.41 MHz | ≥ 2.8 MHz | bw_low |
+| greatest closed-loop bandwidth, worst pair | 4.66 MHz | 4.58 MHz | 4.93 MHz | ≤ 5.2 MHz | bw_high |
+| greatest peaking, worst pair | 1.70 dB | 1.68 dB | 1.75 dB | ≤ 2 dB | peaking |
+| calibrated and run at the corner's temperature | 4.02–4.11 MHz, 1.55 dB | 4.04–4.10 MHz, 1.55 dB | 4.01–4.09 MHz, 1.54 dB | | |
+| calibrated cold and run cold | 3.97–4.09 MHz, 1.57 dB | 3.96–4.10 MHz, 1.56 dB | 4.05–4.14 MHz, 1.55 dB | | |
+| calibrated hot and run hot | 4.06–4.16 MHz, 1.53 dB | 4.05–4.11 MHz, 1.55 dB | 4.02–4.15 MHz, 1.54 dB | | |
+| calibrated cold and run hot | 4.55–4.66 MHz, 1.42 dB | 4.42–4.58 MHz, 1.44 dB | 4.83–4.93 MHz, 1.36 dB | | |
+| calibrated hot and run cold | 3.57–3.66 MHz, 1.70 dB | 3.65–3.71 MHz, 1.68 dB | 3.41–3.52 MHz, 1.75 dB | | |
+| slowest 10 % hop to within 200 ppm (32-period mean) | 0.844 µs | 0.836 µs | 0.828 µs | ≤ 1 µs | hop |
+| the same with a 16-period mean | 0.828 µs | 0.812 µs | 0.828 µs | | |
+| integrated jitter at 6.0 GHz, 10 kHz–125 MHz, worst settled fraction (estimate) | 2.63 ps | 3.32 ps | 2.31 ps | ≤ 5 ps at ss | jitter |
+| the same over the eight fractions of a fine step | 2.40–2.63 ps | 3.14–3.32 ps | 1.84–2.31 ps | | |
+| linear sum by source | 2.31 ps | 2.96 ps | 1.82 ps | | |
+| worst fractional spur | −31.9 dBc | −31.4 dBc | −28.7 dBc | ≤ −40 dBc (stretch) | frac_spur |
 | cold starts near 4.1 GHz: phase detector wraps | 0 | 0 | 0 | 0 | cold_wraps |
-| cold starts: least trail after the first edge | TT_TRAIL ps | 930 ps | 861 ps | ≥ 150 ps | cold_trail |
-| cold starts: slowest to within 200 ppm | TT_COLD µs | 0.460 µs | 0.476 µs | | |
+| cold starts: least trail after the first edge | 875 ps | 930 ps | 861 ps | ≥ 150 ps | cold_trail |
+| cold starts: slowest to within 200 ppm | 0.484 µs | 0.460 µs | 0.476 µs | | |
 
 The jitter row takes the worst of eight per-period runs at N = 24.0 with the settled fine
 code at 32, 32⅛, … 32⅞, each carrying the oscillator's phase noise as a seeded frequency
@@ -172,8 +172,8 @@ fixed frequency rises from cold to hot by 15 % at tt, 12 % at ss and 20 % at ff,
 calibrated cold and run hot gives the widest loop and calibrated hot and run cold the
 narrowest with the most peaking. With the former constants 150000 and 28000 the ff
 corner reached 5.33 MHz (doc/attempts/bw_high-1.md); the lower constants moved the hop
-figures up by 0.02–0.09 µs, the ff fractional tone up by 2.2 dB and the jitter by under
-0.1 ps. The hop figures take every
+figures up by 0.02–0.09 µs and the ff fractional tone up by 2.2 dB, and the jitter row
+fell by 0.01–0.11 ps. The hop figures take every
 10 % hop up and down with the preset 62 MHz off either way. The fractional tones come from
 noise-free runs at N = 24 − α read against the local floor; the stretch row misses by about
 9 dB because the FDC's error after QNC and the ΔΣ's own pattern repeat at a rational α

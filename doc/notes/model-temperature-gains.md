@@ -69,14 +69,17 @@ schematic blocks, loop model) gives:
 
 | pair | tt | ss | ff |
 |---|---|---|---|
-| at the corner's temperature | TT_CORNER | 4.04–4.10 MHz, 1.55 dB | 4.01–4.09 MHz, 1.54 dB |
-| cold and cold | TT_CC | 3.96–4.10 MHz, 1.56 dB | 4.05–4.14 MHz, 1.55 dB |
-| hot and hot | TT_HH | 4.05–4.11 MHz, 1.55 dB | 4.02–4.15 MHz, 1.54 dB |
-| calibrated cold, run hot | TT_CH | 4.42–4.58 MHz, 1.44 dB | 4.83–4.93 MHz, 1.36 dB |
-| calibrated hot, run cold | TT_HC | 3.65–3.71 MHz, 1.68 dB | 3.41–3.52 MHz, 1.75 dB |
+| at the corner's temperature | 4.02–4.11 MHz, 1.55 dB | 4.04–4.10 MHz, 1.55 dB | 4.01–4.09 MHz, 1.54 dB |
+| cold and cold | 3.97–4.09 MHz, 1.57 dB | 3.96–4.10 MHz, 1.56 dB | 4.05–4.14 MHz, 1.55 dB |
+| hot and hot | 4.06–4.16 MHz, 1.53 dB | 4.05–4.11 MHz, 1.55 dB | 4.02–4.15 MHz, 1.54 dB |
+| calibrated cold, run hot | 4.55–4.66 MHz, 1.42 dB | 4.42–4.58 MHz, 1.44 dB | 4.83–4.93 MHz, 1.36 dB |
+| calibrated hot, run cold | 3.57–3.66 MHz, 1.70 dB | 3.65–3.71 MHz, 1.68 dB | 3.41–3.52 MHz, 1.75 dB |
 
-At ss calibration picks PV 2 cold and PV 3 hot, so each crossed pair runs on the other
-end's bands at the calibration PV. The ss and ff figures come from the bench before its
+The tt figures come from a second run on the final bench. The first, on the same
+constants, read 3.56–4.68 MHz and 1.70 dB, because each stepped run measures the
+oscillator's frequency a little differently: three runs of the ends at tt wrote KDCO
+within 1.3 % of each other. At ss calibration picks PV 2 cold and PV 3 hot, so each
+crossed pair runs on the other end's bands at the calibration PV. The ss and ff figures come from the bench before its
 band search took the straddling pair; the later version, run alone at ss on the same
 header and netlist, found the same bands with KDCO within 0.3 % and took 4.0 CPU minutes
 for the ends against 6.9.
