@@ -173,10 +173,9 @@ calibrated cold and run hot gives the widest loop and calibrated hot and run col
 narrowest with the most peaking. With the former constants 150000 and 28000 the ff
 corner reached 5.33 MHz (doc/attempts/bw_high-1.md); the lower constants moved the hop
 figures up by 0.02–0.09 µs and the ff fractional tone up by 2.2 dB, and the jitter row
-fell by 0.01–0.11 ps. The hop figures take every
-10 % hop up and down with the preset 62 MHz off either way. The fractional tones come from
-noise-free runs at N = 24 − α read against the local floor; the stretch row misses by about
-9 dB because the FDC's error after QNC and the ΔΣ's own pattern repeat at a rational α
+fell by 0.01–0.11 ps. The hop figures take every 10 % hop up and down with the preset
+62 MHz off either way. The fractional tones come from noise-free runs at N = 24 − α read
+against the local floor; the stretch row misses by 8 to 11 dB because the FDC's error after QNC and the ΔΣ's own pattern repeat at a rational α
 (doc/notes/model-frac-spur.md). The cold starts run the loop from FDC-on at N = 16.45 and
 16.55 over 16 start phases with the fine preset 2 codes either way (DR-5).
 
