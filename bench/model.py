@@ -1,4 +1,5 @@
 import contextlib
+import dataclasses
 import math
 import os
 import re
@@ -20,6 +21,7 @@ from bench import fits  # noqa: E402
 from bench import sacomp_offset  # noqa: E402
 from bench.loop import run_ngspice  # noqa: E402
 from model import corner as corner_model  # noqa: E402
+from model import offsets as offset_draws  # noqa: E402
 from model import cold_start, fdc, linear  # noqa: E402
 from model import loop as loop_model  # noqa: E402
 
@@ -325,10 +327,20 @@ def pump_table(header, netlist, workdir, vdd, start):
     """UP and DN currents at ICP = 20 over the VC levels of the cp bench."""
     found = block_run("cp", cp_bench.deck_text(header, netlist, vdd, start), workdir,
                       lambda waves: cp_bench.figures(waves, vdd))
-    vc = np.array(cp_bench.LEVELS)
-    up = np.array([found[f"icp_up_ua_{round(level * 100):03d}"] for level in cp_bench.LEVELS]) * 1e-6
-    down = np.array([found[f"icp_dn_ua_{round(level * 100):03d}"] for level in cp_bench.LEVELS]) * 1e-6
-    return vc, up, down
+    return pump_levels(found)
+
+
+def pump_levels(found):
+    """VC levels and both paths' currents, A, from the cp figures; every level must be there."""
+    vc, up, down = np.array(cp_bench.LEVELS), [], []
+    for level in cp_bench.LEVELS:
+        for path, table in (("up", up), ("dn", down)):
+            name = f"icp_{path}_ua_{round(level * 100):03d}"
+            value = found.get(name)
+            if value is None or not math.isfinite(value) or not value > 0:
+                raise SystemExit(f"model bench: the cp run gave no {name}, so the pump has no Icp(VC) table")
+            table.append(value * 1e-6)
+    return vc, np.array(up), np.array(down)
 
 
 def vc_capacitance(header, netlist, workdir, vdd, start):
@@ -451,20 +463,81 @@ def comparator_noise(header, netlist, workdir, vdd, vin):
     return math.sqrt(white / (2 * t_int)), t_int
 
 
-def comparator_offsets(header, netlist, workdir, kits):
-    """Input offset of one comparator a seed, volts, by bench.sacomp_offset's search."""
+def tap_voltages(vrl, delta):
+    """The ladder's 19 taps, V: tap i at VRL + (i + 1) Delta / 4."""
+    return vrl + (np.arange(fdc.TAPS) + 1) * delta / 4
+
+
+def comparator_offsets(header, netlist, workdir, kits, taps_v):
+    """Input offset of one comparator a seed, volts, each at its own tap's common mode, by
+    bench.sacomp_offset's search."""
     cells = workdir / "offset_cells.sp"
     cells.write_text(Path(netlist).read_text() + "\n" +
                      "\n".join(Path(re.search(r'"(.*)"', line).group(1)).read_text() for line in kits))
     devices = sacomp_offset.devices(Path(netlist).read_text(), sacomp_offset.CELL)
     offsets = []
-    for seed in OFFSET_SEEDS:
+    for seed, vmid in zip(OFFSET_SEEDS, taps_v):
         alters = sacomp_offset.alter_lines(devices, sacomp_offset.shifts(devices, seed))
         try:
-            offsets.append(sacomp_offset.offset(workdir, header, cells, alters, seed))
+            offsets.append(sacomp_offset.offset(workdir, header, cells, alters, seed, vmid))
         except RuntimeError as error:
             raise SystemExit(f"model bench: comparator offset: {error}") from None
     return np.array(offsets)
+
+
+# HOPS AND OFFSET DRAWS
+
+def hop_figures(model, low, high, suffix=""):
+    """Hops preset from settled table codes with the adverse preset error; the row's figure is
+    the slowest settling by the 16-period (64 ns) mean, the 32-period figure beside it."""
+    periods = corner_model.HOP_PERIODS
+    rows = model.hop_table_study(np.arange(low, high / corner_model.HOP_RATIO + 1e-9, 0.5))
+    for row in rows:
+        long, short = ("never" if value is None else f"{value * 1e6:.3f} us" for value in row[4:6])
+        print(f"# hop {row[0] / 1e9:.3f} to {row[1] / 1e9:.3f} GHz, code {row[3]}, preset error "
+              f"{row[2] / 1e6:+.0f} MHz: {short} by 16 periods, {long} by 32, wraps {row[6]}, end codes {row[7]}, "
+              f"least trail {row[8] * 1e12:.0f} ps, band steps {row[9]}")
+    if not rows:
+        return rows
+    # a hop still outside the limit when its run ends counts as the run's length
+    for column, name in ((5, "hop_settle_us"), (4, "hop_settle_32_us")):
+        settle = [periods / F_REF if row[column] is None else row[column] for row in rows]
+        slowest = rows[int(np.argmax(settle))]
+        print(f"# {name}: slowest {slowest[0] / 1e9:.3f} to {slowest[1] / 1e9:.3f} GHz at code {slowest[3]}, "
+              f"{slowest[2] / 1e6:+.0f} MHz")
+        figure(name + suffix, max(settle) * 1e6)
+    unsettled = [row for row in rows if row[5] is None]
+    if unsettled:
+        print(f"# {len(unsettled)} hops did not settle by the 16-period mean within {periods / F_REF * 1e6:.1f} us; "
+              "hop_settle_us is that run length, a lower bound")
+    figure("hop_unsettled", len(unsettled))
+    figure("hop_unsettled_32", sum(row[4] is None for row in rows))
+    return rows
+
+
+def draw_figures(model, n, measured, fraction, suffix="", **noise):
+    """Jitter at the 99th percentile and the median of seeded comparator-offset draws with the
+    measured offsets' sigma: the linear sum for every draw, the per-period run at the worst
+    settled fraction for the two draws picked."""
+    sigma = float(np.std(measured, ddof=1))
+    study = offset_draws.study(model, n, sigma)
+    ideal = 1 / 192
+    figure("offset_draws", len(study["linear"]))
+    figure("offset_draw_sigma_mv", sigma * 1e3)
+    for name, figure_name in (("high", "jitter_ps"), ("median", "jitter_median_ps")):
+        index = study[name]
+        picked = dataclasses.replace(model, offsets_v=study["offsets"][index],
+                                     sources=dataclasses.replace(model.sources,
+                                                                 residue_variance=study["residue"][index]))
+        run = picked.jitter_runs(n, fractions=(fraction,), **noise)[0]
+        tag = "p99" if name == "high" else "median"
+        print(f"# offset draw {index} at the {tag}: residue {math.sqrt(study['residue'][index] / ideal):.2f}x ideal "
+              f"rms, linear sum {study['linear'][index] * 1e12:.3f} ps, per-period at the settled fine code "
+              f"{32 + fraction:.3f} {run[1] * 1e12:.3f} ps")
+        figure(f"residue_{tag}_x", math.sqrt(study["residue"][index] / ideal))
+        figure(f"jitter_linear_{tag}_ps" + suffix, study["linear"][index] * 1e12)
+        figure(figure_name + suffix, run[1] * 1e12)
+    return study
 
 
 # PLOT
@@ -542,7 +615,7 @@ def main():
         figure(f"pump_dn_ua_{round(level * 100):03d}", sink * 1e6)
 
     with timed("comparator offsets"):
-        offsets = comparator_offsets(header, netlist, workdir, kits)
+        offsets = comparator_offsets(header, netlist, workdir, kits, tap_voltages(bias["vrl_v"], delta))
     figure("offset_sigma_mv", offsets.std(ddof=1) * 1e3)
     for tap, offset in enumerate(offsets):
         figure(f"offset_mv_tap{tap:02d}", offset * 1e3)
@@ -627,21 +700,7 @@ def main():
     figure("ki_num", model.ki_num)
 
     with timed("hop study"):
-        hops = model.hop_study(np.arange(low, high / corner_model.HOP_RATIO + 1e-9, 0.5))
-    unsettled = [row for row in hops if row[3] is None]
-    for row in hops:
-        print(f"# hop {row[0] / 1e9:.3f} to {row[1] / 1e9:.3f} GHz, preset error {row[2] / 1e6:+.0f} MHz: "
-              f"{'never' if row[3] is None else f'{row[3] * 1e6:.3f} us'}, wraps {row[4]}, end codes {row[5]}, "
-              f"least trail {row[6] * 1e12:.0f} ps, band steps {row[7]}, "
-              f"{'never' if row[8] is None else f'{row[8] * 1e6:.3f} us'} with a 16-period window")
-    if hops:
-        # a hop still outside the limit when its run ends counts as the run's length
-        if unsettled:
-            print(f"# {len(unsettled)} hops did not settle within {corner_model.HOP_PERIODS / F_REF * 1e6:.1f} us; "
-                  "hop_settle_us below is that run length, a lower bound")
-        settle = [corner_model.HOP_PERIODS / F_REF if row[3] is None else row[3] for row in hops]
-        figure("hop_settle_us" + suffix, max(settle) * 1e6)
-        figure("hop_unsettled", len(unsettled))
+        hop_figures(model, low, high, suffix)
 
     # COLD START FROM FDC-ON
     with timed("cold starts"):
@@ -675,7 +734,11 @@ def main():
             print(f"# jitter with the settled fine code {32 + fraction:.3f}: {seconds * 1e12:.3f} ps, "
                   f"codes {codes.min()}..{codes.max()}, least trail {trail * 1e12:.0f} ps")
             figure(f"jitter_fraction_{round(fraction * 1000):03d}_ps" + suffix, seconds * 1e12)
-        figure("jitter_ps" + suffix, max(row[1] for row in runs) * 1e12)
+        figure("jitter_measured_draw_ps" + suffix, max(row[1] for row in runs) * 1e12)
+        worst = max(runs, key=lambda row: row[1])[0]
+        with timed("offset draws"):
+            draw_figures(model, high, offsets, worst, suffix, fm_track=track, charge_noise_v=pump_rms * delta,
+                         comparator_noise_v=comparator_rms, reference_jitter_s=reference_s)
 
     with timed("fractional spurs"):
         spurs = model.frac_spurs(int(round(high)), fractions=corner_model.SPUR_FRACTIONS)

@@ -11,6 +11,7 @@ HOP_RATIO = 1.10
 PRESET_ERROR_HZ = 62e6
 HOP_WARM_UP = 300
 HOP_PERIODS = 500   # 2 us after the hop
+TABLE_CODES = np.arange(4, 61, 4)   # settled codes a table entry can hold, 4..60
 SPUR_ALPHAS = (1 / 256, 3 / 256, 1 / 16, 0.25, 0.4921875)
 SPUR_PERIODS = 16384
 JITTER_BAND = (1e4, 125e6)
@@ -82,15 +83,16 @@ class CornerModel:
             nint, alpha_code = nint + 1, -128
         return nint, alpha_code
 
-    def point(self, n):
+    def point(self, n, preset=32):
         nint, alpha_code = self.split(n)
         kp, ki = self.gains(n * self.f_ref)
-        return loop_model.Point(nint, alpha_code, kp, ki, fine_preset=32)
+        return loop_model.Point(nint, alpha_code, kp, ki, fine_preset=preset)
 
-    def oscillator(self, n, preset_error=0.0, fm_rms_hz=0.0, fm_track=None):
+    def oscillator(self, n, preset_error=0.0, fm_rms_hz=0.0, fm_track=None, preset=32):
+        """The band that holds n, running preset_error off n f_ref at fine code preset."""
         f = self.point(n).n * self.f_ref
         kdco = self.kdco(f)
-        return loop_model.Oscillator(f + preset_error + 32 * kdco, kdco, fm_rms_hz, fm_track)
+        return loop_model.Oscillator(f + preset_error + preset * kdco, kdco, fm_rms_hz, fm_track)
 
     def loop(self, n, fm_rms_hz=0.0, seed=1, charge_noise_v=0.0, comparator_noise_v=0.0, fraction=0.0,
              fm_track=None):
@@ -108,13 +110,13 @@ class CornerModel:
         p = self.pump
         return loop_model.Pump(p.vc, p.up * k_ratio, p.down * k_ratio, p.c_int, p.delta, p.v_low)
 
-    def hop(self, n_from, n_to, preset_error):
-        """Settling time after a hop, s, to the 200 ppm row, with the row's window and with 16
-        periods; None if it never settles."""
+    def hop(self, n_from, n_to, preset_error, preset=32):
+        """Settling time after a hop to fine code preset, s, to the 200 ppm row, with a 32-period
+        and a 16-period window; None if it never settles."""
         model = self.loop(n_from)
         model.run(HOP_WARM_UP)
-        destination = self.point(n_to)
-        model.hop(destination, self.oscillator(n_to, preset_error))
+        destination = self.point(n_to, preset)
+        model.hop(destination, self.oscillator(n_to, preset_error, preset=preset))
         model.pump = self.pump_at(n_to)
 
         # band steps with BANDSTEP as software writes it, the oscillator moving by the measured
@@ -128,17 +130,26 @@ class CornerModel:
         short = loop_model.settle_time(errors, 1 / self.f_ref, window=16)
         return loop_model.settle_time(errors, 1 / self.f_ref), short, model.record, steps
 
-    def hop_study(self, starts=None):
-        """Slowest settling over 10 % hops up and down across 4.0-6.0 GHz, both preset error signs."""
-        starts = np.arange(16.0, 24.0 / HOP_RATIO + 1e-9, 0.5) if starts is None else starts
+    def hop_table_study(self, starts, codes=TABLE_CODES, error=PRESET_ERROR_HZ):
+        """10 % hops up and down from each start, preset to each settled table code with the
+        preset error that drives the code towards its nearer rail (both signs at code 32).
+
+        Rows are (from Hz, to Hz, preset error Hz, code, 32-period settling s, 16-period
+        settling s, wraps, end codes, least trail s, band steps), a settling time None where
+        the run ends unsettled.
+        """
         rows = []
         for n_low in starts:
             n_high = n_low * HOP_RATIO
             for n_from, n_to in ((n_low, n_high), (n_high, n_low)):
-                for error in (-PRESET_ERROR_HZ, PRESET_ERROR_HZ):
-                    settle, short, record, steps = self.hop(n_from, n_to, error)
-                    rows.append((n_from * self.f_ref, n_to * self.f_ref, error, settle, record.wraps,
-                                 record.clipped, min(record.trail[HOP_WARM_UP:]), steps, short))
+                for code in codes:
+                    # a higher code is slower, so a fast preset drives the code up
+                    signs = (-1, 1) if code == 32 else (1,) if code > 32 else (-1,)
+                    for sign in signs:
+                        settle, short, record, steps = self.hop(n_from, n_to, sign * error, int(code))
+                        rows.append((n_from * self.f_ref, n_to * self.f_ref, sign * error, int(code), settle,
+                                     short, record.wraps, record.clipped, min(record.trail[HOP_WARM_UP:]),
+                                     steps))
         return rows
 
     # FRACTIONAL SPURS

@@ -54,8 +54,8 @@ def residue_variance(taps, samples=20001):
     With ideal taps it is 2^-2B / 12; comparator offsets raise it.
     """
     v = np.linspace(-1.5, 1.5, samples, endpoint=False)
-    residue = np.empty_like(v)
-    for index, value in enumerate(v):
-        y, e_hat = sample(value, taps)
-        residue[index] = (y - value) - e_hat / 4.0
+    counts = np.count_nonzero(v[:, None] > np.asarray(taps)[None, :], axis=1)
+    y = (counts >> 2) - 2
+    e_hat = 2 - (counts & 3)
+    residue = (y - v) - e_hat / 4.0
     return float(np.var(residue))

@@ -40,6 +40,40 @@ class Pump:
     def sink(self, vc):
         return float(np.interp(vc, self.vc, self.down))
 
+    def ramp(self, vc, duration, rising):
+        """VC after one path has run for duration from vc, with its current taken along the ramp.
+
+        Between two table levels Icp is linear in VC, so dv/dt = +-(I0 + g (v - v0)) / C_int
+        moves I exponentially and v by (I - I0) / g; beyond the table Icp is held flat.
+        """
+        if not duration >= 0:
+            raise ValueError(f"ramp of {duration} s")
+        table = self.up if rising else self.down
+        sign = 1.0 if rising else -1.0
+        v, left = float(vc), float(duration)
+        while left > 0:
+            current = float(np.interp(v, self.vc, table))
+            if rising:
+                edge = np.searchsorted(self.vc, v, side="right")
+                bound = self.vc[edge] if edge < len(self.vc) else None
+            else:
+                edge = np.searchsorted(self.vc, v, side="left") - 1
+                bound = self.vc[edge] if edge >= 0 else None
+            slope = 0.0
+            if bound is not None:
+                slope = (float(np.interp(bound, self.vc, table)) - current) / (bound - v)
+            rate = sign * slope / self.c_int
+            if bound is None or slope == 0.0:
+                reach = left if bound is None else (bound - v) * sign * self.c_int / current
+            else:
+                reach = np.log1p(slope * (bound - v) / current) / rate
+            if reach >= left:
+                if slope == 0.0:
+                    return v + sign * current * left / self.c_int
+                return v + current * np.expm1(rate * left) / slope
+            v, left = float(bound), left - reach
+        return v
+
     def levels(self, vc):
         """VC in Delta about the window's centre, VRL + 2.5 Delta."""
         return (vc - self.v_low) / self.delta - 2.5
@@ -190,9 +224,9 @@ class Loop:
         self.advance(tau)
         pump = self.pump
 
-        # UP, RESET BY DIV
+        # UP, RESET BY DIV, ITS CURRENT ALONG THE RAMP
         if self.up_since is not None:
-            self.vc += pump.source(self.vc) * (tau - self.up_since) / pump.c_int
+            self.vc = pump.ramp(self.vc, tau - self.up_since, rising=True)
             self.record.trail.append(tau - self.up_since)
             self.up_since = None
         else:
@@ -212,8 +246,8 @@ class Loop:
         self.record.vc.append(self.vc)
         self.record.residue.append((self.y - v) - self.e_hat / 4.0)
 
-        # DN FOR M OSCILLATOR PERIODS
-        self.vc -= pump.sink(self.vc) * M_CYCLES / (self.f * pump.c_int)
+        # DN FOR M OSCILLATOR PERIODS, ITS CURRENT ALONG THE RAMP
+        self.vc = pump.ramp(self.vc, M_CYCLES / self.f, rising=False)
 
         # ALPHA OF THE FILTER FOLLOWS THE FIRST SAMPLE OF THE NEW MODULUS
         if self.alpha_after is not None:

@@ -32,7 +32,7 @@ def test_pump_table_without_a_level_fails(monkeypatch):
     figures = cp_figures(lambda v: 50.0, lambda v: 50.0)
     del figures["icp_dn_ua_026"]
     monkeypatch.setattr(model_bench, "block_run", lambda *args: figures)
-    with pytest.raises(KeyError):
+    with pytest.raises(SystemExit):
         model_bench.pump_table("h", "n", Path("."), 0.7, {})
 
 

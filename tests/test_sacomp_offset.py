@@ -60,21 +60,60 @@ def test_alter_lines_name_every_device():
 
 # SEARCH
 
+def decisions_at(threshold, calls):
+    def decide(workdir, header, netlist, alters, seed, differential, vmid):
+        calls.append((differential, vmid))
+        return differential > threshold
+    return decide
+
+
 @pytest.mark.parametrize("threshold", [0.0033, -0.0071])
-def test_search_finds_a_known_threshold(monkeypatch, threshold):
-    monkeypatch.setattr(sacomp_offset, "decide",
-                        lambda workdir, header, netlist, alters, seed, differential:
-                        differential > threshold)
-    found = sacomp_offset.offset(None, "", "", "", 1)
+def test_search_finds_a_known_threshold_at_its_common_mode(monkeypatch, threshold):
+    calls = []
+    monkeypatch.setattr(sacomp_offset, "decide", decisions_at(threshold, calls))
+    found = sacomp_offset.offset(None, "", "", "", 1, 0.35)
     assert found == pytest.approx(threshold, abs=0.1e-3)
+    assert len(calls) == sacomp_offset.ITERATIONS
+    assert {vmid for _, vmid in calls} == {0.35}
 
 
-def test_search_outside_the_span_fails(monkeypatch):
-    monkeypatch.setattr(sacomp_offset, "decide",
-                        lambda workdir, header, netlist, alters, seed, differential:
-                        differential > 0.05)
+def test_search_near_a_known_offset_takes_fewer_runs(monkeypatch):
+    calls = []
+    monkeypatch.setattr(sacomp_offset, "decide", decisions_at(-0.0052, calls))
+    found = sacomp_offset.offset(None, "", "", "", 1, 0.47, near=-0.0061)
+    assert found == pytest.approx(-0.0052, abs=0.13e-3)
+    assert len(calls) == sacomp_offset.NEAR_ITERATIONS
+
+
+@pytest.mark.parametrize("threshold", [0.0021, -0.0143])
+def test_search_near_a_wrong_guess_falls_back_to_the_span(monkeypatch, threshold):
+    calls = []
+    monkeypatch.setattr(sacomp_offset, "decide", decisions_at(threshold, calls))
+    found = sacomp_offset.offset(None, "", "", "", 1, 0.47, near=-0.0061)
+    assert found == pytest.approx(threshold, abs=0.1e-3)
+    assert len(calls) == sacomp_offset.NEAR_ITERATIONS + sacomp_offset.ITERATIONS
+
+
+@pytest.mark.parametrize("threshold", [0.05, -0.05])
+def test_search_outside_the_span_fails(monkeypatch, threshold):
+    monkeypatch.setattr(sacomp_offset, "decide", decisions_at(threshold, []))
     with pytest.raises(RuntimeError):
-        sacomp_offset.offset(None, "", "", "", 1)
+        sacomp_offset.offset(None, "", "", "", 1, 0.42)
+
+
+# COMMON MODES
+
+def test_common_modes_are_the_end_and_middle_taps(monkeypatch):
+    monkeypatch.setitem(sacomp_offset.LADDER, "tt", (0.32, 0.032))
+    modes = sacomp_offset.common_modes("tt")
+    assert modes["low"] == pytest.approx(0.328)
+    assert modes["mid"] == pytest.approx(0.40)
+    assert modes["high"] == pytest.approx(0.472)
+
+
+def test_corner_without_a_ladder_fails():
+    with pytest.raises(ValueError):
+        sacomp_offset.common_modes("nokit")
 
 
 # READING
@@ -87,9 +126,17 @@ def fake_run(stdout, returncode=0):
 
 def test_reading_q_high_means_inp_above(monkeypatch, tmp_path):
     monkeypatch.setattr(subprocess, "run", fake_run("reading = 0.70 0.01\n"))
-    assert sacomp_offset.decide(tmp_path, "h", "n", "", 1, 0.001)
+    assert sacomp_offset.decide(tmp_path, "h", "n", "", 1, 0.001, 0.42)
     monkeypatch.setattr(subprocess, "run", fake_run("reading = 0.01 0.70\n"))
-    assert not sacomp_offset.decide(tmp_path, "h", "n", "", 1, 0.001)
+    assert not sacomp_offset.decide(tmp_path, "h", "n", "", 1, 0.001, 0.42)
+
+
+def test_deck_puts_the_inputs_about_the_common_mode(monkeypatch, tmp_path):
+    monkeypatch.setattr(subprocess, "run", fake_run("reading = 0.70 0.01\n"))
+    sacomp_offset.decide(tmp_path, "h", "n", "", 4, 0.002, 0.35)
+    deck = (tmp_path / "offset_seed04.sp").read_text()
+    assert "VINP inpsource 0 0.3510000" in deck
+    assert "VINN innsource 0 0.3490000" in deck
 
 
 @pytest.mark.parametrize("stdout, returncode", [("offset: no reading\n", 0),
@@ -98,7 +145,7 @@ def test_reading_q_high_means_inp_above(monkeypatch, tmp_path):
 def test_garbled_or_failed_run_fails(monkeypatch, tmp_path, stdout, returncode):
     monkeypatch.setattr(subprocess, "run", fake_run(stdout, returncode))
     with pytest.raises(RuntimeError):
-        sacomp_offset.decide(tmp_path, "h", "n", "", 1, 0.001)
+        sacomp_offset.decide(tmp_path, "h", "n", "", 1, 0.001, 0.42)
 
 
 # SUMMARY
