@@ -438,7 +438,13 @@ in ``signoff/pending`` where named.
      - The model presets from settled table codes over 4..60 with the adverse error and
        states its averaging window. Band search measures the band step.
      - ``model`` row hop, with both windows printed
-     - *Pending* (not built).
+     - Model part built, row *pending* (hop_preset_table). Model (``model``, 384 hops a
+       corner, presets 4..60, 16-period mean): 0.788 µs at tt, 1.128 µs at ss, 1.028 µs at
+       ff; by the 32-period mean 0.800, 0.968 and 1.052 µs. Every miss is 4.4 → 4.0 GHz
+       from a code near a rail, which needs two restarts one band over. With the restart after 8
+       rail periods instead of 16 the models give 0.908 µs at ss and 0.840 µs at ff (a
+       trial outside the product; the logic's mend is written up in doc/notes/model-hop-table-presets.md,
+       doc/attempts/hop-3.md). Band search's band step is not built.
    * - DR-30
      - The FDC's gain is set by the UP path, but the row takes it from the DN drop: UP
        gives 0.881 at ss. The model takes Icp at the start of each ramp, where the path is
@@ -457,7 +463,13 @@ in ``signoff/pending`` where named.
      - Offsets measured at the taps' common modes, and the jitter at the 99th percentile
        of at least 200 seeded draws.
      - ``sacomp_offset``; ``model`` jitter over offset draws
-     - *Pending* (not built).
+     - Built, jitter row *pending* (offset_draws). ``sacomp_offset`` at tt: σ 3.43, 3.46
+       and 3.61 mV at the lowest, middle and highest tap (0.348, 0.420, 0.492 V), 3.61 mV
+       in the row. Model (``model``, 200 draws of the measured σ, per-period run at the
+       worst fraction): 3.41 ps at tt, 5.21 ps at ss, 3.06 ps at ff at the 99th
+       percentile; 3.01, 4.60 and 2.82 ps at the median. The pump's ramp integral (DR-30)
+       raised the ss run with the measured offsets from 3.33 to 4.36 ps
+       (doc/notes/model-offset-draws.md, doc/attempts/jitter-1.md).
    * - DR-32
      - The logic's bench has one noise-free tt plant, so PV 3 and 0, k of 0.85–0.91 and
        the pump's non-linearity never meet the logic, and error codes 4, 6, 7 and 8 are

@@ -55,7 +55,7 @@ scaled by the corner, estimated wire loads), run with
 | divider count errors | 0 | 0 | 0 | 0 | div |
 | binding time, B = 5 at 6 GHz | 0.855 ns | 0.863 ns | 0.849 ns | ≥ 0.5 ns | div |
 | comparator decision, 1 mV | 38.1 ps | 49.7 ps | 30.1 ps | ≤ 100 ps | sacomp |
-| comparator offset sigma, 20 seeds | 3.47 mV | 3.49 mV | 3.45 mV | ≤ 4 mV | sacomp_offset |
+| comparator offset sigma, 20 seeds, worst of the lowest, middle and highest tap (ss and ff at 0.42 V, not rerun) | 3.61 mV | 3.49 mV | 3.45 mV | ≤ 4 mV | sacomp_offset |
 | worst ADC threshold error | 1.95 mV | 2.00 mV | 2.00 mV | ≤ 4 mV | adc |
 | REF edge, 20–80 % | 11.5 ps | 17.5 ps | 7.8 ps | ≤ 20 ps | refbuf |
 | T_OC, worst over 4.0–6.0 GHz | 5.9995 | 6.0017 | 5.9983 | 5.99–6.01 periods | oneshot |
@@ -131,37 +131,53 @@ the corner through the sign-off netlist (oscillator f(PV, CB, FT), KDCO, the ISF
 charge kicks and `.noise` at the cycle's bias points, pump current over VC, C_int, Δ and
 k from the bias deck, comparator offsets and noise, the divider's delay) and runs the
 model on them. The noise figures are estimates from simulated sensitivities and device
-noise. From the clean-clone CI run ("Run times"); `signoff sim signoff/pll.toml model
---corner tt` (and `ss`, `ff`) gave the same figures:
+noise. From `signoff sim signoff/pll.toml model --corner tt` (and `ss`, `ff`) on this
+tree, one run a corner:
 
 | figure | tt | ss | ff | limit | row |
 |---|---|---|---|---|---|
 | least closed-loop bandwidth over 4.0–6.0 GHz | 4.36 MHz | 4.36 MHz | 4.36 MHz | ≥ 2.8 MHz | bw_low |
 | greatest closed-loop bandwidth | 4.45 MHz | 4.45 MHz | 4.43 MHz | ≤ 5.2 MHz | bw_high |
 | greatest peaking | 1.66 dB | 1.67 dB | 1.65 dB | ≤ 2 dB | peaking |
-| slowest 10 % hop to within 200 ppm (32-period mean) | 0.756 µs | 0.776 µs | 0.812 µs | ≤ 1 µs | hop |
-| the same with a 16-period mean | 0.744 µs | 0.740 µs | 0.780 µs | | |
-| integrated jitter at 6.0 GHz, 10 kHz–125 MHz, worst settled fraction (estimate) | 2.70 ps | 3.33 ps | 2.42 ps | ≤ 5 ps at ss | jitter |
-| the same over the eight fractions of a fine step | 2.33–2.70 ps | 3.09–3.33 ps | 1.90–2.42 ps | | |
-| linear sum by source | 2.31 ps | 2.96 ps | 1.85 ps | | |
-| worst fractional spur | −32.1 dBc | −30.6 dBc | −30.9 dBc | ≤ −40 dBc (stretch) | frac_spur |
+| slowest 10 % hop to within 200 ppm (16-period mean), presets 4..60 | 0.788 µs | 1.128 µs | 1.028 µs | ≤ 1 µs | hop |
+| the same with a 32-period mean | 0.800 µs | 0.968 µs | 1.052 µs | | |
+| integrated jitter at 6.0 GHz, 10 kHz–125 MHz, 99th-percentile offset draw, worst settled fraction (estimate) | 3.41 ps | 5.21 ps | 3.06 ps | ≤ 5 ps at ss | jitter |
+| the same at the median draw | 3.01 ps | 4.60 ps | 2.82 ps | | |
+| the measured offsets, over the eight fractions of a fine step | 2.47–3.03 ps | 3.81–4.36 ps | 1.94–2.57 ps | | |
+| linear sum by source, measured offsets | 2.31 ps | 2.95 ps | 1.84 ps | | |
+| linear sum at the median and 99th-percentile draws | 2.41, 2.67 ps | 3.03, 3.27 ps | 1.97, 2.26 ps | | |
+| QNC residue at the median and 99th-percentile draws, rms over ideal | 1.65, 2.25 | 1.69, 2.34 | 1.62, 2.18 | | |
+| worst fractional spur | −29.7 dBc | −29.5 dBc | −31.4 dBc | ≤ −40 dBc (stretch) | frac_spur |
 | cold starts near 4.1 GHz: phase detector wraps | 0 | 0 | 0 | 0 | cold_wraps |
-| cold starts: least trail after the first edge | 864 ps | 930 ps | 858 ps | ≥ 150 ps | cold_trail |
-| cold starts: slowest to within 200 ppm | 0.460 µs | 0.452 µs | 0.468 µs | | |
+| cold starts: least trail after the first edge | 859 ps | 956 ps | 859 ps | ≥ 150 ps | cold_trail |
+| cold starts: slowest to within 200 ppm | 0.464 µs | 0.468 µs | 0.468 µs | | |
 
-The jitter row takes the worst of eight per-period runs at N = 24.0 with the settled fine
-code at 32, 32⅛, … 32⅞, each carrying the oscillator's phase noise as a seeded frequency
-track and the pump's, comparators' and reference's noise. At ss the linear sum splits into
-2.47 ps from the oscillator, 0.40 ps from the fine step after its ΔΣ, 1.45 ps from the
-FDC's quantisation after QNC with the comparators, 0.60 ps from the pump and 0.07 ps from
-the reference (doc/phase_noise_ss.png). With the rounded fine code the per-period runs
-read 5.3–6.1 ps between codes (doc/notes/model-fine-code-cycle.md). Gain normalisation
-uses kp = 150000/KDCO and ki = 28000/KDCO (KDCO in kHz a code). The hop figures take every
-10 % hop up and down with the preset 62 MHz off either way. The fractional tones come from
-noise-free runs at N = 24 − α read against the local floor; the stretch row misses by about
-9 dB because the FDC's error after QNC and the ΔΣ's own pattern repeat at a rational α
-(doc/notes/model-frac-spur.md). The cold starts run the loop from FDC-on at N = 16.45 and
-16.55 over 16 start phases with the fine preset 2 codes either way (DR-5).
+The per-period runs integrate each pump path's measured Icp(VC) along its ramp
+(doc/notes/model-pump-ramp.md). The jitter row takes 200 seeded draws of the comparators'
+offsets from the σ that the bench measures with each comparator at its own tap, ranks
+them by the linear sum and runs the draws at the 99th percentile and the median per
+period at the worst settled fraction, each carrying the oscillator's phase noise as a
+seeded frequency track and the pump's, comparators' and reference's noise
+(doc/notes/model-offset-draws.md). At ss the linear sum splits into 2.47 ps from the
+oscillator, 0.40 ps from the fine step after its ΔΣ, 1.45 ps from the FDC's quantisation
+after QNC with the comparators, 0.60 ps from the pump and 0.07 ps from the reference
+(doc/phase_noise_ss.png). The row misses at ss by 0.21 ps: with the ramp integrated the
+per-period runs sit 1.4 to 1.9 ps above the linear sum there, because the UP path falls
+from 47.6 to 39.1 µA between 0.32 and 0.50 V (doc/attempts/jitter-1.md). With the
+rounded fine code the per-period runs read 5.3–6.1 ps between codes
+(doc/notes/model-fine-code-cycle.md). Gain normalisation uses kp = 150000/KDCO and
+ki = 28000/KDCO (KDCO in kHz a code).
+
+The hop figures take every 10 % hop up and down, preset to each settled table code from 4
+to 60 in steps of 4 with the 62 MHz error towards the nearer rail (384 hops a corner), and
+read the settling on a 16-period (64 ns) mean of the frequency error. The row misses at
+ss and ff on 4.4 to 4.0 GHz from codes near a rail, where 62 MHz is more than a band
+and the loop restarts one band over twice, 16 periods at the rail each time
+(doc/notes/model-hop-table-presets.md, doc/attempts/hop-3.md). The fractional tones come
+from noise-free runs at N = 24 − α read against the local floor; the stretch row misses
+by about 9 dB because the FDC's error after QNC and the ΔΣ's own pattern repeat at a
+rational α (doc/notes/model-frac-spur.md). The cold starts run the loop from FDC-on at
+N = 16.45 and 16.55 over 16 start phases with the fine preset 2 codes either way (DR-5).
 
 ### Closed loop
 

@@ -60,10 +60,14 @@ The non-linear run steps from edge to edge of REF and DIV in time order:
 - REF: the filter twin runs on the latched y and e_hat, the oscillator takes the new
   code (f = f_zero − KDCO·code, plus its frequency noise for the period when noise is
   asked for) and UP is set.
-- DIV: UP ends and VC gains Icp_up(VC)·(τ − t)/C_int, eq. (1). A divider edge with UP
-  already reset is a PD wrap. The ADC reads VC against its 19 taps with the measured
-  offsets and clips at its end codes. DN then removes Icp_dn(VC)·M/(f·C_int), and the next
-  modulus Nint − (2y[n] − y[n−1]) is held to 8..31.
+- DIV: UP ends and VC has gained the charge of Icp_up along its ramp over (τ − t), eq. (1).
+  A divider edge with UP already reset is a PD wrap. The ADC reads VC against its 19 taps
+  with the measured offsets and clips at its end codes. DN then removes the charge of
+  Icp_dn along its ramp over M/f, and the next modulus Nint − (2y[n] − y[n−1]) is held to
+  8..31.
+- Each ramp is integrated in closed form: between two levels of the cp table Icp is
+  linear in VC, so the current moves exponentially in time, and beyond the table it is
+  held flat. The table is whatever the cp deck measures, scaled as above.
 - The filter twin is bit-exact to rtl/atc_filter.sv and rtl/atc_qnc.sv, with the
   presets' load, re-centring and the fine code's first-order ΔΣ (tests/test_model_rtl_twin.py runs both on the same
   edges, 1435 with re-centring off and 1222 with it on). It runs from the first sample
@@ -71,10 +75,14 @@ The non-linear run steps from edge to edge of REF and DIV in time order:
 
 ## Hop
 
-A hop presets, at one reference edge, the destination's band and fine code (code 32),
-its kp and ki and the pump's ICP code. The filter takes the presets as atc_filter does
-on load: the integrator is cleared and the phase accumulator runs on. The oscillator then
-runs off its target by the preset error, 62 MHz either way, the most the table allows.
+A hop presets, at one reference edge, the destination's band and fine code, its kp and
+ki and the pump's ICP code. The fine preset is a settled code of the table, which
+re-centring keeps within 4..60, plus the drift correction, as in the logic; the model
+runs every code from 4 to 60 in steps of 4. The filter takes the presets as atc_filter does
+on load: the integrator is cleared and the phase accumulator runs on. At the preset code the
+oscillator runs off its target by the preset error, 62 MHz, the most the table allows,
+taken in the adverse direction: a fast preset (code driven up) for codes above 32, a slow
+one for codes below, and both at 32.
 Nint and alpha load at the first divider edge after the code change, and the filter
 takes the new alpha with the first sample of a period counted with the new modulus.
 
@@ -87,14 +95,13 @@ chosen PV. The model holds no band table, so its twin's band starts at 31 and on
 steps count.
 
 The settling time runs from the hop's reference edge to the end of the first window of
-32 reference periods (128 ns) after which the mean frequency of every window stays within
-±200 ppm. A window is needed because the fine code dithers by a few LSBs a period in lock,
-which alone is several hundred ppm over one period. A window of 16 periods is too short:
-its mean in lock strays past 200 ppm now and then, so at tt the slowest hop reads 1.86 µs
-with it against 0.64 µs with 32 periods. The bench prints both for every hop.
+16 reference periods (64 ns) after which the mean frequency of every window stays within
+±200 ppm; the hop row's figure takes that window. A window is needed because the fine
+code dithers by a few LSBs a period in lock, which alone is several hundred ppm over one
+period. The bench prints the 32-period (128 ns) figure beside it for every hop.
 
-We run hops up by 10 % from N = 16.0, 16.5 and so on to 21.5, and back down, with both
-signs of preset error, for 2 µs each.
+We run hops up by 10 % from N = 16.0, 16.5 and so on to 21.5, and back down, for each of
+the 16 presets, for 2 µs each.
 
 ## Noise
 
@@ -122,7 +129,17 @@ draws:
 
 The output phase error at each reference edge (the oscillator's phase less N·fref times
 the edge's time) is detrended and integrated over 10 kHz to 125 MHz on a Hann-windowed
-periodogram. The row's figure is the worst of the eight.
+periodogram. The worst of the eight, with the measured offsets, is printed as
+jitter_measured_draw_ps.
+
+The comparators' offsets are a draw, so the row takes a high percentile of draws. The
+model bench measures one comparator a seed, each at its own tap's common mode (VRL +
+(i + 1)Δ/4), and takes their sample σ. From it, 200 seeded draws of 19 offsets each give
+the QNC residue and the linear sum of each draw. The draws at the 99th percentile and at
+the median of the linear sum, by nearest rank so that each is one draw, then take the
+per-period run at the worst settled fraction with the same noise draws. The row's figure
+(jitter_ps) is that run with the 99th-percentile draw, and jitter_median_ps is printed
+beside it. A per-period run of every draw would add about 8 CPU minutes.
 
 Fractional tones come from noise-free per-period runs at N = 24 − α for α of 1/256,
 3/256, 1/16, 1/4 and 126/256 (the logic takes N up to 24.0 and α from −128/256), with
