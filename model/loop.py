@@ -1,3 +1,5 @@
+import bisect
+import math
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -28,6 +30,7 @@ class Pump:
             raise ValueError("pump table needs two or more rising VC levels")
         if np.any(self.up <= 0) or np.any(self.down <= 0) or self.c_int <= 0 or self.delta <= 0:
             raise ValueError("pump currents, C_int and Delta must be positive")
+        self._levels, self._up, self._down = self.vc.tolist(), self.up.tolist(), self.down.tolist()
 
     @classmethod
     def ideal(cls, k, f_out, c_int=328e-15, delta=0.032, v_low=0.34):
@@ -48,30 +51,36 @@ class Pump:
         """
         if not duration >= 0:
             raise ValueError(f"ramp of {duration} s")
-        table = self.up if rising else self.down
+        # plain floats: the run calls this twice a period, and numpy's per-call cost dominated
+        levels = self._levels
+        table = self._up if rising else self._down
         sign = 1.0 if rising else -1.0
-        v, left = float(vc), float(duration)
+        v, left, c_int = float(vc), float(duration), self.c_int
+        last = len(levels) - 1
         while left > 0:
-            current = float(np.interp(v, self.vc, table))
-            if rising:
-                edge = np.searchsorted(self.vc, v, side="right")
-                bound = self.vc[edge] if edge < len(self.vc) else None
+            index = bisect.bisect_right(levels, v) if rising else bisect.bisect_left(levels, v) - 1
+            if index > last or index < 0:
+                current = table[last] if index > last else table[0]
+                return v + sign * current * left / c_int
+            bound = levels[index]
+            if v <= levels[0]:
+                current = table[0]
+            elif v >= levels[last]:
+                current = table[last]
             else:
-                edge = np.searchsorted(self.vc, v, side="left") - 1
-                bound = self.vc[edge] if edge >= 0 else None
-            slope = 0.0
-            if bound is not None:
-                slope = (float(np.interp(bound, self.vc, table)) - current) / (bound - v)
-            rate = sign * slope / self.c_int
-            if bound is None or slope == 0.0:
-                reach = left if bound is None else (bound - v) * sign * self.c_int / current
+                low = bisect.bisect_right(levels, v) - 1
+                current = table[low] + (table[low + 1] - table[low]) * (v - levels[low]) / (levels[low + 1] - levels[low])
+            slope = (table[index] - current) / (bound - v)
+            if slope == 0.0:
+                reach = (bound - v) * sign * c_int / current
             else:
-                reach = np.log1p(slope * (bound - v) / current) / rate
+                rate = sign * slope / c_int
+                reach = math.log1p(slope * (bound - v) / current) / rate
             if reach >= left:
                 if slope == 0.0:
-                    return v + sign * current * left / self.c_int
-                return v + current * np.expm1(rate * left) / slope
-            v, left = float(bound), left - reach
+                    return v + sign * current * left / c_int
+                return v + current * math.expm1(rate * left) / slope
+            v, left = bound, left - reach
         return v
 
     def levels(self, vc):

@@ -181,33 +181,35 @@ chooses. Noise figures are estimates from simulated sensitivities and device noi
 | least bandwidth, 4.0-6.0 GHz | 4.36 MHz | 4.36 MHz | 4.36 MHz | ≥ 2.8 MHz |
 | greatest bandwidth | 4.45 MHz | 4.45 MHz | 4.43 MHz | ≤ 5.2 MHz |
 | greatest peaking | 1.66 dB | 1.67 dB | 1.65 dB | ≤ 2 dB |
-| slowest 10 % hop to ±200 ppm, 62 MHz preset error | 0.756 µs | 0.776 µs | 0.812 µs | ≤ 1 µs |
-| the same with a 16-period window | 0.744 µs | 0.740 µs | 0.780 µs | |
-| jitter at 6.0 GHz, 10 kHz-125 MHz, worst settled fraction | 2.70 ps | 3.33 ps | 2.42 ps | ≤ 5 ps at ss |
-| the same over the eight fractions | 2.33-2.70 ps | 3.09-3.33 ps | 1.90-2.42 ps | |
-| linear sum | 2.31 ps | 2.96 ps | 1.85 ps | |
+| slowest 10 % hop to ±200 ppm, 16-period mean, presets 4..60 with 62 MHz towards the nearer rail | 0.788 µs | 1.128 µs | 1.028 µs | ≤ 1 µs |
+| the same with a 32-period mean | 0.800 µs | 0.968 µs | 1.052 µs | |
+| jitter at 6.0 GHz, 10 kHz-125 MHz, 99th-percentile offset draw, worst settled fraction | 3.41 ps | 5.21 ps | 3.06 ps | ≤ 5 ps at ss |
+| the same at the median draw | 3.01 ps | 4.60 ps | 2.82 ps | |
+| measured offsets, over the eight fractions | 2.47-3.03 ps | 3.81-4.36 ps | 1.94-2.57 ps | |
+| linear sum, measured offsets | 2.31 ps | 2.95 ps | 1.84 ps | |
 | of it: oscillator | 1.89 ps | 2.47 ps | 1.29 ps | |
 | fine-step quantisation after the ΔΣ | 0.44 ps | 0.40 ps | 0.41 ps | |
 | FDC quantisation after QNC, comparators | 1.13 ps | 1.45 ps | 1.12 ps | |
 | pump (bias block's noise not included) | 0.55 ps | 0.60 ps | 0.57 ps | |
 | reference, −150 dBc/Hz floor | 0.07 ps | 0.07 ps | 0.07 ps | |
-| worst fractional tone, noise-free | -32.1 dBc | -30.6 dBc | -30.9 dBc | ≤ −40 dBc (stretch) |
+| worst fractional tone, noise-free | -29.7 dBc | -29.5 dBc | -31.4 dBc | ≤ −40 dBc (stretch) |
 | oscillator L(1 MHz) at 6 GHz, free-running | -83.7 dBc/Hz | -81.3 dBc/Hz | -86.8 dBc/Hz | |
 | FDC gain k at Nint 16, 20, 24 | 0.972, 0.957, 0.934 | 0.950, 0.910, 0.852 | 0.965, 0.955, 0.939 | |
 | KDCO at 4, 5, 6 GHz | 1.14, 1.80, 2.52 MHz | 1.01, 1.62, 2.27 MHz | 1.06, 1.60, 2.36 MHz | |
 | C_int | 339 fF | 363 fF | 310 fF | |
 | Δ | 32.0 mV | 30.4 mV | 33.6 mV | |
-| bench, CPU minutes (cores shared) | 16.7 | 19.3 | 18.6 | |
+| bench, CPU minutes (cores shared) | 18.9 | 17.3 | 18.3 | |
 
 Every corner has an FDC gain between 0.85 and 0.97, so the linear loop is stable at all
 33 points, and the bandwidth and peaking hardly move between corners because gain
-normalisation follows KDCO. The slowest hops are 5.00 to 5.50 GHz (tt), 5.38 to 5.91 GHz
-(ss) and 5.25 to 5.78 GHz (ff), each with one band step. With the fine code's ΔΣ every
-hop also settles by the 16-period window; with the rounded code the tt study never did
-in one of its 2 µs runs.
+normalisation follows KDCO. The slowest hop at tt is 5.38 to 5.91 GHz with one band step;
+at ss and ff the slowest are 4.4 to 4.0 GHz from codes near a rail, with two restarts one
+band over (model-hop-table-presets.md). With the rounded code the tt study never settled
+by the 16-period mean in one of its 2 µs runs.
 
-The per-period jitter is 0.4 to 0.6 ps above the linear sum at every corner, and it
-moves by 0.2 to 0.5 ps with the settled fraction, with no fraction far from the others.
+With the pump's current integrated along each ramp the per-period jitter with the
+measured offsets is 0.7 ps (tt and ff) and 1.4 ps (ss) above the linear sum, and it moves
+by 0.6 ps with the settled fraction (model-pump-ramp.md, model-offset-draws.md).
 At ss the FDC's gain falls to 0.85 at Nint 24, and the share of e_q that QNC then leaves
 is part of the FDC's 1.45 ps at 6.0 GHz. The fractional tones stay above −40 dBc
 (model-frac-spur.md). The PSD by source at 6.0 GHz, ss, from the linear model, is
