@@ -52,3 +52,45 @@ def test_a_fast_preset_at_a_high_code_steps_the_band():
     settle, short, record, steps = m.hop(20.0, 22.0, corner.PRESET_ERROR_HZ, 60)
     assert steps >= 1
     assert settle is not None and short is not None
+
+
+# BENCH FIGURES
+
+class StubStudy:
+    """Two hops whose 16- and 32-period times differ in opposite orders."""
+
+    def __init__(self, rows):
+        self.rows = rows
+
+    def hop_table_study(self, starts):
+        return self.rows
+
+
+def hop_row(short, long):
+    return (4.4e9, 4.0e9, -62e6, 4, long, short, 0, 0, 8e-10, 2)
+
+
+def figures_printed(capsys, rows):
+    from bench import model as model_bench
+    model_bench.hop_figures(StubStudy(rows), 16.0, 24.0)
+    found = {}
+    for line in capsys.readouterr().out.splitlines():
+        if " = " in line and not line.startswith("#"):
+            name, value = line.split(" = ")
+            found[name] = float(value)
+    return found
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_hop_row_takes_the_16_period_mean(capsys, order):
+    rows = [hop_row(0.9e-6, 0.7e-6), hop_row(0.6e-6, 0.95e-6)][::order]
+    found = figures_printed(capsys, rows)
+    assert found["hop_settle_us"] == pytest.approx(0.9)
+    assert found["hop_settle_32_us"] == pytest.approx(0.95)
+
+
+def test_unsettled_hop_counts_as_the_run_length(capsys):
+    found = figures_printed(capsys, [hop_row(None, 0.7e-6), hop_row(0.6e-6, 0.8e-6)])
+    assert found["hop_settle_us"] == pytest.approx(corner.HOP_PERIODS / corner.F_REF * 1e6)
+    assert found["hop_unsettled"] == 1
+    assert found["hop_unsettled_32"] == 0
