@@ -139,7 +139,7 @@ the QNC residue and the linear sum of each draw. The draws at the 99th percentil
 the median of the linear sum, by nearest rank so that each is one draw, then take the
 per-period run at the worst settled fraction with the same noise draws. The row's figure
 (jitter_ps) is that run with the 99th-percentile draw, and jitter_median_ps is printed
-beside it. A per-period run of every draw would add about 8 CPU minutes.
+beside it. A per-period run of every draw would add about 5 CPU minutes.
 
 Fractional tones come from noise-free per-period runs at N = 24 − α for α of 1/256,
 3/256, 1/16, 1/4 and 126/256 (the logic takes N up to 24.0 and α from −128/256), with
@@ -198,7 +198,7 @@ chooses. Noise figures are estimates from simulated sensitivities and device noi
 | KDCO at 4, 5, 6 GHz | 1.14, 1.80, 2.52 MHz | 1.01, 1.62, 2.27 MHz | 1.06, 1.60, 2.36 MHz | |
 | C_int | 339 fF | 363 fF | 310 fF | |
 | Δ | 32.0 mV | 30.4 mV | 33.6 mV | |
-| bench, CPU minutes (cores shared) | 18.9 | 17.3 | 18.3 | |
+| bench, CPU minutes (cores shared) | 12.4 | 12.2 | 16.7 | |
 
 Every corner has an FDC gain between 0.85 and 0.97, so the linear loop is stable at all
 33 points, and the bandwidth and peaking hardly move between corners because gain

@@ -11,8 +11,8 @@ linear sum of each draw. The draws at the 99th percentile and at the median of t
 sum, by nearest rank, then take the per-period run at the worst settled fraction with the
 same noise draws. The row's figure is the 99th-percentile draw's run; the median's is
 printed beside it as jitter_median_ps, and the eight fractions with the measured offsets
-as jitter_measured_draw_ps. Running all 200 draws per period would add about 8 CPU
-minutes, so only the two picked draws are run that way.
+as jitter_measured_draw_ps. Running all 200 draws per period would add about 5 CPU
+minutes (1.5 s a run), so only the two picked draws are run that way.
 
 Results (loop model, `signoff sim signoff/pll.toml model --corner CORNER`; estimates from
 simulated sensitivities and device noise):

@@ -27,3 +27,8 @@ with the measured offsets, now each at its own tap, which moved the linear sum b
 At ss the UP path falls from 47.6 µA at 0.32 V to 39.1 µA at 0.50 V, and the per-period
 run now sits 1.4 ps above the linear sum (0.4 ps before). The jitter row misses at ss
 with it (doc/attempts/jitter-1.md).
+
+The first form of the integral called numpy for every segment and cost 68 µs a ramp,
+which tripled the model's own run time (0.4 to 2.7 CPU minutes at tt). In plain floats
+with `bisect` it costs 3.3 µs, gives the same VC to 1e-16 V, and the bench's figures came
+out identical to the last digit at tt, ss and ff.
