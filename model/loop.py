@@ -1,3 +1,5 @@
+import bisect
+import math
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -28,6 +30,7 @@ class Pump:
             raise ValueError("pump table needs two or more rising VC levels")
         if np.any(self.up <= 0) or np.any(self.down <= 0) or self.c_int <= 0 or self.delta <= 0:
             raise ValueError("pump currents, C_int and Delta must be positive")
+        self._levels, self._up, self._down = self.vc.tolist(), self.up.tolist(), self.down.tolist()
 
     @classmethod
     def ideal(cls, k, f_out, c_int=328e-15, delta=0.032, v_low=0.34):
@@ -39,6 +42,46 @@ class Pump:
 
     def sink(self, vc):
         return float(np.interp(vc, self.vc, self.down))
+
+    def ramp(self, vc, duration, rising):
+        """VC after one path has run for duration from vc, with its current taken along the ramp.
+
+        Between two table levels Icp is linear in VC, so dv/dt = +-(I0 + g (v - v0)) / C_int
+        moves I exponentially and v by (I - I0) / g; beyond the table Icp is held flat.
+        """
+        if not duration >= 0:
+            raise ValueError(f"ramp of {duration} s")
+        # plain floats: the run calls this twice a period, and numpy's per-call cost dominated
+        levels = self._levels
+        table = self._up if rising else self._down
+        sign = 1.0 if rising else -1.0
+        v, left, c_int = float(vc), float(duration), self.c_int
+        last = len(levels) - 1
+        while left > 0:
+            index = bisect.bisect_right(levels, v) if rising else bisect.bisect_left(levels, v) - 1
+            if index > last or index < 0:
+                current = table[last] if index > last else table[0]
+                return v + sign * current * left / c_int
+            bound = levels[index]
+            if v <= levels[0]:
+                current = table[0]
+            elif v >= levels[last]:
+                current = table[last]
+            else:
+                low = bisect.bisect_right(levels, v) - 1
+                current = table[low] + (table[low + 1] - table[low]) * (v - levels[low]) / (levels[low + 1] - levels[low])
+            slope = (table[index] - current) / (bound - v)
+            if slope == 0.0:
+                reach = (bound - v) * sign * c_int / current
+            else:
+                rate = sign * slope / c_int
+                reach = math.log1p(slope * (bound - v) / current) / rate
+            if reach >= left:
+                if slope == 0.0:
+                    return v + sign * current * left / c_int
+                return v + current * math.expm1(rate * left) / slope
+            v, left = bound, left - reach
+        return v
 
     def levels(self, vc):
         """VC in Delta about the window's centre, VRL + 2.5 Delta."""
@@ -198,9 +241,9 @@ class Loop:
         self.advance(tau)
         pump = self.pump
 
-        # UP, RESET BY DIV
+        # UP, RESET BY DIV, ITS CURRENT ALONG THE RAMP
         if self.up_since is not None:
-            self.vc += pump.source(self.vc) * (tau - self.up_since) / pump.c_int
+            self.vc = pump.ramp(self.vc, tau - self.up_since, rising=True)
             self.record.trail.append(tau - self.up_since)
             self.up_since = None
         else:
@@ -220,8 +263,8 @@ class Loop:
         self.record.vc.append(self.vc)
         self.record.residue.append((self.y - v) - self.e_hat / 4.0)
 
-        # DN FOR M OSCILLATOR PERIODS
-        self.vc -= pump.sink(self.vc) * M_CYCLES / (self.f * pump.c_int)
+        # DN FOR M OSCILLATOR PERIODS, ITS CURRENT ALONG THE RAMP
+        self.vc = pump.ramp(self.vc, M_CYCLES / self.f, rising=False)
 
         # ALPHA OF THE FILTER FOLLOWS THE FIRST SAMPLE OF THE NEW MODULUS
         if self.alpha_after is not None:

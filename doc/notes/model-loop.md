@@ -61,10 +61,14 @@ The non-linear run steps from edge to edge of REF and DIV in time order:
 - REF: the filter twin runs on the latched y and e_hat, the oscillator takes the new
   code (f = f_zero − KDCO·code, plus its frequency noise for the period when noise is
   asked for) and UP is set.
-- DIV: UP ends and VC gains Icp_up(VC)·(τ − t)/C_int, eq. (1). A divider edge with UP
-  already reset is a PD wrap. The ADC reads VC against its 19 taps with the measured
-  offsets and clips at its end codes. DN then removes Icp_dn(VC)·M/(f·C_int), and the next
-  modulus Nint − (2y[n] − y[n−1]) is held to 8..31.
+- DIV: UP ends and VC has gained the charge of Icp_up along its ramp over (τ − t), eq. (1).
+  A divider edge with UP already reset is a PD wrap. The ADC reads VC against its 19 taps
+  with the measured offsets and clips at its end codes. DN then removes the charge of
+  Icp_dn along its ramp over M/f, and the next modulus Nint − (2y[n] − y[n−1]) is held to
+  8..31.
+- Each ramp is integrated in closed form: between two levels of the cp table Icp is
+  linear in VC, so the current moves exponentially in time, and beyond the table it is
+  held flat. The table is whatever the cp deck measures, scaled as above.
 - The filter twin is bit-exact to rtl/atc_filter.sv and rtl/atc_qnc.sv, with the
   presets' load, re-centring and the fine code's first-order ΔΣ (tests/test_model_rtl_twin.py runs both on the same
   edges, 1435 with re-centring off and 1222 with it on). It runs from the first sample
@@ -72,10 +76,14 @@ The non-linear run steps from edge to edge of REF and DIV in time order:
 
 ## Hop
 
-A hop presets, at one reference edge, the destination's band and fine code (code 32),
-its kp and ki and the pump's ICP code. The filter takes the presets as atc_filter does
-on load: the integrator is cleared and the phase accumulator runs on. The oscillator then
-runs off its target by the preset error, 62 MHz either way, the most the table allows.
+A hop presets, at one reference edge, the destination's band and fine code, its kp and
+ki and the pump's ICP code. The fine preset is a settled code of the table, which
+re-centring keeps within 4..60, plus the drift correction, as in the logic; the model
+runs every code from 4 to 60 in steps of 4. The filter takes the presets as atc_filter does
+on load: the integrator is cleared and the phase accumulator runs on. At the preset code the
+oscillator runs off its target by the preset error, 62 MHz, the most the table allows,
+taken in the adverse direction: a fast preset (code driven up) for codes above 32, a slow
+one for codes below, and both at 32.
 Nint and alpha load at the first divider edge after the code change, and the filter
 takes the new alpha with the first sample of a period counted with the new modulus.
 
@@ -88,14 +96,13 @@ chosen PV. The model holds no band table, so its twin's band starts at 31 and on
 steps count.
 
 The settling time runs from the hop's reference edge to the end of the first window of
-32 reference periods (128 ns) after which the mean frequency of every window stays within
-±200 ppm. A window is needed because the fine code dithers by a few LSBs a period in lock,
-which alone is several hundred ppm over one period. A window of 16 periods is too short:
-its mean in lock strays past 200 ppm now and then, so at tt the slowest hop reads 1.86 µs
-with it against 0.64 µs with 32 periods. The bench prints both for every hop.
+16 reference periods (64 ns) after which the mean frequency of every window stays within
+±200 ppm; the hop row's figure takes that window. A window is needed because the fine
+code dithers by a few LSBs a period in lock, which alone is several hundred ppm over one
+period. The bench prints the 32-period (128 ns) figure beside it for every hop.
 
-We run hops up by 10 % from N = 16.0, 16.5 and so on to 21.5, and back down, with both
-signs of preset error, for 2 µs each.
+We run hops up by 10 % from N = 16.0, 16.5 and so on to 21.5, and back down, for each of
+the 16 presets, for 2 µs each.
 
 ## Noise
 
@@ -123,7 +130,17 @@ draws:
 
 The output phase error at each reference edge (the oscillator's phase less N·fref times
 the edge's time) is detrended and integrated over 10 kHz to 125 MHz on a Hann-windowed
-periodogram. The row's figure is the worst of the eight.
+periodogram. The worst of the eight, with the measured offsets, is printed as
+jitter_measured_draw_ps.
+
+The comparators' offsets are a draw, so the row takes a high percentile of draws. The
+model bench measures one comparator a seed, each at its own tap's common mode (VRL +
+(i + 1)Δ/4), and takes their sample σ. From it, 200 seeded draws of 19 offsets each give
+the QNC residue and the linear sum of each draw. The draws at the 99th percentile and at
+the median of the linear sum, by nearest rank so that each is one draw, then take the
+per-period run at the worst settled fraction with the same noise draws. The row's figure
+(jitter_ps) is that run with the 99th-percentile draw, and jitter_median_ps is printed
+beside it. A per-period run of every draw would add about 5 CPU minutes.
 
 Fractional tones come from noise-free per-period runs at N = 24 − α for α of 1/256,
 3/256, 1/16, 1/4 and 126/256 (the logic takes N up to 24.0 and α from −128/256), with
@@ -165,33 +182,35 @@ chooses. Noise figures are estimates from simulated sensitivities and device noi
 | least bandwidth, 4.0-6.0 GHz | 4.36 MHz | 4.36 MHz | 4.36 MHz | ≥ 2.8 MHz |
 | greatest bandwidth | 4.45 MHz | 4.45 MHz | 4.43 MHz | ≤ 5.2 MHz |
 | greatest peaking | 1.66 dB | 1.67 dB | 1.65 dB | ≤ 2 dB |
-| slowest 10 % hop to ±200 ppm, 62 MHz preset error | 0.756 µs | 0.776 µs | 0.812 µs | ≤ 1 µs |
-| the same with a 16-period window | 0.744 µs | 0.740 µs | 0.780 µs | |
-| jitter at 6.0 GHz, 10 kHz-125 MHz, worst settled fraction | 2.70 ps | 3.33 ps | 2.42 ps | ≤ 5 ps at ss |
-| the same over the eight fractions | 2.33-2.70 ps | 3.09-3.33 ps | 1.90-2.42 ps | |
-| linear sum | 2.31 ps | 2.96 ps | 1.85 ps | |
+| slowest 10 % hop to ±200 ppm, 16-period mean, presets 4..60 with 62 MHz towards the nearer rail | 0.788 µs | 1.128 µs | 1.028 µs | ≤ 1 µs |
+| the same with a 32-period mean | 0.800 µs | 0.968 µs | 1.052 µs | |
+| jitter at 6.0 GHz, 10 kHz-125 MHz, 99th-percentile offset draw, worst settled fraction | 3.41 ps | 5.21 ps | 3.06 ps | ≤ 5 ps at ss |
+| the same at the median draw | 3.01 ps | 4.60 ps | 2.82 ps | |
+| measured offsets, over the eight fractions | 2.47-3.03 ps | 3.81-4.36 ps | 1.94-2.57 ps | |
+| linear sum, measured offsets | 2.31 ps | 2.95 ps | 1.84 ps | |
 | of it: oscillator | 1.89 ps | 2.47 ps | 1.29 ps | |
 | fine-step quantisation after the ΔΣ | 0.44 ps | 0.40 ps | 0.41 ps | |
 | FDC quantisation after QNC, comparators | 1.13 ps | 1.45 ps | 1.12 ps | |
 | pump (bias block's noise not included) | 0.55 ps | 0.60 ps | 0.57 ps | |
 | reference, −150 dBc/Hz floor | 0.07 ps | 0.07 ps | 0.07 ps | |
-| worst fractional tone, noise-free | -32.1 dBc | -30.6 dBc | -30.9 dBc | ≤ −40 dBc (stretch) |
+| worst fractional tone, noise-free | -29.7 dBc | -29.5 dBc | -31.4 dBc | ≤ −40 dBc (stretch) |
 | oscillator L(1 MHz) at 6 GHz, free-running | -83.7 dBc/Hz | -81.3 dBc/Hz | -86.8 dBc/Hz | |
 | FDC gain k at Nint 16, 20, 24 | 0.972, 0.957, 0.934 | 0.950, 0.910, 0.852 | 0.965, 0.955, 0.939 | |
 | KDCO at 4, 5, 6 GHz | 1.14, 1.80, 2.52 MHz | 1.01, 1.62, 2.27 MHz | 1.06, 1.60, 2.36 MHz | |
 | C_int | 339 fF | 363 fF | 310 fF | |
 | Δ | 32.0 mV | 30.4 mV | 33.6 mV | |
-| bench, CPU minutes (cores shared) | 16.7 | 19.3 | 18.6 | |
+| bench, CPU minutes (cores shared) | 12.4 | 12.2 | 16.7 | |
 
 Every corner has an FDC gain between 0.85 and 0.97, so the linear loop is stable at all
 33 points, and the bandwidth and peaking hardly move between corners because gain
-normalisation follows KDCO. The slowest hops are 5.00 to 5.50 GHz (tt), 5.38 to 5.91 GHz
-(ss) and 5.25 to 5.78 GHz (ff), each with one band step. With the fine code's ΔΣ every
-hop also settles by the 16-period window; with the rounded code the tt study never did
-in one of its 2 µs runs.
+normalisation follows KDCO. The slowest hop at tt is 5.38 to 5.91 GHz with one band step;
+at ss and ff the slowest are 4.4 to 4.0 GHz from codes near a rail, with two restarts one
+band over (model-hop-table-presets.md). With the rounded code the tt study never settled
+by the 16-period mean in one of its 2 µs runs.
 
-The per-period jitter is 0.4 to 0.6 ps above the linear sum at every corner, and it
-moves by 0.2 to 0.5 ps with the settled fraction, with no fraction far from the others.
+With the pump's current integrated along each ramp the per-period jitter with the
+measured offsets is 0.7 ps (tt and ff) and 1.4 ps (ss) above the linear sum, and it moves
+by 0.6 ps with the settled fraction (model-pump-ramp.md, model-offset-draws.md).
 At ss the FDC's gain falls to 0.85 at Nint 24, and the share of e_q that QNC then leaves
 is part of the FDC's 1.45 ps at 6.0 GHz. The fractional tones stay above −40 dBc
 (model-frac-spur.md). The PSD by source at 6.0 GHz, ss, from the linear model, is
