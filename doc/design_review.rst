@@ -240,9 +240,10 @@ in ``signoff/pending`` where named.
      - bench ``bias`` (k at every corner); DN drop in ``lock10``
      - Built: the bias and cp benches load VC with atc_adc and print k from the DN drop. k
        = 0.957, 0.910 and 0.955 at ICP = 20 (tt, ss, ff; bias) with CS resized for the
-       widened comparators (doc/attempts/k_fdc-2.md). k at ICP = 24 is 0.852 at ss; a DAC
-       drain regulator mended it but worsened cp_err at ss, so it was taken out
-       (doc/attempts/k_fdc-3.md, *pending*, k_fdc_codes).
+       widened comparators (doc/attempts/k_fdc-2.md). k at ICP = 24 was 0.852 at ss; with
+       the drain regulator restored and one shared cascode bias (DR-30) k from the DN drop
+       at ICP 20 is 1.002, 1.012 and 0.990 and on the UP path at ICP 24 0.974, 0.903 and
+       0.973 (tt, ss, ff; ``bias``).
    * - DR-14
      - Band 0 at ss reaches 4.97 GHz (row ≥ 6.0) and band 63 at ff bottoms at 5.17 GHz
        (row ≤ 4.0). The ring runs at 0.645 (ss) and 1.55–1.69 (ff) of its tt speed, so
@@ -481,8 +482,9 @@ in ``signoff/pending`` where named.
        1.138 over 20 seeds, the spread being in the current reference
        (doc/attempts/k_mismatch-1.md, *pending*). cp_err at ss rises from 17.9 to 20.4 %
        (out of reach). The settling run at ss on this circuit locks (LOCK at cycle 63,
-       100.8 ppm, agree −3.8 %; doc/notes/fdc-k-up-path.md). The model's Icp(VC) along
-       each ramp is *pending* (k_up_path).
+       100.8 ppm, agree −3.8 %; doc/notes/fdc-k-up-path.md). Model part built: the
+       per-period run integrates each path's measured Icp(VC) along its ramp, exactly on
+       each linear piece of the table (model/fdc.py, doc/notes/model-pump-ramp.md).
    * - DR-31
      - Comparator offsets of σ 3.47 mV against a level of Δ/4 leave the QNC residue at
        1.6x ideal at the median and 2.1–2.35x at the 99th percentile. The offsets were
