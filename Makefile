@@ -5,7 +5,7 @@ BUILD := build
 RTL := rtl/atc_decode.sv rtl/atc_modctl.sv rtl/atc_qnc.sv rtl/atc_filter.sv rtl/atc_muldiv.sv rtl/atc_regs.sv \
        rtl/atc_bandsearch.sv rtl/atc_gainnorm.sv rtl/atc_lockdet.sv rtl/atc_seq.sv rtl/atc_ctrl.sv
 
-.PHONY: all deps rtl synth unit pytest test signoff lock bench cpu-table clean
+.PHONY: all deps rtl synth unit pytest test signoff lock bench loops loops-table cpu-table clean
 
 all: rtl
 
@@ -45,6 +45,18 @@ lock: deps rtl
 
 bench: rtl
 	signoff sim $(CONFIG) $(NAME) --corner $(or $(CORNER),tt)
+
+# SETTLING RUN OVER THE RANGE, outside CI
+# Six points from 4.1 to 5.9 GHz at tt, JOBS side by side (each about an hour of one core),
+# the +100 ps run alone; POINTS="16+0.45 24-0.45" runs some of them. The table is rebuilt
+# from the run folders, so it names the points that did not run.
+JOBS ?= 2
+loops: rtl
+	-$(PYTHON) bench/loops.py --jobs $(JOBS) --out $(BUILD)/loops $(if $(POINTS),--points $(POINTS))
+	$(PYTHON) bench/loops_table.py $(BUILD)/loops doc/loops_tt.md
+
+loops-table:
+	$(PYTHON) bench/loops_table.py $(BUILD)/loops doc/loops_tt.md
 
 # CPU and wall minutes of every bench of the last signoff run, as a Markdown table
 cpu-table:

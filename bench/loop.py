@@ -33,9 +33,12 @@ from model import agree  # noqa: E402
 
 F_REF = 250e6
 T_REF = 1 / F_REF
+# The sign-off run's point; `make loops` runs others over the range.
 NINT = 20
 ALPHA = 0.125
 N_TARGET = NINT + ALPHA
+N_RANGE = (16.0, 24.0)  # 4.0 to 6.0 GHz
+ALPHA_LSB = 1 / 256  # the alpha register's step
 M_CYCLES = 6
 STEP_PS = 100.0
 
@@ -231,18 +234,34 @@ def held_gains(folder):
 
 # The divider's delay moved under 0.11 ps over D = 14..26, so one modulus is fitted and
 # the stand-in holds its delay at every modulus.
-FIT_MODULI = (NINT,)
 STANDIN_MODULI = range(8, 32)
 
 
-def divider_fit(header, netlist, workdir, vdd, f_clock):
+def fit_moduli(nint, alpha=0.0):
+    """Moduli of the divider fit and the base count B the logic sets at this Nint (B = Nint - 9).
+
+    The fit runs at the point's own Nint, the centre of the moduli its loop takes.
+    """
+    n = nint + alpha
+    if not N_RANGE[0] <= n <= N_RANGE[1]:
+        raise SystemExit(f"loop bench: N = {n:g} lies outside {N_RANGE[0]:g} to {N_RANGE[1]:g} "
+                         f"(4.0 to 6.0 GHz from {F_REF / 1e6:g} MHz)")
+    base = nint - 9
+    moduli = (nint,)
+    if any(d - base not in fits.TAIL_RANGE for d in moduli):
+        raise SystemExit(f"loop bench: the divider fit cannot take moduli {moduli} with B = {base}")
+    return moduli, base
+
+
+def divider_fit(header, netlist, workdir, vdd, f_clock, nint=NINT, alpha=ALPHA):
     """The transistor divider's delay over the modulus, for the stand-in (DR-19).
 
     Returns ({D: seconds} for every modulus the divider has, interpolated between the
     fitted ones and held beyond them, DIV high time in cycles, release extra cycles).
     """
-    fitted, high, extra, early = fits.divider_delays(header, netlist, workdir, vdd, f_clock, FIT_MODULI, run_ngspice,
-                                              base=NINT - 9)
+    moduli, base = fit_moduli(nint, alpha)
+    fitted, high, extra, early = fits.divider_delays(header, netlist, workdir, vdd, f_clock, moduli, run_ngspice,
+                                                     base=base)
     moduli = sorted(fitted)
     table = np.interp(list(STANDIN_MODULI), moduli, [fitted[d] for d in moduli])
     return dict(zip(STANDIN_MODULI, (float(d) for d in table))), fitted, high, extra, early
@@ -484,7 +503,7 @@ def lock_error_figures(ref, dco, n_target=N_TARGET):
     return figures
 
 
-def analyse(mode, workdir, probes, vdd, edges_planned, judged=True):
+def analyse(mode, workdir, probes, vdd, edges_planned, judged=True, nint=NINT, n_target=N_TARGET):
     """Figures of one run; judged is False for the settling run's partner, which stops after its fit window."""
     data = waves.load(workdir / "waves.txt", probes)
     t = data["time"]
@@ -514,11 +533,11 @@ def analyse(mode, workdir, probes, vdd, edges_planned, judged=True):
     figures["slips"] = trail.slips
     vc_low, vc_high = loopmeas.vc_min_max(t, data["VC"], t_on, t[-1])
     figures["vc_min_v"], figures["vc_max_v"] = vc_low, vc_high
-    phase = phase_error(ref, dco, step_cut)
+    phase = phase_error(ref, dco, step_cut, n_target)
     toc = loopmeas.pulse_cycles(t, data["DN"], vdd, dco, first)
     figures["toc_min_cycles"], figures["toc_max_cycles"] = float(np.min(toc)), float(np.max(toc))
     if mode == "loop" and judged:
-        figures.update(lock_error_figures(ref, dco))
+        figures.update(lock_error_figures(ref, dco, n_target))
         step_edge = ref[ref >= step_cut][0]
         figures["lock_rise_cycle"], figures["lock_held"] = loopmeas.lock_figures(t, data["LOCK"], vdd, ref, step_edge)
     if mode == "loop":
@@ -534,7 +553,7 @@ def analyse(mode, workdir, probes, vdd, edges_planned, judged=True):
         therm = [data[f"Q{i}"] for i in range(19)]
         codes = loopmeas.adc_codes(t, therm, starts[:-1] + 0.4e-9, vdd)
         # The first FDC period runs with y[n-1] = 0 from reset, so a zero code and an unchecked count lead.
-        figures["count_err"] = loopmeas.count_err(np.concatenate([[0], counts]), np.concatenate([[0], codes]), NINT)
+        figures["count_err"] = loopmeas.count_err(np.concatenate([[0], counts]), np.concatenate([[0], codes]), nint)
         figures["periods"] = len(counts)
     return figures, data, ref, div, dco, phase, t_on
 
@@ -591,7 +610,7 @@ def boundary_delay(ckdco, div_edges):
     return float(np.median(delays) - 0.5 * np.median(periods))
 
 
-def phase_error(ref, dco, step_cut):
+def phase_error(ref, dco, step_cut, n_target=N_TARGET):
     """(t_n, DCO cycles since the last reference edge before the step, less N per reference period)."""
     index = np.arange(len(dco))
     before = ref[ref < step_cut]
@@ -603,7 +622,7 @@ def phase_error(ref, dco, step_cut):
     for n, tn in enumerate(ref[ref >= start]):
         if tn > dco[-1]:
             break
-        out.append((tn, np.interp(tn, dco, index) - start_phase - N_TARGET * n))
+        out.append((tn, np.interp(tn, dco, index) - start_phase - n_target * n))
     return out
 
 
@@ -633,7 +652,8 @@ def pair_difference(late, early, step_cut, count=FIT_EDGES):
     return times, (np.array([p for _, p in late]) - np.array([p for _, p in early])) / 2
 
 
-def settling_agreement(times, half, kdco_hz, kp, ki, k, preset_error_hz, div_delay, first_trail, pump):
+def settling_agreement(times, half, kdco_hz, kp, ki, k, preset_error_hz, div_delay, first_trail, pump,
+                       nint=NINT, alpha=ALPHA):
     """Time constant of the pair's half difference against the model's pair on the same start and pump.
 
     Both are fitted by agree.decay_fit over the same number of edges, with the settled
@@ -641,7 +661,7 @@ def settling_agreement(times, half, kdco_hz, kp, ki, k, preset_error_hz, div_del
     """
     try:
         tau, sigma = agree.decay_fit(times, half)
-        tau_model, sigma_model = agree.pair_tau(NINT, ALPHA, kdco_hz, kp, ki, k, step_ps=STEP_PS,
+        tau_model, sigma_model = agree.pair_tau(nint, alpha, kdco_hz, kp, ki, k, step_ps=STEP_PS,
                                                 preset_error_hz=preset_error_hz, div_delay=div_delay,
                                                 after=len(times), first_trail=first_trail, pump=pump)
     except ValueError as error:
@@ -655,10 +675,10 @@ def settling_agreement(times, half, kdco_hz, kp, ki, k, preset_error_hz, div_del
             "tau_err_sigma_pct": 100 * ratio * math.hypot(sigma / tau, sigma_model / tau_model)}
 
 
-def pump_table(workdir, header, netlist, vdd, bias):
-    """Deck of the cp bench in its own folder: UP and DN over the VC levels at ICP = NINT."""
-    if cp_bench.CODE != NINT:
-        raise SystemExit(f"loop bench: the cp bench runs at ICP {cp_bench.CODE}, the loop at {NINT}")
+def pump_table(workdir, header, netlist, vdd, bias, nint=NINT):
+    """Deck of the cp bench in its own folder: UP and DN over the VC levels at ICP = Nint."""
+    if cp_bench.CODE != nint:
+        raise SystemExit(f"loop bench: the cp bench runs at ICP {cp_bench.CODE}, the loop at {nint}")
     folder = workdir / "pump"
     folder.mkdir(exist_ok=True)
     deck = folder / "cp.sp"
@@ -684,7 +704,7 @@ def run_concurrently(jobs):
 
 
 
-def plot(workdir, mode, runs):
+def plot(workdir, mode, runs, n_target=N_TARGET):
     """Phase error, frequency error and VC of one run, or of the two stepped runs of lock10."""
     import matplotlib
     matplotlib.use("Agg")
@@ -692,14 +712,14 @@ def plot(workdir, mode, runs):
 
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     fig, axes = plt.subplots(3, 1, figsize=(7, 7), sharex=True)
-    labels = ["step +100 ps", "step -100 ps"] if len(runs) == 2 else [None]
+    labels = ["step +100 ps", "step -100 ps"] if len(runs) == 2 else ["step +100 ps"]
     for label, (data, ref, _div, dco, phase, t_on) in zip(labels, runs):
         times = np.array([tn for tn, _ in phase])
         axes[0].plot(times * 1e9, [p for _, p in phase], ".-", ms=3, label=label)
         mid = 0.5 * (ref[1:] + ref[:-1])
         inside = (ref[1:] < dco[-1])
         periods = np.diff(np.interp(ref, dco, np.arange(len(dco))))
-        axes[1].plot(mid[inside] * 1e9, (periods[inside] / N_TARGET - 1) * 1e6, ".-", ms=3, label=label)
+        axes[1].plot(mid[inside] * 1e9, (periods[inside] / n_target - 1) * 1e6, ".-", ms=3, label=label)
         keep = data["time"] > t_on - 2e-9
         axes[2].plot(data["time"][keep] * 1e9, data["VC"][keep], lw=0.6, label=label)
     axes[0].set_ylabel("phase error (cycles)")
@@ -710,7 +730,8 @@ def plot(workdir, mode, runs):
     if len(runs) == 2:
         axes[0].legend(fontsize=7)
     netlist = "behavioural oscillator and divider, other blocks transistors" if mode == "loop" else "all blocks transistors"
-    fig.suptitle(f"{mode} at {corner}: {netlist}", fontsize=9)
+    point = "" if n_target == N_TARGET else f", N = {n_target:.4f}"
+    fig.suptitle(f"{mode} at {corner}{point}: {netlist}", fontsize=9)
     fig.tight_layout()
     fig.savefig(workdir / "lock_transient.png", dpi=90)
 
@@ -761,7 +782,20 @@ def held_pair_gains(folders):
     return gains.pop()
 
 
-def run_settle_pair(workdir, vdd, header, netlist, parameters, fit, divider, bias, cycles):
+def run_settle_single(workdir, vdd, header, netlist, parameters, fit, divider, bias, cycles, point):
+    """The +100 ps settling run alone, for a point of the range; agree stays with the sign-off pair."""
+    nint, n_target = point
+    folder = workdir / "late"
+    folder.mkdir(exist_ok=True)
+    stop = stop_time(cycles)
+    logic_vvp = compile_settle(folder, parameters, fit, divider)
+    deck, probes, edges = write_settle_deck(folder, vdd, header, netlist, logic_vvp, stop, bias, STEP_PS)
+    run_concurrently([(deck, folder, (folder / "dco_edges.txt", stop))])
+    gains = held_gains(folder)
+    return analyse("loop", folder, probes, vdd, edges, nint=nint, n_target=n_target), gains
+
+
+def run_settle_pair(workdir, vdd, header, netlist, parameters, fit, divider, bias, cycles, n_target=N_TARGET):
     """The settling run, +100 ps, beside its -100 ps partner, which stops at the end of the fit window.
 
     The cp bench's deck runs beside them for the model's pump. Only the + run prints its progress.
@@ -779,7 +813,7 @@ def run_settle_pair(workdir, vdd, header, netlist, parameters, fit, divider, bia
     run_concurrently([(late_deck, late_folder, (late_folder / "dco_edges.txt", late_stop)),
                       (early_deck, early_folder, None), (pump_deck, pump_deck.parent, None)])
     gains = held_pair_gains([late_folder, early_folder])
-    results = [analyse("loop", folder, probes, vdd, edges, judged=judged)
+    results = [analyse("loop", folder, probes, vdd, edges, judged=judged, n_target=n_target)
                for (folder, _, probes, edges, _), judged in zip(runs, (True, False))]
     return results, runs, gains, read_pump(pump_deck.parent, vdd)
 
@@ -788,26 +822,72 @@ def stop_time(cycles):
     return FIRST_REF_EDGE + (STEP_EDGE + cycles) * T_REF + 0.5e-9
 
 
-def fine_offset(fitted):
-    """The settling run's start, FINE_OFFSET codes from the fitted code towards the middle of the bank."""
-    return FINE_OFFSET if fitted <= 32 else -FINE_OFFSET
+def fine_offset(fitted, offset=FINE_OFFSET):
+    """The settling run's start, offset codes from the fitted code towards the middle of the bank."""
+    return offset if fitted <= 32 else -offset
 
 
-def main():
+# ARGUMENTS
+# The point's own arguments are for runs outside the sign-off run (`make loops`); with
+# none the bench runs the sign-off point. The range runs may take them from LOOP_ARGS,
+# since they reach the bench through signoff, which gives a command no arguments of its own.
+ARGS_VARIABLE = "LOOP_ARGS"
+
+
+def alpha_word(text):
+    """alpha as the register's signed word in 1/256: a number in [-0.5, 0.5) on the register's grid."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"alpha {text!r} is not a number") from None
+    word = round(value / ALPHA_LSB)
+    if not math.isfinite(value) or not -128 <= word <= 127 or abs(word * ALPHA_LSB - value) > ALPHA_LSB / 2 + 1e-12:
+        raise argparse.ArgumentTypeError(f"alpha {text} lies outside -0.5 to 127/256")
+    return word
+
+
+def parse_args(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("mode", choices=["loop", "lock10"])
     parser.add_argument("--cycles", type=int, help="reference cycles after the step, for a shorter look while designing")
-    args = parser.parse_args()
+    parser.add_argument("--nint", type=int, default=NINT, help="integer part of N")
+    parser.add_argument("--alpha", type=alpha_word, default=round(ALPHA / ALPHA_LSB),
+                        help="fraction of N in [-0.5, 0.5), rounded to 1/256")
+    parser.add_argument("--fine-offset", type=int, default=FINE_OFFSET,
+                        help="fine codes between the settling run's preset and the fitted code")
+    parser.add_argument("--single", action="store_true", help="the +100 ps settling run without its partner")
+    if argv is None:
+        argv = sys.argv[1:] + os.environ.get(ARGS_VARIABLE, "").split()
+    args = parser.parse_args(argv)
+    args.n = args.nint + args.alpha * ALPHA_LSB
+    fit_moduli(args.nint, args.alpha * ALPHA_LSB)
+    if args.cycles is not None and args.cycles < 1:
+        parser.error(f"--cycles {args.cycles} is not a positive count")
+    if args.fine_offset < 0 or args.fine_offset > 16:
+        parser.error(f"--fine-offset {args.fine_offset} lies outside 0 to 16")
+    if args.mode != "loop" and (args.single or args.n != N_TARGET or args.fine_offset != FINE_OFFSET):
+        parser.error("lock10 runs at its own point only; the point's options are the settling run's")
+    if args.mode == "loop" and not args.single and args.nint != cp_bench.CODE:
+        parser.error(f"the settling pair's pump table runs at ICP {cp_bench.CODE}; at Nint {args.nint} use --single")
+    return args
+
+
+def main():
+    args = parse_args()
     header, netlist, workdir = Path(env("SIGNOFF_HEADER")), Path(env("SIGNOFF_NETLIST")), Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
     began = time.time()
-    target = N_TARGET * F_REF
+    nint, alpha, n_target = args.nint, args.alpha * ALPHA_LSB, args.n
+    print(f"nint = {nint}")
+    print(f"alpha = {alpha:.6f}")
+    print(f"n_target = {n_target:.6f}")
+    target = n_target * F_REF
     pv, band, codes, freqs = fit_oscillator(header, netlist, workdir, target)
-    divider = divider_fit(header, netlist, workdir, vdd, target) if args.mode == "loop" else None
+    divider = divider_fit(header, netlist, workdir, vdd, target, nint, alpha) if args.mode == "loop" else None
     step = (freqs[1] - freqs[3]) / (codes[3] - codes[1])
     kdco = kdco_khz(step)
     fitted = preset_code(codes, freqs, target)
-    fine = fitted + (fine_offset(fitted) if args.mode == "loop" else 0)
+    fine = fitted + (fine_offset(fitted, args.fine_offset) if args.mode == "loop" else 0)
     print(f"fit_pv = {pv}")
     print(f"fit_band = {band}")
     print(f"fit_fine_preset = {fitted}")
@@ -822,21 +902,28 @@ def main():
         print(f"fit_release_cycles = {divider[3]}")
         print(f"window_after_edges = {window_after(divider[2])}")
     # the bias has no DC operating point: the loop starts at its periodic steady state
-    bias = bias_start.settle(header, netlist, workdir, vdd, NINT, ladder="xadc")
+    bias = bias_start.settle(header, netlist, workdir, vdd, nint, ladder="xadc")
     print(f"fit_vmid_v = {bias['vmid']:.4f}")
     fit_seconds = time.time() - began
-    parameters = {"NINT": NINT, "ALPHA": round(ALPHA * 256), "KDCO": kdco, "BAND": band, "FINE": fine,
+    parameters = {"NINT": nint, "ALPHA": args.alpha, "KDCO": kdco, "BAND": band, "FINE": fine,
                   "QNC": 1, "START_CYCLES": START_CYCLES}
     cycles = args.cycles or (LOOP_CYCLES if args.mode == "loop" else LOCK10_CYCLES + 1)
     tstop = stop_time(cycles)
     began_run = time.time()
     cpu_before_run = signoff_env.cpu_minutes()
-    if args.mode == "loop":
+    if args.mode == "loop" and args.single:
+        (figures, *late), (kp, ki) = run_settle_single(workdir, vdd, header, netlist, parameters,
+                                                       (band, codes, freqs), divider, bias, cycles, (nint, n_target))
+        run_seconds = time.time() - began_run
+        plot(workdir, args.mode, [late], n_target)
+        data, ref, div, dco, phase, t_on = late
+        figures["first_trail_cycles"] = first_trail_cycles(ref, dco, first_fdc_edge(div, t_on))
+    elif args.mode == "loop":
         results, runs, (kp, ki), (vc, up, down) = run_settle_pair(workdir, vdd, header, netlist, parameters,
-                                                                  (band, codes, freqs), divider, bias, cycles)
+                                                                  (band, codes, freqs), divider, bias, cycles, n_target)
         run_seconds = time.time() - began_run
         (figures, *late), (partner, *early) = results
-        plot(workdir, args.mode, [late, early])
+        plot(workdir, args.mode, [late, early], n_target)
         for name in ("min_trail_ps", "vc_min_v", "toc_min_cycles"):
             figures[name] = min(figures[name], partner[name])
         for name in ("vc_max_v", "toc_max_cycles"):
@@ -855,7 +942,7 @@ def main():
         times, half = pair_difference(phase, phase_b, runs[0][3][STEP_EDGE] - T_REF / 2)
         preset_error = float(np.interp(fine, codes, freqs)) - target
         figures |= settling_agreement(times, half, step, kp, ki, figures["k_dn_drop"], preset_error,
-                                      divider[0][NINT], figures["first_trail_cycles"], pump)
+                                      divider[0][nint], figures["first_trail_cycles"], pump, nint, alpha)
     else:
         logic_vvp = compile_logic(workdir, parameters)
         figures, results, (kp, ki) = run_lock10_pair(workdir, vdd, header, netlist, logic_vvp, tstop, bias, pv)
@@ -865,7 +952,10 @@ def main():
     print(f"ki_held = {ki}")
     simulated_ns = (tstop - 0.0) * 1e9
     # both runs of the pair together, with the cp deck that runs beside the settling pair
-    both_ns = (tstop + (stop_time(min(cycles, PARTNER_CYCLES)) if args.mode == "loop" else tstop)) * 1e9
+    if args.single:
+        both_ns = tstop * 1e9
+    else:
+        both_ns = (tstop + (stop_time(min(cycles, PARTNER_CYCLES)) if args.mode == "loop" else tstop)) * 1e9
     run_cpu_seconds = 60 * (signoff_env.cpu_minutes() - cpu_before_run)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
