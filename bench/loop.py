@@ -968,4 +968,10 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except SystemExit as stop:
+        # a stopped run still reports what it cost
+        if stop.code not in (0, None):
+            print(f"loop bench: stopped after {signoff_env.cpu_minutes():.1f} CPU minutes", flush=True)
+        raise
