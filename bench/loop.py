@@ -78,6 +78,11 @@ SETTLE_COLD_OPTIONS = ".option method=gear chgtol=1e-16 rshunt=1e10"
 # (doc/notes/loop-cpu-time.md).
 TRTOL = 7
 LOOSE_TRTOL = {(True, True): 10, (False, False): 14}  # (settling run, below 0 C): xtrtol
+# The warm settling run at N = 16.45 stopped on trap at the phase detector's reset release,
+# as the cold one does (doc/notes/loop-range-pd-reset.md), so a run over the range may take
+# gear at the cold run's truncation error.
+SETTLE_GEAR_OPTIONS = ".option method=gear chgtol=1e-16"
+GEAR_TRTOL = LOOSE_TRTOL[(True, True)]
 LOCK10_MAX_STEP = {"warm": "2p", "cold": "1.5p"}
 
 # A run that has not finished by then fails; the sign-off entry allows 110 minutes in all,
@@ -454,7 +459,7 @@ def write_lock10_deck(workdir, vdd, header, netlist, logic_vvp, tstop, bias, ste
     return deck, probes, edges
 
 
-def write_settle_deck(workdir, vdd, header, netlist, logic_vvp, tstop, bias, step_ps):
+def write_settle_deck(workdir, vdd, header, netlist, logic_vvp, tstop, bias, step_ps, gear=False):
     """The settling run: the oscillator, its buffer and the divider are one behavioural stand-in.
 
     The stand-in runs inside the logic's simulation, so no 6 GHz node is analog. DIV
@@ -464,12 +469,15 @@ def write_settle_deck(workdir, vdd, header, netlist, logic_vvp, tstop, bias, ste
     """
     edges = reference_edges(int((tstop - FIRST_REF_EDGE) / T_REF) + 2, step_ps)
     therm = nets("Q", 19)
+    options, trtol = deck_options(header, settle=True), deck_trtol(header, settle=True)
+    if gear and "method=gear" not in options:
+        options, trtol = SETTLE_GEAR_OPTIONS, GEAR_TRTOL
     inverted = ["PRE", "ICP5", "ICP4", "ICP3", "ICP2", "ICP1", "ICP0", "DIV", "CKDCO", "EARLYB"]
     probes_out = ["FDC_ON", "CLAMP", "RSTN"]
     lock_out = ["LOCK"]
     inputs = " ".join("d_" + q for q in reversed(therm))
     lines = [f"* aritileclock settling run at {os.environ.get('SIGNOFF_CORNER', 'tt')}",
-             f'.include "{header}"', f'.include "{netlist}"', *PARENTS, *GATE, deck_options(header, settle=True), f"Vdd vdd 0 {vdd}",
+             f'.include "{header}"', f'.include "{netlist}"', *PARENTS, *GATE, options, f"Vdd vdd 0 {vdd}",
              *reference_and_reset(edges, vdd),
              f"abridge_in [REF rstn_l {' '.join(reversed(therm))}] [d_ref d_rst {inputs}] bridge_in",
              f"alogic [d_ref d_rst {inputs}] [{' '.join('o_' + n for n in lock_out + inverted + probes_out)}] logic",
@@ -483,7 +491,7 @@ def write_settle_deck(workdir, vdd, header, netlist, logic_vvp, tstop, bias, ste
               f"Xl_ckdco vdd 0 CKDCO ckdco_divider loop_gate fins={DIVIDER_INPUT_FINS}"]
     lines += fdc_blocks(therm)
     probes = ["REF", "DIV", "CKDCO", "VC", "CKADC", "UP", "DN", "FDC_ON", "RSTN", "VRH", "VRL", "LOCK"]
-    lines += transient(probes, tstop, f"{SETTLE_MAX_STEP:.3e}", bias, deck_trtol(header, settle=True))
+    lines += transient(probes, tstop, f"{SETTLE_MAX_STEP:.3e}", bias, trtol)
     deck = workdir / "loop.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck, probes, edges
@@ -782,14 +790,14 @@ def held_pair_gains(folders):
     return gains.pop()
 
 
-def run_settle_single(workdir, vdd, header, netlist, parameters, fit, divider, bias, cycles, point):
+def run_settle_single(workdir, vdd, header, netlist, parameters, fit, divider, bias, cycles, point, gear=False):
     """The +100 ps settling run alone, for a point of the range; agree stays with the sign-off pair."""
     nint, n_target = point
     folder = workdir / "late"
     folder.mkdir(exist_ok=True)
     stop = stop_time(cycles)
     logic_vvp = compile_settle(folder, parameters, fit, divider)
-    deck, probes, edges = write_settle_deck(folder, vdd, header, netlist, logic_vvp, stop, bias, STEP_PS)
+    deck, probes, edges = write_settle_deck(folder, vdd, header, netlist, logic_vvp, stop, bias, STEP_PS, gear)
     run_concurrently([(deck, folder, (folder / "dco_edges.txt", stop))])
     gains = held_gains(folder)
     return analyse("loop", folder, probes, vdd, edges, nint=nint, n_target=n_target), gains
@@ -856,6 +864,7 @@ def parse_args(argv=None):
     parser.add_argument("--fine-offset", type=int, default=FINE_OFFSET,
                         help="fine codes between the settling run's preset and the fitted code")
     parser.add_argument("--single", action="store_true", help="the +100 ps settling run without its partner")
+    parser.add_argument("--gear", action="store_true", help="the + run alone on gear, as the cold settling run")
     if argv is None:
         argv = sys.argv[1:] + os.environ.get(ARGS_VARIABLE, "").split()
     args = parser.parse_args(argv)
@@ -865,6 +874,8 @@ def parse_args(argv=None):
         parser.error(f"--cycles {args.cycles} is not a positive count")
     if args.fine_offset < 0 or args.fine_offset > 16:
         parser.error(f"--fine-offset {args.fine_offset} lies outside 0 to 16")
+    if args.gear and not args.single:
+        parser.error("--gear is for the + run alone (--single)")
     if args.mode != "loop" and (args.single or args.n != N_TARGET or args.fine_offset != FINE_OFFSET):
         parser.error("lock10 runs at its own point only; the point's options are the settling run's")
     if args.mode == "loop" and not args.single and args.nint != cp_bench.CODE:
@@ -913,7 +924,8 @@ def main():
     cpu_before_run = signoff_env.cpu_minutes()
     if args.mode == "loop" and args.single:
         (figures, *late), (kp, ki) = run_settle_single(workdir, vdd, header, netlist, parameters,
-                                                       (band, codes, freqs), divider, bias, cycles, (nint, n_target))
+                                                       (band, codes, freqs), divider, bias, cycles, (nint, n_target),
+                                                       args.gear)
         run_seconds = time.time() - began_run
         plot(workdir, args.mode, [late], n_target)
         data, ref, div, dco, phase, t_on = late

@@ -24,6 +24,9 @@ POINTS = [(16, 0.45), (24, -0.45), (18, -0.45), (22, 0.45), (19, 0.45), (21, -0.
 JOBS = 2
 # The range runs start at the fitted code: a point presets from its own calibration.
 FINE_OFFSET = 0
+# On trap the run at N = 16.45 stopped at the phase detector's reset release
+# (doc/notes/loop-range-pd-reset.md), so the + runs take gear.
+GEAR = True
 RECORD = "run.json"
 
 
@@ -49,7 +52,7 @@ def parse_point(text):
 
 
 def bench_args(nint, alpha):
-    return f"--nint {nint} --alpha {alpha:g} --fine-offset {FINE_OFFSET} --single"
+    return f"--nint {nint} --alpha {alpha:g} --fine-offset {FINE_OFFSET} --single" + (" --gear" if GEAR else "")
 
 
 def commit():

@@ -66,6 +66,7 @@ def test_the_arguments_may_come_from_the_environment(monkeypatch):
     ["loop", "--fine-offset", "-1"],
     ["lock10", "--nint", "16", "--alpha", "0.45"],
     ["lock10", "--single"],
+    ["loop", "--gear"],                                   # gear only for the + run alone
 ])
 def test_a_garbled_or_unusable_point_fails(argv):
     with pytest.raises(SystemExit):
@@ -89,6 +90,22 @@ def test_the_default_deck_is_the_sign_off_deck(tmp_path, monkeypatch):
     assert text == (CASES / "settle_default.sp").read_text()
 
 
+def test_gear_takes_the_cold_run_s_options_on_a_warm_deck(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    bias = {"vmid": 0.35}
+    deck, _, _ = loop.write_settle_deck(tmp_path, 0.7, header, Path("/cells.spice"), "settle_top.vvp", 20e-9,
+                                        bias, loop.STEP_PS, gear=True)
+    text = deck.read_text()
+    assert ".option method=gear chgtol=1e-16\n" in text and "method=trap" not in text
+    assert f"set xtrtol={loop.LOOSE_TRTOL[(True, True)]}" in text
+    header.write_text(".temp -40\n")
+    deck, _, _ = loop.write_settle_deck(tmp_path, 0.7, header, Path("/cells.spice"), "settle_top.vvp", 20e-9,
+                                        bias, loop.STEP_PS, gear=True)
+    assert loop.SETTLE_COLD_OPTIONS in deck.read_text()
+
+
 def test_points_of_make_loops_parse_and_cover_the_range():
     assert loops.parse_point("16+0.45") == (16, 0.45)
     assert loops.parse_point("24-0.45") == (24, -0.45)
@@ -97,7 +114,7 @@ def test_points_of_make_loops_parse_and_cover_the_range():
     for text in ("16.45", "x+0.45", "16+abc", "26+0.1", "+0.45"):
         with pytest.raises((SystemExit, Exception)):
             loops.parse_point(text)
-    assert loops.bench_args(16, 0.45) == "--nint 16 --alpha 0.45 --fine-offset 0 --single"
+    assert loops.bench_args(16, 0.45) == "--nint 16 --alpha 0.45 --fine-offset 0 --single --gear"
 
 
 # TABLE
@@ -111,6 +128,7 @@ def _run(folder, name, record, log=None, ngspice=None):
         (point / "signoff/spec/loop/tt/command.log").write_text(log)
     if ngspice is not None:
         (point / "signoff/spec/loop/tt/late/loop.log").write_text(ngspice)
+        (point / "signoff/spec/loop/tt/late/loop.sp").write_text("* deck\n.option method=trap chgtol=1e-16\n")
     return point
 
 
@@ -130,11 +148,11 @@ def test_table_from_a_recorded_run_and_a_stop(tmp_path):
     ran = lines["23.5508"]
     assert "| -0.450 |" in ran
     assert "+61.3 / 143.9" in ran and "| 801 |" in ran and "0.198 to 0.466" in ran
-    assert "cycle 64, holds" in ran and "| 48.7 |" in ran and "`abc123`" in ran
+    assert "cycle 64, holds" in ran and "| no deck | 48.7 |" in ran and "`abc123`" in ran
     stopped = lines["16.4492"]
     assert "stopped: ngspice failed on loop.sp (exit 1)" in stopped
     assert "timestep too small at 18.900 ns (2.5 reference cycles after the step)" in stopped
-    assert ", node xpd.reset" in stopped and "| 21.4 |" in stopped
+    assert ", node xpd.reset" in stopped and "| trap | 21.4 |" in stopped
     for name in ("17.5508", "19.4492", "20.5508", "22.4492"):
         assert "| not run |" in lines[name]
 

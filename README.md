@@ -227,6 +227,25 @@ lock10 takes 14, the other runs 7), because the trapezoidal method stops where t
 from VDD together and, with those cured on a side branch, at the phase detector's reset
 release (doc/notes/loop-ff-stop.md, loop-cpu-time.md).
 
+### Closed loop over the range
+
+`make loops` (outside CI) runs the settling run at tt at six points from 4.1 to 5.9 GHz,
+with α near ±0.45: N = 16.45, 17.55, 19.45, 20.55, 22.45 and 23.55 (Nint 16, 18, 19, 21,
+22 and 24). Each point goes through `signoff sim signoff/pll.toml loop --corner tt` in a
+run folder of its own under build/loops, with the bench's arguments for its Nint and α,
+and `JOBS` runs side by side (default 2, each about an hour of one core). The loop bench
+takes `--nint`, `--alpha`, `--fine-offset` and `--single`; with none it runs the sign-off
+point, N = 20.125, as before. At a point of the range the oscillator, divider and bias fits
+run at the point's own Nint, the fine code is preset to the fitted code, as the logic
+presets it from calibration, and only the +100 ps run goes: its −100 ps partner serves row
+agree alone, which stays with the sign-off run.
+
+bench/loops_table.py writes the table doc/loops_tt.md from the run folders: for each point
+the 64-period and worst 16-period lock error, the least trail, the VC range, the cycle
+at which LOCK rises and whether it holds, the bench's CPU minutes and the run's commit and
+command, and for a run that stopped, where and why. Points that did not run are named as
+such. `make loops-table` rebuilds it from the folders alone.
+
 Rows that are not met stand in `signoff/pending` with their reason; `signoff run` prints
 them.
 
@@ -319,4 +338,4 @@ which `make lock` shows on the terminal.
 | tb/ | unit benches and the reset test of the logic (Icarus) |
 | signoff/ | sign-off configuration, the locked limits copy and the pending list |
 | tests/ | tests of the measurement code, with their own inputs in tests/cases |
-| doc/ | design rules, the design review table, notes on design failures, attempts, plots |
+| doc/ | design rules, the design review table, notes on design failures, attempts, plots, the generated table of the settling runs over the range (doc/loops_tt.md) |
