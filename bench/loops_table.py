@@ -16,6 +16,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 NGSPICE_STOP = re.compile(r"Timestep too small; time = ([0-9.eE+-]+)")
 NGSPICE_NODE = re.compile(r"trouble with node \"?([\w.#]+)\"?", re.I)
 BENCH_STOP = re.compile(r"^loop bench: (.*)$", re.M)
+SIGNOFF_END = "Not a sign-off."  # the last line of every `signoff sim`
 STOP_CPU = re.compile(r"^stopped after ([0-9.]+) CPU minutes$")
 WANTED = ["n_target", "alpha", "freq_err_signed_ppm", "freq_err_16_ppm", "min_trail_ps", "slips",
           "vc_min_v", "vc_max_v", "lock_rise_cycle", "lock_held", "cpu_minutes"]
@@ -68,6 +69,15 @@ def integration(folder):
     return found[1] if found else "no method line"
 
 
+def signoff_ended(folder):
+    """Whether signoff closed the run with its summary, for a run whose driver was stopped before its end."""
+    try:
+        lines = (Path(folder) / "signoff.log").read_text(errors="replace").splitlines()
+    except OSError:
+        return False
+    return bool(lines) and lines[-1].startswith(SIGNOFF_END)
+
+
 def read_run(folder):
     """One point's record and figures; a run that ended without figures must name its stop."""
     folder = Path(folder)
@@ -79,7 +89,7 @@ def read_run(folder):
         if key not in record:
             raise TableError(f"{folder}: the run record lacks {key}")
     logs = sorted(folder.glob("signoff/spec/loop/*/command.log"))
-    if record.get("exit") is None:
+    if record.get("exit") is None and not signoff_ended(folder):
         return {"record": record, "state": "running"}
     if len(logs) != 1:
         raise TableError(f"{folder}: {len(logs)} bench logs, not one")

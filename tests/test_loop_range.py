@@ -177,6 +177,14 @@ def test_table_refuses_a_garbled_output(tmp_path, change):
         loops_table.table(tmp_path)
 
 
+def test_a_run_is_closed_by_its_record_or_by_signoff_s_summary(tmp_path):
+    record = _record(24, -0.45) | {"exit": None}
+    point = _run(tmp_path, "N23.55", record, (CASES / "command_ran.log").read_text())
+    assert "still running" in loops_table.table(tmp_path)
+    (point / "signoff.log").write_text("row lock, 1 of 1 runs\nNot a sign-off. Schematic of atc_refbuf\n")
+    assert "+61.3 / 143.9" in loops_table.table(tmp_path)
+
+
 def test_table_refuses_missing_output(tmp_path):
     with pytest.raises(loops_table.TableError):
         loops_table.table(tmp_path / "none")
