@@ -155,6 +155,18 @@ def test_table_from_a_recorded_run_and_a_stop(tmp_path):
     assert ", node xpd.reset" in stopped and "| trap | 21.4 |" in stopped
     for name in ("17.5508", "19.4492", "20.5508", "22.4492"):
         assert "| not run |" in lines[name]
+    columns = {line.count("|") for line in text.splitlines() if line.startswith("| ")}
+    assert columns == {10}
+
+
+def test_a_point_run_twice_shows_both_runs_in_order(tmp_path):
+    _run(tmp_path, "N16.45", _record(16, 0.45) | {"started": "2026-01-01 11:00:00 UTC"},
+         (CASES / "command_ran.log").read_text().replace("23.550781", "16.449219"))
+    _run(tmp_path, "N16.45-trap", _record(16, 0.45, 1) | {"started": "2026-01-01 10:00:00 UTC"},
+         (CASES / "command_stopped.log").read_text(), (CASES / "ngspice_stopped.log").read_text())
+    lines = [line for line in loops_table.table(tmp_path).splitlines() if line.startswith("| 16.4492")]
+    assert len(lines) == 2
+    assert "stopped" in lines[0] and "+61.3 / 143.9" in lines[1]
 
 
 def test_table_tells_a_worst_window_apart_from_the_mean(tmp_path):
@@ -180,7 +192,9 @@ def test_table_refuses_a_garbled_output(tmp_path, change):
 def test_a_run_is_closed_by_its_record_or_by_signoff_s_summary(tmp_path):
     record = _record(24, -0.45) | {"exit": None}
     point = _run(tmp_path, "N23.55", record, (CASES / "command_ran.log").read_text())
-    assert "still running" in loops_table.table(tmp_path)
+    text = loops_table.table(tmp_path)
+    assert "still running" in text
+    assert {line.count("|") for line in text.splitlines() if line.startswith("| ")} == {10}
     (point / "signoff.log").write_text("row lock, 1 of 1 runs\nNot a sign-off. Schematic of atc_refbuf\n")
     assert "+61.3 / 143.9" in loops_table.table(tmp_path)
 
