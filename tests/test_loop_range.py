@@ -220,3 +220,11 @@ def test_table_generator_fails_on_the_command_line(tmp_path):
     with pytest.raises(SystemExit, match="loops table"):
         loops_table.main([str(tmp_path / "none"), str(tmp_path / "table.md")])
     assert not (tmp_path / "table.md").exists()
+
+
+def test_table_reads_the_recorded_run_at_n_23_55(tmp_path):
+    # the bench's own output of the first `make loops` run at N = 23.55 on trap
+    _run(tmp_path, "N23.55", _record(24, -0.45), (CASES / "command_n23.55.log").read_text())
+    ran = [line for line in loops_table.table(tmp_path).splitlines() if line.startswith("| 23.5508")]
+    assert len(ran) == 1
+    assert "| +73.5 / 174.5 | 638 | 0.213 to 0.478 | cycle 78, holds | no deck | 47.6 |" in ran[0]
