@@ -44,4 +44,7 @@ passes it for every point. The sign-off run at N = 20.125 keeps trap at tt and s
 its deck, figures and CPU stay as they are. Dividing the charge tolerance by ten also
 carried trap past the stop at ff, at more CPU than gear.
 
-The point at N = 16.45 ran again on gear; its figures are in doc/loops_tt.md.
+The point at N = 16.45 ran again on gear to its end, 397.5 ns in 43.7 CPU-minutes with
+its fits (5.9 CPU-s a simulated ns, against 6.5 for the N = 23.55 run on trap), so gear
+cost no more here. Its figures are in doc/loops_tt.md, and why that run had not settled
+is in loop-range-start.md.
