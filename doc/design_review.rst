@@ -529,7 +529,14 @@ in ``signoff/pending`` where named.
        N = 16.45 on trap at tt the run stops with "timestep too small" 107 ps after a
        divider edge while UP falls.
      - medium
-     - N and α as the bench's arguments, fits that follow the modulus, and a make target
-       over 4.0–6.0 GHz with α near ±0.45.
-     - ``make loops`` outside CI
-     - *Pending* (not built).
+     - N and α as the bench's arguments (``--nint``, ``--alpha``; none gives the sign-off
+       run), the divider fit at the point's own Nint, the preset at the fitted code, and
+       ``make loops`` over six points from 4.1 to 5.9 GHz with α near ±0.45, the + run
+       alone, on gear since trap stops at the phase detector's reset release.
+     - ``make loops`` outside CI at tt, table doc/loops_tt.md; tests/test_loop_range.py
+     - N = 23.55 (trap) locked: +73.5 ppm, worst 16-period 174.5 ppm, LOCK at cycle 78
+       and held, least trail 638 ps. N = 16.45 stopped on trap at 142.6 ns at the reset
+       release (doc/notes/loop-range-pd-reset.md); on gear it ran to its end at +141 ppm
+       but with a worst window of 279 ppm and no LOCK, still pulling in a start offset of
+       about 1.5 cycles (doc/notes/loop-range-start.md). N = 17.55 and 22.45 are in the table; 19.45 and 20.55 were not run. *Pending*
+       (settle_range).

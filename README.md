@@ -246,6 +246,14 @@ at which LOCK rises and whether it holds, the bench's CPU minutes and the run's 
 command, and for a run that stopped, where and why. Points that did not run are named as
 such. `make loops-table` rebuilds it from the folders alone.
 
+At N = 16.45 the + run on trap stopped at the phase detector's reset release, as the cold
+settling run does (doc/notes/loop-range-pd-reset.md), so the range runs integrate with
+gear at xtrtol 10. On gear that point ran to its end but had not settled: the first
+divider edge trails its reference edge by 4.5 cycles against about six when settled, and
+97 cycles after the step the loop is still pulling in that offset, so LOCK did not rise
+and the worst 16-period window read 279 ppm (doc/notes/loop-range-start.md). N = 23.55
+locked. The points stay pending (settle_range) until all six run and lock.
+
 Rows that are not met stand in `signoff/pending` with their reason; `signoff run` prints
 them.
 
