@@ -31,12 +31,26 @@ constant is 8 kp/ki reference periods (about 42 here), so 97 cycles after the st
 phase is still moving. The model's cold starts from FDC-on near 4.1 GHz take up to
 0.46 µs to come within 200 ppm, which is of the same order.
 
-We have not traced why the first trail is 1.5 cycles short at N = 16.45. Only about half
-a cycle of it can come from the fraction, since the first period counts Nint plus the
-divider's own cycles.
+The first trail follows from the first period. The stand-in's first period after the
+release counts Nint plus the release cycles of the divider fit, so the first edge trails
+its reference edge by about Nint + release − N cycles plus the divider's delay:
+
+| N | release cycles (divider fit) | Nint + release − N + delay | first trail in the run |
+|---|---|---|---|
+| 16.45 | 5 | 4.98 | 4.54 |
+| 20.125 (sign-off) | 6 | 6.39 | 6.11 |
+| 23.55 | 5 | 6.06 | 5.82 |
+
+The remaining 0.2 to 0.4 cycles are the delays of the reference buffer and the bridges.
+So at N = 16.45 the fraction takes 0.45 cycles off the start and the release a whole
+cycle more. The release count is that of the divider's two-flop synchroniser. It comes
+out at 5 or 6 depending on where the release falls in the clock cycle, which in the fit
+changes with the clock period and in the chip with the oscillator's phase at the
+reference edge. The product can therefore start up to about 1.5 cycles away from its
+settled phase.
 
 ## Where it stands
 Nothing is mended yet. A longer + run at the low end (about 160 cycles after the step)
 would show whether the loop settles and LOCK rises. Alternatively the logic's first tail
-could follow α and the divider's settled trail, so that the loop starts at its own phase.
-Both wait, and the points stay pending (settle_range).
+could take α into account, which removes up to half a cycle of the offset but not the
+synchroniser's cycle. Both wait, and the points stay pending (settle_range).
