@@ -1,5 +1,5 @@
+import argparse
 import json
-import os
 from pathlib import Path
 
 import pytest
@@ -112,7 +112,7 @@ def test_points_of_make_loops_parse_and_cover_the_range():
     n = sorted(nint + alpha for nint, alpha in loops.POINTS)
     assert len(n) == 6 and n[0] == pytest.approx(16.45) and n[-1] == pytest.approx(23.55)
     for text in ("16.45", "x+0.45", "16+abc", "26+0.1", "+0.45"):
-        with pytest.raises((SystemExit, Exception)):
+        with pytest.raises((SystemExit, argparse.ArgumentTypeError)):
             loops.parse_point(text)
     assert loops.bench_args(16, 0.45) == "--nint 16 --alpha 0.45 --fine-offset 0 --single --gear"
 
