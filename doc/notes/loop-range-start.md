@@ -16,6 +16,11 @@ after the step. It then crept back, still at about 0.004 cycles a period over th
 +0.59 cycles at the step, −0.89 cycles at the bottom, and windows of −122, +122, +120 and
 +175 ppm (LOCK rose at cycle 78 and held).
 
+doc/lock_range_16.45_tt.png is that run's plot, as the bench drew it (commit 0d27358).
+The frequency error reached about −6000 ppm within the first ten cycles after the step
+as the proportional path pulled the phase down, and the integrator's charge from that
+pull-in then decays slowly.
+
 The earlier gear run at N = 16.45 with the fine code three codes off swung the phase by
 1.4 cycles. With the fine code at the fitted code it still swings by 1.3 cycles, so the
 preset is not what drives the swing.
