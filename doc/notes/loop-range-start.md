@@ -17,7 +17,7 @@ after the step. It then crept back, still at about 0.004 cycles a period over th
 +175 ppm (LOCK rose at cycle 78 and held).
 
 doc/lock_range_16.45_tt.png is that run's plot, as the bench drew it (commit 0d27358).
-The frequency error reached about −6000 ppm within the first ten cycles after the step
+The frequency error fell to between −5600 and −7300 ppm in the first six periods after the step
 as the proportional path pulled the phase down, and the integrator's charge from that
 pull-in then decays slowly.
 
