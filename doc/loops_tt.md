@@ -16,7 +16,7 @@ first, and a run still going when the table was made is named as such.
 |---|---|---|---|---|---|---|---|---|
 | 16.4492 | +0.450 | stopped: ngspice failed on loop.sp (exit 1): timestep too small at 142.571 ns (33.4 reference cycles after the step) | | | | trap | 19 wall | `9529fc3a4e6d`, `LOOP_ARGS='--nint 16 --alpha 0.45 --fine-offset 0 --single' signoff sim signoff/pll.toml loop --corner tt --out /work/wt-range/build/loops/N16.45/signoff` |
 | 16.4492 | +0.450 | +141.1 / 279.3 | 894 | 0.182 to 0.448 | never rises | gear | 43.7 | `0d27358a1152`, `LOOP_ARGS='--nint 16 --alpha 0.45 --fine-offset 0 --single --gear' signoff sim signoff/pll.toml loop --corner tt --out /work/wt-range/build/loops/N16.45/signoff` |
-| 17.5508 | -0.450 | still running when the table was made | | | | | | `cd75c0659259`, `LOOP_ARGS='--nint 18 --alpha -0.45 --fine-offset 0 --single --gear' signoff sim signoff/pll.toml loop --corner tt --out /work/wt-range/build/loops/N17.55/signoff` |
+| 17.5508 | -0.450 | +130.3 / 279.3 | 826 | 0.201 to 0.479 | never rises | gear | 41.7 | `cd75c0659259`, `LOOP_ARGS='--nint 18 --alpha -0.45 --fine-offset 0 --single --gear' signoff sim signoff/pll.toml loop --corner tt --out /work/wt-range/build/loops/N17.55/signoff` |
 | 19.4492 | +0.450 | not run | | | | | | |
 | 20.5508 | -0.450 | not run | | | | | | |
 | 22.4492 | +0.450 | still running when the table was made | | | | | | `289247049fe3+changes`, `LOOP_ARGS='--nint 22 --alpha 0.45 --fine-offset 0 --single --gear' signoff sim signoff/pll.toml loop --corner tt --out /work/wt-range/build/loops/N22.45/signoff` |

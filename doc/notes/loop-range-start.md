@@ -1,4 +1,4 @@
-# Settling run at the low end: the start's phase offset outlasts the run
+# Settling run at the low end: the start's swing outlasts the run
 
 ## What we saw
 At N = 16.45 on gear (`make loops`, tt, the + run alone, fine code preset to the fitted
@@ -7,7 +7,9 @@ the loop had not settled. The mean frequency error over the last 64 periods was
 +141 ppm, within the lock row, while its four 16-period windows read −175, +260, +279
 and +200 ppm, and LOCK never rose. The least trail was 894 ps with no slip and VC stayed
 between 0.18 and 0.45 V (transistor schematic of every FDC block, behavioural
-oscillator and divider fitted at tt).
+oscillator and divider fitted at tt). N = 17.55 on gear (fine code 39, KDCO 1409 kHz,
+kp 106, ki 20) did the same: +130.3 ppm over 64 periods, windows of −252, +279, +278 and
++216 ppm, no LOCK, least trail 826 ps.
 
 The phase error, counted from the reference edge before the step, jumped by the planted
 step (+0.41 cycles at 4.11 GHz) and then fell steadily to −1.33 cycles by 45 cycles
@@ -25,37 +27,32 @@ The earlier gear run at N = 16.45 with the fine code three codes off swung the p
 1.4 cycles. With the fine code at the fitted code it still swings by 1.3 cycles, so the
 preset is not what drives the swing.
 
-## Cause
-The loop starts away from the phase at which it settles. The first divider edge after
-FDC-on trailed its reference edge by 4.54 oscillator cycles at N = 16.45, 5.82 at 23.55
-and 6.11 at the sign-off point (N = 20.125). In the trap run at N = 16.45, before its stop,
-the divider's edges settled between 5.1 and 7.2 cycles behind their reference edges,
-about six on average. At the low end the loop must therefore pull in about 1.5 cycles of phase on top of the planted
-step. A type-II loop takes up such an offset over the integrator's slow tail, whose time
-constant is 8 kp/ki reference periods (about 42 here), so 97 cycles after the step the
-phase is still moving. The model's cold starts from FDC-on near 4.1 GHz take up to
-0.46 µs to come within 200 ppm, which is of the same order.
+## What we know of the cause
+The loop starts away from the trail at which it settles. At every point the divider's
+edges end up about six oscillator cycles behind their reference edges (mean of the last
+16 trails), but the first edge after FDC-on comes earlier, by up to 1.6 cycles at the
+low end. The stand-in's first period counts Nint plus the release cycles of the divider
+fit, and that count is 4, 5 or 6 by where the release falls in the fit's clock cycle:
 
-The first trail follows from the first period. The stand-in's first period after the
-release counts Nint plus the release cycles of the divider fit, so the first edge trails
-its reference edge by about Nint + release − N cycles plus the divider's delay:
+| N | release cycles (divider fit) | first trail | settled trail | phase error, step and lowest | LOCK |
+|---|---|---|---|---|---|
+| 16.45 | 5 | 4.54 | 6.13 | +0.41, −1.33 | never rises |
+| 17.55 | 4 | 5.18 | 6.09 | +0.44, −1.65 | never rises |
+| 20.125 (sign-off) | 6 | 6.11 | | | cycle 63, holds |
+| 23.55 | 5 | 5.82 | 6.03 | +0.59, −0.89 | cycle 78, holds |
 
-| N | release cycles (divider fit) | Nint + release − N + delay | first trail in the run |
-|---|---|---|---|
-| 16.45 | 5 | 4.98 | 4.54 |
-| 20.125 (sign-off) | 6 | 6.39 | 6.11 |
-| 23.55 | 5 | 6.06 | 5.82 |
-
-The remaining 0.2 to 0.4 cycles are the delays of the reference buffer and the bridges.
-So at N = 16.45 the fraction takes 0.45 cycles off the start and the release a whole
-cycle more. The release count is that of the divider's two-flop synchroniser. It comes
-out at 5 or 6 depending on where the release falls in the clock cycle, which in the fit
-changes with the clock period and in the chip with the oscillator's phase at the
-reference edge. The product can therefore start up to about 1.5 cycles away from its
-settled phase.
+The release count is that of the divider's two-flop synchroniser, so in the chip it
+depends on the oscillator's phase at the reference edge, and the product can start a
+cycle or more away from its settled trail. The swing does not follow the first trail
+alone, though: N = 17.55 swings further than N = 16.45 from a smaller offset, and the
+divider's modulus moves with the FDC's output, so the trail and the phase error are not
+tied one to one. The integrator's slow tail, whose time constant is 8 kp/ki reference
+periods (about 42 at every point here), then sets how long the run takes to settle. The
+model's cold starts from FDC-on near 4.1 GHz take up to 0.46 µs to come within 200 ppm,
+which is of the same order. We have not established more than this.
 
 ## Where it stands
 Nothing is mended yet. A longer + run at the low end (about 160 cycles after the step)
-would show whether the loop settles and LOCK rises. Alternatively the logic's first tail
-could take α into account, which removes up to half a cycle of the offset but not the
-synchroniser's cycle. Both wait, and the points stay pending (settle_range).
+would show whether the loop settles and LOCK rises, and the model run on the same start
+(first trail, held gains, k) would show whether it predicts the swing. Both wait, and the
+points stay pending (settle_range).
