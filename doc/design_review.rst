@@ -537,6 +537,7 @@ in ``signoff/pending`` where named.
      - N = 23.55 (trap) locked: +73.5 ppm, worst 16-period 174.5 ppm, LOCK at cycle 78
        and held, least trail 638 ps. N = 16.45 stopped on trap at 142.6 ns at the reset
        release (doc/notes/loop-range-pd-reset.md); on gear it ran to its end at +141 ppm
-       but with a worst window of 279 ppm and no LOCK, still pulling in a start offset of
-       about 1.5 cycles (doc/notes/loop-range-start.md). N = 17.55 and 22.45 are in the table; 19.45 and 20.55 were not run. *Pending*
-       (settle_range).
+       but with a worst window of 279 ppm and no LOCK, the phase still in the slow tail
+       of a 1.3-cycle swing from the start (doc/notes/loop-range-start.md). N = 17.55 (gear)
+       the same: +130 ppm, worst window 279 ppm, no LOCK. N = 22.45 is in the table; 19.45
+       and 20.55 were not run. *Pending* (settle_range).

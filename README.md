@@ -248,11 +248,12 @@ such. `make loops-table` rebuilds it from the folders alone.
 
 At N = 16.45 the + run on trap stopped at the phase detector's reset release, as the cold
 settling run does (doc/notes/loop-range-pd-reset.md), so the range runs integrate with
-gear at xtrtol 10. On gear that point ran to its end but had not settled: the first
-divider edge trails its reference edge by 4.5 cycles against about six when settled, and
-97 cycles after the step the loop is still pulling in that offset, so LOCK did not rise
-and the worst 16-period window read 279 ppm (doc/notes/loop-range-start.md). N = 23.55
-locked. The points stay pending (settle_range) until all six run and lock.
+gear at xtrtol 10. On gear N = 16.45 and 17.55 ran to their ends but had not settled:
+the phase swung by 1.3 and 1.6 cycles after a start up to 1.6 cycles from the settled
+trail, 97 cycles after the step the loop was still in the integrator's slow tail, LOCK
+did not rise and the worst 16-period window read 279 ppm at both
+(doc/notes/loop-range-start.md, doc/lock_range_16.45_tt.png). N = 23.55 locked. The
+points stay pending (settle_range) until all six run and lock.
 
 Rows that are not met stand in `signoff/pending` with their reason; `signoff run` prints
 them.
