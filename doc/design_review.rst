@@ -539,5 +539,6 @@ in ``signoff/pending`` where named.
        release (doc/notes/loop-range-pd-reset.md); on gear it ran to its end at +141 ppm
        but with a worst window of 279 ppm and no LOCK, the phase still in the slow tail
        of a 1.3-cycle swing from the start (doc/notes/loop-range-start.md). N = 17.55 (gear)
-       the same: +130 ppm, worst window 279 ppm, no LOCK. N = 22.45 is in the table; 19.45
-       and 20.55 were not run. *Pending* (settle_range).
+       the same: +130 ppm, worst window 279 ppm, no LOCK. N = 22.45 (gear) locked: −6.8 ppm,
+       worst window 58 ppm, LOCK at cycle 63 and held, least trail 672 ps. 19.45 and 20.55
+       were not run. *Pending* (settle_range).

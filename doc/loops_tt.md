@@ -19,5 +19,5 @@ first, and a run still going when the table was made is named as such.
 | 17.5508 | -0.450 | +130.3 / 279.3 | 826 | 0.201 to 0.479 | never rises | gear | 41.7 | `cd75c0659259`, `LOOP_ARGS='--nint 18 --alpha -0.45 --fine-offset 0 --single --gear' signoff sim signoff/pll.toml loop --corner tt --out /work/wt-range/build/loops/N17.55/signoff` |
 | 19.4492 | +0.450 | not run | | | | | | |
 | 20.5508 | -0.450 | not run | | | | | | |
-| 22.4492 | +0.450 | still running when the table was made | | | | | | `289247049fe3+changes`, `LOOP_ARGS='--nint 22 --alpha 0.45 --fine-offset 0 --single --gear' signoff sim signoff/pll.toml loop --corner tt --out /work/wt-range/build/loops/N22.45/signoff` |
+| 22.4492 | +0.450 | -6.8 / 58.1 | 672 | 0.192 to 0.442 | cycle 63, holds | gear | 47.9 | `289247049fe3+changes`, `LOOP_ARGS='--nint 22 --alpha 0.45 --fine-offset 0 --single --gear' signoff sim signoff/pll.toml loop --corner tt --out /work/wt-range/build/loops/N22.45/signoff` |
 | 23.5508 | -0.450 | +73.5 / 174.5 | 638 | 0.213 to 0.478 | cycle 78, holds | trap | 47.6 | `9529fc3a4e6d`, `LOOP_ARGS='--nint 24 --alpha -0.45 --fine-offset 0 --single' signoff sim signoff/pll.toml loop --corner tt --out /work/wt-range/build/loops/N23.55/signoff` |

@@ -39,8 +39,11 @@ fit, and that count is 4, 5 or 6 by where the release falls in the fit's clock c
 | 16.45 | 5 | 4.54 | 6.13 | +0.41, −1.33 | never rises |
 | 17.55 | 4 | 5.18 | 6.09 | +0.44, −1.65 | never rises |
 | 20.125 (sign-off) | 6 | 6.11 | | | cycle 63, holds |
+| 22.45 | 6 | 6.29 | 5.98 | +0.56, 0.00 | cycle 63, holds |
 | 23.55 | 5 | 5.82 | 6.03 | +0.59, −0.89 | cycle 78, holds |
 
+N = 22.45 (gear), which starts within 0.3 cycles of its settled trail, settled with no
+swing below its start: −6.8 ppm over 64 periods, worst window 58 ppm, LOCK at cycle 63.
 The release count is that of the divider's two-flop synchroniser, so in the chip it
 depends on the oscillator's phase at the reference edge, and the product can start a
 cycle or more away from its settled trail. The swing does not follow the first trail
