@@ -43,10 +43,10 @@ Cckdcow CKDCO 0 {1f*wfac}
 Cearlybw EARLYB 0 {1f*wfac}
 Xl_ckdco vdd 0 CKDCO ckdco_divider loop_gate fins=2
 * FDC
-Xbias vdd 0 REF ICP0 ICP1 ICP2 ICP3 ICP4 ICP5 IBP IBN VRH VRL VMID atc_bias
+Xbias vdd 0 REF ICP0 ICP1 ICP2 ICP3 ICP4 ICP5 IBP IBN VCASN VCASP VRH VRL VMID atc_bias
 Xpd vdd 0 REF DIV UP atc_pd
 Xoneshot vdd 0 EARLYB CKDCO CKADC DN atc_oneshot
-Xcp vdd 0 UP DN IBP IBN PRE VMID VC atc_cp
+Xcp vdd 0 UP DN IBP IBN VCASN VCASP PRE VMID VC atc_cp
 Xadc vdd 0 CKADC VC VRH VRL Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17 Q18 atc_adc
 Xl_Q0 vdd 0 Q0 Q0_load loop_gate
 Xl_Q1 vdd 0 Q1 Q1_load loop_gate
