@@ -408,9 +408,10 @@ in ``signoff/pending`` where named.
      - Built. filter_tb: over 4096 edges at nine fixed PI outputs the mean code equals
        the output within 2⁻⁸ and only the two codes around it occur, and a ramp passes
        every code. The twin matches the RTL bit for bit (tests/test_model_rtl_twin.py).
-       Model at ss (``model``): jitter 3.09–3.33 ps over eight settled fractions, 3.33 ps
-       in the row; worst fractional tone −30.6 dBc (stretch row,
-       doc/notes/model-frac-spur.md).
+       Model at ss (``model``, clean-clone CI run on c034b13): with the measured offsets
+       3.92–4.45 ps over eight settled fractions, now that the pump is integrated along
+       each ramp; the row takes the 99th-percentile offset draw (DR-31). Worst fractional
+       tone −30.2 dBc (stretch row, doc/notes/model-frac-spur.md).
    * - DR-27
      - The model normalises with and runs on the same KDCO, so bandwidth cannot move with
        the corner. At tt and 6.0 GHz KDCO is 2.44, 2.51 and 2.74 MHz at −40, 25 and
@@ -455,13 +456,13 @@ in ``signoff/pending`` where named.
        states its averaging window. Band search measures the band step.
      - ``model`` row hop, with both windows printed; band step: unit bench bandsearch,
        seq
-     - Model part built, row *pending* (hop_preset_table). Model (``model``, 384 hops a
-       corner, presets 4..60, 16-period mean): 0.788 µs at tt, 1.128 µs at ss, 1.028 µs at
-       ff; by the 32-period mean 0.800, 0.968 and 1.052 µs. Every miss is 4.4 → 4.0 GHz
-       from a code near a rail, which needs two restarts one band over. With the restart after 8
-       rail periods instead of 16 the models give 0.908 µs at ss and 0.840 µs at ff (a
-       trial outside the product; the logic's mend is written up in doc/notes/model-hop-table-presets.md,
-       doc/attempts/hop-3.md).
+     - Model part built, row *pending* at ss (hop_preset_table). Model (``model``, 384
+       hops a corner, presets 4..60, 16-period mean, gains 142000/23000, clean-clone CI
+       run on c034b13): 0.924 µs at tt, 1.468 µs at ss, 0.976 µs at ff; by the 32-period
+       mean 0.916, 1.016 and 1.024 µs. The slow cases are 4.4 → 4.0 GHz from a code near a
+       rail, which needs two restarts one band over. A restart after 8 rail periods
+       instead of 16 gave 0.908 µs at ss on the former gains, but the revised plan keeps
+       16 (DR-35); doc/notes/model-hop-table-presets.md, doc/attempts/hop-3.md.
        Band step built: band search measures it at fine 16 against the next band and
        calibration writes BANDSTEP; the unit bench reads 55–56 codes against the
        oscillator's 55.4–55.6 with the product window.
@@ -496,8 +497,9 @@ in ``signoff/pending`` where named.
      - Built, jitter row *pending* (offset_draws). ``sacomp_offset`` at tt: σ 3.43, 3.46
        and 3.61 mV at the lowest, middle and highest tap (0.348, 0.420, 0.492 V), 3.61 mV
        in the row. Model (``model``, 200 draws of the measured σ, per-period run at the
-       worst fraction): 3.41 ps at tt, 5.21 ps at ss, 3.06 ps at ff at the 99th
-       percentile; 3.01, 4.60 and 2.82 ps at the median. The pump's ramp integral (DR-30)
+       worst fraction, gains 142000/23000, clean-clone CI run on c034b13): 3.33 ps at tt,
+       5.44 ps at ss, 2.99 ps at ff at the 99th percentile; 3.00, 4.73 and 2.68 ps at the
+       median. The pump's ramp integral (DR-30)
        raised the ss run with the measured offsets from 3.33 to 4.36 ps
        (doc/notes/model-offset-draws.md, doc/attempts/jitter-1.md).
    * - DR-32
@@ -508,14 +510,18 @@ in ``signoff/pending`` where named.
      - Plants for ss, tt and ff from one generator, with the DCO's FM and the
        comparators' noise. Every printed time is checked, and each error code has a case.
      - ``logic`` on three plants
-     - Partly built. ``tests/cases/make_plant.py CORNER`` makes the ss, tt and ff plants
+     - Built, with listed misses. ``tests/cases/make_plant.py CORNER`` makes the ss, tt and ff plants
        from each corner's dco and model runs, with the ring's white FM, the pump's and
        each comparator's noise from fixed seeds; the bench runs every case on each, and
        every printed time is checked (hop_after_drift's settling among them).
-       ``signoff sim ... logic`` (RTL around the model fed by schematic benches): 44 of
-       45 cases pass, 6.9 CPU-minutes. *Pending* (logic_plants): the −62 MHz allowance
-       hop at ss settles in 1.028 µs against 1 µs, a listed miss
-       (doc/notes/logic-plants.md); no cases yet for error codes 4, 6, 7 and 8.
+       ``logic`` (RTL around the model fed by schematic benches, with the watchdog's cases,
+       clean-clone CI run on c034b13): 81 cases, 27 on each plant, 77 pass; error codes 1
+       and 3 to 10 are each raised by a case, code 2 (target below every band) by none. *Pending* (logic_plants), four listed misses: the
+       −62 MHz allowance hop at ss settles in 1.028 µs against 1 µs
+       (doc/notes/logic-plants.md), and in the reference-loss cases at 4.0 GHz on ss and
+       ff and 6.0 GHz on ff the fine code touches a rail in 8, 68 and 5 periods over 36
+       returns (the settled code at 4.0 GHz on ss sits at 5–7, outside re-centring's
+       reach). The plants take the pump's current at the start of each UP ramp.
    * - DR-33
      - Measured at the calibration band, KDCO falls hot, while at a fixed frequency it
        rises. The model would print about 3.7 MHz for calibrated cold and run hot,
