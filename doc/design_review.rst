@@ -597,8 +597,9 @@ in ``signoff/pending`` where named.
      - medium
      - An own row on the worst 16-period mean over the last 64 periods (≤ 200 ppm).
      - ``loop`` rows lock_swing, lock_held
-     - Row lock_swing: 185.1 ppm at tt, 168.6 at ss, missed at ff with 235.0 ppm in the
-       first window, still in the tail of the three-code preset. *Pending*
+     - Row lock_swing (clean-clone CI on c034b13, gains 142000/23000): 164.2 ppm at tt,
+       194.9 at ss, missed at ff with 240.1 ppm in the first window, still in the tail of
+       the three-code preset. *Pending*
        (pll:spec:lock_swing, doc/attempts/lock_swing-1.md): a longer + run waits for CI
        room.
    * - DR-39

@@ -169,35 +169,49 @@ the corner through the sign-off netlist (oscillator f(PV, CB, FT), KDCO, the ISF
 charge kicks and `.noise` at the cycle's bias points, pump current over VC, C_int, Δ and
 k from the bias deck, comparator offsets and noise, the divider's delay) and runs the
 model on them. The noise figures are estimates from simulated sensitivities and device
-noise. From `signoff sim signoff/pll.toml model --corner tt` (and `ss`, `ff`) on the gain
-constants 142000 and 23000; the clean-clone CI run in "Run times" predates them:
+noise. From the clean-clone CI run on commit c034b13 (see "Run times"), on the gain
+constants 142000 and 23000:
 
 | figure | tt | ss | ff | limit | row |
 |---|---|---|---|---|---|
-| least closed-loop bandwidth over 4.0–6.0 GHz, worst pair over temperature | 3.57 MHz | 3.65 MHz | 3.41 MHz | ≥ 2.8 MHz | bw_low |
-| greatest closed-loop bandwidth, worst pair | 4.66 MHz | 4.58 MHz | 4.93 MHz | ≤ 5.2 MHz | bw_high |
-| greatest peaking, worst pair | 1.70 dB | 1.68 dB | 1.75 dB | ≤ 2 dB | peaking |
-| calibrated and run at the corner's temperature | 4.02–4.11 MHz, 1.55 dB | 4.04–4.10 MHz, 1.55 dB | 4.01–4.09 MHz, 1.54 dB | | |
-| calibrated cold and run cold | 3.97–4.09 MHz, 1.57 dB | 3.96–4.10 MHz, 1.56 dB | 4.05–4.14 MHz, 1.55 dB | | |
-| calibrated hot and run hot | 4.06–4.16 MHz, 1.53 dB | 4.05–4.11 MHz, 1.55 dB | 4.02–4.15 MHz, 1.54 dB | | |
-| calibrated cold and run hot | 4.55–4.66 MHz, 1.42 dB | 4.42–4.58 MHz, 1.44 dB | 4.83–4.93 MHz, 1.36 dB | | |
-| calibrated hot and run cold | 3.57–3.66 MHz, 1.70 dB | 3.65–3.71 MHz, 1.68 dB | 3.41–3.52 MHz, 1.75 dB | | |
-| slowest 10 % hop to within 200 ppm (32-period mean) | 0.844 µs | 0.836 µs | 0.828 µs | ≤ 1 µs | hop |
-| the same with a 16-period mean | 0.828 µs | 0.812 µs | 0.828 µs | | |
-| integrated jitter at 6.0 GHz, 10 kHz–125 MHz, worst settled fraction (estimate) | 2.63 ps | 3.32 ps | 2.31 ps | ≤ 5 ps at ss | jitter |
-| the same over the eight fractions of a fine step | 2.40–2.63 ps | 3.14–3.32 ps | 1.84–2.31 ps | | |
-| linear sum by source | 2.31 ps | 2.96 ps | 1.82 ps | | |
-| worst fractional spur | −31.9 dBc | −31.4 dBc | −28.7 dBc | ≤ −40 dBc (stretch) | frac_spur |
+| least closed-loop bandwidth over 4.0–6.0 GHz, worst pair over temperature | 3.57 MHz | 3.65 MHz | 3.37 MHz | ≥ 2.8 MHz | bw_low |
+| greatest closed-loop bandwidth, worst pair | 4.66 MHz | 4.57 MHz | 4.93 MHz | ≤ 5.2 MHz | bw_high |
+| greatest peaking, worst pair | 1.70 dB | 1.67 dB | 1.76 dB | ≤ 2 dB | peaking |
+| calibrated and run at the corner's temperature | 4.02–4.10 MHz, 1.55 dB | 4.03–4.10 MHz, 1.55 dB | 4.01–4.09 MHz, 1.54 dB | | |
+| calibrated cold and run cold | 3.97–4.09 MHz, 1.57 dB | 3.95–4.10 MHz, 1.56 dB | 3.99–4.08 MHz, 1.56 dB | | |
+| calibrated hot and run hot | 4.06–4.16 MHz, 1.53 dB | 4.05–4.11 MHz, 1.55 dB | 3.97–4.15 MHz, 1.55 dB | | |
+| calibrated cold and run hot | 4.55–4.66 MHz, 1.42 dB | 4.40–4.57 MHz, 1.44 dB | 4.79–4.93 MHz, 1.36 dB | | |
+| calibrated hot and run cold | 3.57–3.66 MHz, 1.70 dB | 3.65–3.71 MHz, 1.67 dB | 3.37–3.48 MHz, 1.76 dB | | |
+| slowest 10 % hop to within 200 ppm, presets from table codes 4..60 (16-period mean) | 0.924 µs | 1.468 µs | 0.976 µs | ≤ 1 µs | hop |
+| the same with a 32-period mean | 0.916 µs | 1.016 µs | 1.024 µs | | |
+| integrated jitter at 6.0 GHz, 10 kHz–125 MHz, 99th-percentile offset draw, worst settled fraction (estimate) | 3.33 ps | 5.44 ps | 2.99 ps | ≤ 5 ps at ss | jitter |
+| the same at the median draw | 3.00 ps | 4.73 ps | 2.68 ps | | |
+| the measured offsets, over the eight fractions of a fine step | 2.53–2.93 ps | 3.92–4.45 ps | 1.86–2.44 ps | | |
+| linear sum by source, measured offsets | 2.26 ps | 2.81 ps | 1.77 ps | | |
+| linear sum at the median and 99th-percentile draws | 2.36, 2.60 ps | 2.88, 3.11 ps | 1.88, 2.14 ps | | |
+| worst fractional spur | −32.2 dBc | −30.2 dBc | −33.4 dBc | ≤ −40 dBc (stretch) | frac_spur |
 | cold starts near 4.1 GHz: phase detector wraps | 0 | 0 | 0 | 0 | cold_wraps |
-| cold starts: least trail after the first edge | 875 ps | 930 ps | 861 ps | ≥ 150 ps | cold_trail |
-| cold starts: slowest to within 200 ppm | 0.484 µs | 0.460 µs | 0.476 µs | | |
+| cold starts: least trail after the first edge | 871 ps | 929 ps | 870 ps | ≥ 150 ps | cold_trail |
+| cold starts: slowest to within 200 ppm | 0.472 µs | 0.484 µs | 0.468 µs | | |
+
+The hop row misses at ss and the jitter row at ss; both stand in signoff/pending with
+their causes (doc/notes/model-hop-table-presets.md, model-offset-draws.md). The hops
+preset every settled table code from 4 to 60 in steps of 4 with the 62 MHz error towards
+the nearer rail (both ways at code 32), as the logic presets; the slowest are 4.4 →
+4.0 GHz from a code near a rail, where the loop restarts one band over twice. The jitter
+row takes the 99th percentile of 200 seeded draws of the comparators' offsets from the
+σ that `sacomp_offset` measures at the ladder's lowest, middle and highest tap, and the
+per-period run integrates each path's measured pump current along its ramp
+(doc/notes/model-pump-ramp.md); at ss the pump's UP current falls from 47.6 µA at
+0.32 V to 39.1 µA at 0.50 V, which raised the per-period figure.
 
 The jitter row takes the worst of eight per-period runs at N = 24.0 with the settled fine
 code at 32, 32⅛, … 32⅞, each carrying the oscillator's phase noise as a seeded frequency
-track and the pump's, comparators' and reference's noise. At ss the linear sum splits into
-2.52 ps from the oscillator, 0.40 ps from the fine step after its ΔΣ, 1.38 ps from the
-FDC's quantisation after QNC with the comparators, 0.58 ps from the pump and 0.07 ps from
-the reference (doc/phase_noise_ss.png). With the rounded fine code the per-period runs
+track and the pump's, comparators' and reference's noise. At ss, with the measured offsets, the linear
+sum splits into 2.52 ps from the oscillator, 0.40 ps from the fine step after its ΔΣ,
+1.07 ps from the FDC's quantisation after QNC with the comparators, 0.49 ps from the pump
+and 0.07 ps from the reference (doc/phase_noise_ss.png is from the ss model run on these
+gains before the pump's ramp integral). With the rounded fine code the per-period runs
 read 5.3–6.1 ps between codes (doc/notes/model-fine-code-cycle.md). Gain normalisation
 uses kp = 142000/KDCO and ki = 23000/KDCO (KDCO in kHz a code, a half rounded up). The
 bandwidth rows take the worst of five cases at 4.0–6.0 GHz: calibrated and run at the
@@ -209,10 +223,7 @@ the bands used, which the bench prints (doc/notes/model-temperature-gains.md). K
 fixed frequency rises from cold to hot by 15 % at tt, 12 % at ss and 20 % at ff, so
 calibrated cold and run hot gives the widest loop and calibrated hot and run cold the
 narrowest with the most peaking. With the former constants 150000 and 28000 the ff
-corner reached 5.33 MHz (doc/attempts/bw_high-1.md); the lower constants moved the hop
-figures up by 0.02–0.09 µs and the ff fractional tone up by 2.2 dB, and the jitter row
-fell by 0.01–0.11 ps. The hop figures take every 10 % hop up and down with the preset
-62 MHz off either way. The fractional tones come from noise-free runs at N = 24 − α read
+corner reached 5.33 MHz (doc/attempts/bw_high-1.md). The fractional tones come from noise-free runs at N = 24 − α read
 against the local floor; the stretch row misses by 8 to 11 dB because the FDC's error after QNC and the ΔΣ's own pattern repeat at a rational α
 (doc/notes/model-frac-spur.md). The cold starts run the loop from FDC-on at N = 16.45 and
 16.55 over 16 start phases with the fine preset 2 codes either way (DR-5). The model bench also runs the
@@ -243,49 +254,38 @@ The lock and agree rows bound the magnitude of the error; its sign is printed be
 −100 ps, and takes half the difference of their phase errors after ten cycles as the
 loop's answer to the step.
 
-From the clean-clone CI run in "Run times" (transistor schematic, ASAP7 BSIM-CMG, ideal
-passives, estimated wire loads); `signoff sim signoff/pll.toml loop --corner C` at every
-corner and `lock10 --corner tt` and `ss`, run on the same tree, gave the same figures.
-The settling run at tt was run again with the reference watchdog, the divider check and
-the lock detector on the 16-period mean in the logic (`signoff sim signoff/pll.toml loop
---corner tt`) and gave the same tt figures; FDC_ON and the divider reset stayed high from
-the start, so neither watchdog fired:
+From the clean-clone CI run on commit c034b13 in "Run times" (transistor schematic, ASAP7
+BSIM-CMG, ideal passives, estimated wire loads), with the reference watchdog, the divider
+check and the lock detector on the 16-period mean in the logic, the gain constants 142000
+and 23000, and the shared cascode bias with the drain regulator; FDC_ON and the divider
+reset stayed high from the start, so neither watchdog fired:
 
 | figure | tt | ss | ff | limit | row |
 |---|---|---|---|---|---|
-| KDCO written, kp and ki held by the logic | 1821 kHz, 82, 15 | 1614 kHz, 93, 17 | 1693 kHz, 89, 17 | | |
+| KDCO written, kp and ki held by the logic | 1821 kHz, 78, 13 | 1614 kHz, 88, 14 | 1693 kHz, 84, 14 | | |
 | fine code at the start, fitted code | 22, 19 | 31, 34 | 39, 42 | | |
-| mean output frequency error, last 64 reference cycles | +127.2 ppm | −106.2 ppm | −85.2 ppm | ≤ 200 ppm | lock_tt, lock |
-| the four 16-cycle windows, oldest first | +116, +185, +115, +92 ppm | −169, −149, −73, −34 ppm | −235, −52, −88, +34 ppm | ≤ 200 ppm | lock_swing |
-| LOCK rises at reference cycle, and holds | 63, yes | 63, yes | 71, yes | holds | lock_held |
-| least trail of a divider edge after its reference edge | 814 ps | 796 ps | 803 ps | ≥ 150 ps | trail |
-| settling time constant, run against model | 34.48 ± 2.13 / 34.61 ± 2.19 ns | 33.21 ± 2.13 / 34.23 ± 2.18 ns | 33.98 ± 2.22 / 33.91 ± 2.15 ns | within 20 % | agree |
-
-These closed-loop figures were taken with the former gain constants 150000 and 28000 and
-have not been run again on 142000 and 23000, under which the logic holds kp and ki of 78
-and 13 at tt, 88 and 14 at ss and 84 and 14 at ff for the same KDCO.
-| the same as an error, with its standard error | −0.4 ± 8.8 % | −3.0 ± 8.8 % | +0.2 ± 9.1 % | ≤ 20 % | agree |
-| pump UP against DN at the window's centre | −3.0 % | −8.9 % | −1.2 % | | |
+| mean output frequency error, last 64 reference cycles | +116.8 ppm | −112.9 ppm | −97.4 ppm | ≤ 200 ppm | lock_tt, lock |
+| the four 16-cycle windows, oldest first | +69, +140, +164, +94 ppm | −195, −125, −155, +23 ppm | −240, −92, −50, −7 ppm | ≤ 200 ppm | lock_swing |
+| LOCK rises at reference cycle, and holds | 63, yes | 63, yes | 79, yes | holds | lock_held |
+| least trail of a divider edge after its reference edge | 819 ps | 792 ps | 794 ps | ≥ 150 ps | trail |
+| settling time constant, run against model | 36.94 ± 1.93 / 37.28 ± 1.92 ns | 37.21 ± 1.91 / 37.95 ± 2.02 ns | 37.51 ± 1.94 / 37.09 ± 2.02 ns | within 20 % | agree |
+| the same as an error, with its standard error | −0.9 ± 7.3 % | −1.9 ± 7.3 % | +1.1 ± 7.6 % | ≤ 20 % | agree |
+| pump UP against DN at the window's centre | −2.9 % | −9.5 % | −2.5 % | | |
 | first divider edge after its reference edge | 6.11 cycles | 6.25 cycles | 5.90 cycles | | |
-| VC minimum and maximum | 0.197, 0.457 V | 0.204, 0.435 V | 0.200, 0.477 V | | |
-| lock10: share of the planted step removed in ten cycles | 58.9 % | 57.2 % | 57.6 % | ≥ 10 % | lock10_sign |
-| lock10: common drift of the pair | −0.19 cycles | −0.06 cycles | −0.77 cycles | | |
+| VC minimum and maximum | 0.184, 0.463 V | 0.175, 0.439 V | 0.188, 0.488 V | | |
+| lock10: share of the planted step removed in ten cycles | 57.4 % | 55.1 % | 53.7 % | ≥ 10 % | lock10_sign |
+| lock10: common drift of the pair | −0.19 cycles | −0.07 cycles | −0.75 cycles | | |
 | lock10: count errors against Nint − (2y[n] − y[n−1]) | 0 of 20 | 0 of 20 | 0 of 20 | 0 | lock10_count |
-| lock10: least trail | 875 ps | 787 ps | 784 ps | ≥ 150 ps | trail_tr |
+| lock10: least trail | 859 ps | 787 ps | 784 ps | ≥ 150 ps | trail_tr |
 
 The standard errors are those of the exponential fit; the type-II loop's answer overshoots
 and has a slow tail, so they say how well one exponential describes 30 edges. The row
 lock_swing misses at ff, where the first window, 34 to 49 edges after the step, is still
 in the tail of the three-code preset, as the windows at ss show falling; a longer + run
-waits for room in CI (doc/attempts/lock_swing-1.md). The product's loop removes 59 % of
+waits for room in CI (doc/attempts/lock_swing-1.md). The product's loop removes 57 % of
 the planted step in ten cycles at tt where the bench's own gains removed 76 %
 (doc/notes/loop-product-gains.md, loop-settling-pair.md). doc/lock_tt.png and
 doc/lock10_tt.png are the runs at tt.
-
-The settling run at ss on the circuit with the shared cascode bias and the drain
-regulator gave −100.8 ppm (windows −190, −86, −98, −30 ppm), LOCK at cycle 63 and held,
-a least trail of 796 ps and agree −3.8 ± 8.5 % (doc/notes/fdc-k-up-path.md); the table
-above is the previous circuit's.
 
 Netlist: in `loop` every FDC block on transistors, the oscillator, buffer and divider
 behavioural and fitted at the corner to the transistor DCO and divider (PV 1 band 20 at
