@@ -340,9 +340,10 @@ in ``signoff/pending`` where named.
        to about 97 edges.
      - ``loop`` and ``lock10`` print kp and ki read back from the logic
      - Built. Both runs write KDCO and the logic's atc_gainnorm sets the gains (kp, ki
-       82, 15 at tt; 93, 17 at ss; 89, 17 at ff, read back from the logic). The settling
-       run is a pair of 97 and 32 edges after the step. lock10 at tt removes 58.9 % of
-       the step in ten cycles, 0 count errors (``signoff sim ... loop|lock10``).
+       78, 13 at tt; 88, 14 at ss; 84, 14 at ff on the constants 142000/23000, read back
+       from the logic). The settling run is a pair of 97 and 32 edges after the step.
+       lock10 removes 57.4, 55.1 and 53.7 % of the step in ten cycles, 0 count errors
+       (clean-clone CI on c034b13).
    * - DR-22
      - The fine code is preset to the nearest code of the stand-in's own table, within
        half a step (≤ 143 ppm at tt). With kp = ki = 0 the model gives ±139 ppm over the
@@ -352,8 +353,9 @@ in ``signoff/pending`` where named.
        brought out, and the bench prints the cycle at which it rises and whether it holds.
      - ``loop``: rows lock, lock_held
      - Built. The fine code starts three codes off (22 against 19 at tt, 31 against 34
-       at ss, 39 against 42 at ff). Frequency error over the last 64 periods 127.2, 106.2
-       and 85.2 ppm; LOCK rises at cycle 63, 63 and 71 and holds. The lock rows now read
+       at ss, 39 against 42 at ff). Frequency error over the last 64 periods 116.8, 112.9
+       and 97.4 ppm; LOCK rises at cycle 63, 63 and 79 and holds (clean-clone CI on
+       c034b13). The lock rows now read
        the error's magnitude, since their limits bound it from above only.
    * - DR-23
      - The settled phase is set by the first edge's trail. Over a ±0.7 MHz preset error
@@ -364,9 +366,9 @@ in ``signoff/pending`` where named.
        fitted to half their difference over the first ~30 edges with the settled value 0,
        and the model runs the same pair with the measured UP and DN currents.
      - ``loop``: row agree, with the fit's confidence
-     - Met. τ run against model 34.48 / 34.61 ns at tt (−0.4 ± 8.8 %), 33.21 / 34.23 ns
-       at ss (−3.0 ± 8.8 %), 33.98 / 33.91 ns at ff (+0.2 ± 9.1 %); the row reads the
-       error's magnitude (doc/attempts/agree-3.md).
+     - Met. τ run against model 36.94 / 37.28 ns at tt (−0.9 ± 7.3 %), 37.21 / 37.95 ns
+       at ss (−1.9 ± 7.3 %), 37.51 / 37.09 ns at ff (+1.1 ± 7.6 %), clean-clone CI on
+       c034b13; the row reads the error's magnitude (doc/attempts/agree-3.md).
    * - DR-24
      - The one-shot's clock window passes edges 0–10 after the divider edge while DIV stays
        high for 11, so the one-shot's base stages keep their state across the gap and
@@ -443,10 +445,10 @@ in ``signoff/pending`` where named.
        edges with cause 4, no rail, no band step, lock again within 88 periods (limit 256)
        without recalibration; lost stays until written. Time-out: code 10 after 2080
        periods, loop closed. Filter holds on end codes twice running only
-       (doc/notes/logic-end-code-hold.md). Settling run at tt (logic of commit 6fadfdf,
-       before the end-code rule and the band step): LOCK rises at cycle 63 and holds,
-       127.2 ppm, least trail 814 ps, as before the watchdogs; FDC_ON and the divider
-       reset never fall after the start, so neither watchdog fired.
+       (doc/notes/logic-end-code-hold.md). On the ss and ff plants the fine code touches a
+       rail in three of the six reference-loss cases (listed misses, DR-32). The settling
+       runs of the clean-clone CI on c034b13 carry this logic: LOCK rises at cycle 63, 63
+       and 79 and holds, and neither watchdog fired.
    * - DR-29
      - The model presets fine code 32 after every hop, the logic the settled table code.
        4.4 → 4.0 GHz with a −62 MHz preset error at ss needs 0.948 µs in the RTL against
