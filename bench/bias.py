@@ -11,6 +11,7 @@ ladder steps, divided by six.
 
 import os
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
@@ -348,12 +349,14 @@ def main():
     vdd = float(env("SIGNOFF_VDD"))
     start = bias_start.settle(header, netlist, workdir, vdd, PLAN[0][0], ladder="xadc")
 
+    # the two runs side by side; the shifted one stops after the last sample it is read for
+    stop = FIRST_EDGE + max(MEASURED.values()) * T_REF + 2e-9
+    decks = [("bias", deck_text(header, netlist, vdd, start)),
+             ("bias_shifted", deck_text(header, netlist, vdd, start, SHIFT, stop=stop))]
     try:
-        base = run_deck(workdir, "bias", deck_text(header, netlist, vdd, start))
+        with ThreadPoolExecutor(len(decks)) as pool:
+            base, shifted = pool.map(lambda job: run_deck(workdir, *job), decks)
         found = figures(base, vdd)
-        # the second run stops after the last sample it is read for
-        stop = FIRST_EDGE + max(MEASURED.values()) * T_REF + 2e-9
-        shifted = run_deck(workdir, "bias_shifted", deck_text(header, netlist, vdd, start, SHIFT, stop=stop))
         found |= up_figures(base, shifted, vdd)
     except ValueError as error:
         raise SystemExit(f"bias bench: {error}") from None

@@ -11,6 +11,7 @@ k is read from VC's slope just before UP falls.
 
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
@@ -22,6 +23,7 @@ sys.path.insert(0, str(ROOT))
 from bench import bias, bias_start, signoff_env  # noqa: E402
 
 SEEDS = range(1, 21)
+JOBS = 4  # seeds run at once
 SIGMA_PER_ROOT_FIN = 0.015  # threshold sigma of one fin, V
 CELLS = {"atc_bias": "xbias", "atc_cp": "xcp"}
 CODE = 24  # the top of the loop's codes, where k has least margin
@@ -149,14 +151,19 @@ def main():
 
     k_nominal = seed_gain(header, netlist, workdir, vdd, nominal, [], 0)
     print(f"k_nominal = {k_nominal:.6g}", flush=True)
-    gains = {}
-    for seed in SEEDS:
+
+    # seeds side by side, one ngspice each, since this bench starts late in the sign-off run
+    def one_seed(seed):
         alters = alter_lines(device_list, draws(device_list, seed))
         try:
-            gains[seed] = seed_gain(header, netlist, workdir, vdd, nominal, alters, seed)
+            return seed_gain(header, netlist, workdir, vdd, nominal, alters, seed)
         except ValueError as error:
             raise SystemExit(f"k_mismatch bench: seed {seed}: {error}") from None
-        print(f"k_up_seed{seed:02d} = {gains[seed]:.6g}", flush=True)
+
+    with ThreadPoolExecutor(JOBS) as pool:
+        gains = dict(zip(SEEDS, pool.map(one_seed, SEEDS)))
+    for seed, gain in gains.items():
+        print(f"k_up_seed{seed:02d} = {gain:.6g}", flush=True)
     least, median, greatest, worst = spread(gains)
     print(f"k_min = {least:.6g}")
     print(f"k_median = {median:.6g}")

@@ -120,15 +120,22 @@ def common_modes(corner):
 def decide(workdir, header, netlist, alters, seed, differential, vmid):
     """True when the comparator reads INP above INN at this differential input and common mode."""
     path = workdir / ("offset_seed%02d.sp" % seed)
-    path.write_text(DECK.format(seed=seed, differential=differential, header=header, vmid=vmid,
-                                netlist=netlist, cell=CELL, alters=alters,
-                                inp=vmid + differential / 2, inn=vmid - differential / 2))
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (workdir / ("offset_seed%02d.log" % seed)).write_text(log)
-    reading = re.search(r"^reading = (\S+) (\S+)", log, re.MULTILINE)
-    if result.returncode != 0 or reading is None:
+    text = DECK.format(seed=seed, differential=differential, header=header, vmid=vmid,
+                       netlist=netlist, cell=CELL, alters=alters,
+                       inp=vmid + differential / 2, inn=vmid - differential / 2)
+
+    # An operating point that does not converge (seen at ff, 0.442 V, seed 7) is run once
+    # more from the initial conditions; the clock's first 0.3 ns low precharge the latch.
+    for deck in (text, text.replace("tran 1p 0.75n\n", "tran 1p 0.75n uic\n")):
+        path.write_text(deck)
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir,
+                                capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        (workdir / ("offset_seed%02d.log" % seed)).write_text(log)
+        reading = re.search(r"^reading = (\S+) (\S+)", log, re.MULTILINE)
+        if result.returncode == 0 and reading is not None:
+            break
+    else:
         raise RuntimeError("seed %d: simulation failed at %.3f mV, %.3f V" % (seed, differential * 1e3, vmid))
     q, qb = float(reading.group(1)), float(reading.group(2))
     return q > qb

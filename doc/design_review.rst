@@ -498,7 +498,9 @@ in ``signoff/pending`` where named.
      - ``sacomp_offset``; ``model`` jitter over offset draws
      - Built, jitter row *pending* (offset_draws). ``sacomp_offset`` at tt: σ 3.43, 3.46
        and 3.61 mV at the lowest, middle and highest tap (0.348, 0.420, 0.492 V), 3.61 mV
-       in the row. Model (``model``, 200 draws of the measured σ, per-period run at the
+       in the row; at ss 3.40, 3.46 and 3.66 mV and at ff 3.44, 3.47 and 3.59 mV (run
+       alone after an operating point that did not converge at ff was given a retry from
+       initial conditions, doc/notes/adc-sacomp-offset-operating-point.md). Model (``model``, 200 draws of the measured σ, per-period run at the
        worst fraction, gains 142000/23000, clean-clone CI run on c034b13): 3.33 ps at tt,
        5.44 ps at ss, 2.99 ps at ff at the 99th percentile; 3.00, 4.73 and 2.68 ps at the
        median. The pump's ramp integral (DR-30)

@@ -374,34 +374,41 @@ While designing, one bench at one corner runs with
 
 Every bench prints its CPU minutes (`cpu_minutes`), and `make cpu-table` prints each
 bench's CPU and wall minutes at each corner of the last whole sign-off run. The table below
-is its output for the clean-clone run of `.ci/run` on commit 7397cb7 with an empty HOME on
-this machine's 8 cores: CI exited 0 with `SIGNOFF OPEN` after 88.3 minutes (the spec check
-itself 85.6 minutes), 39 of the 46 row items passed and every failure stands in
-`signoff/pending`. One ngspice thread a run, with up to 15 processes sharing the cores.
+is its output for the clean-clone run of `.ci/run` on commit c034b13 with an empty HOME on
+this machine's 8 cores. That run failed: the spec check took 101.8 minutes, every row
+failure stood in `signoff/pending`, but `sacomp_offset` stopped at ff on an operating
+point that did not converge (seed 7 at the middle tap), so its ff minutes are missing
+(doc/notes/adc-sacomp-offset-operating-point.md; mended after the run and rerun alone at
+ss and ff). One ngspice thread a run, with up to 15 processes sharing the cores.
 
 | bench | tt CPU | tt wall | ss CPU | ss wall | ff CPU | ff wall | CPU | wall |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
-| adc | 6.1 | 6.7 | 5.7 | 6.2 | 7.0 | 7.6 | 18.8 | 20.6 |
-| bias | 5.0 | 5.1 | 4.5 | 4.5 | 4.7 | 4.7 | 14.2 | 14.3 |
-| cp | 5.7 | 6.2 | 5.5 | 5.8 | 4.9 | 5.0 | 16.1 | 17.0 |
-| dco | 13.2 | 12.2 | 12.3 | 10.8 | 13.0 | 11.8 | 38.4 | 34.7 |
-| div | 7.3 | 8.5 | 7.6 | 8.5 | 7.5 | 8.2 | 22.5 | 25.2 |
-| lock10 | 58.6 | 52.4 | 56.1 | 50.6 | 74.6 | 58.0 | 189.3 | 161.1 |
-| logic | 2.8 | 4.4 | – | – | – | – | 2.8 | 4.4 |
-| loop | 66.8 | 69.4 | 61.6 | 65.2 | 87.3 | 84.0 | 215.7 | 218.7 |
-| model | 19.1 | 31.6 | 18.8 | 30.7 | 16.0 | 19.0 | 53.8 | 81.2 |
-| oneshot | 16.0 | 16.0 | 7.6 | 7.6 | 9.7 | 9.7 | 33.2 | 33.2 |
-| refbuf | 0.1 | 0.2 | 0.2 | 0.2 | 0.1 | 0.1 | 0.4 | 0.5 |
+| adc | 6.2 | 6.2 | 6.0 | 6.0 | 7.4 | 7.5 | 19.5 | 19.8 |
+| bias | 12.0 | 12.1 | 12.7 | 12.8 | 13.7 | 13.8 | 38.3 | 38.6 |
+| cp | 6.3 | 6.4 | 6.4 | 6.5 | 7.0 | 7.2 | 19.7 | 20.2 |
+| dco | 9.7 | 8.4 | 9.2 | 7.5 | 9.4 | 7.9 | 28.3 | 23.8 |
+| div | 8.4 | 9.3 | 8.8 | 9.7 | 9.2 | 10.1 | 26.4 | 29.0 |
+| k_mismatch | 21.0 | 21.2 | – | – | – | – | 21.0 | 21.2 |
+| lock10 | 61.1 | 54.1 | 58.4 | 53.6 | 85.0 | 65.9 | 204.5 | 173.6 |
+| logic | 20.8 | 23.0 | – | – | – | – | 20.8 | 23.0 |
+| loop | 71.6 | 74.6 | 65.0 | 68.9 | 96.4 | 92.8 | 233.0 | 236.3 |
+| model | 25.2 | 42.0 | 28.2 | 45.5 | 24.0 | 26.6 | 77.4 | 114.1 |
+| oneshot | 19.2 | 19.2 | 10.0 | 10.0 | 12.5 | 12.5 | 41.7 | 41.8 |
+| refbuf | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 | 0.5 | 0.5 |
 | reset | 0.0 | 0.0 | – | – | – | – | 0.0 | 0.0 |
-| sacomp | 0.6 | 0.6 | 0.5 | 0.5 | 0.5 | 0.6 | 1.5 | 1.7 |
-| sacomp_offset | 2.0 | 2.3 | 1.8 | 2.1 | 1.8 | 2.1 | 5.7 | 6.6 |
-| total | 203.3 | 215.5 | 182.0 | 192.7 | 227.2 | 211.0 | 612.5 | 619.1 |
+| sacomp | 0.6 | 0.7 | 0.7 | 0.7 | 0.6 | 0.6 | 1.9 | 2.1 |
+| sacomp_offset | 4.7 | 5.5 | 4.7 | 5.3 | – | 1.8 | – | 12.6 |
 
-The whole run used 613 CPU-minutes against the plan's 450, and took 88 minutes against
-75 (signoff/pending, ci_budget). The settling pair at ff is the longest bench, 84 minutes
-of which 73 are the + run's ngspice on gear, and the closed-loop runs take 405 of the 613
-CPU-minutes. The pair costs 6.7, 6.2 and 8.9 CPU-s a simulated ns at tt, ss and ff
-(`run_cpu_seconds_per_ns`, both runs together) and lock10 30, 29 and 39. The levers tried
+The run used about 750 CPU-minutes against the plan's 450, and the spec check alone took
+102 minutes against 75 (signoff/pending, ci_budget). The settling pair at ff is the
+longest bench, 93 minutes, and the closed-loop runs take 438 CPU-minutes. The short
+benches queue behind the six closed-loop entries, which hold their places for 54 to 93
+minutes, so `k_mismatch`, `bias`, `cp` and `oneshot` started 75 to 85 minutes into the
+run and `k_mismatch`, with its 20 seeds one after another, ended it. After the run
+`k_mismatch` runs four seeds at once and `bias` its two runs side by side, which leaves
+their figures and CPU as they were and shortens their wall time. The pair costs 7.4, 6.7
+and 10.1 CPU-s a simulated ns at tt, ss and ff (`run_cpu_seconds_per_ns`, both runs
+together) and lock10 32, 30 and 45. The levers tried
 on the closed-loop runs and what each paid are in doc/notes/loop-cpu-time.md and
 doc/attempts/ci_budget-1.md to -3.md, and the model bench's in
 doc/notes/model-bench-runtime.md. With every block on transistors a settling run of 400 ns
