@@ -55,7 +55,7 @@ scaled by the corner, estimated wire loads), run with
 | divider count errors | 0 | 0 | 0 | 0 | div |
 | binding time, B = 5 at 6 GHz | 0.855 ns | 0.863 ns | 0.849 ns | ≥ 0.5 ns | div |
 | comparator decision, 1 mV | 38.1 ps | 49.7 ps | 30.1 ps | ≤ 100 ps | sacomp |
-| comparator offset sigma, 20 seeds, worst of the lowest, middle and highest tap (ss and ff at 0.42 V, not rerun) | 3.61 mV | 3.49 mV | 3.45 mV | ≤ 4 mV | sacomp_offset |
+| comparator offset sigma, 20 seeds, worst of the lowest, middle and highest tap (ff run alone after its operating-point retry) | 3.61 mV | 3.66 mV | 3.59 mV | ≤ 4 mV | sacomp_offset |
 | worst ADC threshold error | 1.95 mV | 2.00 mV | 2.00 mV | ≤ 4 mV | adc |
 | REF edge, 20–80 % | 11.5 ps | 17.5 ps | 7.8 ps | ≤ 20 ps | refbuf |
 | T_OC, worst over 4.0–6.0 GHz | 5.9995 | 6.0017 | 5.9983 | 5.99–6.01 periods | oneshot |
