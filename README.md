@@ -324,8 +324,8 @@ the phase swung by 1.3 and 1.6 cycles after a start up to 1.6 cycles from the se
 trail, 97 cycles after the step the loop was still in the integrator's slow tail, LOCK
 did not rise and the worst 16-period window read 279 ppm at both
 (doc/notes/loop-range-start.md, doc/lock_range_16.45_tt.png). N = 22.45 and 23.55
-locked, and 19.45 and 20.55 have not run. The points stay pending (settle_range) until
-all six run and lock.
+locked, and 19.45 and 20.55 have not run. These runs took the former gain constants
+150000 and 28000. The points stay pending (settle_range) until all six run and lock.
 
 Rows that are not met stand in `signoff/pending` with their reason; `signoff run` prints
 them.
