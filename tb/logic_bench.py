@@ -568,6 +568,23 @@ async def held_open(dut, periods, case, what):
     case.check(bad == 0, f"{what}: loop held open with no lock ({bad} periods not)")
 
 
+async def expect_error(dut, bus, plant, case, expected, periods, label=""):
+    reached, locks = None, 0
+    for _ in range(max(periods // 256, 1)):
+        reached = await bus.state()
+        locks += int(dut.lock.value)
+        if reached == S_ERROR:
+            break
+        await Timer(256 * T_REF_PS, unit="ps")
+    error = await bus.read(ERROR)
+    status = await bus.read(STATUS)
+    case.check(reached == S_ERROR, f"error state (state {reached})")
+    case.check(error & 0xF == expected, f"error code {error & 0xF}, expected {expected}")
+    case.check(not status & 0x10 and locks == 0, "lock never asserted")
+    await held_open(dut, 64, case, "after the error")
+    case.figure(f"{label}error_code {error & 0xF} status {status:#06x}")
+
+
 @cocotb.test()
 async def calibration_fails(dut):
     """An oscillator too slow for 6.0 GHz, and one that never toggles."""
@@ -584,21 +601,7 @@ async def calibration_fails(dut):
         word, _, _ = n_word(24.0)
         await bus.write(N_REG, word)
         await bus.write(CMD, C_CAL)
-        locks = 0
-        reached = None
-        for _ in range(400000 // 256):
-            reached = await bus.state()
-            locks += int(dut.lock.value)
-            if reached == S_ERROR:
-                break
-            await Timer(256 * T_REF_PS, unit="ps")
-        error = await bus.read(ERROR)
-        status = await bus.read(STATUS)
-        case.check(reached == S_ERROR, f"error state (state {reached})")
-        case.check(error & 0xF == expected, f"error code {error & 0xF}, expected {expected}")
-        case.check(not status & 0x10 and locks == 0, "lock never asserted")
-        await held_open(dut, 64, case, "after the error")
-        case.figure(f"speed {speed:.3f} error_code {error & 0xF} status {status:#06x}")
+        await expect_error(dut, bus, plant, case, expected, 400000, label=f"speed {speed:.3f} ")
         case.close()
         await stop(plant)
 
@@ -1175,23 +1178,6 @@ async def acquisition_time_out(dut):
                 f"(time-out {ACQUIRE_CYCLES}) status {status:#06x}")
     case.close()
     await stop(plant)
-
-
-async def expect_error(dut, bus, plant, case, expected, periods):
-    reached, locks = None, 0
-    for _ in range(max(periods // 256, 1)):
-        reached = await bus.state()
-        locks += int(dut.lock.value)
-        if reached == S_ERROR:
-            break
-        await Timer(256 * T_REF_PS, unit="ps")
-    error = await bus.read(ERROR)
-    status = await bus.read(STATUS)
-    case.check(reached == S_ERROR, f"error state (state {reached})")
-    case.check(error & 0xF == expected, f"error code {error & 0xF}, expected {expected}")
-    case.check(not status & 0x10 and locks == 0, "lock never asserted")
-    await held_open(dut, 64, case, "after the error")
-    case.figure(f"error_code {error & 0xF} status {status:#06x}")
 
 
 @cocotb.test()
