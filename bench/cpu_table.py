@@ -10,6 +10,22 @@ CORNER_ORDER = ["tt", "ss", "ff"]
 LOGS = ["command.log", "run.log"]
 CPU_LINE = re.compile(r"^\s*cpu_minutes\s*=\s*(\S+)\s*$", re.MULTILINE)
 
+# CPU BUDGET
+# CPU-minutes over all corners with the whole specification in (576 against 600). A
+# part not built yet shows its estimate from the budget's own review.
+BUDGET = [
+    ("lock10", ("lock10",), 190, None),
+    ("settling pair", ("loop",), 110, None),
+    ("model", ("model",), 36, None),
+    ("block benches", ("adc", "bias", "cp", "dco", "div", "k_mismatch", "oneshot", "pd", "refbuf", "sacomp",
+                       "sacomp_offset"), 110, None),
+    ("logic and reset", ("logic", "reset"), 25, None),
+    ("spur", ("spur",), 35, 40),
+    ("power", ("power",), 10, 10),
+    ("flow", ("flow",), 10, 10),
+    ("four faults", ("fault",), 50, 80),
+]
+
 
 class ReportError(Exception):
     pass
@@ -125,6 +141,31 @@ def table(runs):
     return lines, complete
 
 
+def budget_table(runs):
+    """Markdown lines of CPU minutes by budget group; every bench of the run must fall in a group."""
+    grouped = {bench for _group, benches, _limit, _estimate in BUDGET for bench in benches}
+    strays = sorted(set(runs) - grouped)
+    if strays:
+        raise ReportError(f"no CPU budget for {', '.join(strays)}")
+    lines = ["| part | benches | budget | CPU | state |", "|---|---|---:|---:|---|"]
+    total_budget, total_cpu = 0, 0.0
+    for group, benches, limit, estimate in BUDGET:
+        total_budget += limit
+        ran = [bench for bench in benches if bench in runs]
+        if not ran:
+            total_cpu += estimate or 0.0
+            lines.append(f"| {group} | {', '.join(benches)} | {limit} | – | not built, about {estimate} expected |")
+            continue
+        cpu = sum(value for bench in ran for value, _wall in runs[bench].values() if value is not None)
+        open_runs = any(value is None for bench in ran for value, _wall in runs[bench].values())
+        total_cpu += cpu
+        state = "open (a run printed no CPU minutes)" if open_runs else ("within" if cpu <= limit else "over")
+        lines.append(f"| {group} | {', '.join(ran)} | {limit} | {cpu:.1f} | {state} |")
+    lines.append(f"| total, with the estimates of parts not built | | {total_budget} | {total_cpu:.1f} | "
+                 f"{'within' if total_cpu <= total_budget else 'over'} |")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="CPU and wall minutes of each bench of a signoff run, "
                                                  "as a Markdown table")
@@ -136,11 +177,16 @@ def main(argv=None):
     except ReportError as error:
         raise SystemExit(f"cpu table: {error}") from None
     lines, complete = table(runs)
+    try:
+        budget = budget_table(runs)
+    except ReportError as error:
+        raise SystemExit(f"cpu table: {error}") from None
     print("\n".join(lines))
     spec_minutes = report["checks"]["spec"]["seconds"] / 60
     print(f"\nMinutes of each bench run at each corner (CPU: the bench's own cpu_minutes; wall: from its start "
           f"to its log's last line). The spec check of this {report.get('verdict', '?')} run took "
           f"{spec_minutes:.1f} minutes.")
+    print("\n" + "\n".join(budget))
     if not complete:
         missing = sorted(f"{bench} at {corner}" for bench, by_corner in runs.items()
                          for corner, (cpu, _wall) in by_corner.items() if cpu is None)

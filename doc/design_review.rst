@@ -4,8 +4,8 @@ Design review
 The plan was first reviewed by reading, against the specification and the locked rows
 (DR-1 to DR-9), and again within the project once the first loop was planned (R2-1 to
 R2-4). The first loop's netlists, benches and runs were reviewed next (DR-10 to DR-15),
-then the revised plan (DR-16 to DR-20), and then the corners landing with its revised plan
-(DR-21 to DR-39). Each case is a concrete failure worked
+then the revised plan (DR-16 to DR-20), the corners landing with its revised plan
+(DR-21 to DR-39), and three more landings with a clean-clone CI run (DR-40 to DR-57). Each case is a concrete failure worked
 through the plan's or the run's own numbers, and the plan carries its fix. Severity is
 *high* when the case breaks lock or a row at some corner, *medium* when it costs a row's
 margin or a mode, and *low* when it costs test coverage only.
@@ -624,3 +624,154 @@ in ``signoff/pending`` where named.
        the same: +130 ppm, worst window 279 ppm, no LOCK. N = 22.45 (gear) locked: −6.8 ppm,
        worst window 58 ppm, LOCK at cycle 63 and held, least trail 672 ps. 19.45 and 20.55
        were not run. *Pending* (settle_range).
+   * - DR-40
+     - A reference gap of one or two periods, or one runt edge 1.05–2.5 ns after a normal
+       one, at 6.0 GHz on the ff plant: LOCK falls with cause 1, the FDC is never
+       restarted, and the loop stays closed at −6000 to +9160 ppm.
+     - high
+     - Every cause of loss takes the FDC restart path, and a bounded number of failed
+       restarts falls back to band search from the stored band. A pairing check of
+       reference and divider edges holds a period with a missing or extra edge out of the
+       filter and QNC.
+     - logic bench cases on every plant at 4.0 and 6.0 GHz: gaps of 1, 2 and 3 edges at
+       three return phases, one runt edge 0.5–3.5 ns after a normal edge
+     - *Pending* (ref_edge_pairing): not built.
+   * - DR-41
+     - A table calibrated at 125 °C, the loop stopped and cooled to −40 °C, RUN at
+       6.0 GHz: +119 000 ppm for 2560 periods, no band step, error 10 with the loop
+       closed.
+     - high
+     - On RUN the frequency at the preset is counted and the band moved by the measured
+       band step (how, in DR-53).
+     - logic bench cases on the ss and ff plants, calibrated at one temperature end and
+       run at the other, then a hop
+     - *Pending* (stale_entry): not built.
+   * - DR-42
+     - N rewritten to 21.0 in lock at 5.0 GHz is read back while the divider stays at 20,
+       with STATUS and ERROR unchanged.
+     - medium
+     - N or α written in RUN or LOCK without a hop is refused with the STATUS refused bit
+       and an error code, or taken as a hop. The register map says which.
+     - logic bench case on every plant; unit bench regs
+     - *Pending* (writes_in_lock): not built.
+   * - DR-43
+     - Error 10 survives CAL and STOP, and the time-out fires only while the code is zero,
+       so it cannot be raised again.
+     - medium
+     - CAL and STOP from RUN or LOCK clear the error code and its entry.
+     - logic bench case: time-out, CAL, time-out
+     - *Pending* (error_clear): not built.
+   * - DR-44
+     - On the first two edges after a reference gap the filter integrates the gap's rail
+       sample and kicks the fine code by about 35 codes at 4 GHz, ss.
+     - medium
+     - The loss itself holds the filter and QNC from the first returning edge.
+     - logic bench reference-gap cases (DR-40)
+     - *Pending* (ref_edge_pairing): not built.
+   * - DR-45
+     - Ten missing reference periods in band search's fine-16 window raise KDCO by about
+       4.6 %, and a longer gap writes a wrong band, both as valid.
+     - medium
+     - The divider-side watchdog is armed in search, and a report ends the search with its
+       error code.
+     - logic bench case: a gap of 10 periods during band search
+     - *Pending* (search_watchdog): not built.
+   * - DR-46
+     - A settled code within a few codes of a rail at band 0 or 63 drops LOCK on one period
+       of proportional ripple, relocks and repeats.
+     - low
+     - The rail counts as a loss only after 16 periods running.
+     - unit bench lockdet
+     - *Pending* (rail_loss_16): not built.
+   * - DR-47
+     - plant_ss.json predates the shared cascode bias and the drain regulator, and the
+       README's logic tables come from runs of 45 and 27 cases.
+     - medium
+     - Plants regenerated whenever a block's figures move, each naming the commit and runs
+       it came from.
+     - tests/cases/make_plant.py at ss, tt and ff; one logic bench run of every case
+     - *Pending* (logic_plants): not regenerated yet.
+   * - DR-48
+     - Jitter at ss is a limit cycle of the pump's slope: the row crosses 5 ps at about
+       17.5 % UP current error, and the pump gives 20.4 %.
+     - high
+     - A pump whose currents hold within 10 % over the VC range the loop uses at ss, then
+       the ring's share by scaling the ring if still needed.
+     - ``model`` row jitter at ss; ``cp``, ``bias``, ``k_mismatch`` on the new pump
+     - *Pending* (pll:spec:jitter): 5.44 ps at ss on the clean-clone CI run of c034b13.
+   * - DR-49
+     - At ss 62 MHz at 4.0 GHz is 61 codes, more than the band step of 54.4, so a restart
+       one band over reloads the preset and table codes 4, 8, 56 and 60 restart twice.
+     - high
+     - A restart that moves to the frequency the FDC measured over the railed periods
+       (DR-54), and gear shifting after a hop, in the logic and the model's twin.
+     - ``model`` row hop at every corner; logic bench hop cases on three plants
+     - *Pending* (pll:spec:hop): 1.468 µs at ss on the clean-clone CI run of c034b13.
+   * - DR-50
+     - σ = 15 mV/√fins gives the 16-fin, 200 nm master of the pump's current reference
+       3.75 mV where its gate area gives 1.19 mV, and k_mismatch's miss sits in that
+       master.
+     - medium
+     - σ = 15 mV·√(A_min/A) with A = fins × L in every seeded bench, the fins-only figure
+       printed beside it as a bound.
+     - ``k_mismatch``, ``sacomp_offset``
+     - See below (filled from the runs).
+   * - DR-51
+     - The clean-clone run took 110.3 of CI's 120 minutes and 730 CPU-minutes before the
+       spur, power, flow and fault runs exist. Most of the settling run's time points are
+       the one-shot's counter in its CKDCO windows.
+     - high
+     - The settling run takes the one-shot's counter into the behavioural stand-in, and
+       the model bench is cut to 12 CPU-minutes a corner.
+     - ``loop`` and ``model`` CPU minutes at every corner; the whole sign-off run
+     - See below (filled from the runs).
+   * - DR-52
+     - lock10 at ff does not start in lock: the pair's common drift is −0.75 cycles in ten
+       reference cycles, larger than the correction it measures.
+     - medium
+     - Print the preset's frequency error against the transistor oscillator and the FDC's
+       start kick separately, and start within one fine code of the transistor
+       oscillator.
+     - ``lock10`` at every corner
+     - *Pending* (lock10_start): not built.
+   * - DR-53
+     - A stale-entry count on every hop would take band search's 65.5 µs gate, and a
+       band walk with a recount at each step about 0.46 ms.
+     - medium
+     - Count on RUN only with a gate of about 1 µs, move the band in one go, verify with
+       one more count, and keep the offset as the drift term.
+     - logic bench stale-entry cases (DR-41)
+     - *Pending* (stale_entry): not built.
+   * - DR-54
+     - A restart that only keeps the frequency still restarts twice from codes below 6.6
+       or above 57.4 at ss and 4.0 GHz.
+     - high
+     - The restart reads the frequency error the FDC measured over the railed periods,
+       moves as many bands as it says and presets the fine code to the target.
+     - ``model`` row hop; logic bench hop cases
+     - *Pending* (pll:spec:hop).
+   * - DR-55
+     - A kit inverter after a bridge would stop the settling run, and the one-shot
+       stand-in's saving was overstated.
+     - medium
+     - The counter alone behavioural, driving atc_oneshot's own output stages on
+       transistors through loop_gate, its saving measured on a 40 ns copy first.
+     - 40 ns copies of ``loop`` at tt and ff against the windowed deck
+     - See below (filled from the runs).
+   * - DR-56
+     - lock10 and the other benches already take 466 CPU-minutes, and with the whole
+       specification in about 720, about 133 minutes of CI.
+     - high
+     - A budget by bench summing to at most 600 CPU-minutes with the whole specification
+       in, held by every landing; ci_budget (75 minutes, 450 CPU-minutes) stays the
+       target.
+     - ``make cpu-table`` on the clean-clone CI run; README "Run times"
+     - See below (filled from the runs).
+   * - DR-57
+     - The divider-side watchdog armed in band search would fire on the PV 3 probe at ff,
+       about 17 GHz at D = 16.
+     - medium
+     - In search the watchdog's limit from the fastest probe, or the probes at D = 31;
+       the dco bench prints the fastest probe's frequency.
+     - ``dco`` at every corner; logic bench search-gap case
+     - *Pending* (search_watchdog): not built.

@@ -99,3 +99,25 @@ def test_cpu_minutes_counts_children(capsys):
     line = capsys.readouterr().out.strip()
     name, value = line.split(" = ")
     assert name == "cpu_minutes" and float(value) >= 0
+
+
+# THE BUDGET BY PART
+
+def test_the_budget_sums_each_part_and_names_parts_not_built():
+    runs = {"lock10": {"tt": (61.0, 54.0), "ss": (140.0, 90.0)}, "refbuf": {"tt": (0.2, 0.2)},
+            "dco": {"tt": (9.8, 8.0)}}
+    lines = cpu_table.budget_table(runs)
+    assert "| lock10 | lock10 | 190 | 201.0 | over |" in lines
+    assert "| block benches | dco, refbuf | 110 | 10.0 | within |" in lines
+    assert "| spur | spur | 35 | – | not built, about 40 expected |" in lines
+    assert lines[-1].startswith("| total, with the estimates of parts not built | | 576 | 351.0 |")
+
+
+def test_a_bench_outside_the_budget_fails():
+    with pytest.raises(cpu_table.ReportError, match="no CPU budget for nokit"):
+        cpu_table.budget_table({"nokit": {"tt": (1.0, 1.0)}})
+
+
+def test_a_part_with_an_open_run_says_so():
+    lines = cpu_table.budget_table({"model": {"tt": (None, 30.0), "ss": (11.0, 12.0)}})
+    assert "| model | model | 36 | 11.0 | open (a run printed no CPU minutes) |" in lines
