@@ -16,8 +16,11 @@ ITERATIONS = 10                 # 80 mV / 2^10 = 0.08 mV resolution
 SPAN = 0.040                    # search from -SPAN to +SPAN, V
 NEAR = 0.004                    # a search about a known offset spans +-NEAR, V
 NEAR_ITERATIONS = 6             # 8 mV / 2^6 = 0.125 mV resolution
-SIGMA_PER_ROOT_FIN = 0.015      # threshold sigma of one fin, V
+SIGMA_MIN = 0.015               # threshold sigma of one fin at 20 nm, V
+LENGTH_MIN = 20e-9              # gate length of that device, m
 CELL = "atc_sacomp"
+RULES = ("area", "fins")
+MODES = ("low", "mid", "high")
 TAPS = 19
 
 # VRL and the ladder step at each corner, V, from the model bench's vrl_v and delta_mv
@@ -74,28 +77,77 @@ end
 """
 
 
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
+          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(word):
+    """A SPICE number with its scale suffix; letters after the suffix are ignored, as ngspice does."""
+    found = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*", word.strip(),
+                         re.IGNORECASE)
+    if found is None:
+        raise ValueError("not a number: %r" % word)
+    return float(found.group(1)) * SCALES.get((found.group(2) or "").lower(), 1.0)
+
+
+def instance_value(line, name):
+    """One instance parameter of a device line, or None when the line does not give it."""
+    found = re.findall(r"(?<![\w.])%s\s*=\s*([^\s=]+)" % name, line, re.IGNORECASE)
+    if len(found) > 1:
+        raise ValueError("%s given twice" % name)
+    return spice_number(found[0]) if found else None
+
+
 def devices(netlist_text, cell):
-    """Device names and fin counts of one subcircuit, in file order."""
+    """Name, fins and gate length of every device of one subcircuit, in file order.
+    Fins count nfin times nf and m where the line gives them."""
     body = re.search(r"^\.subckt\s+%s\b.*?^\.ends" % cell, netlist_text,
                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
     if body is None:
         raise ValueError("no subcircuit %s in the netlist" % cell)
-    found = []
+    lines = []
     for line in body.group(0).splitlines():
+        line = re.split(r"[$;]", line)[0]
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line)
+    found = []
+    for line in lines:
         fields = line.split()
-        if fields and fields[0][0] in "Nn":
-            nfin = re.search(r"\bnfin\s*=\s*([0-9.]+)", line, re.IGNORECASE)
-            if nfin is None:
-                raise ValueError("device %s has no nfin" % fields[0])
-            found.append((fields[0].lower(), float(nfin.group(1))))
+        if not fields or fields[0][0] not in "Nn":
+            continue
+        name = fields[0]
+        try:
+            nfin, length = instance_value(line, "nfin"), instance_value(line, "l")
+            multiple = (instance_value(line, "nf") or 1.0) * (instance_value(line, "m") or 1.0)
+        except ValueError as error:
+            raise ValueError("device %s: %s" % (name, error)) from None
+        if nfin is None or length is None:
+            raise ValueError("device %s has no %s" % (name, "nfin" if nfin is None else "l"))
+        # A bare number is metres to ngspice, so l=20 reads as 20 m and fails here.
+        if not (nfin >= 1 and multiple >= 1 and 1e-9 <= length <= 100e-6):
+            raise ValueError("device %s: nfin %g, nf x m %g, l %g m out of range" % (name, nfin, multiple, length))
+        found.append((name.lower(), nfin * multiple, length))
     if not found:
         raise ValueError("no devices in %s" % cell)
     return found
 
 
-def shifts(device_list, seed):
+def threshold_sigma(fins, length, rule="area"):
+    """Threshold sigma of one device, V: by gate area (Pelgrom), fins x L against one fin at
+    20 nm, or by fins alone, which overstates a long device and is printed as a bound."""
+    if rule == "area":
+        return SIGMA_MIN * np.sqrt(LENGTH_MIN / (fins * length))
+    if rule == "fins":
+        return SIGMA_MIN / np.sqrt(fins)
+    raise ValueError("no sigma rule %r" % rule)
+
+
+def shifts(device_list, seed, rule="area"):
+    """One threshold shift a device, V. Both rules scale the same unit draws of a seed."""
     rng = np.random.default_rng(seed)
-    sigma = np.array([SIGMA_PER_ROOT_FIN / np.sqrt(nfin) for _, nfin in device_list])
+    sigma = np.array([threshold_sigma(fins, length, rule) for _, fins, length in device_list])
     return rng.normal(0.0, 1.0, len(device_list)) * sigma
 
 
@@ -182,8 +234,49 @@ def summary(offsets):
 
 
 def alter_lines(device_list, values):
-    return "\n".join("alter @n.xdut.%s[delvtrand]=%.6g" % (name, value)
-                     for (name, _), value in zip(device_list, values))
+    return "\n".join("alter @n.xdut.%s[delvtrand]=%.6g" % (device[0], value)
+                     for device, value in zip(device_list, values))
+
+
+def seed_offsets(workdir, header, netlist, alters, seed, modes):
+    """Offsets of one seed at the three common modes, V. The middle tap takes the full
+    search and the ends start about its offset."""
+    found = {"mid": offset(workdir, header, netlist, alters, seed, modes["mid"])}
+    for name in ("low", "high"):
+        found[name] = offset(workdir, header, netlist, alters, seed, modes[name], near=found["mid"])
+    return found
+
+
+def rule_tables(device_list, measure):
+    """Offsets of every seed under each rule, by common mode. A seed whose shifts read the
+    same under both rules (every device at 20 nm) is measured once."""
+    tables = {rule: {name: [] for name in MODES} for rule in RULES}
+    for seed in SEEDS:
+        done = {}
+        for rule in RULES:
+            alters = alter_lines(device_list, shifts(device_list, seed, rule))
+            if alters not in done:
+                done[alters] = measure(alters, seed)
+            for name in MODES:
+                tables[rule][name].append(done[alters][name])
+    return tables
+
+
+def report(table, modes, suffix=""):
+    """The figures of one rule's offsets, V in, mV out."""
+    sigmas = {}
+    for name in MODES:
+        values = np.array(table[name]) * 1e3
+        sigmas[name], mean, largest = summary(values)
+        if not suffix:
+            print("common_mode_%s_v = %.4f" % (name, modes[name]))
+        print("offset_sigma_mv_%s%s = %.3f" % (name, suffix, sigmas[name]))
+        print("offset_mean_mv_%s%s = %.3f" % (name, suffix, mean))
+        print("offset_max_mv_%s%s = %.3f" % (name, suffix, largest))
+    values = np.array([table[name] for name in MODES]) * 1e3
+    print("offset_cm_shift_max_mv%s = %.3f" % (suffix, (values.max(axis=0) - values.min(axis=0)).max()))
+    print("offset_sigma_mv%s = %.3f" % (suffix, max(sigmas.values())))
+    print("offset_max_mv%s = %.3f" % (suffix, np.abs(values).max()))
 
 
 def main():
@@ -200,32 +293,19 @@ def main():
     # PLANTED SHIFT
     # +5 mV on NINP alone makes INP's device stronger, so the threshold moves to -5 mV.
     if "--check" in sys.argv:
-        planted = [0.005 if name == "ninp" else 0.0 for name, _ in device_list]
+        planted = [0.005 if device[0] == "ninp" else 0.0 for device in device_list]
         found = offset(workdir, header, netlist, alter_lines(device_list, planted), 0, modes["mid"])
         print("planted_offset_mv = %.3f" % (found * 1e3))
         return 0 if -5.5e-3 < found < -4.5e-3 else 1
 
-    # SEEDS AT THE LADDER'S LOWEST, MIDDLE AND HIGHEST TAP
-    # The middle tap takes the full search; the ends start about its offset.
-    offsets = {name: [] for name in ("mid", "low", "high")}
-    for seed in SEEDS:
-        alters = alter_lines(device_list, shifts(device_list, seed))
-        middle = offset(workdir, header, netlist, alters, seed, modes["mid"])
-        offsets["mid"].append(middle)
-        for name in ("low", "high"):
-            offsets[name].append(offset(workdir, header, netlist, alters, seed, modes[name], near=middle))
-    sigmas = {}
-    for name in ("low", "mid", "high"):
-        values = np.array(offsets[name]) * 1e3
-        sigmas[name], mean, largest = summary(values)
-        print("common_mode_%s_v = %.4f" % (name, modes[name]))
-        print("offset_sigma_mv_%s = %.3f" % (name, sigmas[name]))
-        print("offset_mean_mv_%s = %.3f" % (name, mean))
-        print("offset_max_mv_%s = %.3f" % (name, largest))
-    table = np.array([offsets[name] for name in ("low", "mid", "high")]) * 1e3
-    print("offset_cm_shift_max_mv = %.3f" % (table.max(axis=0) - table.min(axis=0)).max())
-    print("offset_sigma_mv = %.3f" % max(sigmas.values()))
-    print("offset_max_mv = %.3f" % np.abs(table).max())
+    # SEEDS AT THE LADDER'S LOWEST, MIDDLE AND HIGHEST TAP, UNDER BOTH RULES
+    def measure(alters, seed):
+        return seed_offsets(workdir, header, netlist, alters, seed, modes)
+
+    tables = rule_tables(device_list, measure)
+    print("# gate-area rule: sigma 15 mV x sqrt(20 nm / (fins x L)); the fins-only figures are a bound")
+    for rule, suffix in zip(RULES, ("", "_fins_only")):
+        report(tables[rule], modes, suffix)
     print("seeds = %d" % len(SEEDS))
     signoff_env.print_cpu_minutes()
     return 0

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bench import k_mismatch
+from bench import k_mismatch, sacomp_offset
 
 NETLIST = """.subckt atc_cp VDD VSS UP
 NSOURCE XP IBP VDD VDD pmos_lvt l=200n nfin=40
@@ -14,32 +14,51 @@ NX A A A A nmos_lvt l=20n nfin=1
 """
 
 
-def test_devices_read_names_and_fins_of_one_cell_only():
-    assert k_mismatch.devices(NETLIST, "atc_cp") == [("nsource", 40.0), ("nupcas", 4.0)]
+def test_devices_read_names_fins_and_length_of_one_cell_only():
+    assert sacomp_offset.devices(NETLIST, "atc_cp") == [("nsource", 40.0, pytest.approx(200e-9)),
+                                                        ("nupcas", 4.0, pytest.approx(60e-9))]
 
 
-def test_devices_fail_on_a_missing_cell_or_fin_count():
+def test_devices_fail_on_a_missing_cell_fin_count_or_length():
     with pytest.raises(ValueError):
-        k_mismatch.devices(NETLIST, "atc_bias")
+        sacomp_offset.devices(NETLIST, "atc_bias")
     with pytest.raises(ValueError):
-        k_mismatch.devices(NETLIST.replace("nfin=4", ""), "atc_cp")
+        sacomp_offset.devices(NETLIST.replace("nfin=4", ""), "atc_cp")
+    with pytest.raises(ValueError):
+        sacomp_offset.devices(NETLIST.replace("l=200n", "l=200x"), "atc_cp")
 
 
-def test_draws_scale_with_one_over_root_fins():
-    devices = [("a", 1.0), ("b", 16.0)] * 2000
+def test_draws_scale_with_gate_area():
+    devices = [("a", 1.0, 20e-9), ("b", 16.0, 200e-9)] * 2000
     values = k_mismatch.draws(devices, 3).reshape(-1, 2)
     assert values[:, 0].std() == pytest.approx(0.015, rel=0.05)
-    assert values[:, 1].std() == pytest.approx(0.015 / 4, rel=0.05)
+    assert values[:, 1].std() == pytest.approx(0.015 / np.sqrt(160), rel=0.05)
+
+
+def test_fins_only_draws_are_the_same_draws_scaled_by_fins():
+    devices = [("a", 1.0, 20e-9), ("b", 16.0, 200e-9)]
+    area, fins = k_mismatch.draws(devices, 17), k_mismatch.draws(devices, 17, "fins")
+    assert fins[0] == area[0]
+    assert fins[1] == pytest.approx(area[1] * np.sqrt(10))
 
 
 def test_draws_repeat_for_a_seed_and_differ_between_seeds():
-    devices = [("a", 4.0), ("b", 32.0)]
+    devices = [("a", 4.0, 20e-9), ("b", 32.0, 60e-9)]
     assert np.array_equal(k_mismatch.draws(devices, 7), k_mismatch.draws(devices, 7))
     assert not np.array_equal(k_mismatch.draws(devices, 7), k_mismatch.draws(devices, 8))
 
 
+def test_rule_runs_simulate_each_set_of_shifts_once():
+    runs, plan = k_mismatch.rule_runs([("xcp.a", 4.0, 20e-9), ("xcp.b", 2.0, 20e-9)])
+    assert len(runs) == len(k_mismatch.SEEDS)
+    assert plan["area"] == plan["fins"]
+    runs, plan = k_mismatch.rule_runs([("xcp.a", 4.0, 20e-9), ("xbias.nmaster", 16.0, 200e-9)])
+    assert len(runs) == 2 * len(k_mismatch.SEEDS)
+    assert runs[plan["area"][17]] == "17" and runs[plan["fins"][17]] == "17_fins_only"
+
+
 def test_alter_lines_name_the_instance_path():
-    lines = k_mismatch.alter_lines([("xcp.nsource", 40.0)], [0.0021])
+    lines = k_mismatch.alter_lines([("xcp.nsource", 40.0, 200e-9)], [0.0021])
     assert lines == ["alter @n.xcp.nsource[delvtrand]=0.0021"]
 
 

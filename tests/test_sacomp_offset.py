@@ -24,7 +24,30 @@ CWINP INP VSS {0.15f*wfac}
 # DEVICE LIST
 
 def test_devices_of_the_named_cell_only():
-    assert sacomp_offset.devices(NETLIST, "atc_sacomp") == [("ninp", 48.0), ("nlatp", 6.0)]
+    assert sacomp_offset.devices(NETLIST, "atc_sacomp") == [("ninp", 48.0, 20e-9), ("nlatp", 6.0, 20e-9)]
+
+
+@pytest.mark.parametrize("length", ["200n", "0.2u", "2e-7", "200nm", "0.2U", "2.0E-7"])
+def test_device_length_in_any_unit(length):
+    netlist = NETLIST.replace("NLATP LATP LATN DRAINP VSS nmos_lvt l=20n", "NLATP LATP LATN DRAINP VSS nmos_lvt l=" + length)
+    assert sacomp_offset.devices(netlist, "atc_sacomp")[1][2] == pytest.approx(200e-9, rel=1e-12)
+
+
+def test_device_continued_on_a_plus_line_and_comments_ignored():
+    netlist = NETLIST.replace("nmos_lvt l=20n nfin=48 $ pair", "nmos_lvt $ nfin=2 l=1u\n+ l=60n nfin=48")
+    assert sacomp_offset.devices(netlist, "atc_sacomp")[0] == ("ninp", 48.0, pytest.approx(60e-9))
+
+
+def test_fingers_and_multiplier_count_as_fins():
+    netlist = NETLIST.replace("l=20n nfin=6", "l=20n nfin=6 nf=2 m=3")
+    assert sacomp_offset.devices(netlist, "atc_sacomp")[1] == ("nlatp", 36.0, 20e-9)
+
+
+@pytest.mark.parametrize("garbled", ["l=20n nfin=6 l=40n", "l={lmin} nfin=6", "l=20 nfin=6", "l=20n nfin=six",
+                                     "nfin=6", "l= nfin=6", "l=20n nfin=0", "l=-20n nfin=6"])
+def test_garbled_device_line_fails(garbled):
+    with pytest.raises(ValueError):
+        sacomp_offset.devices(NETLIST.replace("l=20n nfin=6", garbled), "atc_sacomp")
 
 
 def test_device_without_fins_fails():
@@ -39,21 +62,40 @@ def test_missing_cell_fails():
 
 # SHIFTS
 
+def test_sigma_of_a_minimum_device_and_of_a_long_master():
+    assert sacomp_offset.threshold_sigma(1, 20e-9) == pytest.approx(15e-3)
+    assert sacomp_offset.threshold_sigma(16, 200e-9) == pytest.approx(1.186e-3, abs=0.001e-3)
+    assert sacomp_offset.threshold_sigma(16, 200e-9, "fins") == pytest.approx(3.75e-3)
+    assert sacomp_offset.threshold_sigma(4, 20e-9) == pytest.approx(7.5e-3)
+
+
+def test_unknown_rule_fails():
+    with pytest.raises(ValueError):
+        sacomp_offset.threshold_sigma(1, 20e-9, "length")
+
+
 def test_shift_sigma_falls_as_root_of_fins():
-    narrow = sacomp_offset.shifts([("a", 4.0)] * 2000, 3)
-    wide = sacomp_offset.shifts([("a", 16.0)] * 2000, 3)
+    narrow = sacomp_offset.shifts([("a", 4.0, 20e-9)] * 2000, 3)
+    wide = sacomp_offset.shifts([("a", 16.0, 20e-9)] * 2000, 3)
     assert wide == pytest.approx(narrow / 2)
     assert narrow.std() == pytest.approx(0.015 / 2, rel=0.05)
 
 
+def test_both_rules_scale_the_same_draws():
+    devices = [("short", 4.0, 20e-9), ("long", 16.0, 200e-9)]
+    area, fins = sacomp_offset.shifts(devices, 5), sacomp_offset.shifts(devices, 5, "fins")
+    assert area[0] == fins[0]
+    assert area[1] == pytest.approx(fins[1] / np.sqrt(10))
+
+
 def test_shifts_repeat_for_a_seed():
-    devices = [("a", 4.0), ("b", 48.0)]
+    devices = [("a", 4.0, 20e-9), ("b", 48.0, 20e-9)]
     assert np.array_equal(sacomp_offset.shifts(devices, 7), sacomp_offset.shifts(devices, 7))
     assert not np.array_equal(sacomp_offset.shifts(devices, 7), sacomp_offset.shifts(devices, 8))
 
 
 def test_alter_lines_name_every_device():
-    lines = sacomp_offset.alter_lines([("ninp", 48.0), ("nlatp", 6.0)], [0.002, -0.001])
+    lines = sacomp_offset.alter_lines([("ninp", 48.0, 20e-9), ("nlatp", 6.0, 20e-9)], [0.002, -0.001])
     assert lines.splitlines() == ["alter @n.xdut.ninp[delvtrand]=0.002",
                                   "alter @n.xdut.nlatp[delvtrand]=-0.001"]
 
@@ -162,3 +204,37 @@ def test_summary_known_sigma_and_largest_in_both_orders():
 def test_summary_of_too_few_or_bad_offsets_fails(values):
     with pytest.raises(ValueError):
         sacomp_offset.summary(values)
+
+
+# RULES
+
+def fake_measure(calls):
+    def measure(alters, seed):
+        calls.append(seed)
+        value = 1e-3 * seed + 1e-4 * len(calls)
+        return {"low": value, "mid": value + 1e-4, "high": value - 1e-4}
+    return measure
+
+
+def test_minimum_length_seeds_are_measured_once_for_both_rules():
+    calls = []
+    tables = sacomp_offset.rule_tables([("a", 4.0, 20e-9), ("b", 2.0, 20e-9)], fake_measure(calls))
+    assert calls == list(sacomp_offset.SEEDS)
+    assert tables["area"] == tables["fins"]
+
+
+def test_long_devices_are_measured_under_each_rule():
+    calls = []
+    tables = sacomp_offset.rule_tables([("a", 4.0, 20e-9), ("b", 16.0, 200e-9)], fake_measure(calls))
+    assert calls == [seed for seed in sacomp_offset.SEEDS for _ in range(2)]
+    assert tables["area"]["mid"][0] != tables["fins"]["mid"][0]
+    assert len(tables["fins"]["low"]) == len(sacomp_offset.SEEDS)
+
+
+def test_report_gives_the_row_figure_and_the_fins_only_bound(capsys):
+    table = {"low": [1e-3, -1e-3], "mid": [3e-3, -3e-3], "high": [0.0, 2e-3]}
+    sacomp_offset.report(table, {"low": 0.3, "mid": 0.4, "high": 0.5}, "_fins_only")
+    words = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(words["offset_sigma_mv_fins_only"]) == pytest.approx(6 / np.sqrt(2), abs=1e-3)
+    assert float(words["offset_max_mv_fins_only"]) == pytest.approx(3.0)
+    assert "offset_sigma_mv" not in words

@@ -87,31 +87,44 @@ circuit in the README:
 
 ## Mismatch
 `k_mismatch` (bench/k_mismatch.py, tt only) gives each of the 51 devices at the top
-level of atc_bias and atc_cp a threshold shift DELVTRAND of σ = 15 mV/√fins, over seeds
-1 to 20. For each seed the bias settles from the nominal periodic steady state at
-ICP = 24 in passes of 12 periods, each checked to 0.5 mV over its last four, and one UP
-pulse of T_OC then runs from VC = 0.24 V with atc_adc on VC. k is read from the slope,
-since a second run per seed would double the bench's time. The nominal deck gives 0.994.
+level of atc_bias and atc_cp a threshold shift DELVTRAND over seeds 1 to 20. For each seed
+the bias settles from the nominal periodic steady state at ICP = 24 in passes of 12
+periods, each checked to 0.5 mV over its last four, and one UP pulse of T_OC then runs
+from VC = 0.24 V with atc_adc on VC. k is read from the slope, since a second run per seed
+would double the bench's time. The nominal deck gives 0.994.
 
-| figure | value |
-|---|---|
-| k, least, median and greatest of 20 seeds | 0.930, 0.983, 1.138 |
-| worst seed | 17 (1.138) |
-| CPU | 16.7 min |
+The bench first drew σ = 15 mV/√fins. That rule treats every device as 20 nm long, and
+most of the reference's devices are not: the master and the DAC's bits are 200 nm, the
+amplifier's load 100 nm and its pair 60 nm. By gate area (Pelgrom) the sigma is
+σ = 15 mV·√(A_min/A) with A = fins × L and A_min one fin at 20 nm, so the 16-fin master
+has 1.19 mV and not 3.75 mV. The bench now reads L and nfin of every device from the
+netlist, takes the gate-area rule for the row, and runs the same unit draws scaled by
+fins alone as a bound. The comparator's offset bench takes the same rule.
 
-The row misses at seed 17. A least-squares fit of the 20 seeds on the threshold
-differences of device pairs (residual 1.2 % rms of 5.0 %) puts the spread in the current
-reference and the DAC, not in the cascodes:
+| figure | by gate area (row) | by fins alone (bound) |
+|---|---|---|
+| k, least, median and greatest of 20 seeds | 0.965, 0.988, 1.037 | 0.930, 0.983, 1.138 |
+| worst seed | 17 (1.037) | 17 (1.138) |
+| rms spread of k | 1.9 % | 5.1 % |
 
-| pair | k per mV | σ of the pair | share of σ(k) |
+Transistor schematic, `signoff sim signoff/pll.toml k_mismatch --corner tt`, 40 seeded
+runs and the nominal one in 20.6 CPU-minutes. The fins-only column repeats the earlier
+figures exactly. The row is met, with 1.3 % of margin at seed 17.
+
+A least-squares fit of the 20 seeds on the threshold differences of device pairs puts the
+spread in the current reference and the DAC, not in the cascodes. Under the gate-area
+rule the three sources of the reference are now of one size:
+
+| pair | k per mV, area / fins | σ of the pair, area / fins | share of σ(k), area / fins |
 |---|---|---|---|
-| NMASTER against the ICP = 24 bits (16 against 96 fins) | −1.07 % | 4.1 mV | 4.3 % |
-| reference amplifier's load mirror (4 fins each) | −0.24 % | 10.6 mV | 2.5 % |
-| reference amplifier's input pair (8 fins each) | +0.25 % | 7.5 mV | 1.9 % |
-| NDIODEP against NSOURCE (40 fins each) | −0.38 % | 3.4 mV | 1.3 % |
-| NDIODEN against NCOPYN (40 fins each) | −0.23 % | 3.4 mV | 0.8 % |
-| drain regulator's pair (8 fins each) | −0.05 % | 7.5 mV | 0.4 % |
+| NMASTER against the ICP = 24 bits (16 against 96 fins, 200 nm) | −0.96 / −1.08 % | 1.3 / 4.1 mV | 1.3 / 4.4 % |
+| reference amplifier's load mirror (4 fins each, 100 nm) | −0.20 / −0.23 % | 4.7 / 10.4 mV | 1.0 / 2.4 % |
+| reference amplifier's input pair (8 fins each, 60 nm) | +0.23 / +0.24 % | 4.4 / 7.6 mV | 1.0 / 1.8 % |
+| NDIODEP against NSOURCE (40 fins each, 200 nm) | −0.38 / −0.39 % | 1.1 / 3.4 mV | 0.4 / 1.3 % |
+| NDIODEN against NCOPYN (40 fins each, 200 nm) | −0.01 / −0.21 % | 1.1 / 3.3 mV | 0.0 / 0.7 % |
+| drain regulator's pair (8 fins each, 60 nm) | −0.02 / −0.04 % | 4.4 / 7.6 mV | 0.1 / 0.3 % |
 
-The records are doc/attempts/k_mismatch-1.md and k_mismatch-2.md; the second tried four
-times the fins in the current reference and narrowed the spread to 3.4 % rms, still
-missing at seed 17 (1.099).
+The fit leaves 0.7 % rms of the 1.9 % unexplained (1.3 % of 5.1 % by fins alone). The
+records are doc/attempts/k_mismatch-1.md to -3.md. The second tried four times the fins
+in the current reference and narrowed the fins-only spread to 3.4 % rms, still missing at
+seed 17 (1.099), and the third is the change of rule.
