@@ -481,9 +481,9 @@ in ``signoff/pending`` where named.
      - Circuit part built: the drain regulator and one cascode generator with 32-fin
        diodes for pump and bias. k on the UP path at ICP 16, 20, 24 is 0.991, 0.996,
        0.974 (tt), 0.942, 0.958, 0.903 (ss) and 0.993, 0.994, 0.973 (ff); from the DN
-       drop at ICP 20 it is 1.002, 1.012 and 0.990. The mismatch run misses with 0.930 to
-       1.138 over 20 seeds, the spread being in the current reference
-       (doc/attempts/k_mismatch-1.md, *pending*). cp_err at ss rises from 17.9 to 20.4 %
+       drop at ICP 20 it is 1.002, 1.012 and 0.990. The mismatch run with σ by gate
+       area (DR-50) is met: 0.965 to 1.037 over 20 seeds at tt (0.930 to 1.138 by fins
+       alone). cp_err at ss rises from 17.9 to 20.4 %
        (out of reach). The settling run at ss on this circuit locks (LOCK at cycle 63,
        100.8 ppm, agree −3.8 %; doc/notes/fdc-k-up-path.md). Model part built: the
        per-period run integrates each path's measured Icp(VC) along its ramp, exactly on
@@ -715,7 +715,10 @@ in ``signoff/pending`` where named.
      - σ = 15 mV·√(A_min/A) with A = fins × L in every seeded bench, the fins-only figure
        printed beside it as a bound.
      - ``k_mismatch``, ``sacomp_offset``
-     - See below (filled from the runs).
+     - Built. ``k_mismatch`` at tt, 20 seeds: k 0.965 to 1.037, median 0.988, worst seed
+       17, rms spread 1.9 % (row met; by fins alone 0.930 to 1.138, 5.1 %).
+       ``sacomp_offset``: 3.61, 3.66 and 3.59 mV at tt, ss and ff under both rules, since
+       every comparator device is 20 nm long.
    * - DR-51
      - The clean-clone run took 110.3 of CI's 120 minutes and 730 CPU-minutes before the
        spur, power, flow and fault runs exist. Most of the settling run's time points are

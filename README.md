@@ -67,7 +67,8 @@ scaled by the corner, estimated wire loads), run with
 | FDC gain k on the UP path at ICP = 16, 20, 24 | 0.991, 0.996, 0.974 | 0.942, 0.958, 0.903 | 0.993, 0.994, 0.973 | 0.9–1.05 | bias |
 | FDC gain k at ICP = 20, from the DN drop | 1.002 | 1.012 | 0.990 | 0.9–1.05 | bias |
 | FDC gain k at ICP = 16 and 24, from the DN drop | 1.007, 0.986 | 1.020, 0.989 | 0.992, 0.984 | | bias |
-| k on the UP path at ICP = 24 over 20 mismatch seeds: least, median, greatest | 0.930, 0.983, 1.138 | | | 0.9–1.05 | k_mismatch |
+| k on the UP path at ICP = 24 over 20 mismatch seeds, σ by gate area: least, median, greatest | 0.965, 0.988, 1.037 | | | 0.9–1.05 | k_mismatch |
+| the same with σ by fins alone, a bound | 0.930, 0.983, 1.138 | | | | k_mismatch |
 | logic outputs unknown after reset | 0 | | | 0 | reset (Icarus) |
 
 The one-shot's figures are the worst over 4.0, 5.0 and 6.0 GHz with moduli 10 to 30, with
@@ -80,8 +81,11 @@ need about 0.2 V where the trajectory leaves 0.14 V at 0.665 V. It rose from 17.
 20.4 % at ss when the DAC's drain regulator came back and pump and bias took one shared
 cascode bias, which hold k within 0.90–1.02 at every corner and code. k on the UP path is
 the sample's change for a 25 ps step of the divider edge, in Δ per DCO period. The mismatch
-row misses at tt, with the spread in the current reference (doc/notes/fdc-k-up-path.md,
-doc/attempts/k_mismatch-1.md). The dco bench was also run
+benches draw each device's threshold with σ = 15 mV·√(20 nm/(fins × L)), by gate area, and
+print the figure with σ = 15 mV/√fins beside it as a bound. The mismatch row is met at tt
+by gate area (rms spread of k 1.9 %) and missed by the fins-only bound, where the 200 nm
+devices of the current reference carry the spread (doc/notes/fdc-k-up-path.md,
+doc/attempts/k_mismatch-3.md). The dco bench was also run
 at the four crossings of the ranges; the fine step missed there once, at ff with slow
 passives (doc/notes/dco-crossings.md).
 
