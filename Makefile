@@ -64,3 +64,22 @@ cpu-table:
 
 clean:
 	rm -rf $(BUILD)
+
+# FULL SWEEPS OF THE BIAS, PUMP AND DCO BENCHES, outside CI
+# The sign-off benches run only the cases that set their rows; these run every case, one
+# bench at one corner at a time, each in a folder of its own under build/sweeps. Every
+# corner runs, and the target fails at the end if one of them failed.
+SWEEP_CORNERS ?= tt ss ff
+bias-sweep cp-sweep dco-sweep:
+	@mkdir -p $(BUILD)/sweeps; failed=""; bench=$(subst -sweep,,$@); \
+	for corner in $(SWEEP_CORNERS); do \
+	  echo "$$bench --full at $$corner: $(BUILD)/sweeps/$$bench-$$corner.log"; \
+	  env $$(echo $$bench | tr a-z A-Z)_ARGS=--full signoff sim $(CONFIG) $$bench --corner $$corner \
+	    --out $(BUILD)/sweeps/$$bench-$$corner > $(BUILD)/sweeps/$$bench-$$corner.log 2>&1 || failed="$$failed $$corner"; \
+	  grep -v "^# band" $(BUILD)/sweeps/$$bench-$$corner.log | tail -n 20; \
+	done; \
+	if [ -n "$$failed" ]; then echo "$$bench --full failed at$$failed"; exit 1; fi
+
+block-sweeps: bias-sweep cp-sweep dco-sweep
+
+.PHONY: bias-sweep cp-sweep dco-sweep block-sweeps

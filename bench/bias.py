@@ -9,6 +9,7 @@ for a shift of one DCO period; k from the DN drop is the drop of VC over one DN 
 ladder steps, divided by six.
 """
 
+import argparse
 import os
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -48,6 +49,15 @@ EDGE = 20e-12
 SETTLE = 150e-12  # after DN falls, before VC is read
 SHIFT = 25e-12  # divider edge step of the second run, an eighth of a DCO period at ICP 20
 SAMPLE_LEAD = 20e-12  # VC is read this long before the comparator clock's edge
+
+# TIME STEP
+# The sign-off bench steps at most 5 ps, a fiftieth of the DCO period at ICP 16 and one
+# and a half of it at ICP 24. Against 2 ps, a copy at tt moved UP, DN and CKADC edges by
+# 0.15 ps at most and k on the UP path by 0.06 % at most. If a run stops short at 5 ps
+# (10 ps stopped silently 0.1 ns in), both runs go again at 2 ps, the full sweep's step.
+MAX_STEPS = (5e-12, 2e-12)
+FULL_STEP = 2e-12
+ARGS_VARIABLE = "BIAS_ARGS"
 
 GATE = [".subckt bench_gate VDD VSS A Y fins=3",
         "NP Y A VDD VDD pmos_rvt l=20n nfin={fins}",
@@ -119,7 +129,8 @@ def code_pwl(codes, bit, vdd):
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
-def deck_text(header, netlist, vdd, start, shift=0.0, plan=PLAN, measured=MEASURED, stop=None, precharge=True):
+def deck_text(header, netlist, vdd, start, shift=0.0, plan=PLAN, measured=MEASURED, stop=None, precharge=True,
+              max_step=FULL_STEP):
     up, dn, ckadc, codes = schedule(shift, plan, measured)
     if stop is None:
         stop = FIRST_EDGE + len(plan) * T_REF - 0.4e-9  # just past the idle reading
@@ -147,7 +158,7 @@ def deck_text(header, netlist, vdd, start, shift=0.0, plan=PLAN, measured=MEASUR
     start = start | {"vddbias": vdd}
     settled = [f"v({name})={value:.6f}" for name, value in start.items()]
     lines += [".ic " + " ".join(settled[k:k + 8]) for k in range(0, len(settled), 8)]
-    lines += [".control", f"tran 1p {stop:.6e} 0 2p", "set wr_vecnames", "set wr_singlescale",
+    lines += [".control", f"tran 1p {stop:.6e} 0 {max_step * 1e12:g}p", "set wr_vecnames", "set wr_singlescale",
               "option numdgt=10",
               "wrdata waves.txt v(VC) v(VRH) v(VRL) v(VMID) v(DN) v(UP) v(CKADC) i(Vddbias)",
               ".endc", ".end"]
@@ -303,7 +314,9 @@ def up_figures(base, shifted, vdd, shift=SHIFT, measured=MEASURED):
     return found
 
 
-def figures(waves, vdd):
+def figures(waves, vdd, idle=True):
+    """k from the DN drop and the UP pulse at each measured code, and with idle the bias
+    block's levels and power in the idle period."""
     time = waves["time"]
     vc, dn, up = waves["v(vc)"], waves["v(dn)"], waves["v(up)"]
     vrh, vrl = waves["v(vrh)"], waves["v(vrl)"]
@@ -320,6 +333,8 @@ def figures(waves, vdd):
             found["delta_mv"] = delta * 1e3
             found["dn_width_ps"] = width * 1e12
             found["updown_mismatch_pct"] = (k_rise / k - 1) * 100
+    if not idle:
+        return found
     idle = FIRST_EDGE + IDLE * T_REF
     found["vmid_v"] = mean_over(time, waves["v(vmid)"], idle - 0.5e-9, idle + 3.5e-9)
     found["vrh_v"] = mean_over(time, vrh, idle - 0.5e-9, idle + 3.5e-9)
@@ -330,8 +345,11 @@ def figures(waves, vdd):
     return found
 
 
-def run_deck(workdir, name, text):
-    """One ngspice run of a deck in the work folder, writing its waves to name.txt."""
+def run_deck(workdir, name, text, stop=None):
+    """One ngspice run of a deck in the work folder, writing its waves to name.txt.
+
+    With stop, a run whose table ends more than a picosecond short of it is a failure:
+    ngspice can end a transient early and still exit 0."""
     deck = workdir / f"{name}.sp"
     deck.write_text(text.replace("wrdata waves.txt", f"wrdata {name}.txt"))
     log = workdir / f"{name}.log"
@@ -341,25 +359,67 @@ def run_deck(workdir, name, text):
     text = log.read_text(errors="replace")
     if done.returncode != 0 or "aborted" in text or "Timestep too small" in text:
         raise SystemExit(f"bias bench: ngspice failed (exit {done.returncode}); see {log}")
-    return read_waves(workdir / f"{name}.txt")
+    waves = read_waves(workdir / f"{name}.txt")
+    if stop is not None and waves["time"][-1] < stop - 1e-12:
+        raise ValueError(f"{name} stopped at {waves['time'][-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns; see {log}")
+    return waves
 
 
-def main():
+def run_pair(workdir, header, netlist, vdd, start, stop, steps):
+    """The run as planned and the shifted run side by side, both at the first step of steps
+    that carries both to their ends."""
+    for max_step in steps:
+        decks = [("bias", deck_text(header, netlist, vdd, start, stop=stop[0], max_step=max_step), stop[0]),
+                 ("bias_shifted", deck_text(header, netlist, vdd, start, SHIFT, stop=stop[1], max_step=max_step),
+                  stop[1])]
+        try:
+            with ThreadPoolExecutor(len(decks)) as pool:
+                base, shifted = pool.map(lambda job: run_deck(workdir, *job), decks)
+            return base, shifted, max_step
+        except ValueError as error:
+            print(f"# {error}; running both again with a smaller step", flush=True)
+    raise SystemExit(f"bias bench: no run reached its end at steps of {', '.join(f'{s * 1e12:g} ps' for s in steps)}")
+
+
+def run_stops(full):
+    """Stop times of the run as planned and of the shifted run, and the steps to try.
+
+    The shifted run stops after the last sample it is read for, and the run as planned
+    after the last DN drop, or after the idle period in the full sweep."""
+    last_period = FIRST_EDGE + max(MEASURED.values()) * T_REF
+    last_sample, last_drop = last_period + 2e-9, last_period + 3e-9
+    if full:
+        return (FIRST_EDGE + len(PLAN) * T_REF - 0.4e-9, last_sample), (FULL_STEP,)
+    return (last_drop, last_sample), MAX_STEPS
+
+
+def row_cases(measured=MEASURED):
+    """The case of the plan that sets each row, as printed beside the figures."""
+    cases = {"k_fdc": f"ICP {MAIN_CODE}, DN drop in period {measured[MAIN_CODE]}"}
+    for code, period in sorted(measured.items()):
+        cases[f"k_up_{code}"] = f"ICP {code}, divider edge {SHIFT * 1e12:g} ps later in period {period}"
+    return cases
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="FDC gain k of atc_bias and atc_cp")
+    parser.add_argument("--full", action="store_true",
+                        help="the full sweep: the idle period's levels and power too, at the 2 ps step")
+    args = parser.parse_args(sys.argv[1:] + os.environ.get(ARGS_VARIABLE, "").split() if argv is None else argv)
     header, netlist, workdir = Path(env("SIGNOFF_HEADER")), Path(env("SIGNOFF_NETLIST")), Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
     start = bias_start.settle(header, netlist, workdir, vdd, PLAN[0][0], ladder="xadc")
 
-    # the two runs side by side; the shifted one stops after the last sample it is read for
-    stop = FIRST_EDGE + max(MEASURED.values()) * T_REF + 2e-9
-    decks = [("bias", deck_text(header, netlist, vdd, start)),
-             ("bias_shifted", deck_text(header, netlist, vdd, start, SHIFT, stop=stop))]
+    stop, steps = run_stops(args.full)
+    base, shifted, max_step = run_pair(workdir, header, netlist, vdd, start, stop, steps)
     try:
-        with ThreadPoolExecutor(len(decks)) as pool:
-            base, shifted = pool.map(lambda job: run_deck(workdir, *job), decks)
-        found = figures(base, vdd)
+        found = figures(base, vdd, idle=args.full)
         found |= up_figures(base, shifted, vdd)
     except ValueError as error:
         raise SystemExit(f"bias bench: {error}") from None
+    found["max_step_ps"] = max_step * 1e12
+    for row, case in row_cases().items():
+        print(f"# row {row}: {case}")
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     signoff_env.print_cpu_minutes()

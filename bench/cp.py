@@ -1,11 +1,15 @@
 #!/usr/bin/env python3
 """Pump current of atc_cp over the VC trajectory, with atc_bias at ICP = 20 and atc_adc on VC.
 
-VC is held at seven levels over 0.14-0.50 V through 100 ohm, one level a reference
-period. In each period the comparators are clocked once, then UP and DN each run for
-1 ns, and the charge that each pulse puts through the holding source is the pump's.
+VC is held at levels over 0.14-0.50 V through 100 ohm, one level a reference period. In
+each period the comparators are clocked once, then UP and DN each run for 1 ns, and the
+charge that each pulse puts through the holding source is the pump's. The sign-off bench
+holds the trajectory's ends and its middle, where the error is set; the full sweep
+(--full) holds all seven levels.
 """
 
+import argparse
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -22,6 +26,12 @@ FIRST_EDGE = bias_start.FIRST_EDGE
 CODE = 20
 LEVELS = [0.14, 0.20, 0.26, 0.32, 0.38, 0.44, 0.50]
 MIDDLE = 3  # 0.32 V, the reference level of the error
+# Both paths' currents are monotonic in VC at every corner (full sweeps in
+# doc/notes/block-bench-budget.md), so the error is set at an end of the trajectory.
+ROW_LEVELS = (LEVELS[0], LEVELS[MIDDLE], LEVELS[-1])
+FULL_STEP = 2e-12
+MAX_STEPS = (5e-12, 2e-12)  # as the bias bench: 2 ps again if a run stops short at 5 ps
+ARGS_VARIABLE = "CP_ARGS"
 
 # TIMING FROM EACH REFERENCE EDGE
 LEVEL_STEP = -0.95e-9
@@ -35,22 +45,26 @@ DN_WINDOW = (1.30e-9, 2.95e-9)
 HOLD_RESISTANCE = 100
 
 
-def periods():
+def periods(levels=LEVELS):
     """Reference edges that carry a level; the first period lets the pump leave PRE."""
-    return [FIRST_EDGE + (index + 1) * T_REF for index in range(len(LEVELS))]
+    return [FIRST_EDGE + (index + 1) * T_REF for index in range(len(levels))]
 
 
-def level_pwl(edges):
+def stop_time(levels=LEVELS):
+    return periods(levels)[-1] + 3.2e-9
+
+
+def level_pwl(edges, levels=LEVELS):
     points = [(0.0, 0.32)]
-    for edge, level in zip(edges, LEVELS):
+    for edge, level in zip(edges, levels):
         start = edge + LEVEL_STEP
         points += [(start, points[-1][1]), (start + 0.1e-9, level)]
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
-def deck_text(header, netlist, vdd, start):
-    edges = periods()
-    stop = edges[-1] + 3.2e-9
+def deck_text(header, netlist, vdd, start, levels=LEVELS, max_step=FULL_STEP):
+    edges = periods(levels)
+    stop = stop_time(levels)
     therm = " ".join(f"Q{i}" for i in range(19))
     lines = ["* cp: pump current over the VC trajectory", f'.include "{header}"', f'.include "{netlist}"',
              f'.include "{ROOT / "ip" / "atc_adc.sp"}"', *bias.GATE, bias_start.OPTIONS,
@@ -75,11 +89,11 @@ def deck_text(header, netlist, vdd, start):
               "Xcp vdd 0 UP DN IBP IBN VCASN VCASP PRE VMID VC atc_cp",
               f"Xadc vdd 0 CKADC VC VRH VRL {therm} atc_adc"]
     lines += [f"Xload{i} vdd 0 Q{i} qload{i} bench_gate" for i in range(19)]
-    lines += ["* VC HOLD", f"Vset vset 0 pwl({level_pwl(edges)})", f"Rset vset VC {HOLD_RESISTANCE}"]
+    lines += ["* VC HOLD", f"Vset vset 0 pwl({level_pwl(edges, levels)})", f"Rset vset VC {HOLD_RESISTANCE}"]
     settled = [f"v({name})={value:.6f}" for name, value in start.items() if name not in ("vc", "pre")]
     lines += [".ic " + " ".join(settled[k:k + 8]) for k in range(0, len(settled), 8)]
     lines += [".ic v(VC)=0.32"]
-    lines += [".control", f"tran 1p {stop:.6e} 0 2p", "set wr_vecnames", "set wr_singlescale",
+    lines += [".control", f"tran 1p {stop:.6e} 0 {max_step * 1e12:g}p", "set wr_vecnames", "set wr_singlescale",
               "option numdgt=10", "wrdata waves.txt v(VC) v(UP) v(DN) i(Vset)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -116,34 +130,55 @@ def worst_error(currents, middle):
     return max(abs(value / reference - 1) for value in currents) * 100
 
 
-def figures(waves, vdd):
+def worst_case(currents, levels, middle):
+    """The level whose current sets worst_error, and its error in percent with its sign."""
+    reference = currents[middle]
+    index = max(range(len(currents)), key=lambda k: abs(currents[k] / reference - 1))
+    return levels[index], (currents[index] / reference - 1) * 100
+
+
+def figures(waves, vdd, levels=LEVELS):
+    """Both paths' currents at each level held, and their worst error against 0.32 V."""
+    if LEVELS[MIDDLE] not in levels:
+        raise ValueError(f"the levels {levels} lack the reference level {LEVELS[MIDDLE]} V")
+    middle = list(levels).index(LEVELS[MIDDLE])
     time = waves["time"]
     vc = waves["v(vc)"]
     ups, downs = [], []
-    for edge, level in zip(periods(), LEVELS):
+    for edge, level in zip(periods(levels), levels):
         held = bias.value_at(time, vc, edge + BASE[1])
         if abs(held - level) > 5e-3:
             raise ValueError(f"VC is {held:.4f} V where {level} V is held")
         up, down = pulse_currents(time, waves["i(vset)"], waves["v(up)"], waves["v(dn)"], vdd, edge)
         ups.append(up)
         downs.append(down)
-    found = {f"icp_up_ua_{round(level * 100):03d}": up * 1e6 for level, up in zip(LEVELS, ups)}
-    found |= {f"icp_dn_ua_{round(level * 100):03d}": down * 1e6 for level, down in zip(LEVELS, downs)}
-    found["icp_up_ua"] = ups[MIDDLE] * 1e6
-    found["icp_dn_ua"] = downs[MIDDLE] * 1e6
-    found["icp_err_up_pct"] = worst_error(ups, MIDDLE)
-    found["icp_err_dn_pct"] = worst_error(downs, MIDDLE)
+    found = {f"icp_up_ua_{round(level * 100):03d}": up * 1e6 for level, up in zip(levels, ups)}
+    found |= {f"icp_dn_ua_{round(level * 100):03d}": down * 1e6 for level, down in zip(levels, downs)}
+    found["icp_up_ua"] = ups[middle] * 1e6
+    found["icp_dn_ua"] = downs[middle] * 1e6
+    found["icp_err_up_pct"] = worst_error(ups, middle)
+    found["icp_err_dn_pct"] = worst_error(downs, middle)
     found["icp_err_pct"] = max(found["icp_err_up_pct"], found["icp_err_dn_pct"])
-    found["mismatch_pct"] = (ups[MIDDLE] / downs[MIDDLE] - 1) * 100
+    found["mismatch_pct"] = (ups[middle] / downs[middle] - 1) * 100
     return found
 
 
-def main():
-    header, netlist = Path(bias.env("SIGNOFF_HEADER")), Path(bias.env("SIGNOFF_NETLIST"))
-    workdir, vdd = Path(bias.env("SIGNOFF_DIR")), float(bias.env("SIGNOFF_VDD"))
-    start = bias_start.settle(header, netlist, workdir, vdd, CODE, ladder="xadc")
+def row_case(waves_found, levels=LEVELS):
+    """The path and level that set icp_err_pct, from figures' currents."""
+    middle = list(levels).index(LEVELS[MIDDLE])
+    cases = []
+    for path in ("up", "dn"):
+        currents = [waves_found[f"icp_{path}_ua_{round(level * 100):03d}"] for level in levels]
+        level, error = worst_case(currents, levels, middle)
+        cases.append((abs(error), path, level, error))
+    _size, path, level, error = max(cases)
+    return path, level, error
+
+
+def run_deck(workdir, text, stop):
+    """The deck's waves, or ValueError when ngspice ended the transient short of stop."""
     deck = workdir / "cp.sp"
-    deck.write_text(deck_text(header, netlist, vdd, start))
+    deck.write_text(text)
     log = workdir / "cp.log"
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=out, stderr=subprocess.STDOUT,
@@ -151,10 +186,36 @@ def main():
     text = log.read_text(errors="replace")
     if done.returncode != 0 or "aborted" in text or "Timestep too small" in text:
         raise SystemExit(f"cp bench: ngspice failed (exit {done.returncode}); see {log}")
+    waves = bias.read_waves(workdir / "waves.txt")
+    if waves["time"][-1] < stop - 1e-12:
+        raise ValueError(f"the run stopped at {waves['time'][-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns; see {log}")
+    return waves
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="pump current of atc_cp over the VC trajectory")
+    parser.add_argument("--full", action="store_true", help="all seven levels at the 2 ps step")
+    args = parser.parse_args(sys.argv[1:] + os.environ.get(ARGS_VARIABLE, "").split() if argv is None else argv)
+    levels, steps = (LEVELS, (FULL_STEP,)) if args.full else (ROW_LEVELS, MAX_STEPS)
+    header, netlist = Path(bias.env("SIGNOFF_HEADER")), Path(bias.env("SIGNOFF_NETLIST"))
+    workdir, vdd = Path(bias.env("SIGNOFF_DIR")), float(bias.env("SIGNOFF_VDD"))
+    start = bias_start.settle(header, netlist, workdir, vdd, CODE, ladder="xadc")
+    for max_step in steps:
+        try:
+            waves = run_deck(workdir, deck_text(header, netlist, vdd, start, levels, max_step), stop_time(levels))
+            break
+        except ValueError as error:
+            print(f"# {error}; running again with a smaller step", flush=True)
+    else:
+        raise SystemExit("cp bench: no run reached its end")
     try:
-        found = figures(bias.read_waves(workdir / "waves.txt"), vdd)
+        found = figures(waves, vdd, levels)
+        path, level, error = row_case(found, levels)
     except ValueError as error:
         raise SystemExit(f"cp bench: {error}") from None
+    print(f"# row cp_err: {path.upper()} at VC = {level:.2f} V, {error:+.2f} % against {LEVELS[MIDDLE]:.2f} V")
+    found["icp_err_vc_v"] = level
+    found["max_step_ps"] = max_step * 1e12
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     signoff_env.print_cpu_minutes()

@@ -1,3 +1,4 @@
+import argparse
 import math
 import os
 import re
@@ -43,6 +44,10 @@ START_TIME = 1.0e-9  # ring start from its initial condition
 CODE_SETTLE = 0.15e-9  # code driver edge into the banks
 SETTLE_PERIODS = 1
 MEASURE_PERIODS = 3
+# The sign-off sweep measures from the first rising edge after CODE_SETTLE: the code
+# edge has reached the banks by then, and a copy read the same band ends within the
+# scatter of repeated codes (doc/notes/block-bench-budget.md).
+SWEEP_SETTLE_PERIODS = 0
 GUESS_MARGIN = 0.93  # dwell sized for this share of the guessed frequency
 SOURCE_OHMS = 1000
 SOURCE_EDGE = 20e-12
@@ -50,6 +55,7 @@ STEPS_PER_PERIOD = 60  # on the fastest guess of a run
 MAX_STEP = 2e-12  # CKOUT edges need it at any frequency
 PARALLEL = 2
 RUN_MINUTES = 20
+ARGS_VARIABLE = "DCO_ARGS"
 
 
 def pdk_root():
@@ -149,8 +155,8 @@ def schedule(dwells):
     return starts, float(starts[-1] + dwells[-1])
 
 
-def dwell(frequency):
-    return CODE_SETTLE + (SETTLE_PERIODS + MEASURE_PERIODS + 1) / (GUESS_MARGIN * frequency)
+def dwell(frequency, settle_periods=SETTLE_PERIODS):
+    return CODE_SETTLE + (settle_periods + MEASURE_PERIODS + 1) / (GUESS_MARGIN * frequency)
 
 
 def split(dwells, parts):
@@ -242,13 +248,13 @@ def run(deck, workdir):
 
 # MEASUREMENT
 
-def window_figures(t, clock, current, threshold, start, end):
+def window_figures(t, clock, current, threshold, start, end, settle_periods=SETTLE_PERIODS):
     """Frequency and mean supply current over the settled whole periods between start and end.
 
-    The first CODE_SETTLE and SETTLE_PERIODS rising edges after a code change are dropped.
+    The first CODE_SETTLE and settle_periods rising edges after a code change are dropped.
     Returns None when fewer than MEASURE_PERIODS whole periods remain."""
     edges = waves.crossings(t, clock, threshold, "rise")
-    edges = edges[(edges > start + CODE_SETTLE) & (edges <= end)][SETTLE_PERIODS:]
+    edges = edges[(edges > start + CODE_SETTLE) & (edges <= end)][settle_periods:]
     if len(edges) < MEASURE_PERIODS + 1:
         return None
     first, last = edges[0], edges[-1]
@@ -259,25 +265,29 @@ def window_figures(t, clock, current, threshold, start, end):
     return (len(edges) - 1) / (last - first), mean_current
 
 
-def stepped_run(deck, points, guesses, header, netlist, kit, vdd, workdir, temperature=None, stretch=1):
+def stepped_run(deck, points, guesses, header, netlist, kit, vdd, workdir, temperature=None, stretch=1,
+                settle_periods=SETTLE_PERIODS):
     """(frequency in Hz, ring supply current in A) for each point, None where the window was short.
 
     stretch lengthens every dwell; the time step still follows the guesses."""
-    dwells = np.array([dwell(guess) * stretch for guess in guesses])
+    dwells = np.array([dwell(guess, settle_periods) * stretch for guess in guesses])
     step = min(MAX_STEP, 1 / (STEPS_PER_PERIOD * max(guesses)))
     starts, stop = write_deck(deck, points, dwells, header, netlist, kit, vdd, step, temperature)
     run(deck, workdir)
     data = waves.read_wrdata(deck.with_suffix(".txt"), ["CKOUT", "IRING"])
     ends = np.append(starts[1:], stop)
-    return [window_figures(data["time"], data["CKOUT"], data["IRING"], vdd / 2, start, end)
+    return [window_figures(data["time"], data["CKOUT"], data["IRING"], vdd / 2, start, end, settle_periods)
             for start, end in zip(starts, ends)]
 
 
-def sweep(points, header, netlist, workdir, guess=None, temperature=None):
+def sweep(points, header, netlist, workdir, guess=None, temperature=None, parallel=None,
+          settle_periods=SETTLE_PERIODS):
     """(frequency in Hz, ring supply current in A) for each (pv, band, fine) point.
 
-    The points run in their own order, split into PARALLEL stepped runs. A point whose
-    window held too few periods runs again once with three times the dwell."""
+    The points run in their own order, split into parallel (default PARALLEL) stepped
+    runs. A point whose window held too few periods runs again once with three times the
+    dwell."""
+    parallel = parallel or PARALLEL
     points = [check_point(point) for point in points]
     if not points:
         raise ValueError("dco bench: no points")
@@ -290,21 +300,21 @@ def sweep(points, header, netlist, workdir, guess=None, temperature=None):
     stamp = f"{os.getpid()}_{time.monotonic_ns()}"
 
     def jobs(selection, scale):
-        dwells = [dwell(guess(*points[index])) * scale for index in selection]
-        chunks = [[selection[i] for i in part] for part in split(dwells, PARALLEL)]
+        dwells = [dwell(guess(*points[index]), settle_periods) * scale for index in selection]
+        chunks = [[selection[i] for i in part] for part in split(dwells, parallel)]
         return [(workdir / f"dco_{stamp}_{scale}_{number}.sp", chunk, scale) for number, chunk in enumerate(chunks)]
 
     def work(job):
         deck, chunk, scale = job
         guesses = [guess(*points[index]) for index in chunk]
         return stepped_run(deck, [points[index] for index in chunk], guesses, header, netlist, kit, vdd,
-                           workdir, temperature, scale)
+                           workdir, temperature, scale, settle_periods)
 
     results = [None] * len(points)
     pending = list(range(len(points)))
     for scale in (1, 3):
         batch = jobs(pending, scale)
-        with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        with ThreadPoolExecutor(max_workers=parallel) as pool:
             for (_, chunk, _), found in zip(batch, pool.map(work, batch)):
                 for index, result in zip(chunk, found):
                     results[index] = result
@@ -357,23 +367,27 @@ def positive(values):
     return all(isinstance(f, (int, float)) and math.isfinite(f) and f > 0 for f in values)
 
 
-def band_figures(low, high):
+def band_figures(low, high, first=0):
     """Range and overlaps from each band's FT=64 (low) and FT=0 (high) frequency.
 
-    The range is taken over the calibration window, bands 4 to 59. An overlap is taken
-    as a share of the wider of the two bands' spans."""
-    if len(low) != BANDS or len(high) != BANDS:
-        raise ValueError(f"dco bench: need {BANDS} bands, got {len(low)} and {len(high)}")
+    low and high hold consecutive bands from band first, either every band or at least
+    the calibration window, bands 4 to 59. The range is taken over that window, and the
+    overlaps over every pair of adjacent bands held (overlaps[i] is bands first + i and
+    the next). An overlap is taken as a share of the wider of the two bands' spans."""
+    last = first + len(low) - 1
+    if len(low) != len(high) or not (0 <= first <= LOW_BAND and HIGH_BAND <= last < BANDS):
+        raise ValueError(f"dco bench: need bands {LOW_BAND} to {HIGH_BAND} at least, "
+                         f"got {len(low)} and {len(high)} from band {first}")
     if not positive([*low, *high]):
         raise ValueError("dco bench: a band end is missing or not a positive frequency")
     overlaps = []
-    for band in range(BANDS - 1):
-        span_this, span_next = high[band] - low[band], high[band + 1] - low[band + 1]
+    for index in range(len(low) - 1):
+        span_this, span_next = high[index] - low[index], high[index + 1] - low[index + 1]
         if span_this <= 0 or span_next <= 0:
-            raise ValueError(f"dco bench: fine code does not lower the frequency in band {band}")
-        common = high[band + 1] - low[band]
+            raise ValueError(f"dco bench: fine code does not lower the frequency in band {first + index}")
+        common = high[index + 1] - low[index]
         overlaps.append(100 * common / max(span_this, span_next))
-    window = range(LOW_BAND, HIGH_BAND + 1)
+    window = range(LOW_BAND - first, HIGH_BAND - first + 1)
     return min(low[b] for b in window), max(high[b] for b in window), min(overlaps), overlaps
 
 
@@ -410,12 +424,12 @@ def interpolate_power(f_high, p_high, f_low, p_low, target):
     return p_low + (p_high - p_low) * (target - f_low) / (f_high - f_low)
 
 
-def plot_tuning(path, low, high, pv, corner):
+def plot_tuning(path, low, high, pv, corner, first=0):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    bands = np.arange(BANDS)
+    bands = np.arange(first, first + len(low))
     fig, axis = plt.subplots(figsize=(6, 3.6))
     axis.vlines(bands, np.array(low) / 1e9, np.array(high) / 1e9, color="tab:blue", linewidth=2.5)
     axis.axhspan(F_LOW / 1e9, F_HIGH / 1e9, color="tab:green", alpha=0.12)
@@ -430,7 +444,26 @@ def plot_tuning(path, low, high, pv, corner):
     plt.close(fig)
 
 
-def main():
+def row_cases(bands, low, high, overlaps, fine_band, spare_low, spare_high, drift_codes, drifts):
+    """The band and code that set each row, as printed beside the figures."""
+    window = [band for band in bands if LOW_BAND <= band <= HIGH_BAND]
+    lowest = min(window, key=lambda band: low[bands.index(band)])
+    highest = max(window, key=lambda band: high[bands.index(band)])
+    pair = bands[overlaps.index(min(overlaps))]
+    side = f"below 4.0 GHz at band {lowest}, FT=64" if spare_low <= spare_high else f"above 6.0 GHz at band {highest}, FT=0"
+    pv, band, fine = drift_codes[drifts.index(max(drifts))]
+    return {"range_low": f"band {lowest}, FT=64",
+            "range_high": f"band {highest}, FT=0",
+            "band_overlap": f"bands {pair} and {pair + 1}",
+            "fine_step": f"band {fine_band}, the band whose middle lies nearest 6.0 GHz",
+            "spare_margin": f"spare {side}, less the drift of band {band}, FT={fine} between {T_COLD} and {T_HOT} C"}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="tuning range, band overlap, fine step and drift of atc_dco")
+    parser.add_argument("--full", action="store_true",
+                        help="the full sweep: every band 0 to 63, and both temperature ends run on their own")
+    args = parser.parse_args(sys.argv[1:] + os.environ.get(ARGS_VARIABLE, "").split() if argv is None else argv)
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
@@ -438,55 +471,73 @@ def main():
     header, netlist, workdir = (Path(os.environ[name]) for name in names)
     start = time.monotonic()
     vdd = header_vdd(header)
+    corner_temperature = float(os.environ["SIGNOFF_TEMP"]) if os.environ.get("SIGNOFF_TEMP") else None
 
     pv, probes = choose_pv(header, netlist, workdir)
     guess = guess_from_probes(*probes[pv])
 
-    # Snake order: one group of code inputs changes at each step.
+    # Snake order: one group of code inputs changes at each step. The sign-off bench
+    # sweeps the calibration window, which holds every row's band.
+    bands = list(range(BANDS)) if args.full else list(range(LOW_BAND, HIGH_BAND + 1))
     points = []
-    for band in range(BANDS):
+    for band in bands:
         fines = (0, FINE_UNITS) if band % 2 == 0 else (FINE_UNITS, 0)
         points += [(pv, band, fine) for fine in fines]
     ends = [(pv, LOW_BAND, 0), (pv, HIGH_BAND, FINE_UNITS)]
-    results = sweep(points, header, netlist, workdir, guess)
+    settle_periods = SETTLE_PERIODS if args.full else SWEEP_SETTLE_PERIODS
+    results = sweep(points, header, netlist, workdir, guess, settle_periods=settle_periods)
     found = dict(zip(points, results))
-    high = [found[(pv, band, 0)][0] for band in range(BANDS)]
-    low = [found[(pv, band, FINE_UNITS)][0] for band in range(BANDS)]
-    fmin, fmax, overlap, overlaps = band_figures(low, high)
+    high = [found[(pv, band, 0)][0] for band in bands]
+    low = [found[(pv, band, FINE_UNITS)][0] for band in bands]
+    fmin, fmax, overlap, overlaps = band_figures(low, high, bands[0])
     spare_low, spare_high = spare(fmin, fmax)
 
-    cold, hot = (sweep(ends, header, netlist, workdir / f"t{temperature}", guess, temperature)
-                 for temperature in (T_COLD, T_HOT))
-    temperature_drift = drift([f for f, _ in cold], [f for f, _ in hot])
+    # Both ends' codes are in the band sweep, so a temperature end that is the corner's
+    # own is read from it. Each other end is one stepped run of two points.
+    ends_at = {}
+    for temperature in (T_COLD, T_HOT):
+        if not args.full and corner_temperature == temperature:
+            ends_at[temperature] = [found[point] for point in ends]
+        else:
+            ends_at[temperature] = sweep(ends, header, netlist, workdir / f"t{temperature}", guess, temperature,
+                                         parallel=None if args.full else 1, settle_periods=settle_periods)
+    drifts = [drift([cold[0]], [hot[0]]) for cold, hot in zip(ends_at[T_COLD], ends_at[T_HOT])]
+    temperature_drift = drift([f for f, _ in ends_at[T_COLD]], [f for f, _ in ends_at[T_HOT]])
 
-    fine_band = nearest_band(low, high, F_HIGH)
-    power_band = min(range(BANDS), key=lambda band: (not low[band] <= F_HIGH <= high[band],
-                                                       abs((low[band] + high[band]) / 2 - F_HIGH)))
-    power = interpolate_power(high[power_band], found[(pv, power_band, 0)][1] * -vdd,
-                              low[power_band], found[(pv, power_band, FINE_UNITS)][1] * -vdd, F_HIGH)
+    fine_band = bands[nearest_band(low, high, F_HIGH)]
+    power_band = min(bands, key=lambda band: (not low[bands.index(band)] <= F_HIGH <= high[bands.index(band)],
+                                              abs((low[bands.index(band)] + high[bands.index(band)]) / 2 - F_HIGH)))
+    index = bands.index(power_band)
+    power = interpolate_power(high[index], found[(pv, power_band, 0)][1] * -vdd,
+                              low[index], found[(pv, power_band, FINE_UNITS)][1] * -vdd, F_HIGH)
+    fine_index = bands.index(fine_band)
 
     figures = [("pv", pv),
                *[(f"pv{setting}_band4_ghz", probes[setting][0] / 1e9) for setting in range(PV_SETTINGS)],
                *[(f"pv{setting}_band59_ghz", probes[setting][1] / 1e9) for setting in range(PV_SETTINGS)],
                ("fmin_ghz", fmin / 1e9),
                ("fmax_ghz", fmax / 1e9),
-               ("fmin_all_ghz", min(low) / 1e9),
-               ("fmax_all_ghz", max(high) / 1e9),
+               *([("fmin_all_ghz", min(low) / 1e9), ("fmax_all_ghz", max(high) / 1e9)] if args.full else []),
                ("overlap_pct", overlap),
-               ("overlap_band", overlaps.index(overlap)),
-               ("fine_step_mhz", (high[fine_band] - low[fine_band]) / FINE_UNITS / 1e6),
+               ("overlap_band", bands[overlaps.index(overlap)]),
+               ("fine_step_mhz", (high[fine_index] - low[fine_index]) / FINE_UNITS / 1e6),
                ("fine_band", fine_band),
                ("spare_low_pct", spare_low),
                ("spare_high_pct", spare_high),
                ("drift_pct", temperature_drift),
                ("spare_margin_pct", min(spare_low, spare_high) - temperature_drift),
                ("power_6g_mw", power * 1e3),
+               ("bands_swept", len(bands)),
                ("minutes", (time.monotonic() - start) / 60)]
-    plot_tuning(workdir / "tuning.png", low, high, pv, os.environ.get("SIGNOFF_CORNER", "?"))
-    for band in range(BANDS):
-        print(f"# band {band:2d}: {high[band] / 1e9:.4f} to {low[band] / 1e9:.4f} GHz")
+    plot_tuning(workdir / "tuning.png", low, high, pv, os.environ.get("SIGNOFF_CORNER", "?"), bands[0])
+    for band, top, bottom in zip(bands, high, low):
+        print(f"# band {band:2d}: {top / 1e9:.4f} to {bottom / 1e9:.4f} GHz")
     for setting in range(PV_SETTINGS):
         print(f"# PV {setting}: band 4 {probes[setting][0] / 1e9:.4f} GHz, band 59 {probes[setting][1] / 1e9:.4f} GHz")
+    for (code, cold, hot) in zip(ends, ends_at[T_COLD], ends_at[T_HOT]):
+        print(f"# band {code[1]}, FT={code[2]}: {cold[0] / 1e9:.4f} GHz at {T_COLD} C, {hot[0] / 1e9:.4f} GHz at {T_HOT} C")
+    for row, case in row_cases(bands, low, high, overlaps, fine_band, spare_low, spare_high, ends, drifts).items():
+        print(f"# row {row}: {case}")
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     signoff_env.print_cpu_minutes()

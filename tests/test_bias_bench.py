@@ -288,3 +288,124 @@ def test_slope_gain_fails_when_vc_falls_under_up():
     with pytest.raises(ValueError):
         bias.slope_gain(base["time"], base["v(vc)"], base["v(up)"], base["v(vrh)"], base["v(vrl)"], VDD,
                         (0.5e-9, 5.9e-9), 20)
+
+
+# SIGN-OFF CUT
+
+def test_row_cases_name_the_period_and_code_of_each_row():
+    cases = bias.row_cases()
+    assert set(cases) == {"k_fdc", "k_up_16", "k_up_20", "k_up_24"}
+    assert cases["k_up_24"].startswith("ICP 24,") and f"period {bias.MEASURED[24]}" in cases["k_up_24"]
+    assert cases["k_fdc"].startswith(f"ICP {bias.MAIN_CODE},") and "DN drop" in cases["k_fdc"]
+
+
+def test_deck_steps_at_the_asked_step_and_keeps_2_ps_by_default():
+    start = {"vc": 0.42}
+    assert "tran 1p 4.060000e-08 0 2p" in bias.deck_text("h.sp", "n.sp", VDD, start)
+    assert " 0 5p\n" in bias.deck_text("h.sp", "n.sp", VDD, start, stop=35e-9, max_step=5e-12)
+
+
+def test_figures_without_the_idle_period_read_only_the_gains():
+    time = np.arange(0, bias.FIRST_EDGE + 9 * bias.T_REF, 1e-12)
+    waves = {"time": time, "v(vc)": np.zeros_like(time), "v(dn)": np.zeros_like(time)}
+    with pytest.raises(ValueError):
+        bias.figures(waves | {"v(up)": np.zeros_like(time), "v(vrh)": time, "v(vrl)": time}, VDD, idle=False)
+
+
+def _wrdata(path, stop):
+    time = np.linspace(0, stop, 40)
+    rows = ["time v(vc)"] + [f"{t:.6e} 0.4" for t in time]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_run_deck_fails_on_a_run_that_ends_short(tmp_path, monkeypatch):
+    class Done:
+        returncode = 0
+
+    def fake_run(command, cwd, stdout, stderr, timeout):
+        stdout.write("Note: Simulation executed from .control section\n")
+        _wrdata(tmp_path / "bias.txt", 0.11e-9)
+        return Done()
+    monkeypatch.setattr(bias.subprocess, "run", fake_run)
+    with pytest.raises(ValueError):
+        bias.run_deck(tmp_path, "bias", "wrdata waves.txt v(VC)\n", stop=35e-9)
+    assert bias.run_deck(tmp_path, "bias", "wrdata waves.txt v(VC)\n", stop=0.11e-9)["time"][-1] == \
+        pytest.approx(0.11e-9)
+
+
+def test_run_pair_goes_to_the_smaller_step_for_both_runs(tmp_path, monkeypatch):
+    asked = []
+
+    def fake_run_deck(workdir, name, text, stop):
+        step = text.split("\ntran ")[1].split()[3]
+        asked.append((name, step))
+        if step == "5p":
+            raise ValueError(f"{name} stopped short")
+        return {"time": np.array([0.0, stop])}
+    monkeypatch.setattr(bias, "run_deck", fake_run_deck)
+    _base, _shifted, step = bias.run_pair(tmp_path, "h.sp", "n.sp", VDD, {"vc": 0.42}, (35e-9, 35e-9),
+                                          bias.MAX_STEPS)
+    assert step == 2e-12
+    assert ("bias", "5p") in asked and asked.count(("bias", "2p")) == asked.count(("bias_shifted", "2p")) == 1
+
+
+def test_run_pair_fails_when_no_step_reaches_the_end(tmp_path, monkeypatch):
+    def fake_run_deck(workdir, name, text, stop):
+        raise ValueError("stopped short")
+    monkeypatch.setattr(bias, "run_deck", fake_run_deck)
+    with pytest.raises(SystemExit):
+        bias.run_pair(tmp_path, "h.sp", "n.sp", VDD, {"vc": 0.42}, (35e-9, 35e-9), bias.MAX_STEPS)
+
+
+# PUMP BENCH CUT
+
+def test_row_levels_are_the_trajectory_ends_and_the_middle():
+    assert cp.ROW_LEVELS == (0.14, 0.32, 0.50)
+    assert cp.periods(cp.ROW_LEVELS) == cp.periods()[:3]
+    assert "0.5" in cp.level_pwl(cp.periods(cp.ROW_LEVELS), cp.ROW_LEVELS).split()[-1]
+
+
+def test_worst_case_names_the_level_and_sign_in_both_orders():
+    levels = (0.14, 0.32, 0.50)
+    assert cp.worst_case([46.0, 50.0, 51.0], levels, 1) == (0.14, pytest.approx(-8.0))
+    assert cp.worst_case([51.0, 50.0, 46.0], levels, 1) == (0.50, pytest.approx(-8.0))
+    assert cp.worst_case([49.0, 50.0, 54.0], levels, 1) == (0.50, pytest.approx(8.0))
+
+
+def _pump_figures(up, dn, levels):
+    found = {f"icp_up_ua_{round(level * 100):03d}": value for level, value in zip(levels, up)}
+    return found | {f"icp_dn_ua_{round(level * 100):03d}": value for level, value in zip(levels, dn)}
+
+
+def test_row_case_takes_the_worse_path():
+    levels = cp.ROW_LEVELS
+    assert cp.row_case(_pump_figures([48.5, 47.6, 39.1], [45.0, 50.1, 51.0], levels), levels) == \
+        ("up", 0.50, pytest.approx(100 * (39.1 / 47.6 - 1)))
+    assert cp.row_case(_pump_figures([52.0, 51.4, 49.6], [48.8, 52.0, 52.8], levels), levels) == \
+        ("dn", 0.14, pytest.approx(100 * (48.8 / 52.0 - 1)))
+
+
+def test_pump_figures_fail_without_the_reference_level():
+    with pytest.raises(ValueError):
+        cp.figures({"time": np.zeros(3), "v(vc)": np.zeros(3)}, VDD, (0.14, 0.50))
+
+
+def test_pump_deck_holds_only_the_asked_levels():
+    text = cp.deck_text("h.sp", "n.sp", VDD, {"vdd": VDD}, cp.ROW_LEVELS, 5e-12)
+    hold = text.split("Vset vset 0 pwl(")[1].split(")")[0].split()
+    assert [float(v) for v in hold[1::2]] == [0.32, 0.32, 0.14, 0.14, 0.32, 0.32, 0.5]
+    assert f"tran 1p {cp.stop_time(cp.ROW_LEVELS):.6e} 0 5p" in text
+    assert f"tran 1p {cp.stop_time():.6e} 0 2p" in cp.deck_text("h.sp", "n.sp", VDD, {"vdd": VDD})
+
+
+def test_run_stops_cover_the_last_drop_and_sample_and_the_idle_period_only_when_full():
+    period = max(bias.MEASURED.values())
+    edge = bias.FIRST_EDGE + period * bias.T_REF
+    code = bias.PLAN[period][0]
+    dn_fall = edge + bias.UP_START + bias.t_oc(code) + bias.DN_AFTER_DIV + bias.t_oc(code)
+    sample = edge + bias.UP_START + bias.t_oc(code) + bias.SHIFT + bias.CKADC_AFTER_DIV
+    (base, shifted), steps = bias.run_stops(full=False)
+    assert base >= dn_fall + bias.SETTLE + 300e-12 and shifted >= sample
+    assert base < bias.FIRST_EDGE + bias.IDLE * bias.T_REF and steps == bias.MAX_STEPS
+    (base, shifted), steps = bias.run_stops(full=True)
+    assert base > bias.FIRST_EDGE + (bias.IDLE + 0.8) * bias.T_REF and steps == (bias.FULL_STEP,)

@@ -153,10 +153,27 @@ def test_band_figures_pick_the_least_overlap_in_either_place():
         assert overlap < 0
 
 
+def test_band_figures_of_the_calibration_window_alone():
+    low, high = plan()
+    fmin, fmax, overlap, overlaps = dco.band_figures(low[4:60], high[4:60], 4)
+    assert (fmin, fmax) == (pytest.approx(low[59]), pytest.approx(high[4]))
+    assert len(overlaps) == 55
+    narrow = list(low)
+    narrow[30] = low[30] + 0.3 * (high[30] - low[30])
+    _, _, overlap, overlaps = dco.band_figures(narrow[4:60], high[4:60], 4)
+    assert 4 + overlaps.index(overlap) == 30
+
+
 def test_band_figures_fail_on_a_missing_or_reversed_band():
     low, high = plan()
     with pytest.raises(ValueError):
-        dco.band_figures(low[:-1], high[:-1])
+        dco.band_figures(low[:59], high[:59])
+    with pytest.raises(ValueError):
+        dco.band_figures(low[5:], high[5:], 5)
+    with pytest.raises(ValueError):
+        dco.band_figures(low[4:60], high[4:60])
+    with pytest.raises(ValueError):
+        dco.band_figures(low[:-1], high)
     with pytest.raises(ValueError):
         dco.band_figures(low[:5] + [float("nan")] + low[6:], high)
     swapped = list(low)
@@ -241,3 +258,53 @@ def test_split_balances_the_dwell_of_parallel_runs():
     assert [list(part) for part in dco.split([5, 1, 1, 1], 2)] == [[0], [1, 2, 3]]
     assert [list(part) for part in dco.split([1] * 6, 3)] == [[0, 1], [2, 3], [4, 5]]
     assert [list(part) for part in dco.split([3], 2)] == [[0]]
+
+
+# SIGN-OFF CUT
+
+def test_row_cases_name_the_band_and_code_of_each_row():
+    low, high = plan()
+    bands = list(range(4, 60))
+    narrow = list(low)
+    narrow[30] = low[30] + 0.3 * (high[30] - low[30])
+    _, _, overlap, overlaps = dco.band_figures(narrow[4:60], high[4:60], 4)
+    ends = [(1, 4, 0), (1, 59, 64)]
+    cases = dco.row_cases(bands, narrow[4:60], high[4:60], overlaps, 12, 40.0, 20.0, ends, [15.0, 16.7])
+    assert cases["range_low"] == "band 59, FT=64"
+    assert cases["range_high"] == "band 4, FT=0"
+    assert cases["band_overlap"] == "bands 30 and 31"
+    assert cases["fine_step"].startswith("band 12,")
+    assert "above 6.0 GHz at band 4" in cases["spare_margin"] and "band 59, FT=64" in cases["spare_margin"]
+    swapped = dco.row_cases(bands, narrow[4:60], high[4:60], overlaps, 12, 20.0, 40.0, ends, [16.7, 15.0])
+    assert "below 4.0 GHz at band 59" in swapped["spare_margin"] and "band 4, FT=0" in swapped["spare_margin"]
+
+
+def test_window_without_a_settling_period_starts_at_the_first_edge():
+    t, v = clock([4e9, 5e9], [0, 1.0e-9], 3e-9)
+    current = np.zeros_like(t)
+    assert dco.window_figures(t, v, current, VDD / 2, 1.0e-9, 3e-9, settle_periods=0)[0] == \
+        pytest.approx(5e9, rel=1e-4)
+    short = 1.0e-9 + dco.CODE_SETTLE + 0.2e-9 * (dco.MEASURE_PERIODS + 1)
+    assert dco.window_figures(t, v, current, VDD / 2, 1.0e-9, short, settle_periods=0) is not None
+    assert dco.window_figures(t, v, current, VDD / 2, 1.0e-9, short, settle_periods=1) is None
+
+
+def test_dwell_shortens_by_one_period_without_the_settling_period():
+    assert dco.dwell(5e9, 1) - dco.dwell(5e9, 0) == pytest.approx(1 / (dco.GUESS_MARGIN * 5e9))
+
+
+def test_sweep_runs_as_many_decks_as_asked(tmp_path, monkeypatch):
+    header = tmp_path / "header.sp"
+    header.write_text(".param vdd=0.7\n")
+    monkeypatch.setattr(dco, "kit_cells", lambda workdir, netlist, cells: None)
+    decks = []
+
+    def fake_stepped_run(deck, points, guesses, *args):
+        decks.append((deck.name, len(points), args[-1]))
+        return [(6e9, -1e-4)] * len(points)
+    monkeypatch.setattr(dco, "stepped_run", fake_stepped_run)
+    found = dco.sweep([(1, 4, 0), (1, 59, 64)], header, header, tmp_path, parallel=1, settle_periods=0)
+    assert len(found) == 2 and len(decks) == 1 and decks[0][1:] == (2, 0)
+    decks.clear()
+    dco.sweep([(1, 4, 0), (1, 59, 64)], header, header, tmp_path)
+    assert len(decks) == 2 and all(settle == dco.SETTLE_PERIODS for _name, _count, settle in decks)
