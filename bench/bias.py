@@ -51,11 +51,12 @@ SHIFT = 25e-12  # divider edge step of the second run, an eighth of a DCO period
 SAMPLE_LEAD = 20e-12  # VC is read this long before the comparator clock's edge
 
 # TIME STEP
-# The sign-off bench steps at most 5 ps, a fiftieth of the DCO period at ICP 16 and one
-# and a half of it at ICP 24. Against 2 ps, a copy at tt moved UP, DN and CKADC edges by
-# 0.15 ps at most and k on the UP path by 0.06 % at most. If a run stops short at 5 ps
-# (10 ps stopped silently 0.1 ns in), both runs go again at 2 ps, the full sweep's step.
-MAX_STEPS = (5e-12, 2e-12)
+# The sign-off bench steps at most 5 ps, far below a fiftieth of the reference period.
+# Against 2 ps, a copy at tt moved UP, DN and CKADC edges by 0.15 ps at most and k on the
+# UP path by 0.06 % at most. Where a run stops at one step (at ff, Newton fails on the
+# reference input 35 ps in at 5 ps; at tt, 10 ps ended the run silently 0.1 ns in), both
+# runs go again at the next, down to the full sweep's 2 ps.
+MAX_STEPS = (5e-12, 4e-12, 2e-12)
 FULL_STEP = 2e-12
 ARGS_VARIABLE = "BIAS_ARGS"
 
@@ -348,8 +349,9 @@ def figures(waves, vdd, idle=True):
 def run_deck(workdir, name, text, stop=None):
     """One ngspice run of a deck in the work folder, writing its waves to name.txt.
 
-    With stop, a run whose table ends more than a picosecond short of it is a failure:
-    ngspice can end a transient early and still exit 0."""
+    A run that Newton stopped raises ValueError, so that it can go again at a smaller
+    step, and so does one whose table ends more than a picosecond short of stop: ngspice
+    can end a transient early and still exit 0."""
     deck = workdir / f"{name}.sp"
     deck.write_text(text.replace("wrdata waves.txt", f"wrdata {name}.txt"))
     log = workdir / f"{name}.log"
@@ -357,7 +359,9 @@ def run_deck(workdir, name, text, stop=None):
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=out, stderr=subprocess.STDOUT,
                               timeout=25 * 60)
     text = log.read_text(errors="replace")
-    if done.returncode != 0 or "aborted" in text or "Timestep too small" in text:
+    if "aborted" in text or "Timestep too small" in text:
+        raise ValueError(f"{name} stopped with 'timestep too small'; see {log}")
+    if done.returncode != 0:
         raise SystemExit(f"bias bench: ngspice failed (exit {done.returncode}); see {log}")
     waves = read_waves(workdir / f"{name}.txt")
     if stop is not None and waves["time"][-1] < stop - 1e-12:

@@ -30,7 +30,7 @@ MIDDLE = 3  # 0.32 V, the reference level of the error
 # doc/notes/block-bench-budget.md), so the error is set at an end of the trajectory.
 ROW_LEVELS = (LEVELS[0], LEVELS[MIDDLE], LEVELS[-1])
 FULL_STEP = 2e-12
-MAX_STEPS = (5e-12, 2e-12)  # as the bias bench: 2 ps again if a run stops short at 5 ps
+MAX_STEPS = bias.MAX_STEPS  # the next step where a run stops, as in the bias bench
 ARGS_VARIABLE = "CP_ARGS"
 
 # TIMING FROM EACH REFERENCE EDGE
@@ -184,7 +184,9 @@ def run_deck(workdir, text, stop):
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=out, stderr=subprocess.STDOUT,
                               timeout=25 * 60)
     text = log.read_text(errors="replace")
-    if done.returncode != 0 or "aborted" in text or "Timestep too small" in text:
+    if "aborted" in text or "Timestep too small" in text:
+        raise ValueError(f"the run stopped with 'timestep too small'; see {log}")
+    if done.returncode != 0:
         raise SystemExit(f"cp bench: ngspice failed (exit {done.returncode}); see {log}")
     waves = bias.read_waves(workdir / "waves.txt")
     if waves["time"][-1] < stop - 1e-12:

@@ -339,14 +339,15 @@ def test_run_pair_goes_to_the_smaller_step_for_both_runs(tmp_path, monkeypatch):
     def fake_run_deck(workdir, name, text, stop):
         step = text.split("\ntran ")[1].split()[3]
         asked.append((name, step))
-        if step == "5p":
+        if step != "2p":
             raise ValueError(f"{name} stopped short")
         return {"time": np.array([0.0, stop])}
     monkeypatch.setattr(bias, "run_deck", fake_run_deck)
     _base, _shifted, step = bias.run_pair(tmp_path, "h.sp", "n.sp", VDD, {"vc": 0.42}, (35e-9, 35e-9),
                                           bias.MAX_STEPS)
     assert step == 2e-12
-    assert ("bias", "5p") in asked and asked.count(("bias", "2p")) == asked.count(("bias_shifted", "2p")) == 1
+    assert ("bias", "5p") in asked and ("bias", "4p") in asked
+    assert asked.count(("bias", "2p")) == asked.count(("bias_shifted", "2p")) == 1
 
 
 def test_run_pair_fails_when_no_step_reaches_the_end(tmp_path, monkeypatch):
@@ -409,3 +410,19 @@ def test_run_stops_cover_the_last_drop_and_sample_and_the_idle_period_only_when_
     assert base < bias.FIRST_EDGE + bias.IDLE * bias.T_REF and steps == bias.MAX_STEPS
     (base, shifted), steps = bias.run_stops(full=True)
     assert base > bias.FIRST_EDGE + (bias.IDLE + 0.8) * bias.T_REF and steps == (bias.FULL_STEP,)
+
+
+def test_run_deck_hands_a_newton_stop_back_for_a_smaller_step_and_fails_on_others(tmp_path, monkeypatch):
+    class Done:
+        returncode = 1
+
+    def fake_run(command, cwd, stdout, stderr, timeout):
+        stdout.write(log)
+        return Done()
+    monkeypatch.setattr(bias.subprocess, "run", fake_run)
+    log = "doAnalyses: TRAN:  Timestep too small; time = 3.512e-11\ntran simulation(s) aborted\n"
+    with pytest.raises(ValueError):
+        bias.run_deck(tmp_path, "bias", "wrdata waves.txt v(VC)\n", stop=35e-9)
+    log = "Error on line 4: unable to find definition of model pmos_rvt\n"
+    with pytest.raises(SystemExit):
+        bias.run_deck(tmp_path, "bias", "wrdata waves.txt v(VC)\n", stop=35e-9)
