@@ -44,9 +44,10 @@ START_TIME = 1.0e-9  # ring start from its initial condition
 CODE_SETTLE = 0.15e-9  # code driver edge into the banks
 SETTLE_PERIODS = 1
 MEASURE_PERIODS = 3
-# The sign-off sweep measures from the first rising edge after CODE_SETTLE: the code
-# edge has reached the banks by then, and a copy read the same band ends within the
-# scatter of repeated codes (doc/notes/block-bench-budget.md).
+# After a change of the fine code alone, the sign-off sweep measures from the first
+# rising edge after CODE_SETTLE. After a change of band, a run's start or a change of PV
+# it still drops a period: at tt, the first period after a band change that flips four
+# or more bits read up to 648 ppm fast (doc/notes/block-bench-budget.md).
 SWEEP_SETTLE_PERIODS = 0
 GUESS_MARGIN = 0.93  # dwell sized for this share of the guessed frequency
 SOURCE_OHMS = 1000
@@ -265,19 +266,28 @@ def window_figures(t, clock, current, threshold, start, end, settle_periods=SETT
     return (len(edges) - 1) / (last - first), mean_current
 
 
+def point_settles(points, settle_periods):
+    """Periods dropped after each point's code change: settle_periods where only the fine
+    code changed, SETTLE_PERIODS at a run's first point and after a change of band or PV."""
+    return [settle_periods if k > 0 and points[k][:2] == points[k - 1][:2] else SETTLE_PERIODS
+            for k in range(len(points))]
+
+
 def stepped_run(deck, points, guesses, header, netlist, kit, vdd, workdir, temperature=None, stretch=1,
                 settle_periods=SETTLE_PERIODS):
     """(frequency in Hz, ring supply current in A) for each point, None where the window was short.
 
-    stretch lengthens every dwell; the time step still follows the guesses."""
-    dwells = np.array([dwell(guess, settle_periods) * stretch for guess in guesses])
+    stretch lengthens every dwell; the time step still follows the guesses. settle_periods
+    is one count for every point or a list of one a point."""
+    settles = list(settle_periods) if isinstance(settle_periods, (list, tuple)) else [settle_periods] * len(points)
+    dwells = np.array([dwell(guess, settle) * stretch for guess, settle in zip(guesses, settles)])
     step = min(MAX_STEP, 1 / (STEPS_PER_PERIOD * max(guesses)))
     starts, stop = write_deck(deck, points, dwells, header, netlist, kit, vdd, step, temperature)
     run(deck, workdir)
     data = waves.read_wrdata(deck.with_suffix(".txt"), ["CKOUT", "IRING"])
     ends = np.append(starts[1:], stop)
-    return [window_figures(data["time"], data["CKOUT"], data["IRING"], vdd / 2, start, end, settle_periods)
-            for start, end in zip(starts, ends)]
+    return [window_figures(data["time"], data["CKOUT"], data["IRING"], vdd / 2, start, end, settle)
+            for start, end, settle in zip(starts, ends, settles)]
 
 
 def sweep(points, header, netlist, workdir, guess=None, temperature=None, parallel=None,
@@ -285,8 +295,8 @@ def sweep(points, header, netlist, workdir, guess=None, temperature=None, parall
     """(frequency in Hz, ring supply current in A) for each (pv, band, fine) point.
 
     The points run in their own order, split into parallel (default PARALLEL) stepped
-    runs. A point whose window held too few periods runs again once with three times the
-    dwell."""
+    runs. settle_periods applies after a change of the fine code alone (point_settles). A
+    point whose window held too few periods runs again once with three times the dwell."""
     parallel = parallel or PARALLEL
     points = [check_point(point) for point in points]
     if not points:
@@ -307,8 +317,9 @@ def sweep(points, header, netlist, workdir, guess=None, temperature=None, parall
     def work(job):
         deck, chunk, scale = job
         guesses = [guess(*points[index]) for index in chunk]
-        return stepped_run(deck, [points[index] for index in chunk], guesses, header, netlist, kit, vdd,
-                           workdir, temperature, scale, settle_periods)
+        run_points = [points[index] for index in chunk]
+        return stepped_run(deck, run_points, guesses, header, netlist, kit, vdd,
+                           workdir, temperature, scale, point_settles(run_points, settle_periods))
 
     results = [None] * len(points)
     pending = list(range(len(points)))

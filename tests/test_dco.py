@@ -303,8 +303,33 @@ def test_sweep_runs_as_many_decks_as_asked(tmp_path, monkeypatch):
         decks.append((deck.name, len(points), args[-1]))
         return [(6e9, -1e-4)] * len(points)
     monkeypatch.setattr(dco, "stepped_run", fake_stepped_run)
-    found = dco.sweep([(1, 4, 0), (1, 59, 64)], header, header, tmp_path, parallel=1, settle_periods=0)
-    assert len(found) == 2 and len(decks) == 1 and decks[0][1:] == (2, 0)
+    found = dco.sweep([(1, 4, 0), (1, 4, 64), (1, 5, 64)], header, header, tmp_path, parallel=1, settle_periods=0)
+    assert len(found) == 3 and len(decks) == 1 and decks[0][1:] == (3, [1, 0, 1])
     decks.clear()
     dco.sweep([(1, 4, 0), (1, 59, 64)], header, header, tmp_path)
-    assert len(decks) == 2 and all(settle == dco.SETTLE_PERIODS for _name, _count, settle in decks)
+    assert len(decks) == 2 and all(settle == [dco.SETTLE_PERIODS] for _name, _count, settle in decks)
+
+
+def test_point_settles_keep_the_period_after_a_band_or_pv_change_and_at_the_start():
+    points = [(1, 4, 0), (1, 4, 64), (1, 5, 64), (1, 5, 0), (2, 5, 0), (2, 5, 64)]
+    assert dco.point_settles(points, 0) == [1, 0, 1, 0, 1, 0]
+    assert dco.point_settles(points, 1) == [1] * 6
+
+
+def test_stepped_run_drops_a_period_only_where_asked(tmp_path, monkeypatch):
+    header = tmp_path / "header.sp"
+    header.write_text(".param vdd=0.7\n")
+    deck = tmp_path / "deck.sp"
+    guesses = [5e9, 5e9]
+    settles = [1, 0]
+    starts, stop = dco.schedule(np.array([dco.dwell(f, k) for f, k in zip(guesses, settles)]))
+    t, v = clock([5e9, 5e9], list(starts), stop)
+
+    def fake_run(deck, workdir):
+        np.savetxt(deck.with_suffix(".txt"), np.column_stack([t, v, np.full_like(t, -1e-4)]))
+        return ""
+    monkeypatch.setattr(dco, "run", fake_run)
+    found = dco.stepped_run(deck, [(0, 4, 0), (0, 4, 64)], guesses, header, header, None, VDD, tmp_path,
+                            settle_periods=settles)
+    assert [f for f, _ in found] == [pytest.approx(5e9, rel=1e-5)] * 2
+    assert stop < dco.schedule(np.array([dco.dwell(f) for f in guesses]))[1]
