@@ -306,6 +306,7 @@ def test_sweep_runs_as_many_decks_as_asked(tmp_path, monkeypatch):
     found = dco.sweep([(1, 4, 0), (1, 4, 64), (1, 5, 64)], header, header, tmp_path, parallel=1, settle_periods=0)
     assert len(found) == 3 and len(decks) == 1 and decks[0][1:] == (3, [1, 0, 1])
     decks.clear()
+    monkeypatch.setattr(dco, "PARALLEL", 2)
     dco.sweep([(1, 4, 0), (1, 59, 64)], header, header, tmp_path)
     assert len(decks) == 2 and all(settle == [dco.SETTLE_PERIODS] for _name, _count, settle in decks)
 
