@@ -68,7 +68,8 @@ clean:
 # FULL SWEEPS OF THE BIAS, PUMP AND DCO BENCHES, outside CI
 # The sign-off benches run only the cases that set their rows; these run every case, one
 # bench at one corner at a time, each in a folder of its own under build/sweeps. Every
-# corner runs, and the target fails at the end if one of them failed.
+# corner runs, and the target fails at the end if a corner's bench failed or missed a row
+# (cp_err misses at every corner, out of reach).
 SWEEP_CORNERS ?= tt ss ff
 bias-sweep cp-sweep dco-sweep:
 	@mkdir -p $(BUILD)/sweeps; failed=""; bench=$(subst -sweep,,$@); \
@@ -78,7 +79,7 @@ bias-sweep cp-sweep dco-sweep:
 	    --out $(BUILD)/sweeps/$$bench-$$corner > $(BUILD)/sweeps/$$bench-$$corner.log 2>&1 || failed="$$failed $$corner"; \
 	  grep -v "^# band" $(BUILD)/sweeps/$$bench-$$corner.log | tail -n 20; \
 	done; \
-	if [ -n "$$failed" ]; then echo "$$bench --full failed at$$failed"; exit 1; fi
+	if [ -n "$$failed" ]; then echo "$$bench --full failed or missed a row at$$failed"; exit 1; fi
 
 block-sweeps: bias-sweep cp-sweep dco-sweep
 
