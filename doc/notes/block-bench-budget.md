@@ -22,8 +22,13 @@ still start from one periodic steady state of the bias and run side by side. Wha
 - The run as planned stops after the last DN drop (36 ns) in place of after the idle
   period (40.6 ns). VMID, VRH, VRL and the bias block's power are read only by the full
   sweep. No row takes them.
-- The steady state is not shortened. Every node settles within the 0.5 mV check after
-  80 reference periods at tt and 98 at ss, and the deck runs 125.
+- The steady state is not shortened. On copies of its deck that wrote the bias outputs,
+  VC and 14 internal nodes of bias and pump from the start, those settled within the
+  0.5 mV check after 80 reference periods at tt and 98 at ss (ff not run), and the deck
+  runs 125.
+- A first cut stopped the run as planned 2 ns after the last period's reference edge,
+  before that period's DN drop is read, and failed at ss with no falling edge of DN. It
+  stops 3 ns after it, and a test holds the stop times against the last readings.
 
 At ff the first cut stopped with "timestep too small" on the reference input 35 ps into
 the 5 ps run, as bias_start does at ff with its longer steps
