@@ -504,14 +504,16 @@ def main(argv=None):
     spare_low, spare_high = spare(fmin, fmax)
 
     # Both ends' codes are in the band sweep, so a temperature end that is the corner's
-    # own is read from it. Each other end is one stepped run of two points.
+    # own is read from it. Each other end runs each code in a deck of its own: with both
+    # in one deck, the second code's edge reached the first code's last period, and at ss
+    # and -40 C band 4 at FT=0 read 1380 ppm slow.
     ends_at = {}
     for temperature in (T_COLD, T_HOT):
         if not args.full and corner_temperature == temperature:
             ends_at[temperature] = [found[point] for point in ends]
         else:
             ends_at[temperature] = sweep(ends, header, netlist, workdir / f"t{temperature}", guess, temperature,
-                                         parallel=None if args.full else 1, settle_periods=settle_periods)
+                                         parallel=len(ends))
     drifts = [drift([cold[0]], [hot[0]]) for cold, hot in zip(ends_at[T_COLD], ends_at[T_HOT])]
     temperature_drift = drift([f for f, _ in ends_at[T_COLD]], [f for f, _ in ends_at[T_HOT]])
 
