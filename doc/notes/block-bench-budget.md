@@ -66,9 +66,16 @@ The bench still picks PV from the eight calibration probes and measures only tha
 (DR-15). It sweeps both ends of bands 4 to 59, the calibration window that holds every
 row's band, in place of all 64 bands, so range_low, range_high and band_overlap are judged
 over every band of the window. The temperature ends keep their own runs of band 4 at FT=0
-and band 59 at FT=64, one process each; where the corner's own temperature is an end (ss
-at 125 °C, ff at −40 °C), that end is read from the band sweep in place of running the
-same codes again.
+and band 59 at FT=64, each code in a deck of its own. Where the corner's own temperature
+is an end (ss at 125 °C, ff at −40 °C), that end is read from the band sweep in place of
+running the same codes again, so the drift and the range rows then read the same
+measurement.
+
+A first cut ran both codes of a temperature end in one deck. At ss and −40 °C it read
+band 4 at FT=0 1380 ppm and band 59 at FT=64 920 ppm slower than decks of one code each,
+in either order of the two codes (tt 260 and 30 ppm), and spare_margin at ss rose by
+0.17 points. We have not found why, since the ring sees the same static code in both
+decks until the second code starts, and went back to one code a deck.
 
 A point measured after a change of the fine code alone now starts its window at the first
 rising edge after the 150 ps code settle, without the extra period. The first cut dropped
@@ -86,7 +93,7 @@ a run's first point, and the points then agree with the full sweep within −245
 | range_high | band 4, FT=0 | 7.434, 7.436 GHz | 7.481, 7.483 GHz | 8.256, 8.257 GHz |
 | band_overlap | bands 32 and 33 at every corner | 13.10, 13.32 % | 12.75, 12.82 % | 13.34, 13.17 % |
 | fine_step | band nearest 6.0 GHz: 12 (tt), 13 (ss), 16 (ff) | 2.557, 2.550 MHz | 2.301, 2.300 MHz | 2.427, 2.391 MHz |
-| spare_margin | spare above 6.0 GHz (tt, ss) or below 4.0 GHz (ff), less the drift of band 4 at FT=0 | 7.17, 7.21 % | 12.08, 12.25 % | 7.67, 7.76 % |
+| spare_margin | spare above 6.0 GHz (tt, ss) or below 4.0 GHz (ff), less the drift of band 4 at FT=0 | 7.17, 7.19 % | 12.08, 12.10 % | 7.67, 7.75 % |
 
 ## CPU minutes
 
@@ -98,8 +105,8 @@ time. A run alone is cheaper than under CI's load: the bias bench at tt before t
 |---|---|---|---|---|
 | bias | 12.0, 3.6 | 12.7, 3.2 | 13.7, 4.8 | 38.3, 11.5 |
 | cp | 6.3, 1.5 | 6.4, 1.8 | 7.0, 1.8 | 19.7, 5.1 |
-| dco | 9.7, 4.9 | 9.2, 4.7 | 9.4, 4.1 | 28.3, 13.7 |
-| all three | 28.0, 10.0 | 28.3, 9.7 | 30.1, 10.7 | 86.3, 30.4 |
+| dco | 9.7, 4.1 | 9.2, 3.5 | 9.4, 3.7 | 28.3, 11.3 |
+| all three | 28.0, 9.2 | 28.3, 8.4 | 30.1, 10.3 | 86.3, 28.0 |
 
 ## Full sweeps
 
@@ -138,22 +145,21 @@ ends in runs of their own), against the bench (bands 4 to 59):
 
 | corner | range_low | range_high | band_overlap | fine_step | drift | spare_margin | bands 0 to 63 | CPU minutes |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.8010 (2.8010) GHz | 7.4344 (7.4355) GHz | 13.10 (13.32) % | 2.557 (2.550) MHz | 16.74 (16.72) % | 7.17 (7.21) % | 2.681 to 8.406 GHz | 6.5 |
-| ss | 3.0126 (3.0126) GHz | 7.4810 (7.4834) GHz | 12.75 (12.82) % | 2.301 (2.300) MHz | 12.61 (12.47) % | 12.08 (12.25) % | 2.889 to 8.342 GHz | 4.2 |
-| ff | 3.1006 (3.1006) GHz | 8.2561 (8.2565) GHz | 13.34 (13.17) % | 2.427 (2.391) MHz | 21.33 (21.25) % | 7.67 (7.76) % | 2.968 to 9.342 GHz | 4.8 |
+| tt | 2.8010 (2.8010) GHz | 7.4344 (7.4355) GHz | 13.10 (13.32) % | 2.557 (2.550) MHz | 16.74 (16.74) % | 7.17 (7.19) % | 2.681 to 8.406 GHz | 6.5 |
+| ss | 3.0126 (3.0126) GHz | 7.4810 (7.4834) GHz | 12.75 (12.82) % | 2.301 (2.300) MHz | 12.61 (12.63) % | 12.08 (12.10) % | 2.889 to 8.342 GHz | 4.2 |
+| ff | 3.1006 (3.1006) GHz | 8.2561 (8.2565) GHz | 13.34 (13.17) % | 2.427 (2.391) MHz | 21.33 (21.26) % | 7.67 (7.75) % | 2.968 to 9.342 GHz | 4.8 |
 
 Every row is set by the same band and code in both, and the least overlap is always the
 pair 32 and 33, where every band bit flips. The fine step moves by 1.5 % at ff, inside
-the scatter of one band's two ends. At ss the bench's cold run, both codes in one deck,
-read band 4 at FT=0 1380 ppm and band 59 at FT=64 920 ppm slower than the full sweep's
-runs of one code each (tt 260 and 30 ppm, ff 70 ppm at the hot end), which moves
-spare_margin at ss by +0.17 points. We have not found why, since the ring sees the same
-static code in both decks; the margin there is 12 %.
+the scatter of one band's two ends. At ff the drift falls by 0.07 points because the cold
+end of band 4 is now the band sweep's reading (8.2565 GHz), which its run of its own reads
+630 ppm faster (8.2617 GHz); the range row has always read the band sweep.
 
 ## Open
 
-- The CPU minutes of one bench move by 15 to 20 % with the machine's load (the dco
-  sweep at ss took 4.2 CPU-minutes at a load of 7, the bench 4.7 at 8.5). The written
-  time points do not: at ff the bias runs wrote 21 100 against 40 700 for the full sweep,
-  the pump 6 200 against 18 400, and the dco 86 500 against 108 800.
-- The difference of the cold ends at ss between a two-code and a one-code run.
+- The CPU minutes of one bench move by 15 to 20 % with the machine's load (the dco bench
+  at ss took 4.7 CPU-minutes at a load of 8.5 and 3.5 at 6.6). The written time points do
+  not: at ff the bias runs wrote 21 100 against 40 700 for the full sweep, the pump 6 200
+  against 18 400, and the dco band sweep 70 300 against about 95 000.
+- Why one deck with two codes of very different frequency reads both about 0.1 % slow at
+  ss and −40 °C.
