@@ -159,7 +159,7 @@ end of band 4 is now the band sweep's reading (8.2565 GHz), which its run of its
 
 - The CPU minutes of one bench move by 15 to 20 % with the machine's load (the dco bench
   at ss took 4.7 CPU-minutes at a load of 8.5 and 3.5 at 6.6). The written time points do
-  not: at ff the bias runs wrote 21 100 against 40 700 for the full sweep, the pump 6 200
-  against 18 400, and the dco band sweep 70 300 against 93 100.
+  not: at ff the bias runs wrote 21 100 against 40 700 for the full sweep and the pump
+  6 200 against 18 400, and at tt the dco band sweep 76 800 against 96 400.
 - Why one deck with two codes of very different frequency reads both about 0.1 % slow at
   ss and −40 °C.
