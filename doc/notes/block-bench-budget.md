@@ -57,8 +57,8 @@ current at 0.32 V, and its `about` now says where it is read.
 | row | corner | case that sets it | before (CI) | after | full sweep |
 |---|---|---|---|---|---|
 | cp_err | tt | DN at 0.14 V | 6.1 % | 6.14 % | 6.14 % |
-| cp_err | ss | UP at 0.50 V | 20.4 % | 20.41 % | |
-| cp_err | ff | DN at 0.14 V | 3.8 % | 3.73 % | |
+| cp_err | ss | UP at 0.50 V | 20.4 % | 20.41 % | 20.39 % |
+| cp_err | ff | DN at 0.14 V | 3.8 % | 3.73 % | 3.81 % |
 
 ## DCO bench
 
@@ -150,15 +150,15 @@ ends in runs of their own), against the bench (bands 4 to 59):
 | ff | 3.1006 (3.1006) GHz | 8.2561 (8.2565) GHz | 13.34 (13.17) % | 2.427 (2.391) MHz | 21.33 (21.26) % | 7.67 (7.75) % | 2.968 to 9.342 GHz | 4.8 |
 
 Every row is set by the same band and code in both, and the least overlap is always the
-pair 32 and 33, where every band bit flips. The fine step moves by 1.5 % at ff, inside
+pair 32 and 33. The fine step moves by 1.5 % at ff, inside
 the scatter of one band's two ends. At ff the drift falls by 0.07 points because the cold
 end of band 4 is now the band sweep's reading (8.2565 GHz), which its run of its own reads
 630 ppm faster (8.2617 GHz); the range row has always read the band sweep.
 
 ## Open
 
-- The CPU minutes of one bench move by 15 to 20 % with the machine's load (the dco bench
-  at ss took 4.7 CPU-minutes at a load of 8.5 and 3.5 at 6.6). The written time points do
+- The CPU minutes of one bench move by 15 to 25 % with the machine's load (two runs of
+  nearly the same dco bench at ss took 4.7 CPU-minutes at a load of 8.5 and 3.5 at 6.6). The written time points do
   not: at ff the bias runs wrote 21 100 against 40 700 for the full sweep and the pump
   6 200 against 18 400, and at tt the dco band sweep 76 800 against 96 400.
 - Why one deck with two codes of very different frequency reads both about 0.1 % slow at
