@@ -505,8 +505,7 @@ def main(argv=None):
 
     # Both ends' codes are in the band sweep, so a temperature end that is the corner's
     # own is read from it. Each other end runs each code in a deck of its own: with both
-    # in one deck, the second code's edge reached the first code's last period, and at ss
-    # and -40 C band 4 at FT=0 read 1380 ppm slow.
+    # in one deck, both read about 0.1 % slow at ss and -40 C, in either order.
     ends_at = {}
     for temperature in (T_COLD, T_HOT):
         if not args.full and corner_temperature == temperature:
