@@ -176,7 +176,8 @@ def row_case(waves_found, levels=LEVELS):
 
 
 def run_deck(workdir, text, stop):
-    """The deck's waves, or ValueError when ngspice ended the transient short of stop."""
+    """The deck's waves, or ValueError when Newton stopped the run or its table ends short
+    of stop, so that it can go again at a smaller step."""
     deck = workdir / "cp.sp"
     deck.write_text(text)
     log = workdir / "cp.log"

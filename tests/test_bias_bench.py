@@ -426,3 +426,26 @@ def test_run_deck_hands_a_newton_stop_back_for_a_smaller_step_and_fails_on_other
     log = "Error on line 4: unable to find definition of model pmos_rvt\n"
     with pytest.raises(SystemExit):
         bias.run_deck(tmp_path, "bias", "wrdata waves.txt v(VC)\n", stop=35e-9)
+
+
+@pytest.mark.parametrize("log, table_end, outcome", [
+    ("doAnalyses: TRAN:  Timestep too small; time = 3.512e-11\n", 0.11e-9, ValueError),
+    ("Note: Simulation executed from .control section\n", 0.11e-9, ValueError),
+    ("Error on line 4: unable to find definition of model pmos_rvt\n", None, SystemExit),
+    ("Note: Simulation executed from .control section\n", 20e-9, None),
+])
+def test_pump_run_deck_sorts_its_failures(tmp_path, monkeypatch, log, table_end, outcome):
+    class Done:
+        returncode = 0 if table_end else 1
+
+    def fake_run(command, cwd, stdout, stderr, timeout):
+        stdout.write(log)
+        if table_end:
+            _wrdata(tmp_path / "waves.txt", table_end)
+        return Done()
+    monkeypatch.setattr(cp.subprocess, "run", fake_run)
+    if outcome is None:
+        assert cp.run_deck(tmp_path, "* cp\n", 20e-9)["time"][-1] == pytest.approx(20e-9)
+    else:
+        with pytest.raises(outcome):
+            cp.run_deck(tmp_path, "* cp\n", 20e-9)
