@@ -42,8 +42,11 @@ BIAS_POINTS = 12
 NOISE_WHITE_HZ = 1e8
 PUMP_NOISE_HZ = 1e7
 OFFSET_SEEDS = range(1, fdc.TAPS + 1)
-# The delay moves under 0.11 ps over D = 14..26, so one modulus serves.
-DIVIDER_MODULI = (24,)
+OFFSET_BRACKET = 32     # grid steps of 0.078 mV about the first guess
+OFFSET_LATCH_WEIGHT = -0.25
+# The delay moves under 0.11 ps over D = 14..26, so one modulus serves: the cold start's,
+# where the trail is a row, and the shortest run.
+DIVIDER_MODULI = (16,)
 RUN_MINUTES = 20
 
 # One ngspice process at a time: the bench has one core.
@@ -62,6 +65,34 @@ def header_params(header):
         if name not in found:
             raise SystemExit(f"model bench: no {name} parameter in {header}")
     return found
+
+
+def spice_init(workdir, klu=False):
+    lines = ["set num_threads=1", "set ng_nomodcheck", f"osdi {dco_bench.pdk_root() / dco_bench.OSDI}"]
+    (Path(workdir) / ".spiceinit").write_text("\n".join(lines + (["option klu"] if klu else [])) + "\n")
+
+
+def with_klu(workdir, run):
+    """run() with ngspice's KLU solver, and once more with the default solver if that fails.
+
+    KLU takes 7 to 16 % off the bias, pump and ADC decks and gives their figures to eight
+    digits. It breaks .noise, so only these transient decks take it.
+    """
+    spice_init(workdir, klu=True)
+    try:
+        return run()
+    except SystemExit as error:
+        print(f"# with KLU: {error}; run again with the default solver", flush=True)
+        spice_init(workdir)
+        return run()
+    finally:
+        spice_init(workdir)
+
+
+def header_temperature(header):
+    """The corner's temperature, C, from the header's .temp card; None without one."""
+    found = re.search(r"^\s*\.temp\s+([0-9.eE+-]+)\s*$", Path(header).read_text(), re.M | re.I)
+    return None if found is None else float(found.group(1))
 
 
 def cpu_seconds():
@@ -91,7 +122,8 @@ def covers(low, high, target, margin=4):
 
 
 def oscillator_points(header, netlist, workdir):
-    """PV, and band, fine step and band step near 4, 5 and 6 GHz, from the transistor oscillator.
+    """PV, and band, fine step and band step near 4, 5 and 6 GHz, from the transistor oscillator,
+    with the PV probes {pv: (band 4, band 59)} at fine 32.
 
     PV is the setting that calibration chooses. The ring's period grows about linearly
     with the band, so its probes of bands 4 and 59 place each target, and each measured
@@ -127,7 +159,7 @@ def oscillator_points(header, netlist, workdir):
         mid = 0.5 * (low + high)
         rows.append({"target": target, "band": band, "mid": mid, "kdco": kdco,
                      "band_step_codes": (mid - 1 / (1 / mid + slope)) / kdco})
-    return pv, rows, missing
+    return pv, rows, missing, probes
 
 
 # IMPULSE SENSITIVITY
@@ -471,20 +503,80 @@ def tap_voltages(vrl, delta):
     return vrl + (np.arange(fdc.TAPS) + 1) * delta / 4
 
 
+def offset_guess(devices, shifts):
+    """First guess of a comparator's offset, V, from its input and latch pairs' threshold shifts.
+
+    A higher threshold on INP moves the trip point up. The latch pair counts through the
+    input pair's gain, and the sign and weight fit the 19 tt seeds to 0.7 mV rms.
+    """
+    shift = dict(zip((name for name, _ in devices), shifts))
+    return -(shift["ninp"] - shift["ninn"]) + OFFSET_LATCH_WEIGHT * (shift["nlatp"] - shift["nlatn"])
+
+
+def grid_offset(reads_above, guess):
+    """The offset on sacomp_offset's bisection grid, found from a bracket about the guess.
+
+    The full search halves -SPAN..SPAN ITERATIONS times. A bracket of OFFSET_BRACKET grid
+    steps about the guess, moved outwards while the trip point lies beyond it and then
+    halved, ends in the same grid step with fewer runs, so the offset is the same to the
+    last digit. Returns None when the bracket reaches the span's ends, for the full search.
+    """
+    span, steps = sacomp_offset.SPAN, 2 ** sacomp_offset.ITERATIONS
+    step = 2 * span / steps
+
+    def level(index):
+        return -span + index * step
+
+    low = int(np.clip(round((guess + span) / step) - OFFSET_BRACKET // 2, 1, steps - 1 - OFFSET_BRACKET))
+    high = low + OFFSET_BRACKET
+    if reads_above(level(low)):
+        while True:
+            low, high = low - OFFSET_BRACKET, low
+            if low < 1:
+                return None
+            if not reads_above(level(low)):
+                break
+    elif not reads_above(level(high)):
+        while True:
+            low, high = high, high + OFFSET_BRACKET
+            if high > steps - 1:
+                return None
+            if reads_above(level(high)):
+                break
+    while high - low > 1:
+        middle = (low + high) // 2
+        if reads_above(level(middle)):
+            high = middle
+        else:
+            low = middle
+    return (level(low) + level(high)) / 2
+
+
 def comparator_offsets(header, netlist, workdir, kits, taps_v):
-    """Input offset of one comparator a seed, volts, each at its own tap's common mode, by
-    bench.sacomp_offset's search."""
+    """Input offset of one comparator a seed, volts, each at its own tap's common mode, on
+    bench.sacomp_offset's deck and bisection grid."""
     cells = workdir / "offset_cells.sp"
     cells.write_text(Path(netlist).read_text() + "\n" +
                      "\n".join(Path(re.search(r'"(.*)"', line).group(1)).read_text() for line in kits))
     devices = sacomp_offset.devices(Path(netlist).read_text(), sacomp_offset.CELL)
-    offsets = []
+    offsets, runs = [], 0
     for seed, vmid in zip(OFFSET_SEEDS, taps_v):
-        alters = sacomp_offset.alter_lines(devices, sacomp_offset.shifts(devices, seed))
+        shifts = sacomp_offset.shifts(devices, seed)
+        alters = sacomp_offset.alter_lines(devices, shifts)
+
+        def reads_above(differential):
+            nonlocal runs
+            runs += 1
+            return sacomp_offset.decide(workdir, header, cells, alters, seed, differential, vmid)
+
         try:
-            offsets.append(sacomp_offset.offset(workdir, header, cells, alters, seed, vmid))
+            found = grid_offset(reads_above, offset_guess(devices, shifts))
+            if found is None:
+                found = sacomp_offset.offset(workdir, header, cells, alters, seed, vmid)
         except RuntimeError as error:
             raise SystemExit(f"model bench: comparator offset: {error}") from None
+        offsets.append(found)
+    print(f"# comparator offsets: {runs} decisions over {len(offsets)} seeds, besides any full search")
     return np.array(offsets)
 
 
@@ -578,22 +670,22 @@ def main():
     params = header_params(header)
     vdd = params["vdd"]
     began = time.time()
-    (workdir / ".spiceinit").write_text(
-        f"set num_threads=1\nset ng_nomodcheck\nosdi {dco_bench.pdk_root() / dco_bench.OSDI}\n")
+    spice_init(workdir)
     print("# every figure below comes from the loop model fed by transistor benches of this corner; "
           "noise figures are estimates from simulated sensitivities and device noise")
 
     # BLOCK FIGURES
     kits = kit_cells(workdir, netlist)
     with timed("bias start at ICP 20"):
-        start = bias_start.settle(header, netlist, workdir, vdd, cp_bench.CODE, ladder="xadc")
+        start = with_klu(workdir, lambda: bias_start.settle(header, netlist, workdir, vdd, cp_bench.CODE,
+                                                            ladder="xadc"))
     with timed("bias run"):
-        bias = bias_figures(header, netlist, workdir, vdd, start)
+        bias = with_klu(workdir, lambda: bias_figures(header, netlist, workdir, vdd, start))
     delta = bias["delta_mv"] * 1e-3
     with timed("pump run"):
-        vc, up, down = pump_table(header, netlist, workdir, vdd, start)
+        vc, up, down = with_klu(workdir, lambda: pump_table(header, netlist, workdir, vdd, start))
     with timed("VC capacitance"):
-        c_cp, c_adc = vc_capacitance(header, netlist, workdir, vdd, start)
+        c_cp, c_adc = with_klu(workdir, lambda: vc_capacitance(header, netlist, workdir, vdd, start))
     c_int = c_cp + c_adc
     k_of_nint = {16: bias["k16"], 20: bias["k"], 24: bias["k24"]}
 
@@ -627,7 +719,7 @@ def main():
     figure("residue_rms_lsb", math.sqrt(residue) * 4)
 
     with timed("oscillator points"):
-        pv, rows, missing = oscillator_points(header, netlist, workdir)
+        pv, rows, missing, probes = oscillator_points(header, netlist, workdir)
     if not rows:
         raise SystemExit("model bench: the oscillator reaches none of the points 4, 5 and 6 GHz")
     # Without every point the model covers only part of 4.0-6.0 GHz, so its figures get
@@ -642,7 +734,7 @@ def main():
 
     with timed("divider delays"):
         delays = fits.divider_delays(header, netlist, workdir, vdd, TARGETS[-1], DIVIDER_MODULI, run_ngspice,
-                                     base=24 - 9)[0]
+                                     base=DIVIDER_MODULI[0] - 9)[0]
     div_delay = float(np.mean(list(delays.values())))
     for modulus, delay in delays.items():
         figure(f"div_delay_d{modulus}_ps", delay * 1e12)
@@ -704,8 +796,9 @@ def main():
         # Bandwidth and peaking over temperature: the logic's gains from the calibration
         # end's KDCO, the loop on the run end's, at the same frequency.
         with timed("temperature ends"):
-            pvs, points, codes, runs = temperature_bench.measure_ends(header, netlist, workdir)
-        print(f"# temperature ends: {codes} codes in {runs} oscillator runs")
+            pvs, points, codes, runs, reused = temperature_bench.measure_ends(
+                header, netlist, workdir, prior=probes, corner_temperature=header_temperature(header))
+        print(f"# temperature ends: {codes} codes in {runs} oscillator runs, {reused} PV probes from the corner's own run")
         temperature_bench.report(pvs, points)
         pairs.update(temperature_bench.pair_figures(model, points))
         (bw_min, low_pair), (bw_max, high_pair), (peaking, peak_pair) = temperature.worst(pairs)

@@ -7,6 +7,9 @@ ENDS = {"cold": dco_bench.T_COLD, "hot": dco_bench.T_HOT}
 TARGETS = (4.0e9, 6.0e9)
 PASSES = 6
 FAST_HZ = 8e9
+# The ring slows as it warms, by at most 21 % from -40 to 125 C (ff), so the corner's own
+# frequency is a floor for the cold end's guesses and 0.75 of it one for the hot end's.
+PRIOR_SCALE = {"cold": 1.0, "hot": 0.75}
 
 
 class Oscillator:
@@ -14,18 +17,23 @@ class Oscillator:
 
     A search runs first on guesses where a code is not measured yet; every code it asked
     for is then measured in one stepped run of the dco bench's deck, and the search runs
-    again, until it asks for nothing new."""
+    again, until it asks for nothing new. prior holds the corner's probes {pv: (band 4,
+    band 59)}, which size the dwell of the end's own probes; known holds codes already
+    measured at this end's temperature, {(pv, band, fine): Hz}."""
 
-    def __init__(self, end, header, netlist, workdir):
+    def __init__(self, end, header, netlist, workdir, prior=None, known=None):
         self.end, self.temperature = end, ENDS[end]
         self.header, self.netlist = header, netlist
         self.workdir = Path(workdir) / f"temperature_{end}"
-        self.measured, self.asked = {}, set()
+        self.prior = dict(prior or {})
+        self.measured, self.asked = dict(known or {}), set()
 
     def guess(self, pv, band, fine):
         own = [self.measured.get((pv, b, dco_bench.PROBE_FINE)) for b in (dco_bench.LOW_BAND, dco_bench.HIGH_BAND)]
         if all(own):
             return dco_bench.guess_from_probes(*own)(pv, band, fine)
+        if pv in self.prior:
+            return PRIOR_SCALE[self.end] * dco_bench.guess_from_probes(*self.prior[pv])(pv, band, fine)
         return dco_bench.floor_frequency(pv, band, fine)
 
     def __call__(self, pv, band, fine):
@@ -50,10 +58,26 @@ class Oscillator:
         return len(groups)
 
 
-def measure_ends(header, netlist, workdir, targets=TARGETS):
+def measure_ends(header, netlist, workdir, targets=TARGETS, prior=None, corner_temperature=None):
     """PV at each end and the end points of every calibration and run pair, from the
-    transistor oscillator at -40 and 125 C; also the number of codes measured and runs."""
-    tables = {end: Oscillator(end, header, netlist, workdir) for end in ENDS}
+    transistor oscillator at -40 and 125 C; also the number of codes measured, of runs and
+    of PV probes taken from the corner's run.
+
+    prior holds the corner's PV probes {pv: (band 4, band 59)} at fine 32. An end at the
+    corner's temperature takes them as its own; the other end sizes its probes' dwell
+    from them. Only the probes are shared: a code's frequency over a short window reads
+    higher than over a long one after the code steps (doc/notes/model-bench-runtime.md),
+    so an end's band and gain codes run in its own runs as before.
+    """
+    probes = {}
+    for pv, (fast, slow) in (prior or {}).items():
+        probes[(pv, dco_bench.LOW_BAND, dco_bench.PROBE_FINE)] = fast
+        probes[(pv, dco_bench.HIGH_BAND, dco_bench.PROBE_FINE)] = slow
+    tables = {}
+    for end, degrees in ENDS.items():
+        known = probes if corner_temperature is not None and degrees == corner_temperature else None
+        tables[end] = Oscillator(end, header, netlist, workdir, prior, known)
+    reused = sum(len(table.measured) for table in tables.values())
     runs = 0
     for table in tables.values():
         temperature.choose_pv(table)
@@ -67,8 +91,8 @@ def measure_ends(header, netlist, workdir, targets=TARGETS):
         if not any(table.asked for table in tables.values()):
             if result is None:
                 result = temperature.temperature_ends(tables, targets, temperature.straddle_band)
-            counts = sum(len(table.measured) for table in tables.values())
-            return (*result, counts, runs)
+            counts = sum(len(table.measured) for table in tables.values()) - reused
+            return (*result, counts, runs, reused)
         for table in tables.values():
             runs += table.measure_asked()
     raise SystemExit(f"model bench: the temperature ends' band search still asked for new codes after "

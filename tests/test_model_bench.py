@@ -77,3 +77,81 @@ def test_pump_bias_is_read_over_the_idle_period(monkeypatch):
     del waves["v(ibn)"]
     with pytest.raises(KeyError):
         model_bench.bias_figures("h", "n", Path("."), 0.7, {})
+
+
+# COMPARATOR OFFSET SEARCH
+
+def full_search(threshold):
+    from bench import sacomp_offset
+    return sacomp_offset.bisect(lambda v: v > threshold, -sacomp_offset.SPAN, sacomp_offset.SPAN,
+                                sacomp_offset.ITERATIONS)
+
+
+@pytest.mark.parametrize("threshold, guess", [(2.3e-3, 2.0e-3), (2.3e-3, -6.0e-3), (-8.4e-3, 3.0e-3),
+                                              (-8.4e-3, -8.4e-3), (0.0, 0.0), (31e-3, -30e-3)])
+def test_offset_bracket_ends_on_the_full_search_grid(threshold, guess):
+    runs = []
+
+    def reads_above(v):
+        runs.append(v)
+        return v > threshold
+
+    found = model_bench.grid_offset(reads_above, guess)
+    assert found == pytest.approx(full_search(threshold), abs=1e-12)
+    assert abs(found - threshold) < 0.04e-3
+    if abs(threshold - guess) < 1e-3:
+        assert len(runs) == 7
+
+
+def test_offset_bracket_moves_outwards_both_ways():
+    # an inverted decision would walk the bracket the wrong way, so both sides are checked
+    assert model_bench.grid_offset(lambda v: v > 12e-3, -12e-3) > 11.9e-3
+    assert model_bench.grid_offset(lambda v: v > -12e-3, 12e-3) < -11.9e-3
+
+
+def test_offset_bracket_leaves_the_span_to_the_full_search():
+    assert model_bench.grid_offset(lambda v: v > 0.0399, 0.0) is None
+    assert model_bench.grid_offset(lambda v: True, 0.0) is None
+
+
+def test_offset_guess_follows_the_input_pair():
+    devices = [("ninp", 56.0), ("ninn", 56.0), ("nlatp", 24.0), ("nlatn", 24.0)]
+    # a higher threshold on INP needs more input on INP: the offset falls, as sacomp_offset's check plants
+    assert model_bench.offset_guess(devices, [5e-3, 0.0, 0.0, 0.0]) == pytest.approx(-5e-3)
+    assert model_bench.offset_guess(devices, [0.0, 5e-3, 0.0, 0.0]) == pytest.approx(5e-3)
+    assert abs(model_bench.offset_guess(devices, [0.0, 0.0, 4e-3, 0.0])) < 2e-3
+    with pytest.raises(KeyError):
+        model_bench.offset_guess(devices[1:], [0.0, 0.0, 0.0])
+
+
+# CORNER TEMPERATURE AND SOLVER
+
+def test_header_temperature_reads_the_temp_card(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.include models.pm\n.temp 125\n.param vdd=0.665\n")
+    assert model_bench.header_temperature(header) == 125.0
+    header.write_text("* ff\n.TEMP -40\n")
+    assert model_bench.header_temperature(header) == -40.0
+    header.write_text("* no temperature\n.param vdd=0.7\n")
+    assert model_bench.header_temperature(header) is None
+    header.write_text(".temp hot\n")
+    assert model_bench.header_temperature(header) is None
+
+
+def test_klu_runs_first_and_the_default_solver_after_a_failure(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_bench.dco_bench, "pdk_root", lambda: tmp_path)
+    seen = []
+
+    def run():
+        seen.append("option klu" in (tmp_path / ".spiceinit").read_text())
+        if len(seen) == 1:
+            raise SystemExit("singular matrix")
+        return 3
+
+    assert model_bench.with_klu(tmp_path, run) == 3
+    assert seen == [True, False]
+    assert "option klu" not in (tmp_path / ".spiceinit").read_text()
+    with pytest.raises(SystemExit):
+        model_bench.with_klu(tmp_path, lambda: (_ for _ in ()).throw(SystemExit("fails both ways")))
+    assert "num_threads=1" in (tmp_path / ".spiceinit").read_text()
+
