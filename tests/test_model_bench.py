@@ -116,7 +116,7 @@ def test_offset_bracket_leaves_the_span_to_the_full_search():
 
 def test_offset_guess_follows_the_input_pair():
     devices = [("ninp", 56.0), ("ninn", 56.0), ("nlatp", 24.0), ("nlatn", 24.0)]
-    # a higher threshold on INP needs more input on INP: the offset falls, as sacomp_offset's check plants
+    # +5 mV on NINP moves the trip point to -5 mV, as sacomp_offset's planted check finds
     assert model_bench.offset_guess(devices, [5e-3, 0.0, 0.0, 0.0]) == pytest.approx(-5e-3)
     assert model_bench.offset_guess(devices, [0.0, 5e-3, 0.0, 0.0]) == pytest.approx(5e-3)
     assert abs(model_bench.offset_guess(devices, [0.0, 0.0, 4e-3, 0.0])) < 2e-3

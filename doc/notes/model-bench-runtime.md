@@ -29,11 +29,12 @@ as they are. They hold 5 to 7 of the bench's CPU minutes at every corner, so the
 floor. The cp deck runs at a fixed 2 ps step (16,520 points for 32 ns), and each
 cut of those benches carries straight into this one.
 
-The corners after the cuts:
+The corners after the cuts, one after another on the final tree (the tt run gave the
+same figures as the one in the table above, at a lighter load):
 
 | corner | cpu_minutes | minutes | bias, cp and start decks | temperature ends |
 |---|---|---|---|---|
-| tt | 11.51 | 11.50 | 6.00 | 1.80 |
+| tt | 10.41 | 10.40 | 5.20 | 1.82 |
 | ss | 11.21 | 11.20 | 5.00 | 2.58 |
 | ff | 10.35 | 10.33 | 4.96 | 1.26 |
 
