@@ -757,7 +757,8 @@ def run_lock10_pair(workdir, vdd, header, netlist, logic_vvp, tstop, bias, pv):
         folder.mkdir(exist_ok=True)
         runs.append((folder, *write_lock10_deck(folder, vdd, header, netlist, workdir / logic_vvp, tstop, bias,
                                                 step_ps, pv)))
-    run_concurrently([(deck, folder, None) for folder, deck, _, _ in runs])
+    with StartCost([folder for folder, *_ in runs], [edges[STEP_EDGE] for *_, edges in runs]) as cost:
+        run_concurrently([(deck, folder, None) for folder, deck, _, _ in runs])
     gains = held_pair_gains([folder for folder, *_ in runs])
 
     results = [analyse("lock10", folder, probes, vdd, edges) for folder, _, probes, edges in runs]
@@ -780,7 +781,129 @@ def run_lock10_pair(workdir, vdd, header, netlist, logic_vvp, tstop, bias, pv):
     figures["correction_pct"] = loopmeas.paired_correction_pct(late[0], late[LOCK10_CYCLES],
                                                                early[0], early[LOCK10_CYCLES])
     figures["drift_cycles"] = loopmeas.paired_drift(late[0], late[LOCK10_CYCLES], early[0], early[LOCK10_CYCLES])
+    figures |= cost.figures((FIRST_REF_EDGE + STEP_EDGE * T_REF) * 1e9, tstop * 1e9)
     return figures, results, gains
+
+
+# LOCK10 START
+
+def lock10_start_figures(results, step_cut, target, step_hz, n_target=N_TARGET):
+    """The preset's frequency error against the transistor oscillator, and the FDC's start kick.
+
+    The preset is read from each run's CKOUT from half a reference period after its first
+    reference edge to the first one after FDC_ON, the edge at which the filter first moves
+    the fine code, and the pair's mean is taken. The logic's set-up ends just before the
+    first reference edge, and the ring's next period still carries the codes' change. The kick is the pair's common phase movement from the step
+    on, less what the preset's error alone adds over the same cycles.
+    """
+    frequencies, after = [], []
+    try:
+        for _figures, _data, ref, _div, dco, phase, t_on in results:
+            acting = ref[ref > t_on]
+            if len(acting) == 0:
+                raise ValueError("no reference edge after FDC_ON")
+            frequencies.append(loopmeas.window_frequency(dco, ref[0] + T_REF / 2, acting[0]))
+            after.append([p for tn, p in phase if tn >= step_cut])
+        frequency = float(np.mean(frequencies))
+        codes, ppm = loopmeas.preset_error(frequency, target, step_hz)
+        late, early = after
+        return {"preset_freq_ghz": frequency / 1e9,
+                "preset_pair_spread_ppm": 1e6 * (frequencies[0] - frequencies[1]) / target,
+                "preset_err_codes": codes, "preset_err_ppm": ppm,
+                "start_kick_cycles": loopmeas.start_kick_cycles(late, early, ppm, n_target, LOCK10_CYCLES),
+                "start_kick_ppm": loopmeas.start_kick_ppm(late, early, ppm, n_target, 2)}
+    except ValueError as error:
+        raise SystemExit(f"loop bench: no start figures: {error}") from None
+
+
+# LOCK10 START COST
+# The logic writes each reference edge it sees to EDGES_FILE, flushed at once, and a
+# watcher reads the ngspice process's CPU time when the step's edge appears there.
+EDGES_FILE = "ref_edges.txt"
+WATCH_SECONDS = 2
+
+
+def process_cpu_seconds(pid):
+    """User and system CPU time of one process, from /proc."""
+    fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+def find_process(folder, name):
+    """Id of the process running program name in folder, or None."""
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            command = (entry / "cmdline").read_bytes().split(b"\0")
+            if Path(command[0].decode()).name == name and os.readlink(entry / "cwd") == str(Path(folder).resolve()):
+                return int(entry.name)
+        except (OSError, IndexError, UnicodeDecodeError):
+            continue
+    return None
+
+
+def last_edge_seconds(path):
+    """Last reference edge the logic wrote (ps, one a line), in seconds; 0 before the first."""
+    try:
+        lines = Path(path).read_text().split()
+    except FileNotFoundError:
+        return 0.0
+    return float(lines[-1]) * 1e-12 if lines else 0.0
+
+
+class StartCost:
+    """CPU seconds of each run up to its step edge and in all, read while the runs go on."""
+
+    def __init__(self, folders, step_times, program="ngspice"):
+        import threading
+        self.folders, self.step_times, self.program = [Path(f) for f in folders], list(step_times), program
+        self.pids = [None] * len(self.folders)
+        self.before = [None] * len(self.folders)
+        self.total = [0.0] * len(self.folders)
+        self.error = None
+        self.stop = threading.Event()
+        self.thread = threading.Thread(target=self.watch, daemon=True)
+
+    def __enter__(self):
+        self.thread.start()
+        return self
+
+    def __exit__(self, *_exc):
+        self.stop.set()
+        self.thread.join()
+
+    def poll(self):
+        for index, folder in enumerate(self.folders):
+            if self.pids[index] is None:
+                self.pids[index] = find_process(folder, self.program)
+            if self.pids[index] is None:
+                continue
+            try:
+                cpu = process_cpu_seconds(self.pids[index])
+            except (OSError, IndexError, ValueError):
+                continue  # ended since the last look
+            self.total[index] = cpu
+            if self.before[index] is None and last_edge_seconds(folder / EDGES_FILE) >= self.step_times[index]:
+                self.before[index] = cpu
+
+    def watch(self):
+        try:
+            while not self.stop.wait(WATCH_SECONDS):
+                self.poll()
+        except Exception as error:  # reported by figures(); a watcher must not stop the runs
+            self.error = error
+
+    def figures(self, step_ns, end_ns):
+        """CPU seconds of both runs before and after the step, and each a simulated ns."""
+        if self.error is not None or None in self.before or None in self.pids:
+            raise SystemExit(f"loop bench: the start's CPU time was not read (runs {self.pids}, "
+                             f"at the step {self.before}, error {self.error})")
+        before, total = sum(self.before), sum(self.total)
+        runs = len(self.folders)
+        return {"start_cpu_seconds": before, "after_step_cpu_seconds": total - before,
+                "start_cpu_seconds_per_ns": before / (runs * step_ns),
+                "after_step_cpu_seconds_per_ns": (total - before) / (runs * (end_ns - step_ns))}
 
 
 def held_pair_gains(folders):
@@ -959,6 +1082,8 @@ def main():
         logic_vvp = compile_logic(workdir, parameters)
         figures, results, (kp, ki) = run_lock10_pair(workdir, vdd, header, netlist, logic_vvp, tstop, bias, pv)
         run_seconds = time.time() - began_run
+        figures |= lock10_start_figures(results, reference_edges(STEP_EDGE + 1)[STEP_EDGE] - T_REF / 2, target, step,
+                                        n_target)
         plot(workdir, args.mode, [traces for _figures, *traces in results])
     print(f"kp_held = {kp}")
     print(f"ki_held = {ki}")

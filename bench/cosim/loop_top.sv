@@ -12,7 +12,8 @@ module loop_top #(
   parameter int QNC = 1,
   parameter int START_CYCLES = 2,
   parameter int KDCO = 1440,  // kHz per fine LSB, from the oscillator fit
-  parameter string GAINS_FILE = "logic_gains.txt"
+  parameter string GAINS_FILE = "logic_gains.txt",
+  parameter string EDGES_FILE = "ref_edges.txt"
 ) (
   input  logic [22:0] din,
   output logic [31:0] dout_high,
@@ -117,6 +118,18 @@ module loop_top #(
 
   always @(posedge clk_ref_in)
     if (boot) $fatal(1, "loop_top: register set-up still running at the first reference edge");
+
+  // REFERENCE EDGES AS THE LOGIC SEES THEM
+  // One line a reference edge, flushed at once, so that the bench can tell the CPU time
+  // spent before the step from the time spent after it while the run goes on.
+  int edges_file;
+
+  initial edges_file = $fopen(EDGES_FILE, "w");
+
+  always @(posedge clk_ref_in) begin
+    $fdisplay(edges_file, "%0.3f", $realtime);
+    $fflush(edges_file);
+  end
 
   atc_ctrl #(.BIAS_CYCLES(0), .HOLD_CYCLES(START_CYCLES)) dut (
     .clk_ref, .rst_n, .div_clk, .div_ld, .therm,

@@ -273,6 +273,54 @@ def paired_drift(late_before, late_after, early_before, early_after):
     return float((late_after + early_after) / 2 - (late_before + early_before) / 2)
 
 
+# START OF A STEPPED PAIR
+
+def window_frequency(dco_edges, start, stop, least=8):
+    """Mean oscillator frequency over the whole periods between start and stop, in Hz."""
+    edges = _edges(dco_edges, "DCO edges", least=2)
+    if not (np.isfinite(start) and np.isfinite(stop) and stop > start):
+        raise ValueError(f"no window from {start} to {stop}")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if len(inside) < least + 1:
+        raise ValueError(f"{max(len(inside) - 1, 0)} whole periods in the window, {least} needed")
+    return float((len(inside) - 1) / (inside[-1] - inside[0]))
+
+
+def preset_error(frequency, target, step_hz):
+    """(fine codes, ppm) by which the oscillator at its preset runs fast of the target.
+
+    Positive when it is fast, so that a preset that many codes higher (more capacitance)
+    would meet the target; step_hz is the fine step at the preset.
+    """
+    values = [frequency, target, step_hz]
+    if not all(np.isfinite(values)) or target <= 0 or step_hz <= 0 or frequency <= 0:
+        raise ValueError(f"frequency {frequency}, target {target} and fine step {step_hz} must be positive")
+    error = frequency - target
+    return float(error / step_hz), float(1e6 * error / target)
+
+
+def start_kick_cycles(late, early, preset_ppm, n_target, cycles):
+    """Common phase movement of a stepped pair over cycles reference cycles, less the preset's share.
+
+    late and early are the two runs' phase errors in cycles at the reference edges from
+    the step on. Their mean holds what moves both runs: the preset's frequency error,
+    which alone would add preset_ppm of N cycles a reference cycle, and what the FDC's
+    first periods and the loop's answer to them add, which is returned.
+    """
+    late, early = np.asarray(late, dtype=float), np.asarray(early, dtype=float)
+    if late.ndim != 1 or early.ndim != 1 or cycles < 1 or min(len(late), len(early)) < cycles + 1:
+        raise ValueError(f"phase errors at {cycles + 1} reference edges needed from each run")
+    if not np.isfinite(preset_ppm) or not n_target > 0:
+        raise ValueError(f"preset error {preset_ppm} ppm and N {n_target} must be finite, N positive")
+    drift = paired_drift(late[0], late[cycles], early[0], early[cycles])
+    return float(drift - preset_ppm * 1e-6 * n_target * cycles)
+
+
+def start_kick_ppm(late, early, preset_ppm, n_target, cycles=2):
+    """The pair's common frequency over its first cycles reference cycles from the step, less the preset's, in ppm."""
+    return 1e6 * start_kick_cycles(late, early, preset_ppm, n_target, cycles) / (n_target * cycles)
+
+
 @dataclass
 class OffsetStats:
     mean: float
