@@ -793,8 +793,9 @@ def lock10_start_figures(results, step_cut, target, step_hz, n_target=N_TARGET):
     The preset is read from each run's CKOUT from half a reference period after its first
     reference edge to the first one after FDC_ON, the edge at which the filter first moves
     the fine code, and the pair's mean is taken. The logic's set-up ends just before the
-    first reference edge, and the ring's next period still carries the codes' change. The kick is the pair's common phase movement from the step
-    on, less what the preset's error alone adds over the same cycles.
+    first reference edge, and the ring's next period still carries the codes' change. The
+    kick is the pair's common phase movement from the step on, less what the preset's
+    error alone adds over the same cycles.
     """
     frequencies, after = [], []
     try:

@@ -153,3 +153,32 @@ def test_start_cost_fails_without_a_process(tmp_path, monkeypatch):
         time.sleep(0.2)
     with pytest.raises(SystemExit):
         cost.figures(9.0, 49.0)
+
+
+# BENCH FIGURES
+
+def stepped_results(preset_ppm, kick, fdc_on=5.9e-9):
+    """Two runs' (figures, data, ref, div, dco, phase, t_on) with the preset's frequency up to the step."""
+    results = []
+    step_cut = loop.reference_edges(loop.STEP_EDGE + 1)[loop.STEP_EDGE] - loop.T_REF / 2
+    late, early = pair(preset_ppm, kick)
+    for sign, after in ((1, late), (-1, early)):
+        ref = np.array(loop.reference_edges(14, sign * loop.STEP_PS)) + 30e-12
+        dco = dco_edges(TARGET * (1 + preset_ppm * 1e-6), 0.3e-9, 10e-9)
+        phase = [(tn, 0.0) for tn in ref if tn < step_cut] + list(zip(ref[ref >= step_cut], after))
+        results.append(({}, {}, ref, None, dco, phase, fdc_on))
+    return results, step_cut
+
+
+def test_bench_start_figures_known_answer():
+    results, step_cut = stepped_results(preset_ppm=-250.0, kick=-0.3)
+    figures = loop.lock10_start_figures(results, step_cut, TARGET, STEP_HZ, N)
+    assert figures["preset_err_ppm"] == pytest.approx(-250.0, abs=0.5)
+    assert figures["preset_err_codes"] == pytest.approx(-250e-6 * TARGET / STEP_HZ, abs=0.01)
+    assert figures["start_kick_cycles"] == pytest.approx(-0.3, abs=1e-3)
+
+
+def test_bench_start_figures_fail_without_an_edge_after_fdc_on():
+    results, step_cut = stepped_results(preset_ppm=0.0, kick=0.0, fdc_on=80e-9)
+    with pytest.raises(SystemExit):
+        loop.lock10_start_figures(results, step_cut, TARGET, STEP_HZ, N)
