@@ -69,16 +69,22 @@ oscillator in the loop deck runs slower than that at the same code:
 | ss, 34 | dco bench, 2 ps, the code alone for 5 ns | 5.03144 GHz | +39 ppm |
 | ss, 34 | dco bench, 2 ps, after code 32 in the same run | 5.03067 GHz | −116 ppm |
 | ss, 34 | the tile load unscaled, or 4 fF more on CKDCO | 5.03144, 5.03146 GHz | +39, +41 ppm |
+| ss, 34 | dco bench, 2 ps, from every node at 0 V (uic) as lock10 starts | 5.03050 GHz | −150 ppm |
 | ss, 34 | lock10, both runs | 5.02864 GHz | −518 ppm |
 
 The loop deck's oscillator is 215 ppm (0.64 codes) slower than the dco deck at ff and
 450 to 560 ppm (1.4 to 1.7 codes) slower at ss. The loads on CKOUT and CKDCO, lock10's
 options and the fit's rounding do not explain it, and the time step moves the dco deck
-the other way (faster at the shorter step). We did not find the cause in the time
-available: the divider and the one-shot as CKDCO's load, the codes from the logic's
-gates instead of the kit's inverters, and the loop deck's own time steps remain to be
-tried one at a time on the dco bench's deck. Until then lock10 starts 1.6 codes off at
-ss, and the fit is unchanged.
+the other way (faster at the shorter step). The start does part of it. The same code on
+the same deck runs 190 ppm slower from all nodes at 0 V than from the DC operating point,
+and 155 ppm apart after code 32 in one run, and neither settles within 5 ns. An off
+fine cell's plate floats between its 218 aF to the ring and its off switch, so its level
+comes from the start and the codes before. The lock10 ring itself holds 5.0286 to
+5.0287 GHz from 2 to 9 ns at ss, so the rest, about 370 ppm, is not a drift in the
+window. We did not find it in the time available. The divider and the one-shot as
+CKDCO's load, the codes from the logic's gates instead of the kit's inverters, and the
+loop deck's own time steps remain to be tried one at a time on the dco bench's deck.
+Until then lock10 starts 1.6 codes off at ss, and the fit is unchanged.
 
 ## What the start costs
 
