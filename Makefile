@@ -64,3 +64,12 @@ cpu-table:
 
 clean:
 	rm -rf $(BUILD)
+
+# FULL BLOCK SWEEPS, outside CI
+# The sign-off runs of oneshot and div keep only the cases that set their rows. These
+# targets run every case (--at full=1) at the three corners, one run at a time, and the
+# results are recorded in doc/notes/block-sweeps.md, failures too.
+SWEEP_CORNERS ?= tt,ss,ff
+.PHONY: oneshot-sweep div-sweep
+oneshot-sweep div-sweep:
+	signoff sim $(CONFIG) $(@:-sweep=) --corner $(SWEEP_CORNERS) --at full=1 -j 1 --out $(BUILD)/sweeps/$(@:-sweep=)

@@ -73,14 +73,14 @@ CWQL18 qload18 0 {0.15f*wfac}
 
 * STEP
 * The clock stays at the loop's 250 MHz: at a 2 ns period a tap still holds 2.9 mV of
-* kick at the next edge (tt). The time is saved by the step instead: at most 50 ps between
-* edges, with reltol 1e-4 so the decision takes steps of 0.3 to 1.5 ps. At the default
-* reltol a largest step of 5 ps or more stops the run at the first clock edge (timestep
-* too small on clockin).
-.option method=trap reltol=1e-4 chgtol=1e-16
+* kick at the next edge (tt). The time is saved by the step instead: at most 80 ps between
+* edges, 50 steps a cycle, with reltol 5e-4. At the default reltol a largest step of 5 ps
+* or more stops the run at the first clock edge (timestep too small on clockin). Every
+* threshold moves by under 5 uV from the run at reltol 1e-4 and 50 ps (tt).
+.option method=trap reltol=5e-4 chgtol=1e-16
 .control
 set num_threads=1
-tran 1p 329n 0 50p
+tran 1p 329n 0 80p
 let half = v(vdd)[length(v(vdd))-1]/2
 let failed = 0
 let finish = time[length(time)-1]
@@ -133,6 +133,9 @@ foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
     end
     let threshold = (vafter + vbefore)/2 - middle
     let error = abs(threshold - ($j - 9)*segment)
+    let thmv = threshold*1e3
+    let errmv = (threshold - ($j - 9)*segment)*1e3
+    echo "adc: threshold $j at $&thmv mV, $&errmv mV from its tap"
     if error > worst
       let worst = error
     end

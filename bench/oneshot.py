@@ -34,7 +34,7 @@ M_CYCLES = 6
 # edge that starts a period and T when its base ends, so both are set in the middle of
 # a base, B for the next period. The clock moves to the next frequency at E11 of a
 # period, after the down pulse, which leaves three cycles or more before the next edge.
-PERIODS = [
+FULL_PERIODS = [
     (7, 3, 4.0e9),    # release period
     (7, 3, 4.0e9),    # D = 10
     (7, 15, 4.0e9),   # D = 22, then 5 GHz
@@ -49,7 +49,22 @@ AFTER_CYCLES = 11       # after the last divider edge, for its down pulse
 VMID = 0.42
 # VIN about the middle tap, a level for each sample: two wide steps make comparator 9
 # flip whatever its offset, so its latch delay is seen, then 1 mV either side
-OVERDRIVES = [10e-3, -10e-3, 1e-3, -1e-3, 1e-3, -1e-3]
+FULL_OVERDRIVES = [10e-3, -10e-3, 1e-3, -1e-3, 1e-3, -1e-3]
+
+# The sign-off run keeps the cases that set the rows in the full sweep (make
+# oneshot-sweep): every row takes its worst at 6.0 GHz, and the slowest 1 mV decision
+# and the longest latch delay depend on the sample before and on the modulus. So the
+# full sweep's last five samples are kept in order at 6.0 GHz, with the 22-cycle period
+# cut to 14, and the first of them moves to the release edge at 4.0 GHz.
+PERIODS = [
+    (7, 3, 4.0e9),    # release period
+    (11, 3, 4.0e9),   # D = 14, then 6 GHz
+    (11, 3, 6.0e9),   # D = 14
+    (15, 3, 6.0e9),   # D = 18
+    (15, 15, 6.0e9),  # D = 30
+]
+OVERDRIVES = [-10e-3, 1e-3, -1e-3, 1e-3, -1e-3]
+SWEEPS = {"ci": (PERIODS, OVERDRIVES), "full": (FULL_PERIODS, FULL_OVERDRIVES)}
 COMPARATOR = "xadc.xcomparator9"
 
 # CKDCO WINDOW
@@ -152,9 +167,9 @@ def window_cycles(rises, windows, start=START_CYCLES):
     return opened
 
 
-def div_high_cycles(count):
+def div_high_cycles(count, periods=PERIODS):
     """DIV's high time after each of the first count divider edges: the base of the period it starts."""
-    bases = [base for base, _, _ in PERIODS[1:]]
+    bases = [base for base, _, _ in periods[1:]]
     return [bases[min(n, len(bases) - 1)] for n in range(count)]
 
 
@@ -171,9 +186,10 @@ def code_driver(name, changes, vdd, net):
             f"X{name} vdd 0 {name}_a {net} oneshot_gate pfins=2 nfins=2"]
 
 
-def write_deck(path, header, netlist, vdd, window_edges=None):
+def write_deck(path, header, netlist, vdd, window_edges=None, sweep="ci"):
     """Write the deck; window_edges, if given, are (E0 time at the one-shot, DIV high cycles)."""
-    cycle_periods, launch, changes = cycle_plan()
+    periods, overdrives = SWEEPS[sweep]
+    cycle_periods, launch, changes = cycle_plan(periods)
     start = 0.3e-9
     rises = rising_edges(cycle_periods, start)
     release = rises[RELEASE_CYCLES - 1] + cycle_periods[RELEASE_CYCLES - 1] / 2 + 0.25 * cycle_periods[0]
@@ -181,15 +197,15 @@ def write_deck(path, header, netlist, vdd, window_edges=None):
 
     # codes, REF and VIN change in the middle of every base
     samples = [rises[k] + cycle_periods[k] / 2 for k in changes]
-    t_steps = [(0.0, PERIODS[0][1])] + [(when, PERIODS[n][1]) for n, when in enumerate(samples) if n]
-    b_steps = [(0.0, PERIODS[0][0])] + [(when, PERIODS[n + 1][0]) for n, when in enumerate(samples[:-1])]
+    t_steps = [(0.0, periods[0][1])] + [(when, periods[n][1]) for n, when in enumerate(samples) if n]
+    b_steps = [(0.0, periods[0][0])] + [(when, periods[n + 1][0]) for n, when in enumerate(samples[:-1])]
 
     def bit(steps, i):
         return [(t, (value >> i) & 1) for t, value in steps]
 
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     step = MAX_STEP_AT.get(corner, MAX_STEP)
-    lines = [f"* oneshot sweep at {corner}", f'.include "{header}"',
+    lines = [f"* oneshot {sweep} sweep at {corner}", f'.include "{header}"',
              f'.include "{netlist}"', *PARENTS, *GATE, OPTIONS,
              f"Vdd vdd 0 pwl(0 0 100p {vdd})",
              "* CLOCK"]
@@ -221,10 +237,10 @@ def write_deck(path, header, netlist, vdd, window_edges=None):
               "Crefin REFIN 0 {1f*wfac}", "Xrefbuf vdd 0 REFIN REF atc_refbuf", "Xpd vdd 0 REF DIV UP atc_pd",
               "* the pump's UP input", "Xupload vdd 0 UP upload oneshot_gate pfins=2 nfins=6"]
 
-    if len(OVERDRIVES) < len(samples):
+    if len(overdrives) < len(samples):
         raise ValueError("fewer VIN levels than samples")
     vin_points = [(0.0, VMID)]
-    for when, overdrive in zip(samples, OVERDRIVES):
+    for when, overdrive in zip(samples, overdrives):
         vin_points += [(when, vin_points[-1][1]), (when + EDGE, VMID + overdrive)]
     therm = " ".join(f"Q{j}" for j in range(19))  # Q9 on the middle tap
     lines += ["* ADC", f"Vvin vin_s 0 pwl({pwl_text(vin_points)})", f"Rvin vin_s VIN {{{SOURCE_OHMS}*rfac}}",
@@ -410,6 +426,34 @@ def worst(events):
     }
 
 
+def setting_events(events):
+    """Index of the event that sets each row's figure, and of the flip that sets the latch time."""
+    if not events:
+        raise MeasureError("no events to judge")
+    latch = max(_finite([e.latch for e in events], "flip of comparator 9"))
+    indices = range(len(events))
+
+    def least(value):
+        return min(indices, key=lambda k: value(events[k]))
+
+    return {
+        "toc": max(indices, key=lambda k: abs(events[k].toc - M_CYCLES)),
+        "d1": least(lambda e: e.d1),
+        "ckadc_after_up": least(lambda e: e.ckadc_after_up),
+        "ckadc_width": least(lambda e: e.width - e.decision - latch),
+        "dn_after_decision": least(lambda e: e.dn_rise - e.decision - latch),
+        "latch": max((k for k in indices if np.isfinite(events[k].latch)), key=lambda k: events[k].latch),
+    }
+
+
+def report_cases(events, periods, overdrives, prefix=""):
+    """Name the divider edge that sets each row: its clock, the modulus before it and its VIN step."""
+    for row, k in setting_events(events).items():
+        base, tail, _ = periods[k]
+        print(f"{prefix}{row} set by edge {k} at {1e-9 / events[k].period:.3f} GHz after D {base + tail} "
+              f"(B {base}, T {tail}), VIN {overdrives[k] * 1e3:+g} mV")
+
+
 def check_moduli(events, periods=PERIODS):
     """The measured moduli must be the planned ones, or the code schedule missed a base."""
     planned = [base + tail for base, tail, _ in periods[1:]]
@@ -441,10 +485,11 @@ def window_change(plain, windowed):
     return change
 
 
-def run(workdir, header, netlist, vdd, window_edges=None):
+def run(workdir, header, netlist, vdd, window_edges=None, sweep="ci"):
     name = "oneshot" if window_edges is None else "oneshot_window"
+    periods, overdrives = SWEEPS[sweep]
     deck = workdir / f"{name}.sp"
-    stop = write_deck(deck, header, netlist, vdd, window_edges)
+    stop = write_deck(deck, header, netlist, vdd, window_edges, sweep)
     run_ngspice(deck, workdir)
     data = waves.load(deck.with_suffix(".txt"), PROBES)
     if data["time"][-1] < stop - MAX_STEP:
@@ -454,12 +499,24 @@ def run(workdir, header, netlist, vdd, window_edges=None):
         raise SystemExit(f"oneshot bench: RSTN rose {len(release)} times, not once")
     try:
         events = measure_events(data, vdd, release[0])
-        check_moduli(events)
+        check_moduli(events, periods)
         figures = worst(events)
+        report(events, f"{name}: ")
+        report_cases(events, periods, overdrives, f"{name}: ")
     except MeasureError as error:
         raise SystemExit(f"oneshot bench: {name}: {error}") from None
-    report(events, f"{name}: ")
     return figures, events
+
+
+def sweep_name(full):
+    """The sweep that SIGNOFF_FULL selects: 1 (signoff sim ... --at full=1) for every case, else 0."""
+    try:
+        value = float(full)
+    except ValueError:
+        raise SystemExit(f"oneshot bench: SIGNOFF_FULL is {full!r}, not 0 or 1") from None
+    if value not in (0.0, 1.0):
+        raise SystemExit(f"oneshot bench: SIGNOFF_FULL is {full!r}, not 0 or 1")
+    return "full" if value else "ci"
 
 
 def main(argv=None):
@@ -471,13 +528,15 @@ def main(argv=None):
         raise SystemExit("oneshot bench: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set; run it through signoff")
     workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
+    sweep = sweep_name(os.environ.get("SIGNOFF_FULL", "0"))
+    print(f"oneshot: {sweep} sweep, {len(SWEEPS[sweep][0])} divider periods", flush=True)
 
-    figures, events = run(workdir, header, netlist, vdd)
+    figures, events = run(workdir, header, netlist, vdd, sweep=sweep)
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     if os.environ.get("SIGNOFF_CORNER", "tt") == arguments.window_at:
-        windows = list(zip([e.launch for e in events], div_high_cycles(len(events))))
-        windowed, windowed_events = run(workdir, header, netlist, vdd, windows)
+        windows = list(zip([e.launch for e in events], div_high_cycles(len(events), SWEEPS[sweep][0])))
+        windowed, windowed_events = run(workdir, header, netlist, vdd, windows, sweep)
         for key, value in windowed.items():
             print(f"window_{key} = {value:.6g}")
         try:

@@ -202,3 +202,42 @@ def test_window_edges_map_to_their_source_edges():
     assert oneshot.window_indices(rises, rises[[2, 7]] + 25e-12) == [2, 7]
     with pytest.raises(ValueError):
         oneshot.window_indices(rises, [0.1e-9])
+
+
+def test_setting_events_in_either_order():
+    slow = _event(toc=6.004, d1=130e-12, ckadc_after_up=70e-12, width=170e-12, decision=62e-12, latch=np.nan,
+                  dn_rise=125e-12)
+    fast = _event(toc=5.999, d1=210e-12, ckadc_after_up=150e-12, width=250e-12, decision=55e-12, latch=16e-12,
+                  dn_rise=210e-12)
+    assert oneshot.setting_events([slow, fast]) == {"toc": 0, "d1": 0, "ckadc_after_up": 0, "ckadc_width": 0,
+                                                    "dn_after_decision": 0, "latch": 1}
+    assert oneshot.setting_events([fast, slow]) == {"toc": 1, "d1": 1, "ckadc_after_up": 1, "ckadc_width": 1,
+                                                    "dn_after_decision": 1, "latch": 0}
+    # the margins pick the edge with the least width less its own decision, not the narrowest pulse
+    narrow = _event(width=160e-12, decision=30e-12, latch=10e-12, dn_rise=300e-12)
+    wide = _event(width=180e-12, decision=70e-12, latch=np.nan, dn_rise=300e-12)
+    assert oneshot.setting_events([narrow, wide])["ckadc_width"] == 1
+    assert oneshot.setting_events([wide, narrow])["ckadc_width"] == 0
+    with pytest.raises(oneshot.MeasureError, match="flip"):
+        oneshot.setting_events([wide])
+
+
+def test_sign_off_sweep_keeps_the_full_sweep_s_last_samples():
+    # the last three periods and the last five VIN levels are the full sweep's
+    assert [period[:2] for period in oneshot.PERIODS[-3:]] == [period[:2] for period in oneshot.FULL_PERIODS[-3:]]
+    assert oneshot.PERIODS[-2:] == oneshot.FULL_PERIODS[-2:]
+    assert oneshot.OVERDRIVES == oneshot.FULL_OVERDRIVES[1:]
+    assert oneshot.PERIODS[0] == oneshot.FULL_PERIODS[0]
+    for periods, overdrives in oneshot.SWEEPS.values():
+        _, launch, _ = oneshot.cycle_plan(periods)
+        assert len(launch) == len(periods) == len(overdrives)
+    cycle_periods, launch, _ = oneshot.cycle_plan()
+    assert [round(1e-9 / cycle_periods[k], 3) for k in launch] == [4.0, 6.0, 6.0, 6.0, 6.0]
+
+
+def test_sweep_name():
+    assert oneshot.sweep_name("0") == "ci"
+    assert oneshot.sweep_name("1.0") == "full"
+    for garbled in ("", "yes", "2"):
+        with pytest.raises(SystemExit):
+            oneshot.sweep_name(garbled)
