@@ -74,10 +74,11 @@ CWQL18 qload18 0 {0.15f*wfac}
 * STEP
 * The clock stays at the loop's 250 MHz: at a 2 ns period a tap still holds 2.9 mV of
 * kick at the next edge (tt). The time is saved by the step instead: at most 80 ps between
-* edges, 50 steps a cycle, with reltol 5e-4. At the default reltol a largest step of 5 ps
-* or more stops the run at the first clock edge (timestep too small on clockin). Every
-* threshold moves by under 5 uV from the run at reltol 1e-4 and 50 ps (tt).
-.option method=trap reltol=5e-4 chgtol=1e-16
+* edges, 50 steps a cycle, with reltol 3e-4. The run stops at the first clock edge with
+* timestep too small on clockin at ff with reltol 5e-4, and at the default reltol with any
+* largest step of 5 ps or more. Every threshold moves by under 3 uV from the run at
+* reltol 1e-4 and 50 ps (tt).
+.option method=trap reltol=3e-4 chgtol=1e-16
 .control
 set num_threads=1
 tran 1p 329n 0 80p

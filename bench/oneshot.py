@@ -52,18 +52,13 @@ VMID = 0.42
 FULL_OVERDRIVES = [10e-3, -10e-3, 1e-3, -1e-3, 1e-3, -1e-3]
 
 # The sign-off run keeps the cases that set the rows in the full sweep (make
-# oneshot-sweep): every row takes its worst at 6.0 GHz, and the slowest 1 mV decision
-# and the longest latch delay depend on the sample before and on the modulus. So the
-# full sweep's last five samples are kept in order at 6.0 GHz, with the 22-cycle period
-# cut to 14, and the first of them moves to the release edge at 4.0 GHz.
-PERIODS = [
-    (7, 3, 4.0e9),    # release period
-    (11, 3, 4.0e9),   # D = 14, then 6 GHz
-    (11, 3, 6.0e9),   # D = 14
-    (15, 3, 6.0e9),   # D = 18
-    (15, 15, 6.0e9),  # D = 30
-]
-OVERDRIVES = [-10e-3, 1e-3, -1e-3, 1e-3, -1e-3]
+# oneshot-sweep). Every row takes its worst at 6.0 GHz, but the slowest 1 mV decision
+# and the longest latch delay depend on the samples before, on the modulus and on the
+# clock they came at: the same -1 mV sample decided 0.8 ps sooner (tt) when the +1 mV
+# sample before it was taken at 6.0 instead of 5.0 GHz. So the full sweep's last five
+# samples are kept as they were, and only its first period is left out.
+PERIODS = [FULL_PERIODS[0]] + FULL_PERIODS[2:]
+OVERDRIVES = FULL_OVERDRIVES[1:]
 SWEEPS = {"ci": (PERIODS, OVERDRIVES), "full": (FULL_PERIODS, FULL_OVERDRIVES)}
 COMPARATOR = "xadc.xcomparator9"
 

@@ -223,16 +223,15 @@ def test_setting_events_in_either_order():
 
 
 def test_sign_off_sweep_keeps_the_full_sweep_s_last_samples():
-    # the last three periods and the last five VIN levels are the full sweep's
-    assert [period[:2] for period in oneshot.PERIODS[-3:]] == [period[:2] for period in oneshot.FULL_PERIODS[-3:]]
-    assert oneshot.PERIODS[-2:] == oneshot.FULL_PERIODS[-2:]
+    assert oneshot.PERIODS == [oneshot.FULL_PERIODS[0]] + oneshot.FULL_PERIODS[2:]
     assert oneshot.OVERDRIVES == oneshot.FULL_OVERDRIVES[1:]
-    assert oneshot.PERIODS[0] == oneshot.FULL_PERIODS[0]
+    # a wide step from the power-up state makes comparator 9 flip whatever its offset
+    assert oneshot.OVERDRIVES[0] == pytest.approx(-10e-3)
     for periods, overdrives in oneshot.SWEEPS.values():
         _, launch, _ = oneshot.cycle_plan(periods)
         assert len(launch) == len(periods) == len(overdrives)
     cycle_periods, launch, _ = oneshot.cycle_plan()
-    assert [round(1e-9 / cycle_periods[k], 3) for k in launch] == [4.0, 6.0, 6.0, 6.0, 6.0]
+    assert [round(1e-9 / cycle_periods[k], 3) for k in launch] == [4.0, 5.0, 6.0, 6.0, 6.0]
 
 
 def test_sweep_name():
