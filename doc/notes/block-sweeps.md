@@ -10,6 +10,10 @@ scaled by the corner, estimated wire loads), each run with `signoff sim signoff/
 BENCH --corner C` in this tree, one run at a time. Other designers' runs kept the
 machine's load average between 5 and 9 of its 8 cores, so the CPU minutes are a little
 higher than on an idle machine and about 0.58 of those of the clean-clone CI run.
+The full sweeps were run one corner at a time with the same command and `--at full=1`,
+except the oneshot runs at tt and ss, which ran the former bench. Its schedule is the
+full sweep's, and those runs also give the before figures. The `make` targets themselves,
+which run the three corners in one command, were not run.
 
 ## One-shot
 
@@ -91,7 +95,8 @@ replaced by its complement as LD rises, which flips all four bits. The third pas
 row and runs in the full sweep only, and the first pass, which finds the first DIV and
 LD edges, stops at 4.0 ns in place of 4.7 ns. At ff the least binding time of the full
 sweep is in the (5, 15) period, 0.03 ps below the (5, 3) period that the sign-off run
-keeps; both print as 0.848 ns.
+keeps; both print as 0.848 ns. The full sweeps in the table ran with the first pass
+still at 4.7 ns.
 
 | row | tt full | tt sign-off | ss full | ss sign-off | ff full | ff sign-off |
 |---|---|---|---|---|---|---|
