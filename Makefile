@@ -81,6 +81,16 @@ bias-sweep cp-sweep dco-sweep:
 	done; \
 	if [ -n "$$failed" ]; then echo "$$bench --full failed or missed a row at$$failed"; exit 1; fi
 
-block-sweeps: bias-sweep cp-sweep dco-sweep
+block-sweeps: bias-sweep cp-sweep dco-sweep oneshot-sweep div-sweep
 
 .PHONY: bias-sweep cp-sweep dco-sweep block-sweeps
+
+# The sign-off runs of oneshot and div keep only the cases that set their rows. These
+# targets run every case (--at full=1) at the sweep's corners, one run at a time, and the
+# results are recorded in doc/notes/block-sweeps.md, failures too.
+comma := ,
+empty :=
+space := $(empty) $(empty)
+.PHONY: oneshot-sweep div-sweep
+oneshot-sweep div-sweep:
+	signoff sim $(CONFIG) $(@:-sweep=) --corner $(subst $(space),$(comma),$(strip $(SWEEP_CORNERS))) --at full=1 -j 1 --out $(BUILD)/sweeps/$(@:-sweep=)
