@@ -231,3 +231,173 @@ def divider_delays(header, netlist, workdir, vdd, f_clock, moduli, run_ngspice, 
         raise SystemExit(f"divider fit: DIV edge {k} came {off[k] * 1e12:.1f} ps off the code schedule")
     early = early_offset(div, edges("EARLYB", "fall"))
     return dict(zip(moduli, (float(d) for d in delays))), high, extra, early
+
+
+# ONE-SHOT COUNTER FIT
+# The settling run's counter stand-in moves FIRE and DNQ at these CKDCO edges after the
+# one that ends the divider period (E0), as atc_oneshot's flops do, and each leaves a
+# fitted delay after its edge. Each is judged at the output stage it feeds: CKADC for
+# FIRE, DN for DNQ.
+COUNTER_EDGES = {"fire_rise": 1, "fire_fall": 2, "dnq_rise": 2, "dnq_fall": 8}
+COUNTER_OUTPUTS = {"fire_rise": ("CKADC", "rise"), "fire_fall": ("CKADC", "fall"),
+                   "dnq_rise": ("DN", "rise"), "dnq_fall": ("DN", "fall")}
+FLUSH_EDGES = 10  # CKDCO edges before E0 that clear the counter's power-up state
+DRIVE_LEAD = 15e-12  # the drive copy's inputs move this long after the counter's edge
+
+
+def counter_delay(name, clock, launch, crossings):
+    """(CKDCO edges from E0, seconds) to the one output crossing after E0 in the whole one-shot.
+
+    The crossing is caused by the last CKDCO edge ahead of it, since the one-shot's
+    path from clock to output is far shorter than a DCO period.
+    """
+    clock = _edges("CKDCO", clock)
+    crossings = np.asarray(crossings, dtype=float)
+    after = crossings[crossings > launch]
+    signal, edge = COUNTER_OUTPUTS[name]
+    if len(after) != 1:
+        raise SystemExit(f"one-shot fit: {signal} {edge} {len(after)} times after E0, not once")
+    if not np.any(np.isclose(clock, launch, rtol=0, atol=1e-15)):
+        raise SystemExit("one-shot fit: E0 is not a CKDCO edge")
+    ahead = np.flatnonzero(clock < after[0])
+    start = int(np.argmin(np.abs(clock - launch)))
+    cycles = int(ahead[-1]) - start
+    if cycles != COUNTER_EDGES[name]:
+        raise SystemExit(f"one-shot fit: {signal} {edge} {cycles} CKDCO edges after E0, the stand-in "
+                         f"moves it at {COUNTER_EDGES[name]}")
+    return cycles, float(after[0] - clock[ahead[-1]])
+
+
+def drive_delay(name, event, crossings, reach):
+    """Seconds from the drive copy's input event to the first output crossing after it, within reach."""
+    crossings = np.asarray(crossings, dtype=float)
+    after = crossings[crossings > event]
+    signal, edge = COUNTER_OUTPUTS[name]
+    if len(after) == 0 or after[0] - event > reach:
+        raise SystemExit(f"one-shot fit: the drive stages' {signal} did not {edge} within "
+                         f"{reach * 1e12:.0f} ps of their input")
+    return float(after[0] - event)
+
+
+def counter_emission(clock, launch, whole, events, drive, reach):
+    """Delays of the counter stand-in's FIRE and DNQ edges after their CKDCO edge, in seconds.
+
+    whole holds the crossings of CKADC and DN of the whole transistor one-shot and drive
+    those of atc_oneshot_drive fed from digital events at the times in events, both by the
+    same bridge and gate as in the settling run, so that the emission puts the output
+    stages' edges where the whole one-shot puts them. Returns ({name: emission},
+    {name: (edges from E0, whole delay, drive delay)}).
+    """
+    emission, parts = {}, {}
+    for name, (signal, edge) in COUNTER_OUTPUTS.items():
+        if name not in whole or name not in drive or name not in events:
+            raise SystemExit(f"one-shot fit: no {signal} {edge} crossings")
+        cycles, through = counter_delay(name, clock, launch, whole[name])
+        into = drive_delay(name, events[name], drive[name], reach)
+        if through < into:
+            raise SystemExit(f"one-shot fit: {signal} {edge} comes {through * 1e12:.1f} ps after its CKDCO edge "
+                             f"but the drive stages alone take {into * 1e12:.1f} ps")
+        emission[name] = through - into
+        parts[name] = (cycles, through, into)
+    return emission, parts
+
+
+def source_rows(levels, changes):
+    """Rows (time, levels) from the levels at time 0 and changes (time, index, level).
+
+    d_source takes one row a time, so changes at one time share a row.
+    """
+    levels = list(levels)
+    rows = [(0.0, list(levels))]
+    for when, index, level in sorted(changes):
+        levels[index] = level
+        if np.isclose(when, rows[-1][0], rtol=0, atol=1e-16):
+            rows[-1] = (when, list(levels))
+        else:
+            rows.append((when, list(levels)))
+    return rows
+
+
+def _digital_source(path, rows):
+    """d_source file: (time, [levels]) rows, sorted, each level 0 or 1, strong."""
+    text = "".join(f"{t:.6e} " + " ".join(f"{level}s" for level in levels) + "\n" for t, levels in rows)
+    path.write_text(text)
+
+
+def oneshot_delays(header, netlist, workdir, vdd, f_clock, late, early, high, run_ngspice, drivers, clock_fins,
+                   options=OPTIONS):
+    """Fit of the one-shot counter stand-in at the corner, from one transistor run.
+
+    The whole atc_oneshot and a copy of its output stages, atc_oneshot_drive, run side by
+    side, their CKADC and DN each loaded as in the loop (the comparators' clock buffer, the
+    pump's DN gate). CKDCO and EARLYB reach the one-shot from digital events through
+    drivers (the settling run's bridge and gate, named loop_gate, CKDCO's of clock_fins =
+    (its own fins, the divider's clock input's)), EARLYB falling late + early after E0
+    and rising high cycles later, as the divider stand-in moves it. The copy's FIREB and
+    DNQ come the same way, DRIVE_LEAD after the CKDCO edge that moves them in the whole.
+    options are the loop deck's, which below 0 C add a shunt conductance. Returns
+    counter_emission's result.
+    """
+    period = 1 / f_clock
+    first = 0.3e-9
+    clock = first + period * np.arange(FLUSH_EDGES + COUNTER_EDGES["dnq_fall"] + 2)
+    launch = clock[FLUSH_EDGES]
+    earlyb_fall = launch + late + early
+    if not launch < earlyb_fall < clock[FLUSH_EDGES + 1]:
+        raise SystemExit(f"one-shot fit: EARLYB falls {(late + early) * 1e12:.1f} ps after E0, "
+                         f"not within the DCO period of {period * 1e12:.1f} ps")
+    earlyb_rise = clock[FLUSH_EDGES + high] + late + early if FLUSH_EDGES + high < len(clock) else None
+    events = {name: clock[FLUSH_EDGES + edges] + DRIVE_LEAD for name, edges in COUNTER_EDGES.items()}
+    stop = clock[-1]
+
+    # digital levels before the gates, which invert: CKDCO, EARLYB, FIREB, DNQ
+    changes = [(t, 0, 0) for t in clock] + [(t + period / 2, 0, 1) for t in clock[:-1]]
+    changes += [(earlyb_fall, 1, 1)] + ([(earlyb_rise, 1, 0)] if earlyb_rise else [])
+    changes += [(events["fire_rise"], 2, 1), (events["fire_fall"], 2, 0),
+                (events["dnq_rise"], 3, 0), (events["dnq_fall"], 3, 1)]
+    _digital_source(workdir / "oneshot_fit_source.txt", source_rows([1, 0, 0, 1], changes))
+
+    deck = workdir / "oneshot_fit.sp"
+    probes = ["CKADC", "DN", "CKADC_D", "DN_D", "CKDCO"]
+    lines = ["* one-shot counter delays for the settling run's stand-in", f'.include "{header}"',
+             f'.include "{netlist}"', *drivers, options, f"Vdd vdd 0 {vdd}",
+             ".subckt oneshot_fit_ckload VDD VSS A Y",
+             "NP Y A VDD VDD pmos_lvt l=20n nfin=16", "NN Y A VSS VSS nmos_lvt l=20n nfin=8",
+             "CWA A VSS {1f*wfac}", ".ends oneshot_fit_ckload",
+             ".subckt oneshot_fit_dnload VDD VSS A Y",
+             "NP Y A VDD VDD pmos_rvt l=20n nfin=2", "NN Y A VSS VSS nmos_rvt l=20n nfin=3",
+             ".ends oneshot_fit_dnload",
+             '.model oneshot_events d_source(input_file="oneshot_fit_source.txt")',
+             "asrc [d_ck d_early d_fire d_dnq] oneshot_events",
+             "abridge [d_ck d_early d_fire d_dnq] [a_ck a_early a_fire a_dnq] bridge_out",
+             "* WHOLE ONE-SHOT",
+             f"Xi_ck vdd 0 a_ck CKDCO loop_gate fins={clock_fins[0]}", "Cckw CKDCO 0 {1f*wfac}",
+             f"Xl_ck vdd 0 CKDCO ck_divider loop_gate fins={clock_fins[1]}",
+             "Xi_early vdd 0 a_early EARLYB loop_gate", "Cearlyw EARLYB 0 {1f*wfac}",
+             "Xoneshot vdd 0 EARLYB CKDCO CKADC DN atc_oneshot",
+             "Xl_ckadc vdd 0 CKADC ckadc_load oneshot_fit_ckload", "Xl_dn vdd 0 DN dn_load oneshot_fit_dnload",
+             "* OUTPUT STAGES ALONE",
+             "Xi_fire vdd 0 a_fire FIREB loop_gate", "Xi_dnq vdd 0 a_dnq DNQ loop_gate",
+             "Xdrive vdd 0 FIREB DNQ CKADC_D DN_D atc_oneshot_drive",
+             "Xl_ckadc_d vdd 0 CKADC_D ckadc_load_d oneshot_fit_ckload",
+             "Xl_dn_d vdd 0 DN_D dn_load_d oneshot_fit_dnload",
+             ".save " + " ".join(f"v({p})" for p in probes),
+             f".tran 1p {stop:.6e} 0 {MAX_STEP:.1e}", ".control", "set xtrtol=7", "set wr_singlescale",
+             "set wr_vecnames", "option numdgt=12", "run",
+             "wrdata oneshot_fit.txt " + " ".join(f"v({p})" for p in probes),
+             f'echo "one-shot fit: finished at {stop:.6e}"', ".endc", ".end"]
+    deck.write_text("\n".join(lines) + "\n")
+    log = run_ngspice(deck, workdir, RUN_MINUTES)
+    if "one-shot fit: finished" not in log:
+        raise SystemExit(f"one-shot fit: the run did not finish; see {deck.with_suffix('.log')}")
+    data = waves.load(workdir / "oneshot_fit.txt", probes)
+    if data["time"][-1] < stop - MAX_STEP:
+        raise SystemExit(f"one-shot fit: the waves end at {data['time'][-1] * 1e9:.3f} ns, short of the run")
+
+    half = vdd / 2
+    whole, drive = {}, {}
+    for name, (signal, edge) in COUNTER_OUTPUTS.items():
+        whole[name] = waves.crossings(data["time"], data[signal], half, edge)
+        drive[name] = waves.crossings(data["time"], data[f"{signal}_D"], half, edge)
+    # the CKDCO edges as the events placed them; the gate's delay is part of each whole delay
+    return counter_emission(clock, launch, whole, events, drive, period / 2)

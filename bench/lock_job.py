@@ -226,8 +226,8 @@ def main(argv=None):
     if not values:
         raise SystemExit(f"lock job: signoff recorded no figures at {args.corner} in {folder / 'values.csv'}")
     lines, locked = judge(rows, values, read_figures(log))
-    print(f"lock rows at {args.corner}, settling run on transistors with the behavioural oscillator and divider "
-          f"({run}):")
+    print(f"lock rows at {args.corner}, settling run on transistors with the behavioural oscillator, divider and "
+          f"one-shot counter ({run}):")
     print("\n".join(lines))
 
     plot = run / "lock_transient.png"

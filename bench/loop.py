@@ -1,10 +1,10 @@
 """Closed-loop benches: the settling run (loop) and ten cycles on transistors (lock10).
 
-The settling run keeps every FDC block on transistors and puts the oscillator, its buffer
-and the divider into the logic's simulation as a stand-in fitted at the same corner,
-because the whole loop on transistors does not fit the run-time budget (README, "Run
-times"). Both runs are pairs, with the step planted either way, and both close the
-product's loop: they write the fitted KDCO and the logic sets the gains.
+The settling run keeps the FDC's analog blocks on transistors and puts the oscillator, its
+buffer, the divider and the one-shot's counter into the logic's simulation as stand-ins
+fitted at the same corner, because the whole loop on transistors does not fit the run-time
+budget (README, "Run times"). Both runs are pairs, with the step planted either way, and
+both close the product's loop: they write the fitted KDCO and the logic sets the gains.
 """
 
 import argparse
@@ -48,7 +48,9 @@ FIRST_REF_EDGE = 1e-9
 REF_EDGE_TIME = 20e-12
 START_CYCLES = 0
 STEP_EDGE = 2  # first reference edge that carries the planted step
-LOOP_CYCLES = 97  # reference edges after the step: about 33 to settle, then the 64-cycle window
+# Reference edges after the step: about 49 to settle past the tail of the preset, then the
+# 64-cycle window (doc/attempts/lock_swing-2.md).
+LOOP_CYCLES = 113
 LOCK10_CYCLES = 10
 FIT_EDGES = agree.FIT_EDGES
 PARTNER_CYCLES = FIT_EDGES + 2  # the settling run's -100 ps partner stops after its fit window
@@ -72,17 +74,17 @@ COLD_OPTIONS = ".option method=trap chgtol=1e-16 rshunt=1e10"
 # as much time again, so only the cold settling run takes it.
 SETTLE_COLD_OPTIONS = ".option method=gear chgtol=1e-16 rshunt=1e10"
 # With XSPICE devices in the deck ngspice cuts trtol to 1 unless xtrtol is set. A looser
-# truncation error holds the edges of the cold settling run on gear and of warm lock10
-# within a picosecond of trtol 7 for less CPU, but the cold settling run stopped at
-# 136 ns at trtol 14, and the warm settling run and cold lock10 stop above 7
+# truncation error holds the edges of warm lock10 within a picosecond of trtol 7 for less
+# CPU, but cold lock10 and the settling run stop above 7: with the one-shot's counter in
+# the logic's simulation the cold run on gear stopped at 16 ns at 10, at a fall of DN
 # (doc/notes/loop-cpu-time.md).
 TRTOL = 7
-LOOSE_TRTOL = {(True, True): 10, (False, False): 14}  # (settling run, below 0 C): xtrtol
+LOOSE_TRTOL = {(False, False): 14}  # (settling run, below 0 C): xtrtol
 # The warm settling run at N = 16.45 stopped on trap at the phase detector's reset release,
 # as the cold one does (doc/notes/loop-range-pd-reset.md), so a run over the range may take
 # gear at the cold run's truncation error.
 SETTLE_GEAR_OPTIONS = ".option method=gear chgtol=1e-16"
-GEAR_TRTOL = LOOSE_TRTOL[(True, True)]
+GEAR_TRTOL = TRTOL
 LOCK10_MAX_STEP = {"warm": "2p", "cold": "1.5p"}
 
 # A run that has not finished by then fails; the sign-off entry allows 110 minutes in all,
@@ -280,10 +282,10 @@ def divider_fit(header, netlist, workdir, vdd, f_clock, nint=NINT, alpha=ALPHA):
 FINE_OFFSET = 3
 
 # CKDCO WINDOW
-# The stand-in passes CKDCO from WINDOW_BEFORE cycles ahead of each divider edge until
-# window_after(DIV_HIGH) edges after it. The one-shot's base stages must see EARLYB
-# return while the clock still runs, so the window closes no earlier than two edges
-# after DIV falls.
+# The stand-in passes CKDCO to the counter stand-in from WINDOW_BEFORE cycles ahead of
+# each divider edge until window_after(DIV_HIGH) edges after it. The counter's base stages
+# must see EARLYB return while the clock still runs, so the window closes no earlier than
+# two edges after DIV falls, and it must outlast the count of six.
 WINDOW_BEFORE = 1
 STANDIN_EDGE_COUNT_LIMIT = 31  # the stand-in's count since the divider edge saturates here
 
@@ -301,25 +303,35 @@ def compile_logic(workdir, parameters):
     return out.name
 
 
-def compile_settle(workdir, parameters, fit, divider_fit):
-    """The logic with the behavioural oscillator and divider, one Icarus simulation, and their fit tables."""
+def compile_settle(workdir, parameters, fit, divider_fit, counter):
+    """The logic with the behavioural oscillator, divider and one-shot counter, one Icarus simulation, and their fits."""
     band, codes, freqs = fit
     delays, _fitted, high, extra, early = divider_fit
     after = window_after(high)
-    if not high + 2 <= after < STANDIN_EDGE_COUNT_LIMIT:
+    if not max(high + 2, fits.COUNTER_EDGES["dnq_fall"]) <= after < STANDIN_EDGE_COUNT_LIMIT:
         raise SystemExit(f"loop bench: the CKDCO window of {after} edges does not outlast DIV's {high} high cycles "
-                         f"by two, or exceeds the stand-in's count")
+                         f"by two or the one-shot's count, or exceeds the stand-in's count")
     (workdir / "standin_dco.txt").write_text("".join(f"{c} {f:.6e}\n" for c, f in zip(codes, freqs)))
     (workdir / "standin_div.txt").write_text("".join(f"{d} {delay * 1e12:.4f}\n" for d, delay in delays.items()))
     out = workdir / "settle_top.vvp"
     parameters = parameters | {"DIV_HIGH": high, "RELEASE_EXTRA": extra, "EARLY_OFFSET": early * 1e12,
                                "OUTPUT_DELAY": COSIM_DELAY * 1e12, "WINDOW_BEFORE": WINDOW_BEFORE,
                                "WINDOW_AFTER": after}
+    parameters |= {name.upper(): delay * 1e12 for name, delay in counter[0].items()}
     defines = [f"-Psettle_top.{key}={value}" for key, value in parameters.items()]
     sources = ([str(path) for path in RTL]
                + [str(ROOT / "bench/cosim" / name) for name in ("dco_div_model.sv", "settle_top.sv")])
     subprocess.run(["iverilog", "-g2012", "-s", "settle_top", *defines, "-o", str(out), *sources], check=True)
     return out.name
+
+
+# ONE-SHOT COUNTER FIT
+
+def counter_fit(header, netlist, workdir, vdd, f_clock, divider, nint=NINT):
+    """The one-shot counter stand-in's delays at the corner, EARLYB placed as the divider stand-in places it."""
+    delays, _fitted, high, _extra, early = divider
+    return fits.oneshot_delays(header, netlist, workdir, vdd, f_clock, delays[nint], early, high, run_ngspice,
+                               [*GATE, bridge_out_model(vdd)], (TAP_FINS, DIVIDER_INPUT_FINS), deck_options(header))
 
 
 # REFERENCE SOURCE
@@ -366,13 +378,17 @@ def reference_and_reset(edges, vdd):
             f"{RESET_RELEASE:.3e} 0 {RESET_RELEASE + 20e-12:.3e} {vdd})",
             "Rrst rstsrc rstn_l 100", "Crst rstn_l 0 1f",
             f".model bridge_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12",
-            f".model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=15e-12 t_fall=15e-12"]
+            bridge_out_model(vdd)]
+
+
+def bridge_out_model(vdd):
+    return f".model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=15e-12 t_fall=15e-12"
 
 
 # The bridges drive the analog blocks through inverters of our own, three fins a side as
 # the kit's INVx1, and the comparators see the same gate as their load: a kit cell's
-# extracted network stops Newton within tens of picoseconds of an edge. The settling
-# run's CKDCO comes from a gate as strong as the buffer's tap and also drives the
+# extracted network stops Newton within tens of picoseconds of an edge. In the one-shot
+# fit CKDCO comes from a gate as strong as the buffer's tap and also drives the
 # divider's clock input, as on the chip.
 GATE = [".subckt loop_gate VDD VSS A Y fins=3",
         "NP Y A VDD VDD pmos_rvt l=20n nfin={fins}",
@@ -383,11 +399,16 @@ TAP_FINS = 12  # atc_dcobuf's CKDCO tap
 DIVIDER_INPUT_FINS = 2  # atc_div's clock input
 
 
-def fdc_blocks(therm):
+ONESHOT = "Xoneshot vdd 0 EARLYB CKDCO CKADC DN atc_oneshot"
+# the settling run's counter is in the logic's simulation, the output stages on transistors
+ONESHOT_DRIVE = "Xoneshot vdd 0 FIREB DNQ CKADC DN atc_oneshot_drive"
+
+
+def fdc_blocks(therm, oneshot=ONESHOT):
     lines = ["* FDC",
              "Xbias vdd 0 REF ICP0 ICP1 ICP2 ICP3 ICP4 ICP5 IBP IBN VCASN VCASP VRH VRL VMID atc_bias",
              "Xpd vdd 0 REF DIV UP atc_pd",
-             "Xoneshot vdd 0 EARLYB CKDCO CKADC DN atc_oneshot",
+             oneshot,
              "Xcp vdd 0 UP DN IBP IBN VCASN VCASP PRE VMID VC atc_cp",
              f"Xadc vdd 0 CKADC VC VRH VRL {' '.join(therm)} atc_adc"]
     # the logic's input gates load the comparators
@@ -459,38 +480,42 @@ def write_lock10_deck(workdir, vdd, header, netlist, logic_vvp, tstop, bias, ste
     return deck, probes, edges
 
 
-def write_settle_deck(workdir, vdd, header, netlist, logic_vvp, tstop, bias, step_ps, gear=False):
-    """The settling run: the oscillator, its buffer and the divider are one behavioural stand-in.
+NETLIST = ("behavioural oscillator, divider and one-shot counter (fitted at the corner); "
+           "refbuf, PD, pump, bias, ladder, comparators and the one-shot's output stages transistors")
 
-    The stand-in runs inside the logic's simulation, so no 6 GHz node is analog. DIV
-    and CKDCO leave it through a bridge and a gate, like every other digital output
-    bound for a transistor block, and CKDCO does so only for its first edges and around
-    each divider edge, long enough for the one-shot's count.
+
+def write_settle_deck(workdir, vdd, header, netlist, logic_vvp, tstop, bias, step_ps, gear=False):
+    """The settling run: the oscillator, its buffer, the divider and the one-shot's counter are stand-ins.
+
+    The stand-ins run inside the logic's simulation, so no 6 GHz node is analog, and no
+    transistor block is clocked by CKDCO. DIV leaves through a bridge and a gate for the
+    phase detector, and FIREB and DNQ the same way for the one-shot's own output stages,
+    like every other digital output bound for a transistor block.
     """
     edges = reference_edges(int((tstop - FIRST_REF_EDGE) / T_REF) + 2, step_ps)
     therm = nets("Q", 19)
     options, trtol = deck_options(header, settle=True), deck_trtol(header, settle=True)
     if gear and "method=gear" not in options:
         options, trtol = SETTLE_GEAR_OPTIONS, GEAR_TRTOL
-    inverted = ["PRE", "ICP5", "ICP4", "ICP3", "ICP2", "ICP1", "ICP0", "DIV", "CKDCO", "EARLYB"]
-    probes_out = ["FDC_ON", "CLAMP", "RSTN"]
-    lock_out = ["LOCK"]
+    inverted = ["PRE", "ICP5", "ICP4", "ICP3", "ICP2", "ICP1", "ICP0", "DIV", "FIREB"]
+    probes_out = ["EARLY", "FDC_ON", "CLAMP", "RSTN"]
+    lock_out = ["DNQ", "LOCK"]
     inputs = " ".join("d_" + q for q in reversed(therm))
     lines = [f"* aritileclock settling run at {os.environ.get('SIGNOFF_CORNER', 'tt')}",
+             f"* {NETLIST}",
              f'.include "{header}"', f'.include "{netlist}"', *PARENTS, *GATE, options, f"Vdd vdd 0 {vdd}",
              *reference_and_reset(edges, vdd),
              f"abridge_in [REF rstn_l {' '.join(reversed(therm))}] [d_ref d_rst {inputs}] bridge_in",
              f"alogic [d_ref d_rst {inputs}] [{' '.join('o_' + n for n in lock_out + inverted + probes_out)}] logic",
              f'.model logic d_cosim simulation="ivlng" sim_args=["{logic_vvp}"] delay={COSIM_DELAY:.3e}',
              f"abridge_out [{' '.join('o_' + n for n in lock_out + inverted + probes_out)}] "
-             f"[{' '.join(lock_out + ['a_' + n for n in inverted] + probes_out)}] bridge_out"]
-    lines += [f"Xi_{name} vdd 0 a_{name} {name} loop_gate" + (f" fins={TAP_FINS}" if name == "CKDCO" else "")
-              for name in inverted]
-    lines += [f"Rp_{name} {name} 0 100k" for name in lock_out + probes_out]
-    lines += ["Cdivw DIV 0 {1f*wfac}", "Cckdcow CKDCO 0 {1f*wfac}", "Cearlybw EARLYB 0 {1f*wfac}",
-              f"Xl_ckdco vdd 0 CKDCO ckdco_divider loop_gate fins={DIVIDER_INPUT_FINS}"]
-    lines += fdc_blocks(therm)
-    probes = ["REF", "DIV", "CKDCO", "VC", "CKADC", "UP", "DN", "FDC_ON", "RSTN", "VRH", "VRL", "LOCK"]
+             f"[{' '.join(['a_DNQ', 'LOCK'] + ['a_' + n for n in inverted] + probes_out)}] bridge_out"]
+    # DNQ leaves the logic inverted for its gate, as the others in the list after it
+    lines += [f"Xi_{name} vdd 0 a_{name} {name} loop_gate" for name in ["DNQ"] + inverted]
+    lines += [f"Rp_{name} {name} 0 100k" for name in ["LOCK"] + probes_out]
+    lines += ["Cdivw DIV 0 {1f*wfac}"]
+    lines += fdc_blocks(therm, ONESHOT_DRIVE)
+    probes = ["REF", "DIV", "VC", "CKADC", "UP", "DN", "FDC_ON", "RSTN", "VRH", "VRL", "LOCK"]
     lines += transient(probes, tstop, f"{SETTLE_MAX_STEP:.3e}", bias, trtol)
     deck = workdir / "loop.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -517,12 +542,12 @@ def analyse(mode, workdir, probes, vdd, edges_planned, judged=True, nint=NINT, n
     t = data["time"]
     ref = waves.crossings(t, data["REF"], vdd / 2, "rise")
     div = waves.crossings(t, data["DIV"], vdd / 2, "rise")
-    ckdco = waves.crossings(t, data["CKDCO"], vdd / 2, "rise")
     if mode == "loop":
-        # the bridges hold their outputs low until the logic's first output, so CKDCO
-        # makes one edge at power-up that no oscillator edge caused
-        dco = standin_edges(workdir / "dco_edges.txt", ckdco[ckdco > FIRST_REF_EDGE])
+        # the bridges hold their outputs low until the logic's first output, so DIV
+        # may make one edge at power-up that no oscillator edge caused
+        dco = standin_edges(workdir / "dco_edges.txt", div[div > FIRST_REF_EDGE])
     else:
+        ckdco = waves.crossings(t, data["CKDCO"], vdd / 2, "rise")
         dco = waves.crossings(t, data["CKOUT"], vdd / 2, "rise")
     fdc = waves.crossings(t, data["FDC_ON"], vdd / 2, "rise")
     if len(fdc) == 0:
@@ -566,11 +591,12 @@ def analyse(mode, workdir, probes, vdd, edges_planned, judged=True, nint=NINT, n
     return figures, data, ref, div, dco, phase, t_on
 
 
-def standin_edges(path, ckdco):
+def standin_edges(path, div):
     """Rising edges of the behavioural oscillator, as it wrote them, in seconds.
 
-    Every CKDCO edge that reached the one-shot must follow one of them by the same
-    bridge and inverter delay, or the file does not describe the run.
+    Every DIV edge that reached the phase detector must lie at one phase of the
+    oscillator's period, the divider's fitted delay and the bridge and gate behind the
+    edge that ended its count, or the file does not describe the run.
     """
     try:
         edges = np.loadtxt(path, ndmin=1) * 1e-12
@@ -578,15 +604,21 @@ def standin_edges(path, ckdco):
         raise SystemExit(f"loop bench: cannot read the oscillator's edges: {error}") from None
     if len(edges) < 2 or np.any(np.diff(edges) <= 0):
         raise SystemExit(f"loop bench: {path.name} holds no increasing edge times")
-    if len(ckdco) == 0:
-        raise SystemExit("loop bench: no CKDCO edge reached the one-shot")
-    index = np.searchsorted(edges, ckdco) - 1
+    div = np.asarray(div, dtype=float)
+    div = div[div < edges[-1]]
+    if len(div) == 0:
+        raise SystemExit("loop bench: no DIV edge within the oscillator's edges")
+    index = np.searchsorted(edges, div) - 1
     if np.any(index < 0):
-        raise SystemExit("loop bench: a CKDCO edge precedes every oscillator edge")
-    lag = ckdco - edges[index]
-    if np.ptp(lag) > 3e-12 or np.max(lag) > 0.5 * np.median(np.diff(edges)):
-        raise SystemExit(f"loop bench: CKDCO follows the oscillator's edges by {np.min(lag) * 1e12:.1f} "
-                         f"to {np.max(lag) * 1e12:.1f} ps, not by one delay")
+        raise SystemExit("loop bench: a DIV edge precedes every oscillator edge")
+    periods = edges[index + 1] - edges[index]
+    # the delay may pass a whole period, so the phase is read on a circle
+    turn = np.exp(2j * np.pi * (div - edges[index]) / periods)
+    centre = np.angle(np.mean(turn))
+    off = np.angle(turn * np.exp(-1j * centre)) / (2 * np.pi) * periods
+    if np.ptp(off) > 3e-12:
+        raise SystemExit(f"loop bench: DIV follows the oscillator's edges at phases {np.ptp(off) * 1e12:.1f} ps "
+                         f"apart, not at one delay")
     return edges
 
 
@@ -737,7 +769,7 @@ def plot(workdir, mode, runs, n_target=N_TARGET):
     axes[2].set_xlabel("time (ns)")
     if len(runs) == 2:
         axes[0].legend(fontsize=7)
-    netlist = "behavioural oscillator and divider, other blocks transistors" if mode == "loop" else "all blocks transistors"
+    netlist = NETLIST if mode == "loop" else "all blocks transistors"
     point = "" if n_target == N_TARGET else f", N = {n_target:.4f}"
     fig.suptitle(f"{mode} at {corner}{point}: {netlist}", fontsize=9)
     fig.tight_layout()
@@ -790,20 +822,22 @@ def held_pair_gains(folders):
     return gains.pop()
 
 
-def run_settle_single(workdir, vdd, header, netlist, parameters, fit, divider, bias, cycles, point, gear=False):
+def run_settle_single(workdir, vdd, header, netlist, parameters, fit, divider, counter, bias, cycles, point,
+                      gear=False):
     """The +100 ps settling run alone, for a point of the range; agree stays with the sign-off pair."""
     nint, n_target = point
     folder = workdir / "late"
     folder.mkdir(exist_ok=True)
     stop = stop_time(cycles)
-    logic_vvp = compile_settle(folder, parameters, fit, divider)
+    logic_vvp = compile_settle(folder, parameters, fit, divider, counter)
     deck, probes, edges = write_settle_deck(folder, vdd, header, netlist, logic_vvp, stop, bias, STEP_PS, gear)
     run_concurrently([(deck, folder, (folder / "dco_edges.txt", stop))])
     gains = held_gains(folder)
     return analyse("loop", folder, probes, vdd, edges, nint=nint, n_target=n_target), gains
 
 
-def run_settle_pair(workdir, vdd, header, netlist, parameters, fit, divider, bias, cycles, n_target=N_TARGET):
+def run_settle_pair(workdir, vdd, header, netlist, parameters, fit, divider, counter, bias, cycles,
+                    n_target=N_TARGET):
     """The settling run, +100 ps, beside its -100 ps partner, which stops at the end of the fit window.
 
     The cp bench's deck runs beside them for the model's pump. Only the + run prints its progress.
@@ -813,7 +847,7 @@ def run_settle_pair(workdir, vdd, header, netlist, parameters, fit, divider, bia
         folder = workdir / name
         folder.mkdir(exist_ok=True)
         stop = stop_time(count)
-        logic_vvp = compile_settle(folder, parameters, fit, divider)
+        logic_vvp = compile_settle(folder, parameters, fit, divider, counter)
         deck, probes, edges = write_settle_deck(folder, vdd, header, netlist, logic_vvp, stop, bias, step_ps)
         runs.append((folder, deck, probes, edges, stop))
     pump_deck = pump_table(workdir, header, netlist, vdd, bias)
@@ -912,6 +946,14 @@ def main():
         print(f"fit_div_high_cycles = {divider[2]}")
         print(f"fit_release_cycles = {divider[3]}")
         print(f"window_after_edges = {window_after(divider[2])}")
+    counter = counter_fit(header, netlist, workdir, vdd, target, divider, nint) if divider else None
+    if counter:
+        for name, (edges, through, into) in counter[1].items():
+            print(f"fit_counter_{name}_edges = {edges}")
+            print(f"fit_counter_{name}_whole_ps = {through * 1e12:.2f}")
+            print(f"fit_counter_{name}_stages_ps = {into * 1e12:.2f}")
+            print(f"fit_counter_{name}_ps = {counter[0][name] * 1e12:.2f}")
+        print(f"settling run netlist: {NETLIST}")
     # the bias has no DC operating point: the loop starts at its periodic steady state
     bias = bias_start.settle(header, netlist, workdir, vdd, nint, ladder="xadc")
     print(f"fit_vmid_v = {bias['vmid']:.4f}")
@@ -924,15 +966,16 @@ def main():
     cpu_before_run = signoff_env.cpu_minutes()
     if args.mode == "loop" and args.single:
         (figures, *late), (kp, ki) = run_settle_single(workdir, vdd, header, netlist, parameters,
-                                                       (band, codes, freqs), divider, bias, cycles, (nint, n_target),
-                                                       args.gear)
+                                                       (band, codes, freqs), divider, counter, bias, cycles,
+                                                       (nint, n_target), args.gear)
         run_seconds = time.time() - began_run
         plot(workdir, args.mode, [late], n_target)
         data, ref, div, dco, phase, t_on = late
         figures["first_trail_cycles"] = first_trail_cycles(ref, dco, first_fdc_edge(div, t_on))
     elif args.mode == "loop":
         results, runs, (kp, ki), (vc, up, down) = run_settle_pair(workdir, vdd, header, netlist, parameters,
-                                                                  (band, codes, freqs), divider, bias, cycles, n_target)
+                                                                  (band, codes, freqs), divider, counter, bias, cycles,
+                                                                  n_target)
         run_seconds = time.time() - began_run
         (figures, *late), (partner, *early) = results
         plot(workdir, args.mode, [late, early], n_target)

@@ -33,6 +33,30 @@ CWSKP SKP VSS {0.15f*wfac}
 CWSKN SKN VSS {0.15f*wfac}
 .ends atc_oneshot_dff
 
+.subckt atc_oneshot_drive VDD VSS FIREB DNQ CKADC DN
+
+* DOWN PULSE
+* DN starts a whole period after CKADC, so it needs no delay line. Two stages keep the
+* rise and fall of the pulse within a picosecond of each other at every corner.
+XDND VDD VSS DNQ DNB atc_oneshot_inv
+NDNP DN DNB VDD VDD pmos_rvt l=20n nfin=4 $ drives the pump's sink switch
+NDNN DN DNB VSS VSS nmos_rvt l=20n nfin=7 $ fall as fast as the rise, pulse 6.00 periods
+CWDNB DNB VSS {0.15f*wfac}
+CWDN DN VSS {1f*wfac}
+
+* ADC CLOCK
+* CKADC is FIREB inverted, high for a little over one CKDCO period from E1. The slow
+* stage holds its rise until UP has been off for 30 ps at ss and 6 GHz.
+XDEL VDD VSS FIREB DEL atc_oneshot_inv_slow
+NCKPREP CKADCN DEL VDD VDD pmos_rvt l=20n nfin=2 $ predriver, fan-out of three
+NCKPREN CKADCN DEL VSS VSS nmos_rvt l=20n nfin=2 $ predriver, fan-out of three
+NCKDRP CKADC CKADCN VDD VDD pmos_rvt l=20n nfin=4 $ ADC clock buffer input and wire
+NCKDRN CKADC CKADCN VSS VSS nmos_rvt l=20n nfin=2 $ slower fall keeps the pulse over one period
+CWDEL DEL VSS {0.15f*wfac}
+CWCKADCN CKADCN VSS {0.15f*wfac}
+CWCKADC CKADC VSS {1f*wfac}
+.ends atc_oneshot_drive
+
 .subckt atc_oneshot VDD VSS EARLYB CKDCO CKADC DN
 
 * BASE DETECT
@@ -84,26 +108,8 @@ CWDNNEXT DNNEXT VSS {0.15f*wfac}
 CWDNQ DNQ VSS {0.15f*wfac}
 CWCKDCO CKDCO VSS {1f*wfac}
 
-* DOWN PULSE
-* DN starts a whole period after CKADC, so it needs no delay line. Two stages keep the
-* rise and fall of the pulse within a picosecond of each other at every corner.
-XDND VDD VSS DNQ DNB atc_oneshot_inv
-NDNP DN DNB VDD VDD pmos_rvt l=20n nfin=4 $ drives the pump's sink switch
-NDNN DN DNB VSS VSS nmos_rvt l=20n nfin=7 $ fall as fast as the rise, pulse 6.00 periods
-CWDNB DNB VSS {0.15f*wfac}
-CWDN DN VSS {1f*wfac}
-
-* ADC CLOCK
-* CKADC is FIREB inverted, high for a little over one CKDCO period from E1. The slow
-* stage holds its rise until UP has been off for 30 ps at ss and 6 GHz.
-XDEL VDD VSS FIREB DEL atc_oneshot_inv_slow
-NCKPREP CKADCN DEL VDD VDD pmos_rvt l=20n nfin=2 $ predriver, fan-out of three
-NCKPREN CKADCN DEL VSS VSS nmos_rvt l=20n nfin=2 $ predriver, fan-out of three
-NCKDRP CKADC CKADCN VDD VDD pmos_rvt l=20n nfin=4 $ ADC clock buffer input and wire
-NCKDRN CKADC CKADCN VSS VSS nmos_rvt l=20n nfin=2 $ slower fall keeps the pulse over one period
-CWDEL DEL VSS {0.15f*wfac}
-CWCKADCN CKADCN VSS {0.15f*wfac}
-CWCKADC CKADC VSS {1f*wfac}
+* OUTPUT STAGES
+XDRIVE VDD VSS FIREB DNQ CKADC DN atc_oneshot_drive
 .ends atc_oneshot
 
 * GATES

@@ -180,3 +180,94 @@ def test_more_moduli_take_a_second_run_timed_from_the_first_edge():
     assert "alterparam tdiv1 = $&t1" in lines
     assert f"let tstop2 = t1 + {12e-9:.6e}" in lines
     assert lines.index("reset") < [k for k, line in enumerate(lines) if line.startswith("tran ")][1]
+
+
+# ONE-SHOT COUNTER FIT
+
+COUNTER_CLOCK = 0.3e-9 + PERIOD * np.arange(20)
+COUNTER_LAUNCH = COUNTER_CLOCK[10]
+WHOLE = {"fire_rise": 80e-12, "fire_fall": 87e-12, "dnq_rise": 53e-12, "dnq_fall": 41e-12}
+STAGES = {"fire_rise": 46e-12, "fire_fall": 50e-12, "dnq_rise": 27e-12, "dnq_fall": 24e-12}
+
+
+def counter_case(whole=WHOLE, stages=STAGES, edges=None):
+    """Crossings of a one-shot that moves each output at its counter edge plus a delay, and of the stages alone."""
+    edges = edges or fits.COUNTER_EDGES
+    # a power-up edge before E0 must not count
+    crossings = {name: np.array([COUNTER_CLOCK[3] + 50e-12, COUNTER_CLOCK[10 + edges[name]] + whole[name]])
+                 for name in fits.COUNTER_OUTPUTS}
+    events = {name: COUNTER_CLOCK[10 + edges[name]] + fits.DRIVE_LEAD for name in fits.COUNTER_OUTPUTS}
+    drive = {name: np.array([events[name] + stages[name]]) for name in fits.COUNTER_OUTPUTS}
+    return crossings, events, drive
+
+
+def test_counter_emission_is_the_whole_delay_less_the_stages():
+    crossings, events, drive = counter_case()
+    emission, parts = fits.counter_emission(COUNTER_CLOCK, COUNTER_LAUNCH, crossings, events, drive, PERIOD / 2)
+    for name in fits.COUNTER_OUTPUTS:
+        assert emission[name] == pytest.approx(WHOLE[name] - STAGES[name], abs=1e-16)
+        assert parts[name][0] == fits.COUNTER_EDGES[name]
+        assert parts[name][1] == pytest.approx(WHOLE[name], abs=1e-16)
+        assert parts[name][2] == pytest.approx(STAGES[name], abs=1e-16)
+
+
+def test_counter_edges_are_counted_from_e0():
+    assert fits.COUNTER_EDGES == {"fire_rise": 1, "fire_fall": 2, "dnq_rise": 2, "dnq_fall": 8}
+    # DN falling a period late is a miscount, not a long delay
+    crossings, events, drive = counter_case(edges=fits.COUNTER_EDGES | {"dnq_fall": 9})
+    with pytest.raises(SystemExit, match="DN fall 9 CKDCO edges"):
+        fits.counter_emission(COUNTER_CLOCK, COUNTER_LAUNCH, crossings, events, drive, PERIOD / 2)
+
+
+def test_counter_swapped_outputs_fail():
+    crossings, events, drive = counter_case()
+    crossings["fire_rise"], crossings["dnq_rise"] = crossings["dnq_rise"], crossings["fire_rise"]
+    with pytest.raises(SystemExit, match="CKDCO edges after E0"):
+        fits.counter_emission(COUNTER_CLOCK, COUNTER_LAUNCH, crossings, events, drive, PERIOD / 2)
+
+
+def test_counter_stages_slower_than_the_whole_fail():
+    crossings, events, drive = counter_case(stages=STAGES | {"dnq_rise": 60e-12})
+    with pytest.raises(SystemExit, match="drive stages alone take 60.0 ps"):
+        fits.counter_emission(COUNTER_CLOCK, COUNTER_LAUNCH, crossings, events, drive, PERIOD / 2)
+
+
+def test_counter_output_twice_or_never_after_e0_fails():
+    crossings, events, drive = counter_case()
+    crossings["fire_rise"] = np.append(crossings["fire_rise"], crossings["fire_rise"][-1] + 3 * PERIOD)
+    with pytest.raises(SystemExit, match="CKADC rise 2 times after E0"):
+        fits.counter_emission(COUNTER_CLOCK, COUNTER_LAUNCH, crossings, events, drive, PERIOD / 2)
+    crossings, events, drive = counter_case()
+    crossings["dnq_fall"] = crossings["dnq_fall"][:1]
+    with pytest.raises(SystemExit, match="DN fall 0 times after E0"):
+        fits.counter_emission(COUNTER_CLOCK, COUNTER_LAUNCH, crossings, events, drive, PERIOD / 2)
+
+
+def test_counter_missing_or_late_stage_output_fails():
+    crossings, events, drive = counter_case()
+    drive["fire_fall"] = np.array([])
+    with pytest.raises(SystemExit, match="CKADC did not fall"):
+        fits.counter_emission(COUNTER_CLOCK, COUNTER_LAUNCH, crossings, events, drive, PERIOD / 2)
+    crossings, events, drive = counter_case(stages=STAGES | {"dnq_fall": PERIOD})
+    with pytest.raises(SystemExit, match="DN did not fall"):
+        fits.counter_emission(COUNTER_CLOCK, COUNTER_LAUNCH, crossings, events, drive, PERIOD / 2)
+
+
+def test_counter_missing_signal_or_garbled_clock_fails():
+    crossings, events, drive = counter_case()
+    del crossings["dnq_rise"]
+    with pytest.raises(SystemExit, match="no DN rise crossings"):
+        fits.counter_emission(COUNTER_CLOCK, COUNTER_LAUNCH, crossings, events, drive, PERIOD / 2)
+    crossings, events, drive = counter_case()
+    with pytest.raises(SystemExit, match="not in time order"):
+        fits.counter_emission(COUNTER_CLOCK[::-1], COUNTER_LAUNCH, crossings, events, drive, PERIOD / 2)
+    with pytest.raises(SystemExit, match="E0 is not a CKDCO edge"):
+        fits.counter_emission(COUNTER_CLOCK, COUNTER_LAUNCH + 5e-12, crossings, events, drive, PERIOD / 2)
+
+
+def test_digital_source_rows_share_a_time_and_keep_order(tmp_path):
+    rows = fits.source_rows([1, 0], [(2e-9, 1, 1), (1e-9, 0, 0), (2e-9, 0, 1)])
+    assert rows == [(0.0, [1, 0]), (1e-9, [0, 0]), (2e-9, [1, 1])]
+    path = tmp_path / "source.txt"
+    fits._digital_source(path, rows)
+    assert path.read_text() == "0.000000e+00 1s 0s\n1.000000e-09 0s 0s\n2.000000e-09 1s 1s\n"

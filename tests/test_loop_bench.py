@@ -1,10 +1,14 @@
+import re
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from bench import loop
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def test_first_fdc_edge_is_the_edge_before_fdc_on():
@@ -40,25 +44,35 @@ def _standin_file(tmp_path, edges_s):
     return path
 
 
-def test_standin_edges_read_in_seconds_and_checked_against_ckdco(tmp_path):
-    edges = np.arange(1, 60) * 200e-12
-    ckdco = edges[10:20] + 30e-12
-    read = loop.standin_edges(_standin_file(tmp_path, edges), ckdco)
+def test_standin_edges_read_in_seconds_and_checked_against_div(tmp_path):
+    edges = np.arange(1, 200) * 200e-12
+    div = edges[10:180:20] + 165e-12
+    read = loop.standin_edges(_standin_file(tmp_path, edges), div)
     assert read == pytest.approx(edges, abs=1e-16)
 
 
-def test_standin_edges_fail_when_one_ckdco_edge_lags_differently(tmp_path):
-    edges = np.arange(1, 60) * 200e-12
-    ckdco = edges[10:20] + 30e-12
-    ckdco[4] += 10e-12
-    with pytest.raises(SystemExit):
-        loop.standin_edges(_standin_file(tmp_path, edges), ckdco)
+def test_standin_edges_take_a_div_delay_across_the_period_end(tmp_path):
+    # a delay of about one period puts some DIV edges just before an edge and some just after
+    edges = np.arange(1, 200) * 200e-12
+    div = edges[10:180:20] + 200e-12 + np.array([-1.2e-12, 0.8e-12, -0.5e-12, 1.0e-12, 0, 0.3e-12, -1.0e-12, 0.2e-12, 0])
+    assert len(loop.standin_edges(_standin_file(tmp_path, edges), div)) == len(edges)
 
 
-def test_standin_edges_fail_on_a_lag_past_half_a_period(tmp_path):
-    edges = np.arange(1, 60) * 200e-12
-    with pytest.raises(SystemExit):
-        loop.standin_edges(_standin_file(tmp_path, edges), edges[10:20] + 150e-12)
+def test_standin_edges_fail_when_one_div_edge_lags_differently(tmp_path):
+    edges = np.arange(1, 200) * 200e-12
+    div = edges[10:180:20] + 165e-12
+    div[4] += 10e-12
+    with pytest.raises(SystemExit, match="not at one delay"):
+        loop.standin_edges(_standin_file(tmp_path, edges), div)
+    div[4] -= 20e-12
+    with pytest.raises(SystemExit, match="not at one delay"):
+        loop.standin_edges(_standin_file(tmp_path, edges), div)
+
+
+def test_standin_edges_fail_on_a_div_edge_before_the_oscillator(tmp_path):
+    edges = np.arange(1, 200) * 200e-12
+    with pytest.raises(SystemExit, match="precedes"):
+        loop.standin_edges(_standin_file(tmp_path, edges), np.array([100e-12, 4.165e-9]))
 
 
 def test_standin_edges_fail_on_missing_garbled_or_empty_input(tmp_path):
@@ -235,15 +249,48 @@ def test_window_outlasts_div_high_by_two_edges():
     assert loop.window_after(4) == 6
 
 
+SETTLE_FIT = (32, [0, 16, 32, 48, 64], [5.08e9, 5.06e9, 5.03e9, 5.0e9, 4.98e9])
+SETTLE_DIVIDER = ({d: 100e-12 for d in loop.STANDIN_MODULI}, {20: 100e-12}, 11, 6, -6e-12)
+SETTLE_COUNTER = ({"fire_rise": 33.6e-12, "fire_fall": 36.3e-12, "dnq_rise": 26.8e-12, "dnq_fall": 29.2e-12}, {})
+SETTLE_PARAMETERS = {"NINT": 20, "ALPHA": 32, "KDCO": 1442, "BAND": 32, "FINE": 33, "QNC": 1, "START_CYCLES": 0}
+
+
 def test_settling_logic_compiles_with_the_window_and_refuses_a_short_one(tmp_path, monkeypatch):
-    fit = (32, [0, 16, 32, 48, 64], [5.08e9, 5.06e9, 5.03e9, 5.0e9, 4.98e9])
-    divider = ({d: 100e-12 for d in loop.STANDIN_MODULI}, {20: 100e-12}, 11, 6, -6e-12)
-    parameters = {"NINT": 20, "ALPHA": 32, "KDCO": 1442, "BAND": 32, "FINE": 33, "QNC": 1, "START_CYCLES": 0}
-    name = loop.compile_settle(tmp_path, parameters, fit, divider)
+    name = loop.compile_settle(tmp_path, SETTLE_PARAMETERS, SETTLE_FIT, SETTLE_DIVIDER, SETTLE_COUNTER)
     assert (tmp_path / name).exists()
     monkeypatch.setattr(loop, "window_after", lambda high: high + 1)
     with pytest.raises(SystemExit):
-        loop.compile_settle(tmp_path, parameters, fit, divider)
+        loop.compile_settle(tmp_path, SETTLE_PARAMETERS, SETTLE_FIT, SETTLE_DIVIDER, SETTLE_COUNTER)
+
+
+def test_settling_window_must_outlast_the_count_of_six(tmp_path):
+    # DIV high for 4 cycles gives a window of 6 edges, short of DN's end at the eighth
+    short = SETTLE_DIVIDER[:2] + (4,) + SETTLE_DIVIDER[3:]
+    with pytest.raises(SystemExit, match="count"):
+        loop.compile_settle(tmp_path, SETTLE_PARAMETERS, SETTLE_FIT, short, SETTLE_COUNTER)
+
+
+def test_settling_deck_has_the_output_stages_and_no_analog_ckdco(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 25\n")
+    bias = {"vmid": 0.35}
+    deck, probes, _edges = loop.write_settle_deck(tmp_path, 0.7, header, tmp_path / "cells.spice", "settle_top.vvp",
+                                                  40e-9, bias, loop.STEP_PS)
+    text = deck.read_text()
+    assert "Xoneshot vdd 0 FIREB DNQ CKADC DN atc_oneshot_drive" in text
+    assert "Xi_FIREB vdd 0 a_FIREB FIREB loop_gate" in text and "Xi_DNQ vdd 0 a_DNQ DNQ loop_gate" in text
+    assert "CKDCO" not in text and "atc_oneshot " not in text and "CKDCO" not in probes
+    assert text.splitlines()[1] == f"* {loop.NETLIST}"
+    # the logic's 15 outputs, most significant first, as settle_top packs them
+    outputs = re.search(r"^alogic \[[^]]*\] \[([^]]*)\]", text, re.M).group(1).split()
+    assert outputs == ["o_DNQ", "o_LOCK", "o_PRE", "o_ICP5", "o_ICP4", "o_ICP3", "o_ICP2", "o_ICP1", "o_ICP0",
+                       "o_DIV", "o_FIREB", "o_EARLY", "o_FDC_ON", "o_CLAMP", "o_RSTN"]
+    sv = (ROOT / "bench/cosim/settle_top.sv").read_text()
+    assert "assign dout = {~dnq, lock, ~pre, ~icp, ~div, fire, ~earlyb, fdc_on, clamp, div_rst_n};" in sv
+
+
+def test_lock10_deck_keeps_the_whole_one_shot(tmp_path):
+    assert loop.fdc_blocks(["Q0"])[3] == "Xoneshot vdd 0 EARLYB CKDCO CKADC DN atc_oneshot"
 
 
 def test_cold_decks_take_the_shunt(tmp_path):
@@ -265,9 +312,8 @@ def test_only_the_cold_settling_run_takes_gear(tmp_path):
     assert "method=trap" in loop.deck_options(cold)
     assert "method=trap" in loop.deck_options(warm, settle=True)
     assert "method=trap" in loop.deck_options(warm)
-    assert loop.deck_trtol(cold, settle=True) == 10
     assert loop.deck_trtol(warm) == 14
-    assert loop.deck_trtol(cold) == loop.deck_trtol(warm, settle=True) == 7
+    assert loop.deck_trtol(cold) == loop.deck_trtol(warm, settle=True) == loop.deck_trtol(cold, settle=True) == 7
 
 
 def test_header_without_temperature_fails(tmp_path):

@@ -99,7 +99,7 @@ def test_gear_takes_the_cold_run_s_options_on_a_warm_deck(tmp_path, monkeypatch)
                                         bias, loop.STEP_PS, gear=True)
     text = deck.read_text()
     assert ".option method=gear chgtol=1e-16\n" in text and "method=trap" not in text
-    assert f"set xtrtol={loop.LOOSE_TRTOL[(True, True)]}" in text
+    assert f"set xtrtol={loop.GEAR_TRTOL}" in text and loop.GEAR_TRTOL == 7
     header.write_text(".temp -40\n")
     deck, _, _ = loop.write_settle_deck(tmp_path, 0.7, header, Path("/cells.spice"), "settle_top.vvp", 20e-9,
                                         bias, loop.STEP_PS, gear=True)

@@ -183,3 +183,52 @@ module dco_div_model #(
   assign ckdco = dco & (window || power_up_left > 0);
 
 endmodule
+
+// Counter of the one-shot: base detect, FIRE and the count of six, fitted at the corner.
+// FIRE and DNQ follow atc_oneshot's flops and gates edge for edge, clocked by the
+// stand-in's CKDCO and sampling its EARLYB, and leave a fitted delay after the clock edge
+// that moves them. The delays are chosen so that atc_oneshot_drive, fed through the
+// bench's gate, puts CKADC and DN where the whole transistor one-shot does.
+module oneshot_counter_model #(
+  parameter real FIRE_RISE = 0.0,  // ps after E1
+  parameter real FIRE_FALL = 0.0,  // ps after E2
+  parameter real DNQ_RISE = 0.0,   // ps after E2
+  parameter real DNQ_FALL = 0.0    // ps after E8
+) (
+  input  logic ckdco,
+  input  logic earlyb,
+  output logic fire = 1'b0,
+  output logic dnq = 1'b0
+);
+
+  initial
+    if (FIRE_RISE < 0.0 || FIRE_FALL < 0.0 || DNQ_RISE < 0.0 || DNQ_FALL < 0.0)
+      $fatal(1, "oneshot_counter_model: a negative delay");
+
+  // BASE DETECT
+  logic base1 = 1'b0, base2 = 1'b0;
+  logic fire_now;
+
+  always @(posedge ckdco) begin
+    base1 <= ~earlyb;
+    base2 <= base1;
+  end
+
+  assign fire_now = base1 & ~base2;
+
+  // COUNT OF SIX PERIODS
+  // A three-bit Johnson count while DNQ is high; c and not b ends the pulse.
+  logic dnq_now = 1'b0, a = 1'b0, b = 1'b0, c = 1'b0;
+
+  always @(posedge ckdco) begin
+    dnq_now <= (dnq_now & ~(c & ~b)) | fire_now;
+    a <= dnq_now & ~c;
+    b <= dnq_now & a;
+    c <= dnq_now & b;
+  end
+
+  // OUTPUT DELAY
+  always @(fire_now) fire <= #(fire_now ? FIRE_RISE : FIRE_FALL) fire_now;
+  always @(dnq_now) dnq <= #(dnq_now ? DNQ_RISE : DNQ_FALL) dnq_now;
+
+endmodule

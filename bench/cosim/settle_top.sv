@@ -1,8 +1,9 @@
 `timescale 1ps/1fs
-// Settling-run wrapper: atc_ctrl with the behavioural oscillator and divider in one simulation.
+// Settling-run wrapper: atc_ctrl with the behavioural oscillator, divider and one-shot counter in one simulation.
 
 // Each analog-bound output feeds a dac_bridge and then an own inverter, so it leaves here
-// inverted. LOCK, FDC_ON, CLAMP and the divider reset are probes and leave as they are.
+// inverted: FIRE leaves as it is to become FIREB. LOCK, FDC_ON, CLAMP, the divider reset
+// and EARLYB's complement are probes and leave as they are.
 module settle_top #(
   parameter int NINT = 20,
   parameter int ALPHA = 64,
@@ -17,11 +18,14 @@ module settle_top #(
   parameter real OUTPUT_DELAY = 0.0,
   parameter int WINDOW_BEFORE = 1,
   parameter int WINDOW_AFTER = DIV_HIGH + 2,
-  parameter int POWER_UP_EDGES = 16,  // CKDCO edges that flush the one-shot's power-up state
+  parameter real FIRE_RISE = 0.0,  // one-shot counter fit, ps
+  parameter real FIRE_FALL = 0.0,
+  parameter real DNQ_RISE = 0.0,
+  parameter real DNQ_FALL = 0.0,
   parameter string GAINS_FILE = "logic_gains.txt"
 ) (
   input  logic [20:0] din,
-  output logic [13:0] dout
+  output logic [14:0] dout
 );
 
   logic clk_ref_in, rst_n;
@@ -30,7 +34,7 @@ module settle_top #(
 
   logic [4:0] base;
   logic [3:0] tail;
-  logic div_rst_n, pre, fdc_on, clamp, lock, div, ld, earlyb, ckdco;
+  logic div_rst_n, pre, fdc_on, clamp, lock, div, ld, earlyb, ckdco, fire, dnq;
   logic [5:0] icp, cb;
   logic [1:0] pv;
   logic [63:0] ft;
@@ -132,14 +136,19 @@ module settle_top #(
   );
 
   dco_div_model #(.DIV_HIGH(DIV_HIGH), .RELEASE_EXTRA(RELEASE_EXTRA), .EARLY_OFFSET(EARLY_OFFSET),
-                  .OUTPUT_DELAY(OUTPUT_DELAY), .POWER_UP_EDGES(POWER_UP_EDGES),
+                  .OUTPUT_DELAY(OUTPUT_DELAY),
                   .WINDOW_BEFORE(WINDOW_BEFORE), .WINDOW_AFTER(WINDOW_AFTER)) standin (
     .rst_n(div_rst_n), .base, .tail, .ft, .div, .ld, .earlyb, .ckdco
+  );
+
+  oneshot_counter_model #(.FIRE_RISE(FIRE_RISE), .FIRE_FALL(FIRE_FALL), .DNQ_RISE(DNQ_RISE),
+                          .DNQ_FALL(DNQ_FALL)) counter (
+    .ckdco, .earlyb, .fire, .dnq
   );
 
   // The band is preset and the oscillator fit holds that band alone.
   always @(cb)
     if (rst_n && cb !== BAND[5:0]) $fatal(1, "settle_top: band %0d, but the oscillator fit is for band %0d", cb, BAND);
 
-  assign dout = {lock, ~pre, ~icp, ~div, ~ckdco, ~earlyb, fdc_on, clamp, div_rst_n};
+  assign dout = {~dnq, lock, ~pre, ~icp, ~div, fire, ~earlyb, fdc_on, clamp, div_rst_n};
 endmodule
