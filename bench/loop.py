@@ -60,7 +60,10 @@ PRESET_MARGIN = 6
 # least the longest time step lets d_cosim post each one ahead of the analog solver
 # instead of cutting back a step that has passed it.
 COSIM_DELAY = 50e-12
-SETTLE_MAX_STEP = 40e-12
+# With the one-shot's counter in the logic's simulation, DN's fall and DIV's fall come after
+# a nanosecond with no edge, where the step had grown to 40 ps, and the step into them then
+# failed Newton (doc/notes/loop-quiet-edge-stop.md). A 20 ps limit ran those runs through.
+SETTLE_MAX_STEP = 20e-12
 
 # The default charge tolerance stops the run with "timestep too small" at power-up.
 LOOP_OPTIONS = ".option method=trap chgtol=1e-16"
@@ -771,7 +774,8 @@ def plot(workdir, mode, runs, n_target=N_TARGET):
         axes[0].legend(fontsize=7)
     netlist = NETLIST if mode == "loop" else "all blocks transistors"
     point = "" if n_target == N_TARGET else f", N = {n_target:.4f}"
-    fig.suptitle(f"{mode} at {corner}{point}: {netlist}", fontsize=9)
+    # the settling run's netlist takes two lines to fit the figure's width
+    fig.suptitle(f"{mode} at {corner}{point}: " + netlist.replace("; ", "\n"), fontsize=8)
     fig.tight_layout()
     fig.savefig(workdir / "lock_transient.png", dpi=90)
 

@@ -68,7 +68,7 @@ Xl_Q17 vdd 0 Q17 Q17_load loop_gate
 Xl_Q18 vdd 0 Q18 Q18_load loop_gate
 .ic v(vdd)=0.70000 v(xbias.n1)=0.31234 v(vmid)=0.35000 v(vc)=0.34200
 .save v(REF) v(DIV) v(VC) v(CKADC) v(UP) v(DN) v(FDC_ON) v(RSTN) v(VRH) v(VRL) v(LOCK)
-.tran 1p 4.615000e-07 0 4.000e-11 uic
+.tran 1p 4.615000e-07 0 2.000e-11 uic
 .control
 set xtrtol=7
 set wr_singlescale
