@@ -19,16 +19,31 @@ than a whole run.
 | start at the blocks' idle state | tt, first 0.45 ns, 40 ns copy | 8.0 s for the power-up | chgtol 1e-14 or 1e-15 stops at 0.26 ns | no |
 | divider fitted at one modulus | tt, divider fit | 126.3 s, 23.6 ns in two runs | 68.0 s, 11.3 ns in one run | yes |
 | lock10 step 2 → 4 ps | tt, 12 ns copy of the +100 ps run | 2 ps: 478.3 s, 39.9 s/ns | 4 ps stops at 2.144 ns, 3 ps at 2.141 ns | no |
-| the one-shot's counter in the logic's simulation, its output stages on transistors, no analog CKDCO | tt and ff, 40 ns copies | tt 150.6 s, 3.8 s/ns; ff (gear, xtrtol 10) 184.7 s, 4.6 s/ns | tt 47.9 s, 1.2 s/ns; ff (gear, xtrtol 7) 66.6 s, 1.7 s/ns; edges within 0.92 ps, VC within 0.80 mV | yes |
+| the one-shot's counter in the logic's simulation, its output stages on transistors, no analog CKDCO | tt and ff, 40 ns copies | tt 150.6 s, 3.8 s/ns; ff (gear, xtrtol 10) 184.7 s, 4.6 s/ns | maximum step 20 ps: tt 47.4 s, 1.2 s/ns; ff (gear, xtrtol 7) 73.0 s, 1.8 s/ns; edges within 0.95 ps, VC within 0.89 mV | yes |
 
 ## The one-shot's counter
 The counter's stand-in (loop-oneshot-standin.md) took the CKDCO windows out of the deck.
 On the tt copy the accepted time points fell from 6373 to 2798 and the Newton iterations
 from 28 322 to 11 499, within the 2 to 2.7 times expected, since the windows also held
 UP's fall and the comparators' decisions, which stay. Each iteration also costs 1.3 times
-less, with 353 of 2175 equations gone, so the copy runs 3.1 times faster at tt and 2.8
+less, with 353 of 2175 equations gone, so the copy runs 3.2 times faster at tt and 2.5
 times at ff. At ff the cold run's xtrtol went back from 10 to 7, because the copy at 10
-stopped at 16.05 ns in a fall of DN. ff on trap stopped at 32.44 ns, so it stays on gear.
+stopped at 16.05 ns in a fall of DN, and every corner's maximum step went from 40 to
+20 ps, which cost nothing at tt and 10 % at ff (loop-quiet-edge-stop.md). ff on trap
+stopped at 32.44 ns, so it stays on gear.
+
+With the stand-in, the 20 ps step and 113 edges after the step, the whole bench ran at
+each corner with `signoff sim signoff/pll.toml loop --corner C`, one corner at a time on a
+machine with six to eight other runs. CPU a simulated ns is the bench's
+run_cpu_seconds_per_ns (the pair and the pump's deck over both runs' 461.5 and 145.5 ns):
+
+| corner | method | CPU a simulated ns | CPU minutes of the bench | wall minutes |
+|---|---|---|---|---|
+| tt | trap | 1.35 | 16.4 | 11.4 |
+| ss | trap | 1.33 | 15.6 | 11.4 |
+| ff | gear | 2.13 | 24.1 | 17.5 |
+
+Every corner is under 3.8 s a simulated ns, and the three corners take 56.1 CPU-minutes.
 
 ## ff on trap
 The stop at −40 °C is the comparators' tails collapsing from VDD at each decision
