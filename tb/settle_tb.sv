@@ -21,7 +21,7 @@ module settle_tb;
     logic        clk_ref = 1'b0, rst_n = 1'b0;
     logic [18:0] therm = 19'h003ff;
     logic [20:0] din;
-    logic [13:0] dout;
+    logic [14:0] dout;
 
     int passed = 0;
     int failed = 0;
