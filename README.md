@@ -29,10 +29,11 @@ three-inverter ring DCO.
 
 Every figure names the bench and corner that made it and the netlist it ran on. The
 closed loop with every block on transistors does not fit 30 minutes a corner, so two runs
-serve in its place. The settling run `loop` keeps every FDC block on transistors (reference
-buffer, phase detector, one-shot, pump, bias, ladder and 19 comparators) and runs the
-oscillator, its buffer and the divider as one behavioural stand-in inside the logic's
-simulation, fitted at the same corner to the transistor DCO and divider. `lock10` runs ten
+serve in its place. The settling run `loop` keeps the FDC's analog blocks on transistors
+(reference buffer, phase detector, the one-shot's CKADC and DN output stages, pump, bias,
+ladder and 19 comparators) and runs the oscillator, its buffer, the divider and the
+one-shot's counter as one behavioural stand-in inside the logic's simulation, fitted at
+the same corner to the transistor DCO, divider and one-shot. `lock10` runs ten
 reference cycles with every block on transistors. The loop model (model/) is fed by block
 benches that the `model` bench runs at the same corner.
 
@@ -246,7 +247,7 @@ atc_gainnorm sets kp and ki from the fitted KDCO, written into the table entry a
 calibration writes it; each run prints the gains the logic holds, and no bench constant
 sets a gain. The settling run (`loop`) is a pair started three fine codes off the fitted
 code, towards the middle of the bank, so that the lock rows are met only by the loop's
-action: the + run carries +100 ps from the step on and runs 97 reference edges, and its
+action: the + run carries +100 ps from the step on and runs 113 reference edges, and its
 partner carries −100 ps and stops after the 32 edges of the fit window. The lock rows
 read the + run's last 64 periods, as their mean (lock_tt, lock) and as the worst of its
 four 16-period means (lock_swing), and the logic's LOCK bit is brought out (lock_held).
@@ -291,16 +292,25 @@ the planted step in ten cycles at tt where the bench's own gains removed 76 %
 (doc/notes/loop-product-gains.md, loop-settling-pair.md). doc/lock_tt.png and
 doc/lock10_tt.png are the runs at tt.
 
-Netlist: in `loop` every FDC block on transistors, the oscillator, buffer and divider
-behavioural and fitted at the corner to the transistor DCO and divider (PV 1 band 20 at
-tt, PV 3 band 22 at ss, PV 0 band 25 at ff); in `lock10` every block on transistors. The
-one-shot is clocked for its first 16 edges, as on the chip, so that it leaves its
-power-up state before the FDC starts (doc/notes/loop-oneshot-power-up.md), and its clock
-window stays open until DIV_HIGH + 2 edges after each divider edge (13 edges), asserted
-where the deck is written. At −40 °C the settling run integrates with gear at xtrtol 10 (warm
-lock10 takes 14, the other runs 7), because the trapezoidal method stops where the 19 comparator tails fall
-from VDD together and, with those cured on a side branch, at the phase detector's reset
-release (doc/notes/loop-ff-stop.md, loop-cpu-time.md).
+Netlist: in `loop` the FDC's analog blocks on transistors, the oscillator, buffer, divider
+and the one-shot's counter behavioural and fitted at the corner to the transistor DCO,
+divider and one-shot (PV 1 band 20 at tt, PV 3 band 22 at ss, PV 0 band 25 at ff); in
+`lock10` every block on transistors. The counter stand-in (bench/cosim/dco_div_model.sv)
+follows atc_oneshot's flops edge for edge, so FIRE is high from the first to the second
+DCO edge after the divider edge and DNQ from the second to the eighth. FIRE and DNQ leave
+the logic through a bridge and the bench's own gate into atc_oneshot_drive, the
+one-shot's output stages on transistors, so the comparators and the pump see the real
+CKADC and DN edges. Each of their edges takes a delay fitted at the corner (about 6 CPU-s)
+on the whole transistor one-shot beside a copy of its output stages, and the fit fails
+unless each output moves at its own DCO edge. No transistor block is clocked by CKDCO in
+`loop`, so CKDCO is not analog there. On 40 ns copies the stand-in moved every edge of DIV,
+CKADC, UP and DN by under 0.95 ps and VC at the ADC samples by under 0.9 mV against the
+transistor one-shot with CKDCO bridged in windows, at 3.2 (tt) and 2.5 (ff) times less CPU
+(doc/notes/loop-oneshot-standin.md). The settling run's maximum step is 20 ps, because an
+edge after a quiet stretch stopped it at 40 ps (doc/notes/loop-quiet-edge-stop.md). At
+−40 °C it integrates with gear at xtrtol 7 (warm lock10 takes 14, the other runs 7),
+because the trapezoidal method stops where the 19 comparator tails fall from VDD together
+and at the phase detector's reset release (doc/notes/loop-ff-stop.md, loop-cpu-time.md).
 
 ### Closed loop over the range
 
