@@ -727,7 +727,12 @@ in ``signoff/pending`` where named.
      - The settling run takes the one-shot's counter into the behavioural stand-in, and
        the model bench is cut to 12 CPU-minutes a corner.
      - ``loop`` and ``model`` CPU minutes at every corner; the whole sign-off run
-     - See below (filled from the runs).
+     - Built. ``loop`` with the counter in the stand-in, ``signoff sim`` alone on a shared
+       machine: 1.35, 1.33 and 2.13 CPU-s a simulated ns (16.4, 15.6 and 24.1 CPU-minutes)
+       at tt, ss and ff, every row met, lock_swing now at ff too (94.5 ppm, 113 edges
+       after the step). ``model``: 10.4, 11.2 and 10.4 CPU-minutes alone, every figure
+       within its run-to-run spread (doc/notes/model-bench-runtime.md). Whole run: see
+       DR-56.
    * - DR-52
      - lock10 at ff does not start in lock: the pair's common drift is −0.75 cycles in ten
        reference cycles, larger than the correction it measures.
@@ -736,7 +741,12 @@ in ``signoff/pending`` where named.
        start kick separately, and start within one fine code of the transistor
        oscillator.
      - ``lock10`` at every corner
-     - *Pending* (lock10_start): not built.
+     - Printed (``lock10`` alone at each corner, transistors): the preset is −0.72, −1.62
+       and −0.18 fine codes off the transistor oscillator at tt, ss and ff, and the FDC's
+       start kick −0.135, +0.031 and −0.740 cycles, so the drift at ff is the kick, from a
+       first divider edge 4.56 cycles after its reference edge against a settled 6.0
+       (doc/notes/lock10-start.md). Rows met as before. *Pending* (lock10_start at ss,
+       lock10_start_kick).
    * - DR-53
      - A stale-entry count on every hop would take band search's 65.5 µs gate, and a
        band walk with a recount at each step about 0.46 ms.
@@ -760,7 +770,11 @@ in ``signoff/pending`` where named.
      - The counter alone behavioural, driving atc_oneshot's own output stages on
        transistors through loop_gate, its saving measured on a 40 ns copy first.
      - 40 ns copies of ``loop`` at tt and ff against the windowed deck
-     - See below (filled from the runs).
+     - Built. Edges of DIV, CKADC, UP and DN within 0.93 ps (tt) and 0.95 ps (ff), VC at
+       the ADC samples within 0.89 and 0.50 mV; CPU 150.6 → 47.4 s at tt (3.2 times) and
+       184.7 → 73.0 s at ff (2.5 times): Newton iterations 2.5 times fewer, each 1.3 times
+       cheaper without the counter's 353 equations (doc/notes/loop-oneshot-standin.md).
+       ff stays on gear: a trap copy stopped at 32.4 ns.
    * - DR-56
      - lock10 and the other benches already take 466 CPU-minutes, and with the whole
        specification in about 720, about 133 minutes of CI.
