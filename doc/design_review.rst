@@ -601,11 +601,11 @@ in ``signoff/pending`` where named.
      - medium
      - An own row on the worst 16-period mean over the last 64 periods (≤ 200 ppm).
      - ``loop`` rows lock_swing, lock_held
-     - Row lock_swing (clean-clone CI on c034b13, gains 142000/23000): 164.2 ppm at tt,
-       194.9 at ss, missed at ff with 240.1 ppm in the first window, still in the tail of
-       the three-code preset. *Pending*
-       (pll:spec:lock_swing, doc/attempts/lock_swing-1.md): a longer + run waits for CI
-       room.
+     - Row lock_swing, with the + run at 113 edges after the step and the one-shot's
+       counter in the stand-in (``signoff sim`` alone at each corner): 160.7 ppm at tt,
+       147.0 at ss and 94.5 at ff, met (doc/attempts/lock_swing-2.md). On 97 edges ff had
+       missed with 240.1 ppm in the first window, still in the tail of the three-code
+       preset (clean-clone CI on c034b13).
    * - DR-39
      - N and α are constants and the divider fit's moduli are fixed at 14, 20 and 26. Near
        N = 16.45 on trap at tt the run stops with "timestep too small" 107 ps after a
