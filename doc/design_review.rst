@@ -616,14 +616,12 @@ in ``signoff/pending`` where named.
        ``make loops`` over six points from 4.1 to 5.9 GHz with α near ±0.45, the + run
        alone, on gear since trap stops at the phase detector's reset release.
      - ``make loops`` outside CI at tt, table doc/loops_tt.md; tests/test_loop_range.py
-     - N = 23.55 (trap) locked: +73.5 ppm, worst 16-period 174.5 ppm, LOCK at cycle 78
-       and held, least trail 638 ps. N = 16.45 stopped on trap at 142.6 ns at the reset
-       release (doc/notes/loop-range-pd-reset.md); on gear it ran to its end at +141 ppm
-       but with a worst window of 279 ppm and no LOCK, the phase still in the slow tail
-       of a 1.3-cycle swing from the start (doc/notes/loop-range-start.md). N = 17.55 (gear)
-       the same: +130 ppm, worst window 279 ppm, no LOCK. N = 22.45 (gear) locked: −6.8 ppm,
-       worst window 58 ppm, LOCK at cycle 63 and held, least trail 672 ps. 19.45 and 20.55
-       were not run. *Pending* (settle_range).
+     - ``make loops`` at tt on commit 294ad3984858, the one-shot's counter in the stand-in,
+       113 edges after the step, gear (doc/loops_tt.md): N = 19.45, 20.55, 22.45 and 23.55
+       lock (worst window 50.1 to 172.9 ppm, LOCK held); N = 16.45 and 17.55 run to their
+       ends without LOCK (worst window 243.2 and 259.8 ppm), still in the slow tail of a
+       start 1.0 to 1.6 cycles from the settled trail (doc/notes/loop-range-start.md,
+       doc/attempts/settle_range-1.md). *Pending* (settle_range).
    * - DR-40
      - A reference gap of one or two periods, or one runt edge 1.05–2.5 ns after a normal
        one, at 6.0 GHz on the ff plant: LOCK falls with cause 1, the FDC is never
