@@ -333,13 +333,22 @@ such. `make loops-table` rebuilds it from the folders alone.
 
 At N = 16.45 the + run on trap stopped at the phase detector's reset release, as the cold
 settling run does (doc/notes/loop-range-pd-reset.md), so the range runs integrate with
-gear at xtrtol 10. On gear N = 16.45 and 17.55 ran to their ends but had not settled:
-the phase swung by 1.3 and 1.6 cycles after a start up to 1.6 cycles from the settled
-trail, 97 cycles after the step the loop was still in the integrator's slow tail, LOCK
-did not rise and the worst 16-period window read 279 ppm at both
-(doc/notes/loop-range-start.md, doc/lock_range_16.45_tt.png). N = 22.45 and 23.55
-locked, and 19.45 and 20.55 have not run. These runs took the former gain constants
-150000 and 28000. The points stay pending (settle_range) until all six run and lock.
+gear at xtrtol 10. The last `make loops JOBS=6` ran all six points side by side on
+commit 294ad3984858, with the one-shot's counter in the stand-in and 113 cycles after the
+step, 14.1 to 14.7 CPU-minutes a point (doc/loops_tt.md):
+
+| N | 64-period / worst 16-period error | LOCK |
+|---|---|---|
+| 16.45 | +171.3 / 243.2 ppm | never rises |
+| 17.55 | +183.3 / 259.8 ppm | never rises |
+| 19.45 | +28.4 / 50.1 ppm | cycle 63, holds |
+| 20.55 | +48.5 / 83.2 ppm | cycle 79, holds |
+| 22.45 | −11.4 / 53.3 ppm | cycle 63, holds |
+| 23.55 | +107.4 / 172.9 ppm | cycle 79, holds |
+
+At N = 16.45 and 17.55 the first divider edge falls 1.0 to 1.6 cycles from the settled
+trail, the phase swings by over a cycle, and the integrator's slow tail outlasts the run
+(doc/notes/loop-range-start.md, doc/lock_range_16.45_tt.png, doc/attempts/settle_range-1.md). The points stay pending (settle_range) until all six run and lock.
 
 Rows that are not met stand in `signoff/pending` with their reason; `signoff run` prints
 them.
