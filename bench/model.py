@@ -505,12 +505,13 @@ def tap_voltages(vrl, delta):
 
 def offset_guess(devices, shifts):
     """First guess of a comparator's offset, V, from its input and latch pairs' threshold shifts.
+    devices is sacomp_offset.devices' list, whose entries start with the device name.
 
     A positive DELVTRAND on NINP makes it stronger and moves the trip point down by as much,
     as sacomp_offset's planted check shows. The latch pair counts through the input pair's
     gain, and the sign and weight fit the 19 tt seeds to 0.7 mV rms.
     """
-    shift = dict(zip((name for name, _ in devices), shifts))
+    shift = dict(zip((device[0] for device in devices), shifts))
     return -(shift["ninp"] - shift["ninn"]) + OFFSET_LATCH_WEIGHT * (shift["nlatp"] - shift["nlatn"])
 
 

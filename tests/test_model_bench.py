@@ -4,10 +4,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 
 from bench import cp as cp_bench  # noqa: E402
 from bench import model as model_bench  # noqa: E402
+from bench import sacomp_offset  # noqa: E402
 
 
 def cp_figures(up_of_level, down_of_level):
@@ -115,13 +117,22 @@ def test_offset_bracket_leaves_the_span_to_the_full_search():
 
 
 def test_offset_guess_follows_the_input_pair():
-    devices = [("ninp", 56.0), ("ninn", 56.0), ("nlatp", 24.0), ("nlatn", 24.0)]
+    devices = [("ninp", 56.0, 20e-9), ("ninn", 56.0, 20e-9), ("nlatp", 24.0, 20e-9), ("nlatn", 24.0, 20e-9)]
     # +5 mV on NINP moves the trip point to -5 mV, as sacomp_offset's planted check finds
     assert model_bench.offset_guess(devices, [5e-3, 0.0, 0.0, 0.0]) == pytest.approx(-5e-3)
     assert model_bench.offset_guess(devices, [0.0, 5e-3, 0.0, 0.0]) == pytest.approx(5e-3)
     assert abs(model_bench.offset_guess(devices, [0.0, 0.0, 4e-3, 0.0])) < 2e-3
     with pytest.raises(KeyError):
         model_bench.offset_guess(devices[1:], [0.0, 0.0, 0.0])
+
+
+def test_offset_guess_takes_the_comparator_netlist_devices():
+    # the list the model bench passes in, read from the product's comparator netlist
+    text = (ROOT / "ip" / "atc_sacomp.sp").read_text()
+    devices = sacomp_offset.devices(text, sacomp_offset.CELL)
+    shifts = [0.0] * len(devices)
+    shifts[[device[0] for device in devices].index("ninp")] = 5e-3
+    assert model_bench.offset_guess(devices, shifts) == pytest.approx(-5e-3)
 
 
 # CORNER TEMPERATURE AND SOLVER
