@@ -1,4 +1,5 @@
 import importlib.util
+import subprocess
 import sys
 from pathlib import Path
 
@@ -202,7 +203,8 @@ def logs():
 
 
 def test_parameter_file_from_the_logs():
-    result = make_plant.plant(*logs(), "dco", "model", "ss")
+    result = make_plant.plant(*logs(), "dco", "model", "ss", "0123abcd")
+    assert result["commit"] == "0123abcd" and "on commit 0123abcd" in result["generated"]
     assert list(result)[0] == "generated"
     assert result["dco"]["band_fine0_hz"][2] == pytest.approx(7.9e9)
     assert result["dco"]["band_fine64_hz"][2] == pytest.approx(7.7e9)
@@ -253,18 +255,43 @@ def test_generator_fails_on_a_missing_log_and_writes_nothing(tmp_path):
     assert not (tmp_path / "plant_ff.json").exists()
 
 
+def git_tree(path):
+    """A committed git tree at path, as the runs' clean clone is; returns its commit."""
+    def git(*args):
+        return subprocess.run(["git", "-C", str(path), "-c", "user.name=bench", "-c", "user.email=bench@localhost",
+                               *args], check=True, capture_output=True, text=True).stdout.strip()
+
+    git("init", "-q")
+    (path / "tracked.txt").write_text("tree\n")
+    git("add", "tracked.txt")
+    git("commit", "-q", "-m", "tree")
+    return git("rev-parse", "HEAD")
+
+
 def test_generator_writes_the_corners_plant(tmp_path):
+    commit = git_tree(tmp_path)
     dco, model = logs()
     (tmp_path / "dco.log").write_text(dco)
     (tmp_path / "model.log").write_text(model)
     out = make_plant.main(["ff", str(tmp_path / "dco.log"), str(tmp_path / "model.log")], out_dir=tmp_path)
     assert out == tmp_path / "plant_ff.json"
     written = plant.load(out)
-    assert written["corner"] == "ff"
+    assert written["corner"] == "ff" and written["commit"] == commit
     assert next(iter(written)) == "generated"
 
 
+def test_generator_refuses_a_tree_with_changes(tmp_path):
+    git_tree(tmp_path)
+    (tmp_path / "tracked.txt").write_text("changed\n")
+    dco, model = logs()
+    (tmp_path / "dco.log").write_text(dco)
+    (tmp_path / "model.log").write_text(model)
+    with pytest.raises(SystemExit, match="uncommitted"):
+        make_plant.main(["ff", str(tmp_path / "dco.log"), str(tmp_path / "model.log")], out_dir=tmp_path)
+
+
 def test_generator_refuses_a_log_of_another_corner(tmp_path):
+    git_tree(tmp_path)
     dco, model = logs()
     for name, text in (("dco", dco), ("model", model)):
         (tmp_path / name).mkdir()
@@ -367,3 +394,12 @@ def test_comparator_noise_flips_a_tap_at_its_threshold():
         counts[name] = found
     assert counts["quiet"] == {10}
     assert {10, 11} <= counts["loud"]
+
+
+def test_generator_refuses_logs_outside_a_git_tree(tmp_path):
+    dco, model = logs()
+    (tmp_path / "dco.log").write_text(dco)
+    (tmp_path / "model.log").write_text(model)
+    with pytest.raises(SystemExit, match="git tree"):
+        make_plant.main(["ss", str(tmp_path / "dco.log"), str(tmp_path / "model.log")], out_dir=tmp_path)
+    assert not (tmp_path / "plant_ss.json").exists()

@@ -4,10 +4,12 @@
 
 CORNER is ss, tt or ff, and the plant goes to tests/cases/plant_CORNER.json. The logs
 default to the runs of `signoff sim signoff/pll.toml dco --corner CORNER` and
-`signoff sim signoff/pll.toml model --corner CORNER` in build/.
+`signoff sim signoff/pll.toml model --corner CORNER` in build/. The plant names the commit
+of the clean tree that holds the logs, and the generator refuses logs outside one.
 """
 import json
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -56,7 +58,21 @@ def check_corner(path, corner):
                              f"not {corner}")
 
 
-def plant(dco_text, model_text, dco_name, model_name, corner):
+def tree_commit(path):
+    """Commit of the clean git tree holding a log: the runs were made on it."""
+    def git(*args):
+        result = subprocess.run(["git", "-C", str(Path(path).parent), *args], capture_output=True, text=True)
+        if result.returncode != 0:
+            raise SystemExit(f"make_plant: {path} is not in a git tree: {result.stderr.strip()}")
+        return result.stdout.strip()
+
+    commit = git("rev-parse", "HEAD")
+    if git("status", "--porcelain", "--untracked-files=no"):
+        raise SystemExit(f"make_plant: the tree holding {path} has uncommitted changes")
+    return commit
+
+
+def plant(dco_text, model_text, dco_name, model_name, corner, commit="unknown"):
     if corner not in CORNERS:
         raise SystemExit(f"make_plant: corner {corner} is not one of {', '.join(CORNERS)}")
     dco = figures(dco_text)
@@ -68,10 +84,11 @@ def plant(dco_text, model_text, dco_name, model_name, corner):
     delta = need(model, "delta_mv", model_name) * 1e-3
     return {
         "generated": (f"by tests/cases/make_plant.py {corner} from `signoff sim signoff/pll.toml dco --corner {corner}` "
-                      f"and `signoff sim signoff/pll.toml model --corner {corner}`; transistor schematic "
+                      f"and `signoff sim signoff/pll.toml model --corner {corner}` on commit {commit}; transistor schematic "
                       "(ASAP7 BSIM-CMG, ideal passives, estimated wire loads); noise figures are the model "
                       "bench's estimates from simulated sensitivities and device noise; do not edit"),
         "corner": corner,
+        "commit": commit,
         "dco": {
             "pv": pv,
             "band_fine0_hz": fast,
@@ -125,7 +142,11 @@ def main(argv, out_dir=HERE):
         if not path.is_file():
             raise SystemExit(f"make_plant: no log {path}")
         check_corner(path, corner)
-    result = plant(paths[0].read_text(), paths[1].read_text(), str(paths[0]), str(paths[1]), corner)
+    commits = {tree_commit(path) for path in paths}
+    if len(commits) != 1:
+        raise SystemExit("make_plant: the dco and model logs come from different commits")
+    result = plant(paths[0].read_text(), paths[1].read_text(), str(paths[0]), str(paths[1]), corner,
+                   commits.pop())
     out = Path(out_dir) / f"plant_{corner}.json"
     out.write_text(json.dumps(result, indent=1) + "\n")
     return out
