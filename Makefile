@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/pll.toml
 BUILD := build
 RTL := rtl/atc_decode.sv rtl/atc_modctl.sv rtl/atc_qnc.sv rtl/atc_filter.sv rtl/atc_muldiv.sv rtl/atc_regs.sv \
-       rtl/atc_bandsearch.sv rtl/atc_gainnorm.sv rtl/atc_lockdet.sv rtl/atc_watchdog.sv rtl/atc_seq.sv rtl/atc_ctrl.sv
+       rtl/atc_bandsearch.sv rtl/atc_gainnorm.sv rtl/atc_lockdet.sv rtl/atc_watchdog.sv rtl/atc_pairing.sv rtl/atc_seq.sv rtl/atc_ctrl.sv
 
 .PHONY: all deps rtl synth unit pytest test signoff lock bench loops loops-table cpu-table clean
 

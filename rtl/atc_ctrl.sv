@@ -191,7 +191,7 @@ module atc_ctrl #(
     logic        [7:0]  kp, ki;
     logic               load, recentre_enable, reload_enable, recentre, seq_search;
     logic               seq_div_rst_n, seq_pre, hold, armed, clear_lost, end_code;
-    logic               ref_lost_div, ref_lost, div_stopped;
+    logic               ref_lost_div, ref_lost, div_stopped, loss;
     logic signed [8:0]  recentre_code, integ_code;
     logic        [4:0]  nint, nint_hop;
     logic signed [7:0]  alpha, alpha_hop;
@@ -258,6 +258,7 @@ module atc_ctrl #(
         .end_code        (end_code),
         .ref_lost        (ref_lost),
         .div_stopped     (div_stopped),
+        .loss            (loss),
         .hold            (hold),
         .armed           (armed),
         .clear_lost      (clear_lost),
@@ -309,6 +310,22 @@ module atc_ctrl #(
 
     assign div_rst_n = seq_div_rst_n && !ref_lost_div;
     assign pre       = seq_pre || ref_lost_div;
+
+    // PAIRING OF REFERENCE AND DIVIDER EDGES
+    // Judged in lock only, where the trail keeps one divider edge in every reference period;
+    // while the loop acquires a wrap is no fault.
+    logic       unpaired;
+    logic [2:0] period_edges;
+
+    atc_pairing pairing (
+        .clk_ref    (clk_ref),
+        .rst_n      (rst_n),
+        .div_clk    (div_clk),
+        .div_held_n (div_rst_n),
+        .judge      (lock_held && !ref_lost_div),
+        .unpaired   (unpaired),
+        .edges      (period_edges)
+    );
 
     // MODULUS
     // While band search counts, the divider runs at D_SEARCH on the search codes.
@@ -365,11 +382,18 @@ module atc_ctrl #(
     logic signed [3:0]  qnc;
     logic signed [23:0] phase;
     logic               fine_rail;   // PI output at a rail, not the shaped code
+    logic               filter_hold;
+
+    // The filter and QNC hold from the edge that ends an unpaired period, and from the first
+    // reference edge back after the reference watchdog has fired, which reaches the
+    // sequencer only two edges later. Both samples were taken without their reference edge.
+    // ref_lost_div has been steady since the gap, so it is read here as plain data.
+    assign filter_hold = hold || unpaired || ref_lost_div;
 
     atc_qnc qnc_differentiator (
         .clk_ref    (clk_ref),
         .rst_n      (rst_n),
-        .run        (fdc_on && !hold && !end_run),
+        .run        (fdc_on && !filter_hold && !end_run),
         .qnc_en     (qnc_en),
         .e_hat      (e_hat),
         .correction (qnc)
@@ -380,7 +404,7 @@ module atc_ctrl #(
         .rst_n           (rst_n),
         .run             (fdc_on),
         .end_code        (end_run),
-        .hold            (hold),
+        .hold            (filter_hold),
         .y               (y),
         .alpha           (alpha_sample),
         .qnc             (qnc),
@@ -433,8 +457,10 @@ module atc_ctrl #(
         .band_left   (band_left),
         .ref_lost    (ref_lost),
         .div_stopped (div_stopped),
+        .unpaired    (unpaired),
         .clear_lost  (clear_lost || lost_clear),
         .lock        (lock_held),
+        .loss        (loss),
         .lost        (lost),
         .cause       (cause)
     );

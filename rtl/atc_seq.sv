@@ -8,7 +8,9 @@ module atc_seq #(
     parameter int LOCK_CYCLES = 64,    // lock counts only this long after a preset
     parameter int RAIL_CYCLES = 16,    // fine code at a rail this long out of lock steps the band
     parameter int RERUN_CYCLES = 4,    // reference edges the divider is held when the FDC restarts
-    parameter int ACQUIRE_CYCLES = 2048 // reference cycles without lock before the time-out code (8.2 us)
+    parameter int ACQUIRE_CYCLES = 2048, // reference cycles without lock before the time-out code (8.2 us)
+    parameter int RECOVER_CYCLES = 512,  // reference cycles a restart has to lock again
+    parameter int RESTART_LIMIT  = 2     // failed restarts before band search from the stored band
 ) (
     input  logic               clk_ref,
     input  logic               rst_n,
@@ -79,6 +81,7 @@ module atc_seq #(
     input  logic               end_code,
     input  logic               ref_lost,     // reference watchdog, synchronised
     input  logic               div_stopped,  // divider check
+    input  logic               loss,         // lock lost by end codes, phase, rail or pairing
     output logic               hold,         // filter keeps its codes and integrator
     output logic               armed,        // divider check armed
     output logic               clear_lost,
@@ -149,6 +152,8 @@ module atc_seq #(
     localparam logic [3:0] E_BANDS  = 4'd8;  // preset needs a band beyond 0..63
     localparam logic [3:0] E_ZERO    = 4'd9;   // entry's Kp or Ki zero, the loop would run open
     localparam logic [3:0] E_ACQUIRE = 4'd10;  // no lock within ACQUIRE_CYCLES, loop left closed
+    localparam logic [3:0] E_RECOVER_SEARCH = 4'd11;  // band search after failed restarts failed
+    localparam logic [3:0] E_RECOVER        = 4'd12;  // no lock after that band search and its restarts
 
     // WHAT FOLLOWS A SNAPSHOT
     localparam logic [1:0] AFTER_BACK = 2'd0;
@@ -157,6 +162,8 @@ module atc_seq #(
 
     localparam int FINE_MAX = 64;
     localparam int AW       = $clog2(ACQUIRE_CYCLES + 1);
+    localparam int VW       = $clog2(RECOVER_CYCLES + 1);
+    localparam int XW       = $clog2(RESTART_LIMIT + 1);
 
     logic [15:0] count;
     logic [7:0]  settle;        // reference cycles since the last preset
@@ -170,7 +177,13 @@ module atc_seq #(
     logic [4:0]  railed;        // edges in RUN with the fine code at a rail
     logic        rerun;         // FDC restarting after a watchdog, until the FDC is on again
     logic [AW-1:0] acquire;     // reference cycles without lock since the last preset
-    logic        watchdog;      // a watchdog fired at this edge or waits for RUN or LOCK
+    logic        watchdog;      // a watchdog or a loss at this edge, or one waiting for RUN or LOCK
+    logic        recovering;    // restarted since the last lock
+    logic [VW-1:0] recover;     // reference cycles since the last counted restart
+    logic [XW-1:0] restarts;    // restarts that did not lock within RECOVER_CYCLES
+    logic        recover_due;
+    logic        fallback;      // band search of the entry in use after failed restarts
+    logic        fell_back;     // that search has run since the last lock
     logic        watchdog_seen;
     logic        released;      // loop closed and the divider running
     logic        end_last;      // end code in the sample the filter's clamp was judged on
@@ -275,6 +288,11 @@ module atc_seq #(
             rerun        <= 1'b0;
             acquire      <= '0;
             watchdog_seen <= 1'b0;
+            recovering   <= 1'b0;
+            recover      <= '0;
+            restarts     <= '0;
+            fallback     <= 1'b0;
+            fell_back    <= 1'b0;
             end_last     <= 1'b0;
             held         <= '0;
             clear_lost   <= 1'b0;
@@ -375,11 +393,25 @@ module atc_seq #(
             end
 
             // FDC RESTART
-            // A watchdog report waits for RUN or LOCK, so that a conversion or a hop under way
-            // ends first. The divider is held for RERUN_CYCLES and then released on a
-            // reference edge; the filter holds until the FDC is on again.
-            if ((ref_lost || div_stopped) && released)
+            // A watchdog report or a loss waits for RUN or LOCK, so that a conversion or a hop
+            // under way ends first. The divider is held for RERUN_CYCLES and then released on
+            // a reference edge; the filter holds until the FDC is on again.
+            if ((ref_lost || div_stopped || loss) && released)
                 watchdog_seen <= 1'b1;
+
+            // RECOVERY
+            // A restart that has not locked within RECOVER_CYCLES counts as failed and restarts
+            // again. Restarts from the watchdogs in between do not reset the count, so a clock
+            // that keeps failing still reaches band search.
+            if (!recovering || lock_ok)
+                recover <= '0;
+            else if (close && !recover_due)
+                recover <= recover + 1'b1;
+            if (lock_ok) begin
+                recovering <= 1'b0;
+                restarts   <= '0;
+                fell_back  <= 1'b0;
+            end
             if (rerun && released && fdc_on)
                 rerun <= 1'b0;
 
@@ -403,6 +435,7 @@ module atc_seq #(
                             error_code  <= '0;
                             error_entry <= '0;
                             clear_lost  <= 1'b1;
+                            forget_recovery();
                         end
                         if (take_cal)
                             start_calibration();
@@ -426,8 +459,8 @@ module atc_seq #(
                     if (tbl_we_n || tbl_we_codes)
                         state <= S_CAL;
                     else if (pending == 8'd0) begin
-                        target    <= active;
-                        tbl_index <= active;
+                        target    <= fallback ? entry : active;
+                        tbl_index <= fallback ? entry : active;
                         hopping   <= 1'b0;
                         ppm_now   <= drift;
                         state     <= S_PRESET;
@@ -445,7 +478,7 @@ module atc_seq #(
                     if (bs_done) begin
                         div_rst_n <= 1'b0;
                         if (bs_error != 3'd0)
-                            fail({1'b0, bs_error});
+                            fail(fallback ? E_RECOVER_SEARCH : {1'b0, bs_error});
                         else begin
                             if (first) begin
                                 pv_we    <= 1'b1;
@@ -466,7 +499,7 @@ module atc_seq #(
                 S_GAIN: begin
                     if (gn_done) begin
                         if (gn_error)
-                            fail(E_GAIN);
+                            fail(fallback ? E_RECOVER_SEARCH : E_GAIN);
                         else begin
                             tbl_we_codes <= 1'b1;
                             tbl_we_cal   <= 1'b1;
@@ -552,6 +585,9 @@ module atc_seq #(
                         settled   <= tbl_settled;
                         integ_ref <= '0;
                         settle    <= '0;
+                        fallback  <= 1'b0;
+                        if (!fallback)
+                            forget_recovery();
                         if (hopping) begin
                             nint_hop  <= t_nint;
                             alpha_hop <= t_alpha;
@@ -588,7 +624,26 @@ module atc_seq #(
                 // LOOP CLOSED
                 S_RUN, S_LOCK: begin
                     state <= lock_ok ? S_LOCK : S_RUN;
-                    if (watchdog && !recentre) begin
+                    if (recover_due && restarts == XW'(RESTART_LIMIT) && !recentre) begin
+                        if (fell_back)
+                            fail(E_RECOVER);
+                        else begin
+                            open_loop();
+                            fallback  <= 1'b1;
+                            fell_back <= 1'b1;
+                            restarts  <= '0;
+                            recover   <= '0;
+                            first     <= 1'b0;
+                            pending   <= 8'd1 << entry;
+                            tbl_index <= entry;
+                            state     <= S_CAL;
+                        end
+                    end else if ((watchdog || recover_due) && !recentre) begin
+                        if (recover_due) begin
+                            restarts <= restarts + 1'b1;
+                            recover  <= '0;
+                        end
+                        recovering    <= 1'b1;
                         watchdog_seen <= 1'b0;
                         rerun         <= 1'b1;
                         div_rst_n     <= 1'b0;
@@ -613,9 +668,11 @@ module atc_seq #(
                         refused  <= 1'b0;
                         if (take_stop) begin
                             clear_lost <= 1'b1;
+                            forget_recovery();
                             snapshot(AFTER_STOP);
                         end else if (take_cal) begin
                             clear_lost <= 1'b1;
+                            forget_recovery();
                             open_loop();
                             start_calibration();
                         end else if (take_hop && mode_hop) begin
@@ -717,6 +774,12 @@ module atc_seq #(
         state     <= S_SNAP;
     endtask
 
+    task automatic forget_recovery();
+        recovering <= 1'b0;
+        restarts   <= '0;
+        fell_back  <= 1'b0;
+    endtask
+
     task automatic open_loop();
         div_rst_n     <= 1'b0;
         close         <= 1'b0;
@@ -729,6 +792,8 @@ module atc_seq #(
     task automatic fail(input logic [3:0] code);
         error_code  <= code;
         error_entry <= tbl_index;
+        fallback    <= 1'b0;
+        forget_recovery();
         open_loop();
         state       <= S_ERROR;
     endtask
@@ -755,7 +820,8 @@ module atc_seq #(
         end
     end
 
-    assign watchdog        = ref_lost || div_stopped || watchdog_seen;
+    assign watchdog        = ref_lost || div_stopped || loss || watchdog_seen;
+    assign recover_due     = recover == VW'(RECOVER_CYCLES);
     assign hold            = rerun || (watchdog && close);
     assign released        = close && state != S_HOLD && state != S_RERUN;
     assign armed           = released;

@@ -5,7 +5,7 @@ PLANTS ?= ss tt ff
 IVERILOG := iverilog -g2012 -Wall
 VVP   := vvp -n
 
-UNITS := decode modctl filter regs seq hop standin settle ctrl bandsearch gainnorm lockdet watchdog
+UNITS := decode modctl filter regs seq hop standin settle ctrl bandsearch gainnorm lockdet watchdog pairing
 
 .PHONY: test lint synth clean logic reset $(UNITS)
 

@@ -6,15 +6,17 @@ module lockdet_tb;
     localparam int SMALL_CYCLES = 32;
     localparam int LOCK_BOUND   = 64;
     localparam int LOSS_BOUND   = 1024;
+    localparam int RAIL_CYCLES  = 16;
 
     logic               clk_ref = 0;
     logic               rst_n;
     logic               run;
     logic signed [23:0] phase;
-    logic               end_code, fine_rail, band_left, ref_lost, div_stopped, clear_lost;
-    logic               lock, lost;
+    logic               end_code, fine_rail, band_left, ref_lost, div_stopped, unpaired, clear_lost;
+    logic               lock, lost, loss;
     logic        [2:0]  cause;
-    logic               lock_product, lost_product;
+    logic               lock_product, lost_product, loss_product;
+    int                 losses = 0;
     logic        [2:0]  cause_product;
 
     int passed = 0;
@@ -25,14 +27,17 @@ module lockdet_tb;
     atc_lockdet #(.LOCK_CYCLES(SMALL_CYCLES)) dut (
         .clk_ref(clk_ref), .rst_n(rst_n), .run(run), .phase(phase), .end_code(end_code),
         .fine_rail(fine_rail), .band_left(band_left), .ref_lost(ref_lost), .div_stopped(div_stopped),
-        .clear_lost(clear_lost), .lock(lock), .lost(lost), .cause(cause)
+        .unpaired(unpaired), .clear_lost(clear_lost), .lock(lock), .loss(loss), .lost(lost), .cause(cause)
     );
 
     atc_lockdet dut_product (
         .clk_ref(clk_ref), .rst_n(rst_n), .run(run), .phase(phase), .end_code(end_code),
         .fine_rail(fine_rail), .band_left(band_left), .ref_lost(ref_lost), .div_stopped(div_stopped),
-        .clear_lost(clear_lost), .lock(lock_product), .lost(lost_product), .cause(cause_product)
+        .unpaired(unpaired), .clear_lost(clear_lost), .lock(lock_product), .loss(loss_product), .lost(lost_product),
+        .cause(cause_product)
     );
+
+    always @(posedge clk_ref) #1 losses += loss;
 
     task automatic check(input bit ok, input string what);
         if (ok) passed++;
@@ -45,8 +50,10 @@ module lockdet_tb;
 
     // Inputs change at the falling edge, as from the filter's registers.
     task automatic period(input int value, input bit end_now = 0, input bit rail = 0, input bit left = 1,
-                          input bit reference = 0, input bit divider = 0, input bit clear = 0);
+                          input bit reference = 0, input bit divider = 0, input bit clear = 0,
+                          input bit unpaired_now = 0);
         phase = 24'(value);
+        unpaired = unpaired_now;
         end_code = end_now;
         fine_rail = rail;
         band_left = left;
@@ -77,7 +84,7 @@ module lockdet_tb;
 
     initial begin
         rst_n = 0; run = 0; phase = 0; end_code = 0; fine_rail = 0; band_left = 1;
-        ref_lost = 0; div_stopped = 0; clear_lost = 0;
+        ref_lost = 0; div_stopped = 0; clear_lost = 0; unpaired = 0;
         #9000 rst_n = 1;
         @(negedge clk_ref);
 
@@ -159,23 +166,56 @@ module lockdet_tb;
         repeat (SMALL_CYCLES) period(0);
         check(lock && !lost, "lock a whole count after them");
 
-        // CAUSE 3: FINE AT A RAIL WITH NO BAND LEFT
+        // CAUSE 3: FINE AT A RAIL WITH NO BAND LEFT FOR RAIL_CYCLES PERIODS RUNNING
         lock_up();
+        repeat (RAIL_CYCLES - 1) period(0, 0, 1, 0);
+        check(lock && !lost, "rail with no band left for RAIL_CYCLES - 1 periods: lock holds");
+        period(0);
+        repeat (RAIL_CYCLES - 1) period(0, 0, 1, 0);
+        check(lock && !lost, "one period off the rail restarts the count");
+        repeat (RAIL_CYCLES + 4) period(0, 0, 1, 1);
+        check(lock && !lost, "rail with a band left never counts");
+        repeat (RAIL_CYCLES - 1) period(0, 0, 1, 0);
+        losses = 0;
         period(0, 0, 1, 0);
-        check(!lock && lost && cause == 3, "fine at a rail with no band left");
+        check(!lock && lost && cause == 3 && losses == 1, "fine at a rail with no band left, the 16th period running: loss");
 
-        // PRIORITY: END CODE, PHASE, RAIL
+        // CAUSE 6: A PERIOD WITHOUT EXACTLY ONE DIVIDER EDGE, IN LOCK ONLY
+        lock_up();
+        losses = 0;
+        period(0, 0, 0, 1, 0, 0, 0, 1);
+        check(!lock && lost && cause == 6 && losses == 1, "unpaired period in lock: loss at once, cause 6, one loss pulse");
+        period(0);
+        check(losses == 1, "loss is a single pulse");
+        restart();
+        repeat (SMALL_CYCLES - 2) period(0);
+        period(0, 0, 0, 1, 0, 0, 0, 1);
+        check(!lost && losses == 1, "unpaired period while acquiring is no loss");
         lock_up();
         period(0, 1);
-        period(LOSS_BOUND + 1, 1, 1, 0);
-        check(lost && cause == 1, "end code pair first");
+        losses = 0;
+        period(LOSS_BOUND + 1, 1, 1, 0, 0, 0, 0, 1);
+        check(lost && cause == 6 && losses == 1, "the unpaired period is named before the end codes it brings");
         lock_up();
+        losses = 0;
+        period(0, 0, 0, 1, 1, 0, 0, 1);
+        check(lost && cause == 4 && losses == 0, "reference watchdog named before pairing, and it gives no loss pulse");
+
+        // PRIORITY: END CODE, PHASE, RAIL; A LOSS PULSE WITH EACH
+        lock_up();
+        period(0, 1);
+        losses = 0;
+        period(LOSS_BOUND + 1, 1, 1, 0);
+        check(lost && cause == 1 && losses == 1, "end code pair first");
+        lock_up();
+        repeat (RAIL_CYCLES - 1) period(0, 0, 1, 0);
+        losses = 0;
         period(-LOSS_BOUND - 1, 0, 1, 0);
-        check(lost && cause == 2, "phase before rail");
+        check(lost && cause == 2 && losses == 1, "phase before rail");
 
         // RE-ARMING: LOCK COMES BACK BY ITSELF, LOST AND ITS CAUSE STAY FOR SOFTWARE
         lock_up();
-        period(0, 0, 1, 0);
+        repeat (RAIL_CYCLES) period(0, 0, 1, 0);
         check(lost && cause == 3, "lost by rail");
         repeat (SMALL_CYCLES - 1) period(0);
         check(!lock, "no lock within LOCK_CYCLES - 1 periods of the loss");
@@ -189,9 +229,11 @@ module lockdet_tb;
         check(!lock, "clear_lost leaves lock alone");
 
         // CAUSES 4 AND 5: THE WATCHDOGS, IN LOCK AND WHILE ACQUIRING
+        // The sequencer takes their reports itself, so they give no loss pulse.
         lock_up();
+        losses = 0;
         period(0, 0, 0, 1, 1);
-        check(!lock && lost && cause == 4, "reference watchdog: lock cleared at once, cause 4");
+        check(!lock && lost && cause == 4 && losses == 0, "reference watchdog: lock cleared at once, cause 4");
         lock_up();
         period(0, 0, 0, 1, 0, 1);
         check(!lock && lost && cause == 5, "divider check: lock cleared at once, cause 5");
@@ -218,6 +260,12 @@ module lockdet_tb;
         check(lock_product && !lost_product, "product: lock after 64 periods with the mean at the bound");
         period(1025);
         check(!lock_product && lost_product && cause_product == 2, "product: loss above 4 cycles");
+        lock_up();
+        repeat (64 - SMALL_CYCLES) period(0);
+        repeat (15) period(0, 0, 1, 0);
+        check(lock_product, "product: 15 periods at the rail with no band left hold lock");
+        period(0, 0, 1, 0);
+        check(!lock_product && lost_product && cause_product == 3, "product: the 16th period loses lock by the rail");
         restart();
         repeat (48) period(0);
         repeat (16) period(65);

@@ -2,6 +2,7 @@ import json
 import math
 import os
 import random
+import time
 
 import cocotb
 import numpy as np
@@ -96,6 +97,7 @@ class Plant:
         self.t = t_start
         self.phase = self.rng.random()
         self.f = 0.0
+        self.wander = 1.0
         self.next_reference = t_start
         self.held = True
         self.events = {}
@@ -191,6 +193,7 @@ class Plant:
         fine = bin(int(dut.ft.value)).count("1")
         self.icp = int(dut.icp.value)
         wander = self.noise.fm_factor()
+        self.wander = wander
         self.f = self.dco.frequency(pv, band, fine) * wander
         if self.load_next:
             if self.on_load is not None:
@@ -226,6 +229,20 @@ class Plant:
             self.schedule("ld", self.ld_phase)
         elif not running and not self.held:
             self.hold_divider()
+
+    def runt_at(self, t):
+        """One more reference edge at t, which must lie after the next code event."""
+        self.events["runt"] = (0.0, 0.0, t + CODE_DELAY)
+        self.runt_edge = t
+
+    def on_runt(self):
+        # the phase detector takes the runt like any edge, and the logic steps on it too
+        dut = self.dut
+        self.freeze_passed()
+        if int(dut.pre.value) == 0:
+            self.front.reference_edge(self.runt_edge)
+        fine = bin(int(dut.ft.value)).count("1")
+        self.f = self.dco.frequency(int(dut.pv.value), int(dut.cb.value), fine) * self.wander
 
     def hold_divider(self):
         self.held = True
@@ -1217,3 +1234,132 @@ async def error_codes(dut):
         await expect_error(dut, bus, plant, case, expected, 512)
         case.close()
         await stop(plant)
+
+
+# LOSS AND REFERENCE EDGES
+
+EDGE_POINTS = (16.0, 24.0)
+EDGE_GAPS = (1, 2, 3)             # reference edges missing
+EDGE_RETURNS = (0.0, 0.37, 0.87)  # the return's delay after the grid, in periods
+RUNTS_NS = (0.5, 1.05, 1.5, 2.5, 3.5)
+RUNT_WIDTH_S = 250e-12            # the reference inverted for this long to make a runt edge
+LOSS_EDGES = 2                    # LOCK low by the second reference edge, the return or runt counted
+RELOCK_AFTER_LOSS = 256           # LOCK low to LOCK high again
+EDGE_SETTLE = 48                  # periods in lock between two disturbances
+CAUSE_PAIRING = 6
+
+
+def edge_case_names(n):
+    point = f"{n * 0.25:.1f}ghz"
+    return [f"ref_gap_{gap}_{point}" for gap in EDGE_GAPS] + [f"ref_runt_{runt:.2f}ns_{point}" for runt in RUNTS_NS]
+
+
+async def runt_edge(dut, plant, delay_s):
+    """One more rising reference edge delay_s after a normal one; returns its time."""
+    await RisingEdge(dut.clk_ref)
+    t_runt = plant.now() + delay_s
+    plant.runt_at(t_runt)
+    if delay_s < plant_model.T_REF / 2:
+        await plant.until(t_runt - RUNT_WIDTH_S)
+        dut.ref_runt.value = 1
+        await plant.until(t_runt)
+        dut.ref_runt.value = 0
+    else:
+        await plant.until(t_runt)
+        dut.ref_runt.value = 1
+        await plant.until(t_runt + RUNT_WIDTH_S)
+        dut.ref_runt.value = 0
+    return t_runt
+
+
+async def lock_low_edges(dut, plant, t_edge, limit=8):
+    """Reference edges from the one at t_edge (counted as the first) to LOCK low, 0 if LOCK was
+    low before it, None if it stayed high for `limit` edges; and the time LOCK was seen low."""
+    if plant.now() < t_edge and int(dut.lock.value) == 0:
+        return 0, plant.now()
+    await plant.until(t_edge + 100e-12)
+    for count in range(1, limit + 1):
+        if int(dut.lock.value) == 0:
+            return count, plant.now()
+        await RisingEdge(dut.clk_ref)
+        await Timer(100, unit="ps")
+    return None, plant.now()
+
+
+async def watch_disturbance(dut, bus, plant, case, label, disturb):
+    """One disturbance in lock: LOCK and cause, periods at a rail, band steps, relock.
+    Returns (lock low edges, relock periods)."""
+    band_before = int(dut.cb.value)
+    first = len(plant.ref_t)
+    t_edge = await disturb()
+    edges, t_low = await lock_low_edges(dut, plant, t_edge)
+    for _ in range(2 * RELOCK_AFTER_LOSS):
+        await FallingEdge(dut.clk_ref)
+        if int(dut.lock.value) == 1:
+            break
+    relock = periods_to_lock(plant, t_low) if edges is not None else None
+    status = await bus.read(STATUS)
+    _, _, lost, cause = status_fields(status)
+    codes, bands = plant.ref_code[first:], plant.ref_band[first:]
+    rails = sum(1 for code in codes if code in (0, plant_model.FINE_UNITS))
+    steps = sum(1 for a, b in zip(bands, bands[1:]) if a != b) + (bool(bands) and bands[0] != band_before)
+    causes = (CAUSE_PAIRING, 4) if label.startswith("gap") else (CAUSE_PAIRING,)
+    case.check(edges is not None and edges <= LOSS_EDGES,
+               f"{label}: LOCK low {edges} reference edges after the disturbing edge (limit {LOSS_EDGES})")
+    case.check(lost and cause in causes, f"{label}: lost with cause {cause}, expected {' or '.join(map(str, causes))}")
+    case.check(rails == 0, f"{label}: fine code at a rail in {rails} periods")
+    case.check(steps == 0, f"{label}: {steps} band steps")
+    case.check(relock is not None and relock <= RELOCK_AFTER_LOSS,
+               f"{label}: lock again {relock} periods after the loss (limit {RELOCK_AFTER_LOSS})")
+    case.figure(f"{label}: lock_low_edges {edges} cause {cause} rail_periods {rails} band_steps {steps} "
+                f"relock_periods {relock}")
+    await bus.write(STATUS, 0x20)
+    await settle_lock(bus, EDGE_SETTLE)
+    return edges, relock
+
+
+@cocotb.test()
+async def reference_edges_in_lock(dut):
+    """Gaps of one to three reference edges back on the grid or 0.37 and 0.87 of a period late,
+    and one runt edge 0.5 to 3.5 ns after a normal edge, in lock at 4.0 and 6.0 GHz: LOCK falls
+    with the pairing cause, the FDC restarts from the kept codes, no rail, no band step, lock again.
+    Both points are calibrated in hop mode, and 6.0 GHz is reached by a hop."""
+    began = time.process_time()
+    bus, plant = await start(dut)
+    for index, n in enumerate(EDGE_POINTS):
+        word, _, _ = n_word(n)
+        await bus.write(TABLE + 8 * index, word)
+    await bus.write(CALMASK, 0x3)
+    await bus.write(MODE, 0x3)
+    for index, n in enumerate(EDGE_POINTS):
+        names = edge_case_names(n)
+        if index == 0:
+            await bus.write(CMD, C_CAL)
+        else:
+            await bus.write(CMD, C_HOP | index << 4)
+        reached = await bus.wait_state((S_RUN, S_ERROR), 3 * CAL_PERIODS, poll=1 if index else 64)
+        if reached == S_RUN:
+            reached = await bus.wait_state((S_LOCK, S_ERROR), LOCK_PERIODS)
+        await settle_lock(bus, 128)
+        cases = {name: Case(name) for name in names}
+        for name in names:
+            cases[name].check(reached == S_LOCK, f"lock at {n * 0.25:.1f} GHz before the disturbances (state {reached})")
+        if reached == S_LOCK:
+            for gap, name in zip(EDGE_GAPS, names):
+                for late in EDGE_RETURNS:
+                    async def gap_back(gap=gap, late=late):
+                        _, t_back, _ = await stop_reference(dut, plant, gap, late)
+                        return t_back
+                    await watch_disturbance(dut, bus, plant, cases[name], f"gap {gap} back {late:.2f} late", gap_back)
+                plant.reference_gap = None
+            for runt, name in zip(RUNTS_NS, names[len(EDGE_GAPS):]):
+                async def runt_back(runt=runt):
+                    return await runt_edge(dut, plant, runt * 1e-9)
+                await watch_disturbance(dut, bus, plant, cases[name], f"runt {runt:.2f} ns", runt_back)
+        error = plant.error_ppm(n)
+        for name in names:
+            cases[name].check(abs(error) < LOCK_LIMIT_PPM, f"frequency error {error:.1f} ppm after the last disturbance")
+        cases[names[-1]].figure(f"cpu_s {time.process_time() - began:.1f} for the reference-edge cases on this plant so far")
+        for name in names:
+            cases[name].close()
+    await stop(plant)

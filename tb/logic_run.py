@@ -20,6 +20,10 @@ CASES += ["time_to_lock_4.0ghz", "reference_lost_4.0ghz", "time_to_lock_6.0ghz",
           "oscillator_stopped", "hop_room_0.9_of_error", "acquisition_never_settles", "error_4_reversed_fine_bank",
           "error_6_fine_bank_40x", "error_7_entry_not_calibrated", "error_8_preset_beyond_band_63",
           "error_9_zero_gain_word"]
+CASES += ["ref_gap_1_4.0ghz", "ref_gap_2_4.0ghz", "ref_gap_3_4.0ghz", "ref_runt_0.50ns_4.0ghz",
+          "ref_runt_1.05ns_4.0ghz", "ref_runt_1.50ns_4.0ghz", "ref_runt_2.50ns_4.0ghz", "ref_runt_3.50ns_4.0ghz",
+          "ref_gap_1_6.0ghz", "ref_gap_2_6.0ghz", "ref_gap_3_6.0ghz", "ref_runt_0.50ns_6.0ghz",
+          "ref_runt_1.05ns_6.0ghz", "ref_runt_1.50ns_6.0ghz", "ref_runt_2.50ns_6.0ghz", "ref_runt_3.50ns_6.0ghz"]
 
 PLANTS = ("ss", "tt", "ff")
 

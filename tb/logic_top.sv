@@ -5,7 +5,7 @@ module logic_top;
 
     localparam real REF_HALF = 2000.0;  // ps, 250 MHz
 
-    logic               clk_ref = 1'b0;
+    logic               clk_ref;
     logic               rst_n;              // from X, so that the first reset is an edge
     logic               div_clk;
     logic               div_ld = 1'b0;
@@ -31,13 +31,19 @@ module logic_top;
     real  search_half = 0.0;  // ps, set by the plant at every code change
 
     // The bench stops the reference with ref_on low after a falling edge; it rises again
-    // half a period after ref_on does.
+    // half a period after ref_on does. A runt edge is made by inverting the reference with
+    // ref_runt for a moment: low just before the runt while the reference is high, or a
+    // short high pulse while it is low.
     logic ref_on = 1'b1;
+    logic ref_grid = 1'b0;
+    logic ref_runt = 1'b0;
 
     always begin
-        #(REF_HALF) clk_ref = ref_on ? ~clk_ref : 1'b0;
+        #(REF_HALF) ref_grid = ref_on ? ~ref_grid : 1'b0;
         if (!ref_on) wait (ref_on);
     end
+
+    assign clk_ref = ref_grid ^ ref_runt;
 
     always begin
         if (search_on && search_half > 0.0)

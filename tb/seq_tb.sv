@@ -1,4 +1,4 @@
-// Unit bench of atc_seq with atc_regs: every state, each error path, no lock in an error state, the FDC restart.
+// Unit bench of atc_seq with atc_regs: every state, each error path, no lock in an error state, the FDC restart and its recovery.
 `timescale 1ps/1fs
 
 module seq_tb;
@@ -8,6 +8,8 @@ module seq_tb;
     localparam int BIAS_CYCLES = 8;
     localparam int HOLD_CYCLES = 2;
     localparam int ACQUIRE_CYCLES = 200;
+    localparam int RECOVER_CYCLES = 50;
+    localparam int RESTART_LIMIT  = 2;
 
     logic               clk_ref = 0, rst_n, div_clk = 0;
     logic               sel, we;
@@ -56,7 +58,7 @@ module seq_tb;
     logic        [4:0]  nint, nint_hop;
     logic signed [7:0]  alpha, alpha_hop;
     logic               hop_toggle, div_rst_n, pre, fdc_on, search;
-    logic               end_code = 0, ref_lost = 0, div_stopped = 0, clamp = 0;
+    logic               end_code = 0, ref_lost = 0, div_stopped = 0, loss = 0, clamp = 0;
     logic               hold, armed, clear_lost;
 
     int passed = 0;
@@ -75,14 +77,15 @@ module seq_tb;
         .band_now(band), .fine_now(fine), .entry_now(entry)
     );
 
-    atc_seq #(.BIAS_CYCLES(BIAS_CYCLES), .HOLD_CYCLES(HOLD_CYCLES), .ACQUIRE_CYCLES(ACQUIRE_CYCLES)) dut (
+    atc_seq #(.BIAS_CYCLES(BIAS_CYCLES), .HOLD_CYCLES(HOLD_CYCLES), .ACQUIRE_CYCLES(ACQUIRE_CYCLES),
+              .RECOVER_CYCLES(RECOVER_CYCLES), .RESTART_LIMIT(RESTART_LIMIT)) dut (
         .clk_ref, .rst_n, .div_clk, .cmd, .cmd_entry, .cmd_valid, .cmd_take, .mode_hop, .active,
         .cal_mask, .band_step, .n_nint, .n_alpha, .tbl_index, .tbl_valid, .tbl_settled, .tbl_nint, .tbl_alpha,
         .tbl_band, .tbl_fine, .tbl_kdco, .tbl_kp, .tbl_ki, .tbl_stamp, .wr_index, .tbl_clear,
         .tbl_we_n, .tbl_we_codes, .tbl_we_cal, .wr_nint, .wr_alpha, .wr_band, .wr_fine, .wr_kdco,
         .wr_kp, .wr_ki, .wr_stamp, .pv_we, .pv_value, .pv, .bs_start, .bs_find_pv, .bs_done,
         .bs_error, .bs_pv, .bs_band, .bs_fine, .bs_kdco, .bs_band_step, .band_step_we, .gn_start, .gn_kdco, .gn_done, .gn_error,
-        .gn_kp, .gn_ki, .lock, .end_code, .ref_lost, .div_stopped, .hold, .armed, .clear_lost,
+        .gn_kp, .gn_ki, .lock, .end_code, .ref_lost, .div_stopped, .loss, .hold, .armed, .clear_lost,
         .band, .fine, .kp, .ki, .load, .recentre_enable, .reload_enable, .recentre, .clamp,
         .recentre_code, .integ_code, .band_now(band), .fine_base(fine), .nint, .alpha,
         .hop_toggle, .nint_hop, .alpha_hop, .div_rst_n, .pre, .fdc_on, .search, .state,
@@ -410,6 +413,91 @@ module seq_tb;
         end
         lock_wanted = 1;
         wait_state(4'd10, 200, "lock after the rail counter");
+
+        // LOSS IN LOCK: THE FDC RESTART, FAILED RESTARTS AND BAND SEARCH OF THE ENTRY IN USE
+        // Entry 2 is in use after a hop while MODE names entry 1, so the search must take the
+        // entry in use. A restart that has not locked RECOVER_CYCLES later restarts again, and
+        // after RESTART_LIMIT of them the entry is searched at the PV in use.
+        command(3, 2);
+        wait_state(4'd10, 300, "hop to entry 2 and lock");
+        begin
+            logic [15:0] codes_before;
+            int restarts_seen, searches_before, first_restart, second_restart, edge_count;
+            wait_state(4'd10, 100, "written back after the hop");
+            repeat (4) @(posedge clk_ref);
+            write(word(2, 1), 16'h1b30);   // codes the search must replace
+            read(word(2, 1), codes_before);
+            searches_before = searches;
+            @(negedge clk_ref) loss = 1;
+            #1 check(hold, "filter holds at the edge that takes the loss");
+            @(posedge clk_ref) #1;
+            check(state == 4'd14 && !div_rst_n && pre && hold, "loss: the FDC restarts");
+            @(negedge clk_ref) loss = 0;
+            wait_state(4'd10, 200, "lock again after the restart");
+            check(!dut.recovering && dut.restarts == 0, "a restart that locks is forgotten");
+
+            // a second loss with no lock after it
+            @(negedge clk_ref) loss = 1;
+            lock_wanted = 0;
+            @(negedge clk_ref) loss = 0;
+            restarts_seen = 0;
+            edge_count = 0;
+            first_restart = 0;
+            second_restart = 0;
+            while (state != 4'd3 && edge_count < 4 * RECOVER_CYCLES) begin
+                @(posedge clk_ref) #1;
+                edge_count++;
+                if (state == 4'd14 && dut.held == 0) begin
+                    restarts_seen++;
+                    if (restarts_seen == 1) first_restart = edge_count;
+                    if (restarts_seen == 2) second_restart = edge_count;
+                end
+            end
+            check(restarts_seen == RESTART_LIMIT, $sformatf("%0d restarts before band search (%0d)", RESTART_LIMIT, restarts_seen));
+            check(second_restart - first_restart == RECOVER_CYCLES + 1,
+                  $sformatf("failed restarts %0d reference cycles apart (%0d)", RECOVER_CYCLES + 1, second_restart - first_restart));
+            @(posedge clk_ref) #1;
+            check(state == 4'd3 && searches == searches_before + 1 && !find_pv_first[find_pv_first.size() - 1],
+                  $sformatf("band search after the failed restarts, at the PV in use (%0d searches)", searches - searches_before));
+            check(tbl_index == 3'd2 && entry == 3'd2 && !fdc_on, "band search of the entry in use, loop open");
+            wait_state(4'd8, 200, "preset of the searched entry");
+            check(band == 26 && fine == 32 && entry == 3'd2 && nint == 16, "entry 2 preset from its search");
+            read(word(2, 1), value);
+            check(value == 16'h1a20 && codes_before == 16'h1b30, $sformatf("entry 2 rewritten by the search (%h from %h)", value, codes_before));
+            check(error_code == 4'd10, "no error code of its own while the band search succeeds, the time-out's code left standing");
+
+            // no lock after the search either: RESTART_LIMIT more restarts, then error 12
+            hold_open(4'd12, "no lock after band search and its restarts");
+            check(error_entry == 3'd2, "error 12 names the entry in use");
+        end
+
+        // A FAILED BAND SEARCH AFTER THE RESTARTS IS ERROR 11
+        command(2);
+        lock_wanted = 1;
+        wait_state(4'd10, 300, "run at entry 1 and lock");
+        next_error = 3'd2;
+        @(negedge clk_ref) loss = 1;
+        lock_wanted = 0;
+        @(negedge clk_ref) loss = 0;
+        hold_open(4'd11, "band search after failed restarts fails");
+        next_error = 3'd0;
+        check(error_entry == 3'd1, "error 11 names the entry in use");
+
+        // A WATCHDOG RESTART DOES NOT RESET THE COUNT
+        command(2);
+        lock_wanted = 1;
+        wait_state(4'd10, 300, "run at entry 1 and lock again");
+        @(negedge clk_ref) loss = 1;
+        lock_wanted = 0;
+        @(negedge clk_ref) loss = 0;
+        repeat (RECOVER_CYCLES - 10) @(negedge clk_ref);
+        div_stopped = 1;
+        @(negedge clk_ref) div_stopped = 0;
+        repeat (12) @(negedge clk_ref);
+        check(dut.restarts == 1, "the watchdog's restart leaves the count of failed restarts running");
+        lock_wanted = 1;
+        wait_state(4'd10, 300, "lock ends the recovery");
+        check(!dut.recovering && dut.restarts == 0, "recovery forgotten in lock");
 
         // STOP FROM RUN
         command(4);

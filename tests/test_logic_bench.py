@@ -130,3 +130,10 @@ def test_phase_tone_rejects_a_short_or_garbled_record(phases):
         logic_bench.phase_tone(phases, 24.0)
     with pytest.raises(ValueError):
         logic_bench.phase_wander(phases, 24.0)
+
+
+def test_reference_edge_cases_are_all_in_the_run_list():
+    names = [name for n in logic_bench.EDGE_POINTS for name in logic_bench.edge_case_names(n)]
+    assert len(names) == len(set(names)) == 2 * (len(logic_bench.EDGE_GAPS) + len(logic_bench.RUNTS_NS))
+    assert "ref_gap_3_6.0ghz" in names and "ref_runt_1.05ns_4.0ghz" in names
+    assert all(name in logic_run.CASES for name in names)

@@ -43,9 +43,12 @@ is written with bit 5 set or a CAL, RUN or STOP is taken; lock is looked for aga
 |---|---|
 | 1 | ADC end code twice running, in lock |
 | 2 | phase beyond 4 cycles, in lock |
-| 3 | loop filter output at a rail with no band left, in lock |
+| 3 | loop filter output at a rail with no band left for 16 periods running, in lock |
 | 4 | reference watchdog: four divider edges without a reference edge |
 | 5 | divider check: four reference edges without a divider edge (eight after a release) |
+| 6 | pairing check: a reference period without exactly one divider edge, in lock |
+
+Every cause restarts the FDC (see "Loss of lock and the FDC restart" below).
 
 The refused bit is set by a command that the present state does not take and is cleared
 by the next command taken. DRIFT holds the drift term as it was at the last preset or re-centring,
@@ -105,7 +108,7 @@ part of an entry and is set only by calibration.
 | 11 | SNAP, drift now and write-back | running | low | on |
 | 12 | RECENTRE, drift of a band step | running | low | on |
 | 13 | APPLY, hop codes taken | running | low | on |
-| 14 | RERUN, FDC restart after a watchdog, RERUN_CYCLES (4) | held | high | off |
+| 14 | RERUN, FDC restart after a loss or a watchdog, RERUN_CYCLES (4) | held | high | off |
 | 15 | ERROR | held | high | off |
 
 The divider is released on the reference edge that ends HOLD, and the FDC starts at the
@@ -123,9 +126,13 @@ While the ADC reads end codes twice running, the filter's phase accumulator and
 integrator hold. A lone end code is counted, because VC carries its excess into the next
 sample.
 
-## Watchdogs and the FDC restart
+## Loss of lock and the FDC restart
 
-Two checks watch the clocks while the loop is closed.
+Every loss of lock restarts the FDC: the three causes judged in lock (end codes, phase,
+rail), the pairing check and both watchdogs. The restart keeps the band, the fine code and
+the integrator, so the frequency is held while the FDC starts again from VMID.
+
+Three checks watch the clocks while the loop is closed.
 
 - The reference watchdog runs on DIV. Armed while the FDC is on and reset with the
   divider, it counts divider edges since the last reference edge seen through a two-flop
@@ -136,15 +143,46 @@ Two checks watch the clocks while the loop is closed.
 - The divider check runs on the reference clock. With the loop closed and the divider
   released, it fires after four reference edges in a row without a divider edge (eight
   after a release, since the first divider edge comes Nint + 6 cycles late).
+- The pairing check (atc_pairing) counts divider edges in each reference period, in lock.
+  The divider counts its own edges in three Gray bits, and each reference edge reads the
+  count against the one it read at the edge before. In lock the divider edge falls at least
+  150 ps after a reference edge and its flops have settled about a nanosecond before the
+  next, so the count is read with no synchroniser, like the comparator latches, and the
+  decision is made at the very edge that would take the sample. Any count but one flags the
+  period: a missing reference edge gives two or more (up to five for a gap of three edges
+  returning late, hence three bits), and an extra edge gives none, either at the extra edge
+  itself when it comes before DIV or at the next edge when it comes after DIV. The level of
+  DIV is never sampled, because the trail at 4.0 GHz reaches 3 ns.
 
-Either report clears LOCK, sets lost with cause 4 or 5, and sends the sequencer through
-the FDC-on path again once it is in RUN or LOCK (a conversion or a hop under way ends
-first): RERUN holds the divider and PRE for four reference edges and releases the divider
-on a reference edge, and the FDC starts at the first divider edge. Band, fine code and
-integrator are kept and the phase accumulator is cleared, so a returning reference meets
-VC at VMID and the oscillator at its codes. The report of a stopped reference reaches the
-sequencer on the second reference edge after the reference returns. A stopped
-oscillator repeats the restart until it runs again.
+A flagged period's sample is discarded: the filter and the QNC register hold at that edge,
+and lock falls with cause 6. The sample taken without its reference edge is never
+integrated, so one missing edge is not slewed as a phase step. The same hold applies from
+the first reference edge back after the reference watchdog has fired, although its report
+reaches the sequencer only on the second edge back.
+
+A loss judged in lock, or either watchdog's report, clears LOCK, sets lost with its cause,
+and sends the sequencer through the FDC-on path again once it is in RUN or LOCK (a
+conversion or a hop under way ends first): RERUN holds the divider and PRE for four
+reference edges and releases the divider on a reference edge, and the FDC starts at the
+first divider edge. Band, fine code and integrator are kept and the phase accumulator is
+cleared, so a returning reference meets VC at VMID and the oscillator at its codes. A
+stopped oscillator repeats the restart until it runs again.
+
+A restart that has not reached lock RECOVER_CYCLES (512) reference cycles after it counts
+as failed, and the FDC restarts again. Restarts by the watchdogs in between do not reset
+that count. After RESTART_LIMIT (2) failed restarts the sequencer opens the loop and runs
+band search for the entry in use at the PV in use, then gain normalisation, writes the
+entry (valid, not settled) and presets and runs it as after a calibration. The drift term
+and the other entries are kept. If that search fails, error 11 is set; if the loop then
+fails RESTART_LIMIT restarts again, error 12 is set. Both open the loop. Lock clears the
+count, and so do CAL, RUN, STOP and a hop's preset.
+
+We chose 512 cycles because a restart from kept codes locked within 100 periods on every
+plant of the logic bench and in the loop model (worst 82), and because the acquisition
+time-out (2048) must not come first: three windows of 512 end before it. Two failed
+restarts are allowed because one more clock fault during the relock is expected to clear,
+while a second failure from the same codes means the codes no longer reach the point (a
+step of the oscillator's frequency larger than the fine bank), which only a search mends.
 
 ## Acquisition time-out
 
@@ -167,6 +205,8 @@ The code stays until CAL, RUN or STOP.
 | 8 | preset needs a band beyond 0..63, a band step while BANDSTEP is 0, or a drift correction beyond 4095 codes |
 | 9 | entry's Kp or Ki zero, which would run the loop open |
 | 10 | acquisition time-out; the loop stays closed (see above) |
+| 11 | loss not recovered: band search of the entry in use after RESTART_LIMIT failed restarts failed, or its gain normalisation did |
+| 12 | loss not recovered: no lock after that band search and RESTART_LIMIT more restarts |
 
 Every error but 10 opens the loop (divider held, PRE high, FDC off), so the output never
 runs at a wrong frequency and lock is never reported. ERROR[6:4] names the entry being calibrated
