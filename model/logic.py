@@ -107,7 +107,8 @@ class Filter:
 
     def step(self, y, e_hat, alpha_code, run=True, load=False, end_code=False, hold=False):
         """One reference edge. An end code holds the phase and the integrator; hold (the FDC
-        restarting after a watchdog) clears the phase and keeps integrator, band and preset."""
+        restarting after a loss) clears the phase, keeps integrator, band and preset, and takes
+        each sample's estimate as the QNC's last one."""
         if not (-2 <= y <= 2 and -2 <= e_hat <= 2 and -128 <= alpha_code <= 127):
             raise ValueError(f"filter input out of range: y {y}, e_hat {e_hat}, alpha {alpha_code}")
         active = run or hold
@@ -115,7 +116,7 @@ class Filter:
 
         # QNC
         qnc = (self.e_previous - e_hat) if self.qnc_enable else 0
-        if measuring:
+        if measuring or hold:
             self.e_previous = e_hat
 
         # PHASE

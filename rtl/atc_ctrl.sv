@@ -313,7 +313,8 @@ module atc_ctrl #(
 
     // PAIRING OF REFERENCE AND DIVIDER EDGES
     // Judged in lock only, where the trail keeps one divider edge in every reference period;
-    // while the loop acquires a wrap is no fault.
+    // while the loop acquires a wrap is no fault. A divider held by STOP, CAL or a watchdog
+    // clears its count, so the check also waits for the divider to run.
     logic       unpaired;
     logic [2:0] period_edges;
 
@@ -322,7 +323,7 @@ module atc_ctrl #(
         .rst_n      (rst_n),
         .div_clk    (div_clk),
         .div_held_n (div_rst_n),
-        .judge      (lock_held && !ref_lost_div),
+        .judge      (lock_held && div_rst_n),
         .unpaired   (unpaired),
         .edges      (period_edges)
     );
@@ -394,6 +395,7 @@ module atc_ctrl #(
         .clk_ref    (clk_ref),
         .rst_n      (rst_n),
         .run        (fdc_on && !filter_hold && !end_run),
+        .hold       (filter_hold),
         .qnc_en     (qnc_en),
         .e_hat      (e_hat),
         .correction (qnc)

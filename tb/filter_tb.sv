@@ -45,7 +45,7 @@ module filter_tb;
     always #2000 clk_ref = ~clk_ref;
 
     atc_qnc qnc_differentiator (
-        .clk_ref(clk_ref), .rst_n(rst_n), .run(run && !hold && !end_code), .qnc_en(qnc_en),
+        .clk_ref(clk_ref), .rst_n(rst_n), .run(run && !hold && !end_code), .hold(hold), .qnc_en(qnc_en),
         .e_hat(e_hat), .correction(qnc)
     );
 
@@ -87,9 +87,10 @@ module filter_tb;
         measuring      = run && !hold && !end_code;
         active         = run || hold;
         p              = 0.0;
-        if (hold)
-            phase_model = 0.0;
-        else if (measuring) begin
+        if (hold) begin
+            phase_model  = 0.0;
+            e_prev_model = e_hat / 4.0;
+        end else if (measuring) begin
             phase_model  = limit(phase_model + y + alpha / 256.0, PHASE_MIN, PHASE_MAX);
             q            = qnc_en ? (e_prev_model - e_hat / 4.0) : 0.0;
             e_prev_model = e_hat / 4.0;

@@ -1247,6 +1247,7 @@ LOSS_EDGES = 2                    # LOCK low by the second reference edge, the r
 RELOCK_AFTER_LOSS = 256           # LOCK low to LOCK high again
 EDGE_SETTLE = 48                  # periods in lock between two disturbances
 CAUSE_PAIRING = 6
+EDGE_UNDISTURBED = 512            # periods in lock before the first disturbance, for its rail count
 
 
 def edge_case_names(n):
@@ -1311,10 +1312,10 @@ async def watch_disturbance(dut, bus, plant, case, label, disturb):
     case.check(steps == 0, f"{label}: {steps} band steps")
     case.check(relock is not None and relock <= RELOCK_AFTER_LOSS,
                f"{label}: lock again {relock} periods after the loss (limit {RELOCK_AFTER_LOSS})")
-    case.figure(f"{label}: lock_low_edges {edges} cause {cause} rail_periods {rails} band_steps {steps} "
-                f"relock_periods {relock}")
     await bus.write(STATUS, 0x20)
     await settle_lock(bus, EDGE_SETTLE)
+    case.figure(f"{label}: lock_low_edges {edges} cause {cause} rail_periods {rails} in {len(codes)} "
+                f"band_steps {steps} relock_periods {relock}")
     return edges, relock
 
 
@@ -1345,6 +1346,13 @@ async def reference_edges_in_lock(dut):
         for name in names:
             cases[name].check(reached == S_LOCK, f"lock at {n * 0.25:.1f} GHz before the disturbances (state {reached})")
         if reached == S_LOCK:
+            # periods at a rail in lock with no disturbance, over as many periods as the cases take
+            first = len(plant.ref_code)
+            await settle_lock(bus, EDGE_UNDISTURBED)
+            quiet = plant.ref_code[first:]
+            rails = sum(1 for code in quiet if code in (0, plant_model.FINE_UNITS))
+            cases[names[0]].figure(f"undisturbed lock: rail_periods {rails} in {len(quiet)} periods, "
+                                   f"codes {min(quiet)}..{max(quiet)}")
             for gap, name in zip(EDGE_GAPS, names):
                 for late in EDGE_RETURNS:
                     async def gap_back(gap=gap, late=late):
@@ -1362,4 +1370,117 @@ async def reference_edges_in_lock(dut):
         cases[names[-1]].figure(f"cpu_s {time.process_time() - began:.1f} for the reference-edge cases on this plant so far")
         for name in names:
             cases[name].close()
+    await stop(plant)
+
+
+# RAIL LOSS AFTER 16 PERIODS AND THE FALLBACK TO BAND SEARCH
+# Band 0 and band 63 lie outside 4.0-6.0 GHz at the PV calibration chooses, so these cases run
+# at PV 0, as reset leaves it, with the oscillator scaled so that the end band of each plant
+# least far from 4.0-6.0 GHz holds the point 2.5 codes from its rail.
+
+RAIL_ROOM = 1.5                  # codes from the rail to the settled code
+RAIL_CYCLES = 16                 # rtl/atc_lockdet.sv
+RAIL_WATCH = 1024                # periods in lock with the ripple touching the rail
+RAIL_BEYOND = 4.5                # codes beyond the rail after the oscillator moves
+PRESET_MARGIN = 4
+RECOVER_CYCLES = 512             # rtl/atc_seq.sv
+RESTART_LIMIT = 2
+S_SEARCH = 3
+
+
+def rail_point(dco, pv=0):
+    """(band, N, speed): the end band and point needing the least scaling of the oscillator."""
+    best = None
+    for band, code in ((0, RAIL_ROOM), (plant_model.BANDS - 1, plant_model.FINE_UNITS - RAIL_ROOM)):
+        f = dco.frequency(pv, band, code)
+        n = min(max(f / plant_model.F_REF, 16.25), 23.75)
+        n = round(n * 256) / 256
+        speed = n * plant_model.F_REF / f
+        if best is None or abs(math.log(speed)) < abs(math.log(best[2])):
+            best = (band, n, speed)
+    return best
+
+
+@cocotb.test()
+async def rail_at_an_end_band(dut):
+    """A settled code 2.5 codes from the rail of an end band: the ripple touches the rail and lock
+    holds. Then the oscillator moves 4.5 codes beyond the rail: lock falls with cause 3 after 16
+    periods at the rail, the FDC restarts twice without lock, band search of the entry finds the
+    point beyond every band, and error 11 opens the loop."""
+    began = time.process_time()
+    ripple = Case("rail_ripple_at_end_band")
+    held = Case("rail_held_at_end_band")
+    bus, plant = await start(dut)
+    band_end, n, speed = rail_point(plant.dco)
+    plant.dco.speed = speed
+    # a preset keeps 4 codes from the rail (rtl/atc_seq.sv RAIL_MARGIN), the loop closes the rest
+    preset = PRESET_MARGIN if band_end == 0 else plant_model.FINE_UNITS - PRESET_MARGIN
+    band, fine = await write_entry(bus, plant, 0, n, fine=preset)
+    ripple.check(band == band_end, f"entry at band {band}, expected {band_end}")
+    await bus.write(CMD, C_RUN)
+    reached = await bus.wait_state((S_RUN, S_LOCK, S_ERROR), 64, poll=4)
+    if reached == S_RUN:
+        reached = await bus.wait_state((S_LOCK, S_ERROR), LOCK_PERIODS)
+    ripple.check(reached == S_LOCK, f"lock at N = {n:.4f}, band {band}, fine {fine} (state {reached})")
+
+    # RIPPLE ON THE RAIL, LOCK HELD
+    touches = longest = run = drops = 0
+    codes = []
+    for _ in range(RAIL_WATCH):
+        await FallingEdge(dut.clk_ref)
+        at_rail = int(dut.ctrl.fine_rail.value) == 1
+        touches += at_rail
+        run = run + 1 if at_rail else 0
+        longest = max(longest, run)
+        drops += int(dut.lock.value) == 0
+        codes.append(bin(int(dut.ft.value)).count("1"))
+    ripple.check(touches > 0, f"the PI output reached the rail in {touches} of {RAIL_WATCH} periods")
+    ripple.check(drops == 0 and longest < RAIL_CYCLES,
+                 f"lock held in every period ({drops} without), longest run at the rail {longest}")
+    ripple.figure(f"band {band} N {n:.4f} speed {speed:.3f} preset {fine} mean_code {np.mean(codes):.1f}: "
+                  f"rail_touches {touches} in {RAIL_WATCH} "
+                  f"longest_run {longest} lock_low_periods {drops}")
+    ripple.close()
+
+    # HELD AT THE RAIL: CAUSE 3, RESTARTS, BAND SEARCH, ERROR 11
+    kdco = plant.dco.kdco(int(dut.pv.value), band)
+    side = -1 if band == 0 else 1   # a faster oscillator needs more fine units
+    plant.dco.speed *= 1 + side * (RAIL_ROOM + RAIL_BEYOND) * kdco / (n * plant_model.F_REF)
+    run = periods = 0
+    low_run = None
+    states = set()
+    for periods in range(1, 4 * RAIL_CYCLES * 4):
+        await FallingEdge(dut.clk_ref)
+        run = run + 1 if int(dut.ctrl.fine_rail.value) == 1 else 0
+        if int(dut.lock.value) == 0:
+            low_run = run
+            break
+    status = await bus.read(STATUS)
+    _, _, lost, cause = status_fields(status)
+    held.check(low_run is not None and RAIL_CYCLES <= low_run <= RAIL_CYCLES + 2,
+               f"LOCK low after {low_run} periods running at the rail ({RAIL_CYCLES}, +2 for the sampling)")
+    held.check(lost and cause == 3, f"lost with cause {cause}, expected 3")
+    error, opened_at = 0, None
+    t_loss = plant.now()
+    for _ in range((RESTART_LIMIT + 1) * RECOVER_CYCLES // 16 + 64):
+        states.add(await bus.state())
+        error = (await bus.read(ERROR)) & 0xF
+        if S_SEARCH in states and opened_at is None:
+            opened_at = round((plant.now() - t_loss) / plant_model.T_REF)
+        if error:
+            break
+        await Timer(16 * T_REF_PS, unit="ps")
+    if S_SEARCH in states and not error:
+        await bus.wait_state(S_ERROR, 400000, poll=1024)
+        error = (await bus.read(ERROR)) & 0xF
+    held.check(S_RERUN in states, f"the FDC restarts after the loss (states {sorted(states)})")
+    held.check(opened_at is not None and (RESTART_LIMIT + 1) * RECOVER_CYCLES - 32 <= opened_at
+               <= (RESTART_LIMIT + 1) * RECOVER_CYCLES + 64,
+               f"band search {opened_at} periods after the loss, expected {(RESTART_LIMIT + 1) * RECOVER_CYCLES} "
+               f"(+64 for the polling)")
+    held.check(error == 11, f"error code {error}, expected 11")
+    await held_open(dut, 64, held, "after error 11")
+    held.figure(f"lock_low_after_rail_periods {low_run} cause {cause} band_search_after_periods {opened_at} "
+                f"error_code {error} cpu_s {time.process_time() - began:.1f}")
+    held.close()
     await stop(plant)

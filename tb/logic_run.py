@@ -23,7 +23,8 @@ CASES += ["time_to_lock_4.0ghz", "reference_lost_4.0ghz", "time_to_lock_6.0ghz",
 CASES += ["ref_gap_1_4.0ghz", "ref_gap_2_4.0ghz", "ref_gap_3_4.0ghz", "ref_runt_0.50ns_4.0ghz",
           "ref_runt_1.05ns_4.0ghz", "ref_runt_1.50ns_4.0ghz", "ref_runt_2.50ns_4.0ghz", "ref_runt_3.50ns_4.0ghz",
           "ref_gap_1_6.0ghz", "ref_gap_2_6.0ghz", "ref_gap_3_6.0ghz", "ref_runt_0.50ns_6.0ghz",
-          "ref_runt_1.05ns_6.0ghz", "ref_runt_1.50ns_6.0ghz", "ref_runt_2.50ns_6.0ghz", "ref_runt_3.50ns_6.0ghz"]
+          "ref_runt_1.05ns_6.0ghz", "ref_runt_1.50ns_6.0ghz", "ref_runt_2.50ns_6.0ghz", "ref_runt_3.50ns_6.0ghz",
+          "rail_ripple_at_end_band", "rail_held_at_end_band"]
 
 PLANTS = ("ss", "tt", "ff")
 

@@ -27,7 +27,8 @@ module twin_tb;
     logic signed [23:0] phase_qnc;
     logic signed [35:0] level_taken;
     integer file, got, vy, ve, va, vkp, vki, vpre, vload, venable, vstep, vreload, vend, vhold, vrun;
-    atc_qnc differentiator (.clk_ref, .rst_n, .run(run && !hold && !end_code), .qnc_en, .e_hat, .correction(qnc));
+    atc_qnc differentiator (.clk_ref, .rst_n, .run(run && !hold && !end_code), .hold, .qnc_en, .e_hat,
+                            .correction(qnc));
     atc_filter dut (.clk_ref, .rst_n, .run, .end_code, .hold, .y, .alpha, .qnc, .kp, .ki, .fine_preset,
                     .band_preset(6'd31), .load, .recentre_enable, .reload_enable, .band_step, .ft, .cb, .code, .clamp,
                     .rail, .fine_base, .integ_code, .phase_qnc, .recentre, .recentre_code);
