@@ -729,8 +729,9 @@ in ``signoff/pending`` where named.
        machine: 1.35, 1.33 and 2.13 CPU-s a simulated ns (16.4, 15.6 and 24.1 CPU-minutes)
        at tt, ss and ff, every row met, lock_swing now at ff too (94.5 ppm, 113 edges
        after the step). ``model``: 10.4, 11.2 and 10.4 CPU-minutes alone, every figure
-       within its run-to-run spread (doc/notes/model-bench-runtime.md). Whole run: see
-       DR-56.
+       within its run-to-run spread (doc/notes/model-bench-runtime.md). Clean-clone CI on
+       commit 521426d: pair 1.19, 1.11 and 1.72 CPU-s a simulated ns (47.3 CPU-minutes in
+       all), model 27.1 CPU-minutes, every row met before still met; whole run in DR-56.
    * - DR-52
      - lock10 at ff does not start in lock: the pair's common drift is −0.75 cycles in ten
        reference cycles, larger than the correction it measures.
@@ -781,7 +782,12 @@ in ``signoff/pending`` where named.
        in, held by every landing; ci_budget (75 minutes, 450 CPU-minutes) stays the
        target.
      - ``make cpu-table`` on the clean-clone CI run; README "Run times"
-     - See below (filled from the runs).
+     - Budget by part in bench/cpu_table.py, summing to 576 CPU-minutes. The clean-clone
+       CI run on commit 521426d took 33.8 minutes and 238.8 CPU-minutes, every built part
+       within its budget (lock10 86.7 of 190, settling pair 47.3 of 110, model 27.1 of 36,
+       block benches 70.0 of 110, logic and reset 7.7 of 25); with the estimates of the
+       parts not built, 379. ci_budget met by the tree as it stands and kept pending until
+       the whole specification runs (doc/attempts/ci_budget-4.md).
    * - DR-57
      - The divider-side watchdog armed in band search would fire on the PV 3 probe at ff,
        about 17 GHz at D = 16.

@@ -3,8 +3,9 @@
     python3 tests/cases/make_plant.py CORNER [DCO_LOG MODEL_LOG]
 
 CORNER is ss, tt or ff, and the plant goes to tests/cases/plant_CORNER.json. The logs
-default to the runs of `signoff sim signoff/pll.toml dco --corner CORNER` and
-`signoff sim signoff/pll.toml model --corner CORNER` in build/. The plant names the commit
+default to the dco bench's full sweep, `make dco-sweep SWEEP_CORNERS=CORNER`, which runs
+every band 0 to 63 (the sign-off run sweeps bands 4 to 59 only), and to
+`signoff sim signoff/pll.toml model --corner CORNER`, both in build/. The plant names the commit
 of the clean tree that holds the logs, and the generator refuses logs outside one.
 """
 import json
@@ -44,7 +45,7 @@ def band_ends(text):
 
 
 def default_logs(corner):
-    return (ROOT / f"build/signoff/pll.sim.dco/spec/dco/{corner}/command.log",
+    return (ROOT / f"build/sweeps/dco-{corner}/spec/dco/{corner}/command.log",
             ROOT / f"build/signoff/pll.sim.model/spec/model/{corner}/command.log")
 
 
@@ -83,7 +84,7 @@ def plant(dco_text, model_text, dco_name, model_name, corner, commit="unknown"):
         raise SystemExit("make_plant: the dco and model runs chose different PV settings")
     delta = need(model, "delta_mv", model_name) * 1e-3
     return {
-        "generated": (f"by tests/cases/make_plant.py {corner} from `signoff sim signoff/pll.toml dco --corner {corner}` "
+        "generated": (f"by tests/cases/make_plant.py {corner} from `make dco-sweep SWEEP_CORNERS={corner}` "
                       f"and `signoff sim signoff/pll.toml model --corner {corner}` on commit {commit}; transistor schematic "
                       "(ASAP7 BSIM-CMG, ideal passives, estimated wire loads); noise figures are the model "
                       "bench's estimates from simulated sensitivities and device noise; do not edit"),

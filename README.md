@@ -40,34 +40,34 @@ benches that the `model` bench runs at the same corner.
 ### Blocks
 
 All figures below are from the transistor schematics (ASAP7 BSIM-CMG, ideal passives
-scaled by the corner, estimated wire loads), run with
-`signoff sim signoff/pll.toml BENCH --corner tt` (or `ss`, `ff`) in this tree.
+scaled by the corner, estimated wire loads), from the clean-clone CI run on commit
+521426d (see "Run times").
 
 | figure | tt | ss | ff | limit | bench |
 |---|---|---|---|---|---|
 | PV chosen by calibration | 1 | 3 | 0 | | dco |
 | DCO lowest frequency, bands 4..59 | 2.801 GHz | 3.013 GHz | 3.101 GHz | ≤ 4.0 GHz | dco |
-| DCO highest frequency, bands 4..59 | 7.434 GHz | 7.481 GHz | 8.256 GHz | ≥ 6.0 GHz | dco |
-| least band overlap | 13.10 % | 12.75 % | 13.34 % | ≥ 10 % | dco |
-| fine step at 6 GHz | 2.557 MHz | 2.301 MHz | 2.427 MHz | ≤ 2.8 MHz | dco |
-| least spare beyond 4.0 and 6.0 GHz, less the drift from −40 to 125 °C | 7.17 % | 12.08 % | 7.67 % | ≥ 0 | dco |
-| DCO supply power at 6 GHz | 0.260 mW | | | | dco |
+| DCO highest frequency, bands 4..59 | 7.436 GHz | 7.483 GHz | 8.257 GHz | ≥ 6.0 GHz | dco |
+| least band overlap | 13.32 % | 12.82 % | 13.17 % | ≥ 10 % | dco |
+| fine step at 6 GHz | 2.550 MHz | 2.300 MHz | 2.391 MHz | ≤ 2.8 MHz | dco |
+| least spare beyond 4.0 and 6.0 GHz, less the drift from −40 to 125 °C | 7.19 % | 12.10 % | 7.75 % | ≥ 0 | dco |
+| DCO supply power at 6 GHz | 0.260 mW | 0.268 mW | 0.295 mW | | dco |
 | divider range ends | 8, 31 | 8, 31 | 8, 31 | 8, 31 | div |
 | divider count errors | 0 | 0 | 0 | 0 | div |
-| binding time, B = 5 at 6 GHz | 0.855 ns | 0.863 ns | 0.849 ns | ≥ 0.5 ns | div |
+| binding time, B = 5 at 6 GHz | 0.854 ns | 0.861 ns | 0.848 ns | ≥ 0.5 ns | div |
 | comparator decision, 1 mV | 38.1 ps | 49.7 ps | 30.1 ps | ≤ 100 ps | sacomp |
-| comparator offset sigma, 20 seeds, worst of the lowest, middle and highest tap (ff run alone after its operating-point retry) | 3.61 mV | 3.66 mV | 3.59 mV | ≤ 4 mV | sacomp_offset |
-| worst ADC threshold error | 1.95 mV | 2.00 mV | 2.00 mV | ≤ 4 mV | adc |
+| comparator offset sigma, 20 seeds, σ by gate area, worst of the lowest, middle and highest tap | 3.61 mV | 3.66 mV | 3.59 mV | ≤ 4 mV | sacomp_offset |
+| worst ADC threshold error | 1.95 mV | 1.99 mV | 2.00 mV | ≤ 4 mV | adc |
 | REF edge, 20–80 % | 11.5 ps | 17.5 ps | 7.8 ps | ≤ 20 ps | refbuf |
 | T_OC, worst over 4.0–6.0 GHz | 5.9995 | 6.0017 | 5.9983 | 5.99–6.01 periods | oneshot |
 | d1, DIV to CKADC | 141.3 ps | 135.4 ps | 145.5 ps | ≥ 30 ps | oneshot |
 | UP falling to CKADC rising | 98.6 ps | 75.0 ps | 114.6 ps | ≥ 30 ps | oneshot |
 | CKADC width less decision and latch time | 113.5 ps | 95.7 ps | 126.3 ps | ≥ 0 | oneshot |
 | DN start after the last comparator decision | 81.0 ps | 49.5 ps | 102.6 ps | ≥ 0 | oneshot |
-| Icp error over VC 0.14–0.50 V | 6.1 % | 20.4 % | 3.8 % | ≤ 2 % (out of reach) | cp |
-| FDC gain k on the UP path at ICP = 16, 20, 24 | 0.991, 0.996, 0.974 | 0.942, 0.958, 0.903 | 0.993, 0.994, 0.973 | 0.9–1.05 | bias |
+| Icp error over VC 0.14–0.50 V | 6.1 % | 20.4 % | 3.7 % | ≤ 2 % (out of reach) | cp |
+| FDC gain k on the UP path at ICP = 16, 20, 24 | 0.992, 0.997, 0.974 | 0.942, 0.958, 0.903 | 0.993, 0.994, 0.973 | 0.9–1.05 | bias |
 | FDC gain k at ICP = 20, from the DN drop | 1.002 | 1.012 | 0.990 | 0.9–1.05 | bias |
-| FDC gain k at ICP = 16 and 24, from the DN drop | 1.007, 0.986 | 1.020, 0.989 | 0.992, 0.984 | | bias |
+| FDC gain k at ICP = 16 and 24, from the DN drop | 1.007, 0.986 | 1.020, 0.989 | 0.993, 0.985 | | bias |
 | k on the UP path at ICP = 24 over 20 mismatch seeds, σ by gate area: least, median, greatest | 0.965, 0.988, 1.037 | | | 0.9–1.05 | k_mismatch |
 | the same with σ by fins alone, a bound | 0.930, 0.983, 1.138 | | | | k_mismatch |
 | logic outputs unknown after reset | 0 | | | 0 | reset (Icarus) |
@@ -174,19 +174,19 @@ the corner through the sign-off netlist (oscillator f(PV, CB, FT), KDCO, the ISF
 charge kicks and `.noise` at the cycle's bias points, pump current over VC, C_int, Δ and
 k from the bias deck, comparator offsets and noise, the divider's delay) and runs the
 model on them. The noise figures are estimates from simulated sensitivities and device
-noise. From the clean-clone CI run on commit c034b13 (see "Run times"), on the gain
+noise. From the clean-clone CI run on commit 521426d (see "Run times"), on the gain
 constants 142000 and 23000:
 
 | figure | tt | ss | ff | limit | row |
 |---|---|---|---|---|---|
-| least closed-loop bandwidth over 4.0–6.0 GHz, worst pair over temperature | 3.57 MHz | 3.65 MHz | 3.37 MHz | ≥ 2.8 MHz | bw_low |
-| greatest closed-loop bandwidth, worst pair | 4.66 MHz | 4.57 MHz | 4.93 MHz | ≤ 5.2 MHz | bw_high |
-| greatest peaking, worst pair | 1.70 dB | 1.67 dB | 1.76 dB | ≤ 2 dB | peaking |
+| least closed-loop bandwidth over 4.0–6.0 GHz, worst pair over temperature | 3.57 MHz | 3.65 MHz | 3.40 MHz | ≥ 2.8 MHz | bw_low |
+| greatest closed-loop bandwidth, worst pair | 4.66 MHz | 4.57 MHz | 4.90 MHz | ≤ 5.2 MHz | bw_high |
+| greatest peaking, worst pair | 1.69 dB | 1.68 dB | 1.76 dB | ≤ 2 dB | peaking |
 | calibrated and run at the corner's temperature | 4.02–4.10 MHz, 1.55 dB | 4.03–4.10 MHz, 1.55 dB | 4.01–4.09 MHz, 1.54 dB | | |
-| calibrated cold and run cold | 3.97–4.09 MHz, 1.57 dB | 3.95–4.10 MHz, 1.56 dB | 3.99–4.08 MHz, 1.56 dB | | |
-| calibrated hot and run hot | 4.06–4.16 MHz, 1.53 dB | 4.05–4.11 MHz, 1.55 dB | 3.97–4.15 MHz, 1.55 dB | | |
-| calibrated cold and run hot | 4.55–4.66 MHz, 1.42 dB | 4.40–4.57 MHz, 1.44 dB | 4.79–4.93 MHz, 1.36 dB | | |
-| calibrated hot and run cold | 3.57–3.66 MHz, 1.70 dB | 3.65–3.71 MHz, 1.67 dB | 3.37–3.48 MHz, 1.76 dB | | |
+| calibrated cold and run cold | 3.98–4.09 MHz, 1.57 dB | 3.95–4.10 MHz, 1.56 dB | 3.99–4.09 MHz, 1.56 dB | | |
+| calibrated hot and run hot | 4.06–4.17 MHz, 1.53 dB | 4.05–4.11 MHz, 1.55 dB | 4.00–4.13 MHz, 1.55 dB | | |
+| calibrated cold and run hot | 4.56–4.66 MHz, 1.42 dB | 4.40–4.57 MHz, 1.44 dB | 4.78–4.90 MHz, 1.36 dB | | |
+| calibrated hot and run cold | 3.57–3.66 MHz, 1.69 dB | 3.65–3.71 MHz, 1.68 dB | 3.40–3.48 MHz, 1.76 dB | | |
 | slowest 10 % hop to within 200 ppm, presets from table codes 4..60 (16-period mean) | 0.924 µs | 1.468 µs | 0.976 µs | ≤ 1 µs | hop |
 | the same with a 32-period mean | 0.916 µs | 1.016 µs | 1.024 µs | | |
 | integrated jitter at 6.0 GHz, 10 kHz–125 MHz, 99th-percentile offset draw, worst settled fraction (estimate) | 3.33 ps | 5.44 ps | 2.99 ps | ≤ 5 ps at ss | jitter |
@@ -197,7 +197,7 @@ constants 142000 and 23000:
 | worst fractional spur | −32.2 dBc | −30.2 dBc | −33.4 dBc | ≤ −40 dBc (stretch) | frac_spur |
 | cold starts near 4.1 GHz: phase detector wraps | 0 | 0 | 0 | 0 | cold_wraps |
 | cold starts: least trail after the first edge | 871 ps | 929 ps | 870 ps | ≥ 150 ps | cold_trail |
-| cold starts: slowest to within 200 ppm | 0.472 µs | 0.484 µs | 0.468 µs | | |
+| cold starts: slowest to within 200 ppm | 0.472 µs | 0.484 µs | 0.456 µs | | |
 
 The hop row misses at ss and the jitter row at ss; both stand in signoff/pending with
 their causes (doc/notes/model-hop-table-presets.md, model-offset-draws.md). The hops
@@ -259,35 +259,43 @@ The lock and agree rows bound the magnitude of the error; its sign is printed be
 −100 ps, and takes half the difference of their phase errors after ten cycles as the
 loop's answer to the step.
 
-From the clean-clone CI run on commit c034b13 in "Run times" (transistor schematic, ASAP7
-BSIM-CMG, ideal passives, estimated wire loads), with the reference watchdog, the divider
-check and the lock detector on the 16-period mean in the logic, the gain constants 142000
-and 23000, and the shared cascode bias with the drain regulator; FDC_ON and the divider
-reset stayed high from the start, so neither watchdog fired:
+From the clean-clone CI run on commit 521426d in "Run times" (transistor schematic, ASAP7
+BSIM-CMG, ideal passives, estimated wire loads; the netlist of each run is given below),
+with the reference watchdog, the divider check and the lock detector on the 16-period mean
+in the logic, the gain constants 142000 and 23000, and the shared cascode bias with the
+drain regulator. FDC_ON and the divider reset stayed high from the start, so neither
+watchdog fired:
 
 | figure | tt | ss | ff | limit | row |
 |---|---|---|---|---|---|
 | KDCO written, kp and ki held by the logic | 1821 kHz, 78, 13 | 1614 kHz, 88, 14 | 1693 kHz, 84, 14 | | |
 | fine code at the start, fitted code | 22, 19 | 31, 34 | 39, 42 | | |
-| mean output frequency error, last 64 reference cycles | +116.8 ppm | −112.9 ppm | −97.4 ppm | ≤ 200 ppm | lock_tt, lock |
-| the four 16-cycle windows, oldest first | +69, +140, +164, +94 ppm | −195, −125, −155, +23 ppm | −240, −92, −50, −7 ppm | ≤ 200 ppm | lock_swing |
+| mean output frequency error, last 64 reference cycles | +117.6 ppm | −86.7 ppm | −41.1 ppm | ≤ 200 ppm | lock_tt, lock |
+| the four 16-cycle windows, oldest first | +140, +161, +97, +72 ppm | −135, −147, +4, −69 ppm | −94, −52, −10, −7 ppm | ≤ 200 ppm | lock_swing |
 | LOCK rises at reference cycle, and holds | 63, yes | 63, yes | 79, yes | holds | lock_held |
-| least trail of a divider edge after its reference edge | 819 ps | 792 ps | 794 ps | ≥ 150 ps | trail |
-| settling time constant, run against model | 36.94 ± 1.93 / 37.28 ± 1.92 ns | 37.21 ± 1.91 / 37.95 ± 2.02 ns | 37.51 ± 1.94 / 37.09 ± 2.02 ns | within 20 % | agree |
-| the same as an error, with its standard error | −0.9 ± 7.3 % | −1.9 ± 7.3 % | +1.1 ± 7.6 % | ≤ 20 % | agree |
+| least trail of a divider edge after its reference edge | 819 ps | 798 ps | 794 ps | ≥ 150 ps | trail |
+| settling time constant, run against model | 37.05 ± 1.93 / 37.28 ± 1.92 ns | 37.30 ± 1.90 / 37.83 ± 2.03 ns | 37.35 ± 1.98 / 37.16 ± 2.02 ns | within 20 % | agree |
+| the same as an error, with its standard error | −0.6 ± 7.3 % | −1.4 ± 7.3 % | +0.5 ± 7.6 % | ≤ 20 % | agree |
 | pump UP against DN at the window's centre | −2.9 % | −9.5 % | −2.5 % | | |
-| first divider edge after its reference edge | 6.11 cycles | 6.25 cycles | 5.90 cycles | | |
-| VC minimum and maximum | 0.184, 0.463 V | 0.175, 0.439 V | 0.188, 0.488 V | | |
+| first divider edge after its reference edge | 6.10 cycles | 6.25 cycles | 5.90 cycles | | |
+| VC minimum and maximum | 0.184, 0.461 V | 0.177, 0.437 V | 0.187, 0.488 V | | |
+| settling pair, CPU seconds a simulated ns of ngspice | 1.19 | 1.11 | 1.72 | | |
 | lock10: share of the planted step removed in ten cycles | 57.4 % | 55.1 % | 53.7 % | ≥ 10 % | lock10_sign |
 | lock10: common drift of the pair | −0.19 cycles | −0.07 cycles | −0.75 cycles | | |
+| lock10: preset against the transistor oscillator | −0.72 codes | −1.62 codes | −0.18 codes | | |
+| lock10: the FDC's start kick | −0.135 cycles | +0.031 cycles | −0.740 cycles | | |
 | lock10: count errors against Nint − (2y[n] − y[n−1]) | 0 of 20 | 0 of 20 | 0 of 20 | 0 | lock10_count |
 | lock10: least trail | 859 ps | 787 ps | 784 ps | ≥ 150 ps | trail_tr |
 
 The standard errors are those of the exponential fit; the type-II loop's answer overshoots
-and has a slow tail, so they say how well one exponential describes 30 edges. The row
-lock_swing misses at ff, where the first window, 34 to 49 edges after the step, is still
-in the tail of the three-code preset, as the windows at ss show falling; a longer + run
-waits for room in CI (doc/attempts/lock_swing-1.md). The product's loop removes 57 % of
+and has a slow tail, so they say how well one exponential describes 30 edges. The + run
+of the settling pair runs 113 reference edges after the step, so the lock_swing windows
+start 50 edges after it, past the tail of the three-code preset that kept the row from
+being met at ff on the 97-edge run (doc/attempts/lock_swing-1.md, lock_swing-2.md).
+lock10's common drift at ff is the FDC's start kick, from a first divider edge 4.56
+cycles after its reference edge, and its preset at ss lies 1.62 codes off the transistor
+oscillator; both stand in signoff/pending (lock10_start, lock10_start_kick;
+doc/notes/lock10-start.md). The product's loop removes 57 % of
 the planted step in ten cycles at tt where the bench's own gains removed 76 %
 (doc/notes/loop-product-gains.md, loop-settling-pair.md). doc/lock_tt.png and
 doc/lock10_tt.png are the runs at tt.
@@ -362,7 +370,7 @@ make lock    # the main job: the settling loop at typical, plot in doc/lock_tt.p
 make test    # the tests: unit benches, measurement tests and signoff run
 ```
 
-`make lock` runs the settling pair at tt through `signoff sim` (about 50 minutes) and
+`make lock` runs the settling pair at tt through `signoff sim` (about 15 minutes) and
 prints the bench's lines as they come, its progress each minute among them. It ends with
 the figures of the lock rows (`loop.freq_err_ppm`, `loop.freq_err_16_ppm`,
 `loop.lock_held` and `loop.min_trail_ps`, judged against their limits in the
@@ -396,49 +404,62 @@ While designing, one bench at one corner runs with
 ## Run times
 
 Every bench prints its CPU minutes (`cpu_minutes`), and `make cpu-table` prints each
-bench's CPU and wall minutes at each corner of the last whole sign-off run. The table below
-is its output for the clean-clone run of `.ci/run` on commit c034b13 with an empty HOME on
-this machine's 8 cores. That run failed: the spec check took 101.8 minutes, every row
-failure stood in `signoff/pending`, but `sacomp_offset` stopped at ff on an operating
-point that did not converge (seed 7 at the middle tap), so its ff minutes are missing
-(doc/notes/adc-sacomp-offset-operating-point.md; mended after the run and rerun alone at
-ss and ff). One ngspice thread a run, with up to 15 processes sharing the cores.
+bench's CPU and wall minutes at each corner of the last whole sign-off run, and the CPU
+of each part against the plan's budget. The tables below are its output for the
+clean-clone run of `.ci/run` on commit 521426d with an empty HOME on this machine's
+8 cores. The run was green (SIGNOFF OPEN, every failed row on the pending list) and took
+33.8 minutes in all, 32.8 of them in the spec check. One ngspice thread a run.
 
 | bench | tt CPU | tt wall | ss CPU | ss wall | ff CPU | ff wall | CPU | wall |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
-| adc | 6.2 | 6.2 | 6.0 | 6.0 | 7.4 | 7.5 | 19.5 | 19.8 |
-| bias | 12.0 | 12.1 | 12.7 | 12.8 | 13.7 | 13.8 | 38.3 | 38.6 |
-| cp | 6.3 | 6.4 | 6.4 | 6.5 | 7.0 | 7.2 | 19.7 | 20.2 |
-| dco | 9.7 | 8.4 | 9.2 | 7.5 | 9.4 | 7.9 | 28.3 | 23.8 |
-| div | 8.4 | 9.3 | 8.8 | 9.7 | 9.2 | 10.1 | 26.4 | 29.0 |
-| k_mismatch | 21.0 | 21.2 | – | – | – | – | 21.0 | 21.2 |
-| lock10 | 61.1 | 54.1 | 58.4 | 53.6 | 85.0 | 65.9 | 204.5 | 173.6 |
-| logic | 20.8 | 23.0 | – | – | – | – | 20.8 | 23.0 |
-| loop | 71.6 | 74.6 | 65.0 | 68.9 | 96.4 | 92.8 | 233.0 | 236.3 |
-| model | 25.2 | 42.0 | 28.2 | 45.5 | 24.0 | 26.6 | 77.4 | 114.1 |
-| oneshot | 19.2 | 19.2 | 10.0 | 10.0 | 12.5 | 12.5 | 41.7 | 41.8 |
-| refbuf | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 | 0.5 | 0.5 |
+| adc | 1.7 | 1.9 | 1.6 | 1.7 | 1.9 | 2.2 | 5.2 | 5.7 |
+| bias | 2.8 | 2.4 | 2.7 | 2.3 | 3.3 | 2.7 | 8.8 | 7.4 |
+| cp | 1.3 | 1.4 | 1.2 | 1.4 | 1.5 | 1.6 | 4.0 | 4.4 |
+| dco | 3.5 | 2.6 | 3.1 | 2.9 | 3.2 | 2.6 | 9.8 | 8.1 |
+| div | 1.5 | 1.8 | 1.5 | 2.1 | 1.5 | 2.1 | 4.5 | 6.0 |
+| k_mismatch | 15.3 | 5.6 | – | – | – | – | 15.3 | 5.6 |
+| lock10 | 26.3 | 21.0 | 24.8 | 19.6 | 35.6 | 26.2 | 86.7 | 66.9 |
+| logic | 7.7 | 9.4 | – | – | – | – | 7.7 | 9.4 |
+| loop | 14.2 | 15.0 | 13.3 | 14.2 | 19.8 | 21.5 | 47.3 | 50.7 |
+| model | 8.8 | 13.3 | 9.4 | 14.1 | 8.9 | 11.2 | 27.1 | 38.6 |
+| oneshot | 7.4 | 8.2 | 3.8 | 4.4 | 4.7 | 5.0 | 15.9 | 17.7 |
+| refbuf | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.2 | 0.2 |
 | reset | 0.0 | 0.0 | – | – | – | – | 0.0 | 0.0 |
-| sacomp | 0.6 | 0.7 | 0.7 | 0.7 | 0.6 | 0.6 | 1.9 | 2.1 |
-| sacomp_offset | 4.7 | 5.5 | 4.7 | 5.3 | – | 1.8 | – | 12.6 |
+| sacomp | 0.3 | 0.3 | 0.3 | 0.3 | 0.3 | 0.3 | 0.8 | 1.0 |
+| sacomp_offset | 1.8 | 2.3 | 1.9 | 2.4 | 1.9 | 2.4 | 5.6 | 7.1 |
+| total | 92.5 | 85.4 | 63.7 | 65.5 | 82.6 | 78.1 | 238.8 | 229.0 |
 
-The run used about 750 CPU-minutes against the plan's 450, and the spec check alone took
-102 minutes against 75 (signoff/pending, ci_budget). The settling pair at ff is the
-longest bench, 93 minutes, and the closed-loop runs take 438 CPU-minutes. The short
-benches queue behind the six closed-loop entries, which hold their places for 54 to 93
-minutes, so `k_mismatch`, `bias`, `cp` and `oneshot` started 75 to 85 minutes into the
-run and `k_mismatch`, with its 20 seeds one after another, ended it. After the run
-`k_mismatch` runs four seeds at once and `bias` its two runs side by side, which leaves
-their figures and CPU as they were and shortens their wall time. The pair costs 7.4, 6.7
-and 10.1 CPU-s a simulated ns at tt, ss and ff (`run_cpu_seconds_per_ns`, both runs
-together) and lock10 32, 30 and 45. The levers tried
-on the closed-loop runs and what each paid are in doc/notes/loop-cpu-time.md and
-doc/attempts/ci_budget-1.md to -3.md, and the model bench's in
-doc/notes/model-bench-runtime.md. With every block on transistors a settling run of 400 ns
-would take 3 to 4 hours at lock10's cost, which is why `loop` keeps the oscillator,
-buffer and divider behavioural and `lock10` carries the transistors, as the specification
-allows. The settling run prints its progress each minute (simulated ns and minutes left),
-which `make lock` shows on the terminal.
+| part | benches | budget | CPU | state |
+|---|---|---:|---:|---|
+| lock10 | lock10 | 190 | 86.7 | within |
+| settling pair | loop | 110 | 47.3 | within |
+| model | model | 36 | 27.1 | within |
+| block benches | adc, bias, cp, dco, div, k_mismatch, oneshot, refbuf, sacomp, sacomp_offset | 110 | 70.0 | within |
+| logic and reset | logic, reset | 25 | 7.7 | within |
+| spur | spur | 35 | – | not built, about 40 expected |
+| power | power | 10 | – | not built, about 10 expected |
+| flow | flow | 10 | – | not built, about 10 expected |
+| four faults | fault | 50 | – | not built, about 80 expected |
+| total, with the estimates of parts not built | | 576 | 378.8 | within |
+
+The run used 239 CPU-minutes against the plan's 450 and took 33.8 minutes against 75,
+and its longest bench, lock10 at ff, 26.2 minutes against 45. With the estimates of the
+parts not yet built (reference spur, power, the logic's flow and the four faults) the
+budget's parts sum to 379 CPU-minutes, about 52 minutes at this run's use of the cores
+(7.3 of 8), so ci_budget stays in `signoff/pending` until the whole specification runs
+(doc/attempts/ci_budget-4.md). The settling pair costs 1.19, 1.11 and 1.72 CPU-s a
+simulated ns at tt, ss and ff (`run_cpu_seconds_per_ns`, both runs together) and lock10
+13.8, 13.1 and 18.8, against 7.4, 6.7, 10.1 and 32, 30, 45 on commit c034b13, where the
+spec check took 101.8 minutes and about 750 CPU-minutes. What paid: the one-shot's counter
+in the settling run's stand-in (doc/notes/loop-oneshot-standin.md), the block benches cut
+to the cases that set their rows with the full sweeps kept as make targets
+(doc/notes/block-bench-budget.md, block-sweeps.md), the model bench's shared decks
+(doc/notes/model-bench-runtime.md) and lock10's start (doc/notes/lock10-start.md). With
+every block on transistors a settling run of 400 ns would take 1.5 to 2 hours at lock10's
+cost, which is why `loop` keeps the oscillator, buffer, divider and the one-shot's counter
+behavioural and `lock10` carries the transistors, as the specification allows. The
+settling run prints its progress each minute (simulated ns and minutes left), which
+`make lock` shows on the terminal.
 
 ## Repository
 
