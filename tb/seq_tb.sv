@@ -10,6 +10,7 @@ module seq_tb;
     localparam int ACQUIRE_CYCLES = 200;
     localparam int RECOVER_CYCLES = 50;
     localparam int RESTART_LIMIT  = 2;
+    localparam int RERUN_SETTLE   = 4;
 
     logic               clk_ref = 0, rst_n, div_clk = 0;
     logic               sel, we;
@@ -383,8 +384,12 @@ module seq_tb;
             check(band == band_before && fine == fine_before && kp == kp_before, "codes and gains kept");
             @(posedge div_clk) #1;
             check(fdc_on && !pre, "FDC on at the first divider edge");
+            repeat (RERUN_SETTLE) begin
+                @(posedge clk_ref) #1;
+                check(hold && armed, "divider check armed, filter holding while the FDC settles");
+            end
             @(posedge clk_ref) #1;
-            check(!hold && armed, "filter runs again, divider check armed");
+            check(!hold && armed, $sformatf("filter runs again once %0d samples after the first have passed", RERUN_SETTLE));
             wait_state(4'd10, 200, "lock again after the restart");
         end
 
@@ -393,6 +398,7 @@ module seq_tb;
         @(negedge clk_ref) div_stopped = 0;
         check(state == 4'd14 && !div_rst_n, "divider check: restart");
         wait_state(4'd10, 200, "lock again after the divider check");
+        while (hold) @(posedge clk_ref);
 
         // RAIL COUNTER: ONLY PERIODS WITH THE ADC INSIDE ITS WINDOW COUNT
         // clamp follows the sample one edge later than end_code, as from the filter.
