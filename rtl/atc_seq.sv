@@ -8,7 +8,6 @@ module atc_seq #(
     parameter int LOCK_CYCLES = 64,    // lock counts only this long after a preset
     parameter int RAIL_CYCLES = 16,    // fine code at a rail this long out of lock steps the band
     parameter int RERUN_CYCLES = 4,    // reference edges the divider is held when the FDC restarts
-    parameter int RERUN_SETTLE = 4,    // samples after a restart that the filter leaves out
     parameter int ACQUIRE_CYCLES = 2048, // reference cycles without lock before the time-out code (8.2 us)
     parameter int RECOVER_CYCLES = 512,  // reference cycles a restart has to lock again
     parameter int RESTART_LIMIT  = 2     // failed restarts before band search from the stored band
@@ -189,7 +188,6 @@ module atc_seq #(
     logic        released;      // loop closed and the divider running
     logic        end_last;      // end code in the sample the filter's clamp was judged on
     logic [2:0]  held;          // reference edges the divider has been held in a restart
-    logic [3:0]  settling;      // samples since the FDC came on again after a restart
     logic        snap_lock;
     logic        close;         // the next divider edge starts the FDC
     logic [2:0]  target;
@@ -297,7 +295,6 @@ module atc_seq #(
             fell_back    <= 1'b0;
             end_last     <= 1'b0;
             held         <= '0;
-            settling     <= '0;
             clear_lost   <= 1'b0;
             snap_lock    <= 1'b0;
             close        <= 1'b0;
@@ -415,15 +412,8 @@ module atc_seq #(
                 restarts   <= '0;
                 fell_back  <= 1'b0;
             end
-            // The first samples after a restart follow the FDC's own loop from VMID to its
-            // settled trail, a step of up to a cycle set by where the release fell within a
-            // DCO period. They are left out, so the filter does not slew the oscillator by it.
-            if (rerun && released && fdc_on) begin
-                if (settling == 4'(RERUN_SETTLE))
-                    rerun <= 1'b0;
-                else
-                    settling <= settling + 4'd1;
-            end
+            if (rerun && released && fdc_on)
+                rerun <= 1'b0;
 
             case (state)
                 S_BIAS: begin
@@ -661,7 +651,6 @@ module atc_seq #(
                         alpha         <= t_alpha;
                         hop_toggle    <= 1'b0;
                         held          <= '0;
-                        settling      <= '0;
                         state         <= S_RERUN;
                     end else if (recentre) begin
                         // A band step before the first lock of a calibrated entry moves only

@@ -10,7 +10,6 @@ module seq_tb;
     localparam int ACQUIRE_CYCLES = 200;
     localparam int RECOVER_CYCLES = 50;
     localparam int RESTART_LIMIT  = 2;
-    localparam int RERUN_SETTLE   = 4;
 
     logic               clk_ref = 0, rst_n, div_clk = 0;
     logic               sel, we;
@@ -384,12 +383,8 @@ module seq_tb;
             check(band == band_before && fine == fine_before && kp == kp_before, "codes and gains kept");
             @(posedge div_clk) #1;
             check(fdc_on && !pre, "FDC on at the first divider edge");
-            repeat (RERUN_SETTLE) begin
-                @(posedge clk_ref) #1;
-                check(hold && armed, "divider check armed, filter holding while the FDC settles");
-            end
             @(posedge clk_ref) #1;
-            check(!hold && armed, $sformatf("filter runs again once %0d samples after the first have passed", RERUN_SETTLE));
+            check(!hold && armed, "filter runs again, divider check armed");
             wait_state(4'd10, 200, "lock again after the restart");
         end
 

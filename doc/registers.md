@@ -165,24 +165,36 @@ and sends the sequencer through the FDC-on path again once it is in RUN or LOCK 
 conversion or a hop under way ends first): RERUN holds the divider and PRE for four
 reference edges and releases the divider on a reference edge, and the FDC starts at the
 first divider edge. Band, fine code and integrator are kept and the phase accumulator is
-cleared, so a returning reference meets VC at VMID and the oscillator at its codes. A
-stopped oscillator repeats the restart until it runs again.
+cleared, so a returning reference meets VC at VMID and the oscillator at its codes. While
+the filter holds, the QNC register takes each sample's estimate, so its first difference
+after the restart is taken between two samples of the new start and not against one from
+before the loss. A stopped oscillator repeats the restart until it runs again.
 
-A restart that has not reached lock RECOVER_CYCLES (512) reference cycles after it counts
-as failed, and the FDC restarts again. Restarts by the watchdogs in between do not reset
-that count. After RESTART_LIMIT (2) failed restarts the sequencer opens the loop and runs
-band search for the entry in use at the PV in use, then gain normalisation, writes the
-entry (valid, not settled) and presets and runs it as after a calibration. The drift term
-and the other entries are kept. If that search fails, error 11 is set; if the loop then
-fails RESTART_LIMIT restarts again, error 12 is set. Both open the loop. Lock clears the
-count, and so do CAL, RUN, STOP and a hop's preset.
+A restart that has not reached lock RECOVER_CYCLES reference cycles after it counts as
+failed, and the FDC restarts again. Restarts by the watchdogs in between do not reset that
+count. After RESTART_LIMIT failed restarts the sequencer opens the loop and runs band
+search for the entry in use at the PV in use, then gain normalisation, writes the entry
+(valid, not settled) and presets and runs it as after a calibration. The drift term and
+the other entries are kept. If that search or its gain normalisation fails, error 11 is
+set. If the loop then fails RESTART_LIMIT restarts again, error 12 is set. Both open the
+loop. Lock clears the count, and so do CAL, RUN, STOP and a hop's preset. During the search
+STATUS reads SEARCH and then the states of a preset.
 
-We chose 512 cycles because a restart from kept codes locked within 100 periods on every
-plant of the logic bench and in the loop model (worst 82), and because the acquisition
-time-out (2048) must not come first: three windows of 512 end before it. Two failed
-restarts are allowed because one more clock fault during the relock is expected to clear,
-while a second failure from the same codes means the codes no longer reach the point (a
-step of the oscillator's frequency larger than the fine bank), which only a search mends.
+| constant | value | rule |
+|---|---|---|
+| RERUN_CYCLES | 4 | reference edges the divider is held in a restart |
+| RECOVER_CYCLES | 512 | reference cycles a restart has to reach lock before it counts as failed |
+| RESTART_LIMIT | 2 | failed restarts before band search of the entry in use |
+| RAIL_CYCLES | 16 | periods running in lock at a rail with no band left before loss by the rail (atc_lockdet) |
+
+RECOVER_CYCLES is 512 because a restart from the kept codes reached lock 70 periods after
+the loss in every case of the logic bench, against 256 allowed, and because three windows
+of 512 end before the acquisition time-out (2048), which must not come first. RESTART_LIMIT
+is 2 because one more clock fault during a relock should clear by itself, while a second
+failure from the same codes means the codes no longer reach the point (the oscillator has
+moved by more than the fine bank), which only a search mends. After a loss the loop is
+therefore locked again, or open with error 11 or 12, within six windows of 512 reference
+cycles and one band search.
 
 ## Acquisition time-out
 
