@@ -1378,7 +1378,7 @@ async def reference_edges_in_lock(dut):
 # at PV 0, as reset leaves it, with the oscillator scaled so that the end band of each plant
 # least far from 4.0-6.0 GHz holds the point 2.5 codes from its rail.
 
-RAIL_ROOM = 1.5                  # codes from the rail to the settled code
+RAIL_ROOM = 2.0                  # codes from the rail to the settled code
 RAIL_CYCLES = 16                 # rtl/atc_lockdet.sv
 RAIL_WATCH = 1024                # periods in lock with the ripple touching the rail
 RAIL_BEYOND = 4.5                # codes beyond the rail after the oscillator moves
