@@ -3,6 +3,7 @@
 
 module atc_bandsearch #(
     parameter int K              = 14,         // count window of 2^K reference cycles
+    parameter int K_COUNT        = 8,          // window of the count on RUN, 1.02 us
     parameter int D_SEARCH       = 16,         // divider modulus while searching
     parameter int FREF_KHZ       = 250000,
     parameter int N_LOW_256      = 16 * 256,   // 4.0 GHz in 1/256 of the reference
@@ -29,7 +30,15 @@ module atc_bandsearch #(
     output logic               search,
     output logic        [5:0]  cb_search,
     output logic        [6:0]  ft_search,
-    output logic        [1:0]  pv_search
+    output logic        [1:0]  pv_search,
+
+    // COUNT ON RUN
+    input  logic               count_start,  // one count of 2^K_COUNT cycles at the codes on the DCO
+    input  logic               abort,        // ends a search or a count at once, without done
+    output logic               count_done,
+    output logic               measuring,    // a window is armed, open or waiting for its count
+    output logic               count_fail,
+    output logic        [16:0] count_value   // saturates at 2^17 - 1
 );
 
     localparam int BAND_PV_FAST = 4;    // must reach 6.0 GHz
@@ -113,6 +122,8 @@ module atc_bandsearch #(
     logic           toggle_arrived;
     logic           measure_start, measure_done, measure_fail;
     logic [CW-1:0]  measure_count;
+    logic           counting;       // the window under way is a count on RUN
+    logic           search_idle;
 
     assign toggle_arrived = toggle_sync[1] != toggle_seen;
 
@@ -128,15 +139,21 @@ module atc_bandsearch #(
             measure_done  <= 1'b0;
             measure_fail  <= 1'b0;
             measure_count <= '0;
+            counting      <= 1'b0;
         end else begin
             echo_sync    <= {echo_sync[0], arm_sync[1]};
             toggle_sync  <= {toggle_sync[0], result_toggle};
             toggle_seen  <= toggle_sync[1];
             measure_done <= 1'b0;
 
-            case (measure_state)
+            if (abort) begin
+                measure_state <= M_IDLE;
+                gate          <= 1'b0;
+                counting      <= 1'b0;
+            end else case (measure_state)
                 M_IDLE:
-                    if (measure_start) begin
+                    if (measure_start || (count_start && search_idle)) begin
+                        counting      <= !measure_start;
                         arm           <= ~arm;
                         timer         <= TW'(SETTLE_CYCLES - 1);
                         measure_state <= M_SETTLE;
@@ -150,7 +167,7 @@ module atc_bandsearch #(
                 M_ARM:
                     if (echo_sync[1] == arm) begin
                         gate          <= 1'b1;
-                        timer         <= TW'((1 << K) - 1);
+                        timer         <= counting ? TW'((1 << K_COUNT) - 1) : TW'((1 << K) - 1);
                         measure_state <= M_GATE;
                     end else if (timer == 0) begin
                         measure_fail  <= 1'b1;
@@ -183,6 +200,14 @@ module atc_bandsearch #(
         end
     end
 
+    // The probe codes have been on the DCO for SETTLE_CYCLES by the time a window arms.
+    assign measuring = measure_state == M_ARM || measure_state == M_GATE || measure_state == M_WAIT;
+
+    // COUNT ON RUN
+    assign count_done  = measure_done && counting;
+    assign count_fail  = measure_fail;
+    assign count_value = CW > 17 && measure_count > CW'(17'h1ffff) ? 17'h1ffff : 17'(measure_count);
+
     // SEARCH SEQUENCE
     typedef enum logic [4:0] {
         S_IDLE,
@@ -206,6 +231,8 @@ module atc_bandsearch #(
     } state_t;
 
     state_t state;
+
+    assign search_idle = state == S_IDLE;
 
     logic        [1:0]      pv_try;
     logic signed [EW-1:0]   target;       // N * 256 * 2^K, against count * 256 * D_SEARCH
@@ -306,7 +333,12 @@ module atc_bandsearch #(
             product_q     <= product;
 
             // a failed count ends the search in any measuring state
-            if (measure_done && measure_fail) begin
+            if (abort) begin
+                state     <= S_IDLE;
+                busy      <= 1'b0;
+                search    <= 1'b0;
+                ft_search <= 7'(FINE_PRESET);
+            end else if (measure_done && measure_fail && !counting) begin
                 state     <= S_IDLE;
                 busy      <= 1'b0;
                 search    <= 1'b0;

@@ -70,7 +70,8 @@ module atc_ctrl #(
     logic               tbl_clear, tbl_we_n, tbl_we_codes, tbl_we_cal;
     logic               pv_we;
     logic        [1:0]  pv_value, pv_calibrated;
-    logic        [3:0]  state, error_code;
+    logic        [4:0]  state;
+    logic        [3:0]  error_code;
     logic        [2:0]  error_entry, entry;
     logic               refused, lost, lost_clear, lock_held, lost_status;
     logic        [2:0]  cause, cause_status;
@@ -146,6 +147,8 @@ module atc_ctrl #(
     logic        [5:0]  bs_band, cb_search;
     logic        [6:0]  bs_fine, ft_search;
     logic        [15:0] bs_kdco;
+    logic               bs_abort, bs_measuring, count_start, count_done, count_fail;
+    logic        [16:0] count_value;
     logic               gn_start, gn_busy, gn_done, gn_error;
     logic        [15:0] gn_kdco;
     logic        [7:0]  gn_kp, gn_ki;
@@ -170,7 +173,13 @@ module atc_ctrl #(
         .search    (bs_search),
         .cb_search (cb_search),
         .ft_search (ft_search),
-        .pv_search (pv_search)
+        .pv_search (pv_search),
+        .count_start (count_start),
+        .abort       (bs_abort),
+        .count_done  (count_done),
+        .measuring   (bs_measuring),
+        .count_fail  (count_fail),
+        .count_value (count_value)
     );
 
     atc_gainnorm gainnorm (
@@ -189,7 +198,7 @@ module atc_ctrl #(
     logic        [5:0]  seq_band;
     logic        [6:0]  seq_fine, fine_base;
     logic        [7:0]  kp, ki;
-    logic               load, recentre_enable, reload_enable, recentre, seq_search;
+    logic               load, recentre_enable, reload_enable, recentre, seq_search, seq_counting;
     logic               seq_div_rst_n, seq_pre, hold, armed, clear_lost, end_code;
     logic               ref_lost_div, ref_lost, div_stopped;
     logic signed [8:0]  recentre_code, integ_code;
@@ -197,7 +206,7 @@ module atc_ctrl #(
     logic signed [7:0]  alpha, alpha_hop;
     logic               hop_toggle;
 
-    atc_seq #(.BIAS_CYCLES(BIAS_CYCLES), .HOLD_CYCLES(HOLD_CYCLES)) seq (
+    atc_seq #(.BIAS_CYCLES(BIAS_CYCLES), .HOLD_CYCLES(HOLD_CYCLES), .D_COUNT(D_SEARCH)) seq (
         .clk_ref         (clk_ref),
         .rst_n           (rst_n),
         .div_clk         (div_clk),
@@ -248,6 +257,11 @@ module atc_ctrl #(
         .bs_kdco         (bs_kdco),
         .bs_band_step    (bs_band_step),
         .band_step_we    (band_step_we),
+        .bs_abort        (bs_abort),
+        .cnt_start       (count_start),
+        .cnt_done        (count_done),
+        .cnt_fail        (count_fail),
+        .cnt_value       (count_value),
         .gn_start        (gn_start),
         .gn_kdco         (gn_kdco),
         .gn_done         (gn_done),
@@ -283,6 +297,7 @@ module atc_ctrl #(
         .pre             (seq_pre),
         .fdc_on          (fdc_on),
         .search          (seq_search),
+        .counting        (seq_counting),
         .state           (state),
         .error_code      (error_code),
         .error_entry     (error_entry),
@@ -302,6 +317,7 @@ module atc_ctrl #(
         .div_held_n   (div_rst_n),
         .fdc_on       (fdc_on),
         .armed        (armed),
+        .counting     (bs_measuring),
         .ref_lost_div (ref_lost_div),
         .ref_lost     (ref_lost),
         .div_stopped  (div_stopped)
@@ -311,7 +327,8 @@ module atc_ctrl #(
     assign pre       = seq_pre || ref_lost_div;
 
     // MODULUS
-    // While band search counts, the divider runs at D_SEARCH on the search codes.
+    // While band search counts, the divider runs at D_SEARCH on the search codes, and
+    // while the count on RUN does, on the preset codes.
     logic              searching;
     logic        [4:0] loop_base;
     logic        [3:0] loop_tail;
@@ -338,8 +355,8 @@ module atc_ctrl #(
         .alpha_sample (alpha_sample)
     );
 
-    assign base = searching ? 5'(D_SEARCH - TAIL_SEARCH) : loop_base;
-    assign tail = searching ? 4'(TAIL_SEARCH) : loop_tail;
+    assign base = searching || seq_counting ? 5'(D_SEARCH - TAIL_SEARCH) : loop_base;
+    assign tail = searching || seq_counting ? 4'(TAIL_SEARCH) : loop_tail;
     assign icp  = {1'b0, nint_q};
 
     // END CODES TWICE RUNNING

@@ -61,7 +61,7 @@ module atc_regs (
     output logic        [1:0]  pv,
 
     // STATUS
-    input  logic        [3:0]  state,
+    input  logic        [4:0]  state,        // bit 4 reads at STATUS[10]
     input  logic               lock,
     input  logic               lost,
     input  logic        [2:0]  cause,
@@ -224,10 +224,11 @@ module atc_regs (
         end
     end
 
-    // Cause's third bit sits above the refused bit, so causes 1 to 3 read as before.
+    // Cause's third bit and the state's fifth sit above the refused bit, so causes 1 to 3
+    // and states 0 to 15 read as before.
     logic [15:0] status;
 
-    assign status = {cmd_valid, 5'b0, cause[2], refused, cause[1:0], lost, lock, state};
+    assign status = {cmd_valid, 4'b0, state[4], cause[2], refused, cause[1:0], lost, lock, state[3:0]};
 
     assign lost_clear = bus_write && !table_word && addr == A_STATUS && wdata[5];
 

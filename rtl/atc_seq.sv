@@ -8,7 +8,11 @@ module atc_seq #(
     parameter int LOCK_CYCLES = 64,    // lock counts only this long after a preset
     parameter int RAIL_CYCLES = 16,    // fine code at a rail this long out of lock steps the band
     parameter int RERUN_CYCLES = 4,    // reference edges the divider is held when the FDC restarts
-    parameter int ACQUIRE_CYCLES = 2048 // reference cycles without lock before the time-out code (8.2 us)
+    parameter int ACQUIRE_CYCLES = 2048, // reference cycles without lock before the time-out code (8.2 us)
+    parameter int D_COUNT     = 16,    // divider modulus of the count on RUN, band search's
+    parameter int K_COUNT     = 8,     // count window of 2^K_COUNT reference cycles, 8 or more
+    parameter int FREF_KHZ    = 250000,
+    parameter int VERIFY_KHZ  = 62000  // verify count's limit, the hop row's preset allowance
 ) (
     input  logic               clk_ref,
     input  logic               rst_n,
@@ -66,6 +70,13 @@ module atc_seq #(
     input  logic        [15:0] bs_kdco,
     input  logic        [6:0]  bs_band_step,
     output logic               band_step_we,   // BANDSTEP takes the measured band step
+    output logic               bs_abort,
+
+    // COUNT ON RUN, BAND SEARCH'S COUNTER
+    output logic               cnt_start,
+    input  logic               cnt_done,
+    input  logic               cnt_fail,
+    input  logic        [16:0] cnt_value,
 
     // GAIN NORMALISATION
     output logic               gn_start,
@@ -108,9 +119,10 @@ module atc_seq #(
     output logic               pre,        // high holds VC at VMID
     output logic               fdc_on,
     output logic               search,     // band search owns the DCO codes and the modulus
+    output logic               counting,   // the count on RUN runs the divider at D_COUNT
 
     // STATUS
-    output logic        [3:0]  state,
+    output logic        [4:0]  state,
     output logic        [3:0]  error_code,
     output logic        [2:0]  error_entry,
     output logic               refused,
@@ -119,22 +131,24 @@ module atc_seq #(
 );
 
     // STATES, READ AS STATUS
-    localparam logic [3:0] S_BIAS     = 4'd0;
-    localparam logic [3:0] S_IDLE     = 4'd1;
-    localparam logic [3:0] S_CAL      = 4'd2;
-    localparam logic [3:0] S_SEARCH   = 4'd3;
-    localparam logic [3:0] S_GAIN     = 4'd4;
-    localparam logic [3:0] S_PRESET   = 4'd5;
-    localparam logic [3:0] S_CONVERT  = 4'd6;
-    localparam logic [3:0] S_ADJUST   = 4'd7;
-    localparam logic [3:0] S_HOLD     = 4'd8;
-    localparam logic [3:0] S_RUN      = 4'd9;
-    localparam logic [3:0] S_LOCK     = 4'd10;
-    localparam logic [3:0] S_SNAP     = 4'd11;
-    localparam logic [3:0] S_RECENTRE = 4'd12;
-    localparam logic [3:0] S_APPLY    = 4'd13;
-    localparam logic [3:0] S_RERUN    = 4'd14;
-    localparam logic [3:0] S_ERROR    = 4'd15;
+    localparam logic [4:0] S_BIAS     = 5'd0;
+    localparam logic [4:0] S_IDLE     = 5'd1;
+    localparam logic [4:0] S_CAL      = 5'd2;
+    localparam logic [4:0] S_SEARCH   = 5'd3;
+    localparam logic [4:0] S_GAIN     = 5'd4;
+    localparam logic [4:0] S_PRESET   = 5'd5;
+    localparam logic [4:0] S_CONVERT  = 5'd6;
+    localparam logic [4:0] S_ADJUST   = 5'd7;
+    localparam logic [4:0] S_HOLD     = 5'd8;
+    localparam logic [4:0] S_RUN      = 5'd9;
+    localparam logic [4:0] S_LOCK     = 5'd10;
+    localparam logic [4:0] S_SNAP     = 5'd11;
+    localparam logic [4:0] S_RECENTRE = 5'd12;
+    localparam logic [4:0] S_APPLY    = 5'd13;
+    localparam logic [4:0] S_RERUN    = 5'd14;
+    localparam logic [4:0] S_ERROR    = 5'd15;
+    localparam logic [4:0] S_COUNT    = 5'd24;  // count on RUN at the entry's preset
+    localparam logic [4:0] S_VERIFY   = 5'd25;  // count at the moved preset
 
     // COMMANDS
     localparam logic [2:0] C_CAL  = 3'd1;
@@ -149,6 +163,9 @@ module atc_seq #(
     localparam logic [3:0] E_BANDS  = 4'd8;  // preset needs a band beyond 0..63
     localparam logic [3:0] E_ZERO    = 4'd9;   // entry's Kp or Ki zero, the loop would run open
     localparam logic [3:0] E_ACQUIRE = 4'd10;  // no lock within ACQUIRE_CYCLES, loop left closed
+    localparam logic [3:0] E_NO_EDGES  = 4'd3;   // no divider edges in a count window
+    localparam logic [3:0] E_REFERENCE = 4'd13;  // reference lost while the divider was counted
+    localparam logic [3:0] E_COUNT     = 4'd14;  // count on RUN cannot place the preset in the fine bank
 
     // WHAT FOLLOWS A SNAPSHOT
     localparam logic [1:0] AFTER_BACK = 2'd0;
@@ -157,6 +174,9 @@ module atc_seq #(
 
     localparam int FINE_MAX = 64;
     localparam int AW       = $clog2(ACQUIRE_CYCLES + 1);
+
+    // the verify's limit in oscillator cycles over the count window (63, 61.5 MHz)
+    localparam int VERIFY_CYCLES = int'((longint'(VERIFY_KHZ) << K_COUNT) / longint'(FREF_KHZ));
 
     logic [15:0] count;
     logic [7:0]  settle;        // reference cycles since the last preset
@@ -181,6 +201,8 @@ module atc_seq #(
     logic signed [8:0]  snap_code;
     logic signed [8:0]  integ_ref;  // integrator at the first lock of an entry not yet settled
     logic signed [23:0] ppm_now;
+    logic        run_count;     // this preset is checked by the count on RUN
+    logic        counted;       // the count's offset is in ppm_now, the next count verifies
 
     // target point, held through the preset
     logic        [5:0]  t_band;
@@ -241,6 +263,22 @@ module atc_seq #(
     assign ppm_sum = 25'(drift) + md_q;
     assign md_ppm  = ppm_sum > 25'sh7fffff ? 24'sh7fffff : ppm_sum < -25'sh800000 ? -24'sh800000 : ppm_sum[23:0];
 
+    // OFFSET OF THE COUNT ON RUN
+    // Oscillator cycles counted over the window less the target's N 2^K_COUNT, positive
+    // when the oscillator runs fast. One count is D_COUNT cycles, 15.6 MHz.
+    logic        [20:0]     target_cycles;
+    logic signed [23:0]     count_offset;
+    logic        [23:0]     offset_size;
+    logic signed [24:0]     ppm_moved;
+    logic signed [23:0]     ppm_counted;
+
+    assign target_cycles = 21'(n_scaled(t_nint, t_alpha)) << (K_COUNT - 8);
+    assign count_offset  = 24'(cnt_value) * 24'(D_COUNT) - 24'(target_cycles);
+    assign offset_size   = count_offset < 0 ? 24'(-count_offset) : 24'(count_offset);
+    assign ppm_moved     = 25'(ppm_now) + md_q;
+    assign ppm_counted   = ppm_moved > 25'sh7fffff ? 24'sh7fffff : ppm_moved < -25'sh800000 ? -24'sh800000
+                                                                                             : ppm_moved[23:0];
+
     // ADJUSTMENT OF A PRESET INTO THE BANK BY BAND STEPS
     logic signed [13:0] step;
 
@@ -284,6 +322,8 @@ module atc_seq #(
             snap_code    <= '0;
             integ_ref    <= '0;
             ppm_now      <= '0;
+            run_count    <= 1'b0;
+            counted      <= 1'b0;
             drift        <= '0;
             entry        <= '0;
             tbl_index    <= '0;
@@ -318,6 +358,8 @@ module atc_seq #(
             md_c         <= '0;
             bs_start     <= 1'b0;
             bs_find_pv   <= 1'b0;
+            bs_abort     <= 1'b0;
+            cnt_start    <= 1'b0;
             gn_start     <= 1'b0;
             gn_kdco      <= '0;
             cmd_take     <= 1'b0;
@@ -340,6 +382,8 @@ module atc_seq #(
         end else begin
             md_start     <= 1'b0;
             bs_start     <= 1'b0;
+            bs_abort     <= 1'b0;
+            cnt_start    <= 1'b0;
             gn_start     <= 1'b0;
             cmd_take     <= 1'b0;
             tbl_clear    <= 1'b0;
@@ -411,6 +455,8 @@ module atc_seq #(
                             tbl_index <= active;
                             hopping   <= 1'b0;
                             ppm_now   <= drift;
+                            run_count <= band_step != 7'd0;
+                            counted   <= 1'b0;
                             state     <= S_PRESET;
                         end else if (take_stop)
                             state <= S_IDLE;
@@ -442,7 +488,9 @@ module atc_seq #(
                 end
 
                 S_SEARCH: begin
-                    if (bs_done) begin
+                    if (ref_lost)
+                        fail(E_REFERENCE);
+                    else if (bs_done) begin
                         div_rst_n <= 1'b0;
                         if (bs_error != 3'd0)
                             fail({1'b0, bs_error});
@@ -516,7 +564,7 @@ module atc_seq #(
                 S_CONVERT: begin
                     if (md_done) begin
                         if (md_q > 25'sd4095 || md_q < -25'sd4095)
-                            fail(E_BANDS);
+                            fail(counted ? E_COUNT : E_BANDS);
                         else begin
                             t_fine <= t_fine + 14'(md_q);
                             state  <= S_ADJUST;
@@ -527,14 +575,14 @@ module atc_seq #(
                 S_ADJUST: begin
                     if (t_fine > 14'(FINE_MAX - RAIL_MARGIN)) begin
                         if (t_band == 6'd63 || band_step == 7'd0)
-                            fail(E_BANDS);
+                            fail(counted ? E_COUNT : E_BANDS);
                         else begin
                             t_band <= t_band + 6'd1;
                             t_fine <= t_fine - step;
                         end
                     end else if (t_fine < 14'(RAIL_MARGIN)) begin
                         if (t_band == 6'd0 || band_step == 7'd0)
-                            fail(E_BANDS);
+                            fail(counted ? E_COUNT : E_BANDS);
                         else begin
                             t_band <= t_band - 6'd1;
                             t_fine <= t_fine + step;
@@ -560,16 +608,60 @@ module atc_seq #(
                             nint       <= t_nint;
                             alpha      <= t_alpha;
                             hop_toggle <= 1'b0;
-                            close      <= 1'b1;
-                            count      <= '0;
-                            state      <= S_HOLD;
+                            if (run_count) begin
+                                div_rst_n <= 1'b1;
+                                cnt_start <= 1'b1;
+                                state     <= counted ? S_VERIFY : S_COUNT;
+                            end else
+                                close_loop();
                         end
+                    end
+                end
+
+                // COUNT ON RUN
+                // The divider runs at D_COUNT on the preset codes with PRE high. An offset of
+                // one count or less leaves the preset as it is. A larger one is added to the
+                // drift term in ppm, and the preset is made again from it, so the band moves
+                // by BANDSTEP in one go and every later hop presets from the same drift term.
+                S_COUNT: begin
+                    if (ref_lost)
+                        fail(E_REFERENCE);
+                    else if (cnt_done) begin
+                        if (cnt_fail)
+                            fail(E_NO_EDGES);
+                        else if (offset_size <= 24'(D_COUNT))
+                            close_loop();
+                        else begin
+                            md_a     <= 25'(count_offset);
+                            md_b     <= 26'd1000000;
+                            md_c     <= 26'(target_cycles);
+                            md_start <= 1'b1;
+                        end
+                    end else if (md_done) begin
+                        ppm_now   <= ppm_counted;
+                        counted   <= 1'b1;
+                        div_rst_n <= 1'b0;
+                        state     <= S_PRESET;
+                    end
+                end
+
+                S_VERIFY: begin
+                    if (ref_lost)
+                        fail(E_REFERENCE);
+                    else if (cnt_done) begin
+                        if (cnt_fail)
+                            fail(E_NO_EDGES);
+                        else if (offset_size > 24'(VERIFY_CYCLES))
+                            fail(E_COUNT);
+                        else
+                            close_loop();
                     end
                 end
 
                 // RELEASE ON A REFERENCE EDGE, FDC ON AT THE FIRST DIVIDER EDGE
                 S_HOLD: begin
                     settle <= '0;
+                    close  <= 1'b1;
                     if (count >= 16'(HOLD_CYCLES)) begin
                         div_rst_n <= 1'b1;
                         state     <= S_RUN;
@@ -729,8 +821,20 @@ module atc_seq #(
     task automatic fail(input logic [3:0] code);
         error_code  <= code;
         error_entry <= tbl_index;
+        bs_abort    <= 1'b1;
+        run_count   <= 1'b0;
+        counted     <= 1'b0;
         open_loop();
         state       <= S_ERROR;
+    endtask
+
+    // close rises in HOLD, with the divider held: the count on RUN leaves it running.
+    task automatic close_loop();
+        div_rst_n <= 1'b0;
+        count     <= '0;
+        run_count <= 1'b0;
+        counted   <= 1'b0;
+        state     <= S_HOLD;
     endtask
 
     function automatic logic [6:0] fine_clamped(input logic [6:0] base_code, input logic signed [8:0] offset);
@@ -760,6 +864,7 @@ module atc_seq #(
     assign released        = close && state != S_HOLD && state != S_RERUN;
     assign armed           = released;
     assign search          = state == S_SEARCH;
+    assign counting        = state == S_COUNT || state == S_VERIFY;
     assign load            = state == S_APPLY;
     // In lock the band steps once the write-back has set the integrator's reference. Out of
     // lock the loop restarts one band over when the fine code has sat at a rail for

@@ -59,6 +59,9 @@ module bandsearch_tb;
     logic       [15:0] kdco_small;
     logic       [6:0]  step_small;
 
+    logic              count_start_small = 0, abort_small = 0, count_done_small, count_fail_small;
+    logic       [16:0] count_value_small;
+
     logic              busy_product, done_product, search_product;
     logic       [2:0]  error_product;
     logic       [1:0]  pv_product, pv_search_product;
@@ -77,7 +80,9 @@ module bandsearch_tb;
         .find_pv(find_pv), .nint(nint), .alpha(alpha), .pv_in(pv_in),
         .busy(busy_small), .done(done_small), .error(error_small), .pv(pv_small),
         .band(band_small), .fine(fine_small), .kdco(kdco_small), .band_step(step_small), .search(search_small),
-        .cb_search(cb_search_small), .ft_search(ft_search_small), .pv_search(pv_search_small)
+        .cb_search(cb_search_small), .ft_search(ft_search_small), .pv_search(pv_search_small),
+        .count_start(count_start_small), .abort(abort_small), .count_done(count_done_small), .measuring(),
+        .count_fail(count_fail_small), .count_value(count_value_small)
     );
 
     atc_bandsearch dut_product (
@@ -86,7 +91,8 @@ module bandsearch_tb;
         .busy(busy_product), .done(done_product), .error(error_product), .pv(pv_product),
         .band(band_product), .fine(fine_product), .kdco(kdco_product), .band_step(step_product),
         .search(search_product),
-        .cb_search(cb_search_product), .ft_search(ft_search_product), .pv_search(pv_search_product)
+        .cb_search(cb_search_product), .ft_search(ft_search_product), .pv_search(pv_search_product),
+        .count_start(1'b0), .abort(1'b0), .count_done(), .measuring(), .count_fail(), .count_value()
     );
 
     task automatic check(input bit ok, input string what);
@@ -232,6 +238,24 @@ module bandsearch_tb;
             cycles_taken++;
         end
         check(done_product, "product calibration ends within its count of cycles");
+    endtask
+
+    // COUNT ON RUN: one window of 2^8 cycles at the codes on the DCO
+    task automatic count_small(output int count, output bit fail, output int cycles);
+        @(negedge clk_ref) count_start_small = 1;
+        @(negedge clk_ref) count_start_small = 0;
+        cycles = 1;
+        while (!count_done_small && cycles < 400) begin
+            @(negedge clk_ref);
+            cycles++;
+            if (done_small || busy_small || search_small)
+                check(0, "a count is no search");
+        end
+        check(count_done_small, "count ends within 400 cycles");
+        count = count_value_small;
+        fail = count_fail_small;
+        @(negedge clk_ref);
+        check(!count_done_small, "count done lasts one cycle");
     endtask
 
     // NEAREST BAND
@@ -448,6 +472,56 @@ module bandsearch_tb;
             jitter = 0.0;
             divider_steady = 1;
             forced_period = 0.0;
+        end
+
+        // COUNT ON RUN
+        // 2^8 cycles whatever the search's window, a divider held gives a failed count,
+        // and an abort ends a search or a count with no done.
+        begin
+            static real periods [3] = '{3190.0, 1020.0, 12871.0};
+            int count, cycles;
+            bit fail;
+            divider_steady = 0;
+            foreach (periods[i]) begin
+                forced_period = periods[i];
+                #(3 * REF_PERIOD);
+                count_small(count, fail, cycles);
+                check(!fail && $abs(count - 256.0 * REF_PERIOD / periods[i]) < 1.0 && cycles > 256 && cycles < 256 + 48,
+                      $sformatf("count at DIV period %.0f ps: %0d in %0d cycles, expected %.2f in 2^8",
+                                periods[i], count, cycles, 256.0 * REF_PERIOD / periods[i]));
+            end
+            divider_running = 0;
+            #(3 * REF_PERIOD);
+            count_small(count, fail, cycles);
+            check(fail, "count with the divider held fails");
+            divider_running = 1;
+            #(3 * REF_PERIOD);
+
+            // abort inside a window of the search, then inside a count
+            find_pv = 1; nint = 20; alpha = 0;
+            @(negedge clk_ref) start_small = 1;
+            @(negedge clk_ref) start_small = 0;
+            repeat (700) @(negedge clk_ref);
+            abort_small = 1;
+            @(negedge clk_ref) abort_small = 0;
+            check(!busy_small && !search_small && ft_search_small == 32 && !dut_small.gate, "abort ends the search at once");
+            repeat (2 * (1 << K_SMALL)) begin
+                @(negedge clk_ref);
+                if (done_small || count_done_small) check(0, "no done after an abort");
+            end
+            @(negedge clk_ref) count_start_small = 1;
+            @(negedge clk_ref) count_start_small = 0;
+            repeat (100) @(negedge clk_ref);
+            abort_small = 1;
+            @(negedge clk_ref) abort_small = 0;
+            repeat (400) begin
+                @(negedge clk_ref);
+                if (count_done_small) check(0, "no count done after an abort");
+            end
+            forced_period = 0.0;
+            divider_steady = 1;
+            calibrate_small(1, 20, 0, 0);
+            check(error_small == 0 && pv_small == best_pv(), "calibration after the aborts");
         end
 
         // PRODUCT WINDOW, PV KEPT

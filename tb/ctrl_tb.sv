@@ -26,7 +26,10 @@ module ctrl_tb;
     int passed = 0;
     int failed = 0;
 
-    always #(REF_PERIOD / 2) clk_ref = ~clk_ref;
+    // The reference stops low while ref_on is low.
+    bit ref_on = 1;
+
+    always #(REF_PERIOD / 2) clk_ref = ref_on ? ~clk_ref : 1'b0;
 
     atc_ctrl #(.BIAS_CYCLES(16), .HOLD_CYCLES(2), .D_SEARCH(D_SEARCH)) dut (.*);
 
@@ -42,14 +45,15 @@ module ctrl_tb;
     endtask
 
     // OSCILLATOR AND DIVIDER
-    bit dead = 0;   // no oscillation, for the failing calibration
+    bit  dead = 0;       // no oscillation, for the failing calibration
+    real cooled = 1.0;   // speed of every code against calibration
 
     function automatic real speed(input int pv_code);
         return 0.8 + 0.1 * pv_code;
     endfunction
 
     function automatic real frequency(input int pv_code, input int band_code, input int fine_code);
-        return A_UNITS * speed(pv_code) / (C0 + BAND_STEP * band_code + fine_code);
+        return A_UNITS * speed(pv_code) * cooled / (C0 + BAND_STEP * band_code + fine_code);
     endfunction
 
     task automatic dco_cycles(input int cycles);
@@ -93,6 +97,18 @@ module ctrl_tb;
             check(pre && !fdc_on, "loop open while searching");
         end
 
+    // STATES SEEN AND THE CODES HELD BEFORE THE LOOP CLOSES
+    bit  seen[32];
+    int  held_band, held_fine;
+
+    always @(posedge clk_ref) begin
+        seen[dut.state] = 1;
+        if (dut.state == 8) begin
+            held_band = cb;
+            held_fine = $countones(ft);
+        end
+    end
+
     // BUS
     `include "bus_tasks.svh"
 
@@ -102,8 +118,8 @@ module ctrl_tb;
         do begin
             read(7'h06, value);
             n++;
-        end while (value[3:0] != wanted && (value[3:0] != 15 || wanted == 1) && n < cycles);
-        check(value[3:0] == wanted, what);
+        end while ({value[10], value[3:0]} != wanted && ({value[10], value[3:0]} != 15 || wanted == 1) && n < cycles);
+        check({value[10], value[3:0]} == wanted, what);
     endtask
 
     initial begin
@@ -143,6 +159,50 @@ module ctrl_tb;
         wait_state(9, 20, "loop running");
         wait (fdc_on);
         check(!pre && div_rst_n && cb == band_model, "FDC on at the preset band");
+
+        // A STALE ENTRY: STOPPED, 5 % FASTER, RUN
+        // The count puts the preset within two counts (31.25 MHz) of the target, and the
+        // drift term takes the offset.
+        write(7'h00, 16'd4);
+        wait_state(1, 100, "stopped");
+        cooled = 1.05;
+        seen[24] = 0; seen[25] = 0;
+        write(7'h00, 16'd2);
+        wait_state(9, 2000, "loop running after the count on RUN");
+        begin
+            logic [15:0] low, high;
+            int drift_ppm;
+            real preset_hz;
+            read(7'h08, low);
+            read(7'h09, high);
+            drift_ppm = int'({{8{high[7]}}, high[7:0], low});
+            preset_hz = frequency(pv, held_band, held_fine);
+            $display("count on RUN: drift %0d ppm (oscillator 50000), preset band %0d fine %0d at %.4f GHz, band %0d before",
+                     drift_ppm, held_band, held_fine, preset_hz / 1.0e9, band_model);
+            check(seen[24] && seen[25], "count and verify");
+            check(drift_ppm > 50000 - 6250 && drift_ppm < 50000 + 6250, "drift term within two counts of 5 %");
+            check($abs(preset_hz - f_target) < 31.25e6, "preset within two counts of the target");
+            check(held_band > band_model + 4, "band moved in one go");
+        end
+
+        // A REFERENCE GAP OF TEN PERIODS IN THE FINE-16 WINDOW OF BAND SEARCH
+        write(7'h00, 16'd4);
+        wait_state(1, 100, "stopped");
+        cooled = 1.0;
+        write(7'h00, 16'd1);
+        wait (dut.bandsearch.state == 12 && dut.bandsearch.gate);
+        repeat (300) @(posedge clk_ref);
+        @(negedge clk_ref) ref_on = 0;
+        #(10 * REF_PERIOD);
+        check(dut.ref_lost_div && !div_rst_n, "the watchdog holds the divider within the gap");
+        ref_on = 1;
+        wait_state(15, 100, "error state after the gap");
+        read(7'h07, value);
+        check(value[3:0] == 13, "error 13, reference lost in band search");
+        read(7'h40, value);
+        check(!value[15], "no valid entry");
+        read(7'h06, value);
+        check(value[5] && {value[9], value[7:6]} == 3'd4, "lost with cause 4");
 
         // A CALIBRATION THAT CANNOT SUCCEED: NO DIVIDER EDGES
         write(7'h00, 16'd4);

@@ -36,7 +36,8 @@ module hop_tb;
     logic signed [23:0] tbl_stamp, wr_stamp, drift;
     logic               pv_we;
     logic        [1:0]  pv_value, pv;
-    logic        [3:0]  state, error_code;
+    logic        [4:0]  state;
+    logic        [3:0]  error_code;
     logic               refused;
 
     logic               bs_start, bs_find_pv, bs_done;
@@ -84,11 +85,12 @@ module hop_tb;
         .tbl_band, .tbl_fine, .tbl_kdco, .tbl_kp, .tbl_ki, .tbl_stamp, .wr_index, .tbl_clear,
         .tbl_we_n, .tbl_we_codes, .tbl_we_cal, .wr_nint, .wr_alpha, .wr_band, .wr_fine, .wr_kdco,
         .wr_kp, .wr_ki, .wr_stamp, .pv_we, .pv_value, .pv, .bs_start, .bs_find_pv, .bs_done,
-        .bs_error, .bs_pv, .bs_band, .bs_fine, .bs_kdco, .bs_band_step(band_step), .band_step_we, .gn_start, .gn_kdco, .gn_done, .gn_error,
+        .bs_error, .bs_pv, .bs_band, .bs_fine, .bs_kdco, .bs_band_step(band_step), .band_step_we, .bs_abort(),
+        .cnt_start(), .cnt_done(1'b0), .cnt_fail(1'b0), .cnt_value(17'd0), .gn_start, .gn_kdco, .gn_done, .gn_error,
         .gn_kp, .gn_ki, .lock, .end_code(1'b0), .ref_lost(1'b0), .div_stopped(1'b0), .hold, .armed(), .clear_lost(),
         .band, .fine, .kp, .ki, .load, .recentre_enable, .reload_enable, .recentre, .clamp,
         .recentre_code, .integ_code, .band_now(cb), .fine_base, .nint, .alpha,
-        .hop_toggle, .nint_hop, .alpha_hop, .div_rst_n, .pre, .fdc_on, .search, .state,
+        .hop_toggle, .nint_hop, .alpha_hop, .div_rst_n, .pre, .fdc_on, .search, .counting(), .state,
         .error_code, .error_entry, .refused, .drift, .entry
     );
 

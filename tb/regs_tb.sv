@@ -27,7 +27,8 @@ module regs_tb;
     logic               tbl_clear, tbl_we_n, tbl_we_codes, tbl_we_cal;
     logic               pv_we;
     logic        [1:0]  pv_value, pv;
-    logic        [3:0]  state, error_code;
+    logic        [4:0]  state;
+    logic        [3:0]  error_code;
     logic               lock, lost, refused, lost_clear;
     logic               band_step_we = 0;
     logic        [6:0]  band_step_measured = '0;
@@ -181,6 +182,10 @@ module regs_tb;
         read(7'h06, value); check(value == 16'h026e, "status: FDC restart, lost by the divider check (cause 5)");
         state = 4'd9; cause = 4;
         read(7'h06, value); check(value == 16'h0229, "status: run, lost by the reference watchdog (cause 4)");
+        state = 5'd25; lock = 0; lost = 0; cause = 0; error_code = 4'd14;
+        read(7'h06, value); check(value == 16'h0409, "status: state 25 (verify count), bit 4 of the state in bit 10");
+        read(7'h07, value); check(value == 16'h004e, "error 14 on entry 4");
+        state = 4'd9; lost = 1; cause = 4; error_code = 4'd5;
 
         // WRITING STATUS WITH BIT 5 SET CLEARS LOST, OTHER WRITES DO NOT
         @(negedge clk_ref);

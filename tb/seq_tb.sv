@@ -32,7 +32,8 @@ module seq_tb;
     logic signed [23:0] tbl_stamp, wr_stamp, drift;
     logic               pv_we;
     logic        [1:0]  pv_value, pv;
-    logic        [3:0]  state, error_code;
+    logic        [4:0]  state;
+    logic        [3:0]  error_code;
     logic               refused;
 
     // sequencer to the blocks the bench stands in for
@@ -58,10 +59,12 @@ module seq_tb;
     logic               hop_toggle, div_rst_n, pre, fdc_on, search;
     logic               end_code = 0, ref_lost = 0, div_stopped = 0, clamp = 0;
     logic               hold, armed, clear_lost;
+    logic               bs_abort, cnt_start, cnt_done, cnt_fail, counting;
+    logic        [16:0] cnt_value;
 
     int passed = 0;
     int failed = 0;
-    bit seen[16];
+    bit seen[32];
 
     always #(REF_PERIOD / 2) clk_ref = ~clk_ref;
 
@@ -81,11 +84,11 @@ module seq_tb;
         .tbl_band, .tbl_fine, .tbl_kdco, .tbl_kp, .tbl_ki, .tbl_stamp, .wr_index, .tbl_clear,
         .tbl_we_n, .tbl_we_codes, .tbl_we_cal, .wr_nint, .wr_alpha, .wr_band, .wr_fine, .wr_kdco,
         .wr_kp, .wr_ki, .wr_stamp, .pv_we, .pv_value, .pv, .bs_start, .bs_find_pv, .bs_done,
-        .bs_error, .bs_pv, .bs_band, .bs_fine, .bs_kdco, .bs_band_step, .band_step_we, .gn_start, .gn_kdco, .gn_done, .gn_error,
+        .bs_error, .bs_pv, .bs_band, .bs_fine, .bs_kdco, .bs_band_step, .band_step_we, .bs_abort, .cnt_start, .cnt_done, .cnt_fail, .cnt_value, .gn_start, .gn_kdco, .gn_done, .gn_error,
         .gn_kp, .gn_ki, .lock, .end_code, .ref_lost, .div_stopped, .hold, .armed, .clear_lost,
         .band, .fine, .kp, .ki, .load, .recentre_enable, .reload_enable, .recentre, .clamp,
         .recentre_code, .integ_code, .band_now(band), .fine_base(fine), .nint, .alpha,
-        .hop_toggle, .nint_hop, .alpha_hop, .div_rst_n, .pre, .fdc_on, .search, .state,
+        .hop_toggle, .nint_hop, .alpha_hop, .div_rst_n, .pre, .fdc_on, .search, .counting, .state,
         .error_code, .error_entry, .refused, .drift, .entry
     );
 
@@ -112,24 +115,62 @@ module seq_tb;
     logic [2:0] next_error = 0;
     int      searches = 0;
     bit      find_pv_first[$];
+    bit      aborted = 0;   // the sequencer ended the search
 
     always @(posedge clk_ref) begin
+        if (bs_abort)
+            aborted = 1;
+        if (bs_start || cnt_start)
+            aborted = 0;
         if (bs_start) begin
             searches++;
             find_pv_first.push_back(bs_find_pv);
             fork begin
                 repeat (search_cycles) begin
-                    @(posedge clk_ref);
-                    check(search && div_rst_n && pre && !fdc_on, "search: divider runs, loop open");
+                    @(posedge clk_ref) #1;
+                    if (!aborted && !bs_abort)
+                        check(search && div_rst_n && pre && !fdc_on, "search: divider runs, loop open");
                 end
-                @(negedge clk_ref);
-                bs_done = 1; bs_error = next_error;
-                bs_band = 6'(tbl_nint + 10); bs_fine = 32; bs_kdco = 16'(1200 + 40 * tbl_nint); bs_pv = 2;
-                bs_band_step = 7'(40 + tbl_nint);
-                @(negedge clk_ref) bs_done = 0;
+                if (!aborted) begin
+                    @(negedge clk_ref);
+                    bs_done = 1; bs_error = next_error;
+                    bs_band = 6'(tbl_nint + 10); bs_fine = 32; bs_kdco = 16'(1200 + 40 * tbl_nint); bs_pv = 2;
+                    bs_band_step = 7'(40 + tbl_nint);
+                    @(negedge clk_ref) bs_done = 0;
+                end
             end join_none
         end
     end
+
+    // COUNT ON RUN STAND-IN
+    // 2^8 reference cycles at D = 16 of an oscillator that is 5 GHz at band 30, fine 32
+    // times count_speed, 400 ppm a fine code and 54 codes a band, counted in 20 cycles.
+    real count_speed = 1.0;
+    bit  count_fails = 0;
+    int  counts = 0;
+
+    function automatic real model_hz(input int band_code, input int fine_code);
+        return 5.0e9 * count_speed / (1.0 + 400.0e-6 * (54 * (band_code - 30) + fine_code - 32));
+    endfunction
+
+    always @(posedge clk_ref)
+        if (cnt_start) begin
+            counts++;
+            fork begin
+                repeat (20) begin
+                    @(posedge clk_ref);
+                    #(TRAIL + 100);
+                    if (!aborted)
+                        check(counting && div_rst_n && pre && !fdc_on, "count: divider runs at the preset, loop open");
+                end
+                if (!aborted) begin
+                    @(negedge clk_ref);
+                    cnt_done = 1; cnt_fail = count_fails;
+                    cnt_value = count_fails ? 17'd0 : 17'($rtoi($floor(model_hz(band, fine) * 256.0 * 4.0e-9 / 16.0)));
+                    @(negedge clk_ref) cnt_done = 0;
+                end
+            end join_none
+        end
 
     // GAIN STAND-IN
     bit next_gain_error = 0;
@@ -159,7 +200,7 @@ module seq_tb;
         #1;
     endtask
 
-    task automatic wait_state(input logic [3:0] wanted, input int cycles, input string what);
+    task automatic wait_state(input logic [4:0] wanted, input int cycles, input string what);
         int n = 0;
         while (state != wanted && n < cycles) begin
             @(posedge clk_ref) #1;
@@ -191,8 +232,10 @@ module seq_tb;
     initial begin
         logic [15:0] value;
         int hops;
+        bit count_states;
 
         rst_n = 0; sel = 0; we = 0; addr = 0; wdata = 0;
+        cnt_done = 0; cnt_fail = 0; cnt_value = 0;
         bs_done = 0; bs_error = 0; bs_pv = 0; bs_band = 0; bs_fine = 0; bs_kdco = 0; bs_band_step = 0;
         gn_done = 0; gn_error = 0; gn_kp = 0; gn_ki = 0;
         recentre = 0; recentre_code = 0; integ_code = 0;
@@ -416,9 +459,117 @@ module seq_tb;
         wait_state(4'd1, 200, "stop opens the loop");
         #(TRAIL + 100) check(!div_rst_n && pre && !fdc_on, "held after stop");
 
+        // COUNT ON RUN
+        // Entry 0 at 5.0 GHz with its stamp at the drift term, so its preset is band 30, fine 32.
+        begin
+            logic signed [23:0] drift_before;
+            int counts_before;
+            write(7'h02, 16'h0002);
+            write(7'h04, 16'd54);
+            write(word(0, 0), 16'hc000 | 16'h1400);
+            write(word(0, 1), 16'h1e20);
+            write(word(0, 2), 16'd2000);
+            write(word(0, 3), 16'h6420);
+            write(word(0, 4), drift[15:0]);
+            write(word(0, 5), {8'h00, drift[23:16]});
+            drift_before = drift;
+
+            // on frequency: one count, no move, the loop closes at the entry's codes
+            seen[8] = 0; seen[25] = 0;
+            counts_before = counts;
+            command(2);
+            wait_state(5'd24, 120, "count on RUN");
+            check(div_rst_n && pre && !fdc_on && counting && band == 30 && fine == 32, "count at the entry's preset, loop open");
+            wait_state(5'd9, 400, "loop closed after a count on frequency");
+            check(counts == counts_before + 1 && !seen[25] && seen[8], "one count, no verify, then the hold");
+            check(band == 30 && fine == 32 && drift == drift_before, "codes and drift term kept");
+            command(4);
+            wait_state(5'd1, 200, "stopped");
+
+            // 5 % fast: +50000 ppm, the band moves by two, fine 32 + 125 - 108 = 49, verified
+            count_speed = 1.05;
+            counts_before = counts;
+            command(2);
+            wait_state(5'd24, 120, "count on RUN, 5 % fast");
+            wait_state(5'd5, 100, "preset again from the counted drift");
+            check(!div_rst_n && !counting, "divider held between the counts");
+            wait_state(5'd25, 200, "verify count");
+            check(div_rst_n && pre && !fdc_on && counting, "verify: divider runs, loop open");
+            check(band == 32 && fine == 49, $sformatf("moved preset band %0d fine %0d (32, 49)", band, fine));
+            wait_state(5'd9, 100, "loop closed after the verify");
+            check(counts == counts_before + 2, "two counts");
+            check(drift == drift_before + 24'sd50000, $sformatf("drift term %0d, the count's 50000 ppm added", drift - drift_before));
+            read(7'h06, value); check(value[3:0] == 4'd9 && !value[10], "status: run");
+            command(4);
+            wait_state(5'd1, 200, "stopped");
+
+            // a wrong BANDSTEP: the move lands off by more than the verify's 63 cycles
+            write(word(0, 4), drift[15:0]);
+            write(word(0, 5), {8'h00, drift[23:16]});
+            drift_before = drift;
+            write(7'h04, 16'd30);
+            command(2);
+            wait_state(5'd25, 400, "verify after a wrong band step");
+            read(7'h06, value); check(value[3:0] == 4'd9 && value[10], "status: state 25 reads 9 with bit 10");
+            hold_open(4'd14, "verify count misses");
+            read(7'h07, value); check(value[6:4] == 0, "error on entry 0");
+            write(7'h04, 16'd54);
+
+            // a band beyond 63
+            write(word(0, 1), 16'h3e20);
+            write(word(0, 4), drift[15:0]);
+            write(word(0, 5), {8'h00, drift[23:16]});
+            command(2);
+            hold_open(4'd14, "count asks a band beyond 63");
+            write(word(0, 1), 16'h1e20);
+
+            // no divider edges in the count
+            count_fails = 1;
+            command(2);
+            hold_open(4'd3, "no divider edges in the count");
+            count_fails = 0;
+
+            // the reference lost in the count, then in band search
+            command(2);
+            wait_state(5'd24, 120, "count before a lost reference");
+            @(negedge clk_ref) ref_lost = 1;
+            @(posedge clk_ref) #1;
+            check(state == 5'd15 && bs_abort && !div_rst_n, "lost reference ends the count, the counter aborted");
+            @(negedge clk_ref) ref_lost = 0;
+            hold_open(4'd13, "reference lost in the count");
+            command(1);
+            wait_state(5'd3, 40, "band search before a lost reference");
+            repeat (5) @(posedge clk_ref);
+            @(negedge clk_ref) ref_lost = 1;
+            @(posedge clk_ref) #1;
+            check(state == 5'd15 && bs_abort && !div_rst_n && !search, "lost reference ends the search, the search aborted");
+            @(negedge clk_ref) ref_lost = 0;
+            hold_open(4'd13, "reference lost in band search");
+            read(word(0, 0), value); check(!value[15], "no valid entry after a lost reference in search");
+
+            // BANDSTEP 0 turns the count off
+            write(word(0, 0), 16'hc000 | 16'h1400);
+            write(word(0, 1), 16'h1e20);
+            write(word(0, 2), 16'd2000);
+            write(word(0, 3), 16'h6420);
+            write(word(0, 4), drift[15:0]);
+            write(word(0, 5), {8'h00, drift[23:16]});
+            write(7'h04, 16'd0);
+            counts_before = counts;
+            count_states = seen[24] && seen[25];
+            seen[24] = 0;
+            command(2);
+            wait_state(5'd9, 200, "loop closed with BANDSTEP 0");
+            check(counts == counts_before && !seen[24], "no count with BANDSTEP 0");
+            command(4);
+            wait_state(5'd1, 200, "stopped");
+            count_speed = 1.0;
+        end
+
         // EVERY STATE VISITED
         for (int s = 0; s < 16; s++)
             check(seen[s], $sformatf("state %0d visited", s));
+        check(count_states, "states 24 and 25 visited");
 
         $display("seq_tb: integ_code stands for the filter's integrator mean and clamp for its PI output beyond 0..64");
         $display("seq_tb: %0d passed, %0d failed", passed, failed);

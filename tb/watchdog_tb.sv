@@ -7,6 +7,7 @@ module watchdog_tb;
 
     logic clk_ref = 0, rst_n = 0, div_clk = 0;
     logic div_rst_n, fdc_on = 0, armed = 0;   // the divider reset from X, so that its fall is an edge
+    logic counting = 0;
     logic ref_lost_div, ref_lost, div_stopped;
     logic div_held_n;
 
@@ -22,7 +23,7 @@ module watchdog_tb;
     assign div_held_n = div_rst_n && !ref_lost_div;
 
     atc_watchdog dut (
-        .clk_ref, .rst_n, .div_clk, .div_rst_n, .div_held_n, .fdc_on, .armed,
+        .clk_ref, .rst_n, .div_clk, .div_rst_n, .div_held_n, .fdc_on, .armed, .counting,
         .ref_lost_div, .ref_lost, .div_stopped
     );
 
@@ -76,8 +77,31 @@ module watchdog_tb;
     endtask
 
     task automatic stop();
-        div_running = 0; div_rst_n = 0; fdc_on = 0; armed = 0;
+        div_running = 0; div_rst_n = 0; fdc_on = 0; armed = 0; counting = 0;
         periods(3);
+    endtask
+
+    // Band search or the count on RUN: the divider released with the FDC off.
+    task automatic start_count(input real period);
+        stop();
+        @(posedge clk_ref) #1;
+        div_rst_n = 1; counting = 1;
+        div_delay = 300.0; div_period = period;
+        div_running = 1;
+    endtask
+
+    // The reference stops for `gap` periods: divider edges to the report, -1 if none before it returns.
+    task automatic reference_gap(input int gap, output int edges);
+        int edges_before;
+        @(negedge clk_ref);
+        ref_running = 0;
+        edges_before = div_edges;
+        edges = -1;
+        repeat (gap) begin
+            #(REF_PERIOD);
+            if (edges < 0 && ref_lost_div) edges = div_edges - edges_before;
+        end
+        ref_running = 1;
     endtask
 
     initial begin
@@ -168,14 +192,46 @@ module watchdog_tb;
         check(ref_edges - ref_before == 8, $sformatf("no first divider edge: reported after %0d edges (8)", ref_edges - ref_before));
         stop();
 
-        // FDC OFF (BAND SEARCH): A STOPPED REFERENCE IS NOT REPORTED
+        // FDC OFF AND NOT COUNTED: A STOPPED REFERENCE IS NOT REPORTED
         div_rst_n = 1; div_delay = 300.0; div_period = 3000.0; div_running = 1;
         periods(5);
         ref_running = 0;
         periods(20);
-        check(!ref_lost_div, "FDC off: the reference watchdog is not armed");
+        check(!ref_lost_div, "FDC off, divider not counted: the reference watchdog is not armed");
         ref_running = 1;
         stop();
+
+        // COUNTED WITH THE FDC OFF: THE FASTEST PROBE, 15.68 GHZ AT D = 16, AND 20 GHZ
+        begin
+            int edges;
+            stopped_pulses = 0;
+            start_count(1020.0);
+            periods(500);
+            check(!ref_lost_div && !ref_lost, "counted at 1.02 ns, 3.9 edges a period: no report");
+            div_period = 800.0;
+            periods(300);
+            check(!ref_lost_div, "counted at 0.8 ns, 5 edges a period: no report");
+
+            // a probe at a quarter of the reference: every divider edge sees the count move four
+            div_period = 16000.0;
+            periods(300);
+            check(!ref_lost_div, "counted at 16 ns, four reference edges a divider edge: no report");
+
+            // a gap of ten periods at the slowest counted window (4.0 GHz at D = 16) and at the fastest
+            div_period = 4000.0;
+            periods(10);
+            reference_gap(10, edges);
+            check(edges >= 6 && edges <= 9, $sformatf("gap of 10 at 4 ns: lost after %0d divider edges (6..9)", edges));
+            check(!div_held_n, "the report holds the divider");
+            repeat (2) @(posedge clk_ref);
+            #1 check(ref_lost, "reported on the second returning edge");
+            start_count(1020.0);
+            periods(20);
+            reference_gap(10, edges);
+            check(edges >= 6 && edges <= 9, $sformatf("gap of 10 at 1.02 ns: lost after %0d divider edges (6..9)", edges));
+            check(stopped_pulses == 0, "the divider check is not armed while counting");
+            stop();
+        end
 
         $display("watchdog_tb: %0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "watchdog_tb failed");

@@ -24,9 +24,9 @@ written back by software.
 | 0x01 | N | RW | [12:8] Nint, [7:0] alpha in 1/256, two's complement. N = Nint + alpha/256 | 0x1400 (20.0) |
 | 0x02 | MODE | RW | [0] hop mode, [1] QNC enable, [6:4] active entry | 0x0002 |
 | 0x03 | CALMASK | RW | [7:0] entries calibrated in hop mode | 0x0001 |
-| 0x04 | BANDSTEP | RW | [6:0] band step in fine LSBs, written by every band search with the step it measured. 0 turns re-centring and the restart off | 54 |
+| 0x04 | BANDSTEP | RW | [6:0] band step in fine LSBs, written by every band search with the step it measured. 0 turns re-centring, the restart and the count on RUN off | 54 |
 | 0x05 | PV | R | [1:0] PV chosen by the last calibration. A bus write is ignored | 0 |
-| 0x06 | STATUS | R | [3:0] state, [4] lock, [5] lost, [7:6] cause of loss bits 1:0, [8] command refused, [9] cause of loss bit 2, [15] command pending | |
+| 0x06 | STATUS | R | [3:0] state bits 3:0, [4] lock, [5] lost, [7:6] cause of loss bits 1:0, [8] command refused, [9] cause of loss bit 2, [10] state bit 4, [15] command pending | |
 | | | W | a write with [5] set clears lost and the cause | |
 | 0x07 | ERROR | R | [3:0] error code, [6:4] entry at fault | 0 |
 | 0x08 | DRIFT_LOW | R | drift term in ppm, bits [15:0] | 0 |
@@ -56,7 +56,7 @@ without the integrator's live part.
 | code | name | taken in | action |
 |---|---|---|---|
 | 1 | CAL | IDLE, ERROR, RUN, LOCK | Open the loop, restart the drift term at 0 and invalidate every entry. In normal mode, copy N into the active entry and calibrate it. In hop mode, calibrate every entry in CALMASK. PV is chosen at the first entry only. Then start the loop at the active entry |
-| 2 | RUN | IDLE, ERROR | Start the loop at the active entry from its stored codes, without calibration |
+| 2 | RUN | IDLE, ERROR | Start the loop at the active entry from its stored codes, without calibration, after the count on RUN (below) |
 | 3 | HOP | RUN, LOCK, hop mode only | Move the running loop to the entry in CMD[6:4] |
 | 4 | STOP | IDLE, ERROR, RUN, LOCK | Open the loop and return to IDLE, clearing an error |
 
@@ -107,6 +107,11 @@ part of an entry and is set only by calibration.
 | 13 | APPLY, hop codes taken | running | low | on |
 | 14 | RERUN, FDC restart after a watchdog, RERUN_CYCLES (4) | held | high | off |
 | 15 | ERROR | held | high | off |
+| 24 | COUNT, the count on RUN at the entry's preset | running at 16 | high | off |
+| 25 | VERIFY, the count at the moved preset | running at 16 | high | off |
+
+The state has five bits. Bits 3:0 read at STATUS[3:0] and bit 4 at STATUS[10], so
+software that reads only STATUS[3:0] takes COUNT for HOLD and VERIFY for RUN.
 
 The divider is released on the reference edge that ends HOLD, and the FDC starts at the
 first divider edge after it. In RUN the sequencer takes lock only after lock has held for
@@ -123,16 +128,55 @@ While the ADC reads end codes twice running, the filter's phase accumulator and
 integrator hold. A lone end code is counted, because VC carries its excess into the next
 sample.
 
+## Count on RUN
+
+RUN presets the active entry as a hop would, with its fine code moved by the drift term
+and band steps of BANDSTEP into 4..60. Before the loop closes, the oscillator is counted
+at that preset. The divider runs at D = 16 with PRE high for one window of 256 reference
+cycles (1.02 us), timed and crossed into the reference domain as band search's windows
+are. The offset is the oscillator cycles counted less the target's 256 N, and one count is
+16 cycles (15.6 MHz, 2600 ppm at 6.0 GHz and 3900 ppm at 4.0 GHz).
+
+- An offset of one count or less leaves the preset and the drift term as they are, and
+  the loop closes (HOLD, then RUN).
+- A larger offset is added to the drift term as offset · 10^6 / (256 N) ppm. The preset is
+  then made again from the new drift term, so the band moves by BANDSTEP in one pass and
+  the fine code lands within 4..60. One more window (VERIFY) counts the moved preset.
+  Within 63 cycles (61.5 MHz, the hop row's preset allowance) the loop closes. The drift
+  term keeps the count's offset, so every later hop presets from it and never counts.
+
+From RUN to FDC on takes about 300 reference cycles with one count and 710 with two.
+BANDSTEP = 0 turns the count off, since the band could not move. Hops and CAL never
+count. A count fails with a code and leaves the loop open:
+
+| code | cause |
+|---|---|
+| 3 | no divider edges in the window |
+| 13 | the reference lost during the window (search watchdog, below) |
+| 14 | the verify count is off by more than 63 cycles, the moved preset needs a band beyond 0..63, or a drift correction beyond 4095 codes |
+
+After error 14 the drift term holds the first count's offset.
+
 ## Watchdogs and the FDC restart
 
-Two checks watch the clocks while the loop is closed.
+Two checks watch the clocks while the loop is closed, and the first also watches every
+count window with the FDC off.
 
 - The reference watchdog runs on DIV. Armed while the FDC is on and reset with the
   divider, it counts divider edges since the last reference edge seen through a two-flop
   synchroniser, and fires at four. It holds the divider in reset, raises PRE and clears
   LOCK at once, without a reference clock. The shortest moduli in lock take longer than a
-  reference period, so a phase-detector wrap never fires it, and band search (FDC off)
-  is not watched.
+  reference period, so a phase-detector wrap never fires it.
+- The same watchdog is armed with a limit of six divider edges while a count window of
+  band search or of the count on RUN is armed, open or waiting for its count. The fastest
+  code that band search counts is PV 3 at band 4 (fine 32) at ff, 15.7 GHz, which gives
+  3.9 divider edges a reference period at D = 16. Six allow five and one edge of
+  synchroniser slip, up to 20 GHz. A report ends the search or the count with error 13,
+  writes no entry, PV or BANDSTEP, and sets lost with cause 4. At the slowest window that
+  measures KDCO (4.0 GHz at D = 16, one divider edge a reference period) a gap of seven
+  reference periods or more is always reported. A shorter gap there is not seen and adds
+  one count a missing period to the window. Between windows the divider runs on
+  codes that may be no probe's, and the watchdog is not armed.
 - The divider check runs on the reference clock. With the loop closed and the divider
   released, it fires after four reference edges in a row without a divider edge (eight
   after a release, since the first divider edge comes Nint + 6 cycles late).
@@ -159,7 +203,7 @@ The code stays until CAL, RUN or STOP.
 | 0 | none |
 | 1 | band search: target above every band |
 | 2 | band search: target below every band |
-| 3 | band search: no divider edges in a count window |
+| 3 | band search or the count on RUN: no divider edges in a count window |
 | 4 | band search: KDCO not positive, or a band step not within 1..126 fine LSBs |
 | 5 | N outside 16.0..24.0, or Nint ± 6 outside the divider's 8..31 (Nint outside 14..25) |
 | 6 | gain normalisation: KDCO zero or a gain beyond 255 |
@@ -167,6 +211,8 @@ The code stays until CAL, RUN or STOP.
 | 8 | preset needs a band beyond 0..63, a band step while BANDSTEP is 0, or a drift correction beyond 4095 codes |
 | 9 | entry's Kp or Ki zero, which would run the loop open |
 | 10 | acquisition time-out; the loop stays closed (see above) |
+| 13 | reference lost during a count window of band search or of the count on RUN |
+| 14 | count on RUN: the verify count is off by more than 63 cycles (61.5 MHz), the moved preset needs a band beyond 0..63, or a drift correction beyond 4095 codes |
 
 Every error but 10 opens the loop (divider held, PRE high, FDC off), so the output never
 runs at a wrong frequency and lock is never reported. ERROR[6:4] names the entry being calibrated
