@@ -2,6 +2,7 @@ import json
 import math
 import os
 import random
+import time
 
 import cocotb
 import numpy as np
@@ -107,6 +108,7 @@ class Plant:
         self.therm_word = 0x3FF
         self.icp = 20
         self.searching = False
+        self.counting = False      # the count on RUN, not band search, runs the search clock
         self.search_codes = None
         self.disturbance = None
         self.reference_gap = None   # (first missing reference edge, first edge back), s
@@ -277,6 +279,7 @@ class Plant:
         self.dut.div_ld.value = 0
         self.search_codes = None
         self.searching = True
+        self.counting = int(self.dut.ctrl.seq_counting.value) == 1
 
     async def search(self):
         dut = self.dut
@@ -291,7 +294,8 @@ class Plant:
         if int(dut.div_rst_n.value) == 0:
             dut.search_on.value = 0
             self.searching = False
-            if self.twin_log is not None:
+            # the filter stays open through the count on RUN, and QNC keeps its last sample
+            if self.twin_log is not None and not self.counting:
                 self.twin_log.clear()
             now = self.now()
             self.t = now
@@ -381,7 +385,8 @@ class Bus:
         return value
 
     async def state(self):
-        return (await self.read(STATUS)) & 0xF
+        status = await self.read(STATUS)
+        return status & 0xF | (status >> 10 & 1) << 4
 
     async def wait_state(self, wanted, periods, poll=16):
         """Polls STATUS until the state is one of wanted; the state seen last."""
@@ -918,8 +923,8 @@ S_RERUN = 14
 
 
 def status_fields(status):
-    """(state, lock, lost, cause) from STATUS; cause's third bit is bit 9."""
-    return status & 0xF, (status >> 4) & 1, (status >> 5) & 1, ((status >> 6) & 3) | ((status >> 9) & 1) << 2
+    """(state, lock, lost, cause) from STATUS; cause's third bit is bit 9, the state's fifth bit 10."""
+    return status & 0xF | (status >> 10 & 1) << 4, (status >> 4) & 1, (status >> 5) & 1, ((status >> 6) & 3) | ((status >> 9) & 1) << 2
 
 
 def periods_to_lock(plant, t_from):
@@ -1217,3 +1222,162 @@ async def error_codes(dut):
         await expect_error(dut, bus, plant, case, expected, 512)
         case.close()
         await stop(plant)
+
+
+# STALE ENTRIES AND SEARCH
+
+S_SEARCH, S_HOLD, S_COUNT, S_VERIFY = 3, 8, 24, 25
+STALE_POINTS = (24.0, 16.0)   # RUN at 6.0 GHz, then the hop to 4.0 GHz
+COUNT_CYCLES = 256            # rtl/atc_seq.sv: the count on RUN's gate, 2^K_COUNT reference cycles
+COUNT_MODULUS = 16            # counted at band search's modulus
+RUN_CLOSE_LIMIT = 1024        # RUN to FDC on: two gates, two conversions, the band steps and the hold
+SEARCH_GAP = 10               # reference periods missing in band search
+FINE_FAST = 12                # rtl/atc_bandsearch.sv: S_FINE_FAST, the window at fine 16
+
+
+def count_ppm(n):
+    """One count of the count on RUN at N, in ppm."""
+    if n <= 0:
+        raise ValueError("count_ppm: N must be positive")
+    return COUNT_MODULUS / (n * COUNT_CYCLES) * 1e6
+
+
+async def watch_states(dut, states):
+    while True:
+        await RisingEdge(dut.clk_ref)
+        states.add(int(dut.ctrl.state.value))
+
+
+async def stale_entry(dut, name, calibrated, running):
+    """Table of 6.0 and 4.0 GHz calibrated at one temperature end and locked at 6.0 GHz, the
+    loop stopped and taken to the other end, RUN at 6.0 GHz and the hop to 4.0 GHz."""
+    case = Case(name)
+    cpu = time.process_time()
+    bus, plant = await start(dut)
+    speeds = {"-40 C": 1.0, "125 C": 1.0 + heating(plant)}
+    plant.dco.speed = speeds[calibrated]
+    reached = await calibrate_table(bus, STALE_POINTS, 2 * CAL_PERIODS)
+    case.check(reached == S_LOCK, f"lock at 6.0 GHz after calibration at {calibrated} (state {reached})")
+    await settle_lock(bus, 128)
+    plant.command_pending = True
+    await bus.write(CMD, C_STOP)
+    await bus.wait_state(S_IDLE, 256)
+    drift_before = await bus.drift()
+    band_entry = (await bus.entry(0))[1] >> 8 & 0x3F
+    moved = speeds[running] / speeds[calibrated] - 1
+    plant.dco.speed = speeds[running]
+
+    # RUN: count, move, verify, hold, FDC on
+    n = STALE_POINTS[0]
+    await bus.write(CMD, C_RUN)
+    states, periods, preset = set(), 0, None
+    while int(dut.fdc_on.value) == 0 and periods < RUN_CLOSE_LIMIT + 256:
+        await RisingEdge(dut.clk_ref)
+        periods += 1
+        state = int(dut.ctrl.state.value)
+        states.add(state)
+        if state == S_HOLD and preset is None:
+            preset = (int(dut.ctrl.seq.band.value), int(dut.ctrl.seq.fine.value))
+        if state == S_ERROR:
+            break
+    t_close = plant.now()
+    closed = int(dut.fdc_on.value) == 1
+    case.check(closed and periods <= RUN_CLOSE_LIMIT,
+               f"RUN to FDC on in {periods} periods (limit {RUN_CLOSE_LIMIT}), error {(await bus.read(ERROR)) & 0xF}")
+    case.check({S_COUNT, S_VERIFY} <= states, f"count and verify (states {sorted(states)})")
+    preset_hz = None
+    if preset is not None:
+        preset_hz = plant_model.preset_error_hz(plant.dco.frequency(int(dut.pv.value), *preset), n)
+    case.check(preset_hz is not None and abs(preset_hz) <= PRESET_ALLOWANCE_HZ,
+               f"preset {preset} off by {preset_hz} Hz, allowance {PRESET_ALLOWANCE_HZ / 1e6:.0f} MHz")
+
+    reached = await bus.wait_state((S_LOCK, S_ERROR), LOCK_PERIODS)
+    to_lock = periods_to_lock(plant, t_close)
+    case.check(reached == S_LOCK and to_lock is not None and to_lock <= LOCK_PERIODS_LIMIT,
+               f"lock {to_lock} periods after FDC on (limit {LOCK_PERIODS_LIMIT})")
+    await settle_lock(bus, 128)
+    error = plant.error_ppm(n)
+    drift_ppm = await bus.drift()
+    expected = drift_before + moved * 1e6
+    case.check(abs(error) < LOCK_LIMIT_PPM, f"frequency error {error:.1f} ppm")
+    case.check(abs(drift_ppm - expected) <= 2 * count_ppm(n),
+               f"DRIFT {drift_ppm} ppm against {expected:.0f} (two counts {2 * count_ppm(n):.0f})")
+
+    # HOP TO 4.0 GHZ FROM THE DRIFT TERM, NEVER COUNTED
+    _, nint_from, alpha_from = n_word(n)
+    hop_states = set()
+    watcher = cocotb.start_soon(watch_states(dut, hop_states))
+    settle, hop_preset, locked, _, _ = await hop(bus, plant, 1, STALE_POINTS[1], case, nint_from, alpha_from,
+                                                 "hop to 4.0 GHz")
+    watcher.cancel()
+    case.check(settle is not None and settle <= HOP_SETTLE_S, f"hop settles within 1 us ({settle})")
+    case.check(not hop_states & {S_COUNT, S_VERIFY, S_SEARCH}, f"the hop does not count (states {sorted(hop_states)})")
+    case.figure(f"calibrated {calibrated} run {running} moved {moved * 100:+.1f} % run_to_fdc_periods {periods} "
+                f"(limit {RUN_CLOSE_LIMIT}) band {band_entry}->{preset[0] if preset else None} "
+                f"preset_mhz {preset_hz / 1e6 if preset_hz is not None else float('nan'):+.1f} "
+                f"lock_periods {to_lock} (limit {LOCK_PERIODS_LIMIT}) drift_ppm {drift_ppm} (expected {expected:.0f}) "
+                f"error_ppm {error:.1f}")
+    case.figure(f"hop 6.0->4.0GHz preset_mhz {hop_preset / 1e6 if hop_preset is not None else float('nan'):+.1f} "
+                f"settle_us {'never' if settle is None else f'{settle * 1e6:.3f}'} (limit 1) locked {int(locked)}")
+    case.figure(f"cpu_s {time.process_time() - cpu:.1f}")
+    case.close()
+    await stop(plant)
+
+
+@cocotb.test()
+async def stale_entry_cooled(dut):
+    """The failing case of the design review: a table made at 125 C, RUN at -40 C."""
+    await stale_entry(dut, "stale_entry_cooled", "125 C", "-40 C")
+
+
+@cocotb.test()
+async def stale_entry_heated(dut):
+    await stale_entry(dut, "stale_entry_heated", "-40 C", "125 C")
+
+
+async def gap_in_search(dut, plant, gap):
+    """The reference stops after a falling edge for `gap` periods. Returns the reference periods
+    from the first missing edge to the watchdog's report, None if it never came."""
+    await FallingEdge(dut.clk_ref)
+    t_missing = plant.now() + plant_model.T_REF / 2
+    t_back = t_missing + gap * plant_model.T_REF
+    plant.reference_gap = (t_missing, t_back)
+    dut.ref_on.value = 0
+    fired = None
+    while plant.now() < t_back - plant_model.T_REF:
+        await Timer(T_REF_PS // 8, unit="ps")
+        if fired is None and int(dut.ctrl.ref_lost_div.value) == 1:
+            fired = (plant.now() - t_missing) / plant_model.T_REF
+    await plant.until(t_back - plant_model.T_REF / 2)
+    dut.ref_on.value = 1
+    return fired
+
+
+@cocotb.test()
+async def search_reference_gap(dut):
+    """Ten reference periods missing in band search's fine-16 window at 4.0 GHz, the slowest
+    divider of the windows that measure KDCO: error 13, no entry, loop held open."""
+    case = Case("search_reference_gap")
+    cpu = time.process_time()
+    bus, plant = await start(dut)
+    word, _, _ = n_word(16.0)
+    await bus.write(N_REG, word)
+    await bus.write(CMD, C_CAL)
+    search = dut.ctrl.bandsearch
+    while not (int(search.state.value) == FINE_FAST and int(search.gate.value) == 1):
+        await First(ValueChange(search.state), ValueChange(search.gate))
+    await Timer(1000 * T_REF_PS, unit="ps")
+    fired = await gap_in_search(dut, plant, SEARCH_GAP)
+    case.check(fired is not None, f"the watchdog fired within the gap of {SEARCH_GAP} ({fired})")
+    await expect_error(dut, bus, plant, case, 13, 2048, label=f"gap {SEARCH_GAP} fired_after_periods "
+                       f"{'never' if fired is None else f'{fired:.2f}'} ")
+    entry = await bus.entry(0)
+    status = await bus.read(STATUS)
+    _, _, lost, cause = status_fields(status)
+    case.check(not entry[0] & 0x8000, f"entry 0 not valid (word 0 {entry[0]:#06x})")
+    case.check(await bus.read(PV_REG) == 0 and await bus.read(BANDSTEP) == plant.band_step,
+               "PV and BANDSTEP unwritten")
+    case.check(lost and cause == 4, f"lost with cause 4 ({status:#06x})")
+    case.figure(f"cpu_s {time.process_time() - cpu:.1f}")
+    case.close()
+    await stop(plant)

@@ -130,3 +130,10 @@ def test_phase_tone_rejects_a_short_or_garbled_record(phases):
         logic_bench.phase_tone(phases, 24.0)
     with pytest.raises(ValueError):
         logic_bench.phase_wander(phases, 24.0)
+
+
+def test_one_count_of_the_count_on_run_in_ppm():
+    assert logic_bench.count_ppm(24.0) == pytest.approx(2604.17, abs=0.01)
+    assert logic_bench.count_ppm(16.0) == pytest.approx(3906.25)
+    with pytest.raises(ValueError):
+        logic_bench.count_ppm(0.0)
