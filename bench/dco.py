@@ -36,6 +36,8 @@ F_LOW = 4.0e9
 F_HIGH = 6.0e9
 T_COLD = -40
 T_HOT = 125
+SEARCH_MODULUS = 16  # the divider's modulus while band search counts
+F_REF = 250e6
 # Bands 4 and 59 at fine code 32 for each PV setting, 7 % or more below the ss figures.
 FLOOR_PROBES = [(2.77e9, 0.92e9), (4.39e9, 1.61e9), (5.56e9, 2.18e9), (6.41e9, 2.68e9)]
 
@@ -372,6 +374,20 @@ def choose_pv(header, netlist, workdir):
     return pick_pv(probes), probes
 
 
+def fastest_probe(probes, band0):
+    """Fastest code that band search counts, as (Hz, pv, band), all at fine code 32.
+
+    The search probes band 4 of every PV setting ({pv: (f4, f59)}), then band 0 of the
+    chosen one (band0 = (pv, f)) before its binary steps; every later probe is slower."""
+    if sorted(probes) != list(range(PV_SETTINGS)):
+        raise ValueError(f"dco bench: need probes of PV 0 to {PV_SETTINGS - 1}, got {sorted(probes)}")
+    pv0, f0 = band0
+    if pv0 not in probes or not positive([f0, *(f for pair in probes.values() for f in pair)]):
+        raise ValueError(f"dco bench: a probe is missing or not a positive frequency ({probes}, {band0})")
+    candidates = [(probes[pv][0], pv, LOW_BAND) for pv in range(PV_SETTINGS)] + [(f0, pv0, 0)]
+    return max(candidates, key=lambda candidate: candidate[0])
+
+
 # FIGURES
 
 def positive(values):
@@ -486,6 +502,8 @@ def main(argv=None):
 
     pv, probes = choose_pv(header, netlist, workdir)
     guess = guess_from_probes(*probes[pv])
+    band0 = sweep([(pv, 0, PROBE_FINE)], header, netlist, workdir / "band0", guess, parallel=1)[0][0]
+    fastest, fastest_pv, fastest_band = fastest_probe(probes, (pv, band0))
 
     # Snake order: one group of code inputs changes at each step. The sign-off bench
     # sweeps the calibration window, which holds every row's band.
@@ -527,6 +545,8 @@ def main(argv=None):
     figures = [("pv", pv),
                *[(f"pv{setting}_band4_ghz", probes[setting][0] / 1e9) for setting in range(PV_SETTINGS)],
                *[(f"pv{setting}_band59_ghz", probes[setting][1] / 1e9) for setting in range(PV_SETTINGS)],
+               ("fastest_probe_ghz", fastest / 1e9),
+               ("fastest_probe_edges", fastest / (SEARCH_MODULUS * F_REF)),
                ("fmin_ghz", fmin / 1e9),
                ("fmax_ghz", fmax / 1e9),
                *([("fmin_all_ghz", min(low) / 1e9), ("fmax_all_ghz", max(high) / 1e9)] if args.full else []),
@@ -546,6 +566,9 @@ def main(argv=None):
         print(f"# band {band:2d}: {top / 1e9:.4f} to {bottom / 1e9:.4f} GHz")
     for setting in range(PV_SETTINGS):
         print(f"# PV {setting}: band 4 {probes[setting][0] / 1e9:.4f} GHz, band 59 {probes[setting][1] / 1e9:.4f} GHz")
+    print(f"# band 0 of PV {pv} at FT={PROBE_FINE}: {band0 / 1e9:.4f} GHz")
+    print(f"# fastest probe of band search: PV {fastest_pv}, band {fastest_band}, FT={PROBE_FINE}, "
+          f"{fastest / (SEARCH_MODULUS * F_REF):.2f} divider edges a reference period at D = {SEARCH_MODULUS}")
     for (code, cold, hot) in zip(ends, ends_at[T_COLD], ends_at[T_HOT]):
         print(f"# band {code[1]}, FT={code[2]}: {cold[0] / 1e9:.4f} GHz at {T_COLD} C, {hot[0] / 1e9:.4f} GHz at {T_HOT} C")
     for row, case in row_cases(bands, low, high, overlaps, fine_band, spare_low, spare_high, ends, drifts).items():

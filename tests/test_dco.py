@@ -123,6 +123,31 @@ def test_pick_pv_fails_without_every_setting():
         dco.pick_pv({0: (7e9, 3e9), 1: (8e9, 0.0), 2: (8e9, 3.5e9), 3: (9e9, 4e9)})
 
 
+def test_fastest_probe_is_pv_3_at_band_4_or_band_0_of_the_chosen_pv():
+    probes = {0: (8.1e9, 3.1e9), 1: (11.1e9, 4.7e9), 2: (14.3e9, 6.6e9), 3: (15.7e9, 7.6e9)}
+    assert dco.fastest_probe(probes, (0, 9.0e9)) == (15.7e9, 3, 4)
+    slow = {0: (3.3e9, 1.1e9), 1: (4.8e9, 1.7e9), 2: (6.6e9, 2.6e9), 3: (7.4e9, 3.0e9)}
+    assert dco.fastest_probe(slow, (3, 8.0e9)) == (8.0e9, 3, 0)
+
+
+def test_fastest_probe_in_either_order_of_the_settings():
+    probes = {3: (7.0e9, 3e9), 2: (9.5e9, 4e9), 1: (6.0e9, 2e9), 0: (5.0e9, 1.5e9)}
+    assert dco.fastest_probe(probes, (1, 6.5e9)) == (9.5e9, 2, 4)
+    assert dco.fastest_probe(dict(reversed(list(probes.items()))), (1, 6.5e9)) == (9.5e9, 2, 4)
+
+
+def test_fastest_probe_fails_on_a_missing_or_garbled_probe():
+    probes = {0: (8e9, 3e9), 1: (11e9, 4e9), 2: (14e9, 6e9), 3: (15e9, 7e9)}
+    with pytest.raises(ValueError):
+        dco.fastest_probe({pv: probes[pv] for pv in (0, 1, 3)}, (0, 9e9))
+    with pytest.raises(ValueError):
+        dco.fastest_probe(probes, (0, float("nan")))
+    with pytest.raises(ValueError):
+        dco.fastest_probe(probes | {2: (None, 6e9)}, (0, 9e9))
+    with pytest.raises(ValueError):
+        dco.fastest_probe(probes, (4, 9e9))
+
+
 # BAND FIGURES
 
 def plan(top=9.0e9, band_step=0.030, fine_span=0.034):
