@@ -51,6 +51,9 @@ module atc_ctrl #(
     // REGISTERS
     logic        [4:0]  n_nint;
     logic signed [7:0]  n_alpha;
+    logic               n_open, n_write, point_we;
+    logic        [4:0]  point_nint;
+    logic signed [7:0]  point_alpha;
     logic               mode_hop, qnc_en;
     logic        [2:0]  active;
     logic        [7:0]  cal_mask;
@@ -87,6 +90,11 @@ module atc_ctrl #(
         .rdata        (rdata),
         .n_nint       (n_nint),
         .n_alpha      (n_alpha),
+        .n_open       (n_open),
+        .n_write      (n_write),
+        .point_we     (point_we),
+        .point_nint   (point_nint),
+        .point_alpha  (point_alpha),
         .mode_hop     (mode_hop),
         .qnc_en       (qnc_en),
         .active       (active),
@@ -211,6 +219,11 @@ module atc_ctrl #(
         .band_step       (band_step),
         .n_nint          (n_nint),
         .n_alpha         (n_alpha),
+        .n_write         (n_write),
+        .n_open          (n_open),
+        .point_we        (point_we),
+        .point_nint      (point_nint),
+        .point_alpha     (point_alpha),
         .tbl_index       (tbl_index),
         .tbl_valid       (tbl_valid),
         .tbl_settled     (tbl_settled),

@@ -15,6 +15,11 @@ module atc_regs (
     // CONFIGURATION
     output logic        [4:0]  n_nint,
     output logic signed [7:0]  n_alpha,
+    input  logic               n_open,        // N takes a bus write
+    output logic               n_write,       // a bus write to N at this edge
+    input  logic               point_we,      // N takes the point of a preset
+    input  logic        [4:0]  point_nint,
+    input  logic signed [7:0]  point_alpha,
     output logic               mode_hop,
     output logic               qnc_en,
     output logic        [2:0]  active,
@@ -142,7 +147,9 @@ module atc_regs (
                         cmd_entry <= wdata[6:4];
                         cmd_valid <= 1'b1;
                     end
-                    A_N: begin
+                    // The sequencer refuses N with the loop closed, so N always reads the
+                    // point in use.
+                    A_N: if (n_open) begin
                         n_nint  <= wdata[12:8];
                         n_alpha <= wdata[7:0];
                     end
@@ -155,6 +162,10 @@ module atc_regs (
                     A_BANDSTEP: band_step <= wdata[6:0];
                     default: ;  // PV and status are read-only
                 endcase
+            end
+            if (point_we) begin
+                n_nint  <= point_nint;
+                n_alpha <= point_alpha;
             end
             if (pv_we)
                 pv <= pv_value;
@@ -230,6 +241,7 @@ module atc_regs (
     assign status = {cmd_valid, 5'b0, cause[2], refused, cause[1:0], lost, lock, state};
 
     assign lost_clear = bus_write && !table_word && addr == A_STATUS && wdata[5];
+    assign n_write    = bus_write && !table_word && addr == A_N;
 
     assign tbl_valid   = e_valid[tbl_index];
     assign tbl_settled = e_settled[tbl_index];

@@ -25,6 +25,11 @@ module atc_seq #(
     input  logic        [6:0]  band_step,
     input  logic        [4:0]  n_nint,
     input  logic signed [7:0]  n_alpha,
+    input  logic               n_write,    // a bus write to N at this edge
+    output logic               n_open,     // N takes bus writes only with the loop open
+    output logic               point_we,   // N takes the point of the preset
+    output logic        [4:0]  point_nint,
+    output logic signed [7:0]  point_alpha,
 
     // TABLE
     output logic        [2:0]  tbl_index,
@@ -149,6 +154,7 @@ module atc_seq #(
     localparam logic [3:0] E_BANDS  = 4'd8;  // preset needs a band beyond 0..63
     localparam logic [3:0] E_ZERO    = 4'd9;   // entry's Kp or Ki zero, the loop would run open
     localparam logic [3:0] E_ACQUIRE = 4'd10;  // no lock within ACQUIRE_CYCLES, loop left closed
+    localparam logic [3:0] E_WRITE   = 4'd15;  // N written with the loop closed, write refused
 
     // WHAT FOLLOWS A SNAPSHOT
     localparam logic [1:0] AFTER_BACK = 2'd0;
@@ -156,7 +162,7 @@ module atc_seq #(
     localparam logic [1:0] AFTER_STOP = 2'd2;
 
     localparam int FINE_MAX = 64;
-    localparam int AW       = $clog2(ACQUIRE_CYCLES + 1);
+    localparam int AW       = $clog2(ACQUIRE_CYCLES + 2);
 
     logic [15:0] count;
     logic [7:0]  settle;        // reference cycles since the last preset
@@ -247,8 +253,12 @@ module atc_seq #(
     assign step = 14'($signed({1'b0, band_step}));
 
     // COMMAND DECODE
+    // A command waits one edge when N is written at the same edge, so that CAL copies the
+    // N just written and a refused write is never cleared by the command that follows it.
+    logic command;
     logic take_cal, take_run, take_hop, take_stop;
 
+    assign command   = cmd_valid && !cmd_take && !n_write;
     assign take_cal  = cmd_valid && cmd == C_CAL;
     assign take_run  = cmd_valid && cmd == C_RUN;
     assign take_hop  = cmd_valid && cmd == C_HOP;
@@ -326,6 +336,7 @@ module atc_seq #(
             tbl_we_codes <= 1'b0;
             tbl_we_cal   <= 1'b0;
             pv_we        <= 1'b0;
+            point_we     <= 1'b0;
             wr_index     <= '0;
             wr_nint      <= '0;
             wr_alpha     <= '0;
@@ -347,6 +358,7 @@ module atc_seq #(
             tbl_we_codes <= 1'b0;
             tbl_we_cal   <= 1'b0;
             pv_we        <= 1'b0;
+            point_we     <= 1'b0;
             band_step_we <= 1'b0;
             clear_lost   <= 1'b0;
             end_last     <= end_code;
@@ -364,14 +376,27 @@ module atc_seq #(
             else if (railed < 5'(RAIL_CYCLES))
                 railed <= railed + 5'd1;
 
+            // REFUSED WRITE OF N, A STATUS CODE THAT LEAVES THE LOOP AS IT IS
+            if (n_write && !n_open) begin
+                refused <= 1'b1;
+                if (error_code == 4'd0 || error_code == E_WRITE) begin
+                    error_code  <= E_WRITE;
+                    error_entry <= entry;
+                end
+            end
+
             // ACQUISITION TIME-OUT, A STATUS CODE THAT LEAVES THE LOOP CLOSED
+            // The count stops one past the limit, so the code is raised once an acquisition. A
+            // later acquisition that times out, after a hop, names its own entry.
             if (!close || lock_ok || settle == 8'd0)
                 acquire <= '0;
-            else if (acquire != AW'(ACQUIRE_CYCLES))
+            else if (acquire != AW'(ACQUIRE_CYCLES + 1)) begin
                 acquire <= acquire + 1'b1;
-            else if (error_code == 4'd0) begin
-                error_code  <= E_ACQUIRE;
-                error_entry <= entry;
+                if (acquire == AW'(ACQUIRE_CYCLES)
+                    && (error_code == 4'd0 || error_code == E_WRITE || error_code == E_ACQUIRE)) begin
+                    error_code  <= E_ACQUIRE;
+                    error_entry <= entry;
+                end
             end
 
             // FDC RESTART
@@ -396,13 +421,12 @@ module atc_seq #(
                 // cmd_take is a registered pulse, so a command is looked at only when
                 // the previous one has been cleared.
                 S_IDLE, S_ERROR: begin
-                    if (cmd_valid && !cmd_take) begin
+                    if (command) begin
                         cmd_take <= 1'b1;
                         refused  <= 1'b0;
                         if (take_cal || take_run || take_stop) begin
-                            error_code  <= '0;
-                            error_entry <= '0;
-                            clear_lost  <= 1'b1;
+                            clear_error();
+                            clear_lost <= 1'b1;
                         end
                         if (take_cal)
                             start_calibration();
@@ -548,6 +572,7 @@ module atc_seq #(
                         op_nq   <= n_scaled(t_nint, t_alpha);
                         drift     <= ppm_now;
                         entry     <= target;
+                        point_we  <= 1'b1;
                         written   <= 1'b0;
                         settled   <= tbl_settled;
                         integ_ref <= '0;
@@ -608,13 +633,15 @@ module atc_seq #(
                             md_start <= 1'b1;
                             state    <= S_RECENTRE;
                         end
-                    end else if (cmd_valid && !cmd_take) begin
+                    end else if (command) begin
                         cmd_take <= 1'b1;
                         refused  <= 1'b0;
                         if (take_stop) begin
+                            clear_error();
                             clear_lost <= 1'b1;
                             snapshot(AFTER_STOP);
                         end else if (take_cal) begin
+                            clear_error();
                             clear_lost <= 1'b1;
                             open_loop();
                             start_calibration();
@@ -717,6 +744,13 @@ module atc_seq #(
         state     <= S_SNAP;
     endtask
 
+    // The count restarts too, since a STOP leaves the loop closed while it writes back.
+    task automatic clear_error();
+        error_code  <= '0;
+        error_entry <= '0;
+        acquire     <= '0;
+    endtask
+
     task automatic open_loop();
         div_rst_n     <= 1'b0;
         close         <= 1'b0;
@@ -755,6 +789,10 @@ module atc_seq #(
         end
     end
 
+    // N is written only with the loop open, so it always reads the point the loop runs on.
+    assign n_open          = state == S_BIAS || state == S_IDLE || state == S_ERROR;
+    assign point_nint      = t_nint;
+    assign point_alpha     = t_alpha;
     assign watchdog        = ref_lost || div_stopped || watchdog_seen;
     assign hold            = rerun || (watchdog && close);
     assign released        = close && state != S_HOLD && state != S_RERUN;

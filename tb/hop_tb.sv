@@ -21,6 +21,9 @@ module hop_tb;
 
     logic        [4:0]  n_nint;
     logic signed [7:0]  n_alpha;
+    logic               n_open, n_write, point_we;
+    logic        [4:0]  point_nint;
+    logic signed [7:0]  point_alpha;
     logic               mode_hop, qnc_en;
     logic        [2:0]  active, cmd, cmd_entry, tbl_index, wr_index, entry, error_entry;
     logic        [7:0]  cal_mask;
@@ -69,7 +72,8 @@ module hop_tb;
 
     // LOGIC UNDER TEST
     atc_regs regs (
-        .clk_ref, .rst_n, .sel, .we, .addr, .wdata, .rdata, .n_nint, .n_alpha, .mode_hop, .qnc_en,
+        .clk_ref, .rst_n, .sel, .we, .addr, .wdata, .rdata, .n_nint, .n_alpha, .n_open, .n_write,
+        .point_we, .point_nint, .point_alpha, .mode_hop, .qnc_en,
         .active, .cal_mask, .band_step, .band_step_we, .band_step_measured(band_step), .cmd, .cmd_entry, .cmd_valid, .cmd_take, .tbl_index,
         .tbl_valid, .tbl_settled, .tbl_nint, .tbl_alpha, .tbl_band, .tbl_fine, .tbl_kdco, .tbl_kp, .tbl_ki,
         .tbl_stamp, .wr_index, .tbl_clear, .tbl_we_n, .tbl_we_codes, .tbl_we_cal, .wr_nint,
@@ -80,7 +84,8 @@ module hop_tb;
 
     atc_seq #(.BIAS_CYCLES(4), .HOLD_CYCLES(2)) seq (
         .clk_ref, .rst_n, .div_clk, .cmd, .cmd_entry, .cmd_valid, .cmd_take, .mode_hop, .active,
-        .cal_mask, .band_step, .n_nint, .n_alpha, .tbl_index, .tbl_valid, .tbl_settled, .tbl_nint, .tbl_alpha,
+        .cal_mask, .band_step, .n_nint, .n_alpha, .n_write, .n_open, .point_we, .point_nint, .point_alpha,
+        .tbl_index, .tbl_valid, .tbl_settled, .tbl_nint, .tbl_alpha,
         .tbl_band, .tbl_fine, .tbl_kdco, .tbl_kp, .tbl_ki, .tbl_stamp, .wr_index, .tbl_clear,
         .tbl_we_n, .tbl_we_codes, .tbl_we_cal, .wr_nint, .wr_alpha, .wr_band, .wr_fine, .wr_kdco,
         .wr_kp, .wr_ki, .wr_stamp, .pv_we, .pv_value, .pv, .bs_start, .bs_find_pv, .bs_done,

@@ -1,4 +1,4 @@
-// Unit bench of atc_regs: reset values, read-back, the calibration-only PV, the table and status.
+// Unit bench of atc_regs: reset values, read-back, N with the loop closed, the calibration-only PV, the table and status.
 `timescale 1ps/1fs
 
 module regs_tb;
@@ -9,6 +9,9 @@ module regs_tb;
     logic        [15:0] wdata, rdata;
     logic        [4:0]  n_nint;
     logic signed [7:0]  n_alpha;
+    logic               n_open, n_write, point_we;
+    logic        [4:0]  point_nint;
+    logic signed [7:0]  point_alpha;
     logic               mode_hop, qnc_en;
     logic        [2:0]  active;
     logic        [7:0]  cal_mask;
@@ -66,6 +69,7 @@ module regs_tb;
         tbl_index = 0; wr_index = 0; tbl_clear = 0; tbl_we_n = 0; tbl_we_codes = 0; tbl_we_cal = 0;
         wr_nint = 0; wr_alpha = 0; wr_band = 0; wr_fine = 0; wr_kdco = 0; wr_kp = 0; wr_ki = 0; wr_stamp = 0;
         pv_we = 0; pv_value = 0;
+        n_open = 1; point_we = 0; point_nint = 0; point_alpha = 0;
         state = 4'd1; error_code = 0; error_entry = 0; lock = 0; lost = 0; cause = 0; refused = 0;
         drift = 0; band_now = 0; fine_now = 0; entry_now = 0;
         #5000 rst_n = 1;
@@ -94,6 +98,31 @@ module regs_tb;
         read(7'h04, value); check(value == 16'd55 && band_step == 55, "calibration's band step written and read back");
         write(7'h04, 16'd37); check(band_step == 37, "software may overwrite the measured band step");
         read(7'h0f, value); check(value == 0, "unused address reads zero");
+
+        // N WITH THE LOOP CLOSED
+        n_open = 0;
+        @(negedge clk_ref);
+        sel = 1; we = 1; addr = 7'h01; wdata = 16'h1500;
+        #1 check(n_write, "a write to N shows on n_write");
+        @(negedge clk_ref);
+        sel = 0; we = 0;
+        #1 check(!n_write, "no n_write without a write");
+        read(7'h01, value); check(value == 16'h17c0 && n_nint == 23 && n_alpha == -8'sd64, "N keeps its value with the loop closed");
+        @(negedge clk_ref);
+        sel = 1; we = 1; addr = 7'h41; wdata = 16'h1500;
+        #1 check(!n_write, "a table word is not N");
+        addr = 7'h02; wdata = 16'h0051;
+        #1 check(!n_write, "MODE is not N");
+        @(negedge clk_ref);
+        sel = 0; we = 0;
+        write(7'h41, 16'h0020);
+        read(7'h01, value); check(value == 16'h17c0, "N still kept");
+        @(negedge clk_ref) point_we = 1; point_nint = 16; point_alpha = 8'sd16;
+        @(negedge clk_ref) point_we = 0;
+        read(7'h01, value); check(value == 16'h1010 && n_nint == 16 && n_alpha == 8'sd16, "N takes the point of a preset");
+        n_open = 1;
+        write(7'h01, 16'h17c0);
+        read(7'h01, value); check(value == 16'h17c0, "N written with the loop open");
 
         // PV: CALIBRATION ONLY
         write(7'h05, 16'h0003);

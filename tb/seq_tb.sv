@@ -17,6 +17,9 @@ module seq_tb;
     // register block to sequencer
     logic        [4:0]  n_nint;
     logic signed [7:0]  n_alpha;
+    logic               n_open, n_write, point_we;
+    logic        [4:0]  point_nint;
+    logic signed [7:0]  point_alpha;
     logic               mode_hop, qnc_en;
     logic        [2:0]  active, cmd, cmd_entry, tbl_index, wr_index, entry, error_entry;
     logic        [7:0]  cal_mask;
@@ -66,7 +69,8 @@ module seq_tb;
     always #(REF_PERIOD / 2) clk_ref = ~clk_ref;
 
     atc_regs regs (
-        .clk_ref, .rst_n, .sel, .we, .addr, .wdata, .rdata, .n_nint, .n_alpha, .mode_hop, .qnc_en,
+        .clk_ref, .rst_n, .sel, .we, .addr, .wdata, .rdata, .n_nint, .n_alpha, .n_open, .n_write,
+        .point_we, .point_nint, .point_alpha, .mode_hop, .qnc_en,
         .active, .cal_mask, .band_step, .band_step_we, .band_step_measured(bs_band_step), .cmd, .cmd_entry, .cmd_valid, .cmd_take, .tbl_index,
         .tbl_valid, .tbl_settled, .tbl_nint, .tbl_alpha, .tbl_band, .tbl_fine, .tbl_kdco, .tbl_kp, .tbl_ki,
         .tbl_stamp, .wr_index, .tbl_clear, .tbl_we_n, .tbl_we_codes, .tbl_we_cal, .wr_nint,
@@ -77,7 +81,8 @@ module seq_tb;
 
     atc_seq #(.BIAS_CYCLES(BIAS_CYCLES), .HOLD_CYCLES(HOLD_CYCLES), .ACQUIRE_CYCLES(ACQUIRE_CYCLES)) dut (
         .clk_ref, .rst_n, .div_clk, .cmd, .cmd_entry, .cmd_valid, .cmd_take, .mode_hop, .active,
-        .cal_mask, .band_step, .n_nint, .n_alpha, .tbl_index, .tbl_valid, .tbl_settled, .tbl_nint, .tbl_alpha,
+        .cal_mask, .band_step, .n_nint, .n_alpha, .n_write, .n_open, .point_we, .point_nint, .point_alpha,
+        .tbl_index, .tbl_valid, .tbl_settled, .tbl_nint, .tbl_alpha,
         .tbl_band, .tbl_fine, .tbl_kdco, .tbl_kp, .tbl_ki, .tbl_stamp, .wr_index, .tbl_clear,
         .tbl_we_n, .tbl_we_codes, .tbl_we_cal, .wr_nint, .wr_alpha, .wr_band, .wr_fine, .wr_kdco,
         .wr_kp, .wr_ki, .wr_stamp, .pv_we, .pv_value, .pv, .bs_start, .bs_find_pv, .bs_done,
@@ -252,6 +257,18 @@ module seq_tb;
         wait_state(4'd10, 100, "back in lock after re-centring");
         check(drift == -24'sd11200, "drift (-25 - 3) LSB * 2000 kHz * 1024 / 5120, less the residual at lock");
 
+        // N WRITTEN IN LOCK: REFUSED, THE LOOP RUNS ON
+        read(7'h01, value); check(value == 16'h1400, "N reads the point in use");
+        read(7'h07, value); check(value == 16'h0000, "no error in lock");
+        write(7'h01, 16'h1500);
+        read(7'h01, value); check(value == 16'h1400 && n_nint == 20 && n_alpha == 0, "N written in lock keeps the running value");
+        read(7'h06, value); check(value[8] && value[3:0] == 4'd10, "refused bit, still in lock");
+        read(7'h07, value); check(value == 16'h000f, "error 15 on entry 0");
+        check(nint == 20 && alpha == 0 && div_rst_n && fdc_on && !pre, "loop runs on at 20.0");
+        write(7'h01, 16'h1440);   // alpha alone
+        read(7'h01, value); check(value == 16'h1400, "alpha written in lock keeps the running value");
+        read(7'h07, value); check(value == 16'h000f && state == 4'd10 && refused, "alpha refused: error 15, still in lock");
+
         // COMMANDS REFUSED
         command(3, 1);
         repeat (3) @(posedge clk_ref);
@@ -263,6 +280,7 @@ module seq_tb;
         // BAND SEARCH ERROR: TARGET ABOVE EVERY BAND
         next_error = 3'd1;
         command(1);
+        check(error_code == 0 && error_entry == 0 && !refused, "CAL from lock clears error 15 and the refused bit");
         wait_state(4'd3, 200, "calibration from lock");
         check(find_pv_first[find_pv_first.size() - 1] == 1, "a new calibration chooses PV again");
         hold_open(4'd1, "band search error");
@@ -271,6 +289,21 @@ module seq_tb;
         command(4);
         wait_state(4'd1, 10, "stop clears the error");
         check(error_code == 0, "error code cleared");
+
+        // A WRITE OF N AT THE EDGE THAT WOULD TAKE A COMMAND
+        // The command waits an edge, so CAL takes the N below 16.0 and fails on it.
+        @(negedge clk_ref);
+        sel = 1; we = 1; addr = 7'h00; wdata = 16'd1;
+        @(negedge clk_ref);
+        addr = 7'h01; wdata = 16'h10e6;
+        #1 check(cmd_valid && !cmd_take && state == 4'd1, "CAL pending in IDLE as N is written");
+        @(negedge clk_ref);
+        sel = 0; we = 0;
+        hold_open(4'd5, "CAL after a write of N at its edge");
+        read(7'h06, value); check(!value[8], "N taken in IDLE, not refused");
+        write(7'h01, 16'h1400);
+        read(7'h01, value); check(value == 16'h1400 && !refused, "N written in the error state");
+        command(4);
 
         // N OUT OF RANGE
         write(7'h01, 16'h10e6);   // 16 - 26/256
@@ -323,6 +356,8 @@ module seq_tb;
         wait_state(4'd8, 400, "hop mode: preset of entry 1");
         check(searches == 5 && find_pv_first[find_pv_first.size() - 2] && !find_pv_first[find_pv_first.size() - 1], "PV chosen once for two entries");
         check(band == 34 && nint == 24 && entry == 1, "entry 1 preset");
+        @(posedge clk_ref) #1;
+        read(7'h01, value); check(value == 16'h1800, "hop mode: N reads entry 1's point");
         read(word(2, 0), value); check(value == 16'h9000, "entry 2 calibrated");
         read(word(0, 0), value); check(!value[15], "entry 0 outside the mask is invalid");
         wait_state(4'd9, 10, "hop mode running");
@@ -336,6 +371,7 @@ module seq_tb;
             check(load && hop_toggle == toggle_before, "filter loads at the edge that flips the toggle");
             @(posedge clk_ref) #1;
             check(hop_toggle != toggle_before && !load, "toggle flipped");
+            read(7'h01, value); check(value == (n == 0 ? 16'h1000 : 16'h1800), "N reads the point hopped to");
             check(nint_hop == (n == 0 ? 16 : 24) && band == (n == 0 ? 26 : 34), "new point's Nint and band");
             check(div_rst_n && fdc_on, "loop stays closed through a hop");
             hops++;
@@ -345,11 +381,36 @@ module seq_tb;
         // ACQUISITION TIME-OUT: A STATUS CODE, THE LOOP STAYS CLOSED
         lock_wanted = 0;
         wait_state(4'd9, 100, "running without lock");
-        repeat (ACQUIRE_CYCLES - 70) @(posedge clk_ref);
-        #1 check(error_code == 0, "no time-out before ACQUIRE_CYCLES");
+        write(7'h01, 16'h1400);
+        read(7'h01, value); check(value == 16'h1800, "hop mode: N written in RUN keeps the running value");
+        read(7'h07, value); check(value == 16'h001f && refused && state == 4'd9, "hop mode: error 15 on entry 1, loop running");
+        repeat (ACQUIRE_CYCLES - 80) @(posedge clk_ref);
+        #1 check(error_code == 4'd15, "no time-out before ACQUIRE_CYCLES");
         repeat (80) @(posedge clk_ref);
-        #1 check(error_code == 4'd10 && error_entry == 3'd1, "time-out code 10 on entry 1");
+        #1 check(error_code == 4'd10 && error_entry == 3'd1, "time-out code 10 on entry 1, over code 15");
         check(state == 4'd9 && div_rst_n && fdc_on && !pre, "loop left closed after the time-out");
+        write(7'h01, 16'h1400);
+        check(error_code == 4'd10 && refused, "a refused write leaves code 10");
+
+        // TIME-OUT, CAL, TIME-OUT
+        // CAL from RUN clears the code; a write of N during the search is refused with
+        // code 15, which the second time-out replaces.
+        command(1);
+        check(error_code == 0 && error_entry == 0 && !refused, "CAL from RUN clears code 10");
+        wait_state(4'd3, 20, "search after CAL from RUN");
+        write(7'h01, 16'h1400);
+        check(error_code == 4'd15 && refused, "N refused during the search");
+        wait_state(4'd9, 400, "running again after CAL");
+        repeat (ACQUIRE_CYCLES - 10) @(posedge clk_ref);
+        #1 check(error_code == 4'd15, "no second time-out before ACQUIRE_CYCLES");
+        repeat (20) @(posedge clk_ref);
+        #1 check(error_code == 4'd10 && error_entry == 3'd1 && state == 4'd9, "second time-out raised, loop closed");
+
+        // a time-out after a hop names the entry hopped to
+        command(3, 2);
+        wait_state(4'd9, 200, "hop to entry 2 without lock");
+        repeat (ACQUIRE_CYCLES + 10) @(posedge clk_ref);
+        #1 check(error_code == 4'd10 && error_entry == 3'd2, "time-out after the hop on entry 2");
 
         // REFERENCE WATCHDOG IN LOCK
         // The report holds the divider, raises PRE and keeps the codes and gains; the
@@ -412,9 +473,22 @@ module seq_tb;
         wait_state(4'd10, 200, "lock after the rail counter");
 
         // STOP FROM RUN
+        check(error_code == 4'd10, "time-out code held through lock");
         command(4);
+        check(error_code == 0 && error_entry == 0, "STOP from lock clears code 10");
         wait_state(4'd1, 200, "stop opens the loop");
         #(TRAIL + 100) check(!div_rst_n && pre && !fdc_on, "held after stop");
+        check(error_code == 0, "no time-out raised on the way out");
+
+        // STOP FROM RUN AS THE ACQUISITION COUNT NEARS ITS LIMIT
+        // The write-back keeps the loop closed for the conversion's cycles after STOP.
+        lock_wanted = 0;
+        command(2);
+        wait_state(4'd9, 200, "run without lock");
+        while (dut.acquire < ACQUIRE_CYCLES - 3) @(posedge clk_ref);
+        command(4);
+        wait_state(4'd1, 200, "stopped near the time-out");
+        check(error_code == 0, "no time-out raised after a STOP taken near the limit");
 
         // EVERY STATE VISITED
         for (int s = 0; s < 16; s++)
