@@ -2,6 +2,7 @@ import json
 import math
 import os
 import random
+import time
 
 import cocotb
 import numpy as np
@@ -1217,3 +1218,142 @@ async def error_codes(dut):
         await expect_error(dut, bus, plant, case, expected, 512)
         case.close()
         await stop(plant)
+
+
+# WRITES AND ERROR CODES
+
+REFUSED = 1 << 8       # STATUS: command or write refused
+PENDING = 1 << 15      # STATUS: command pending
+E_ACQUIRE, E_WRITE = 10, 15
+
+
+async def write_in_lock(bus, plant, case, n, written):
+    """N written in lock: refused with code 15 on entry 0, N reading the running point and
+    the loop running on at it for 128 periods."""
+    running, _, _ = n_word(n)
+    word, _, _ = n_word(written)
+    first = len(plant.ref_t)
+    await bus.write(N_REG, word)
+    read_back = await bus.read(N_REG)
+    status = await bus.read(STATUS)
+    error = await bus.read(ERROR)
+    await settle_lock(bus, 128)
+    state, locked, _, _ = status_fields(status)
+    held = all(plant.ref_lock[first:])
+    error_ppm = plant.error_ppm(n)
+    case.check(read_back == running, f"N reads {read_back:#06x}, the running point {running:#06x}")
+    case.check(status & REFUSED and state == S_LOCK and locked, f"refused bit set, still in lock ({status:#06x})")
+    case.check(error == E_WRITE, f"ERROR {error:#06x}, expected code 15 on entry 0")
+    case.check(held and abs(error_ppm) < LOCK_LIMIT_PPM,
+               f"lock held ({int(held)}), error {error_ppm:.1f} ppm against N = {n} (limit {LOCK_LIMIT_PPM:.0f})")
+    case.figure(f"wrote {word:#06x}: N_read {read_back:#06x} status {status:#06x} error {error:#06x} "
+                f"lock_held {int(held)} error_ppm {error_ppm:.1f} against {n}")
+
+
+async def never_settles(dut, bus, plant, case, n, label):
+    """After the band search of a CAL the band step is written 0 and the oscillator made so
+    fast that the searched band meets the target 16 codes beyond the fine bank, so the loop
+    never locks: code 10 is raised ACQUIRE_CYCLES after FDC-on and the loop stays closed.
+    Returns the oscillator's speed at the search and the band step it measured."""
+    # BANDSTEP takes the measured step at the edge after band_step_we, so the 0 follows it
+    await First(RisingEdge(dut.ctrl.band_step_we), Timer(CAL_PERIODS * T_REF_PS, unit="ps"))
+    if int(dut.ctrl.band_step_we.value) != 1:
+        case.check(False, f"{label}: band search ended within {CAL_PERIODS} periods")
+        return plant.dco.speed, plant.band_step
+    await FallingEdge(dut.ctrl.band_step_we)
+    measured = await bus.read(BANDSTEP)
+    await bus.write(BANDSTEP, 0)
+    speed = plant.dco.speed
+    pv, band = int(dut.pv.value), int(dut.ctrl.seq.cal_band.value)
+    fine = plant.dco.fine_for(pv, band, n * plant_model.F_REF)
+    beyond = (plant_model.FINE_UNITS + 16 - fine) * plant.dco.kdco(pv, band) / (n * plant_model.F_REF)
+    plant.dco.speed *= 1 + beyond
+    reached = await bus.wait_state((S_RUN, S_ERROR), 512, poll=1)
+    t_run = plant.now()
+    await First(ValueChange(dut.ctrl.error_code), Timer((ACQUIRE_CYCLES + 64) * T_REF_PS, unit="ps"))
+    waited = (plant.now() - t_run) / plant_model.T_REF
+    closed = int(dut.div_rst_n.value) == 1 and int(dut.fdc_on.value) == 1 and int(dut.pre.value) == 0
+    error = await bus.read(ERROR)
+    status = await bus.read(STATUS)
+    state, locked, _, _ = status_fields(status)
+    case.check(reached == S_RUN, f"{label}: loop closed after calibration (state {reached})")
+    case.check(error == E_ACQUIRE, f"{label}: ERROR {error:#06x}, expected code 10 on entry 0")
+    case.check(ACQUIRE_CYCLES <= waited <= ACQUIRE_CYCLES + 4,
+               f"{label}: time-out {waited:.0f} periods after FDC-on (expected {ACQUIRE_CYCLES} + 4)")
+    case.check(closed and state == S_RUN and not locked, f"{label}: loop left closed, no lock ({status:#06x})")
+    case.figure(f"{label}: target at fine {fine:.1f} of band {band}, then {beyond * 100:.2f} % fast, error {error:#06x} after {waited:.0f} periods status {status:#06x}")
+    return speed, measured
+
+
+async def command_clears(bus, case, command, label):
+    """A command taken: ERROR reads 0 and the refused bit is clear once it is no longer pending."""
+    await bus.write(CMD, command)
+    for _ in range(4):
+        status = await bus.read(STATUS)
+        if not status & PENDING:
+            break
+    error = await bus.read(ERROR)
+    case.check(not status & PENDING and not status & REFUSED and error == 0,
+               f"{label}: taken, ERROR {error:#06x} and refused bit clear ({status:#06x})")
+
+
+async def run_to_lock(bus, case, label):
+    await bus.write(CMD, C_RUN)
+    reached = await wait_lock(bus, 4096)
+    case.check(reached == S_LOCK, f"{label}: lock after RUN (state {reached})")
+    await settle_lock(bus, 128)
+    return reached == S_LOCK
+
+
+@cocotb.test()
+async def writes_and_error_codes(dut):
+    """At 5.0 GHz an acquisition times out after a CAL, a second CAL clears code 10 and it is
+    raised again, and STOP clears it from RUN. From the entry that calibration made, N and
+    then alpha written in lock are refused with code 15 and the loop runs on at the point it
+    had; STOP and CAL clear the code from lock."""
+    n = 20.0
+    began = time.process_time()
+    bus, plant = await start(dut)
+
+    timed_out = Case("time_out_cal_time_out")
+    stopped = Case("stop_clears_error")
+    refused_n = Case("n_written_in_lock")
+    refused_alpha = Case("alpha_written_in_lock")
+    word, _, _ = n_word(n)
+    await bus.write(N_REG, word)
+    await bus.write(CMD, C_CAL)
+    await never_settles(dut, bus, plant, timed_out, n, "first")
+    await command_clears(bus, timed_out, C_CAL, "CAL from RUN with code 10")
+    speed, band_step = await never_settles(dut, bus, plant, timed_out, n, "second")
+    timed_out.figure(f"cpu_s {time.process_time() - began:.1f}")
+
+    mark = time.process_time()
+    await command_clears(bus, stopped, C_STOP, "STOP from RUN with code 10")
+    state = await bus.wait_state(S_IDLE, 256, poll=4)
+    await settle_lock(bus, 64)
+    error = await bus.read(ERROR)
+    stopped.check(state == S_IDLE and error == 0, f"STOP from RUN: idle (state {state}), ERROR {error:#06x} 64 periods on")
+
+    # the oscillator back at the speed of the last search, and its band step
+    plant.dco.speed = speed
+    await bus.write(BANDSTEP, band_step)
+    if await run_to_lock(bus, refused_n, "entry of the second CAL"):
+        await write_in_lock(bus, plant, refused_n, n, n + 1.0)
+    refused_n.figure(f"cpu_s {time.process_time() - mark:.1f}")
+    refused_n.close()
+
+    mark = time.process_time()
+    await command_clears(bus, stopped, C_STOP, "STOP from lock with code 15")
+    state = await bus.wait_state(S_IDLE, 256, poll=4)
+    stopped.check(state == S_IDLE, f"STOP from lock: idle (state {state})")
+    if await run_to_lock(bus, refused_alpha, "after STOP"):
+        await write_in_lock(bus, plant, refused_alpha, n, n + 0.25)
+    refused_alpha.figure(f"cpu_s {time.process_time() - mark:.1f}")
+    refused_alpha.close()
+
+    # CAL from lock is checked as it is taken, without the calibration that follows
+    await command_clears(bus, timed_out, C_CAL, "CAL from lock with code 15")
+    timed_out.close()
+    stopped.figure(f"all four cases cpu_s {time.process_time() - began:.1f}")
+    stopped.close()
+    await stop(plant)

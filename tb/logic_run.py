@@ -20,6 +20,7 @@ CASES += ["time_to_lock_4.0ghz", "reference_lost_4.0ghz", "time_to_lock_6.0ghz",
           "oscillator_stopped", "hop_room_0.9_of_error", "acquisition_never_settles", "error_4_reversed_fine_bank",
           "error_6_fine_bank_40x", "error_7_entry_not_calibrated", "error_8_preset_beyond_band_63",
           "error_9_zero_gain_word"]
+CASES += ["n_written_in_lock", "alpha_written_in_lock", "time_out_cal_time_out", "stop_clears_error"]
 
 PLANTS = ("ss", "tt", "ff")
 

@@ -21,12 +21,12 @@ written back by software.
 |---|---|---|---|---|
 | 0x00 | CMD | W | [2:0] command (table below), [6:4] entry of a hop. A write of command 0 does nothing | |
 | | | R | [2:0] command pending, [6:4] its entry, [15] pending | 0 |
-| 0x01 | N | RW | [12:8] Nint, [7:0] alpha in 1/256, two's complement. N = Nint + alpha/256 | 0x1400 (20.0) |
+| 0x01 | N | RW | [12:8] Nint, [7:0] alpha in 1/256, two's complement. N = Nint + alpha/256. Written only in BIAS, IDLE and ERROR, and loaded with the point in use at every preset (below) | 0x1400 (20.0) |
 | 0x02 | MODE | RW | [0] hop mode, [1] QNC enable, [6:4] active entry | 0x0002 |
 | 0x03 | CALMASK | RW | [7:0] entries calibrated in hop mode | 0x0001 |
 | 0x04 | BANDSTEP | RW | [6:0] band step in fine LSBs, written by every band search with the step it measured. 0 turns re-centring and the restart off | 54 |
 | 0x05 | PV | R | [1:0] PV chosen by the last calibration. A bus write is ignored | 0 |
-| 0x06 | STATUS | R | [3:0] state, [4] lock, [5] lost, [7:6] cause of loss bits 1:0, [8] command refused, [9] cause of loss bit 2, [15] command pending | |
+| 0x06 | STATUS | R | [3:0] state, [4] lock, [5] lost, [7:6] cause of loss bits 1:0, [8] command or write of N refused, [9] cause of loss bit 2, [15] command pending | |
 | | | W | a write with [5] set clears lost and the cause | |
 | 0x07 | ERROR | R | [3:0] error code, [6:4] entry at fault | 0 |
 | 0x08 | DRIFT_LOW | R | drift term in ppm, bits [15:0] | 0 |
@@ -47,21 +47,48 @@ is written with bit 5 set or a CAL, RUN or STOP is taken; lock is looked for aga
 | 4 | reference watchdog: four divider edges without a reference edge |
 | 5 | divider check: four reference edges without a divider edge (eight after a release) |
 
-The refused bit is set by a command that the present state does not take and is cleared
-by the next command taken. DRIFT holds the drift term as it was at the last preset or re-centring,
+The refused bit is set by a command that the present state does not take, and by a write
+of N that is refused. It is cleared by the next command taken. DRIFT holds the drift term as it was at the last preset or re-centring,
 without the integrator's live part.
 
 ## Commands
 
 | code | name | taken in | action |
 |---|---|---|---|
-| 1 | CAL | IDLE, ERROR, RUN, LOCK | Open the loop, restart the drift term at 0 and invalidate every entry. In normal mode, copy N into the active entry and calibrate it. In hop mode, calibrate every entry in CALMASK. PV is chosen at the first entry only. Then start the loop at the active entry |
-| 2 | RUN | IDLE, ERROR | Start the loop at the active entry from its stored codes, without calibration |
+| 1 | CAL | IDLE, ERROR, RUN, LOCK | Clear the error code, open the loop, restart the drift term at 0 and invalidate every entry. In normal mode, copy N into the active entry and calibrate it. In hop mode, calibrate every entry in CALMASK. PV is chosen at the first entry only. Then start the loop at the active entry |
+| 2 | RUN | IDLE, ERROR | Clear the error code and start the loop at the active entry from its stored codes, without calibration |
 | 3 | HOP | RUN, LOCK, hop mode only | Move the running loop to the entry in CMD[6:4] |
-| 4 | STOP | IDLE, ERROR, RUN, LOCK | Open the loop and return to IDLE, clearing an error |
+| 4 | STOP | IDLE, ERROR, RUN, LOCK | Clear the error code, open the loop and return to IDLE |
 
 A command written during BIAS waits until the bias has settled. A command that arrives
-while calibration or a preset is in progress waits for the next state that takes it.
+while calibration or a preset is in progress waits for the next state that takes it. A
+command is not taken at an edge where N is written, but at the next one, so a CAL followed
+at once by a write of N calibrates the new N.
+
+## N and the point in use
+
+N is the point that a CAL in normal mode calibrates. It takes a bus write only while the
+loop is open, in BIAS, IDLE and ERROR. At every preset (after a CAL, a RUN or a hop) N is
+loaded with the Nint and alpha of the entry in use, so while the loop runs, N reads the
+point the divider runs on. This holds in hop mode too, where the points come from the table.
+
+A write of N in any other state, RUN and LOCK included, is refused in normal and hop mode
+alike:
+
+- N keeps the point in use, and the loop runs on undisturbed.
+- STATUS[8] (refused) is set until the next command is taken.
+- ERROR reads code 15 with the entry in use, unless it already holds another code.
+
+We refuse the write rather than take it as a hop, because a hop presets an entry that was
+calibrated at its point (band, fine code, KDCO and gains), and a bare N carries none of
+these. Taken as a hop from the codes in use, N = 20 to 21 at 5.0 GHz would preset 250 MHz
+off, four times the 62 MHz error a hop is sized to close in 1 us, and the output would run
+off frequency until the loop or a restart one band over caught up. Taking it as a
+calibration would open the loop unasked.
+
+To move the loop, software stops it, writes N and issues CAL in normal mode, or issues HOP
+to a calibrated entry in hop mode. Note that RUN in normal mode starts the active entry at
+its own stored point, and N then reads that point, not a value written before the RUN.
 
 ## DVFS table
 
@@ -150,7 +177,11 @@ oscillator repeats the restart until it runs again.
 
 In RUN, ACQUIRE_CYCLES (2048, 8.2 us) reference cycles without lock since the last preset
 set error code 10 with the entry in use, and the loop stays closed. Lock resets the count.
-The code stays until CAL, RUN or STOP.
+The code is raised once for each acquisition, over no code, over code 15, or over an
+earlier 10, so a hop that fails to lock names its own entry. It stays through a later lock
+until CAL, RUN or STOP clears it, and the next acquisition can then raise it again. A STOP
+also restarts the count, because the write-back keeps the loop closed for a few cycles
+after it.
 
 ## Error codes
 
@@ -167,10 +198,13 @@ The code stays until CAL, RUN or STOP.
 | 8 | preset needs a band beyond 0..63, a band step while BANDSTEP is 0, or a drift correction beyond 4095 codes |
 | 9 | entry's Kp or Ki zero, which would run the loop open |
 | 10 | acquisition time-out; the loop stays closed (see above) |
+| 15 | N written while the loop was not open; the write is refused and the loop runs on (see N and the point in use) |
 
-Every error but 10 opens the loop (divider held, PRE high, FDC off), so the output never
-runs at a wrong frequency and lock is never reported. ERROR[6:4] names the entry being calibrated
-or preset. STOP, CAL or RUN leaves the error state.
+Every error but 10 and 15 opens the loop (divider held, PRE high, FDC off), so the output
+never runs at a wrong frequency and lock is never reported. ERROR[6:4] names the entry being
+calibrated or preset, or for codes 10 and 15 the entry in use. STOP, CAL or RUN leaves the
+error state. CAL and STOP clear the code and its entry in every state that takes them, RUN
+and LOCK included, and RUN clears them in IDLE and ERROR. No other event clears a code.
 
 ## Hops and the drift term
 
