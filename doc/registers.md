@@ -48,8 +48,8 @@ is written with bit 5 set or a CAL, RUN or STOP is taken; lock is looked for aga
 | 5 | divider check: four reference edges without a divider edge (eight after a release) |
 
 The refused bit is set by a command that the present state does not take, and by a write
-of N that is refused. It is cleared by the next command taken. DRIFT holds the drift term as it was at the last preset or re-centring,
-without the integrator's live part.
+of N that is refused. It is cleared by the next command taken. DRIFT holds the drift term
+as it was at the last preset or re-centring, without the integrator's live part.
 
 ## Commands
 
@@ -62,8 +62,8 @@ without the integrator's live part.
 
 A command written during BIAS waits until the bias has settled. A command that arrives
 while calibration or a preset is in progress waits for the next state that takes it. A
-command is not taken at an edge where N is written, but at the next one, so a CAL followed
-at once by a write of N calibrates the new N.
+command is not taken at an edge where N is written, but at the next one, so a CAL still
+pending when N is written calibrates the new N.
 
 ## N and the point in use
 
@@ -203,8 +203,8 @@ after it.
 Every error but 10 and 15 opens the loop (divider held, PRE high, FDC off), so the output
 never runs at a wrong frequency and lock is never reported. ERROR[6:4] names the entry being
 calibrated or preset, or for codes 10 and 15 the entry in use. STOP, CAL or RUN leaves the
-error state. CAL and STOP clear the code and its entry in every state that takes them, RUN
-and LOCK included, and RUN clears them in IDLE and ERROR. No other event clears a code.
+error state. Each of them clears the code and its entry wherever it is taken, so CAL and
+STOP clear them from RUN and LOCK too. No other event clears a code.
 
 ## Hops and the drift term
 
