@@ -651,14 +651,20 @@ in ``signoff/pending`` where named.
      - N or α written in RUN or LOCK without a hop is refused with the STATUS refused bit
        and an error code, or taken as a hop. The register map says which.
      - logic bench case on every plant; unit bench regs
-     - *Pending* (writes_in_lock): not built.
+     - Built: refused, in normal and hop mode, since a bare N has no calibrated entry
+       (doc/registers.md). Logic bench on the plants of 521426d: N = 21.0 and α = +0.25
+       written in lock are refused on ss, tt and ff (N reads 0x1400, STATUS refused bit,
+       ERROR 15, lock held, −12.7 to +11.0 ppm); N reads the running point after every
+       preset. Other registers written while running stay open (writes_while_running).
    * - DR-43
      - Error 10 survives CAL and STOP, and the time-out fires only while the code is zero,
        so it cannot be raised again.
      - medium
      - CAL and STOP from RUN or LOCK clear the error code and its entry.
      - logic bench case: time-out, CAL, time-out
-     - *Pending* (error_clear): not built.
+     - Built. Logic bench on the plants of 521426d: error 10 raised at 2049 periods, CAL,
+       and raised again at 2049 on ss, tt and ff; STOP clears 10 from RUN and 15 from LOCK
+       (doc/notes/regs-writes-and-error-clear.md).
    * - DR-44
      - On the first two edges after a reference gap the filter integrates the gap's rail
        sample and kicks the fine code by about 35 codes at 4 GHz, ss.
