@@ -651,14 +651,20 @@ in ``signoff/pending`` where named.
      - N or α written in RUN or LOCK without a hop is refused with the STATUS refused bit
        and an error code, or taken as a hop. The register map says which.
      - logic bench case on every plant; unit bench regs
-     - *Pending* (writes_in_lock): not built.
+     - Built: refused, in normal and hop mode, since a bare N has no calibrated entry
+       (doc/registers.md). Logic bench on the plants of 521426d: N = 21.0 and α = +0.25
+       written in lock are refused on ss, tt and ff (N reads 0x1400, STATUS refused bit,
+       ERROR 15, lock held, −12.7 to +11.0 ppm); N reads the running point after every
+       preset. Other registers written while running stay open (writes_while_running).
    * - DR-43
      - Error 10 survives CAL and STOP, and the time-out fires only while the code is zero,
        so it cannot be raised again.
      - medium
      - CAL and STOP from RUN or LOCK clear the error code and its entry.
      - logic bench case: time-out, CAL, time-out
-     - *Pending* (error_clear): not built.
+     - Built. Logic bench on the plants of 521426d: error 10 raised at 2049 periods, CAL,
+       and raised again at 2049 on ss, tt and ff; STOP clears 10 from RUN and 15 from LOCK
+       (doc/notes/regs-writes-and-error-clear.md).
    * - DR-44
      - On the first two edges after a reference gap the filter integrates the gap's rail
        sample and kicks the fine code by about 35 codes at 4 GHz, ss.
@@ -729,8 +735,9 @@ in ``signoff/pending`` where named.
        machine: 1.35, 1.33 and 2.13 CPU-s a simulated ns (16.4, 15.6 and 24.1 CPU-minutes)
        at tt, ss and ff, every row met, lock_swing now at ff too (94.5 ppm, 113 edges
        after the step). ``model``: 10.4, 11.2 and 10.4 CPU-minutes alone, every figure
-       within its run-to-run spread (doc/notes/model-bench-runtime.md). Whole run: see
-       DR-56.
+       within its run-to-run spread (doc/notes/model-bench-runtime.md). Clean-clone CI on
+       commit 521426d: pair 1.19, 1.11 and 1.72 CPU-s a simulated ns (47.3 CPU-minutes in
+       all), model 27.1 CPU-minutes, every row met before still met; whole run in DR-56.
    * - DR-52
      - lock10 at ff does not start in lock: the pair's common drift is −0.75 cycles in ten
        reference cycles, larger than the correction it measures.
@@ -781,7 +788,12 @@ in ``signoff/pending`` where named.
        in, held by every landing; ci_budget (75 minutes, 450 CPU-minutes) stays the
        target.
      - ``make cpu-table`` on the clean-clone CI run; README "Run times"
-     - See below (filled from the runs).
+     - Budget by part in bench/cpu_table.py, summing to 576 CPU-minutes. The clean-clone
+       CI run on commit 521426d took 33.8 minutes and 238.8 CPU-minutes, every built part
+       within its budget (lock10 86.7 of 190, settling pair 47.3 of 110, model 27.1 of 36,
+       block benches 70.0 of 110, logic and reset 7.7 of 25); with the estimates of the
+       parts not built, 379. ci_budget met by the tree as it stands and kept pending until
+       the whole specification runs (doc/attempts/ci_budget-4.md).
    * - DR-57
      - The divider-side watchdog armed in band search would fire on the PV 3 probe at ff,
        about 17 GHz at D = 16.
