@@ -172,7 +172,7 @@ are. The offset is the oscillator cycles counted less the target's 256 N, and on
   Within 63 cycles (61.5 MHz, the hop row's preset allowance) the loop closes. The drift
   term keeps the count's offset, so every later hop presets from it and never counts.
 
-From RUN to FDC on takes about 300 reference cycles with one count and 710 with two.
+From RUN to FDC on takes about 330 reference cycles with one count and 710 with two.
 BANDSTEP = 0 turns the count off, since the band could not move. Hops and CAL never
 count. A count fails with a code and leaves the loop open:
 
@@ -196,9 +196,9 @@ count window with the FDC off.
   reference period, so a phase-detector wrap never fires it.
 - The same watchdog is armed with a limit of six divider edges while a count window of
   band search or of the count on RUN is armed, open or waiting for its count. The fastest
-  code that band search counts is PV 3 at band 4 (fine 32) at ff, 15.7 GHz, which gives
-  3.9 divider edges a reference period at D = 16. Six allow five and one edge of
-  synchroniser slip, up to 20 GHz. A report ends the search or the count with error 13,
+  code that band search counts is PV 3 at band 4 (fine 32) at ff, 15.7 GHz on the dco
+  bench, which gives 3.9 divider edges a reference period at D = 16. Six allow five edges
+  a period with one edge of synchroniser slip, up to 20 GHz (row search_probe). A report ends the search or the count with error 13,
   writes no entry, PV or BANDSTEP, and sets lost with cause 4. At the slowest window that
   measures KDCO (4.0 GHz at D = 16, one divider edge a reference period) a gap of seven
   reference periods or more is always reported. A shorter gap there is not seen and adds

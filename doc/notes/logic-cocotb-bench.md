@@ -63,5 +63,8 @@ with noise. The figures for each plant are in README.md and doc/notes/logic-plan
 | hop_nint_timing | new Nint at the first divider edge after the codes change, alpha with the first sample of the new modulus | pass on every plant |
 | hop_after_drift | table calibrated cold, the corner's drift in lock at 6.0 GHz, DRIFT against it, hops 6-4-6 and 6-4-5 GHz, preset error against 62 MHz, each settling within 1 us | pass on every plant |
 | hop_preset_allowance | 4.4 -> 4.0 GHz with the preset 62 MHz off either way, settling within 1 us, twin agrees | pass on tt and ff; listed miss on ss, -62 MHz settles in 1.028 us (logic-plants.md) |
+| stale_entry_cooled | table of 6.0 and 4.0 GHz calibrated at 125 C, stopped, RUN at -40 C: count and verify, RUN to FDC on within 1024 periods, preset within 62 MHz, lock within 512 periods of FDC on, DRIFT within two counts of the oscillator, then the hop to 4.0 GHz within 1 us without a count | pass on every plant (logic-stale-entry.md) |
+| stale_entry_heated | the same calibrated at -40 C and run at 125 C | pass on every plant |
+| search_reference_gap | ten reference periods missing in band search's fine-16 window at 4.0 GHz: the watchdog reports within the gap, error 13, no entry, PV or BANDSTEP written, lost with cause 4, loop held open | pass on every plant |
 
 The bench runs the three plants one after another in about 7 minutes on one core.
