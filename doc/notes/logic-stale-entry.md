@@ -108,11 +108,11 @@ and the hop to 4.0 GHz never settles (7 of 11 checks missed).
 
 The whole bench runs 34 cases a plant. On this machine, with two runs sharing it, its CPU
 time went from 7.6 CPU-minutes (81 cases, main before the merge) to 10.9 CPU-minutes (102
-cases); the three cases here take 1.43 of them, and the count adds about 300 to 700
+cases); the three cases here take 1.43 of them, and the count adds about 330 to 710
 reference cycles to every RUN of the other cases.
 
 The dco bench now prints the fastest code band search counts (`fastest_probe_ghz`,
-`signoff sim signoff/pll.toml dco --corner CORNER`, transistor schematic):
+`signoff sim signoff/pll.toml dco --corner CORNER` on this branch, transistor schematic):
 
 | corner | fastest probe | code | divider edges a reference period at D = 16 |
 |---|---|---|---|
