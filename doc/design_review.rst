@@ -643,7 +643,11 @@ in ``signoff/pending`` where named.
        band step (how, in DR-53).
      - logic bench cases on the ss and ff plants, calibrated at one temperature end and
        run at the other, then a hop
-     - *Pending* (stale_entry): not built.
+     - Built (count on RUN, DR-53). Logic bench on the plants of 521426d, calibrated at
+       125 °C and run at −40 °C at 6.0 GHz: RUN to FDC on in 711, 715 and 714 periods,
+       lock 143, 175 and 127 periods later (limit 512), the hop to 4.0 GHz in 0.940, 0.792
+       and 0.696 µs on ss, tt and ff (limit 1 µs); the reverse locks in 159, 158 and 62
+       periods, hops in 0.748, 0.736 and 0.704 µs (doc/notes/logic-stale-entry.md).
    * - DR-42
      - N rewritten to 21.0 in lock at 5.0 GHz is read back while the divider stays at 20,
        with STATUS and ERROR unchanged.
@@ -679,7 +683,10 @@ in ``signoff/pending`` where named.
      - The divider-side watchdog is armed in search, and a report ends the search with its
        error code.
      - logic bench case: a gap of 10 periods during band search
-     - *Pending* (search_watchdog): not built.
+     - Built. A gap of 10 periods in the fine-16 window at 4.0 GHz is reported 7.4 to 8.0
+       periods after its first missing edge and ends the search with error 13, no entry
+       written, on every plant. Gaps shorter than 7 periods in a 4.0 GHz window are not
+       caught (up to about 5 % of KDCO; pending, search_short_gap).
    * - DR-46
      - A settled code within a few codes of a rail at band 0 or 63 drops LOCK on one period
        of proportional ripple, relocks and repeats.
@@ -759,7 +766,10 @@ in ``signoff/pending`` where named.
      - Count on RUN only with a gate of about 1 µs, move the band in one go, verify with
        one more count, and keep the offset as the drift term.
      - logic bench stale-entry cases (DR-41)
-     - *Pending* (stale_entry): not built.
+     - Built. The count at D = 16 over 256 reference cycles (1.02 µs, 15.6 MHz a count)
+       adds its offset to the drift term and presets again, and a second count verifies
+       it within 63 counts (error 14 otherwise). Hops and CAL never count. RUN to FDC on
+       takes about 710 periods with two counts.
    * - DR-54
      - A restart that only keeps the frequency still restarts twice from codes below 6.6
        or above 57.4 at ss and 4.0 GHz.
@@ -801,4 +811,7 @@ in ``signoff/pending`` where named.
      - In search the watchdog's limit from the fastest probe, or the probes at D = 31;
        the dco bench prints the fastest probe's frequency.
      - ``dco`` at every corner; logic bench search-gap case
-     - *Pending* (search_watchdog): not built.
+     - Built: limit 6 divider edges a reference period at D = 16, armed only while a count
+       window is open. Fastest probe (``dco``, schematic, run on its own at each corner):
+       10.79 GHz at tt, 8.21 at ss and 15.68 at ff (3.92 edges a period), under the
+       row search_probe (20 GHz).
