@@ -51,6 +51,9 @@ module atc_ctrl #(
     // REGISTERS
     logic        [4:0]  n_nint;
     logic signed [7:0]  n_alpha;
+    logic               n_open, n_write, point_we;
+    logic        [4:0]  point_nint;
+    logic signed [7:0]  point_alpha;
     logic               mode_hop, qnc_en;
     logic        [2:0]  active;
     logic        [7:0]  cal_mask;
@@ -70,7 +73,8 @@ module atc_ctrl #(
     logic               tbl_clear, tbl_we_n, tbl_we_codes, tbl_we_cal;
     logic               pv_we;
     logic        [1:0]  pv_value, pv_calibrated;
-    logic        [3:0]  state, error_code;
+    logic        [4:0]  state;
+    logic        [3:0]  error_code;
     logic        [2:0]  error_entry, entry;
     logic               refused, lost, lost_clear, lock_held, lost_status;
     logic        [2:0]  cause, cause_status;
@@ -87,6 +91,11 @@ module atc_ctrl #(
         .rdata        (rdata),
         .n_nint       (n_nint),
         .n_alpha      (n_alpha),
+        .n_open       (n_open),
+        .n_write      (n_write),
+        .point_we     (point_we),
+        .point_nint   (point_nint),
+        .point_alpha  (point_alpha),
         .mode_hop     (mode_hop),
         .qnc_en       (qnc_en),
         .active       (active),
@@ -146,6 +155,8 @@ module atc_ctrl #(
     logic        [5:0]  bs_band, cb_search;
     logic        [6:0]  bs_fine, ft_search;
     logic        [15:0] bs_kdco;
+    logic               bs_abort, bs_measuring, count_start, count_done, count_fail;
+    logic        [16:0] count_value;
     logic               gn_start, gn_busy, gn_done, gn_error;
     logic        [15:0] gn_kdco;
     logic        [7:0]  gn_kp, gn_ki;
@@ -170,7 +181,13 @@ module atc_ctrl #(
         .search    (bs_search),
         .cb_search (cb_search),
         .ft_search (ft_search),
-        .pv_search (pv_search)
+        .pv_search (pv_search),
+        .count_start (count_start),
+        .abort       (bs_abort),
+        .count_done  (count_done),
+        .measuring   (bs_measuring),
+        .count_fail  (count_fail),
+        .count_value (count_value)
     );
 
     atc_gainnorm gainnorm (
@@ -189,7 +206,7 @@ module atc_ctrl #(
     logic        [5:0]  seq_band;
     logic        [6:0]  seq_fine, fine_base;
     logic        [7:0]  kp, ki;
-    logic               load, recentre_enable, reload_enable, recentre, seq_search;
+    logic               load, recentre_enable, reload_enable, recentre, seq_search, seq_counting;
     logic               seq_div_rst_n, seq_pre, hold, armed, clear_lost, end_code;
     logic               ref_lost_div, ref_lost, div_stopped, loss;
     logic signed [8:0]  recentre_code, integ_code;
@@ -197,7 +214,7 @@ module atc_ctrl #(
     logic signed [7:0]  alpha, alpha_hop;
     logic               hop_toggle;
 
-    atc_seq #(.BIAS_CYCLES(BIAS_CYCLES), .HOLD_CYCLES(HOLD_CYCLES)) seq (
+    atc_seq #(.BIAS_CYCLES(BIAS_CYCLES), .HOLD_CYCLES(HOLD_CYCLES), .D_COUNT(D_SEARCH)) seq (
         .clk_ref         (clk_ref),
         .rst_n           (rst_n),
         .div_clk         (div_clk),
@@ -211,6 +228,11 @@ module atc_ctrl #(
         .band_step       (band_step),
         .n_nint          (n_nint),
         .n_alpha         (n_alpha),
+        .n_write         (n_write),
+        .n_open          (n_open),
+        .point_we        (point_we),
+        .point_nint      (point_nint),
+        .point_alpha     (point_alpha),
         .tbl_index       (tbl_index),
         .tbl_valid       (tbl_valid),
         .tbl_settled     (tbl_settled),
@@ -248,6 +270,11 @@ module atc_ctrl #(
         .bs_kdco         (bs_kdco),
         .bs_band_step    (bs_band_step),
         .band_step_we    (band_step_we),
+        .bs_abort        (bs_abort),
+        .cnt_start       (count_start),
+        .cnt_done        (count_done),
+        .cnt_fail        (count_fail),
+        .cnt_value       (count_value),
         .gn_start        (gn_start),
         .gn_kdco         (gn_kdco),
         .gn_done         (gn_done),
@@ -284,6 +311,7 @@ module atc_ctrl #(
         .pre             (seq_pre),
         .fdc_on          (fdc_on),
         .search          (seq_search),
+        .counting        (seq_counting),
         .state           (state),
         .error_code      (error_code),
         .error_entry     (error_entry),
@@ -303,6 +331,7 @@ module atc_ctrl #(
         .div_held_n   (div_rst_n),
         .fdc_on       (fdc_on),
         .armed        (armed),
+        .counting     (bs_measuring),
         .ref_lost_div (ref_lost_div),
         .ref_lost     (ref_lost),
         .div_stopped  (div_stopped)
@@ -329,7 +358,8 @@ module atc_ctrl #(
     );
 
     // MODULUS
-    // While band search counts, the divider runs at D_SEARCH on the search codes.
+    // While band search counts, the divider runs at D_SEARCH on the search codes, and
+    // while the count on RUN does, on the preset codes.
     logic              searching;
     logic        [4:0] loop_base;
     logic        [3:0] loop_tail;
@@ -356,8 +386,8 @@ module atc_ctrl #(
         .alpha_sample (alpha_sample)
     );
 
-    assign base = searching ? 5'(D_SEARCH - TAIL_SEARCH) : loop_base;
-    assign tail = searching ? 4'(TAIL_SEARCH) : loop_tail;
+    assign base = searching || seq_counting ? 5'(D_SEARCH - TAIL_SEARCH) : loop_base;
+    assign tail = searching || seq_counting ? 4'(TAIL_SEARCH) : loop_tail;
     assign icp  = {1'b0, nint_q};
 
     // END CODES TWICE RUNNING

@@ -9,8 +9,12 @@ module atc_seq #(
     parameter int RAIL_CYCLES = 16,    // fine code at a rail this long out of lock steps the band
     parameter int RERUN_CYCLES = 4,    // reference edges the divider is held when the FDC restarts
     parameter int ACQUIRE_CYCLES = 2048, // reference cycles without lock before the time-out code (8.2 us)
+    parameter int D_COUNT     = 16,    // divider modulus of the count on RUN, band search's
+    parameter int K_COUNT     = 8,     // count window of 2^K_COUNT reference cycles, 8 or more
+    parameter int FREF_KHZ    = 250000,
+    parameter int VERIFY_KHZ  = 62000, // verify count's limit, the hop row's preset allowance
     parameter int RECOVER_CYCLES = 512,  // reference cycles a restart has to lock again
-    parameter int RESTART_LIMIT  = 2     // failed restarts before band search from the stored band
+    parameter int RESTART_LIMIT  = 2     // failed restarts before band search of the entry in use
 ) (
     input  logic               clk_ref,
     input  logic               rst_n,
@@ -27,6 +31,11 @@ module atc_seq #(
     input  logic        [6:0]  band_step,
     input  logic        [4:0]  n_nint,
     input  logic signed [7:0]  n_alpha,
+    input  logic               n_write,    // a bus write to N at this edge
+    output logic               n_open,     // N takes bus writes only with the loop open
+    output logic               point_we,   // N takes the point of the preset
+    output logic        [4:0]  point_nint,
+    output logic signed [7:0]  point_alpha,
 
     // TABLE
     output logic        [2:0]  tbl_index,
@@ -68,6 +77,13 @@ module atc_seq #(
     input  logic        [15:0] bs_kdco,
     input  logic        [6:0]  bs_band_step,
     output logic               band_step_we,   // BANDSTEP takes the measured band step
+    output logic               bs_abort,
+
+    // COUNT ON RUN, BAND SEARCH'S COUNTER
+    output logic               cnt_start,
+    input  logic               cnt_done,
+    input  logic               cnt_fail,
+    input  logic        [16:0] cnt_value,
 
     // GAIN NORMALISATION
     output logic               gn_start,
@@ -111,9 +127,10 @@ module atc_seq #(
     output logic               pre,        // high holds VC at VMID
     output logic               fdc_on,
     output logic               search,     // band search owns the DCO codes and the modulus
+    output logic               counting,   // the count on RUN runs the divider at D_COUNT
 
     // STATUS
-    output logic        [3:0]  state,
+    output logic        [4:0]  state,
     output logic        [3:0]  error_code,
     output logic        [2:0]  error_entry,
     output logic               refused,
@@ -122,22 +139,24 @@ module atc_seq #(
 );
 
     // STATES, READ AS STATUS
-    localparam logic [3:0] S_BIAS     = 4'd0;
-    localparam logic [3:0] S_IDLE     = 4'd1;
-    localparam logic [3:0] S_CAL      = 4'd2;
-    localparam logic [3:0] S_SEARCH   = 4'd3;
-    localparam logic [3:0] S_GAIN     = 4'd4;
-    localparam logic [3:0] S_PRESET   = 4'd5;
-    localparam logic [3:0] S_CONVERT  = 4'd6;
-    localparam logic [3:0] S_ADJUST   = 4'd7;
-    localparam logic [3:0] S_HOLD     = 4'd8;
-    localparam logic [3:0] S_RUN      = 4'd9;
-    localparam logic [3:0] S_LOCK     = 4'd10;
-    localparam logic [3:0] S_SNAP     = 4'd11;
-    localparam logic [3:0] S_RECENTRE = 4'd12;
-    localparam logic [3:0] S_APPLY    = 4'd13;
-    localparam logic [3:0] S_RERUN    = 4'd14;
-    localparam logic [3:0] S_ERROR    = 4'd15;
+    localparam logic [4:0] S_BIAS     = 5'd0;
+    localparam logic [4:0] S_IDLE     = 5'd1;
+    localparam logic [4:0] S_CAL      = 5'd2;
+    localparam logic [4:0] S_SEARCH   = 5'd3;
+    localparam logic [4:0] S_GAIN     = 5'd4;
+    localparam logic [4:0] S_PRESET   = 5'd5;
+    localparam logic [4:0] S_CONVERT  = 5'd6;
+    localparam logic [4:0] S_ADJUST   = 5'd7;
+    localparam logic [4:0] S_HOLD     = 5'd8;
+    localparam logic [4:0] S_RUN      = 5'd9;
+    localparam logic [4:0] S_LOCK     = 5'd10;
+    localparam logic [4:0] S_SNAP     = 5'd11;
+    localparam logic [4:0] S_RECENTRE = 5'd12;
+    localparam logic [4:0] S_APPLY    = 5'd13;
+    localparam logic [4:0] S_RERUN    = 5'd14;
+    localparam logic [4:0] S_ERROR    = 5'd15;
+    localparam logic [4:0] S_COUNT    = 5'd24;  // count on RUN at the entry's preset
+    localparam logic [4:0] S_VERIFY   = 5'd25;  // count at the moved preset
 
     // COMMANDS
     localparam logic [2:0] C_CAL  = 3'd1;
@@ -154,6 +173,10 @@ module atc_seq #(
     localparam logic [3:0] E_ACQUIRE = 4'd10;  // no lock within ACQUIRE_CYCLES, loop left closed
     localparam logic [3:0] E_RECOVER_SEARCH = 4'd11;  // band search after failed restarts failed
     localparam logic [3:0] E_RECOVER        = 4'd12;  // no lock after that band search and its restarts
+    localparam logic [3:0] E_NO_EDGES  = 4'd3;   // no divider edges in a count window
+    localparam logic [3:0] E_REFERENCE = 4'd13;  // reference lost while the divider was counted
+    localparam logic [3:0] E_COUNT     = 4'd14;  // count on RUN cannot place the preset in the fine bank
+    localparam logic [3:0] E_WRITE   = 4'd15;  // N written with the loop closed, write refused
 
     // WHAT FOLLOWS A SNAPSHOT
     localparam logic [1:0] AFTER_BACK = 2'd0;
@@ -161,9 +184,12 @@ module atc_seq #(
     localparam logic [1:0] AFTER_STOP = 2'd2;
 
     localparam int FINE_MAX = 64;
-    localparam int AW       = $clog2(ACQUIRE_CYCLES + 1);
+    localparam int AW       = $clog2(ACQUIRE_CYCLES + 2);
     localparam int VW       = $clog2(RECOVER_CYCLES + 1);
     localparam int XW       = $clog2(RESTART_LIMIT + 1);
+
+    // the verify's limit in oscillator cycles over the count window (63, 61.5 MHz)
+    localparam int VERIFY_CYCLES = int'((longint'(VERIFY_KHZ) << K_COUNT) / longint'(FREF_KHZ));
 
     logic [15:0] count;
     logic [7:0]  settle;        // reference cycles since the last preset
@@ -194,6 +220,8 @@ module atc_seq #(
     logic signed [8:0]  snap_code;
     logic signed [8:0]  integ_ref;  // integrator at the first lock of an entry not yet settled
     logic signed [23:0] ppm_now;
+    logic        run_count;     // this preset is checked by the count on RUN
+    logic        counted;       // the count's offset is in ppm_now, the next count verifies
 
     // target point, held through the preset
     logic        [5:0]  t_band;
@@ -254,14 +282,34 @@ module atc_seq #(
     assign ppm_sum = 25'(drift) + md_q;
     assign md_ppm  = ppm_sum > 25'sh7fffff ? 24'sh7fffff : ppm_sum < -25'sh800000 ? -24'sh800000 : ppm_sum[23:0];
 
+    // OFFSET OF THE COUNT ON RUN
+    // Oscillator cycles counted over the window less the target's N 2^K_COUNT, positive
+    // when the oscillator runs fast. One count is D_COUNT cycles, 15.6 MHz.
+    logic        [20:0]     target_cycles;
+    logic signed [23:0]     count_offset;
+    logic        [23:0]     offset_size;
+    logic signed [24:0]     ppm_moved;
+    logic signed [23:0]     ppm_counted;
+
+    assign target_cycles = 21'(n_scaled(t_nint, t_alpha)) << (K_COUNT - 8);
+    assign count_offset  = 24'(cnt_value) * 24'(D_COUNT) - 24'(target_cycles);
+    assign offset_size   = count_offset < 0 ? 24'(-count_offset) : 24'(count_offset);
+    assign ppm_moved     = 25'(ppm_now) + md_q;
+    assign ppm_counted   = ppm_moved > 25'sh7fffff ? 24'sh7fffff : ppm_moved < -25'sh800000 ? -24'sh800000
+                                                                                             : ppm_moved[23:0];
+
     // ADJUSTMENT OF A PRESET INTO THE BANK BY BAND STEPS
     logic signed [13:0] step;
 
     assign step = 14'($signed({1'b0, band_step}));
 
     // COMMAND DECODE
+    // A command waits one edge when N is written at the same edge, so that CAL copies the
+    // N just written and a refused write is never cleared by the command that follows it.
+    logic command;
     logic take_cal, take_run, take_hop, take_stop;
 
+    assign command   = cmd_valid && !cmd_take && !n_write;
     assign take_cal  = cmd_valid && cmd == C_CAL;
     assign take_run  = cmd_valid && cmd == C_RUN;
     assign take_hop  = cmd_valid && cmd == C_HOP;
@@ -302,6 +350,8 @@ module atc_seq #(
             snap_code    <= '0;
             integ_ref    <= '0;
             ppm_now      <= '0;
+            run_count    <= 1'b0;
+            counted      <= 1'b0;
             drift        <= '0;
             entry        <= '0;
             tbl_index    <= '0;
@@ -336,6 +386,8 @@ module atc_seq #(
             md_c         <= '0;
             bs_start     <= 1'b0;
             bs_find_pv   <= 1'b0;
+            bs_abort     <= 1'b0;
+            cnt_start    <= 1'b0;
             gn_start     <= 1'b0;
             gn_kdco      <= '0;
             cmd_take     <= 1'b0;
@@ -344,6 +396,7 @@ module atc_seq #(
             tbl_we_codes <= 1'b0;
             tbl_we_cal   <= 1'b0;
             pv_we        <= 1'b0;
+            point_we     <= 1'b0;
             wr_index     <= '0;
             wr_nint      <= '0;
             wr_alpha     <= '0;
@@ -358,6 +411,8 @@ module atc_seq #(
         end else begin
             md_start     <= 1'b0;
             bs_start     <= 1'b0;
+            bs_abort     <= 1'b0;
+            cnt_start    <= 1'b0;
             gn_start     <= 1'b0;
             cmd_take     <= 1'b0;
             tbl_clear    <= 1'b0;
@@ -365,6 +420,7 @@ module atc_seq #(
             tbl_we_codes <= 1'b0;
             tbl_we_cal   <= 1'b0;
             pv_we        <= 1'b0;
+            point_we     <= 1'b0;
             band_step_we <= 1'b0;
             clear_lost   <= 1'b0;
             end_last     <= end_code;
@@ -382,14 +438,27 @@ module atc_seq #(
             else if (railed < 5'(RAIL_CYCLES))
                 railed <= railed + 5'd1;
 
+            // REFUSED WRITE OF N, A STATUS CODE THAT LEAVES THE LOOP AS IT IS
+            if (n_write && !n_open) begin
+                refused <= 1'b1;
+                if (error_code == 4'd0 || error_code == E_WRITE) begin
+                    error_code  <= E_WRITE;
+                    error_entry <= entry;
+                end
+            end
+
             // ACQUISITION TIME-OUT, A STATUS CODE THAT LEAVES THE LOOP CLOSED
+            // The count stops one past the limit, so the code is raised once an acquisition. A
+            // later acquisition that times out, after a hop, names its own entry.
             if (!close || lock_ok || settle == 8'd0)
                 acquire <= '0;
-            else if (acquire != AW'(ACQUIRE_CYCLES))
+            else if (acquire != AW'(ACQUIRE_CYCLES + 1)) begin
                 acquire <= acquire + 1'b1;
-            else if (error_code == 4'd0) begin
-                error_code  <= E_ACQUIRE;
-                error_entry <= entry;
+                if (acquire == AW'(ACQUIRE_CYCLES)
+                    && (error_code == 4'd0 || error_code == E_WRITE || error_code == E_ACQUIRE)) begin
+                    error_code  <= E_ACQUIRE;
+                    error_entry <= entry;
+                end
             end
 
             // FDC RESTART
@@ -428,13 +497,12 @@ module atc_seq #(
                 // cmd_take is a registered pulse, so a command is looked at only when
                 // the previous one has been cleared.
                 S_IDLE, S_ERROR: begin
-                    if (cmd_valid && !cmd_take) begin
+                    if (command) begin
                         cmd_take <= 1'b1;
                         refused  <= 1'b0;
                         if (take_cal || take_run || take_stop) begin
-                            error_code  <= '0;
-                            error_entry <= '0;
-                            clear_lost  <= 1'b1;
+                            clear_error();
+                            clear_lost <= 1'b1;
                             forget_recovery();
                         end
                         if (take_cal)
@@ -444,6 +512,8 @@ module atc_seq #(
                             tbl_index <= active;
                             hopping   <= 1'b0;
                             ppm_now   <= drift;
+                            run_count <= band_step != 7'd0;
+                            counted   <= 1'b0;
                             state     <= S_PRESET;
                         end else if (take_stop)
                             state <= S_IDLE;
@@ -475,7 +545,9 @@ module atc_seq #(
                 end
 
                 S_SEARCH: begin
-                    if (bs_done) begin
+                    if (ref_lost)
+                        fail(E_REFERENCE);
+                    else if (bs_done) begin
                         div_rst_n <= 1'b0;
                         if (bs_error != 3'd0)
                             fail(fallback ? E_RECOVER_SEARCH : {1'b0, bs_error});
@@ -549,7 +621,7 @@ module atc_seq #(
                 S_CONVERT: begin
                     if (md_done) begin
                         if (md_q > 25'sd4095 || md_q < -25'sd4095)
-                            fail(E_BANDS);
+                            fail(counted ? E_COUNT : E_BANDS);
                         else begin
                             t_fine <= t_fine + 14'(md_q);
                             state  <= S_ADJUST;
@@ -560,14 +632,14 @@ module atc_seq #(
                 S_ADJUST: begin
                     if (t_fine > 14'(FINE_MAX - RAIL_MARGIN)) begin
                         if (t_band == 6'd63 || band_step == 7'd0)
-                            fail(E_BANDS);
+                            fail(counted ? E_COUNT : E_BANDS);
                         else begin
                             t_band <= t_band + 6'd1;
                             t_fine <= t_fine - step;
                         end
                     end else if (t_fine < 14'(RAIL_MARGIN)) begin
                         if (t_band == 6'd0 || band_step == 7'd0)
-                            fail(E_BANDS);
+                            fail(counted ? E_COUNT : E_BANDS);
                         else begin
                             t_band <= t_band - 6'd1;
                             t_fine <= t_fine + step;
@@ -581,6 +653,7 @@ module atc_seq #(
                         op_nq   <= n_scaled(t_nint, t_alpha);
                         drift     <= ppm_now;
                         entry     <= target;
+                        point_we  <= 1'b1;
                         written   <= 1'b0;
                         settled   <= tbl_settled;
                         integ_ref <= '0;
@@ -596,16 +669,60 @@ module atc_seq #(
                             nint       <= t_nint;
                             alpha      <= t_alpha;
                             hop_toggle <= 1'b0;
-                            close      <= 1'b1;
-                            count      <= '0;
-                            state      <= S_HOLD;
+                            if (run_count) begin
+                                div_rst_n <= 1'b1;
+                                cnt_start <= 1'b1;
+                                state     <= counted ? S_VERIFY : S_COUNT;
+                            end else
+                                close_loop();
                         end
+                    end
+                end
+
+                // COUNT ON RUN
+                // The divider runs at D_COUNT on the preset codes with PRE high. An offset of
+                // one count or less leaves the preset as it is. A larger one is added to the
+                // drift term in ppm, and the preset is made again from it, so the band moves
+                // by BANDSTEP in one go and every later hop presets from the same drift term.
+                S_COUNT: begin
+                    if (ref_lost)
+                        fail(E_REFERENCE);
+                    else if (cnt_done) begin
+                        if (cnt_fail)
+                            fail(E_NO_EDGES);
+                        else if (offset_size <= 24'(D_COUNT))
+                            close_loop();
+                        else begin
+                            md_a     <= 25'(count_offset);
+                            md_b     <= 26'd1000000;
+                            md_c     <= 26'(target_cycles);
+                            md_start <= 1'b1;
+                        end
+                    end else if (md_done) begin
+                        ppm_now   <= ppm_counted;
+                        counted   <= 1'b1;
+                        div_rst_n <= 1'b0;
+                        state     <= S_PRESET;
+                    end
+                end
+
+                S_VERIFY: begin
+                    if (ref_lost)
+                        fail(E_REFERENCE);
+                    else if (cnt_done) begin
+                        if (cnt_fail)
+                            fail(E_NO_EDGES);
+                        else if (offset_size > 24'(VERIFY_CYCLES))
+                            fail(E_COUNT);
+                        else
+                            close_loop();
                     end
                 end
 
                 // RELEASE ON A REFERENCE EDGE, FDC ON AT THE FIRST DIVIDER EDGE
                 S_HOLD: begin
                     settle <= '0;
+                    close  <= 1'b1;
                     if (count >= 16'(HOLD_CYCLES)) begin
                         div_rst_n <= 1'b1;
                         state     <= S_RUN;
@@ -663,14 +780,16 @@ module atc_seq #(
                             md_start <= 1'b1;
                             state    <= S_RECENTRE;
                         end
-                    end else if (cmd_valid && !cmd_take) begin
+                    end else if (command) begin
                         cmd_take <= 1'b1;
                         refused  <= 1'b0;
                         if (take_stop) begin
+                            clear_error();
                             clear_lost <= 1'b1;
                             forget_recovery();
                             snapshot(AFTER_STOP);
                         end else if (take_cal) begin
+                            clear_error();
                             clear_lost <= 1'b1;
                             forget_recovery();
                             open_loop();
@@ -780,6 +899,13 @@ module atc_seq #(
         fell_back  <= 1'b0;
     endtask
 
+    // The count restarts too, since a STOP leaves the loop closed while it writes back.
+    task automatic clear_error();
+        error_code  <= '0;
+        error_entry <= '0;
+        acquire     <= '0;
+    endtask
+
     task automatic open_loop();
         div_rst_n     <= 1'b0;
         close         <= 1'b0;
@@ -794,8 +920,20 @@ module atc_seq #(
         error_entry <= tbl_index;
         fallback    <= 1'b0;
         forget_recovery();
+        bs_abort    <= 1'b1;
+        run_count   <= 1'b0;
+        counted     <= 1'b0;
         open_loop();
         state       <= S_ERROR;
+    endtask
+
+    // close rises in HOLD, with the divider held: the count on RUN leaves it running.
+    task automatic close_loop();
+        div_rst_n <= 1'b0;
+        count     <= '0;
+        run_count <= 1'b0;
+        counted   <= 1'b0;
+        state     <= S_HOLD;
     endtask
 
     function automatic logic [6:0] fine_clamped(input logic [6:0] base_code, input logic signed [8:0] offset);
@@ -820,12 +958,17 @@ module atc_seq #(
         end
     end
 
+    // N is written only with the loop open, so it always reads the point the loop runs on.
+    assign n_open          = state == S_BIAS || state == S_IDLE || state == S_ERROR;
+    assign point_nint      = t_nint;
+    assign point_alpha     = t_alpha;
     assign watchdog        = ref_lost || div_stopped || loss || watchdog_seen;
     assign recover_due     = recover == VW'(RECOVER_CYCLES);
     assign hold            = rerun || (watchdog && close);
     assign released        = close && state != S_HOLD && state != S_RERUN;
     assign armed           = released;
     assign search          = state == S_SEARCH;
+    assign counting        = state == S_COUNT || state == S_VERIFY;
     assign load            = state == S_APPLY;
     // In lock the band steps once the write-back has set the integrator's reference. Out of
     // lock the loop restarts one band over when the fine code has sat at a rail for

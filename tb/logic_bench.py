@@ -109,6 +109,7 @@ class Plant:
         self.therm_word = 0x3FF
         self.icp = 20
         self.searching = False
+        self.counting = False      # the count on RUN, not band search, runs the search clock
         self.search_codes = None
         self.disturbance = None
         self.reference_gap = None   # (first missing reference edge, first edge back), s
@@ -294,6 +295,7 @@ class Plant:
         self.dut.div_ld.value = 0
         self.search_codes = None
         self.searching = True
+        self.counting = int(self.dut.ctrl.seq_counting.value) == 1
 
     async def search(self):
         dut = self.dut
@@ -308,7 +310,8 @@ class Plant:
         if int(dut.div_rst_n.value) == 0:
             dut.search_on.value = 0
             self.searching = False
-            if self.twin_log is not None:
+            # the filter stays open through the count on RUN, and QNC keeps its last sample
+            if self.twin_log is not None and not self.counting:
                 self.twin_log.clear()
             now = self.now()
             self.t = now
@@ -398,7 +401,8 @@ class Bus:
         return value
 
     async def state(self):
-        return (await self.read(STATUS)) & 0xF
+        status = await self.read(STATUS)
+        return status & 0xF | (status >> 10 & 1) << 4
 
     async def wait_state(self, wanted, periods, poll=16):
         """Polls STATUS until the state is one of wanted; the state seen last."""
@@ -935,8 +939,8 @@ S_RERUN = 14
 
 
 def status_fields(status):
-    """(state, lock, lost, cause) from STATUS; cause's third bit is bit 9."""
-    return status & 0xF, (status >> 4) & 1, (status >> 5) & 1, ((status >> 6) & 3) | ((status >> 9) & 1) << 2
+    """(state, lock, lost, cause) from STATUS; cause's third bit is bit 9, the state's fifth bit 10."""
+    return status & 0xF | (status >> 10 & 1) << 4, (status >> 4) & 1, (status >> 5) & 1, ((status >> 6) & 3) | ((status >> 9) & 1) << 2
 
 
 def periods_to_lock(plant, t_from):
@@ -1236,6 +1240,303 @@ async def error_codes(dut):
         await stop(plant)
 
 
+# WRITES AND ERROR CODES
+
+REFUSED = 1 << 8       # STATUS: command or write refused
+PENDING = 1 << 15      # STATUS: command pending
+E_ACQUIRE, E_WRITE = 10, 15
+
+
+async def write_in_lock(bus, plant, case, n, written):
+    """N written in lock: refused with code 15 on entry 0, N reading the running point and
+    the loop running on at it for 128 periods."""
+    running, _, _ = n_word(n)
+    word, _, _ = n_word(written)
+    first = len(plant.ref_t)
+    await bus.write(N_REG, word)
+    read_back = await bus.read(N_REG)
+    status = await bus.read(STATUS)
+    error = await bus.read(ERROR)
+    await settle_lock(bus, 128)
+    state, locked, _, _ = status_fields(status)
+    held = all(plant.ref_lock[first:])
+    error_ppm = plant.error_ppm(n)
+    case.check(read_back == running, f"N reads {read_back:#06x}, the running point {running:#06x}")
+    case.check(status & REFUSED and state == S_LOCK and locked, f"refused bit set, still in lock ({status:#06x})")
+    case.check(error == E_WRITE, f"ERROR {error:#06x}, expected code 15 on entry 0")
+    case.check(held and abs(error_ppm) < LOCK_LIMIT_PPM,
+               f"lock held ({int(held)}), error {error_ppm:.1f} ppm against N = {n} (limit {LOCK_LIMIT_PPM:.0f})")
+    case.figure(f"wrote {word:#06x}: N_read {read_back:#06x} status {status:#06x} error {error:#06x} "
+                f"lock_held {int(held)} error_ppm {error_ppm:.1f} against {n}")
+
+
+async def never_settles(dut, bus, plant, case, n, label):
+    """After the band search of a CAL the band step is written 0 and the oscillator made so
+    fast that the searched band meets the target 16 codes beyond the fine bank, so the loop
+    never locks: code 10 is raised ACQUIRE_CYCLES after FDC-on and the loop stays closed.
+    Returns the oscillator's speed at the search and the band step it measured."""
+    # BANDSTEP takes the measured step at the edge after band_step_we, so the 0 follows it
+    await First(RisingEdge(dut.ctrl.band_step_we), Timer(CAL_PERIODS * T_REF_PS, unit="ps"))
+    if int(dut.ctrl.band_step_we.value) != 1:
+        case.check(False, f"{label}: band search ended within {CAL_PERIODS} periods")
+        return plant.dco.speed, plant.band_step
+    await FallingEdge(dut.ctrl.band_step_we)
+    measured = await bus.read(BANDSTEP)
+    await bus.write(BANDSTEP, 0)
+    speed = plant.dco.speed
+    pv, band = int(dut.pv.value), int(dut.ctrl.seq.cal_band.value)
+    fine = plant.dco.fine_for(pv, band, n * plant_model.F_REF)
+    beyond = (plant_model.FINE_UNITS + 16 - fine) * plant.dco.kdco(pv, band) / (n * plant_model.F_REF)
+    plant.dco.speed *= 1 + beyond
+    reached = await bus.wait_state((S_RUN, S_ERROR), 512, poll=1)
+    t_run = plant.now()
+    await First(ValueChange(dut.ctrl.error_code), Timer((ACQUIRE_CYCLES + 64) * T_REF_PS, unit="ps"))
+    waited = (plant.now() - t_run) / plant_model.T_REF
+    closed = int(dut.div_rst_n.value) == 1 and int(dut.fdc_on.value) == 1 and int(dut.pre.value) == 0
+    error = await bus.read(ERROR)
+    status = await bus.read(STATUS)
+    state, locked, _, _ = status_fields(status)
+    case.check(reached == S_RUN, f"{label}: loop closed after calibration (state {reached})")
+    case.check(error == E_ACQUIRE, f"{label}: ERROR {error:#06x}, expected code 10 on entry 0")
+    case.check(ACQUIRE_CYCLES <= waited <= ACQUIRE_CYCLES + 4,
+               f"{label}: time-out {waited:.0f} periods after FDC-on (expected {ACQUIRE_CYCLES} + 4)")
+    case.check(closed and state == S_RUN and not locked, f"{label}: loop left closed, no lock ({status:#06x})")
+    case.figure(f"{label}: target at fine {fine:.1f} of band {band}, then {beyond * 100:.2f} % fast, error {error:#06x} after {waited:.0f} periods status {status:#06x}")
+    return speed, measured
+
+
+async def command_clears(bus, case, command, label):
+    """A command taken: ERROR reads 0 and the refused bit is clear once it is no longer pending."""
+    await bus.write(CMD, command)
+    for _ in range(4):
+        status = await bus.read(STATUS)
+        if not status & PENDING:
+            break
+    error = await bus.read(ERROR)
+    case.check(not status & PENDING and not status & REFUSED and error == 0,
+               f"{label}: taken, ERROR {error:#06x} and refused bit clear ({status:#06x})")
+
+
+async def run_to_lock(bus, case, label):
+    await bus.write(CMD, C_RUN)
+    reached = await wait_lock(bus, 4096)
+    case.check(reached == S_LOCK, f"{label}: lock after RUN (state {reached})")
+    await settle_lock(bus, 128)
+    return reached == S_LOCK
+
+
+@cocotb.test()
+async def writes_and_error_codes(dut):
+    """At 5.0 GHz an acquisition times out after a CAL, a second CAL clears code 10 and it is
+    raised again, and STOP clears it from RUN. From the entry that calibration made, N and
+    then alpha written in lock are refused with code 15 and the loop runs on at the point it
+    had; STOP and CAL clear the code from lock."""
+    n = 20.0
+    began = time.process_time()
+    bus, plant = await start(dut)
+
+    timed_out = Case("time_out_cal_time_out")
+    stopped = Case("stop_clears_error")
+    refused_n = Case("n_written_in_lock")
+    refused_alpha = Case("alpha_written_in_lock")
+    word, _, _ = n_word(n)
+    await bus.write(N_REG, word)
+    await bus.write(CMD, C_CAL)
+    await never_settles(dut, bus, plant, timed_out, n, "first")
+    await command_clears(bus, timed_out, C_CAL, "CAL from RUN with code 10")
+    speed, band_step = await never_settles(dut, bus, plant, timed_out, n, "second")
+    timed_out.figure(f"cpu_s {time.process_time() - began:.1f}")
+
+    mark = time.process_time()
+    await command_clears(bus, stopped, C_STOP, "STOP from RUN with code 10")
+    state = await bus.wait_state(S_IDLE, 256, poll=4)
+    await settle_lock(bus, 64)
+    error = await bus.read(ERROR)
+    stopped.check(state == S_IDLE and error == 0, f"STOP from RUN: idle (state {state}), ERROR {error:#06x} 64 periods on")
+
+    # the oscillator back at the speed of the last search, and its band step
+    plant.dco.speed = speed
+    await bus.write(BANDSTEP, band_step)
+    if await run_to_lock(bus, refused_n, "entry of the second CAL"):
+        await write_in_lock(bus, plant, refused_n, n, n + 1.0)
+    refused_n.figure(f"cpu_s {time.process_time() - mark:.1f}")
+    refused_n.close()
+
+    mark = time.process_time()
+    await command_clears(bus, stopped, C_STOP, "STOP from lock with code 15")
+    state = await bus.wait_state(S_IDLE, 256, poll=4)
+    stopped.check(state == S_IDLE, f"STOP from lock: idle (state {state})")
+    if await run_to_lock(bus, refused_alpha, "after STOP"):
+        await write_in_lock(bus, plant, refused_alpha, n, n + 0.25)
+    refused_alpha.figure(f"cpu_s {time.process_time() - mark:.1f}")
+    refused_alpha.close()
+
+    # CAL from lock is checked as it is taken, without the calibration that follows
+    await command_clears(bus, timed_out, C_CAL, "CAL from lock with code 15")
+    timed_out.close()
+    stopped.figure(f"all four cases cpu_s {time.process_time() - began:.1f}")
+    stopped.close()
+    await stop(plant)
+
+
+# STALE ENTRIES AND SEARCH
+
+S_SEARCH, S_HOLD, S_COUNT, S_VERIFY = 3, 8, 24, 25
+STALE_POINTS = (24.0, 16.0)   # RUN at 6.0 GHz, then the hop to 4.0 GHz
+COUNT_CYCLES = 256            # rtl/atc_seq.sv: the count on RUN's gate, 2^K_COUNT reference cycles
+COUNT_MODULUS = 16            # counted at band search's modulus
+RUN_CLOSE_LIMIT = 1024        # RUN to FDC on: two gates, two conversions, the band steps and the hold
+SEARCH_GAP = 10               # reference periods missing in band search
+FINE_FAST = 12                # rtl/atc_bandsearch.sv: S_FINE_FAST, the window at fine 16
+
+
+def count_ppm(n):
+    """One count of the count on RUN at N, in ppm."""
+    if n <= 0:
+        raise ValueError("count_ppm: N must be positive")
+    return COUNT_MODULUS / (n * COUNT_CYCLES) * 1e6
+
+
+async def watch_states(dut, states):
+    while True:
+        await RisingEdge(dut.clk_ref)
+        states.add(int(dut.ctrl.state.value))
+
+
+async def stale_entry(dut, name, calibrated, running):
+    """Table of 6.0 and 4.0 GHz calibrated at one temperature end and locked at 6.0 GHz, the
+    loop stopped and taken to the other end, RUN at 6.0 GHz and the hop to 4.0 GHz."""
+    case = Case(name)
+    cpu = time.process_time()
+    bus, plant = await start(dut)
+    speeds = {"-40 C": 1.0, "125 C": 1.0 + heating(plant)}
+    plant.dco.speed = speeds[calibrated]
+    reached = await calibrate_table(bus, STALE_POINTS, 2 * CAL_PERIODS)
+    case.check(reached == S_LOCK, f"lock at 6.0 GHz after calibration at {calibrated} (state {reached})")
+    await settle_lock(bus, 128)
+    plant.command_pending = True
+    await bus.write(CMD, C_STOP)
+    await bus.wait_state(S_IDLE, 256)
+    drift_before = await bus.drift()
+    band_entry = (await bus.entry(0))[1] >> 8 & 0x3F
+    moved = speeds[running] / speeds[calibrated] - 1
+    plant.dco.speed = speeds[running]
+
+    # RUN: count, move, verify, hold, FDC on
+    n = STALE_POINTS[0]
+    await bus.write(CMD, C_RUN)
+    states, periods, preset = set(), 0, None
+    while int(dut.fdc_on.value) == 0 and periods < RUN_CLOSE_LIMIT + 256:
+        await RisingEdge(dut.clk_ref)
+        periods += 1
+        state = int(dut.ctrl.state.value)
+        states.add(state)
+        if state == S_HOLD and preset is None:
+            preset = (int(dut.ctrl.seq.band.value), int(dut.ctrl.seq.fine.value))
+        if state == S_ERROR:
+            break
+    t_close = plant.now()
+    closed = int(dut.fdc_on.value) == 1
+    case.check(closed and periods <= RUN_CLOSE_LIMIT,
+               f"RUN to FDC on in {periods} periods (limit {RUN_CLOSE_LIMIT}), error {(await bus.read(ERROR)) & 0xF}")
+    case.check({S_COUNT, S_VERIFY} <= states, f"count and verify (states {sorted(states)})")
+    preset_hz = None
+    if preset is not None:
+        preset_hz = plant_model.preset_error_hz(plant.dco.frequency(int(dut.pv.value), *preset), n)
+    case.check(preset_hz is not None and abs(preset_hz) <= PRESET_ALLOWANCE_HZ,
+               f"preset {preset} off by {preset_hz} Hz, allowance {PRESET_ALLOWANCE_HZ / 1e6:.0f} MHz")
+
+    reached = await bus.wait_state((S_LOCK, S_ERROR), LOCK_PERIODS)
+    to_lock = periods_to_lock(plant, t_close)
+    case.check(reached == S_LOCK and to_lock is not None and to_lock <= LOCK_PERIODS_LIMIT,
+               f"lock {to_lock} periods after FDC on (limit {LOCK_PERIODS_LIMIT})")
+    await settle_lock(bus, 128)
+    error = plant.error_ppm(n)
+    drift_ppm = await bus.drift()
+    expected = drift_before + moved * 1e6
+    case.check(abs(error) < LOCK_LIMIT_PPM, f"frequency error {error:.1f} ppm")
+    case.check(abs(drift_ppm - expected) <= 2 * count_ppm(n),
+               f"DRIFT {drift_ppm} ppm against {expected:.0f} (two counts {2 * count_ppm(n):.0f})")
+
+    # HOP TO 4.0 GHZ FROM THE DRIFT TERM, NEVER COUNTED
+    _, nint_from, alpha_from = n_word(n)
+    hop_states = set()
+    watcher = cocotb.start_soon(watch_states(dut, hop_states))
+    settle, hop_preset, locked, _, _ = await hop(bus, plant, 1, STALE_POINTS[1], case, nint_from, alpha_from,
+                                                 "hop to 4.0 GHz")
+    watcher.cancel()
+    case.check(settle is not None and settle <= HOP_SETTLE_S, f"hop settles within 1 us ({settle})")
+    case.check(not hop_states & {S_COUNT, S_VERIFY, S_SEARCH}, f"the hop does not count (states {sorted(hop_states)})")
+    case.figure(f"calibrated {calibrated} run {running} moved {moved * 100:+.1f} % run_to_fdc_periods {periods} "
+                f"(limit {RUN_CLOSE_LIMIT}) band {band_entry}->{preset[0] if preset else None} "
+                f"preset_mhz {preset_hz / 1e6 if preset_hz is not None else float('nan'):+.1f} "
+                f"lock_periods {to_lock} (limit {LOCK_PERIODS_LIMIT}) drift_ppm {drift_ppm} (expected {expected:.0f}) "
+                f"error_ppm {error:.1f}")
+    case.figure(f"hop 6.0->4.0GHz preset_mhz {hop_preset / 1e6 if hop_preset is not None else float('nan'):+.1f} "
+                f"settle_us {'never' if settle is None else f'{settle * 1e6:.3f}'} (limit 1) locked {int(locked)}")
+    case.figure(f"cpu_s {time.process_time() - cpu:.1f}")
+    case.close()
+    await stop(plant)
+
+
+@cocotb.test()
+async def stale_entry_cooled(dut):
+    """The failing case of the design review: a table made at 125 C, RUN at -40 C."""
+    await stale_entry(dut, "stale_entry_cooled", "125 C", "-40 C")
+
+
+@cocotb.test()
+async def stale_entry_heated(dut):
+    await stale_entry(dut, "stale_entry_heated", "-40 C", "125 C")
+
+
+async def gap_in_search(dut, plant, gap):
+    """The reference stops after a falling edge for `gap` periods. Returns the reference periods
+    from the first missing edge to the watchdog's report, None if it never came."""
+    await FallingEdge(dut.clk_ref)
+    t_missing = plant.now() + plant_model.T_REF / 2
+    t_back = t_missing + gap * plant_model.T_REF
+    plant.reference_gap = (t_missing, t_back)
+    dut.ref_on.value = 0
+    fired = None
+    while plant.now() < t_back - plant_model.T_REF:
+        await Timer(T_REF_PS // 8, unit="ps")
+        if fired is None and int(dut.ctrl.ref_lost_div.value) == 1:
+            fired = (plant.now() - t_missing) / plant_model.T_REF
+    await plant.until(t_back - plant_model.T_REF / 2)
+    dut.ref_on.value = 1
+    return fired
+
+
+@cocotb.test()
+async def search_reference_gap(dut):
+    """Ten reference periods missing in band search's fine-16 window at 4.0 GHz, the slowest
+    divider of the windows that measure KDCO: error 13, no entry, loop held open."""
+    case = Case("search_reference_gap")
+    cpu = time.process_time()
+    bus, plant = await start(dut)
+    word, _, _ = n_word(16.0)
+    await bus.write(N_REG, word)
+    await bus.write(CMD, C_CAL)
+    search = dut.ctrl.bandsearch
+    while not (int(search.state.value) == FINE_FAST and int(search.gate.value) == 1):
+        await First(ValueChange(search.state), ValueChange(search.gate))
+    await Timer(1000 * T_REF_PS, unit="ps")
+    fired = await gap_in_search(dut, plant, SEARCH_GAP)
+    case.check(fired is not None, f"the watchdog fired within the gap of {SEARCH_GAP} ({fired})")
+    await expect_error(dut, bus, plant, case, 13, 2048, label=f"gap {SEARCH_GAP} fired_after_periods "
+                       f"{'never' if fired is None else f'{fired:.2f}'} ")
+    entry = await bus.entry(0)
+    status = await bus.read(STATUS)
+    _, _, lost, cause = status_fields(status)
+    case.check(not entry[0] & 0x8000, f"entry 0 not valid (word 0 {entry[0]:#06x})")
+    case.check(await bus.read(PV_REG) == 0 and await bus.read(BANDSTEP) == plant.band_step,
+               "PV and BANDSTEP unwritten")
+    case.check(lost and cause == 4, f"lost with cause 4 ({status:#06x})")
+    case.figure(f"cpu_s {time.process_time() - cpu:.1f}")
+    case.close()
+
+
 # LOSS AND REFERENCE EDGES
 
 EDGE_POINTS = (16.0, 24.0)
@@ -1385,7 +1686,6 @@ RAIL_BEYOND = 4.5                # codes beyond the rail after the oscillator mo
 PRESET_MARGIN = 4
 RECOVER_CYCLES = 512             # rtl/atc_seq.sv
 RESTART_LIMIT = 2
-S_SEARCH = 3
 
 
 def rail_point(dco, pv=0):

@@ -132,6 +132,13 @@ def test_phase_tone_rejects_a_short_or_garbled_record(phases):
         logic_bench.phase_wander(phases, 24.0)
 
 
+def test_one_count_of_the_count_on_run_in_ppm():
+    assert logic_bench.count_ppm(24.0) == pytest.approx(2604.17, abs=0.01)
+    assert logic_bench.count_ppm(16.0) == pytest.approx(3906.25)
+    with pytest.raises(ValueError):
+        logic_bench.count_ppm(0.0)
+
+
 def test_reference_edge_cases_are_all_in_the_run_list():
     names = [name for n in logic_bench.EDGE_POINTS for name in logic_bench.edge_case_names(n)]
     assert len(names) == len(set(names)) == 2 * (len(logic_bench.EDGE_GAPS) + len(logic_bench.RUNTS_NS))
