@@ -352,6 +352,7 @@ module atc_ctrl #(
         .rst_n      (rst_n),
         .div_clk    (div_clk),
         .div_held_n (div_rst_n),
+        .fdc_on     (fdc_on),
         .judge      (lock_held && div_rst_n),
         .unpaired   (unpaired),
         .edges      (period_edges)

@@ -6,6 +6,7 @@ module atc_pairing (
     input  logic       rst_n,
     input  logic       div_clk,
     input  logic       div_held_n,  // the divider's reset as the divider sees it
+    input  logic       fdc_on,      // divider domain
     input  logic       judge,       // reference domain: locked, divider running
     output logic       unpaired,    // the period this reference edge ends lacks its one divider edge
     output logic [2:0] edges        // divider edges in that period, modulo 8
@@ -13,7 +14,9 @@ module atc_pairing (
 
     // DIVIDER EDGES, GRAY CODED
     // Three bits, so a gap of up to three reference edges returning up to a period late
-    // (five divider edges) still reads as a count other than one.
+    // (five divider edges) still reads as a count other than one. The count runs only with
+    // the FDC on, since pairing is judged only in lock, and band search's fast divider
+    // would otherwise toggle it for nothing.
     logic [2:0] div_gray;
 
     function automatic logic [2:0] to_binary(input logic [2:0] gray);
@@ -27,7 +30,7 @@ module atc_pairing (
     always_ff @(posedge div_clk or negedge div_held_n) begin
         if (!div_held_n)
             div_gray <= '0;
-        else
+        else if (fdc_on)
             div_gray <= to_gray(to_binary(div_gray) + 3'd1);
     end
 

@@ -1717,8 +1717,9 @@ async def rail_at_an_end_band(dut):
     preset = PRESET_MARGIN if band_end == 0 else plant_model.FINE_UNITS - PRESET_MARGIN
     band, fine = await write_entry(bus, plant, 0, n, fine=preset)
     ripple.check(band == band_end, f"entry at band {band}, expected {band_end}")
+    # RUN counts the oscillator at the preset for about 330 cycles before the loop closes
     await bus.write(CMD, C_RUN)
-    reached = await bus.wait_state((S_RUN, S_LOCK, S_ERROR), 64, poll=4)
+    reached = await bus.wait_state((S_RUN, S_LOCK, S_ERROR), 1024, poll=4)
     if reached == S_RUN:
         reached = await bus.wait_state((S_LOCK, S_ERROR), LOCK_PERIODS)
     ripple.check(reached == S_LOCK, f"lock at N = {n:.4f}, band {band}, fine {fine} (state {reached})")

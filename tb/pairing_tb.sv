@@ -13,7 +13,9 @@ module pairing_tb;
     int passed = 0;
     int failed = 0;
 
-    atc_pairing dut (.clk_ref, .rst_n, .div_clk, .div_held_n, .judge, .unpaired, .edges);
+    logic fdc_on = 1;
+
+    atc_pairing dut (.clk_ref, .rst_n, .div_clk, .div_held_n, .fdc_on, .judge, .unpaired, .edges);
 
     task automatic check(input bit ok, input string what);
         if (ok) passed++;
@@ -180,6 +182,15 @@ module pairing_tb;
         judge = 1;
         periods(8);
         check(flagged == 0, "after a divider reset, judged again from the second edge: no flag");
+
+        // THE COUNT STOPS WITH THE FDC OFF
+        fdc_on = 0;
+        periods(4);
+        check(flagged == 3 && counted == 0, "FDC off: no divider edge counted, every later period flagged");
+        fdc_on = 1;
+        periods(1);
+        periods(8);
+        check(flagged == 0, "FDC on again: paired");
 
         // RESET
         rst_n = 0;

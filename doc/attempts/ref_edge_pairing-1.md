@@ -31,4 +31,5 @@ rest of the ring as phase. The hold was taken out.
 
 Run: `make -C tb logic PLANTS=ss` and `PLANTS=ff` with LOGIC_TESTS set to the two cases, RTL
 in Icarus around the loop model fed by each corner's block benches, plants regenerated
-from the clean-clone CI run on 521426d.
+from the clean-clone CI run on 521426d, before main's a820e4e was merged (the figures after
+the merge are in doc/notes/logic-loss-recovery.md).

@@ -60,11 +60,12 @@ judged on one period (DR-46).
 ## Results
 
 RTL in Icarus around the loop model fed by each corner's block benches, on the plants
-regenerated from the clean-clone CI run on 521426d (`make -C tb logic`, one plant a run).
-Each disturbance is made in lock after 512 undisturbed periods; the reference into the
-plant carries the same edges as the logic's clock (tb/logic_top.sv inverts it briefly
-for a runt). A gap returns on the grid, 0.37 or 0.87 of a period late; a runt is one
-more rising edge 0.5, 1.05, 1.5, 2.5 or 3.5 ns after a normal one.
+regenerated from the clean-clone CI run on 521426d, with main merged at a820e4e (the count
+on RUN, the search watchdog, refused writes and error clearing), `make -C tb logic`, one
+plant a run. Each disturbance is made in lock after 512 undisturbed periods, and the
+reference into the plant carries the same edges as the logic's clock (tb/logic_top.sv
+inverts it briefly for a runt). A gap returns on the grid, 0.37 or 0.87 of a period late.
+A runt is one more rising edge 0.5, 1.05, 1.5, 2.5 or 3.5 ns after a normal one.
 
 | figure | ss | tt | ff |
 |---|---|---|---|
@@ -72,13 +73,13 @@ more rising edge 0.5, 1.05, 1.5, 2.5 or 3.5 ns after a normal one.
 | cause | 6 in all 28 | 6 in all 28 | 6 in all 28 |
 | lock again after LOCK low (bound 256 periods) | 70 | 70 | 70 |
 | band steps | 0 | 0 | 0 |
-| periods at a rail, 4.0 GHz, 14 disturbances | 71 in 1537 | 0 in 1537 | 0 in 1537 |
-| periods at a rail, undisturbed lock at 4.0 GHz | 21 in 512 | 0 in 512 | 0 in 512 |
+| periods at a rail, 4.0 GHz, 14 disturbances | 48 in 1537 | 0 in 1538 | 0 in 1537 |
+| periods at a rail, undisturbed lock at 4.0 GHz | 17 in 512 | 0 in 512 | 0 in 512 |
 | periods at a rail, 6.0 GHz | 0 | 0 | 0 |
-| rail ripple at an end band, 2 codes inside, 1024 periods: touches, longest run, periods LOCK low | 180, 2, 0 | 11, 1, 0 | 130, 1, 0 |
+| rail ripple at an end band, 2 codes inside, 1024 periods: touches, longest run, periods LOCK low | 159, 2, 0 | 12, 1, 0 | 147, 1, 0 |
 | rail held at an end band: periods at the rail to LOCK low, cause | 17, 3 | 17, 3 | 17, 3 |
 | band search after the loss, error | 1550 periods, 11 | 1550 periods, 11 | 1550 periods, 11 |
-| CPU seconds of these cases | 16.8 | 17.3 | 21.0 |
+| CPU seconds of these cases | 19.2 | 19.6 | 23.9 |
 
 LOCK falls at the flagged edge: the returning edge of a gap, the runt itself when it comes
 before DIV, and the next normal edge when it comes after DIV (at 6.0 GHz from 1.05 ns on,
@@ -86,21 +87,18 @@ or 1.5 ns on ss; at 4.0 GHz from 2.5 ns on). No gap here fired the reference wat
 first. The end-band rail cases run at PV 0 with the oscillator scaled (by 1.08 on ss, 1.00
 on tt, 1.37 on ff) so that band 0 or 63 holds a point in 4.0-6.0 GHz, since the PV that
 calibration picks keeps both end bands outside that range. Their rows come from a run of
-those two cases alone with the point 2 codes inside the rail; in the whole-bench runs it
-lay 1.5 codes inside and the longest run at the rail on ff was 13 periods, too near 16 for
-a margin.
-
-The logic bench took 3.51, 3.98 and 4.00 CPU-minutes on ss, tt and ff in these runs, on a
-machine shared with other simulations; main's bench on the same tt plant took 3.73 there.
+those two cases alone, after the case was made to wait out the count on RUN before it
+watches lock.
 
 ## Miss: the rail at 4.0 GHz on ss
 
 On the ss plant every disturbance case at 4.0 GHz fails its check of no period at a rail,
 and they stay in as listed misses (tb/logic_run.py). The settled fine code there is 5 in
 band 37 (59 one band down), and with the proportional gain at that point a quarter cycle of
-phase moves the code by about 5, so undisturbed lock already touches code 0 in 21 of 512
-periods (4.1 %). Over the 14 disturbances the rate was 71 in 1537 periods (4.6 %), the
-same within the count, with LOCK, cause, relock and band met in every one. The cure lies
+phase moves the code by about 5, so undisturbed lock already touches code 0 in 17 of 512
+periods (3.3 %). Over the 14 disturbances the rate was 48 in 1537 periods (3.1 %), the
+same within the count, with LOCK, cause, relock and band met in every one (before main was
+merged: 21 in 512 and 71 in 1537). The cure lies
 outside this change: a band plan whose overlap keeps settled codes further from the rails
 at ss, or a smaller proportional gain at 4.0 GHz.
 
