@@ -215,8 +215,8 @@ count window with the FDC off.
   released, it fires after four reference edges in a row without a divider edge (eight
   after a release, since the first divider edge comes Nint + 6 cycles late).
 - The pairing check (atc_pairing) counts divider edges in each reference period, in lock.
-  The divider counts its own edges in three Gray bits, and each reference edge reads the
-  count against the one it read at the edge before. In lock the divider edge falls at least
+  The divider counts its own edges in three Gray bits while the FDC is on, and each
+  reference edge reads the count against the one it read at the edge before. In lock the divider edge falls at least
   150 ps after a reference edge and its flops have settled about a nanosecond before the
   next, so the count is read with no synchroniser, like the comparator latches, and the
   decision is made at the very edge that would take the sample. Any count but one flags the

@@ -13,10 +13,10 @@ judged on one period (DR-46).
   one-cycle `loss` for the causes it judges in lock, and atc_seq treats it as a watchdog
   report. Band, fine code and integrator are kept, so the restart holds the frequency.
 - A pairing check (rtl/atc_pairing.sv) counts divider edges in each reference period. The
-  divider counts its own edges in three Gray bits, and every reference edge reads the
-  count against the one it read at the edge before. Any count other than one, in lock and
-  with the divider running, flags the period: the filter and the QNC register hold at that
-  very edge, and lock falls with cause 6.
+  divider counts its own edges in three Gray bits while the FDC is on, and every reference
+  edge reads the count against the one it read at the edge before. Any count other than
+  one, in lock and with the divider running, flags the period: the filter and the QNC
+  register hold at that very edge, and lock falls with cause 6.
 - From the first reference edge back after a gap of four edges or more, the reference
   watchdog's own report (`ref_lost_div`, steady since the gap) holds the filter and QNC,
   two edges before the synchronised report reaches the sequencer.
@@ -53,9 +53,10 @@ judged on one period (DR-46).
   is no fault and a divider held by STOP or CAL has cleared its count
   (doc/notes/logic-pairing-after-stop.md).
 - The fallback searches the whole band range with atc_bandsearch as it is (binary search
-  between bands 0 and 63 at the PV in use), not outwards from the stored band. The RUN
-  count of DR-53, built in atc_bandsearch at the same time, moves the band from the stored
-  one by the measured band step and is the better fallback once it lands.
+  between bands 0 and 63 at the PV in use), not outwards from the stored band. The count on
+  RUN (DR-53), built at the same time and now merged, moves the band from the stored one by
+  the measured band step in one pass, and would make the shorter fallback. It is not used
+  for it yet.
 
 ## Results
 
@@ -76,31 +77,34 @@ A runt is one more rising edge 0.5, 1.05, 1.5, 2.5 or 3.5 ns after a normal one.
 | periods at a rail, 4.0 GHz, 14 disturbances | 48 in 1537 | 0 in 1538 | 0 in 1537 |
 | periods at a rail, undisturbed lock at 4.0 GHz | 17 in 512 | 0 in 512 | 0 in 512 |
 | periods at a rail, 6.0 GHz | 0 | 0 | 0 |
-| rail ripple at an end band, 2 codes inside, 1024 periods: touches, longest run, periods LOCK low | 159, 2, 0 | 12, 1, 0 | 147, 1, 0 |
+| rail ripple at an end band, 2 codes inside, 1024 periods: touches, longest run, periods LOCK low | 167, 2, 0 | 12, 1, 0 | 132, 1, 0 |
 | rail held at an end band: periods at the rail to LOCK low, cause | 17, 3 | 17, 3 | 17, 3 |
 | band search after the loss, error | 1550 periods, 11 | 1550 periods, 11 | 1550 periods, 11 |
-| CPU seconds of these cases | 19.2 | 19.6 | 23.9 |
+| CPU seconds of these cases | 16.6 | 16.9 | 19.1 |
 
 LOCK falls at the flagged edge: the returning edge of a gap, the runt itself when it comes
 before DIV, and the next normal edge when it comes after DIV (at 6.0 GHz from 1.05 ns on,
 or 1.5 ns on ss; at 4.0 GHz from 2.5 ns on). No gap here fired the reference watchdog
 first. The end-band rail cases run at PV 0 with the oscillator scaled (by 1.08 on ss, 1.00
 on tt, 1.37 on ff) so that band 0 or 63 holds a point in 4.0-6.0 GHz, since the PV that
-calibration picks keeps both end bands outside that range. Their rows come from a run of
-those two cases alone, after the case was made to wait out the count on RUN before it
-watches lock.
+calibration picks keeps both end bands outside that range.
+
+The cases add 16.6, 16.9 and 19.1 CPU-seconds on ss, tt and ff, 0.88 CPU-minutes over the
+three plants, most of it the calibration of the two points. Run side by side on tt on this
+shared machine, main at a820e4e took 3.94 CPU-minutes for its 34 cases and this tree 4.34
+for 52. The whole bench took 4.50, 4.34 and 5.00 CPU-minutes on ss, tt and ff here.
 
 ## Miss: the rail at 4.0 GHz on ss
 
 On the ss plant every disturbance case at 4.0 GHz fails its check of no period at a rail,
 and they stay in as listed misses (tb/logic_run.py). The settled fine code there is 5 in
-band 37 (59 one band down), and with the proportional gain at that point a quarter cycle of
+band 37 (59 in band 36), and with the proportional gain at that point a quarter cycle of
 phase moves the code by about 5, so undisturbed lock already touches code 0 in 17 of 512
 periods (3.3 %). Over the 14 disturbances the rate was 48 in 1537 periods (3.1 %), the
 same within the count, with LOCK, cause, relock and band met in every one (before main was
-merged: 21 in 512 and 71 in 1537). The cure lies
-outside this change: a band plan whose overlap keeps settled codes further from the rails
-at ss, or a smaller proportional gain at 4.0 GHz.
+merged: 21 in 512 and 71 in 1537). The cure lies outside this change: a band plan whose
+overlap keeps settled codes further from the rails at ss, or a smaller proportional gain
+at 4.0 GHz.
 
 We also tried leaving the FDC's first samples after a restart out of the filter (attempt
 in doc/attempts/ref_edge_pairing-1.md). It did not help at ss and was taken out.
