@@ -633,7 +633,14 @@ in ``signoff/pending`` where named.
        filter and QNC.
      - logic bench cases on every plant at 4.0 and 6.0 GHz: gaps of 1, 2 and 3 edges at
        three return phases, one runt edge 0.5–3.5 ns after a normal edge
-     - *Pending* (ref_edge_pairing): not built.
+     - Built (atc_pairing, restart on every cause, two failed restarts then band search
+       of the entry in use, errors 11 and 12). Logic bench on the plants of 521426d: every
+       gap of 1, 2 and 3 edges (on the grid, 0.37 and 0.87 late) and runt of 0.5 to 3.5 ns
+       at 4.0 and 6.0 GHz drops LOCK within 2 edges with cause 6 and locks again 70
+       periods later, no band step, on every plant. *Pending* (ref_edge_pairing): at
+       4.0 GHz on ss the fine code touches its rail in 48 of 1537 periods over the 14
+       disturbances, as undisturbed lock at the settled code 5 does (17 of 512); the eight
+       cases are listed misses (doc/notes/logic-loss-recovery.md).
    * - DR-41
      - A table calibrated at 125 °C, the loop stopped and cooled to −40 °C, RUN at
        6.0 GHz: +119 000 ppm for 2560 periods, no band step, error 10 with the loop
@@ -675,7 +682,9 @@ in ``signoff/pending`` where named.
      - medium
      - The loss itself holds the filter and QNC from the first returning edge.
      - logic bench reference-gap cases (DR-40)
-     - *Pending* (ref_edge_pairing): not built.
+     - Built: the watchdog's report holds the filter and QNC from the first returning edge,
+       and the QNC register takes each estimate while the FDC restarts. The gap cases show
+       no band step and relock in 70 periods (DR-40 for the rail at ss).
    * - DR-45
      - Ten missing reference periods in band search's fine-16 window raise KDCO by about
        4.6 %, and a longer gap writes a wrong band, both as valid.
@@ -693,7 +702,9 @@ in ``signoff/pending`` where named.
      - low
      - The rail counts as a loss only after 16 periods running.
      - unit bench lockdet
-     - *Pending* (rail_loss_16): not built.
+     - Built and met. Unit bench lockdet; logic bench rail_ripple_at_end_band (settled code
+       2 from the rail: 167, 12 and 132 touches on ss, tt and ff with no loss) and
+       rail_held_at_end_band (cause 3 after 16 periods, two restarts, search, error 11).
    * - DR-47
      - plant_ss.json predates the shared cascode bias and the drain regulator, and the
        README's logic tables come from runs of 45 and 27 cases.
@@ -701,7 +712,10 @@ in ``signoff/pending`` where named.
      - Plants regenerated whenever a block's figures move, each naming the commit and runs
        it came from.
      - tests/cases/make_plant.py at ss, tt and ff; one logic bench run of every case
-     - *Pending* (logic_plants): not regenerated yet.
+     - Built. Plants from the clean-clone CI run on 521426d (model bench) and the dco
+       bench's full sweep on that commit, each naming it; the README's logic tables come
+       from one run of every case on them (README, "Blocks"). Listed misses in
+       signoff/pending (logic_plants).
    * - DR-48
      - Jitter at ss is a limit cycle of the pump's slope: the row crosses 5 ps at about
        17.5 % UP current error, and the pump gives 20.4 %.

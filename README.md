@@ -99,54 +99,71 @@ The logic's own bench `logic` (tb/logic_bench.py, cocotb on Icarus) closes the l
 atc_ctrl, driven only through its register bus, around the loop model's blocks one
 reference period at a time. It runs every case on three plants, tests/cases/plant_ss.json,
 plant_tt.json and plant_ff.json, which `tests/cases/make_plant.py CORNER` generates from
-that corner's runs of the dco and model benches. Each plant carries its corner's PV, band
-ends, drift, KDCO, the pump's Icp(VC) and k, the comparator offsets and the divider's
-delays, with the ring's white FM, the pump's charge noise and each comparator's input noise
-drawn from fixed seeds (doc/notes/logic-plants.md). The drift cases take the corner's
-drift of a fixed code from −40 to 125 °C. In the drift, hop and allowance cases the bench
-also replays the model's filter twin and band-step gate on the RTL's own ports; they agree
-in every period on every plant. Every time the bench prints is checked against its limit.
-From `signoff sim signoff/pll.toml logic --corner tt` (RTL in Icarus, plants from each
-corner's block benches on the transistor schematics, noise figures estimated by the model
-bench), 45 cases on three plants, 44 passed, 6.9 CPU-minutes and 7.3 minutes:
+that corner's model bench and the dco bench's full sweep (`make dco-sweep`), both on commit
+521426d (the model bench's logs of its clean-clone CI run); each plant names the commit.
+Each plant carries its corner's PV, band ends, drift, KDCO, the pump's Icp(VC) and k, the
+comparator offsets and the divider's delays, with the ring's white FM, the pump's charge
+noise and each comparator's input noise drawn from fixed seeds (doc/notes/logic-plants.md).
+The drift cases take the corner's drift of a fixed code from −40 to 125 °C. In the drift,
+hop and allowance cases the bench also replays the model's filter twin and band-step gate
+on the RTL's own ports; they agree in every period on every plant. Every time the bench
+prints is checked against its limit. From one run of every case,
+`signoff sim signoff/pll.toml logic` in this tree (RTL in Icarus, plants from the
+transistor schematics, noise figures estimated by the model bench): 156 cases, 52 on each
+plant, 146 passed, 10 listed misses, 12.6 CPU-minutes.
 
 | case | ss | tt | ff |
 |---|---|---|---|
-| cold start at 4.0, 5.0 and 6.0 GHz | PV 3, bands 37, 22, 13; 0.9, −20.5, −2.5 ppm | PV 1, bands 33, 20, 12; 4.7, −0.3, 21.2 ppm | PV 0, bands 39, 26, 16; 1.6, −9.6, 10.0 ppm |
-| phase wander at the reference edges, 256 periods (limit 5 ps) | 2.81–3.17 ps | 2.29–2.71 ps | 1.85–2.68 ps |
-| α = ±0.45 at a band edge, least trail (limit 150 ps) | 759 and 1033 ps | 786 and 696 ps | 655 and 879 ps |
+| cold start at 4.0, 5.0 and 6.0 GHz | PV 3, bands 37, 22, 13; 48.3, 10.4, −25.2 ppm | PV 1, bands 33, 20, 12; 5.5, −37.4, 6.5 ppm | PV 0, bands 39, 26, 16; 28.0, 1.5, 10.0 ppm |
+| phase wander at the reference edges, 256 periods (limit 5 ps) | 2.76–3.50 ps | 2.24–3.28 ps | 1.73–2.85 ps |
+| α = ±0.45 at a band edge, least trail (limit 150 ps) | 725 and 799 ps | 755 and 696 ps | 695 and 711 ps |
 | calibration that cannot succeed | error codes 1 and 3 | error codes 1 and 3 | error codes 1 and 3 |
 | N out of range (25.0, 15.75) | error code 5 | error code 5 | error code 5 |
-| loss of lock and recovery | lost after 8 periods, 7.0 ppm after CAL | lost after 8, −2.4 ppm | lost after 9, 5.2 ppm |
-| drift in lock at 5.0 GHz, −40 to 125 °C | 11.2 % slower, 6 band steps, 29.8 ppm | 14.3 %, 7 steps, 5.6 ppm | 17.6 %, 10 steps, −18.6 ppm |
-| two 10 % hops each way across bands | 0.128–0.508 µs | 0.128–0.608 µs | 0.128–0.300 µs |
-| hop after drift, 6→4→6 and 6→4→5 GHz | presets within 30.1 MHz, 0.176–0.536 µs | 20.3 MHz, 0.144–0.452 µs | 49.6 MHz, 0.140–0.596 µs |
-| hop whose preset lands 62 MHz off at 4.0 GHz | 0.492 µs and **1.028 µs** (listed miss) | 0.252 and 0.424 µs | 0.356 and 0.568 µs |
+| loss of lock and recovery | lost after 8 periods, 25.2 ppm after CAL | lost after 8, 13.1 ppm | lost after 8, 9.4 ppm |
+| drift in lock at 5.0 GHz, −40 to 125 °C | 11.2 % slower, 6 band steps, 16.8 ppm | 14.3 %, 7 steps, −2.5 ppm | 17.6 %, 10 steps, 26.2 ppm |
+| two 10 % hops each way across bands | 0.128–0.636 µs | 0.128–0.672 µs | 0.128–0.388 µs |
+| hop after drift, 6→4→6 and 6→4→5 GHz | presets within 30.1 MHz, 0.244–0.900 µs | 20.3 MHz, 0.244–0.764 µs | 49.6 MHz, 0.156–0.744 µs |
+| hop whose preset lands 62 MHz off at 4.0 GHz | 0.540 and 0.992 µs (listed) | 0.480 and 0.300 µs | 0.436 and 0.332 µs |
+| time to lock, FDC on at 4.0 GHz and after a hop to 6.0 GHz (limit 512) | 121, 128 periods | 112, 179 | 100, 160 |
+| reference stopped in lock for 12, 40 and 400 periods, 12 return phases, 4.0 GHz | cause 4, relock 88 periods, **19 periods at a rail** (listed) | cause 4, 88, none | cause 4, 88, **71 at a rail** (listed) |
+| the same at 6.0 GHz | cause 4, relock 88, none | cause 4, 88, none | cause 4, 88, none |
+| oscillator stopped at N = 24.0 | LOCK low after 1 edge, cause 5, relock 66 | the same | the same |
+| hop with the room to the rail 0.9 of its error | 0.616 and 0.800 µs | 0.328 and 0.816 µs | 0.840 and 0.540 µs |
+| acquisition that never settles | error 10 after 2080 periods | the same | the same |
+| error codes 4, 6, 7, 8 and 9 | each raised, loop open | the same | the same |
+| reference gaps of 1, 2 and 3 edges (on the grid, 0.37 and 0.87 late) and runts 0.5–3.5 ns, 6.0 GHz | cause 6 within 2 edges, relock 70 periods, no rail, no band step | the same | the same |
+| the same at 4.0 GHz | the same, but the code touches its rail as in undisturbed lock (**8 listed**) | no rail | no rail |
+| settled code 2 from the rail at band 0 or 63 | 167 touches in 1024 periods, LOCK held | 12, held | 132, held |
+| code held at the rail with no band left | cause 3 after 17 periods, two restarts, search, error 11 | the same | the same |
+| N = 21.0 and α = +0.25 written in lock | refused: N reads 0x1400, error 15, lock held | the same | the same |
+| time-out, CAL, time-out; STOP clearing 10 and 15 | error 10 at 2049 periods, again at 2049; cleared | the same | the same |
+| calibrated at 125 °C, run at −40 °C, 6.0 GHz, then a hop to 4.0 GHz | FDC on after 711 periods, lock 143 later, hop 0.940 µs | 715, 175, 0.792 µs | 714, 127, 0.696 µs |
+| calibrated at −40 °C, run at 125 °C | lock 159 periods after FDC on, hop 0.748 µs | 158, 0.736 µs | 63, 0.704 µs |
+| reference gap of 10 periods in band search | error 13 after 8.0 periods, no entry written | 7.6 periods | 7.4 periods |
 
-The −62 MHz allowance hop at ss settles in 0.936 µs without noise and 0.880–1.028 µs over
-noise seeds, through the rail restart one band over. It stays in as a listed miss
-(signoff/pending, logic_plants), summed in `listed_failures` and not in `failures`.
-
-The cases for the lost reference, the stopped oscillator, the restart window, the time
-to lock and the error codes came later; `make -C tb logic` in this tree (RTL in Icarus, tt
-plant) ran all 27 cases with 0 failed checks in 4.4 CPU-minutes, and these rows come from that run:
-
-| case | result |
-|---|---|
-| reference stopped in lock for 12, 40 and 400 periods at 4.0 and 6.0 GHz, back at 12 phases each | LOCK low within 6 divider edges (limit 7), cause 4, no rail, no band step, lock again within 88 periods (limit 256) from the kept codes |
-| oscillator stopped at N = 24.0 with the ADC latched at y = 0 | LOCK low after 7 reference edges (limit 8), cause 5, no band walk, lock again 71 periods after it runs |
-| time to lock | 98 periods from FDC-on at 4.0 GHz, 160 after a hop to 6.0 GHz (limit 512, time-out 2048) |
-| hop 4.4 → 4.0 GHz with the room to the rail 0.9 of the preset error | settled in 0.324 µs (+62.7 MHz) and 0.744 µs (−19.2 MHz), one restart a band over |
-| acquisition that never settles (oscillator 16 codes beyond the fine bank, re-centring off) | error code 10 after 2080 periods, loop closed |
-| error codes 4, 6, 7, 8 and 9 (reversed fine bank, fine bank 40 times too wide, entry not calibrated, preset beyond band 63, zero gain word) | each code raised, loop held open, lock never asserted |
+The listed misses stay in signoff/pending (logic_plants, ref_edge_pairing) with their
+causes. At 4.0 GHz on ss the settled code is 5 and undisturbed lock already touches code 0
+in 17 of 512 periods, and the restarts after a gap or a lost reference add a start kick
+that reaches the rail at ss and ff (doc/notes/logic-loss-recovery.md,
+doc/attempts/ref_edge_pairing-1.md). The −62 MHz allowance hop at ss settled in 0.992 µs in
+this run and 0.880–1.028 µs over noise seeds, so it stays listed.
 
 The logic watches both clocks while the loop is closed: a reference watchdog on DIV and a
-divider check on the reference, either of which clears LOCK, sets lost with its own cause
-and restarts the FDC from VMID with the band, fine code and integrator kept (doc/registers.md,
-"Watchdogs and the FDC restart"). Lock is judged on the 16-period mean of the phase after
-QNC with a bound of a quarter cycle, 13.5 times the mean's rms at the 99th-percentile
-comparator-offset draw in the loop model with the ss FDC gain (doc/notes/logic-lock-bound.md).
-The filter holds on end codes twice running only (doc/notes/logic-end-code-hold.md).
+divider check on the reference, and a pairing check (atc_pairing) that counts the divider's
+edges in Gray code between reference edges and flags a period with a missing or extra
+reference edge. Every cause of loss (end codes, phase, rail after 16 periods, pairing and
+both watchdogs) clears LOCK, sets lost with its own cause and restarts the FDC from VMID
+with the band, fine code and integrator kept, the period's sample held out of the filter
+and QNC. Two restarts that do not lock within 512 periods send the entry in use back to
+band search, and only a failure there raises an error code (11 or 12). On RUN a count of
+1 µs at the entry's preset moves a stale entry's band in one go and turns the offset into
+the drift term, and a second count verifies it (error 14 otherwise); a reference gap in a
+count window ends it with error 13. N or α written with the loop closed is refused with
+error 15, and CAL and STOP clear the error code (doc/registers.md). Lock is judged on the
+16-period mean of the phase after QNC with a bound of a quarter cycle, 13.5 times the mean's
+rms at the 99th-percentile comparator-offset draw in the loop model with the ss FDC gain
+(doc/notes/logic-lock-bound.md). The filter holds on end codes twice running only
+(doc/notes/logic-end-code-hold.md).
 
 A hop whose preset lies beyond half the fine bank (about ±36 MHz at 4.0 GHz) first left
 the fine code at its rail for good, because the band stepped in lock only. Out of lock, a
