@@ -987,6 +987,30 @@ async def write_entry(bus, plant, index, n, fine=None, gains=None, valid=True):
     return band, fine
 
 
+async def start_hop_points(dut, points):
+    """Start, with the points written to the first entries and calibrated in hop mode."""
+    bus, plant = await start(dut)
+    for index, n in enumerate(points):
+        word, _, _ = n_word(n)
+        await bus.write(TABLE + 8 * index, word)
+    await bus.write(CALMASK, (1 << len(points)) - 1)
+    await bus.write(MODE, 0x3)
+    return bus, plant
+
+
+async def reach_point(bus, plant, index):
+    """CAL for the first entry, a hop for the others: the state reached and the time the loop closed."""
+    if index == 0:
+        await bus.write(CMD, C_CAL)
+    else:
+        await bus.write(CMD, C_HOP | index << 4)
+    reached = await bus.wait_state((S_RUN, S_ERROR), 3 * CAL_PERIODS, poll=1 if index else 64)
+    t_run = plant.ref_t[-1]
+    if reached == S_RUN:
+        reached = await bus.wait_state((S_LOCK, S_ERROR), LOCK_PERIODS)
+    return reached, t_run
+
+
 @cocotb.test()
 async def reference_lost_in_lock(dut):
     """The reference stops in lock at 4.0 and 6.0 GHz for 12, 40 and 400 periods and returns at
@@ -994,25 +1018,12 @@ async def reference_lost_in_lock(dut):
     Both points are calibrated in hop mode and 6.0 GHz is reached by a hop. At 6.0 GHz (integer N)
     the oscillator then stops with the ADC latched at y = 0."""
     points = (16.0, 24.0)
-    bus, plant = await start(dut)
-    for index, n in enumerate(points):
-        word, _, _ = n_word(n)
-        await bus.write(TABLE + 8 * index, word)
-    await bus.write(CALMASK, 0x3)
-    await bus.write(MODE, 0x3)
+    bus, plant = await start_hop_points(dut, points)
     for index, n in enumerate(points):
         case = Case(f"reference_lost_{n * 0.25:.1f}ghz")
         timing = Case(f"time_to_lock_{n * 0.25:.1f}ghz")
-        if index == 0:
-            await bus.write(CMD, C_CAL)
-            label = "FDC on after calibration"
-        else:
-            await bus.write(CMD, C_HOP | index << 4)
-            label = "hop from 4.0 GHz"
-        reached = await bus.wait_state((S_RUN, S_ERROR), 3 * CAL_PERIODS, poll=1 if index else 64)
-        t_run = plant.ref_t[-1]
-        if reached == S_RUN:
-            reached = await bus.wait_state((S_LOCK, S_ERROR), LOCK_PERIODS)
+        label = "hop from 4.0 GHz" if index else "FDC on after calibration"
+        reached, t_run = await reach_point(bus, plant, index)
         case.check(reached == S_LOCK, f"lock at {n * 0.25:.1f} GHz (state {reached})")
         to_lock = periods_to_lock(plant, t_run)
         timing.check(to_lock is not None and to_lock < LOCK_PERIODS_LIMIT < ACQUIRE_CYCLES,
@@ -1627,21 +1638,10 @@ async def reference_edges_in_lock(dut):
     with the pairing cause, the FDC restarts from the kept codes, no rail, no band step, lock again.
     Both points are calibrated in hop mode, and 6.0 GHz is reached by a hop."""
     began = time.process_time()
-    bus, plant = await start(dut)
-    for index, n in enumerate(EDGE_POINTS):
-        word, _, _ = n_word(n)
-        await bus.write(TABLE + 8 * index, word)
-    await bus.write(CALMASK, 0x3)
-    await bus.write(MODE, 0x3)
+    bus, plant = await start_hop_points(dut, EDGE_POINTS)
     for index, n in enumerate(EDGE_POINTS):
         names = edge_case_names(n)
-        if index == 0:
-            await bus.write(CMD, C_CAL)
-        else:
-            await bus.write(CMD, C_HOP | index << 4)
-        reached = await bus.wait_state((S_RUN, S_ERROR), 3 * CAL_PERIODS, poll=1 if index else 64)
-        if reached == S_RUN:
-            reached = await bus.wait_state((S_LOCK, S_ERROR), LOCK_PERIODS)
+        reached, _ = await reach_point(bus, plant, index)
         await settle_lock(bus, 128)
         cases = {name: Case(name) for name in names}
         for name in names:

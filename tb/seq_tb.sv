@@ -245,6 +245,16 @@ module seq_tb;
         return 7'(64 + 8 * entry_index + index);
     endfunction
 
+    // entry 0 at 5.0 GHz, stamped with the drift term now
+    task automatic write_entry_5ghz();
+        write(word(0, 0), 16'hc000 | 16'h1400);
+        write(word(0, 1), 16'h1e20);
+        write(word(0, 2), 16'd2000);
+        write(word(0, 3), 16'h6420);
+        write(word(0, 4), drift[15:0]);
+        write(word(0, 5), {8'h00, drift[23:16]});
+    endtask
+
     initial begin
         logic [15:0] value;
         int hops;
@@ -642,12 +652,7 @@ module seq_tb;
             int counts_before;
             write(7'h02, 16'h0002);
             write(7'h04, 16'd54);
-            write(word(0, 0), 16'hc000 | 16'h1400);
-            write(word(0, 1), 16'h1e20);
-            write(word(0, 2), 16'd2000);
-            write(word(0, 3), 16'h6420);
-            write(word(0, 4), drift[15:0]);
-            write(word(0, 5), {8'h00, drift[23:16]});
+            write_entry_5ghz();
             drift_before = drift;
 
             // on frequency: one count, no move, the loop closes at the entry's codes
@@ -724,12 +729,7 @@ module seq_tb;
             read(word(0, 0), value); check(!value[15], "no valid entry after a lost reference in search");
 
             // BANDSTEP 0 turns the count off
-            write(word(0, 0), 16'hc000 | 16'h1400);
-            write(word(0, 1), 16'h1e20);
-            write(word(0, 2), 16'd2000);
-            write(word(0, 3), 16'h6420);
-            write(word(0, 4), drift[15:0]);
-            write(word(0, 5), {8'h00, drift[23:16]});
+            write_entry_5ghz();
             write(7'h04, 16'd0);
             counts_before = counts;
             count_states = seen[24] && seen[25];
