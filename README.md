@@ -459,7 +459,13 @@ clean-clone run of `.ci/run` on commit 521426d with an empty HOME on this machin
 | four faults | fault | 50 | – | not built, about 80 expected |
 | total, with the estimates of parts not built | | 576 | 378.8 | within |
 
-The run used 239 CPU-minutes against the plan's 450 and took 33.8 minutes against 75,
+A second clean-clone run, on commit ceb26a8 with the logic bench at 156 cases, ran
+beside one more logic bench run on the machine and was green in 46.1 minutes (spec check
+44.7) and 315 CPU-minutes: the same benches took 25 to 35 % more CPU under that load
+(lock10 114.0, settling pair 66.0, model 35.1, block benches 86.7, logic 13.7), so the
+tables above are the run to compare against.
+
+The run on 521426d used 239 CPU-minutes against the plan's 450 and took 33.8 minutes against 75,
 and its longest bench, lock10 at ff, 26.2 minutes against 45. With the estimates of the
 parts not yet built (reference spur, power, the logic's flow and the four faults) the
 budget's parts sum to 379 CPU-minutes, about 52 minutes at this run's use of the cores
