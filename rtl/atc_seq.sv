@@ -500,11 +500,8 @@ module atc_seq #(
                     if (command) begin
                         cmd_take <= 1'b1;
                         refused  <= 1'b0;
-                        if (take_cal || take_run || take_stop) begin
-                            clear_error();
-                            clear_lost <= 1'b1;
-                            forget_recovery();
-                        end
+                        if (take_cal || take_run || take_stop)
+                            clear_status();
                         if (take_cal)
                             start_calibration();
                         else if (take_run) begin
@@ -784,14 +781,10 @@ module atc_seq #(
                         cmd_take <= 1'b1;
                         refused  <= 1'b0;
                         if (take_stop) begin
-                            clear_error();
-                            clear_lost <= 1'b1;
-                            forget_recovery();
+                            clear_status();
                             snapshot(AFTER_STOP);
                         end else if (take_cal) begin
-                            clear_error();
-                            clear_lost <= 1'b1;
-                            forget_recovery();
+                            clear_status();
                             open_loop();
                             start_calibration();
                         end else if (take_hop && mode_hop) begin
@@ -899,11 +892,14 @@ module atc_seq #(
         fell_back  <= 1'b0;
     endtask
 
-    // The count restarts too, since a STOP leaves the loop closed while it writes back.
-    task automatic clear_error();
+    // A command's clearing of the error code, lost and the restart count. The time-out count
+    // restarts too, since a STOP leaves the loop closed while it writes back.
+    task automatic clear_status();
         error_code  <= '0;
         error_entry <= '0;
         acquire     <= '0;
+        clear_lost  <= 1'b1;
+        forget_recovery();
     endtask
 
     task automatic open_loop();
