@@ -782,13 +782,18 @@ async def hop(bus, plant, entry, n_to, case, nint_from, alpha_from, label):
         (before[-1][1] if before else None, after[0][1] if after else None)
 
 
-async def calibrate_table(bus, points, periods):
-    """Write one table entry for each N, calibrate them all in hop mode and wait for lock."""
+async def write_hop_table(bus, points):
+    """One table entry for each N, all in the calibration mask, hop mode on."""
     for index, n in enumerate(points):
         word, _, _ = n_word(n)
         await bus.write(TABLE + 8 * index, word)
     await bus.write(CALMASK, (1 << len(points)) - 1)
     await bus.write(MODE, 0x3)
+
+
+async def calibrate_table(bus, points, periods):
+    """Write one table entry for each N, calibrate them all in hop mode and wait for lock."""
+    await write_hop_table(bus, points)
     await bus.write(CMD, C_CAL)
     return await wait_lock(bus, periods)
 
@@ -990,11 +995,7 @@ async def write_entry(bus, plant, index, n, fine=None, gains=None, valid=True):
 async def start_hop_points(dut, points):
     """Start, with the points written to the first entries and calibrated in hop mode."""
     bus, plant = await start(dut)
-    for index, n in enumerate(points):
-        word, _, _ = n_word(n)
-        await bus.write(TABLE + 8 * index, word)
-    await bus.write(CALMASK, (1 << len(points)) - 1)
-    await bus.write(MODE, 0x3)
+    await write_hop_table(bus, points)
     return bus, plant
 
 
