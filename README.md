@@ -423,56 +423,57 @@ While designing, one bench at one corner runs with
 Every bench prints its CPU minutes (`cpu_minutes`), and `make cpu-table` prints each
 bench's CPU and wall minutes at each corner of the last whole sign-off run, and the CPU
 of each part against the plan's budget. The tables below are its output for the
-clean-clone run of `.ci/run` on commit 521426d with an empty HOME on this machine's
-8 cores. The run was green (SIGNOFF OPEN, every failed row on the pending list) and took
-33.8 minutes in all, 32.8 of them in the spec check. One ngspice thread a run.
+clean-clone run of `.ci/run` on commit be05ed1 with an empty HOME on this machine's
+8 cores, the last run of this tree. It was green (SIGNOFF OPEN, every failed row on the
+pending list) and took 39.8 minutes in all, 38.2 of them in the spec check, and 283
+CPU-minutes. One ngspice thread a run.
 
 | bench | tt CPU | tt wall | ss CPU | ss wall | ff CPU | ff wall | CPU | wall |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
-| adc | 1.7 | 1.9 | 1.6 | 1.7 | 1.9 | 2.2 | 5.2 | 5.7 |
-| bias | 2.8 | 2.4 | 2.7 | 2.3 | 3.3 | 2.7 | 8.8 | 7.4 |
-| cp | 1.3 | 1.4 | 1.2 | 1.4 | 1.5 | 1.6 | 4.0 | 4.4 |
-| dco | 3.5 | 2.6 | 3.1 | 2.9 | 3.2 | 2.6 | 9.8 | 8.1 |
-| div | 1.5 | 1.8 | 1.5 | 2.1 | 1.5 | 2.1 | 4.5 | 6.0 |
-| k_mismatch | 15.3 | 5.6 | – | – | – | – | 15.3 | 5.6 |
-| lock10 | 26.3 | 21.0 | 24.8 | 19.6 | 35.6 | 26.2 | 86.7 | 66.9 |
-| logic | 7.7 | 9.4 | – | – | – | – | 7.7 | 9.4 |
-| loop | 14.2 | 15.0 | 13.3 | 14.2 | 19.8 | 21.5 | 47.3 | 50.7 |
-| model | 8.8 | 13.3 | 9.4 | 14.1 | 8.9 | 11.2 | 27.1 | 38.6 |
-| oneshot | 7.4 | 8.2 | 3.8 | 4.4 | 4.7 | 5.0 | 15.9 | 17.7 |
+| adc | 1.9 | 2.0 | 1.8 | 1.9 | 2.0 | 2.2 | 5.7 | 6.1 |
+| bias | 2.9 | 2.3 | 3.0 | 3.1 | 3.7 | 3.1 | 9.6 | 8.6 |
+| cp | 1.3 | 1.4 | 1.3 | 1.4 | 1.5 | 1.8 | 4.1 | 4.6 |
+| dco | 4.3 | 3.5 | 4.0 | 3.2 | 4.0 | 3.4 | 12.4 | 10.1 |
+| div | 1.7 | 2.1 | 1.6 | 2.0 | 1.6 | 2.3 | 4.8 | 6.4 |
+| k_mismatch | 16.1 | 6.5 | – | – | – | – | 16.1 | 6.5 |
+| lock10 | 31.8 | 25.4 | 30.3 | 24.5 | 40.3 | 31.4 | 102.4 | 81.2 |
+| logic | 12.5 | 16.0 | – | – | – | – | 12.5 | 16.0 |
+| loop | 18.4 | 19.1 | 17.2 | 18.0 | 24.2 | 25.7 | 59.8 | 62.7 |
+| model | 10.7 | 16.2 | 11.7 | 17.8 | 9.5 | 11.8 | 31.9 | 45.7 |
+| oneshot | 7.8 | 8.8 | 4.0 | 5.0 | 4.9 | 6.0 | 16.7 | 19.8 |
 | refbuf | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.2 | 0.2 |
 | reset | 0.0 | 0.0 | – | – | – | – | 0.0 | 0.0 |
-| sacomp | 0.3 | 0.3 | 0.3 | 0.3 | 0.3 | 0.3 | 0.8 | 1.0 |
-| sacomp_offset | 1.8 | 2.3 | 1.9 | 2.4 | 1.9 | 2.4 | 5.6 | 7.1 |
-| total | 92.5 | 85.4 | 63.7 | 65.5 | 82.6 | 78.1 | 238.8 | 229.0 |
+| sacomp | 0.3 | 0.4 | 0.3 | 0.3 | 0.3 | 0.4 | 0.8 | 1.1 |
+| sacomp_offset | 2.0 | 2.6 | 2.0 | 2.4 | 2.0 | 2.4 | 6.1 | 7.4 |
+| total | 111.8 | 106.3 | 77.1 | 79.6 | 94.2 | 90.6 | 283.1 | 276.4 |
 
 | part | benches | budget | CPU | state |
 |---|---|---:|---:|---|
-| lock10 | lock10 | 190 | 86.7 | within |
-| settling pair | loop | 110 | 47.3 | within |
-| model | model | 36 | 27.1 | within |
-| block benches | adc, bias, cp, dco, div, k_mismatch, oneshot, refbuf, sacomp, sacomp_offset | 110 | 70.0 | within |
-| logic and reset | logic, reset | 25 | 7.7 | within |
+| lock10 | lock10 | 190 | 102.4 | within |
+| settling pair | loop | 110 | 59.8 | within |
+| model | model | 36 | 31.9 | within |
+| block benches | adc, bias, cp, dco, div, k_mismatch, oneshot, refbuf, sacomp, sacomp_offset | 110 | 76.5 | within |
+| logic and reset | logic, reset | 25 | 12.5 | within |
 | spur | spur | 35 | – | not built, about 40 expected |
 | power | power | 10 | – | not built, about 10 expected |
 | flow | flow | 10 | – | not built, about 10 expected |
 | four faults | fault | 50 | – | not built, about 80 expected |
-| total, with the estimates of parts not built | | 576 | 378.8 | within |
+| total, with the estimates of parts not built | | 576 | 423.1 | within |
 
-A second clean-clone run, on commit ceb26a8 with the logic bench at 156 cases, ran
-beside one more logic bench run on the machine and was green in 46.1 minutes (spec check
-44.7) and 315 CPU-minutes: the same benches took 25 to 35 % more CPU under that load
-(lock10 114.0, settling pair 66.0, model 35.1, block benches 86.7, logic 13.7), so the
-tables above are the run to compare against.
+Two earlier clean-clone runs give the spread on this machine: on commit 521426d (81 logic
+cases) 33.8 minutes and 238.8 CPU-minutes on a quiet machine, and on ceb26a8 46.1 minutes
+and 315 CPU-minutes beside one more logic bench run, where every bench took 25 to 35 % more
+CPU.
 
-The run on 521426d used 239 CPU-minutes against the plan's 450 and took 33.8 minutes against 75,
-and its longest bench, lock10 at ff, 26.2 minutes against 45. With the estimates of the
+The run on be05ed1 used 283 CPU-minutes against the plan's 450 and took 39.8 minutes against 75,
+and its longest bench, lock10 at ff, 31.4 minutes against 45. With the estimates of the
 parts not yet built (reference spur, power, the logic's flow and the four faults) the
-budget's parts sum to 379 CPU-minutes, about 52 minutes at this run's use of the cores
-(7.3 of 8), so ci_budget stays in `signoff/pending` until the whole specification runs
-(doc/attempts/ci_budget-4.md). The settling pair costs 1.19, 1.11 and 1.72 CPU-s a
-simulated ns at tt, ss and ff (`run_cpu_seconds_per_ns`, both runs together) and lock10
-13.8, 13.1 and 18.8, against 7.4, 6.7, 10.1 and 32, 30, 45 on commit c034b13, where the
+budget's parts sum to 423 CPU-minutes, about 57 minutes at this run's use of the cores
+(7.4 of 8), so ci_budget stays in `signoff/pending` until the whole specification runs
+(doc/attempts/ci_budget-4.md). The settling pair costs 1.55, 1.44 and 2.10 CPU-s a
+simulated ns at tt, ss and ff in this run (1.19, 1.11 and 1.72 in the quiet run on 521426d;
+`run_cpu_seconds_per_ns`, both runs together) and lock10 16.7, 15.9 and 21.2, against 7.4,
+6.7, 10.1 and 32, 30, 45 on commit c034b13, where the
 spec check took 101.8 minutes and about 750 CPU-minutes. What paid: the one-shot's counter
 in the settling run's stand-in (doc/notes/loop-oneshot-standin.md), the block benches cut
 to the cases that set their rows with the full sweeps kept as make targets
