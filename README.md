@@ -19,9 +19,9 @@ three-inverter ring DCO.
               └─▲──┘     │ PRE  │     └───────▲───────┘         │ modctl: T = 9-(2y-y')   ├─► B, T
           reset │   DN   └──▲───┘       CKADC │                 │ QNC, accumulate, PI     ├─► FT[63:0], CB[5:0]
                 │  ┌────────┴─┐               │   ┌──────┐      │ start-up sequence       ├─► PRE, RSTN, ICP
- DIV ───────────┴─►│ one-shot ├───────────────┘   │ bias ├─► IBP, IBN, VRH, VRL, VMID   │
-  ▲                │ 6 cycles │◄── CKDCO          └──────┘      └─────────────────────────┘
-  │                └──────────┘
+ DIV ───────────┴─►│ one-shot ├───────────────┘   │ bias │      │                         │
+  ▲                │ 6 cycles │◄── CKDCO          └──┬───┘      └─────────────────────────┘
+  │                └──────────┘                      └─► IBP, IBN, VCASN, VCASP, VRH, VRL, VMID
   └── divider, D = B + T, T read late ◄── CKDCO ◄── buffer ◄── DCO (3-inverter ring) ──► CKOUT (20 fF)
 ```
 

@@ -31,8 +31,8 @@ loop testbench and the logic connect to them by position.
 | atc_refbuf | VDD VSS REFIN REF |
 | atc_pd | VDD VSS REF DIV UP |
 | atc_oneshot | VDD VSS EARLYB CKDCO CKADC DN |
-| atc_cp | VDD VSS UP DN IBP IBN PRE VMID VC |
-| atc_bias | VDD VSS CKREF ICP0 ICP1 ICP2 ICP3 ICP4 ICP5 IBP IBN VRH VRL VMID |
+| atc_cp | VDD VSS UP DN IBP IBN VCASN VCASP PRE VMID VC |
+| atc_bias | VDD VSS CKREF ICP0 ICP1 ICP2 ICP3 ICP4 ICP5 IBP IBN VCASN VCASP VRH VRL VMID |
 | atc_sacomp | VDD VSS CK INP INN Q QB |
 | atc_ladder | VSS VRH VRL T0 ... T18 |
 | atc_adc | VDD VSS CK VIN VRH VRL Q0 ... Q18 |

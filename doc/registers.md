@@ -4,8 +4,8 @@ The loop logic is configured and observed through one register block, atc_regs, 
 synchronous bus clocked by clk_ref. A write takes place at the rising clk_ref edge where
 `sel` and `we` are both high. A read needs no clock: while `sel` is high and `we` low,
 `rdata` shows the word at `addr`, and it reads zero while `sel` is low. Every register
-resets with `rst_n`, the table included, so a table kept across a reset must be saved and
-written back by software.
+resets with `rst_n`, the table and PV included (an entry written back after a reset:
+DVFS table, below).
 
 | port | width | direction | meaning |
 |---|---|---|---|
@@ -112,10 +112,12 @@ settled codes back and sets settled. From then on, each write-back (at lock afte
 and before leaving the entry) stores the codes with the drift term of that moment as the
 stamp. PV is not part of an entry, so no hop and no table write can change it.
 
-Software may write an entry directly, for example to restore a saved table or to start
-the loop from known codes (the loop benches do so with RUN). Such an entry needs valid,
-a nonzero KDCO, nonzero Kp and Ki, and settled if its codes are settled ones. PV is not
-part of an entry and is set only by calibration.
+Software may write an entry directly, for example to start the loop from known codes
+(the loop benches do so with RUN). Such an entry needs valid, a nonzero KDCO, nonzero Kp
+and Ki, and settled if its codes are settled ones. After a reset PV reads 0 until a CAL
+chooses it, so an entry written back after a reset and started with RUN before any CAL
+fails with error 14, the loop open, wherever calibration would choose another PV (PV 1 at
+tt and PV 3 at ss in the README's "Blocks" table).
 
 ## Sequencer states
 
